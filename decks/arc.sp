@@ -1,0 +1,31 @@
+* wiretrip arc deck: ${cell} at ${corner}
+* ------------------------------------------------------------------------------
+* arc.sp  one cell, one edge, power-up start from zero
+* ------------------------------------------------------------------------------
+.options rshunt=1e10
+.include "${model}"
+.include "${netlist}"
+.temp ${temp}
+
+* point parameters, set per run with alterparam
+.param vdd=${vdd}
+.param tramp=50p
+.param tsettle=300p
+.param tfull=50p
+.param cl=1f
+${level_params}
+
+* supplies
+vdd VDD 0 pwl(0 0 {tramp} {vdd})
+vss VSS 0 0
+
+* inputs: s is the level held before the edge, d marks the driven pin
+${input_sources}
+
+xcell ${ports} ${cell}
+
+* every output carries the table's load
+${load_caps}
+
+.save ${saves}
+.end

@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# time_mapped.tcl  time a mapped netlist on a written library
+# ------------------------------------------------------------------------------
+
+set liberty $::env(WT_LIBERTY)
+set netlist $::env(WT_NETLIST)
+set top     $::env(WT_TOP)
+
+read_liberty $liberty
+read_verilog $netlist
+link_design $top
+
+# unconstrained combinational timing
+set_input_transition 20 [all_inputs]
+set_load 2.0 [all_outputs]
+report_checks -unconstrained -path_delay max -fields {slew cap input_pins} -digits 3
+report_checks -unconstrained -path_delay min -digits 3
+puts "wiretrip: timed"
+exit

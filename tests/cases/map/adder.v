@@ -1,0 +1,13 @@
+// -----------------------------------------------------------------------------
+// adder.v  4-bit ripple adder for the mapping check
+// -----------------------------------------------------------------------------
+
+module adder (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        cin,
+    output [3:0] sum,
+    output       cout
+);
+    assign {cout, sum} = a + b + cin;
+endmodule

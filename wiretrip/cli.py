@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# cli.py  wiretrip command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import glob
+import json
+import multiprocessing
+import os
+import sys
+import traceback
+
+from . import characterize
+from . import checks
+from . import kit as kitmod
+from . import liberty
+from . import netlist
+
+
+def _kit():
+    return kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7"))
+
+
+def cmd_netlist(args):
+    kit = _kit()
+    kit.confirm_names(kitmod.all_names(), "tt")
+    print(f"kit names confirmed: {len(kitmod.all_names())} cells in netlists and shipped Liberty")
+    for flavour in args.flavours:
+        print(netlist.prepare(kit, flavour, args.build))
+
+
+def _char_one(task):
+    name, corner, build = task
+    try:
+        path = characterize.characterize(name, corner, _kit(), build)
+        with open(path) as handle:
+            result = json.load(handle)
+        return name, None, {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
+                                                          "cache_hits", "cache_misses")}
+    except Exception as error:
+        return name, f"{error}\n{traceback.format_exc(limit=3)}", None
+
+
+def cmd_char(args):
+    kit = _kit()
+    kit.confirm_names(args.cells, kitmod.corner(args.corner).process)
+    tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
+    context = multiprocessing.get_context("fork")
+    failed = []
+    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
+        for name, error, summary in pool.imap_unordered(_char_one, tasks):
+            if error:
+                failed.append(name)
+                print(f"FAILED {name} {args.corner}: {error}", file=sys.stderr)
+            else:
+                print(f"{name} {args.corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
+                      f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
+                      f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
+    if failed:
+        print(f"characterisation failed for {', '.join(sorted(failed))}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_write(args):
+    paths = sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json")))
+    if not paths:
+        print(f"no results for {args.corner}", file=sys.stderr)
+        return 1
+    for path in paths:
+        result = checks.load_result(path)
+        print(liberty.write_cell(result, os.path.join(args.build, "lib", args.corner,
+                                                      f"{result['cell']}.lib")))
+    return 0
+
+
+def cmd_merge(args):
+    """Merge the cells that pass the held-out gate; list the ones left out."""
+    keep, left_out = [], []
+    for path in sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json"))):
+        result = checks.load_result(path)
+        library = os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib")
+        rows = checks.cell_heldout(path, library)
+        missed = [row for row in rows if not row["pass"]]
+        if missed:
+            worst_row = max(missed, key=lambda row: row["ratio"])
+            left_out.append({"cell": result["cell"], "tables_missed": len(missed),
+                             "worst": {k: worst_row[k] for k in ("pin", "related_pin", "when", "kind",
+                                                                 "slew", "load", "error_pct", "error_ps")}})
+            print(f"left out {result['cell']}: {len(missed)} tables miss the held-out bound, worst "
+                  f"{worst_row['error_pct']:+.2f} % ({worst_row['error_ps']:+.2f} ps) in "
+                  f"{worst_row['kind']} {worst_row['related_pin']}->{worst_row['pin']} {worst_row['when']}")
+        else:
+            keep.append(library)
+    if not keep:
+        print("no cell passes; nothing merged", file=sys.stderr)
+        return 1
+    target = os.path.join(args.build, "lib", f"wiretrip_{args.corner}.lib")
+    print(liberty.merge(keep, target))
+    with open(os.path.join(args.build, "lib", args.corner, "left_out.json"), "w") as handle:
+        json.dump(left_out, handle, indent=1)
+    return 0
+
+
+def cmd_check_heldout(args):
+    status = 0
+    for corner in args.corners:
+        try:
+            rows, failures = checks.check_heldout(args.build, corner, args.pending)
+        except (checks.CheckError, liberty.LibertyError, OSError) as error:
+            print(f"check heldout {corner}: FAIL: {error}")
+            status = 1
+            continue
+        folder = os.path.join(args.build, "check")
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, f"heldout_{corner}.csv"), "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+        by_cell = {}
+        for row in rows:
+            if row["cell"] not in by_cell or row["ratio"] > by_cell[row["cell"]]["ratio"]:
+                by_cell[row["cell"]] = row
+        for cell, row in sorted(by_cell.items()):
+            print(f"{corner} {cell:24s} {len([r for r in rows if r['cell'] == cell]):3d} tables  worst "
+                  f"{row['error_pct']:+7.2f} % {row['error_ps']:+7.2f} ps ({row['kind']} "
+                  f"{row['related_pin']}->{row['pin']} {row['when'] or 'default'} at {row['slew']:g}, "
+                  f"{row['load']:g})  {'pass' if row['pass'] else 'MISS'}")
+        for failure in failures:
+            print(f"check heldout {corner}: FAIL: {failure}")
+        status = status or (1 if failures else 0)
+    print("check heldout: " + ("FAIL" if status else "PASS"))
+    return status
+
+
+def cmd_check_pending(args):
+    """No accuracy gate may stand on the pending list."""
+    try:
+        rows = checks.pending_rows(args.pending)
+    except checks.CheckError as error:
+        print(f"check pending: FAIL: {error}")
+        return 1
+    standing = checks.accuracy_rows(rows)
+    for key, reason in standing:
+        print(f"check pending: FAIL: accuracy gate on the pending list: {key} {reason}")
+    print(f"check pending: {len(rows)} rows, " + ("FAIL" if standing else "PASS"))
+    return 1 if standing else 0
+
+
+def cmd_report(args):
+    from . import report
+    report.characterisation(args.build, args.corners, args.output, args.command, args.signoff)
+    print(args.output)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wiretrip")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("netlist", help="confirm kit names and prepare netlists")
+    sub.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    sub.set_defaults(func=cmd_netlist)
+
+    sub = commands.add_parser("char", help="characterise cells at one corner")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.set_defaults(func=cmd_char)
+
+    sub = commands.add_parser("write", help="write one Liberty file per cell")
+    sub.add_argument("--corner", required=True)
+    sub.set_defaults(func=cmd_write)
+
+    sub = commands.add_parser("merge", help="merge the passing cells of a corner")
+    sub.add_argument("--corner", required=True)
+    sub.set_defaults(func=cmd_merge)
+
+    check = commands.add_parser("check", help="own accuracy checks")
+    check_commands = check.add_subparsers(dest="check", required=True)
+    sub = check_commands.add_parser("heldout", help="held-out points against the written tables")
+    sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(func=cmd_check_heldout)
+
+    sub = check_commands.add_parser("pending", help="no accuracy gate on the pending list")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(func=cmd_check_pending)
+
+    sub = commands.add_parser("report", help="characterisation report")
+    sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--output", default="reports/characterisation.md")
+    sub.add_argument("--command", default="make")
+    sub.add_argument("--signoff", default="build/signoff/wiretrip/report.json")
+    sub.set_defaults(func=cmd_report)
+
+    args = parser.parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# spice.py  libngspice session driven through ctypes
+# ----------------------------------------------------------------------------
+
+import ctypes
+import ctypes.util
+import os
+import re
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                         ctypes.c_int, ctypes.c_void_p)
+
+# Lines that void a run. ngspice reports most failures only as text.
+_FAILURE = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|aborted|singular matrix|"
+    r"no such vector|unknown (parameter|subckt|model)|could not find|can't find|"
+    r"gmin stepping failed|source stepping failed",
+    re.IGNORECASE)
+_BENIGN = re.compile(r"warning|note:|reference value", re.IGNORECASE)
+
+_session_open = False
+
+
+def library_path():
+    for name in ("libngspice.so.0", ctypes.util.find_library("ngspice")):
+        if not name:
+            continue
+        try:
+            ctypes.CDLL(name)
+            return name
+        except OSError:
+            continue
+    raise SpiceError("libngspice not found on the loader path")
+
+
+class Session:
+    """One libngspice instance in this process, with one thread and one run folder."""
+
+    def __init__(self, run_dir, osdi):
+        global _session_open
+        if _session_open:
+            raise SpiceError("one libngspice session per process")
+        if not os.path.isfile(osdi):
+            raise SpiceError(f"OSDI model not found: {osdi}")
+        os.makedirs(run_dir, exist_ok=True)
+        self.run_dir = os.path.abspath(run_dir)
+        # libngspice reads .spiceinit from the working folder at init, so
+        # init runs in the run folder, which holds none.
+        previous = os.getcwd()
+        os.chdir(self.run_dir)
+        self._lines = []
+        self._exited = False
+        self._lib = ctypes.CDLL(library_path())
+        self._send_char = _SEND_CHAR(self._on_char)
+        self._send_stat = _SEND_STAT(lambda text, ident, user: 0)
+        self._exit = _EXIT(self._on_exit)
+        self._lib.ngSpice_Init.argtypes = [_SEND_CHAR, _SEND_STAT, _EXIT,
+                                           ctypes.c_void_p, ctypes.c_void_p,
+                                           ctypes.c_void_p, ctypes.c_void_p]
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_Command.restype = ctypes.c_int
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        try:
+            self._lib.ngSpice_Init(self._send_char, self._send_stat, self._exit,
+                                   None, None, None, None)
+        finally:
+            os.chdir(previous)
+        _session_open = True
+        self.command("set num_threads=1")
+        self.command(f"osdi {osdi}")
+        self.version = self._read_version()
+
+    # callbacks
+    def _on_char(self, text, ident, user):
+        self._lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self._exited = True
+        return 0
+
+    # commands
+    def command(self, text, check=True):
+        start = len(self._lines)
+        status = self._lib.ngSpice_Command(text.encode())
+        output = self._lines[start:]
+        if self._exited:
+            raise SpiceError(f"ngspice exited on: {text}")
+        if check:
+            bad = [line for line in output
+                   if _FAILURE.search(line) and not _BENIGN.search(line)]
+            if status != 0 or bad:
+                raise SpiceError(f"ngspice failed on '{text}': " + " | ".join(bad or output[-5:]))
+        return output
+
+    def _read_version(self):
+        for line in self.command("version -s", check=False):
+            match = re.search(r"ngspice-(\d+\S*)", line)
+            if match:
+                return match.group(1)
+        raise SpiceError("ngspice version not reported")
+
+    def source(self, deck_path):
+        self.command(f"source {deck_path}")
+
+    def alter(self, params):
+        for name, value in params.items():
+            self.command(f"alterparam {name}={value:.9g}")
+        self.command("reset")
+
+    def tran(self, step, stop, max_step):
+        self._lines.clear()
+        self.command(f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g} uic")
+        plot = self.current_plot()
+        if not plot.startswith("tran"):
+            raise SpiceError(f"tran left plot {plot}")
+        return plot
+
+    def current_plot(self):
+        return self._lib.ngSpice_CurPlot().decode()
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"no such vector: {name}")
+        length = info.contents.v_length
+        data = info.contents.v_realdata
+        if not data or length < 2:
+            raise SpiceError(f"vector {name} holds no real data")
+        return np.ctypeslib.as_array(data, shape=(length,)).copy()
+
+    def fetch(self, names):
+        """Copy vectors out of the current plot, then destroy it."""
+        plot = self.current_plot()
+        vectors = {name: self.vector(f"{plot}.{name}") for name in names}
+        vectors["time"] = self.vector(f"{plot}.time")
+        self.command(f"destroy {plot}")
+        return vectors
