@@ -85,6 +85,21 @@ def render_deck(template_text, cell, corner, model, netlist_path, ports, inputs,
         ports=" ".join(ports), load_caps=loads, saves=saves)
 
 
+def cell_key(name, corner_name, kit, netlist_path, ngspice_version, template=DECK):
+    """Cache key base of one cell and corner, without a session."""
+    corner = kitmod.corner(corner_name)
+    base, flavour = kitmod.split_name(name)
+    shipped_header, shipped = headermod.read_cell(kit.liberty(base, flavour, corner.process), name)
+    with open(netlist_path) as handle:
+        text = handle.read()
+    with open(template) as handle:
+        deck = render_deck(handle.read(), name, corner, kit.model(corner_name), netlist_path,
+                           netlist.ports(text, name), list(shipped.inputs), sorted(shipped.functions))
+    return cachemod.CellKey(deck, netlist.cell_text(text, name), kit.model(corner_name), kit.osdi(),
+                            shipped_header.thresholds, shipped_header.slew_derate, ngspice_version,
+                            netlist_path)
+
+
 class Characterizer:
     def __init__(self, name, corner_name, kit, build_dir="build", run_dir=None, session=None,
                  template=DECK):
