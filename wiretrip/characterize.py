@@ -222,11 +222,14 @@ class Characterizer:
         if cached is not None:
             self.results[key] = cached
             return cached
+        runs_before, cpu_before = self.runs, self.cpu
         try:
             numbers = self._run_point(pin, side, edge, slew, load)
         except (SpiceError, measure.MeasureError) as error:
             raise CharError(f"{self.name} {self.corner.name}: input {pin} {edge}, side state "
                             f"{side or '-'}, slew {slew:g}, load {load:g}: {error}") from None
+        numbers["runs"] = self.runs - runs_before
+        numbers["cpu_s"] = self.cpu - cpu_before
         self.cache.put(cache_key, numbers)
         self.results[key] = numbers
         return numbers
@@ -475,6 +478,9 @@ class Characterizer:
             "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
             "heldout_points": points, "refinement": refinement, "pin_caps": caps, "arcs": arcs,
             "runs": self.runs, "cpu_s": self.cpu, "wall_s": wall,
+            "points": len(self.results),
+            "point_runs": sum(numbers.get("runs", 0) for numbers in self.results.values()),
+            "point_cpu_s": sum(numbers.get("cpu_s", 0.0) for numbers in self.results.values()),
             "cache_hits": self.cache.hits, "cache_misses": self.cache.misses,
             "peak_rss_mb": usage.ru_maxrss / 1024.0,
             "ngspice": self.session.version,

@@ -1,0 +1,47 @@
+# wiretrip
+
+wiretrip characterises ASAP7 standard cells with ngspice and writes NLDM Liberty for them, then
+correlates chains of those cells timed in OpenSTA with transistor-level runs. This release holds the
+characterisation method, run on AOI22xp5, BUFx8, INVx1 and NAND2xp5 in the R flavour at
+tt_0p70v_25c. The design is in doc/datasheet.rst and its review in doc/design_review.rst.
+
+## 1. Set-up
+
+Two commands set up and check a fresh machine, from the project's root:
+
+    make          # confirms the kit names, characterises the CI sample and merges the library
+    make test     # the same, then the unit tests, the own checks and signoff
+
+`.ci/run` installs the Python packages of requirements.txt with pip and runs `make test`.
+
+## 2. Tools
+
+The tools below are used where the machine image installs them.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 (libngspice) | every simulation, through ctypes, with the kit's bsimcmg.osdi |
+| OpenSTA 3.1.0 (`sta`) | timing the mapped adder |
+| Yosys 0.69 | mapping tests/cases/map/adder.v onto the written cells |
+| signoff | sign-off of the written library |
+
+`signoff` is a tool this project needs. It reads the written library with OpenSTA and Yosys, checks
+the logic, re-simulates delays and slews on and off the grid, and compares the tables with the kit's.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. The configuration is
+signoff/wiretrip.toml, and signoff/pending lists what is not built or not met yet.
+
+Every package that requirements.txt names is served by PyPI, so none is replaced.
+
+## 3. Commands
+
+| Command | Does |
+|---|---|
+| `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
+| `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
+| `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
+| `make signoff` | `signoff run signoff/wiretrip.toml` |
+| `make report` | reports/characterisation.md from the last build and signoff run |
+| `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
+
+Outputs go under build/: prepared netlists in build/netlist/, results in build/char/CORNER/,
+Liberty in build/lib/CORNER/ and build/lib/wiretrip_CORNER.lib, and the cache in build/cache/.
