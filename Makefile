@@ -24,11 +24,8 @@ netlist:
 	$(WT) netlist --flavours $(FLAVOURS)
 
 lib: netlist
-	@set -e; for corner in $(CORNERS); do \
-	  $(WT) char --corner $$corner --cells $(CELLS_$$corner) -j $(JOBS); \
-	  $(WT) write --corner $$corner; \
-	  $(WT) merge --corner $$corner; \
-	done
+	$(foreach c,$(CORNERS),$(WT) char --corner $(c) --cells $(CELLS_$(c)) -j $(JOBS) && \
+	  $(WT) write --corner $(c) && $(WT) merge --corner $(c) && ) true
 
 # ---------------------------------------------------------------- own checks
 unit:
