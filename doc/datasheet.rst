@@ -1,0 +1,130 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  wiretrip characterisation method
+.. ----------------------------------------------------------------------------
+
+=====================
+wiretrip datasheet
+=====================
+
+1. Design
+=========
+
+wiretrip writes NLDM Liberty for ASAP7 cells from its own ngspice runs on the kit's extracted
+netlists and BSIM-CMG models. The shipped ASAP7 Liberty is read only for its header (thresholds,
+slew derate, units), each cell's index grid and function strings, and its tables serve as the
+reference that signoff compares with. One Liberty file is written per cell and corner and the
+passing cells of a corner are merged into build/lib/wiretrip_CORNER.lib.
+
+2. Flow
+=======
+
+The steps of ``make lib`` are listed below.
+
+=====  ==============================  ===============================================
+Step   Command                         Result
+=====  ==============================  ===============================================
+1      ``wiretrip netlist``            kit names of all 24 cells confirmed in the netlists and
+                                       the shipped Liberty; build/netlist/FLAVOUR.sp prepared
+2      ``wiretrip char``               build/char/CORNER/CELL.json with tables, held-out
+                                       runs and pin capacitances
+3      ``wiretrip write``              build/lib/CORNER/CELL.lib
+4      ``wiretrip merge``              build/lib/wiretrip_CORNER.lib of the cells that pass
+                                       the held-out gate
+=====  ==============================  ===============================================
+
+The prepared netlist renames every MOSFET to start with N and drops its W, and nothing else. A
+missing kit name stops the run with an error that names it.
+
+3. Testbench
+============
+
+One template, decks/arc.sp, serves every cell. It is rendered once per cell and corner and sourced
+once into a libngspice session, which loads bsimcmg.osdi once and runs with one thread. Points are
+set with ``alterparam`` and ``reset`` and each runs one ``tran`` with ``uic`` and a 2 ps maximum step.
+
+No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
+the cell settles, and then the driven input makes one straight edge whose full swing is
+slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of the table's load.
+The deck sets ``rshunt=1e10``, as the signoff configuration does, so both simulate one circuit.
+
+Settling and stop times are learned from the runs already made: each is a multiple of a time
+constant per farad of load, measured as the time the outputs took to enter the 1 % band. A run whose
+outputs are not within 1 % of their rails before the edge is re-run once with four times the
+settling time, and a run whose outputs are not within 1 % of their final rails at the stop time is
+re-run once with four times the time after the edge. A run that still fails is an error naming the
+cell, input, edge, side state and point. No failed point receives a value.
+
+4. Logic and arcs
+=================
+
+The function of every output is read from a truth table of settled power-up runs, one per input
+vector, and compared with the shipped function string; a disagreement stops the run. For each
+output and input, every assignment of the other inputs under which the input toggles the output is a
+side state, written as a timing group with its ``when``. One default arc without ``when`` is written
+per input and output pair; each delay entry is the largest over the side states and the slew entry is
+that state's slew. A cell with one input has the default arc only. One run serves every output that
+its edge toggles.
+
+5. Measurement
+==============
+
+Delay runs from the input crossing at input_threshold_pct to the first output crossing at
+output_threshold_pct after the edge starts. The slew is the time between the output's slew
+thresholds divided by slew_derate_from_library. Crossings are interpolated linearly between samples.
+Pin capacitance is the charge drawn from the input's source from the start of the edge to the end of
+the run, divided by the supply, with the output at the kit grid's middle load and the input at its
+middle slew, for each edge. ``capacitance`` is the mean of rise and fall.
+
+6. Grid and held-out points
+===========================
+
+The kit grid (seven slews, seven loads) is simulated for every side state. Then, for each arc and
+output edge, the side state slowest at the grid centre is simulated at the arithmetic midpoint of
+every interval and compared with bilinear interpolation. Where delay or slew errs by more than half
+of the arc bound (2.5 % or 1 ps), the midpoint slew and load values are added to the cell's grid and
+the new rows and columns are simulated for every side state. The pass runs at most twice.
+
+Four held-out points per table lie at 0.3 and 0.7 of the log intervals of the kit grid: in the
+first interval of both axes, in the last of both, and in two middle intervals. They are simulated
+directly and compared with the written table. The gate is 5 % or 2 ps, whichever is larger, for the
+worst point of every table (``make check-heldout``). A cell that misses is left out of the merged
+library and must stand on signoff/pending by name.
+
+7. Cache
+========
+
+Every point is cached in build/cache/ under a SHA-256 key of the rendered deck (include paths taken
+out), the text of the cell's own subcircuit and its PM\_ subcircuits, the model card and OSDI bytes,
+the point, the thresholds and derate, the measurement version and the ngspice version. A changed
+transistor therefore re-simulates its own cell only.
+
+8. Liberty
+==========
+
+Each file holds the header's thresholds, derate and units, the corner's operating conditions, the
+cell's area from the LEF, pg_pin VDD and VSS, the input capacitances, each output's function and the
+timing groups with related_pin, timing_sense, timing_type, ``when``, cell_rise, cell_fall,
+rise_transition and fall_transition. No normalized_driver_waveform is written, because the tables
+are made with a straight ramp. Leakage and internal power are not written. Pins are written by name,
+timing groups by related pin and then ``when``.
+
+9. Verification
+===============
+
+The checks below run in ``make test``.
+
+=========================  ====================================================================
+Check                      Fails when
+=========================  ====================================================================
+``pytest``                 a unit test of kit names, header, netlist, measurement, lookup,
+                           logic, cache, writer or the hand-written BUFx8 deck fails
+``make check-heldout``     a written table misses 5 % or 2 ps at a held-out point
+``make check-map``         Yosys cannot map the adder onto the written cells, or OpenSTA
+                           prints a warning or error timing it
+``signoff run``            SIGNOFF FAIL: liberty, logic, arcs, reference, rebuilt or faults
+``wiretrip check pending`` an accuracy gate stands on signoff/pending
+=========================  ====================================================================
+
+Three faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
+in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90
+(tests/test_measure.py) and the lookup clipped to the table edge (tests/test_nldm.py).

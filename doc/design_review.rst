@@ -1,0 +1,117 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings, fixes and the tests that cover them
+.. ----------------------------------------------------------------------------
+
+=========================
+wiretrip design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before it was built, by reviewers who saw only the requirements and the plan and
+reported faults with a failing case each. The table below keeps each finding, how severe it is, what
+was changed and the test or run that now covers it. A row whose cover belongs to a part not built yet
+names that part, and the part stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The deck names the netlist by path, so a damaged or regenerated netlist reuses every cached
+       number and the fin-length fault can never fail.
+     - high
+     - The cache key covers the cell's own subcircuit and its PM\_ subcircuits, the model card and
+       OSDI bytes, thresholds, derate, measurement version and ngspice version (wiretrip/cache.py).
+     - tests/test_cache.py edits M0 of INVx1 in a netlist copy: every INVx1 key misses, every key of
+       the other three cells hits. The double_fin_length [[fault]] in signoff.
+   * - DR-2
+     - A ramp of slew / 0.8 written into the code would drive a 320 ps row with a 240 ps input under a
+       20/80 header.
+     - medium
+     - Full swing = slew x derate / ((upper - lower) / 100), every value from the header read.
+     - tests/test_measure.py: 533.3 ps for 320 ps under tests/cases/headers/header_20_80.lib.
+   * - DR-3
+     - Every ASAP7 header is 10/90, so a patch forcing 10/90 changes no value in the real flow.
+     - high
+     - The fault is caught on an analytic ramp under the 20/80 case header (0.6 of the full swing
+       against 0.8 with the patch).
+     - slew_10_90 [[fault]] with tests/test_measure.py.
+   * - DR-4
+     - The extracted netlists have no reliable DC operating point (MAJIxp5 at ss_0p63v_m55c, FAx1 at
+       tt 25 C with 010), and the transient operating-point search then runs for half an hour.
+     - high
+     - No operating point is solved in characterisation: every run starts with uic from zero, ramps
+       the supply and held-high inputs over 50 ps and checks every output within 1 % of its rail
+       before the edge.
+     - Every characterisation run checks the settled state. The FAx1 and MAJIxp5 power-up tests wait
+       for those cells (issue of all eight cells) and the -55 C runs for the mission corners.
+   * - DR-5
+     - Plots kept in the session grow by about 3 MB per FAx1 transient.
+     - medium
+     - The deck saves only input and output voltages and the input source currents, and each plot is
+       destroyed after its vectors are copied.
+     - Peak worker memory in reports/characterisation.md (137 MB for AOI22xp5 in the run recorded
+       there). The FAx1 bound of 200 MB waits for make bench.
+   * - DR-6
+     - The CI budget left out the midpoint pass, the held-out points and the fault rebuild.
+     - medium
+     - Midpoints on one side state per arc and edge; CPU time is recorded per point.
+     - CI run time in the closing note of each issue; make bench waits for its issue.
+   * - DR-7
+     - OpenSTA ignores output-to-output timing groups (Warning 1212), and FAx1 was first loaded on one
+       output only.
+     - high
+     - No output-to-output arc is written; every output carries the table's load in every run.
+     - The deck loads every output (decks/arc.sp). signoff on a library with FAx1 waits for that cell.
+   * - DR-8
+     - write_path_spice cannot read the kit's extracted netlist and writes an empty deck.
+     - high
+     - A stub file of .subckt lines, swapped for the prepared netlists before simulation.
+     - Not built yet: path correlation (plan:correlation).
+   * - DR-9
+     - A C-only SPEF gives OpenSTA and the exported deck different loads (-16 % arrival).
+     - high
+     - Every net gets a 1 mOhm \*RES to each load pin and port.
+     - Not built yet: path correlation (plan:correlation).
+   * - DR-10
+     - With side inputs tied, OpenSTA hands on the largest slew of all arcs, false ones included.
+     - high
+     - Tied and sensitised runs; stages are compared on the sensitised run.
+     - Not built yet: path correlation (plan:correlation).
+   * - DR-11
+     - A cell left out of the library turns a chain into a fragment that passes.
+     - high
+     - Link warnings are errors; each path must match its chain's start, end and stage count.
+     - make check-map fails on any OpenSTA warning (wiretrip/mapcheck.py). The chain test waits for
+       path correlation (plan:correlation).
+   * - DR-12
+     - Forcing the earliest stage's input slew makes a load-axis origin worse, and every later stage
+       becomes independent by construction.
+     - high
+     - Move the out-of-range quantity to its nearest index edge; for a load-axis origin drive the next
+       stage with the table slew at the clamped load.
+     - Not built yet: audit (plan:audit).
+   * - DR-13
+     - The 10 % path bound and the 5 % between-point bound were checked and hold.
+     - none
+     - No change.
+     - The held-out gate (make check-heldout) in CI; the path gate waits for path correlation.
+   * - DR-14
+     - report_dcalc prints two decimals, and a lookup that clips instead of extrapolating differs by a
+       factor of two at 640 ps.
+     - medium
+     - report_dcalc with -digits 6; wiretrip/nldm.py extrapolates linearly from the end intervals.
+     - clip_to_edge [[fault]] with tests/test_nldm.py, whose hand value lies past the last index
+       (202 against 124 when clipped). The report_dcalc check waits for path correlation.
+   * - DR-15
+     - ABC cannot map onto the six mission cells alone ("Could not match both phases of AIG node").
+     - high
+     - INVx1 and NAND2xp5 are characterised as supporting cells.
+     - make check-map in CI maps tests/cases/map/adder.v onto INVx1 and NAND2xp5 and times it.
