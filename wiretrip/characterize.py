@@ -142,6 +142,7 @@ class Characterizer:
         with open(self.deck_path, "w") as handle:
             handle.write(self.deck_text)
 
+        kitmod.clear_cache()
         self.session = session or Session(self.run_dir, self.osdi)
         self.session.source(self.deck_path)
         self.key = cachemod.CellKey(self.deck_text, self.cell_text, self.model, self.osdi,
@@ -207,6 +208,20 @@ class Characterizer:
             table.rows[vector] = row
         self.table = table
         return table
+
+    def powerup(self, levels, load):
+        """Output voltages at the end of the settling time that a point at this load gets."""
+        cap = load * self.header.cap_scale + EXTRA_CAP
+        settle = max(MIN_SETTLE, 1.5 * PRIOR_RESISTANCE * cap + 20e-12)
+        expected = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
+        for attempt in (0, 1):
+            vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), RAMP + settle)
+            at_edge = {out: float(vectors[f"v({out.lower()})"][-1]) for out in self.outputs}
+            if all(measure.settled(at_edge[out], self.vdd, expected[out]) for out in self.outputs):
+                break
+            if attempt == 0:
+                settle *= RETRY_FACTOR
+        return expected, at_edge, settle
 
     def point_key(self, pin, side, edge, slew, load):
         return (pin, side, edge, round(slew, 6), round(load, 6))
@@ -310,7 +325,8 @@ class Characterizer:
                                     self.header.slew_derate, after=edge_time)
             out_numbers[out] = {"edge": out_edge, "delay": delay / scale, "slew": out_slew / scale}
         charge = measure.charge(t, vectors[f"i(v_{pin.lower()})"], edge_time, t[-1])
-        return {"outputs": out_numbers, "charge": charge}
+        at_edge = {out: float(np.interp(edge_time, t, vectors[f"v({out.lower()})"])) for out in self.outputs}
+        return {"outputs": out_numbers, "charge": charge, "at_edge": at_edge, "settle_s": settle}
 
     # ------------------------------------------------------------- tables
     def _states(self):

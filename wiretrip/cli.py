@@ -45,6 +45,7 @@ def _char_one(task):
 def cmd_char(args):
     kit = _kit()
     kit.confirm_names(args.cells, kitmod.corner(args.corner).process)
+    kitmod.clear_cache()
     tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
     context = multiprocessing.get_context("fork")
     failed = []
@@ -60,6 +61,94 @@ def cmd_char(args):
     if failed:
         print(f"characterisation failed for {', '.join(sorted(failed))}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _powerup_one(task):
+    name, corner, build, vector = task
+    try:
+        run = characterize.Characterizer(name, corner, _kit(), build)
+        table = run.truth_table()
+        if len(vector) != len(table.inputs):
+            raise ValueError(f"{name} has inputs {table.inputs}; vector {vector} does not fit")
+        levels = dict(zip(table.inputs, (int(bit) for bit in vector)))
+        load = max(run.loads)
+        expected, at_edge, settle = run.powerup(levels, load)
+        rows = [(out, expected[out], at_edge[out], abs(at_edge[out] - (run.vdd if expected[out] else 0.0)) / run.vdd)
+                for out in table.outputs]
+        return name, None, (load, settle, rows, run.runs)
+    except Exception as error:
+        return name, f"{error}", None
+
+
+def cmd_powerup(args):
+    """Outputs at the edge after power-up, at the largest load, for one input vector."""
+    tasks = [(name, args.corner, os.path.abspath(args.build), args.vector) for name in args.cells]
+    context = multiprocessing.get_context("fork")
+    kitmod.clear_cache()
+    status = 0
+    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
+        for name, error, found in pool.imap_unordered(_powerup_one, tasks):
+            if error:
+                print(f"powerup {name} {args.corner}: FAIL: {error}")
+                status = 1
+                continue
+            load, settle, rows, runs = found
+            for out, expected, volts, share in rows:
+                verdict = "pass" if share <= 0.01 else "FAIL"
+                status = status or (0 if share <= 0.01 else 1)
+                print(f"powerup {name} {args.corner} inputs {args.vector} load {load:g}: {out} "
+                      f"{volts * 1000:.2f} mV at the edge (rail {expected}, {100 * share:.3f} % of the supply) "
+                      f"after {settle * 1e12:.0f} ps settling  {verdict}")
+    return status
+
+
+def _bench_one(task):
+    name, corner, build = task
+    try:
+        import resource
+        run = characterize.Characterizer(name, corner, _kit(), build)
+        run.truth_table()
+        from . import logic
+        run.arcs = logic.arcs(run.table)
+        arc = run.arcs[0]
+        state = arc.states[0]
+        runs_before, cpu_before = run.runs, run.cpu
+        for edge in ("rise", "fall"):
+            for load in run.kit_loads:
+                for slew in run.kit_slews:
+                    run._run_point(arc.input, state.key, edge, slew, load)
+        peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
+        return name, None, (f"{arc.input}->{arc.output} {state.key}", run.runs - runs_before,
+                            run.cpu - cpu_before, peak)
+    except Exception as error:
+        return name, f"{error}", None
+
+
+def cmd_bench(args):
+    """One side state of each cell on the kit grid, both edges, no cache."""
+    tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
+    context = multiprocessing.get_context("fork")
+    kitmod.clear_cache()
+    status = 0
+    print(f"{'cell':24s} {'state':28s} {'runs':>5s} {'CPU s/run':>10s} {'peak MB':>8s}")
+    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
+        for name, error, found in pool.imap_unordered(_bench_one, tasks):
+            if error:
+                print(f"bench {name}: FAIL: {error}")
+                status = 1
+                continue
+            state, runs, cpu, peak = found
+            print(f"{name:24s} {state:28s} {runs:5d} {cpu / runs:10.3f} {peak:8.0f}")
+    return status
+
+
+def cmd_point(args):
+    """Delay and slew of one point, simulated afresh, as JSON."""
+    run = characterize.Characterizer(args.cell, args.corner, _kit(), args.build)
+    run.truth_table()
+    numbers = run._run_point(args.pin, args.side, args.edge, args.slew, args.load)
+    print(json.dumps(numbers["outputs"]))
     return 0
 
 
@@ -169,6 +258,29 @@ def main(argv=None):
     sub.add_argument("--cells", nargs="+", required=True)
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     sub.set_defaults(func=cmd_char)
+
+    sub = commands.add_parser("powerup", help="settled outputs after power-up at the largest load")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("--vector", required=True)
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.set_defaults(func=cmd_powerup)
+
+    sub = commands.add_parser("bench", help="runs, CPU per run and worker memory per cell")
+    sub.add_argument("--corner", default="tt_0p70v_25c")
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("-j", "--jobs", type=int, default=1)
+    sub.set_defaults(func=cmd_bench)
+
+    sub = commands.add_parser("point", help="one point simulated afresh")
+    sub.add_argument("--cell", required=True)
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--pin", required=True)
+    sub.add_argument("--side", default="-")
+    sub.add_argument("--edge", choices=("rise", "fall"), required=True)
+    sub.add_argument("--slew", type=float, required=True)
+    sub.add_argument("--load", type=float, required=True)
+    sub.set_defaults(func=cmd_point)
 
     sub = commands.add_parser("write", help="write one Liberty file per cell")
     sub.add_argument("--corner", required=True)

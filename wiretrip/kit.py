@@ -158,3 +158,8 @@ def read_text(path):
         with opener(path, "rt") as handle:
             _text_cache[path] = handle.read()
     return _text_cache[path]
+
+
+def clear_cache():
+    """Drop the text of files read so far; a worker forked later starts small."""
+    _text_cache.clear()
