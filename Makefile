@@ -7,15 +7,23 @@ JOBS    ?= $(shell nproc)
 BUILD   ?= build
 WT       = $(PYTHON) -m wiretrip --build $(BUILD)
 
-# CI sample
+# CI sample, slowest cells first so that two workers finish together. FAx1 in
+# L and SL is characterised by hand (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
 CORNERS ?= tt_0p70v_25c
-CELLS_tt_0p70v_25c ?= AOI22xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
-FLAVOURS = $(sort $(foreach c,$(CORNERS),$(foreach n,$(CELLS_$(c)),$(lastword $(subst _, ,$(n))))))
+TT_R  = FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R \
+        OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R
+TT_L  = AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L OAI21xp5_ASAP7_75t_L \
+        XOR2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_L INVx1_ASAP7_75t_L
+TT_SL = AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL \
+        XOR2xp5_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_SL
+TT_ALL = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL $(TT_R) $(TT_L) $(TT_SL)
+CELLS_tt_0p70v_25c ?= $(TT_R) $(TT_L) $(TT_SL)
+FLAVOURS = R L SL
 
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map signoff pending report clean
+.PHONY: all lib netlist test unit check-heldout check-map signoff pending report bench print-tt-all clean
 
 all: lib check-map
 
@@ -25,14 +33,14 @@ netlist:
 
 lib: netlist
 	$(foreach c,$(CORNERS),$(WT) char --corner $(c) --cells $(CELLS_$(c)) -j $(JOBS) && \
-	  $(WT) write --corner $(c) && $(WT) merge --corner $(c) && ) true
+	  $(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) && ) true
 
 # ---------------------------------------------------------------- own checks
 unit:
 	$(PYTHON) -m pytest -q tests
 
 check-heldout:
-	$(WT) check heldout --corners $(CORNERS)
+	$(foreach c,$(CORNERS),$(WT) check heldout --corners $(c) --cells $(CELLS_$(c)) && ) true
 
 check-map:
 	@set -e; for corner in $(CORNERS); do \
@@ -53,7 +61,13 @@ pending:
 report:
 	$(WT) report --corners $(CORNERS)
 
+bench: netlist
+	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)
+
 test: lib unit check-heldout check-map signoff pending
+
+print-tt-all:
+	@echo $(TT_ALL)
 
 clean:
 	rm -rf $(BUILD)

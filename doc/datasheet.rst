@@ -46,6 +46,9 @@ No DC operating point is solved. The supply and every input held high ramp from 
 the cell settles, and then the driven input makes one straight edge whose full swing is
 slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of the table's load.
 The deck sets ``rshunt=1e10``, as the signoff configuration does, so both simulate one circuit.
+FAx1 has two outputs, and both carry the table's load in every run, because that is how signoff's
+arcs bench and the shipped tables load it. No arc from CON to SN is written, since OpenSTA ignores
+timing groups from an output.
 
 Settling and stop times are learned from the runs already made: each is a multiple of a time
 constant per farad of load, measured as the time the outputs took to enter the 1 % band. A run whose

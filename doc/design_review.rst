@@ -50,8 +50,9 @@ names that part, and the part stands on signoff/pending.
      - No operating point is solved in characterisation: every run starts with uic from zero, ramps
        the supply and held-high inputs over 50 ps and checks every output within 1 % of its rail
        before the edge.
-     - Every characterisation run checks the settled state. The FAx1 and MAJIxp5 power-up tests wait
-       for those cells (issue of all eight cells) and the -55 C runs for the mission corners.
+     - Every characterisation run checks the settled state; FAx1_ASAP7_75t_R at tt_0p70v_25c is
+       characterised to the end in CI. tests/test_powerup.py settles FAx1 R and MAJIxp5 R with inputs
+       000 at ss_0p63v_m55c. Characterisation at the mission corners waits for plan:corner rows.
    * - DR-5
      - Plots kept in the session grow by about 3 MB per FAx1 transient.
      - medium
@@ -65,11 +66,14 @@ names that part, and the part stands on signoff/pending.
      - Midpoints on one side state per arc and edge; CPU time is recorded per point.
      - CI run time in the closing note of each issue; make bench waits for its issue.
    * - DR-7
-     - OpenSTA ignores output-to-output timing groups (Warning 1212), and FAx1 was first loaded on one
-       output only.
+     - OpenSTA ignores output-to-output timing groups (Warning 1212). The first fix left CON unloaded
+       while SN was measured, but signoff's arcs bench and the shipped tables load both outputs (the
+       shipped CI to SN table is 115 % above a CON-unloaded bench).
      - high
      - No output-to-output arc is written; every output carries the table's load in every run.
-     - The deck loads every output (decks/arc.sp). signoff on a library with FAx1 waits for that cell.
+     - The deck loads every output (decks/arc.sp); signoff liberty and arcs on the tt_0p70v_25c
+       library, which holds FAx1_ASAP7_75t_R. The chain test of the other output's load waits for
+       path correlation (plan:correlation).
    * - DR-8
      - write_path_spice cannot read the kit's extracted netlist and writes an empty deck.
      - high
@@ -115,3 +119,71 @@ names that part, and the part stands on signoff/pending.
      - high
      - INVx1 and NAND2xp5 are characterised as supporting cells.
      - make check-map in CI maps tests/cases/map/adder.v onto INVx1 and NAND2xp5 and times it.
+   * - DR-16
+     - A fixed 350 ps settling time left FAx1 SN at 24 mV before the edge at 15 fF; FAx1 needs up to
+       2.0 ns at tt_0p70v_25c and 2.6 ns at ss_0p63v_m55c with 46.08 fF.
+     - high
+     - The settling time is a time constant per farad times the load, learned from earlier runs of the
+       same input vector; an unsettled run is re-run once with four times the settling time.
+     - tests/test_powerup.py: FAx1 R and MAJIxp5 R with inputs 000 at the largest load index, at
+       tt_0p70v_25c and ss_0p63v_m55c, every output within 1 % of its rail before the edge.
+   * - DR-17
+     - A header copied with PreDriver20.5 makes signoff simulate that waveform against ramp-made tables
+       (52.67 ps against 55.91 ps for BUFx8 at 80 ps and 11.52 fF).
+     - high
+     - No normalized_driver_waveform is written.
+     - tests/test_liberty.py on the writer and on the built library; signoff arcs.
+   * - DR-18
+     - signoff's benches find no operating point at -55 C for FAx1, MAJIxp5 and AOI22xp5 in R.
+     - high
+     - Every configuration and the characteriser's deck set rshunt=1e10.
+     - signoff/wiretrip.toml and decks/arc.sp carry the option. The -55 C runs wait for the mission
+       corners (plan:corner, plan:config:wiretrip_extremes).
+   * - DR-19
+     - Doubling L of one of BUFx8's eight parallel output fingers moves no table by more than 1.94 ps,
+       inside the 2 ps floor.
+     - medium
+     - The fault doubles L of M0 in INVx1_ASAP7_75t_R, its only pull-down.
+     - The double_fin_length [[fault]] in signoff; tests/test_fin_fault.py simulates the damaged
+       INVx1 directly: Y fall moves from 34.31 ps to 41.05 ps at 40 ps and 5.76 fF, and from
+       131.33 ps to 156.37 ps at 160 ps and 23.04 fF (run of that test on this build).
+
+2. Second review
+================
+
+A second reading of the plan gave the three cases below. Each held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The audit reads only the sensitised run. An XOR2xp5 whose true arc gives 0.7 of the largest
+       slew index hands about 1.25 times that index on in the tied run, so the next stage
+       extrapolates there and nowhere in the sensitised run, and nothing is flagged.
+     - high
+     - The range check, the earliest-stage naming and the re-run classification run on the tied run
+       too; each flag names its run and marks a slew that came from a false arc.
+     - Not built yet: the rule stands in the plan:audit row of signoff/pending.
+   * - R2-2
+     - No check would catch a pin capacitance wrong by a factor of two: delay tables use ideal loads,
+       signoff compares capacitance only within a factor of 1.35, and the path bound hides 5 %.
+     - medium
+     - A second simulation drives INVx1 pin A through 30 kOhm from a step and integrates the source
+       current with ngspice's own measure; the written rise and fall capacitances must agree within 5 %.
+     - tests/test_pincap.py: written 0.6153 and 0.6150 fF against 0.6169 and 0.6149 fF (run of that
+       test on the CI build).
+   * - R2-3
+     - The whole-path gate judges only chains with every stage in range, decided from the result being
+       judged, so a tenfold input transition makes every chain "reported only" and the gate passes
+       with no chain judged.
+     - high
+     - chains.toml marks each chain in range or overrunning per corner; the gate fails when a chain
+       marked in range is not judged, unless a pending row names its left-out cell, and always when
+       none is judged.
+     - Not built yet: the rule stands in the plan:correlation row of signoff/pending.

@@ -102,9 +102,15 @@ def pending_rows(path="signoff/pending"):
     return rows
 
 
-def check_heldout(build_dir, corner, pending_path="signoff/pending"):
-    """Rows for every characterised cell, and the failures that stop CI."""
+def check_heldout(build_dir, corner, pending_path="signoff/pending", cells=None):
+    """Rows for every cell meant for the merged library, and the failures that stop CI."""
     results = sorted(glob.glob(os.path.join(build_dir, "char", corner, "*.json")))
+    if cells:
+        wanted = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
+        missing = [path for path in wanted if path not in results]
+        if missing:
+            raise CheckError("no characterisation results for " + ", ".join(missing))
+        results = wanted
     if not results:
         raise CheckError(f"no characterisation results in {build_dir}/char/{corner}")
     merged = os.path.join(build_dir, "lib", f"wiretrip_{corner}.lib")

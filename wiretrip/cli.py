@@ -167,7 +167,15 @@ def cmd_write(args):
 def cmd_merge(args):
     """Merge the cells that pass the held-out gate; list the ones left out."""
     keep, left_out = [], []
-    for path in sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json"))):
+    paths = sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json")))
+    if args.cells:
+        missing = [name for name in args.cells
+                   if os.path.join(args.build, "char", args.corner, f"{name}.json") not in paths]
+        if missing:
+            print(f"no results for {', '.join(missing)}", file=sys.stderr)
+            return 1
+        paths = [os.path.join(args.build, "char", args.corner, f"{name}.json") for name in sorted(args.cells)]
+    for path in paths:
         result = checks.load_result(path)
         library = os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib")
         rows = checks.cell_heldout(path, library)
@@ -196,7 +204,7 @@ def cmd_check_heldout(args):
     status = 0
     for corner in args.corners:
         try:
-            rows, failures = checks.check_heldout(args.build, corner, args.pending)
+            rows, failures = checks.check_heldout(args.build, corner, args.pending, args.cells)
         except (checks.CheckError, liberty.LibertyError, OSError) as error:
             print(f"check heldout {corner}: FAIL: {error}")
             status = 1
@@ -288,12 +296,14 @@ def main(argv=None):
 
     sub = commands.add_parser("merge", help="merge the passing cells of a corner")
     sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+", help="cells to merge (default: every result of the corner)")
     sub.set_defaults(func=cmd_merge)
 
     check = commands.add_parser("check", help="own accuracy checks")
     check_commands = check.add_subparsers(dest="check", required=True)
     sub = check_commands.add_parser("heldout", help="held-out points against the written tables")
     sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--cells", nargs="+", help="cells meant for the merged library (default: every result)")
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_check_heldout)
 

@@ -36,13 +36,13 @@ def kit_medians(signoff_report):
         report.get("verdict")
 
 
-def characterisation(build_dir, corners, output, command, signoff_report):
+def characterisation(build_dir, corners, output, command, signoff_report, cells=None):
     medians, verdict = kit_medians(signoff_report)
     lines = ["# wiretrip characterisation report", "",
              f"Made by `{command}` at commit {_commit()} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run.", ""]
     for number, corner in enumerate(corners, start=1):
-        rows, failures = checks.check_heldout(build_dir, corner)
+        rows, failures = checks.check_heldout(build_dir, corner, cells=cells)
         lines += [f"## {number}. {corner}", ""]
         key = f"kit_median_error_{corner}_plain_pct"
         if key in medians:
