@@ -9,7 +9,7 @@ WT       = $(PYTHON) -m wiretrip --build $(BUILD)
 
 # CI sample, slowest cells first so that two workers finish together. FAx1 in
 # L and SL is characterised by hand (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
-CORNERS ?= tt_0p70v_25c
+CORNERS ?= tt_0p70v_25c ss_0p63v_m55c ff_0p77v_125c
 TT_R  = FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R \
         OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R
 TT_L  = AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L OAI21xp5_ASAP7_75t_L \
@@ -18,6 +18,14 @@ TT_SL = AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL OAI21xp5_A
         XOR2xp5_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_SL
 TT_ALL = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL $(TT_R) $(TT_L) $(TT_SL)
 CELLS_tt_0p70v_25c ?= $(TT_R) $(TT_L) $(TT_SL)
+
+# mission-temperature part of the CI sample
+EXTREMES = MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R XOR2xp5_ASAP7_75t_R
+CELLS_ss_0p63v_m55c ?= $(EXTREMES)
+CELLS_ff_0p77v_125c ?= $(EXTREMES)
+
+# ABC needs INVx1 and NAND2xp5, which only the typical corner carries.
+MAP_CORNERS ?= tt_0p70v_25c
 FLAVOURS = R L SL
 
 export TMPDIR = /tmp
@@ -31,9 +39,12 @@ all: lib check-map
 netlist:
 	$(WT) netlist --flavours $(FLAVOURS)
 
+# one pool for every corner, so that no worker idles between corners
+TASKS = $(foreach c,$(CORNERS),$(foreach n,$(CELLS_$(c)),$(c):$(n)))
+
 lib: netlist
-	$(foreach c,$(CORNERS),$(WT) char --corner $(c) --cells $(CELLS_$(c)) -j $(JOBS) && \
-	  $(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) && ) true
+	$(WT) char --tasks $(TASKS) -j $(JOBS)
+	$(foreach c,$(CORNERS),$(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) && ) true
 
 # ---------------------------------------------------------------- own checks
 unit:
@@ -43,7 +54,7 @@ check-heldout:
 	$(foreach c,$(CORNERS),$(WT) check heldout --corners $(c) --cells $(CELLS_$(c)) && ) true
 
 check-map:
-	@set -e; for corner in $(CORNERS); do \
+	@set -e; for corner in $(MAP_CORNERS); do \
 	  mkdir -p $(BUILD)/map/$$corner; \
 	  yosys -q -l $(BUILD)/map/$$corner/yosys.log \
 	    -p "read_liberty -lib $(BUILD)/lib/wiretrip_$$corner.lib; read_verilog tests/cases/map/adder.v; synth -top adder; dfflibmap -liberty $(BUILD)/lib/wiretrip_$$corner.lib; abc -liberty $(BUILD)/lib/wiretrip_$$corner.lib; opt_clean; stat -liberty $(BUILD)/lib/wiretrip_$$corner.lib; write_verilog -noattr $(BUILD)/map/$$corner/adder.v"; \
@@ -53,13 +64,15 @@ check-map:
 # ---------------------------------------------------------------- sign-off
 signoff:
 	signoff run signoff/wiretrip.toml
+	signoff run signoff/wiretrip_extremes.toml
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 	$(WT) check pending
 
 report:
-	$(WT) report --corners $(CORNERS)
+	$(WT) report --corners $(CORNERS) \
+	  --signoff $(BUILD)/signoff/wiretrip/report.json $(BUILD)/signoff/wiretrip_extremes/report.json
 
 bench: netlist
 	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)

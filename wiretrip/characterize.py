@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import resource
 import string
 import time
 
@@ -478,7 +477,6 @@ class Characterizer:
                 entry["default"][f"heldout_delay_{out_edge}"] = held_delay
                 entry["default"][f"heldout_slew_{out_edge}"] = held_slew
             arcs.append(entry)
-        usage = resource.getrusage(resource.RUSAGE_SELF)
         return {
             "cell": self.name, "corner": self.corner.name, "vdd": self.corner.vdd,
             "temp": self.corner.temp, "process": self.corner.process,
@@ -498,9 +496,18 @@ class Characterizer:
             "point_runs": sum(numbers.get("runs", 0) for numbers in self.results.values()),
             "point_cpu_s": sum(numbers.get("cpu_s", 0.0) for numbers in self.results.values()),
             "cache_hits": self.cache.hits, "cache_misses": self.cache.misses,
-            "peak_rss_mb": usage.ru_maxrss / 1024.0,
+            "peak_rss_mb": peak_memory_mb(),
             "ngspice": self.session.version,
         }
+
+
+def peak_memory_mb():
+    """High-water resident memory of this process image (VmHWM, which exec resets)."""
+    with open("/proc/self/status") as handle:
+        for line in handle:
+            if line.startswith("VmHWM:"):
+                return int(line.split()[1]) / 1024.0
+    raise CharError("VmHWM not found in /proc/self/status")
 
 
 def _split_side(side):

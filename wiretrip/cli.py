@@ -18,6 +18,12 @@ from . import liberty
 from . import netlist
 
 
+def _context():
+    # Workers start from a fresh interpreter, so that none carries the
+    # parent's copies of the kit files into its memory figure.
+    return multiprocessing.get_context("spawn")
+
+
 def _kit():
     return kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7"))
 
@@ -36,26 +42,37 @@ def _char_one(task):
         path = characterize.characterize(name, corner, _kit(), build)
         with open(path) as handle:
             result = json.load(handle)
-        return name, None, {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
-                                                          "cache_hits", "cache_misses")}
+        return name, corner, None, {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
+                                                                  "cache_hits", "cache_misses")}
     except Exception as error:
-        return name, f"{error}\n{traceback.format_exc(limit=3)}", None
+        return name, corner, f"{error}\n{traceback.format_exc(limit=3)}", None
 
 
 def cmd_char(args):
     kit = _kit()
-    kit.confirm_names(args.cells, kitmod.corner(args.corner).process)
+    pairs = [(args.corner, name) for name in args.cells or []]
+    for task in args.tasks or []:
+        corner, _, name = task.partition(":")
+        if not name:
+            print(f"task {task!r} is not CORNER:CELL", file=sys.stderr)
+            return 2
+        pairs.append((corner, name))
+    if not pairs:
+        print("nothing to characterise", file=sys.stderr)
+        return 2
+    for corner, name in pairs:
+        kit.confirm_names([name], kitmod.corner(corner).process)
     kitmod.clear_cache()
-    tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
-    context = multiprocessing.get_context("fork")
+    tasks = [(name, corner, os.path.abspath(args.build)) for corner, name in pairs]
+    context = _context()
     failed = []
     with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
-        for name, error, summary in pool.imap_unordered(_char_one, tasks):
+        for name, corner, error, summary in pool.imap_unordered(_char_one, tasks):
             if error:
-                failed.append(name)
-                print(f"FAILED {name} {args.corner}: {error}", file=sys.stderr)
+                failed.append(f"{name} {corner}")
+                print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
             else:
-                print(f"{name} {args.corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
+                print(f"{name} {corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
                       f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
                       f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
     if failed:
@@ -84,7 +101,7 @@ def _powerup_one(task):
 def cmd_powerup(args):
     """Outputs at the edge after power-up, at the largest load, for one input vector."""
     tasks = [(name, args.corner, os.path.abspath(args.build), args.vector) for name in args.cells]
-    context = multiprocessing.get_context("fork")
+    context = _context()
     kitmod.clear_cache()
     status = 0
     with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
@@ -106,7 +123,6 @@ def cmd_powerup(args):
 def _bench_one(task):
     name, corner, build = task
     try:
-        import resource
         run = characterize.Characterizer(name, corner, _kit(), build)
         run.truth_table()
         from . import logic
@@ -118,7 +134,7 @@ def _bench_one(task):
             for load in run.kit_loads:
                 for slew in run.kit_slews:
                     run._run_point(arc.input, state.key, edge, slew, load)
-        peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
+        peak = characterize.peak_memory_mb()
         return name, None, (f"{arc.input}->{arc.output} {state.key}", run.runs - runs_before,
                             run.cpu - cpu_before, peak)
     except Exception as error:
@@ -128,7 +144,7 @@ def _bench_one(task):
 def cmd_bench(args):
     """One side state of each cell on the kit grid, both edges, no cache."""
     tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
-    context = multiprocessing.get_context("fork")
+    context = _context()
     kitmod.clear_cache()
     status = 0
     print(f"{'cell':24s} {'state':28s} {'runs':>5s} {'CPU s/run':>10s} {'peak MB':>8s}")
@@ -247,7 +263,8 @@ def cmd_check_pending(args):
 
 def cmd_report(args):
     from . import report
-    report.characterisation(args.build, args.corners, args.output, args.command, args.signoff)
+    report.characterisation(args.build, args.corners, args.output, args.command, args.signoff,
+                            args.cells, args.bench)
     print(args.output)
     return 0
 
@@ -261,9 +278,10 @@ def main(argv=None):
     sub.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
     sub.set_defaults(func=cmd_netlist)
 
-    sub = commands.add_parser("char", help="characterise cells at one corner")
-    sub.add_argument("--corner", required=True)
-    sub.add_argument("--cells", nargs="+", required=True)
+    sub = commands.add_parser("char", help="characterise cells")
+    sub.add_argument("--corner")
+    sub.add_argument("--cells", nargs="+")
+    sub.add_argument("--tasks", nargs="+", help="CORNER:CELL pairs, in the order given")
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     sub.set_defaults(func=cmd_char)
 
@@ -315,7 +333,9 @@ def main(argv=None):
     sub.add_argument("--corners", nargs="+", required=True)
     sub.add_argument("--output", default="reports/characterisation.md")
     sub.add_argument("--command", default="make")
-    sub.add_argument("--signoff", default="build/signoff/wiretrip/report.json")
+    sub.add_argument("--signoff", nargs="+", default=["build/signoff/wiretrip/report.json"])
+    sub.add_argument("--cells", nargs="+")
+    sub.add_argument("--bench", help="output of wiretrip bench to include")
     sub.set_defaults(func=cmd_report)
 
     args = parser.parse_args(argv)

@@ -9,6 +9,7 @@ import os
 import subprocess
 
 from . import checks
+from . import kit as kitmod
 
 
 class ReportError(RuntimeError):
@@ -36,8 +37,30 @@ def kit_medians(signoff_report):
         report.get("verdict")
 
 
-def characterisation(build_dir, corners, output, command, signoff_report, cells=None):
-    medians, verdict = kit_medians(signoff_report)
+def cell_medians(signoff_reports, corner):
+    """Median kit error per cell from signoff's reference table, where one was written."""
+    import csv
+    import statistics
+    errors = {}
+    for path in signoff_reports:
+        table = os.path.join(os.path.dirname(path), "models", f"reference.{corner}.csv")
+        if not os.path.isfile(table):
+            continue
+        with open(table) as handle:
+            for row in csv.DictReader(handle):
+                kit = float(row["kit_ps"])
+                if kit:
+                    errors.setdefault(row["cell"], []).append(abs(float(row["own_ps"]) - kit) / abs(kit))
+    return {cell: 100.0 * statistics.median(values) for cell, values in errors.items()}
+
+
+def characterisation(build_dir, corners, output, command, signoff_reports, cells=None, bench=None):
+    medians, verdicts = {}, []
+    for path in signoff_reports:
+        found, verdict = kit_medians(path)
+        medians.update(found)
+        verdicts.append(f"{verdict} ({os.path.basename(os.path.dirname(path))})")
+    verdict = ", ".join(verdicts)
     lines = ["# wiretrip characterisation report", "",
              f"Made by `{command}` at commit {_commit()} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run.", ""]
@@ -45,28 +68,41 @@ def characterisation(build_dir, corners, output, command, signoff_report, cells=
         rows, failures = checks.check_heldout(build_dir, corner, cells=cells)
         lines += [f"## {number}. {corner}", ""]
         key = f"kit_median_error_{corner}_plain_pct"
-        if key in medians:
+        if not kitmod.corner(corner).kit_tables:
+            lines.append(f"The shipped tables cover 0 C to 100 C only. Every figure at {corner} "
+                         f"({kitmod.corner(corner).temp:g} C) extrapolates the device models, and no kit "
+                         f"table exists to compare with; the signoff verdict was {verdict}.")
+        elif key in medians:
             lines.append(f"signoff's kit median error at {corner} is {medians[key]:.2f} % "
                          f"(bound 25 %); the signoff verdict was {verdict}.")
         else:
             lines.append(f"signoff reported no kit median for {corner}.")
         lines += ["", f"### {number}.1 Runs per cell", "",
                   "The runs, CPU time and worker memory of each cell are listed below.", "",
-                  "| Cell | Points | Runs | CPU s | CPU s per run | Peak memory (MB) | Grid (slews x loads) |",
-                  "|---|---:|---:|---:|---:|---:|---|"]
+                  "| Cell | Points | Runs | CPU s | CPU s per run | Peak memory (MB) | Grid (slews x loads) "
+                  "| Kit median (%) |",
+                  "|---|---:|---:|---:|---:|---:|---|---:|"]
         results = {}
-        for path in sorted(glob.glob(os.path.join(build_dir, "char", corner, "*.json"))):
+        per_cell = cell_medians(signoff_reports, corner)
+        paths = sorted(glob.glob(os.path.join(build_dir, "char", corner, "*.json")))
+        if cells:
+            paths = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
+        for path in paths:
             result = checks.load_result(path)
             results[result["cell"]] = result
             lines.append(f"| {result['cell']} | {result['points']} | {result['point_runs']} | "
                          f"{result['point_cpu_s']:.1f} | "
                          f"{result['point_cpu_s'] / max(result['point_runs'], 1):.3f} | "
                          f"{result['peak_rss_mb']:.0f} | "
-                         f"{len(result['slews'])} x {len(result['loads'])} |")
+                         f"{len(result['slews'])} x {len(result['loads'])} | "
+                         + (f"{per_cell[result['cell']]:.2f} |" if result["cell"] in per_cell else "none |"))
         lines += ["", "A point is one edge at one grid, midpoint or held-out position; runs count re-runs "
                   "with a longer settling or stop time too. Runs and CPU time are those recorded when each "
                   "point was simulated, also where this build took the point from the cache. The truth-table "
-                  "runs (a few per cell) are not counted. Peak memory is that of this build's worker.", "",
+                  "runs (a few per cell) are not counted. Peak memory is that of this build's worker, which may have "
+                  "been served from the cache; the bench section gives the simulating worker's peak. The kit "
+                  "median per cell is the median of |own - kit| / kit over signoff's reference table "
+                  "(models/reference.CORNER.csv of the signoff run).", "",
                   f"### {number}.2 Worst held-out error per table", "",
                   "Each table is compared with direct runs at four held-out points; the worst point "
                   "against the bound of 5 % or 2 ps, whichever is larger, is listed.", "",
@@ -79,6 +115,17 @@ def characterisation(build_dir, corners, output, command, signoff_report, cells=
         lines.append("")
         if failures:
             lines += ["Held-out check failures:", ""] + [f"- {failure}" for failure in failures] + [""]
+    if bench:
+        with open(bench) as handle:
+            table = [line.split() for line in handle if line.strip()]
+        lines += [f"## {len(corners) + 1}. Budget", "",
+                  "`make bench` characterised one side state of each R cell on the 7x7 kit grid, both "
+                  "edges, with no cache; its output is below.", "",
+                  "| Cell | Side state | Runs | CPU s per run | Worker peak memory (MB) |",
+                  "|---|---|---:|---:|---:|"]
+        for row in table[1:]:
+            lines.append("| " + " | ".join(row) + " |")
+        lines.append("")
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
