@@ -24,6 +24,15 @@ EXTREMES = MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R XOR2xp5_ASAP7_75t_R
 CELLS_ss_0p63v_m55c ?= $(EXTREMES)
 CELLS_ff_0p77v_125c ?= $(EXTREMES)
 
+# the full library: every cell at every corner, outside CI
+ALL_CORNERS = tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c tt_0p70v_125c ff_0p77v_125c ss_0p63v_125c \
+              tt_0p70v_m55c ff_0p77v_m55c ss_0p63v_m55c
+ifeq ($(CORNERS),all)
+override CORNERS := $(ALL_CORNERS)
+$(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) := $(TT_ALL)))
+endif
+$(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(TT_ALL)))
+
 # ABC needs INVx1 and NAND2xp5, which only the typical corner carries.
 MAP_CORNERS ?= tt_0p70v_25c
 FLAVOURS = R L SL

@@ -35,7 +35,36 @@ Step   Command                         Result
 The prepared netlist renames every MOSFET to start with N and drops its W, and nothing else. A
 missing kit name stops the run with an error that names it.
 
-3. Testbench
+3. Corners
+==========
+
+Each corner takes its model card, supply and temperature from one table (wiretrip/kit.py), and
+every written library carries them as its operating conditions. The header and grid of a corner are
+those of the shipped Liberty of the same process.
+
+=================  =======  =======  ========  ==========
+Corner             Model    VDD (V)  Temp (C)  Kit tables
+=================  =======  =======  ========  ==========
+tt_0p70v_25c       7nm_TT   0.70     25        yes
+ff_0p77v_0c        7nm_FF   0.77     0         yes
+ss_0p63v_100c      7nm_SS   0.63     100       yes
+tt_0p70v_125c      7nm_TT   0.70     125       no
+ff_0p77v_125c      7nm_FF   0.77     125       no
+ss_0p63v_125c      7nm_SS   0.63     125       no
+tt_0p70v_m55c      7nm_TT   0.70     -55       no
+ff_0p77v_m55c      7nm_FF   0.77     -55       no
+ss_0p63v_m55c      7nm_SS   0.63     -55       no
+=================  =======  =======  ========  ==========
+
+The shipped tables cover 0 C to 100 C only. Every -55 C and 125 C figure extrapolates the device
+models and has no kit table to be compared with.
+
+CI characterises 22 cells at tt_0p70v_25c (all eight in R, all but FAx1 in L and SL) and BUFx8,
+XOR2xp5 and MAJIxp5 in R at ss_0p63v_m55c and ff_0p77v_125c, judged by signoff/wiretrip.toml and
+signoff/wiretrip_extremes.toml. ``make lib CORNERS=all`` builds all 24 cells at the nine corners for
+signoff/asap7_mission.toml.
+
+4. Testbench
 ============
 
 One template, decks/arc.sp, serves every cell. It is rendered once per cell and corner and sourced
@@ -57,7 +86,7 @@ settling time, and a run whose outputs are not within 1 % of their final rails a
 re-run once with four times the time after the edge. A run that still fails is an error naming the
 cell, input, edge, side state and point. No failed point receives a value.
 
-4. Logic and arcs
+5. Logic and arcs
 =================
 
 The function of every output is read from a truth table of settled power-up runs, one per input
@@ -68,7 +97,7 @@ per input and output pair; each delay entry is the largest over the side states 
 that state's slew. A cell with one input has the default arc only. One run serves every output that
 its edge toggles.
 
-5. Measurement
+6. Measurement
 ==============
 
 Delay runs from the input crossing at input_threshold_pct to the first output crossing at
@@ -78,7 +107,7 @@ Pin capacitance is the charge drawn from the input's source from the start of th
 the run, divided by the supply, with the output at the kit grid's middle load and the input at its
 middle slew, for each edge. ``capacitance`` is the mean of rise and fall.
 
-6. Grid and held-out points
+7. Grid and held-out points
 ===========================
 
 The kit grid (seven slews, seven loads) is simulated for every side state. Then, for each arc and
@@ -93,7 +122,7 @@ directly and compared with the written table. The gate is 5 % or 2 ps, whichever
 worst point of every table (``make check-heldout``). A cell that misses is left out of the merged
 library and must stand on signoff/pending by name.
 
-7. Cache
+8. Cache
 ========
 
 Every point is cached in build/cache/ under a SHA-256 key of the rendered deck (include paths taken
@@ -101,7 +130,7 @@ out), the text of the cell's own subcircuit and its PM\_ subcircuits, the model 
 the point, the thresholds and derate, the measurement version and the ngspice version. A changed
 transistor therefore re-simulates its own cell only.
 
-8. Liberty
+9. Liberty
 ==========
 
 Each file holds the header's thresholds, derate and units, the corner's operating conditions, the
@@ -111,8 +140,8 @@ rise_transition and fall_transition. No normalized_driver_waveform is written, b
 are made with a straight ramp. Leakage and internal power are not written. Pins are written by name,
 timing groups by related pin and then ``when``.
 
-9. Verification
-===============
+10. Verification
+================
 
 The checks below run in ``make test``.
 
@@ -120,11 +149,17 @@ The checks below run in ``make test``.
 Check                      Fails when
 =========================  ====================================================================
 ``pytest``                 a unit test of kit names, header, netlist, measurement, lookup,
-                           logic, cache, writer or the hand-written BUFx8 deck fails
+                           logic, cache or writer fails; the BUFx8 point differs from the
+                           hand-written deck by more than 0.15 ps; INVx1's written pin
+                           capacitance differs from a second simulation by more than 5 %;
+                           FAx1 or MAJIxp5 is not settled to 1 % after power-up at the
+                           largest load (tt_0p70v_25c and ss_0p63v_m55c); or the damaged
+                           INVx1 moves by less than the arc bound
 ``make check-heldout``     a written table misses 5 % or 2 ps at a held-out point
 ``make check-map``         Yosys cannot map the adder onto the written cells, or OpenSTA
                            prints a warning or error timing it
-``signoff run``            SIGNOFF FAIL: liberty, logic, arcs, reference, rebuilt or faults
+``signoff run``            SIGNOFF FAIL of wiretrip.toml or wiretrip_extremes.toml: liberty,
+                           logic, arcs, reference, rebuilt or faults
 ``wiretrip check pending`` an accuracy gate stands on signoff/pending
 =========================  ====================================================================
 

@@ -269,6 +269,14 @@ def cmd_report(args):
     return 0
 
 
+def cmd_report_mission(args):
+    from . import report
+    runs = dict(item.split("=", 1) for item in args.run or [])
+    report.mission(args.build, args.corners, args.output, args.command, args.signoff, runs)
+    print(args.output)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wiretrip")
     parser.add_argument("--build", default="build")
@@ -337,6 +345,14 @@ def main(argv=None):
     sub.add_argument("--cells", nargs="+")
     sub.add_argument("--bench", help="output of wiretrip bench to include")
     sub.set_defaults(func=cmd_report)
+
+    sub = commands.add_parser("report-mission", help="full-library report")
+    sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))
+    sub.add_argument("--output", default="reports/mission-library.md")
+    sub.add_argument("--command", default="make lib CORNERS=all")
+    sub.add_argument("--signoff", default="build/signoff/asap7_mission/report.json")
+    sub.add_argument("--run", nargs="*", help="CORNER=text naming the run of that corner")
+    sub.set_defaults(func=cmd_report_mission)
 
     args = parser.parse_args(argv)
     return args.func(args)

@@ -130,3 +130,50 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output
+
+
+def mission(build_dir, corners, output, command, signoff_report=None, runs=None):
+    """Per-corner summary of the full library; corners not built are listed as such."""
+    medians, verdict = ({}, "not run")
+    if signoff_report and os.path.isfile(signoff_report):
+        medians, verdict = kit_medians(signoff_report)
+    lines = ["# wiretrip mission library", "",
+             f"Made by `{command}` at commit {_commit()} on {datetime.date.today().isoformat()}. "
+             "The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below "
+             "extrapolates the device models and has no kit table to compare with.", "",
+             f"signoff/asap7_mission.toml verdict: {verdict}.", "",
+             "## 1. Corners", "",
+             "Each corner's merged library, the cells left out with their measured error, the worst "
+             "held-out error over all its tables and the kit median are listed below.", "",
+             "| Corner | Cells written | Left out | Worst held-out error | Kit median | Run |",
+             "|---|---:|---|---|---|---|"]
+    for corner in corners:
+        merged = os.path.join(build_dir, "lib", f"wiretrip_{corner}.lib")
+        run = (runs or {}).get(corner, "")
+        if not os.path.isfile(merged):
+            lines.append(f"| {corner} | 0 | not run yet | none | none | {run} |")
+            continue
+        written = liberty_cells(merged)
+        left_out_path = os.path.join(build_dir, "lib", corner, "left_out.json")
+        left = []
+        if os.path.isfile(left_out_path):
+            with open(left_out_path) as handle:
+                left = [f"{item['cell']} ({item['worst']['error_pct']:+.2f} %, {item['worst']['error_ps']:+.2f} ps)"
+                        for item in json.load(handle)]
+        rows, _ = checks.check_heldout(build_dir, corner, cells=written)
+        worst_row = max(rows, key=lambda row: row["ratio"])
+        key = f"kit_median_error_{corner}_plain_pct"
+        median = f"{medians[key]:.2f} %" if key in medians else (
+            "no kit tables" if not kitmod.corner(corner).kit_tables else "signoff not run")
+        lines.append(f"| {corner} | {len(written)} | {'; '.join(left) or 'none'} | "
+                     f"{worst_row['error_pct']:+.2f} % ({worst_row['error_ps']:+.2f} ps, {worst_row['cell']} "
+                     f"{worst_row['kind']}) | {median} | {run} |")
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return output
+
+
+def liberty_cells(path):
+    from . import liberty
+    return liberty.cells_in(path)
