@@ -8,7 +8,7 @@ BUILD   ?= build
 WT       = $(PYTHON) -m wiretrip --build $(BUILD)
 
 # CI sample, slowest cells first so that two workers finish together. FAx1 in
-# L and SL is characterised by hand (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
+# L and SL is characterised outside CI (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
 CORNERS ?= tt_0p70v_25c ss_0p63v_m55c ff_0p77v_125c
 TT_R  = FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R \
         OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R

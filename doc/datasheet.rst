@@ -150,7 +150,7 @@ Check                      Fails when
 =========================  ====================================================================
 ``pytest``                 a unit test of kit names, header, netlist, measurement, lookup,
                            logic, cache or writer fails; the BUFx8 point differs from the
-                           hand-written deck by more than 0.15 ps; INVx1's written pin
+                           standalone reference deck by more than 0.15 ps; INVx1's written pin
                            capacitance differs from a second simulation by more than 5 %;
                            FAx1 or MAJIxp5 is not settled to 1 % after power-up at the
                            largest load (tt_0p70v_25c and ss_0p63v_m55c); or the damaged

@@ -112,7 +112,7 @@ names that part, and the part stands on signoff/pending.
        factor of two at 640 ps.
      - medium
      - report_dcalc with -digits 6; wiretrip/nldm.py extrapolates linearly from the end intervals.
-     - clip_to_edge [[fault]] with tests/test_nldm.py, whose hand value lies past the last index
+     - clip_to_edge [[fault]] with tests/test_nldm.py, whose worked value lies past the last index
        (202 against 124 when clipped). The report_dcalc check waits for path correlation.
    * - DR-15
      - ABC cannot map onto the six mission cells alone ("Could not match both phases of AIG node").

@@ -19,7 +19,7 @@ VDD = 0.7
 
 @pytest.fixture(scope="module")
 def second():
-    deck = os.path.join(CASES, "hand", "invx1_pincap.sp")
+    deck = os.path.join(CASES, "reference", "invx1_pincap.sp")
     run = subprocess.run(["ngspice", "-b", deck], cwd=os.path.dirname(BUILD), capture_output=True,
                          text=True, timeout=300)
     found = dict(re.findall(r"^(qrise|qfall)\s*=\s*(\S+)", run.stdout, re.MULTILINE))

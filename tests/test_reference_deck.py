@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_hand_deck.py  one BUFx8 grid point against a hand-written deck
+# test_reference_deck.py  one BUFx8 grid point against a standalone reference deck
 # ----------------------------------------------------------------------------
 
 import json
@@ -17,12 +17,12 @@ TOLERANCE_PS = 0.15
 RESULT = os.path.join(BUILD, "char", "tt_0p70v_25c", "BUFx8_ASAP7_75t_R.json")
 
 
-def hand_run(edge):
-    deck = os.path.join(CASES, "hand", f"bufx8_{edge}.sp")
+def reference_run(edge):
+    deck = os.path.join(CASES, "reference", f"bufx8_{edge}.sp")
     run = subprocess.run(["ngspice", "-b", deck], cwd=os.path.dirname(BUILD), capture_output=True, text=True, timeout=300)
     found = dict(re.findall(r"^(delay_ps|slew_ps)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
     if run.returncode != 0 or len(found) != 2:
-        raise AssertionError(f"hand deck {deck} did not measure: {run.stdout[-400:]} {run.stderr[-400:]}")
+        raise AssertionError(f"reference deck {deck} did not measure: {run.stdout[-400:]} {run.stderr[-400:]}")
     return float(found["delay_ps"]) * 1e12, float(found["slew_ps"]) * 1e12
 
 
@@ -39,8 +39,8 @@ def tables():
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_bufx8_point_matches_hand_deck(tables, edge):
-    delay, slew = hand_run(edge)
+def test_bufx8_point_matches_reference_deck(tables, edge):
+    delay, slew = reference_run(edge)
     assert tables[f"delay_{edge}"] == pytest.approx(delay, abs=TOLERANCE_PS)
     assert tables[f"slew_{edge}"] == pytest.approx(slew, abs=TOLERANCE_PS)
 

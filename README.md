@@ -4,7 +4,7 @@ wiretrip characterises ASAP7 standard cells with ngspice and writes NLDM Liberty
 correlates chains of those cells timed in OpenSTA with transistor-level runs. This release holds the
 characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FAx1, XOR2xp5, BUFx8,
 INVx1, NAND2xp5) in the R, L and SL flavours at tt_0p70v_25c. CI characterises 22 of the 24; FAx1 in
-L and SL is characterised by hand (section 3) because of its run time. The design is in
+L and SL is characterised outside CI (section 3) because of its run time. The design is in
 doc/datasheet.rst and its review in doc/design_review.rst.
 
 ## 1. Set-up
@@ -47,7 +47,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
 | `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
 
-FAx1 in L and SL is characterised and judged by hand with the same configuration:
+FAx1 in L and SL is characterised and judged outside CI with the same configuration:
 
     make lib CELLS_tt_0p70v_25c="$(make -s print-tt-all)"
     signoff run signoff/wiretrip.toml --only liberty,logic,arcs,reference \
