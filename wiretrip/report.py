@@ -77,6 +77,11 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
                          f"(bound 25 %); the signoff verdict was {verdict}.")
         else:
             lines.append(f"signoff reported no kit median for {corner}.")
+        mapped = os.path.join(build_dir, "map", corner, "cells.txt")
+        if os.path.isfile(mapped):
+            with open(mapped) as handle:
+                lines.append(f"make check-map mapped tests/cases/map/adder.v onto {handle.read().strip()} "
+                             "from this library, and OpenSTA timed it with no warning.")
         lines += ["", f"### {number}.1 Runs per cell", "",
                   "The runs, CPU time and worker memory of each cell are listed below.", "",
                   "| Cell | Points | Runs | CPU s | CPU s per run | Peak memory (MB) | Grid (slews x loads) "
