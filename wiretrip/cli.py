@@ -264,7 +264,7 @@ def cmd_check_pending(args):
 def cmd_report(args):
     from . import report
     report.characterisation(args.build, args.corners, args.output, args.command, args.signoff,
-                            args.cells, args.bench)
+                            args.cells, args.bench, args.commit)
     print(args.output)
     return 0
 
@@ -344,6 +344,7 @@ def main(argv=None):
     sub.add_argument("--signoff", nargs="+", default=["build/signoff/wiretrip/report.json"])
     sub.add_argument("--cells", nargs="+")
     sub.add_argument("--bench", help="output of wiretrip bench to include")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report)
 
     sub = commands.add_parser("report-mission", help="full-library report")

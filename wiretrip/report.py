@@ -54,7 +54,7 @@ def cell_medians(signoff_reports, corner):
     return {cell: 100.0 * statistics.median(values) for cell, values in errors.items()}
 
 
-def characterisation(build_dir, corners, output, command, signoff_reports, cells=None, bench=None):
+def characterisation(build_dir, corners, output, command, signoff_reports, cells=None, bench=None, commit=None):
     medians, verdicts = {}, []
     for path in signoff_reports:
         found, verdict = kit_medians(path)
@@ -62,7 +62,7 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         verdicts.append(f"{verdict} ({os.path.basename(os.path.dirname(path))})")
     verdict = ", ".join(verdicts)
     lines = ["# wiretrip characterisation report", "",
-             f"Made by `{command}` at commit {_commit()} on "
+             f"Made by `{command}` at commit {commit or _commit()} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run.", ""]
     for number, corner in enumerate(corners, start=1):
         rows, failures = checks.check_heldout(build_dir, corner, cells=cells)

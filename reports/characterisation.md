@@ -5,6 +5,7 @@ Made by `JOBS=2 taskset -c 0,1 bash .ci/run (2023 s wall on two cores), then mak
 ## 1. tt_0p70v_25c
 
 signoff's kit median error at tt_0p70v_25c is 2.28 % (bound 25 %); the signoff verdict was PASS (wiretrip), PASS (wiretrip_extremes).
+make check-map mapped tests/cases/map/adder.v onto INVx1_ASAP7_75t_L x3, MAJIxp5_ASAP7_75t_L x3, NAND2xp5_ASAP7_75t_L x1, OAI21xp5_ASAP7_75t_L x1, XOR2xp5_ASAP7_75t_L x8 from this library, and OpenSTA timed it with no warning.
 
 ### 1.1 Runs per cell
 
