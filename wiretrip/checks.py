@@ -7,7 +7,6 @@ import json
 import os
 
 from . import liberty
-from . import nldm
 
 # Bound of the specification for tables against direct runs.
 HELDOUT_PCT = 5.0
@@ -102,9 +101,15 @@ def pending_rows(path="signoff/pending"):
     return rows
 
 
+def result_paths(build_dir, corner):
+    """Characterisation results of a corner; failed.json lists failures, not results."""
+    return sorted(path for path in glob.glob(os.path.join(build_dir, "char", corner, "*.json"))
+                  if os.path.basename(path) != "failed.json")
+
+
 def check_heldout(build_dir, corner, pending_path="signoff/pending", cells=None):
     """Rows for every cell meant for the merged library, and the failures that stop CI."""
-    results = sorted(glob.glob(os.path.join(build_dir, "char", corner, "*.json")))
+    results = result_paths(build_dir, corner)
     if cells:
         wanted = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
         missing = [path for path in wanted if path not in results]

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import glob
 import json
 import multiprocessing
 import os
@@ -48,6 +47,22 @@ def _char_one(task):
         return name, corner, f"{error}\n{traceback.format_exc(limit=3)}", None
 
 
+def _record_failure(build, corner, name, error):
+    """Keep build/char/CORNER/failed.json in step: a failure is listed, a success removes it."""
+    path = os.path.join(build, "char", corner, "failed.json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    failures = {}
+    if os.path.isfile(path):
+        with open(path) as handle:
+            failures = json.load(handle)
+    if error:
+        failures[name] = error.splitlines()[0]
+    else:
+        failures.pop(name, None)
+    with open(path, "w") as handle:
+        json.dump(failures, handle, indent=1)
+
+
 def cmd_char(args):
     kit = _kit()
     pairs = [(args.corner, name) for name in args.cells or []]
@@ -68,6 +83,7 @@ def cmd_char(args):
     failed = []
     with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
         for name, corner, error, summary in pool.imap_unordered(_char_one, tasks):
+            _record_failure(args.build, corner, name, error)
             if error:
                 failed.append(f"{name} {corner}")
                 print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
@@ -169,7 +185,7 @@ def cmd_point(args):
 
 
 def cmd_write(args):
-    paths = sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json")))
+    paths = checks.result_paths(args.build, args.corner)
     if not paths:
         print(f"no results for {args.corner}", file=sys.stderr)
         return 1
@@ -183,7 +199,7 @@ def cmd_write(args):
 def cmd_merge(args):
     """Merge the cells that pass the held-out gate; list the ones left out."""
     keep, left_out = [], []
-    paths = sorted(glob.glob(os.path.join(args.build, "char", args.corner, "*.json")))
+    paths = checks.result_paths(args.build, args.corner)
     if args.cells:
         missing = [name for name in args.cells
                    if os.path.join(args.build, "char", args.corner, f"{name}.json") not in paths]
@@ -272,7 +288,7 @@ def cmd_report(args):
 def cmd_report_mission(args):
     from . import report
     runs = dict(item.split("=", 1) for item in args.run or [])
-    report.mission(args.build, args.corners, args.output, args.command, args.signoff, runs)
+    report.mission(args.build, args.corners, args.output, args.command, args.signoff, runs, args.commit)
     print(args.output)
     return 0
 
@@ -353,6 +369,7 @@ def main(argv=None):
     sub.add_argument("--command", default="make lib CORNERS=all")
     sub.add_argument("--signoff", default="build/signoff/asap7_mission/report.json")
     sub.add_argument("--run", nargs="*", help="CORNER=text naming the run of that corner")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_mission)
 
     args = parser.parse_args(argv)

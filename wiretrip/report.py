@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import datetime
-import glob
 import json
 import os
 import subprocess
@@ -89,7 +88,7 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
                   "|---|---:|---:|---:|---:|---:|---|---:|"]
         results = {}
         per_cell = cell_medians(signoff_reports, corner)
-        paths = sorted(glob.glob(os.path.join(build_dir, "char", corner, "*.json")))
+        paths = checks.result_paths(build_dir, corner)
         if cells:
             paths = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
         for path in paths:
@@ -137,13 +136,13 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
     return output
 
 
-def mission(build_dir, corners, output, command, signoff_report=None, runs=None):
+def mission(build_dir, corners, output, command, signoff_report=None, runs=None, commit=None):
     """Per-corner summary of the full library; corners not built are listed as such."""
     medians, verdict = ({}, "not run")
     if signoff_report and os.path.isfile(signoff_report):
         medians, verdict = kit_medians(signoff_report)
     lines = ["# wiretrip mission library", "",
-             f"Made by `{command}` at commit {_commit()} on {datetime.date.today().isoformat()}. "
+             f"Made by `{command}` at commit {commit or _commit()} on {datetime.date.today().isoformat()}. "
              "The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below "
              "extrapolates the device models and has no kit table to compare with.", "",
              f"signoff/asap7_mission.toml verdict: {verdict}.", "",
@@ -165,6 +164,10 @@ def mission(build_dir, corners, output, command, signoff_report=None, runs=None)
             with open(left_out_path) as handle:
                 left = [f"{item['cell']} ({item['worst']['error_pct']:+.2f} %, {item['worst']['error_ps']:+.2f} ps)"
                         for item in json.load(handle)]
+        failed_path = os.path.join(build_dir, "char", corner, "failed.json")
+        if os.path.isfile(failed_path):
+            with open(failed_path) as handle:
+                left += [f"{name} (no table: {reason})" for name, reason in sorted(json.load(handle).items())]
         rows, _ = checks.check_heldout(build_dir, corner, cells=written)
         worst_row = max(rows, key=lambda row: row["ratio"])
         key = f"kit_median_error_{corner}_plain_pct"
