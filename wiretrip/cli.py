@@ -14,13 +14,17 @@ from . import characterize
 from . import checks
 from . import kit as kitmod
 from . import liberty
+from . import logic
 from . import netlist
 
 
-def _context():
+def _pool(worker, tasks, jobs):
+    """Results of worker over tasks, one fresh process per task."""
     # Workers start from a fresh interpreter, so that none carries the
     # parent's copies of the kit files into its memory figure.
-    return multiprocessing.get_context("spawn")
+    kitmod.clear_cache()
+    with multiprocessing.get_context("spawn").Pool(processes=jobs, maxtasksperchild=1) as pool:
+        yield from pool.imap_unordered(worker, tasks)
 
 
 def _kit():
@@ -77,20 +81,17 @@ def cmd_char(args):
         return 2
     for corner, name in pairs:
         kit.confirm_names([name], kitmod.corner(corner).process)
-    kitmod.clear_cache()
     tasks = [(name, corner, os.path.abspath(args.build)) for corner, name in pairs]
-    context = _context()
     failed = []
-    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
-        for name, corner, error, summary in pool.imap_unordered(_char_one, tasks):
-            _record_failure(args.build, corner, name, error)
-            if error:
-                failed.append(f"{name} {corner}")
-                print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
-            else:
-                print(f"{name} {corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
-                      f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
-                      f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
+    for name, corner, error, summary in _pool(_char_one, tasks, args.jobs):
+        _record_failure(args.build, corner, name, error)
+        if error:
+            failed.append(f"{name} {corner}")
+            print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
+        else:
+            print(f"{name} {corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
+                  f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
+                  f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
     if failed:
         print(f"characterisation failed for {', '.join(sorted(failed))}", file=sys.stderr)
         return 1
@@ -109,7 +110,7 @@ def _powerup_one(task):
         expected, at_edge, settle = run.powerup(levels, load)
         rows = [(out, expected[out], at_edge[out], abs(at_edge[out] - (run.vdd if expected[out] else 0.0)) / run.vdd)
                 for out in table.outputs]
-        return name, None, (load, settle, rows, run.runs)
+        return name, None, (load, settle, rows)
     except Exception as error:
         return name, f"{error}", None
 
@@ -117,22 +118,19 @@ def _powerup_one(task):
 def cmd_powerup(args):
     """Outputs at the edge after power-up, at the largest load, for one input vector."""
     tasks = [(name, args.corner, os.path.abspath(args.build), args.vector) for name in args.cells]
-    context = _context()
-    kitmod.clear_cache()
     status = 0
-    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
-        for name, error, found in pool.imap_unordered(_powerup_one, tasks):
-            if error:
-                print(f"powerup {name} {args.corner}: FAIL: {error}")
-                status = 1
-                continue
-            load, settle, rows, runs = found
-            for out, expected, volts, share in rows:
-                verdict = "pass" if share <= 0.01 else "FAIL"
-                status = status or (0 if share <= 0.01 else 1)
-                print(f"powerup {name} {args.corner} inputs {args.vector} load {load:g}: {out} "
-                      f"{volts * 1000:.2f} mV at the edge (rail {expected}, {100 * share:.3f} % of the supply) "
-                      f"after {settle * 1e12:.0f} ps settling  {verdict}")
+    for name, error, found in _pool(_powerup_one, tasks, args.jobs):
+        if error:
+            print(f"powerup {name} {args.corner}: FAIL: {error}")
+            status = 1
+            continue
+        load, settle, rows = found
+        for out, expected, volts, share in rows:
+            verdict = "pass" if share <= 0.01 else "FAIL"
+            status = status or (0 if share <= 0.01 else 1)
+            print(f"powerup {name} {args.corner} inputs {args.vector} load {load:g}: {out} "
+                  f"{volts * 1000:.2f} mV at the edge (rail {expected}, {100 * share:.3f} % of the supply) "
+                  f"after {settle * 1e12:.0f} ps settling  {verdict}")
     return status
 
 
@@ -141,7 +139,6 @@ def _bench_one(task):
     try:
         run = characterize.Characterizer(name, corner, _kit(), build)
         run.truth_table()
-        from . import logic
         run.arcs = logic.arcs(run.table)
         arc = run.arcs[0]
         state = arc.states[0]
@@ -160,18 +157,15 @@ def _bench_one(task):
 def cmd_bench(args):
     """One side state of each cell on the kit grid, both edges, no cache."""
     tasks = [(name, args.corner, os.path.abspath(args.build)) for name in args.cells]
-    context = _context()
-    kitmod.clear_cache()
     status = 0
     print(f"{'cell':24s} {'state':28s} {'runs':>5s} {'CPU s/run':>10s} {'peak MB':>8s}")
-    with context.Pool(processes=args.jobs, maxtasksperchild=1) as pool:
-        for name, error, found in pool.imap_unordered(_bench_one, tasks):
-            if error:
-                print(f"bench {name}: FAIL: {error}")
-                status = 1
-                continue
-            state, runs, cpu, peak = found
-            print(f"{name:24s} {state:28s} {runs:5d} {cpu / runs:10.3f} {peak:8.0f}")
+    for name, error, found in _pool(_bench_one, tasks, args.jobs):
+        if error:
+            print(f"bench {name}: FAIL: {error}")
+            status = 1
+            continue
+        state, runs, cpu, peak = found
+        print(f"{name:24s} {state:28s} {runs:5d} {cpu / runs:10.3f} {peak:8.0f}")
     return status
 
 
