@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * arc.sp  one cell, one edge, power-up start from zero
 * ------------------------------------------------------------------------------
-.options rshunt=1e10
+${options}
 .include "${model}"
 .include "${netlist}"
 .temp ${temp}

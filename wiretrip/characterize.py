@@ -18,6 +18,7 @@ from . import logic
 from . import measure
 from . import netlist
 from . import nldm
+from . import spice
 from .spice import Session, SpiceError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -29,16 +30,57 @@ ARC_PS = 2.0
 
 # Run control. Times are in seconds.
 RAMP = 50e-12           # supply and held-high inputs, from zero
-MAX_STEP = 2e-12        # a 10 ps step moves an FAx1 slew by 2.1 ps
 PRINT_STEP = 1e-12
 SETTLE_BAND = 0.01      # outputs within 1 % of a rail
 RETRY_FACTOR = 4.0
-PRIOR_RESISTANCE = 45e3  # settling time per farad of load before any run
-FLOOR_RESISTANCE = 10e3  # least settling time per farad once runs have taught one
+FLOOR_RESISTANCE = 10e3  # least time per farad, and the first guess at power-up
+TRUTH_ATTEMPTS = 3
+MARGIN = 1.5             # on a measured time per farad
+OFFSET = 20e-12
 EXTRA_CAP = 1e-15        # stands in for the cell's own output capacitance
 MIN_SETTLE = 40e-12
 MIN_POST = 30e-12
 REFINE_PASSES = 2
+
+
+def settle_time(rate, cap):
+    """Settling time after the power-up ramp at a time per farad and a load."""
+    return max(MIN_SETTLE, MARGIN * rate * cap + OFFSET)
+
+
+def post_time(rate, cap):
+    """Time after the input ramp ends, up to the stop."""
+    return max(MIN_POST, MARGIN * rate * cap + OFFSET)
+
+
+def vector_key(levels):
+    return tuple(sorted(levels.items()))
+
+
+def envelope(tables):
+    """Entry by entry, the largest value over equally shaped state tables."""
+    if not tables:
+        raise CharError("no state table to take the envelope of")
+    shape = (len(tables[0]), len(tables[0][0]))
+    if any((len(table), len(table[0])) != shape for table in tables):
+        raise CharError("state tables differ in shape")
+    return [[max(table[i][j] for table in tables) for j in range(shape[1])] for i in range(shape[0])]
+
+
+def kink_axes(tables):
+    """Axes across which the largest state changes in one 2x2 grid interval.
+
+    tables holds each state's four corner values, [slew][load]. An envelope bends
+    where the largest state changes, so a default table that errs between points
+    is refined only across that axis; where the largest state changes across both
+    axes or across neither, both are refined.
+    """
+    largest = [[max(range(len(tables)), key=lambda k: tables[k][a][b]) for b in (0, 1)] for a in (0, 1)]
+    across_load = any(row[0] != row[1] for row in largest)
+    across_slew = any(largest[0][b] != largest[1][b] for b in (0, 1))
+    if across_load != across_slew:
+        return ("load",) if across_load else ("slew",)
+    return ("slew", "load")
 
 
 class CharError(RuntimeError):
@@ -79,7 +121,7 @@ def render_deck(template_text, cell, corner, model, netlist_path, ports, inputs,
     loads = "\n".join(f"c_{pin.lower()} {pin} 0 {{cl}}" for pin in outputs)
     saves = " ".join([f"v({pin})" for pin in inputs + outputs] + [f"i(v_{pin.lower()})" for pin in inputs])
     return string.Template(template_text).substitute(
-        cell=cell, corner=corner.name, model=model, netlist=netlist_path, temp=f"{corner.temp:g}",
+        options=spice.options_line(), cell=cell, corner=corner.name, model=model, netlist=netlist_path, temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", level_params=params, input_sources="\n".join(sources),
         ports=" ".join(ports), load_caps=loads, saves=saves)
 
@@ -167,10 +209,10 @@ class Characterizer:
             params[f"d_{pin.lower()}"] = 1 if pin == driven else 0
         return params
 
-    def _simulate(self, params, stop):
+    def _simulate(self, params, stop, max_step=None):
         start = time.process_time()
         self.session.alter(params)
-        self.session.tran(PRINT_STEP, stop, MAX_STEP)
+        self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step))
         names = [f"v({pin.lower()})" for pin in self.inputs + self.outputs]
         names += [f"i(v_{pin.lower()})" for pin in self.inputs]
         vectors = self.session.fetch(names)
@@ -182,13 +224,24 @@ class Characterizer:
         outside = np.nonzero((np.abs(v - rail) > SETTLE_BAND * self.vdd) & (t <= before))[0]
         return t[outside[-1]] if outside.size else t[0]
 
+    def _cap(self, load):
+        return load * self.header.cap_scale + EXTRA_CAP
+
     def truth_table(self):
+        """Settled outputs of every input vector after power-up at the largest load.
+
+        The same runs give each vector's settling time per farad. They are always
+        simulated and never cached, so every point's settling time depends on that
+        point alone.
+        """
         table = logic.TruthTable(self.inputs, self.outputs)
-        load = self.loads[0]
+        load = max(self.kit_loads)
+        cap = self._cap(load)
+        self.settle_rate = {}
         for vector in table.vectors():
             levels = dict(zip(self.inputs, vector))
-            settle = 200e-12
-            for attempt in (0, 1):
+            settle = settle_time(FLOOR_RESISTANCE, cap)
+            for attempt in range(TRUTH_ATTEMPTS):
                 stop = RAMP + settle
                 vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), stop)
                 row = {}
@@ -203,16 +256,19 @@ class Characterizer:
                 settle *= RETRY_FACTOR
             else:
                 raise CharError(f"{self.name} {self.corner.name}: inputs {levels} leave an output "
-                                f"off the rails after power-up")
+                                f"off the rails after power-up at {load:g}")
             table.rows[vector] = row
+            needed = max(self._last_outside(vectors["time"], vectors[f"v({out.lower()})"],
+                                            self.vdd if row[out] else 0.0, stop)
+                         for out in self.outputs) - RAMP
+            self.settle_rate[vector_key(levels)] = max(needed / cap, FLOOR_RESISTANCE)
         self.table = table
         return table
 
     def powerup(self, levels, load):
-        """Output voltages at the end of the settling time that a point at this load gets."""
-        cap = load * self.header.cap_scale + EXTRA_CAP
-        settle = max(MIN_SETTLE, 1.5 * PRIOR_RESISTANCE * cap + 20e-12)
+        """Output voltages at the edge time that a point at this load gets."""
         expected = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
+        settle = settle_time(self.settle_rate[vector_key(levels)], self._cap(load))
         for attempt in (0, 1):
             vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), RAMP + settle)
             at_edge = {out: float(vectors[f"v({out.lower()})"][-1]) for out in self.outputs}
@@ -225,27 +281,79 @@ class Characterizer:
     def point_key(self, pin, side, edge, slew, load):
         return (pin, side, edge, round(slew, 6), round(load, 6))
 
+    def calibration_point(self):
+        """Largest slew and load, where the stop time per farad of each state and edge is measured."""
+        return max(self.kit_slews), max(self.kit_loads)
+
+    def _post_rate(self, pin, side, edge, cached):
+        key = (pin, side, edge)
+        if key not in self.post_rate:
+            slew, load = self.calibration_point()
+            if cached:
+                numbers = self.run_point(pin, side, edge, slew, load)
+            else:
+                numbers = self.simulate_point(pin, side, edge, slew, load)
+            self.post_rate[key] = max(numbers["post_needed_s"] / self._cap(load), FLOOR_RESISTANCE)
+        return self.post_rate[key]
+
+    def first_attempt(self, pin, side, edge, slew, load, cached=True):
+        """Parameters and stop time of a point's first run, from that point alone."""
+        if self.table is None:
+            raise CharError(f"{self.name}: the truth-table pass must run before any point")
+        levels, final = self._levels(pin, side, edge)
+        cap = self._cap(load)
+        settle = settle_time(self.settle_rate[vector_key(levels)], cap)
+        if (round(slew, 6), round(load, 6)) == tuple(round(x, 6) for x in self.calibration_point()):
+            # the slower power-up of the two vectors stands in until this run measures it
+            post = post_time(max(self.settle_rate[vector_key(levels)],
+                                 self.settle_rate[vector_key(final)]), cap)
+        else:
+            post = post_time(self._post_rate(pin, side, edge, cached), cap)
+        params = self._params(levels, pin, slew, load, edge, settle)
+        return params, settle, post
+
+    def commands(self, params, settle, post, edge, slew, max_step=None):
+        """ngspice commands of one run: alterparam lines, reset and the tran line."""
+        tfull = self.header.full_swing(slew, edge) * self.header.time_scale
+        stop = RAMP + settle + tfull + post
+        return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step)]
+
+    def cache_key(self, pin, side, edge, slew, load):
+        """Key of a point over the exact commands of its first attempt, with that attempt."""
+        params, settle, post = self.first_attempt(pin, side, edge, slew, load)
+        point = {"pin": pin, "side": side, "edge": edge, "slew": round(slew, 6), "load": round(load, 6),
+                 "commands": self.commands(params, settle, post, edge, slew)}
+        return self.key.key(point), (params, settle, post)
+
     def run_point(self, pin, side, edge, slew, load):
         """Delay and slew of every output that the edge toggles, cached."""
         key = self.point_key(pin, side, edge, slew, load)
         if key in self.results:
             return self.results[key]
-        point = {"pin": pin, "side": side, "edge": edge, "slew": key[3], "load": key[4]}
-        cache_key = self.key.key(point)
+        cache_key, (params, settle, post) = self.cache_key(pin, side, edge, slew, load)
         cached = self.cache.get(cache_key)
         if cached is not None:
             self.results[key] = cached
             return cached
+        numbers = self._measure(pin, side, edge, slew, load, params, settle, post, None)
+        self.cache.put(cache_key, numbers)
+        self.results[key] = numbers
+        return numbers
+
+    def simulate_point(self, pin, side, edge, slew, load, max_step=None):
+        """One point simulated afresh, with the run control that characterisation gives it."""
+        params, settle, post = self.first_attempt(pin, side, edge, slew, load, cached=False)
+        return self._measure(pin, side, edge, slew, load, params, settle, post, max_step)
+
+    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step):
         runs_before, cpu_before = self.runs, self.cpu
         try:
-            numbers = self._run_point(pin, side, edge, slew, load)
+            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step)
         except (SpiceError, measure.MeasureError) as error:
             raise CharError(f"{self.name} {self.corner.name}: input {pin} {edge}, side state "
                             f"{side or '-'}, slew {slew:g}, load {load:g}: {error}") from None
         numbers["runs"] = self.runs - runs_before
         numbers["cpu_s"] = self.cpu - cpu_before
-        self.cache.put(cache_key, numbers)
-        self.results[key] = numbers
         return numbers
 
     def _levels(self, pin, side, edge):
@@ -255,7 +363,7 @@ class Characterizer:
         final[pin] = 1 - levels[pin]
         return levels, final
 
-    def _run_point(self, pin, side, edge, slew, load):
+    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step):
         levels, final = self._levels(pin, side, edge)
         before = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
         after = {out: self.table.value(self.table.vector(final), out) for out in self.outputs}
@@ -263,17 +371,13 @@ class Characterizer:
         if not toggled:
             raise CharError(f"{self.name}: {pin} {edge} with {side} toggles no output")
 
-        cap = load * self.header.cap_scale + EXTRA_CAP
-        vector_key = tuple(sorted(levels.items()))
-        run_key = (pin, side, edge)
-        settle = max(MIN_SETTLE, 1.5 * self.settle_rate.get(vector_key, PRIOR_RESISTANCE) * cap + 20e-12)
-        post = max(MIN_POST, 1.5 * self.post_rate.get(run_key, PRIOR_RESISTANCE) * cap + 20e-12)
         tfull = self.header.full_swing(slew, edge) * self.header.time_scale
         retried = set()
         while True:
             edge_time = RAMP + settle
             stop = edge_time + tfull + post
-            vectors = self._simulate(self._params(levels, pin, slew, load, edge, settle), stop)
+            params["tsettle"] = settle
+            vectors = self._simulate(params, stop, max_step)
             t = vectors["time"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
                 raise SpiceError(f"transient ended at {t[-1]:.4g} s, not {stop:.4g} s")
@@ -300,15 +404,9 @@ class Characterizer:
                 continue
             break
 
-        # time constants learned for the next point
-        needed_settle = max(self._last_outside(t, vectors[f"v({out.lower()})"],
-                                               self.vdd if before[out] else 0.0, edge_time)
-                            for out in self.outputs) - RAMP
-        self.settle_rate[vector_key] = max(needed_settle / cap, FLOOR_RESISTANCE)
-        needed_post = max(self._last_outside(t, vectors[f"v({out.lower()})"],
+        post_needed = max(self._last_outside(t, vectors[f"v({out.lower()})"],
                                              self.vdd if after[out] else 0.0, stop)
                           for out in self.outputs) - edge_time - tfull
-        self.post_rate[run_key] = max(needed_post / cap, FLOOR_RESISTANCE)
 
         vin = vectors[f"v({pin.lower()})"]
         out_numbers = {}
@@ -325,7 +423,8 @@ class Characterizer:
             out_numbers[out] = {"edge": out_edge, "delay": delay / scale, "slew": out_slew / scale}
         charge = measure.charge(t, vectors[f"i(v_{pin.lower()})"], edge_time, t[-1])
         at_edge = {out: float(np.interp(edge_time, t, vectors[f"v({out.lower()})"])) for out in self.outputs}
-        return {"outputs": out_numbers, "charge": charge, "at_edge": at_edge, "settle_s": settle}
+        return {"outputs": out_numbers, "charge": charge, "at_edge": at_edge, "settle_s": settle,
+                "post_s": post, "post_needed_s": post_needed}
 
     # ------------------------------------------------------------- tables
     def _states(self):
@@ -335,6 +434,12 @@ class Characterizer:
             for state in arc.states:
                 pairs[(arc.input, state.key)] = True
         return list(pairs)
+
+    def calibrate(self, pairs=None, cached=True):
+        """Stop time per farad of every state and edge, in a fixed order, before the grid."""
+        for pin, side in pairs or self._states():
+            for edge in ("rise", "fall"):
+                self._post_rate(pin, side, edge, cached)
 
     def run_grid(self, slews, loads, pairs=None):
         for pin, side in pairs or self._states():
@@ -357,26 +462,32 @@ class Characterizer:
         loads = loads or self.loads
         return [[self.value(arc, state, out_edge, kind, s, l) for l in loads] for s in slews]
 
+    def envelope_value(self, arc, out_edge, kind, slew, load):
+        """Default-arc entry at one point: the largest value over the side states."""
+        return envelope([[[self.value(arc, state, out_edge, kind, slew, load)]] for state in arc.states])[0][0]
+
     def default_tables(self, arc, out_edge, slews=None, loads=None):
-        """Largest delay over the states at each point, with that state's slew."""
-        slews = slews or self.slews
-        loads = loads or self.loads
-        delays, slew_values = [], []
-        for s in slews:
-            delay_row, slew_row = [], []
-            for l in loads:
-                candidates = [(self.value(arc, st, out_edge, "delay", s, l),
-                               self.value(arc, st, out_edge, "slew", s, l)) for st in arc.states]
-                worst = max(candidates, key=lambda pair: pair[0])
-                delay_row.append(worst[0])
-                slew_row.append(worst[1])
-            delays.append(delay_row)
-            slew_values.append(slew_row)
-        return delays, slew_values
+        """Envelope of the states, taken for delay and slew separately."""
+        return tuple(envelope([self.state_table(arc, state, out_edge, kind, slews, loads)
+                               for state in arc.states]) for kind in ("delay", "slew"))
 
     # ---------------------------------------------------------- refinement
+    def _midpoint_error(self, lookup, i, j, s_mid, l_mid):
+        corners = [[lookup(s, l) for l in self.loads[j:j + 2]] for s in self.slews[i:i + 2]]
+        guess = nldm.Table(self.slews[i:i + 2], self.loads[j:j + 2], corners).lookup(s_mid, l_mid)
+        return guess, lookup(s_mid, l_mid)
+
+    def _kink_axes(self, arc, out_edge, kind, i, j):
+        return kink_axes([[[self.value(arc, state, out_edge, kind, s, l) for l in self.loads[j:j + 2]]
+                           for s in self.slews[i:i + 2]] for state in arc.states])
+
     def refine(self):
-        """Add grid values where the error between points exceeds half the arc bound."""
+        """Add grid values where the error between points exceeds half the arc bound.
+
+        The slowest state of each arc and edge is checked, and the default table
+        too where the arc has more than one state, so every state of such an arc
+        is simulated at the midpoints.
+        """
         log = []
         for passes in range(REFINE_PASSES):
             add_slews, add_loads = set(), set()
@@ -384,26 +495,34 @@ class Characterizer:
             centre_load = self.loads[len(self.loads) // 2]
             for arc in self.arcs:
                 for out_edge in ("rise", "fall"):
-                    state = max(arc.states, key=lambda st: self.value(arc, st, out_edge, "delay",
-                                                                      centre_slew, centre_load))
-                    in_edge = arc.in_edge(state, out_edge)
+                    slowest = max(arc.states, key=lambda st: self.value(arc, st, out_edge, "delay",
+                                                                        centre_slew, centre_load))
+                    simulated = arc.states if len(arc.states) > 1 else [slowest]
                     for i in range(len(self.slews) - 1):
                         for j in range(len(self.loads) - 1):
                             s_mid = round((self.slews[i] + self.slews[i + 1]) / 2, 6)
                             l_mid = round((self.loads[j] + self.loads[j + 1]) / 2, 6)
-                            self.run_point(arc.input, state.key, in_edge, s_mid, l_mid)
+                            for state in simulated:
+                                self.run_point(arc.input, state.key, arc.in_edge(state, out_edge), s_mid, l_mid)
                             for kind in ("delay", "slew"):
-                                corners = [[self.value(arc, state, out_edge, kind, s, l)
-                                            for l in self.loads[j:j + 2]] for s in self.slews[i:i + 2]]
-                                table = nldm.Table(self.slews[i:i + 2], self.loads[j:j + 2], corners)
-                                guess = table.lookup(s_mid, l_mid)
-                                truth = self.value(arc, state, out_edge, kind, s_mid, l_mid)
-                                if not nldm.within(guess, truth, ARC_PCT / 2, ARC_PS / 2):
-                                    add_slews.add(s_mid)
-                                    add_loads.add(l_mid)
+                                checks = [(slowest.when or "-", None,
+                                           lambda s, l: self.value(arc, slowest, out_edge, kind, s, l))]
+                                if len(arc.states) > 1:
+                                    checks.append(("default", self._kink_axes(arc, out_edge, kind, i, j),
+                                                   lambda s, l: self.envelope_value(arc, out_edge, kind, s, l)))
+                                for table_name, axes, lookup in checks:
+                                    guess, truth = self._midpoint_error(lookup, i, j, s_mid, l_mid)
+                                    if nldm.within(guess, truth, ARC_PCT / 2, ARC_PS / 2):
+                                        continue
+                                    axes = axes or ("slew", "load")
+                                    if "slew" in axes:
+                                        add_slews.add(s_mid)
+                                    if "load" in axes:
+                                        add_loads.add(l_mid)
                                     log.append({"pass": passes + 1, "arc": f"{arc.input}->{arc.output}",
-                                                "edge": out_edge, "kind": kind, "slew": s_mid,
-                                                "load": l_mid, "table": guess, "spice": truth})
+                                                "table": table_name, "edge": out_edge, "kind": kind,
+                                                "slew": s_mid, "load": l_mid, "table_value": guess,
+                                                "spice": truth, "added": list(axes)})
             if not add_slews and not add_loads:
                 break
             self.slews = sorted(set(self.slews) | add_slews)
@@ -444,6 +563,7 @@ class Characterizer:
         self.arcs = logic.arcs(self.table)
         if not self.arcs:
             raise CharError(f"{self.name}: no arc found")
+        self.calibrate()
         self.run_grid(self.slews, self.loads)
         refinement = self.refine()
         points = self.heldout()

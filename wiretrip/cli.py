@@ -4,10 +4,13 @@
 
 import argparse
 import csv
+import datetime
 import json
 import multiprocessing
 import os
+import resource
 import sys
+import time
 import traceback
 
 from . import characterize
@@ -16,6 +19,7 @@ from . import kit as kitmod
 from . import liberty
 from . import logic
 from . import netlist
+from .report import head_commit
 
 
 def _pool(worker, tasks, jobs):
@@ -39,16 +43,35 @@ def cmd_netlist(args):
         print(netlist.prepare(kit, flavour, args.build))
 
 
+def _process_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _char_one(task):
     name, corner, build = task
     try:
         path = characterize.characterize(name, corner, _kit(), build)
         with open(path) as handle:
             result = json.load(handle)
-        return name, corner, None, {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
-                                                                  "cache_hits", "cache_misses")}
+        summary = {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
+                                                "cache_hits", "cache_misses")}
+        return name, corner, None, {**summary, "process_cpu_s": _process_cpu()}
     except Exception as error:
-        return name, corner, f"{error}\n{traceback.format_exc(limit=3)}", None
+        return name, corner, f"{error}\n{traceback.format_exc(limit=3)}", {"process_cpu_s": _process_cpu()}
+
+
+def _record_run(build, record):
+    """Append one characterisation run to build/char/runs.json."""
+    path = os.path.join(build, "char", "runs.json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    runs = []
+    if os.path.isfile(path):
+        with open(path) as handle:
+            runs = json.load(handle)
+    runs.append(record)
+    with open(path, "w") as handle:
+        json.dump(runs, handle, indent=1)
 
 
 def _record_failure(build, corner, name, error):
@@ -83,8 +106,11 @@ def cmd_char(args):
         kit.confirm_names([name], kitmod.corner(corner).process)
     tasks = [(name, corner, os.path.abspath(args.build)) for corner, name in pairs]
     failed = []
+    start = time.time()
+    cpu = 0.0
     for name, corner, error, summary in _pool(_char_one, tasks, args.jobs):
         _record_failure(args.build, corner, name, error)
+        cpu += summary["process_cpu_s"]
         if error:
             failed.append(f"{name} {corner}")
             print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
@@ -92,6 +118,11 @@ def cmd_char(args):
             print(f"{name} {corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
                   f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
                   f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
+    _record_run(args.build, {
+        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": head_commit(),
+        "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
+        "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": args.jobs,
+        "tasks": [f"{corner}:{name}" for corner, name in pairs], "failed": sorted(failed)})
     if failed:
         print(f"characterisation failed for {', '.join(sorted(failed))}", file=sys.stderr)
         return 1
@@ -146,7 +177,7 @@ def _bench_one(task):
         for edge in ("rise", "fall"):
             for load in run.kit_loads:
                 for slew in run.kit_slews:
-                    run._run_point(arc.input, state.key, edge, slew, load)
+                    run.simulate_point(arc.input, state.key, edge, slew, load)
         peak = characterize.peak_memory_mb()
         return name, None, (f"{arc.input}->{arc.output} {state.key}", run.runs - runs_before,
                             run.cpu - cpu_before, peak)
@@ -173,7 +204,8 @@ def cmd_point(args):
     """Delay and slew of one point, simulated afresh, as JSON."""
     run = characterize.Characterizer(args.cell, args.corner, _kit(), args.build)
     run.truth_table()
-    numbers = run._run_point(args.pin, args.side, args.edge, args.slew, args.load)
+    max_step = args.max_step * 1e-12 if args.max_step else None
+    numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
     print(json.dumps(numbers["outputs"]))
     return 0
 
@@ -324,6 +356,7 @@ def main(argv=None):
     sub.add_argument("--edge", choices=("rise", "fall"), required=True)
     sub.add_argument("--slew", type=float, required=True)
     sub.add_argument("--load", type=float, required=True)
+    sub.add_argument("--max-step", type=float, help="maximum time step in ps (default: the deck's own)")
     sub.set_defaults(func=cmd_point)
 
     sub = commands.add_parser("write", help="write one Liberty file per cell")

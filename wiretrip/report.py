@@ -15,7 +15,7 @@ class ReportError(RuntimeError):
     pass
 
 
-def _commit():
+def head_commit():
     try:
         run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
@@ -61,7 +61,7 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         verdicts.append(f"{verdict} ({os.path.basename(os.path.dirname(path))})")
     verdict = ", ".join(verdicts)
     lines = ["# wiretrip characterisation report", "",
-             f"Made by `{command}` at commit {commit or _commit()} on "
+             f"Made by `{command}` at commit {commit or head_commit()} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run.", ""]
     for number, corner in enumerate(corners, start=1):
         rows, failures = checks.check_heldout(build_dir, corner, cells=cells)
@@ -142,7 +142,7 @@ def mission(build_dir, corners, output, command, signoff_report=None, runs=None,
     if signoff_report and os.path.isfile(signoff_report):
         medians, verdict = kit_medians(signoff_report)
     lines = ["# wiretrip mission library", "",
-             f"Made by `{command}` at commit {commit or _commit()} on {datetime.date.today().isoformat()}. "
+             f"Made by `{command}` at commit {commit or head_commit()} on {datetime.date.today().isoformat()}. "
              "The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below "
              "extrapolates the device models and has no kit table to compare with.", "",
              f"signoff/asap7_mission.toml verdict: {verdict}.", "",

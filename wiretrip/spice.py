@@ -14,6 +14,26 @@ class SpiceError(RuntimeError):
     pass
 
 
+# Every deck the project writes takes this options line and this step cap.
+# The integration control is signoff's own; with ngspice's defaults, 5 ps to
+# 10 ps edges stopped with "Timestep too small" at the fast and cold corners.
+OPTIONS = "rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+MAX_STEP = 2e-12        # a 10 ps step moves an FAx1 slew by 2.1 ps
+
+
+def options_line():
+    return f".options {OPTIONS}"
+
+
+def alter_commands(params):
+    """alterparam lines for params, in the order given, then reset."""
+    return [f"alterparam {name}={value:.9g}" for name, value in params.items()] + ["reset"]
+
+
+def tran_command(step, stop, max_step=None):
+    return f"tran {step:.6g} {stop:.9g} 0 {max_step or MAX_STEP:.6g} uic"
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [
         ("v_name", ctypes.c_char_p),
@@ -126,13 +146,12 @@ class Session:
         self.command(f"source {deck_path}")
 
     def alter(self, params):
-        for name, value in params.items():
-            self.command(f"alterparam {name}={value:.9g}")
-        self.command("reset")
+        for line in alter_commands(params):
+            self.command(line)
 
-    def tran(self, step, stop, max_step):
+    def tran(self, line):
         self._lines.clear()
-        self.command(f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g} uic")
+        self.command(line)
         plot = self.current_plot()
         if not plot.startswith("tran"):
             raise SpiceError(f"tran left plot {plot}")
