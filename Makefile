@@ -48,12 +48,19 @@ all: lib check-map
 netlist:
 	$(WT) netlist --flavours $(FLAVOURS)
 
-# one pool for every corner, so that no worker idles between corners
-TASKS = $(foreach c,$(CORNERS),$(foreach n,$(CELLS_$(c)),$(c):$(n)))
+# one pool for every corner, so that no worker idles between corners; FAx1
+# of every corner goes first, because it takes the longest
+SLOW  = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL FAx1_ASAP7_75t_R
+TASKS = $(foreach c,$(CORNERS),$(foreach n,$(filter $(SLOW),$(CELLS_$(c))),$(c):$(n))) \
+        $(foreach c,$(CORNERS),$(foreach n,$(filter-out $(SLOW),$(CELLS_$(c))),$(c):$(n)))
 
+# A cell that fails is left out of its corner's library and the target fails
+# after every corner is written.
 lib: netlist
-	$(WT) char --tasks $(TASKS) -j $(JOBS)
-	$(foreach c,$(CORNERS),$(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) && ) true
+	@status=0; \
+	$(WT) char --tasks $(TASKS) -j $(JOBS) || status=$$?; \
+	$(foreach c,$(CORNERS),$(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) || status=1; ) \
+	exit $$status
 
 # ---------------------------------------------------------------- own checks
 unit:

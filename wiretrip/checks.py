@@ -107,6 +107,21 @@ def result_paths(build_dir, corner):
                   if os.path.basename(path) != "failed.json")
 
 
+def failures(build_dir, corner):
+    """Cells whose characterisation failed in the last run that took them, with the reason."""
+    path = os.path.join(build_dir, "char", corner, "failed.json")
+    if not os.path.isfile(path):
+        return {}
+    try:
+        with open(path) as handle:
+            found = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    if not isinstance(found, dict):
+        raise CheckError(f"{path} is not a table of cells")
+    return found
+
+
 def check_heldout(build_dir, corner, pending_path="signoff/pending", cells=None):
     """Rows for every cell meant for the merged library, and the failures that stop CI."""
     results = result_paths(build_dir, corner)

@@ -225,14 +225,21 @@ def cmd_write(args):
 def cmd_merge(args):
     """Merge the cells that pass the held-out gate; list the ones left out."""
     keep, left_out = [], []
-    paths = checks.result_paths(args.build, args.corner)
+    failures = checks.failures(args.build, args.corner)
+    for name, reason in sorted(failures.items()):
+        if not args.cells or name in args.cells:
+            left_out.append({"cell": name, "no_table": reason})
+            print(f"left out {name}: no table ({reason})")
+    paths = [path for path in checks.result_paths(args.build, args.corner)
+             if os.path.basename(path)[:-len(".json")] not in failures]
     if args.cells:
-        missing = [name for name in args.cells
+        wanted = [name for name in sorted(args.cells) if name not in failures]
+        missing = [name for name in wanted
                    if os.path.join(args.build, "char", args.corner, f"{name}.json") not in paths]
         if missing:
             print(f"no results for {', '.join(missing)}", file=sys.stderr)
             return 1
-        paths = [os.path.join(args.build, "char", args.corner, f"{name}.json") for name in sorted(args.cells)]
+        paths = [os.path.join(args.build, "char", args.corner, f"{name}.json") for name in wanted]
     for path in paths:
         result = checks.load_result(path)
         library = os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib")
