@@ -40,7 +40,8 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map signoff pending report bench print-tt-all clean
+.PHONY: all lib netlist test unit check-heldout check-map signoff pending report mission-signoff bench \
+        print-tt-all clean
 
 all: lib check-map
 
@@ -86,9 +87,28 @@ pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 	$(WT) check pending
 
+# REPORT_COMMAND names the run that made the build; OUTSIDE_BUILD, when set,
+# adds the section on FAx1 in L and SL from a full-library build.
+REPORT_COMMAND ?= make
+BENCH_BEFORE   ?= d6339d3=reports/bench/bench-d6339d3.txt
+BENCH          ?= reports/bench/bench.txt
+OUTSIDE_BUILD  ?=
 report:
-	$(WT) report --corners $(CORNERS) \
-	  --signoff $(BUILD)/signoff/wiretrip/report.json $(BUILD)/signoff/wiretrip_extremes/report.json
+	$(WT) report --corners $(CORNERS) --command "$(REPORT_COMMAND)" \
+	  --signoff $(BUILD)/signoff/wiretrip/report.json $(BUILD)/signoff/wiretrip_extremes/report.json \
+	  --bench $(BENCH) --bench-before $(BENCH_BEFORE) \
+	  $(if $(OUTSIDE_BUILD),--outside-build $(OUTSIDE_BUILD) --outside-cells FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL \
+	    --outside-signoff $(OUTSIDE_BUILD)/signoff/asap7_mission/report.json)
+
+# ---------------------------------------------------------------- full library
+# signoff's verdict is recorded in the report whatever it is, and the target
+# fails after the report is written when signoff failed.
+mission-signoff:
+	signoff run signoff/asap7_mission.toml --only logic
+	cp $(BUILD)/signoff/asap7_mission/report.json $(BUILD)/signoff/asap7_mission_logic.json
+	@status=0; signoff run signoff/asap7_mission.toml || status=$$?; \
+	$(WT) report-mission --command "make mission-signoff" \
+	  --logic-signoff $(BUILD)/signoff/asap7_mission_logic.json; exit $$status
 
 bench: netlist
 	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)

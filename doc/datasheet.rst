@@ -74,17 +74,33 @@ set with ``alterparam`` and ``reset`` and each runs one ``tran`` with ``uic`` an
 No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
 the cell settles, and then the driven input makes one straight edge whose full swing is
 slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of the table's load.
-The deck sets ``rshunt=1e10``, as the signoff configuration does, so both simulate one circuit.
 FAx1 has two outputs, and both carry the table's load in every run, because that is how signoff's
 arcs bench and the shipped tables load it. No arc from CON to SN is written, since OpenSTA ignores
 timing groups from an output.
 
-Settling and stop times are learned from the runs already made: each is a multiple of a time
-constant per farad of load, measured as the time the outputs took to enter the 1 % band. A run whose
-outputs are not within 1 % of their rails before the edge is re-run once with four times the
-settling time, and a run whose outputs are not within 1 % of their final rails at the stop time is
-re-run once with four times the time after the edge. A run that still fails is an error naming the
-cell, input, edge, side state and point. No failed point receives a value.
+The options line and the maximum step are kept in wiretrip/spice.py and used by every deck that
+the project writes. The line is shown below.
+
+::
+
+    .options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+The integration options are those of signoff's own benches, and ``rshunt`` is the shunt that the
+signoff configurations set, so that both simulate one circuit with one method. With ngspice's
+defaults, 5 ps to 10 ps edges at the fast and cold corners stopped with "Timestep too small".
+
+The settling and stop times of a point depend on that point alone. The truth-table pass (section 5)
+runs every input vector at the largest load and measures the time its outputs take to enter the 1 %
+band after power-up. That time per farad, never below 10 kOhm, gives every point of the vector a
+settling time of 1.5 x rate x (load + 1 fF) + 20 ps. Before the grid, one run per input, side state
+and edge at the largest slew and load measures the time per farad that the outputs take to settle
+after the input ramp ends, and that rate sets the stop time of every other point of the state and
+edge in the same way. These calibration runs take their first stop time from the power-up rate of
+the two vectors. A run whose outputs are not within 1 % of their rails before the edge is re-run
+once with four times the settling time, and a run whose outputs are not within 1 % of their final
+rails at the stop time is re-run once with four times the time after the edge. A run that still
+fails is an error naming the cell, input, edge, side state and point. No failed point receives a
+value.
 
 5. Logic and arcs
 =================
@@ -93,8 +109,9 @@ The function of every output is read from a truth table of settled power-up runs
 vector, and compared with the shipped function string; a disagreement stops the run. For each
 output and input, every assignment of the other inputs under which the input toggles the output is a
 side state, written as a timing group with its ``when``. One default arc without ``when`` is written
-per input and output pair; each delay entry is the largest over the side states and the slew entry is
-that state's slew. A cell with one input has the default arc only. One run serves every output that
+per input and output pair. Each of its entries is the largest value of that table over the side
+states at that point, taken for delay and for slew separately, so the default bounds every state. A
+cell with one input has the default arc only. One run serves every output that
 its edge toggles.
 
 6. Measurement
@@ -112,9 +129,13 @@ middle slew, for each edge. ``capacitance`` is the mean of rise and fall.
 
 The kit grid (seven slews, seven loads) is simulated for every side state. Then, for each arc and
 output edge, the side state slowest at the grid centre is simulated at the arithmetic midpoint of
-every interval and compared with bilinear interpolation. Where delay or slew errs by more than half
-of the arc bound (2.5 % or 1 ps), the midpoint slew and load values are added to the cell's grid and
-the new rows and columns are simulated for every side state. The pass runs at most twice.
+every interval and compared with bilinear interpolation. Where an arc has more than one side state,
+every state is simulated at the midpoints and the default table is checked there too, because its
+envelope bends where the largest state changes. Where delay or slew errs by more than half of the
+arc bound (2.5 % or 1 ps), the midpoint values are added to the cell's grid and the new rows and
+columns are simulated for every side state. A default table that errs is refined only across the
+axis on which its largest state changes within the interval, or across both where it changes on
+both or on neither. The pass runs at most twice.
 
 Four held-out points per table lie at 0.3 and 0.7 of the log intervals of the kit grid: in the
 first interval of both axes, in the last of both, and in two middle intervals. They are simulated
@@ -127,8 +148,12 @@ library and must stand on signoff/pending by name.
 
 Every point is cached in build/cache/ under a SHA-256 key of the rendered deck (include paths taken
 out), the text of the cell's own subcircuit and its PM\_ subcircuits, the model card and OSDI bytes,
-the point, the thresholds and derate, the measurement version and the ngspice version. A changed
-transistor therefore re-simulates its own cell only.
+the thresholds and derate, the measurement version, the ngspice version and the point. The point's
+part holds the exact ``alterparam`` values of its first attempt, settling time included, and its
+``tran`` line with the print step, stop time and maximum step. A changed transistor therefore
+re-simulates its own cell only, and a change of run control misses every key that it touches.
+Because a point's run control depends on the point alone, a build that takes part of its points
+from the cache writes the same tables as a fresh one.
 
 9. Liberty
 ==========
@@ -145,23 +170,28 @@ timing groups by related pin and then ``when``.
 
 The checks below run in ``make test``.
 
-=========================  ====================================================================
-Check                      Fails when
-=========================  ====================================================================
-``pytest``                 a unit test of kit names, header, netlist, measurement, lookup,
-                           logic, cache or writer fails; the BUFx8 point differs from the
-                           standalone reference deck by more than 0.15 ps; INVx1's written pin
-                           capacitance differs from a second simulation by more than 5 %;
-                           FAx1 or MAJIxp5 is not settled to 1 % after power-up at the
-                           largest load (tt_0p70v_25c and ss_0p63v_m55c); or the damaged
-                           INVx1 moves by less than the arc bound
-``make check-heldout``     a written table misses 5 % or 2 ps at a held-out point
-``make check-map``         Yosys cannot map the adder onto the written cells, or OpenSTA
-                           prints a warning or error timing it
-``signoff run``            SIGNOFF FAIL of wiretrip.toml or wiretrip_extremes.toml: liberty,
-                           logic, arcs, reference, rebuilt or faults
-``wiretrip check pending`` an accuracy gate stands on signoff/pending
-=========================  ====================================================================
+============================  ====================================================================
+Check                         Fails when
+============================  ====================================================================
+``pytest``                    a unit test of kit names, header, netlist, measurement, lookup,
+                              logic, cache, run control, envelope or writer fails; the BUFx8
+                              point differs from the standalone reference deck by more than
+                              0.15 ps; INVx1's written pin capacitance differs from a second
+                              simulation by more than 5 %; FAx1 or MAJIxp5 is not settled to 1 %
+                              after power-up at the largest load (tt_0p70v_25c and
+                              ss_0p63v_m55c); the damaged INVx1 moves by less than the arc
+                              bound; XOR2xp5 R at ff_0p77v_125c gives other tables with half of
+                              its cache entries deleted; one of four fast-edge points fails to
+                              simulate or differs by more than 0.25 ps of delay from a 0.5 ps
+                              step run; or one of four off-grid default-arc slews misses the
+                              written table by more than 5 % or 2 ps without a pending row
+``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
+``make check-map``            Yosys cannot map the adder onto the written cells, or OpenSTA
+                              prints a warning or error timing it
+``signoff run``               SIGNOFF FAIL of wiretrip.toml or wiretrip_extremes.toml: liberty,
+                              logic, arcs, reference, rebuilt or faults
+``wiretrip check pending``    an accuracy gate stands on signoff/pending
+============================  ====================================================================
 
 Three faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
 in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90

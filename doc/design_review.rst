@@ -123,8 +123,9 @@ names that part, and the part stands on signoff/pending.
      - A fixed 350 ps settling time left FAx1 SN at 24 mV before the edge at 15 fF; FAx1 needs up to
        2.0 ns at tt_0p70v_25c and 2.6 ns at ss_0p63v_m55c with 46.08 fF.
      - high
-     - The settling time is a time constant per farad times the load, learned from earlier runs of the
-       same input vector; an unsettled run is re-run once with four times the settling time.
+     - The settling time is a time constant per farad times the load, measured for each input vector
+       by its truth-table run at the largest load (DR-21); an unsettled run is re-run once with four
+       times the settling time.
      - tests/test_powerup.py: FAx1 R and MAJIxp5 R with inputs 000 at the largest load index, at
        tt_0p70v_25c and ss_0p63v_m55c, every output within 1 % of its rail before the edge.
    * - DR-17
@@ -187,3 +188,73 @@ A second reading of the plan gave the three cases below. Each held for the plan 
        marked in range is not judged, unless a pending row names its left-out cell, and always when
        none is judged.
      - Not built yet: the rule stands in the plan:correlation row of signoff/pending.
+
+3. Review after the first landing
+=================================
+
+The characteriser was read again after it landed, together with a random off-grid draw that the
+project does not hold and probes of OpenSTA. The findings that concern characterisation are kept
+below; DR-23 to DR-25 and DR-29 belong to the resolver, the chains and the audit, and are kept with
+those parts. The figures in the last column come from runs of this project's tests on the build of
+the change that made the fix (f01ad42), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - With ngspice's default truncation control, 5 ps to 10 ps input edges stopped with "Timestep
+       too small" at the fast and cold corners, and 12 cell-corners of the full run had no table
+       (FAx1 R at tt_0p70v_m55c, input B rise with A=1 and CI=1, 6.16 ps, 0.886 fF, among them).
+     - high
+     - The deck takes signoff's own integration options besides the shunt,
+       ``.options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, with the 2 ps
+       maximum step kept, and the whole library is rebuilt.
+     - tests/test_timestep_points.py simulates four points that failed (FAx1 R at tt_0p70v_m55c,
+       FAx1 L and AOI22xp5 L at ff_0p77v_m55c, XOR2xp5 L at ff_0p77v_0c); each delay lies within
+       0.011 ps of a run at a 0.5 ps step (bound 0.25 ps). The full run of reports/mission-library.md.
+   * - DR-21
+     - Settling and stop times were learned from the runs made before a point, and cached points
+       taught nothing, so AOI22xp5 L at ff_0p77v_0c failed in a first run and passed from the cache.
+     - medium
+     - Settling rates per input vector come from the truth-table pass at the largest load, which is
+       always simulated; stop rates per input, side state and edge come from one run at the largest
+       slew and load, made before the grid in a fixed order.
+     - tests/test_point_only.py characterises XOR2xp5 R at ff_0p77v_125c fresh, deletes every other
+       cache entry in name order, runs it again, and finds the same grid, tables, held-out values,
+       pin capacitances and refinement log.
+   * - DR-22
+     - The default slew was the slew of the slowest-delay state, so it jumped where that state
+       changed. Four XOR2xp5 default slews missed at off-grid points, the worst
+       XOR2xp5_ASAP7_75t_SL A to Y fall_transition at 12.64 ps and 4.024 fF, tt_0p70v_25c (+40.4 %).
+     - high
+     - Each default entry is the largest value over the states at that point, for delay and slew
+       separately. Every state of a multi-state arc is simulated at the grid midpoints and the
+       default table is checked there, refined across the axis where its largest state changes.
+     - tests/test_run_control.py checks the envelope on two state tables whose delays cross, in
+       both orders. tests/test_draw_points.py runs every state at the four draw points against the
+       rebuilt tables: +0.15 %, -0.01 %, -0.21 % and +0.03 % against the largest state's slew. The
+       three committed samples were regenerated.
+   * - DR-27
+     - The cache key left out run control, so a change of maximum step, print step or settling time
+       on a warm cache would hit every key and show no movement.
+     - medium
+     - The key of a point covers the exact ``alterparam`` values (settling time included) and the
+       ``tran`` line of its first attempt.
+     - tests/test_run_control.py: a change of maximum step, of the settling rates or of the margin
+       on them misses every key of XOR2xp5 R, a change of one vector's rate misses only that
+       vector's keys, and keys do not depend on the order they are made in.
+   * - DR-28
+     - Chain and re-run decks would keep ngspice's defaults, so CI would compare tables made with
+       gear against chains run with the trapezoidal rule.
+     - medium
+     - One options line and one maximum step in wiretrip/spice.py, used by decks/arc.sp and by every
+       later deck.
+     - tests/test_run_control.py finds the line in decks/arc.sp as rendered and the 2 ps step in the
+       ``tran`` line. The chain and re-run decks are not built yet (plan:correlation, plan:audit),
+       and their tests come with them.

@@ -111,3 +111,17 @@ def test_pending_row_without_reason_fails(tmp_path):
         checks.pending_rows(str(path))
     with pytest.raises(checks.CheckError):
         checks.pending_rows(str(tmp_path / "absent"))
+
+
+def test_failure_record_read_and_garbled(tmp_path):
+    assert checks.failures(str(tmp_path), "tt_0p70v_25c") == {}
+    folder = tmp_path / "char" / "tt_0p70v_25c"
+    folder.mkdir(parents=True)
+    (folder / "failed.json").write_text('{"FAx1_ASAP7_75t_L": "Timestep too small"}')
+    assert checks.failures(str(tmp_path), "tt_0p70v_25c") == {"FAx1_ASAP7_75t_L": "Timestep too small"}
+    (folder / "failed.json").write_text('{"FAx1_ASAP7_75t_L": ')
+    with pytest.raises(checks.CheckError):
+        checks.failures(str(tmp_path), "tt_0p70v_25c")
+    (folder / "failed.json").write_text('["FAx1_ASAP7_75t_L"]')
+    with pytest.raises(checks.CheckError):
+        checks.failures(str(tmp_path), "tt_0p70v_25c")

@@ -19,7 +19,7 @@ from . import kit as kitmod
 from . import liberty
 from . import logic
 from . import netlist
-from .report import head_commit
+from . import report
 
 
 def _pool(worker, tasks, jobs):
@@ -119,7 +119,7 @@ def cmd_char(args):
                   f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
                   f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
     _record_run(args.build, {
-        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": head_commit(),
+        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": report.head_commit(),
         "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
         "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": args.jobs,
         "tasks": [f"{corner}:{name}" for corner, name in pairs], "failed": sorted(failed)})
@@ -311,17 +311,24 @@ def cmd_check_pending(args):
 
 
 def cmd_report(args):
-    from . import report
+    outside = None
+    if args.outside_cells:
+        if not (args.outside_build and args.outside_signoff):
+            print("--outside-cells needs --outside-build and --outside-signoff", file=sys.stderr)
+            return 2
+        outside = {"build": args.outside_build, "cells": args.outside_cells, "corner": args.outside_corner,
+                   "signoff": args.outside_signoff, "command": args.outside_command,
+                   "signoff_command": args.outside_signoff_command}
+    bench_before = tuple(args.bench_before.split("=", 1)) if args.bench_before else None
     report.characterisation(args.build, args.corners, args.output, args.command, args.signoff,
-                            args.cells, args.bench, args.commit)
+                            args.cells, args.bench, args.commit, bench_before, outside)
     print(args.output)
     return 0
 
 
 def cmd_report_mission(args):
-    from . import report
-    runs = dict(item.split("=", 1) for item in args.run or [])
-    report.mission(args.build, args.corners, args.output, args.command, args.signoff, runs, args.commit)
+    report.mission(args.build, args.corners, args.output, args.command, args.signoff, args.logic_signoff,
+                   args.commit)
     print(args.output)
     return 0
 
@@ -394,15 +401,22 @@ def main(argv=None):
     sub.add_argument("--signoff", nargs="+", default=["build/signoff/wiretrip/report.json"])
     sub.add_argument("--cells", nargs="+")
     sub.add_argument("--bench", help="output of wiretrip bench to include")
+    sub.add_argument("--bench-before", help="COMMIT=FILE, bench output of an earlier setting")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.add_argument("--outside-build", help="build folder of the cells characterised outside CI")
+    sub.add_argument("--outside-cells", nargs="+")
+    sub.add_argument("--outside-corner", default="tt_0p70v_25c")
+    sub.add_argument("--outside-signoff", help="signoff report.json that judged the outside build")
+    sub.add_argument("--outside-command", default="make lib CORNERS=all")
+    sub.add_argument("--outside-signoff-command", default="signoff run signoff/asap7_mission.toml")
     sub.set_defaults(func=cmd_report)
 
     sub = commands.add_parser("report-mission", help="full-library report")
     sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))
     sub.add_argument("--output", default="reports/mission-library.md")
-    sub.add_argument("--command", default="make lib CORNERS=all")
+    sub.add_argument("--command", default="make report-mission")
     sub.add_argument("--signoff", default="build/signoff/asap7_mission/report.json")
-    sub.add_argument("--run", nargs="*", help="CORNER=text naming the run of that corner")
+    sub.add_argument("--logic-signoff", help="report.json of the --only logic run")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_mission)
 

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
-# report.py  characterisation report in markdown
+# report.py  characterisation and mission-library reports
 # ----------------------------------------------------------------------------
 
+import csv
 import datetime
 import json
 import os
+import re
+import statistics
 import subprocess
 
 from . import checks
@@ -13,6 +16,15 @@ from . import kit as kitmod
 
 class ReportError(RuntimeError):
     pass
+
+
+NOTE_POINTS = (
+    "A point is one edge at one grid, midpoint or held-out position; runs count re-runs with a longer "
+    "settling or stop time too. Runs and CPU time are those recorded when each point was simulated, also "
+    "where this build took the point from the cache. The truth-table runs (one per input vector) are not "
+    "counted. Peak memory is that of this build's worker, which may have been served from the cache. The "
+    "kit median per cell is the median of |own - kit| / kit over signoff's reference table "
+    "(models/reference.CORNER.csv of the signoff run).")
 
 
 def head_commit():
@@ -26,20 +38,27 @@ def head_commit():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def kit_medians(signoff_report):
-    if not os.path.isfile(signoff_report):
-        raise ReportError(f"signoff report missing: {signoff_report}")
-    with open(signoff_report) as handle:
+# ------------------------------------------------------------------ reading
+def load_signoff(path):
+    if not os.path.isfile(path):
+        raise ReportError(f"signoff report missing: {path}")
+    with open(path) as handle:
         report = json.load(handle)
+    for key in ("verdict", "checks"):
+        if key not in report:
+            raise ReportError(f"{path} has no {key}")
+    return report
+
+
+def kit_medians(signoff_report):
+    report = load_signoff(signoff_report)
     figures = report.get("figures") or {}
     return {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}, \
-        report.get("verdict")
+        report["verdict"]
 
 
 def cell_medians(signoff_reports, corner):
     """Median kit error per cell from signoff's reference table, where one was written."""
-    import csv
-    import statistics
     errors = {}
     for path in signoff_reports:
         table = os.path.join(os.path.dirname(path), "models", f"reference.{corner}.csv")
@@ -53,7 +72,104 @@ def cell_medians(signoff_reports, corner):
     return {cell: 100.0 * statistics.median(values) for cell, values in errors.items()}
 
 
-def characterisation(build_dir, corners, output, command, signoff_reports, cells=None, bench=None, commit=None):
+def run_records(build_dir):
+    path = os.path.join(build_dir, "char", "runs.json")
+    if not os.path.isfile(path):
+        raise ReportError(f"run record missing: {path}")
+    with open(path) as handle:
+        runs = json.load(handle)
+    for run in runs:
+        for key in ("command", "commit", "start", "wall_s", "cpu_s", "jobs", "tasks", "failed"):
+            if key not in run:
+                raise ReportError(f"{path}: a run has no {key}")
+    return runs
+
+
+def left_out(build_dir, corner):
+    """Cells of a corner left out of its library, each with its measured error or failure."""
+    path = os.path.join(build_dir, "lib", corner, "left_out.json")
+    if not os.path.isfile(path):
+        return []
+    with open(path) as handle:
+        entries = json.load(handle)
+    found = []
+    for item in entries:
+        if "no_table" in item:
+            found.append(f"{item['cell']} (no table: {item['no_table']})")
+        else:
+            worst = item["worst"]
+            found.append(f"{item['cell']} ({item['tables_missed']} tables miss, worst {worst['error_pct']:+.2f} % "
+                         f"({worst['error_ps']:+.2f} ps) in {worst['kind']} {worst['related_pin']}->{worst['pin']} "
+                         f"{worst['when'] or 'default'})")
+    return found
+
+
+def parse_bench(path):
+    """Rows of `wiretrip bench` output: cell, state, runs, CPU s per run, peak MB."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"(\S+)\s+(\S+ \S+)\s+(\d+)\s+([\d.]+)\s+(\d+)\s*", line)
+            if match:
+                rows.append(match.groups())
+    if not rows:
+        raise ReportError(f"no bench rows in {path}")
+    return rows
+
+
+# ------------------------------------------------------------------ sections
+def extrapolation_note(corner):
+    found = kitmod.corner(corner)
+    return (f"The shipped tables cover 0 C to 100 C only. Every figure at {corner} ({found.temp:g} C) "
+            "extrapolates the device models, and no kit table exists to compare with.")
+
+
+def cell_sections(build_dir, corner, cells, signoff_reports, number):
+    """Runs per cell and worst held-out error per table, with the held-out failures."""
+    rows, failures = checks.check_heldout(build_dir, corner, cells=cells)
+    per_cell = cell_medians(signoff_reports, corner)
+    lines = [f"### {number}.1 Runs per cell", "",
+             "The runs, CPU time and worker memory of each cell are listed below.", "",
+             "| Cell | Points | Runs | CPU s | CPU s per run | Peak memory (MB) | Grid (slews x loads) "
+             "| Kit median (%) |",
+             "|---|---:|---:|---:|---:|---:|---|---:|"]
+    paths = checks.result_paths(build_dir, corner)
+    if cells:
+        paths = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
+    for path in paths:
+        result = checks.load_result(path)
+        lines.append(f"| {result['cell']} | {result['points']} | {result['point_runs']} | "
+                     f"{result['point_cpu_s']:.1f} | "
+                     f"{result['point_cpu_s'] / max(result['point_runs'], 1):.3f} | "
+                     f"{result['peak_rss_mb']:.0f} | "
+                     f"{len(result['slews'])} x {len(result['loads'])} | "
+                     + (f"{per_cell[result['cell']]:.2f} |" if result["cell"] in per_cell else "none |"))
+    lines += ["", NOTE_POINTS, "",
+              f"### {number}.2 Worst held-out error per table", "",
+              "Each table is compared with direct runs at four held-out points; the worst point "
+              "against the bound of 5 % or 2 ps, whichever is larger, is listed.", "",
+              "| Cell | Table | From | When | Slew | Load | Error (%) | Error (ps) | Result |",
+              "|---|---|---|---|---:|---:|---:|---:|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['kind']} | {row['related_pin']} | {row['when'] or 'default'} | "
+                     f"{row['slew']:g} | {row['load']:g} | {row['error_pct']:+.2f} | "
+                     f"{row['error_ps']:+.2f} | {'pass' if row['pass'] else 'miss'} |")
+    lines.append("")
+    if failures:
+        lines += ["Held-out check failures:", ""] + [f"- {failure}" for failure in failures] + [""]
+    return lines
+
+
+def bench_table(path):
+    lines = ["| Cell | Side state | Runs | CPU s per run | Worker peak memory (MB) |",
+             "|---|---|---:|---:|---:|"]
+    lines += ["| " + " | ".join(row) + " |" for row in parse_bench(path)]
+    return lines + [""]
+
+
+def characterisation(build_dir, corners, output, command, signoff_reports, cells=None, bench=None, commit=None,
+                     bench_before=None, outside=None):
+    """outside names a build outside CI and the cells of it that get a section of their own."""
     medians, verdicts = {}, []
     for path in signoff_reports:
         found, verdict = kit_medians(path)
@@ -62,15 +178,14 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
     verdict = ", ".join(verdicts)
     lines = ["# wiretrip characterisation report", "",
              f"Made by `{command}` at commit {commit or head_commit()} on "
-             f"{datetime.date.today().isoformat()}. Every figure below comes from that run.", ""]
+             f"{datetime.date.today().isoformat()}. Every figure below comes from that run, except where "
+             "a section names another.", ""]
+    number = 0
     for number, corner in enumerate(corners, start=1):
-        rows, failures = checks.check_heldout(build_dir, corner, cells=cells)
         lines += [f"## {number}. {corner}", ""]
         key = f"kit_median_error_{corner}_plain_pct"
         if not kitmod.corner(corner).kit_tables:
-            lines.append(f"The shipped tables cover 0 C to 100 C only. Every figure at {corner} "
-                         f"({kitmod.corner(corner).temp:g} C) extrapolates the device models, and no kit "
-                         f"table exists to compare with; the signoff verdict was {verdict}.")
+            lines.append(f"{extrapolation_note(corner)} The signoff verdict was {verdict}.")
         elif key in medians:
             lines.append(f"signoff's kit median error at {corner} is {medians[key]:.2f} % "
                          f"(bound 25 %); the signoff verdict was {verdict}.")
@@ -81,107 +196,125 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
             with open(mapped) as handle:
                 lines.append(f"make check-map mapped tests/cases/map/adder.v onto {handle.read().strip()} "
                              "from this library, and OpenSTA timed it with no warning.")
-        lines += ["", f"### {number}.1 Runs per cell", "",
-                  "The runs, CPU time and worker memory of each cell are listed below.", "",
-                  "| Cell | Points | Runs | CPU s | CPU s per run | Peak memory (MB) | Grid (slews x loads) "
-                  "| Kit median (%) |",
-                  "|---|---:|---:|---:|---:|---:|---|---:|"]
-        results = {}
-        per_cell = cell_medians(signoff_reports, corner)
-        paths = checks.result_paths(build_dir, corner)
-        if cells:
-            paths = [os.path.join(build_dir, "char", corner, f"{name}.json") for name in sorted(cells)]
-        for path in paths:
-            result = checks.load_result(path)
-            results[result["cell"]] = result
-            lines.append(f"| {result['cell']} | {result['points']} | {result['point_runs']} | "
-                         f"{result['point_cpu_s']:.1f} | "
-                         f"{result['point_cpu_s'] / max(result['point_runs'], 1):.3f} | "
-                         f"{result['peak_rss_mb']:.0f} | "
-                         f"{len(result['slews'])} x {len(result['loads'])} | "
-                         + (f"{per_cell[result['cell']]:.2f} |" if result["cell"] in per_cell else "none |"))
-        lines += ["", "A point is one edge at one grid, midpoint or held-out position; runs count re-runs "
-                  "with a longer settling or stop time too. Runs and CPU time are those recorded when each "
-                  "point was simulated, also where this build took the point from the cache. The truth-table "
-                  "runs (a few per cell) are not counted. Peak memory is that of this build's worker, which may have "
-                  "been served from the cache; the bench section gives the simulating worker's peak. The kit "
-                  "median per cell is the median of |own - kit| / kit over signoff's reference table "
-                  "(models/reference.CORNER.csv of the signoff run).", "",
-                  f"### {number}.2 Worst held-out error per table", "",
-                  "Each table is compared with direct runs at four held-out points; the worst point "
-                  "against the bound of 5 % or 2 ps, whichever is larger, is listed.", "",
-                  "| Cell | Table | From | When | Slew | Load | Error (%) | Error (ps) | Result |",
-                  "|---|---|---|---|---:|---:|---:|---:|---|"]
-        for row in rows:
-            lines.append(f"| {row['cell']} | {row['kind']} | {row['related_pin']} | {row['when'] or 'default'} | "
-                         f"{row['slew']:g} | {row['load']:g} | {row['error_pct']:+.2f} | "
-                         f"{row['error_ps']:+.2f} | {'pass' if row['pass'] else 'miss'} |")
         lines.append("")
-        if failures:
-            lines += ["Held-out check failures:", ""] + [f"- {failure}" for failure in failures] + [""]
+        lines += cell_sections(build_dir, corner, cells, signoff_reports, number)
     if bench:
-        with open(bench) as handle:
-            table = [line.split() for line in handle if line.strip()]
-        lines += [f"## {len(corners) + 1}. Budget", "",
-                  "`make bench` characterised one side state of each R cell on the 7x7 kit grid, both "
-                  "edges, with no cache; its output is below.", "",
-                  "| Cell | Side state | Runs | CPU s per run | Worker peak memory (MB) |",
-                  "|---|---|---:|---:|---:|"]
-        for row in table[1:]:
-            lines.append("| " + " | ".join(row) + " |")
-        lines.append("")
+        number += 1
+        lines += [f"## {number}. Budget", "",
+                  "`make bench` simulates one side state of each R cell on the 7x7 kit grid at "
+                  "tt_0p70v_25c, both edges, with no cache. Its runs are the grid's 98 and the re-runs "
+                  "among them, and with point-only run times also the two runs that measure the "
+                  "state's stop time; the truth-table pass is not counted.", ""]
+        if bench_before:
+            label, path = bench_before
+            lines += [f"### {number}.1 ngspice's default integration", "",
+                      f"The bench output below was made at commit {label}, whose deck had the options line "
+                      "`.options rshunt=1e10` and ngspice's default trapezoidal integration.", ""]
+            lines += bench_table(path)
+            lines += [f"### {number}.2 signoff's integration options", "",
+                      "The bench output below was made with the options line of this build.", ""]
+        lines += bench_table(bench)
+    if outside:
+        number += 1
+        corner = outside["corner"]
+        found, verdict = kit_medians(outside["signoff"])
+        lines += [f"## {number}. {', '.join(outside['cells'])} at {corner}, outside CI", "",
+                  f"These cells are characterised outside CI for their run time. The figures of this section "
+                  f"come from the build of `{outside['command']}`, judged by "
+                  f"`{outside['signoff_command']}` with the verdict {verdict}.", ""]
+        key = f"kit_median_error_{corner}_plain_pct"
+        if key in found:
+            lines += [f"signoff's kit median error over that library at {corner} is {found[key]:.2f} % "
+                      "(bound 25 %).", ""]
+        lines += cell_sections(outside["build"], corner, outside["cells"], [outside["signoff"]], number)
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output
 
 
-def mission(build_dir, corners, output, command, signoff_report=None, runs=None, commit=None):
-    """Per-corner summary of the full library; corners not built are listed as such."""
-    medians, verdict = ({}, "not run")
-    if signoff_report and os.path.isfile(signoff_report):
-        medians, verdict = kit_medians(signoff_report)
+# ------------------------------------------------------------------ mission
+def signoff_by_corner(report, corner):
+    """Items of signoff's checks that name the corner: passed and failed counts, failed names."""
+    passed, failed = 0, []
+    for check in report["checks"].values():
+        for item in check.get("items", []):
+            if corner in item.get("name", "").split("/"):
+                if item.get("status") == "pass":
+                    passed += 1
+                elif item.get("status") in ("fail", "error"):
+                    failed.append(item["name"])
+    return passed, failed
+
+
+def mission(build_dir, corners, output, command, signoff_report, logic_report=None, commit=None):
+    """Full-library report: the runs, signoff's verdicts and every corner's cells."""
+    report = load_signoff(signoff_report)
+    medians = {key: value for key, value in (report.get("figures") or {}).items()
+               if key.startswith("kit_median_error_")}
+    logic = load_signoff(logic_report) if logic_report else None
+    runs = run_records(build_dir)
+
     lines = ["# wiretrip mission library", "",
-             f"Made by `{command}` at commit {commit or head_commit()} on {datetime.date.today().isoformat()}. "
-             "The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below "
-             "extrapolates the device models and has no kit table to compare with.", "",
-             f"signoff/asap7_mission.toml verdict: {verdict}.", "",
-             "## 1. Corners", "",
-             "Each corner's merged library, the cells left out with their measured error, the worst "
-             "held-out error over all its tables and the kit median are listed below.", "",
-             "| Corner | Cells written | Left out | Worst held-out error | Kit median | Run |",
-             "|---|---:|---|---|---|---|"]
+             "The full library holds every cell in R, L and SL at the nine corners, characterised from "
+             "the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. "
+             f"This report was made by `{command}` at commit {commit or head_commit()} on "
+             f"{datetime.date.today().isoformat()} from one build folder. The shipped ASAP7 tables cover "
+             "0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and "
+             "has no kit table to compare with.", "",
+             "## 1. Runs", "",
+             "The characterisation runs that made the build are listed below from its run record "
+             "(build/char/runs.json). Wall time is that of the worker pool; CPU time is the sum over its "
+             "worker processes.", "",
+             "| Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |",
+             "|---:|---|---|---|---:|---:|---:|---:|---|"]
+    for number, run in enumerate(runs, start=1):
+        shown = run["command"]
+        if len(run["tasks"]) > 4:
+            shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
+        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
+                     f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
+                     f"{', '.join(run['failed']) or 'none'} |")
+    lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
+              f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
+              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s.", "",
+              "## 2. Sign-off", "",
+              f"`signoff run signoff/asap7_mission.toml` gave {report['verdict']} on this build. Its checks "
+              "are listed below.", "",
+              "| Check | Result | Items passed | Items failed |",
+              "|---|---|---:|---:|"]
+    for name, check in report["checks"].items():
+        items = check.get("items", [])
+        lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
+                     f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    if logic:
+        items = logic["checks"].get("logic", {}).get("items", [])
+        lines += ["", f"`signoff run signoff/asap7_mission.toml --only logic` gave {logic['verdict']}, with "
+                  f"{sum(1 for i in items if i.get('status') == 'pass')} of {len(items)} logic items passed."]
+    lines += ["", "## 3. Corners", "",
+              "Each corner's merged library, the cells left out with their measured error, the worst "
+              "held-out error over all its tables, the kit median and signoff's items for the corner are "
+              "listed below.", "",
+              "| Corner | Cells written | Left out | Worst held-out error | Kit median | signoff items |",
+              "|---|---:|---|---|---|---|"]
     for corner in corners:
         merged = os.path.join(build_dir, "lib", f"wiretrip_{corner}.lib")
-        run = (runs or {}).get(corner, "")
         if not os.path.isfile(merged):
-            lines.append(f"| {corner} | 0 | not run yet | none | none | {run} |")
+            lines.append(f"| {corner} | 0 | not run | none | none | none |")
             continue
-        written = liberty_cells(merged)
-        left_out_path = os.path.join(build_dir, "lib", corner, "left_out.json")
-        left = []
-        if os.path.isfile(left_out_path):
-            with open(left_out_path) as handle:
-                left = [f"{item['cell']} ({item['worst']['error_pct']:+.2f} %, {item['worst']['error_ps']:+.2f} ps)"
-                        for item in json.load(handle)]
-        failed_path = os.path.join(build_dir, "char", corner, "failed.json")
-        if os.path.isfile(failed_path):
-            with open(failed_path) as handle:
-                left += [f"{name} (no table: {reason})" for name, reason in sorted(json.load(handle).items())]
+        from . import liberty
+        written = liberty.cells_in(merged)
         rows, _ = checks.check_heldout(build_dir, corner, cells=written)
-        worst_row = max(rows, key=lambda row: row["ratio"])
+        worst = max(rows, key=lambda row: row["ratio"])
         key = f"kit_median_error_{corner}_plain_pct"
         median = f"{medians[key]:.2f} %" if key in medians else (
-            "no kit tables" if not kitmod.corner(corner).kit_tables else "signoff not run")
-        lines.append(f"| {corner} | {len(written)} | {'; '.join(left) or 'none'} | "
-                     f"{worst_row['error_pct']:+.2f} % ({worst_row['error_ps']:+.2f} ps, {worst_row['cell']} "
-                     f"{worst_row['kind']}) | {median} | {run} |")
+            "no kit tables" if not kitmod.corner(corner).kit_tables else "not reported")
+        passed, failed = signoff_by_corner(report, corner)
+        items = f"{passed} passed" + (f", {len(failed)} failed ({', '.join(failed)})" if failed else "")
+        lines.append(f"| {corner} | {len(written)} | {'; '.join(left_out(build_dir, corner)) or 'none'} | "
+                     f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, {worst['cell']} {worst['kind']} "
+                     f"{worst['related_pin']}->{worst['pin']} {worst['when'] or 'default'}) | {median} | {items} |")
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output
-
-
-def liberty_cells(path):
-    from . import liberty
-    return liberty.cells_in(path)

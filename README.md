@@ -3,9 +3,11 @@
 wiretrip characterises ASAP7 standard cells with ngspice and writes NLDM Liberty for them, then
 correlates chains of those cells timed in OpenSTA with transistor-level runs. This release holds the
 characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FAx1, XOR2xp5, BUFx8,
-INVx1, NAND2xp5) in the R, L and SL flavours at tt_0p70v_25c. CI characterises 22 of the 24; FAx1 in
-L and SL is characterised outside CI (section 3) because of its run time. The design is in
-doc/datasheet.rst and its review in doc/design_review.rst.
+INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
+integration options of signoff's own benches. CI characterises 22 of the 24 cells at tt_0p70v_25c
+and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
+CI (section 3), and reports/mission-library.md records that run. The design is in doc/datasheet.rst
+and its review in doc/design_review.rst.
 
 ## 1. Set-up
 
@@ -42,12 +44,22 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
 | `make signoff` | `signoff run signoff/wiretrip.toml` |
-| `make report` | reports/characterisation.md from the last build and signoff run |
+| `make report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
+| `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
+| `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
+| `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference) |
 | `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
 
-FAx1 in L and SL is characterised and judged outside CI with the same configuration:
+The full library is built and judged with two commands:
+
+    make lib CORNERS=all
+    make mission-signoff
+
+FAx1 in L and SL is characterised in that build, and `make report OUTSIDE_BUILD=DIR` takes their
+section of reports/characterisation.md from it. They can also be built into the CI library and judged
+with the CI configuration:
 
     make lib CELLS_tt_0p70v_25c="$(make -s print-tt-all)"
     signoff run signoff/wiretrip.toml --only liberty,logic,arcs,reference \
