@@ -58,13 +58,15 @@ names that part, and the part stands on signoff/pending.
      - medium
      - The deck saves only input and output voltages and the input source currents, and each plot is
        destroyed after its vectors are copied.
-     - Peak worker memory in reports/characterisation.md (137 MB for AOI22xp5 in the run recorded
-       there). The FAx1 bound of 200 MB waits for make bench.
+     - Peak worker memory per cell in reports/characterisation.md, and the simulating worker's peak
+       in its bench section (FAx1 R 114 MB against the 200 MB bound in the bench run at d6339d3).
    * - DR-6
      - The CI budget left out the midpoint pass, the held-out points and the fault rebuild.
      - medium
-     - Midpoints on one side state per arc and edge; CPU time is recorded per point.
-     - CI run time in the closing note of each issue; make bench waits for its issue.
+     - Midpoints on one side state per arc and edge (every state of a multi-state arc since DR-22);
+       CPU time is recorded per point.
+     - CI run time in the closing note of each issue, and the bench section of
+       reports/characterisation.md.
    * - DR-7
      - OpenSTA ignores output-to-output timing groups (Warning 1212). The first fix left CON unloaded
        while SN was measured, but signoff's arcs bench and the shipped tables load both outputs (the
