@@ -242,6 +242,17 @@ the change that made the fix (f01ad42), unless another run is named.
        both orders. tests/test_draw_points.py runs every state at the four draw points against the
        rebuilt tables: +0.15 %, -0.01 %, -0.21 % and +0.03 % against the largest state's slew. The
        three committed samples were regenerated.
+   * - DR-26
+     - The CI budget was not re-derived for the new integration options, the cache-mixing test and
+       the added cases, and a settling time fixed high enough for every vector would cost far more
+       (BUFx8 at 368.64 fF: 25 ns at a 45 kOhm rate). Two-core CI was projected at 43 to 50 minutes.
+     - medium
+     - Settling rates per vector from the truth-table pass, stop rates per state and edge from one
+       run at the largest slew and load, the cache-mixing test on XOR2xp5 R, and a measured two-core
+       CI run for each change that adds to CI.
+     - ``JOBS=2 taskset -c 0,1 bash .ci/run`` on a clean clone of 9194c7c with an empty HOME: exit 0
+       in 1640 s, of which characterisation took 1285 s (2525 CPU s) and pytest 193 s. The bench
+       section of reports/characterisation.md gives the CPU per run before and after the options.
    * - DR-27
      - The cache key left out run control, so a change of maximum step, print step or settling time
        on a warm cache would hit every key and show no movement.

@@ -176,8 +176,10 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         medians.update(found)
         verdicts.append(f"{verdict} ({os.path.basename(os.path.dirname(path))})")
     verdict = ", ".join(verdicts)
+    if not commit:
+        commit = ", ".join(sorted({run["commit"] for run in run_records(build_dir)}))
     lines = ["# wiretrip characterisation report", "",
-             f"Made by `{command}` at commit {commit or head_commit()} on "
+             f"Made by `{command}` at commit {commit} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run, except where "
              "a section names another.", ""]
     number = 0
@@ -218,9 +220,10 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         number += 1
         corner = outside["corner"]
         found, verdict = kit_medians(outside["signoff"])
+        made = ", ".join(sorted({f"{run['commit']} on {run['start'][:10]}" for run in run_records(outside["build"])}))
         lines += [f"## {number}. {', '.join(outside['cells'])} at {corner}, outside CI", "",
                   f"These cells are characterised outside CI for their run time. The figures of this section "
-                  f"come from the build of `{outside['command']}`, judged by "
+                  f"come from the build of `{outside['command']}` (characterised at commit {made}), judged by "
                   f"`{outside['signoff_command']}` with the verdict {verdict}.", ""]
         key = f"kit_median_error_{corner}_plain_pct"
         if key in found:
