@@ -435,11 +435,11 @@ class Characterizer:
                 pairs[(arc.input, state.key)] = True
         return list(pairs)
 
-    def calibrate(self, pairs=None, cached=True):
+    def calibrate(self):
         """Stop time per farad of every state and edge, in a fixed order, before the grid."""
-        for pin, side in pairs or self._states():
+        for pin, side in self._states():
             for edge in ("rise", "fall"):
-                self._post_rate(pin, side, edge, cached)
+                self._post_rate(pin, side, edge, cached=True)
 
     def run_grid(self, slews, loads, pairs=None):
         for pin, side in pairs or self._states():
@@ -464,7 +464,7 @@ class Characterizer:
 
     def envelope_value(self, arc, out_edge, kind, slew, load):
         """Default-arc entry at one point: the largest value over the side states."""
-        return envelope([[[self.value(arc, state, out_edge, kind, slew, load)]] for state in arc.states])[0][0]
+        return max(self.value(arc, state, out_edge, kind, slew, load) for state in arc.states)
 
     def default_tables(self, arc, out_edge, slews=None, loads=None):
         """Envelope of the states, taken for delay and slew separately."""
