@@ -2,14 +2,11 @@
 # test_draw_points.py  off-grid draw misses against the rebuilt default tables
 # ----------------------------------------------------------------------------
 
-import json
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, simulate_point
 from wiretrip import checks, liberty
 
 # Default-arc slews that a random off-grid draw found off by more than the
@@ -33,14 +30,6 @@ def pending_key(cell, corner, pin, kind, slew, load):
     return f"plan:draw:{cell}/{corner}:{pin}->Y:{kind}@{slew:g}ps,{load:g}fF"
 
 
-def state_slew(cell, corner, pin, side, edge, slew, load):
-    run = subprocess.run([sys.executable, "-m", "wiretrip", "--build", BUILD, "point", "--cell", cell,
-                          "--corner", corner, "--pin", pin, "--side", side, "--edge", edge, "--slew", str(slew),
-                          "--load", str(load)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stderr[-1500:]
-    return json.loads(run.stdout.strip().splitlines()[-1])["Y"]
-
-
 @pytest.mark.parametrize("cell, corner, pin, kind, slew, load, states", POINTS)
 def test_default_slew_at_draw_point(cell, corner, pin, kind, slew, load, states):
     library = os.path.join(BUILD, "lib", f"wiretrip_{corner}.lib")
@@ -54,7 +43,7 @@ def test_default_slew_at_draw_point(cell, corner, pin, kind, slew, load, states)
     out_edge = kind.split("_")[0]
     found = []
     for side, in_edge in states:
-        numbers = state_slew(cell, corner, pin, side, in_edge, slew, load)
+        numbers = simulate_point(BUILD, cell, corner, pin, in_edge, slew, load, side)["Y"]
         assert numbers["edge"] == out_edge, f"{side} {in_edge} gave a {numbers['edge']} output"
         found.append(numbers["slew"])
     spice = max(found)

@@ -2,7 +2,6 @@
 # test_fin_fault.py  the damaged INVx1 moves by more than the arc bound
 # ----------------------------------------------------------------------------
 
-import json
 import os
 import shutil
 import subprocess
@@ -10,19 +9,14 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, simulate_point
 
 # Y falls when A rises, through M0. Points at mid and large slew and load.
 POINTS = [(40.0, 5.76), (160.0, 23.04)]
 
 
 def point(build, slew, load):
-    run = subprocess.run([sys.executable, "-m", "wiretrip", "--build", build, "point", "--cell",
-                          "INVx1_ASAP7_75t_R", "--corner", "tt_0p70v_25c", "--pin", "A", "--edge", "rise",
-                          "--slew", str(slew), "--load", str(load)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stderr[-1000:]
-    return json.loads(run.stdout.strip().splitlines()[-1])["Y"]
+    return simulate_point(build, "INVx1_ASAP7_75t_R", "tt_0p70v_25c", "A", "rise", slew, load)["Y"]
 
 
 @pytest.fixture(scope="module")

@@ -2,14 +2,11 @@
 # test_timestep_points.py  fast edges that stopped ngspice's default control
 # ----------------------------------------------------------------------------
 
-import json
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, simulate_point
 
 # Points where the trapezoidal rule with ngspice's default truncation control
 # stopped with "Timestep too small" in the full run before the deck took
@@ -25,23 +22,13 @@ TOLERANCE_PS = 0.25
 FINE_STEP_PS = 0.5
 
 
-def point(cell, corner, pin, side, edge, slew, load, max_step=None):
-    command = [sys.executable, "-m", "wiretrip", "--build", BUILD, "point", "--cell", cell, "--corner", corner,
-               "--pin", pin, "--side", side, "--edge", edge, "--slew", str(slew), "--load", str(load)]
-    if max_step:
-        command += ["--max-step", str(max_step)]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stderr[-1500:]
-    return json.loads(run.stdout.strip().splitlines()[-1])
-
-
 @pytest.mark.parametrize("cell, corner, pin, side, edge, slew, load", POINTS)
 def test_fast_edge_simulates_and_matches_a_fine_step(cell, corner, pin, side, edge, slew, load):
     flavour = cell.rsplit("_", 1)[1]
     if not os.path.isfile(os.path.join(BUILD, "netlist", f"{flavour}.sp")):
         raise AssertionError("prepared netlist missing (run make lib first)")
-    coarse = point(cell, corner, pin, side, edge, slew, load)
-    fine = point(cell, corner, pin, side, edge, slew, load, FINE_STEP_PS)
+    coarse = simulate_point(BUILD, cell, corner, pin, edge, slew, load, side)
+    fine = simulate_point(BUILD, cell, corner, pin, edge, slew, load, side, FINE_STEP_PS)
     assert coarse.keys() == fine.keys() and coarse
     for output in coarse:
         print(f"{cell} {corner} {pin} {edge} {side} {slew} ps {load} fF {output}: delay "

@@ -53,6 +53,11 @@ def post_time(rate, cap):
     return max(MIN_POST, MARGIN * rate * cap + OFFSET)
 
 
+def stop_time(settle, tfull, post):
+    """End of a point's run: power-up ramp, settling, input ramp, time after it."""
+    return RAMP + settle + tfull + post
+
+
 def vector_key(levels):
     return tuple(sorted(levels.items()))
 
@@ -315,7 +320,7 @@ class Characterizer:
     def commands(self, params, settle, post, edge, slew, max_step=None):
         """ngspice commands of one run: alterparam lines, reset and the tran line."""
         tfull = self.header.full_swing(slew, edge) * self.header.time_scale
-        stop = RAMP + settle + tfull + post
+        stop = stop_time(settle, tfull, post)
         return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step)]
 
     def cache_key(self, pin, side, edge, slew, load):
@@ -375,7 +380,7 @@ class Characterizer:
         retried = set()
         while True:
             edge_time = RAMP + settle
-            stop = edge_time + tfull + post
+            stop = stop_time(settle, tfull, post)
             params["tsettle"] = settle
             vectors = self._simulate(params, stop, max_step)
             t = vectors["time"]
@@ -505,16 +510,17 @@ class Characterizer:
                             for state in simulated:
                                 self.run_point(arc.input, state.key, arc.in_edge(state, out_edge), s_mid, l_mid)
                             for kind in ("delay", "slew"):
-                                checks = [(slowest.when or "-", None,
-                                           lambda s, l: self.value(arc, slowest, out_edge, kind, s, l))]
+                                candidates = [(slowest.when or "-",
+                                               lambda s, l: self.value(arc, slowest, out_edge, kind, s, l))]
                                 if len(arc.states) > 1:
-                                    checks.append(("default", self._kink_axes(arc, out_edge, kind, i, j),
-                                                   lambda s, l: self.envelope_value(arc, out_edge, kind, s, l)))
-                                for table_name, axes, lookup in checks:
+                                    candidates.append(("default",
+                                                       lambda s, l: self.envelope_value(arc, out_edge, kind, s, l)))
+                                for table_name, lookup in candidates:
                                     guess, truth = self._midpoint_error(lookup, i, j, s_mid, l_mid)
                                     if nldm.within(guess, truth, ARC_PCT / 2, ARC_PS / 2):
                                         continue
-                                    axes = axes or ("slew", "load")
+                                    axes = (self._kink_axes(arc, out_edge, kind, i, j) if table_name == "default"
+                                            else ("slew", "load"))
                                     if "slew" in axes:
                                         add_slews.add(s_mid)
                                     if "load" in axes:

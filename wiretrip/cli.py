@@ -78,10 +78,7 @@ def _record_failure(build, corner, name, error):
     """Keep build/char/CORNER/failed.json in step: a failure is listed, a success removes it."""
     path = os.path.join(build, "char", corner, "failed.json")
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    failures = {}
-    if os.path.isfile(path):
-        with open(path) as handle:
-            failures = json.load(handle)
+    failures = checks.failures(build, corner)
     if error:
         failures[name] = error.splitlines()[0]
     else:

@@ -12,6 +12,7 @@ import subprocess
 
 from . import checks
 from . import kit as kitmod
+from . import liberty
 
 
 class ReportError(RuntimeError):
@@ -305,7 +306,6 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
         if not os.path.isfile(merged):
             lines.append(f"| {corner} | 0 | not run | none | none | none |")
             continue
-        from . import liberty
         written = liberty.cells_in(merged)
         rows, _ = checks.check_heldout(build_dir, corner, cells=written)
         worst = max(rows, key=lambda row: row["ratio"])
