@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds signoff pending report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -78,6 +78,21 @@ check-map:
 	  $(PYTHON) -m wiretrip.mapcheck $(BUILD)/map/$$corner/adder.v $(BUILD)/lib/wiretrip_$$corner.lib $(BUILD)/map/$$corner; \
 	done
 
+# trip points per arc of the merged library of every corner, documented and as
+# OpenSTA applies them; THRESHOLD_LIBS (in link order) and THRESHOLD_CELLS
+# take other libraries and cells instead
+THRESHOLD_LIBS  ?=
+THRESHOLD_CELLS ?=
+thresholds:
+	@set -e; mkdir -p $(BUILD)/thresholds; \
+	if [ -n "$(THRESHOLD_LIBS)" ]; then \
+	  $(WT) thresholds $(foreach l,$(THRESHOLD_LIBS),--lib $(l)) $(foreach c,$(THRESHOLD_CELLS),--cell $(c)); \
+	else for corner in $(CORNERS); do \
+	  $(WT) thresholds --lib $(BUILD)/lib/wiretrip_$$corner.lib $(foreach c,$(THRESHOLD_CELLS),--cell $(c)) \
+	    > $(BUILD)/thresholds/$$corner.txt; \
+	  echo "$$corner: $$(tail -n 1 $(BUILD)/thresholds/$$corner.txt) ($(BUILD)/thresholds/$$corner.txt)"; \
+	done; fi
+
 # ---------------------------------------------------------------- sign-off
 signoff:
 	signoff run signoff/wiretrip.toml
@@ -113,7 +128,7 @@ mission-signoff:
 bench: netlist
 	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)
 
-test: lib unit check-heldout check-map signoff pending
+test: lib unit check-heldout check-map thresholds signoff pending
 
 print-tt-all:
 	@echo $(TT_ALL)

@@ -61,7 +61,7 @@ def test_options_line_in_rendered_deck(run):
 def test_tran_line_carries_the_maximum_step(run):
     point = points(run)[5]
     params, settle, post = run.first_attempt(*point)
-    tran = run.commands(params, settle, post, point[2], point[3])[-1]
+    tran = run.commands(params, settle, post, point[0], point[2], point[3])[-1]
     assert tran.startswith("tran 1e-12 ") and tran.endswith(" 0 2e-12 uic")
 
 

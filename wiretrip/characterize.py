@@ -19,6 +19,7 @@ from . import measure
 from . import netlist
 from . import nldm
 from . import spice
+from . import thresholds
 from .spice import Session, SpiceError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -131,6 +132,16 @@ def render_deck(template_text, cell, corner, model, netlist_path, ports, inputs,
         ports=" ".join(ports), load_caps=loads, saves=saves)
 
 
+def cell_trips(liberty_path, name):
+    """Trip points of every pin of a kit cell, from the resolver with the cell's own library as link path."""
+    return thresholds.resolve_cell([thresholds.read_library(liberty_path, [name])], name)
+
+
+def key_thresholds(trips):
+    """The resolved trip points as one flat mapping, for the cache key."""
+    return {f"{pin}.{attribute}": trip.value for pin, values in trips.items() for attribute, trip in values.items()}
+
+
 def cell_key(name, corner_name, kit, netlist_path, ngspice_version, template=DECK):
     """Cache key base of one cell and corner, without a session."""
     corner = kitmod.corner(corner_name)
@@ -142,8 +153,8 @@ def cell_key(name, corner_name, kit, netlist_path, ngspice_version, template=DEC
         deck = render_deck(handle.read(), name, corner, kit.model(corner_name), netlist_path,
                            netlist.ports(text, name), list(shipped.inputs), sorted(shipped.functions))
     return cachemod.CellKey(deck, netlist.cell_text(text, name), kit.model(corner_name), kit.osdi(),
-                            shipped_header.thresholds, shipped_header.slew_derate, ngspice_version,
-                            netlist_path)
+                            key_thresholds(cell_trips(kit.liberty(base, flavour, corner.process), name)),
+                            shipped_header.slew_derate, ngspice_version, netlist_path)
 
 
 class Characterizer:
@@ -158,6 +169,8 @@ class Characterizer:
 
         self.liberty_source = kit.liberty(self.base, self.flavour, self.corner.process)
         self.header, self.shipped = headermod.read_cell(self.liberty_source, name)
+        # every trip point of the testbench and the measurement comes from the resolver
+        self.trips = cell_trips(self.liberty_source, name)
         self.slews = [float(x) for x in self.shipped.slews]
         self.loads = [float(x) for x in self.shipped.loads]
         self.kit_slews = list(self.slews)
@@ -192,7 +205,7 @@ class Characterizer:
         self.session = session or Session(self.run_dir, self.osdi)
         self.session.source(self.deck_path)
         self.key = cachemod.CellKey(self.deck_text, self.cell_text, self.model, self.osdi,
-                                    self.header.thresholds, self.header.slew_derate,
+                                    key_thresholds(self.trips), self.header.slew_derate,
                                     self.session.version, self.netlist_path)
         self.cache = cachemod.Cache(os.path.join(build_dir, "cache"))
 
@@ -208,7 +221,7 @@ class Characterizer:
     # ------------------------------------------------------------ one run
     def _params(self, levels, driven, slew, load, edge, settle):
         params = {"cl": load * self.header.cap_scale, "tsettle": settle}
-        params["tfull"] = self.header.full_swing(slew, edge) * self.header.time_scale if driven else 1e-12
+        params["tfull"] = self.full_swing(driven, slew, edge) if driven else 1e-12
         for pin in self.inputs:
             params[f"s_{pin.lower()}"] = levels[pin]
             params[f"d_{pin.lower()}"] = 1 if pin == driven else 0
@@ -228,6 +241,15 @@ class Characterizer:
     def _last_outside(self, t, v, rail, before):
         outside = np.nonzero((np.abs(v - rail) > SETTLE_BAND * self.vdd) & (t <= before))[0]
         return t[outside[-1]] if outside.size else t[0]
+
+    def trip(self, pin, attribute):
+        """One resolved trip point of one pin, in percent."""
+        return self.trips[pin][attribute].value
+
+    def full_swing(self, pin, slew, edge):
+        """Rail-to-rail time in seconds of a ramp whose slew at the pin's resolved pair is slew."""
+        lower, upper = (self.trip(pin, key) for key in thresholds.slew_keys(edge))
+        return slew * self.header.slew_derate / ((upper - lower) / 100.0) * self.header.time_scale
 
     def _cap(self, load):
         return load * self.header.cap_scale + EXTRA_CAP
@@ -317,9 +339,9 @@ class Characterizer:
         params = self._params(levels, pin, slew, load, edge, settle)
         return params, settle, post
 
-    def commands(self, params, settle, post, edge, slew, max_step=None):
+    def commands(self, params, settle, post, pin, edge, slew, max_step=None):
         """ngspice commands of one run: alterparam lines, reset and the tran line."""
-        tfull = self.header.full_swing(slew, edge) * self.header.time_scale
+        tfull = self.full_swing(pin, slew, edge)
         stop = stop_time(settle, tfull, post)
         return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step)]
 
@@ -327,7 +349,7 @@ class Characterizer:
         """Key of a point over the exact commands of its first attempt, with that attempt."""
         params, settle, post = self.first_attempt(pin, side, edge, slew, load)
         point = {"pin": pin, "side": side, "edge": edge, "slew": round(slew, 6), "load": round(load, 6),
-                 "commands": self.commands(params, settle, post, edge, slew)}
+                 "commands": self.commands(params, settle, post, pin, edge, slew)}
         return self.key.key(point), (params, settle, post)
 
     def run_point(self, pin, side, edge, slew, load):
@@ -376,7 +398,7 @@ class Characterizer:
         if not toggled:
             raise CharError(f"{self.name}: {pin} {edge} with {side} toggles no output")
 
-        tfull = self.header.full_swing(slew, edge) * self.header.time_scale
+        tfull = self.full_swing(pin, slew, edge)
         retried = set()
         while True:
             edge_time = RAMP + settle
@@ -420,9 +442,9 @@ class Characterizer:
             out_edge = "rise" if after[out] else "fall"
             vout = vectors[f"v({out.lower()})"]
             delay = measure.delay(t, vin, vout, self.vdd, edge, out_edge,
-                                  self.header.delay_pct("input", edge),
-                                  self.header.delay_pct("output", out_edge), after=edge_time)
-            lower, upper = self.header.slew_pcts(out_edge)
+                                  self.trip(pin, thresholds.delay_key("input", edge)),
+                                  self.trip(out, thresholds.delay_key("output", out_edge)), after=edge_time)
+            lower, upper = (self.trip(out, key) for key in thresholds.slew_keys(out_edge))
             out_slew = measure.slew(t, vout, self.vdd, out_edge, lower, upper,
                                     self.header.slew_derate, after=edge_time)
             out_numbers[out] = {"edge": out_edge, "delay": delay / scale, "slew": out_slew / scale}
@@ -609,6 +631,9 @@ class Characterizer:
             "liberty_source": self.liberty_source, "header": {
                 "thresholds": self.header.thresholds, "slew_derate": self.header.slew_derate,
                 "units": {k: v for k, v in self.header.units.items()}},
+            "pin_thresholds": {pin: {key: trip.value for key, trip in values.items()
+                                     if trip.value != self.header.thresholds[key]}
+                               for pin, values in self.trips.items()},
             "area": lef_area(self.kit.lef(self.flavour), self.name),
             "inputs": self.inputs, "outputs": self.outputs,
             "functions": {out: logic.function_string(self.table, out) for out in self.outputs},

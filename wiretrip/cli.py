@@ -20,6 +20,7 @@ from . import liberty
 from . import logic
 from . import netlist
 from . import report
+from . import thresholds
 
 
 def _pool(worker, tasks, jobs):
@@ -330,6 +331,21 @@ def cmd_report_mission(args):
     return 0
 
 
+def cmd_thresholds(args):
+    try:
+        libraries = thresholds.read_libraries(args.lib)
+        rows = thresholds.arc_rows(libraries, args.cell)
+    except thresholds.ThresholdError as error:
+        print(f"wiretrip thresholds: {error}", file=sys.stderr)
+        return 1
+    if not rows:
+        print(f"wiretrip thresholds: no arc found in {', '.join(args.lib)}", file=sys.stderr)
+        return 1
+    print("link path: " + ", ".join(f"{lib.name} ({lib.path})" for lib in libraries))
+    print(thresholds.format_rows(rows))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wiretrip")
     parser.add_argument("--build", default="build")
@@ -407,6 +423,11 @@ def main(argv=None):
     sub.add_argument("--outside-command", default="make lib CORNERS=all")
     sub.add_argument("--outside-signoff-command", default="signoff run signoff/asap7_mission.toml")
     sub.set_defaults(func=cmd_report)
+
+    sub = commands.add_parser("thresholds", help="trip points per arc: documented precedence and OpenSTA's")
+    sub.add_argument("--lib", action="append", required=True, help="Liberty file, in link order (repeat)")
+    sub.add_argument("--cell", action="append", help="cell to print (repeat; default: every cell)")
+    sub.set_defaults(func=cmd_thresholds)
 
     sub = commands.add_parser("report-mission", help="full-library report")
     sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))

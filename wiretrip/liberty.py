@@ -108,6 +108,12 @@ def _timing(arc, when, sense, tables, template, slews, loads):
     return "".join(lines)
 
 
+def _pin_thresholds(result, pin):
+    """Pin-level trip points, for a pin whose resolved values differ from the library group."""
+    values = result.get("pin_thresholds", {}).get(pin, {})
+    return "".join(f"      {key} : {values[key]:g};\n" for key in sorted(values))
+
+
 def cell_text(result):
     slews, loads = result["slews"], result["loads"]
     template = template_name(slews, loads)
@@ -117,6 +123,7 @@ def cell_text(result):
         pins.append((pin, (
             f"    pin ({pin}) {{\n"
             "      direction : input;\n"
+            + _pin_thresholds(result, pin) +
             f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};\n"
             f"      rise_capacitance : {cap['rise']:.6g};\n"
             f"      fall_capacitance : {cap['fall']:.6g};\n"
@@ -136,6 +143,7 @@ def cell_text(result):
         pins.append((output, (
             f"    pin ({output}) {{\n"
             "      direction : output;\n"
+            + _pin_thresholds(result, output) +
             f"      function : \"{result['functions'][output]}\";\n"
             "      related_power_pin : VDD;\n"
             "      related_ground_pin : VSS;\n"
