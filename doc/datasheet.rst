@@ -119,7 +119,10 @@ its edge toggles.
 
 Delay runs from the input crossing at input_threshold_pct to the first output crossing at
 output_threshold_pct after the edge starts. The slew is the time between the output's slew
-thresholds divided by slew_derate_from_library. Crossings are interpolated linearly between samples.
+thresholds divided by slew_derate_from_library. Every trip point, including the driven input's slew
+pair that sets the length of its ramp, is the one that the resolver gives for that pin of the cell
+in its shipped library (section 11); the kit's libraries set them at library level only (10/90 for
+slew, 50 for delay), so every pin takes the library's values. Crossings are interpolated linearly between samples.
 Pin capacitance is the charge drawn from the input's source from the start of the edge to the end of
 the run, divided by the supply, with the output at the kit grid's middle load and the input at its
 middle slew, for each edge. ``capacitance`` is the mean of rise and fall.
@@ -183,9 +186,15 @@ Check                         Fails when
                               bound; XOR2xp5 R at ff_0p77v_125c gives other tables with half of
                               its cache entries deleted; one of four fast-edge points fails to
                               simulate or differs by more than 0.25 ps of delay from a 0.5 ps
-                              step run; or one of four off-grid default-arc slews misses the
-                              written table by more than 5 % or 2 ps without a pending row
+                              step run; one of four off-grid default-arc slews misses the
+                              written table by more than 5 % or 2 ps without a pending row; a
+                              case of the threshold resolver fails; or a slew that OpenSTA
+                              converts in a trip-point case differs by more than 0.5 % from the
+                              ratio that the OpenSTA column predicts
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
+``make thresholds``           a merged library, a threshold value or a cell cannot be read
+                              (the trip points of every arc are written to
+                              build/thresholds/CORNER.txt)
 ``make check-map``            Yosys cannot map the adder onto the written cells, or OpenSTA
                               prints a warning or error timing it
 ``signoff run``               SIGNOFF FAIL of wiretrip.toml or wiretrip_extremes.toml: liberty,
@@ -193,6 +202,48 @@ Check                         Fails when
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
-Three faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
+Five faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
 in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90
-(tests/test_measure.py) and the lookup clipped to the table edge (tests/test_nldm.py).
+(tests/test_measure.py), the lookup clipped to the table edge (tests/test_nldm.py), the library
+group asked before the pin group (tests/test_thresholds.py) and an OpenSTA column that takes
+pin-level trip points (tests/test_thresholds_sta.py).
+
+11. Trip points
+===============
+
+wiretrip/thresholds.py resolves every trip-point attribute of every pin on its own: the input and
+output delay thresholds and the lower and upper slew thresholds, for rise and for fall. The
+precedence is the one that the PDVerse STA Mentor Guide gives on trip points, slew and the
+extrapolation chain (section Technical Explanation).
+
+====  ==========================================  =======================
+Rank  Source                                      Printed as
+====  ==========================================  =======================
+1     pin group of the cell in its library        ``pin``
+2     library group of the cell's library         ``library``
+3     first library on the link path that sets it ``link:NAME``
+4     20/80 for slew, 50 for delay                ``default``
+====  ==========================================  =======================
+
+A cell belongs to the first library on the link path that holds it, as linking binds it. A slew
+pair is invalid when a value lies outside 0 to 100 exclusive or the lower is not below the upper
+(0/100, 0/99.999, 0.001/100, 50/50 and 60/40 are invalid; 0.001/99.999 stands). An invalid pair
+falls back to 5/95, as the PDVerse STA Mentor Guide, Question 39 gives (section Technical
+Explanation); a delay threshold outside 0 to 100 exclusive falls back to 50. Both are printed as
+``fallback``. A missing file, a value that is not a number and a file that does not parse stop the
+command with an error that names the file and, where there is one, the attribute.
+
+``wiretrip thresholds --lib A.lib [--lib B.lib ...] [--cell NAME ...]`` reads the libraries in link
+order and prints one row per arc (cell, related pin, pin, input and output edge): the delay
+thresholds at the input and the output, the slew pair at the input (the table's index) and at the
+output, each with its source, then the values that OpenSTA 3.1.0 applies, and a ``*`` where the two
+differ. ``make thresholds`` runs it on the merged library of every corner of the build.
+
+OpenSTA 3.1.0 applies the library-level values of the cell's own library, or 20/80 and 50 where
+that library sets none; it ignores pin-level slew and delay thresholds without a warning, and takes
+a 0/100 pair as it stands with Warning 1147. Between two libraries it scales a slew by the ratio of
+their library-level slew spans and shifts the delay by the slew times the difference of their delay
+thresholds over the driver's span; the port counts as a pin of the first library read. Each
+behaviour is timed in tests/test_thresholds_sta.py on two INVx1 stages made from the committed
+tt_0p70v_25c sample (tests/cases/thresholds/sta), and the figures are in the design review, DR-23.
+

@@ -271,3 +271,58 @@ the change that made the fix (f01ad42), unless another run is named.
      - tests/test_run_control.py finds the line in decks/arc.sp as rendered and the 2 ps step in the
        ``tran`` line. The chain and re-run decks are not built yet (plan:correlation, plan:audit),
        and their tests come with them.
+
+4. Threshold resolver
+=====================
+
+DR-23 was found at review with two-stage INVx1 cases built from the written tt_0p70v_25c library.
+Its fix is the resolver's OpenSTA column. Each behaviour below was timed again with the project's
+own case (tests/cases/thresholds/sta, written by make_cases.py from the committed sample): u1 from
+the changed library, u2 from sta_base (10/90, read first, so the port is its pin), a 40 ps input
+transition and 2 fF on the output. The figures are report_dcalc's input_net_transition from
+tests/test_thresholds_sta.py on the change that built the resolver; the load on u1 here is u2's pin
+alone, so the slews differ from the review's 11.20 ps while the ratios are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - OpenSTA 3.1.0 does not resolve trip points as the documents say, and a resolver that printed
+       only the documented winner would say nothing about what the user's STA did.
+     - high
+     - wiretrip/thresholds.py resolves each attribute of each pin by the documented precedence and
+       prints beside it the values that OpenSTA applies, marking every arc where they differ
+       (``wiretrip thresholds``, ``make thresholds``). The characteriser takes its trip points only
+       from the resolver, pin by pin.
+     - tests/test_thresholds_sta.py, one case per behaviour, each within 0.5 % of the ratio that
+       the OpenSTA column predicts, on both edges:
+
+       1. span_2080 (u1 from a 20/80 library): the port's 40 ps became 30.00 ps at u1 (0.75), and
+          u1's 13.10 ps and 11.06 ps became 17.46 ps and 14.74 ps at u2 (4/3). This conversion is
+          also what the resolved pairs give for a straight ramp, so the row shows no ``*``.
+       2. pin_3070 (30/70 at pin level on u1's pins): 40 ps stayed 40 ps and 15.64 ps and 13.18 ps
+          stayed as they were at u2 (1, where the documented precedence gives 0.5 and 2), with no
+          warning. As written.
+       3. no_slew (u1's library without slew thresholds): 40 ps became 30.00 ps (0.75) and 13.10 ps
+          became 17.46 ps (4/3), where the first library on the link path gives 10/90 and a ratio
+          of 1. As written.
+       4. full_0_100 (0/100): 40 ps became 50.00 ps (1.25) and 17.50 ps became 14.00 ps (0.8),
+          where the fallback gives 9/8 and 8/9, with two Warning 1147 lines that name only
+          slew_lower_threshold_pct_rise and _fall. As written; OpenSTA reports the lower value 0 as
+          not found, yet uses it.
+       5. pin_delay_30 and lib_delay_30, beyond the four: pin-level delay thresholds of 30 moved no
+          delay, while the same 30 at library level moved u1/A by -10.00 ps (40 ps x -20 / 80) and
+          u2/A by the slew x 20 / 80. OpenSTA ignores pin-level delay thresholds as it does slew
+          ones.
+
+       tests/test_thresholds.py holds the resolver's own cases (tests/cases/thresholds): each rank,
+       rise at pin level with fall at library level, two link libraries in both orders, the limit
+       pairs and delay values, the bad inputs, and a straight ramp measured at the 5/95 fallback
+       (0.9 of its full swing) and at the 20/80 default (0.6). Faults library_over_pin and
+       sta_pin_level are caught by the two files.

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # WT_LIBS     Liberty files in link order
 # WT_NETLIST  Verilog of module top with instances u1 and u2
-# WT_OUT      folder for u1.dcalc and u2.dcalc
+# WT_OUT      folder for u1.dcalc, u2.dcalc and path.txt
 
 foreach liberty $::env(WT_LIBS) {
   read_liberty $liberty
@@ -16,5 +16,6 @@ set_load 2.0 [all_outputs]
 foreach stage {u1 u2} {
   report_dcalc -from $stage/A -to $stage/Y -digits 6 > $::env(WT_OUT)/$stage.dcalc
 }
+report_checks -unconstrained -rise_from [all_inputs] -fields {slew input_pins} -digits 6 > $::env(WT_OUT)/path.txt
 puts "wiretrip: timed"
 exit

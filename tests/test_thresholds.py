@@ -35,7 +35,8 @@ def pin(paths, cell, name):
 # ---------------------------------------------------------------- precedence
 def test_pin_level_wins_over_library():
     trips = pin(["pin_level.lib"], "INVP", "A")
-    assert trips["slew_lower_threshold_pct_rise"] == thresholds.Trip(30.0, "pin")
+    assert trips["slew_lower_threshold_pct_rise"] == thresholds.Trip(30.0, "pin"), \
+        "pin-level trip point must win over the library group"
     assert trips["slew_upper_threshold_pct_rise"] == thresholds.Trip(70.0, "pin")
     assert trips["input_threshold_pct_rise"] == thresholds.Trip(40.0, "pin")
 

@@ -89,7 +89,35 @@ EXPECTED = {
     "no_slew": (0.75, 4 / 3, 1.0, 1.0),
     # 4: a 0/100 pair used as it stands, with Warning 1147, not replaced by 5/95
     "full_0_100": (1.25, 0.8, 90 / 80, 80 / 90),
+    # 5: pin-level delay thresholds ignored as well; slews do not move
+    "pin_delay_30": (1.0, 1.0, 1.0, 1.0),
+    "lib_delay_30": (1.0, 1.0, 1.0, 1.0),
 }
+
+
+def path_delays(out):
+    """Incremental delay of every pin on the rising-input path of report_checks."""
+    delays = {}
+    with open(os.path.join(out, "path.txt")) as handle:
+        for line in handle:
+            match = re.match(r"\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+) [\^v] (\S+) \(", line)
+            if match:
+                delays[match.group(4)] = float(match.group(2))
+    if not {"u1/A", "u1/Y", "u2/A", "u2/Y"} <= set(delays):
+        raise AssertionError(f"report_checks path lacks a stage pin: {sorted(delays)}")
+    return delays
+
+
+def test_opensta_ignores_pin_level_delay_thresholds(tmp_path):
+    """OpenSTA moves a delay between libraries whose delay thresholds differ; pin-level ones it ignores."""
+    time_case("pin_delay_30", tmp_path)
+    delays = path_delays(tmp_path)
+    assert delays["u1/A"] == 0.0 and delays["u2/A"] == 0.0, \
+        f"OpenSTA shifted a delay for pin-level delay thresholds: {delays}"
+    rows = thresholds.arc_rows(thresholds.read_libraries(case_files("pin_delay_30")), ["INV_PINDELAY"])
+    for row in rows:
+        assert row["delay_in"] == (30.0,) and row["delay_in_source"] == "pin"
+        assert row["sta_delay_in"] == (50.0,) and row["differs"]
 
 
 @pytest.mark.parametrize("case", sorted(EXPECTED))
@@ -99,12 +127,13 @@ def test_opensta_converts_as_its_column_predicts(case, tmp_path):
     got = measured(stages)
     sta_u1, sta_u2, doc_u1, doc_u2 = EXPECTED[case]
     for edge in thresholds.EDGES:
+        for stage in ("u1", "u2"):
+            assert got[edge][stage] == pytest.approx(predicted[edge][f"sta_{stage}"], rel=TOLERANCE), \
+                f"OpenSTA's converted slew differs from the ratio its column predicts: {case} {edge} {stage} {got[edge]}"
         assert predicted[edge]["sta_u1"] == pytest.approx(sta_u1)
         assert predicted[edge]["sta_u2"] == pytest.approx(sta_u2)
         assert predicted[edge]["doc_u1"] == pytest.approx(doc_u1)
         assert predicted[edge]["doc_u2"] == pytest.approx(doc_u2)
-        assert got[edge]["u1"] == pytest.approx(predicted[edge]["sta_u1"], rel=TOLERANCE), (case, edge, got[edge])
-        assert got[edge]["u2"] == pytest.approx(predicted[edge]["sta_u2"], rel=TOLERANCE), (case, edge, got[edge])
         if predicted[edge]["doc_u2"] != pytest.approx(predicted[edge]["sta_u2"]):
             assert abs(got[edge]["u2"] / predicted[edge]["doc_u2"] - 1) > 10 * TOLERANCE
 
@@ -136,3 +165,19 @@ def test_committed_cases_equal_their_generator():
     for name, text in module.files().items():
         with open(os.path.join(STA_CASES, name)) as handle:
             assert handle.read() == text, f"{name} differs from make_cases.py; rerun it"
+
+
+def test_opensta_shifts_a_delay_between_library_level_delay_thresholds(tmp_path):
+    """The control for the case above: 30 % at library level moves the delay by slew x 20 / 80."""
+    time_case("lib_delay_30", tmp_path)
+    delays = path_delays(tmp_path)
+    slews = {}
+    with open(os.path.join(tmp_path, "path.txt")) as handle:
+        for line in handle:
+            match = re.match(r"\s*([-\d.]+)\s+[-\d.]+\s+[-\d.]+ [\^v] (\S+) \(", line)
+            if match:
+                slews[match.group(2)] = float(match.group(1))
+    # port at 50 % of sta_base into u1/A at 30 %, rising: 40 ps x (30 - 50) / 80
+    assert delays["u1/A"] == pytest.approx(PORT_SLEW * (30 - 50) / 80, abs=1e-5)
+    # u1/Y at 30 % falling into u2/A at 50 %: minus slew x (50 - 30) / 80
+    assert delays["u2/A"] == pytest.approx(-slews["u1/Y"] * (50 - 30) / 80, abs=1e-5)

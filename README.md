@@ -43,6 +43,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
+| `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
 | `make signoff` | `signoff run signoff/wiretrip.toml` |
 | `make report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
@@ -50,6 +51,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
 | `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference) |
+| `python3 -m wiretrip thresholds --lib A.lib [--lib B.lib] [--cell X]` | one row per arc: resolved trip points with their source, OpenSTA's values, `*` where they differ |
 | `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
 
 The full library is built and judged with two commands:
