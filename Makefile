@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds paths check-dcalc check-formats signoff pending report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -93,6 +93,19 @@ thresholds:
 	  echo "$$corner: $$(tail -n 1 $(BUILD)/thresholds/$$corner.txt) ($(BUILD)/thresholds/$$corner.txt)"; \
 	done; fi
 
+# ---------------------------------------------------------------- chains
+# every chain of chains/chains.toml, tied and sensitised (PATHS_ARGS=--ci for
+# the CI list; --chain NAME for one)
+PATHS_ARGS ?=
+paths:
+	$(WT) paths $(PATHS_ARGS)
+
+check-dcalc:
+	$(WT) check dcalc
+
+check-formats:
+	$(WT) check formats
+
 # ---------------------------------------------------------------- sign-off
 signoff:
 	signoff run signoff/wiretrip.toml
@@ -128,7 +141,9 @@ mission-signoff:
 bench: netlist
 	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)
 
-test: lib unit check-heldout check-map thresholds signoff pending
+test: lib unit check-heldout check-map thresholds
+	$(MAKE) paths PATHS_ARGS=--ci
+	$(MAKE) check-dcalc check-formats signoff pending
 
 print-tt-all:
 	@echo $(TT_ALL)

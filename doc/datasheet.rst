@@ -192,6 +192,16 @@ Check                         Fails when
                               converts in a trip-point case differs by more than 0.5 % from the
                               ratio that the OpenSTA column predicts
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
+``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
+                              path whose start, end or stage count differs from the chain, a
+                              stage whose kept arc is not the one whose ``when`` holds), a
+                              chain's range mark disagrees with its sensitised run, the
+                              trip-point chain misses its boundary check, or a chain that
+                              holds a left-out cell has no pending row naming the cell
+``make check-dcalc``          the own lookup misses report_dcalc by more than 0.5 % or 0.1 ps
+                              at a stage of a sensitised run, or no stage is judged
+``make check-formats``        OpenSTA prints a warning or error reading a written Liberty
+                              file or a chain's SPEF, or no SPEF is found
 ``make thresholds``           a merged library, a threshold value or a cell cannot be read
                               (the trip points of every arc are written to
                               build/thresholds/CORNER.txt)
@@ -202,9 +212,10 @@ Check                         Fails when
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
-Five faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
+Six faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
 in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90
-(tests/test_measure.py), the lookup clipped to the table edge (tests/test_nldm.py), the library
+(tests/test_measure.py), the lookup clipped to the table edge (tests/test_nldm.py, and
+``wiretrip check dcalc`` on the chains that overrun their tables), the library
 group asked before the pin group (tests/test_thresholds.py) and an OpenSTA column that takes
 pin-level trip points (tests/test_thresholds_sta.py).
 
@@ -246,4 +257,78 @@ their library-level slew spans and shifts the delay by the slew times the differ
 thresholds over the driver's span; the port counts as a pin of the first library read. Each
 behaviour is timed in tests/test_thresholds_sta.py on two INVx1 stages made from the committed
 tt_0p70v_25c sample (tests/cases/thresholds/sta), and the figures are in the design review, DR-23.
+
+12. Chains in OpenSTA
+=====================
+
+chains/chains.toml holds the chains: per chain its corner, its range mark at that corner (``in``:
+every stage inside its table in the sensitised run on the merged library; ``overrun``: at least one
+stage outside), the input transition, and per stage the cell's full kit name, the driven input, the
+output (for FAx1), the ties of the side inputs and the lumped load of the stage's output net beside
+the next stage's pin. The last stage's load is set on the output port with set_load. A chain has 3
+to 8 stages; an unknown cell, an input that the cell lacks, a negative load, ties that do not name
+exactly the side inputs or that block the driven input, and a chain of 2 or 9 stages stop the read
+with an error that names the chain.
+
+=============  ==============  =========  ==========================================================
+Chain          Corner          Mark       Stages (driven input; ties)
+=============  ==============  =========  ==========================================================
+mix_a          tt_0p70v_25c    in         INVx1 R, AOI22xp5 L (A1; A2=1 B1=0 B2=0), XOR2xp5 SL
+                                          (A; B=0), MAJIxp5 R (A; B=1 C=0), OAI21xp5 L (A1; A2=0 B=1)
+mix_b          tt_0p70v_25c    in         BUFx8 SL, MAJIxp5 L (B; A=0 C=1), XOR2xp5 R (B; A=1),
+                                          AOI22xp5 SL (B2; A1=0 A2=1 B1=1)
+fa_sn          tt_0p70v_25c    in         INVx1 L, FAx1 R (A to SN; B=0 CI=0), XOR2xp5 L (A; B=1)
+fa_con         tt_0p70v_25c    in         BUFx8 R, FAx1 R (CI to CON; A=1 B=0), AOI22xp5 R
+                                          (A1; A2=1 B1=0 B2=1), INVx1 SL
+over_aoi       tt_0p70v_25c    overrun    INVx1 R, AOI22xp5 R (A1) into 40 fF, BUFx8 L, XOR2xp5 SL
+over_xor       tt_0p70v_25c    overrun    OAI21xp5 SL (B), XOR2xp5 R (B; A=0) into 30 fF,
+                                          MAJIxp5 SL (C), INVx1 R, AOI22xp5 L (B1)
+trip           tt_0p70v_25c    in         four INVx1 R; stage 2 drives 31 fF and moves onto the copy
+ext_ss         ss_0p63v_m55c   in         BUFx8 R into 5 fF, XOR2xp5 R (A; B=0), MAJIxp5 R (A; B=0 C=1)
+ext_ff         ff_0p77v_125c   in         as ext_ss
+full_a         all nine        in         INVx1 L, AOI22xp5 SL (A1), XOR2xp5 R (A; B=0), MAJIxp5 L
+                                          (A; B=1 C=0), OAI21xp5 SL (A1; A2=0 B=1), FAx1 L (A to SN)
+full_b         all nine        in         BUFx8 L, FAx1 SL (CI to CON; A=1 B=0), XOR2xp5 SL (B; A=1),
+                                          MAJIxp5 R (C; A=1 B=0), AOI22xp5 L (B2)
+full_over      all nine        overrun    INVx1 SL, XOR2xp5 L (A; B=0) into 30 fF, MAJIxp5 SL (B),
+                                          OAI21xp5 R (B)
+=============  ==============  =========  ==========================================================
+
+The first nine are timed in CI (``ci = true``). full_a, full_b and full_over are defined once with
+a list of corners and a mark per corner, and give chains NAME_CORNER; they need the full library
+(``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
+
+``make paths`` writes build/paths/CHAIN/CHAIN.v and CHAIN.spef. Every net carries its lumped load
+as *CAP at the driver and a 1 mOhm *RES from the driver to each load pin and port, because OpenSTA
+reads a C-only net as a total that already holds the receivers' pins and drops the port load (design
+review DR-9). The other output of an FAx1 stage carries the path output's total load, net and
+receiver pin. sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
+transition and the output load, and writes report_dcalc -digits 6 for every stage and report_checks
+for the rising and the falling input, twice:
+
+* tied: the side inputs are constants in the netlist, as a design team times it;
+* sensitised: every timing edge whose ``when`` is false under the ties, and the default arc, is
+  disabled with set_disable_timing, so one arc per stage stays enabled (DR-10).
+
+OpenSTA's warnings and errors are errors, and each timed path must run from chain_in through every
+stage's driven input and output to chain_out (DR-11). A chain that holds a cell left out of the
+merged library, or a stage whose enabled ``when`` arc was left out, is not timed and is listed with
+that miss. build/paths/CHAIN/stages.csv keeps per run, input edge and stage the library that
+report_dcalc names, the enabled ``when``, the edges, the driving stage's output slew, the slew and
+load that report_dcalc indexed, the path's delay and slew, report_dcalc's table delay and slew, the
+table's index limits and whether the stage lies inside them. build/paths/timing.csv lists every
+run with its out-of-range stages.
+
+The trip-point chain is timed a second time with its second stage moved by replace_cell onto
+build/paths/trip/tripcopy.lib, a copy of the merged library named tripcopy with library-level slew
+thresholds of 20/80 and 10/90 on every pin of the copied cell (DR-24, DR-25). OpenSTA's column of
+the resolver predicts 0.75 into the copy and 4/3 out of it; at both boundaries the slew that
+report_dcalc indexed must equal the driving stage's output slew times that ratio within 0.5 % or
+0.1 ps.
+
+``wiretrip check dcalc`` evaluates wiretrip/nldm.py on the written table of each sensitised stage's
+enabled arc at the slew and load that report_dcalc indexed, and compares it with report_dcalc's
+delay and slew: 0.5 % or 0.1 ps at every stage, extrapolated ones included (DR-14).
+``wiretrip check formats`` has OpenSTA read every written Liberty file on its own and every chain's
+SPEF on its libraries.
 

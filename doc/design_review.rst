@@ -326,3 +326,62 @@ alone, so the slews differ from the review's 11.20 ps while the ratios are the s
        pairs and delay values, the bad inputs, and a straight ramp measured at the 5/95 fallback
        (0.9 of its full swing) and at the 20/80 default (0.6). Faults library_over_pin and
        sta_pin_level are caught by the two files.
+
+5. Chains in OpenSTA
+====================
+
+The faults of the first review that concern timing the chains were built with the chains. The
+figures come from tests/test_chains.py on the committed tt_0p70v_25c sample (case chain xor_b0:
+INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make paths`` and
+``wiretrip check dcalc`` on the CI build of the change that built them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - A C-only SPEF gives OpenSTA and the deck different loads: OpenSTA takes the *CAP as the
+       whole load, receivers included, and drops the port load.
+     - high
+     - Every net is written with its *CAP at the driver and a 1 mOhm *RES to each load pin and
+       port (wiretrip/chains.py).
+     - tests/test_chains.py: u1 of xor_b0 indexed 2.457897 fF on its falling output, which is the
+       1.5 fF net plus XOR2xp5 R's A fall_capacitance of 0.957897 fF worked by hand, and 2.464236 fF
+       rising (rise_capacitance 0.964236 fF); the same net written C-only gave 1.5 fF, and the
+       whole rising path 83.98 ps against 92.45 ps.
+   * - DR-10
+     - With side inputs tied, OpenSTA takes the delay of the true ``when`` arc but hands the next
+       stage the largest slew of all the pin pair's arcs, false ones included.
+     - high
+     - Each chain is timed tied and sensitised; the sensitised run disables every edge whose
+       ``when`` is false under the ties and the default arc, found by evaluating OpenSTA's own
+       condition of each edge (sta/time_chain.tcl), and the stage table records which arc stayed.
+     - tests/test_chains.py: in the sensitised run u3's indexed slew equals the (!B) arc's table
+       value at u2's lookup (48.98 ps on the rising path); in the tied run it equals the largest
+       of the default, (B) and (!B) arcs into that edge, each at its own input edge's slew
+       (87.10 ps), and the path differs by 8.5 ps.
+   * - DR-11
+     - A cell missing from the library becomes a black box, the path ends at it and a fragment
+       passes.
+     - high
+     - A chain whose cell or enabled ``when`` arc is not in the merged library is not timed and is
+       listed with the miss; OpenSTA's warnings and errors are errors; each timed path must run
+       through every stage of the chain.
+     - tests/test_chains.py: a case library without NAND2xp5 R stops chain nand_gone naming the
+       cell; timed past that check, OpenSTA's link warning stops the run; a path report with the
+       last stage cut out fails as not the chain's three stages.
+   * - DR-14
+     - report_dcalc prints two decimals by default, coarser than the 0.1 ps lookup bound at
+       rounding.
+     - low
+     - report_dcalc is called with -digits 6, and ``wiretrip check dcalc`` compares the own
+       lookup with it at every sensitised stage, extrapolated ones included.
+     - ``wiretrip check dcalc`` in CI; the clip_to_edge fault, planted in a copy, makes it miss on
+       the overrunning chains (over_xor u3 fall slew by -52.06 ps, -34.1 %, at a 539.7 ps input),
+       besides tests/test_nldm.py. tests/test_chains.py holds the bound just inside and just past
+       0.1 ps, the worst in both orders and a hand bilinear calculation at one point.

@@ -14,7 +14,9 @@ import time
 import traceback
 
 from . import characterize
+from . import chains as chainsmod
 from . import checks
+from . import correlate
 from . import kit as kitmod
 from . import liberty
 from . import logic
@@ -331,6 +333,145 @@ def cmd_report_mission(args):
     return 0
 
 
+def _chains(args):
+    found = chainsmod.load(args.chains)
+    if args.ci:
+        found = [chain for chain in found if chain.ci]
+    if args.chain:
+        unknown = set(args.chain) - {chain.name for chain in found}
+        if unknown:
+            raise chainsmod.ChainError(f"no chain named {', '.join(sorted(unknown))}")
+        found = [chain for chain in found if chain.name in args.chain]
+    return found
+
+
+def cmd_paths(args):
+    """Time every chain tied and sensitised; list the chains that cannot be timed."""
+    try:
+        found = _chains(args)
+    except chainsmod.ChainError as error:
+        print(f"wiretrip paths: {error}", file=sys.stderr)
+        return 1
+    pending = correlate.pending_names(args.pending)
+    models = {}
+    for corner in sorted({chain.corner for chain in found}):
+        path = correlate.merged_path(args.build, corner)
+        if os.path.isfile(path):
+            models[corner] = liberty.read_model(path)
+    status = 0
+    summary = []
+    for chain in found:
+        try:
+            runs = correlate.time_chain(chain, args.build, models)
+        except correlate.NotTimed as miss:
+            named = [stage.cell for stage in chain.stages if stage.cell in pending]
+            print(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
+                  + ("" if named else " (no pending row names it)"))
+            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range,
+                            "mode": "-", "timed": 0, "out_of_range": str(miss), "note": ""})
+            status = status if named else 1
+            continue
+        except (correlate.TimingError, chainsmod.ChainError) as error:
+            print(f"{chain.name:<24} {chain.corner:<14} error: {error}")
+            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range,
+                            "mode": "-", "timed": 0, "out_of_range": "", "note": f"error: {error}"})
+            status = 1
+            continue
+        note = ""
+        verdict = correlate.range_verdict(chain, runs)
+        if verdict:
+            note = f"range mark wrong: {verdict}"
+            status = 1
+        if chain.trip_copy:
+            folder = os.path.join(args.build, "paths", chain.name)
+            ratios = correlate.expected_ratios(correlate.merged_path(args.build, chain.corner),
+                                              os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
+            for mode in ("tied_copy", "sensitised_copy"):
+                misses = correlate.check_boundary(runs[mode], chain.trip_copy, ratios)
+                for row, expected, got in misses:
+                    note += (f" boundary {mode} {row['instance']} {row['path_edge']}: indexed {got:.3f} ps, "
+                             f"predicted {expected:.3f} ps;")
+                    status = 1
+        for mode, rows in runs.items():
+            outside = [f"{row['instance']}/{row['path_edge']} {row['out_of_range']}" for row in rows
+                       if not row["in_range"]]
+            delay = {edge: sum(row["sta_delay"] for row in rows if row["path_edge"] == edge)
+                     for edge in ("rise", "fall")}
+            print(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {mode:<16} "
+                  f"path {delay['rise']:8.2f} / {delay['fall']:8.2f} ps  outside: {', '.join(outside) or '-'}")
+            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range, "mode": mode,
+                            "timed": 1, "out_of_range": "; ".join(outside), "note": note.strip()})
+        if note:
+            print(f"{chain.name:<24} {note.strip()}")
+    path = os.path.join(args.build, "paths", "timing.csv")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["chain", "corner", "range", "mode", "timed", "out_of_range",
+                                                    "note"])
+        writer.writeheader()
+        writer.writerows(summary)
+    print(f"{sum(1 for row in summary if row['timed'] and row['mode'] == 'sensitised')} of {len(found)} chains "
+          f"timed; {path}")
+    return status
+
+
+def cmd_check_dcalc(args):
+    """Own NLDM lookup at every sensitised stage's indexed slew and load against report_dcalc."""
+    import glob
+    files = sorted(glob.glob(os.path.join(args.build, "paths", "*", "stages.csv")))
+    if not files:
+        print("wiretrip check dcalc: no stage table under build/paths (run make paths)", file=sys.stderr)
+        return 1
+    tables = {}
+    judged = 0
+    failures = []
+    worst = None
+    for path in files:
+        rows = [row for row in correlate.read_rows(path) if row["mode"].startswith("sensitised")]
+        folder = os.path.dirname(path)
+        for row in rows:
+            name = row["library"]
+            if name not in tables:
+                if name == chainsmod.COPY_LIBRARY:
+                    source = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
+                else:
+                    source = correlate.merged_path(args.build, row["corner"])
+                tables[name] = liberty.read_tables(source)
+        found, chain_worst = correlate.check_lookup(rows, tables)
+        judged += len(rows)
+        failures += found
+        if chain_worst and (worst is None or abs(chain_worst[3]) > abs(worst[3])):
+            worst = chain_worst
+    if judged == 0:
+        print("wiretrip check dcalc: no sensitised stage to judge", file=sys.stderr)
+        return 1
+    for row, quantity, relative, difference in failures:
+        print(f"MISS {row['chain']} {row['mode']} {row['instance']} {row['path_edge']} {quantity}: "
+              f"own lookup off report_dcalc by {difference:+.4f} ps ({100 * relative:+.3f} %), "
+              f"slew {row['indexed_slew']:g} ps, load {row['load']:g} fF")
+    row, quantity, relative, difference = worst
+    print(f"lookup against report_dcalc: {judged} stage rows, {len(failures)} beyond "
+          f"{correlate.LOOKUP_PCT} % or {correlate.LOOKUP_PS} ps; worst {row['chain']} {row['instance']} "
+          f"{row['path_edge']} {quantity} {difference:+.6f} ps ({100 * relative:+.4f} %)")
+    return 1 if failures else 0
+
+
+def cmd_check_formats(args):
+    read, failures = correlate.check_formats(args.build)
+    for failure in failures:
+        print(f"FAIL {failure}")
+    libs = sum(1 for path in read if path.endswith(".lib"))
+    spefs = sum(1 for path in read if path.endswith(".spef"))
+    print(f"formats: OpenSTA read {libs} Liberty and {spefs} SPEF files with no warning; {len(failures)} failed")
+    if not read and not failures:
+        print("wiretrip check formats: no written Liberty or SPEF file found", file=sys.stderr)
+        return 1
+    if spefs == 0:
+        print("wiretrip check formats: no SPEF file found (run make paths)", file=sys.stderr)
+        return 1
+    return 1 if failures else 0
+
+
 def cmd_thresholds(args):
     try:
         libraries = thresholds.read_libraries(args.lib)
@@ -403,6 +544,12 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_check_heldout)
 
+    sub = check_commands.add_parser("dcalc", help="own lookup against report_dcalc at every stage")
+    sub.set_defaults(func=cmd_check_dcalc)
+
+    sub = check_commands.add_parser("formats", help="OpenSTA reads every written Liberty and SPEF file")
+    sub.set_defaults(func=cmd_check_formats)
+
     sub = check_commands.add_parser("pending", help="no accuracy gate on the pending list")
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_check_pending)
@@ -423,6 +570,13 @@ def main(argv=None):
     sub.add_argument("--outside-command", default="make lib CORNERS=all")
     sub.add_argument("--outside-signoff-command", default="signoff run signoff/asap7_mission.toml")
     sub.set_defaults(func=cmd_report)
+
+    sub = commands.add_parser("paths", help="time the chains in OpenSTA, tied and sensitised")
+    sub.add_argument("--chains", default="chains/chains.toml")
+    sub.add_argument("--ci", action="store_true", help="only the chains marked ci")
+    sub.add_argument("--chain", action="append", help="only this chain (repeat)")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(func=cmd_paths)
 
     sub = commands.add_parser("thresholds", help="trip points per arc: documented precedence and OpenSTA's")
     sub.add_argument("--lib", action="append", required=True, help="Liberty file, in link order (repeat)")

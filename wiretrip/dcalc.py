@@ -32,6 +32,7 @@ _IGNORED = [
     re.compile(r"v\s+-+$"),
     re.compile(rf"{NUMBER} \|(\s+{NUMBER})+$"),               # printed table row
     re.compile(r"\.+$"),
+    re.compile(rf"Pi model C2={NUMBER} Rpi={NUMBER} C1={NUMBER}, Ceff={NUMBER}$"),   # with parasitics
 ]
 
 
@@ -51,6 +52,7 @@ class Arc:
     slew_slew: float
     slew_load: float
     slew: float
+    arc_set: int             # 0-based place of the arc's timing group in the report
 
 
 def parse(text, source="<report_dcalc>"):
@@ -59,6 +61,7 @@ def parse(text, source="<report_dcalc>"):
     head = {}
     current = None
     axis = {}
+    sets = -1
 
     def fail(number, line, why):
         raise DcalcError(f"{source} line {number}: {why}: {line!r}")
@@ -84,6 +87,7 @@ def parse(text, source="<report_dcalc>"):
                 current = None
                 if key == "library":
                     head = {}
+                    sets += 1
                 head[key] = match.group(1)
                 matched = True
                 break
@@ -95,7 +99,7 @@ def parse(text, source="<report_dcalc>"):
             missing = [key for key in ("library", "cell", "sense") if key not in head]
             if missing:
                 fail(number, line, f"arc without {', '.join(missing)}")
-            current = {"library": head["library"], "cell": head["cell"], "sense": head["sense"],
+            current = {"library": head["library"], "cell": head["cell"], "sense": head["sense"], "arc_set": sets,
                        "from_pin": match.group(1), "from_edge": EDGE[match.group(2)],
                        "to_pin": match.group(3), "to_edge": EDGE[match.group(4)]}
             axis = {}

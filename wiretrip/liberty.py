@@ -203,18 +203,37 @@ def merge(paths, path):
 # ------------------------------------------------------------------ reading
 def read_tables(path):
     """Every timing table of a written library, keyed by cell, pin, related pin, when and kind."""
+    return read_model(path)[0]
+
+
+def read_model(path):
+    """Timing tables, pins and timing senses of a written library.
+
+    pins: {cell: {pin: {"direction", "capacitance", "rise_capacitance", "fall_capacitance"}}}
+    senses: {(cell, pin, related pin, when): timing_sense}"""
+    if not os.path.isfile(path):
+        raise LibertyError(f"{path}: library file not found")
     with open(path) as handle:
         text = handle.read()
     try:
         library = parse_liberty(text)
     except Exception as error:
         raise LibertyError(f"{path}: {error}") from error
-    tables = {}
+    tables, pins, senses = {}, {}, {}
     for cell in library.get_groups("cell"):
         cell_name = str(cell.args[0]).strip('"')
+        pins[cell_name] = {}
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
+            entry = {"direction": str(pin["direction"]).strip('"')}
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin[key] is not None:
+                    entry[key] = float(pin[key])
+            pins[cell_name][pin_name] = entry
             for timing in pin.get_groups("timing"):
+                senses[(cell_name, pin_name, str(timing["related_pin"]).strip('"'),
+                        str(timing["when"]).strip('"') if timing["when"] is not None else None)] = \
+                    str(timing["timing_sense"]).strip('"')
                 related = str(timing["related_pin"]).strip('"')
                 when = timing["when"]
                 when = str(when).strip('"') if when is not None else None
@@ -227,7 +246,7 @@ def read_tables(path):
                     loads = headermod._array(group[0], "index_2")
                     tables[(cell_name, pin_name, related, when, kind)] = nldm.Table(
                         slews, loads, group[0].get_array("values"))
-    return tables
+    return tables, pins, senses
 
 
 def cells_in(path):

@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# time_chain.tcl  time one chain, tied or sensitised, and write its reports
+# ------------------------------------------------------------------------------
+# WT_PARAMS names a Tcl file, written by wiretrip/correlate.py, that sets:
+#   wt_libs         Liberty files, merged library first
+#   wt_verilog      chain netlist          wt_top  its module
+#   wt_spef         chain parasitics       wt_replace  {instance lib/cell ...}
+#   wt_input_slew   ps on chain_in         wt_output_load  fF on chain_out
+#   wt_stages       {instance input output {pin value ...}} per stage
+#   wt_mode         tied or sensitised     wt_out  folder for the reports
+# Per stage it writes INSTANCE.edges (every timing edge from the driven input
+# to the output, in OpenSTA's order, with its sense, state and condition) and
+# INSTANCE.dcalc; then path_rise.txt and path_fall.txt from report_checks.
+
+source $::env(WT_PARAMS)
+
+foreach liberty $wt_libs {
+  read_liberty $liberty
+}
+read_verilog $wt_verilog
+link_design $wt_top
+foreach {instance cell} $wt_replace {
+  replace_cell $instance $cell
+}
+read_spef $wt_spef
+
+set_input_transition $wt_input_slew [get_ports chain_in]
+set_load $wt_output_load [get_ports chain_out]
+
+# true when a `when` condition holds under the stage's ties
+proc cond_true {cond ties} {
+  set text $cond
+  foreach {pin value} $ties {
+    regsub -all "\\m${pin}\\M" $text $value text
+  }
+  if {[regexp {[A-Za-z_]} $text]} {
+    error "wiretrip: condition $cond names a pin without a tie"
+  }
+  set text [string map {"*" "&&" "+" "||"} $text]
+  # the condition is the expression, so it is not braced
+  return [expr $text]
+}
+
+foreach stage $wt_stages {
+  lassign $stage instance input output ties
+  set handle [open $wt_out/$instance.edges w]
+  set edges [get_timing_edges -from $instance/$input -to $instance/$output]
+  set conditional 0
+  foreach edge $edges {
+    if {[$edge cond] ne ""} {
+      set conditional 1
+    }
+  }
+  set number 0
+  foreach edge $edges {
+    set cond [$edge cond]
+    if {$cond eq ""} {
+      set state default
+    } elseif {[cond_true $cond $ties]} {
+      set state true
+    } else {
+      set state false
+    }
+    # sensitised: only the arc whose `when` holds stays enabled (design review
+    # DR-10); a cell without `when` arcs keeps its one default arc
+    if {$wt_mode eq "sensitised" && $conditional && $state ne "true"} {
+      set_disable_timing $edge
+    }
+    puts $handle "$number\t[$edge sense]\t$state\t$cond"
+    incr number
+  }
+  close $handle
+}
+
+foreach stage $wt_stages {
+  lassign $stage instance input output
+  report_dcalc -from $instance/$input -to $instance/$output -digits 6 > $wt_out/$instance.dcalc
+}
+report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports chain_out] \
+  -fields {slew input_pins} -digits 6 > $wt_out/path_rise.txt
+report_checks -unconstrained -fall_from [get_ports chain_in] -to [get_ports chain_out] \
+  -fields {slew input_pins} -digits 6 > $wt_out/path_fall.txt
+puts "wiretrip: timed"
+exit

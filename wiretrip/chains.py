@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------------
+# chains.py  chain definitions, their Verilog and SPEF, and the trip-point copy
+# ----------------------------------------------------------------------------
+#
+# A chain is a line of 3 to 8 cells. Each stage passes the signal from its
+# driven input to one output, with every other input tied to 0 or 1. Each
+# stage's load is the lumped capacitance of its output net beside the next
+# stage's pin; the last stage's load is set on the output port (set_load).
+# Every net is written to SPEF with a 1 mOhm *RES from the driver to each load
+# pin and port as well as its *CAP (design review DR-9).
+
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+
+from . import header as headermod
+from . import kit as kitmod
+from . import logic
+
+MIN_STAGES = 3
+MAX_STAGES = 8
+WIRE_RES = 0.001            # ohm, driver to each load pin and port
+INPUT_PORT = "chain_in"
+OUTPUT_PORT = "chain_out"
+COPY_LIBRARY = "tripcopy"
+COPY_SLEW = (20, 80)        # library-level slew pair of the copy
+COPY_PIN_SLEW = (10, 90)    # pin-level slew pair on every pin of the copied cell
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+@dataclass
+class Stage:
+    cell: str
+    input: str
+    output: str
+    ties: dict
+    load: float
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    function: str = ""
+
+    @property
+    def other_outputs(self):
+        return [pin for pin in self.outputs if pin != self.output]
+
+    def sense(self):
+        """positive_unate or negative_unate of the driven input under the ties."""
+        function = logic.Function(self.function)
+        low = function({**self.ties, self.input: 0})
+        high = function({**self.ties, self.input: 1})
+        return "positive_unate" if high > low else "negative_unate"
+
+
+@dataclass
+class Chain:
+    name: str
+    corner: str
+    range: str                   # "in" or "overrun"
+    ci: bool
+    input_slew: float            # ps, set_input_transition on the input port
+    stages: list
+    trip_copy: int = 0           # 1-based stage moved onto the trip-point copy, 0 for none
+
+    def instance(self, number):
+        return f"u{number}"
+
+    def net(self, number):
+        """Output net of stage number (1-based)."""
+        return OUTPUT_PORT if number == len(self.stages) else f"n{number}"
+
+    def input_net(self, number):
+        return INPUT_PORT if number == 1 else f"n{number - 1}"
+
+    def other_net(self, number, pin):
+        return f"u{number}_{pin}"
+
+    @property
+    def output_load(self):
+        return self.stages[-1].load
+
+    def cells(self):
+        return sorted({stage.cell for stage in self.stages})
+
+
+# ---------------------------------------------------------------- reading
+_PINS = {}
+
+
+def cell_pins(name, corner_name, kit=None):
+    """Inputs and output functions of a kit cell, from its shipped Liberty."""
+    base, flavour = kitmod.split_name(name)
+    corner = kitmod.corner(corner_name)
+    key = (name, corner.process)
+    if key not in _PINS:
+        kit = kit or kitmod.Kit()
+        _, shipped = headermod.read_cell(kit.liberty(base, flavour, corner.process), name)
+        _PINS[key] = (list(shipped.inputs), dict(shipped.functions))
+    return _PINS[key]
+
+
+def _number(value, what, chain):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChainError(f"chain {chain}: {what} is not a number: {value!r}")
+    return float(value)
+
+
+def _stage(raw, number, name, corner, kit):
+    where = f"chain {name} stage {number}"
+    if not isinstance(raw, dict):
+        raise ChainError(f"{where}: not a table")
+    unknown = set(raw) - {"cell", "input", "output", "ties", "load"}
+    if unknown:
+        raise ChainError(f"{where}: unknown keys {sorted(unknown)}")
+    cell = raw.get("cell")
+    if cell not in kitmod.all_names():
+        raise ChainError(f"{where}: unknown cell {cell!r}")
+    inputs, functions = cell_pins(cell, corner, kit)
+    driven = raw.get("input")
+    if driven not in inputs:
+        raise ChainError(f"{where}: {cell} has no input {driven!r} (inputs {', '.join(inputs)})")
+    outputs = sorted(functions)
+    output = raw.get("output", outputs[0] if len(outputs) == 1 else None)
+    if output not in functions:
+        raise ChainError(f"{where}: {cell} needs an output from {', '.join(outputs)}, not {output!r}")
+    ties = raw.get("ties", {})
+    if not isinstance(ties, dict):
+        raise ChainError(f"{where}: ties is not a table")
+    expected = set(inputs) - {driven}
+    if set(ties) != expected:
+        raise ChainError(f"{where}: ties {sorted(ties)} must name the side inputs {sorted(expected)}")
+    for pin, value in ties.items():
+        if value not in (0, 1) or isinstance(value, bool):
+            raise ChainError(f"{where}: tie {pin} = {value!r} is not 0 or 1")
+    load = _number(raw.get("load"), f"stage {number} load", name)
+    if load < 0:
+        raise ChainError(f"{where}: negative load {load:g} fF")
+    stage = Stage(cell=cell, input=driven, output=output, ties=dict(ties), load=load, inputs=inputs,
+                  outputs=outputs, function=functions[output])
+    function = logic.Function(stage.function)
+    if function({**ties, driven: 0}) == function({**ties, driven: 1}):
+        raise ChainError(f"{where}: {cell} {driven} does not reach {output} with ties {ties}")
+    return stage
+
+
+def parse(data, kit=None, source="chains.toml"):
+    chains = []
+    raw_chains = data.get("chain")
+    if not isinstance(raw_chains, list) or not raw_chains:
+        raise ChainError(f"{source}: no [[chain]] entries")
+    expanded = []
+    for raw in raw_chains:
+        name = raw.get("name")
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z]\w*", name):
+            raise ChainError(f"{source}: chain name {name!r} is not an identifier")
+        unknown = set(raw) - {"name", "corner", "corners", "range", "ci", "input_slew", "stages", "trip_copy"}
+        if unknown:
+            raise ChainError(f"chain {name}: unknown keys {sorted(unknown)}")
+        if "corners" not in raw:
+            expanded.append((name, raw, raw.get("corner"), raw.get("range")))
+            continue
+        # one definition at several corners: NAME_CORNER, with a range mark per corner
+        corners, marks = raw["corners"], raw.get("range")
+        if "corner" in raw or not isinstance(corners, list) or not corners:
+            raise ChainError(f"chain {name}: corners must be a list, without corner")
+        if not isinstance(marks, dict) or set(marks) != set(corners):
+            raise ChainError(f"chain {name}: range must give a mark for each of its corners")
+        for corner in corners:
+            expanded.append((f"{name}_{corner}", raw, corner, marks[corner]))
+    for name, raw, corner, mark in expanded:
+        if any(chain.name == name for chain in chains):
+            raise ChainError(f"chain {name}: defined twice")
+        if corner not in kitmod.CORNERS:
+            raise ChainError(f"chain {name}: unknown corner {corner!r}")
+        if mark not in ("in", "overrun"):
+            raise ChainError(f"chain {name}: range must be 'in' or 'overrun', not {mark!r}")
+        stages = raw.get("stages")
+        if not isinstance(stages, list) or not MIN_STAGES <= len(stages) <= MAX_STAGES:
+            count = len(stages) if isinstance(stages, list) else 0
+            raise ChainError(f"chain {name}: {count} stages; a chain has {MIN_STAGES} to {MAX_STAGES}")
+        input_slew = _number(raw.get("input_slew"), "input_slew", name)
+        if input_slew <= 0:
+            raise ChainError(f"chain {name}: input_slew must be positive")
+        trip_copy = raw.get("trip_copy", 0)
+        if trip_copy not in range(0, len(stages) + 1) or isinstance(trip_copy, bool):
+            raise ChainError(f"chain {name}: trip_copy {trip_copy!r} names no stage")
+        chains.append(Chain(name=name, corner=corner, range=mark, ci=bool(raw.get("ci", False)),
+                            input_slew=input_slew,
+                            stages=[_stage(stage, number, name, corner, kit)
+                                    for number, stage in enumerate(stages, 1)],
+                            trip_copy=trip_copy))
+    return chains
+
+
+def load(path, kit=None):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise ChainError(f"{path}: unreadable ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ChainError(f"{path}: not TOML ({error})") from None
+    return parse(data, kit, path)
+
+
+# ---------------------------------------------------------------- Verilog
+def verilog(chain):
+    lines = [f"// Generated by wiretrip (wiretrip/chains.py) for chain {chain.name} at {chain.corner}",
+             f"module {chain.name} ({INPUT_PORT}, {OUTPUT_PORT});",
+             f"  input {INPUT_PORT};", f"  output {OUTPUT_PORT};"]
+    wires = [chain.net(number) for number in range(1, len(chain.stages))]
+    wires += [chain.other_net(number, pin) for number, stage in enumerate(chain.stages, 1)
+              for pin in stage.other_outputs]
+    if wires:
+        lines.append(f"  wire {', '.join(wires)};")
+    for number, stage in enumerate(chain.stages, 1):
+        pins = [f".{stage.input}({chain.input_net(number)})"]
+        pins += [f".{pin}(1'b{value})" for pin, value in sorted(stage.ties.items())]
+        pins += [f".{stage.output}({chain.net(number)})"]
+        pins += [f".{pin}({chain.other_net(number, pin)})" for pin in stage.other_outputs]
+        lines.append(f"  {stage.cell} {chain.instance(number)} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- SPEF
+def receiver_cap(chain, number, pins):
+    """Pin capacitance that stage number drives on its path output (0 for the port)."""
+    if number == len(chain.stages):
+        return 0.0
+    following = chain.stages[number]
+    return pins[following.cell][following.input]["capacitance"]
+
+
+def other_output_cap(chain, number, pins):
+    """Capacitor on an FAx1 stage's other output: the path output's total load."""
+    return chain.stages[number - 1].load + receiver_cap(chain, number, pins)
+
+
+def spef(chain, pins, c_only=False):
+    """SPEF of every net of the chain; pins are the merged library's pin records.
+
+    c_only leaves out the *RES sections (the case of design review DR-9)."""
+    out = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{chain.name}"', '*DATE "generated"',
+           '*VENDOR "wiretrip"', '*PROGRAM "wiretrip chains.py"', '*VERSION "1"',
+           '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+           "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+           "*PORTS", f"{INPUT_PORT} I", f"{OUTPUT_PORT} O", ""]
+
+    def net(name, driver, loads, cap):
+        out.append(f"*D_NET {name} {cap:.6g}")
+        out.append("*CONN")
+        for node, kind, cell in [driver] + loads:
+            if cell is None:
+                out.append(f"*P {node} {kind}")
+            else:
+                out.append(f"*I {node} {kind} *D {cell}")
+        out.append("*CAP")
+        out.append(f"1 {driver[0]} {cap:.6g}")
+        if loads and not c_only:
+            out.append("*RES")
+            for number, (node, _, _) in enumerate(loads, 1):
+                out.append(f"{number} {driver[0]} {node} {WIRE_RES:g}")
+        out.append("*END")
+        out.append("")
+
+    first = chain.stages[0]
+    net(INPUT_PORT, (INPUT_PORT, "I", None), [(f"u1:{first.input}", "I", first.cell)], 0.0)
+    for number, stage in enumerate(chain.stages, 1):
+        driver = (f"u{number}:{stage.output}", "O", stage.cell)
+        if number < len(chain.stages):
+            following = chain.stages[number]
+            net(chain.net(number), driver, [(f"u{number + 1}:{following.input}", "I", following.cell)],
+                stage.load)
+        else:
+            # the port load is set with set_load; the net itself carries none
+            net(OUTPUT_PORT, driver, [(OUTPUT_PORT, "O", None)], 0.0)
+        for pin in stage.other_outputs:
+            net(chain.other_net(number, pin), (f"u{number}:{pin}", "O", stage.cell), [],
+                other_output_cap(chain, number, pins))
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- trip-point copy
+def trip_copy(merged_text, cell, library_name=COPY_LIBRARY, lib_slew=COPY_SLEW, pin_slew=COPY_PIN_SLEW):
+    """The merged library under its own name, slew thresholds lib_slew at library level and
+    pin_slew on every pin of cell (architecture 6.1, design review DR-24)."""
+    text, count = re.subn(r"^library \(\w+\)", f"library ({library_name})", merged_text, count=1,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise ChainError("merged library has no library group")
+    for bound, value in (("lower", lib_slew[0]), ("upper", lib_slew[1])):
+        text, count = re.subn(rf"^(  slew_{bound}_threshold_pct_(rise|fall)) : [\d.]+;", rf"\1 : {value};",
+                              text, flags=re.MULTILINE)
+        if count != 2:
+            raise ChainError(f"merged library has {count} library-level slew_{bound} thresholds, not 2")
+    match = re.search(r"^  cell \(" + re.escape(cell) + r"\) \{\n", text, re.MULTILINE)
+    if not match:
+        raise ChainError(f"merged library has no cell {cell}")
+    end = text.index("\n  }\n", match.end())
+    body = text[match.end():end]
+    lines = "".join(f"      slew_lower_threshold_pct_{edge} : {pin_slew[0]};\n"
+                    f"      slew_upper_threshold_pct_{edge} : {pin_slew[1]};\n" for edge in ("rise", "fall"))
+    body, count = re.subn(r"^(    pin \(\w+\) \{\n)", lambda found: found.group(1) + lines, body,
+                          flags=re.MULTILINE)
+    if count == 0:
+        raise ChainError(f"cell {cell} has no pin group")
+    banner = (f"/* Generated by wiretrip (wiretrip/chains.py): a copy of the merged library as {library_name},\n"
+              f"   slew thresholds {lib_slew[0]}/{lib_slew[1]} at library level and {pin_slew[0]}/{pin_slew[1]}"
+              f" on every pin of {cell}. */\n")
+    return banner + text[:match.end()] + body + text[end:]
+
+
+def write(chain, folder, pins):
+    """build/paths/CHAIN/CHAIN.v and CHAIN.spef."""
+    os.makedirs(folder, exist_ok=True)
+    paths = {}
+    for suffix, text in (("v", verilog(chain)), ("spef", spef(chain, pins))):
+        paths[suffix] = os.path.join(folder, f"{chain.name}.{suffix}")
+        with open(paths[suffix], "w") as handle:
+            handle.write(text)
+    return paths

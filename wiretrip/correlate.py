@@ -1,0 +1,447 @@
+# ----------------------------------------------------------------------------
+# correlate.py  time chains in OpenSTA and keep one row per stage
+# ----------------------------------------------------------------------------
+#
+# Each chain is timed tied (side inputs tied in the netlist, as a design team
+# runs OpenSTA) and sensitised (every arc whose `when` is false under the ties,
+# and the default arc, disabled; design review DR-10). A warning or error from
+# OpenSTA is an error, and a timed path whose start, end or stage count differs
+# from the chain is an error (DR-11).
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+
+from . import chains as chainsmod
+from . import dcalc
+from . import liberty
+from . import logic
+from . import nldm
+from . import thresholds
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TIME_CHAIN = os.path.join(os.path.dirname(HERE), "sta", "time_chain.tcl")
+READ_FORMATS = os.path.join(os.path.dirname(HERE), "sta", "read_formats.tcl")
+STA_RUNS = 600                      # seconds a single OpenSTA run may take before it is an error
+LOOKUP_PCT = 0.5                    # lookup against report_dcalc: 0.5 % or 0.1 ps (architecture 9.1)
+LOOKUP_PS = 0.1
+BOUNDARY_PCT = 0.5                  # trip-point boundary check, the same bound
+BOUNDARY_PS = 0.1
+MODES = ("tied", "sensitised")
+
+STAGE_COLUMNS = [
+    "chain", "corner", "mode", "path_edge", "stage", "instance", "cell", "library", "input", "output",
+    "when", "in_edge", "out_edge", "driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew",
+    "dcalc_delay", "dcalc_slew", "slew_min", "slew_max", "load_min", "load_max", "in_range", "out_of_range",
+]
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+class NotTimed(RuntimeError):
+    """A chain that cannot be timed because a cell or an enabled arc was left out."""
+
+
+# ---------------------------------------------------------------- report_checks
+_PATH_ROW = re.compile(r"\s*(?P<slew>[-\d.]+)\s+(?P<delay>[-\d.]+)\s+(?P<time>[-\d.]+) (?P<edge>[\^v]) "
+                       r"(?P<pin>\S+) \((?P<cell>[^)]+)\)$")
+_PATH_KNOWN = [re.compile(pattern) for pattern in (
+    r"Startpoint: .*$", r"Endpoint: .*$", r"Path Group: .*$", r"Path Type: .*$",
+    r"\s*Slew\s+Delay\s+Time\s+Description$", r"-+$", r"\s*[-\d.]+\s+[-\d.]+ [\^v] input external delay$",
+    r"\s*[-\d.]+\s+data arrival time$", r"\(Path is unconstrained\)$")]
+
+
+@dataclass
+class PathRow:
+    slew: float
+    delay: float
+    time: float
+    edge: str
+    pin: str
+    cell: str
+
+
+def parse_path(text, source):
+    """The start, the end and the pin rows of one report_checks path."""
+    start = end = None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = _PATH_ROW.match(line)
+        if match:
+            rows.append(PathRow(float(match["slew"]), float(match["delay"]), float(match["time"]),
+                                dcalc.EDGE[match["edge"]], match["pin"], match["cell"]))
+            continue
+        if line.startswith("Startpoint: "):
+            start = line.split()[1]
+        elif line.startswith("Endpoint: "):
+            end = line.split()[1]
+        if not any(pattern.match(line) for pattern in _PATH_KNOWN):
+            raise TimingError(f"{source} line {number}: line not understood: {line!r}")
+    if start is None or end is None or not rows:
+        raise TimingError(f"{source}: no timed path (start {start}, end {end}, {len(rows)} pins)")
+    return start, end, rows
+
+
+def read_edges(path):
+    """INSTANCE.edges: OpenSTA's timing edges from the driven input to the output, in order."""
+    edges = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            parts = line.rstrip("\n").split("\t")
+            if len(parts) != 4 or parts[2] not in ("true", "false", "default"):
+                raise TimingError(f"{path} line {number}: not an edge record: {line!r}")
+            edges.append({"sense": parts[1], "state": parts[2], "cond": parts[3]})
+    return edges
+
+
+# ---------------------------------------------------------------- prerequisites
+def enabled_when(model, stage):
+    """The Liberty `when` of the arc that is true under the stage's ties (None for a single-input cell)."""
+    _, pins, senses = model
+    if stage.cell not in pins:
+        raise NotTimed(f"cell {stage.cell} is not in the library")
+    groups = [when for (cell, pin, related, when) in senses
+              if cell == stage.cell and pin == stage.output and related == stage.input]
+    if not groups:
+        raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}")
+    conditional = [when for when in groups if when is not None]
+    if not conditional:
+        return None
+    true = [when for when in conditional if logic.Function(when)(stage.ties)]
+    if len(true) != 1:
+        raise NotTimed(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
+                       f"under {stage.ties} (the enabled arc was left out)")
+    return true[0]
+
+
+# ---------------------------------------------------------------- one run
+def _tcl_list(items):
+    return "{" + " ".join(str(item) for item in items) + "}"
+
+
+def write_params(path, chain, libraries, verilog, spef, mode, out, replace=()):
+    stages = []
+    for number, stage in enumerate(chain.stages, 1):
+        ties = " ".join(f"{pin} {value}" for pin, value in sorted(stage.ties.items()))
+        stages.append(f"{{{chain.instance(number)} {stage.input} {stage.output} {{{ties}}}}}")
+    lines = [
+        "# Generated by wiretrip (wiretrip/correlate.py): parameters of sta/time_chain.tcl",
+        f"set wt_libs {_tcl_list(libraries)}",
+        f"set wt_verilog {verilog}",
+        f"set wt_top {chain.name}",
+        f"set wt_spef {spef}",
+        f"set wt_replace {_tcl_list(replace)}",
+        f"set wt_input_slew {chain.input_slew:g}",
+        f"set wt_output_load {chain.output_load:g}",
+        f"set wt_stages {{{' '.join(stages)}}}",
+        f"set wt_mode {mode}",
+        f"set wt_out {out}",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_sta(script, env, source):
+    """Run OpenSTA on a script; any Warning or Error line is an error."""
+    if shutil.which("sta") is None:
+        raise TimingError("OpenSTA (sta) not found")
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], env={**os.environ, **env},
+                              capture_output=True, text=True, timeout=STA_RUNS)
+    except subprocess.TimeoutExpired:
+        raise TimingError(f"{source}: OpenSTA did not finish in {STA_RUNS} s") from None
+    log = done.stdout + done.stderr
+    problems = [line for line in log.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    if problems:
+        raise TimingError(f"{source}: OpenSTA reported: " + " | ".join(problems[:5]))
+    if done.returncode != 0 or "wiretrip: timed" not in log:
+        raise TimingError(f"{source}: OpenSTA failed (exit {done.returncode}): {log[-800:]}")
+    return log
+
+
+def time_run(chain, mode, libraries, verilog, spef, out, model, replace=()):
+    """Time one chain in one mode; return its stage rows for both input edges."""
+    whens = [enabled_when(model, stage) for stage in chain.stages]
+    os.makedirs(out, exist_ok=True)
+    params = os.path.join(out, "params.tcl")
+    write_params(params, chain, libraries, verilog, spef, "sensitised" if mode.startswith("sensitised") else "tied",
+                 out, replace)
+    run_sta(TIME_CHAIN, {"WT_PARAMS": params}, f"chain {chain.name} {mode}")
+    return stage_rows(chain, mode, out, model, whens)
+
+
+def _kept_set(chain, number, out, mode):
+    """The arc set of report_dcalc that belongs to the true `when` (or the only arc)."""
+    instance = chain.instance(number)
+    edges = read_edges(os.path.join(out, f"{instance}.edges"))
+    try:
+        arcs = dcalc.read(os.path.join(out, f"{instance}.dcalc"))
+    except dcalc.DcalcError as error:
+        raise TimingError(str(error)) from None
+    sets = sorted({arc.arc_set for arc in arcs})
+    if len(sets) != len(edges):
+        raise TimingError(f"chain {chain.name} {mode} {instance}: {len(edges)} edges but {len(sets)} "
+                          f"timing groups in report_dcalc")
+    for index, edge in enumerate(edges):
+        senses = {arc.sense for arc in arcs if arc.arc_set == index}
+        if senses != {edge["sense"]}:
+            raise TimingError(f"chain {chain.name} {mode} {instance}: edge {index} is {edge['sense']} but "
+                              f"report_dcalc gives {sorted(senses)}")
+    true = [index for index, edge in enumerate(edges) if edge["state"] == "true"]
+    if len(edges) == 1 and edges[0]["state"] == "default":
+        true = [0]
+    if len(true) != 1:
+        raise TimingError(f"chain {chain.name} {mode} {instance}: {len(true)} edges whose condition holds")
+    stage = chain.stages[number - 1]
+    cond = edges[true[0]]["cond"]
+    if cond and not logic.Function(cond)(stage.ties):
+        raise TimingError(f"chain {chain.name} {mode} {instance}: OpenSTA's kept condition {cond} is false "
+                          f"under {stage.ties}")
+    return [arc for arc in arcs if arc.arc_set == true[0]]
+
+
+def stage_rows(chain, mode, out, model, whens):
+    tables = model[0]
+    rows = []
+    kept = {number: _kept_set(chain, number, out, mode) for number in range(1, len(chain.stages) + 1)}
+    for path_edge in ("rise", "fall"):
+        source = os.path.join(out, f"path_{path_edge}.txt")
+        if not os.path.isfile(source):
+            raise TimingError(f"{source}: missing")
+        with open(source) as handle:
+            start, end, path = parse_path(handle.read(), source)
+        expected = [chainsmod.INPUT_PORT]
+        for number, stage in enumerate(chain.stages, 1):
+            expected += [f"u{number}/{stage.input}", f"u{number}/{stage.output}"]
+        expected.append(chainsmod.OUTPUT_PORT)
+        pins = [row.pin for row in path]
+        if start != chainsmod.INPUT_PORT or end != chainsmod.OUTPUT_PORT or pins != expected:
+            raise TimingError(f"chain {chain.name} {mode} {path_edge}: timed path {start} to {end} through "
+                              f"{len(pins)} pins {pins} is not the chain's {len(chain.stages)} stages")
+        if path[0].edge != path_edge:
+            raise TimingError(f"chain {chain.name} {mode}: path_{path_edge} starts with a {path[0].edge} edge")
+        for number, stage in enumerate(chain.stages, 1):
+            pin_in, pin_out = path[2 * number - 1], path[2 * number]
+            driver = path[2 * number - 2]
+            arcs = [arc for arc in kept[number] if arc.from_edge == pin_in.edge and arc.to_edge == pin_out.edge]
+            if len(arcs) != 1:
+                raise TimingError(f"chain {chain.name} {mode} u{number}: {len(arcs)} arcs for "
+                                  f"{pin_in.edge} to {pin_out.edge} in report_dcalc")
+            arc = arcs[0]
+            key = (stage.cell, stage.output, stage.input, whens[number - 1], f"cell_{pin_out.edge}")
+            if key not in tables:
+                raise TimingError(f"chain {chain.name}: no table {key}")
+            table = tables[key]
+            slew_in = table.index_1[0] <= arc.delay_slew <= table.index_1[-1]
+            load_in = table.index_2[0] <= arc.delay_load <= table.index_2[-1]
+            outside = []
+            if not slew_in:
+                outside.append("slew " + ("below" if arc.delay_slew < table.index_1[0] else "above"))
+            if not load_in:
+                outside.append("load " + ("below" if arc.delay_load < table.index_2[0] else "above"))
+            rows.append({
+                "chain": chain.name, "corner": chain.corner, "mode": mode, "path_edge": path_edge,
+                "stage": number, "instance": f"u{number}", "cell": stage.cell, "library": arc.library,
+                "input": stage.input, "output": stage.output, "when": whens[number - 1] or "",
+                "in_edge": pin_in.edge, "out_edge": pin_out.edge,
+                "driver_slew": driver.slew, "indexed_slew": arc.delay_slew, "load": arc.delay_load,
+                "sta_delay": round(pin_out.time - pin_in.time, 6), "sta_slew": pin_out.slew,
+                "dcalc_delay": arc.delay, "dcalc_slew": arc.slew,
+                "slew_min": float(table.index_1[0]), "slew_max": float(table.index_1[-1]),
+                "load_min": float(table.index_2[0]), "load_max": float(table.index_2[-1]),
+                "in_range": int(slew_in and load_in), "out_of_range": " and ".join(outside),
+            })
+    return rows
+
+
+# ---------------------------------------------------------------- stage tables
+def write_rows(rows, path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=STAGE_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row)
+
+
+_NUMERIC = ("driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew", "dcalc_delay", "dcalc_slew",
+            "slew_min", "slew_max", "load_min", "load_max")
+
+
+def read_rows(path):
+    if not os.path.isfile(path):
+        raise TimingError(f"{path}: missing")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = set(STAGE_COLUMNS) - set(reader.fieldnames or [])
+        if missing:
+            raise TimingError(f"{path}: columns missing: {sorted(missing)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                for key in _NUMERIC:
+                    row[key] = float(row[key])
+                row["stage"] = int(row["stage"])
+                row["in_range"] = int(row["in_range"])
+            except (TypeError, ValueError):
+                raise TimingError(f"{path} line {number}: a figure is not a number") from None
+            rows.append(row)
+    return rows
+
+
+# ---------------------------------------------------------------- checks
+def check_lookup(rows, tables_by_library):
+    """Own NLDM lookup at each stage's indexed slew and load against report_dcalc.
+
+    Returns (failures, worst) where worst is (row, quantity, relative error, difference)."""
+    failures = []
+    worst = None
+    for row in rows:
+        tables = tables_by_library.get(row["library"])
+        if tables is None:
+            raise TimingError(f"chain {row['chain']} {row['instance']}: library {row['library']} not read")
+        when = row["when"] or None
+        for quantity, kind, figure in (("delay", f"cell_{row['out_edge']}", "dcalc_delay"),
+                                       ("slew", f"{row['out_edge']}_transition", "dcalc_slew")):
+            key = (row["cell"], row["output"], row["input"], when, kind)
+            if key not in tables:
+                raise TimingError(f"chain {row['chain']} {row['instance']}: no table {key}")
+            own = tables[key].lookup(row["indexed_slew"], row["load"])
+            relative, difference = nldm.error(own, row[figure])
+            entry = (row, quantity, relative, difference)
+            if worst is None or abs(difference) > abs(worst[3]):
+                worst = entry
+            if not nldm.within(own, row[figure], LOOKUP_PCT, LOOKUP_PS):
+                failures.append(entry)
+    return failures, worst
+
+
+def expected_ratios(merged_path, copy_path):
+    """Ratios into and out of the copied stage that OpenSTA's column predicts, per edge."""
+    merged = thresholds.read_library(merged_path)
+    copy = thresholds.read_library(copy_path)
+    return {edge: (thresholds.opensta_slew_ratio(merged, copy, edge),
+                   thresholds.opensta_slew_ratio(copy, merged, edge)) for edge in thresholds.EDGES}
+
+
+def check_boundary(rows, copied, ratios):
+    """At each library boundary the indexed slew equals the driver's slew times the predicted ratio.
+
+    rows: one run's stage rows; copied: the copied stage number; ratios: expected_ratios().
+    Returns a list of (row, expected, got) that miss 0.5 % or 0.1 ps."""
+    misses = []
+    by_key = {(row["path_edge"], row["stage"]): row for row in rows}
+    checked = 0
+    for path_edge in ("rise", "fall"):
+        for number, into in ((copied, True), (copied + 1, False)):
+            row = by_key.get((path_edge, number))
+            if row is None:
+                continue
+            if number == 1:
+                driver_slew = row["driver_slew"]
+            else:
+                driver_slew = by_key[(path_edge, number - 1)]["dcalc_slew"]
+            ratio = ratios[row["in_edge"]][0 if into else 1]
+            expected = driver_slew * ratio
+            checked += 1
+            if not nldm.within(row["indexed_slew"], expected, BOUNDARY_PCT, BOUNDARY_PS):
+                misses.append((row, expected, row["indexed_slew"]))
+    if checked == 0:
+        raise TimingError("boundary check found no stage at a library boundary")
+    return misses
+
+
+# ---------------------------------------------------------------- one chain, every run
+def merged_path(build, corner):
+    return os.path.join(build, "lib", f"wiretrip_{corner}.lib")
+
+
+def time_chain(chain, build, models):
+    """Write the chain's Verilog and SPEF and time it in every mode.
+
+    models: {corner: read_model(merged library)}. Returns {mode: rows}; the trip-point chain
+    also has tied_copy and sensitised_copy, timed with one stage moved onto the copy."""
+    folder = os.path.abspath(os.path.join(build, "paths", chain.name))
+    merged = os.path.abspath(merged_path(build, chain.corner))
+    if not os.path.isfile(merged):
+        raise NotTimed(f"merged library {merged} not built")
+    model = models[chain.corner]
+    for stage in chain.stages:
+        enabled_when(model, stage)
+    paths = chainsmod.write(chain, folder, model[1])
+    runs = {}
+    for mode in MODES:
+        runs[mode] = time_run(chain, mode, [merged], paths["v"], paths["spef"], os.path.join(folder, mode), model)
+    if chain.trip_copy:
+        stage = chain.stages[chain.trip_copy - 1]
+        copy = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
+        with open(merged) as handle:
+            text = chainsmod.trip_copy(handle.read(), stage.cell)
+        with open(copy, "w") as handle:
+            handle.write(text)
+        replace = [chain.instance(chain.trip_copy), f"{chainsmod.COPY_LIBRARY}/{stage.cell}"]
+        for mode in MODES:
+            runs[f"{mode}_copy"] = time_run(chain, f"{mode}_copy", [merged, copy], paths["v"], paths["spef"],
+                                            os.path.join(folder, f"{mode}_copy"), model, replace)
+    rows = [row for mode in runs for row in runs[mode]]
+    write_rows(rows, os.path.join(folder, "stages.csv"))
+    return runs
+
+
+def range_verdict(chain, runs):
+    """None when the chain's mark agrees with its sensitised run on the merged library, else the reason."""
+    outside = [row for row in runs["sensitised"] if not row["in_range"]]
+    if chain.range == "in" and outside:
+        names = ", ".join(f"{row['instance']} ({row['path_edge']}: {row['out_of_range']})" for row in outside)
+        return f"marked in range but {names} lie outside their tables"
+    if chain.range == "overrun" and not outside:
+        return "marked overrunning but every stage lies inside its table"
+    return None
+
+
+def pending_names(pending_path):
+    if not os.path.isfile(pending_path):
+        raise TimingError(f"{pending_path}: missing")
+    with open(pending_path) as handle:
+        return handle.read()
+
+
+# ---------------------------------------------------------------- formats
+def check_formats(build):
+    """OpenSTA reads every written Liberty file, and every chain's SPEF on its library, with no
+    warning and no error. Returns (files read, failures)."""
+    import glob
+    libraries = sorted(glob.glob(os.path.join(build, "lib", "*.lib")) +
+                       glob.glob(os.path.join(build, "lib", "*", "*.lib")) +
+                       glob.glob(os.path.join(build, "paths", "*", f"{chainsmod.COPY_LIBRARY}.lib")))
+    spefs = sorted(glob.glob(os.path.join(build, "paths", "*", "*.spef")))
+    read, failures = [], []
+    for path in libraries:
+        try:
+            run_sta(READ_FORMATS, {"WT_LIBS": os.path.abspath(path), "WT_VERILOG": ""}, path)
+            read.append(path)
+        except TimingError as error:
+            failures.append(str(error))
+    for path in spefs:
+        folder = os.path.dirname(path)
+        name = os.path.splitext(os.path.basename(path))[0]
+        params = os.path.join(folder, "sensitised", "params.tcl")
+        try:
+            with open(params) as handle:
+                text = handle.read()
+            libs = re.search(r"^set wt_libs \{(.*)\}$", text, re.MULTILINE).group(1).split()
+            run_sta(READ_FORMATS, {"WT_LIBS": " ".join(libs), "WT_VERILOG": os.path.abspath(
+                os.path.join(folder, f"{name}.v")), "WT_TOP": name, "WT_SPEF": os.path.abspath(path)}, path)
+            read.append(path)
+        except (OSError, AttributeError) as error:
+            failures.append(f"{path}: its chain's timing parameters are unreadable ({error})")
+        except TimingError as error:
+            failures.append(str(error))
+    return read, failures
