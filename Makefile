@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds paths check-dcalc check-formats signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds paths check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -94,11 +94,16 @@ thresholds:
 	done; fi
 
 # ---------------------------------------------------------------- chains
-# every chain of chains/chains.toml, tied and sensitised (PATHS_ARGS=--ci for
-# the CI list; --chain NAME for one)
+# every chain of chains/chains.toml, timed tied and sensitised, its sensitised
+# paths exported with write_path_spice and simulated (PATHS_ARGS=--ci for the
+# CI list, --chain NAME for one, --no-spice to time only)
 PATHS_ARGS ?=
-paths:
+paths: netlist
 	$(WT) paths $(PATHS_ARGS)
+
+# the whole-path gate on build/paths/chains.csv
+check-paths:
+	$(WT) check paths
 
 check-dcalc:
 	$(WT) check dcalc
@@ -143,7 +148,7 @@ bench: netlist
 
 test: lib unit check-heldout check-map thresholds
 	$(MAKE) paths PATHS_ARGS=--ci
-	$(MAKE) check-dcalc check-formats signoff pending
+	$(MAKE) check-paths check-dcalc check-formats signoff pending
 
 print-tt-all:
 	@echo $(TT_ALL)

@@ -8,6 +8,8 @@
 #   wt_input_slew   ps on chain_in         wt_output_load  fF on chain_out
 #   wt_stages       {instance input output {pin value ...}} per stage
 #   wt_mode         tied or sensitised     wt_out  folder for the reports
+#   wt_export       1 to export the paths with write_path_spice, with
+#                   wt_stubs (subcircuit stubs) and wt_model (model card)
 # Per stage it writes INSTANCE.edges (every timing edge from the driven input
 # to the output, in OpenSTA's order, with its sense, state and condition) and
 # INSTANCE.dcalc; then path_rise.txt and path_fall.txt from report_checks.
@@ -80,5 +82,15 @@ report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports chai
   -fields {slew input_pins} -digits 6 > $wt_out/path_rise.txt
 report_checks -unconstrained -fall_from [get_ports chain_in] -to [get_ports chain_out] \
   -fields {slew input_pins} -digits 6 > $wt_out/path_fall.txt
+# export the rising and the falling path for simulation: the stubs hold only
+# the .subckt lines, because OpenSTA cannot read the kit's extracted bodies
+# (design review DR-8)
+if {[info exists wt_export] && $wt_export ne ""} {
+  foreach edge {rise fall} {
+    write_path_spice -path_args [list -${edge}_from [get_ports chain_in] -to [get_ports chain_out] \
+      -unconstrained] -spice_file $wt_out/path_$edge -lib_subckt_file $wt_stubs \
+      -model_file $wt_model -power VDD -ground VSS -simulator ngspice
+  }
+}
 puts "wiretrip: timed"
 exit

@@ -326,6 +326,12 @@ def cmd_report(args):
     return 0
 
 
+def cmd_report_paths(args):
+    report.paths(args.build, args.output, args.command, args.commit)
+    print(args.output)
+    return 0
+
+
 def cmd_report_mission(args):
     report.mission(args.build, args.corners, args.output, args.command, args.signoff, args.logic_signoff,
                    args.commit)
@@ -346,35 +352,46 @@ def _chains(args):
 
 
 def cmd_paths(args):
-    """Time every chain tied and sensitised; list the chains that cannot be timed."""
+    """Time every chain tied and sensitised, export and simulate its sensitised paths, and list the
+    chains that cannot be timed."""
     try:
         found = _chains(args)
     except chainsmod.ChainError as error:
         print(f"wiretrip paths: {error}", file=sys.stderr)
         return 1
     pending = correlate.pending_names(args.pending)
+    kit = _kit()
     models = {}
     for corner in sorted({chain.corner for chain in found}):
         path = correlate.merged_path(args.build, corner)
         if os.path.isfile(path):
             models[corner] = liberty.read_model(path)
+    simulator = None
+    if not args.no_spice:
+        from . import pathsim
+        pathsim.write_netlists(args.build)
+        simulator = pathsim.Simulator(os.path.join(args.build, "run", "paths"), kit.osdi())
     status = 0
     summary = []
     for chain in found:
+        base = {"chain": chain.name, "corner": chain.corner, "range": chain.range, "timed": 0, "simulated": 0,
+                "judged": 0}
+        export = None if args.no_spice else {
+            "stubs": os.path.abspath(os.path.join(args.build, "netlist", "stubs.sp")),
+            "model": kit.model(chain.corner)}
         try:
-            runs = correlate.time_chain(chain, args.build, models)
+            runs = correlate.time_chain(chain, args.build, models, export)
         except correlate.NotTimed as miss:
-            named = [stage.cell for stage in chain.stages if stage.cell in pending]
+            named = miss.cell is not None and miss.cell in pending
             print(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
                   + ("" if named else " (no pending row names it)"))
-            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range,
-                            "mode": "-", "timed": 0, "out_of_range": str(miss), "note": ""})
+            summary.append({**base, "mode": "-", "path_edge": "-",
+                            "note": f"not timed: {miss}; left out: {miss.cell}"})
             status = status if named else 1
             continue
         except (correlate.TimingError, chainsmod.ChainError) as error:
             print(f"{chain.name:<24} {chain.corner:<14} error: {error}")
-            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range,
-                            "mode": "-", "timed": 0, "out_of_range": "", "note": f"error: {error}"})
+            summary.append({**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"})
             status = 1
             continue
         note = ""
@@ -387,32 +404,69 @@ def cmd_paths(args):
             ratios = correlate.expected_ratios(correlate.merged_path(args.build, chain.corner),
                                               os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
             for mode in ("tied_copy", "sensitised_copy"):
-                misses = correlate.check_boundary(runs[mode], chain.trip_copy, ratios)
-                for row, expected, got in misses:
+                for row, expected, got in correlate.check_boundary(runs[mode], chain.trip_copy, ratios):
                     note += (f" boundary {mode} {row['instance']} {row['path_edge']}: indexed {got:.3f} ps, "
                              f"predicted {expected:.3f} ps;")
                     status = 1
-        for mode, rows in runs.items():
-            outside = [f"{row['instance']}/{row['path_edge']} {row['out_of_range']}" for row in rows
-                       if not row["in_range"]]
-            delay = {edge: sum(row["sta_delay"] for row in rows if row["path_edge"] == edge)
-                     for edge in ("rise", "fall")}
-            print(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {mode:<16} "
-                  f"path {delay['rise']:8.2f} / {delay['fall']:8.2f} ps  outside: {', '.join(outside) or '-'}")
-            summary.append({"chain": chain.name, "corner": chain.corner, "range": chain.range, "mode": mode,
-                            "timed": 1, "out_of_range": "; ".join(outside), "note": note.strip()})
+        chain_rows = None
+        if simulator is not None:
+            try:
+                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit)
+            except Exception as error:      # a failed simulation is listed and fails the run
+                print(f"{chain.name:<24} {chain.corner:<14} simulation failed: {error}")
+                note += f" simulation failed: {error}"
+                status = 1
+        if chain_rows is None:
+            chain_rows = []
+            for mode, rows in runs.items():
+                for path_edge in ("rise", "fall"):
+                    edge_rows = [row for row in rows if row["path_edge"] == path_edge]
+                    chain_rows.append({**base, "mode": mode, "path_edge": path_edge, "timed": 1,
+                                       "sta_path_ps": round(sum(row["sta_delay"] for row in edge_rows), 4),
+                                       "outside": "; ".join(f"{row['instance']} {row['out_of_range']}"
+                                                            for row in edge_rows if not row["in_range"])})
+        for row in chain_rows:
+            row["note"] = note.strip()
+            spice_text = (f"SPICE {row['spice_path_ps']:8.2f} ps  error {row['error_pct']:+7.2f} %"
+                          if row.get("simulated") else "not simulated")
+            print(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {row['mode']:<16} {row['path_edge']:<5}"
+                  f" STA {row['sta_path_ps']:8.2f} ps  {spice_text}  outside: {row['outside'] or '-'}")
         if note:
             print(f"{chain.name:<24} {note.strip()}")
-    path = os.path.join(args.build, "paths", "timing.csv")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["chain", "corner", "range", "mode", "timed", "out_of_range",
-                                                    "note"])
-        writer.writeheader()
-        writer.writerows(summary)
-    print(f"{sum(1 for row in summary if row['timed'] and row['mode'] == 'sensitised')} of {len(found)} chains "
-          f"timed; {path}")
+        summary += chain_rows
+    path = os.path.join(args.build, "paths", "chains.csv")
+    correlate.write_chain_rows(summary, path)
+    timed = len({row["chain"] for row in summary if row["timed"]})
+    print(f"{timed} of {len(found)} chains timed; {path}")
     return status
+
+
+def cmd_check_paths(args):
+    """The whole-path gate: every chain marked in range within 10 % of SPICE over the whole path."""
+    try:
+        rows = correlate.read_chain_rows(os.path.join(args.build, "paths", "chains.csv"))
+        pending = correlate.pending_names(args.pending)
+    except correlate.TimingError as error:
+        print(f"wiretrip check paths: {error}", file=sys.stderr)
+        return 1
+    failures, worst, judged = correlate.path_gate(rows, pending)
+    for name, why in failures:
+        print(f"MISS {name}: {why}")
+    reported = [row for row in rows if row["simulated"] and not row["judged"]]
+    for row in reported:
+        print(f"reported {row['chain']} {row['mode']} {row['path_edge']}: {row['error_pct']:+.2f} % "
+              f"({row['diff_ps']:+.2f} ps){'; outside: ' + row['outside'] if row['outside'] else ''}")
+    for name in sorted({row["chain"] for row in rows if row["mode"] == "sensitised_copy"}):
+        stages = correlate.read_rows(os.path.join(args.build, "paths", name, "stages.csv"))
+        for line in correlate.trip_cost(stages):
+            print(f"trip-point cost {name} {line}")
+    if worst is not None:
+        print(f"whole-path gate: {len(judged)} chains judged, {len(failures)} misses; worst {worst['chain']} "
+              f"{worst['path_edge']} {worst['error_pct']:+.2f} % ({worst['diff_ps']:+.2f} ps), bound "
+              f"{correlate.PATH_BOUND_PCT:g} %")
+    else:
+        print(f"whole-path gate: no chain judged")
+    return 1 if failures else 0
 
 
 def cmd_check_dcalc(args):
@@ -547,6 +601,10 @@ def main(argv=None):
     sub = check_commands.add_parser("dcalc", help="own lookup against report_dcalc at every stage")
     sub.set_defaults(func=cmd_check_dcalc)
 
+    sub = check_commands.add_parser("paths", help="whole-path gate: chains in range within 10 % of SPICE")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.set_defaults(func=cmd_check_paths)
+
     sub = check_commands.add_parser("formats", help="OpenSTA reads every written Liberty and SPEF file")
     sub.set_defaults(func=cmd_check_formats)
 
@@ -576,12 +634,19 @@ def main(argv=None):
     sub.add_argument("--ci", action="store_true", help="only the chains marked ci")
     sub.add_argument("--chain", action="append", help="only this chain (repeat)")
     sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--no-spice", action="store_true", help="time only; export and simulate nothing")
     sub.set_defaults(func=cmd_paths)
 
     sub = commands.add_parser("thresholds", help="trip points per arc: documented precedence and OpenSTA's")
     sub.add_argument("--lib", action="append", required=True, help="Liberty file, in link order (repeat)")
     sub.add_argument("--cell", action="append", help="cell to print (repeat; default: every cell)")
     sub.set_defaults(func=cmd_thresholds)
+
+    sub = commands.add_parser("report-paths", help="chain correlation report")
+    sub.add_argument("--output", default="reports/paths.md")
+    sub.add_argument("--command", default="make paths")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.set_defaults(func=cmd_report_paths)
 
     sub = commands.add_parser("report-mission", help="full-library report")
     sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))

@@ -17,6 +17,7 @@ from dataclasses import dataclass
 
 from . import chains as chainsmod
 from . import dcalc
+from . import kit as kitmod
 from . import liberty
 from . import logic
 from . import nldm
@@ -36,7 +37,12 @@ STAGE_COLUMNS = [
     "chain", "corner", "mode", "path_edge", "stage", "instance", "cell", "library", "input", "output",
     "when", "in_edge", "out_edge", "driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew",
     "dcalc_delay", "dcalc_slew", "slew_min", "slew_max", "load_min", "load_max", "in_range", "out_of_range",
+    "spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps",
 ]
+SPICE_COLUMNS = ("spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps")
+CHAIN_COLUMNS = ["chain", "corner", "range", "mode", "path_edge", "timed", "simulated", "judged", "sta_path_ps",
+                 "spice_path_ps", "error_pct", "diff_ps", "outside", "note"]
+PATH_BOUND_PCT = 10.0               # whole path against SPICE, chains with every stage in range (architecture 9.1)
 
 
 class TimingError(RuntimeError):
@@ -45,6 +51,10 @@ class TimingError(RuntimeError):
 
 class NotTimed(RuntimeError):
     """A chain that cannot be timed because a cell or an enabled arc was left out."""
+
+    def __init__(self, message, cell=None):
+        super().__init__(message)
+        self.cell = cell
 
 
 # ---------------------------------------------------------------- report_checks
@@ -106,18 +116,18 @@ def enabled_when(model, stage):
     """The Liberty `when` of the arc that is true under the stage's ties (None for a single-input cell)."""
     _, pins, senses = model
     if stage.cell not in pins:
-        raise NotTimed(f"cell {stage.cell} is not in the library")
+        raise NotTimed(f"cell {stage.cell} is not in the library", stage.cell)
     groups = [when for (cell, pin, related, when) in senses
               if cell == stage.cell and pin == stage.output and related == stage.input]
     if not groups:
-        raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}")
+        raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}", stage.cell)
     conditional = [when for when in groups if when is not None]
     if not conditional:
         return None
     true = [when for when in conditional if logic.Function(when)(stage.ties)]
     if len(true) != 1:
         raise NotTimed(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
-                       f"under {stage.ties} (the enabled arc was left out)")
+                       f"under {stage.ties} (the enabled arc was left out)", stage.cell)
     return true[0]
 
 
@@ -126,7 +136,7 @@ def _tcl_list(items):
     return "{" + " ".join(str(item) for item in items) + "}"
 
 
-def write_params(path, chain, libraries, verilog, spef, mode, out, replace=()):
+def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), export=None):
     stages = []
     for number, stage in enumerate(chain.stages, 1):
         ties = " ".join(f"{pin} {value}" for pin, value in sorted(stage.ties.items()))
@@ -144,6 +154,8 @@ def write_params(path, chain, libraries, verilog, spef, mode, out, replace=()):
         f"set wt_mode {mode}",
         f"set wt_out {out}",
     ]
+    if export:
+        lines += ["set wt_export 1", f"set wt_stubs {export['stubs']}", f"set wt_model {export['model']}"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -166,13 +178,15 @@ def run_sta(script, env, source):
     return log
 
 
-def time_run(chain, mode, libraries, verilog, spef, out, model, replace=()):
-    """Time one chain in one mode; return its stage rows for both input edges."""
+def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None):
+    """Time one chain in one mode; return its stage rows for both input edges.
+
+    export: {"stubs": path, "model": path} to write the rising and falling path with write_path_spice."""
     whens = [enabled_when(model, stage) for stage in chain.stages]
     os.makedirs(out, exist_ok=True)
     params = os.path.join(out, "params.tcl")
     write_params(params, chain, libraries, verilog, spef, "sensitised" if mode.startswith("sensitised") else "tied",
-                 out, replace)
+                 out, replace, export)
     run_sta(TIME_CHAIN, {"WT_PARAMS": params}, f"chain {chain.name} {mode}")
     return stage_rows(chain, mode, out, model, whens)
 
@@ -268,7 +282,7 @@ def write_rows(rows, path):
         writer = csv.DictWriter(handle, fieldnames=STAGE_COLUMNS)
         writer.writeheader()
         for row in rows:
-            writer.writerow(row)
+            writer.writerow({key: row.get(key, "") for key in STAGE_COLUMNS})
 
 
 _NUMERIC = ("driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew", "dcalc_delay", "dcalc_slew",
@@ -288,6 +302,8 @@ def read_rows(path):
             try:
                 for key in _NUMERIC:
                     row[key] = float(row[key])
+                for key in SPICE_COLUMNS:
+                    row[key] = float(row[key]) if row[key] != "" else None
                 row["stage"] = int(row["stage"])
                 row["in_range"] = int(row["in_range"])
             except (TypeError, ValueError):
@@ -363,7 +379,7 @@ def merged_path(build, corner):
     return os.path.join(build, "lib", f"wiretrip_{corner}.lib")
 
 
-def time_chain(chain, build, models):
+def time_chain(chain, build, models, export=None):
     """Write the chain's Verilog and SPEF and time it in every mode.
 
     models: {corner: read_model(merged library)}. Returns {mode: rows}; the trip-point chain
@@ -378,7 +394,8 @@ def time_chain(chain, build, models):
     paths = chainsmod.write(chain, folder, model[1])
     runs = {}
     for mode in MODES:
-        runs[mode] = time_run(chain, mode, [merged], paths["v"], paths["spef"], os.path.join(folder, mode), model)
+        runs[mode] = time_run(chain, mode, [merged], paths["v"], paths["spef"], os.path.join(folder, mode), model,
+                              export=export if mode == "sensitised" else None)
     if chain.trip_copy:
         stage = chain.stages[chain.trip_copy - 1]
         copy = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
@@ -445,3 +462,169 @@ def check_formats(build):
         except TimingError as error:
             failures.append(str(error))
     return read, failures
+
+
+# ---------------------------------------------------------------- transistor level
+def exported_path(build, chain, path_edge):
+    return os.path.join(build, "paths", chain.name, "sensitised", f"path_{path_edge}_1.sp")
+
+
+def _pwl_rise_time(text):
+    match = re.search(r"^v1 chain_in 0 pwl\(\n\+(\S+) (\S+)\n\+(\S+) (\S+)\n", text, re.MULTILINE)
+    if not match:
+        raise TimingError("exported deck has no input source of the form OpenSTA writes")
+    return float(match.group(3)) - float(match.group(1))
+
+
+def simulate_chain(chain, build, runs, simulator, kit):
+    """Simulate the rising and the falling path of the sensitised run once, and compare every run's
+    stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows."""
+    from . import pathsim
+    folder = os.path.abspath(os.path.join(build, "paths", chain.name))
+    merged_file = os.path.abspath(merged_path(build, chain.corner))
+    merged = thresholds.read_library(merged_file)
+    libraries = {mode: [merged] for mode in runs}
+    replace = {}
+    if chain.trip_copy:
+        copy = thresholds.read_library(os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
+        for mode in runs:
+            if mode.endswith("_copy"):
+                libraries[mode] = [merged, copy]
+                replace[mode] = (chain.instance(chain.trip_copy), copy.name)
+    netlists = pathsim.write_netlists(build)
+    corner = kitmod.corner(chain.corner)
+    model = liberty.read_model(merged_file)
+    pins = model[1]
+    extra = {(None, chainsmod.OUTPUT_PORT): chain.output_load * 1e-15}
+    for number, stage in enumerate(chain.stages, 1):
+        for pin in stage.other_outputs:
+            extra[(chain.instance(number), pin)] = chainsmod.other_output_cap(chain, number, pins) * 1e-15
+    whens = [enabled_when(model, stage) for stage in chain.stages]
+    chain_rows = []
+    for path_edge in ("rise", "fall"):
+        exported = exported_path(build, chain, path_edge)
+        if not os.path.isfile(exported):
+            raise TimingError(f"{exported}: write_path_spice wrote no deck")
+        with open(exported) as handle:
+            text = handle.read()
+        rows = [row for row in runs["sensitised"] if row["path_edge"] == path_edge]
+        trips = pathsim.stage_trips([merged], chain)
+        first = trips[chain.instance(1)][chain.stages[0].input]
+        lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
+        tfull = chain.input_slew * merged.slew_derate / ((upper - lower) / 100.0) * 1e-12
+        if abs(_pwl_rise_time(text) - tfull) > 0.01 * tfull:
+            raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
+                              f"{_pwl_rise_time(text):.4g} s, the resolved thresholds give {tfull:.4g} s")
+        vectors, edge_time, deck = pathsim.simulate_path(simulator, exported, chain, corner,
+                                                         kit.model(chain.corner), netlists["all"], path_edge,
+                                                         rows, whens, tfull, extra, os.path.dirname(exported))
+        for mode, mode_rows in runs.items():
+            edge_rows = [row for row in mode_rows if row["path_edge"] == path_edge]
+            mode_trips = pathsim.stage_trips(libraries[mode], chain, replace.get(mode))
+            stages, spice_path = pathsim.measure_stages(vectors, chain, edge_rows, mode_trips, corner.vdd,
+                                                        edge_time, merged.slew_derate)
+            for row, result in zip(edge_rows, stages):
+                row["spice_delay"], row["spice_slew"] = round(result["delay"], 6), round(result["slew"], 6)
+                for quantity in ("delay", "slew"):
+                    relative, difference = nldm.error(row[f"sta_{quantity}"], result[quantity])
+                    row[f"{quantity}_error_pct"] = round(100 * relative, 4)
+                    row[f"{quantity}_diff_ps"] = round(difference, 4)
+            sta_path = sum(row["sta_delay"] for row in edge_rows)
+            relative, difference = nldm.error(sta_path, spice_path)
+            outside = [f"{row['instance']} {row['out_of_range']}" for row in edge_rows if not row["in_range"]]
+            chain_rows.append({
+                "chain": chain.name, "corner": chain.corner, "range": chain.range, "mode": mode,
+                "path_edge": path_edge, "timed": 1, "simulated": 1,
+                "judged": int(mode == "sensitised" and chain.range == "in"),
+                "sta_path_ps": round(sta_path, 4), "spice_path_ps": round(spice_path, 4),
+                "error_pct": round(100 * relative, 4), "diff_ps": round(difference, 4),
+                "outside": "; ".join(outside), "note": ""})
+    write_rows([row for mode in runs for row in runs[mode]], os.path.join(folder, "stages.csv"))
+    return chain_rows
+
+
+def write_chain_rows(rows, path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CHAIN_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: row.get(key, "") for key in CHAIN_COLUMNS})
+
+
+def read_chain_rows(path):
+    if not os.path.isfile(path):
+        raise TimingError(f"{path}: missing")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = set(CHAIN_COLUMNS) - set(reader.fieldnames or [])
+        if missing:
+            raise TimingError(f"{path}: columns missing: {sorted(missing)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                for key in ("timed", "simulated", "judged"):
+                    row[key] = int(row[key])
+                if row["simulated"]:
+                    for key in ("sta_path_ps", "spice_path_ps", "error_pct", "diff_ps"):
+                        row[key] = float(row[key])
+            except (TypeError, ValueError):
+                raise TimingError(f"{path} line {number}: a figure is not a number") from None
+            rows.append(row)
+    return rows
+
+
+def path_gate(rows, pending_text, bound=PATH_BOUND_PCT):
+    """The whole-path gate over chains.csv rows.
+
+    Every chain marked in range must be judged (its sensitised run simulated on both edges) and
+    within bound; a chain that is not judged passes only where a pending row names one of its
+    left-out cells (given in its note as 'left out: CELL'). Returns (failures, worst row, judged)."""
+    failures = []
+    worst = None
+    judged = set()
+    chains_in = {}
+    for row in rows:
+        if row["range"] == "in":
+            chains_in.setdefault(row["chain"], []).append(row)
+    for name, chain_rows in chains_in.items():
+        gated = [row for row in chain_rows if row["judged"] and row["simulated"]]
+        edges = {row["path_edge"] for row in gated}
+        if edges != {"rise", "fall"}:
+            cells = re.findall(r"left out: (\S+)", " ".join(row["note"] for row in chain_rows))
+            if cells and all(cell in pending_text for cell in cells):
+                continue
+            failures.append((name, f"marked in range but not judged ({'; '.join(r['note'] for r in chain_rows)})"))
+            continue
+        judged.add(name)
+        for row in gated:
+            if worst is None or abs(row["error_pct"]) > abs(worst["error_pct"]):
+                worst = row
+            if abs(row["error_pct"]) > bound:
+                failures.append((name, f"{row['path_edge']} path {row['error_pct']:+.2f} % "
+                                       f"({row['diff_ps']:+.2f} ps) beyond {bound:g} %"))
+    if not judged:
+        failures.append(("-", "no chain judged"))
+    return failures, worst, judged
+
+
+def trip_cost(rows):
+    """Per stage and over the path: the copy run's STA delay less the merged run's, beside SPICE."""
+    lines = []
+    for path_edge in ("rise", "fall"):
+        merged = {row["stage"]: row for row in rows if row["mode"] == "sensitised" and row["path_edge"] == path_edge}
+        copy = {row["stage"]: row for row in rows if row["mode"] == "sensitised_copy" and row["path_edge"] == path_edge}
+        if set(merged) != set(copy) or not merged:
+            raise TimingError(f"trip-point chain lacks the merged or the copy run on the {path_edge} path")
+        for stage in sorted(merged):
+            m, c = merged[stage], copy[stage]
+            spice = m["spice_delay"]
+            lines.append(f"{path_edge} {m['instance']}: STA {m['sta_delay']:.2f} ps merged, {c['sta_delay']:.2f} ps "
+                         f"with the copy ({c['sta_delay'] - m['sta_delay']:+.2f} ps), SPICE "
+                         f"{'-' if spice is None else f'{spice:.2f} ps'}"
+                         f"{'' if c['in_range'] else '; copy run outside: ' + c['out_of_range']}")
+        total_m = sum(row["sta_delay"] for row in merged.values())
+        total_c = sum(row["sta_delay"] for row in copy.values())
+        lines.append(f"{path_edge} path: STA {total_m:.2f} ps merged, {total_c:.2f} ps with the copy "
+                     f"({total_c - total_m:+.2f} ps)")
+    return lines

@@ -76,6 +76,7 @@ class Library:
     path: str
     values: dict                    # attribute -> percent set in the library group
     cells: dict = field(default_factory=dict)
+    slew_derate: float = 1.0        # slew_derate_from_library, 1 where the library sets none
 
 
 # ---------------------------------------------------------------- reading
@@ -151,6 +152,11 @@ def read_library(path, cells=None):
         raise ThresholdError(f"{path}: no library group; no threshold attribute read")
     name = str(group.args[0]).strip('"')
     library = Library(name=name, path=path, values=_attributes(group, path, "library"))
+    derate = group.get("slew_derate_from_library")
+    if derate is not None:
+        library.slew_derate = _number(derate, path, "library", "slew_derate_from_library")
+        if library.slew_derate <= 0:
+            raise ThresholdError(f"{path}: library slew_derate_from_library must be positive")
     for cell_group in group.get_groups("cell"):
         cell = _cell(cell_group, name, path)
         library.cells[cell.name] = cell
@@ -198,9 +204,17 @@ def valid_pair(lower, upper):
     return valid_pct(lower) and valid_pct(upper) and lower < upper
 
 
-def resolve_pin(libraries, cell_name, pin):
-    """Every trip-point attribute of one pin, each resolved on its own."""
-    library, cell = find_cell(libraries, cell_name)
+def resolve_pin(libraries, cell_name, pin, library=None):
+    """Every trip-point attribute of one pin, each resolved on its own.
+
+    library, when given, is the library the instance is bound to (replace_cell); otherwise the
+    cell belongs to the first library on the link path that holds it."""
+    if library is None:
+        library, cell = find_cell(libraries, cell_name)
+    elif cell_name in library.cells:
+        cell = library.cells[cell_name]
+    else:
+        raise ThresholdError(f"cell {cell_name} is not in {library.path}")
     trips = {attribute: _winner(libraries, library, cell, pin, attribute) for attribute in ATTRIBUTES}
     for kind in DELAY_KINDS:
         for edge in EDGES:

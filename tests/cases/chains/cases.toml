@@ -24,3 +24,15 @@ stages = [
   { cell = "NAND2xp5_ASAP7_75t_R", input = "A", ties = { B = 1 }, load = 1.0 },
   { cell = "INVx1_ASAP7_75t_R", input = "A", load = 1.0 },
 ]
+
+# DR-8 and the second simulation: BUFx8 first, driven by the ideal ramp
+[[chain]]
+name = "buf_first"
+corner = "tt_0p70v_25c"
+range = "in"
+input_slew = 40
+stages = [
+  { cell = "BUFx8_ASAP7_75t_R", input = "A", load = 10.0 },
+  { cell = "INVx1_ASAP7_75t_R", input = "A", load = 2.0 },
+  { cell = "INVx1_ASAP7_75t_R", input = "A", load = 1.5 },
+]

@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# test_pathsim.py  exported chain decks, stage measurement and the path gate
+# ----------------------------------------------------------------------------
+#
+# The simulated cases run `wiretrip paths` in a process of their own (one
+# libngspice session per process) on a build folder that holds the committed
+# tt_0p70v_25c sample as its merged library and the prepared netlists of the
+# build.
+
+import csv
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, CASES, ROOT, simulate_point
+from wiretrip import chains, correlate, liberty, pathsim, spice
+
+SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
+CASES_TOML = os.path.join(CASES, "chains", "cases.toml")
+
+
+@pytest.fixture(scope="module")
+def buf_build(tmp_path_factory):
+    netlists = os.path.join(BUILD, "netlist")
+    if not all(os.path.isfile(os.path.join(netlists, f"{flavour}.sp")) for flavour in ("R", "L", "SL")):
+        raise AssertionError("prepared netlists missing (run make lib first)")
+    build = tmp_path_factory.mktemp("build")
+    (build / "lib").mkdir()
+    shutil.copy(SAMPLE, build / "lib" / "wiretrip_tt_0p70v_25c.lib")
+    (build / "netlist").mkdir()
+    for flavour in ("R", "L", "SL"):
+        os.symlink(os.path.join(netlists, f"{flavour}.sp"), build / "netlist" / f"{flavour}.sp")
+    done = subprocess.run([sys.executable, "-m", "wiretrip", "--build", str(build), "paths", "--chains", CASES_TOML,
+                           "--chain", "buf_first"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    if done.returncode != 0:
+        raise AssertionError(f"wiretrip paths failed: {done.stdout[-2000:]} {done.stderr[-2000:]}")
+    return build
+
+
+def stage_rows(build, name):
+    return correlate.read_rows(os.path.join(str(build), "paths", name, "stages.csv"))
+
+
+# ---------------------------------------------------------------- DR-8 and DR-28
+def test_three_stage_export_runs_with_every_stage_measured(buf_build):
+    rows = [row for row in stage_rows(buf_build, "buf_first") if row["mode"] == "sensitised"]
+    assert len(rows) == 6
+    for row in rows:
+        assert row["spice_delay"] is not None and row["spice_delay"] > 0
+        assert row["spice_slew"] is not None and row["spice_slew"] > 0
+    chain_rows = correlate.read_chain_rows(os.path.join(str(buf_build), "paths", "chains.csv"))
+    assert {(row["mode"], row["path_edge"]) for row in chain_rows if row["simulated"]} == {
+        ("tied", "rise"), ("tied", "fall"), ("sensitised", "rise"), ("sensitised", "fall")}
+
+
+def test_simulated_deck_takes_the_options_line(buf_build):
+    for edge in ("rise", "fall"):
+        with open(os.path.join(str(buf_build), "paths", "buf_first", "sensitised", f"sim_{edge}.sp")) as handle:
+            lines = handle.read().splitlines()
+        assert spice.options_line() in lines
+        assert any(line.startswith(".include") and line.endswith('all.sp"') for line in lines)
+        assert not any("stubs" in line for line in lines)
+    assert spice.tran_command(1e-12, 1e-9).endswith(f" 0 {spice.MAX_STEP:g} uic")
+
+
+def test_bufx8_stage_against_the_characterisers_own_run(buf_build):
+    """Second simulation: BUFx8 R at the chain's 40 ps ramp and the load that report_dcalc indexed."""
+    for edge in ("rise", "fall"):
+        row = next(r for r in stage_rows(buf_build, "buf_first")
+                   if r["mode"] == "sensitised" and r["path_edge"] == edge and r["stage"] == 1)
+        own = simulate_point(BUILD, "BUFx8_ASAP7_75t_R", "tt_0p70v_25c", "A", edge, 40.0, row["load"])
+        numbers = own["Y"]
+        assert row["spice_delay"] == pytest.approx(numbers["delay"], abs=0.5), (edge, row, numbers)
+        assert row["spice_slew"] == pytest.approx(numbers["slew"], abs=0.5), (edge, row, numbers)
+
+
+# ---------------------------------------------------------------- ties
+def test_tie_that_contradicts_the_when_fails_naming_the_stage(buf_build, tmp_path):
+    model = liberty.read_model(SAMPLE)
+    chain = next(c for c in chains.load(CASES_TOML) if c.name == "xor_b0")
+    folder = tmp_path / "xor_b0"
+    paths = chains.write(chain, str(folder), model[1])
+    export = {"stubs": os.path.join(str(buf_build), "netlist", "stubs.sp"), "model": "/dev/null"}
+    correlate.time_run(chain, "sensitised", [SAMPLE], paths["v"], paths["spef"], str(folder / "sensitised"), model,
+                       export=export)
+    whens = [correlate.enabled_when(model, stage) for stage in chain.stages]
+    with open(folder / "sensitised" / "path_rise_1.sp") as handle:
+        text = handle.read()
+    pathsim.check_ties(text, chain, whens)
+    assert "v3 u2/B 0 0.000" in text
+    bad = text.replace("v3 u2/B 0 0.000", "v3 u2/B 0 0.700")
+    with pytest.raises(pathsim.PathError, match=r"stage u2 \(XOR2xp5_ASAP7_75t_R\): ties \{'B': 1\} in the exported "
+                                                r"deck contradict the enabled arc's when \(!B\)"):
+        pathsim.check_ties(bad, chain, whens)
+
+
+# ---------------------------------------------------------------- the gate
+def gate_row(chain, edge, error, mode="sensitised", mark="in", simulated=1):
+    return {"chain": chain, "corner": "tt_0p70v_25c", "range": mark, "mode": mode, "path_edge": edge, "timed": 1,
+            "simulated": simulated, "judged": int(mode == "sensitised" and mark == "in"), "sta_path_ps": 100.0,
+            "spice_path_ps": 100.0, "error_pct": error, "diff_ps": error, "outside": "", "note": ""}
+
+
+@pytest.mark.parametrize("error", [9.9, -9.9])
+def test_gate_passes_just_inside(error):
+    failures, worst, judged = correlate.path_gate([gate_row("c", "rise", error), gate_row("c", "fall", 1.0)], "")
+    assert failures == [] and judged == {"c"} and worst["error_pct"] == error
+
+
+@pytest.mark.parametrize("error", [10.1, -10.1])
+def test_gate_fails_just_past(error):
+    failures, _, _ = correlate.path_gate([gate_row("c", "rise", 1.0), gate_row("c", "fall", error)], "")
+    assert len(failures) == 1, "a whole path 10.1 % off must fail the gate"
+    assert failures[0][0] == "c" and "fall path" in failures[0][1]
+
+
+def test_gate_names_the_worst_chain_in_both_orders():
+    a = [gate_row("a", "rise", 3.0), gate_row("a", "fall", -1.0)]
+    b = [gate_row("b", "rise", 1.0), gate_row("b", "fall", -6.0)]
+    for rows in (a + b, b + a):
+        _, worst, _ = correlate.path_gate(rows, "")
+        assert worst["chain"] == "b" and worst["error_pct"] == -6.0
+
+
+def test_gate_ignores_overrunning_and_tied_runs():
+    rows = [gate_row("c", "rise", 1.0), gate_row("c", "fall", 1.0), gate_row("c", "rise", 30.0, mode="tied"),
+            gate_row("o", "rise", 40.0, mark="overrun"), gate_row("o", "fall", 40.0, mark="overrun")]
+    failures, worst, judged = correlate.path_gate(rows, "")
+    assert failures == [] and judged == {"c"}
+
+
+def test_gate_fails_when_an_in_range_chain_is_not_judged():
+    rows = [gate_row("c", "rise", 1.0), gate_row("c", "fall", 1.0),
+            {**gate_row("d", "-", 0.0), "mode": "-", "timed": 0, "simulated": 0, "judged": 0,
+             "note": "not timed: cell X is not in the library; left out: FAx1_ASAP7_75t_L"}]
+    failures, _, _ = correlate.path_gate(rows, "")
+    assert [name for name, _ in failures] == ["d"]
+    failures, _, _ = correlate.path_gate(rows, "FAx1_ASAP7_75t_L  left out at tt: held-out miss")
+    assert failures == []
+
+
+def test_gate_fails_when_no_chain_is_judged():
+    failures, worst, judged = correlate.path_gate([gate_row("o", "rise", 1.0, mark="overrun")], "")
+    assert failures == [("-", "no chain judged")] and worst is None
+
+
+def test_chain_table_with_a_missing_column_or_a_word_fails(tmp_path):
+    path = tmp_path / "chains.csv"
+    path.write_text("chain,corner\nc,tt_0p70v_25c\n")
+    with pytest.raises(correlate.TimingError, match="columns missing"):
+        correlate.read_chain_rows(str(path))
+    row = gate_row("c", "rise", 1.0)
+    row["error_pct"] = "small"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=correlate.CHAIN_COLUMNS)
+        writer.writeheader()
+        writer.writerow(row)
+    with pytest.raises(correlate.TimingError, match="not a number"):
+        correlate.read_chain_rows(str(path))
