@@ -198,6 +198,10 @@ Check                         Fails when
                               chain's range mark disagrees with its sensitised run, the
                               trip-point chain misses its boundary check, or a chain that
                               holds a left-out cell has no pending row naming the cell
+``make check-paths``          a chain marked in range misses SPICE by more than 10 % over the
+                              whole path on either edge of its sensitised run, is not judged
+                              without a pending row naming its left-out cell, or no chain is
+                              judged
 ``make check-dcalc``          the own lookup misses report_dcalc by more than 0.5 % or 0.1 ps
                               at a stage of a sensitised run, or no stage is judged
 ``make check-formats``        OpenSTA prints a warning or error reading a written Liberty
@@ -212,12 +216,13 @@ Check                         Fails when
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
-Six faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
+Seven faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
 in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90
 (tests/test_measure.py), the lookup clipped to the table edge (tests/test_nldm.py, and
 ``wiretrip check dcalc`` on the chains that overrun their tables), the library
-group asked before the pin group (tests/test_thresholds.py) and an OpenSTA column that takes
-pin-level trip points (tests/test_thresholds_sta.py).
+group asked before the pin group (tests/test_thresholds.py), an OpenSTA column that takes
+pin-level trip points (tests/test_thresholds_sta.py) and a whole-path bound of 20 %
+(tests/test_pathsim.py).
 
 11. Trip points
 ===============
@@ -331,4 +336,44 @@ enabled arc at the slew and load that report_dcalc indexed, and compares it with
 delay and slew: 0.5 % or 0.1 ps at every stage, extrapolated ones included (DR-14).
 ``wiretrip check formats`` has OpenSTA read every written Liberty file on its own and every chain's
 SPEF on its libraries.
+
+13. Chains at transistor level
+==============================
+
+``make paths`` also exports the rising and the falling path of every chain's sensitised run with
+write_path_spice. OpenSTA 3.1.0 cannot read the kit's extracted subcircuits (Error 1605, design
+review DR-8), so it is given build/netlist/stubs.sp, which holds only the .subckt line and ports of
+every cell in every flavour. wiretrip/pathsim.py then writes the deck that is simulated,
+build/paths/CHAIN/sensitised/sim_EDGE.sp:
+
+* the title, the options line of wiretrip/spice.py, the corner's model card, build/netlist/all.sp
+  (the three prepared netlists) in place of the stubs, and the corner's temperature (DR-28);
+* the stages and stage subcircuits as OpenSTA wrote them, with every supply and every tie held high
+  turned into a ramp from zero over 50 ps;
+* the input source, held at its start level after the ramp for a settling time and then ramped
+  over the full swing that the resolver's slew pair of the first stage's input gives for the
+  chain's input transition (checked against OpenSTA's own ramp within 1 %);
+* the output port's load from set_load and, on an FAx1 stage's other output, the path output's
+  total load, neither of which write_path_spice writes;
+* a .save of every pin on the path.
+
+Before simulation every tie in the exported deck is checked against the ``when`` of the stage's
+enabled arc and against the chain's ties; a mismatch is an error that names the stage. The deck is
+run in one libngspice session with the 2 ps maximum step and uic. The settling time is 200 ps plus
+three times the sum of the stages' STA slews, and the stop time after the edge the path's STA
+delay plus three times its largest slew plus 200 ps. A run whose path pins are not within 1 % of
+their rails before the edge is run again with four times the settling time, and one whose pins have
+not settled by the stop time with four times the time after the edge; a second failure is an
+error.
+
+Each stage's delay runs from its input pin's crossing at the input threshold to its output pin's
+crossing at the output threshold, and its slew is the time between the output pin's slew thresholds,
+all as the resolver gives them for that stage's pins in that run's libraries. The one SPICE run of a
+chain is compared with every timing of it: (STA - SPICE) / SPICE and the difference in ps per stage
+(build/paths/CHAIN/stages.csv) and for the whole path from chain_in to chain_out
+(build/paths/chains.csv). ``wiretrip check paths`` is the gate: the sensitised run of every chain
+marked in range must lie within 10 % on both edges. Tied runs, overrunning chains, the trip-point
+chain's runs with the copy and out-of-range stages are printed with their error and not gated; the
+trip-point chain's cost of OpenSTA's trip points is printed per stage and over the path.
+``wiretrip report-paths`` writes reports/paths.md from a build.
 

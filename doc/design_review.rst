@@ -385,3 +385,48 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
        the overrunning chains (over_xor u3 fall slew by -52.06 ps, -34.1 %, at a 539.7 ps input),
        besides tests/test_nldm.py. tests/test_chains.py holds the bound just inside and just past
        0.1 ps, the worst in both orders and a hand bilinear calculation at one point.
+
+6. Chains at transistor level
+=============================
+
+The figures come from tests/test_pathsim.py on the committed tt_0p70v_25c sample (case chain
+buf_first: BUFx8 R into 10 fF, INVx1 R, INVx1 R; 40 ps in) and from the nine-corner run of
+reports/paths.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-8
+     - write_path_spice cannot read the kit's extracted netlist (Error 1605) and writes an empty
+       deck.
+     - high
+     - OpenSTA is given build/netlist/stubs.sp (the .subckt line and ports of every cell), and the
+       deck that is simulated includes build/netlist/all.sp instead.
+     - tests/test_pathsim.py exports buf_first, simulates both paths to the end and measures every
+       stage; no stub is included in the simulated deck. BUFx8 R as stage 1 measured 37.60 ps and
+       40.09 ps of delay and 19.67 ps and 18.01 ps of slew (rise, fall) where the characteriser's
+       own run at the same 40 ps and 10.615 fF gave 37.71, 40.21, 19.78 and 18.12 ps (bound
+       0.5 ps).
+   * - DR-28
+     - The exported chain decks would keep ngspice's default numerics.
+     - medium
+     - The simulated deck takes the options line of wiretrip/spice.py, and its ``tran`` is
+       spice.tran_command with the 2 ps maximum step and uic, as in characterisation.
+     - tests/test_pathsim.py finds the options line in both simulated decks. The audit's re-run
+       decks are not built yet (plan:audit).
+   * - DR-30
+     - Found while building: write_path_spice writes neither the output port's set_load
+       capacitance nor anything on an FAx1 stage's other output, so the deck's last stage and
+       FAx1 stages would see a lighter load than OpenSTA.
+     - high
+     - The correlator adds the port load and, inside the FAx1 stage's subcircuit, the path
+       output's total load on the other output, as the SPEF carries it; it also checks every tie
+       in the exported deck against the enabled arc's ``when`` and the chain's ties.
+     - tests/test_pathsim.py: a copy of an exported xor_b0 deck with B tied high fails naming
+       stage u2 and its ``when`` (!B). fa_sn and fa_con stay within 1.96 % over the whole path.

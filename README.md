@@ -44,6 +44,8 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
 | `make paths` | every chain of chains/chains.toml timed tied and sensitised in OpenSTA (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/ |
+| `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
+| `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
