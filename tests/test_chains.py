@@ -336,3 +336,12 @@ def test_corner_list_needs_a_mark_per_corner():
         chains.parse(data)
     data["chain"][0]["range"]["ff_0p77v_0c"] = "in"
     assert [chain.name for chain in chains.parse(data)] == ["many_tt_0p70v_25c", "many_ff_0p77v_0c"]
+
+
+def test_path_figure_is_the_arrival_at_the_output(cases, model, tmp_path):
+    """With 1 mOhm wires and one library there is no wire delay, so the arrival is the sum of the stages."""
+    rows = timed(cases["xor_b0"], model, tmp_path, "sensitised")
+    for edge in ("rise", "fall"):
+        edge_rows = [r for r in rows if r["path_edge"] == edge]
+        assert edge_rows[0]["sta_path"] == pytest.approx(sum(r["sta_delay"] for r in edge_rows), abs=1e-5)
+        assert len({r["sta_path"] for r in edge_rows}) == 1

@@ -422,7 +422,7 @@ def cmd_paths(args):
                 for path_edge in ("rise", "fall"):
                     edge_rows = [row for row in rows if row["path_edge"] == path_edge]
                     chain_rows.append({**base, "mode": mode, "path_edge": path_edge, "timed": 1,
-                                       "sta_path_ps": round(sum(row["sta_delay"] for row in edge_rows), 4),
+                                       "sta_path_ps": round(edge_rows[0]["sta_path"], 4),
                                        "outside": "; ".join(f"{row['instance']} {row['out_of_range']}"
                                                             for row in edge_rows if not row["in_range"])})
         for row in chain_rows:

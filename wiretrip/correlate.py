@@ -37,7 +37,7 @@ STAGE_COLUMNS = [
     "chain", "corner", "mode", "path_edge", "stage", "instance", "cell", "library", "input", "output",
     "when", "in_edge", "out_edge", "driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew",
     "dcalc_delay", "dcalc_slew", "slew_min", "slew_max", "load_min", "load_max", "in_range", "out_of_range",
-    "spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps",
+    "sta_path", "spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps",
 ]
 SPICE_COLUMNS = ("spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps")
 CHAIN_COLUMNS = ["chain", "corner", "range", "mode", "path_edge", "timed", "simulated", "judged", "sta_path_ps",
@@ -271,6 +271,8 @@ def stage_rows(chain, mode, out, model, whens):
                 "slew_min": float(table.index_1[0]), "slew_max": float(table.index_1[-1]),
                 "load_min": float(table.index_2[0]), "load_max": float(table.index_2[-1]),
                 "in_range": int(slew_in and load_in), "out_of_range": " and ".join(outside),
+                # arrival at chain_out from chain_in, wire delays included
+                "sta_path": round(path[-1].time - path[0].time, 6),
             })
     return rows
 
@@ -286,7 +288,7 @@ def write_rows(rows, path):
 
 
 _NUMERIC = ("driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew", "dcalc_delay", "dcalc_slew",
-            "slew_min", "slew_max", "load_min", "load_max")
+            "slew_min", "slew_max", "load_min", "load_max", "sta_path")
 
 
 def read_rows(path):
@@ -529,7 +531,7 @@ def simulate_chain(chain, build, runs, simulator, kit):
                     relative, difference = nldm.error(row[f"sta_{quantity}"], result[quantity])
                     row[f"{quantity}_error_pct"] = round(100 * relative, 4)
                     row[f"{quantity}_diff_ps"] = round(difference, 4)
-            sta_path = sum(row["sta_delay"] for row in edge_rows)
+            sta_path = edge_rows[0]["sta_path"]
             relative, difference = nldm.error(sta_path, spice_path)
             outside = [f"{row['instance']} {row['out_of_range']}" for row in edge_rows if not row["in_range"]]
             chain_rows.append({
@@ -623,8 +625,8 @@ def trip_cost(rows):
                          f"with the copy ({c['sta_delay'] - m['sta_delay']:+.2f} ps), SPICE "
                          f"{'-' if spice is None else f'{spice:.2f} ps'}"
                          f"{'' if c['in_range'] else '; copy run outside: ' + c['out_of_range']}")
-        total_m = sum(row["sta_delay"] for row in merged.values())
-        total_c = sum(row["sta_delay"] for row in copy.values())
+        total_m = next(iter(merged.values()))["sta_path"]
+        total_c = next(iter(copy.values()))["sta_path"]
         lines.append(f"{path_edge} path: STA {total_m:.2f} ps merged, {total_c:.2f} ps with the copy "
                      f"({total_c - total_m:+.2f} ps)")
     return lines
