@@ -351,9 +351,9 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
      - Every net is written with its *CAP at the driver and a 1 mOhm *RES to each load pin and
        port (wiretrip/chains.py).
      - tests/test_chains.py: u1 of xor_b0 indexed 2.457897 fF on its falling output, which is the
-       1.5 fF net plus XOR2xp5 R's A fall_capacitance of 0.957897 fF worked by hand, and 2.464236 fF
-       rising (rise_capacitance 0.964236 fF); the same net written C-only gave 1.5 fF, and the
-       whole rising path 83.98 ps against 92.45 ps.
+       1.5 fF net plus XOR2xp5 R's A fall_capacitance of 0.957897 fF (the test's own sum of the two),
+       and 2.464236 fF rising (rise_capacitance 0.964236 fF); the same net written C-only gave
+       1.5 fF, and the whole rising path 83.98 ps against 92.45 ps.
    * - DR-10
      - With side inputs tied, OpenSTA takes the delay of the true ``when`` arc but hands the next
        stage the largest slew of all the pin pair's arcs, false ones included.
@@ -384,7 +384,7 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
      - ``wiretrip check dcalc`` in CI; the clip_to_edge fault, planted in a copy, makes it miss on
        the overrunning chains (over_xor u3 fall slew by -52.06 ps, -34.1 %, at a 539.7 ps input),
        besides tests/test_nldm.py. tests/test_chains.py holds the bound just inside and just past
-       0.1 ps, the worst in both orders and a hand bilinear calculation at one point.
+       0.1 ps, the worst in both orders and the bilinear formula written out at one point.
 
 6. Chains at transistor level
 =============================

@@ -283,7 +283,7 @@ def test_lookup_worst_in_both_orders(model):
 
 
 def test_lookup_against_a_second_calculation(model):
-    """The own lookup at one point inside the INVx1 table, worked by hand from its four corners."""
+    """The own lookup at one point inside the INVx1 table against the bilinear formula on its four corners."""
     table = model[0][("INVx1_ASAP7_75t_R", "Y", "A", None, "cell_fall")]
     i = list(table.index_1).index(20.0)
     j = list(table.index_2).index(1.44)

@@ -411,7 +411,7 @@ def cmd_paths(args):
         chain_rows = None
         if simulator is not None:
             try:
-                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit)
+                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit, models[chain.corner])
             except Exception as error:      # a failed simulation is listed and fails the run
                 print(f"{chain.name:<24} {chain.corner:<14} simulation failed: {error}")
                 note += f" simulation failed: {error}"

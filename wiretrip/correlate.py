@@ -478,9 +478,11 @@ def _pwl_rise_time(text):
     return float(match.group(3)) - float(match.group(1))
 
 
-def simulate_chain(chain, build, runs, simulator, kit):
+def simulate_chain(chain, build, runs, simulator, kit, model):
     """Simulate the rising and the falling path of the sensitised run once, and compare every run's
-    stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows."""
+    stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows.
+
+    model: read_model() of the corner's merged library."""
     from . import pathsim
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
     merged_file = os.path.abspath(merged_path(build, chain.corner))
@@ -495,13 +497,15 @@ def simulate_chain(chain, build, runs, simulator, kit):
                 replace[mode] = (chain.instance(chain.trip_copy), copy.name)
     netlists = pathsim.write_netlists(build)
     corner = kitmod.corner(chain.corner)
-    model = liberty.read_model(merged_file)
     pins = model[1]
     extra = {(None, chainsmod.OUTPUT_PORT): chain.output_load * 1e-15}
     for number, stage in enumerate(chain.stages, 1):
         for pin in stage.other_outputs:
             extra[(chain.instance(number), pin)] = chainsmod.other_output_cap(chain, number, pins) * 1e-15
     whens = [enabled_when(model, stage) for stage in chain.stages]
+    trips = pathsim.stage_trips([merged], chain)
+    first = trips[chain.instance(1)][chain.stages[0].input]
+    mode_trips = {mode: pathsim.stage_trips(libraries[mode], chain, replace.get(mode)) for mode in runs}
     chain_rows = []
     for path_edge in ("rise", "fall"):
         exported = exported_path(build, chain, path_edge)
@@ -510,8 +514,6 @@ def simulate_chain(chain, build, runs, simulator, kit):
         with open(exported) as handle:
             text = handle.read()
         rows = [row for row in runs["sensitised"] if row["path_edge"] == path_edge]
-        trips = pathsim.stage_trips([merged], chain)
-        first = trips[chain.instance(1)][chain.stages[0].input]
         lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
         tfull = chain.input_slew * merged.slew_derate / ((upper - lower) / 100.0) * 1e-12
         if abs(_pwl_rise_time(text) - tfull) > 0.01 * tfull:
@@ -522,8 +524,7 @@ def simulate_chain(chain, build, runs, simulator, kit):
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
         for mode, mode_rows in runs.items():
             edge_rows = [row for row in mode_rows if row["path_edge"] == path_edge]
-            mode_trips = pathsim.stage_trips(libraries[mode], chain, replace.get(mode))
-            stages, spice_path = pathsim.measure_stages(vectors, chain, edge_rows, mode_trips, corner.vdd,
+            stages, spice_path = pathsim.measure_stages(vectors, chain, edge_rows, mode_trips[mode], corner.vdd,
                                                         edge_time, merged.slew_derate)
             for row, result in zip(edge_rows, stages):
                 row["spice_delay"], row["spice_slew"] = round(result["delay"], 6), round(result["slew"], 6)
