@@ -321,8 +321,9 @@ merged library, or a stage whose enabled ``when`` arc was left out, is not timed
 that miss. build/paths/CHAIN/stages.csv keeps per run, input edge and stage the library that
 report_dcalc names, the enabled ``when``, the edges, the driving stage's output slew, the slew and
 load that report_dcalc indexed, the path's delay and slew, report_dcalc's table delay and slew, the
-table's index limits and whether the stage lies inside them. build/paths/timing.csv lists every
-run with its out-of-range stages.
+table's index limits, whether the stage lies inside them and the arrival at chain_out.
+build/paths/chains.csv lists every run and edge of every chain with its out-of-range stages, and
+every chain that was not timed with its reason.
 
 The trip-point chain is timed a second time with its second stage moved by replace_cell onto
 build/paths/trip/tripcopy.lib, a copy of the merged library named tripcopy with library-level slew
