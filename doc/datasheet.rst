@@ -288,7 +288,7 @@ fa_con         tt_0p70v_25c    in         BUFx8 R, FAx1 R (CI to CON; A=1 B=0), 
 over_aoi       tt_0p70v_25c    overrun    INVx1 R, AOI22xp5 R (A1) into 40 fF, BUFx8 L, XOR2xp5 SL
 over_xor       tt_0p70v_25c    overrun    OAI21xp5 SL (B), XOR2xp5 R (B; A=0) into 30 fF,
                                           MAJIxp5 SL (C), INVx1 R, AOI22xp5 L (B1)
-trip           tt_0p70v_25c    in         four INVx1 R; stage 2 drives 31 fF and moves onto the copy
+trip           tt_0p70v_25c    in         four INVx1 R; stage 2 drives 34.5 fF and moves onto the copy
 ext_ss         ss_0p63v_m55c   in         BUFx8 R into 5 fF, XOR2xp5 R (A; B=0), MAJIxp5 R (A; B=0 C=1)
 ext_ff         ff_0p77v_125c   in         as ext_ss
 full_a         all nine        in         INVx1 L, AOI22xp5 SL (A1), XOR2xp5 R (A; B=0), MAJIxp5 L

@@ -211,8 +211,18 @@ def test_copy_ratios_predicted_by_the_opensta_column(trip_runs):
 def test_boundary_check_passes_on_the_copy(trip_runs):
     chain, runs, ratios = trip_runs
     assert correlate.check_boundary(runs["copy"], chain.trip_copy, ratios) == []
-    copied = row(runs["copy"], "rise", chain.trip_copy + 1)
-    assert not copied["in_range"] and copied["out_of_range"] == "slew above"
+    for edge in ("rise", "fall"):
+        following = row(runs["copy"], edge, chain.trip_copy + 1)
+        assert not following["in_range"] and following["out_of_range"] == "slew above", edge
+
+
+def test_copied_stage_drives_three_quarters_to_all_of_the_largest_index(trip_runs):
+    """Architecture 6.1: the copied stage's table slew lies between 0.75 and 1 of the largest slew index."""
+    chain, runs, _ = trip_runs
+    for edge in ("rise", "fall"):
+        copied = row(runs["merged"], edge, chain.trip_copy)
+        following = row(runs["merged"], edge, chain.trip_copy + 1)
+        assert 0.75 * following["slew_max"] < copied["dcalc_slew"] <= following["slew_max"], (edge, copied)
 
 
 def test_boundary_check_fails_when_the_copy_keeps_the_merged_thresholds(trip_runs):
