@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make paths (python3 -m wiretrip --build BUILD paths) on the build of make lib CORNERS=all at 4e28f17, 2026-12-23T04:38:51Z to 04:44:21Z, one core`, commit 6124f7f, date 2026-12-23. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
+Command: `python3 -m wiretrip --build BUILD paths, where BUILD is the build of make lib CORNERS=all at 4e28f17; run 2026-12-23 05:26:58Z to 05:32:53Z on one core`, commit 396a5d6, date 2026-12-23. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
 
 The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
 
@@ -20,7 +20,7 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | mix_b | tt_0p70v_25c | inside | in | +0.41 % | -0.70 % | +0.54 % | -0.63 % | - |
 | over_aoi | tt_0p70v_25c | inside | overrun | +2.81 % | +3.41 % | +6.11 % | +3.44 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
 | over_xor | tt_0p70v_25c | inside | overrun | +4.39 % | +4.47 % | +14.67 % | +4.47 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| trip | tt_0p70v_25c | inside | in | +3.52 % | +2.96 % | +3.52 % | +2.96 % | - |
+| trip | tt_0p70v_25c | inside | in | +3.55 % | +3.09 % | +3.55 % | +3.09 % | - |
 | full_a_ff_0p77v_0c | ff_0p77v_0c | inside | in | +1.60 % | +1.44 % | +3.42 % | +5.14 % | - |
 | full_b_ff_0p77v_0c | ff_0p77v_0c | inside | in | +0.82 % | +1.91 % | +1.19 % | +1.92 % | - |
 | full_over_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +3.11 % | +5.08 % | +10.28 % | +5.13 % | fall: u2 load above; rise: u2 load above |
@@ -52,7 +52,7 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 
 | Corner | Models | Worst in-range whole path (sensitised) | Chain |
 |---|---|---|---|
-| tt_0p70v_25c | inside | +3.52 % (+7.97 ps, rise) | trip |
+| tt_0p70v_25c | inside | +3.55 % (+8.67 ps, rise) | trip |
 | ff_0p77v_0c | inside | +1.91 % (+1.99 ps, fall) | full_b_ff_0p77v_0c |
 | ss_0p63v_100c | inside | +1.62 % (+3.36 ps, fall) | full_b_ss_0p63v_100c |
 | tt_0p70v_125c | extrapolated | +1.61 % (+2.43 ps, fall) | full_b_tt_0p70v_125c |
@@ -70,20 +70,20 @@ Chain trip: one SPICE run compared with four timings.
 
 | Run | Rise | Fall |
 |---|---|---|
-| sensitised | +3.52 % | +2.96 % |
-| tied | +3.52 % | +2.96 % |
-| sensitised_copy | +8.28 % | +7.53 % |
-| tied_copy | +8.28 % | +7.53 % |
+| sensitised | +3.55 % | +3.09 % |
+| tied | +3.55 % | +3.09 % |
+| sensitised_copy | +8.39 % | +7.51 % |
+| tied_copy | +8.39 % | +7.51 % |
 
 Cost of OpenSTA's trip points, per stage and over the path:
 
 - rise u1: STA 13.71 ps merged, 13.71 ps with the copy (+0.00 ps), SPICE 13.17 ps
-- rise u2: STA 135.34 ps merged, 134.14 ps with the copy (-1.20 ps), SPICE 135.08 ps
-- rise u3: STA 59.57 ps merged, 68.85 ps with the copy (+9.28 ps), SPICE 55.43 ps; copy run outside: slew above
-- rise u4: STA 26.01 ps merged, 28.71 ps with the copy (+2.70 ps), SPICE 22.96 ps
-- rise path: STA 234.62 ps merged, 245.41 ps with the copy (+10.79 ps)
+- rise u2: STA 149.52 ps merged, 148.32 ps with the copy (-1.20 ps), SPICE 149.27 ps
+- rise u3: STA 62.62 ps merged, 72.92 ps with the copy (+10.30 ps), SPICE 58.06 ps; copy run outside: slew above
+- rise u4: STA 26.90 ps merged, 29.60 ps with the copy (+2.70 ps), SPICE 23.58 ps
+- rise path: STA 252.75 ps merged, 264.55 ps with the copy (+11.81 ps)
 - fall u1: STA 15.17 ps merged, 15.17 ps with the copy (+0.00 ps), SPICE 14.53 ps
-- fall u2: STA 115.51 ps merged, 114.08 ps with the copy (-1.42 ps), SPICE 116.00 ps
-- fall u3: STA 59.32 ps merged, 68.06 ps with the copy (+8.74 ps), SPICE 55.52 ps
-- fall u4: STA 23.48 ps merged, 25.64 ps with the copy (+2.16 ps), SPICE 21.29 ps
-- fall path: STA 213.48 ps merged, 222.95 ps with the copy (+9.48 ps)
+- fall u2: STA 127.42 ps merged, 126.00 ps with the copy (-1.42 ps), SPICE 127.93 ps
+- fall u3: STA 62.53 ps merged, 71.69 ps with the copy (+9.15 ps), SPICE 58.22 ps; copy run outside: slew above
+- fall u4: STA 24.25 ps merged, 26.35 ps with the copy (+2.10 ps), SPICE 21.81 ps
+- fall path: STA 229.36 ps merged, 239.19 ps with the copy (+9.83 ps)
