@@ -160,3 +160,20 @@ def test_chain_table_with_a_missing_column_or_a_word_fails(tmp_path):
         writer.writerow(row)
     with pytest.raises(correlate.TimingError, match="not a number"):
         correlate.read_chain_rows(str(path))
+
+
+def test_only_a_pending_row_key_excuses_a_left_out_cell(tmp_path):
+    """A comment or another row's reason that mentions the cell is no pending row for it."""
+    rows = [gate_row("c", "rise", 1.0), gate_row("c", "fall", 1.0),
+            {**gate_row("d", "-", 0.0), "mode": "-", "timed": 0, "simulated": 0, "judged": 0,
+             "note": "not timed: cell X is not in the library; left out: FAx1_ASAP7_75t_L"}]
+    pending = tmp_path / "pending"
+    pending.write_text("# FAx1_ASAP7_75t_L is slow\nplan:audit  waits for FAx1_ASAP7_75t_L\n")
+    failures, _, _ = correlate.path_gate(rows, correlate.pending_names(str(pending)))
+    assert [name for name, _ in failures] == ["d"]
+    pending.write_text("plan:cell:FAx1_ASAP7_75t_L  held-out miss\n")
+    failures, _, _ = correlate.path_gate(rows, correlate.pending_names(str(pending)))
+    assert failures == []
+    assert not correlate.named("FAx1_ASAP7_75t_L", "plan:cell:FAx1_ASAP7_75t_LX")
+    with pytest.raises(correlate.TimingError, match="pending list missing"):
+        correlate.pending_names(str(tmp_path / "none"))

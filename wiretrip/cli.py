@@ -20,8 +20,11 @@ from . import correlate
 from . import kit as kitmod
 from . import liberty
 from . import logic
+from . import measure
 from . import netlist
+from . import pathsim
 from . import report
+from . import spice
 from . import thresholds
 
 
@@ -366,10 +369,9 @@ def cmd_paths(args):
         path = correlate.merged_path(args.build, corner)
         if os.path.isfile(path):
             models[corner] = liberty.read_model(path)
-    simulator = None
+    simulator = netlists = None
     if not args.no_spice:
-        from . import pathsim
-        pathsim.write_netlists(args.build)
+        netlists = pathsim.write_netlists(args.build)
         simulator = pathsim.Simulator(os.path.join(args.build, "run", "paths"), kit.osdi())
     status = 0
     summary = []
@@ -382,11 +384,11 @@ def cmd_paths(args):
         try:
             runs = correlate.time_chain(chain, args.build, models, export)
         except correlate.NotTimed as miss:
-            named = miss.cell is not None and miss.cell in pending
+            named = miss.cell is not None and correlate.named(miss.cell, pending)
             print(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
                   + ("" if named else " (no pending row names it)"))
             summary.append({**base, "mode": "-", "path_edge": "-",
-                            "note": f"not timed: {miss}; left out: {miss.cell}"})
+                            "note": f"not timed: {miss}" + (f"; left out: {miss.cell}" if miss.cell else "")})
             status = status if named else 1
             continue
         except (correlate.TimingError, chainsmod.ChainError) as error:
@@ -411,8 +413,10 @@ def cmd_paths(args):
         chain_rows = None
         if simulator is not None:
             try:
-                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit, models[chain.corner])
-            except Exception as error:      # a failed simulation is listed and fails the run
+                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit, models[chain.corner],
+                                                      netlists)
+            except (pathsim.PathError, correlate.TimingError, spice.SpiceError, measure.MeasureError,
+                    thresholds.ThresholdError) as error:
                 print(f"{chain.name:<24} {chain.corner:<14} simulation failed: {error}")
                 note += f" simulation failed: {error}"
                 status = 1

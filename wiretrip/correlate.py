@@ -16,11 +16,13 @@ import subprocess
 from dataclasses import dataclass
 
 from . import chains as chainsmod
+from . import checks
 from . import dcalc
 from . import kit as kitmod
 from . import liberty
 from . import logic
 from . import nldm
+from . import pathsim
 from . import thresholds
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -426,10 +428,16 @@ def range_verdict(chain, runs):
 
 
 def pending_names(pending_path):
-    if not os.path.isfile(pending_path):
-        raise TimingError(f"{pending_path}: missing")
-    with open(pending_path) as handle:
-        return handle.read()
+    """The keys of the pending list's rows, as one text (comments and reasons left out)."""
+    try:
+        return " ".join(key for key, _ in checks.pending_rows(pending_path))
+    except checks.CheckError as error:
+        raise TimingError(str(error)) from None
+
+
+def named(cell, pending_keys):
+    """True when a pending row's key names the cell as a whole word."""
+    return re.search(rf"(?<![\w]){re.escape(cell)}(?![\w])", pending_keys) is not None
 
 
 # ---------------------------------------------------------------- formats
@@ -471,19 +479,11 @@ def exported_path(build, chain, path_edge):
     return os.path.join(build, "paths", chain.name, "sensitised", f"path_{path_edge}_1.sp")
 
 
-def _pwl_rise_time(text):
-    match = re.search(r"^v1 chain_in 0 pwl\(\n\+(\S+) (\S+)\n\+(\S+) (\S+)\n", text, re.MULTILINE)
-    if not match:
-        raise TimingError("exported deck has no input source of the form OpenSTA writes")
-    return float(match.group(3)) - float(match.group(1))
-
-
-def simulate_chain(chain, build, runs, simulator, kit, model):
+def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
     """Simulate the rising and the falling path of the sensitised run once, and compare every run's
     stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows.
 
-    model: read_model() of the corner's merged library."""
-    from . import pathsim
+    model: read_model() of the corner's merged library; netlists: pathsim.write_netlists()."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
     merged_file = os.path.abspath(merged_path(build, chain.corner))
     merged = thresholds.read_library(merged_file)
@@ -495,7 +495,6 @@ def simulate_chain(chain, build, runs, simulator, kit, model):
             if mode.endswith("_copy"):
                 libraries[mode] = [merged, copy]
                 replace[mode] = (chain.instance(chain.trip_copy), copy.name)
-    netlists = pathsim.write_netlists(build)
     corner = kitmod.corner(chain.corner)
     pins = model[1]
     extra = {(None, chainsmod.OUTPUT_PORT): chain.output_load * 1e-15}
@@ -516,9 +515,10 @@ def simulate_chain(chain, build, runs, simulator, kit, model):
         rows = [row for row in runs["sensitised"] if row["path_edge"] == path_edge]
         lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
         tfull = chain.input_slew * merged.slew_derate / ((upper - lower) / 100.0) * 1e-12
-        if abs(_pwl_rise_time(text) - tfull) > 0.01 * tfull:
+        exported_ramp = pathsim.input_ramp_time(text)
+        if abs(exported_ramp - tfull) > 0.01 * tfull:
             raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
-                              f"{_pwl_rise_time(text):.4g} s, the resolved thresholds give {tfull:.4g} s")
+                              f"{exported_ramp:.4g} s, the resolved thresholds give {tfull:.4g} s")
         vectors, edge_time, deck = pathsim.simulate_path(simulator, exported, chain, corner,
                                                          kit.model(chain.corner), netlists["all"], path_edge,
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
@@ -581,8 +581,9 @@ def path_gate(rows, pending_text, bound=PATH_BOUND_PCT):
     """The whole-path gate over chains.csv rows.
 
     Every chain marked in range must be judged (its sensitised run simulated on both edges) and
-    within bound; a chain that is not judged passes only where a pending row names one of its
-    left-out cells (given in its note as 'left out: CELL'). Returns (failures, worst row, judged)."""
+    within bound; a chain that is not judged passes only where a pending row's key names each of
+    its left-out cells (given in its note as 'left out: CELL'); pending_text is pending_names().
+    Returns (failures, worst row, judged)."""
     failures = []
     worst = None
     judged = set()
@@ -595,7 +596,7 @@ def path_gate(rows, pending_text, bound=PATH_BOUND_PCT):
         edges = {row["path_edge"] for row in gated}
         if edges != {"rise", "fall"}:
             cells = re.findall(r"left out: (\S+)", " ".join(row["note"] for row in chain_rows))
-            if cells and all(cell in pending_text for cell in cells):
+            if cells and all(named(cell, pending_text) for cell in cells):
                 continue
             failures.append((name, f"marked in range but not judged ({'; '.join(r['note'] for r in chain_rows)})"))
             continue

@@ -108,6 +108,14 @@ def check_ties(text, chain, whens):
                             f"deck differ from the chain's {stage.ties}")
 
 
+def input_ramp_time(text):
+    """Rise or fall time of the input source that write_path_spice writes."""
+    match = re.search(r"^v1 chain_in 0 pwl\(\n\+(\S+) (\S+)\n\+(\S+) (\S+)\n", text, re.MULTILINE)
+    if not match:
+        raise PathError("exported deck has no input source of the form OpenSTA writes")
+    return float(match.group(3)) - float(match.group(1))
+
+
 def path_nodes(text):
     match = re.search(r"^\.print tran (.*)$", text, re.MULTILINE)
     if not match:

@@ -11,6 +11,7 @@ import statistics
 import subprocess
 
 from . import checks
+from . import correlate
 from . import kit as kitmod
 from . import liberty
 
@@ -330,7 +331,6 @@ def _pct(value):
 
 def paths(build_dir, output, command, commit=None, date=None):
     """reports/paths.md from build/paths/chains.csv and the chains' stage tables."""
-    from . import correlate
     rows = correlate.read_chain_rows(os.path.join(build_dir, "paths", "chains.csv"))
     commit = commit or head_commit()
     date = date or datetime.date.today().isoformat()
@@ -362,8 +362,7 @@ def paths(build_dir, output, command, commit=None, date=None):
         by_chain.setdefault((row["chain"], row["corner"]), []).append(row)
     for (name, corner), chain_rows in sorted(by_chain.items(), key=lambda item: (corners.index(item[0][1]),
                                                                                   item[0][0])):
-        temp = kitmod.corner(corner).temp
-        models = "extrapolated" if temp < 0 or temp > 100 else "inside"
+        models = "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
         get = {(row["mode"], row["path_edge"]): row for row in chain_rows}
         if not any(row["simulated"] for row in chain_rows):
             note = "; ".join(sorted({row["note"] for row in chain_rows if row["note"]})) or "not simulated"
@@ -379,8 +378,7 @@ def paths(build_dir, output, command, commit=None, date=None):
               "| Corner | Models | Worst in-range whole path (sensitised) | Chain |", "|---|---|---|---|"]
     for corner in corners:
         judged = [row for row in rows if row["corner"] == corner and row["judged"] and row["simulated"]]
-        temp = kitmod.corner(corner).temp
-        models = "extrapolated" if temp < 0 or temp > 100 else "inside"
+        models = "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
         if not judged:
             lines.append(f"| {corner} | {models} | none judged | - |")
             continue
