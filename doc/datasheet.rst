@@ -365,7 +365,8 @@ three times the sum of the stages' STA slews, and the stop time after the edge t
 delay plus three times its largest slew plus 200 ps. A run whose path pins are not within 1 % of
 their rails before the edge is run again with four times the settling time, and one whose pins have
 not settled by the stop time with four times the time after the edge; a second failure is an
-error.
+error. A run taken again is written in the note column of build/paths/chains.csv and named in
+reports/paths.md.
 
 Each stage's delay runs from its input pin's crossing at the input threshold to its output pin's
 crossing at the output threshold, and its slew is the time between the output pin's slew thresholds,

@@ -12,5 +12,5 @@ if {[info exists ::env(WT_VERILOG)] && $::env(WT_VERILOG) ne ""} {
   link_design $::env(WT_TOP)
   read_spef $::env(WT_SPEF)
 }
-puts "wiretrip: timed"
+puts "wiretrip: script ended"
 exit

@@ -92,5 +92,5 @@ if {[info exists wt_export] && $wt_export ne ""} {
       -model_file $wt_model -power VDD -ground VSS -simulator ngspice
   }
 }
-puts "wiretrip: timed"
+puts "wiretrip: script ended"
 exit

@@ -15,5 +15,5 @@ set_input_transition 20 [all_inputs]
 set_load 2.0 [all_outputs]
 report_checks -unconstrained -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -unconstrained -path_delay min -digits 3
-puts "wiretrip: timed"
+puts "wiretrip: script ended"
 exit

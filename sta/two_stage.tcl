@@ -17,5 +17,5 @@ foreach stage {u1 u2} {
   report_dcalc -from $stage/A -to $stage/Y -digits 6 > $::env(WT_OUT)/$stage.dcalc
 }
 report_checks -unconstrained -rise_from [all_inputs] -fields {slew input_pins} -digits 6 > $::env(WT_OUT)/path.txt
-puts "wiretrip: timed"
+puts "wiretrip: script ended"
 exit

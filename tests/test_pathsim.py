@@ -16,7 +16,7 @@ import sys
 import pytest
 
 from conftest import BUILD, CASES, ROOT, simulate_point
-from wiretrip import chains, correlate, liberty, pathsim, spice
+from wiretrip import chains, correlate, liberty, pathsim, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 CASES_TOML = os.path.join(CASES, "chains", "cases.toml")
@@ -177,3 +177,19 @@ def test_only_a_pending_row_key_excuses_a_left_out_cell(tmp_path):
     assert not correlate.named("FAx1_ASAP7_75t_L", "plan:cell:FAx1_ASAP7_75t_LX")
     with pytest.raises(correlate.TimingError, match="pending list missing"):
         correlate.pending_names(str(tmp_path / "none"))
+
+
+def test_a_rerun_with_a_longer_time_is_written_in_the_note_and_the_report(tmp_path):
+    assert correlate.retry_note([]) == ""
+    note = correlate.retry_note(["post", "settle"])
+    assert note == (f"run again with the time after the edge x{pathsim.RETRY_FACTOR:g}; "
+                    f"run again with the settling time before the edge x{pathsim.RETRY_FACTOR:g}")
+    rows = [gate_row("c", "rise", 1.0), {**gate_row("c", "fall", 2.0), "note": note},
+            {**gate_row("c", "fall", 2.0, mode="tied"), "note": note}]
+    correlate.write_chain_rows(rows, str(tmp_path / "paths" / "chains.csv"))
+    out = tmp_path / "paths.md"
+    report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
+    text = out.read_text()
+    assert text.count("Paths simulated twice") == 1
+    assert f"c fall (run again with the time after the edge x{pathsim.RETRY_FACTOR:g})" in text
+    assert "c rise (" not in text

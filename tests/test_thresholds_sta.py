@@ -36,7 +36,7 @@ def time_case(case, out):
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "sta", "two_stage.tcl")],
                           env=env, capture_output=True, text=True, timeout=120)
     log = done.stdout + done.stderr
-    if done.returncode != 0 or "wiretrip: timed" not in log:
+    if done.returncode != 0 or "wiretrip: script ended" not in log:
         raise AssertionError(f"OpenSTA failed on {case}: {log[-1500:]}")
     return log, {stage: dcalc.read(os.path.join(out, f"{stage}.dcalc")) for stage in ("u1", "u2")}
 

@@ -249,7 +249,7 @@ class Characterizer:
     def full_swing(self, pin, slew, edge):
         """Rail-to-rail time in seconds of a ramp whose slew at the pin's resolved pair is slew."""
         lower, upper = (self.trip(pin, key) for key in thresholds.slew_keys(edge))
-        return slew * self.header.slew_derate / ((upper - lower) / 100.0) * self.header.time_scale
+        return headermod.ramp_full_swing(slew, self.header.slew_derate, lower, upper) * self.header.time_scale
 
     def _cap(self, load):
         return load * self.header.cap_scale + EXTRA_CAP

@@ -430,13 +430,13 @@ def cmd_paths(args):
                                        "outside": "; ".join(f"{row['instance']} {row['out_of_range']}"
                                                             for row in edge_rows if not row["in_range"])})
         for row in chain_rows:
-            row["note"] = note.strip()
+            row["note"] = "; ".join(part for part in (row.get("note", ""), note.strip()) if part)
             spice_text = (f"SPICE {row['spice_path_ps']:8.2f} ps  error {row['error_pct']:+7.2f} %"
                           if row.get("simulated") else "not simulated")
             print(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {row['mode']:<16} {row['path_edge']:<5}"
                   f" STA {row['sta_path_ps']:8.2f} ps  {spice_text}  outside: {row['outside'] or '-'}")
-        if note:
-            print(f"{chain.name:<24} {note.strip()}")
+        for text in sorted({row["note"] for row in chain_rows if row["note"]}):
+            print(f"{chain.name:<24} {text}")
         summary += chain_rows
     path = os.path.join(args.build, "paths", "chains.csv")
     correlate.write_chain_rows(summary, path)

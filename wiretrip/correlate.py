@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from . import chains as chainsmod
 from . import checks
 from . import dcalc
+from . import header as headermod
 from . import kit as kitmod
 from . import liberty
 from . import logic
@@ -175,7 +176,7 @@ def run_sta(script, env, source):
     problems = [line for line in log.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if problems:
         raise TimingError(f"{source}: OpenSTA reported: " + " | ".join(problems[:5]))
-    if done.returncode != 0 or "wiretrip: timed" not in log:
+    if done.returncode != 0 or "wiretrip: script ended" not in log:
         raise TimingError(f"{source}: OpenSTA failed (exit {done.returncode}): {log[-800:]}")
     return log
 
@@ -514,12 +515,12 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
             text = handle.read()
         rows = [row for row in runs["sensitised"] if row["path_edge"] == path_edge]
         lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
-        tfull = chain.input_slew * merged.slew_derate / ((upper - lower) / 100.0) * 1e-12
+        tfull = headermod.ramp_full_swing(chain.input_slew, merged.slew_derate, lower, upper) * 1e-12
         exported_ramp = pathsim.input_ramp_time(text)
         if abs(exported_ramp - tfull) > 0.01 * tfull:
             raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
                               f"{exported_ramp:.4g} s, the resolved thresholds give {tfull:.4g} s")
-        vectors, edge_time, deck = pathsim.simulate_path(simulator, exported, chain, corner,
+        vectors, edge_time, deck, retried = pathsim.simulate_path(simulator, exported, chain, corner,
                                                          kit.model(chain.corner), netlists["all"], path_edge,
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
         for mode, mode_rows in runs.items():
@@ -541,9 +542,15 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
                 "judged": int(mode == "sensitised" and chain.range == "in"),
                 "sta_path_ps": round(sta_path, 4), "spice_path_ps": round(spice_path, 4),
                 "error_pct": round(100 * relative, 4), "diff_ps": round(difference, 4),
-                "outside": "; ".join(outside), "note": ""})
+                "outside": "; ".join(outside), "note": retry_note(retried)})
     write_rows([row for mode in runs for row in runs[mode]], os.path.join(folder, "stages.csv"))
     return chain_rows
+
+
+def retry_note(retried):
+    """The note of a chain row whose simulation was run again with a longer settle or stop."""
+    words = {"settle": "settling time before the edge", "post": "time after the edge"}
+    return "; ".join(f"run again with the {words[name]} x{pathsim.RETRY_FACTOR:g}" for name in retried)
 
 
 def write_chain_rows(rows, path):

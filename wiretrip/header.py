@@ -60,7 +60,13 @@ class Header:
     def full_swing(self, slew, edge):
         """Ramp time from rail to rail whose threshold-to-threshold time is slew."""
         lower, upper = self.slew_pcts(edge)
-        return slew * self.slew_derate / ((upper - lower) / 100.0)
+        return ramp_full_swing(slew, self.slew_derate, lower, upper)
+
+
+def ramp_full_swing(slew, slew_derate, lower, upper):
+    """Rail-to-rail time of a straight ramp whose time from lower to upper percent,
+    divided by slew_derate_from_library, is slew (same unit as slew)."""
+    return slew * slew_derate / ((upper - lower) / 100.0)
 
 
 def split_groups(text, names):

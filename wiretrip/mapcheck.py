@@ -51,7 +51,7 @@ def time_netlist(netlist_path, liberty_path, top, log_path):
     with open(log_path, "w") as handle:
         handle.write(text)
     problems = [line for line in text.splitlines() if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
-    if run.returncode != 0 or problems or "wiretrip: timed" not in text:
+    if run.returncode != 0 or problems or "wiretrip: script ended" not in text:
         raise MapError(f"OpenSTA did not time {netlist_path} cleanly (exit {run.returncode}): "
                        + " | ".join(problems[:5]))
     if "data arrival time" not in text:

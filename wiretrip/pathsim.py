@@ -273,7 +273,9 @@ class Simulator:
 
 def simulate_path(simulator, exported_path, chain, corner, model_path, all_path, path_edge, rows, whens,
                   tfull, extra_caps, folder):
-    """Simulate one exported path with the power-up start; retry the settling and the stop once each."""
+    """Simulate one exported path with the power-up start; retry the settling and the stop once each.
+
+    Returns the vectors, the time of the input edge, the deck and the retries taken ("settle", "post")."""
     with open(exported_path) as handle:
         text = handle.read()
     check_ties(text, chain, whens)
@@ -311,4 +313,4 @@ def simulate_path(simulator, exported_path, chain, corner, model_path, all_path,
             retried.add("post")
             post *= RETRY_FACTOR
             continue
-        return vectors, edge_time, deck_path
+        return vectors, edge_time, deck_path, sorted(retried)

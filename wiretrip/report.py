@@ -401,6 +401,11 @@ def paths(build_dir, output, command, commit=None, date=None):
                      f"({worst_stage['delay_diff_ps']:+.2f} ps) at {worst_stage['instance']} "
                      f"({worst_stage['cell']}, {worst_stage['out_of_range']}, {worst_stage['path_edge']} path) "
                      f"of chain {worst_stage['chain']} at {worst_stage['corner']}.")
+    again = sorted({f"{row['chain']} {row['path_edge']} ({part})" for row in rows
+                    if row["simulated"] and row["mode"] == "sensitised"
+                    for part in row["note"].split("; ") if part.startswith("run again")})
+    if again:
+        lines += ["", "Paths simulated twice, the first run not settled in time: " + "; ".join(again) + "."]
     trip = [row for row in rows if row["mode"].endswith("_copy")]
     if trip:
         name = trip[0]["chain"]
