@@ -9,6 +9,7 @@
 # from the chain is an error (DR-11).
 
 import csv
+import glob
 import os
 import re
 import shutil
@@ -445,7 +446,6 @@ def named(cell, pending_keys):
 def check_formats(build):
     """OpenSTA reads every written Liberty file, and every chain's SPEF on its library, with no
     warning and no error. Returns (files read, failures)."""
-    import glob
     libraries = sorted(glob.glob(os.path.join(build, "lib", "*.lib")) +
                        glob.glob(os.path.join(build, "lib", "*", "*.lib")) +
                        glob.glob(os.path.join(build, "paths", "*", f"{chainsmod.COPY_LIBRARY}.lib")))

@@ -231,12 +231,10 @@ def read_model(path):
                     entry[key] = float(pin[key])
             pins[cell_name][pin_name] = entry
             for timing in pin.get_groups("timing"):
-                senses[(cell_name, pin_name, str(timing["related_pin"]).strip('"'),
-                        str(timing["when"]).strip('"') if timing["when"] is not None else None)] = \
-                    str(timing["timing_sense"]).strip('"')
                 related = str(timing["related_pin"]).strip('"')
                 when = timing["when"]
                 when = str(when).strip('"') if when is not None else None
+                senses[(cell_name, pin_name, related, when)] = str(timing["timing_sense"]).strip('"')
                 for kind, _ in KINDS:
                     group = timing.get_groups(kind)
                     if len(group) != 1:

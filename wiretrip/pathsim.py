@@ -291,7 +291,7 @@ def simulate_path(simulator, exported_path, chain, corner, model_path, all_path,
     retried = set()
     while True:
         edge_time = RAMP + settle
-        stop = edge_time + tfull + post
+        stop = characterize.stop_time(settle, tfull, post)
         deck = prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps)
         deck_path = os.path.join(folder, f"sim_{path_edge}.sp")
         with open(deck_path, "w") as handle:
