@@ -355,3 +355,33 @@ def test_path_figure_is_the_arrival_at_the_output(cases, model, tmp_path):
         edge_rows = [r for r in rows if r["path_edge"] == edge]
         assert edge_rows[0]["sta_path"] == pytest.approx(sum(r["sta_delay"] for r in edge_rows), abs=1e-5)
         assert len({r["sta_path"] for r in edge_rows}) == 1
+
+
+def test_each_chain_reads_its_own_trip_point_copy(tmp_path):
+    """Two chains' copies share the name tripcopy; each chain's lookup takes its own file."""
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    with open(SAMPLE) as handle:
+        text = handle.read()
+    (build / "lib" / "wiretrip_tt_0p70v_25c.lib").write_text(text)
+    folders = []
+    for name, cell in (("a", "INVx1_ASAP7_75t_R"), ("b", "BUFx8_ASAP7_75t_R")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / f"{chains.COPY_LIBRARY}.lib").write_text(chains.trip_copy(text, cell))
+        folders.append(folder)
+    rows = [{"chain": "a", "instance": "u1", "corner": "tt_0p70v_25c", "library": chains.COPY_LIBRARY},
+            {"chain": "a", "instance": "u2", "corner": "tt_0p70v_25c", "library": "wiretrip_tt_0p70v_25c"}]
+    read = {}
+    first = correlate.chain_tables(rows, str(folders[0]), str(build), read)
+    second = correlate.chain_tables(rows, str(folders[1]), str(build), read)
+    assert first[chains.COPY_LIBRARY] is not second[chains.COPY_LIBRARY]
+    assert first["wiretrip_tt_0p70v_25c"] is second["wiretrip_tt_0p70v_25c"]
+    assert sorted(read) == sorted([str(folders[0] / "tripcopy.lib"), str(folders[1] / "tripcopy.lib"),
+                                   str(build / "lib" / "wiretrip_tt_0p70v_25c.lib")])
+    other = [{**rows[1], "library": "wiretrip_ss_0p63v_100c"}]
+    with pytest.raises(correlate.TimingError, match="names library wiretrip_ss_0p63v_100c, neither "
+                                                    "wiretrip_tt_0p70v_25c nor tripcopy"):
+        correlate.chain_tables(other, str(folders[0]), str(build), read)
+    with pytest.raises(correlate.TimingError, match="library file not found"):
+        correlate.chain_tables(rows, str(tmp_path / "none"), str(build), {})

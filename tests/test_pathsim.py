@@ -188,8 +188,35 @@ def test_a_rerun_with_a_longer_time_is_written_in_the_note_and_the_report(tmp_pa
             {**gate_row("c", "fall", 2.0, mode="tied"), "note": note}]
     correlate.write_chain_rows(rows, str(tmp_path / "paths" / "chains.csv"))
     out = tmp_path / "paths.md"
+    with pytest.raises(correlate.TimingError, match="stages.csv: missing"):
+        report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
+    correlate.write_rows([], str(tmp_path / "paths" / "c" / "stages.csv"))
     report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
     text = out.read_text()
     assert text.count("Paths simulated twice") == 1
     assert f"c fall (run again with the time after the edge x{pathsim.RETRY_FACTOR:g})" in text
     assert "c rise (" not in text
+
+
+def test_report_gives_every_trip_point_chain(tmp_path):
+    def stage_row(chain, mode, edge, delay):
+        row = {key: 1.0 for key in correlate.STAGE_COLUMNS}
+        row.update({"chain": chain, "corner": "tt_0p70v_25c", "mode": mode, "path_edge": edge, "stage": 1,
+                    "instance": "u1", "cell": "INVx1_ASAP7_75t_R", "library": "x", "when": "", "in_range": 1,
+                    "out_of_range": "", "sta_delay": delay, "sta_path": delay})
+        return row
+    rows = []
+    for name, delay in (("trip_a", 10.0), ("trip_b", 20.0)):
+        rows += [gate_row(name, edge, 1.0, mode=mode) for mode in ("sensitised", "sensitised_copy")
+                 for edge in ("rise", "fall")]
+        correlate.write_rows([stage_row(name, mode, edge, delay + (3.0 if mode.endswith("_copy") else 0.0))
+                              for mode in ("sensitised", "sensitised_copy") for edge in ("rise", "fall")],
+                             str(tmp_path / "paths" / name / "stages.csv"))
+    correlate.write_chain_rows(rows, str(tmp_path / "paths" / "chains.csv"))
+    out = tmp_path / "paths.md"
+    report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
+    text = out.read_text()
+    assert text.count("## 4. Trip-point chain") == 1
+    assert "Chain trip_a: one SPICE run" in text and "Chain trip_b: one SPICE run" in text
+    assert "- rise u1: STA 10.00 ps merged, 13.00 ps with the copy (+3.00 ps)" in text
+    assert "- rise u1: STA 20.00 ps merged, 23.00 ps with the copy (+3.00 ps)" in text

@@ -133,7 +133,7 @@ def check_heldout(build_dir, corner, pending_path="signoff/pending", cells=None)
         results = wanted
     if not results:
         raise CheckError(f"no characterisation results in {build_dir}/char/{corner}")
-    merged = os.path.join(build_dir, "lib", f"wiretrip_{corner}.lib")
+    merged = liberty.merged_path(build_dir, corner)
     if not os.path.isfile(merged):
         raise CheckError(f"merged library missing: {merged}")
     written = set(liberty.cells_in(merged))

@@ -5,6 +5,7 @@
 import argparse
 import csv
 import datetime
+import glob
 import json
 import multiprocessing
 import os
@@ -261,7 +262,7 @@ def cmd_merge(args):
     if not keep:
         print("no cell passes; nothing merged", file=sys.stderr)
         return 1
-    target = os.path.join(args.build, "lib", f"wiretrip_{args.corner}.lib")
+    target = liberty.merged_path(args.build, args.corner)
     print(liberty.merge(keep, target))
     with open(os.path.join(args.build, "lib", args.corner, "left_out.json"), "w") as handle:
         json.dump(left_out, handle, indent=1)
@@ -366,7 +367,7 @@ def cmd_paths(args):
     kit = _kit()
     models = {}
     for corner in sorted({chain.corner for chain in found}):
-        path = correlate.merged_path(args.build, corner)
+        path = liberty.merged_path(args.build, corner)
         if os.path.isfile(path):
             models[corner] = liberty.read_model(path)
     simulator = netlists = None
@@ -403,7 +404,7 @@ def cmd_paths(args):
             status = 1
         if chain.trip_copy:
             folder = os.path.join(args.build, "paths", chain.name)
-            ratios = correlate.expected_ratios(correlate.merged_path(args.build, chain.corner),
+            ratios = correlate.expected_ratios(liberty.merged_path(args.build, chain.corner),
                                               os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
             for mode in ("tied_copy", "sensitised_copy"):
                 for row, expected, got in correlate.check_boundary(runs[mode], chain.trip_copy, ratios):
@@ -475,26 +476,21 @@ def cmd_check_paths(args):
 
 def cmd_check_dcalc(args):
     """Own NLDM lookup at every sensitised stage's indexed slew and load against report_dcalc."""
-    import glob
     files = sorted(glob.glob(os.path.join(args.build, "paths", "*", "stages.csv")))
     if not files:
         print("wiretrip check dcalc: no stage table under build/paths (run make paths)", file=sys.stderr)
         return 1
-    tables = {}
+    read = {}
     judged = 0
     failures = []
     worst = None
     for path in files:
-        rows = [row for row in correlate.read_rows(path) if row["mode"].startswith("sensitised")]
-        folder = os.path.dirname(path)
-        for row in rows:
-            name = row["library"]
-            if name not in tables:
-                if name == chainsmod.COPY_LIBRARY:
-                    source = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
-                else:
-                    source = correlate.merged_path(args.build, row["corner"])
-                tables[name] = liberty.read_tables(source)
+        try:
+            rows = [row for row in correlate.read_rows(path) if row["mode"].startswith("sensitised")]
+            tables = correlate.chain_tables(rows, os.path.dirname(path), args.build, read)
+        except correlate.TimingError as error:
+            print(f"wiretrip check dcalc: {error}", file=sys.stderr)
+            return 1
         found, chain_worst = correlate.check_lookup(rows, tables)
         judged += len(rows)
         failures += found

@@ -345,9 +345,36 @@ def check_lookup(rows, tables_by_library):
     return failures, worst
 
 
-def expected_ratios(merged_path, copy_path):
+def chain_tables(rows, folder, build, read):
+    """Timing tables of the libraries that one chain's stage rows name, keyed by library name.
+
+    A row names either its corner's merged library or the chain's own trip-point copy
+    (folder/tripcopy.lib); any other name is an error. read caches the tables by file path, so
+    two chains' copies of the same name stay apart."""
+    tables = {}
+    for row in rows:
+        name = row["library"]
+        if name in tables:
+            continue
+        if name == chainsmod.COPY_LIBRARY:
+            source = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
+        elif name == liberty.library_name(row["corner"]):
+            source = liberty.merged_path(build, row["corner"])
+        else:
+            raise TimingError(f"chain {row['chain']} {row['instance']}: report_dcalc names library {name}, "
+                              f"neither {liberty.library_name(row['corner'])} nor {chainsmod.COPY_LIBRARY}")
+        if source not in read:
+            try:
+                read[source] = liberty.read_tables(source)
+            except liberty.LibertyError as error:
+                raise TimingError(str(error)) from None
+        tables[name] = read[source]
+    return tables
+
+
+def expected_ratios(merged_file, copy_path):
     """Ratios into and out of the copied stage that OpenSTA's column predicts, per edge."""
-    merged = thresholds.read_library(merged_path)
+    merged = thresholds.read_library(merged_file)
     copy = thresholds.read_library(copy_path)
     return {edge: (thresholds.opensta_slew_ratio(merged, copy, edge),
                    thresholds.opensta_slew_ratio(copy, merged, edge)) for edge in thresholds.EDGES}
@@ -381,17 +408,13 @@ def check_boundary(rows, copied, ratios):
 
 
 # ---------------------------------------------------------------- one chain, every run
-def merged_path(build, corner):
-    return os.path.join(build, "lib", f"wiretrip_{corner}.lib")
-
-
 def time_chain(chain, build, models, export=None):
     """Write the chain's Verilog and SPEF and time it in every mode.
 
     models: {corner: read_model(merged library)}. Returns {mode: rows}; the trip-point chain
     also has tied_copy and sensitised_copy, timed with one stage moved onto the copy."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
-    merged = os.path.abspath(merged_path(build, chain.corner))
+    merged = os.path.abspath(liberty.merged_path(build, chain.corner))
     if not os.path.isfile(merged):
         raise NotTimed(f"merged library {merged} not built")
     model = models[chain.corner]
@@ -486,7 +509,7 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
 
     model: read_model() of the corner's merged library; netlists: pathsim.write_netlists()."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
-    merged_file = os.path.abspath(merged_path(build, chain.corner))
+    merged_file = os.path.abspath(liberty.merged_path(build, chain.corner))
     merged = thresholds.read_library(merged_file)
     libraries = {mode: [merged] for mode in runs}
     replace = {}

@@ -34,6 +34,11 @@ def library_name(corner):
     return f"wiretrip_{corner}"
 
 
+def merged_path(build_dir, corner):
+    """The merged library of a corner in a build: build/lib/wiretrip_CORNER.lib."""
+    return os.path.join(build_dir, "lib", f"{library_name(corner)}.lib")
+
+
 def _condition_name(vdd, temp):
     volts = f"{vdd:.2f}".replace(".", "P")
     degrees = f"{abs(temp):g}C" if temp >= 0 else f"M{abs(temp):g}C"

@@ -303,7 +303,7 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
               "| Corner | Cells written | Left out | Worst held-out error | Kit median | signoff items |",
               "|---|---:|---|---|---|---|"]
     for corner in corners:
-        merged = os.path.join(build_dir, "lib", f"wiretrip_{corner}.lib")
+        merged = liberty.merged_path(build_dir, corner)
         if not os.path.isfile(merged):
             lines.append(f"| {corner} | 0 | not run | none | none | none |")
             continue
@@ -386,11 +386,11 @@ def paths(build_dir, output, command, commit=None, date=None):
         lines.append(f"| {corner} | {models} | {worst['error_pct']:+.2f} % ({worst['diff_ps']:+.2f} ps, "
                      f"{worst['path_edge']}) | {worst['chain']} |")
     worst_stage = None
-    for (name, corner) in by_chain:
-        path = os.path.join(build_dir, "paths", name, "stages.csv")
-        if not os.path.isfile(path):
+    for (name, corner), chain_rows in by_chain.items():
+        if not any(row["simulated"] for row in chain_rows):
             continue
-        for stage in correlate.read_rows(path):
+        # a simulated chain has its stage table; a missing one is an error of read_rows
+        for stage in correlate.read_rows(os.path.join(build_dir, "paths", name, "stages.csv")):
             if stage["mode"] != "sensitised" or stage["in_range"] or stage["delay_error_pct"] is None:
                 continue
             if worst_stage is None or abs(stage["delay_error_pct"]) > abs(worst_stage["delay_error_pct"]):
@@ -406,11 +406,11 @@ def paths(build_dir, output, command, commit=None, date=None):
                     for part in row["note"].split("; ") if part.startswith("run again")})
     if again:
         lines += ["", "Paths simulated twice, the first run not settled in time: " + "; ".join(again) + "."]
-    trip = [row for row in rows if row["mode"].endswith("_copy")]
-    if trip:
-        name = trip[0]["chain"]
-        lines += ["", "## 4. Trip-point chain", "",
-                  f"Chain {name}: one SPICE run compared with four timings.", "",
+    trip_chains = sorted({row["chain"] for row in rows if row["mode"].endswith("_copy")})
+    if trip_chains:
+        lines += ["", "## 4. Trip-point chain"]
+    for name in trip_chains:
+        lines += ["", f"Chain {name}: one SPICE run compared with four timings.", "",
                   "| Run | Rise | Fall |", "|---|---|---|"]
         for mode in ("sensitised", "tied", "sensitised_copy", "tied_copy"):
             get = {row["path_edge"]: row for row in rows if row["chain"] == name and row["mode"] == mode}
