@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds paths check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds paths audit check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -108,6 +108,10 @@ check-paths:
 check-dcalc:
 	$(WT) check dcalc
 
+# range flags, the earliest stage and its re-run on every timed run of build/paths
+audit:
+	$(WT) audit -j $(JOBS)
+
 check-formats:
 	$(WT) check formats
 
@@ -148,7 +152,7 @@ bench: netlist
 
 test: lib unit check-heldout check-map thresholds
 	$(MAKE) paths PATHS_ARGS=--ci
-	$(MAKE) check-paths check-dcalc check-formats signoff pending
+	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
 
 print-tt-all:
 	@echo $(TT_ALL)

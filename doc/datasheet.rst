@@ -190,7 +190,11 @@ Check                         Fails when
                               written table by more than 5 % or 2 ps without a pending row; a
                               case of the threshold resolver fails; or a slew that OpenSTA
                               converts in a trip-point case differs by more than 0.5 % from the
-                              ratio that the OpenSTA column predicts
+                              ratio that the OpenSTA column predicts; or an audit case fails
+                              (range flags on and just past each index edge, the earliest stage,
+                              the false-arc mark, the assigned slews, the kit-index lookup, the
+                              labels of the case chains, the re-run deck's options line and the
+                              direct run against ``wiretrip point``)
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
 ``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
                               path whose start, end or stage count differs from the chain, a
@@ -198,6 +202,10 @@ Check                         Fails when
                               chain's range mark disagrees with its sensitised run, the
                               trip-point chain misses its boundary check, or a chain that
                               holds a left-out cell has no pending row naming the cell
+``make audit``                a stage table is missing or garbled, a simulated run has no SPICE
+                              figures, a re-run cannot be timed or simulated, or an assigned slew
+                              is not indexed by report_dcalc or measured in the SPICE re-run
+                              within 0.5 % or 0.1 ps
 ``make check-paths``          a chain marked in range misses SPICE by more than 10 % over the
                               whole path on either edge of its sensitised run, is not judged
                               without a pending row naming its left-out cell, or no chain is
@@ -216,13 +224,14 @@ Check                         Fails when
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
-Seven faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
+Eight faults are planted by signoff in a copy of the project: the fin length of INVx1's M0 doubled
 in build/netlist/R.sp (caught by signoff's arcs check), the slew measured at 10/90
 (tests/test_measure.py), the lookup clipped to the table edge (tests/test_nldm.py, and
 ``wiretrip check dcalc`` on the chains that overrun their tables), the library
 group asked before the pin group (tests/test_thresholds.py), an OpenSTA column that takes
-pin-level trip points (tests/test_thresholds_sta.py) and a whole-path bound of 20 %
-(tests/test_pathsim.py).
+pin-level trip points (tests/test_thresholds_sta.py), a whole-path bound of 20 %
+(tests/test_pathsim.py) and the inherited and independent labels swapped (tests/test_audit.py, on
+the case chains of tests/cases/audit, whose labels were read from their OpenSTA reports).
 
 11. Trip points
 ===============
@@ -379,3 +388,57 @@ chain's runs with the copy and out-of-range stages are printed with their error 
 trip-point chain's cost of OpenSTA's trip points is printed per stage and over the path.
 ``wiretrip report-paths`` writes reports/paths.md from a build.
 
+
+14. Extrapolation audit
+=======================
+
+``make audit`` (``wiretrip audit``) reads the stage tables and build/paths/chains.csv of every
+timed chain and writes build/audit/stages.csv, one row per chain, run, edge and stage, and
+build/audit/chains.csv, one row per chain, run and edge. It covers every run (tied, sensitised and,
+for the trip-point chain, tied_copy and sensitised_copy) on both edges.
+
+A stage is out of range when the slew that report_dcalc indexed or the stage's load lies below the
+smallest or above the largest index value of the table that report_dcalc used. A value on an index
+edge is in range. Each flag gives the axis, the side, the value, the index limits and the stage's
+delay and slew error against the chain's SPICE run. A stage of a tied run is marked as taking a
+false-arc slew when its indexed slew differs from that of the sensitised run on the same libraries
+(tied against sensitised, tied_copy against sensitised_copy) by more than 0.5 % or 0.1 ps (design
+review DR-32).
+
+The earliest out-of-range stage of each run and edge is named, and the run is timed again in
+OpenSTA with set_assigned_transition:
+
+=====================  ==========================================================================
+Earliest stage         Assigned slew
+=====================  ==========================================================================
+slew out of range      its own input pin: the nearest edge of its slew index
+load out of range      the next stage's input pin: the earliest stage's transition table at its
+                       clamped input slew and the nearest edge of its load index, limited to the
+                       next table's slew index (DR-31; chains.csv marks the limit)
+both out               both of the above
+=====================  ==========================================================================
+
+A later stage that was out of range and is back in range in the re-run is inherited, one still out
+is independent, and one that is out only in the re-run is listed as new with no label. A stage out
+on the load axis only, with no stage after it, is not re-run. The SPICE re-run deck is the exported
+sensitised path with the stages before the deepest assigned pin left out and that pin driven from
+an ideal ramp, whose full swing comes from the pin's resolved slew thresholds in the run's
+libraries. It takes the options line, maximum step, power-up start and retries of section 13
+(build/audit/CHAIN/MODE_EDGE/rerun_*.sp). Every stage keeps its figures of both runs, and the
+re-run's path is taken from the assigned pin to chain_out.
+
+The assigned slew is checked twice: report_dcalc must index it at its pin, and the slew that the
+SPICE re-run measures there must equal it, both within 0.5 % or 0.1 ps. A miss, a garbled or
+missing stage table, a row whose in-range mark disagrees with its own limits, a simulated run
+without SPICE figures and a re-run that cannot be timed or simulated fail the command.
+
+Every extrapolated stage of the sensitised runs is also simulated alone at its indexed slew and
+load, with the side state of its enabled arc and the run control of ``wiretrip point``, one worker
+per cell and corner. The written table and the table at the kit's own index values only (the
+written table at those indices, with the same linear extrapolation) are looked up at the same
+point, and both are compared with that direct run, with the chain error beside them (DR-29, DR-35).
+Extrapolated stages are reported and never gated.
+
+``make test`` runs the audit on the CI chains with its re-runs and direct runs simulated. The
+nine-corner audit runs outside CI on the build of ``make lib CORNERS=all``, and
+``wiretrip report-audit --command "..."`` writes reports/audit.md from it.

@@ -10,6 +10,8 @@
 #   wt_mode         tied or sensitised     wt_out  folder for the reports
 #   wt_export       1 to export the paths with write_path_spice, with
 #                   wt_stubs (subcircuit stubs) and wt_model (model card)
+#   wt_assigned     {pin rise|fall ps ...} set with set_assigned_transition
+#                   (the audit's re-run), empty otherwise
 # Per stage it writes INSTANCE.edges (every timing edge from the driven input
 # to the output, in OpenSTA's order, with its sense, state and condition) and
 # INSTANCE.dcalc; then path_rise.txt and path_fall.txt from report_checks.
@@ -28,6 +30,11 @@ read_spef $wt_spef
 
 set_input_transition $wt_input_slew [get_ports chain_in]
 set_load $wt_output_load [get_ports chain_out]
+if {[info exists wt_assigned]} {
+  foreach {pin edge slew} $wt_assigned {
+    set_assigned_transition -$edge $slew [get_pins $pin]
+  }
+}
 
 # true when a `when` condition holds under the stage's ties
 proc cond_true {cond ties} {

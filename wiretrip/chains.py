@@ -288,7 +288,7 @@ def spef(chain, pins, c_only=False):
 # ---------------------------------------------------------------- trip-point copy
 def trip_copy(merged_text, cell, library_name=COPY_LIBRARY, lib_slew=COPY_SLEW, pin_slew=COPY_PIN_SLEW):
     """The merged library under its own name, slew thresholds lib_slew at library level and
-    pin_slew on every pin of cell (architecture 6.1, design review DR-24)."""
+    pin_slew on every pin of cell (datasheet section 12, design review DR-24)."""
     text, count = re.subn(r"^library \(\w+\)", f"library ({library_name})", merged_text, count=1,
                           flags=re.MULTILINE)
     if count != 1:

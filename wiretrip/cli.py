@@ -14,6 +14,7 @@ import sys
 import time
 import traceback
 
+from . import audit
 from . import characterize
 from . import chains as chainsmod
 from . import checks
@@ -336,6 +337,16 @@ def cmd_report_paths(args):
     return 0
 
 
+def cmd_report_audit(args):
+    try:
+        report.audit(args.build, args.output, args.command, args.commit)
+    except report.ReportError as error:
+        print(f"wiretrip report-audit: {error}", file=sys.stderr)
+        return 1
+    print(args.output)
+    return 0
+
+
 def cmd_report_mission(args):
     report.mission(args.build, args.corners, args.output, args.command, args.signoff, args.logic_signoff,
                    args.commit)
@@ -444,6 +455,53 @@ def cmd_paths(args):
     timed = len({row["chain"] for row in summary if row["timed"]})
     print(f"{timed} of {len(found)} chains timed; {path}")
     return status
+
+
+def cmd_audit(args):
+    """Range flags, false-arc marks, the earliest stage and the re-run of every timed run and edge."""
+    try:
+        found = chainsmod.load(args.chains)
+    except chainsmod.ChainError as error:
+        print(f"wiretrip audit: {error}", file=sys.stderr)
+        return 1
+    kit = _kit()
+    rerunner = mapper = None
+    if not args.no_spice:
+        simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit.osdi())
+        rerunner = audit.Rerunner(simulator, kit, args.build, pathsim.write_netlists(args.build))
+        mapper = lambda worker, tasks: _pool(worker, tasks, args.jobs)
+    try:
+        stage_rows, chain_rows, problems = audit.run(args.build, found, kit, mapper, rerunner,
+                                                     set(args.chain) if args.chain else None)
+    except (audit.AuditError, correlate.TimingError, liberty.LibertyError) as error:
+        print(f"wiretrip audit: {error}", file=sys.stderr)
+        return 1
+    for entry in chain_rows:
+        if not entry.get("earliest"):
+            if entry["mode"] == "-":
+                print(f"{entry['chain']:<24} {entry['note']}")
+            continue
+        spice = (f"  re-run from {entry['rerun_from']}: STA {entry['rerun_sta_ps']:.2f} ps, SPICE "
+                 f"{entry['rerun_spice_ps']:.2f} ps ({entry['rerun_error_pct']:+.2f} %)"
+                 if entry.get("rerun_spice_ps") not in (None, "") else "")
+        print(f"{entry['chain']:<24} {entry['mode']:<16} {entry['path_edge']:<5} earliest {entry['earliest']} "
+              f"({entry['axis']} {entry['side']} {entry['value']}, index {entry['limits']}); inherited "
+              f"[{entry['inherited']}] independent [{entry['independent']}] new [{entry['new']}]"
+              f"{'; false-arc slew at ' + entry['false_arc'] if entry['false_arc'] else ''}{spice}")
+    judged = [row for row in stage_rows if row.get("direct_delay") not in (None, "")]
+    for row in judged:
+        chain_error = "-" if row["delay_error_pct"] in (None, "") else f"{row['delay_error_pct']:+.2f} %"
+        print(f"extrapolated {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']} "
+              f"(slew {row['indexed_slew']:.2f} ps, load {row['load']:.3f} fF): delay against the direct run, "
+              f"written table {row['written_delay_error_pct']:+.2f} %, kit index {row['kit_delay_error_pct']:+.2f} %;"
+              f" against the chain's SPICE {chain_error}")
+    for problem in problems:
+        print(f"MISS {problem}")
+    outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
+    print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
+          f"of range, {len(judged)} judged against a direct run, {len(problems)} problems; "
+          f"{os.path.join(args.build, 'audit')}")
+    return 1 if problems else 0
 
 
 def cmd_check_paths(args):
@@ -637,6 +695,13 @@ def main(argv=None):
     sub.add_argument("--no-spice", action="store_true", help="time only; export and simulate nothing")
     sub.set_defaults(func=cmd_paths)
 
+    sub = commands.add_parser("audit", help="extrapolation audit of the timed chains in build/paths")
+    sub.add_argument("--chains", default="chains/chains.toml")
+    sub.add_argument("--chain", action="append", help="only this chain (repeat)")
+    sub.add_argument("--no-spice", action="store_true", help="re-time in OpenSTA only; simulate nothing")
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.set_defaults(func=cmd_audit)
+
     sub = commands.add_parser("thresholds", help="trip points per arc: documented precedence and OpenSTA's")
     sub.add_argument("--lib", action="append", required=True, help="Liberty file, in link order (repeat)")
     sub.add_argument("--cell", action="append", help="cell to print (repeat; default: every cell)")
@@ -647,6 +712,12 @@ def main(argv=None):
     sub.add_argument("--command", default="make paths")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_paths)
+
+    sub = commands.add_parser("report-audit", help="extrapolation audit report")
+    sub.add_argument("--output", default="reports/audit.md")
+    sub.add_argument("--command", default="make audit")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.set_defaults(func=cmd_report_audit)
 
     sub = commands.add_parser("report-mission", help="full-library report")
     sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))

@@ -31,7 +31,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 TIME_CHAIN = os.path.join(os.path.dirname(HERE), "sta", "time_chain.tcl")
 READ_FORMATS = os.path.join(os.path.dirname(HERE), "sta", "read_formats.tcl")
 STA_RUNS = 600                      # seconds a single OpenSTA run may take before it is an error
-LOOKUP_PCT = 0.5                    # lookup against report_dcalc: 0.5 % or 0.1 ps (architecture 9.1)
+LOOKUP_PCT = 0.5                    # lookup against report_dcalc: 0.5 % or 0.1 ps (datasheet section 10)
 LOOKUP_PS = 0.1
 BOUNDARY_PCT = 0.5                  # trip-point boundary check, the same bound
 BOUNDARY_PS = 0.1
@@ -46,7 +46,7 @@ STAGE_COLUMNS = [
 SPICE_COLUMNS = ("spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps", "slew_error_pct", "slew_diff_ps")
 CHAIN_COLUMNS = ["chain", "corner", "range", "mode", "path_edge", "timed", "simulated", "judged", "sta_path_ps",
                  "spice_path_ps", "error_pct", "diff_ps", "outside", "note"]
-PATH_BOUND_PCT = 10.0               # whole path against SPICE, chains with every stage in range (architecture 9.1)
+PATH_BOUND_PCT = 10.0               # whole path against SPICE, chains in range (datasheet section 10)
 
 
 class TimingError(RuntimeError):
@@ -140,7 +140,7 @@ def _tcl_list(items):
     return "{" + " ".join(str(item) for item in items) + "}"
 
 
-def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), export=None):
+def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), export=None, assigned=()):
     stages = []
     for number, stage in enumerate(chain.stages, 1):
         ties = " ".join(f"{pin} {value}" for pin, value in sorted(stage.ties.items()))
@@ -157,6 +157,7 @@ def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), e
         f"set wt_stages {{{' '.join(stages)}}}",
         f"set wt_mode {mode}",
         f"set wt_out {out}",
+        f"set wt_assigned {_tcl_list(f'{pin} {edge} {slew:.6f}' for pin, edge, slew in assigned)}",
     ]
     if export:
         lines += ["set wt_export 1", f"set wt_stubs {export['stubs']}", f"set wt_model {export['model']}"]
@@ -182,15 +183,16 @@ def run_sta(script, env, source):
     return log
 
 
-def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None):
+def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None, assigned=()):
     """Time one chain in one mode; return its stage rows for both input edges.
 
-    export: {"stubs": path, "model": path} to write the rising and falling path with write_path_spice."""
+    export: {"stubs": path, "model": path} to write the rising and falling path with write_path_spice.
+    assigned: (pin, edge, ps) slews set on pins with set_assigned_transition."""
     whens = [enabled_when(model, stage) for stage in chain.stages]
     os.makedirs(out, exist_ok=True)
     params = os.path.join(out, "params.tcl")
     write_params(params, chain, libraries, verilog, spef, "sensitised" if mode.startswith("sensitised") else "tied",
-                 out, replace, export)
+                 out, replace, export, assigned)
     run_sta(TIME_CHAIN, {"WT_PARAMS": params}, f"chain {chain.name} {mode}")
     return stage_rows(chain, mode, out, model, whens)
 
@@ -503,32 +505,38 @@ def exported_path(build, chain, path_edge):
     return os.path.join(build, "paths", chain.name, "sensitised", f"path_{path_edge}_1.sp")
 
 
+def simulation_context(chain, build, modes, model):
+    """What simulating and measuring one chain's runs needs: the merged library's trip points, the
+    capacitors that write_path_spice leaves out, the enabled arcs and every mode's resolved trip points."""
+    folder = os.path.abspath(os.path.join(build, "paths", chain.name))
+    merged = thresholds.read_library(os.path.abspath(liberty.merged_path(build, chain.corner)))
+    libraries = {mode: [merged] for mode in modes}
+    replace = {}
+    if chain.trip_copy:
+        copy = thresholds.read_library(os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
+        for mode in modes:
+            if mode.endswith("_copy"):
+                libraries[mode] = [merged, copy]
+                replace[mode] = (chain.instance(chain.trip_copy), copy.name)
+    pins = model[1]
+    extra = {(None, chainsmod.OUTPUT_PORT): chain.output_load * 1e-15}
+    for number, stage in enumerate(chain.stages, 1):
+        for pin in stage.other_outputs:
+            extra[(chain.instance(number), pin)] = chainsmod.other_output_cap(chain, number, pins) * 1e-15
+    return {"merged": merged, "extra": extra, "whens": [enabled_when(model, stage) for stage in chain.stages],
+            "trips": {mode: pathsim.stage_trips(libraries[mode], chain, replace.get(mode)) for mode in modes}}
+
+
 def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
     """Simulate the rising and the falling path of the sensitised run once, and compare every run's
     stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows.
 
     model: read_model() of the corner's merged library; netlists: pathsim.write_netlists()."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
-    merged_file = os.path.abspath(liberty.merged_path(build, chain.corner))
-    merged = thresholds.read_library(merged_file)
-    libraries = {mode: [merged] for mode in runs}
-    replace = {}
-    if chain.trip_copy:
-        copy = thresholds.read_library(os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
-        for mode in runs:
-            if mode.endswith("_copy"):
-                libraries[mode] = [merged, copy]
-                replace[mode] = (chain.instance(chain.trip_copy), copy.name)
+    context = simulation_context(chain, build, runs, model)
+    merged, extra, whens, mode_trips = context["merged"], context["extra"], context["whens"], context["trips"]
     corner = kitmod.corner(chain.corner)
-    pins = model[1]
-    extra = {(None, chainsmod.OUTPUT_PORT): chain.output_load * 1e-15}
-    for number, stage in enumerate(chain.stages, 1):
-        for pin in stage.other_outputs:
-            extra[(chain.instance(number), pin)] = chainsmod.other_output_cap(chain, number, pins) * 1e-15
-    whens = [enabled_when(model, stage) for stage in chain.stages]
-    trips = pathsim.stage_trips([merged], chain)
-    first = trips[chain.instance(1)][chain.stages[0].input]
-    mode_trips = {mode: pathsim.stage_trips(libraries[mode], chain, replace.get(mode)) for mode in runs}
+    first = pathsim.stage_trips([merged], chain)[chain.instance(1)][chain.stages[0].input]
     chain_rows = []
     for path_edge in ("rise", "fall"):
         exported = exported_path(build, chain, path_edge)

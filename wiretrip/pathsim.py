@@ -108,6 +108,29 @@ def check_ties(text, chain, whens):
                             f"deck differ from the chain's {stage.ties}")
 
 
+def drop_stages_before(text, start):
+    """The exported deck without the instances of the input net and of gates u1 to u(start - 1)."""
+    gates = {}
+    current = None
+    for line in text.splitlines():
+        match = re.match(r"^\.subckt (\S+)", line)
+        if match:
+            current = match.group(1)
+            gates.setdefault(current, None)
+            continue
+        gate = _GATE.match(line)
+        if gate and current:
+            gates[current] = int(gate.group(1)[1:])
+        if line.startswith(".ends"):
+            current = None
+    if start not in gates.values():
+        raise PathError(f"exported deck has no gate u{start}")
+    dropped = {name for name, number in gates.items() if number is None or number < start}
+    kept = [line for line in text.splitlines()
+            if not (line.startswith("xstage") and line.split()[-1] in dropped)]
+    return "\n".join(kept) + "\n"
+
+
 def input_ramp_time(text):
     """Rise or fall time of the input source that write_path_spice writes."""
     match = re.search(r"^v1 chain_in 0 pwl\(\n\+(\S+) (\S+)\n\+(\S+) (\S+)\n", text, re.MULTILINE)
@@ -123,11 +146,13 @@ def path_nodes(text):
     return re.findall(r"v\(([^)]+)\)", match.group(1))
 
 
-def prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps):
+def prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps,
+            driven=(chainsmod.INPUT_PORT, None), nodes=None):
     """The simulated deck: exported stages and subcircuits with the project's start and numerics.
 
     extra_caps: {(instance, pin): farad} added inside the stage that holds the instance, and
-    {(None, node): farad} added at the top level."""
+    {(None, node): farad} added at the top level. driven: the node the ramp drives and its edge
+    (the path's edge when None); nodes: the nodes saved (every node of the .print line when None)."""
     vdd = corner.vdd
     lines = [f"* wiretrip chain deck: {chain.name} at {corner.name}, {path_edge} input, from write_path_spice",
              spice.options_line(), f'.include "{model_path}"', f'.include "{all_path}"', f".temp {corner.temp:g}"]
@@ -158,14 +183,15 @@ def prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle,
             lines.append(f"{source.group(1)} {source.group(2)} 0 pwl(0 0 {RAMP:.6g} {float(source.group(3)):.6g})")
             continue
         lines.append(line)
-    start, end = (0.0, vdd) if path_edge == "rise" else (vdd, 0.0)
+    node, drive_edge = driven
+    start, end = (0.0, vdd) if (drive_edge or path_edge) == "rise" else (vdd, 0.0)
     edge = RAMP + settle
-    lines.append(f"v_in chain_in 0 pwl(0 0 {RAMP:.6g} {start:.6g} {edge:.9g} {start:.6g} "
+    lines.append(f"v_in {node} 0 pwl(0 0 {RAMP:.6g} {start:.6g} {edge:.9g} {start:.6g} "
                  f"{edge + tfull:.9g} {end:.6g})")
     for (owner, node), farad in sorted(extra_caps.items(), key=lambda item: str(item[0])):
         if owner is None:
             lines.append(f"c_port_{node} {node} 0 {farad:.6g}")
-    lines.append(".save " + " ".join(f"v({node})" for node in path_nodes(text)))
+    lines.append(".save " + " ".join(f"v({node})" for node in (nodes or path_nodes(text))))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -186,8 +212,9 @@ def stage_trips(libraries, chain, replace=None):
     return out
 
 
-def measure_stages(vectors, chain, rows, trips, vdd, edge_time, derate=1.0):
-    """SPICE delay and slew of every stage, and of the whole path, at the resolved trip points."""
+def measure_stages(vectors, chain, rows, trips, vdd, edge_time, derate=1.0, driven=chainsmod.INPUT_PORT):
+    """SPICE delay and slew of every stage, and of the path from the driven node to chain_out, at
+    the resolved trip points."""
     t = vectors["time"]
     results = []
     for row in rows:
@@ -204,8 +231,8 @@ def measure_stages(vectors, chain, rows, trips, vdd, edge_time, derate=1.0):
         slew = measure.slew(t, vout, vdd, row["out_edge"], lower, upper, derate, after=edge_time)
         results.append({"delay": delay * 1e12, "slew": slew * 1e12})
     first, last = rows[0], rows[-1]
-    start = measure.cross(t, vectors[chainsmod.INPUT_PORT],
-                          vdd * trips[first["instance"]][chain.stages[0].input][
+    start = measure.cross(t, vectors[driven],
+                          vdd * trips[first["instance"]][chain.stages[first["stage"] - 1].input][
                               thresholds.delay_key("input", first["in_edge"])].value / 100, first["in_edge"],
                           edge_time)
     end = measure.cross(t, vectors[chainsmod.OUTPUT_PORT],
@@ -272,28 +299,38 @@ class Simulator:
 
 
 def simulate_path(simulator, exported_path, chain, corner, model_path, all_path, path_edge, rows, whens,
-                  tfull, extra_caps, folder):
+                  tfull, extra_caps, folder, start=1, deck_name=None):
     """Simulate one exported path with the power-up start; retry the settling and the stop once each.
 
+    start > 1 leaves out the stages before gate u(start) and drives its input pin with the ramp
+    instead of chain_in (the audit's re-run); rows are then that stage's and the later ones.
     Returns the vectors, the time of the input edge, the deck and the retries taken ("settle", "post")."""
     with open(exported_path) as handle:
         text = handle.read()
     check_ties(text, chain, whens)
     nodes = path_nodes(text)
-    expected = [chainsmod.INPUT_PORT] + [f"{chain.instance(row['stage'])}/{pin}" for row in rows
-                                         for pin in (chain.stages[row["stage"] - 1].input,
-                                                     chain.stages[row["stage"] - 1].output)] + \
-        [chainsmod.OUTPUT_PORT]
+    expected = [chainsmod.INPUT_PORT] + [f"{chain.instance(number)}/{pin}"
+                                         for number, stage in enumerate(chain.stages, 1)
+                                         for pin in (stage.input, stage.output)] + [chainsmod.OUTPUT_PORT]
     if nodes != expected:
         raise PathError(f"chain {chain.name} {path_edge}: exported path probes {nodes}, not the chain's {expected}")
+    if [row["stage"] for row in rows] != list(range(start, len(chain.stages) + 1)):
+        raise PathError(f"chain {chain.name} {path_edge}: rows {[row['stage'] for row in rows]} are not stages "
+                        f"{start} to {len(chain.stages)}")
+    driven = (chainsmod.INPUT_PORT, None)
+    if start > 1:
+        text = drop_stages_before(text, start)
+        driven = (f"{chain.instance(start)}/{chain.stages[start - 1].input}", rows[0]["in_edge"])
+        nodes = nodes[nodes.index(driven[0]):]
     before, after = node_levels(chain, rows, path_edge)
     settle, post = run_times(rows)
     retried = set()
     while True:
         edge_time = RAMP + settle
         stop = characterize.stop_time(settle, tfull, post)
-        deck = prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps)
-        deck_path = os.path.join(folder, f"sim_{path_edge}.sp")
+        deck = prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps,
+                       driven, nodes)
+        deck_path = os.path.join(folder, deck_name or f"sim_{path_edge}.sp")
         with open(deck_path, "w") as handle:
             handle.write(deck)
         vectors = simulator.run(deck_path, nodes, stop)

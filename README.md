@@ -1,7 +1,8 @@
 # wiretrip
 
 wiretrip characterises ASAP7 standard cells with ngspice and writes NLDM Liberty for them, then
-correlates chains of those cells timed in OpenSTA with transistor-level runs. This release holds the
+correlates chains of those cells timed in OpenSTA with transistor-level runs and audits every stage
+that reads a table out of range. This release holds the
 characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FAx1, XOR2xp5, BUFx8,
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
 integration options of signoff's own benches. CI characterises 22 of the 24 cells at tt_0p70v_25c
@@ -46,6 +47,8 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make paths` | every chain of chains/chains.toml timed tied and sensitised in OpenSTA (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/ |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
+| `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, and each extrapolated stage against a direct run, into build/audit/ |
+| `python3 -m wiretrip --build DIR report-audit --command "..."` | reports/audit.md from the audit of a build |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
