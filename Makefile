@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds paths audit check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds paths audit audit-report check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -112,6 +112,12 @@ check-dcalc:
 audit:
 	$(WT) audit -j $(JOBS)
 
+# AUDIT_COMMAND names the run that made the audit; AUDIT_REPORT is the file written
+AUDIT_COMMAND ?= make audit
+AUDIT_REPORT  ?= reports/audit.md
+audit-report:
+	$(WT) report-audit --command "$(AUDIT_COMMAND)" --output $(AUDIT_REPORT)
+
 check-formats:
 	$(WT) check formats
 
@@ -153,6 +159,7 @@ bench: netlist
 test: lib unit check-heldout check-map thresholds
 	$(MAKE) paths PATHS_ARGS=--ci
 	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
+	$(MAKE) audit-report AUDIT_COMMAND="make test" AUDIT_REPORT=$(BUILD)/audit/audit.md
 
 print-tt-all:
 	@echo $(TT_ALL)

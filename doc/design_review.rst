@@ -103,7 +103,11 @@ names that part, and the part stands on signoff/pending.
      - high
      - Move the out-of-range quantity to its nearest index edge; for a load-axis origin drive the next
        stage with the table slew at the clamped load.
-     - Not built yet: audit (plan:audit).
+     - tests/test_audit.py on the case chains of tests/cases/audit, timed in OpenSTA alone: in
+       slew_origin u3 (AOI22xp5 SL) indexes 751.46 ps on the rising path and is given 320 ps at its
+       own pin, and u4 moves from 359.65 ps to 256.68 ps (inherited) while u5 stays above its load
+       index (independent); in load_origin u2 (BUFx8 R at 400.50 fF) hands u3 its table slew at
+       368.64 fF. Section 7 holds the rest of the audit.
    * - DR-13
      - The 10 % path bound and the 5 % between-point bound were checked and hold.
      - none
@@ -172,7 +176,10 @@ A second reading of the plan gave the three cases below. Each held for the plan 
      - high
      - The range check, the earliest-stage naming and the re-run classification run on the tied run
        too; each flag names its run and marks a slew that came from a false arc.
-     - Not built yet: the rule stands in the plan:audit row of signoff/pending.
+     - ``make audit`` in CI: on the rising path of over_xor, u3 indexes 218.38 ps in the sensitised
+       run and 394.91 ps in the tied run, so it lies outside its table only in the tied run, where it
+       is marked as taking a false-arc slew and labelled inherited (CI build of the change that
+       built the audit).
    * - R2-2
      - No check would catch a pin capacitance wrong by a factor of two: delay tables use ideal loads,
        signoff compares capacitance only within a factor of 1.35, and the path bound hides 5 %.
@@ -189,7 +196,8 @@ A second reading of the plan gave the three cases below. Each held for the plan 
      - chains.toml marks each chain in range or overrunning per corner; the gate fails when a chain
        marked in range is not judged, unless a pending row names its left-out cell, and always when
        none is judged.
-     - Not built yet: the rule stands in the plan:correlation row of signoff/pending.
+     - tests/test_pathsim.py: an in-range chain that is not judged fails the gate, and so does a run
+       in which no chain is judged.
 
 3. Review after the first landing
 =================================
@@ -269,8 +277,8 @@ the change that made the fix (f01ad42), unless another run is named.
      - One options line and one maximum step in wiretrip/spice.py, used by decks/arc.sp and by every
        later deck.
      - tests/test_run_control.py finds the line in decks/arc.sp as rendered and the 2 ps step in the
-       ``tran`` line. The chain and re-run decks are not built yet (plan:correlation, plan:audit),
-       and their tests come with them.
+       ``tran`` line. The chain decks are covered in section 6 and the audit's re-run decks in
+       section 7.
 
 4. Threshold resolver
 =====================
@@ -418,8 +426,8 @@ reports/paths.md.
      - medium
      - The simulated deck takes the options line of wiretrip/spice.py, and its ``tran`` is
        spice.tran_command with the 2 ps maximum step and uic, as in characterisation.
-     - tests/test_pathsim.py finds the options line in both simulated decks. The audit's re-run
-       decks are not built yet (plan:audit).
+     - tests/test_pathsim.py finds the options line in both simulated decks, and
+       tests/test_audit.py in every re-run deck of the load_origin case chain.
    * - DR-30
      - Found while building: write_path_spice writes neither the output port's set_load
        capacitance nor anything on an FAx1 stage's other output, so the deck's last stage and

@@ -17,7 +17,7 @@ import tomllib
 import pytest
 
 from conftest import BUILD, CASES, ROOT, simulate_point
-from wiretrip import audit, chains, correlate, liberty, nldm, spice
+from wiretrip import audit, chains, correlate, liberty, nldm, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 AUDIT_CASES = os.path.join(CASES, "audit", "chains.toml")
@@ -389,6 +389,10 @@ def test_rerun_deck_holds_the_options_line(simulated_audit):
                     text = handle.read()
                 assert spice.options_line() in text.splitlines()
                 assert "chain_in" not in text.split(".save")[1]
+                # the re-run starts at u3: the input net, u1 and u2 are left out
+                instances = [line.split()[0] for line in text.splitlines() if line.startswith("xstage")]
+                assert instances == ["xstage4", "xstage5", "xstage6"]
+                assert any(line.startswith("v_in u3/A 0 pwl(") for line in text.splitlines())
 
 
 def test_spice_rerun_slew_at_the_assigned_pin_equals_the_assigned_slew(simulated_audit):
@@ -427,3 +431,22 @@ def test_rerun_first_stage_agrees_with_a_single_cell_run(simulated_audit):
     outputs = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
                              float(row["rerun_indexed_slew"]), float(row["rerun_load"]), side)
     assert outputs[row["output"]]["delay"] == pytest.approx(float(row["rerun_spice_delay"]), abs=0.5)
+
+
+def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
+    build, stage_rows, chain_rows = simulated_audit
+    output = str(tmp_path / "audit.md")
+    report.audit(build, output, "pytest", commit="test", date="2026-12-23")
+    with open(output) as handle:
+        text = handle.read()
+    assert "Command: `pytest`, commit test, date 2026-12-23" in text
+    entry = next(row for row in chain_rows if row["mode"] == "sensitised" and row["path_edge"] == "fall")
+    assert f"| load_origin | {CORNER} | sensitised | fall | {entry['earliest']} " in text
+    assert f"{float(entry['rerun_error_pct']):+.2f} % |" in text
+    row = next(row for row in stage_rows if row["direct_delay"] and row["mode"] == "sensitised")
+    assert f"{float(row['written_delay_error_pct']):+.2f} %" in text
+
+
+def test_report_without_the_audit_fails_naming_the_file(tmp_path):
+    with pytest.raises(report.ReportError, match="stages.csv: missing"):
+        report.audit(str(tmp_path), str(tmp_path / "audit.md"), "pytest")
