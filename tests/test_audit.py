@@ -127,7 +127,8 @@ def test_assignment_of_an_in_range_stage_or_without_its_table_fails():
 def test_labels_of_later_stages():
     first = [stage(1), stage(2, load=30.0), stage(3, slew=400.0), stage(4, load=40.0), stage(5)]
     rerun = [stage(1), stage(2, load=30.0), stage(3, slew=320.0), stage(4, load=40.0), stage(5, slew=2.0)]
-    assert audit.classify(first, rerun, 2) == {3: "inherited", 4: "independent", 5: "new"}
+    assert audit.classify(first, rerun, 2) == {3: "inherited", 4: "independent", 5: "new"}, \
+        "labels differ from the OpenSTA reading"
 
 
 @pytest.mark.parametrize("indexed, missed", [(100.5, False), (100.51, True), (99.49, True), (320.0, False)])
@@ -313,7 +314,7 @@ def test_case_chain_labels_match_the_opensta_reading(case_audit, entry):
         assert float(got) == pytest.approx(want, abs=1e-3)
     assert bool(found.get("limited")) == entry["limited"]
     for label in ("inherited", "independent", "new"):
-        assert found[label].split() == entry[label], label
+        assert found[label].split() == entry[label], f"{label} labels differ from the OpenSTA reading"
 
 
 def test_assigned_slew_is_indexed_by_report_dcalc_in_every_case_rerun(case_audit):
