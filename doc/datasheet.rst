@@ -306,11 +306,16 @@ full_b         all nine        in         BUFx8 L, FAx1 SL (CI to CON; A=1 B=0),
                                           MAJIxp5 R (C; A=1 B=0), AOI22xp5 L (B2)
 full_over      all nine        overrun    INVx1 SL, XOR2xp5 L (A; B=0) into 30 fF, MAJIxp5 SL (B),
                                           OAI21xp5 R (B)
+full_slew      all nine        overrun    INVx1 L, FAx1 R (A to SN; B=1 CI=1) into 42.4 fF, AOI22xp5
+                                          SL (A2), NAND2xp5 R (A; B=1), INVx1 L into 50 fF
+full_below     all nine        overrun    INVx1 SL into NAND2xp5 R pin A alone, NAND2xp5 R, MAJIxp5
+                                          L (A; B=1 C=0), INVx1 R into 0.3 fF
 =============  ==============  =========  ==========================================================
 
-The first nine are timed in CI (``ci = true``). full_a, full_b and full_over are defined once with
-a list of corners and a mark per corner, and give chains NAME_CORNER; they need the full library
-(``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
+The first nine are timed in CI (``ci = true``). full_a, full_b, full_over, full_slew and full_below
+are defined once with a list of corners and a mark per corner, and give chains NAME_CORNER; they
+need the full library (``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
+full_slew and full_below repeat the audit's case designs of tests/cases/audit at every corner.
 
 ``make paths`` writes build/paths/CHAIN/CHAIN.v and CHAIN.spef. Every net carries its lumped load
 as *CAP at the driver and a 1 mOhm *RES from the driver to each load pin and port, because OpenSTA
