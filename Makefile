@@ -112,11 +112,13 @@ check-dcalc:
 audit:
 	$(WT) audit -j $(JOBS)
 
-# AUDIT_COMMAND names the run that made the audit; AUDIT_REPORT is the file written
+# AUDIT_COMMAND and AUDIT_COMMIT name the run that made the audit (the commit
+# defaults to HEAD); AUDIT_REPORT is the file written
 AUDIT_COMMAND ?= make audit
+AUDIT_COMMIT  ?=
 AUDIT_REPORT  ?= reports/audit.md
 audit-report:
-	$(WT) report-audit --command "$(AUDIT_COMMAND)" --output $(AUDIT_REPORT)
+	$(WT) report-audit --command "$(AUDIT_COMMAND)" --output $(AUDIT_REPORT) $(if $(AUDIT_COMMIT),--commit $(AUDIT_COMMIT))
 
 check-formats:
 	$(WT) check formats

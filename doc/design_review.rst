@@ -438,3 +438,85 @@ reports/paths.md.
        in the exported deck against the enabled arc's ``when`` and the chain's ties.
      - tests/test_pathsim.py: a copy of an exported xor_b0 deck with B tied high fails naming
        stage u2 and its ``when`` (!B). fa_sn and fa_con stay within 1.96 % over the whole path.
+
+7. Extrapolation audit
+======================
+
+The findings of the review after the third landing that concern the audit were built with it. The
+case figures come from tests/test_audit.py on the committed tt_0p70v_25c sample (tests/cases/audit,
+timed in OpenSTA alone, and load_origin simulated), and the nine-corner figures from the run of
+reports/audit.md (commit d9cb9f8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - Grid refinement shortens a table's last interval and so changes the slope that
+       extrapolation takes; read against whole chains, the written tables erred by up to 24.3 %
+       where the kit's erred by 14.1 %.
+     - medium
+     - Every extrapolated stage of the sensitised runs is looked up on the written table and on the
+       written table at the kit's own index values only, and both are judged against a direct run
+       (DR-35). The refinement rule for the last interval stays as it is: against the direct runs
+       the written table lies closer than the kit-index lookup, and a change of the rule would
+       rebuild the library and waits for an issue of its own.
+     - reports/audit.md section 6: over 127 extrapolated stages at nine corners the written table
+       lies closer to the direct run by more than 0.01 % at 51 delays and 53 slews, the kit-index
+       lookup at 4 and 10, and the rest are equal; the median size of the delay error is 0.57 %
+       against 0.65 %, the worst +21.59 % against +21.92 % (full_slew_ss_0p63v_125c u3, AOI22xp5 SL
+       at 1273.6 ps and 20.95 fF, rising path), and the worst slew error -9.34 % against -12.25 %
+       at the same stage's falling path. At over_xor u3 (MAJIxp5 SL at 539.74 ps, falling path, CI)
+       the direct run gives 23.46 ps, the written table +9.35 % and the kit-index table +14.48 %,
+       while the chain error is +8.00 %. tests/test_audit.py checks the kit-index sub-table of a
+       refined table and an extrapolation past the last index on both axes against the hand figure.
+   * - DR-31
+     - A load-axis origin hands the next stage its table slew at the largest load, which is still
+       above the next table's slew index, so that stage is labelled independent by construction.
+     - high
+     - The assigned slew is limited to the next table's slew index, and chains.csv marks the limit.
+     - tests/test_audit.py: in load_origin, u2 (BUFx8 R at 400.50 fF against 368.64 fF) gives
+       446.32 ps on the falling path and 347.99 ps on the rising path, both limited to 320 ps,
+       and u3 is inherited. In CI, over_xor u2 gives 403.32 ps on the falling path, limited to
+       320 ps, and u3 is inherited; report_dcalc indexed 320.000000 ps and the SPICE re-run
+       measured 320.000 ps. Over the 120 re-runs of the nine-corner run the two checks differ from
+       the assigned slew by at most 0.000018 ps.
+   * - DR-32
+     - A copy run compared with the merged-library run marks every stage after the copied one as
+       taking a false-arc slew.
+     - high
+     - Each tied run is compared with the sensitised run on the same libraries (tied with
+       sensitised, tied_copy with sensitised_copy).
+     - tests/test_audit.py: the trip chain's tied_copy runs carry no mark and name u3 as the
+       earliest stage on both edges; the tied run of xor_b0 (XOR2xp5 R with B at 0) marks u3 on
+       both edges and the sensitised run marks nothing; the mark just inside and just past 0.5 % or
+       0.1 ps on both sides.
+   * - DR-35
+     - The kit-index lookup was judged against a chain at a slew that the stage never saw, so
+       the comparison favoured whichever slope cancelled the driving stage's error.
+     - medium
+     - Both lookups are judged against a direct single-cell run at the stage's indexed slew and
+       load with the run control of ``wiretrip point``, and the chain error stands beside them.
+     - tests/test_audit.py: the audit's direct run of load_origin u2 (BUFx8 R at 19.48 ps and
+       400.50 fF, falling path) gave 236.797124 ps, and ``wiretrip point`` at the same values
+       236.797124 ps (bound 0.1 ps).
+   * - DR-36
+     - A real mapped design leaves a table below its smallest load, which the audit did not flag.
+     - medium
+     - The below side is flagged like the above side on both axes, and a case chain holds a
+       below-range load.
+     - tests/test_audit.py: a value on each index edge is in range and one just past it is out, on
+       both axes and both sides; in below_load, u1 (INVx1 SL) drives 0.478 fF against 0.72 fF, on
+       the rising path u2 then indexes 4.76 ps against 5 ps and is inherited after the assigned
+       5.98 ps, and u4 at 0.3 fF is independent. The nine-corner chain full_below is flagged below
+       its load index at every corner.
+
+One own case of the audit misses and stays listed (plan:case:audit_rerun_single_cell in
+signoff/pending): the re-run's driven stage of load_origin (NAND2xp5 L from a 320 ps ramp, falling
+path) measured 29.23 ps where ``wiretrip point`` at report_dcalc's lumped 2.04 fF gave 30.13 ps,
+0.90 ps beyond the case's 0.5 ps. The cause has not been run down.

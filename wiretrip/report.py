@@ -519,17 +519,24 @@ def audit(build_dir, output, command, commit=None, date=None):
 
     lines += ["", "## 4. Assigned slews", "",
               "Each assigned slew was checked twice: report_dcalc must index it at its pin, and the SPICE re-run's "
-              "slew measured there must equal it, both within 0.5 % or 0.1 ps.", "",
-              "| Chain | Run | Edge | Assigned (ps) | report_dcalc (ps) | SPICE re-run (ps) |", "|---|---|---|---|---|---|"]
-    checked = 0
-    for row in runs:
-        if not row["assigned"]:
-            continue
-        checked += 1
-        lines.append(f"| {row['chain']} | {row['mode']} | {row['path_edge']} | {row['assigned']} | "
-                     f"{row['dcalc_assigned']} | {row['spice_assigned'] or 'not simulated'} |")
+              "slew measured there must equal it, both within 0.5 % or 0.1 ps. The table below gives per corner "
+              "the number of re-runs and the largest difference of each check.", "",
+              "| Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | "
+              "Simulated |", "|---|---|---|---|---|"]
     problems = [row for row in runs if "assigned" in row["note"]]
-    lines += ["", f"{checked} re-runs, {len(problems)} assigned slews missed."]
+    for corner in corners:
+        rows = [row for row in runs if row["corner"] == corner and row["assigned"]]
+        dcalc_gaps, spice_gaps = [], []
+        for row in rows:
+            values = [float(part.split()[2]) for part in row["assigned"].split("; ")]
+            dcalc_gaps += [float(got) - want for got, want in zip(row["dcalc_assigned"].split("; "), values)]
+            if row["spice_assigned"]:
+                spice_gaps.append(float(row["spice_assigned"]) - values[-1])
+        worst_dcalc = max(dcalc_gaps, key=abs) if dcalc_gaps else None
+        worst_spice = max(spice_gaps, key=abs) if spice_gaps else None
+        lines.append(f"| {corner} | {len(rows)} | {'-' if worst_dcalc is None else f'{worst_dcalc:+.6f}'} | "
+                     f"{'-' if worst_spice is None else f'{worst_spice:+.6f}'} | {len(spice_gaps)} of {len(rows)} |")
+    lines += ["", f"{sum(1 for row in runs if row['assigned'])} re-runs, {len(problems)} assigned slews missed."]
 
     lines += ["", "## 5. Stage errors before and after the re-run", "",
               "The table below gives every labelled stage of the sensitised runs with its delay and slew error "
@@ -561,10 +568,11 @@ def audit(build_dir, output, command, commit=None, date=None):
                      f"{row['direct_slew'] or '-'} | {_figure(row['written_slew_error_pct'])} | "
                      f"{_figure(row['kit_slew_error_pct'])} | {_figure(row['slew_error_pct'])} |")
     lines += ["", "The table below gives per corner the worst and the median size of the error against the direct "
-              "run, and the number of stages where the kit-index lookup lies closer to the direct run than the "
-              "written table.", "",
+              "run, and the number of stages where each lookup lies closer to the direct run than the other by "
+              "more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last "
+              "load interval the kit grid and the written grid share).", "",
               "| Corner | Models | Stages | Quantity | Written worst | Written median | Kit index worst | "
-              "Kit index median | Kit index closer |", "|---|---|---|---|---|---|---|---|---|"]
+              "Kit index median | Written closer | Kit index closer |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners + ["all"]:
         rows = [row for row in judged if corner == "all" or row["corner"] == corner]
         if not rows:
@@ -574,14 +582,16 @@ def audit(build_dir, output, command, commit=None, date=None):
             kit = auditmod.worst(rows, f"kit_{quantity}_error_pct", stage_path)
             if written is None or kit is None:
                 raise ReportError(f"{stage_path}: extrapolated stages at {corner} without direct runs")
-            closer = sum(1 for row in rows if abs(float(row[f"kit_{quantity}_error_pct"]))
-                         < abs(float(row[f"written_{quantity}_error_pct"])))
+            gaps = [abs(float(row[f"kit_{quantity}_error_pct"])) - abs(float(row[f"written_{quantity}_error_pct"]))
+                    for row in rows]
+            written_closer = sum(1 for gap in gaps if gap > 0.01)
+            closer = sum(1 for gap in gaps if gap < -0.01)
             lines.append(f"| {corner} | {'-' if corner == 'all' else models(corner)} | {len(rows)} | {quantity} | "
                          f"{written[1]:+.2f} % ({written[0]['chain']} {written[0]['instance']}) | "
                          f"{auditmod.median_size(rows, f'written_{quantity}_error_pct', stage_path):.2f} % | "
                          f"{kit[1]:+.2f} % ({kit[0]['chain']} {kit[0]['instance']}) | "
                          f"{auditmod.median_size(rows, f'kit_{quantity}_error_pct', stage_path):.2f} % | "
-                         f"{closer} of {len(rows)} |")
+                         f"{written_closer} | {closer} |")
 
     lines += ["", "## 7. Misses", ""]
     if problems:
