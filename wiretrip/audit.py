@@ -440,27 +440,31 @@ def stage_row(row, marks, labels, rerun, spice_after, tied):
 
 
 # ---------------------------------------------------------------- extrapolation apart from the chain
+def direct_point(row, definitions):
+    """The direct run of an extrapolated stage of a sensitised run, as direct_task takes it, or None."""
+    if row["mode"] not in JUDGED or not (row["slew_side"] or row["load_side"]):
+        return None
+    stage = definitions[row["chain"]].stages[int(row["stage"]) - 1]
+    return (row["input"], side_state(stage), row["in_edge"], float(row["indexed_slew"]), float(row["load"]),
+            row["output"])
+
+
 def direct_points(stage_rows, definitions):
     """Points of every extrapolated stage of the sensitised runs, grouped per cell and corner."""
     tasks = {}
     for row in stage_rows:
-        if row["mode"] not in JUDGED or not (row["slew_side"] or row["load_side"]):
-            continue
-        stage = definitions[row["chain"]].stages[int(row["stage"]) - 1]
-        point = (row["input"], side_state(stage), row["in_edge"], float(row["indexed_slew"]), float(row["load"]),
-                 row["output"])
-        tasks.setdefault((row["cell"], row["corner"]), set()).add(point)
+        point = direct_point(row, definitions)
+        if point is not None:
+            tasks.setdefault((row["cell"], row["corner"]), set()).add(point)
     return {key: sorted(points) for key, points in tasks.items()}
 
 
 def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
     """Written-table and kit-index lookups beside the direct run, on every extrapolated sensitised stage."""
     for row in stage_rows:
-        if row["mode"] not in JUDGED or not (row["slew_side"] or row["load_side"]):
+        point = direct_point(row, definitions)
+        if point is None:
             continue
-        stage = definitions[row["chain"]].stages[int(row["stage"]) - 1]
-        point = (row["input"], side_state(stage), row["in_edge"], float(row["indexed_slew"]), float(row["load"]),
-                 row["output"])
         numbers = direct[(row["cell"], row["corner"])][point]
         if numbers["edge"] != row["out_edge"]:
             raise AuditError(f"chain {row['chain']} {row['instance']}: direct run gives a {numbers['edge']} output, "
