@@ -423,6 +423,10 @@ load out of range      the next stage's input pin: the earliest stage's transiti
 both out               both of the above
 =====================  ==========================================================================
 
+The table of a load-axis origin is that of its enabled arc in every run, so a tied run takes the
+same table as the sensitised run and not the largest slew of the pin pair's arcs that OpenSTA hands
+on.
+
 A later stage that was out of range and is back in range in the re-run is inherited, one still out
 is independent, and one that is out only in the re-run is listed as new with no label. A stage out
 on the load axis only, with no stage after it, is not re-run. The SPICE re-run deck is the exported

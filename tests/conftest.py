@@ -11,6 +11,21 @@ CASES = os.path.join(ROOT, "tests", "cases")
 BUILD = os.environ.get("WIRETRIP_BUILD", os.path.join(ROOT, "build"))
 
 
+def sample_build(build):
+    """A build folder (a pathlib path) holding the committed tt_0p70v_25c sample as its merged library
+    and links to the prepared netlists of the build."""
+    import shutil
+    netlists = os.path.join(BUILD, "netlist")
+    if not all(os.path.isfile(os.path.join(netlists, f"{flavour}.sp")) for flavour in ("R", "L", "SL")):
+        raise AssertionError("prepared netlists missing (run make lib first)")
+    (build / "lib").mkdir()
+    shutil.copy(os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib"), build / "lib" / "wiretrip_tt_0p70v_25c.lib")
+    (build / "netlist").mkdir()
+    for flavour in ("R", "L", "SL"):
+        os.symlink(os.path.join(netlists, f"{flavour}.sp"), build / "netlist" / f"{flavour}.sp")
+    return build
+
+
 def simulate_point(build, cell, corner, pin, edge, slew, load, side="-", max_step=None):
     """Outputs of one point from `wiretrip point`, simulated afresh in its own process."""
     import json

@@ -16,7 +16,7 @@ import tomllib
 
 import pytest
 
-from conftest import BUILD, CASES, ROOT, simulate_point
+from conftest import CASES, ROOT, sample_build, simulate_point
 from wiretrip import audit, chains, correlate, liberty, nldm, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
@@ -354,15 +354,7 @@ def test_xor_with_b_tied_carries_a_false_arc_mark_in_its_tied_run(tmp_path, mode
 # ---------------------------------------------------------------- simulated
 @pytest.fixture(scope="module")
 def simulated_audit(tmp_path_factory):
-    netlists = os.path.join(BUILD, "netlist")
-    if not all(os.path.isfile(os.path.join(netlists, f"{flavour}.sp")) for flavour in ("R", "L", "SL")):
-        raise AssertionError("prepared netlists missing (run make lib first)")
-    build = tmp_path_factory.mktemp("simulated")
-    (build / "lib").mkdir()
-    shutil.copy(SAMPLE, build / "lib" / f"wiretrip_{CORNER}.lib")
-    (build / "netlist").mkdir()
-    for flavour in ("R", "L", "SL"):
-        os.symlink(os.path.join(netlists, f"{flavour}.sp"), build / "netlist" / f"{flavour}.sp")
+    build = sample_build(tmp_path_factory.mktemp("simulated"))
     for command in (["paths", "--chains", AUDIT_CASES, "--chain", "load_origin"],
                     ["audit", "--chains", AUDIT_CASES, "-j", "1"]):
         done = subprocess.run([sys.executable, "-m", "wiretrip", "--build", str(build)] + command, cwd=ROOT,

@@ -9,13 +9,12 @@
 
 import csv
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import BUILD, CASES, ROOT, simulate_point
+from conftest import BUILD, CASES, ROOT, sample_build, simulate_point
 from wiretrip import chains, correlate, liberty, pathsim, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
@@ -24,15 +23,7 @@ CASES_TOML = os.path.join(CASES, "chains", "cases.toml")
 
 @pytest.fixture(scope="module")
 def buf_build(tmp_path_factory):
-    netlists = os.path.join(BUILD, "netlist")
-    if not all(os.path.isfile(os.path.join(netlists, f"{flavour}.sp")) for flavour in ("R", "L", "SL")):
-        raise AssertionError("prepared netlists missing (run make lib first)")
-    build = tmp_path_factory.mktemp("build")
-    (build / "lib").mkdir()
-    shutil.copy(SAMPLE, build / "lib" / "wiretrip_tt_0p70v_25c.lib")
-    (build / "netlist").mkdir()
-    for flavour in ("R", "L", "SL"):
-        os.symlink(os.path.join(netlists, f"{flavour}.sp"), build / "netlist" / f"{flavour}.sp")
+    build = sample_build(tmp_path_factory.mktemp("build"))
     done = subprocess.run([sys.executable, "-m", "wiretrip", "--build", str(build), "paths", "--chains", CASES_TOML,
                            "--chain", "buf_first"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     if done.returncode != 0:

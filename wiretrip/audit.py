@@ -8,7 +8,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import chains as chainsmod
 from . import characterize
 from . import correlate
 from . import header as headermod
@@ -263,10 +262,8 @@ class ChainAudit:
 
     def libraries(self, mode):
         if mode.endswith("_copy"):
-            stage = self.chain.stages[self.chain.trip_copy - 1]
-            copy = os.path.join(self.paths, f"{chainsmod.COPY_LIBRARY}.lib")
-            return [self.merged, copy], [self.chain.instance(self.chain.trip_copy),
-                                         f"{chainsmod.COPY_LIBRARY}/{stage.cell}"]
+            copy, replace = correlate.copy_binding(self.chain, self.paths)
+            return [self.merged, copy], replace
         return [self.merged], []
 
     def retime(self, mode, path_edge, assigned):
@@ -485,15 +482,6 @@ def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
 
 
 # ---------------------------------------------------------------- files
-def write_csv(rows, columns, path):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: row.get(key, "") for key in columns})
-
-
 def read_csv(path, columns):
     """Rows of an audit file; a missing file or column is an error that names it."""
     if not os.path.isfile(path):
@@ -565,8 +553,8 @@ def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
                 raise AuditError(f"direct run of {cell} at {corner}: {error}")
             direct[(cell, corner)] = found
         judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit)
-    write_csv(stage_rows, STAGE_COLUMNS, os.path.join(out, "stages.csv"))
-    write_csv(chain_rows, CHAIN_COLUMNS, os.path.join(out, "chains.csv"))
+    correlate.write_table(stage_rows, STAGE_COLUMNS, os.path.join(out, "stages.csv"))
+    correlate.write_table(chain_rows, CHAIN_COLUMNS, os.path.join(out, "chains.csv"))
     return stage_rows, chain_rows, problems
 
 

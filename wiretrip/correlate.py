@@ -284,13 +284,18 @@ def stage_rows(chain, mode, out, model, whens):
 
 
 # ---------------------------------------------------------------- stage tables
-def write_rows(rows, path):
+def write_table(rows, columns, path):
+    """A CSV file of rows in the given columns; a key a row lacks is written blank."""
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=STAGE_COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: row.get(key, "") for key in STAGE_COLUMNS})
+            writer.writerow({key: row.get(key, "") for key in columns})
+
+
+def write_rows(rows, path):
+    write_table(rows, STAGE_COLUMNS, path)
 
 
 _NUMERIC = ("driver_slew", "indexed_slew", "load", "sta_delay", "sta_slew", "dcalc_delay", "dcalc_slew",
@@ -410,6 +415,13 @@ def check_boundary(rows, copied, ratios):
 
 
 # ---------------------------------------------------------------- one chain, every run
+def copy_binding(chain, folder):
+    """The trip-point copy's file in the chain's folder and the replace_cell pair onto it."""
+    stage = chain.stages[chain.trip_copy - 1]
+    return (os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"),
+            [chain.instance(chain.trip_copy), f"{chainsmod.COPY_LIBRARY}/{stage.cell}"])
+
+
 def time_chain(chain, build, models, export=None):
     """Write the chain's Verilog and SPEF and time it in every mode.
 
@@ -428,13 +440,11 @@ def time_chain(chain, build, models, export=None):
         runs[mode] = time_run(chain, mode, [merged], paths["v"], paths["spef"], os.path.join(folder, mode), model,
                               export=export if mode == "sensitised" else None)
     if chain.trip_copy:
-        stage = chain.stages[chain.trip_copy - 1]
-        copy = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
+        copy, replace = copy_binding(chain, folder)
         with open(merged) as handle:
-            text = chainsmod.trip_copy(handle.read(), stage.cell)
+            text = chainsmod.trip_copy(handle.read(), chain.stages[chain.trip_copy - 1].cell)
         with open(copy, "w") as handle:
             handle.write(text)
-        replace = [chain.instance(chain.trip_copy), f"{chainsmod.COPY_LIBRARY}/{stage.cell}"]
         for mode in MODES:
             runs[f"{mode}_copy"] = time_run(chain, f"{mode}_copy", [merged, copy], paths["v"], paths["spef"],
                                             os.path.join(folder, f"{mode}_copy"), model, replace)
@@ -585,12 +595,7 @@ def retry_note(retried):
 
 
 def write_chain_rows(rows, path):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=CHAIN_COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: row.get(key, "") for key in CHAIN_COLUMNS})
+    write_table(rows, CHAIN_COLUMNS, path)
 
 
 def read_chain_rows(path):

@@ -10,6 +10,7 @@ import re
 import statistics
 import subprocess
 
+from . import audit as auditmod
 from . import checks
 from . import correlate
 from . import kit as kitmod
@@ -425,13 +426,8 @@ def paths(build_dir, output, command, commit=None, date=None):
 
 
 # ------------------------------------------------------------------ audit
-def _figure(value, unit="%"):
-    return "-" if value in (None, "") else f"{float(value):+.2f} {unit}"
-
-
 def audit(build_dir, output, command, commit=None, date=None):
     """reports/audit.md from build/audit/stages.csv and chains.csv."""
-    from . import audit as auditmod
     stage_path = os.path.join(build_dir, "audit", "stages.csv")
     chain_path = os.path.join(build_dir, "audit", "chains.csv")
     try:
@@ -510,7 +506,7 @@ def audit(build_dir, output, command, commit=None, date=None):
                      f"{cell} | {row['axis']} {row['side']} ({row['value']}, index {row['limits']}) | {assigned} | "
                      f"{'yes' if row['limited'] == '1' else '-'} | {row['inherited'] or '-'} | "
                      f"{row['independent'] or '-'} | {row['new'] or '-'} | {row['false_arc'] or '-'} | "
-                     f"{_figure(row['rerun_error_pct'])} |")
+                     f"{_pct(row['rerun_error_pct'])} |")
     lines += ["", f"Labels over all runs and edges: {totals['inherited']} inherited, {totals['independent']} "
               f"independent, {totals['new']} newly out of range in a re-run."]
     not_audited = [row for row in runs if row["mode"] == "-"]
@@ -548,8 +544,8 @@ def audit(build_dir, output, command, commit=None, date=None):
             continue
         lines.append(f"| {row['chain']} | {row['corner']} | {row['path_edge']} | {row['instance']} {row['cell']} | "
                      f"{row['label']} | {float(row['indexed_slew']):.2f} | {float(row['load']):.3f} | "
-                     f"{_figure(row['delay_error_pct'])} | {_figure(row['rerun_delay_error_pct'])} | "
-                     f"{_figure(row['slew_error_pct'])} | {_figure(row['rerun_slew_error_pct'])} |")
+                     f"{_pct(row['delay_error_pct'])} | {_pct(row['rerun_delay_error_pct'])} | "
+                     f"{_pct(row['slew_error_pct'])} | {_pct(row['rerun_slew_error_pct'])} |")
 
     judged = [row for row in stages if row["mode"] in auditmod.JUDGED and outside(row)]
     lines += ["", "## 6. Extrapolation apart from the chain", "",
@@ -563,10 +559,10 @@ def audit(build_dir, output, command, commit=None, date=None):
     for row in judged:
         out = " and ".join(f"{axis} {row[f'{axis}_side']}" for axis in ("slew", "load") if row[f"{axis}_side"])
         lines.append(f"| {row['chain']} | {row['corner']} | {row['path_edge']} | {row['instance']} {row['cell']} | "
-                     f"{out} | {row['direct_delay'] or '-'} | {_figure(row['written_delay_error_pct'])} | "
-                     f"{_figure(row['kit_delay_error_pct'])} | {_figure(row['delay_error_pct'])} | "
-                     f"{row['direct_slew'] or '-'} | {_figure(row['written_slew_error_pct'])} | "
-                     f"{_figure(row['kit_slew_error_pct'])} | {_figure(row['slew_error_pct'])} |")
+                     f"{out} | {row['direct_delay'] or '-'} | {_pct(row['written_delay_error_pct'])} | "
+                     f"{_pct(row['kit_delay_error_pct'])} | {_pct(row['delay_error_pct'])} | "
+                     f"{row['direct_slew'] or '-'} | {_pct(row['written_slew_error_pct'])} | "
+                     f"{_pct(row['kit_slew_error_pct'])} | {_pct(row['slew_error_pct'])} |")
     lines += ["", "The table below gives per corner the worst and the median size of the error against the direct "
               "run, and the number of stages where each lookup lies closer to the direct run than the other by "
               "more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last "
