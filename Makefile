@@ -40,7 +40,7 @@ FLAVOURS = R L SL
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds paths audit audit-report check-paths check-dcalc check-formats signoff pending report mission-signoff bench \
+.PHONY: all lib netlist test unit check-heldout check-map thresholds paths generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff bench \
         print-tt-all clean
 
 all: lib check-map
@@ -99,7 +99,12 @@ thresholds:
 # CI list, --chain NAME for one, --no-spice to time only)
 PATHS_ARGS ?=
 paths: netlist
-	$(WT) paths $(PATHS_ARGS)
+	$(WT) paths -j $(JOBS) $(PATHS_ARGS)
+
+# chains/generated.toml from the merged libraries of the nine-corner build
+SEED ?= 1
+generate-chains:
+	$(WT) chains generate --seed $(SEED)
 
 # the whole-path gate on build/paths/chains.csv
 check-paths:
@@ -126,11 +131,23 @@ check-formats:
 # ---------------------------------------------------------------- sign-off
 signoff:
 	signoff run signoff/wiretrip.toml
+	$(WT) record-signoff --report $(BUILD)/signoff/wiretrip/report.json --command "signoff run signoff/wiretrip.toml"
 	signoff run signoff/wiretrip_extremes.toml
+	$(WT) record-signoff --report $(BUILD)/signoff/wiretrip_extremes/report.json \
+	  --command "signoff run signoff/wiretrip_extremes.toml"
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 	$(WT) check pending
+
+# reports/summary.md and reports/figures/ from the build's chains, audit and
+# signoff reports (SIGNOFF_NAMES=asap7_mission for the nine-corner build)
+SIGNOFF_NAMES  ?= wiretrip wiretrip_extremes
+REPORT_DIR     ?= reports
+SUMMARY_COMMAND ?= make report
+report:
+	$(WT) summary --output $(REPORT_DIR) --command "$(SUMMARY_COMMAND)" \
+	  --signoff $(foreach n,$(SIGNOFF_NAMES),$(BUILD)/signoff/$(n)/report.json)
 
 # REPORT_COMMAND names the run that made the build; OUTSIDE_BUILD, when set,
 # adds the section on FAx1 in L and SL from a full-library build.
@@ -138,7 +155,7 @@ REPORT_COMMAND ?= make
 BENCH_BEFORE   ?= d6339d3=reports/bench/bench-d6339d3.txt
 BENCH          ?= reports/bench/bench.txt
 OUTSIDE_BUILD  ?=
-report:
+char-report:
 	$(WT) report --corners $(CORNERS) --command "$(REPORT_COMMAND)" \
 	  --signoff $(BUILD)/signoff/wiretrip/report.json $(BUILD)/signoff/wiretrip_extremes/report.json \
 	  --bench $(BENCH) --bench-before $(BENCH_BEFORE) \
@@ -152,6 +169,8 @@ mission-signoff:
 	signoff run signoff/asap7_mission.toml --only logic
 	cp $(BUILD)/signoff/asap7_mission/report.json $(BUILD)/signoff/asap7_mission_logic.json
 	@status=0; signoff run signoff/asap7_mission.toml || status=$$?; \
+	$(WT) record-signoff --report $(BUILD)/signoff/asap7_mission/report.json \
+	  --command "signoff run signoff/asap7_mission.toml"; \
 	$(WT) report-mission --command "make mission-signoff" \
 	  --logic-signoff $(BUILD)/signoff/asap7_mission_logic.json; exit $$status
 
@@ -162,6 +181,7 @@ test: lib unit check-heldout check-map thresholds
 	$(MAKE) paths PATHS_ARGS=--ci
 	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
 	$(MAKE) audit-report AUDIT_COMMAND="make test" AUDIT_REPORT=$(BUILD)/audit/audit.md
+	$(MAKE) report REPORT_DIR=$(BUILD)/report SUMMARY_COMMAND="make test"
 
 print-tt-all:
 	@echo $(TT_ALL)

@@ -194,7 +194,10 @@ Check                         Fails when
                               (range flags on and just past each index edge, the earliest stage,
                               the false-arc mark, the assigned slews, the kit-index lookup, the
                               labels of the case chains, the re-run deck's options line and the
-                              direct run against ``wiretrip point``)
+                              direct run against ``wiretrip point``); or a case of the chain
+                              generator (one seed, one file; marks and propagation against
+                              OpenSTA) or of the summary (bin counts, median and worst, inputs)
+                              fails
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
 ``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
                               path whose start, end or stage count differs from the chain, a
@@ -210,6 +213,8 @@ Check                         Fails when
                               whole path on either edge of its sensitised run, is not judged
                               without a pending row naming its left-out cell, or no chain is
                               judged
+``make report``               a run record, stage table, audit table or signoff report is missing
+                              or garbled, or a figure is not a number (written to build/report/)
 ``make check-dcalc``          the own lookup misses report_dcalc by more than 0.5 % or 0.1 ps
                               at a stage of a sensitised run, or no stage is judged
 ``make check-formats``        OpenSTA prints a warning or error reading a written Liberty
@@ -316,6 +321,42 @@ The first nine are timed in CI (``ci = true``). full_a, full_b, full_over, full_
 are defined once with a list of corners and a mark per corner, and give chains NAME_CORNER; they
 need the full library (``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
 full_slew and full_below repeat the audit's case designs of tests/cases/audit at every corner.
+
+chains/generated.toml holds the chains that the summary's histograms need, drawn by
+``wiretrip chains generate --seed N`` (``make generate-chains``) from the merged library of each of
+the nine corners and committed with a first line that names the command and its seed. The draw
+depends on the seed and the libraries alone. Per corner it holds seven chains in each flavour
+class, R, L, SL and mixed (at least two flavours):
+
+=================  ===========================================================================
+Part               Rule
+=================  ===========================================================================
+Stages             3 to 8, each a cell of the class's flavours; more than half are mission cells
+                   (the others INVx1 and NAND2xp5); the driven input, the output (FAx1) and a
+                   side state that passes the input are drawn
+Input transition   10 ps to 80 ps, drawn on a log scale
+In range (five)    each net's total load (its capacitor plus the next pin) drawn on a log scale
+                   between the driving table's first and fourth load index, and never less than
+                   0.2 fF of capacitor
+Overrun (two)      one stage before the last is AOI22xp5 or XOR2xp5 and drives 0.7 to 1.5 times
+                   its largest load index
+Mark               from the project's own propagation through the enabled arcs of the merged
+                   library: the chain's input transition at u1, each table slew handed on, each
+                   load the capacitor plus the next pin's rise or fall capacitance; ``in`` when
+                   every stage is at least 2 % inside both indices on both edges, ``overrun`` when
+                   one is at least 2 % outside; a chain in between is drawn again
+=================  ===========================================================================
+
+The 2 % margin keeps a mark away from an index edge, where a rounding in OpenSTA could turn it.
+On the committed tt_0p70v_25c sample the propagation gives the slew and load that report_dcalc
+indexed at every stage of a drawn chain within 0.5 % or 0.1 ps, and ``make paths`` fails where
+OpenSTA's sensitised run contradicts a mark, as for chains/chains.toml.
+
+``make paths JOBS=N`` (``wiretrip paths -j N``) reads both chain files and runs one chain and
+corner per worker. Each worker holds one libngspice session on one thread and its own run folder
+(build/run/paths/wN). build/paths/chains.csv is written in the order of the chain files whatever
+finishes first, and build/paths/run.json records the command, commit, start, wall and CPU time and
+workers of the run.
 
 ``make paths`` writes build/paths/CHAIN/CHAIN.v and CHAIN.spef. Every net carries its lumped load
 as *CAP at the driver and a 1 mOhm *RES from the driver to each load pin and port, because OpenSTA
@@ -451,3 +492,59 @@ Extrapolated stages are reported and never gated.
 ``make test`` runs the audit on the CI chains with its re-runs and direct runs simulated. The
 nine-corner audit runs outside CI on the build of ``make lib CORNERS=all``, and
 ``wiretrip report-audit --command "..."`` writes reports/audit.md from it.
+
+
+15. Summary report
+==================
+
+``make report`` (``wiretrip summary``) writes reports/summary.md and its PNG histograms in
+reports/figures/ from one build: the chains' stage tables and build/paths/chains.csv, the audit's
+build/audit/stages.csv and chains.csv, the run records (build/char/runs.json,
+build/paths/run.json, build/audit/run.json, and the run.json that ``wiretrip record-signoff`` writes
+beside each signoff report.json), signoff's report.json with its models/reference.CORNER.csv, and
+signoff/pending. ``SIGNOFF_NAMES`` names the signoff configurations of the build (wiretrip and
+wiretrip_extremes in CI, asap7_mission for the nine-corner build). ``make test`` makes it from the
+CI build into build/report/, so a broken report fails CI. The committed reports/summary.md comes
+from the nine-corner build with the generated chains.
+
+The populations are drawn apart, because only the first is bounded:
+
+========================  =======================================================================
+Histogram                 Population and error
+========================  =======================================================================
+In-range stages           every stage of a sensitised run on the merged library inside both
+                          indices, after an out-of-range stage too; (STA - SPICE) / SPICE of delay
+                          and of slew, by flavour and by corner
+Whole paths               sensitised runs of chains marked in range, and of overrunning chains
+                          apart; arrival at chain_out, by flavour class (R, L, SL, mixed) and by
+                          corner
+Out-of-range stages       the audit's out-of-range stages of the sensitised and the sensitised
+                          copy runs; delay and slew error by label (earliest, inherited,
+                          independent) and by axis and side
+Table against ngspice     delay and slew items of signoff's arcs check, (table_ps - ngspice_ps) /
+                          ngspice_ps by flavour; a table inside the span of a default arc's side
+                          states counts as 0, one outside is compared with the nearer end
+Table against the kit     (own - kit) / kit over signoff's reference table at the reference
+                          corners, by flavour
+========================  =======================================================================
+
+Each histogram gives per group the count, the median and the worst (the value of largest size, the
+positive one of two of equal size), and the table beside it the same numbers and the count of every
+bin on shared edges. The step of the edges is the smallest of the 1, 2, 2.5, 5 series that covers the
+values in at most ten bins. A value on an inner edge falls in the bin above it and the last bin holds
+its upper edge. With 100 values or more the bins cover the 1st to the 99th percentile, and the values
+beyond are counted below and above them, because a few near-zero kit entries reach thousands of
+percent. A missing file or column, an empty table and a figure that is not a number fail the command
+and name the file.
+
+The summary quotes signoff's kit median per reference corner, states that every -55 C and 125 C
+figure extrapolates the device models, and names the runs of every section by number in its table of
+runs (command, commit, start and, for signoff, when its report was written). Its miss list gives:
+
+* every row of signoff/pending, and each cell of the run record that failed or was left out of its
+  corner's library with its measured error;
+* every chain marked in range beyond 10 % on an edge, and every chain that was not simulated;
+* every out-of-range stage with its label, slew, load and error;
+* every characterised cell whose points were run again with a longer settling or stop time (its
+  runs beyond one per point), and every chain simulation and audit re-run that was run again or
+  failed.

@@ -298,7 +298,8 @@ class Rerunner:
         """Vectors of the chain from gate u(start) on, its input pin driven by an ideal ramp of slew ps
         whose full swing comes from that pin's resolved slew thresholds in the run's libraries.
 
-        rows: the re-run's rows from stage start on. Returns (vectors, edge time, pin, slew measured, deck)."""
+        rows: the re-run's rows from stage start on. Returns (vectors, edge time, pin, slew measured, deck,
+        retries taken)."""
         stage = chain.stages[start - 1]
         pin = f"{chain.instance(start)}/{stage.input}"
         trips = context["trips"][mode][chain.instance(start)][stage.input]
@@ -312,7 +313,7 @@ class Rerunner:
         corner = kitmod.corner(chain.corner)
         os.makedirs(folder, exist_ok=True)
         try:
-            vectors, edge_time, deck, _ = pathsim.simulate_path(
+            vectors, edge_time, deck, retried = pathsim.simulate_path(
                 self.simulator, correlate.exported_path(self.build, chain, path_edge), chain, corner,
                 self.kit.model(chain.corner), self.netlists["all"], path_edge, rows, context["whens"], tfull,
                 context["extra"], folder, start=start, deck_name=f"rerun_{path_edge}_u{start}_{len(self.done)}.sp")
@@ -320,7 +321,7 @@ class Rerunner:
                                     after=edge_time) * 1e12
         except (pathsim.PathError, spice.SpiceError, measure.MeasureError) as error:
             raise AuditError(f"chain {chain.name} {path_edge} SPICE re-run from {pin}: {error}") from None
-        self.done[key] = (vectors, edge_time, pin, measured, deck)
+        self.done[key] = (vectors, edge_time, pin, measured, deck, retried)
         return self.done[key]
 
 
@@ -392,9 +393,11 @@ def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None)
                 if context is not None and simulated_run:
                     after_rows = [rerun[number] for number in range(start, len(first) + 1)]
                     slew = next(value for pin, _, value in assigned if pin.startswith(f"u{start}/"))
-                    vectors, edge_time, pin, measured, _ = rerunner.run(
+                    vectors, edge_time, pin, measured, _, retried = rerunner.run(
                         chain, context, mode, path_edge, start, slew, after_rows,
                         os.path.join(out, chain.name, f"{mode}_{path_edge}"))
+                    if retried:
+                        entry["note"] += f" re-run {correlate.retry_note(retried)};"
                     entry["spice_assigned"] = round(measured, 6)
                     if not nldm.within(measured, slew, ASSIGNED_PCT, ASSIGNED_PS):
                         entry["note"] += f" SPICE re-run measured {measured:.6f} ps at {pin}, assigned {slew:.6f} ps;"

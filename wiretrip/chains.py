@@ -11,6 +11,7 @@
 
 import math
 import os
+import random
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -147,6 +148,16 @@ def _stage(raw, number, name, corner, kit):
     return stage
 
 
+def arc_whens(senses, stage):
+    """The `when` of every arc of a library from the stage's driven input to its output, those that
+    are conditions, and those of them that hold under the stage's ties."""
+    groups = [when for (cell, pin, related, when) in senses
+              if cell == stage.cell and pin == stage.output and related == stage.input]
+    conditional = [when for when in groups if when is not None]
+    true = [when for when in conditional if logic.Function(when)(stage.ties)]
+    return groups, conditional, true
+
+
 def parse(data, kit=None, source="chains.toml"):
     chains = []
     raw_chains = data.get("chain")
@@ -205,6 +216,17 @@ def load(path, kit=None):
     except tomllib.TOMLDecodeError as error:
         raise ChainError(f"{path}: not TOML ({error})") from None
     return parse(data, kit, path)
+
+
+def load_all(paths, kit=None):
+    """The chains of several files, whose names must not repeat across them."""
+    found = []
+    for path in paths:
+        for chain in load(path, kit):
+            if any(other.name == chain.name for other in found):
+                raise ChainError(f"{path}: chain {chain.name} is defined in an earlier file too")
+            found.append(chain)
+    return found
 
 
 # ---------------------------------------------------------------- Verilog
@@ -324,3 +346,221 @@ def write(chain, folder, pins):
         with open(paths[suffix], "w") as handle:
             handle.write(text)
     return paths
+
+
+# ---------------------------------------------------------------- propagation
+@dataclass
+class StageLookup:
+    stage: int
+    in_edge: str
+    out_edge: str
+    slew: float                 # ps, input slew the enabled arc's tables are read at
+    load: float                 # fF, the net's capacitor plus the receiver's pin capacitance
+    slew_index: tuple
+    load_index: tuple
+    out_slew: float
+
+
+def enabled_arc(senses, stage):
+    """The `when` of the stage's enabled arc (None for a pin pair with one arc)."""
+    groups, conditional, true = arc_whens(senses, stage)
+    if not groups:
+        raise ChainError(f"{stage.cell} has no arc from {stage.input} to {stage.output}")
+    if not conditional:
+        return None
+    if len(true) != 1:
+        raise ChainError(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
+                         f"under {stage.ties}")
+    return true[0]
+
+
+def propagate(chain, model):
+    """{path edge: [StageLookup]} of every stage, through the enabled arcs of the merged library.
+
+    This is the sensitised run in OpenSTA: the chain's input transition reaches u1, each stage's
+    table slew reaches the next stage, and a stage's load is its net's capacitor plus the next
+    pin's rise or fall capacitance for the edge on the net (the port load for the last stage)."""
+    tables, pins, senses = model
+    found = {}
+    for path_edge in ("rise", "fall"):
+        slew, edge, rows = chain.input_slew, path_edge, []
+        for number, stage in enumerate(chain.stages, 1):
+            if stage.cell not in pins:
+                raise ChainError(f"chain {chain.name}: cell {stage.cell} is not in the library")
+            when = enabled_arc(senses, stage)
+            out_edge = edge if stage.sense() == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            load = stage.load
+            if number < len(chain.stages):
+                following = chain.stages[number]
+                pin = pins[following.cell][following.input]
+                load += pin.get(f"{out_edge}_capacitance", pin["capacitance"])
+            keys = [(stage.cell, stage.output, stage.input, when, kind)
+                    for kind in (f"cell_{out_edge}", f"{out_edge}_transition")]
+            missing = [key for key in keys if key not in tables]
+            if missing:
+                raise ChainError(f"chain {chain.name} u{number}: no table {missing[0]}")
+            delay_table, slew_table = (tables[key] for key in keys)
+            out_slew = slew_table.lookup(slew, load)
+            rows.append(StageLookup(number, edge, out_edge, slew, load,
+                                    (float(delay_table.index_1[0]), float(delay_table.index_1[-1])),
+                                    (float(delay_table.index_2[0]), float(delay_table.index_2[-1])), out_slew))
+            slew, edge = out_slew, out_edge
+        found[path_edge] = rows
+    return found
+
+
+def placement(value, limits, margin):
+    """inside or outside when value is more than margin (a fraction) away from both index edges, else edge."""
+    low, high = limits
+    if low * (1 + margin) <= value <= high * (1 - margin):
+        return "inside"
+    if value < low * (1 - margin) or value > high * (1 + margin):
+        return "outside"
+    return "edge"
+
+
+def range_mark(lookups, margin):
+    """in, overrun, or None when a stage lies within margin of an index edge on either edge of the path."""
+    places = [placement(row.slew, row.slew_index, margin) for rows in lookups.values() for row in rows]
+    places += [placement(row.load, row.load_index, margin) for rows in lookups.values() for row in rows]
+    if "edge" in places:
+        return None
+    return "overrun" if "outside" in places else "in"
+
+
+# ---------------------------------------------------------------- generator
+GENERATED = os.path.join("chains", "generated.toml")
+CLASSES = ("R", "L", "SL", "mixed")
+MISSION_CELLS = ("AOI22xp5", "OAI21xp5", "MAJIxp5", "FAx1", "XOR2xp5", "BUFx8")
+SUPPORT_CELLS = ("INVx1", "NAND2xp5")
+WEAK_CELLS = ("AOI22xp5", "XOR2xp5")
+MARK_MARGIN = 0.02          # a generated stage keeps 2 % from every index edge, so OpenSTA cannot flip its mark
+DRAWS = 500                 # draws per chain before the generator gives up
+SLEW_RANGE = (10.0, 80.0)   # ps, the chain's input transition
+LOAD_RANGE = (0, 3)         # kit index positions that bound an in-range net's total load
+HEAVY_RANGE = (0.7, 1.5)    # the heavy net, times the weak cell's largest load index
+MIN_NET = 0.2               # fF, the least capacitor of a net
+
+
+def side_states(function, driven, inputs):
+    """Every tie of the other inputs under which the driven input toggles the output."""
+    others = [pin for pin in inputs if pin != driven]
+    states = []
+    for vector in range(2 ** len(others)):
+        ties = {pin: (vector >> bit) & 1 for bit, pin in enumerate(others)}
+        if function({**ties, driven: 0}) != function({**ties, driven: 1}):
+            states.append(ties)
+    return states
+
+
+def _log_uniform(rng, low, high):
+    return math.exp(rng.uniform(math.log(low), math.log(high)))
+
+
+def _draw(rng, name, corner, flavours, weak_at, model, kit):
+    """One chain of the given stage flavours, with a weak cell before a heavy net at stage weak_at
+    (1-based, 0 for none); None when a cell it needs is not in the library."""
+    tables, pins, senses = model
+    raw = []
+    for number, flavour in enumerate(flavours, 1):
+        if number == weak_at:
+            bases = WEAK_CELLS
+        elif rng.random() < 0.75:
+            bases = MISSION_CELLS
+        else:
+            bases = SUPPORT_CELLS
+        base = rng.choice(bases)
+        cell = kitmod.full_name(base, flavour)
+        if cell not in pins:
+            return None
+        inputs, functions = cell_pins(cell, corner, kit)
+        output = rng.choice(sorted(functions))
+        driven = rng.choice(inputs)
+        states = side_states(logic.Function(functions[output]), driven, inputs)
+        raw.append({"cell": cell, "input": driven, "output": output, "ties": rng.choice(states)})
+    bases = [kitmod.split_name(entry["cell"])[0] for entry in raw]
+    if sum(1 for base in bases if base in MISSION_CELLS) * 2 <= len(bases):
+        return None
+
+    # loads: a total on the driving table's own load index, of which the net's capacitor is the
+    # part beyond the receiver's pin, never less than MIN_NET
+    for number, entry in enumerate(raw, 1):
+        key = next(key for key in tables if key[:3] == (entry["cell"], entry["output"], entry["input"]))
+        index = tables[key].index_2
+        receiver = 0.0
+        if number < len(raw):
+            following = raw[number]
+            receiver = pins[following["cell"]][following["input"]]["capacitance"]
+        if number == weak_at:
+            total = rng.uniform(*HEAVY_RANGE) * index[-1]
+        else:
+            low = max(index[LOAD_RANGE[0]] * (1 + 2 * MARK_MARGIN), receiver + MIN_NET)
+            total = _log_uniform(rng, low, max(index[LOAD_RANGE[1]], 1.5 * low))
+        entry["load"] = round(max(total - receiver, MIN_NET), 2)
+    data = {"chain": [{"name": name, "corner": corner, "range": "in",
+                       "input_slew": round(_log_uniform(rng, *SLEW_RANGE) * 2) / 2, "stages": raw}]}
+    return parse(data, kit, source="the generator")[0]
+
+
+def generate(models, seed, in_range=5, overrun=2, kit=None):
+    """Chains for every corner of models ({corner: read_model()}), per flavour class in_range
+    chains inside every table and overrun chains with a weak cell before a heavy net, each
+    marked from propagate(). The draw depends on the seed and the libraries alone."""
+    rng = random.Random(seed)
+    found = []
+    for corner in [name for name in kitmod.CORNERS if name in models]:
+        model = models[corner]
+        for kind in CLASSES:
+            flavours = tuple(kitmod.FLAVOURS) if kind == "mixed" else (kind,)
+            if not any(kitmod.full_name(base, flavour) in model[1] for base in WEAK_CELLS for flavour in flavours):
+                raise ChainError(f"{corner}: the merged library holds no {' or '.join(WEAK_CELLS)} in "
+                                 f"{' or '.join(flavours)}, so no {kind} chain can be drawn")
+            for number in range(1, in_range + overrun + 1):
+                wanted = "in" if number <= in_range else "overrun"
+                name = f"gen_{corner}_{kind.lower()}_{number:02d}"
+                for _ in range(DRAWS):
+                    count = rng.randint(MIN_STAGES, MAX_STAGES)
+                    if kind == "mixed":
+                        flavours = [rng.choice(tuple(kitmod.FLAVOURS)) for _ in range(count)]
+                        if len(set(flavours)) < 2:
+                            continue
+                    else:
+                        flavours = [kind] * count
+                    weak_at = rng.randint(1, count - 1) if wanted == "overrun" else 0
+                    chain = _draw(rng, name, corner, flavours, weak_at, model, kit)
+                    if chain is None:
+                        continue
+                    chain.range = range_mark(propagate(chain, model), MARK_MARGIN)
+                    if chain.range == wanted:
+                        found.append(chain)
+                        break
+                else:
+                    raise ChainError(f"chain {name}: no {wanted} chain in {DRAWS} draws")
+    return found
+
+
+def _toml_stage(stage, single_output):
+    parts = [f'cell = "{stage.cell}"', f'input = "{stage.input}"']
+    if not single_output:
+        parts.append(f'output = "{stage.output}"')
+    if stage.ties:
+        parts.append("ties = { " + ", ".join(f"{pin} = {value}" for pin, value in sorted(stage.ties.items())) + " }")
+    parts.append(f"load = {stage.load:g}")
+    return "  { " + ", ".join(parts) + " },"
+
+
+def generated_text(chain_list, command):
+    lines = [f"# Generated by `{command}` (wiretrip/chains.py) from the merged library of each corner",
+             "# ------------------------------------------------------------------------------",
+             "# generated.toml  random chains at every corner, for the summary report",
+             "# ------------------------------------------------------------------------------",
+             "# Per corner and flavour class (R, L, SL, mixed): chains with every stage",
+             f"# at least {100 * MARK_MARGIN:g} % inside its table, and chains with a weak cell before a heavy net.",
+             "# The range mark comes from the project's own NLDM propagation through the",
+             "# merged library; make paths fails where OpenSTA's sensitised run disagrees."]
+    for chain in chain_list:
+        lines += ["", "[[chain]]", f'name = "{chain.name}"', f'corner = "{chain.corner}"',
+                  f'range = "{chain.range}"', f"input_slew = {chain.input_slew:g}", "stages = ["]
+        lines += [_toml_stage(stage, len(stage.outputs) == 1) for stage in chain.stages]
+        lines.append("]")
+    return "\n".join(lines) + "\n"

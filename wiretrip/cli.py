@@ -27,7 +27,12 @@ from . import netlist
 from . import pathsim
 from . import report
 from . import spice
+from . import summary
 from . import thresholds
+
+CHAIN_FILES = ["chains/chains.toml", chainsmod.GENERATED]
+GENERATED_IN = 5            # per corner and flavour class
+GENERATED_OVERRUN = 2
 
 
 def _pool(worker, tasks, jobs):
@@ -53,6 +58,11 @@ def cmd_netlist(args):
 
 def _process_cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
@@ -347,6 +357,30 @@ def cmd_report_audit(args):
     return 0
 
 
+def cmd_record_signoff(args):
+    """run.json beside a signoff report.json: the command, the commit and when the report was written."""
+    if not os.path.isfile(args.report):
+        print(f"wiretrip record-signoff: {args.report}: missing", file=sys.stderr)
+        return 1
+    finished = datetime.datetime.fromtimestamp(os.path.getmtime(args.report), datetime.timezone.utc)
+    path = os.path.join(os.path.dirname(args.report), "run.json")
+    with open(path, "w") as handle:
+        json.dump({"command": args.command, "commit": report.head_commit(),
+                   "finished": finished.isoformat(timespec="seconds")}, handle, indent=1)
+    print(path)
+    return 0
+
+
+def cmd_summary(args):
+    try:
+        path = summary.write(args.build, args.output, args.command, args.signoff, args.pending, args.commit)
+    except (summary.SummaryError, report.ReportError, checks.CheckError, kitmod.KitError) as error:
+        print(f"wiretrip summary: {error}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
 def cmd_report_mission(args):
     report.mission(args.build, args.corners, args.output, args.command, args.signoff, args.logic_signoff,
                    args.commit)
@@ -355,7 +389,7 @@ def cmd_report_mission(args):
 
 
 def _chains(args):
-    found = chainsmod.load(args.chains)
+    found = chainsmod.load_all(args.chains)
     if args.ci:
         found = [chain for chain in found if chain.ci]
     if args.chain:
@@ -366,105 +400,190 @@ def _chains(args):
     return found
 
 
+# one libngspice session, one run folder and the corners' models per paths worker
+_PATH_WORKER = {}
+
+
+def _path_worker_start(build, counter):
+    with counter.get_lock():
+        counter.value += 1
+        index = counter.value
+    _PATH_WORKER.update({"build": build, "run": os.path.join(build, "run", "paths", f"w{index}"), "models": {},
+                         "simulator": None})
+
+
+def _path_model(corner):
+    models = _PATH_WORKER["models"]
+    if corner not in models:
+        path = liberty.merged_path(_PATH_WORKER["build"], corner)
+        models[corner] = liberty.read_model(path) if os.path.isfile(path) else None
+    return {corner: models[corner]} if models[corner] is not None else {}
+
+
+def _path_one(task):
+    """Worker: time one chain in every mode, check its mark and boundaries, simulate its sensitised paths.
+
+    Returns the chain's name, its chains.csv rows, the lines to print, its status and the CPU seconds."""
+    chain, pending, netlists = task
+    build = _PATH_WORKER["build"]
+    cpu = _process_cpu()
+    kit = _kit()
+    models = _path_model(chain.corner)
+    lines = []
+    base = {"chain": chain.name, "corner": chain.corner, "range": chain.range, "timed": 0, "simulated": 0,
+            "judged": 0}
+    export = None if netlists is None else {
+        "stubs": os.path.abspath(os.path.join(build, "netlist", "stubs.sp")), "model": kit.model(chain.corner)}
+    try:
+        runs = correlate.time_chain(chain, build, models, export)
+    except correlate.NotTimed as miss:
+        named = miss.cell is not None and correlate.named(miss.cell, pending)
+        lines.append(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
+                     + ("" if named else " (no pending row names it)"))
+        row = {**base, "mode": "-", "path_edge": "-",
+               "note": f"not timed: {miss}" + (f"; left out: {miss.cell}" if miss.cell else "")}
+        return chain.name, [row], lines, 0 if named else 1, _process_cpu() - cpu
+    except (correlate.TimingError, chainsmod.ChainError) as error:
+        lines.append(f"{chain.name:<24} {chain.corner:<14} error: {error}")
+        row = {**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"}
+        return chain.name, [row], lines, 1, _process_cpu() - cpu
+    status = 0
+    note = ""
+    verdict = correlate.range_verdict(chain, runs)
+    if verdict:
+        note = f"range mark wrong: {verdict}"
+        status = 1
+    if chain.trip_copy:
+        folder = os.path.join(build, "paths", chain.name)
+        ratios = correlate.expected_ratios(liberty.merged_path(build, chain.corner),
+                                          os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
+        for mode in ("tied_copy", "sensitised_copy"):
+            for row, expected, got in correlate.check_boundary(runs[mode], chain.trip_copy, ratios):
+                note += (f" boundary {mode} {row['instance']} {row['path_edge']}: indexed {got:.3f} ps, "
+                         f"predicted {expected:.3f} ps;")
+                status = 1
+    chain_rows = None
+    if netlists is not None:
+        if _PATH_WORKER["simulator"] is None:
+            _PATH_WORKER["simulator"] = pathsim.Simulator(_PATH_WORKER["run"], kit.osdi())
+        try:
+            chain_rows = correlate.simulate_chain(chain, build, runs, _PATH_WORKER["simulator"], kit,
+                                                  models[chain.corner], netlists)
+        except (pathsim.PathError, correlate.TimingError, spice.SpiceError, measure.MeasureError,
+                thresholds.ThresholdError) as error:
+            lines.append(f"{chain.name:<24} {chain.corner:<14} simulation failed: {error}")
+            note += f" simulation failed: {error}"
+            status = 1
+    if chain_rows is None:
+        chain_rows = []
+        for mode, rows in runs.items():
+            for path_edge in ("rise", "fall"):
+                edge_rows = [row for row in rows if row["path_edge"] == path_edge]
+                chain_rows.append({**base, "mode": mode, "path_edge": path_edge, "timed": 1,
+                                   "sta_path_ps": round(edge_rows[0]["sta_path"], 4),
+                                   "outside": "; ".join(f"{row['instance']} {row['out_of_range']}"
+                                                        for row in edge_rows if not row["in_range"])})
+    for row in chain_rows:
+        row["note"] = "; ".join(part for part in (row.get("note", ""), note.strip()) if part)
+        spice_text = (f"SPICE {row['spice_path_ps']:8.2f} ps  error {row['error_pct']:+7.2f} %"
+                      if row.get("simulated") else "not simulated")
+        lines.append(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {row['mode']:<16} {row['path_edge']:<5}"
+                     f" STA {row['sta_path_ps']:8.2f} ps  {spice_text}  outside: {row['outside'] or '-'}")
+    for text in sorted({row["note"] for row in chain_rows if row["note"]}):
+        lines.append(f"{chain.name:<24} {text}")
+    return chain.name, chain_rows, lines, status, _process_cpu() - cpu
+
+
 def cmd_paths(args):
-    """Time every chain tied and sensitised, export and simulate its sensitised paths, and list the
-    chains that cannot be timed."""
+    """Time every chain tied and sensitised, export and simulate its sensitised paths, one chain per
+    worker, and list the chains that cannot be timed."""
     try:
         found = _chains(args)
     except chainsmod.ChainError as error:
         print(f"wiretrip paths: {error}", file=sys.stderr)
         return 1
+    build = os.path.abspath(args.build)
     pending = correlate.pending_names(args.pending)
-    kit = _kit()
-    models = {}
-    for corner in sorted({chain.corner for chain in found}):
-        path = liberty.merged_path(args.build, corner)
-        if os.path.isfile(path):
-            models[corner] = liberty.read_model(path)
-    simulator = netlists = None
-    if not args.no_spice:
-        netlists = pathsim.write_netlists(args.build)
-        simulator = pathsim.Simulator(os.path.join(args.build, "run", "paths"), kit.osdi())
-    status = 0
-    summary = []
-    for chain in found:
-        base = {"chain": chain.name, "corner": chain.corner, "range": chain.range, "timed": 0, "simulated": 0,
-                "judged": 0}
-        export = None if args.no_spice else {
-            "stubs": os.path.abspath(os.path.join(args.build, "netlist", "stubs.sp")),
-            "model": kit.model(chain.corner)}
-        try:
-            runs = correlate.time_chain(chain, args.build, models, export)
-        except correlate.NotTimed as miss:
-            named = miss.cell is not None and correlate.named(miss.cell, pending)
-            print(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
-                  + ("" if named else " (no pending row names it)"))
-            summary.append({**base, "mode": "-", "path_edge": "-",
-                            "note": f"not timed: {miss}" + (f"; left out: {miss.cell}" if miss.cell else "")})
-            status = status if named else 1
-            continue
-        except (correlate.TimingError, chainsmod.ChainError) as error:
-            print(f"{chain.name:<24} {chain.corner:<14} error: {error}")
-            summary.append({**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"})
-            status = 1
-            continue
-        note = ""
-        verdict = correlate.range_verdict(chain, runs)
-        if verdict:
-            note = f"range mark wrong: {verdict}"
-            status = 1
-        if chain.trip_copy:
-            folder = os.path.join(args.build, "paths", chain.name)
-            ratios = correlate.expected_ratios(liberty.merged_path(args.build, chain.corner),
-                                              os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib"))
-            for mode in ("tied_copy", "sensitised_copy"):
-                for row, expected, got in correlate.check_boundary(runs[mode], chain.trip_copy, ratios):
-                    note += (f" boundary {mode} {row['instance']} {row['path_edge']}: indexed {got:.3f} ps, "
-                             f"predicted {expected:.3f} ps;")
-                    status = 1
-        chain_rows = None
-        if simulator is not None:
-            try:
-                chain_rows = correlate.simulate_chain(chain, args.build, runs, simulator, kit, models[chain.corner],
-                                                      netlists)
-            except (pathsim.PathError, correlate.TimingError, spice.SpiceError, measure.MeasureError,
-                    thresholds.ThresholdError) as error:
-                print(f"{chain.name:<24} {chain.corner:<14} simulation failed: {error}")
-                note += f" simulation failed: {error}"
-                status = 1
-        if chain_rows is None:
-            chain_rows = []
-            for mode, rows in runs.items():
-                for path_edge in ("rise", "fall"):
-                    edge_rows = [row for row in rows if row["path_edge"] == path_edge]
-                    chain_rows.append({**base, "mode": mode, "path_edge": path_edge, "timed": 1,
-                                       "sta_path_ps": round(edge_rows[0]["sta_path"], 4),
-                                       "outside": "; ".join(f"{row['instance']} {row['out_of_range']}"
-                                                            for row in edge_rows if not row["in_range"])})
-        for row in chain_rows:
-            row["note"] = "; ".join(part for part in (row.get("note", ""), note.strip()) if part)
-            spice_text = (f"SPICE {row['spice_path_ps']:8.2f} ps  error {row['error_pct']:+7.2f} %"
-                          if row.get("simulated") else "not simulated")
-            print(f"{chain.name:<24} {chain.corner:<14} {chain.range:<8} {row['mode']:<16} {row['path_edge']:<5}"
-                  f" STA {row['sta_path_ps']:8.2f} ps  {spice_text}  outside: {row['outside'] or '-'}")
-        for text in sorted({row["note"] for row in chain_rows if row["note"]}):
-            print(f"{chain.name:<24} {text}")
-        summary += chain_rows
+    netlists = None if args.no_spice else pathsim.write_netlists(build)
+    start = time.time()
+    context = multiprocessing.get_context("spawn")
+    counter = context.Value("i", 0)
+    results, failed, cpu, status = {}, [], 0.0, 0
+    kitmod.clear_cache()
+    with context.Pool(processes=args.jobs, initializer=_path_worker_start, initargs=(build, counter)) as pool:
+        for name, chain_rows, lines, chain_status, chain_cpu in pool.imap_unordered(
+                _path_one, [(chain, pending, netlists) for chain in found]):
+            for line in lines:
+                print(line, flush=True)
+            results[name] = chain_rows
+            status = max(status, chain_status)
+            cpu += chain_cpu
+            if chain_status:
+                failed.append(name)
+    summary = [row for chain in found for row in results[chain.name]]
     path = os.path.join(args.build, "paths", "chains.csv")
     correlate.write_chain_rows(summary, path)
+    _record(os.path.join(args.build, "paths", "run.json"), start, cpu, args.jobs,
+            {"chains": len(found), "failed": sorted(failed)})
     timed = len({row["chain"] for row in summary if row["timed"]})
-    print(f"{timed} of {len(found)} chains timed; {path}")
+    print(f"{timed} of {len(found)} chains timed in {time.time() - start:.0f} s with -j {args.jobs}; {path}")
     return status
+
+
+def _record(path, start, cpu, jobs, extra):
+    """build/STEP/run.json: the command, commit, start, wall and CPU time and workers of the last run."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    record = {"command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": report.head_commit(),
+              "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
+              "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": jobs, **extra}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def cmd_chains_generate(args):
+    """chains/generated.toml from the merged libraries of the build, read back and its marks checked."""
+    models = {}
+    for corner in args.corners:
+        path = liberty.merged_path(args.build, corner)
+        try:
+            models[corner] = liberty.read_model(path)
+        except liberty.LibertyError as error:
+            print(f"wiretrip chains generate: {error}", file=sys.stderr)
+            return 1
+    command = f"python3 -m wiretrip chains generate --seed {args.seed}"
+    if args.corners != list(kitmod.CORNERS):
+        command += f" --corners {' '.join(args.corners)}"
+    if (args.in_range, args.overrun) != (GENERATED_IN, GENERATED_OVERRUN):
+        command += f" --in-range {args.in_range} --overrun {args.overrun}"
+    try:
+        found = chainsmod.generate(models, args.seed, args.in_range, args.overrun)
+        with open(args.output, "w") as handle:
+            handle.write(chainsmod.generated_text(found, command))
+        for chain in chainsmod.load(args.output):
+            mark = chainsmod.range_mark(chainsmod.propagate(chain, models[chain.corner]), chainsmod.MARK_MARGIN)
+            if mark != chain.range:
+                raise chainsmod.ChainError(f"{args.output}: chain {chain.name} reads back as {mark}, "
+                                           f"not {chain.range}")
+    except chainsmod.ChainError as error:
+        print(f"wiretrip chains generate: {error}", file=sys.stderr)
+        return 1
+    for corner in args.corners:
+        here = [chain for chain in found if chain.corner == corner]
+        print(f"{corner:<14} {len(here)} chains, {sum(1 for chain in here if chain.range == 'overrun')} overrunning, "
+              f"{sum(len(chain.stages) for chain in here)} stages")
+    print(args.output)
+    return 0
 
 
 def cmd_audit(args):
     """Range flags, false-arc marks, the earliest stage and the re-run of every timed run and edge."""
     try:
-        found = chainsmod.load(args.chains)
+        found = chainsmod.load_all(args.chains)
     except chainsmod.ChainError as error:
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
     kit = _kit()
+    start, cpu = time.time(), _process_cpu() + _children_cpu()
     rerunner = mapper = None
     if not args.no_spice:
         simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit.osdi())
@@ -498,6 +617,8 @@ def cmd_audit(args):
     for problem in problems:
         print(f"MISS {problem}")
     outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
+    _record(os.path.join(args.build, "audit", "run.json"), start, _process_cpu() + _children_cpu() - cpu, args.jobs,
+            {"chains": len({row["chain"] for row in stage_rows}), "problems": problems})
     print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
           f"of range, {len(judged)} judged against a direct run, {len(problems)} problems; "
           f"{os.path.join(args.build, 'audit')}")
@@ -688,15 +809,26 @@ def main(argv=None):
     sub.set_defaults(func=cmd_report)
 
     sub = commands.add_parser("paths", help="time the chains in OpenSTA, tied and sensitised")
-    sub.add_argument("--chains", default="chains/chains.toml")
+    sub.add_argument("--chains", nargs="+", default=CHAIN_FILES)
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--ci", action="store_true", help="only the chains marked ci")
     sub.add_argument("--chain", action="append", help="only this chain (repeat)")
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("--no-spice", action="store_true", help="time only; export and simulate nothing")
     sub.set_defaults(func=cmd_paths)
 
+    chain_commands = commands.add_parser("chains", help="chain lists").add_subparsers(dest="chains_command",
+                                                                                       required=True)
+    sub = chain_commands.add_parser("generate", help="random chains at every corner, marked from the merged library")
+    sub.add_argument("--seed", type=int, required=True)
+    sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))
+    sub.add_argument("--in-range", type=int, default=GENERATED_IN, help="chains inside every table, per class")
+    sub.add_argument("--overrun", type=int, default=GENERATED_OVERRUN, help="overrunning chains, per class")
+    sub.add_argument("--output", default=chainsmod.GENERATED)
+    sub.set_defaults(func=cmd_chains_generate)
+
     sub = commands.add_parser("audit", help="extrapolation audit of the timed chains in build/paths")
-    sub.add_argument("--chains", default="chains/chains.toml")
+    sub.add_argument("--chains", nargs="+", default=CHAIN_FILES)
     sub.add_argument("--chain", action="append", help="only this chain (repeat)")
     sub.add_argument("--no-spice", action="store_true", help="re-time in OpenSTA only; simulate nothing")
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
@@ -718,6 +850,19 @@ def main(argv=None):
     sub.add_argument("--command", default="make audit")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_audit)
+
+    sub = commands.add_parser("record-signoff", help="record the command and commit of a signoff run")
+    sub.add_argument("--report", required=True, help="the run's report.json")
+    sub.add_argument("--command", required=True)
+    sub.set_defaults(func=cmd_record_signoff)
+
+    sub = commands.add_parser("summary", help="summary report: error histograms and the miss list")
+    sub.add_argument("--output", default="reports")
+    sub.add_argument("--command", default="make report")
+    sub.add_argument("--signoff", nargs="+", required=True, help="signoff report.json files of the build")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.set_defaults(func=cmd_summary)
 
     sub = commands.add_parser("report-mission", help="full-library report")
     sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))

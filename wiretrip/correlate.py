@@ -121,14 +121,11 @@ def enabled_when(model, stage):
     _, pins, senses = model
     if stage.cell not in pins:
         raise NotTimed(f"cell {stage.cell} is not in the library", stage.cell)
-    groups = [when for (cell, pin, related, when) in senses
-              if cell == stage.cell and pin == stage.output and related == stage.input]
+    groups, conditional, true = chainsmod.arc_whens(senses, stage)
     if not groups:
         raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}", stage.cell)
-    conditional = [when for when in groups if when is not None]
     if not conditional:
         return None
-    true = [when for when in conditional if logic.Function(when)(stage.ties)]
     if len(true) != 1:
         raise NotTimed(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
                        f"under {stage.ties} (the enabled arc was left out)", stage.cell)

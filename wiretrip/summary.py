@@ -1,0 +1,597 @@
+# ----------------------------------------------------------------------------
+# summary.py  error histograms by flavour and corner, and the miss list
+# ----------------------------------------------------------------------------
+
+import csv
+import datetime
+import json
+import math
+import os
+import statistics
+
+import numpy as np
+
+from . import audit as auditmod
+from . import checks
+from . import correlate
+from . import kit as kitmod
+from . import report
+
+FLAVOURS = tuple(kitmod.FLAVOURS)
+CLASSES = FLAVOURS + ("mixed",)
+LABELS = ("earliest", "inherited", "independent")
+AXES = ("slew above", "slew below", "load above", "load below")
+MAX_BINS = 10
+CENTRAL_COUNT = 100
+STEPS = (0.1, 0.2, 0.25, 0.5, 1, 2, 2.5, 5, 10, 20, 25, 50, 100, 200, 250, 500, 1000)
+KIT_BOUND_PCT = 25.0
+
+
+class SummaryError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- figures
+def bin_edges(values, bins=MAX_BINS):
+    """Edges on a step of the 1, 2, 2.5, 5 series, the smallest that covers the values in at most
+    bins bins, starting on a multiple of the step."""
+    if not values:
+        raise SummaryError("no values to bin")
+    low, high = min(values), max(values)
+    for step in STEPS:
+        start = math.floor(low / step) * step
+        count = max(1, math.floor((high - start) / step) + 1)
+        if count <= bins:
+            return [round(start + step * k, 10) for k in range(count + 1)]
+    raise SummaryError(f"values span {low:g} to {high:g}, beyond the widest step")
+
+
+def counts(values, edges):
+    """Values per bin; a value on an inner edge falls in the bin above it, and the last bin
+    holds its upper edge."""
+    if any(value < edges[0] or value > edges[-1] for value in values):
+        raise SummaryError(f"a value lies outside the edges {edges[0]:g} to {edges[-1]:g}")
+    found = [0] * (len(edges) - 1)
+    for value in values:
+        index = int(np.searchsorted(edges, value, side="right")) - 1
+        found[min(index, len(found) - 1)] += 1
+    return found
+
+
+def central(values):
+    """The values that the bins cover: all of them, or from the 1st to the 99th percentile where there
+    are at least CENTRAL_COUNT, so that a few near-zero references do not stretch every bin."""
+    if len(values) < CENTRAL_COUNT:
+        return list(values)
+    low, high = np.percentile(values, [1, 99])
+    return [value for value in values if low <= value <= high]
+
+
+def median(values):
+    if not values:
+        raise SummaryError("median of no values")
+    return statistics.median(values)
+
+
+def worst(values):
+    """The value of the largest size; of two of equal size, the positive one."""
+    if not values:
+        raise SummaryError("worst of no values")
+    return max(values, key=lambda value: (abs(value), value))
+
+
+# ---------------------------------------------------------------- reading
+def read_table(path, columns):
+    """Rows of a CSV file that holds every column named and at least one row."""
+    if not os.path.isfile(path):
+        raise SummaryError(f"{path}: missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise SummaryError(f"{path}: column {', '.join(missing)} missing")
+        rows = [dict(row, _line=number) for number, row in enumerate(reader, 2)]
+    if not rows:
+        raise SummaryError(f"{path}: no rows")
+    return rows
+
+
+def figure(row, key, path):
+    """A number of a row read by read_table; blank or other text is an error naming the file."""
+    text = row.get(key)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SummaryError(f"{path} line {row.get('_line', '?')}: {key} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise SummaryError(f"{path} line {row.get('_line', '?')}: {key} is not finite: {text!r}")
+    return value
+
+
+def read_json(path, keys):
+    if not os.path.isfile(path):
+        raise SummaryError(f"{path}: missing")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except ValueError as error:
+        raise SummaryError(f"{path}: not JSON ({error})") from None
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise SummaryError(f"{path}: {', '.join(missing)} missing")
+    return data
+
+
+def flavour(cell):
+    return kitmod.split_name(cell)[1]
+
+
+def chain_class(cells):
+    found = {flavour(cell) for cell in cells}
+    return found.pop() if len(found) == 1 else "mixed"
+
+
+# ---------------------------------------------------------------- populations
+RUN_KEYS = ("command", "commit", "start", "wall_s", "cpu_s", "jobs")
+
+
+def runs(build, signoff_reports):
+    """The runs that made the build's figures, numbered as the summary cites them."""
+    found = []
+    try:
+        records = report.run_records(build)
+    except report.ReportError as error:
+        raise SummaryError(str(error)) from None
+    for record in records:
+        found.append({"step": "characterisation", **record})
+    for step in ("paths", "audit"):
+        found.append({"step": step, **read_json(os.path.join(build, step, "run.json"), RUN_KEYS)})
+    for path in signoff_reports:
+        record = read_json(os.path.join(os.path.dirname(path), "run.json"), ("command", "commit", "finished"))
+        found.append({"step": "signoff", "start": f"finished {record['finished']}", "wall_s": None, "cpu_s": None,
+                      "jobs": None, "command": record["command"], "commit": record["commit"]})
+    for number, run in enumerate(found, 1):
+        run["number"] = number
+    return found
+
+
+def stage_rows(build, chain_rows):
+    """Sensitised stage rows on the merged library of every simulated chain, with the chain's class."""
+    chains_path = os.path.join(build, "paths", "chains.csv")
+    simulated = sorted({row["chain"] for row in chain_rows if row["simulated"] == "1"})
+    rows = []
+    for name in simulated:
+        path = os.path.join(build, "paths", name, "stages.csv")
+        found = read_table(path, correlate.STAGE_COLUMNS)
+        sensitised = [row for row in found if row["mode"] == "sensitised"]
+        if not sensitised:
+            raise SummaryError(f"{path}: no sensitised row, though {chains_path} has {name} simulated")
+        kind = chain_class([row["cell"] for row in sensitised])
+        for row in sensitised:
+            for key in ("delay_error_pct", "slew_error_pct", "delay_diff_ps", "slew_diff_ps"):
+                row[key] = figure(row, key, path)
+            row["in_range"] = int(figure(row, "in_range", path))
+            rows.append({**row, "class": kind, "flavour": flavour(row["cell"]), "_path": path})
+    return rows
+
+
+def path_rows(build):
+    path = os.path.join(build, "paths", "chains.csv")
+    rows = read_table(path, correlate.CHAIN_COLUMNS)
+    for row in rows:
+        if row["simulated"] == "1":
+            for key in ("sta_path_ps", "spice_path_ps", "error_pct", "diff_ps"):
+                row[key] = figure(row, key, path)
+    return rows, path
+
+
+def outside_rows(build):
+    """Out-of-range stages of the sensitised runs from the audit, each with its label and axes."""
+    path = os.path.join(build, "audit", "stages.csv")
+    rows = []
+    for row in read_table(path, auditmod.STAGE_COLUMNS):
+        if row["mode"] not in auditmod.JUDGED or not (row["slew_side"] or row["load_side"]):
+            continue
+        if row["label"] not in LABELS:
+            raise SummaryError(f"{path} line {row['_line']}: out-of-range stage with label {row['label']!r}")
+        for key in ("delay_error_pct", "slew_error_pct", "indexed_slew", "load"):
+            row[key] = figure(row, key, path)
+        row["axes"] = [f"{axis} {row[f'{axis}_side']}" for axis in ("slew", "load") if row[f"{axis}_side"]]
+        rows.append(row)
+    return rows, path
+
+
+def arcs_items(signoff_reports):
+    """Table against ngspice for every delay and slew item of signoff's arcs check, by flavour.
+
+    ngspice_ps is one figure, or the fastest and the slowest side state that a default arc allows;
+    a table inside that span is given 0, as signoff judges it, and one outside is compared with the
+    nearer end."""
+    values = []
+    for path in signoff_reports:
+        data = read_json(path, ("verdict", "checks"))
+        items = data["checks"].get("arcs", {}).get("items")
+        if not items:
+            raise SummaryError(f"{path}: no arcs items")
+        for item in items:
+            if "table_ps" not in item and "ngspice_ps" not in item:
+                continue
+            name = item.get("name", "?")
+            spice = item.get("ngspice_ps")
+            try:
+                table = float(item["table_ps"])
+                span = [float(value) for value in spice] if isinstance(spice, list) else [float(spice)]
+                spice = min(max(table, min(span)), max(span))
+            except (KeyError, TypeError, ValueError):
+                raise SummaryError(f"{path}: arcs item {name} has table_ps {item.get('table_ps')!r} and "
+                                   f"ngspice_ps {item.get('ngspice_ps')!r}") from None
+            if spice == 0 or not (math.isfinite(table) and math.isfinite(spice)):
+                raise SummaryError(f"{path}: arcs item {name} has table_ps {table!r} and ngspice_ps {spice!r}")
+            values.append({"name": name, "flavour": flavour(name.split("/")[0]),
+                           "error": 100.0 * (table - spice) / abs(spice)})
+    if not values:
+        raise SummaryError(f"{', '.join(signoff_reports)}: no arcs item with table_ps and ngspice_ps")
+    return values
+
+
+def kit_rows(signoff_reports):
+    """Own against the kit's tables at the reference corners (models/reference.CORNER.csv)."""
+    values = []
+    for path in signoff_reports:
+        for corner in kitmod.CORNERS:
+            table = os.path.join(os.path.dirname(path), "models", f"reference.{corner}.csv")
+            if not kitmod.corner(corner).kit_tables or not os.path.isfile(table):
+                continue
+            for row in read_table(table, ("cell", "own_ps", "kit_ps")):
+                own, kit = figure(row, "own_ps", table), figure(row, "kit_ps", table)
+                if kit == 0:
+                    continue
+                values.append({"corner": corner, "flavour": flavour(row["cell"]),
+                               "error": 100.0 * (own - kit) / abs(kit)})
+    return values
+
+
+# ---------------------------------------------------------------- histograms
+class Histogram:
+    """One figure: a panel per group on shared bin edges, and the table of the same numbers."""
+
+    def __init__(self, name, title, unit, groups, noun="stages"):
+        self.name = name
+        self.noun = noun
+        self.title = title
+        self.unit = unit
+        self.groups = [(label, values) for label, values in groups]
+        every = [value for _, values in self.groups for value in values]
+        if not every:
+            raise SummaryError(f"histogram {name}: no values in any group")
+        self.edges = bin_edges(central(every))
+        self.rows = []
+        for label, values in self.groups:
+            if values:
+                low, high = self.edges[0], self.edges[-1]
+                inside = [value for value in values if low <= value <= high]
+                found = [sum(1 for value in values if value < low)] + counts(inside, self.edges) + \
+                    [sum(1 for value in values if value > high)]
+                self.rows.append((label, len(values), median(values), worst(values), found))
+            else:
+                self.rows.append((label, 0, None, None, None))
+
+    def plot(self, folder):
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        shown = [row for row in self.rows if row[1]]
+        columns = min(3, len(shown))
+        lines = math.ceil(len(shown) / columns)
+        fig, axes = plt.subplots(lines, columns, figsize=(3.3 * columns, 2.3 * lines), squeeze=False,
+                                 sharex=True)
+        widths = np.diff(self.edges)
+        for axis, (label, count, middle, far, found) in zip(axes.flat, shown):
+            axis.bar(self.edges[:-1], found[1:-1], width=widths, align="edge", color="#7a9cc6",
+                     edgecolor="black", linewidth=0.5)
+            title = f"{label}: {count}, median {middle:+.2f}, worst {far:+.2f}"
+            if found[0] or found[-1]:
+                title += f"\n{found[0]} below, {found[-1]} above the bins"
+            axis.set_title(title, fontsize=8)
+            axis.tick_params(labelsize=7)
+        for axis in list(axes.flat)[len(shown):]:
+            axis.axis("off")
+        for axis in axes[-1]:
+            axis.set_xlabel(self.unit, fontsize=8)
+        fig.suptitle(self.title, fontsize=9)
+        fig.tight_layout()
+        path = os.path.join(folder, f"{self.name}.png")
+        fig.savefig(path, dpi=80, metadata={"Software": None})
+        plt.close(fig)
+        return path
+
+    def table(self, group_name):
+        bins = ([f"below {self.edges[0]:g}"] + [f"{self.edges[k]:g} to {self.edges[k + 1]:g}"
+                                               for k in range(len(self.edges) - 1)] + [f"above {self.edges[-1]:g}"])
+        lines = [f"| {group_name} | Count | Median | Worst | " + " | ".join(bins) + " |",
+                 "|---|---:|---:|---:|" + "---:|" * len(bins)]
+        for label, count, middle, far, found in self.rows:
+            if not count:
+                lines.append(f"| {label} | 0 | - | - | " + " | ".join("-" for _ in bins) + " |")
+                continue
+            lines.append(f"| {label} | {count} | {middle:+.2f} | {far:+.2f} | "
+                         + " | ".join(str(number) for number in found) + " |")
+        return lines
+
+
+def grouped(rows, key, order, value):
+    return [(label, [value(row) for row in rows if row[key] == label]) for label in order
+            if any(row[key] == label for row in rows)]
+
+
+# ---------------------------------------------------------------- report
+def _short(command):
+    """A characterisation command with its task list cut, which names every cell-corner."""
+    if " --tasks " in command:
+        head, _, tail = command.partition(" --tasks ")
+        jobs = tail[tail.rindex(" -j "):] if " -j " in tail else ""
+        return f"{head} --tasks (the cell-corners){jobs}"
+    return command
+
+
+def _count(value, form):
+    return "-" if value is None else form.format(value)
+
+
+def write(build, output, command, signoff_reports, pending_path="signoff/pending", commit=None, date=None):
+    """output/summary.md and output/figures/*.png from a build; returns the summary's path."""
+    commit = commit or report.head_commit()
+    date = date or datetime.date.today().isoformat()
+    made = runs(build, signoff_reports)
+    run_of = {}
+    for run in made:
+        run_of.setdefault(run["step"], []).append(run["number"])
+
+    def cite(*steps):
+        numbers = [number for step in steps for number in run_of.get(step, [])]
+        return "run " + ", ".join(str(number) for number in numbers) if len(numbers) == 1 else \
+            "runs " + ", ".join(str(number) for number in numbers)
+
+    chain_rows, chains_path = path_rows(build)
+    stages = stage_rows(build, chain_rows)
+    outside, outside_path = outside_rows(build)
+    arcs = arcs_items(signoff_reports)
+    kit = kit_rows(signoff_reports)
+    corners = [name for name in kitmod.CORNERS if any(row["corner"] == name for row in chain_rows)]
+    figures = os.path.join(output, "figures")
+    os.makedirs(figures, exist_ok=True)
+
+    medians, verdicts = {}, []
+    for path in signoff_reports:
+        data = read_json(path, ("verdict", "checks"))
+        medians.update({key: value for key, value in (data.get("figures") or {}).items()
+                        if key.startswith("kit_median_error_")})
+        verdicts.append(f"{data['verdict']} ({os.path.basename(os.path.dirname(path))})")
+
+    lines = [
+        f"<!-- {os.path.join(output, 'summary.md')}  generated by wiretrip report from {build} -->",
+        "# wiretrip summary",
+        "",
+        "## 1. Runs",
+        "",
+        f"This summary was made by `{command}` at commit {commit} on {date}. Every figure below comes from "
+        "one of the runs listed here, which made the build it was read from, and each section names its runs.",
+        "",
+        "| Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |",
+        "|---:|---|---|---|---|---:|---:|---:|",
+    ]
+    for run in made:
+        lines.append(f"| {run['number']} | {run['step']} | `{_short(run['command'])}` | {run['commit']} | "
+                     f"{run['start']} | {_count(run['jobs'], '{:d}')} | {_count(run['wall_s'], '{:.0f}')} | "
+                     f"{_count(run['cpu_s'], '{:.0f}')} |")
+    lines += ["", "The shipped ASAP7 tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C or "
+              "125 C below extrapolates the device models and has no kit table to compare with.", ""]
+
+    # kit median
+    lines += ["## 2. Kit reference", "",
+              f"signoff's kit median error (median of |own - kit| / kit over its reference table) per reference "
+              f"corner is given below, against the plain-netlist bound of {KIT_BOUND_PCT:g} % ({cite('signoff')}; "
+              f"verdict {', '.join(verdicts)}).", "",
+              "| Corner | Kit median error (%) |", "|---|---:|"]
+    quoted = 0
+    for corner in kitmod.CORNERS:
+        if not kitmod.corner(corner).kit_tables:
+            continue
+        key = f"kit_median_error_{corner}_plain_pct"
+        if key in medians:
+            lines.append(f"| {corner} | {medians[key]:.2f} |")
+            quoted += 1
+    if not quoted:
+        raise SummaryError(f"{', '.join(signoff_reports)}: no kit median of a reference corner")
+    lines.append("")
+
+    # in-range stages
+    inside = [row for row in stages if row["in_range"]]
+    if not inside:
+        raise SummaryError(f"{chains_path}: no in-range stage in a simulated chain")
+    section = 3
+    lines += [f"## {section}. In-range stages", "",
+              f"Every stage of a simulated chain's sensitised run on the merged library that read its tables "
+              f"inside their index ({cite('paths')}), on both path edges, including the in-range stages that "
+              "follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output "
+              "slew at the resolved trip points. Bins hold their lower edge.", ""]
+    histograms = []
+    for quantity in ("delay", "slew"):
+        for key, order, title in (("flavour", FLAVOURS, "flavour"), ("corner", corners, "corner")):
+            histograms.append((Histogram(f"stage_{quantity}_{key}", f"In-range stage {quantity} error by {title}",
+                                         "error (%)", grouped(inside, key, order,
+                                                             lambda row, q=quantity: row[f"{q}_error_pct"])),
+                               title.capitalize()))
+    lines += _histogram_lines(histograms, figures, output)
+    lines += ["The table below gives the stages per corner and flavour with the median and worst error.", "",
+              "| Corner | Flavour | Stages | Delay median (%) | Delay worst (%) | Slew median (%) | "
+              "Slew worst (%) |", "|---|---|---:|---:|---:|---:|---:|"]
+    for corner in corners:
+        for name in FLAVOURS:
+            here = [row for row in inside if row["corner"] == corner and row["flavour"] == name]
+            if not here:
+                continue
+            delays = [row["delay_error_pct"] for row in here]
+            slews = [row["slew_error_pct"] for row in here]
+            lines.append(f"| {corner} | {name} | {len(here)} | {median(delays):+.2f} | {worst(delays):+.2f} | "
+                         f"{median(slews):+.2f} | {worst(slews):+.2f} |")
+    lines.append("")
+
+    # whole paths
+    section += 1
+    sensitised = [row for row in chain_rows if row["mode"] == "sensitised" and row["simulated"] == "1"]
+    classes = {row["chain"]: row["class"] for row in stages}
+    for row in sensitised:
+        row["class"] = classes[row["chain"]]
+    lines += [f"## {section}. Whole paths", "",
+              f"The whole-path error is (STA - SPICE) / SPICE of the arrival at chain_out, sensitised run, both "
+              f"edges ({cite('paths')}). A chain of one flavour gives that flavour's figure and the others "
+              f"are mixed. Chains marked in range are judged at {correlate.PATH_BOUND_PCT:g} %; overrunning chains "
+              "are reported only.", ""]
+    histograms = []
+    for mark, words in (("in", "in-range chains"), ("overrun", "overrunning chains")):
+        rows = [row for row in sensitised if row["range"] == mark]
+        if not rows:
+            continue
+        tag = "in" if mark == "in" else "overrun"
+        for key, order, title in (("class", CLASSES, "flavour class"), ("corner", corners, "corner")):
+            histograms.append((Histogram(f"path_{tag}_{key}", f"Whole-path error of {words} by {title}", "error (%)",
+                                         grouped(rows, key, order, lambda row: row["error_pct"]), "paths"),
+                               title.capitalize()))
+    lines += _histogram_lines(histograms, figures, output)
+    lines += ["The worst whole path of each flavour class and corner is listed below.", "",
+              "| Corner | Class | Mark | Paths | Worst error (%) | Difference (ps) | Chain | Edge |",
+              "|---|---|---|---:|---:|---:|---|---|"]
+    for corner in corners:
+        for kind in CLASSES:
+            for mark in ("in", "overrun"):
+                here = [row for row in sensitised if row["corner"] == corner and row["class"] == kind
+                        and row["range"] == mark]
+                if not here:
+                    continue
+                far = max(here, key=lambda row: (abs(row["error_pct"]), row["error_pct"]))
+                lines.append(f"| {corner} | {kind} | {mark} | {len(here)} | {far['error_pct']:+.2f} | "
+                             f"{far['diff_ps']:+.2f} | {far['chain']} | {far['path_edge']} |")
+    lines.append("")
+
+    # out-of-range stages
+    section += 1
+    lines += [f"## {section}. Out-of-range stages", "",
+              f"Stages of the sensitised runs (and the trip-point chain's copy run) whose indexed slew or load "
+              f"lies outside their table, with the audit's label ({cite('paths', 'audit')}). These are reported "
+              "and never gated. A stage outside on both axes counts under each.", ""]
+    histograms = []
+    if outside:
+        for quantity in ("delay", "slew"):
+            value = (lambda row, q=quantity: row[f"{q}_error_pct"])
+            histograms.append((Histogram(f"outside_{quantity}_label", f"Out-of-range stage {quantity} error by label",
+                                         "error (%)", grouped(outside, "label", LABELS, value)), "Label"))
+            by_axis = [(axis, [value(row) for row in outside if axis in row["axes"]]) for axis in AXES]
+            histograms.append((Histogram(f"outside_{quantity}_axis", f"Out-of-range stage {quantity} error by axis",
+                                         "error (%)", [group for group in by_axis if group[1]]), "Axis"))
+        lines += _histogram_lines(histograms, figures, output)
+    else:
+        lines += ["No stage of a sensitised run lies outside its table.", ""]
+
+    # tables
+    section += 1
+    lines += [f"## {section}. Tables against ngspice and the kit", "",
+              f"signoff's arcs check simulates each table at one grid point and one point between grid points; "
+              f"the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of "
+              f"report.json, {cite('signoff')}). Where ngspice_ps spans the side states of a default arc, a "
+              "table inside the span counts as 0 and one outside is compared with the nearer end. The kit comparison is (own - kit) / kit over signoff's reference "
+              f"table (models/reference.CORNER.csv) at the reference corners.", ""]
+    histograms = [(Histogram("arcs_flavour", "Table against ngspice (signoff arcs) by flavour", "error (%)",
+                             grouped(arcs, "flavour", FLAVOURS, lambda row: row["error"]), "items"), "Flavour")]
+    if kit:
+        histograms.append((Histogram("kit_flavour", "Own table against the kit's by flavour", "error (%)",
+                                     grouped(kit, "flavour", FLAVOURS, lambda row: row["error"]), "table entries"),
+                           "Flavour"))
+    lines += _histogram_lines(histograms, figures, output)
+
+    # misses
+    section += 1
+    lines += [f"## {section}. Misses", ""] + misses(build, chain_rows, outside, outside_path, pending_path,
+                                                    section, cite)
+    path = os.path.join(output, "summary.md")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def _histogram_lines(histograms, figures, output):
+    lines = []
+    for histogram, group_name in histograms:
+        picture = histogram.plot(figures)
+        lines += [f"![{histogram.title}]({os.path.relpath(picture, output)})", "",
+                  f"{histogram.title}: {histogram.noun} per bin, with the median and worst error in %.", ""]
+        lines += histogram.table(group_name) + [""]
+    return lines
+
+
+def misses(build, chain_rows, outside, outside_path, pending_path, section, cite):
+    """The miss list: what was left out, chains past the bound, out-of-range stages, failed and retried runs."""
+    lines = [f"### {section}.1 Left out of a library", "",
+             "Every row of signoff/pending, which lists each cell, arc and corner left out with its measured "
+             "error and each part not built, is given below, then the cells of the build's run record that "
+             f"failed or were left out ({cite('characterisation')}).", ""]
+    try:
+        rows = checks.pending_rows(pending_path)
+    except checks.CheckError as error:
+        raise SummaryError(str(error)) from None
+    lines += [f"- `{key}` {reason}" for key, reason in rows] or ["- signoff/pending holds no row."]
+    left = []
+    for corner in kitmod.CORNERS:
+        try:
+            failed = checks.failures(build, corner)
+        except checks.CheckError as error:
+            raise SummaryError(str(error)) from None
+        left += [f"{cell} at {corner}: characterisation failed ({why})" for cell, why in sorted(failed.items())]
+        left += [f"{entry} at {corner}: left out of the merged library" for entry in report.left_out(build, corner)]
+    lines += [""] + ([f"- {entry}" for entry in left] or ["No cell of the build failed or was left out."])
+
+    lines += ["", f"### {section}.2 Chains beyond the whole-path bound", ""]
+    beyond = [row for row in chain_rows if row["mode"] == "sensitised" and row["simulated"] == "1"
+              and row["judged"] == "1" and abs(row["error_pct"]) > correlate.PATH_BOUND_PCT]
+    lines += [f"- {row['chain']} ({row['corner']}) {row['path_edge']}: {row['error_pct']:+.2f} % "
+              f"({row['diff_ps']:+.2f} ps)" for row in beyond] or [
+        f"No chain marked in range is beyond {correlate.PATH_BOUND_PCT:g} % ({cite('paths')})."]
+    not_simulated = [row for row in chain_rows if row["simulated"] != "1" and row["mode"] in ("sensitised", "-")]
+    lines += [f"- {row['chain']} ({row['corner']}): not simulated, {row['note'] or 'no note'}" for row in not_simulated]
+
+    lines += ["", f"### {section}.3 Out-of-range stages", "",
+              f"Every out-of-range stage of the sensitised runs ({outside_path}, {cite('audit')}) is listed below "
+              "with its label and its error against the chain's SPICE run.", ""]
+    if outside:
+        lines += ["| Chain | Corner | Run | Edge | Stage | Out | Label | Slew (ps) | Load (fF) | Delay error (%) | "
+                  "Slew error (%) |", "|---|---|---|---|---|---|---|---:|---:|---:|---:|"]
+        for row in outside:
+            lines.append(f"| {row['chain']} | {row['corner']} | {row['mode']} | {row['path_edge']} | "
+                         f"{row['instance']} {row['cell']} | {' and '.join(row['axes'])} | {row['label']} | "
+                         f"{row['indexed_slew']:.2f} | {row['load']:.3f} | {row['delay_error_pct']:+.2f} | "
+                         f"{row['slew_error_pct']:+.2f} |")
+    else:
+        lines.append("None.")
+
+    lines += ["", f"### {section}.4 Runs that failed or were run again", ""]
+    again = []
+    for corner in kitmod.CORNERS:
+        for path in checks.result_paths(build, corner):
+            result = checks.load_result(path)
+            extra = result["point_runs"] - result["points"]
+            if extra > 0:
+                again.append(f"{result['cell']} at {corner}: {extra} extra runs over {result['points']} points "
+                             f"(a longer settling or stop time, {cite('characterisation')})")
+    for row in chain_rows:
+        for part in row["note"].split("; "):
+            if part.startswith("run again") or "simulation failed" in part:
+                again.append(f"chain {row['chain']} {row['mode']} {row['path_edge']}: {part} ({cite('paths')})")
+    audit_path = os.path.join(build, "audit", "chains.csv")
+    for row in read_table(audit_path, auditmod.CHAIN_COLUMNS):
+        for part in row["note"].split("; "):
+            if part.startswith("re-run run again"):
+                again.append(f"audit re-run of {row['chain']} {row['mode']} {row['path_edge']}: "
+                             f"{part[len('re-run '):]} ({cite('audit')})")
+    lines += [f"- {entry}" for entry in again] or ["No run failed and none was run again."]
+    return lines
+

@@ -44,7 +44,8 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
-| `make paths` | every chain of chains/chains.toml timed tied and sensitised in OpenSTA (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/ |
+| `make paths JOBS=N` | every chain of chains/chains.toml and chains/generated.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/ |
+| `make generate-chains SEED=N` | chains/generated.toml drawn from the merged libraries of the nine corners and marked from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
 | `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, and each extrapolated stage against a direct run, into build/audit/ |
@@ -53,7 +54,8 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
 | `make signoff` | `signoff run signoff/wiretrip.toml` |
-| `make report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
+| `make report` | reports/summary.md and reports/figures/: error histograms by flavour and corner and the miss list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
+| `make char-report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
