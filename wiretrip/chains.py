@@ -148,16 +148,6 @@ def _stage(raw, number, name, corner, kit):
     return stage
 
 
-def arc_whens(senses, stage):
-    """The `when` of every arc of a library from the stage's driven input to its output, those that
-    are conditions, and those of them that hold under the stage's ties."""
-    groups = [when for (cell, pin, related, when) in senses
-              if cell == stage.cell and pin == stage.output and related == stage.input]
-    conditional = [when for when in groups if when is not None]
-    true = [when for when in conditional if logic.Function(when)(stage.ties)]
-    return groups, conditional, true
-
-
 def parse(data, kit=None, source="chains.toml"):
     chains = []
     raw_chains = data.get("chain")
@@ -362,15 +352,19 @@ class StageLookup:
 
 
 def enabled_arc(senses, stage):
-    """The `when` of the stage's enabled arc (None for a pin pair with one arc)."""
-    groups, conditional, true = arc_whens(senses, stage)
+    """The `when` of the arc that is true under the stage's ties in a library's timing senses (None
+    for a pin pair with one arc)."""
+    groups = [when for (cell, pin, related, when) in senses
+              if cell == stage.cell and pin == stage.output and related == stage.input]
     if not groups:
         raise ChainError(f"{stage.cell} has no arc from {stage.input} to {stage.output}")
+    conditional = [when for when in groups if when is not None]
     if not conditional:
         return None
+    true = [when for when in conditional if logic.Function(when)(stage.ties)]
     if len(true) != 1:
         raise ChainError(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
-                         f"under {stage.ties}")
+                         f"under {stage.ties} (the enabled arc was left out)")
     return true[0]
 
 

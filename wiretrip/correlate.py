@@ -121,15 +121,10 @@ def enabled_when(model, stage):
     _, pins, senses = model
     if stage.cell not in pins:
         raise NotTimed(f"cell {stage.cell} is not in the library", stage.cell)
-    groups, conditional, true = chainsmod.arc_whens(senses, stage)
-    if not groups:
-        raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}", stage.cell)
-    if not conditional:
-        return None
-    if len(true) != 1:
-        raise NotTimed(f"{stage.cell} {stage.input} to {stage.output}: {len(true)} arcs whose when holds "
-                       f"under {stage.ties} (the enabled arc was left out)", stage.cell)
-    return true[0]
+    try:
+        return chainsmod.enabled_arc(senses, stage)
+    except chainsmod.ChainError as error:
+        raise NotTimed(str(error), stage.cell) from None
 
 
 # ---------------------------------------------------------------- one run
