@@ -121,7 +121,7 @@ def cmd_char(args):
         kit.confirm_names([name], kitmod.corner(corner).process)
     tasks = [(name, corner, os.path.abspath(args.build)) for corner, name in pairs]
     failed = []
-    start = time.time()
+    start, commit = time.time(), report.head_commit()
     cpu = 0.0
     for name, corner, error, summary in _pool(_char_one, tasks, args.jobs):
         _record_failure(args.build, corner, name, error)
@@ -134,7 +134,7 @@ def cmd_char(args):
                   f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
                   f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
     _record_run(args.build, {
-        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": report.head_commit(),
+        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": commit,
         "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
         "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": args.jobs,
         "tasks": [f"{corner}:{name}" for corner, name in pairs], "failed": sorted(failed)})
@@ -505,7 +505,7 @@ def cmd_paths(args):
     build = os.path.abspath(args.build)
     pending = correlate.pending_names(args.pending)
     netlists = None if args.no_spice else pathsim.write_netlists(build)
-    start = time.time()
+    start, commit = time.time(), report.head_commit()
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
     results, failed, cpu, status = {}, [], 0.0, 0
@@ -523,17 +523,17 @@ def cmd_paths(args):
     summary = [row for chain in found for row in results[chain.name]]
     path = os.path.join(args.build, "paths", "chains.csv")
     correlate.write_chain_rows(summary, path)
-    _record(os.path.join(args.build, "paths", "run.json"), start, cpu, args.jobs,
+    _record(os.path.join(args.build, "paths", "run.json"), start, commit, cpu, args.jobs,
             {"chains": len(found), "failed": sorted(failed)})
     timed = len({row["chain"] for row in summary if row["timed"]})
     print(f"{timed} of {len(found)} chains timed in {time.time() - start:.0f} s with -j {args.jobs}; {path}")
     return status
 
 
-def _record(path, start, cpu, jobs, extra):
+def _record(path, start, commit, cpu, jobs, extra):
     """build/STEP/run.json: the command, commit, start, wall and CPU time and workers of the last run."""
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    record = {"command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": report.head_commit(),
+    record = {"command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": commit,
               "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
               "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": jobs, **extra}
     with open(path, "w") as handle:
@@ -583,7 +583,7 @@ def cmd_audit(args):
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
     kit = _kit()
-    start, cpu = time.time(), _process_cpu() + _children_cpu()
+    start, commit, cpu = time.time(), report.head_commit(), _process_cpu() + _children_cpu()
     rerunner = mapper = None
     if not args.no_spice:
         simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit.osdi())
@@ -617,7 +617,8 @@ def cmd_audit(args):
     for problem in problems:
         print(f"MISS {problem}")
     outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
-    _record(os.path.join(args.build, "audit", "run.json"), start, _process_cpu() + _children_cpu() - cpu, args.jobs,
+    _record(os.path.join(args.build, "audit", "run.json"), start, commit, _process_cpu() + _children_cpu() - cpu,
+            args.jobs,
             {"chains": len({row["chain"] for row in stage_rows}), "problems": problems})
     print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
           f"of range, {len(judged)} judged against a direct run, {len(problems)} problems; "
