@@ -556,8 +556,12 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
     lines += [f"- {row['chain']} ({row['corner']}) {row['path_edge']}: {row['error_pct']:+.2f} % "
               f"({row['diff_ps']:+.2f} ps)" for row in beyond] or [
         f"No chain marked in range is beyond {correlate.PATH_BOUND_PCT:g} % ({cite('paths')})."]
-    not_simulated = [row for row in chain_rows if row["simulated"] != "1" and row["mode"] in ("sensitised", "-")]
-    lines += [f"- {row['chain']} ({row['corner']}): not simulated, {row['note'] or 'no note'}" for row in not_simulated]
+    not_simulated = {}
+    for row in chain_rows:
+        if row["simulated"] != "1" and row["mode"] in ("sensitised", "-"):
+            not_simulated.setdefault((row["chain"], row["corner"], row["range"]), row["note"] or "no note")
+    lines += [f"- {name} ({corner}, marked {mark}): not simulated, so not judged; {note}"
+              for (name, corner, mark), note in not_simulated.items()]
 
     lines += ["", f"### {section}.3 Out-of-range stages", "",
               f"Every out-of-range stage of the sensitised runs ({outside_path}, {cite('audit')}) is listed below "
@@ -584,14 +588,16 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
                              f"(a longer settling or stop time, {cite('characterisation')})")
     for row in chain_rows:
         for part in row["note"].split("; "):
-            if part.startswith("run again") or "simulation failed" in part:
+            if part.startswith("run again"):
                 again.append(f"chain {row['chain']} {row['mode']} {row['path_edge']}: {part} ({cite('paths')})")
+            elif "simulation failed" in part:
+                again.append(f"chain {row['chain']}: {part.strip()} ({cite('paths')})")
     audit_path = os.path.join(build, "audit", "chains.csv")
     for row in read_table(audit_path, auditmod.CHAIN_COLUMNS):
         for part in row["note"].split("; "):
             if part.startswith("re-run run again"):
                 again.append(f"audit re-run of {row['chain']} {row['mode']} {row['path_edge']}: "
                              f"{part[len('re-run '):]} ({cite('audit')})")
-    lines += [f"- {entry}" for entry in again] or ["No run failed and none was run again."]
+    lines += [f"- {entry}" for entry in dict.fromkeys(again)] or ["No run failed and none was run again."]
     return lines
 

@@ -1,6 +1,6 @@
 # wiretrip mission library
 
-The full library holds every cell in R, L and SL at the nine corners, characterised from the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. This report was made by `make mission-signoff` at commit c0bed22 on 2026-12-23 from one build folder. The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and has no kit table to compare with.
+The full library holds every cell in R, L and SL at the nine corners, characterised from the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. This report was made by `make mission-signoff` at commit 89292d6 on 2026-12-23 from one build folder. The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and has no kit table to compare with.
 
 ## 1. Runs
 
@@ -8,9 +8,9 @@ The characterisation runs that made the build are listed below from its run reco
 
 | Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |
 |---:|---|---|---|---:|---:|---:|---:|---|
-| 1 | `python3 -m wiretrip --build build char --tasks (the cell-corners, slow cells first) -j 8` | 4e28f17 | 2026-12-23T01:30:00+00:00 | 8 | 216 | 4420 | 34698 | none |
+| 1 | `python3 -m wiretrip --build /work/full_build char --tasks (the cell-corners, slow cells first) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 216 | 7126 | 42151 | none |
 
-In all, 216 cell-corners took 4420 s of wall time and 34698 CPU s.
+In all, 216 cell-corners took 7126 s of wall time and 42151 CPU s.
 
 ## 2. Sign-off
 
