@@ -229,3 +229,23 @@ def test_garbled_input_fails_naming_the_file(made_up, tmp_path, damage, file, me
     with pytest.raises(summary.SummaryError) as caught:
         make(made_up, tmp_path)
     assert str(target) in str(caught.value) and message in str(caught.value)
+
+
+def test_out_of_range_stage_of_a_chain_not_simulated_is_listed_without_errors(made_up, tmp_path):
+    build = made_up[0]
+    rows = summary.read_table(str(build / "paths" / "chains.csv"), correlate.CHAIN_COLUMNS)
+    rows.append({**path("c", "overrun", "rise", 0.0), "simulated": 0, "spice_path_ps": "", "error_pct": "",
+                 "diff_ps": "", "note": "simulation failed: timestep too small"})
+    write_csv(str(build / "paths" / "chains.csv"), correlate.CHAIN_COLUMNS, rows)
+    stages = summary.read_table(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS)
+    stages.append({**stages[0], "chain": "c", "delay_error_pct": "", "slew_error_pct": ""})
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, stages)
+    text = open(make(made_up, tmp_path)[0]).read()
+    assert "| c | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above | earliest | 20.00 | " \
+           "30.000 | not simulated | not simulated |" in text
+    assert "- c (tt_0p70v_25c, marked overrun): not simulated, so not judged; simulation failed" in text
+    assert "- chain c: simulation failed: timestep too small (run 2)" in text
+    stages[-1]["chain"] = "b"
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, stages)
+    with pytest.raises(summary.SummaryError, match="delay_error_pct is not a number: ''"):
+        make(made_up, tmp_path)

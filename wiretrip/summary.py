@@ -185,8 +185,9 @@ def path_rows(build):
     return rows, path
 
 
-def outside_rows(build):
-    """Out-of-range stages of the sensitised runs from the audit, each with its label and axes."""
+def outside_rows(build, simulated):
+    """Out-of-range stages of the sensitised runs from the audit, each with its label and axes; the
+    errors of a chain that chains.csv does not have simulated are None."""
     path = os.path.join(build, "audit", "stages.csv")
     rows = []
     for row in read_table(path, auditmod.STAGE_COLUMNS):
@@ -194,8 +195,10 @@ def outside_rows(build):
             continue
         if row["label"] not in LABELS:
             raise SummaryError(f"{path} line {row['_line']}: out-of-range stage with label {row['label']!r}")
-        for key in ("delay_error_pct", "slew_error_pct", "indexed_slew", "load"):
+        for key in ("indexed_slew", "load"):
             row[key] = figure(row, key, path)
+        for key in ("delay_error_pct", "slew_error_pct"):
+            row[key] = figure(row, key, path) if row["chain"] in simulated else None
         row["axes"] = [f"{axis} {row[f'{axis}_side']}" for axis in ("slew", "load") if row[f"{axis}_side"]]
         rows.append(row)
     return rows, path
@@ -334,6 +337,10 @@ def _short(command):
     return command
 
 
+def _error(value):
+    return "not simulated" if value is None else f"{value:+.2f}"
+
+
 def _count(value, form):
     return "-" if value is None else form.format(value)
 
@@ -354,7 +361,8 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
 
     chain_rows, chains_path = path_rows(build)
     stages = stage_rows(build, chain_rows)
-    outside, outside_path = outside_rows(build)
+    outside, outside_path = outside_rows(build, {row["chain"] for row in chain_rows if row["simulated"] == "1"})
+    measured = [row for row in outside if row["delay_error_pct"] is not None]
     arcs = arcs_items(signoff_reports)
     kit = kit_rows(signoff_reports)
     corners = [name for name in kitmod.CORNERS if any(row["corner"] == name for row in chain_rows)]
@@ -481,17 +489,17 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
               f"lies outside their table, with the audit's label ({cite('paths', 'audit')}). These are reported "
               "and never gated. A stage outside on both axes counts under each.", ""]
     histograms = []
-    if outside:
+    if measured:
         for quantity in ("delay", "slew"):
             value = (lambda row, q=quantity: row[f"{q}_error_pct"])
             histograms.append((Histogram(f"outside_{quantity}_label", f"Out-of-range stage {quantity} error by label",
-                                         "error (%)", grouped(outside, "label", LABELS, value)), "Label"))
-            by_axis = [(axis, [value(row) for row in outside if axis in row["axes"]]) for axis in AXES]
+                                         "error (%)", grouped(measured, "label", LABELS, value)), "Label"))
+            by_axis = [(axis, [value(row) for row in measured if axis in row["axes"]]) for axis in AXES]
             histograms.append((Histogram(f"outside_{quantity}_axis", f"Out-of-range stage {quantity} error by axis",
                                          "error (%)", [group for group in by_axis if group[1]]), "Axis"))
         lines += _histogram_lines(histograms, figures, output)
     else:
-        lines += ["No stage of a sensitised run lies outside its table.", ""]
+        lines += ["No simulated stage of a sensitised run lies outside its table.", ""]
 
     # tables
     section += 1
@@ -572,8 +580,8 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
         for row in outside:
             lines.append(f"| {row['chain']} | {row['corner']} | {row['mode']} | {row['path_edge']} | "
                          f"{row['instance']} {row['cell']} | {' and '.join(row['axes'])} | {row['label']} | "
-                         f"{row['indexed_slew']:.2f} | {row['load']:.3f} | {row['delay_error_pct']:+.2f} | "
-                         f"{row['slew_error_pct']:+.2f} |")
+                         f"{row['indexed_slew']:.2f} | {row['load']:.3f} | {_error(row['delay_error_pct'])} | "
+                         f"{_error(row['slew_error_pct'])} |")
     else:
         lines.append("None.")
 
