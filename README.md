@@ -7,7 +7,7 @@ characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FA
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
 integration options of signoff's own benches. CI characterises 22 of the 24 cells at tt_0p70v_25c
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
-CI (section 3), and reports/mission-library.md records that run. The design is in doc/datasheet.rst
+CI (section 3), and reports/mission-library.md records that run. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
 and its review in doc/design_review.rst.
 
 ## 1. Set-up
