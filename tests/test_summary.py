@@ -15,7 +15,7 @@ from wiretrip import audit, correlate, summary
 def test_bin_counts_equal_a_hand_count_with_a_value_on_an_edge():
     values = [-3.0, -1.5, -0.2, 0.0, 0.4, 1.0, 1.9, 2.0, 3.99, 4.0]
     edges = [-4.0, -2.0, 0.0, 2.0, 4.0]
-    # by hand: [-4, -2) holds -3; [-2, 0) holds -1.5 and -0.2; [0, 2) holds 0, 0.4, 1.0 and 1.9;
+    # counted per bin: [-4, -2) holds -3; [-2, 0) holds -1.5 and -0.2; [0, 2) holds 0, 0.4, 1.0 and 1.9;
     # [2, 4] holds 2.0, 3.99 and 4.0 (0.0 and 2.0 lie on inner edges, 4.0 on the last)
     assert summary.counts(values, edges) == [1, 2, 4, 3]
 
@@ -249,3 +249,14 @@ def test_out_of_range_stage_of_a_chain_not_simulated_is_listed_without_errors(ma
     write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, stages)
     with pytest.raises(summary.SummaryError, match="delay_error_pct is not a number: ''"):
         make(made_up, tmp_path)
+
+
+def test_far_values_of_a_large_histogram_fall_below_and_above_the_bins():
+    values = [float(value) for value in range(-49, 50)] + [-5000.0, 9000.0]
+    histogram = summary.Histogram("case", "case", "error (%)", [("all", values)])
+    label, count, middle, far, found = histogram.rows[0]
+    assert histogram.edges[0] >= -50.0 and histogram.edges[-1] <= 60.0
+    assert (count, middle, far) == (101, 0.0, 9000.0)
+    assert found[0] == 1 and found[-1] == 1 and sum(found) == 101
+    small = summary.Histogram("case", "case", "error (%)", [("all", values[:40] + [9000.0])])
+    assert small.rows[0][4][-1] == 0 and small.edges[-1] >= 9000.0

@@ -23,7 +23,7 @@ LABELS = ("earliest", "inherited", "independent")
 AXES = ("slew above", "slew below", "load above", "load below")
 MAX_BINS = 10
 CENTRAL_COUNT = 100
-STEPS = (0.1, 0.2, 0.25, 0.5, 1, 2, 2.5, 5, 10, 20, 25, 50, 100, 200, 250, 500, 1000)
+STEPS = tuple(mantissa * 10.0 ** exponent for exponent in range(-2, 7) for mantissa in (1, 2, 2.5, 5))
 KIT_BOUND_PCT = 25.0
 
 
@@ -422,7 +422,8 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
               f"Every stage of a simulated chain's sensitised run on the merged library that read its tables "
               f"inside their index ({cite('paths')}), on both path edges, including the in-range stages that "
               "follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output "
-              "slew at the resolved trip points. Bins hold their lower edge.", ""]
+              "slew at the resolved trip points. Bins hold their lower edge, and in every histogram of 100 values or "
+              "more the bins span the 1st to the 99th percentile, with the rest counted below and above them.", ""]
     histograms = []
     for quantity in ("delay", "slew"):
         for key, order, title in (("flavour", FLAVOURS, "flavour"), ("corner", corners, "corner")):
