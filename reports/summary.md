@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit 11224bf on 2026-12-23. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
+This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit d71e0bd on 2026-12-23. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
@@ -26,7 +26,7 @@ signoff's kit median error (median of |own - kit| / kit over its reference table
 
 ## 3. In-range stages
 
-Every stage of a simulated chain's sensitised run on the merged library that read its tables inside their index (run 2), on both path edges, including the in-range stages that follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output slew at the resolved trip points. Bins hold their lower edge.
+Every stage of a simulated chain's sensitised run on the merged library that read its tables inside their index (run 2), on both path edges, including the in-range stages that follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output slew at the resolved trip points. Bins hold their lower edge, and in every histogram of 100 values or more the bins span the 1st to the 99th percentile, with the rest counted below and above them.
 
 ![In-range stage delay error by flavour](figures/stage_delay_flavour.png)
 
