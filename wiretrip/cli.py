@@ -79,6 +79,13 @@ def _char_one(task):
         return name, corner, f"{error}\n{traceback.format_exc(limit=3)}", {"process_cpu_s": _process_cpu()}
 
 
+def _run_record(start, commit, cpu, jobs, extra):
+    """The command, commit, start, wall and CPU time and workers of a run that began at start."""
+    return {"command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": commit,
+            "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
+            "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": jobs, **extra}
+
+
 def _record_run(build, record):
     """Append one characterisation run to build/char/runs.json."""
     path = os.path.join(build, "char", "runs.json")
@@ -133,11 +140,8 @@ def cmd_char(args):
             print(f"{name} {corner}: {summary['runs']} runs, {summary['cpu_s']:.1f} CPU s, "
                   f"{summary['cpu_s'] / max(summary['runs'], 1):.3f} s per run, "
                   f"peak {summary['peak_rss_mb']:.0f} MB, cache {summary['cache_hits']} hits")
-    _record_run(args.build, {
-        "command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": commit,
-        "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
-        "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": args.jobs,
-        "tasks": [f"{corner}:{name}" for corner, name in pairs], "failed": sorted(failed)})
+    _record_run(args.build, _run_record(start, commit, cpu, args.jobs, {
+        "tasks": [f"{corner}:{name}" for corner, name in pairs], "failed": sorted(failed)}))
     if failed:
         print(f"characterisation failed for {', '.join(sorted(failed))}", file=sys.stderr)
         return 1
@@ -531,13 +535,10 @@ def cmd_paths(args):
 
 
 def _record(path, start, commit, cpu, jobs, extra):
-    """build/STEP/run.json: the command, commit, start, wall and CPU time and workers of the last run."""
+    """build/STEP/run.json: the record of the last run of a step."""
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    record = {"command": " ".join(["python3 -m wiretrip"] + sys.argv[1:]), "commit": commit,
-              "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).isoformat(timespec="seconds"),
-              "wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "jobs": jobs, **extra}
     with open(path, "w") as handle:
-        json.dump(record, handle, indent=1)
+        json.dump(_run_record(start, commit, cpu, jobs, extra), handle, indent=1)
 
 
 def cmd_chains_generate(args):
