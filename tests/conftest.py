@@ -26,14 +26,17 @@ def sample_build(build):
     return build
 
 
-def simulate_point(build, cell, corner, pin, edge, slew, load, side="-", max_step=None):
-    """Outputs of one point from `wiretrip point`, simulated afresh in its own process."""
+def simulate_point(build, cell, corner, pin, edge, slew, load, side="-", max_step=None, run_control=False):
+    """Outputs of one point from `wiretrip point`, simulated afresh in its own process (with
+    run_control, the outputs beside the settling time and the time after the ramp)."""
     import json
     import subprocess
     command = [sys.executable, "-m", "wiretrip", "--build", build, "point", "--cell", cell, "--corner", corner,
                "--pin", pin, "--side", side, "--edge", edge, "--slew", str(slew), "--load", str(load)]
     if max_step:
         command += ["--max-step", str(max_step)]
+    if run_control:
+        command.append("--run-control")
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     if run.returncode != 0:
         raise AssertionError(f"wiretrip point failed: {run.stderr[-1500:]}")

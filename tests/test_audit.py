@@ -9,6 +9,7 @@
 
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,7 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT, sample_build, simulate_point
-from wiretrip import audit, chains, correlate, liberty, nldm, report, spice
+from wiretrip import audit, chains, correlate, decompose, liberty, nldm, report, spice, waves
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 AUDIT_CASES = os.path.join(CASES, "audit", "chains.toml")
@@ -424,6 +425,163 @@ def test_rerun_first_stage_agrees_with_a_single_cell_run(simulated_audit):
     outputs = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
                              float(row["rerun_indexed_slew"]), float(row["rerun_load"]), side)
     assert outputs[row["output"]]["delay"] == pytest.approx(float(row["rerun_spice_delay"]), abs=0.5)
+
+
+# ---------------------------------------------------------------- where a stage's error comes from
+def split_rows(stage_rows, chain="load_origin", mode="sensitised"):
+    return [row for row in stage_rows if row["chain"] == chain and row["mode"] == mode and row["receiver_delay_ps"]]
+
+
+def test_every_simulated_sensitised_stage_is_split_on_both_edges(simulated_audit):
+    _, stage_rows, chain_rows = simulated_audit
+    rows = split_rows(stage_rows)
+    assert sorted((row["path_edge"], row["instance"]) for row in rows) == sorted(
+        (edge, f"u{number}") for edge in ("rise", "fall") for number in range(1, 6))
+    for row in rows:
+        for quantity in ("delay", "slew"):
+            total = float(row[f"sta_{quantity}"]) - float(row[f"spice_{quantity}"])
+            assert sum(float(row[f"{term}_{quantity}_ps"]) for term in decompose.TERMS) == pytest.approx(
+                total, abs=0.01 + 5e-4)
+    entry = next(row for row in chain_rows if (row["chain"], row["mode"], row["path_edge"]) ==
+                 ("load_origin", "sensitised", "fall"))
+    assert entry["worst_term"] in decompose.TERMS
+    assert abs(float(entry["rest_path_ps"])) < 0.05
+
+
+def test_first_stage_driven_by_the_chain_ramp_has_no_handed_on_or_waveform_term(simulated_audit):
+    _, stage_rows, _ = simulated_audit
+    first = [row for row in split_rows(stage_rows) if row["instance"] == "u1"]
+    assert len(first) == 2
+    for row in first:
+        assert float(row["shape"]) == pytest.approx(1.0, abs=0.01)
+        for quantity in ("delay", "slew"):
+            assert abs(float(row[f"handed_on_{quantity}_ps"])) <= 0.1
+            assert abs(float(row[f"waveform_{quantity}_ps"])) <= 0.1
+
+
+def test_b_run_equals_wiretrip_point_at_the_measured_slew(simulated_audit, audit_chains):
+    # the ramp at the measured slew, loaded with report_dcalc's load (design review DR-38)
+    build, stage_rows, _ = simulated_audit
+    row = next(row for row in split_rows(stage_rows) if (row["path_edge"], row["instance"]) == ("fall", "u4"))
+    side = audit.side_state(audit_chains["load_origin"].stages[3])
+    outputs = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
+                             float(row["spice_in_slew"]), float(row["load"]), side)
+    assert outputs[row["output"]]["delay"] == pytest.approx(float(row["b_delay"]), abs=0.1)
+    assert outputs[row["output"]]["slew"] == pytest.approx(float(row["b_slew"]), abs=0.1)
+
+
+def plain_replay(build, row, ties, tmp_path, settle=None):
+    """A standalone ngspice deck of the stage's cell driven by every saved sample of its input, measured
+    with .meas; returns the delay and the slew in ps. settle None starts from a DC operating point;
+    otherwise the supplies and the held-high pins ramp up from zero in 50 ps, as in characterisation,
+    and the samples start settle seconds later."""
+    path_edge, node = row["path_edge"], f"{row['instance']}/{row['input']}"
+    _, times, volts = waves.read(os.path.join(build, "paths", row["chain"], f"waves_{path_edge}.txt"))[node]
+    start = 100e-12 if settle is None else 50e-12 + settle
+    points = " ".join(f"{start + t - times[0]:.12e} {v:.9e}" for t, v in zip(times, volts))
+    stop = start + times[-1] - times[0] + 600e-12
+    held = "0.7" if settle is None else "pwl(0 0 50p 0.7)"
+    first = f"0 {volts[0]:.9e}" if settle is None else f"0 0 50p {volts[0]:.9e}"
+    sources = "\n".join(f"v_{pin} {pin} 0 {held if level else 0}" for pin, level in sorted(ties.items()))
+    in_edge, out_edge = row["in_edge"], row["out_edge"]
+    slew_from, slew_to = (0.07, 0.63) if out_edge == "rise" else (0.63, 0.07)
+    deck = f"""* {row['cell']} driven by the saved samples of {node}, {row['chain']} {path_edge}
+.options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.include "{os.path.join(build, 'netlist', 'R.sp')}"
+.temp 25
+vdd VDD 0 {held}
+vss VSS 0 0
+v_in {row['input']} 0 pwl({first} {points})
+{sources}
+xcell A1 VSS VDD A2 B Y {row['cell']}
+c_y Y 0 {float(row['load']) * 1e-15:.6g}
+.tran 1p {stop:.6g} 0 2p{'' if settle is None else ' uic'}
+.meas tran delay_s trig v({row['input']}) val=0.35 {in_edge}=1 targ v(Y) val=0.35 {out_edge}=1
+.meas tran slew_s trig v(Y) val={slew_from} {out_edge}=1 targ v(Y) val={slew_to} {out_edge}=1
+.control
+pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+run
+.endc
+.end
+"""
+    path = tmp_path / f"plain_replay_{'dc' if settle is None else 'powerup'}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=str(tmp_path), capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^(delay_s|slew_s)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
+    if run.returncode != 0 or len(found) != 2:
+        raise AssertionError(f"plain replay deck did not measure: {run.stdout[-600:]} {run.stderr[-600:]}")
+    return float(found["delay_s"]) * 1e12, float(found["slew_s"]) * 1e12
+
+
+def replayed_stage(simulated_audit):
+    # u4 OAI21xp5_ASAP7_75t_R, A1 driven, A2 = 0 and B = 1; pins in the order of its .subckt line
+    build, stage_rows, _ = simulated_audit
+    row = next(row for row in split_rows(stage_rows) if (row["path_edge"], row["instance"]) == ("fall", "u4"))
+    with open(os.path.join(build, "netlist", "R.sp")) as handle:
+        header = next(line for line in handle if line.startswith(".subckt OAI21xp5_ASAP7_75t_R "))
+    assert header.split()[2:] == ["A1", "VSS", "VDD", "A2", "B", "Y"]
+    return build, row
+
+
+def test_replay_run_equals_a_plain_deck_with_the_same_power_up(simulated_audit, audit_chains, tmp_path):
+    build, row = replayed_stage(simulated_audit)
+    side = audit.side_state(audit_chains["load_origin"].stages[3])
+    # the B run has the replay's pin, side state, edge and load, so the same settling time
+    settle = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
+                            float(row["spice_in_slew"]), float(row["load"]), side, run_control=True)["settle_s"]
+    delay, slew = plain_replay(build, row, audit_chains["load_origin"].stages[3].ties, tmp_path, settle)
+    assert float(row["c_delay"]) == pytest.approx(delay, abs=0.1)
+    assert float(row["c_slew"]) == pytest.approx(slew, abs=0.1)
+    # tight enough to tell the replay from the ramp at the measured slew
+    assert abs(float(row["b_delay"]) - delay) > 0.1 or abs(float(row["b_slew"]) - slew) > 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending plan:case:replay_dc_start): from a DC operating "
+                   "point the plain deck gives 44.51 ps where the replay, started like every characterisation run "
+                   "after an 81 ps settle, gives 44.39 ps")
+def test_replay_run_equals_a_plain_deck_from_a_dc_operating_point(simulated_audit, audit_chains, tmp_path):
+    build, row = replayed_stage(simulated_audit)
+    delay, slew = plain_replay(build, row, audit_chains["load_origin"].stages[3].ties, tmp_path)
+    assert float(row["c_delay"]) == pytest.approx(delay, abs=0.1)
+    assert float(row["c_slew"]) == pytest.approx(slew, abs=0.1)
+
+
+def test_stage_without_its_saved_waveform_fails_naming_the_stage(simulated_audit, audit_chains, model, tmp_path):
+    build, stage_rows, _ = simulated_audit
+    chain = audit_chains["load_origin"]
+    source = os.path.join(build, "paths", "load_origin", "waves_fall.txt")
+    saved = waves.read(source)
+    other = tmp_path / "build"
+    waves.write(str(other / "paths" / "load_origin" / "waves_fall.txt"), ["u3/A left out"],
+                [(node, *saved[node]) for node in saved if node != "u3/A"])
+    rows = correlate.read_rows(os.path.join(build, "paths", "load_origin", "stages.csv"))
+    rows = [row for row in rows if row["mode"] == "sensitised" and row["path_edge"] == "fall"]
+    context = correlate.simulation_context(chain, build, ["sensitised"], model)
+    with pytest.raises(audit.AuditError, match="no samples of u3/A \\(chain load_origin sensitised fall u3 "
+                                                "\\(NAND2xp5_ASAP7_75t_L\\)"):
+        audit.split_inputs(chain, "sensitised", "fall", rows, context, str(other), {})
+    with pytest.raises(audit.AuditError, match="waves_rise.txt: missing"):
+        audit.split_inputs(chain, "sensitised", "rise", rows, context, str(other), {})
+
+
+def test_failed_direct_run_is_a_problem_naming_the_stage_and_gives_no_number(simulated_audit):
+    _, stage_rows, _ = simulated_audit
+    row = {**next(row for row in split_rows(stage_rows) if row["instance"] == "u2"), "stage": 2}
+    for key in [f"{term}_{quantity}_ps" for term in decompose.TERMS for quantity in decompose.QUANTITIES]:
+        del row[key]
+    points = (("ramp", "A", "-", row["in_edge"], 1.0, 1.0, "Y"), ("ramp", "A", "-", row["in_edge"], 2.0, 1.0, "Y"),
+              ("replay", "A", "-", row["in_edge"], 1.0, "Y", ("load_origin", row["path_edge"], "u2/A")))
+    row["_points"] = points
+    good = {"edge": row["out_edge"], "delay": 10.0, "slew": 12.0}
+    direct = {(row["cell"], row["corner"]): {points[0]: good, points[1]: good,
+                                             points[2]: "Timestep too small"}}
+    problems = audit.split_stage(row, {}, direct)
+    assert problems == [f"chain load_origin sensitised {row['path_edge']} u2 ({row['cell']}): direct run C replaying "
+                        f"the input failed: Timestep too small"]
+    assert not any(key.endswith("_ps") and key.split("_")[0] in ("lookup", "table", "waveform", "receiver")
+                   for key in row)
 
 
 def test_report_gives_the_audit_figures(simulated_audit, tmp_path):

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import characterize
 from . import correlate
+from . import decompose
 from . import header as headermod
 from . import kit as kitmod
 from . import liberty
@@ -18,6 +19,7 @@ from . import nldm
 from . import pathsim
 from . import spice
 from . import thresholds
+from . import waves
 
 # assigned slew against report_dcalc and the SPICE re-run, and the false-arc mark: 0.5 % or 0.1 ps
 ASSIGNED_PCT = 0.5
@@ -39,12 +41,16 @@ STAGE_COLUMNS = [
     "rerun_sta_slew", "rerun_spice_delay", "rerun_spice_slew", "rerun_delay_error_pct", "rerun_slew_error_pct",
     "direct_delay", "direct_slew", "written_delay", "written_slew", "kit_delay", "kit_slew",
     "written_delay_error_pct", "written_slew_error_pct", "kit_delay_error_pct", "kit_slew_error_pct",
-]
+    "dcalc_delay", "dcalc_slew", "spice_in_slew", "shape", "mark", "mark_on",
+    "lookup_delay", "lookup_slew", "a_delay", "a_slew", "b_delay", "b_slew", "c_delay", "c_slew",
+] + [f"{term}_{quantity}_{unit}" for quantity in decompose.QUANTITIES for unit in ("ps", "pct")
+     for term in decompose.TERMS]
 CHAIN_COLUMNS = [
     "chain", "corner", "mode", "path_edge", "simulated", "outside", "earliest", "axis", "side", "value", "limits",
     "assigned", "table_slew", "limited", "dcalc_assigned", "spice_assigned", "inherited", "independent", "new",
     "false_arc", "rerun_from", "rerun_sta_ps", "rerun_spice_ps", "rerun_error_pct", "note",
-]
+    "spice_path_ps", "diff_ps", "shape", "worst_term", "rest_path_ps",
+] + [f"{term}_path_{unit}" for unit in ("ps", "pct") for term in decompose.TERMS]
 
 
 class AuditError(RuntimeError):
@@ -209,19 +215,33 @@ def side_state(stage):
 
 
 def direct_task(task):
-    """Worker: one cell at one corner, every point afresh with the run control of `wiretrip point`."""
-    name, corner, build, points = task
-    run = characterize.Characterizer(name, corner, kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7")), build)
-    run.truth_table()
+    """Worker: one cell at one corner, its ramp points (runs A and B, cached as characterisation
+    caches them) and its replays (run C, cached under the samples' hash).
+
+    Returns the cell, the corner, {point: the output's numbers or the error text of that run} and
+    the error that stopped the cell as a whole (None when it started)."""
+    name, corner, build, points, samples = task
+    try:
+        run = characterize.Characterizer(name, corner, kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7")), build)
+        run.truth_table()
+    except (characterize.CharError, spice.SpiceError, kitmod.KitError) as error:
+        return name, corner, {}, str(error)
     found = {}
     for point in points:
-        pin, side_text, edge, slew, load, output = point
         try:
-            numbers = run.simulate_point(pin, side_text, edge, slew, load)
+            if point[0] == "replay":
+                _, pin, side_text, edge, load, output, ident = point
+                times, volts = samples[ident]
+                numbers = run.replay_point(pin, side_text, edge, times, volts, load)
+            else:
+                _, pin, side_text, edge, slew, load, output = point
+                numbers = run.run_point(pin, side_text, edge, slew, load)
         except characterize.CharError as error:
-            return name, corner, None, str(error)
+            found[point] = str(error)
+            continue
         if output not in numbers["outputs"]:
-            return name, corner, None, f"{pin} {edge} with {side_text} does not toggle {output}"
+            found[point] = f"{pin} {edge} with {side_text} does not toggle {output}"
+            continue
         found[point] = numbers["outputs"][output]
     return name, corner, found, None
 
@@ -329,9 +349,10 @@ def _pct(value):
     return round(100 * value, 4)
 
 
-def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None):
+def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None, samples=None):
     """Stage rows and chain rows of one chain, every run and edge. simulated: the (mode, edge) pairs
-    that chains.csv records as simulated; rerunner: None to time the re-runs in OpenSTA only."""
+    that chains.csv records as simulated; rerunner: None to time the re-runs in OpenSTA only;
+    samples: a dict that collects the input waveforms to replay (None leaves the split out)."""
     path = os.path.join(build, "paths", chain.name, "stages.csv")
     try:
         rows = correlate.read_rows(path)
@@ -346,7 +367,7 @@ def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None)
     spice_complete(chain.name, runs, simulated)
     audit = ChainAudit(chain, build, out, model, tables)
     context = None
-    if rerunner is not None and simulated:
+    if (rerunner is not None or samples is not None) and simulated:
         context = correlate.simulation_context(chain, build, [mode for mode, _ in runs], model)
     stage_out, chain_out = [], []
     for (mode, path_edge), first in sorted(runs.items()):
@@ -412,10 +433,44 @@ def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None)
             entry[name] = " ".join(f"u{stage}" for stage, label in sorted(labels.items()) if label == name)
         entry["note"] = entry["note"].strip()
         chain_out.append(entry)
-        for row in first:
-            stage_out.append(stage_row(row, marks, labels, rerun.get(row["stage"]), spice_after.get(row["stage"]),
-                                       mode in PAIRS))
+        written = [stage_row(row, marks, labels, rerun.get(row["stage"]), spice_after.get(row["stage"]), mode in PAIRS)
+                   for row in first]
+        if samples is not None and simulated_run and mode in JUDGED:
+            split_inputs(chain, mode, path_edge, written, context, build, samples)
+        stage_out += written
     return stage_out, chain_out, tables
+
+
+def split_inputs(chain, mode, path_edge, rows, context, build, samples):
+    """Input slew and shape of every stage of one run from the chain's saved samples, and the points
+    of its three direct runs: A at the indexed slew, B at the measured slew, C replaying the input."""
+    path = correlate.waves_path(build, chain, path_edge)
+    try:
+        saved = waves.read(path)
+    except waves.WaveError as error:
+        raise AuditError(f"chain {chain.name} {path_edge}: {error}") from None
+    vdd = kitmod.corner(chain.corner).vdd
+    derate = context["merged"].slew_derate
+    for row in rows:
+        node = f"{row['instance']}/{row['input']}"
+        what = f"chain {chain.name} {mode} {path_edge} {row['instance']} ({row['cell']}) input {node}"
+        try:
+            edge, times, volts = waves.pin_samples(saved, node, path, what)
+            if edge != row["in_edge"]:
+                raise waves.WaveError(f"{what}: the samples show a {edge} edge, the path a {row['in_edge']} one")
+            trips = context["trips"][mode][row["instance"]][row["input"]]
+            lower, upper = (trips[key].value for key in thresholds.slew_keys(edge))
+            measured = round(waves.slew(times, volts, vdd, edge, lower, upper, derate, what) * 1e12, 6)
+            figure = waves.shape(times, volts, vdd, edge, lower, upper, what)
+        except waves.WaveError as error:
+            raise AuditError(str(error)) from None
+        ident = (chain.name, path_edge, node)
+        samples[ident] = (times, volts)
+        side_text = side_state(chain.stages[row["stage"] - 1])
+        row.update({"spice_in_slew": measured, "shape": round(figure, 4), "_points": (
+            ("ramp", row["input"], side_text, edge, row["indexed_slew"], row["load"], row["output"]),
+            ("ramp", row["input"], side_text, edge, measured, row["load"], row["output"]),
+            ("replay", row["input"], side_text, edge, row["load"], row["output"], ident))})
 
 
 def stage_row(row, marks, labels, rerun, spice_after, tied):
@@ -445,30 +500,47 @@ def direct_point(row, definitions):
     if row["mode"] not in JUDGED or not (row["slew_side"] or row["load_side"]):
         return None
     stage = definitions[row["chain"]].stages[int(row["stage"]) - 1]
-    return (row["input"], side_state(stage), row["in_edge"], float(row["indexed_slew"]), float(row["load"]),
+    return ("ramp", row["input"], side_state(stage), row["in_edge"], float(row["indexed_slew"]), float(row["load"]),
             row["output"])
 
 
 def direct_points(stage_rows, definitions):
-    """Points of every extrapolated stage of the sensitised runs, grouped per cell and corner."""
+    """Points of every extrapolated stage of the sensitised runs and of every split, per cell and corner."""
     tasks = {}
     for row in stage_rows:
         point = direct_point(row, definitions)
+        found = tasks.setdefault((row["cell"], row["corner"]), set())
         if point is not None:
-            tasks.setdefault((row["cell"], row["corner"]), set()).add(point)
-    return {key: sorted(points) for key, points in tasks.items()}
+            found.add(point)
+        found.update(row.get("_points", ()))
+    return {key: sorted(points) for key, points in tasks.items() if points}
+
+
+def direct_result(direct, row, point, run_name):
+    """The numbers of one direct run of a stage; a failed run or a wrong output edge is an error."""
+    numbers = direct[(row["cell"], row["corner"])][point]
+    where = f"chain {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} ({row['cell']})"
+    if isinstance(numbers, str):
+        raise AuditError(f"{where}: direct run {run_name} failed: {numbers}")
+    if numbers["edge"] != row["out_edge"]:
+        raise AuditError(f"{where}: direct run {run_name} gives a {numbers['edge']} output, the path a "
+                         f"{row['out_edge']} one")
+    return numbers
 
 
 def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
-    """Written-table and kit-index lookups beside the direct run, on every extrapolated sensitised stage."""
+    """Written-table and kit-index lookups beside the direct run, on every extrapolated sensitised stage.
+    Returns the problems: direct runs that failed."""
+    problems = []
     for row in stage_rows:
         point = direct_point(row, definitions)
         if point is None:
             continue
-        numbers = direct[(row["cell"], row["corner"])][point]
-        if numbers["edge"] != row["out_edge"]:
-            raise AuditError(f"chain {row['chain']} {row['instance']}: direct run gives a {numbers['edge']} output, "
-                             f"the path a {row['out_edge']} one")
+        try:
+            numbers = direct_result(direct, row, point, "at the indexed slew")
+        except AuditError as error:
+            problems.append(str(error))
+            continue
         tables = tables_by_chain[row["chain"]][row["library"]]
         slews, loads = kit_grid(row["cell"], row["corner"], kit)
         for quantity, kind in (("delay", f"cell_{row['out_edge']}"), ("slew", f"{row['out_edge']}_transition")):
@@ -482,6 +554,76 @@ def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
                         f"kit_{quantity}": round(kit_value, 6),
                         f"written_{quantity}_error_pct": _pct(nldm.error(written, reference)[0]),
                         f"kit_{quantity}_error_pct": _pct(nldm.error(kit_value, reference)[0])})
+    return problems
+
+
+# ---------------------------------------------------------------- where a stage's error comes from
+RUN_NAMES = ("A at the indexed slew", "B at the measured slew", "C replaying the input")
+
+
+def split_stage(row, tables, direct):
+    """The five terms of one stage for delay and slew, written into its row. Returns the problems:
+    a failed direct run or terms that do not add up to the stage's error."""
+    problems = []
+    try:
+        runs = [direct_result(direct, row, point, name) for point, name in zip(row["_points"], RUN_NAMES)]
+    except AuditError as error:
+        return [str(error)]
+    marked = []
+    for quantity, kind in (("delay", f"cell_{row['out_edge']}"), ("slew", f"{row['out_edge']}_transition")):
+        key = table_key(row, kind)
+        if key not in tables:
+            raise AuditError(f"chain {row['chain']} {row['instance']}: no table {key}")
+        lookup = tables[key].lookup(row["indexed_slew"], row["load"])
+        spice = row[f"spice_{quantity}"]
+        try:
+            split = decompose.terms(row[f"dcalc_{quantity}"], lookup, *(run[quantity] for run in runs), spice)
+            percent = decompose.percents(split, spice)
+        except decompose.DecomposeError as error:
+            raise AuditError(f"chain {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} "
+                             f"{quantity}: {error}") from None
+        row[f"lookup_{quantity}"] = round(lookup, 6)
+        for letter, run in zip("abc", runs):
+            row[f"{letter}_{quantity}"] = round(run[quantity], 6)
+        for term in decompose.TERMS:
+            row[f"{term}_{quantity}_ps"] = round(split[term], 4)
+            row[f"{term}_{quantity}_pct"] = round(percent[term], 4)
+        rest = decompose.unclosed(split, row[f"sta_{quantity}"] - spice)
+        if rest is not None:
+            problems.append(f"chain {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}: the {quantity} "
+                            f"terms add up to {rest:+.4f} ps beside the stage's error")
+        if decompose.beyond(split["waveform"], spice):
+            marked.append(quantity)
+    row["mark"] = "shape" if marked else ""
+    row["mark_on"] = " and ".join(marked)
+    return problems
+
+
+def split_paths(stage_rows, chain_rows, summary):
+    """Each delay term summed over the stages of every split run and edge, over its SPICE path delay."""
+    paths = {(row["chain"], row["mode"], row["path_edge"]): row for row in summary if row["simulated"]}
+    stages = {}
+    for row in stage_rows:
+        stages.setdefault((row["chain"], row["mode"], row["path_edge"]), []).append(row)
+    for entry in chain_rows:
+        key = (entry["chain"], entry["mode"], entry["path_edge"])
+        rows = stages.get(key, [])
+        if not rows or not all("_points" in row for row in rows):
+            continue
+        entry["shape"] = " ".join(row["instance"] for row in rows if row.get("mark"))
+        if not all(row.get("receiver_delay_ps", "") != "" for row in rows):
+            continue
+        if key not in paths:
+            raise AuditError(f"chain {key[0]} {key[1]} {key[2]}: split but not simulated in chains.csv")
+        spice_path, diff = paths[key]["spice_path_ps"], paths[key]["diff_ps"]
+        sums, percent = decompose.path_split([{term: row[f"{term}_delay_ps"] for term in decompose.TERMS}
+                                              for row in rows], spice_path)
+        entry.update({"spice_path_ps": spice_path, "diff_ps": diff,
+                      "rest_path_ps": round(diff - sum(sums.values()), 4),
+                      "worst_term": decompose.worst_term(sums)[0]})
+        for term in decompose.TERMS:
+            entry[f"{term}_path_ps"] = round(sums[term], 4)
+            entry[f"{term}_path_pct"] = round(percent[term], 4)
 
 
 # ---------------------------------------------------------------- files
@@ -525,7 +667,7 @@ def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
             names.append(row["chain"])
     if not names:
         raise AuditError(f"{build}/paths/chains.csv names no chain")
-    models, tables_read, tables_by_chain = {}, {}, {}
+    models, tables_read, tables_by_chain, samples = {}, {}, {}, {}
     stage_rows, chain_rows, problems = [], [], []
     for name in names:
         rows = [row for row in summary if row["chain"] == name]
@@ -540,7 +682,8 @@ def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
             models[chain.corner] = liberty.read_model(liberty.merged_path(build, chain.corner))
         simulated = {(row["mode"], row["path_edge"]) for row in rows if row["simulated"]}
         stages, entries, tables_by_chain[name] = audit_chain(chain, build, out, models[chain.corner], tables_read,
-                                                             simulated, rerunner)
+                                                             simulated, rerunner,
+                                                             samples if mapper is not None else None)
         if rerunner is not None and not simulated:
             problems.append(f"chain {name}: not simulated, so its re-runs were not simulated")
         stage_rows += stages
@@ -550,12 +693,18 @@ def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
     if mapper is not None:
         tasks = direct_points(stage_rows, definitions)
         direct = {}
-        for cell, corner, found, error in mapper(direct_task, [(cell, corner, build, points)
-                                                               for (cell, corner), points in sorted(tasks.items())]):
+        work = [(cell, corner, build, points, {point[-1]: samples[point[-1]] for point in points
+                                               if point[0] == "replay"})
+                for (cell, corner), points in sorted(tasks.items())]
+        for cell, corner, found, error in mapper(direct_task, work):
             if error:
-                raise AuditError(f"direct run of {cell} at {corner}: {error}")
+                raise AuditError(f"direct runs of {cell} at {corner}: {error}")
             direct[(cell, corner)] = found
-        judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit)
+        problems += judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit)
+        for row in stage_rows:
+            if "_points" in row:
+                problems += split_stage(row, tables_by_chain[row["chain"]][row["library"]], direct)
+        split_paths(stage_rows, chain_rows, summary)
     correlate.write_table(stage_rows, STAGE_COLUMNS, os.path.join(out, "stages.csv"))
     correlate.write_table(chain_rows, CHAIN_COLUMNS, os.path.join(out, "chains.csv"))
     return stage_rows, chain_rows, problems

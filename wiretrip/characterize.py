@@ -2,6 +2,7 @@
 # characterize.py  NLDM tables of one cell, flavour and corner
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 import math
 import os
@@ -20,6 +21,7 @@ from . import netlist
 from . import nldm
 from . import spice
 from . import thresholds
+from . import waves
 from .spice import Session, SpiceError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -42,6 +44,8 @@ EXTRA_CAP = 1e-15        # stands in for the cell's own output capacitance
 MIN_SETTLE = 40e-12
 MIN_POST = 30e-12
 REFINE_PASSES = 2
+REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
+REPLAY_SPACING = 1e-15   # least time between two replayed samples
 
 
 def settle_time(rate, cap):
@@ -204,6 +208,7 @@ class Characterizer:
         kitmod.clear_cache()
         self.session = session or Session(self.run_dir, self.osdi)
         self.session.source(self.deck_path)
+        self.loaded = self.deck_path
         self.key = cachemod.CellKey(self.deck_text, self.cell_text, self.model, self.osdi,
                                     key_thresholds(self.trips), self.header.slew_derate,
                                     self.session.version, self.netlist_path)
@@ -227,8 +232,14 @@ class Characterizer:
             params[f"d_{pin.lower()}"] = 1 if pin == driven else 0
         return params
 
-    def _simulate(self, params, stop, max_step=None):
+    def _simulate(self, params, stop, max_step=None, deck=None):
         start = time.process_time()
+        deck = deck or self.deck_path
+        if self.loaded != deck:
+            # a replay deck replaces the arc deck in the session, and the other way round
+            self.session.command("remcirc")
+            self.session.source(deck)
+            self.loaded = deck
         self.session.alter(params)
         self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step))
         names = [f"v({pin.lower()})" for pin in self.inputs + self.outputs]
@@ -372,13 +383,14 @@ class Characterizer:
         params, settle, post = self.first_attempt(pin, side, edge, slew, load, cached=False)
         return self._measure(pin, side, edge, slew, load, params, settle, post, max_step)
 
-    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step):
+    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, deck=None):
         runs_before, cpu_before = self.runs, self.cpu
         try:
-            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step)
+            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step, tfull, deck)
         except (SpiceError, measure.MeasureError) as error:
+            drive = f"slew {slew:g}" if deck is None else "replayed waveform"
             raise CharError(f"{self.name} {self.corner.name}: input {pin} {edge}, side state "
-                            f"{side or '-'}, slew {slew:g}, load {load:g}: {error}") from None
+                            f"{side or '-'}, {drive}, load {load:g}: {error}") from None
         numbers["runs"] = self.runs - runs_before
         numbers["cpu_s"] = self.cpu - cpu_before
         return numbers
@@ -390,7 +402,56 @@ class Characterizer:
         final[pin] = 1 - levels[pin]
         return levels, final
 
-    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step):
+    # ------------------------------------------------------------ replay
+    def replay_deck(self, pin, times, volts):
+        """The arc deck with pin driven by sampled volts: the first sample is held from the end of the
+        power-up ramp to the edge, and the samples follow from the edge on. tfull must be set to the
+        samples' span."""
+        source = f"v_{pin.lower()} {pin} 0 pwl("
+        lines = [line for line in self.deck_text.splitlines() if line.startswith(source)]
+        if len(lines) != 1:
+            raise CharError(f"{self.name}: the arc deck has no single source on {pin}")
+        if times.size < 2:
+            raise CharError(f"{self.name}: a replayed waveform needs two samples")
+        # The last point shares the expression of the other inputs' last breakpoint; two expressions
+        # that meet within a rounding error leave ngspice a step it cannot take.
+        points = [f"+ 0 0 {{tramp}} {volts[0]:.9e} {{tramp+tsettle}} {volts[0]:.9e}"]
+        points += [f"+ {{tramp+tsettle+{t - times[0]:.12e}}} {v:.9e}" for t, v in zip(times[1:-1], volts[1:-1])]
+        points.append(f"+ {{tramp+tsettle+tfull}} {volts[-1]:.9e}")
+        text = "\n".join([source] + points + ["+ )"])
+        return self.deck_text.replace(lines[0], text)
+
+    def replay_point(self, pin, side, edge, times, volts, load, max_step=None):
+        """Delay and slew of every toggled output with pin driven by a sampled waveform (seconds and
+        volts), with the run control of a point at this load; cached under the samples' hash."""
+        if self.table is None:
+            raise CharError(f"{self.name}: the truth-table pass must run before any point")
+        samples = waves.digest(times, volts)
+        times, volts = waves.thin(times, volts, REPLAY_TOLERANCE * self.vdd, REPLAY_SPACING)
+        levels, _ = self._levels(pin, side, edge)
+        cap = self._cap(load)
+        settle = settle_time(self.settle_rate[vector_key(levels)], cap)
+        post = post_time(self._post_rate(pin, side, edge, True), cap)
+        tfull = float(times[-1] - times[0])
+        params = self._params(levels, pin, 0.0, load, edge, settle)
+        params["tfull"] = tfull
+        text = self.replay_deck(pin, times, volts)
+        point = {"replay": pin, "side": side, "edge": edge, "load": round(load, 6), "samples": samples,
+                 "deck": hashlib.sha256(text.encode()).hexdigest(),
+                 "commands": spice.alter_commands(params) + [spice.tran_command(
+                     PRINT_STEP, stop_time(settle, tfull, post), max_step)]}
+        key = self.key.key(point)
+        cached = self.cache.get(key)
+        if cached is not None:
+            return cached
+        deck = os.path.join(self.run_dir, f"{self.name}.{self.corner.name}.replay.{samples[:16]}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        numbers = self._measure(pin, side, edge, 0.0, load, params, settle, post, max_step, tfull, deck)
+        self.cache.put(key, numbers)
+        return numbers
+
+    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, deck=None):
         levels, final = self._levels(pin, side, edge)
         before = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
         after = {out: self.table.value(self.table.vector(final), out) for out in self.outputs}
@@ -398,13 +459,15 @@ class Characterizer:
         if not toggled:
             raise CharError(f"{self.name}: {pin} {edge} with {side} toggles no output")
 
-        tfull = self.full_swing(pin, slew, edge)
+        drive = f"slew {slew:g}" if deck is None else "replayed waveform"
+        if tfull is None:
+            tfull = self.full_swing(pin, slew, edge)
         retried = set()
         while True:
             edge_time = RAMP + settle
             stop = stop_time(settle, tfull, post)
             params["tsettle"] = settle
-            vectors = self._simulate(params, stop, max_step)
+            vectors = self._simulate(params, stop, max_step, deck)
             t = vectors["time"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
                 raise SpiceError(f"transient ended at {t[-1]:.4g} s, not {stop:.4g} s")
@@ -415,7 +478,7 @@ class Characterizer:
                 if "settle" in retried:
                     raise CharError(f"{self.name} {self.corner.name}: outputs {unsettled} not within "
                                     f"1 % of a rail before the edge after {settle * 1e12:.0f} ps "
-                                    f"(input {pin} {edge}, side {side or '-'}, slew {slew:g}, load {load:g})")
+                                    f"(input {pin} {edge}, side {side or '-'}, {drive}, load {load:g})")
                 retried.add("settle")
                 settle *= RETRY_FACTOR
                 continue
@@ -425,7 +488,7 @@ class Characterizer:
                 if "post" in retried:
                     raise CharError(f"{self.name} {self.corner.name}: outputs {unfinished} not within "
                                     f"1 % of a rail by the stop time (input {pin} {edge}, side "
-                                    f"{side or '-'}, slew {slew:g}, load {load:g})")
+                                    f"{side or '-'}, {drive}, load {load:g})")
                 retried.add("post")
                 post *= RETRY_FACTOR
                 continue

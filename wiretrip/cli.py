@@ -225,7 +225,10 @@ def cmd_point(args):
     run.truth_table()
     max_step = args.max_step * 1e-12 if args.max_step else None
     numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
-    print(json.dumps(numbers["outputs"]))
+    if args.run_control:
+        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s")}))
+    else:
+        print(json.dumps(numbers["outputs"]))
     return 0
 
 
@@ -615,6 +618,13 @@ def cmd_audit(args):
               f"(slew {row['indexed_slew']:.2f} ps, load {row['load']:.3f} fF): delay against the direct run, "
               f"written table {row['written_delay_error_pct']:+.2f} %, kit index {row['kit_delay_error_pct']:+.2f} %;"
               f" against the chain's SPICE {chain_error}")
+    split = [row for row in stage_rows if row.get("receiver_delay_ps") not in (None, "")]
+    for row in split:
+        if row["mark"]:
+            print(f"shape {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']}: waveform "
+                  f"term delay {row['waveform_delay_ps']:+.2f} ps ({row['waveform_delay_pct']:+.2f} %), slew "
+                  f"{row['waveform_slew_ps']:+.2f} ps ({row['waveform_slew_pct']:+.2f} %); input shape "
+                  f"{row['shape']:.3f}")
     for problem in problems:
         print(f"MISS {problem}")
     outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
@@ -622,7 +632,8 @@ def cmd_audit(args):
             args.jobs,
             {"chains": len({row["chain"] for row in stage_rows}), "problems": problems})
     print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
-          f"of range, {len(judged)} judged against a direct run, {len(problems)} problems; "
+          f"of range, {len(judged)} judged against a direct run, {len(split)} split into terms, "
+          f"{sum(1 for row in split if row['mark'])} marked shape, {len(problems)} problems; "
           f"{os.path.join(args.build, 'audit')}")
     return 1 if problems else 0
 
@@ -760,6 +771,8 @@ def main(argv=None):
     sub.add_argument("--slew", type=float, required=True)
     sub.add_argument("--load", type=float, required=True)
     sub.add_argument("--max-step", type=float, help="maximum time step in ps (default: the deck's own)")
+    sub.add_argument("--run-control", action="store_true",
+                     help="print the settling time before the edge and the time after the ramp as well")
     sub.set_defaults(func=cmd_point)
 
     sub = commands.add_parser("write", help="write one Liberty file per cell")

@@ -26,6 +26,7 @@ from . import logic
 from . import nldm
 from . import pathsim
 from . import thresholds
+from . import waves
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TIME_CHAIN = os.path.join(os.path.dirname(HERE), "sta", "time_chain.tcl")
@@ -556,6 +557,7 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
         vectors, edge_time, deck, retried = pathsim.simulate_path(simulator, exported, chain, corner,
                                                          kit.model(chain.corner), netlists["all"], path_edge,
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
+        write_waves(chain, corner, path_edge, vectors, edge_time, rows, waves_path(build, chain, path_edge))
         for mode, mode_rows in runs.items():
             edge_rows = [row for row in mode_rows if row["path_edge"] == path_edge]
             stages, spice_path = pathsim.measure_stages(vectors, chain, edge_rows, mode_trips[mode], corner.vdd,
@@ -578,6 +580,26 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
                 "outside": "; ".join(outside), "note": retry_note(retried)})
     write_rows([row for mode in runs for row in runs[mode]], os.path.join(folder, "stages.csv"))
     return chain_rows
+
+
+def waves_path(build, chain, path_edge):
+    return os.path.join(build, "paths", chain.name, f"waves_{path_edge}.txt")
+
+
+def write_waves(chain, corner, path_edge, vectors, edge_time, rows, path):
+    """The samples of every probed pin over its transition window, for the audit's replays."""
+    before, after = pathsim.node_levels(chain, rows, path_edge)
+    pins = []
+    for node in [key for key in vectors if key != "time"]:
+        edge = "rise" if after[node] else "fall"
+        try:
+            first, last = waves.window(vectors["time"], vectors[node], corner.vdd, before[node], after[node],
+                                       edge_time)
+        except waves.WaveError as error:
+            raise TimingError(f"chain {chain.name} {path_edge} {node}: {error}") from None
+        pins.append((node, edge, vectors["time"][first:last + 1], vectors[node][first:last + 1]))
+    waves.write(path, [f"wiretrip waveform samples (wiretrip/correlate.py): chain {chain.name}, {path_edge} path, "
+                       f"{corner.name}, vdd {corner.vdd:g} V, seconds and volts"], pins)
 
 
 def retry_note(retried):

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# test_decompose.py  error terms, shape figure, saved waveforms
+# ----------------------------------------------------------------------------
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from wiretrip import characterize
+from wiretrip import decompose
+from wiretrip import measure
+from wiretrip import waves
+
+VDD = 0.7
+
+
+def ramp(edge, tfull=100e-12, start=200e-12, points=601, stop=600e-12):
+    t = np.linspace(0, stop, points)
+    low, high = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    return t, np.interp(t, [start, start + tfull], [low, high])
+
+
+# ---------------------------------------------------------------- shape figure
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("lower, upper", [(10, 90), (20, 80)])
+def test_shape_of_a_ramp_is_one(edge, lower, upper):
+    t, v = ramp(edge)
+    assert waves.shape(t, v, VDD, edge, lower, upper, "u1 A") == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lower, upper, hand", [
+    # v = vdd (1 - exp(-t / tau)): ln(0.7 / 0.3) over ln(0.9 / 0.1) and over ln(0.8 / 0.2), scaled to a ramp
+    (10, 90, math.log(7 / 3) / math.log(9) * 80 / 40),
+    (20, 80, math.log(7 / 3) / math.log(4) * 60 / 40),
+])
+def test_shape_of_an_exponential_tail_equals_the_hand_figure(lower, upper, hand):
+    tau = 30e-12
+    t = np.linspace(0, 600e-12, 60001)
+    v = VDD * (1 - np.exp(-t / tau))
+    assert waves.shape(t, v, VDD, "rise", lower, upper, "u2 A") == pytest.approx(hand, abs=1e-3)
+    assert hand == pytest.approx(0.7712 if lower == 10 else 0.9168, abs=1e-4)
+
+
+def test_waveform_short_of_the_far_threshold_fails_naming_the_stage():
+    t = np.linspace(0, 400e-12, 401)
+    v = np.interp(t, [100e-12, 200e-12], [0.0, 0.85 * VDD])
+    with pytest.raises(waves.WaveError, match="chain c sensitised rise u3"):
+        waves.shape(t, v, VDD, "rise", 10, 90, "chain c sensitised rise u3 (INVx1_ASAP7_75t_R) input u3/A")
+    with pytest.raises(waves.WaveError, match="chain c sensitised rise u3"):
+        waves.slew(t, v, VDD, "rise", 10, 90, 1.0, "chain c sensitised rise u3 (INVx1_ASAP7_75t_R) input u3/A")
+
+
+def test_invalid_threshold_pair_fails():
+    t, v = ramp("rise")
+    with pytest.raises(waves.WaveError, match="not a valid pair"):
+        waves.shape(t, v, VDD, "rise", 90, 10, "u1 A")
+
+
+# ---------------------------------------------------------------- slew after a glitch
+def glitch(edge):
+    """Crosses the first slew threshold in a glitch and back, then makes its real transition."""
+    t = np.array([0, 100, 110, 120, 200, 300, 600]) * 1e-12
+    rise = np.array([0.0, 0.0, 0.15, 0.0, 0.0, VDD, VDD])
+    return t, (rise if edge == "rise" else VDD - rise)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_slew_takes_the_last_start_crossing_before_the_end_crossing(edge):
+    t, v = glitch(edge)
+    # 10 % to 90 % of the 200 ps to 300 ps ramp: 80 ps; from the glitch's crossing it would be 180 ps and more
+    assert measure.slew(t, v, VDD, edge, 10, 90, 1.0) == pytest.approx(80e-12, rel=1e-9)
+    assert waves.slew(t, v, VDD, edge, 10, 90, 1.0, "u2 A") == pytest.approx(80e-12, rel=1e-9)
+    assert waves.shape(t, v, VDD, edge, 10, 90, "u2 A") == pytest.approx(1.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- window and files
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_window_brackets_the_transition(edge):
+    t, v = ramp(edge, tfull=100e-12, start=200e-12)
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    first, last = waves.window(t, v, VDD, before, after, 150e-12)
+    # 1 ps samples: the ramp leaves the 1 % band after 1 ps and enters the far one 1 ps before its end
+    assert t[first] == pytest.approx(201e-12, abs=1.01e-12)
+    assert t[last] == pytest.approx(299e-12, abs=1.01e-12)
+    assert abs(v[first] - VDD * before) <= 0.01 * VDD and abs(v[last] - VDD * after) <= 0.01 * VDD
+
+
+def test_window_of_a_pin_that_never_settles_fails():
+    t, v = ramp("rise", tfull=500e-12, start=200e-12, stop=600e-12)
+    with pytest.raises(waves.WaveError, match="does not settle"):
+        waves.window(t, v, VDD, 0, 1, 150e-12)
+
+
+def test_samples_read_back_as_written(tmp_path):
+    t, v = ramp("fall")
+    path = str(tmp_path / "waves_fall.txt")
+    waves.write(path, ["test"], [("u1/A", "fall", t[:50], v[:50]), ("u1/Y", "rise", t[50:90], v[50:90])])
+    found = waves.read(path)
+    assert sorted(found) == ["u1/A", "u1/Y"]
+    edge, times, volts = found["u1/Y"]
+    assert edge == "rise" and np.allclose(times, t[50:90], rtol=1e-11) and np.allclose(volts, v[50:90], atol=1e-9)
+    assert waves.digest(times, volts) == waves.digest(t[50:90], v[50:90])
+
+
+def test_missing_or_garbled_samples_fail_naming_the_file_and_pin(tmp_path):
+    path = str(tmp_path / "waves_rise.txt")
+    with pytest.raises(waves.WaveError, match="waves_rise.txt: missing"):
+        waves.read(path)
+    with open(path, "w") as handle:
+        handle.write("pin u1/A rise 3\n1e-12 0.0\n2e-12 nope\n3e-12 0.7\n")
+    with pytest.raises(waves.WaveError, match="u1/A is not a number"):
+        waves.read(path)
+    with open(path, "w") as handle:
+        handle.write("pin u1/A rise 3\n1e-12 0.0\n2e-12 0.3\n")
+    with pytest.raises(waves.WaveError, match="announces 3 samples"):
+        waves.read(path)
+    with open(path, "w") as handle:
+        handle.write("u1/A rise\n")
+    with pytest.raises(waves.WaveError, match="line 1: not a pin line"):
+        waves.read(path)
+    with open(path, "w") as handle:
+        handle.write("pin u1/A rise 2\n1e-12 0.0\n2e-12 0.7\n")
+    with pytest.raises(waves.WaveError, match="no samples of u3/A \\(chain c u3\\)"):
+        waves.pin_samples(waves.read(path), "u3/A", path, "chain c u3")
+
+
+def test_thinning_keeps_the_corners_of_a_ramp_and_the_bend_of_a_curve():
+    t, v = ramp("rise")
+    kept_t, kept_v = waves.thin(t, v, 1e-4 * VDD)
+    assert list(kept_t) == pytest.approx([0.0, 200e-12, 300e-12, 600e-12], abs=1e-18)
+    t = np.linspace(0, 200e-12, 2001)
+    v = VDD * (1 - np.exp(-t / 30e-12))
+    kept_t, kept_v = waves.thin(t, v, 3.5e-4)
+    assert 3 < kept_t.size < 200
+    assert np.max(np.abs(np.interp(t, kept_t, kept_v) - v)) <= 3.5e-4
+
+
+def test_thinning_drops_samples_closer_than_the_spacing_and_keeps_the_last():
+    t = np.array([0.0, 1e-12, 1e-12 + 1e-18, 2e-12, 2e-12 + 1e-19])
+    v = np.array([0.0, 0.1, 0.1, 0.5, 0.5])
+    kept_t, _ = waves.thin(t, v, 0.0, 1e-15)
+    assert list(kept_t) == [0.0, 1e-12, 2e-12 + 1e-19]
+
+
+# ---------------------------------------------------------------- terms
+def test_terms_step_from_report_dcalc_to_the_chain_and_add_up():
+    split = decompose.terms(30.0, 29.9, 28.0, 27.0, 25.0, 24.0)
+    assert split == pytest.approx({"lookup": 0.1, "table": 1.9, "handed_on": 1.0, "waveform": 2.0, "receiver": 1.0})
+    assert decompose.percents(split, 24.0)["waveform"] == pytest.approx(100 * 2.0 / 24.0)
+    assert decompose.unclosed(split, 6.0) is None
+
+
+@pytest.mark.parametrize("total, closed", [(6.0099, True), (5.9901, True), (6.0101, False), (5.9899, False)])
+def test_terms_that_miss_the_stage_error_by_more_than_0p01_ps_are_unclosed(total, closed):
+    split = decompose.terms(30.0, 29.9, 28.0, 27.0, 25.0, 24.0)
+    assert (decompose.unclosed(split, total) is None) == closed
+
+
+def test_a_missing_figure_or_a_zero_reference_fails():
+    with pytest.raises(decompose.DecomposeError, match="missing"):
+        decompose.terms(30.0, 29.9, None, 27.0, 25.0, 24.0)
+    with pytest.raises(decompose.DecomposeError, match="zero"):
+        decompose.percents({"table": 1.0}, 0.0)
+
+
+@pytest.mark.parametrize("waveform, spice, marked", [
+    (5.01, 100.0, True), (4.99, 100.0, False), (-5.01, 100.0, True),     # 5 % of 100 ps is the larger bound
+    (2.01, 20.0, True), (1.99, 20.0, False), (-2.01, 20.0, True),        # 2 ps is the larger bound
+])
+def test_shape_mark_just_past_and_just_inside_the_stage_bound(waveform, spice, marked):
+    assert decompose.beyond(waveform, spice) == marked
+    assert bool(decompose.shape_marked({"delay": waveform}, {"delay": spice})) == marked
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, 2.0), (2.0, -3.0)])
+def test_worst_term_of_a_path_in_both_orders(first, second):
+    assert decompose.worst_term({"table": first, "waveform": second}) == (
+        ("table", first) if abs(first) > abs(second) else ("waveform", second))
+    assert decompose.worst_term({"waveform": first, "table": second}) == (
+        ("waveform", first) if abs(first) > abs(second) else ("table", second))
+
+
+def test_worst_term_of_nothing_fails():
+    with pytest.raises(decompose.DecomposeError):
+        decompose.worst_term({})
+
+
+def test_path_split_sums_each_term_over_the_stages():
+    stages = [decompose.terms(30.0, 29.9, 28.0, 27.0, 25.0, 24.0), decompose.terms(10.0, 10.0, 9.0, 9.5, 9.0, 8.0)]
+    sums, percent = decompose.path_split(stages, 32.0)
+    assert sums["waveform"] == pytest.approx(2.5)
+    assert sums["handed_on"] == pytest.approx(0.5)
+    assert percent["table"] == pytest.approx(100 * 2.9 / 32.0)
+    with pytest.raises(decompose.DecomposeError):
+        decompose.path_split([], 32.0)
+
+
+# ---------------------------------------------------------------- replay deck
+class _Replay:
+    """The replay deck of characterize.Characterizer without a session."""
+    name = "NAND2xp5_ASAP7_75t_R"
+    deck_text = ("v_a A 0 pwl(0 0 {tramp} {vdd*s_a} {tramp+tsettle} {vdd*s_a} {tramp+tsettle+tfull} "
+                 "{vdd*(s_a+d_a-2*s_a*d_a)})\n"
+                 "v_b B 0 pwl(0 0 {tramp} {vdd*s_b} {tramp+tsettle} {vdd*s_b} {tramp+tsettle+tfull} "
+                 "{vdd*(s_b+d_b-2*s_b*d_b)})\n")
+    replay_deck = characterize.Characterizer.replay_deck
+
+
+def test_replay_deck_drives_only_its_pin_and_ends_on_the_tfull_breakpoint():
+    text = _Replay().replay_deck("A", np.array([1e-12, 3e-12, 5e-12]), np.array([0.01, 0.35, 0.69]))
+    lines = text.splitlines()
+    assert lines[0] == "v_a A 0 pwl("
+    assert lines[1] == "+ 0 0 {tramp} 1.000000000e-02 {tramp+tsettle} 1.000000000e-02"
+    assert lines[2] == "+ {tramp+tsettle+2.000000000000e-12} 3.500000000e-01"
+    assert lines[3] == "+ {tramp+tsettle+tfull} 6.900000000e-01"
+    assert lines[4] == "+ )"
+    assert lines[5].startswith("v_b B 0 pwl(0 0 {tramp} {vdd*s_b}")
+
+
+def test_replay_of_one_sample_or_of_an_undriven_pin_fails():
+    with pytest.raises(characterize.CharError, match="two samples"):
+        _Replay().replay_deck("A", np.array([1e-12]), np.array([0.0]))
+    with pytest.raises(characterize.CharError, match="no single source on C"):
+        _Replay().replay_deck("C", np.array([1e-12, 2e-12]), np.array([0.0, 0.7]))
