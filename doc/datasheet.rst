@@ -246,14 +246,14 @@ output delay thresholds and the lower and upper slew thresholds, for rise and fo
 precedence is the one that the PDVerse STA Mentor Guide gives on trip points, slew and the
 extrapolation chain (section Technical Explanation).
 
-====  ==========================================  =======================
-Rank  Source                                      Printed as
-====  ==========================================  =======================
-1     pin group of the cell in its library        ``pin``
-2     library group of the cell's library         ``library``
-3     first library on the link path that sets it ``link:NAME``
-4     20/80 for slew, 50 for delay                ``default``
-====  ==========================================  =======================
+====  ============================================  =======================
+Rank  Source                                        Printed as
+====  ============================================  =======================
+1     pin group of the cell in its library          ``pin``
+2     library group of the cell's library           ``library``
+3     first library on the link path that sets it   ``link:NAME``
+4     20/80 for slew, 50 for delay                  ``default``
+====  ============================================  =======================
 
 A cell belongs to the first library on the link path that holds it, as linking binds it. A slew
 pair is invalid when a value lies outside 0 to 100 exclusive or the lower is not below the upper
@@ -359,7 +359,7 @@ finishes first, and build/paths/run.json records the command, commit, start, wal
 workers of the run.
 
 ``make paths`` writes build/paths/CHAIN/CHAIN.v and CHAIN.spef. Every net carries its lumped load
-as *CAP at the driver and a 1 mOhm *RES from the driver to each load pin and port, because OpenSTA
+as \*CAP at the driver and a 1 mOhm \*RES from the driver to each load pin and port, because OpenSTA
 reads a C-only net as a total that already holds the receivers' pins and drops the port load (design
 review DR-9). The other output of an FAx1 stage carries the path output's total load, net and
 receiver pin. sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
@@ -434,6 +434,12 @@ chain's runs with the copy and out-of-range stages are printed with their error 
 trip-point chain's cost of OpenSTA's trip points is printed per stage and over the path.
 ``wiretrip report-paths`` writes reports/paths.md from a build.
 
+The samples of every probed pin over its transition window are written to
+build/paths/CHAIN/waves_EDGE.txt (seconds and volts, never committed), so that the audit can replay
+a stage's input without simulating the chain again (DR-39). A pin's window runs from its last
+sample within 1 % of vdd of its starting rail before it first leaves that rail, to the first sample
+from which it stays within 1 % of its final rail to the end of the run.
+
 
 14. Extrapolation audit
 =======================
@@ -494,7 +500,69 @@ nine-corner audit runs outside CI on the build of ``make lib CORNERS=all``, and
 ``wiretrip report-audit --command "..."`` writes reports/audit.md from it.
 
 
-15. Summary report
+15. Where a stage's error comes from
+====================================
+
+A stage's error is report_dcalc's figure less the chain's SPICE figure. The audit prices what makes
+it up on every simulated stage of the sensitised runs and of the trip-point chain's
+sensitised_copy run, on both edges, in range or not. Each stage is simulated alone three times with
+the characteriser's deck, options line, maximum step, power-up start and side ties, and every output
+of the cell (both for FAx1) is loaded with the load that report_dcalc indexed for that stage and
+edge, the net's capacitor plus the receivers' pin capacitance (DR-38):
+
+===  ============================================================================================
+Run  Input
+===  ============================================================================================
+A    a ramp at the slew that report_dcalc indexed
+B    a ramp at the slew that the chain's SPICE run measured at the stage's input pin, at that
+     pin's resolved slew thresholds
+C    the chain's own input waveform at that pin, replayed from build/paths/CHAIN/waves_EDGE.txt
+     as a piecewise-linear source
+===  ============================================================================================
+
+A and B are points of the characteriser (``wiretrip point`` simulates the same point afresh) and are
+cached with its points. C replaces the driven pin's source of the arc deck: the first sample is held
+from the end of the supply ramp to the edge and the samples follow from the edge on. The replay
+keeps the samples needed to stay within 0.05 % of vdd of every sample left out, and none closer than
+1 fs to the one before, so a ramp replays as its two corners and the time step is controlled as in
+a ramp run; its last point shares the other inputs' last breakpoint, because two breakpoints a
+rounding error apart stop ngspice with "Timestep too small". C is cached under a key that holds the
+hash of the saved samples and of the replay deck (DR-39). The three runs go to the audit's pool,
+one worker per cell and corner.
+
+The five terms are given for delay and for slew in build/audit/stages.csv, in ps and as a percent of
+the chain's SPICE figure, so that both add up to the stage's error (DR-40):
+
+==============  ===========================================================================
+Term            Difference
+==============  ===========================================================================
+lookup          report_dcalc less the project's lookup of the written table
+table           that lookup less A: interpolation inside the grid, extrapolation outside it
+handed_on       A less B: what a slew that went wrong upstream costs at this stage
+waveform        B less C: the input's shape against a ramp of the same slew
+receiver        C less the chain: the next stage's transistors and the wire against the
+                Liberty pin capacitance
+==============  ===========================================================================
+
+A stage whose five terms differ from its error (STA less SPICE) by more than 0.01 ps, a stage
+without its saved waveform, a waveform that never reaches a slew threshold and a direct run that
+fails are problems; the audit names each and fails, and a failed run leaves the stage's terms
+blank. Each stage also gets the shape figure of its input, the time between 30 % and 70 % of the
+swing over the time between the pin's slew thresholds, scaled so that a ramp gives 1, both taken
+from the last start crossing before the end crossing as the slew measurement takes them. A stage
+whose waveform term alone exceeds the stage bound, 5 % of the chain's figure or 2 ps, whichever is
+larger, on delay or on slew, is marked ``shape`` (DR-41), in range or not; the audit prints every
+marked stage by chain, run, edge and instance.
+
+A whole path is split the same way in build/audit/chains.csv: each delay term summed over its
+stages, in ps and over the path's SPICE delay, the largest term, the marked stages and the rest (the
+path's error less the terms, which the wires and the measurement from chain_in to chain_out hold).
+reports/audit.md gives the median and worst of each term by class of stage (in range with no stage
+out of range before it, in range after one, earliest, inherited and independent), by flavour and by
+corner, names every marked stage, and splits every path with a stage out of range.
+
+
+16. Summary report
 ==================
 
 ``make report`` (``wiretrip summary``) writes reports/summary.md and its PNG histograms in
@@ -526,6 +594,8 @@ Table against ngspice     delay and slew items of signoff's arcs check, (table_p
                           states counts as 0, one outside is compared with the nearer end
 Table against the kit     (own - kit) / kit over signoff's reference table at the reference
                           corners, by flavour
+Stage error terms         the audit's split stages; each of the five delay terms in percent of the
+                          chain's SPICE delay, by class of stage (section 15)
 ========================  =======================================================================
 
 Each histogram gives per group the count, the median and the worst (the value of largest size, the

@@ -353,10 +353,10 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
      - Fix
      - Covered by
    * - DR-9
-     - A C-only SPEF gives OpenSTA and the deck different loads: OpenSTA takes the *CAP as the
+     - A C-only SPEF gives OpenSTA and the deck different loads: OpenSTA takes the \*CAP as the
        whole load, receivers included, and drops the port load.
      - high
-     - Every net is written with its *CAP at the driver and a 1 mOhm *RES to each load pin and
+     - Every net is written with its \*CAP at the driver and a 1 mOhm \*RES to each load pin and
        port (wiretrip/chains.py).
      - tests/test_chains.py: u1 of xor_b0 indexed 2.457897 fF on its falling output, which is the
        1.5 fF net plus XOR2xp5 R's A fall_capacitance of 0.957897 fF (the test's own sum of the two),
@@ -516,7 +516,64 @@ reports/audit.md (commit d9cb9f8).
        5.98 ps, and u4 at 0.3 fF is independent. The nine-corner chain full_below is flagged below
        its load index at every corner.
 
+   * - DR-38
+     - The direct runs of the stage-error split would load the stage with the net's capacitor alone,
+       so the table term would measure the missing pin capacitance and the receiver term would hand
+       it back with the opposite sign.
+     - high
+     - Every direct run loads every output of the cell (both for FAx1) with the load that
+       report_dcalc indexed for that stage and edge, the net's capacitor plus the receivers' pin
+       capacitance.
+     - tests/test_audit.py: the B run of load_origin u4 (OAI21xp5 R, falling path, 3.06 fF indexed
+       for a 2.0 fF net) equals ``wiretrip point`` at the measured slew and that load within 0.1 ps,
+       in delay and in slew.
+   * - DR-39
+     - The replay needs the chain's waveforms, which lived only in memory during ``make paths``, and
+       a replay read from a file outside the cache key could be stale.
+     - high
+     - ``make paths`` writes every probed pin's samples over its transition window to
+       build/paths/CHAIN/waves_EDGE.txt, and the replay's cache key holds the hash of the samples
+       and of the replay deck.
+     - tests/test_audit.py: a stage whose input is missing from the samples, and a run without its
+       samples file, fail naming the stage and the file. tests/test_decompose.py reads written
+       samples back with the same hash and fails on garbled, short and unnamed ones.
+   * - DR-40
+     - Terms taken as percentages of different references do not add up to the stage's error, and
+       the table term starts from the project's lookup while the stage's figure is report_dcalc's.
+     - medium
+     - Every term is given in ps and as a percent of the chain's SPICE figure, and report_dcalc
+       against the lookup is a term of its own; a stage whose terms miss its error by more than
+       0.01 ps is a problem that fails the audit.
+     - tests/test_decompose.py: the closure just inside and just past 0.01 ps on both sides.
+       tests/test_audit.py: every stage of load_origin adds up, and the path's rest is below
+       0.05 ps. The CI audit splits 78 stages with no problem.
+   * - DR-41
+     - In-range stages err beyond the stage bound because of the input waveform they receive, and
+       the audit, which flags ranges only, names none of them.
+     - high
+     - The five-term split of every simulated stage, the shape figure of its input, and the
+       ``shape`` mark on a stage whose waveform term alone exceeds 5 % or 2 ps.
+     - The CI audit marks 16 of 78 split stages, among them over_xor fall u4 (INVx1 R, in range
+       after an out-of-range stage), whose +37.88 % holds a waveform term of +8.81 ps (+27.09 %)
+       with an input shape of 0.689, and trip rise u4 (in range, nothing out before it), whose
+       +14.08 % holds +13.20 %. tests/test_audit.py: the first stage of load_origin, driven by the
+       chain's ramp, has handed-on and waveform terms within 0.1 ps and a shape of 1; the replay of
+       u4 equals a plain ngspice deck driven by the same samples with the same power-up within
+       0.1 ps. tests/test_decompose.py: the shape of a ramp at 10/90 and 20/80, of an exponential
+       tail against its hand figure, the mark just past and just inside 5 % and 2 ps, and the
+       largest term of a path in both orders.
+
 One own case of the audit misses and stays listed (plan:case:audit_rerun_single_cell in
 signoff/pending): the re-run's driven stage of load_origin (NAND2xp5 L from a 320 ps ramp, falling
 path) measured 29.23 ps where ``wiretrip point`` at report_dcalc's lumped 2.04 fF gave 30.13 ps,
-0.90 ps beyond the case's 0.5 ps. The cause has not been run down.
+0.90 ps beyond the case's 0.5 ps. The same stage in the first run, split by the audit in
+tests/test_audit.py, has a receiver term of +0.89 ps: its replayed input into 2.04 fF is 0.89 ps
+slower than the chain, where OAI21xp5 R pin A1 is the receiver. The re-run itself is not split.
+
+A second own case misses and stays listed (plan:case:replay_dc_start): load_origin's u4 replay,
+started like every characterisation run after its 81 ps settle, gives 44.39 ps, while a plain
+ngspice deck driven by the same samples from a DC operating point gives 44.51 ps, 0.12 ps beyond
+the case's 0.1 ps. Started the way the replay is, the plain deck agrees within 0.1 ps, and its delay
+grows with the settling time (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of
+OAI21xp5 R is still settling at the edge. A, B and C share that start, and so do the characterised
+points; how far it moves them was not measured beyond this stage.

@@ -598,6 +598,38 @@ def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
     assert f"{float(row['written_delay_error_pct']):+.2f} %" in text
 
 
+def test_report_gives_the_split_of_stages_and_paths(simulated_audit, tmp_path):
+    build, stage_rows, chain_rows = simulated_audit
+    output = str(tmp_path / "audit.md")
+    report.audit(build, output, "pytest", commit="test", date="2026-12-24")
+    with open(output) as handle:
+        text = handle.read()
+    assert "## 7. Where stage errors come from" in text
+    rows = split_rows(stage_rows)
+    marked = [row for row in rows if row["mark"]]
+    assert f"{len(marked)} of {len(rows)} split stages are marked shape" in text
+    for row in marked:
+        assert (f"| load_origin | {CORNER} | sensitised | {row['path_edge']} | {row['instance']} {row['cell']} | "
+                in text)
+    entry = next(row for row in chain_rows if (row["chain"], row["mode"], row["path_edge"]) ==
+                 ("load_origin", "sensitised", "fall"))
+    assert (f"| load_origin | {CORNER} | sensitised | fall | {float(entry['diff_ps']):+.2f} | "
+            + " | ".join(f"{float(entry[f'{term}_path_pct']):+.2f} %" for term in decompose.TERMS)) in text
+
+
+def test_report_with_a_garbled_term_fails_naming_the_file(simulated_audit, tmp_path):
+    build, stage_rows, chain_rows = simulated_audit
+    (tmp_path / "audit").mkdir()
+    shutil.copy(os.path.join(build, "audit", "chains.csv"), tmp_path / "audit" / "chains.csv")
+    rows = [dict(row) for row in stage_rows]
+    garbled = next(row for row in rows if row["receiver_delay_ps"])
+    garbled["waveform_delay_pct"] = "n/a"
+    correlate.write_table(rows, audit.STAGE_COLUMNS, str(tmp_path / "audit" / "stages.csv"))
+    with pytest.raises(audit.AuditError, match=f"stages.csv: load_origin sensitised {garbled['instance']} "
+                                               f"waveform_delay_pct is not a number: 'n/a'"):
+        report.audit(str(tmp_path), str(tmp_path / "audit.md"), "pytest")
+
+
 def test_report_without_the_audit_fails_naming_the_file(tmp_path):
     with pytest.raises(report.ReportError, match="stages.csv: missing"):
         report.audit(str(tmp_path), str(tmp_path / "audit.md"), "pytest")

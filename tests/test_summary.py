@@ -8,7 +8,7 @@ import os
 
 import pytest
 
-from wiretrip import audit, correlate, summary
+from wiretrip import audit, correlate, decompose, summary
 
 
 # ---------------------------------------------------------------- counts and figures
@@ -103,6 +103,12 @@ def stage(chain, edge, number, cell, in_range, delay, slew):
             "slew_error_pct": slew, "delay_diff_ps": delay / 10, "slew_diff_ps": slew / 10}
 
 
+def split(*percents):
+    """The delay terms of a split stage in percent, in the order of decompose.TERMS."""
+    return {**{f"{term}_delay_pct": value for term, value in zip(decompose.TERMS, percents)},
+            "receiver_delay_ps": percents[-1] / 10}
+
+
 def path(chain, mark, edge, error):
     return {"chain": chain, "corner": "tt_0p70v_25c", "range": mark, "mode": "sensitised", "path_edge": edge,
             "timed": 1, "simulated": 1, "judged": int(mark == "in"), "sta_path_ps": 100.0 + error,
@@ -131,12 +137,14 @@ def made_up(tmp_path):
         stage("b", "fall", 2, "INVx1_ASAP7_75t_SL", 1, 5.0, 6.0)])
     outside = {"corner": "tt_0p70v_25c", "mode": "sensitised", "chain": "b", "indexed_slew": 20.0, "load": 30.0}
     write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, [
-        {**outside, "path_edge": "rise", "instance": "u1", "cell": "XOR2xp5_ASAP7_75t_L", "load_side": "above",
-         "label": "earliest", "delay_error_pct": 0.5, "slew_error_pct": 0.25},
-        {**outside, "path_edge": "rise", "instance": "u2", "cell": "INVx1_ASAP7_75t_SL", "slew_side": "above",
-         "label": "inherited", "indexed_slew": 400.0, "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0},
-        {**outside, "path_edge": "fall", "instance": "u1", "cell": "XOR2xp5_ASAP7_75t_L", "load_side": "above",
-         "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5}])
+        {**outside, **split(0.0, 0.1, 0.0, 0.2, 0.2), "path_edge": "rise", "stage": 1, "instance": "u1",
+         "cell": "XOR2xp5_ASAP7_75t_L", "load_side": "above", "label": "earliest", "delay_error_pct": 0.5,
+         "slew_error_pct": 0.25},
+        {**outside, **split(0.0, 4.0, 6.0, 3.5, 0.5), "path_edge": "rise", "stage": 2, "instance": "u2",
+         "cell": "INVx1_ASAP7_75t_SL", "slew_side": "above", "label": "inherited", "indexed_slew": 400.0,
+         "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0},
+        {**outside, "path_edge": "fall", "stage": 1, "instance": "u1", "cell": "XOR2xp5_ASAP7_75t_L",
+         "load_side": "above", "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5}])
     write_csv(str(build / "audit" / "chains.csv"), audit.CHAIN_COLUMNS, [
         {"chain": "b", "corner": "tt_0p70v_25c", "mode": "sensitised", "path_edge": "rise",
          "note": "re-run run again with the time after the edge x4"}])
@@ -187,7 +195,12 @@ def test_summary_counts_stages_runs_and_misses(made_up, tmp_path):
     assert "| b | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_SL | slew above | inherited |" in text
     assert "audit re-run of b sensitised rise: run again with the time after the edge x4 (run 3)" in text
     assert "No chain marked in range is beyond 10 %" in text
-    for name in ("stage_delay_flavour", "path_in_class", "outside_slew_axis", "arcs_flavour", "kit_flavour"):
+    # the split stages: b rise u1 earliest and u2 inherited
+    assert "| earliest | 1 | +0.20 | +0.20 | " in text
+    assert "| inherited | 1 | +3.50 | +3.50 | " in text
+    assert "0 of 2 split stages are marked shape" in text
+    for name in ("stage_delay_flavour", "path_in_class", "outside_slew_axis", "arcs_flavour", "kit_flavour",
+                 "term_waveform", "term_receiver"):
         assert (out / "figures" / f"{name}.png").stat().st_size > 1000
 
 

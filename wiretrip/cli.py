@@ -357,7 +357,7 @@ def cmd_report_paths(args):
 def cmd_report_audit(args):
     try:
         report.audit(args.build, args.output, args.command, args.commit)
-    except report.ReportError as error:
+    except (report.ReportError, audit.AuditError) as error:
         print(f"wiretrip report-audit: {error}", file=sys.stderr)
         return 1
     print(args.output)

@@ -73,3 +73,46 @@ def path_split(stage_splits, spice_path):
     sums = {name: sum(split[name] for split in stage_splits) for name in TERMS}
     return sums, percents(sums, spice_path)
 
+
+
+# ---------------------------------------------------------------- figures over stages
+def median(values):
+    if not values:
+        raise DecomposeError("median of no values")
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def largest(values):
+    """The value of the largest size; of two of equal size, the positive one."""
+    if not values:
+        raise DecomposeError("largest of no values")
+    return max(values, key=lambda value: (abs(value), value))
+
+
+CLASSES = ("in range, none out before", "in range after one out", "earliest", "inherited", "independent")
+
+
+def classes(rows):
+    """{(chain, mode, path_edge, stage): class} of the split stages of audit rows: in range with no
+    stage out of range before it in its run and edge, in range after one that is, or the audit's label
+    of an out-of-range stage."""
+    runs = {}
+    for row in rows:
+        runs.setdefault((row["chain"], row["mode"], row["path_edge"]), []).append(row)
+    found = {}
+    for key, run in runs.items():
+        seen_out = False
+        for row in sorted(run, key=lambda row: int(row["stage"])):
+            out = bool(row["slew_side"] or row["load_side"])
+            if out:
+                if row["label"] not in CLASSES[2:]:
+                    raise DecomposeError(f"{' '.join(key)} {row['instance']}: out of range with label "
+                                         f"{row['label']!r}")
+                kind = row["label"]
+            else:
+                kind = CLASSES[1] if seen_out else CLASSES[0]
+            seen_out = seen_out or out
+            found[key + (int(row["stage"]),)] = kind
+    return found

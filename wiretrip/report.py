@@ -13,6 +13,7 @@ import subprocess
 from . import audit as auditmod
 from . import checks
 from . import correlate
+from . import decompose
 from . import kit as kitmod
 from . import liberty
 
@@ -426,6 +427,91 @@ def paths(build_dir, output, command, commit=None, date=None):
 
 
 # ------------------------------------------------------------------ audit
+TERM_NAMES = {"lookup": "Lookup", "table": "Table", "handed_on": "Handed-on", "waveform": "Waveform",
+              "receiver": "Receiver"}
+
+
+def _spread(rows, key, path):
+    values = [auditmod.number(row, key, path) for row in rows]
+    return f"{decompose.median(values):+.2f} / {decompose.largest(values):+.2f}"
+
+
+def split_section(stages, runs, stage_path, chain_path, corners):
+    """Section 7 of reports/audit.md: the five terms of every split stage and path."""
+    split = [row for row in stages if row["receiver_delay_ps"]]
+    lines = ["", "## 7. Where stage errors come from", ""]
+    if not split:
+        return lines + ["No stage was split: the audit ran without its direct runs."]
+    try:
+        kinds = decompose.classes([row for row in stages if row["mode"] in auditmod.JUDGED])
+    except decompose.DecomposeError as error:
+        raise ReportError(f"{stage_path}: {error}") from None
+    for row in split:
+        row["class"] = kinds[(row["chain"], row["mode"], row["path_edge"], int(row["stage"]))]
+        row["flavour"] = kitmod.split_name(row["cell"])[1]
+    terms = " | ".join(TERM_NAMES[term] for term in decompose.TERMS)
+    lines += ["Every stage of the sensitised runs (and of the trip-point chain's copy run) was simulated alone "
+              "three times with the characteriser's deck, run control and side ties, every output loaded with "
+              "the load report_dcalc indexed: A with a ramp at the indexed slew, B with a ramp at the slew the "
+              "chain's SPICE run measured at the input pin, and C with the chain's own input waveform replayed "
+              "from its saved samples. The stage's error, report_dcalc less the chain's SPICE figure, splits into "
+              "lookup (report_dcalc less the project's lookup of the written table), table (lookup less A), "
+              "handed-on slew (A less B), waveform (B less C) and receiver (C less the chain, where the next "
+              "stage's transistors replace its Liberty pin capacitance). Each term is a percent of the chain's "
+              "SPICE figure, so the terms add up to the stage's error. A stage is marked shape where its "
+              "waveform term alone exceeds 5 % or 2 ps, whichever is larger. The shape figure is the 30 % to "
+              "70 % time of the input over the time between its slew thresholds, scaled so that a ramp gives 1.",
+              "", "The table below gives, per class of stage, the median and the worst (largest in size) of the "
+              "stage error and of each term, in percent of the chain's SPICE figure, as median / worst.", "",
+              f"| Class | Quantity | Stages | Error | {terms} |", "|---|---|---:|---|---|---|---|---|---|"]
+    for kind in decompose.CLASSES:
+        rows = [row for row in split if row["class"] == kind]
+        if not rows:
+            continue
+        for quantity in decompose.QUANTITIES:
+            lines.append(f"| {kind} | {quantity} | {len(rows)} | {_spread(rows, f'{quantity}_error_pct', stage_path)} "
+                         "| " + " | ".join(_spread(rows, f"{term}_{quantity}_pct", stage_path)
+                                           for term in decompose.TERMS) + " |")
+    for group, order in (("flavour", kitmod.FLAVOURS), ("corner", corners)):
+        lines += ["", f"The table below gives the delay terms by class and {group}, median / worst in percent.", "",
+                  f"| Class | {group.capitalize()} | Stages | Error | {terms} |",
+                  "|---|---|---:|---|---|---|---|---|---|"]
+        for kind in decompose.CLASSES:
+            for value in order:
+                rows = [row for row in split if row["class"] == kind and row[group] == value]
+                if not rows:
+                    continue
+                lines.append(f"| {kind} | {value} | {len(rows)} | {_spread(rows, 'delay_error_pct', stage_path)} | "
+                             + " | ".join(_spread(rows, f"{term}_delay_pct", stage_path) for term in decompose.TERMS)
+                             + " |")
+    marked = [row for row in split if row["mark"]]
+    lines += ["", f"{len(marked)} of {len(split)} split stages are marked shape. The table below names each, with "
+              "its input's shape figure and its waveform term.", "",
+              "| Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |",
+              "|---|---|---|---|---|---|---:|---|---|---|"]
+    for row in marked:
+        lines.append(f"| {row['chain']} | {row['corner']} | {row['mode']} | {row['path_edge']} | {row['instance']} "
+                     f"{row['cell']} | {row['class']} | {float(row['shape']):.3f} | "
+                     f"{float(row['waveform_delay_ps']):+.2f} ps ({float(row['waveform_delay_pct']):+.2f} %) | "
+                     f"{float(row['waveform_slew_ps']):+.2f} ps ({float(row['waveform_slew_pct']):+.2f} %) | "
+                     f"{_pct(row['delay_error_pct'])} |")
+    overrun = [row for row in runs if row["worst_term"] and row["outside"] not in ("", "0")]
+    lines += ["", "The table below splits the whole path of every run and edge with a stage out of range: each "
+              "delay term summed over the path's stages, in percent of the path's SPICE delay, beside the path's "
+              "error. The rest is the path's error less the terms, which the wires and the path's own "
+              "measurement from chain_in to chain_out hold.", "",
+              f"| Chain | Corner | Run | Edge | Path error (ps) | {terms} | Rest (ps) | Largest | Shape |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|"]
+    for row in overrun:
+        lines.append(f"| {row['chain']} | {row['corner']} | {row['mode']} | {row['path_edge']} | "
+                     f"{auditmod.number(row, 'diff_ps', chain_path):+.2f} | "
+                     + " | ".join(f"{auditmod.number(row, f'{term}_path_pct', chain_path):+.2f} %"
+                                  for term in decompose.TERMS)
+                     + f" | {auditmod.number(row, 'rest_path_ps', chain_path):+.3f} | "
+                     f"{TERM_NAMES[row['worst_term']]} | {row['shape'] or '-'} |")
+    return lines
+
+
 def audit(build_dir, output, command, commit=None, date=None):
     """reports/audit.md from build/audit/stages.csv and chains.csv."""
     stage_path = os.path.join(build_dir, "audit", "stages.csv")
@@ -589,12 +675,18 @@ def audit(build_dir, output, command, commit=None, date=None):
                          f"{auditmod.median_size(rows, f'kit_{quantity}_error_pct', stage_path):.2f} % | "
                          f"{written_closer} | {closer} |")
 
-    lines += ["", "## 7. Misses", ""]
+    lines += split_section(stages, runs, stage_path, chain_path, corners)
+
+    unsplit = [row for row in stages
+               if row["mode"] in auditmod.JUDGED and row["shape"] and not row["receiver_delay_ps"]]
+    lines += ["", "## 8. Misses", ""]
     if problems:
         lines += [f"- {row['chain']} {row['mode']} {row['path_edge']}: {row['note']}" for row in problems]
-    else:
-        lines.append("No assigned slew missed. Extrapolated and labelled stages are listed above with their "
-                     "error and are not gated.")
+    lines += [f"- {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']}: not split, "
+              f"a direct run failed (the audit printed it)" for row in unsplit]
+    if not problems and not unsplit:
+        lines.append("No assigned slew missed and every simulated stage of the sensitised runs was split. "
+                     "Extrapolated and labelled stages are listed above with their error and are not gated.")
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output

@@ -14,6 +14,7 @@ import numpy as np
 from . import audit as auditmod
 from . import checks
 from . import correlate
+from . import decompose
 from . import kit as kitmod
 from . import report
 
@@ -202,6 +203,25 @@ def outside_rows(build, simulated):
         row["axes"] = [f"{axis} {row[f'{axis}_side']}" for axis in ("slew", "load") if row[f"{axis}_side"]]
         rows.append(row)
     return rows, path
+
+
+def split_rows(build):
+    """Split stages of the audit with their class and their delay terms as numbers."""
+    path = os.path.join(build, "audit", "stages.csv")
+    rows = read_table(path, auditmod.STAGE_COLUMNS)
+    try:
+        kinds = decompose.classes([row for row in rows if row["mode"] in auditmod.JUDGED])
+    except decompose.DecomposeError as error:
+        raise SummaryError(f"{path}: {error}") from None
+    split = []
+    for row in rows:
+        if row["mode"] not in auditmod.JUDGED or not row["receiver_delay_ps"]:
+            continue
+        for term in decompose.TERMS:
+            row[f"{term}_delay_pct"] = figure(row, f"{term}_delay_pct", path)
+        row["class"] = kinds[(row["chain"], row["mode"], row["path_edge"], int(row["stage"]))]
+        split.append(row)
+    return split, path
 
 
 def arcs_items(signoff_reports):
@@ -502,6 +522,31 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
     else:
         lines += ["No simulated stage of a sensitised run lies outside its table.", ""]
 
+    # terms
+    section += 1
+    split, split_path = split_rows(build)
+    lines += [f"## {section}. Where stage errors come from", "",
+              f"The audit split the delay error of every simulated stage of the sensitised runs into five terms "
+              f"({cite('audit')}): lookup (report_dcalc against the project's lookup), table (the lookup against "
+              "a ramp at the indexed slew), handed-on slew (that ramp against a ramp at the slew measured in the "
+              "chain), waveform (that ramp against the chain's own input waveform replayed) and receiver (the "
+              "replay against the chain). Each is a percent of the chain's SPICE delay, so the five add up to the "
+              "stage's error. The stages are grouped by class: in range with none out of range before them, in "
+              "range after one that is, and the audit's labels of out-of-range stages.", ""]
+    if split:
+        histograms = []
+        for term in decompose.TERMS:
+            histograms.append((Histogram(f"term_{term}", f"{report.TERM_NAMES[term]} term of the stage delay by class",
+                                         "term (% of SPICE)", grouped(split, "class", decompose.CLASSES,
+                                                                      lambda row, t=term: row[f"{t}_delay_pct"])),
+                               "Class"))
+        lines += _histogram_lines(histograms, figures, output)
+        marked = sum(1 for row in split if row["mark"])
+        lines += [f"{marked} of {len(split)} split stages are marked shape (waveform term beyond 5 % or 2 ps); "
+                  f"reports/audit.md names them.", ""]
+    else:
+        lines += [f"{split_path} holds no split stage.", ""]
+
     # tables
     section += 1
     lines += [f"## {section}. Tables against ngspice and the kit", "",
@@ -601,6 +646,11 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
                 again.append(f"chain {row['chain']} {row['mode']} {row['path_edge']}: {part} ({cite('paths')})")
             elif "simulation failed" in part:
                 again.append(f"chain {row['chain']}: {part.strip()} ({cite('paths')})")
+    split_path = os.path.join(build, "audit", "stages.csv")
+    for row in read_table(split_path, auditmod.STAGE_COLUMNS):
+        if row["mode"] in auditmod.JUDGED and row["shape"] and not row["receiver_delay_ps"]:
+            again.append(f"audit split of {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}: a direct "
+                         f"run failed, so its terms are blank ({cite('audit')})")
     audit_path = os.path.join(build, "audit", "chains.csv")
     for row in read_table(audit_path, auditmod.CHAIN_COLUMNS):
         for part in row["note"].split("; "):

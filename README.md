@@ -44,11 +44,11 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
-| `make paths JOBS=N` | every chain of chains/chains.toml and chains/generated.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/ |
+| `make paths JOBS=N` | every chain of chains/chains.toml and chains/generated.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
 | `make generate-chains SEED=N` | chains/generated.toml drawn from the merged libraries of the nine corners and marked from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
-| `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, and each extrapolated stage against a direct run, into build/audit/ |
+| `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, each extrapolated stage against a direct run, and every simulated sensitised stage's error split into lookup, table, handed-on slew, waveform and receiver terms with the `shape` mark, into build/audit/ |
 | `python3 -m wiretrip --build DIR report-audit --command "..."` | reports/audit.md from the audit of a build |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
@@ -60,7 +60,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
-| `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference) |
+| `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference, `--run-control` to print its settling and stop times too) |
 | `python3 -m wiretrip thresholds --lib A.lib [--lib B.lib] [--cell X]` | one row per arc: resolved trip points with their source, OpenSTA's values, `*` where they differ |
 | `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
 
