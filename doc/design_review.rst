@@ -546,7 +546,9 @@ reports/audit.md (commit d9cb9f8).
        0.01 ps is a problem that fails the audit.
      - tests/test_decompose.py: the closure just inside and just past 0.01 ps on both sides.
        tests/test_audit.py: every stage of load_origin adds up, and the path's rest is below
-       0.05 ps. The CI audit splits 78 stages with no problem.
+       0.05 ps. The CI audit splits 78 stages and the nine-corner audit (at 24dac95) 3211, and no
+       stage's terms miss its error by more than 0.01 ps; one stage of the nine-corner build is
+       not split because its replay stops (plan:split on signoff/pending).
    * - DR-41
      - In-range stages err beyond the stage bound because of the input waveform they receive, and
        the audit, which flags ranges only, names none of them.
@@ -556,7 +558,9 @@ reports/audit.md (commit d9cb9f8).
      - The CI audit marks 16 of 78 split stages, among them over_xor fall u4 (INVx1 R, in range
        after an out-of-range stage), whose +37.88 % holds a waveform term of +8.81 ps (+27.09 %)
        with an input shape of 0.689, and trip rise u4 (in range, nothing out before it), whose
-       +14.08 % holds +13.20 %. tests/test_audit.py: the first stage of load_origin, driven by the
+       +14.08 % holds +13.20 %. The nine-corner audit marks 434 of 3211 split stages; among the 2524
+       stages in range with nothing out of range before them the waveform term reaches +15.51 % and
+       the receiver term, whose median is +2.39 %, +12.39 % (reports/audit.md). tests/test_audit.py: the first stage of load_origin, driven by the
        chain's ramp, has handed-on and waveform terms within 0.1 ps and a shape of 1; the replay of
        u4 equals a plain ngspice deck driven by the same samples with the same power-up within
        0.1 ps. tests/test_decompose.py: the shape of a ramp at 10/90 and 20/80, of an exponential
