@@ -306,13 +306,13 @@ class Histogram:
         shown = [row for row in self.rows if row[1]]
         columns = min(3, len(shown))
         lines = math.ceil(len(shown) / columns)
-        fig, axes = plt.subplots(lines, columns, figsize=(3.3 * columns, 2.3 * lines), squeeze=False,
+        fig, axes = plt.subplots(lines, columns, figsize=(3.3 * columns, 2.6 * lines), squeeze=False,
                                  sharex=True)
         widths = np.diff(self.edges)
         for axis, (label, count, middle, far, found) in zip(axes.flat, shown):
             axis.bar(self.edges[:-1], found[1:-1], width=widths, align="edge", color="#7a9cc6",
                      edgecolor="black", linewidth=0.5)
-            title = f"{label}: {count}, median {middle:+.2f}, worst {far:+.2f}"
+            title = f"{label}\n{count}, median {middle:+.2f}, worst {far:+.2f}"
             if found[0] or found[-1]:
                 title += f"\n{found[0]} below, {found[-1]} above the bins"
             axis.set_title(title, fontsize=8)
