@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make lib CORNERS=all BUILD=B JOBS=6 at 32b6a03 (characterisation code unchanged since), ended 13:32Z; then make paths BUILD=B (54 chain-corner pairs, ended 15:19Z) and python3 -m wiretrip --build B audit -j 6 (ended 15:23Z), where B is that build, on eight cores`, commit d9cb9f8, date 2026-12-23. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated.
+Command: `make paths BUILD=/work/full_build JOBS=6 (486 s) and make audit BUILD=/work/full_build JOBS=6 (1541 s wall, 3867 CPU s), both at 24dac95 on six workers, on the nine-corner build of make lib CORNERS=all at c8c86df`, commit 24dac95, date 2026-12-24. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated.
 
 The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
 
@@ -13,24 +13,24 @@ The table below counts stage rows (one per chain, run, edge and stage) outside t
 
 | Corner | Models | Runs | Slew above | Slew below | Load above | Load below | Stage rows |
 |---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | inside | sensitised | 10 | 1 | 8 | 4 | 114 |
-| tt_0p70v_25c | inside | tied | 12 | 1 | 8 | 4 | 114 |
-| ff_0p77v_0c | inside | sensitised | 2 | 2 | 4 | 4 | 48 |
-| ff_0p77v_0c | inside | tied | 3 | 2 | 4 | 4 | 48 |
-| ss_0p63v_100c | inside | sensitised | 5 | 0 | 4 | 4 | 48 |
-| ss_0p63v_100c | inside | tied | 6 | 0 | 4 | 4 | 48 |
-| tt_0p70v_125c | extrapolated | sensitised | 5 | 0 | 4 | 4 | 48 |
-| tt_0p70v_125c | extrapolated | tied | 6 | 0 | 4 | 4 | 48 |
-| ff_0p77v_125c | extrapolated | sensitised | 5 | 1 | 4 | 4 | 54 |
-| ff_0p77v_125c | extrapolated | tied | 5 | 1 | 4 | 4 | 54 |
-| ss_0p63v_125c | extrapolated | sensitised | 5 | 0 | 4 | 4 | 48 |
-| ss_0p63v_125c | extrapolated | tied | 6 | 0 | 4 | 4 | 48 |
-| tt_0p70v_m55c | extrapolated | sensitised | 3 | 2 | 4 | 4 | 48 |
-| tt_0p70v_m55c | extrapolated | tied | 4 | 2 | 4 | 4 | 48 |
-| ff_0p77v_m55c | extrapolated | sensitised | 2 | 2 | 4 | 4 | 48 |
-| ff_0p77v_m55c | extrapolated | tied | 2 | 2 | 4 | 4 | 48 |
-| ss_0p63v_m55c | extrapolated | sensitised | 5 | 1 | 4 | 4 | 54 |
-| ss_0p63v_m55c | extrapolated | tied | 6 | 1 | 4 | 4 | 54 |
+| tt_0p70v_25c | inside | sensitised | 23 | 1 | 24 | 4 | 438 |
+| tt_0p70v_25c | inside | tied | 26 | 1 | 24 | 4 | 438 |
+| ff_0p77v_0c | inside | sensitised | 4 | 2 | 20 | 4 | 338 |
+| ff_0p77v_0c | inside | tied | 5 | 2 | 20 | 4 | 338 |
+| ss_0p63v_100c | inside | sensitised | 19 | 0 | 14 | 4 | 370 |
+| ss_0p63v_100c | inside | tied | 20 | 0 | 14 | 4 | 370 |
+| tt_0p70v_125c | extrapolated | sensitised | 16 | 0 | 18 | 4 | 356 |
+| tt_0p70v_125c | extrapolated | tied | 18 | 0 | 18 | 4 | 356 |
+| ff_0p77v_125c | extrapolated | sensitised | 10 | 1 | 20 | 4 | 342 |
+| ff_0p77v_125c | extrapolated | tied | 11 | 1 | 20 | 4 | 342 |
+| ss_0p63v_125c | extrapolated | sensitised | 18 | 0 | 10 | 4 | 332 |
+| ss_0p63v_125c | extrapolated | tied | 19 | 0 | 10 | 4 | 332 |
+| tt_0p70v_m55c | extrapolated | sensitised | 8 | 2 | 20 | 4 | 366 |
+| tt_0p70v_m55c | extrapolated | tied | 10 | 2 | 20 | 4 | 366 |
+| ff_0p77v_m55c | extrapolated | sensitised | 2 | 2 | 20 | 4 | 350 |
+| ff_0p77v_m55c | extrapolated | tied | 3 | 2 | 20 | 4 | 350 |
+| ss_0p63v_m55c | extrapolated | sensitised | 16 | 1 | 14 | 4 | 366 |
+| ss_0p63v_m55c | extrapolated | tied | 19 | 1 | 14 | 4 | 366 |
 
 ## 3. Earliest stages and their re-runs
 
@@ -158,8 +158,278 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.43051, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.22 % |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.430389, index 0.72 to 46.08) | u2/A 8.05 | - | - | u4 | - | u4 | +4.87 % |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.43051, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.22 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9952, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.77 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9955, index 0.36 to 23.04) | u2/A 292.40 | - | u2 | - | - | - | +2.59 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9952, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.77 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9955, index 0.36 to 23.04) | u2/A 292.40 | - | u2 | - | - | - | +2.59 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9579, index 0.36 to 23.04) | u3/A 295.02 | - | u3 | - | - | - | +0.75 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +0.90 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9579, index 0.36 to 23.04) | u3/A 295.02 | - | u3 | - | - | u4 u5 | +16.03 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u4 u5 | +11.87 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | - | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 u7 u8 | - |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +3.93 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (30.8281, index 0.36 to 23.04) | u3/B 247.72 | - | u3 | - | - | - | +3.44 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | u2 u4 | +4.10 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (30.8281, index 0.36 to 23.04) | u3/B 247.72 | - | u3 | - | - | u2 u4 | +3.82 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1257, index 0.36 to 23.04) | u2/A 127.09 | - | - | - | - | - | +3.30 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1092, index 0.36 to 23.04) | u2/A 292.06 | - | u2 | - | - | - | +5.30 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1257, index 0.36 to 23.04) | u2/A 127.09 | - | - | - | - | u2 u3 u4 u5 | +8.08 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1092, index 0.36 to 23.04) | u2/A 292.06 | - | u2 | - | - | u4 u5 | +5.44 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5188, index 0.36 to 23.04) | u5/B 220.98 | - | u5 | - | - | - | +5.29 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5171, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | - | +12.68 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5188, index 0.36 to 23.04) | u5/B 220.98 | - | u5 | - | - | u2 u3 u4 u6 u7 | +6.06 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5171, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | u2 u3 u7 | +13.11 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.0344, index 0.36 to 23.04) | u2/A 163.48 | - | - | - | - | - | +8.76 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.0359, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +16.47 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.0344, index 0.36 to 23.04) | u2/A 163.48 | - | u2 | - | - | u2 u3 u4 u5 | +18.14 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.0359, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 | +19.41 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8998, index 0.36 to 23.04) | u3/A 292.40 | - | u3 | - | - | - | -0.70 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.46 | - | u3 | - | - | - | -0.62 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8998, index 0.36 to 23.04) | u3/A 292.40 | - | u3 | - | - | u2 u3 | -0.70 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.46 | - | u3 | - | - | u3 | -0.62 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.3803, index 0.36 to 23.04) | u4/A1 269.08 | - | u4 | - | - | - | -0.39 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.3802, index 0.36 to 23.04) | u4/A1 117.47 | - | - | - | - | - | -0.25 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.3803, index 0.36 to 23.04) | u4/A1 269.08 | - | u4 | - | - | u2 u3 | -0.39 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.3802, index 0.36 to 23.04) | u4/A1 117.47 | - | - | - | - | u2 u3 u4 | -0.29 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.879, index 0.36 to 23.04) | u3/A 268.08 | - | - | - | - | - | +4.78 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8788, index 0.36 to 23.04) | u3/A 212.13 | - | - | - | - | - | -0.70 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.879, index 0.36 to 23.04) | u3/A 268.08 | - | - | - | - | u4 u5 | +9.48 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8788, index 0.36 to 23.04) | u3/A 212.13 | - | - | - | - | u5 | +0.15 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (26.3384, index 0.36 to 23.04) | u2/B1 234.20 | - | - | - | - | - | +2.02 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (26.3375, index 0.36 to 23.04) | u2/B1 186.62 | - | - | - | - | - | +1.86 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (26.3384, index 0.36 to 23.04) | u2/B1 234.20 | - | - | - | - | u3 u4 u5 u6 | +4.03 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (26.3375, index 0.36 to 23.04) | u2/B1 186.62 | - | - | - | - | u3 u4 u5 u6 | +3.05 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1687, index 0.36 to 23.04) | u3/A 233.69 | - | u3 | - | - | - | -2.80 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1644, index 0.36 to 23.04) | u3/A 105.43 | - | - | - | - | - | -1.03 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1687, index 0.36 to 23.04) | u3/A 233.69 | - | u3 | - | - | - | -2.80 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1644, index 0.36 to 23.04) | u3/A 105.43 | - | - | - | - | u3 | -1.03 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3386, index 0.36 to 23.04) | u6/A 98.68 | - | - | - | - | - | +0.60 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3408, index 0.36 to 23.04) | u6/A 212.01 | - | - | - | - | - | +0.42 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | tied | fall | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3386, index 0.36 to 23.04) | u6/A 98.81 | - | - | - | - | u3 u5 u6 u7 | +0.59 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | tied | rise | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3408, index 0.36 to 23.04) | u6/A 212.01 | - | - | - | - | u5 u6 | +0.42 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2419, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | - | +4.63 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2279, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | - | +9.14 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2419, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | u8 | +7.26 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2279, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | u4 u5 u6 | +11.25 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9374, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.85 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.59 | - | - | - | - | - | -1.51 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9374, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.85 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.59 | - | - | - | - | u7 | -1.51 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5715, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | - | -0.56 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5724, index 0.36 to 23.04) | u4/A1 161.31 | - | - | - | - | - | -0.89 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5715, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | u4 | -0.56 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5724, index 0.36 to 23.04) | u4/A1 161.31 | - | - | - | - | u4 | -0.90 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0901, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0882, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.61 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0901, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u2 u3 | -0.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0882, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u3 u4 u5 u6 u7 | -0.61 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (543.066, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.62 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (368.48, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.81 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (545.399, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u2 u3 | -0.62 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (370.688, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u3 u4 | -0.81 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1885, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +2.73 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1996, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.34 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1885, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u2 u3 u4 u5 u6 | +7.45 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1996, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +6.33 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1039, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +5.23 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +6.25 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1039, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u5 | +7.50 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u3 u4 u5 | +7.32 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.303, index 0.36 to 23.04) | u3/A 312.88 | - | u3 | - | - | - | -0.81 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3037, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.303, index 0.36 to 23.04) | u3/A 312.88 | - | u3 | - | - | u2 | -0.81 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3037, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 | -1.41 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above (377.826, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.47 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | tied | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above (377.826, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u3 | -0.47 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (389.642, index 5 to 320) | u7/C 320.00 | - | - | - | - | - | -1.02 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | tied | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (391.843, index 5 to 320) | u7/C 320.00 | - | - | - | - | u2 u3 u5 u6 u7 | -1.02 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4209, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4026, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4209, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4026, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.7905, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.47 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7902, index 0.36 to 23.04) | u4/B 178.45 | - | - | - | - | - | -0.77 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.7905, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | u2 u3 | -0.47 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7902, index 0.36 to 23.04) | u4/B 178.45 | - | u4 | - | - | u2 u4 | -0.75 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.716, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +1.34 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | tied | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.862, index 5 to 320) | u3/A 320.00 | - | - | - | - | u5 u6 | +1.59 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6494, index 0.36 to 23.04) | u3/A 272.83 | - | u3 | - | - | - | +0.79 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6498, index 0.36 to 23.04) | u3/A 288.54 | - | u3 | - | - | - | +0.50 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6494, index 0.36 to 23.04) | u3/A 272.83 | - | u3 | - | - | u3 | +0.79 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6498, index 0.36 to 23.04) | u3/A 288.54 | - | u3 | - | - | u2 u3 u4 | +0.50 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7744, index 0.36 to 23.04) | u2/A2 152.94 | - | - | - | - | - | +3.88 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.49 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7744, index 0.36 to 23.04) | u2/A2 152.94 | - | - | - | - | u2 u3 | +3.88 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.49 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3979, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +12.52 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.396, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | - | +4.23 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3979, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +14.70 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.396, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | u3 | +4.24 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0673, index 0.36 to 23.04) | u4/CI 320.00 | yes | u4 | - | - | - | +1.24 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0719, index 0.36 to 23.04) | u4/CI 248.53 | - | - | - | - | - | +2.13 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0673, index 0.36 to 23.04) | u4/CI 320.00 | yes | u4 | - | - | u3 u4 u5 u6 | +6.21 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0719, index 0.36 to 23.04) | u4/CI 248.53 | - | - | - | - | u5 u6 | +13.43 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.5996, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +1.79 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.6006, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +0.86 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.5996, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u6 | +3.02 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.6006, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u5 u6 | +1.55 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5796, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.5806, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5796, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.5806, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | load above (31.8233, index 0.36 to 23.04) | u5/A 242.80 | - | u5 | - | - | - | -0.22 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | load above (31.8267, index 0.36 to 23.04) | u5/A 315.51 | - | u5 | - | - | - | -0.13 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | tied | fall | u4 AOI22xp5_ASAP7_75t_R | load above (31.8233, index 0.36 to 23.04) | u5/A 242.80 | - | u5 | - | - | u2 u5 | -0.22 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | tied | rise | u4 AOI22xp5_ASAP7_75t_R | load above (31.8267, index 0.36 to 23.04) | u5/A 315.51 | - | u5 | - | - | u2 u3 u4 | -0.13 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 315.03 | - | u5 | - | - | - | +1.34 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 132.84 | - | - | - | - | - | +3.35 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | tied | fall | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 315.05 | - | u5 | - | - | u3 u4 u6 | +1.93 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | tied | rise | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 132.85 | - | - | - | - | u3 u4 u5 u6 | +3.84 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (23.9661, index 0.36 to 23.04) | u2/A1 274.97 | - | - | - | - | - | +5.90 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (23.9647, index 0.36 to 23.04) | u2/A1 212.02 | - | - | - | - | - | +4.96 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (23.9661, index 0.36 to 23.04) | u2/A1 274.97 | - | - | - | - | u2 u3 u4 u5 u6 u7 | +8.71 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (23.9647, index 0.36 to 23.04) | u2/A1 212.02 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | +7.78 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8068, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | - | +17.50 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_L | load above (30.8066, index 0.36 to 23.04) | u4/A 214.09 | - | - | - | - | - | +8.82 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8068, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | u3 | +17.50 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | tied | rise | u3 AOI22xp5_ASAP7_75t_L | load above (30.8066, index 0.36 to 23.04) | u4/A 214.12 | - | - | - | - | u2 u3 u4 | +8.82 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9783, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.84 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9768, index 0.36 to 23.04) | u4/A 199.09 | - | - | - | - | - | -0.96 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9783, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.84 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9768, index 0.36 to 23.04) | u4/A 199.12 | - | - | - | - | u2 u3 | -0.96 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | - | +4.37 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | - | +8.21 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | u4 u5 u6 u7 u8 | +5.24 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | u4 u5 u6 u7 | +9.07 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.6883, index 0.36 to 23.04) | u4/A 315.03 | - | u4 | - | - | - | +1.78 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6868, index 0.36 to 23.04) | u4/A 132.74 | - | - | - | - | - | +2.84 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.6883, index 0.36 to 23.04) | u4/A 315.03 | - | u4 | - | - | u2 u3 u5 u6 u7 u8 | +15.86 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6868, index 0.36 to 23.04) | u4/A 132.74 | - | u4 | - | - | u2 u4 u5 u6 u7 u8 | +27.94 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 198.93 | - | - | - | - | - | +8.19 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 248.30 | - | - | - | - | - | +8.27 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 198.93 | - | - | - | - | u5 u6 | +9.54 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 248.30 | - | - | - | - | u4 u5 u6 | +8.93 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | u2 FAx1_ASAP7_75t_R | slew above (557.237, index 5 to 320) | u2/B 320.00 | - | - | - | - | - | +0.84 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | u2 FAx1_ASAP7_75t_R | slew above (376.777, index 5 to 320) | u2/B 320.00 | - | - | - | - | - | +0.78 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | tied | fall | u2 FAx1_ASAP7_75t_R | slew above (557.237, index 5 to 320) | u2/B 320.00 | - | - | - | - | u3 | +4.19 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | tied | rise | u2 FAx1_ASAP7_75t_R | slew above (376.777, index 5 to 320) | u2/B 320.00 | - | - | - | - | u3 | +2.96 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (512.923, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +4.61 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.083, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.04 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (512.923, index 5 to 320) | u2/C 320.00 | - | - | - | - | u3 u4 | +5.16 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.083, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.04 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.425, index 5 to 320) | u2/A1 320.00 | - | - | - | - | - | +1.96 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.425, index 5 to 320) | u2/A1 320.00 | - | - | - | - | u3 u4 | +2.24 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | slew above (429.223, index 5 to 320) | u7/A 320.00 | - | - | - | - | - | -0.13 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | tied | rise | u7 INVx1_ASAP7_75t_L | slew above (431.613, index 5 to 320) | u7/A 320.00 | - | - | - | - | u2 u3 u4 u5 u6 u7 | -0.13 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above (387.647, index 5 to 320) | u2/A1 320.00 | - | - | - | - | - | +5.85 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above (387.664, index 5 to 320) | u2/A1 320.00 | - | - | - | - | u3 | +6.20 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1153, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +8.03 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1155, index 0.36 to 23.04) | u2/A 320.00 | - | u2 | - | - | - | +4.53 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1153, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 | +8.24 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1155, index 0.36 to 23.04) | u2/A 320.00 | - | u2 | - | - | u2 | +4.53 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0483, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.70 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.058, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.96 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0483, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 | +5.09 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.058, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u4 | +5.56 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2489, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +3.51 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2481, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +2.64 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2489, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +10.35 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2481, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +8.01 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5385, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +4.94 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.5505, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | - | +3.00 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5385, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u6 u7 | +5.10 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.5505, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | u3 u4 u5 | +3.97 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9257, index 0.36 to 23.04) | u2/A 265.71 | - | u2 | - | - | - | +2.80 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9325, index 0.36 to 23.04) | u2/A 264.83 | - | u2 | - | - | - | +2.33 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9257, index 0.36 to 23.04) | u2/A 265.71 | - | u2 | - | - | u2 u3 | +2.80 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9325, index 0.36 to 23.04) | u2/A 264.83 | - | u2 | - | - | u3 | +2.44 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4181, index 0.36 to 23.04) | u2/A1 288.84 | - | - | - | - | - | +7.07 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4165, index 0.36 to 23.04) | u2/A1 224.02 | - | - | - | - | - | +4.30 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4181, index 0.36 to 23.04) | u2/A1 288.84 | - | - | - | - | - | +7.07 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4165, index 0.36 to 23.04) | u2/A1 224.02 | - | - | - | - | - | +4.30 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.1556, index 0.36 to 23.04) | u3/B 289.89 | - | - | - | - | - | +5.93 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.1637, index 0.36 to 23.04) | u3/B 224.69 | - | - | - | - | - | +3.28 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.1556, index 0.36 to 23.04) | u3/B 289.93 | - | - | - | - | u2 | +5.93 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.1637, index 0.36 to 23.04) | u3/B 225.01 | - | - | - | - | u2 u4 u5 | +4.68 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0089, index 0.36 to 23.04) | u4/B 116.80 | - | - | - | - | - | +6.08 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0098, index 0.36 to 23.04) | u4/B 253.46 | - | u4 | - | - | - | +6.90 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0089, index 0.36 to 23.04) | u4/B 116.80 | - | - | - | - | u2 u4 u5 u6 | +9.85 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0098, index 0.36 to 23.04) | u4/B 253.46 | - | u4 | - | - | u3 u5 u6 | +7.89 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0131, index 0.36 to 23.04) | u4/A1 116.83 | - | - | - | - | - | +6.00 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0136, index 0.36 to 23.04) | u4/A1 254.75 | - | u4 | - | - | - | +11.51 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0131, index 0.36 to 23.04) | u4/A1 116.84 | - | - | - | - | u2 u3 u4 u5 u6 u7 | +6.45 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0136, index 0.36 to 23.04) | u4/A1 254.75 | - | u4 | - | - | u2 u6 u7 | +13.61 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.38 | - | - | - | - | - | -0.79 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.75 | - | - | - | - | - | -0.83 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.38 | - | - | - | - | u6 | -0.79 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.75 | - | u7 | - | - | u6 u7 u8 | -0.84 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1929, index 0.36 to 23.04) | u4/A 202.68 | - | - | - | - | - | +0.35 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1963, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | - | +1.05 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1929, index 0.36 to 23.04) | u4/A 203.12 | - | - | - | - | u3 u4 u5 | +24.87 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1963, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | u3 u4 u5 | +7.87 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.04, index 0.36 to 23.04) | u4/A 194.50 | - | - | - | - | - | -0.49 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.0427, index 0.36 to 23.04) | u4/A 183.13 | - | - | - | - | - | -0.24 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.04, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | u3 | -0.50 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.0427, index 0.36 to 23.04) | u4/A 183.40 | - | u4 | - | - | u3 u4 u5 | -0.24 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (28.0774, index 0.36 to 23.04) | u2/A 188.27 | - | - | - | - | - | +3.77 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (28.071, index 0.36 to 23.04) | u2/A 196.70 | - | - | - | - | - | +5.28 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (28.0774, index 0.36 to 23.04) | u2/A 188.27 | - | - | - | - | u2 u3 u4 u5 | +5.65 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (28.071, index 0.36 to 23.04) | u2/A 196.70 | - | - | - | - | u3 u4 u5 | +9.53 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4273, index 0.36 to 23.04) | u2/B 213.07 | - | - | - | - | - | +5.75 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.4348, index 0.36 to 23.04) | u2/B 174.53 | - | - | - | - | - | +3.61 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4273, index 0.36 to 23.04) | u2/B 213.07 | - | - | - | - | - | +5.75 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.4348, index 0.36 to 23.04) | u2/B 174.53 | - | - | - | - | u2 u3 u4 u6 | +4.21 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 99.21 | - | - | - | - | - | -0.82 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5467, index 0.36 to 23.04) | u4/A2 213.66 | - | - | - | - | - | -0.72 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 99.21 | - | - | - | - | u4 | -0.82 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5467, index 0.36 to 23.04) | u4/A2 213.66 | - | - | - | - | - | -0.72 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9271, index 0.36 to 23.04) | u4/C 196.11 | - | - | - | - | - | +11.93 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9316, index 0.36 to 23.04) | u4/C 162.77 | - | - | - | - | - | +7.86 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9271, index 0.36 to 23.04) | u4/C 196.11 | - | - | - | - | u2 u3 | +11.93 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9316, index 0.36 to 23.04) | u4/C 162.77 | - | - | - | - | u2 u3 u5 u6 | +8.30 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4038, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | - | +9.98 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4034, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.80 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4038, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | u2 u3 | +9.98 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4034, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.80 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.3847, index 0.36 to 23.04) | u2/C 99.34 | - | - | - | - | - | +4.87 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3751, index 0.36 to 23.04) | u2/C 214.83 | - | - | - | - | - | +8.85 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.3847, index 0.36 to 23.04) | u2/C 99.34 | - | - | - | - | u2 u3 u4 | +5.19 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3751, index 0.36 to 23.04) | u2/C 214.83 | - | - | - | - | - | +8.85 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0848, index 0.36 to 23.04) | u2/A 244.76 | - | - | - | - | - | +21.32 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0841, index 0.36 to 23.04) | u2/A 195.53 | - | - | - | - | - | +4.92 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0848, index 0.36 to 23.04) | u2/A 244.76 | - | - | - | - | - | +21.32 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0841, index 0.36 to 23.04) | u2/A 195.53 | - | - | - | - | - | +4.92 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | slew above (376.934, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | +5.41 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | tied | fall | u5 NAND2xp5_ASAP7_75t_R | slew above (376.934, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | +5.41 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +2.94 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.1405, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +3.11 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u5 | +3.02 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.1405, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u3 | +3.11 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_L | slew above (368.538, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | -1.24 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | tied | rise | u5 FAx1_ASAP7_75t_L | slew above (369.991, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | -1.24 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.522, index 0.36 to 23.04) | u3/A 171.63 | - | - | - | - | - | -0.85 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.5122, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.522, index 0.36 to 23.04) | u3/A 171.63 | - | u3 | - | - | u3 | -0.85 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.5122, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.32 | - | u7 | - | - | - | -0.38 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2742, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | - | -1.98 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.32 | - | u7 | - | - | - | -0.38 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2742, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | u2 | -1.98 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | slew above (326.848, index 5 to 320) | u5/CI 320.00 | - | - | - | - | - | +4.62 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | tied | rise | u5 FAx1_ASAP7_75t_SL | slew above (328.267, index 5 to 320) | u5/CI 320.00 | - | - | - | - | u3 u4 | +4.62 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5704, index 0.36 to 23.04) | u6/A 320.00 | yes | u6 | - | - | - | +3.86 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5705, index 0.36 to 23.04) | u6/A 261.43 | - | u6 | - | - | - | +2.80 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | tied | fall | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5704, index 0.36 to 23.04) | u6/A 320.00 | yes | u6 | - | - | u3 u4 u5 | +3.86 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | tied | rise | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5705, index 0.36 to 23.04) | u6/A 261.43 | - | u6 | - | - | u3 u5 | +2.80 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.374, index 0.36 to 23.04) | u2/A 150.06 | - | - | - | - | - | +2.77 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3744, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.56 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.374, index 0.36 to 23.04) | u2/A 150.06 | - | u2 | - | - | u2 u3 | +2.77 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3744, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.56 % |
 
-Labels over all runs and edges: 60 inherited, 82 independent, 0 newly out of range in a re-run.
+Labels over all runs and edges: 185 inherited, 82 independent, 0 newly out of range in a re-run.
 
 ## 4. Assigned slews
 
@@ -167,17 +437,17 @@ Each assigned slew was checked twice: report_dcalc must index it at its pin, and
 
 | Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | Simulated |
 |---|---|---|---|---|
-| tt_0p70v_25c | 24 | -0.000014 | -0.000004 | 24 of 24 |
-| ff_0p77v_0c | 12 | -0.000006 | -0.000002 | 12 of 12 |
-| ss_0p63v_100c | 12 | +0.000000 | +0.000004 | 12 of 12 |
-| tt_0p70v_125c | 12 | +0.000008 | +0.000005 | 12 of 12 |
-| ff_0p77v_125c | 12 | -0.000018 | +0.000003 | 12 of 12 |
-| ss_0p63v_125c | 12 | +0.000005 | -0.000008 | 12 of 12 |
-| tt_0p70v_m55c | 12 | -0.000018 | -0.000001 | 12 of 12 |
-| ff_0p77v_m55c | 12 | +0.000004 | +0.000001 | 12 of 12 |
-| ss_0p63v_m55c | 12 | +0.000002 | +0.000007 | 12 of 12 |
+| tt_0p70v_25c | 56 | +0.000016 | +0.000004 | 52 of 56 |
+| ff_0p77v_0c | 44 | +0.000012 | -0.000004 | 44 of 44 |
+| ss_0p63v_100c | 40 | +0.000010 | +0.000004 | 40 of 40 |
+| tt_0p70v_125c | 42 | -0.000014 | -0.000006 | 42 of 42 |
+| ff_0p77v_125c | 44 | +0.000020 | -0.000006 | 44 of 44 |
+| ss_0p63v_125c | 38 | +0.000005 | -0.000008 | 38 of 38 |
+| tt_0p70v_m55c | 44 | -0.000018 | +0.000006 | 44 of 44 |
+| ff_0p77v_m55c | 44 | +0.000011 | +0.000008 | 44 of 44 |
+| ss_0p63v_m55c | 38 | +0.000004 | +0.000007 | 38 of 38 |
 
-120 re-runs, 0 assigned slews missed.
+390 re-runs, 0 assigned slews missed.
 
 ## 5. Stage errors before and after the re-run
 
@@ -312,6 +582,200 @@ The table below gives every labelled stage of the sensitised runs with its delay
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.431 | +6.89 % | - | +11.16 % | - |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.90 | 1.555 | +5.28 % | +6.94 % | +4.58 % | +5.94 % |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 35.81 | 0.300 | +5.44 % | +5.48 % | -14.77 % | -15.01 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.37 % | - | -0.05 % | - |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | inherited | 537.61 | 1.328 | +16.29 % | +2.56 % | +14.79 % | +0.78 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.32 % | - | -0.07 % | - |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | inherited | 391.65 | 1.328 | +12.33 % | +3.02 % | +7.13 % | -2.11 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 30.25 | 29.958 | -0.03 % | - | -0.13 % | - |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 381.43 | 1.087 | +7.48 % | +0.77 % | +5.59 % | +1.11 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 21.76 | 29.964 | -0.25 % | - | -0.05 % | - |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 521.51 | 1.089 | +11.69 % | +1.28 % | +4.73 % | +2.85 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | - | - | - | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | - | - | - | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | inherited | 366.51 | 2.240 | - | - | - | - |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 22.18 | 30.829 | -0.01 % | - | -0.21 % | - |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 444.62 | 1.986 | +8.89 % | +1.55 % | +11.40 % | -2.29 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.36 | 30.828 | -0.62 % | - | -0.31 % | - |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u3 OAI21xp5_ASAP7_75t_L | inherited | 329.44 | 1.990 | +10.22 % | +1.45 % | +8.81 % | -1.83 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 18.50 | 26.126 | -0.17 % | - | -0.40 % | - |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 18.50 | 26.109 | +0.19 % | - | -0.49 % | - |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u2 FAx1_ASAP7_75t_SL | inherited | 330.11 | 3.454 | +5.33 % | +0.49 % | +11.34 % | -0.66 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 15.74 | 34.519 | +0.18 % | - | -0.17 % | - |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 329.14 | 1.096 | +8.05 % | +0.48 % | +13.66 % | -2.28 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | earliest | 14.86 | 34.517 | +0.01 % | - | -0.11 % | - |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 435.03 | 1.096 | +10.24 % | +2.83 % | +17.82 % | -2.74 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_R | earliest | 71.00 | 26.034 | +0.03 % | - | +0.06 % | - |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_R | earliest | 71.00 | 26.036 | +0.06 % | - | +0.15 % | - |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_SL | inherited | 452.92 | 0.764 | -1.53 % | +11.68 % | +14.93 % | -3.68 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 31.05 | 25.900 | -0.55 % | - | -0.51 % | - |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 328.08 | 28.420 | +5.46 % | -0.70 % | +1.91 % | -0.03 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 24.95 | 25.901 | +0.04 % | - | -0.45 % | - |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 337.15 | 28.420 | +3.38 % | -0.62 % | +2.17 % | +0.35 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 17.91 | 29.380 | -0.03 % | - | -0.04 % | - |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u4 OAI21xp5_ASAP7_75t_R | inherited | 341.12 | 0.750 | +6.72 % | -0.39 % | +11.23 % | -0.23 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 18.71 | 29.380 | -0.09 % | - | -0.19 % | - |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 16.33 | 26.879 | +0.34 % | - | -0.09 % | - |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 18.07 | 26.879 | -0.45 % | - | -0.19 % | - |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 18.00 | 26.338 | +0.16 % | - | -0.07 % | - |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 18.00 | 26.338 | +0.29 % | - | -0.28 % | - |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 25.37 | 34.169 | +0.06 % | - | +0.15 % | - |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 343.97 | 0.430 | -8.37 % | -2.80 % | +21.45 % | -0.60 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 24.30 | 34.164 | +0.23 % | - | -0.09 % | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | fall | u5 XOR2xp5_ASAP7_75t_SL | earliest | 35.98 | 25.339 | +1.01 % | - | -0.51 % | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | rise | u5 XOR2xp5_ASAP7_75t_SL | earliest | 62.12 | 25.341 | +0.54 % | - | -0.12 % | - |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 26.09 | 32.242 | -0.73 % | - | -0.26 % | - |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 25.17 | 32.228 | -0.12 % | - | -0.36 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 10.49 | 30.937 | +0.10 % | - | -0.04 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 10.00 | 30.937 | +0.33 % | - | -0.21 % | - |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 11.33 | 25.572 | -0.03 % | - | -0.10 % | - |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 10.80 | 25.572 | -0.02 % | - | -0.10 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | earliest | 65.11 | 26.090 | -0.53 % | - | -0.21 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 755.30 | 0.520 | +20.32 % | -0.29 % | +18.48 % | -0.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | earliest | 94.14 | 26.088 | -3.35 % | - | -1.13 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 516.77 | 0.520 | +9.77 % | -0.61 % | +13.53 % | -0.10 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 543.07 | 1.060 | +12.39 % | -0.62 % | +11.28 % | -0.20 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 368.48 | 1.060 | +5.39 % | -0.81 % | +7.57 % | -0.31 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.188 | +0.10 % | - | +0.02 % | - |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | inherited | 544.37 | 2.325 | +14.27 % | +0.46 % | +11.96 % | -1.53 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.200 | -0.38 % | - | +0.18 % | - |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | inherited | 486.91 | 2.329 | +11.03 % | +1.16 % | +8.47 % | -1.00 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.27 | 29.104 | -0.82 % | - | -0.31 % | - |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | inherited | 454.82 | 1.179 | +12.64 % | +2.11 % | +12.68 % | +0.02 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.12 | 29.103 | -0.25 % | - | -0.13 % | - |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | inherited | 506.93 | 1.175 | +13.24 % | +2.28 % | +16.66 % | -0.72 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | earliest | 32.55 | 24.303 | -0.12 % | - | -0.27 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | inherited | 329.58 | 1.010 | +8.73 % | -0.81 % | +13.91 % | -0.19 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | earliest | 33.34 | 24.304 | +0.32 % | - | -0.12 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | inherited | 474.69 | 1.010 | -0.50 % | -1.41 % | +22.45 % | -0.30 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 377.83 | 1.270 | -2.44 % | -0.47 % | +20.63 % | -0.01 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 389.64 | 0.770 | +6.24 % | -1.02 % | +12.61 % | +1.89 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | earliest | 25.97 | 33.421 | +0.48 % | - | -0.20 % | - |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | inherited | 660.37 | 4.790 | +11.33 % | -0.55 % | +10.14 % | -0.03 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | earliest | 23.36 | 33.403 | +0.22 % | - | -0.15 % | - |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | inherited | 965.45 | 4.790 | +25.32 % | -0.67 % | +16.71 % | -0.04 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 39.42 | 29.791 | +0.42 % | - | -0.06 % | - |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 586.82 | 0.630 | +13.15 % | -0.47 % | +18.37 % | -0.33 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 33.37 | 29.790 | +0.30 % | - | -0.18 % | - |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | earliest | 434.72 | 15.797 | +8.50 % | -0.23 % | +2.50 % | -0.80 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.09 | 28.649 | +0.62 % | - | -0.33 % | - |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 337.91 | 9.844 | +7.27 % | -0.73 % | +4.56 % | -0.24 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 31.36 | 28.650 | +0.67 % | - | -0.37 % | - |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 357.17 | 9.845 | +5.18 % | -0.67 % | +5.67 % | -0.14 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.29 % | - | -0.35 % | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.27 % | - | -0.09 % | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 428.19 | 1.744 | +9.77 % | +3.73 % | +14.26 % | -2.80 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.398 | +0.32 % | - | -0.11 % | - |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 399.81 | 1.903 | -42.77 % | +9.26 % | +20.57 % | -3.00 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.396 | +0.44 % | - | -0.28 % | - |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 25.18 | 25.067 | -0.85 % | - | +0.16 % | - |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u4 FAx1_ASAP7_75t_SL | inherited | 364.66 | 2.344 | +0.27 % | -1.53 % | +1.48 % | -2.41 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 32.41 | 25.072 | -1.73 % | - | -0.04 % | - |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 40.23 | 29.600 | +0.69 % | - | -0.22 % | - |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | inherited | 416.97 | 17.398 | +8.32 % | -0.09 % | +4.70 % | +0.42 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 36.47 | 29.601 | +0.79 % | - | -0.15 % | - |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | inherited | 585.10 | 17.397 | +15.21 % | -0.05 % | +6.15 % | +0.51 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 26.17 | 26.580 | +0.15 % | - | -0.27 % | - |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | inherited | 375.28 | 8.780 | +6.99 % | -0.17 % | +4.36 % | +0.04 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 24.87 | 26.581 | +0.08 % | - | -0.23 % | - |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | inherited | 526.59 | 8.780 | +13.23 % | -0.19 % | +7.42 % | -0.20 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 33.02 | 31.823 | +0.49 % | - | -0.15 % | - |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u5 XOR2xp5_ASAP7_75t_R | inherited | 332.72 | 0.910 | +4.23 % | -0.22 % | +6.71 % | -0.21 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 26.06 | 31.827 | +0.27 % | - | -0.07 % | - |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u5 XOR2xp5_ASAP7_75t_R | inherited | 432.92 | 0.910 | +8.86 % | -0.13 % | +3.85 % | +0.37 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_R | earliest | 43.09 | 29.516 | +0.36 % | - | -0.07 % | - |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u5 OAI21xp5_ASAP7_75t_R | inherited | 401.55 | 2.310 | +4.58 % | -2.96 % | +9.94 % | -3.19 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | rise | u4 XOR2xp5_ASAP7_75t_R | earliest | 46.43 | 29.516 | +0.36 % | - | -0.32 % | - |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 16.50 | 23.966 | +0.06 % | - | -0.05 % | - |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 16.50 | 23.965 | +0.04 % | - | -0.07 % | - |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | earliest | 29.82 | 30.807 | -0.20 % | - | -0.17 % | - |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 365.12 | 1.261 | -30.34 % | +19.35 % | +16.58 % | -4.90 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | earliest | 27.08 | 30.807 | -0.26 % | - | -0.18 % | - |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 34.09 | 28.978 | -0.63 % | - | -0.20 % | - |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.54 | 28.977 | -0.99 % | - | -0.35 % | - |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | earliest | 22.61 | 26.557 | +0.27 % | - | -0.14 % | - |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 23.31 | 26.557 | +0.51 % | - | -0.25 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 27.44 | 32.688 | +0.12 % | - | -0.07 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 443.94 | 2.447 | +9.58 % | +0.67 % | +3.93 % | -2.11 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 24.55 | 32.687 | +0.16 % | - | -0.23 % | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 35.78 | 26.996 | -1.93 % | - | -0.75 % | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.77 | 26.996 | -0.48 % | - | -0.21 % | - |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | earliest | 557.24 | 4.007 | +6.12 % | -0.11 % | -1.71 % | -0.84 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | earliest | 376.78 | 4.006 | +0.55 % | -0.07 % | -3.40 % | -0.56 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 512.92 | 1.292 | +13.94 % | +2.38 % | +10.01 % | +0.01 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 348.08 | 1.292 | +9.90 % | +4.57 % | +1.40 % | -4.32 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 404.42 | 1.723 | +12.18 % | +4.83 % | +9.95 % | -2.38 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | earliest | 429.22 | 2.270 | +7.75 % | -0.13 % | +13.73 % | -0.06 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 387.65 | 2.739 | -1.28 % | -1.52 % | +14.95 % | -2.36 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.115 | +0.24 % | - | -0.10 % | - |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 506.98 | 2.049 | +11.79 % | +4.56 % | +17.47 % | -2.71 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.116 | +0.36 % | - | -0.26 % | - |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 348.06 | 2.051 | +10.95 % | +2.76 % | +6.78 % | -2.69 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.048 | -0.28 % | - | +0.14 % | - |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | inherited | 564.68 | 2.314 | +16.61 % | +2.04 % | +5.91 % | -1.08 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.058 | +0.10 % | - | +0.04 % | - |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | inherited | 388.79 | 2.316 | +9.11 % | +2.89 % | -0.45 % | -3.50 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.249 | -0.01 % | - | -0.05 % | - |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 748.38 | 1.585 | +23.05 % | +2.82 % | +17.06 % | -1.31 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.248 | +0.19 % | - | -0.07 % | - |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 507.69 | 1.573 | +8.95 % | -1.50 % | +13.56 % | -1.55 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.538 | +0.57 % | - | -0.17 % | - |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 398.83 | 1.228 | +10.64 % | +2.47 % | +9.06 % | +1.54 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.551 | +0.71 % | - | -0.30 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.926 | +0.20 % | - | -0.05 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | inherited | 354.80 | 4.844 | +7.58 % | +0.16 % | +0.37 % | -1.74 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.933 | -0.12 % | - | +0.18 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | inherited | 353.37 | 4.845 | +6.39 % | +0.18 % | -2.37 % | -1.35 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.418 | +0.31 % | - | -0.11 % | - |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.417 | +0.17 % | - | -0.11 % | - |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 42.06 | 24.156 | +0.68 % | - | -0.30 % | - |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 50.54 | 24.164 | +0.78 % | - | -0.62 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.10 | 33.009 | +0.33 % | - | -0.22 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 36.28 | 33.010 | +0.17 % | - | -0.04 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 360.72 | 1.520 | -1.46 % | -0.24 % | +16.32 % | -1.16 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.92 | 32.013 | +0.33 % | - | -0.23 % | - |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.74 | 32.014 | +0.16 % | - | -0.00 % | - |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 351.40 | 0.848 | +12.97 % | +6.82 % | +19.07 % | +0.11 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | earliest | 26.01 | 29.844 | +0.38 % | - | -0.39 % | - |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | earliest | 26.01 | 29.845 | -0.19 % | - | -0.49 % | - |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 36.00 | 24.193 | -0.12 % | - | -0.29 % | - |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 30.84 | 24.196 | -0.24 % | - | -0.28 % | - |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_R | earliest | 54.41 | 33.040 | +0.72 % | - | -0.65 % | - |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_R | earliest | 45.92 | 33.043 | -0.79 % | - | -0.95 % | - |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 73.00 | 28.077 | +0.16 % | - | +0.01 % | - |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 73.00 | 28.071 | +0.33 % | - | -0.02 % | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.427 | +0.30 % | - | -0.17 % | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.435 | +0.42 % | - | -0.39 % | - |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | earliest | 21.00 | 32.547 | +0.32 % | - | -0.18 % | - |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_L | earliest | 21.66 | 32.547 | +0.29 % | - | -0.05 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 16.65 | 31.927 | -0.02 % | - | -0.08 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 13.93 | 31.932 | +0.10 % | - | -0.13 % | - |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.404 | +0.26 % | - | -0.18 % | - |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.403 | +0.34 % | - | -0.24 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.385 | +0.10 % | - | -0.16 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.375 | +0.07 % | - | -0.04 % | - |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.085 | -0.00 % | - | -0.06 % | - |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.084 | +0.10 % | - | -0.06 % | - |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | fall | u5 NAND2xp5_ASAP7_75t_R | earliest | 376.93 | 1.562 | +9.20 % | +1.39 % | +3.90 % | +0.93 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.141 | +0.14 % | - | -0.05 % | - |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 763.47 | 0.703 | +30.44 % | +4.30 % | +19.12 % | +3.02 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.141 | +0.19 % | - | -0.08 % | - |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 552.57 | 0.703 | +20.48 % | +4.18 % | +12.71 % | +4.92 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_L | earliest | 368.54 | 1.760 | +4.64 % | -1.24 % | +8.28 % | +0.35 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 37.10 | 24.522 | +0.56 % | - | -0.28 % | - |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 43.79 | 24.512 | -0.04 % | - | -0.26 % | - |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u3 FAx1_ASAP7_75t_L | inherited | 437.33 | 1.960 | +6.63 % | -1.41 % | +9.56 % | +0.22 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | earliest | 22.21 | 33.274 | -0.46 % | - | -0.21 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 371.14 | 0.470 | +12.05 % | -0.38 % | +10.61 % | -0.34 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | earliest | 18.05 | 33.274 | -0.22 % | - | -0.15 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 491.28 | 0.470 | -51.98 % | -1.98 % | +20.22 % | -0.34 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_SL | earliest | 326.85 | 1.049 | +4.25 % | +1.21 % | +8.32 % | -2.36 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u5 AOI22xp5_ASAP7_75t_SL | earliest | 21.19 | 29.570 | +0.21 % | - | -0.19 % | - |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u6 NAND2xp5_ASAP7_75t_R | inherited | 438.72 | 2.497 | +11.97 % | +1.96 % | +0.04 % | -1.27 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u5 AOI22xp5_ASAP7_75t_SL | earliest | 19.97 | 29.571 | -0.14 % | - | -0.28 % | - |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u6 NAND2xp5_ASAP7_75t_R | inherited | 333.46 | 2.499 | +5.95 % | +0.80 % | -9.31 % | -3.15 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.32 % | - | -0.26 % | - |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.36 % | - | -0.07 % | - |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | inherited | 437.05 | 1.833 | +12.82 % | +2.91 % | +9.16 % | -2.03 % |
 
 ## 6. Extrapolation apart from the chain
 
@@ -446,32 +910,951 @@ Every extrapolated stage of the sensitised runs was simulated alone at its index
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.467542 | +0.57 % | +0.57 % | +6.89 % | 4.949415 | -1.08 % | -1.08 % | +11.16 % |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 20.047222 | -0.03 % | -0.03 % | +5.28 % | 33.023757 | -0.09 % | -0.09 % | +4.58 % |
 | full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 16.782755 | +4.36 % | +4.36 % | +5.44 % | 11.561195 | -3.94 % | -3.94 % | -14.77 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 257.304441 | +0.00 % | +0.00 % | +0.37 % | 537.59979 | +0.00 % | +0.00 % | -0.05 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | slew above | 57.429917 | +5.93 % | +8.72 % | +16.29 % | 78.297252 | +4.05 % | +5.79 % | +14.79 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 194.451507 | +0.01 % | +0.01 % | +0.32 % | 391.655157 | -0.00 % | -0.00 % | -0.07 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | slew above | 56.944222 | +1.18 % | +2.03 % | +12.33 % | 72.295736 | +1.04 % | +1.69 % | +7.13 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 192.460952 | +0.01 % | +0.01 % | -0.03 % | 381.436607 | -0.00 % | -0.00 % | -0.13 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | slew above | 58.183603 | +0.76 % | +1.54 % | +7.48 % | 20.688718 | +0.34 % | +0.56 % | +5.59 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 251.300687 | +0.01 % | +0.01 % | -0.25 % | 521.500427 | +0.00 % | +0.00 % | -0.05 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | slew above | 84.06729 | +3.76 % | +5.75 % | +11.69 % | 33.537803 | +0.63 % | +1.03 % | +4.73 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 87.72303 | -0.02 % | -0.02 % | - | 153.00227 | -0.02 % | -0.02 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 173.827669 | -0.04 % | -0.04 % | - | 366.510704 | +0.00 % | +0.00 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | slew above | 35.045061 | -0.48 % | +0.40 % | - | 73.032052 | -0.23 % | +0.13 % | - |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 205.616088 | +0.01 % | +0.01 % | -0.01 % | 444.611487 | +0.00 % | +0.00 % | -0.21 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | slew above | 38.417456 | +2.89 % | +3.85 % | +8.89 % | 86.392883 | +1.11 % | +1.35 % | +11.40 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 157.881478 | +0.01 % | +0.01 % | -0.62 % | 329.481517 | -0.01 % | -0.01 % | -0.31 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u3 OAI21xp5_ASAP7_75t_L | slew above | 49.733908 | -0.07 % | -0.55 % | +10.22 % | 75.854381 | -0.06 % | -0.43 % | +8.81 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 79.503854 | +0.01 % | +0.01 % | -0.17 % | 143.689517 | -0.04 % | -0.04 % | -0.40 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 152.534257 | -0.02 % | -0.02 % | +0.19 % | 330.112517 | +0.00 % | +0.00 % | -0.49 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u2 FAx1_ASAP7_75t_SL | slew above | 54.849261 | -0.19 % | -0.45 % | +5.33 % | 129.857744 | -0.02 % | -0.03 % | +11.34 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | load above | 147.527568 | +0.02 % | +0.02 % | +0.18 % | 329.137968 | +0.00 % | +0.00 % | -0.17 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | slew above | 31.519585 | -0.53 % | -0.40 % | +8.05 % | 91.605997 | +0.03 % | +0.05 % | +13.66 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | load above | 189.933036 | -0.00 % | -0.00 % | +0.01 % | 435.024382 | +0.00 % | +0.00 % | -0.11 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | slew above | 32.019255 | +1.69 % | +3.24 % | +10.24 % | 114.868792 | +0.33 % | +0.67 % | +17.82 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_R | load above | 120.78197 | -0.15 % | -0.15 % | +0.03 % | 184.066776 | -0.02 % | -0.02 % | +0.06 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_R | load above | 240.352555 | -0.08 % | -0.08 % | +0.06 % | 452.929327 | -0.00 % | -0.00 % | +0.15 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_SL | slew above | 5.568903 | +19.50 % | +19.50 % | -1.53 % | 116.169217 | -0.62 % | -0.62 % | +14.93 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 168.961365 | +0.01 % | +0.01 % | -0.55 % | 328.079086 | -0.00 % | -0.00 % | -0.51 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 81.772604 | -0.08 % | -0.08 % | +5.46 % | 38.504352 | +0.19 % | +0.19 % | +1.91 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 164.525747 | +0.01 % | +0.01 % | +0.04 % | 337.147769 | +0.00 % | +0.00 % | -0.45 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 67.919281 | +0.20 % | +0.20 % | +3.38 % | 42.191092 | +0.38 % | +0.38 % | +2.17 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 166.148727 | -0.05 % | -0.05 % | -0.03 % | 341.127219 | -0.00 % | -0.00 % | -0.04 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u4 OAI21xp5_ASAP7_75t_R | slew above | 35.153321 | +0.13 % | +0.47 % | +6.72 % | 53.393017 | +0.07 % | +0.27 % | +11.23 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 86.190681 | -0.01 % | -0.01 % | -0.09 % | 148.948285 | -0.07 % | -0.07 % | -0.19 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 148.011191 | +0.00 % | +0.00 % | +0.34 % | 311.710398 | +0.00 % | +0.00 % | -0.09 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 119.966706 | +0.01 % | +0.01 % | -0.45 % | 246.36303 | +0.00 % | +0.00 % | -0.19 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 121.816539 | +0.00 % | +0.01 % | +0.16 % | 266.898809 | +0.00 % | +0.00 % | -0.07 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 98.648403 | +0.01 % | +0.01 % | +0.29 % | 212.633666 | -0.00 % | -0.00 % | -0.28 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 161.356747 | -0.03 % | -0.03 % | +0.06 % | 343.987783 | -0.00 % | -0.00 % | +0.15 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | slew above | 8.672559 | +1.25 % | +1.25 % | -8.37 % | 59.293875 | +0.20 % | +0.20 % | +21.45 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 84.716179 | -0.03 % | -0.03 % | +0.23 % | 155.052745 | -0.14 % | -0.14 % | -0.09 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | fall | u5 XOR2xp5_ASAP7_75t_SL | load above | 60.810222 | -0.03 % | -0.03 % | +1.01 % | 108.266297 | -0.05 % | -0.05 % | -0.51 % |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | rise | u5 XOR2xp5_ASAP7_75t_SL | load above | 109.771163 | -0.10 % | -0.10 % | +0.54 % | 232.680553 | -0.00 % | -0.00 % | -0.12 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 104.997139 | -0.02 % | -0.02 % | -0.73 % | 241.085017 | -0.12 % | -0.12 % | -0.26 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 127.522439 | -0.02 % | -0.02 % | -0.12 % | 295.927282 | -0.07 % | -0.07 % | -0.36 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 125.248932 | -0.04 % | -0.04 % | +0.10 % | 284.325449 | -0.00 % | -0.00 % | -0.04 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 69.00602 | +0.01 % | +0.01 % | +0.33 % | 131.574282 | -0.09 % | -0.09 % | -0.21 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | load above | 82.834114 | +0.00 % | +0.00 % | -0.03 % | 189.984069 | -0.00 % | -0.00 % | -0.10 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | load above | 77.211758 | -0.00 % | -0.00 % | -0.02 % | 178.603613 | -0.00 % | -0.00 % | -0.10 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | load above | 370.47446 | +0.01 % | +0.01 % | -0.53 % | 755.299239 | -0.00 % | -0.00 % | -0.21 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | slew above | 103.366249 | +11.09 % | +15.26 % | +20.32 % | 122.150216 | +8.25 % | +11.19 % | +18.48 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | load above | 284.428342 | +0.01 % | +0.01 % | -3.35 % | 516.993048 | -0.04 % | -0.04 % | -1.13 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | slew above | 55.774152 | +5.01 % | +7.96 % | +9.77 % | 98.760864 | +3.82 % | +5.92 % | +13.53 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | slew above | 93.414521 | +4.57 % | +6.99 % | +12.39 % | 105.845563 | +2.84 % | +4.07 % | +11.28 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | slew above | 70.411113 | +0.10 % | +0.88 % | +5.39 % | 98.461753 | +0.21 % | +0.79 % | +7.57 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 252.200383 | -0.00 % | -0.00 % | +0.10 % | 544.357273 | +0.00 % | +0.00 % | +0.02 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | slew above | 78.472969 | +7.79 % | +7.79 % | +14.27 % | 151.028692 | +1.85 % | +1.85 % | +11.96 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 232.724362 | +0.01 % | +0.01 % | -0.38 % | 486.893933 | +0.00 % | +0.00 % | +0.18 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | slew above | 94.710372 | +3.27 % | +3.27 % | +11.03 % | 166.692445 | +2.12 % | +2.12 % | +8.47 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 222.770478 | +0.00 % | +0.00 % | -0.82 % | 454.809721 | +0.00 % | +0.00 % | -0.31 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | slew above | 51.079728 | +1.84 % | +3.51 % | +12.64 % | 91.185047 | +1.18 % | +2.22 % | +12.68 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 236.0317 | +0.00 % | +0.00 % | -0.25 % | 506.927602 | -0.00 % | -0.00 % | -0.13 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | slew above | 41.435578 | +4.29 % | +7.16 % | +13.24 % | 94.542881 | +1.98 % | +3.24 % | +16.66 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | load above | 153.601862 | +0.00 % | +0.00 % | -0.12 % | 329.595345 | -0.00 % | -0.00 % | -0.27 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | slew above | 36.493257 | -0.65 % | -0.53 % | +8.73 % | 81.600776 | -0.07 % | -0.03 % | +13.91 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | load above | 208.604112 | +0.00 % | +0.00 % | +0.32 % | 474.691094 | +0.00 % | +0.00 % | -0.12 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | slew above | 16.625068 | +4.67 % | +8.59 % | -0.50 % | 107.554412 | +0.63 % | +1.28 % | +22.45 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above | 23.575005 | +0.98 % | +2.34 % | -2.44 % | 121.481073 | +0.10 % | +0.22 % | +20.63 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | slew above | 71.781812 | +0.93 % | +1.89 % | +6.24 % | 77.502816 | +0.48 % | +0.76 % | +12.61 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | load above | 332.166863 | +0.01 % | +0.01 % | +0.48 % | 660.326039 | +0.01 % | +0.01 % | -0.20 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | slew above | 112.983192 | +6.12 % | +8.11 % | +11.33 % | 273.081292 | +1.50 % | +0.59 % | +10.14 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | load above | 458.162547 | -0.02 % | -0.02 % | +0.22 % | 965.405233 | +0.00 % | +0.00 % | -0.15 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | slew above | 125.065366 | +20.05 % | +26.40 % | +25.32 % | 339.165772 | +2.63 % | +3.01 % | +16.71 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 285.935432 | +0.01 % | +0.01 % | +0.42 % | 586.823734 | -0.00 % | -0.00 % | -0.06 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 41.538047 | +8.01 % | +11.93 % | +13.15 % | 96.35799 | +3.53 % | +5.22 % | +18.37 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 133.545514 | -0.03 % | -0.03 % | +0.30 % | 229.278318 | -0.08 % | -0.08 % | -0.18 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 96.211865 | +3.18 % | +3.18 % | +8.50 % | 42.882927 | +0.91 % | +0.91 % | +2.50 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 157.682597 | +0.00 % | +0.00 % | +0.62 % | 338.110128 | -0.06 % | -0.06 % | -0.33 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 71.432477 | +0.30 % | +0.30 % | +7.27 % | 32.314186 | +0.29 % | +0.29 % | +4.56 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 161.376846 | -0.00 % | -0.00 % | +0.67 % | 357.257433 | -0.02 % | -0.02 % | -0.37 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 58.871934 | +0.99 % | +0.99 % | +5.18 % | 32.871806 | +0.71 % | +0.71 % | +5.67 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 96.743562 | -0.06 % | -0.06 % | +0.29 % | 170.593172 | -0.04 % | -0.04 % | -0.35 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 196.830832 | -0.05 % | -0.05 % | +0.27 % | 428.194639 | -0.00 % | -0.00 % | -0.09 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 41.968815 | +2.25 % | +3.51 % | +9.77 % | 116.951507 | +0.74 % | +1.03 % | +14.26 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 168.785737 | +0.00 % | +0.00 % | +0.32 % | 399.811826 | -0.00 % | -0.00 % | -0.11 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 5.093256 | +4.24 % | +12.77 % | -42.77 % | 141.473541 | +0.09 % | +0.11 % | +20.57 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 127.762607 | -0.00 % | -0.00 % | +0.44 % | 294.231721 | -0.00 % | -0.00 % | -0.28 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 155.885393 | +0.00 % | +0.00 % | -0.85 % | 364.686905 | -0.01 % | -0.01 % | +0.16 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u4 FAx1_ASAP7_75t_SL | slew above | 72.521243 | +0.08 % | +0.62 % | +0.27 % | 62.002799 | +0.09 % | -0.12 % | +1.48 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 121.537187 | +0.00 % | +0.00 % | -1.73 % | 269.851742 | -0.04 % | -0.04 % | -0.04 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 204.809037 | +0.00 % | +0.00 % | +0.69 % | 416.971388 | +0.00 % | +0.00 % | -0.22 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 100.098369 | +2.65 % | +2.65 % | +8.32 % | 41.816795 | +1.63 % | +1.63 % | +4.70 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 272.625426 | +0.00 % | +0.00 % | +0.79 % | 585.09044 | +0.00 % | +0.00 % | -0.15 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | slew above | 109.155069 | +8.87 % | +8.87 % | +15.21 % | 49.022859 | +2.41 % | +2.41 % | +6.15 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 182.596197 | -0.00 % | -0.00 % | +0.15 % | 375.277992 | +0.00 % | +0.00 % | -0.27 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 89.535504 | +1.45 % | +1.45 % | +6.99 % | 33.251073 | +1.19 % | +1.19 % | +4.36 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 244.194603 | +0.00 % | +0.00 % | +0.08 % | 526.587254 | +0.00 % | +0.00 % | -0.23 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | slew above | 97.215341 | +7.09 % | +7.09 % | +13.23 % | 37.902073 | +3.22 % | +3.22 % | +7.42 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u4 AOI22xp5_ASAP7_75t_R | load above | 156.964986 | +0.00 % | +0.00 % | +0.49 % | 332.917706 | -0.06 % | -0.06 % | -0.15 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u5 XOR2xp5_ASAP7_75t_R | slew above | 33.910098 | -0.04 % | +0.16 % | +4.23 % | 17.783995 | +0.28 % | +0.34 % | +6.71 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u4 AOI22xp5_ASAP7_75t_R | load above | 196.763224 | +0.00 % | +0.00 % | +0.27 % | 432.949889 | -0.01 % | -0.01 % | -0.07 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u5 XOR2xp5_ASAP7_75t_R | slew above | 55.823415 | +1.40 % | +2.44 % | +8.86 % | 26.547014 | +0.58 % | +0.65 % | +3.85 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_R | load above | 194.61598 | -0.02 % | -0.02 % | +0.36 % | 401.555135 | -0.00 % | -0.00 % | -0.07 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u5 OAI21xp5_ASAP7_75t_R | slew above | 44.562749 | +1.46 % | +1.89 % | +4.58 % | 87.123103 | +0.71 % | +0.93 % | +9.94 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | rise | u4 XOR2xp5_ASAP7_75t_R | load above | 97.884646 | -0.08 % | -0.08 % | +0.36 % | 169.070506 | -0.11 % | -0.11 % | -0.32 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 124.972603 | +0.00 % | +0.00 % | +0.06 % | 285.748678 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 98.332363 | +0.00 % | +0.00 % | +0.04 % | 220.370123 | -0.00 % | -0.00 % | -0.07 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | load above | 159.567332 | -0.02 % | -0.02 % | -0.20 % | 365.335457 | -0.06 % | -0.06 % | -0.17 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | slew above | 4.065922 | +1.46 % | +6.18 % | -30.34 % | 89.418316 | +0.10 % | +0.21 % | +16.58 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | load above | 126.348761 | -0.01 % | -0.01 % | -0.26 % | 284.222747 | -0.07 % | -0.07 % | -0.18 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 130.933868 | -0.05 % | -0.05 % | -0.63 % | 312.463893 | -0.13 % | -0.13 % | -0.20 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 105.430287 | -0.07 % | -0.07 % | -0.99 % | 248.519578 | -0.19 % | -0.19 % | -0.35 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | load above | 96.746865 | -0.01 % | -0.01 % | +0.27 % | 229.223728 | -0.03 % | -0.03 % | -0.14 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | load above | 120.477697 | -0.01 % | -0.01 % | +0.51 % | 287.74801 | -0.02 % | -0.02 % | -0.25 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 210.615464 | -0.05 % | -0.05 % | +0.12 % | 443.945038 | -0.00 % | -0.00 % | -0.07 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | slew above | 44.360126 | +1.91 % | +1.91 % | +9.58 % | 46.974778 | -0.54 % | -0.54 % | +3.93 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 103.485513 | -0.04 % | -0.04 % | +0.16 % | 186.812568 | -0.12 % | -0.12 % | -0.23 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 102.16377 | -0.02 % | -0.02 % | -1.93 % | 231.890308 | -0.18 % | -0.18 % | -0.75 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 122.135018 | -0.00 % | -0.00 % | -0.48 % | 289.890892 | -0.06 % | -0.06 % | -0.21 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | slew above | 260.0302 | +2.96 % | +2.96 % | +6.12 % | 154.315081 | -0.46 % | -0.46 % | -1.71 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | slew above | 261.191168 | -0.02 % | -0.02 % | +0.55 % | 120.370209 | -0.20 % | -0.20 % | -3.40 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 92.017771 | +3.79 % | +5.98 % | +13.94 % | 110.714157 | +1.61 % | +2.19 % | +10.01 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | slew above | 76.629148 | +0.04 % | +0.43 % | +9.90 % | 111.239377 | +0.04 % | +0.29 % | +1.40 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | slew above | 54.720122 | +1.32 % | +2.13 % | +12.18 % | 110.039437 | +0.46 % | +0.63 % | +9.95 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | slew above | 55.418858 | +2.33 % | +2.96 % | +7.75 % | 105.819607 | +1.17 % | +1.34 % | +13.73 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above | 38.166898 | +1.45 % | +2.60 % | -1.28 % | 148.092838 | +0.10 % | +0.13 % | +14.95 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 219.0656 | -0.00 % | -0.00 % | +0.24 % | 506.98428 | -0.00 % | -0.00 % | -0.10 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 47.959365 | +5.86 % | +8.11 % | +11.79 % | 170.967086 | +1.33 % | +1.51 % | +17.47 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 158.052432 | +0.00 % | +0.00 % | +0.36 % | 348.121169 | -0.02 % | -0.02 % | -0.26 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | slew above | 71.454973 | +0.18 % | -0.16 % | +10.95 % | 142.317195 | +0.03 % | -0.08 % | +6.78 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 244.450713 | -0.01 % | -0.01 % | -0.28 % | 564.68556 | -0.00 % | -0.00 % | +0.14 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | slew above | 129.269162 | +7.00 % | +7.00 % | +16.61 % | 151.519615 | +1.62 % | +1.62 % | +5.91 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 179.42912 | -0.01 % | -0.01 % | +0.10 % | 388.876131 | -0.02 % | -0.02 % | +0.04 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | slew above | 112.912758 | +1.29 % | +1.29 % | +9.11 % | 166.753937 | +0.28 % | +0.28 % | -0.45 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 350.415624 | -0.00 % | -0.00 % | -0.01 % | 748.377056 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | slew above | 61.246649 | +13.77 % | +18.35 % | +23.05 % | 155.171521 | +4.95 % | +6.21 % | +17.06 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 252.488752 | +0.01 % | +0.01 % | +0.19 % | 507.693832 | +0.00 % | +0.00 % | -0.07 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 60.885778 | +3.97 % | +6.07 % | +8.95 % | 127.303233 | +2.04 % | +3.08 % | +13.56 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | load above | 207.129725 | +0.01 % | +0.01 % | +0.57 % | 398.872052 | -0.01 % | -0.01 % | -0.17 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 75.080199 | +1.10 % | +2.32 % | +10.64 % | 73.152777 | +0.63 % | +1.45 % | +9.06 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | load above | 166.099239 | +0.00 % | +0.00 % | +0.71 % | 304.479127 | -0.03 % | -0.03 % | -0.30 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 186.118694 | +0.01 % | +0.01 % | +0.20 % | 354.802547 | -0.00 % | -0.00 % | -0.05 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | slew above | 108.291498 | +0.15 % | +0.15 % | +7.58 % | 107.976012 | -0.10 % | -0.10 % | +0.37 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 185.873371 | +0.02 % | +0.02 % | -0.12 % | 353.369044 | +0.00 % | +0.00 % | +0.18 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | slew above | 129.829071 | +0.11 % | +0.11 % | +6.39 % | 129.698043 | -0.31 % | -0.31 % | -2.37 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 155.443278 | +0.01 % | +0.01 % | +0.31 % | 305.725935 | -0.03 % | -0.03 % | -0.11 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 124.53884 | +0.00 % | +0.00 % | +0.17 % | 236.83083 | +0.03 % | +0.03 % | -0.11 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 148.797296 | +0.01 % | +0.01 % | +0.68 % | 303.554775 | -0.00 % | -0.00 % | -0.30 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 119.540691 | +0.01 % | +0.01 % | +0.78 % | 235.151438 | +0.05 % | +0.05 % | -0.62 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 91.54544 | -0.04 % | -0.04 % | +0.33 % | 166.117779 | -0.12 % | -0.12 % | -0.22 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 169.422784 | -0.01 % | -0.01 % | +0.17 % | 360.744927 | -0.01 % | -0.01 % | -0.04 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 16.847859 | +0.62 % | +1.68 % | -1.46 % | 69.098001 | +0.19 % | +0.46 % | +16.32 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 90.510922 | -0.11 % | -0.11 % | +0.33 % | 161.196943 | -0.11 % | -0.11 % | -0.23 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 163.005303 | -0.03 % | -0.03 % | +0.16 % | 351.326917 | +0.02 % | +0.02 % | -0.00 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 23.068663 | -0.01 % | +0.50 % | +12.97 % | 73.744453 | +0.02 % | +0.19 % | +19.07 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | load above | 139.601022 | +0.01 % | +0.01 % | +0.38 % | 286.915628 | -0.03 % | -0.03 % | -0.39 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | load above | 134.424269 | +0.01 % | +0.01 % | -0.19 % | 280.714768 | -0.02 % | -0.02 % | -0.49 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | load above | 99.857924 | -0.00 % | -0.00 % | -0.12 % | 212.486639 | -0.01 % | -0.01 % | -0.29 % |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | load above | 97.35462 | -0.00 % | -0.00 % | -0.24 % | 204.383381 | -0.02 % | -0.02 % | -0.28 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_R | load above | 142.149354 | +0.05 % | +0.05 % | +0.72 % | 276.925647 | -0.22 % | -0.22 % | -0.65 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_R | load above | 132.72692 | +0.02 % | +0.02 % | -0.79 % | 260.671171 | -0.25 % | -0.25 % | -0.95 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 127.978315 | +0.01 % | +0.01 % | +0.16 % | 227.643316 | -0.20 % | -0.20 % | +0.01 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 127.983797 | +0.02 % | +0.02 % | +0.33 % | 237.900452 | -0.15 % | -0.15 % | -0.02 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 143.899532 | +0.02 % | +0.03 % | +0.30 % | 307.049069 | -0.09 % | -0.20 % | -0.17 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 122.668229 | +0.00 % | +0.01 % | +0.42 % | 250.690887 | -0.23 % | -0.46 % | -0.39 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | load above | 76.932642 | -0.02 % | +0.00 % | +0.32 % | 139.155888 | -0.07 % | -0.12 % | -0.18 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_L | load above | 142.219648 | -0.01 % | -0.00 % | +0.29 % | 299.810643 | +0.00 % | -0.00 % | -0.05 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 116.172281 | +0.00 % | +0.00 % | -0.02 % | 269.546629 | -0.01 % | -0.01 % | -0.08 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 97.526101 | +0.00 % | +0.00 % | +0.10 % | 223.805098 | -0.03 % | -0.03 % | -0.13 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 80.249933 | -0.02 % | -0.02 % | +0.26 % | 171.785918 | -0.09 % | -0.09 % | -0.18 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 83.447761 | -0.01 % | -0.01 % | +0.34 % | 186.015963 | -0.07 % | -0.07 % | -0.24 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 76.397814 | -0.01 % | -0.00 % | +0.10 % | 130.131526 | -0.05 % | -0.11 % | -0.16 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 133.884891 | -0.01 % | -0.01 % | +0.07 % | 281.296802 | +0.01 % | +0.04 % | -0.04 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 132.283545 | +0.00 % | +0.00 % | -0.00 % | 276.211054 | +0.00 % | +0.00 % | -0.06 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 106.922035 | +0.01 % | +0.01 % | +0.10 % | 220.726634 | -0.00 % | -0.00 % | -0.06 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | fall | u5 NAND2xp5_ASAP7_75t_R | slew above | 102.063575 | +1.06 % | +1.06 % | +9.20 % | 73.788757 | +0.26 % | +0.26 % | +3.90 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 402.03695 | -0.00 % | -0.00 % | +0.14 % | 763.45145 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | slew above | 140.653127 | +16.09 % | +16.09 % | +30.44 % | 118.830647 | +9.92 % | +9.92 % | +19.12 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 301.651534 | +0.02 % | +0.02 % | +0.19 % | 552.590729 | -0.00 % | -0.00 % | -0.08 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | slew above | 124.53362 | +7.57 % | +7.57 % | +20.48 % | 91.858751 | +2.82 % | +2.82 % | +12.71 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_L | slew above | 62.508144 | +0.04 % | +0.84 % | +4.64 % | 74.666617 | -0.00 % | +0.29 % | +8.28 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 115.058561 | -0.03 % | -0.03 % | +0.56 % | 182.389742 | -0.01 % | -0.01 % | -0.28 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 229.654568 | -0.05 % | -0.05 % | -0.04 % | 437.336411 | -0.00 % | -0.00 % | -0.26 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u3 FAx1_ASAP7_75t_L | slew above | 69.789047 | +1.70 % | +3.46 % | +6.63 % | 85.434193 | +0.71 % | +1.32 % | +9.56 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | load above | 177.77532 | +0.01 % | +0.01 % | -0.46 % | 371.165067 | -0.01 % | -0.01 % | -0.21 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | slew above | 49.522063 | +0.26 % | +0.67 % | +12.05 % | 57.543432 | +0.25 % | +0.58 % | +10.61 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | load above | 226.081219 | +0.01 % | +0.01 % | -0.22 % | 491.277376 | +0.00 % | +0.00 % | -0.15 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | slew above | 1.091786 | +93.87 % | +154.27 % | -51.98 % | 65.973664 | +1.76 % | +3.04 % | +20.22 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_SL | slew above | 37.669178 | -0.38 % | -0.25 % | +4.25 % | 80.499502 | -0.03 % | +0.02 % | +8.32 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u5 AOI22xp5_ASAP7_75t_SL | load above | 203.002788 | +0.01 % | +0.01 % | +0.21 % | 438.714719 | +0.00 % | +0.00 % | -0.19 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u6 NAND2xp5_ASAP7_75t_R | slew above | 129.968697 | +2.24 % | +2.24 % | +11.97 % | 96.796043 | +0.53 % | +0.53 % | +0.04 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u5 AOI22xp5_ASAP7_75t_SL | load above | 159.283977 | +0.01 % | +0.01 % | -0.14 % | 333.452611 | +0.00 % | +0.00 % | -0.28 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u6 NAND2xp5_ASAP7_75t_R | slew above | 136.225553 | -0.31 % | -0.31 % | +5.95 % | 104.441877 | -0.41 % | -0.41 % | -9.31 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 106.433868 | -0.01 % | -0.01 % | +0.32 % | 190.325041 | -0.06 % | -0.06 % | -0.26 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 206.027746 | -0.05 % | -0.05 % | +0.36 % | 437.048779 | +0.00 % | +0.00 % | -0.07 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | slew above | 57.552173 | +2.43 % | +3.52 % | +12.82 % | 75.243003 | +1.60 % | +2.26 % | +9.16 % |
 
 The table below gives per corner the worst and the median size of the error against the direct run, and the number of stages where each lookup lies closer to the direct run than the other by more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last load interval the kit grid and the written grid share).
 
 | Corner | Models | Stages | Quantity | Written worst | Written median | Kit index worst | Kit index median | Written closer | Kit index closer |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | inside | 23 | delay | +10.39 % (full_slew_tt_0p70v_25c u3) | 0.27 % | +14.48 % (over_xor u3) | 0.44 % | 11 | 0 |
-| tt_0p70v_25c | inside | 23 | slew | +4.57 % (full_below_tt_0p70v_25c u4) | 0.40 % | +6.07 % (full_below_tt_0p70v_25c u4) | 0.57 % | 10 | 2 |
-| ff_0p77v_0c | inside | 12 | delay | +6.55 % (full_below_ff_0p77v_0c u4) | 0.17 % | +6.55 % (full_below_ff_0p77v_0c u4) | 0.17 % | 3 | 1 |
-| ff_0p77v_0c | inside | 12 | slew | +5.14 % (full_below_ff_0p77v_0c u4) | 0.16 % | +5.14 % (full_below_ff_0p77v_0c u4) | 0.18 % | 4 | 0 |
-| ss_0p63v_100c | inside | 13 | delay | +21.32 % (full_slew_ss_0p63v_100c u3) | 4.52 % | +21.77 % (full_slew_ss_0p63v_100c u3) | 6.06 % | 7 | 1 |
-| ss_0p63v_100c | inside | 13 | slew | -8.62 % (full_slew_ss_0p63v_100c u3) | 1.06 % | -11.45 % (full_slew_ss_0p63v_100c u3) | 2.03 % | 7 | 1 |
-| tt_0p70v_125c | extrapolated | 13 | delay | +13.03 % (full_slew_tt_0p70v_125c u3) | 2.10 % | +14.96 % (full_slew_tt_0p70v_125c u3) | 3.43 % | 5 | 0 |
-| tt_0p70v_125c | extrapolated | 13 | slew | +5.60 % (full_below_tt_0p70v_125c u4) | 0.42 % | -7.31 % (full_slew_tt_0p70v_125c u3) | 0.42 % | 6 | 1 |
-| ff_0p77v_125c | extrapolated | 14 | delay | +7.58 % (full_slew_ff_0p77v_125c u3) | 0.32 % | +10.26 % (full_slew_ff_0p77v_125c u3) | 0.67 % | 7 | 0 |
-| ff_0p77v_125c | extrapolated | 14 | slew | +4.41 % (full_below_ff_0p77v_125c u4) | 0.10 % | +4.41 % (full_below_ff_0p77v_125c u4) | 0.12 % | 5 | 2 |
-| ss_0p63v_125c | extrapolated | 13 | delay | +21.59 % (full_slew_ss_0p63v_125c u3) | 4.64 % | +21.92 % (full_slew_ss_0p63v_125c u3) | 6.26 % | 7 | 1 |
-| ss_0p63v_125c | extrapolated | 13 | slew | -9.34 % (full_slew_ss_0p63v_125c u3) | 1.89 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 2.09 % | 8 | 1 |
-| tt_0p70v_m55c | extrapolated | 13 | delay | +7.99 % (full_slew_tt_0p70v_m55c u3) | 0.43 % | +10.72 % (full_slew_tt_0p70v_m55c u3) | 0.43 % | 5 | 0 |
-| tt_0p70v_m55c | extrapolated | 13 | slew | +2.59 % (full_below_tt_0p70v_m55c u4) | 0.08 % | +3.44 % (full_below_tt_0p70v_m55c u4) | 0.33 % | 5 | 1 |
-| ff_0p77v_m55c | extrapolated | 12 | delay | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.12 % | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.13 % | 3 | 1 |
-| ff_0p77v_m55c | extrapolated | 12 | slew | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.11 % | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.21 % | 5 | 0 |
-| ss_0p63v_m55c | extrapolated | 14 | delay | +19.01 % (full_slew_ss_0p63v_m55c u3) | 0.75 % | +20.02 % (full_slew_ss_0p63v_m55c u3) | 0.75 % | 3 | 0 |
-| ss_0p63v_m55c | extrapolated | 14 | slew | -3.94 % (full_below_ss_0p63v_m55c u4) | 0.82 % | -6.03 % (full_slew_ss_0p63v_m55c u3) | 0.82 % | 3 | 2 |
-| all | - | 127 | delay | +21.59 % (full_slew_ss_0p63v_125c u3) | 0.57 % | +21.92 % (full_slew_ss_0p63v_125c u3) | 0.65 % | 51 | 4 |
-| all | - | 127 | slew | -9.34 % (full_slew_ss_0p63v_125c u3) | 0.31 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.38 % | 53 | 10 |
+| tt_0p70v_25c | inside | 52 | delay | +19.50 % (gen_tt_0p70v_25c_mixed_06 u2) | 0.09 % | +19.50 % (gen_tt_0p70v_25c_mixed_06 u2) | 0.12 % | 19 | 2 |
+| tt_0p70v_25c | inside | 52 | slew | +4.57 % (full_below_tt_0p70v_25c u4) | 0.08 % | +6.07 % (full_below_tt_0p70v_25c u4) | 0.10 % | 18 | 3 |
+| ff_0p77v_0c | inside | 30 | delay | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | 4 | 1 |
+| ff_0p77v_0c | inside | 30 | slew | +5.14 % (full_below_ff_0p77v_0c u4) | 0.07 % | +5.14 % (full_below_ff_0p77v_0c u4) | 0.07 % | 5 | 0 |
+| ss_0p63v_100c | inside | 37 | delay | +21.32 % (full_slew_ss_0p63v_100c u3) | 0.93 % | +26.40 % (gen_ss_0p63v_100c_mixed_07 u4) | 1.89 % | 18 | 2 |
+| ss_0p63v_100c | inside | 37 | slew | -8.62 % (full_slew_ss_0p63v_100c u3) | 0.63 % | -11.45 % (full_slew_ss_0p63v_100c u3) | 0.79 % | 17 | 3 |
+| tt_0p70v_125c | extrapolated | 38 | delay | +13.03 % (full_slew_tt_0p70v_125c u3) | 0.19 % | +14.96 % (full_slew_tt_0p70v_125c u3) | 0.40 % | 9 | 0 |
+| tt_0p70v_125c | extrapolated | 38 | slew | +5.60 % (full_below_tt_0p70v_125c u4) | 0.12 % | -7.31 % (full_slew_tt_0p70v_125c u3) | 0.12 % | 10 | 1 |
+| ff_0p77v_125c | extrapolated | 35 | delay | +7.58 % (full_slew_ff_0p77v_125c u3) | 0.05 % | +10.26 % (full_slew_ff_0p77v_125c u3) | 0.05 % | 11 | 0 |
+| ff_0p77v_125c | extrapolated | 35 | slew | +4.41 % (full_below_ff_0p77v_125c u4) | 0.10 % | +4.41 % (full_below_ff_0p77v_125c u4) | 0.11 % | 9 | 2 |
+| ss_0p63v_125c | extrapolated | 32 | delay | +21.59 % (full_slew_ss_0p63v_125c u3) | 1.31 % | +21.92 % (full_slew_ss_0p63v_125c u3) | 1.71 % | 15 | 2 |
+| ss_0p63v_125c | extrapolated | 32 | slew | -9.34 % (full_slew_ss_0p63v_125c u3) | 0.46 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.55 % | 17 | 1 |
+| tt_0p70v_m55c | extrapolated | 34 | delay | +7.99 % (full_slew_tt_0p70v_m55c u3) | 0.01 % | +10.72 % (full_slew_tt_0p70v_m55c u3) | 0.02 % | 8 | 0 |
+| tt_0p70v_m55c | extrapolated | 34 | slew | +2.59 % (full_below_tt_0p70v_m55c u4) | 0.04 % | +3.44 % (full_below_tt_0p70v_m55c u4) | 0.06 % | 8 | 1 |
+| ff_0p77v_m55c | extrapolated | 28 | delay | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.02 % | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.02 % | 4 | 4 |
+| ff_0p77v_m55c | extrapolated | 28 | slew | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.07 % | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.11 % | 10 | 0 |
+| ss_0p63v_m55c | extrapolated | 35 | delay | +93.87 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.31 % | +154.27 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.54 % | 8 | 1 |
+| ss_0p63v_m55c | extrapolated | 35 | slew | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.16 % | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.26 % | 8 | 3 |
+| all | - | 321 | delay | +93.87 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.05 % | +154.27 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.07 % | 96 | 12 |
+| all | - | 321 | slew | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.09 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.12 % | 102 | 14 |
 
-## 7. Misses
+## 7. Where stage errors come from
 
-No assigned slew missed. Extrapolated and labelled stages are listed above with their error and are not gated.
+Every stage of the sensitised runs (and of the trip-point chain's copy run) was simulated alone three times with the characteriser's deck, run control and side ties, every output loaded with the load report_dcalc indexed: A with a ramp at the indexed slew, B with a ramp at the slew the chain's SPICE run measured at the input pin, and C with the chain's own input waveform replayed from its saved samples. The stage's error, report_dcalc less the chain's SPICE figure, splits into lookup (report_dcalc less the project's lookup of the written table), table (lookup less A), handed-on slew (A less B), waveform (B less C) and receiver (C less the chain, where the next stage's transistors replace its Liberty pin capacitance). Each term is a percent of the chain's SPICE figure, so the terms add up to the stage's error. A stage is marked shape where its waveform term alone exceeds 5 % or 2 ps, whichever is larger. The shape figure is the 30 % to 70 % time of the input over the time between its slew thresholds, scaled so that a ramp gives 1.
+
+The table below gives, per class of stage, the median and the worst (largest in size) of the stage error and of each term, in percent of the chain's SPICE figure, as median / worst.
+
+| Class | Quantity | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | delay | 2524 | +1.88 / +19.94 | -0.00 / -0.00 | -0.26 / -2.93 | -0.03 / -7.59 | +0.02 / +15.51 | +2.39 / +12.39 |
+| in range, none out before | slew | 2524 | -1.04 / +17.13 | +0.00 / -0.00 | +0.30 / -2.85 | +0.00 / -6.23 | -0.58 / -14.57 | -0.18 / +15.13 |
+| in range after one out | delay | 369 | +6.23 / -193.65 | -0.00 / +0.00 | -0.57 / -15.81 | +0.90 / +13.50 | +4.48 / -268.25 | +1.11 / +89.48 |
+| in range after one out | slew | 369 | +3.80 / +52.66 | -0.00 / -0.00 | +0.07 / +1.74 | +0.32 / +17.17 | +2.40 / +37.12 | -0.34 / -10.73 |
+| earliest | delay | 193 | +0.32 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / +15.37 | +0.01 / +7.66 | +0.34 / +12.55 |
+| earliest | slew | 193 | -0.11 / +24.91 | -0.00 / +0.00 | -0.01 / -9.98 | +0.00 / +19.18 | -0.00 / +20.63 | -0.01 / +13.32 |
+| inherited | delay | 85 | +9.58 / -51.98 | -0.00 / +0.00 | +1.53 / +23.25 | -0.03 / +2.88 | +5.28 / -74.84 | +2.00 / +23.20 |
+| inherited | slew | 85 | +11.34 / +29.09 | -0.00 / +0.00 | +0.50 / +10.76 | -0.07 / +5.03 | +9.89 / +24.11 | -0.05 / +8.79 |
+| independent | delay | 40 | +8.19 / +28.08 | +0.00 / -0.00 | +4.55 / +8.56 | -1.14 / -6.37 | +4.68 / +17.30 | +0.33 / +3.02 |
+| independent | slew | 40 | -0.21 / +27.72 | -0.00 / +0.00 | +0.03 / +7.14 | -1.46 / -5.80 | +0.34 / +19.74 | +0.51 / +2.92 |
+
+The table below gives the delay terms by class and flavour, median / worst in percent.
+
+| Class | Flavour | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | R | 832 | +1.56 / +19.94 | +0.00 / -0.00 | -0.16 / -2.25 | -0.01 / -7.59 | +0.00 / +15.37 | +2.33 / +10.97 |
+| in range, none out before | L | 864 | +1.73 / +15.92 | -0.00 / -0.00 | -0.29 / -2.93 | -0.05 / -4.27 | +0.03 / +9.18 | +2.11 / +11.09 |
+| in range, none out before | SL | 828 | +2.45 / +18.10 | +0.00 / -0.00 | -0.37 / -2.90 | -0.02 / +5.23 | +0.09 / +15.51 | +2.50 / +12.39 |
+| in range after one out | R | 118 | +8.77 / +37.88 | +0.00 / -0.00 | -0.49 / -2.68 | +1.08 / +13.50 | +6.90 / +28.01 | +1.72 / +8.87 |
+| in range after one out | L | 141 | +4.14 / +30.70 | +0.00 / -0.00 | -0.46 / -2.44 | +0.58 / +9.44 | +2.67 / +22.12 | +1.09 / +8.76 |
+| in range after one out | SL | 110 | +6.93 / -193.65 | +0.00 / +0.00 | -0.76 / -15.81 | +1.08 / +12.30 | +4.61 / -268.25 | +0.96 / +89.48 |
+| earliest | R | 57 | +0.23 / +25.60 | -0.00 / -0.00 | +0.01 / +4.91 | +0.00 / +15.37 | +0.01 / +7.66 | +0.41 / +4.95 |
+| earliest | L | 53 | +0.31 / +12.18 | -0.00 / +0.00 | +0.00 / +2.45 | +0.00 / +0.40 | +0.01 / +5.47 | +0.30 / +5.28 |
+| earliest | SL | 83 | +0.36 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / -0.47 | +0.01 / +5.87 | +0.34 / +12.55 |
+| inherited | R | 41 | +9.77 / +30.44 | +0.00 / -0.00 | +1.20 / +18.07 | -0.02 / +2.88 | +5.78 / +19.25 | +2.86 / +7.90 |
+| inherited | L | 19 | +9.77 / -30.34 | +0.00 / +0.00 | +2.42 / +14.89 | -0.04 / +0.37 | +5.43 / -54.90 | +1.07 / +23.20 |
+| inherited | SL | 25 | +9.01 / -51.98 | -0.00 / -0.00 | +2.18 / +23.25 | -0.04 / +0.53 | +4.72 / -74.84 | +1.79 / +14.25 |
+| independent | R | 22 | +9.93 / +28.08 | -0.00 / +0.00 | +6.33 / +8.56 | -2.84 / -6.37 | +7.89 / +17.30 | +0.22 / +3.02 |
+| independent | L | 18 | +3.46 / +5.94 | +0.00 / -0.00 | +0.00 / -0.01 | +2.36 / +4.65 | +0.57 / +1.05 | +0.41 / +0.94 |
+
+The table below gives the delay terms by class and corner, median / worst in percent.
+
+| Class | Corner | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | tt_0p70v_25c | 323 | +1.62 / +18.10 | +0.00 / -0.00 | -0.24 / -2.66 | -0.05 / -4.06 | +0.01 / +15.51 | +2.23 / +11.86 |
+| in range, none out before | ff_0p77v_0c | 266 | +2.20 / +19.94 | -0.00 / -0.00 | -0.36 / -2.93 | +0.00 / +5.23 | +0.02 / +15.37 | +2.42 / +10.82 |
+| in range, none out before | ss_0p63v_100c | 314 | +1.72 / +14.59 | +0.00 / -0.00 | -0.20 / -2.43 | -0.07 / -4.11 | +0.01 / +11.07 | +2.23 / +11.13 |
+| in range, none out before | tt_0p70v_125c | 282 | +2.08 / +15.96 | +0.00 / -0.00 | -0.31 / -2.30 | -0.02 / -6.15 | +0.06 / +9.43 | +2.26 / +11.12 |
+| in range, none out before | ff_0p77v_125c | 250 | +2.04 / +11.73 | -0.00 / +0.00 | -0.43 / -2.51 | +0.00 / -4.27 | +0.08 / +8.33 | +1.74 / +9.13 |
+| in range, none out before | ss_0p63v_125c | 261 | +1.69 / +15.92 | -0.00 / -0.00 | -0.24 / -2.49 | -0.05 / -6.30 | +0.03 / +8.93 | +2.00 / +12.39 |
+| in range, none out before | tt_0p70v_m55c | 280 | +1.96 / +13.46 | +0.00 / -0.00 | -0.22 / -2.90 | -0.06 / -7.59 | +0.02 / +9.94 | +2.68 / +10.66 |
+| in range, none out before | ff_0p77v_m55c | 238 | +2.51 / +14.37 | +0.00 / -0.00 | -0.32 / -2.24 | -0.09 / -5.86 | +0.06 / +13.47 | +2.67 / +10.13 |
+| in range, none out before | ss_0p63v_m55c | 310 | +1.64 / +14.54 | -0.00 / +0.00 | -0.12 / -2.08 | -0.08 / -6.33 | -0.01 / +12.41 | +2.74 / +10.81 |
+| in range after one out | tt_0p70v_25c | 49 | +8.55 / +43.20 | -0.00 / +0.00 | -0.46 / -2.03 | +2.21 / +12.94 | +3.39 / +31.57 | +1.72 / +8.49 |
+| in range after one out | ff_0p77v_0c | 42 | +4.80 / +37.69 | +0.00 / +0.00 | -0.70 / -2.01 | -0.01 / +10.99 | +4.20 / +28.42 | +0.20 / +6.83 |
+| in range after one out | ss_0p63v_100c | 19 | +5.04 / +36.26 | +0.00 / +0.00 | -0.33 / -1.66 | +1.15 / +10.04 | +1.52 / +26.76 | +2.58 / +8.76 |
+| in range after one out | tt_0p70v_125c | 36 | +7.43 / +37.07 | +0.00 / +0.00 | -0.68 / -2.44 | +0.92 / +12.30 | +4.49 / +24.97 | +0.99 / +7.99 |
+| in range after one out | ff_0p77v_125c | 57 | +6.23 / -57.23 | -0.00 / -0.00 | -0.69 / -2.62 | +0.79 / +9.44 | +4.30 / -56.44 | +1.56 / +7.80 |
+| in range after one out | ss_0p63v_125c | 39 | +5.11 / +34.43 | +0.00 / +0.00 | -0.38 / -2.76 | +0.86 / +9.36 | +3.03 / +25.75 | +0.77 / +8.87 |
+| in range after one out | tt_0p70v_m55c | 52 | +6.89 / +36.49 | -0.00 / -0.00 | -0.74 / -1.76 | +0.87 / +9.61 | +5.72 / +27.65 | +1.55 / +7.65 |
+| in range after one out | ff_0p77v_m55c | 54 | +6.24 / -193.65 | +0.00 / +0.00 | -0.65 / -15.81 | +0.01 / +10.07 | +5.71 / -268.25 | +1.22 / +89.48 |
+| in range after one out | ss_0p63v_m55c | 21 | +5.97 / +32.97 | -0.00 / -0.00 | -0.42 / -2.68 | +0.99 / +13.50 | +5.23 / +25.16 | +0.07 / +7.05 |
+| earliest | tt_0p70v_25c | 26 | +0.18 / +25.60 | -0.00 / -0.00 | +0.01 / +10.78 | +0.00 / +15.37 | -0.01 / +5.39 | +0.48 / +10.64 |
+| earliest | ff_0p77v_0c | 22 | +0.26 / +11.63 | -0.00 / -0.00 | -0.01 / +4.15 | -0.03 / -0.44 | +0.07 / +5.22 | +0.26 / +12.39 |
+| earliest | ss_0p63v_100c | 20 | +0.27 / +26.25 | -0.00 / -0.00 | +0.01 / +22.19 | +0.00 / +0.36 | -0.01 / +7.66 | +0.42 / +12.28 |
+| earliest | tt_0p70v_125c | 21 | +0.44 / +17.68 | -0.00 / -0.00 | +0.00 / +13.50 | +0.00 / +0.29 | -0.00 / +5.14 | +0.43 / +11.17 |
+| earliest | ff_0p77v_125c | 22 | +0.27 / +11.63 | +0.00 / -0.00 | -0.01 / +7.87 | -0.00 / +0.16 | +0.04 / +3.69 | +0.23 / +11.91 |
+| earliest | ss_0p63v_125c | 19 | +0.55 / +26.47 | +0.00 / -0.00 | +0.05 / +22.46 | -0.00 / -0.21 | +0.03 / +6.91 | +0.32 / +12.55 |
+| earliest | tt_0p70v_m55c | 22 | +0.35 / +13.65 | -0.00 / +0.00 | +0.00 / +8.28 | +0.00 / -0.47 | +0.01 / +5.87 | +0.35 / +10.34 |
+| earliest | ff_0p77v_m55c | 22 | +0.31 / +12.13 | +0.00 / +0.00 | +0.00 / +2.88 | +0.00 / +0.29 | +0.01 / +5.73 | +0.27 / +12.36 |
+| earliest | ss_0p63v_m55c | 19 | +0.36 / +23.46 | -0.00 / -0.00 | +0.01 / +19.72 | +0.00 / +0.25 | +0.01 / +6.51 | +0.41 / +10.14 |
+| inherited | tt_0p70v_25c | 19 | +9.01 / +23.13 | +0.00 / +0.00 | +1.31 / +16.07 | -0.04 / +2.50 | +5.55 / -31.48 | +1.87 / +14.25 |
+| inherited | ff_0p77v_0c | 4 | +6.76 / -8.37 | +0.00 / -0.00 | +0.11 / +1.13 | +0.07 / +1.00 | -1.26 / -9.36 | +3.82 / +7.59 |
+| inherited | ss_0p63v_100c | 11 | +12.64 / +25.32 | +0.00 / +0.00 | +5.24 / +20.93 | -0.05 / -0.34 | +5.12 / +9.65 | +0.07 / +3.35 |
+| inherited | tt_0p70v_125c | 13 | +9.77 / -42.77 | +0.00 / +0.00 | +2.59 / +9.38 | -0.04 / +1.72 | +5.39 / -56.49 | +0.22 / +11.10 |
+| inherited | ff_0p77v_125c | 9 | +6.93 / -30.34 | +0.00 / -0.00 | +0.37 / +2.05 | -0.02 / +2.88 | +5.98 / -54.90 | +1.58 / +23.20 |
+| inherited | ss_0p63v_125c | 7 | +11.79 / +23.05 | -0.00 / -0.00 | +6.18 / +14.89 | -0.01 / -0.13 | +5.43 / +7.82 | +2.74 / +4.98 |
+| inherited | tt_0p70v_m55c | 8 | +7.25 / +12.97 | +0.00 / -0.00 | +0.13 / +1.20 | -0.00 / +1.05 | +4.66 / +6.51 | +2.67 / +7.51 |
+| inherited | ff_0p77v_m55c | 2 | +6.87 / +7.01 | +0.00 / +0.00 | -0.04 / -0.07 | +0.60 / +1.07 | -1.17 / -1.65 | +7.48 / +7.59 |
+| inherited | ss_0p63v_m55c | 12 | +12.43 / -51.98 | -0.00 / -0.00 | +2.38 / +23.25 | -0.05 / +1.51 | +6.77 / -74.84 | +2.57 / +7.52 |
+| independent | tt_0p70v_25c | 4 | +6.63 / +9.65 | -0.00 / -0.00 | +2.40 / +6.07 | -0.44 / -3.50 | +3.28 / +8.48 | +0.34 / +0.67 |
+| independent | ff_0p77v_0c | 4 | +6.41 / +12.07 | +0.00 / -0.00 | +3.24 / +6.73 | +0.07 / -2.73 | +2.59 / +8.47 | +0.27 / +0.39 |
+| independent | ss_0p63v_100c | 6 | +9.23 / +27.31 | -0.00 / +0.00 | +5.30 / +7.49 | -0.99 / +4.41 | +7.23 / +17.30 | +0.59 / +2.91 |
+| independent | tt_0p70v_125c | 4 | +7.53 / +12.94 | -0.00 / -0.00 | +3.67 / +7.81 | +0.25 / +3.75 | +2.75 / +7.92 | +0.32 / +0.53 |
+| independent | ff_0p77v_125c | 4 | +7.10 / +12.27 | +0.00 / -0.00 | +3.27 / +7.17 | +0.69 / +3.38 | +2.35 / +7.93 | +0.27 / +0.34 |
+| independent | ss_0p63v_125c | 6 | +9.34 / +28.08 | +0.00 / -0.00 | +5.39 / +8.56 | -1.16 / +4.65 | +7.11 / +17.18 | +0.54 / +3.02 |
+| independent | tt_0p70v_m55c | 4 | +5.71 / +8.68 | -0.00 / -0.00 | +1.93 / +4.79 | -1.00 / -4.68 | +4.18 / +8.78 | +0.31 / +0.71 |
+| independent | ff_0p77v_m55c | 4 | +6.52 / +12.23 | +0.00 / -0.00 | +3.22 / +6.53 | -0.13 / -2.98 | +3.04 / +8.88 | +0.29 / +0.41 |
+| independent | ss_0p63v_m55c | 4 | +4.58 / +9.04 | -0.00 / +0.00 | +2.20 / +5.05 | -1.81 / -6.37 | +4.10 / +8.84 | +0.46 / +0.94 |
+
+434 of 3211 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
+
+| Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |
+|---|---|---|---|---|---|---:|---|---|---|
+| mix_a | tt_0p70v_25c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.793 | -2.03 ps (-6.64 %) | -3.02 ps (-6.85 %) | -3.45 % |
+| mix_b | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.816 | -2.75 ps (-7.52 %) | -3.71 ps (-7.29 %) | -4.25 % |
+| over_aoi | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.852 | +6.09 ps (+7.47 %) | +1.45 ps (+4.99 %) | +13.27 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.851 | -1.61 ps (-6.78 %) | +22.93 ps (+17.34 %) | +8.00 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.689 | +8.81 ps (+27.09 %) | +8.82 ps (+23.19 %) | +37.88 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.875 | +2.20 ps (+5.21 %) | +5.37 ps (+6.41 %) | +7.18 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.706 | +4.55 ps (+18.29 %) | +3.53 ps (+13.17 %) | +22.42 % |
+| trip | tt_0p70v_25c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.872 | +2.93 ps (+5.03 %) | +2.18 ps (+3.05 %) | +7.40 % |
+| trip | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.818 | +2.65 ps (+12.16 %) | +2.47 ps (+10.92 %) | +11.19 % |
+| trip | tt_0p70v_25c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.864 | +3.13 ps (+5.39 %) | +3.39 ps (+4.93 %) | +7.86 % |
+| trip | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.838 | +3.11 ps (+13.20 %) | +3.15 ps (+12.19 %) | +14.08 % |
+| trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | earliest | 0.872 | +2.93 ps (+5.03 %) | +2.18 ps (+3.05 %) | +23.12 % |
+| trip | tt_0p70v_25c | sensitised_copy | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.818 | +2.65 ps (+12.16 %) | +2.47 ps (+10.92 %) | +20.82 % |
+| trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | earliest | 0.864 | +3.13 ps (+5.39 %) | +3.39 ps (+4.93 %) | +25.60 % |
+| trip | tt_0p70v_25c | sensitised_copy | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.838 | +3.11 ps (+13.20 %) | +3.15 ps (+12.19 %) | +25.54 % |
+| ext_ss | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.842 | -2.32 ps (-4.70 %) | -5.33 ps (-10.62 %) | -3.61 % |
+| full_b_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.809 | +0.02 ps (+0.03 %) | -2.83 ps (-5.10 %) | +1.71 % |
+| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.53 ps (-1.23 %) | -2.59 ps (-5.86 %) | +0.06 % |
+| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.836 | -0.64 ps (-1.75 %) | -2.56 ps (-5.27 %) | -2.37 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +2.15 ps (+4.75 %) | +19.39 ps (+16.54 %) | +9.01 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.709 | +9.04 ps (+27.85 %) | +9.05 ps (+24.34 %) | +36.73 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.862 | +1.58 ps (+4.41 %) | +4.90 ps (+6.76 %) | +5.15 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.739 | +2.84 ps (+9.37 %) | +0.82 ps (+2.20 %) | +10.83 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.73 ps (+5.28 %) | +15.92 ps (+18.14 %) | +6.86 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +5.91 ps (+27.36 %) | +6.54 ps (+25.06 %) | +35.76 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.10 ps (+4.38 %) | +4.45 ps (+8.00 %) | +4.75 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +3.47 ps (+4.98 %) | +34.15 ps (+17.30 %) | +18.84 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.710 | +13.95 ps (+26.76 %) | +16.74 ps (+26.28 %) | +36.26 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.864 | +2.02 ps (+3.90 %) | +7.92 ps (+6.92 %) | +5.30 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.740 | +4.73 ps (+9.55 %) | +0.88 ps (+1.52 %) | +11.55 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.834 | +2.07 ps (+4.31 %) | +32.82 ps (+19.76 %) | +10.21 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +8.81 ps (+24.97 %) | +13.80 ps (+27.99 %) | +31.76 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.45 ps (+3.84 %) | +8.25 ps (+8.59 %) | +4.27 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.729 | +3.44 ps (+10.58 %) | +2.97 ps (+6.79 %) | +11.73 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +1.83 ps (+4.97 %) | +27.03 ps (+20.65 %) | +6.84 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.691 | +6.01 ps (+24.63 %) | +10.85 ps (+29.34 %) | +33.42 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.843 | +0.91 ps (+3.36 %) | +7.84 ps (+10.15 %) | +4.21 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.21 ps (+9.75 %) | +3.00 ps (+8.88 %) | +11.83 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.839 | +3.40 ps (+4.87 %) | +39.55 ps (+18.29 %) | +19.45 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.706 | +13.55 ps (+25.75 %) | +18.65 ps (+27.29 %) | +34.43 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.861 | +1.94 ps (+3.73 %) | +9.17 ps (+7.48 %) | +4.96 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.735 | +5.14 ps (+10.32 %) | +1.76 ps (+2.92 %) | +12.35 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.845 | +1.91 ps (+4.65 %) | +12.30 ps (+14.02 %) | +7.52 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.730 | +7.98 ps (+27.65 %) | +5.43 ps (+18.64 %) | +36.27 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.868 | +1.59 ps (+4.77 %) | +3.14 ps (+5.46 %) | +5.89 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.743 | +2.43 ps (+8.84 %) | -0.04 ps (-0.14 %) | +9.54 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.66 ps (+5.43 %) | +12.50 ps (+17.05 %) | +6.91 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.704 | +5.55 ps (+28.01 %) | +5.17 ps (+23.10 %) | +37.14 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.856 | +1.10 ps (+4.64 %) | +3.48 ps (+7.27 %) | +5.14 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.857 | +2.70 ps (+4.40 %) | +12.21 ps (+11.01 %) | +12.81 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.767 | +11.20 ps (+25.16 %) | +4.06 ps (+10.09 %) | +32.97 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.764 | +2.72 ps (+6.29 %) | -1.65 ps (-3.62 %) | +7.36 % |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +9.88 ps (+5.22 %) | +21.11 ps (+6.20 %) | +15.39 % |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.767 | +8.30 ps (+14.16 %) | +11.14 ps (+16.17 %) | +18.73 % |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.844 | +7.00 ps (+3.58 %) | +20.12 ps (+5.83 %) | +14.55 % |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.770 | +13.76 ps (+17.30 %) | +14.06 ps (+15.94 %) | +23.13 % |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.820 | +6.66 ps (+5.22 %) | +18.34 ps (+7.53 %) | +9.54 % |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.765 | +4.03 ps (+11.49 %) | +7.84 ps (+16.08 %) | +16.78 % |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.833 | +4.80 ps (+3.51 %) | +15.19 ps (+6.07 %) | +6.46 % |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.760 | +9.10 ps (+17.48 %) | +9.23 ps (+15.33 %) | +23.06 % |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.846 | +13.07 ps (+4.57 %) | +36.81 ps (+6.55 %) | +24.06 % |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 0.758 | +16.42 ps (+16.25 %) | +21.16 ps (+18.40 %) | +23.63 % |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.845 | +11.73 ps (+3.84 %) | +37.27 ps (+6.74 %) | +26.25 % |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 0.766 | +20.92 ps (+17.30 %) | +27.07 ps (+18.41 %) | +27.31 % |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | +8.47 ps (+4.32 %) | +36.21 ps (+8.41 %) | +17.68 % |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.752 | +7.20 ps (+12.70 %) | +18.07 ps (+20.70 %) | +20.27 % |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +7.29 ps (+3.42 %) | +31.71 ps (+7.43 %) | +17.11 % |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.754 | +14.21 ps (+18.06 %) | +20.35 ps (+19.15 %) | +25.42 % |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.815 | +5.04 ps (+3.69 %) | +33.10 ps (+10.17 %) | +11.63 % |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.752 | +3.15 ps (+8.97 %) | +14.41 ps (+21.46 %) | +14.89 % |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | +5.19 ps (+3.32 %) | +23.18 ps (+7.17 %) | +8.52 % |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.746 | +10.52 ps (+19.25 %) | +15.83 ps (+20.32 %) | +25.20 % |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.843 | +12.44 ps (+4.37 %) | +42.69 ps (+7.19 %) | +24.32 % |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 0.753 | +15.98 ps (+16.13 %) | +23.97 ps (+19.74 %) | +24.88 % |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.842 | +11.70 ps (+3.78 %) | +42.20 ps (+7.24 %) | +26.47 % |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 0.762 | +20.38 ps (+17.18 %) | +29.24 ps (+19.07 %) | +28.08 % |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.840 | +10.33 ps (+5.87 %) | +13.54 ps (+4.87 %) | +13.65 % |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.779 | +8.42 ps (+14.64 %) | +7.36 ps (+12.85 %) | +18.53 % |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.789 | +13.12 ps (+16.66 %) | +9.45 ps (+12.75 %) | +21.39 % |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.821 | +6.88 ps (+5.73 %) | +14.30 ps (+6.71 %) | +8.84 % |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.768 | +4.24 ps (+12.43 %) | +6.21 ps (+14.46 %) | +17.52 % |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +4.54 ps (+3.58 %) | +11.94 ps (+5.33 %) | +5.55 % |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.768 | +8.55 ps (+16.91 %) | +7.39 ps (+13.71 %) | +22.32 % |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.864 | +14.95 ps (+5.46 %) | +13.53 ps (+3.49 %) | +22.10 % |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.795 | +16.22 ps (+15.64 %) | +7.86 ps (+9.70 %) | +18.10 % |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.810 | +21.73 ps (+16.72 %) | +10.69 ps (+10.19 %) | +22.61 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.840 | -1.32 ps (-4.35 %) | -2.46 ps (-5.05 %) | +0.22 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.856 | -1.23 ps (-4.68 %) | -2.25 ps (-5.66 %) | +1.13 % |
+| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.733 | +0.19 ps (+0.56 %) | -2.89 ps (-6.46 %) | +1.35 % |
+| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.758 | -0.53 ps (-1.66 %) | -3.61 ps (-8.26 %) | +2.20 % |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.811 | -1.21 ps (-5.40 %) | -2.06 ps (-7.11 %) | -1.44 % |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.807 | -1.25 ps (-5.04 %) | -2.47 ps (-7.19 %) | -0.52 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_R | inherited | 0.853 | +3.60 ps (+6.87 %) | +7.02 ps (+9.89 %) | +16.29 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.830 | +4.47 ps (+16.30 %) | +3.52 ps (+11.96 %) | +27.77 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_R | inherited | 0.851 | +3.95 ps (+7.70 %) | +5.51 ps (+8.08 %) | +12.33 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.856 | +2.09 ps (+9.46 %) | +2.10 ps (+8.41 %) | +15.05 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.817 | -0.94 ps (-3.88 %) | -2.17 ps (-6.41 %) | +3.13 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.851 | +3.03 ps (+5.55 %) | +0.88 ps (+4.48 %) | +7.48 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.852 | +5.03 ps (+6.44 %) | +0.69 ps (+2.15 %) | +11.69 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.837 | +1.45 ps (+4.00 %) | +9.84 ps (+12.54 %) | +8.89 % |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +3.92 ps (+8.70 %) | +7.38 ps (+10.59 %) | +10.22 % |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.756 | +0.70 ps (+7.04 %) | +2.13 ps (+12.66 %) | +11.45 % |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.730 | +1.79 ps (+15.51 %) | +2.29 ps (+12.41 %) | +18.10 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.781 | +0.99 ps (+4.91 %) | +3.28 ps (+8.04 %) | +7.08 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u2 FAx1_ASAP7_75t_SL | inherited | 0.826 | +2.45 ps (+4.72 %) | +14.39 ps (+12.34 %) | +5.33 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.735 | +4.48 ps (+14.99 %) | +7.25 ps (+12.98 %) | +20.65 % |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.767 | +0.40 ps (+3.39 %) | +2.70 ps (+10.74 %) | +11.72 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +2.17 ps (+7.48 %) | +12.49 ps (+15.49 %) | +8.05 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.685 | +1.05 ps (+8.25 %) | +5.82 ps (+21.66 %) | +13.98 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.830 | +1.50 ps (+5.06 %) | +19.96 ps (+20.41 %) | +10.24 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.669 | +6.09 ps (+31.57 %) | +10.05 ps (+31.31 %) | +43.20 % |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.810 | -1.23 ps (-4.84 %) | -2.49 ps (-7.25 %) | -0.17 % |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.817 | -1.97 ps (-6.74 %) | -2.37 ps (-5.25 %) | -3.36 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.876 | +1.69 ps (+7.02 %) | +4.98 ps (+9.26 %) | +11.87 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.666 | +2.67 ps (+12.96 %) | +3.15 ps (+8.44 %) | +21.89 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_SL | inherited | 0.850 | -2.13 ps (-31.48 %) | +20.20 ps (+20.11 %) | -1.53 % |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.625 | +8.04 ps (+29.65 %) | +8.78 ps (+19.95 %) | +40.87 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.851 | +4.47 ps (+5.77 %) | +0.69 ps (+1.82 %) | +5.46 % |
+| gen_ff_0p77v_0c_r_05 | ff_0p77v_0c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.793 | -2.32 ps (-6.65 %) | -2.82 ps (-5.58 %) | -6.50 % |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | inherited | 0.841 | +2.16 ps (+6.54 %) | +5.36 ps (+11.16 %) | +6.72 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.844 | +2.12 ps (+5.91 %) | +5.17 ps (+9.48 %) | +11.56 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.834 | +3.26 ps (+7.74 %) | +3.91 ps (+6.96 %) | +3.62 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.830 | -0.01 ps (-0.04 %) | +8.01 ps (+12.77 %) | -3.50 % |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.816 | +3.88 ps (+7.78 %) | +3.91 ps (+5.42 %) | +8.19 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 0.826 | -0.90 ps (-9.36 %) | +10.28 ps (+21.02 %) | -8.37 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.856 | +1.54 ps (+8.01 %) | +3.08 ps (+9.91 %) | +7.59 % |
+| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.763 | +0.62 ps (+5.34 %) | +2.42 ps (+11.56 %) | +8.62 % |
+| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.799 | -0.07 ps (-0.85 %) | +2.80 ps (+13.86 %) | +4.01 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.817 | +1.42 ps (+6.96 %) | +10.78 ps (+17.19 %) | +9.54 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.688 | +0.78 ps (+8.99 %) | +4.85 ps (+26.39 %) | +9.68 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.820 | +1.43 ps (+6.31 %) | +16.20 ps (+21.81 %) | +7.19 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.689 | +3.26 ps (+28.42 %) | +6.87 ps (+37.12 %) | +37.69 % |
+| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | sensitised | fall | u8 FAx1_ASAP7_75t_R | in range, none out before | 0.767 | -1.34 ps (-6.30 %) | -2.30 ps (-6.63 %) | -8.21 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.35 ps (-2.22 %) | +12.87 ps (+20.52 %) | -4.02 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.850 | +1.41 ps (+6.51 %) | +4.18 ps (+10.42 %) | +4.85 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.812 | +2.78 ps (+7.71 %) | +4.32 ps (+7.89 %) | +6.97 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.824 | +0.68 ps (+2.88 %) | +5.65 ps (+11.79 %) | +1.45 % |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.833 | -1.75 ps (-4.25 %) | -3.41 ps (-7.51 %) | -1.82 % |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.803 | -0.26 ps (-0.66 %) | -3.45 ps (-7.51 %) | -3.08 % |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.814 | -1.77 ps (-6.35 %) | -3.08 ps (-7.80 %) | -2.92 % |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.812 | -1.55 ps (-6.04 %) | -2.59 ps (-7.28 %) | -0.97 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.58 ps (-2.05 %) | -2.37 ps (-5.36 %) | +9.38 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.837 | -1.38 ps (-3.32 %) | -3.89 ps (-7.67 %) | +1.58 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.759 | +0.33 ps (+1.20 %) | -2.69 ps (-8.38 %) | +6.83 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.727 | -0.69 ps (-2.49 %) | -4.08 ps (-13.00 %) | -3.64 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.790 | -1.41 ps (-4.48 %) | -3.47 ps (-9.05 %) | -3.34 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.771 | -0.37 ps (-1.37 %) | -2.52 ps (-6.22 %) | +6.97 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.816 | -1.45 ps (-4.78 %) | -2.92 ps (-9.19 %) | +0.06 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.808 | -0.69 ps (-2.66 %) | -2.97 ps (-8.25 %) | -1.49 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.828 | -1.21 ps (-3.53 %) | -2.58 ps (-5.03 %) | -2.55 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.825 | +2.22 ps (+5.92 %) | +2.31 ps (+5.88 %) | +6.54 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.832 | -5.16 ps (-6.18 %) | -6.55 ps (-5.64 %) | -5.00 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.833 | +2.17 ps (+5.53 %) | +1.15 ps (+2.36 %) | +6.39 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.834 | -5.87 ps (-7.10 %) | -7.09 ps (-6.22 %) | -5.23 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.823 | +2.60 ps (+6.59 %) | +1.01 ps (+2.19 %) | +5.20 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.824 | +2.75 ps (+6.06 %) | +1.38 ps (+2.86 %) | +9.73 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.821 | -2.62 ps (-5.93 %) | -4.92 ps (-8.57 %) | -1.76 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.808 | +0.48 ps (+1.38 %) | -3.08 ps (-6.59 %) | +0.78 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.783 | -1.87 ps (-5.24 %) | -5.33 ps (-10.17 %) | -0.08 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.834 | -3.00 ps (-5.51 %) | -4.44 ps (-6.54 %) | -6.09 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.850 | +8.02 ps (+8.40 %) | +10.62 ps (+9.51 %) | +20.32 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.774 | +0.86 ps (+2.32 %) | -3.49 ps (-8.44 %) | +0.01 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.677 | +0.21 ps (+0.58 %) | -5.87 ps (-13.51 %) | +1.81 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.854 | +2.73 ps (+5.12 %) | +9.15 ps (+10.13 %) | +9.77 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.793 | -1.96 ps (-6.09 %) | -3.70 ps (-9.64 %) | +0.50 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.850 | +6.66 ps (+7.66 %) | +8.07 ps (+8.25 %) | +12.39 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.799 | +0.02 ps (+0.06 %) | -2.21 ps (-5.44 %) | +6.41 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.855 | +3.70 ps (+5.54 %) | +6.69 ps (+7.30 %) | +5.39 % |
+| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.795 | +2.62 ps (+8.90 %) | +3.38 ps (+7.94 %) | +12.67 % |
+| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.811 | +1.70 ps (+6.29 %) | +3.89 ps (+9.55 %) | +7.54 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u2 FAx1_ASAP7_75t_L | inherited | 0.838 | +3.65 ps (+4.93 %) | +15.62 ps (+11.37 %) | +14.27 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.772 | +3.11 ps (+8.25 %) | +1.13 ps (+4.88 %) | +12.38 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u2 FAx1_ASAP7_75t_L | inherited | 0.844 | +5.23 ps (+5.94 %) | +10.81 ps (+6.89 %) | +11.03 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.776 | +3.94 ps (+7.46 %) | +0.39 ps (+0.83 %) | +11.32 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_L | inherited | 0.843 | +3.66 ps (+7.92 %) | +9.16 ps (+11.18 %) | +12.64 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.784 | +2.79 ps (+13.12 %) | +4.19 ps (+12.65 %) | +24.57 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_L | inherited | 0.838 | +2.02 ps (+5.28 %) | +12.25 ps (+14.82 %) | +13.24 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.777 | +3.82 ps (+14.62 %) | +4.65 ps (+9.94 %) | +28.16 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range, none out before | 0.766 | +1.41 ps (+4.95 %) | +4.90 ps (+9.71 %) | +3.71 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.777 | +1.44 ps (+8.25 %) | +2.18 ps (+6.70 %) | +12.48 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.754 | +1.03 ps (+6.12 %) | +2.84 ps (+9.47 %) | +8.35 % |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | in range, none out before | 0.805 | +0.34 ps (+2.68 %) | +2.99 ps (+12.60 %) | +10.97 % |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.797 | +0.57 ps (+2.22 %) | +4.31 ps (+8.09 %) | +9.97 % |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | rise | u7 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.780 | +2.89 ps (+7.70 %) | +1.05 ps (+1.71 %) | +12.09 % |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | rise | u8 FAx1_ASAP7_75t_SL | in range, none out before | 0.820 | +0.68 ps (+3.22 %) | +2.04 ps (+5.61 %) | +2.34 % |
+| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.723 | +0.93 ps (+3.79 %) | +3.55 ps (+9.74 %) | -0.76 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | inherited | 0.832 | +3.22 ps (+9.65 %) | +10.26 ps (+14.33 %) | +8.73 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_SL | inherited | 0.830 | -0.86 ps (-4.89 %) | +19.25 ps (+21.77 %) | -0.50 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.807 | +0.41 ps (+2.21 %) | +2.88 ps (+8.94 %) | +2.33 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | -0.85 ps (-3.49 %) | +20.80 ps (+20.63 %) | -2.44 % |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.826 | +3.30 ps (+7.77 %) | +10.77 ps (+12.03 %) | +7.31 % |
+| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.834 | +2.91 ps (+6.36 %) | +1.21 ps (+2.46 %) | +7.94 % |
+| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.834 | +2.39 ps (+11.07 %) | +1.33 ps (+5.51 %) | +9.83 % |
+| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.812 | -2.10 ps (-6.06 %) | -3.01 ps (-5.51 %) | -6.75 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | fall | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.839 | +2.97 ps (+5.10 %) | +4.67 ps (+6.25 %) | +4.29 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.837 | +2.00 ps (+5.40 %) | +3.88 ps (+6.83 %) | +9.51 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 0.839 | +4.59 ps (+6.74 %) | +6.41 ps (+9.27 %) | +6.24 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | inherited | 0.858 | +5.39 ps (+5.01 %) | +21.73 ps (+8.63 %) | +11.33 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | inherited | 0.856 | +5.24 ps (+4.37 %) | +41.26 ps (+13.83 %) | +25.32 % |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.793 | -0.80 ps (-4.20 %) | -2.25 ps (-7.94 %) | +0.72 % |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.795 | -0.65 ps (-2.15 %) | -2.23 ps (-5.06 %) | -2.27 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.842 | +1.90 ps (+4.79 %) | +12.07 ps (+14.32 %) | +13.15 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.868 | +2.03 ps (+5.83 %) | +3.64 ps (+7.24 %) | +5.17 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | earliest | 0.846 | +4.70 ps (+5.14 %) | +1.01 ps (+2.40 %) | +8.50 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.800 | -0.48 ps (-2.12 %) | -2.01 ps (-5.74 %) | -1.30 % |
+| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.801 | +0.35 ps (+1.70 %) | +3.00 ps (+7.75 %) | +0.97 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.826 | +4.66 ps (+6.98 %) | +1.41 ps (+4.54 %) | +7.27 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.852 | +2.02 ps (+5.02 %) | +3.63 ps (+5.22 %) | +7.85 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u3 INVx1_ASAP7_75t_L | in range after one out | 0.783 | +1.12 ps (+8.73 %) | +3.34 ps (+16.15 %) | +7.35 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +1.25 ps (+3.21 %) | +16.53 ps (+16.03 %) | +9.77 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u3 INVx1_ASAP7_75t_L | in range after one out | 0.755 | +3.04 ps (+17.50 %) | +6.10 ps (+22.17 %) | +23.29 % |
+| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.812 | -0.42 ps (-2.71 %) | +3.93 ps (+10.27 %) | -5.40 % |
+| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | sensitised | fall | u8 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.751 | +0.70 ps (+2.76 %) | +4.41 ps (+9.58 %) | +0.57 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.826 | -5.24 ps (-56.49 %) | +28.31 ps (+24.11 %) | -42.77 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.650 | +7.56 ps (+24.64 %) | +12.15 ps (+21.18 %) | +37.07 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.744 | +0.78 ps (+4.58 %) | +3.40 ps (+9.64 %) | +9.86 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.817 | +5.54 ps (+9.43 %) | +12.97 ps (+11.50 %) | +8.92 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.680 | +0.60 ps (+3.86 %) | +10.62 ps (+24.09 %) | +3.55 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.763 | +0.68 ps (+4.22 %) | +3.76 ps (+9.98 %) | +6.30 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.727 | +1.21 ps (+11.37 %) | +2.40 ps (+14.04 %) | +13.70 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.743 | +2.07 ps (+9.78 %) | +3.02 ps (+6.14 %) | +12.52 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.733 | +0.31 ps (+3.43 %) | +3.83 ps (+20.19 %) | +2.11 % |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.834 | +0.74 ps (+2.81 %) | +5.09 ps (+9.16 %) | +8.41 % |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u4 INVx1_ASAP7_75t_SL | in range, none out before | 0.799 | +1.76 ps (+9.43 %) | +2.72 ps (+8.18 %) | +12.75 % |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.831 | +1.06 ps (+3.86 %) | +4.40 ps (+7.05 %) | +9.68 % |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | rise | u4 INVx1_ASAP7_75t_SL | in range, none out before | 0.826 | +0.58 ps (+3.57 %) | +3.60 ps (+10.96 %) | +9.17 % |
+| gen_tt_0p70v_125c_mixed_02 | tt_0p70v_125c | sensitised | rise | u8 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.764 | +0.44 ps (+3.66 %) | +2.23 ps (+10.24 %) | +0.75 % |
+| gen_tt_0p70v_125c_mixed_03 | tt_0p70v_125c | sensitised | rise | u7 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.785 | +0.39 ps (+3.09 %) | +2.42 ps (+10.24 %) | +1.31 % |
+| gen_tt_0p70v_125c_mixed_05 | tt_0p70v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.794 | -0.60 ps (-2.87 %) | -2.14 ps (-7.04 %) | -3.12 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | inherited | 0.840 | +5.11 ps (+5.39 %) | +1.20 ps (+2.96 %) | +8.32 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.779 | +0.97 ps (+5.30 %) | +3.29 ps (+9.87 %) | +2.74 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | inherited | 0.845 | +5.82 ps (+5.64 %) | +1.67 ps (+3.54 %) | +15.21 % |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.787 | +1.07 ps (+7.07 %) | +2.60 ps (+9.03 %) | +4.83 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | inherited | 0.839 | +4.72 ps (+5.56 %) | +1.12 ps (+3.47 %) | +6.99 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | inherited | 0.845 | +5.30 ps (+5.77 %) | +1.43 ps (+3.93 %) | +13.23 % |
+| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.769 | +1.00 ps (+4.32 %) | +2.55 ps (+7.08 %) | +2.32 % |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | inherited | 0.834 | +3.80 ps (+7.31 %) | +0.85 ps (+3.31 %) | +8.86 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.803 | -1.59 ps (-6.04 %) | -2.24 ps (-5.43 %) | +1.31 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_R | inherited | 0.834 | +2.59 ps (+5.98 %) | +9.78 ps (+12.25 %) | +4.58 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range after one out | 0.810 | +2.60 ps (+10.15 %) | +3.78 ps (+9.31 %) | +12.08 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.807 | -1.35 ps (-5.75 %) | -2.06 ps (-5.10 %) | +3.70 % |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.852 | +1.82 ps (+5.37 %) | +3.35 ps (+6.31 %) | +6.94 % |
+| gen_ff_0p77v_125c_l_04 | ff_0p77v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.806 | +0.84 ps (+3.46 %) | +3.59 ps (+7.97 %) | +6.35 % |
+| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_L | in range, none out before | 0.818 | +0.18 ps (+0.85 %) | +2.72 ps (+6.32 %) | -0.19 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.823 | -0.10 ps (-0.59 %) | +13.64 ps (+20.31 %) | +6.19 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.674 | +4.63 ps (+16.36 %) | +3.31 ps (+5.95 %) | +28.80 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.816 | +2.47 ps (+10.01 %) | +10.06 ps (+16.75 %) | +14.00 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.690 | +3.29 ps (+14.27 %) | +3.72 ps (+8.73 %) | +23.76 % |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u8 NAND2xp5_ASAP7_75t_L | in range after one out | 0.817 | +0.01 ps (+0.11 %) | +2.13 ps (+8.54 %) | -2.13 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 0.823 | -3.25 ps (-54.90 %) | +17.05 ps (+22.20 %) | -30.34 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.650 | +4.61 ps (+22.12 %) | +7.00 ps (+18.94 %) | +30.70 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_L | in range after one out | 0.817 | +4.64 ps (+12.10 %) | +10.14 ps (+13.77 %) | +14.68 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.665 | +3.05 ps (+17.97 %) | +6.77 ps (+21.77 %) | +23.24 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_L | in range after one out | 0.733 | +0.94 ps (+12.57 %) | +2.19 ps (+18.01 %) | +21.27 % |
+| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.731 | -0.02 ps (-0.18 %) | +2.43 ps (+9.95 %) | +5.33 % |
+| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | sensitised | rise | u7 FAx1_ASAP7_75t_SL | in range, none out before | 0.753 | -0.25 ps (-1.71 %) | +2.13 ps (+6.19 %) | -3.16 % |
+| gen_ff_0p77v_125c_sl_05 | ff_0p77v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.722 | -0.14 ps (-1.49 %) | +2.88 ps (+13.24 %) | +0.40 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.815 | -3.00 ps (-56.44 %) | +29.22 ps (+27.82 %) | -57.23 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.808 | +3.22 ps (+11.68 %) | +17.87 ps (+19.08 %) | +10.33 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.810 | +0.85 ps (+3.31 %) | +15.66 ps (+18.83 %) | -2.57 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.729 | +1.55 ps (+6.47 %) | +5.82 ps (+10.15 %) | +6.23 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u6 INVx1_ASAP7_75t_SL | in range after one out | 0.703 | +1.01 ps (+5.93 %) | +2.46 ps (+7.93 %) | +6.96 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.816 | +2.41 ps (+6.80 %) | +18.80 ps (+18.36 %) | +5.21 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.700 | +5.55 ps (+17.45 %) | +9.40 ps (+12.94 %) | +22.21 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.764 | +0.85 ps (+4.30 %) | +4.68 ps (+10.90 %) | +11.92 % |
+| gen_ff_0p77v_125c_mixed_01 | ff_0p77v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_SL | in range, none out before | 0.829 | +0.31 ps (+1.46 %) | +4.59 ps (+10.13 %) | -0.84 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 0.833 | +2.85 ps (+6.90 %) | +2.99 ps (+6.64 %) | +9.58 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.808 | +2.20 ps (+8.85 %) | +7.26 ps (+15.47 %) | +14.01 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.748 | +2.78 ps (+15.85 %) | +2.45 ps (+9.28 %) | +26.28 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.816 | +1.69 ps (+7.08 %) | +7.63 ps (+14.83 %) | +13.28 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.82 ps (+13.56 %) | +1.81 ps (+5.04 %) | +24.16 % |
+| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.812 | +0.02 ps (+0.07 %) | -2.70 ps (-6.27 %) | -2.31 % |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -2.67 ps (-6.72 %) | -3.99 ps (-8.12 %) | -2.11 % |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.799 | -0.73 ps (-1.86 %) | -3.66 ps (-7.82 %) | -4.16 % |
+| gen_ss_0p63v_125c_r_03 | ss_0p63v_125c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.847 | +0.31 ps (+0.85 %) | -2.67 ps (-5.23 %) | -0.34 % |
+| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.770 | +0.22 ps (+0.56 %) | -3.25 ps (-6.33 %) | +4.14 % |
+| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.25 ps (-0.87 %) | -2.85 ps (-7.05 %) | +3.62 % |
+| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.774 | +0.01 ps (+0.06 %) | -2.28 ps (-8.17 %) | +3.65 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range after one out | 0.819 | +2.99 ps (+9.86 %) | +3.86 ps (+11.51 %) | +8.09 % |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range after one out | 0.824 | +2.54 ps (+9.18 %) | +4.00 ps (+11.67 %) | +7.71 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.850 | +5.79 ps (+6.91 %) | +9.06 ps (+8.86 %) | +13.94 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.788 | +5.13 ps (+14.33 %) | +3.75 ps (+7.98 %) | +27.91 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.854 | +3.46 ps (+4.96 %) | +6.16 ps (+5.61 %) | +9.90 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.756 | +5.00 ps (+14.19 %) | +3.96 ps (+9.43 %) | +23.34 % |
+| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.800 | -0.93 ps (-4.27 %) | -2.14 ps (-6.33 %) | -3.61 % |
+| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.33 ps (-4.93 %) | -2.99 ps (-6.81 %) | +2.93 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 0.835 | +2.70 ps (+5.47 %) | +12.14 ps (+12.07 %) | +12.18 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.739 | +5.50 ps (+8.50 %) | +0.22 ps (+0.47 %) | +10.29 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.834 | +3.12 ps (+6.35 %) | +7.26 ps (+7.88 %) | +11.14 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range, none out before | 0.747 | +3.61 ps (+5.79 %) | +0.05 ps (+0.08 %) | +5.95 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.14 ps (-3.94 %) | -2.29 ps (-5.16 %) | -0.35 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | earliest | 0.841 | +2.78 ps (+5.29 %) | +11.79 ps (+12.53 %) | +7.75 % |
+| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.815 | +0.34 ps (+1.93 %) | +2.97 ps (+9.65 %) | +0.01 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | fall | u3 FAx1_ASAP7_75t_SL | in range, none out before | 0.770 | +1.13 ps (+3.61 %) | +3.90 ps (+6.34 %) | +5.09 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.775 | +1.27 ps (+8.45 %) | +3.48 ps (+13.19 %) | +8.31 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 0.824 | -0.52 ps (-1.33 %) | +22.61 ps (+17.53 %) | -1.28 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u3 FAx1_ASAP7_75t_SL | in range after one out | 0.745 | +6.27 ps (+10.30 %) | +5.68 ps (+4.63 %) | +15.85 % |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.816 | +0.84 ps (+4.86 %) | +6.64 ps (+17.46 %) | +5.11 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +0.29 ps (+0.64 %) | +27.59 ps (+18.71 %) | +11.79 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.723 | +7.93 ps (+13.24 %) | +2.24 ps (+4.70 %) | +18.47 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.822 | +5.04 ps (+7.82 %) | +12.94 ps (+9.70 %) | +10.95 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.725 | +4.12 ps (+7.33 %) | +1.31 ps (+2.29 %) | +8.25 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u4 INVx1_ASAP7_75t_SL | in range after one out | 0.802 | +0.48 ps (+3.79 %) | +2.69 ps (+12.30 %) | +2.16 % |
+| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.783 | +0.77 ps (+4.30 %) | +2.95 ps (+9.27 %) | +5.69 % |
+| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.849 | +0.56 ps (+1.46 %) | -2.53 ps (-5.47 %) | +0.76 % |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | fall | u2 INVx1_ASAP7_75t_L | in range, none out before | 0.817 | +2.00 ps (+8.93 %) | +2.69 ps (+7.59 %) | +15.92 % |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.833 | +2.31 ps (+7.17 %) | +2.94 ps (+8.13 %) | +5.33 % |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u2 INVx1_ASAP7_75t_L | in range, none out before | 0.839 | +1.25 ps (+5.66 %) | +2.62 ps (+7.87 %) | +12.44 % |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.830 | -0.13 ps (-0.43 %) | -2.32 ps (-5.84 %) | -0.66 % |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.835 | +1.48 ps (+5.34 %) | +2.10 ps (+6.16 %) | +3.36 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.829 | +7.44 ps (+6.28 %) | +8.32 ps (+5.73 %) | +16.61 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.785 | +6.08 ps (+12.88 %) | +8.62 ps (+10.64 %) | +16.60 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.762 | +0.60 ps (+4.39 %) | +5.18 ps (+17.28 %) | +4.10 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.792 | +0.67 ps (+2.53 %) | +9.55 ps (+14.19 %) | +5.52 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.734 | +2.32 ps (+12.20 %) | +4.59 ps (+14.01 %) | +16.38 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.848 | +3.08 ps (+5.43 %) | +18.74 ps (+13.47 %) | +23.05 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.751 | +3.95 ps (+10.70 %) | +1.24 ps (+6.76 %) | +18.38 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.813 | -1.73 ps (-6.25 %) | -2.48 ps (-6.77 %) | -1.38 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.856 | +3.74 ps (+6.44 %) | +13.48 ps (+11.79 %) | +8.95 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.804 | +3.02 ps (+7.71 %) | +0.18 ps (+0.48 %) | +14.32 % |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.797 | -0.37 ps (-1.38 %) | -2.37 ps (-7.02 %) | +7.28 % |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.778 | +0.18 ps (+0.60 %) | -2.82 ps (-8.06 %) | +4.20 % |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.801 | -0.93 ps (-3.72 %) | -2.72 ps (-8.15 %) | +6.86 % |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.799 | +0.41 ps (+1.77 %) | -2.67 ps (-9.71 %) | +3.96 % |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.812 | -1.30 ps (-4.12 %) | -3.40 ps (-8.18 %) | +3.54 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 0.860 | +4.46 ps (+6.51 %) | +4.42 ps (+6.54 %) | +10.64 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.851 | +4.85 ps (+17.60 %) | +2.96 ps (+10.37 %) | +25.82 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | in range after one out | 0.851 | +4.67 ps (+7.57 %) | +3.47 ps (+5.77 %) | +9.08 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.792 | +2.14 ps (+11.00 %) | +1.13 ps (+5.34 %) | +13.84 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.854 | +5.83 ps (+5.78 %) | +1.96 ps (+1.83 %) | +7.58 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.787 | +5.68 ps (+9.95 %) | -0.15 ps (-0.62 %) | +8.67 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.787 | +5.26 ps (+9.00 %) | +0.07 ps (+0.28 %) | +6.63 % |
+| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.779 | -0.47 ps (-2.18 %) | -2.20 ps (-6.71 %) | -1.09 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.840 | +2.42 ps (+5.67 %) | +5.70 ps (+8.68 %) | +10.55 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.818 | +3.41 ps (+9.88 %) | +0.42 ps (+2.69 %) | +12.32 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.836 | +3.35 ps (+7.80 %) | +3.19 ps (+5.39 %) | +12.27 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.846 | +2.23 ps (+5.03 %) | +5.33 ps (+8.29 %) | +9.57 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u4 BUFx8_ASAP7_75t_L | in range after one out | 0.827 | +3.41 ps (+10.65 %) | +0.48 ps (+3.83 %) | +13.06 % |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.833 | +3.32 ps (+7.75 %) | +3.46 ps (+5.87 %) | +11.85 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.863 | +1.78 ps (+7.01 %) | +3.20 ps (+8.19 %) | +9.01 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.773 | +1.68 ps (+11.81 %) | +2.25 ps (+9.66 %) | +18.97 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.827 | -0.37 ps (-2.14 %) | +10.31 ps (+17.33 %) | -1.46 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.762 | +2.24 ps (+13.62 %) | +3.16 ps (+10.86 %) | +23.93 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.864 | +1.21 ps (+6.56 %) | +3.23 ps (+9.10 %) | +13.57 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.829 | +1.12 ps (+5.47 %) | +11.80 ps (+19.04 %) | +12.97 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.683 | +5.09 ps (+25.34 %) | +4.86 ps (+15.16 %) | +36.49 % |
+| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.771 | +0.04 ps (+0.21 %) | -2.32 ps (-11.90 %) | +0.85 % |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u2 BUFx8_ASAP7_75t_R | in range, none out before | 0.780 | -2.02 ps (-5.21 %) | -0.32 ps (-1.48 %) | -4.86 % |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -0.32 ps (-1.16 %) | -2.74 ps (-8.93 %) | -3.30 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u7 BUFx8_ASAP7_75t_R | in range after one out | 0.831 | +5.36 ps (+5.59 %) | -0.23 ps (-0.76 %) | +4.50 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | u4 BUFx8_ASAP7_75t_R | in range after one out | 0.833 | +4.70 ps (+7.00 %) | +0.52 ps (+2.40 %) | +5.53 % |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | u4 BUFx8_ASAP7_75t_R | in range after one out | 0.843 | +2.90 ps (+5.10 %) | +0.53 ps (+2.48 %) | +3.28 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range after one out | 0.839 | +1.90 ps (+6.81 %) | +3.54 ps (+9.69 %) | +9.41 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | in range after one out | 0.835 | +3.41 ps (+8.96 %) | +3.05 ps (+7.30 %) | +11.50 % |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.804 | +2.03 ps (+9.44 %) | +0.66 ps (+2.25 %) | +11.92 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.832 | +1.44 ps (+5.23 %) | +7.27 ps (+13.88 %) | +11.60 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.778 | +3.21 ps (+14.23 %) | +0.64 ps (+6.90 %) | +18.66 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.829 | +2.63 ps (+9.51 %) | +4.69 ps (+10.09 %) | +15.35 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.859 | +1.35 ps (+6.42 %) | +2.26 ps (+7.44 %) | +5.57 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.828 | +1.65 ps (+5.96 %) | +6.62 ps (+13.60 %) | +5.35 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.86 ps (-5.63 %) | +13.70 ps (+20.92 %) | -2.40 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.714 | +3.61 ps (+21.89 %) | +4.91 ps (+15.86 %) | +36.83 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.818 | +2.99 ps (+9.54 %) | +8.19 ps (+12.79 %) | +11.01 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.705 | +1.63 ps (+12.16 %) | +4.29 ps (+16.16 %) | +20.96 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.822 | -0.02 ps (-0.12 %) | +7.43 ps (+18.41 %) | +2.20 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.739 | +1.78 ps (+22.46 %) | +2.76 ps (+24.50 %) | +31.71 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | +2.79 ps (+10.22 %) | +5.45 ps (+11.80 %) | +9.94 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.754 | -0.24 ps (-6.56 %) | +2.48 ps (+22.32 %) | -11.88 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.830 | +0.39 ps (+1.72 %) | +7.19 ps (+14.08 %) | +3.96 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.756 | +3.74 ps (+18.10 %) | +1.69 ps (+6.60 %) | +26.39 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.843 | -2.68 ps (-268.25 %) | +10.06 ps (+20.24 %) | -193.65 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.659 | +3.86 ps (+15.95 %) | +1.27 ps (+3.43 %) | +23.00 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.838 | +3.51 ps (+12.35 %) | +6.42 ps (+13.36 %) | +13.10 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.674 | +2.08 ps (+13.04 %) | +2.59 ps (+9.24 %) | +14.65 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.801 | +0.40 ps (+1.62 %) | -2.37 ps (-11.71 %) | +2.47 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.850 | +0.36 ps (+0.66 %) | -3.32 ps (-5.56 %) | +3.15 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.811 | +0.20 ps (+0.51 %) | -3.65 ps (-9.19 %) | +1.42 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.837 | -1.43 ps (-3.24 %) | -3.28 ps (-5.74 %) | -2.85 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.813 | +0.07 ps (+0.28 %) | -3.44 ps (-14.57 %) | +2.74 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.813 | +0.24 ps (+0.67 %) | -3.31 ps (-8.37 %) | +3.33 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u8 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.846 | -0.30 ps (-0.78 %) | -2.09 ps (-5.01 %) | -2.04 % |
+| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.833 | -1.09 ps (-2.76 %) | -4.03 ps (-9.59 %) | -0.66 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.846 | -2.64 ps (-6.38 %) | -3.29 ps (-6.13 %) | -1.36 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.841 | -2.60 ps (-4.96 %) | -4.63 ps (-6.73 %) | -0.96 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.800 | -0.64 ps (-3.11 %) | -2.15 ps (-10.79 %) | -0.91 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.838 | -2.17 ps (-4.46 %) | -5.58 ps (-10.63 %) | +0.49 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.787 | -0.13 ps (-0.61 %) | -2.15 ps (-10.63 %) | +9.75 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.828 | -2.13 ps (-5.68 %) | -2.46 ps (-4.88 %) | -1.44 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.840 | -1.00 ps (-3.01 %) | -4.18 ps (-13.14 %) | -2.14 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.827 | -0.57 ps (-1.80 %) | -2.15 ps (-5.16 %) | -1.21 % |
+| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.804 | -1.77 ps (-7.36 %) | -2.37 ps (-7.28 %) | -3.00 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | earliest | 0.869 | +6.15 ps (+6.51 %) | +1.83 ps (+2.58 %) | +9.20 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u6 MAJIxp5_ASAP7_75t_R | in range after one out | 0.831 | +3.60 ps (+9.04 %) | -0.06 ps (-0.14 %) | +15.03 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u7 OAI21xp5_ASAP7_75t_R | in range after one out | 0.735 | +2.02 ps (+10.08 %) | -0.84 ps (-4.78 %) | +8.05 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.864 | +5.02 ps (+5.11 %) | -1.60 ps (-1.97 %) | +5.22 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u6 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.827 | +4.38 ps (+12.41 %) | +0.84 ps (+2.96 %) | +12.81 % |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u7 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.788 | +0.13 ps (+0.65 %) | -2.04 ps (-9.89 %) | +3.70 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.873 | +9.79 ps (+7.82 %) | +7.38 ps (+6.73 %) | +30.44 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.835 | +8.57 ps (+17.69 %) | +3.00 ps (+6.86 %) | +30.65 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u4 FAx1_ASAP7_75t_R | in range after one out | 0.782 | -1.00 ps (-2.52 %) | -3.64 ps (-8.11 %) | +4.88 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.812 | -0.71 ps (-2.20 %) | -4.39 ps (-12.53 %) | -5.12 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.875 | +8.47 ps (+7.61 %) | +5.11 ps (+6.10 %) | +20.48 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.790 | +6.01 ps (+15.30 %) | +0.27 ps (+0.67 %) | +24.06 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u4 FAx1_ASAP7_75t_R | in range after one out | 0.803 | -1.63 ps (-3.66 %) | -3.65 ps (-5.81 %) | +0.07 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.799 | +0.04 ps (+0.10 %) | -2.73 ps (-6.31 %) | -3.41 % |
+| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.807 | -1.83 ps (-6.27 %) | -2.83 ps (-7.06 %) | -2.55 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.801 | -1.97 ps (-7.05 %) | -2.52 ps (-5.20 %) | +1.70 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.803 | -1.76 ps (-6.38 %) | -2.38 ps (-6.83 %) | +1.22 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.822 | -0.64 ps (-2.48 %) | -2.06 ps (-6.16 %) | +3.39 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.806 | -0.80 ps (-2.86 %) | -2.42 ps (-6.74 %) | +3.97 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.846 | +4.38 ps (+5.16 %) | +1.62 ps (+1.68 %) | +3.89 % |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_L | earliest | 0.855 | +3.24 ps (+5.42 %) | +5.29 ps (+7.67 %) | +4.64 % |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | u3 FAx1_ASAP7_75t_L | inherited | 0.854 | +3.64 ps (+5.47 %) | +6.36 ps (+8.10 %) | +6.63 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.837 | +5.29 ps (+11.93 %) | +5.46 ps (+10.46 %) | +12.05 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.836 | -3.30 ps (-74.84 %) | +10.14 ps (+18.15 %) | -51.98 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | fall | u5 FAx1_ASAP7_75t_SL | in range, none out before | 0.847 | +3.43 ps (+6.76 %) | +3.48 ps (+4.79 %) | +8.77 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.774 | +1.53 ps (+10.25 %) | +3.11 ps (+14.41 %) | +10.15 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | earliest | 0.836 | +1.11 ps (+3.09 %) | +8.07 ps (+10.86 %) | +4.25 % |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.816 | +1.95 ps (+12.60 %) | +2.97 ps (+13.75 %) | +15.80 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.824 | -4.00 ps (-7.06 %) | -6.04 ps (-8.98 %) | -5.86 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.811 | +1.09 ps (+2.85 %) | -4.30 ps (-11.64 %) | -3.92 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.781 | +1.46 ps (+3.56 %) | -3.35 ps (-9.48 %) | -0.82 % |
+| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.785 | -0.46 ps (-1.94 %) | -2.16 ps (-7.46 %) | +5.94 % |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | fall | u8 BUFx8_ASAP7_75t_L | in range, none out before | 0.796 | -2.13 ps (-5.44 %) | -0.35 ps (-1.58 %) | -5.24 % |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.781 | -1.51 ps (-8.09 %) | -2.29 ps (-9.81 %) | +0.03 % |
+| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.796 | +0.72 ps (+2.08 %) | -2.13 ps (-6.25 %) | +3.73 % |
+| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.796 | +0.58 ps (+1.95 %) | -3.46 ps (-11.49 %) | +3.84 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_R | inherited | 0.832 | +8.14 ps (+6.86 %) | +0.42 ps (+0.43 %) | +11.97 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u7 BUFx8_ASAP7_75t_L | in range after one out | 0.813 | +4.85 ps (+9.47 %) | +0.12 ps (+0.66 %) | +8.11 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u6 NAND2xp5_ASAP7_75t_R | inherited | 0.832 | +4.55 ps (+3.55 %) | -7.57 ps (-6.60 %) | +5.95 % |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u7 BUFx8_ASAP7_75t_L | in range after one out | 0.829 | +4.25 ps (+8.49 %) | +0.42 ps (+2.11 %) | +2.97 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_L | in range after one out | 0.868 | +2.49 ps (+5.23 %) | +1.19 ps (+2.24 %) | +6.62 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.840 | +3.49 ps (+6.67 %) | +6.55 ps (+9.35 %) | +12.82 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.870 | +2.18 ps (+6.16 %) | +0.40 ps (+2.14 %) | +7.97 % |
+
+The table below splits the whole path of every run and edge with a stage out of range: each delay term summed over the path's stages, in percent of the path's SPICE delay, beside the path's error. The rest is the path's error less the terms, which the wires and the path's own measurement from chain_in to chain_out hold.
+
+| Chain | Corner | Run | Edge | Path error (ps) | Lookup | Table | Handed-on | Waveform | Receiver | Rest (ps) | Largest | Shape |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
+| over_aoi | tt_0p70v_25c | sensitised | fall | +12.59 | +0.00 % | +1.26 % | +0.08 % | +1.53 % | +0.53 % | +0.000 | Waveform | u3 |
+| over_aoi | tt_0p70v_25c | sensitised | rise | +10.18 | +0.00 % | +1.56 % | +0.10 % | +0.21 % | +0.94 % | +0.000 | Table | - |
+| over_xor | tt_0p70v_25c | sensitised | fall | +15.91 | +0.00 % | +0.47 % | +1.10 % | +2.35 % | +0.55 % | +0.000 | Waveform | u3 u4 |
+| over_xor | tt_0p70v_25c | sensitised | rise | +10.18 | +0.00 % | -0.23 % | +0.50 % | +3.07 % | +1.04 % | +0.000 | Waveform | u3 u4 |
+| trip | tt_0p70v_25c | sensitised_copy | fall | +16.70 | +0.00 % | -0.10 % | +4.45 % | +1.45 % | +1.70 % | -0.000 | Handed-on | u3 u4 |
+| trip | tt_0p70v_25c | sensitised_copy | rise | +20.48 | +0.00 % | +0.49 % | +4.46 % | +1.53 % | +1.90 % | -0.000 | Handed-on | u3 u4 |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +17.02 | +0.00 % | +0.22 % | +1.01 % | +3.78 % | +0.62 % | +0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +6.00 | +0.00 % | -0.30 % | +0.35 % | +2.55 % | +0.73 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +10.72 | +0.00 % | -0.22 % | +0.94 % | +3.74 % | +0.62 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +4.05 | +0.00 % | -0.44 % | +0.33 % | +2.48 % | +0.74 % | -0.000 | Waveform | u3 |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +33.27 | +0.00 % | +1.69 % | +1.07 % | +3.68 % | +0.60 % | +0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +9.51 | +0.00 % | -0.11 % | +0.45 % | +2.54 % | +0.71 % | -0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +17.15 | +0.00 % | +0.37 % | +0.90 % | +3.39 % | +0.53 % | -0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +6.33 | +0.00 % | -0.43 % | +0.42 % | +2.64 % | +0.67 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +11.50 | +0.00 % | -0.02 % | +0.89 % | +3.43 % | +0.52 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +4.66 | +0.00 % | -0.18 % | +0.40 % | +2.37 % | +0.67 % | -0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +32.92 | +0.00 % | +1.77 % | +0.99 % | +3.54 % | +0.57 % | -0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +9.78 | +0.00 % | -0.14 % | +0.48 % | +2.64 % | +0.68 % | +0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +14.47 | +0.00 % | -0.06 % | +1.01 % | +3.74 % | +0.68 % | +0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +5.52 | +0.00 % | -0.37 % | +0.31 % | +2.55 % | +0.81 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +10.14 | +0.00 % | -0.23 % | +0.98 % | +3.81 % | +0.64 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +3.96 | +0.00 % | -0.48 % | +0.31 % | +2.55 % | +0.84 % | +0.000 | Waveform | u3 |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +23.74 | +0.00 % | +0.65 % | +1.18 % | +3.46 % | +0.71 % | +0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +7.25 | +0.00 % | -0.19 % | +0.33 % | +2.13 % | +0.78 % | -0.000 | Waveform | u4 |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +45.29 | +0.00 % | +2.27 % | +0.58 % | +1.83 % | +0.72 % | +0.000 | Table | u3 u4 |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +53.48 | +0.00 % | +2.65 % | +0.83 % | +2.34 % | +0.77 % | +0.000 | Table | u3 u4 |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +21.79 | +0.00 % | +0.90 % | +0.64 % | +1.72 % | +0.57 % | -0.000 | Waveform | u3 u4 |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +25.14 | +0.00 % | +0.64 % | +0.79 % | +2.44 % | +0.67 % | -0.000 | Waveform | u3 u4 |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +101.40 | +0.00 % | +4.66 % | +0.39 % | +1.83 % | +0.79 % | -0.000 | Table | u3 u4 |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +125.69 | -0.00 % | +6.00 % | +0.79 % | +2.37 % | +0.66 % | +0.000 | Table | u3 u4 |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +53.06 | +0.00 % | +3.11 % | +0.68 % | +1.56 % | +0.59 % | -0.000 | Table | u3 u4 |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +64.80 | +0.00 % | +3.52 % | +0.90 % | +2.26 % | +0.73 % | -0.000 | Table | u3 u4 |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +26.65 | +0.00 % | +1.72 % | +0.77 % | +1.21 % | +0.53 % | -0.000 | Table | u3 u4 |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +33.49 | -0.00 % | +1.29 % | +0.94 % | +2.56 % | +0.62 % | +0.000 | Waveform | u3 u4 |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +102.75 | -0.00 % | +4.80 % | +0.42 % | +1.82 % | +0.69 % | -0.000 | Table | u3 u4 |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +128.32 | +0.00 % | +6.17 % | +0.81 % | +2.22 % | +0.74 % | +0.000 | Table | u3 u4 |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +38.82 | +0.00 % | +1.71 % | +0.53 % | +2.15 % | +0.67 % | +0.000 | Waveform | u3 u4 |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +43.65 | +0.00 % | +1.93 % | +0.74 % | +2.54 % | +0.68 % | -0.000 | Waveform | u4 |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +19.84 | +0.00 % | +0.61 % | +0.61 % | +1.93 % | +0.57 % | +0.000 | Waveform | u3 u4 |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +22.27 | +0.00 % | +0.42 % | +0.73 % | +2.49 % | +0.67 % | +0.000 | Waveform | u3 u4 |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +84.04 | -0.00 % | +3.90 % | +0.24 % | +2.17 % | +0.78 % | +0.000 | Table | u3 u4 |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +99.60 | +0.00 % | +4.92 % | +0.58 % | +2.47 % | +0.79 % | -0.000 | Table | u4 |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +2.50 | +0.00 % | +1.22 % | +0.20 % | -1.44 % | +4.75 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +2.35 | +0.00 % | +0.88 % | +0.06 % | -0.60 % | +4.50 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +1.85 | +0.00 % | +1.14 % | +0.44 % | -1.74 % | +5.08 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +1.94 | +0.00 % | +1.24 % | +0.26 % | -0.50 % | +4.58 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +3.50 | +0.00 % | +1.02 % | +0.05 % | -1.35 % | +4.63 % | +0.000 | Receiver | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +3.22 | +0.00 % | +1.16 % | -0.13 % | -1.09 % | +4.49 % | +0.000 | Receiver | u3 |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +2.66 | +0.00 % | +1.46 % | +0.28 % | -1.77 % | +4.79 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +2.68 | +0.00 % | +1.40 % | +0.19 % | -0.85 % | +4.50 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +1.84 | +0.00 % | +1.00 % | +0.42 % | -1.90 % | +4.95 % | -0.000 | Receiver | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +1.90 | +0.00 % | +0.85 % | +0.36 % | -0.91 % | +4.71 % | +0.000 | Receiver | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +3.49 | +0.00 % | +1.05 % | +0.02 % | -1.44 % | +4.67 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +3.19 | +0.00 % | +1.08 % | -0.08 % | -1.17 % | +4.54 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +2.32 | +0.00 % | +0.95 % | +0.11 % | -0.99 % | +4.71 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +2.07 | +0.00 % | +0.77 % | -0.19 % | -0.33 % | +4.36 % | -0.000 | Receiver | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +1.80 | +0.00 % | +1.15 % | +0.43 % | -1.56 % | +5.08 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +1.88 | +0.00 % | +1.28 % | +0.26 % | -0.29 % | +4.51 % | +0.000 | Receiver | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +3.36 | +0.00 % | +1.23 % | -0.28 % | -0.72 % | +4.39 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +2.50 | +0.00 % | +1.15 % | -0.70 % | -0.89 % | +4.21 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | +20.48 | +0.00 % | +0.77 % | +0.94 % | +1.83 % | +1.30 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | +10.94 | +0.00 % | +0.14 % | +0.37 % | +1.17 % | +1.40 % | +0.000 | Receiver | u2 u3 u5 |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | +5.46 | +0.00 % | +0.13 % | +0.21 % | +0.60 % | +0.82 % | -0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | +9.93 | +0.00 % | +0.75 % | +0.15 % | +0.65 % | +0.98 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | +6.45 | +0.00 % | +0.34 % | +0.43 % | +0.31 % | +1.09 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | +7.27 | +0.00 % | -0.05 % | +0.46 % | +1.20 % | +1.19 % | +0.000 | Waveform | u3 |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | +5.21 | +0.00 % | -0.29 % | +0.45 % | +1.54 % | +0.81 % | +0.000 | Waveform | u3 |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | +11.65 | +0.00 % | -0.20 % | +0.89 % | +2.51 % | +0.70 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | +7.38 | +0.00 % | -0.24 % | +0.80 % | +1.10 % | +1.12 % | +0.000 | Receiver | u5 u6 |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | +14.19 | +0.00 % | -0.04 % | +0.88 % | +2.07 % | +1.58 % | -0.000 | Waveform | u5 u6 |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | +9.64 | +0.00 % | -0.48 % | +0.52 % | +2.50 % | +2.15 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | +14.06 | +0.00 % | -0.01 % | +1.36 % | +2.22 % | +1.02 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | +3.78 | +0.00 % | -0.09 % | +0.26 % | +0.13 % | +1.11 % | -0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | +2.95 | +0.00 % | -0.01 % | +0.21 % | -0.34 % | +1.32 % | +0.000 | Receiver | - |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | +2.48 | +0.00 % | -0.12 % | -0.29 % | +1.17 % | +0.22 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | rise | +2.42 | +0.00 % | -0.30 % | -0.24 % | +1.35 % | +0.69 % | -0.000 | Waveform | - |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | +6.83 | +0.00 % | -0.25 % | +0.21 % | +1.18 % | +1.63 % | -0.000 | Receiver | u3 |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | +2.17 | +0.00 % | -0.31 % | +0.13 % | +0.89 % | +0.23 % | +0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | +3.96 | +0.00 % | -0.21 % | +0.30 % | +0.89 % | +0.47 % | +0.000 | Waveform | u2 |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | +7.51 | +0.00 % | -0.25 % | +0.01 % | +1.95 % | +1.08 % | -0.000 | Waveform | u2 |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | -0.36 | +0.00 % | +0.03 % | -0.05 % | -0.44 % | +0.27 % | -0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | +2.04 | +0.00 % | -0.07 % | -0.08 % | +1.48 % | +0.42 % | +0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | +2.92 | +0.00 % | -0.39 % | +0.01 % | +1.16 % | +0.91 % | -0.000 | Waveform | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | rise | +3.96 | +0.00 % | -0.47 % | +0.15 % | +0.86 % | +1.13 % | +0.000 | Receiver | - |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | +4.98 | +0.00 % | -0.49 % | +0.23 % | +1.13 % | +1.61 % | +0.000 | Receiver | u7 u8 |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | +9.03 | +0.00 % | -0.44 % | +0.66 % | +2.24 % | +1.68 % | +0.000 | Waveform | u7 u8 |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | +2.81 | +0.00 % | -0.32 % | -0.08 % | +0.32 % | +1.37 % | -0.000 | Receiver | u7 |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | +4.29 | +0.00 % | -0.52 % | -0.09 % | +1.49 % | +1.75 % | -0.000 | Receiver | u7 |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | +3.43 | +0.00 % | -0.17 % | -0.13 % | +1.91 % | +0.57 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | +1.11 | +0.00 % | -0.30 % | -0.08 % | +0.26 % | +0.93 % | +0.000 | Receiver | u4 |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | +14.45 | +0.00 % | +1.57 % | -0.54 % | -0.40 % | +1.43 % | +0.000 | Table | u2 u3 u5 u6 u8 |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | -3.06 | +0.00 % | +0.37 % | -0.72 % | -1.68 % | +1.51 % | -0.000 | Waveform | u3 u5 u8 |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | +9.46 | +0.00 % | +0.89 % | +0.16 % | -0.08 % | +1.28 % | +0.000 | Receiver | u2 u4 |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | +5.54 | +0.00 % | -0.11 % | +0.16 % | +0.50 % | +1.16 % | -0.000 | Receiver | u2 u4 |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | +17.08 | +0.00 % | +1.34 % | +0.26 % | +1.63 % | +0.71 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | +16.64 | +0.00 % | +0.59 % | +0.35 % | +2.17 % | +0.62 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | +11.80 | +0.00 % | +0.15 % | +1.02 % | +0.31 % | +1.82 % | +0.000 | Receiver | u3 u4 |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | +13.79 | +0.00 % | +0.31 % | +0.89 % | +0.85 % | +1.78 % | +0.000 | Receiver | u3 u4 |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | +3.48 | +0.00 % | -0.24 % | +0.05 % | +0.80 % | +1.09 % | +0.000 | Receiver | u3 |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | +0.69 | +0.00 % | +0.18 % | +0.03 % | -0.47 % | +0.53 % | -0.000 | Receiver | u3 |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | +1.55 | +0.00 % | +0.01 % | +0.04 % | -0.30 % | +0.89 % | -0.000 | Receiver | u2 u4 |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | +12.65 | +0.00 % | -0.08 % | -0.01 % | +1.37 % | +1.21 % | +0.000 | Waveform | u4 u7 |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | +14.91 | +0.00 % | +1.20 % | -0.03 % | +0.86 % | +0.80 % | +0.000 | Table | u4 |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | +32.68 | +0.00 % | +3.71 % | -0.01 % | +0.53 % | +0.69 % | -0.000 | Table | u4 |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | +7.74 | +0.00 % | +0.70 % | -0.13 % | +0.74 % | +0.58 % | -0.000 | Waveform | u4 |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | +2.61 | +0.00 % | -0.26 % | -0.05 % | +0.72 % | +0.63 % | -0.000 | Waveform | u4 |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | +12.29 | +0.00 % | +0.60 % | -0.17 % | +1.59 % | +0.87 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | +7.91 | +0.00 % | -0.14 % | +0.09 % | +2.33 % | +0.73 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | +5.90 | +0.00 % | -0.03 % | +0.24 % | +0.86 % | +1.29 % | +0.000 | Receiver | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | +4.37 | +0.00 % | -0.36 % | +0.02 % | +2.10 % | +1.17 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | +8.40 | +0.00 % | +0.26 % | +0.47 % | +1.70 % | +0.89 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | +12.80 | +0.00 % | -0.16 % | +2.24 % | +1.26 % | +1.41 % | +0.000 | Handed-on | u2 u3 u4 |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | +11.95 | +0.00 % | -0.39 % | +0.98 % | +3.04 % | +0.90 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | +2.28 | +0.00 % | -0.15 % | +0.17 % | +0.83 % | -0.07 % | +0.000 | Waveform | u5 u6 |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | +5.82 | +0.00 % | -0.33 % | +0.08 % | +1.72 % | +0.71 % | +0.000 | Waveform | u5 u6 |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | +14.37 | +0.00 % | +0.46 % | +0.02 % | +1.50 % | +1.27 % | +0.000 | Waveform | u3 u6 |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | +21.10 | +0.00 % | +1.74 % | +0.20 % | +1.11 % | +1.08 % | +0.000 | Table | u3 u6 |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | +6.78 | +0.00 % | +0.47 % | +0.05 % | +1.17 % | +0.73 % | +0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | +13.00 | +0.00 % | +1.98 % | +0.02 % | +0.81 % | +0.91 % | +0.000 | Table | u3 |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | fall | +3.85 | +0.00 % | -0.07 % | -0.03 % | +0.80 % | +0.68 % | +0.000 | Waveform | - |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | +4.97 | +0.00 % | +0.16 % | +0.07 % | +0.78 % | +0.55 % | +0.000 | Waveform | u5 |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | +7.57 | +0.00 % | +0.11 % | +0.34 % | +1.26 % | +0.57 % | -0.000 | Waveform | u2 u5 u6 |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | +6.23 | +0.00 % | -0.21 % | +0.15 % | +1.17 % | +1.78 % | -0.000 | Receiver | u2 u5 |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | +11.24 | +0.00 % | -0.37 % | +0.62 % | +2.08 % | +1.49 % | -0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | +11.57 | +0.00 % | -0.50 % | +0.94 % | +2.61 % | +1.36 % | +0.000 | Waveform | u2 u3 u8 |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | +6.00 | +0.00 % | -0.21 % | +0.81 % | +0.49 % | +1.48 % | +0.000 | Receiver | u4 u5 |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | +11.64 | +0.00 % | -0.34 % | +0.53 % | +3.70 % | +1.32 % | -0.000 | Waveform | u4 u5 u6 |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | -3.30 | +0.00 % | -0.16 % | +0.06 % | -2.55 % | +0.68 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | +2.40 | +0.00 % | -0.21 % | -0.02 % | +1.13 % | +0.54 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | +7.78 | +0.00 % | -0.57 % | +1.22 % | +2.38 % | +0.26 % | +0.000 | Waveform | u3 u4 u6 |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | +16.62 | +0.00 % | -0.45 % | +1.90 % | +4.06 % | +0.62 % | +0.000 | Waveform | u3 u4 u5 |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | +7.01 | +0.00 % | +0.11 % | -0.07 % | +1.28 % | +0.63 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | +3.64 | +0.00 % | -0.29 % | -0.06 % | +0.73 % | +1.31 % | -0.000 | Receiver | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | +7.28 | +0.00 % | -0.39 % | +0.86 % | +0.97 % | +1.81 % | +0.000 | Receiver | u4 u5 |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | +8.14 | +0.00 % | -0.41 % | +0.67 % | +1.21 % | +1.88 % | +0.000 | Receiver | u4 u5 |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | +19.75 | +0.00 % | +1.41 % | -0.15 % | +1.93 % | +0.45 % | -0.000 | Waveform | u3 |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | +5.37 | +0.00 % | -0.02 % | -0.16 % | +0.71 % | +0.60 % | +0.000 | Waveform | u3 |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | +23.17 | +0.00 % | +0.70 % | +0.91 % | +2.38 % | +1.29 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | +16.13 | +0.00 % | -0.11 % | +0.56 % | +2.15 % | +1.90 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | +11.98 | +0.00 % | -0.23 % | -0.12 % | +1.57 % | +1.22 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | +12.34 | +0.00 % | +0.15 % | -0.19 % | +1.34 % | +1.59 % | -0.000 | Receiver | u7 |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | +10.20 | +0.00 % | +0.04 % | +1.20 % | +2.23 % | -0.02 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | +18.22 | +0.00 % | +0.62 % | +1.18 % | +2.46 % | +1.12 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | +12.55 | +0.00 % | -0.20 % | +0.31 % | +3.12 % | +1.09 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | +27.42 | +0.00 % | +2.05 % | +0.38 % | +3.34 % | +0.68 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | +14.31 | +0.00 % | +0.37 % | +0.29 % | +2.26 % | +1.41 % | +0.000 | Waveform | u3 u4 |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | +21.34 | +0.00 % | +1.53 % | +0.48 % | +1.13 % | +0.90 % | -0.000 | Table | u2 u3 u5 |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | +12.82 | +0.00 % | +0.42 % | +0.20 % | +1.62 % | +0.75 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | +19.53 | +0.00 % | -0.01 % | +0.41 % | +2.63 % | +1.50 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | +13.15 | +0.00 % | -0.26 % | +0.14 % | +1.60 % | +1.95 % | -0.000 | Receiver | u2 u3 |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | +12.97 | +0.00 % | -0.19 % | +0.02 % | +3.35 % | +0.59 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | +11.45 | +0.00 % | -0.15 % | -0.15 % | +2.99 % | +0.42 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | +9.24 | +0.00 % | -0.14 % | +0.47 % | +2.52 % | +1.14 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | +7.26 | +0.00 % | -0.21 % | +0.11 % | +2.40 % | +1.34 % | +0.000 | Waveform | u2 |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | +10.15 | +0.00 % | -0.16 % | +0.44 % | +1.72 % | +1.37 % | +0.000 | Waveform | u3 u4 |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | +7.90 | +0.00 % | -0.20 % | +0.16 % | +1.75 % | +1.27 % | +0.000 | Waveform | u3 |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | +6.83 | +0.00 % | -0.26 % | +0.48 % | +2.45 % | +1.22 % | -0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | +4.84 | +0.00 % | -0.11 % | +0.52 % | +0.93 % | +0.63 % | +0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | +7.40 | +0.00 % | -0.29 % | +0.27 % | +1.82 % | +2.07 % | +0.000 | Receiver | u4 |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | +12.58 | +0.00 % | -0.12 % | +1.21 % | +2.19 % | +1.24 % | -0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | +7.11 | +0.00 % | -0.48 % | -0.12 % | +1.71 % | +1.10 % | +0.000 | Waveform | u7 |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | +5.53 | +0.00 % | -0.41 % | -0.02 % | +0.67 % | +1.58 % | -0.000 | Receiver | - |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | fall | +3.78 | +0.00 % | -0.35 % | +0.19 % | +0.98 % | +0.89 % | +0.000 | Waveform | - |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | rise | +2.42 | +0.00 % | -0.27 % | +0.10 % | +0.32 % | +0.99 % | -0.000 | Receiver | - |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | +5.07 | +0.00 % | -0.25 % | -0.07 % | +1.56 % | +0.32 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | +1.98 | +0.00 % | -0.30 % | +0.07 % | -0.04 % | +0.92 % | +0.000 | Receiver | u4 |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | +5.87 | +0.00 % | -0.24 % | -0.15 % | +2.05 % | +1.20 % | -0.000 | Waveform | u2 |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | +9.10 | +0.00 % | -0.26 % | +0.32 % | +3.29 % | +1.03 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | +9.05 | +0.00 % | -0.17 % | +0.54 % | +2.02 % | +1.32 % | -0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | +7.25 | +0.00 % | -0.18 % | +0.10 % | +1.81 % | +1.55 % | +0.000 | Waveform | u2 |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | +2.41 | +0.00 % | -0.43 % | -0.06 % | +1.66 % | +0.71 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | +2.56 | +0.00 % | -0.26 % | -0.06 % | +1.14 % | +0.47 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | +6.54 | +0.00 % | -0.29 % | +1.01 % | +1.59 % | +1.39 % | -0.000 | Waveform | u4 u5 |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | +9.53 | +0.00 % | -0.40 % | +0.60 % | +3.96 % | +1.43 % | +0.000 | Waveform | u4 u5 |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | +3.03 | +0.00 % | -0.18 % | +0.78 % | +1.73 % | +0.64 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | +2.57 | +0.00 % | -0.21 % | -0.14 % | +2.25 % | +0.36 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | +5.14 | +0.00 % | -0.43 % | +0.39 % | +2.60 % | +1.20 % | +0.000 | Waveform | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | +6.74 | +0.00 % | -0.43 % | +0.97 % | +2.38 % | +0.70 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | +3.64 | +0.00 % | -0.33 % | +1.37 % | +0.77 % | +0.53 % | +0.000 | Handed-on | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | +6.16 | +0.00 % | -0.20 % | +0.31 % | +3.71 % | +0.26 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | +17.13 | +0.00 % | +0.11 % | -0.03 % | +1.34 % | +1.80 % | +0.000 | Receiver | u5 u6 u7 |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | +53.80 | +0.00 % | +3.35 % | +1.19 % | +2.21 % | +1.57 % | +0.000 | Table | u2 u3 u4 u5 |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | +31.42 | +0.00 % | +1.62 % | +0.45 % | +2.40 % | +1.37 % | -0.000 | Waveform | u2 u3 u4 u5 |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | +2.19 | +0.00 % | -0.00 % | +0.15 % | -0.66 % | +1.26 % | +0.000 | Receiver | u5 |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | fall | +1.25 | +0.00 % | -0.42 % | -0.02 % | +0.87 % | +0.07 % | -0.000 | Waveform | - |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | +4.01 | +0.00 % | +0.19 % | -0.01 % | +1.14 % | -0.18 % | +0.000 | Waveform | u3 |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | +8.43 | +0.00 % | -0.08 % | +0.00 % | +1.04 % | +1.46 % | +0.000 | Receiver | u7 |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | -0.58 | +0.00 % | +0.14 % | +0.09 % | -1.72 % | +1.32 % | -0.000 | Waveform | u7 |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | +4.75 | +0.00 % | -0.18 % | +0.18 % | +1.03 % | +0.60 % | -0.000 | Waveform | u5 u6 |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | +19.36 | +0.00 % | +0.46 % | -0.12 % | +2.46 % | +1.49 % | -0.000 | Waveform | u6 u7 |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | +11.07 | +0.00 % | -0.31 % | -0.86 % | +1.89 % | +1.87 % | +0.000 | Waveform | u6 u7 |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | +5.10 | +0.00 % | -0.41 % | -0.08 % | +2.32 % | +0.80 % | +0.000 | Waveform | u2 |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | +10.26 | +0.00 % | +0.40 % | +0.33 % | +1.94 % | +0.84 % | -0.000 | Waveform | u2 u3 |
+
+## 8. Misses
+
+- gen_tt_0p70v_25c_l_01 sensitised fall u5 OAI21xp5_ASAP7_75t_L: not split, a direct run failed (the audit printed it)

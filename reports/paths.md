@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `python3 -m wiretrip --build BUILD paths, where BUILD is the build of make lib CORNERS=all at 4e28f17; run 2026-12-23 05:26:58Z to 05:32:53Z on one core`, commit 396a5d6, date 2026-12-23. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
+Command: `make paths BUILD=/work/full_build JOBS=6 at 24dac95 (486 s wall, 2798 CPU s on six workers), on the nine-corner build of make lib CORNERS=all at c8c86df with chains/chains.toml and chains/generated.toml`, commit 24dac95, date 2026-12-24. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
 
 The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
 
@@ -15,7 +15,37 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | fa_sn | tt_0p70v_25c | inside | in | +1.96 % | +0.64 % | +1.98 % | +4.75 % | - |
 | full_a_tt_0p70v_25c | tt_0p70v_25c | inside | in | +1.49 % | +1.06 % | +3.55 % | +4.72 % | - |
 | full_b_tt_0p70v_25c | tt_0p70v_25c | inside | in | +0.31 % | +1.39 % | +0.91 % | +1.39 % | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +4.84 % | +4.73 % | +4.84 % | +4.98 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +3.33 % | +5.63 % | +11.54 % | +5.67 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +6.58 % | +5.40 % | +16.36 % | +6.01 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_tt_0p70v_25c_l_01 | tt_0p70v_25c | inside | in | +1.87 % | +1.21 % | +2.31 % | +2.61 % | - |
+| gen_tt_0p70v_25c_l_02 | tt_0p70v_25c | inside | in | +3.17 % | +1.20 % | +3.28 % | +1.21 % | - |
+| gen_tt_0p70v_25c_l_03 | tt_0p70v_25c | inside | in | +2.23 % | +1.43 % | +2.60 % | +2.31 % | - |
+| gen_tt_0p70v_25c_l_04 | tt_0p70v_25c | inside | in | +0.82 % | -0.29 % | +3.91 % | +0.02 % | - |
+| gen_tt_0p70v_25c_l_05 | tt_0p70v_25c | inside | in | +0.43 % | -0.02 % | +1.57 % | +2.03 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | inside | overrun | simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 3.26836e-09, timestep = 2.5e-24: trouble with node "xstage2.xu1.noxref_8" | stderr tran simulation(s) aborted | | | | |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | inside | overrun | +2.80 % | +2.16 % | +3.83 % | +2.52 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_25c_mixed_01 | tt_0p70v_25c | inside | in | +1.88 % | +1.62 % | +2.50 % | +4.20 % | - |
+| gen_tt_0p70v_25c_mixed_02 | tt_0p70v_25c | inside | in | +0.13 % | -0.84 % | +0.34 % | +1.35 % | - |
+| gen_tt_0p70v_25c_mixed_03 | tt_0p70v_25c | inside | in | +3.80 % | +2.94 % | +4.15 % | +6.22 % | - |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | inside | in | +0.26 % | +1.94 % | +0.60 % | +3.65 % | - |
+| gen_tt_0p70v_25c_mixed_05 | tt_0p70v_25c | inside | in | -0.04 % | -0.73 % | +2.81 % | -0.53 % | - |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | inside | overrun | +4.60 % | +4.68 % | +5.07 % | +13.26 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | inside | overrun | +1.18 % | +1.41 % | +4.44 % | +1.57 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_25c_r_01 | tt_0p70v_25c | inside | in | +0.39 % | +1.14 % | +3.53 % | +1.36 % | - |
+| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | inside | in | +1.29 % | +0.98 % | +1.40 % | +3.34 % | - |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | inside | in | +0.04 % | +0.17 % | +4.42 % | +0.78 % | - |
+| gen_tt_0p70v_25c_r_04 | tt_0p70v_25c | inside | in | +1.53 % | +2.15 % | +1.83 % | +2.58 % | - |
+| gen_tt_0p70v_25c_r_05 | tt_0p70v_25c | inside | in | +1.94 % | +0.85 % | +3.42 % | +3.16 % | - |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | inside | overrun | +3.09 % | +4.85 % | +3.13 % | +4.89 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | inside | overrun | +2.52 % | +1.76 % | +6.45 % | +6.28 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | inside | in | +4.46 % | +3.89 % | +4.56 % | +3.89 % | - |
+| gen_tt_0p70v_25c_sl_02 | tt_0p70v_25c | inside | in | +2.51 % | +2.81 % | +2.99 % | +2.81 % | - |
+| gen_tt_0p70v_25c_sl_03 | tt_0p70v_25c | inside | in | +0.71 % | +1.35 % | +3.34 % | +2.32 % | - |
+| gen_tt_0p70v_25c_sl_04 | tt_0p70v_25c | inside | in | +1.13 % | +3.62 % | +1.63 % | +3.88 % | - |
+| gen_tt_0p70v_25c_sl_05 | tt_0p70v_25c | inside | in | +4.06 % | +4.03 % | +5.17 % | +4.41 % | - |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | inside | overrun | +3.90 % | +2.50 % | +4.01 % | +9.09 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | inside | overrun | +4.50 % | +2.78 % | +4.75 % | +4.53 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
 | mix_a | tt_0p70v_25c | inside | in | +0.15 % | +1.25 % | +3.03 % | +5.76 % | - |
 | mix_b | tt_0p70v_25c | inside | in | +0.41 % | -0.70 % | +0.54 % | -0.63 % | - |
 | over_aoi | tt_0p70v_25c | inside | overrun | +2.81 % | +3.41 % | +6.11 % | +3.44 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
@@ -23,46 +53,286 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | trip | tt_0p70v_25c | inside | in | +3.55 % | +3.09 % | +3.55 % | +3.09 % | - |
 | full_a_ff_0p77v_0c | ff_0p77v_0c | inside | in | +1.60 % | +1.44 % | +3.42 % | +5.14 % | - |
 | full_b_ff_0p77v_0c | ff_0p77v_0c | inside | in | +0.82 % | +1.91 % | +1.19 % | +1.92 % | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +5.58 % | +4.92 % | +5.58 % | +5.11 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +3.11 % | +5.08 % | +10.28 % | +5.13 % | fall: u2 load above; rise: u2 load above |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +4.54 % | +3.82 % | +11.95 % | +4.24 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
+| gen_ff_0p77v_0c_l_01 | ff_0p77v_0c | inside | in | +1.77 % | +1.85 % | +2.03 % | +2.42 % | - |
+| gen_ff_0p77v_0c_l_02 | ff_0p77v_0c | inside | in | +3.47 % | +2.57 % | +3.54 % | +2.72 % | - |
+| gen_ff_0p77v_0c_l_03 | ff_0p77v_0c | inside | in | +2.31 % | +1.90 % | +4.50 % | +8.37 % | - |
+| gen_ff_0p77v_0c_l_04 | ff_0p77v_0c | inside | in | +2.18 % | +0.31 % | +2.18 % | +0.84 % | - |
+| gen_ff_0p77v_0c_l_05 | ff_0p77v_0c | inside | in | +2.82 % | +3.85 % | +4.02 % | +4.19 % | - |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | inside | overrun | +2.78 % | +1.45 % | +3.56 % | +2.57 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | inside | overrun | +1.75 % | -0.19 % | +8.06 % | -0.20 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | inside | in | -0.01 % | +0.14 % | +1.40 % | +0.65 % | - |
+| gen_ff_0p77v_0c_mixed_02 | ff_0p77v_0c | inside | in | +4.52 % | +3.10 % | +4.75 % | +3.29 % | - |
+| gen_ff_0p77v_0c_mixed_03 | ff_0p77v_0c | inside | in | +1.47 % | +1.97 % | +1.64 % | +2.21 % | - |
+| gen_ff_0p77v_0c_mixed_04 | ff_0p77v_0c | inside | in | +2.28 % | +2.58 % | +4.20 % | +5.58 % | - |
+| gen_ff_0p77v_0c_mixed_05 | ff_0p77v_0c | inside | in | +4.31 % | +3.72 % | +6.73 % | +4.40 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | inside | overrun | +2.63 % | +1.28 % | +7.18 % | +1.28 % | fall: u6 load above; rise: u6 load above |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | inside | overrun | +0.81 % | +2.17 % | +1.87 % | +2.27 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_0c_r_01 | ff_0p77v_0c | inside | in | +2.75 % | +2.22 % | +3.53 % | +2.52 % | - |
+| gen_ff_0p77v_0c_r_02 | ff_0p77v_0c | inside | in | +0.83 % | +2.22 % | +1.21 % | +2.22 % | - |
+| gen_ff_0p77v_0c_r_03 | ff_0p77v_0c | inside | in | +1.74 % | +1.23 % | +4.93 % | +4.15 % | - |
+| gen_ff_0p77v_0c_r_04 | ff_0p77v_0c | inside | in | +1.84 % | +1.79 % | +2.22 % | +3.34 % | - |
+| gen_ff_0p77v_0c_r_05 | ff_0p77v_0c | inside | in | -0.05 % | +1.87 % | +0.14 % | +4.93 % | - |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | inside | overrun | +1.49 % | +0.99 % | +7.44 % | +2.17 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | inside | overrun | +0.94 % | +2.77 % | +1.26 % | +4.22 % | fall: u2 load above; rise: u2 load above |
+| gen_ff_0p77v_0c_sl_01 | ff_0p77v_0c | inside | in | -1.38 % | +1.49 % | -1.37 % | +4.40 % | - |
+| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | inside | in | +3.60 % | +1.95 % | +4.60 % | +3.45 % | - |
+| gen_ff_0p77v_0c_sl_03 | ff_0p77v_0c | inside | in | +2.52 % | +2.07 % | +7.88 % | +4.24 % | - |
+| gen_ff_0p77v_0c_sl_04 | ff_0p77v_0c | inside | in | +4.26 % | +3.20 % | +4.26 % | +3.20 % | - |
+| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | inside | in | +5.18 % | +3.00 % | +5.36 % | +3.08 % | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | inside | overrun | +1.67 % | +1.69 % | +1.71 % | +8.08 % | fall: u5 load above; rise: u5 load above |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | inside | overrun | +4.14 % | +2.49 % | +4.20 % | +2.62 % | fall: u6 load above; rise: u6 load above |
 | full_a_ss_0p63v_100c | ss_0p63v_100c | inside | in | +1.17 % | +0.62 % | +3.25 % | +4.33 % | - |
 | full_b_ss_0p63v_100c | ss_0p63v_100c | inside | in | -0.12 % | +1.62 % | +0.74 % | +1.62 % | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +4.43 % | +4.34 % | +4.43 % | +4.64 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
 | full_over_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +3.59 % | +7.05 % | +12.88 % | +7.09 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +9.82 % | +7.68 % | +22.63 % | +8.47 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_ss_0p63v_100c_l_01 | ss_0p63v_100c | inside | in | +1.00 % | +0.58 % | +1.65 % | +3.64 % | - |
+| gen_ss_0p63v_100c_l_02 | ss_0p63v_100c | inside | in | +1.51 % | +0.96 % | +2.19 % | +4.38 % | - |
+| gen_ss_0p63v_100c_l_03 | ss_0p63v_100c | inside | in | -0.75 % | -0.02 % | -0.75 % | +0.75 % | - |
+| gen_ss_0p63v_100c_l_04 | ss_0p63v_100c | inside | in | +0.95 % | +0.66 % | +2.85 % | +0.71 % | - |
+| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | inside | in | +3.40 % | +2.30 % | +6.93 % | +4.00 % | - |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | inside | overrun | +3.74 % | +3.94 % | +5.07 % | +9.78 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | inside | overrun | +3.84 % | +3.31 % | +6.84 % | +3.86 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_ss_0p63v_100c_mixed_01 | ss_0p63v_100c | inside | in | +1.74 % | +2.18 % | +3.74 % | +2.50 % | - |
+| gen_ss_0p63v_100c_mixed_02 | ss_0p63v_100c | inside | in | +1.87 % | +2.61 % | +2.03 % | +4.84 % | - |
+| gen_ss_0p63v_100c_mixed_03 | ss_0p63v_100c | inside | in | -0.30 % | +1.05 % | +0.77 % | +1.60 % | - |
+| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | inside | in | +3.79 % | +1.91 % | +3.91 % | +11.07 % | - |
+| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | inside | in | +1.75 % | +0.40 % | +3.68 % | +5.67 % | - |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | inside | overrun | +2.49 % | +1.26 % | +2.96 % | +3.00 % | rise: u7 slew above |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | inside | overrun | +4.92 % | +2.83 % | +4.92 % | +2.83 % | fall: u3 load above; u4 slew above; rise: u3 load above; u4 slew above |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | inside | in | -0.72 % | -0.75 % | -0.31 % | -0.20 % | - |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | inside | in | -0.32 % | +0.75 % | +0.11 % | +1.15 % | - |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | inside | in | +0.11 % | +0.13 % | +0.56 % | +0.51 % | - |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | inside | in | +1.10 % | +1.51 % | +1.33 % | +2.06 % | - |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | inside | in | +2.49 % | +1.99 % | +4.58 % | +4.27 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | inside | overrun | -0.52 % | +2.05 % | -0.07 % | +2.19 % | fall: u7 load above; u8 slew above; rise: u7 load above; u8 slew above |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | inside | overrun | +1.71 % | +2.25 % | +2.88 % | +2.59 % | fall: u4 slew above; rise: u4 slew above |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | inside | in | +2.22 % | +2.52 % | +3.09 % | +2.53 % | - |
+| gen_ss_0p63v_100c_sl_02 | ss_0p63v_100c | inside | in | +1.69 % | +1.45 % | +2.10 % | +1.82 % | - |
+| gen_ss_0p63v_100c_sl_03 | ss_0p63v_100c | inside | in | +2.40 % | +1.68 % | +5.93 % | +5.56 % | - |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | inside | in | +1.85 % | +1.71 % | +2.64 % | +2.59 % | - |
+| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | inside | in | -0.01 % | +0.67 % | +0.13 % | +0.67 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | inside | overrun | +0.28 % | +1.70 % | +0.35 % | +2.21 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | inside | overrun | +1.70 % | +0.64 % | +2.70 % | +0.73 % | fall: u4 slew above |
 | full_a_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | +1.58 % | +1.12 % | +3.58 % | +4.72 % | - |
 | full_b_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | +0.35 % | +1.61 % | +1.15 % | +1.61 % | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +5.23 % | +4.76 % | +5.23 % | +4.94 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
 | full_over_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +3.30 % | +5.18 % | +11.14 % | +5.23 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +7.41 % | +5.94 % | +18.14 % | +6.51 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_tt_0p70v_125c_l_01 | tt_0p70v_125c | extrapolated | in | -0.56 % | +1.69 % | +0.16 % | +1.69 % | - |
+| gen_tt_0p70v_125c_l_02 | tt_0p70v_125c | extrapolated | in | +1.91 % | +2.32 % | +2.34 % | +2.63 % | - |
+| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | extrapolated | in | +1.50 % | +0.43 % | +3.94 % | +1.09 % | - |
+| gen_tt_0p70v_125c_l_04 | tt_0p70v_125c | extrapolated | in | +3.51 % | +3.38 % | +6.63 % | +4.10 % | - |
+| gen_tt_0p70v_125c_l_05 | tt_0p70v_125c | extrapolated | in | +2.10 % | +3.02 % | +4.73 % | +3.34 % | - |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | extrapolated | overrun | +2.36 % | +3.01 % | +5.97 % | +3.08 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | extrapolated | overrun | +3.32 % | +2.93 % | +3.32 % | +12.54 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | extrapolated | in | +3.69 % | +3.58 % | +4.85 % | +7.04 % | - |
+| gen_tt_0p70v_125c_mixed_02 | tt_0p70v_125c | extrapolated | in | +3.13 % | +3.39 % | +5.98 % | +3.49 % | - |
+| gen_tt_0p70v_125c_mixed_03 | tt_0p70v_125c | extrapolated | in | +3.66 % | +3.94 % | +5.99 % | +6.27 % | - |
+| gen_tt_0p70v_125c_mixed_04 | tt_0p70v_125c | extrapolated | in | +3.90 % | +5.12 % | +6.13 % | +5.33 % | - |
+| gen_tt_0p70v_125c_mixed_05 | tt_0p70v_125c | extrapolated | in | +2.05 % | +2.81 % | +5.49 % | +2.81 % | - |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | extrapolated | overrun | +4.12 % | +3.26 % | +4.41 % | +3.85 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | extrapolated | overrun | +3.73 % | +2.41 % | +3.73 % | +2.41 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_125c_r_01 | tt_0p70v_125c | extrapolated | in | -0.72 % | +0.69 % | +1.76 % | +3.66 % | - |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | extrapolated | in | +0.61 % | +0.12 % | +1.66 % | +0.50 % | - |
+| gen_tt_0p70v_125c_r_03 | tt_0p70v_125c | extrapolated | in | +1.78 % | +2.56 % | +5.10 % | +3.61 % | - |
+| gen_tt_0p70v_125c_r_04 | tt_0p70v_125c | extrapolated | in | +0.22 % | +0.61 % | +0.72 % | +0.81 % | - |
+| gen_tt_0p70v_125c_r_05 | tt_0p70v_125c | extrapolated | in | -0.49 % | -1.17 % | -0.49 % | -1.17 % | - |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | extrapolated | overrun | +1.04 % | +1.89 % | +6.04 % | +2.91 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | extrapolated | overrun | +2.10 % | +2.89 % | +8.92 % | +2.98 % | fall: u3 slew above |
+| gen_tt_0p70v_125c_sl_01 | tt_0p70v_125c | extrapolated | in | +0.79 % | +3.06 % | +6.53 % | +3.06 % | - |
+| gen_tt_0p70v_125c_sl_02 | tt_0p70v_125c | extrapolated | in | +2.43 % | +2.13 % | +7.54 % | +2.50 % | - |
+| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | extrapolated | in | +1.79 % | +2.17 % | +4.19 % | +2.20 % | - |
+| gen_tt_0p70v_125c_sl_04 | tt_0p70v_125c | extrapolated | in | -0.38 % | -1.24 % | +2.93 % | -0.72 % | - |
+| gen_tt_0p70v_125c_sl_05 | tt_0p70v_125c | extrapolated | in | +2.04 % | +1.70 % | +2.45 % | +7.24 % | - |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | extrapolated | overrun | +4.54 % | +4.75 % | +4.54 % | +5.64 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | extrapolated | overrun | +2.18 % | +0.79 % | +7.10 % | +2.66 % | fall: u3 load above; u4 slew above; rise: u3 load above |
 | ext_ff | ff_0p77v_125c | extrapolated | in | +0.72 % | +0.04 % | +1.04 % | +4.57 % | - |
 | full_a_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | +1.61 % | +1.48 % | +3.45 % | +5.36 % | - |
 | full_b_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | +0.79 % | +1.98 % | +1.39 % | +1.99 % | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +5.02 % | +4.49 % | +5.02 % | +4.68 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +3.27 % | +4.82 % | +9.58 % | +4.87 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +5.41 % | +4.23 % | +14.34 % | +4.64 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_ff_0p77v_125c_l_01 | ff_0p77v_125c | extrapolated | in | +1.83 % | +1.91 % | +3.45 % | +2.13 % | - |
+| gen_ff_0p77v_125c_l_02 | ff_0p77v_125c | extrapolated | in | +2.46 % | +2.09 % | +5.67 % | +2.77 % | - |
+| gen_ff_0p77v_125c_l_03 | ff_0p77v_125c | extrapolated | in | +1.12 % | +0.99 % | +3.87 % | +1.18 % | - |
+| gen_ff_0p77v_125c_l_04 | ff_0p77v_125c | extrapolated | in | +1.91 % | +3.29 % | +4.60 % | +3.29 % | - |
+| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | extrapolated | in | +2.18 % | -1.05 % | +4.93 % | -0.65 % | - |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | extrapolated | overrun | +4.41 % | +3.82 % | +6.27 % | +5.44 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | extrapolated | overrun | +5.21 % | +2.58 % | +5.67 % | +2.66 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_ff_0p77v_125c_mixed_01 | ff_0p77v_125c | extrapolated | in | +1.78 % | +2.06 % | +4.18 % | +6.14 % | - |
+| gen_ff_0p77v_125c_mixed_02 | ff_0p77v_125c | extrapolated | in | -0.78 % | +2.43 % | -0.62 % | +2.63 % | - |
+| gen_ff_0p77v_125c_mixed_03 | ff_0p77v_125c | extrapolated | in | +1.32 % | +1.58 % | +3.05 % | +1.72 % | - |
+| gen_ff_0p77v_125c_mixed_04 | ff_0p77v_125c | extrapolated | in | -1.17 % | +2.17 % | +0.91 % | +5.65 % | - |
+| gen_ff_0p77v_125c_mixed_05 | ff_0p77v_125c | extrapolated | in | +1.79 % | +2.54 % | +3.41 % | +2.54 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | extrapolated | overrun | +1.68 % | +1.96 % | +11.86 % | +7.39 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | extrapolated | overrun | +3.34 % | +3.25 % | +3.59 % | +3.70 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | extrapolated | in | +3.42 % | +4.03 % | +3.78 % | +4.38 % | - |
+| gen_ff_0p77v_125c_r_02 | ff_0p77v_125c | extrapolated | in | +2.70 % | +2.16 % | +2.70 % | +2.57 % | - |
+| gen_ff_0p77v_125c_r_03 | ff_0p77v_125c | extrapolated | in | +0.95 % | +1.65 % | +1.50 % | +1.95 % | - |
+| gen_ff_0p77v_125c_r_04 | ff_0p77v_125c | extrapolated | in | -2.60 % | -0.15 % | -2.60 % | +0.08 % | - |
+| gen_ff_0p77v_125c_r_05 | ff_0p77v_125c | extrapolated | in | +0.41 % | +1.65 % | +7.22 % | +2.39 % | - |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | extrapolated | overrun | +1.55 % | +1.39 % | +2.60 % | +1.52 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | extrapolated | overrun | +2.89 % | +2.27 % | +9.75 % | +3.20 % | fall: u4 load above; u5 slew above; rise: u4 load above |
+| gen_ff_0p77v_125c_sl_01 | ff_0p77v_125c | extrapolated | in | +4.45 % | +4.47 % | +4.45 % | +4.55 % | - |
+| gen_ff_0p77v_125c_sl_02 | ff_0p77v_125c | extrapolated | in | +3.88 % | +3.68 % | +5.62 % | +3.94 % | - |
+| gen_ff_0p77v_125c_sl_03 | ff_0p77v_125c | extrapolated | in | +1.90 % | +1.64 % | +2.31 % | +1.96 % | - |
+| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | extrapolated | in | +0.88 % | +1.99 % | +4.10 % | +3.58 % | - |
+| gen_ff_0p77v_125c_sl_05 | ff_0p77v_125c | extrapolated | in | +2.32 % | +3.54 % | +3.12 % | +5.75 % | - |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | extrapolated | overrun | +1.44 % | -1.96 % | +1.49 % | -1.96 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | extrapolated | overrun | +6.13 % | +3.28 % | +6.63 % | +3.77 % | fall: u2 load above; rise: u2 load above |
 | full_a_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | +1.24 % | +0.68 % | +3.36 % | +4.37 % | - |
 | full_b_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | -0.04 % | +1.69 % | +0.87 % | +1.69 % | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +4.37 % | +4.31 % | +4.37 % | +4.60 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
 | full_over_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +3.66 % | +6.87 % | +12.86 % | +6.92 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +9.94 % | +7.74 % | +22.85 % | +8.51 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | extrapolated | in | +3.36 % | +3.48 % | +3.45 % | +3.48 % | - |
+| gen_ss_0p63v_125c_l_02 | ss_0p63v_125c | extrapolated | in | +2.01 % | +2.55 % | +2.74 % | +5.90 % | - |
+| gen_ss_0p63v_125c_l_03 | ss_0p63v_125c | extrapolated | in | -2.11 % | -1.59 % | +0.97 % | -1.17 % | - |
+| gen_ss_0p63v_125c_l_04 | ss_0p63v_125c | extrapolated | in | +0.84 % | -0.01 % | +3.48 % | +0.23 % | - |
+| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | extrapolated | in | +0.39 % | +2.29 % | +0.39 % | +2.29 % | - |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | extrapolated | overrun | +2.70 % | +2.44 % | +3.00 % | +2.66 % | fall: u2 slew above |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | extrapolated | overrun | +2.89 % | +1.51 % | +4.36 % | +7.38 % | rise: u7 slew above |
+| gen_ss_0p63v_125c_mixed_01 | ss_0p63v_125c | extrapolated | in | +2.25 % | +3.43 % | +2.25 % | +3.89 % | - |
+| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | extrapolated | in | +2.05 % | +1.53 % | +2.68 % | +3.32 % | - |
+| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | extrapolated | in | +1.13 % | +1.31 % | +1.27 % | +1.59 % | - |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | extrapolated | in | +1.34 % | +1.39 % | +3.01 % | +2.07 % | - |
+| gen_ss_0p63v_125c_mixed_05 | ss_0p63v_125c | extrapolated | in | -2.66 % | -2.06 % | +1.26 % | -1.60 % | - |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | extrapolated | overrun | +4.34 % | +6.46 % | +4.61 % | +6.72 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | extrapolated | overrun | +2.98 % | +4.03 % | +5.08 % | +6.35 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | extrapolated | in | +1.12 % | +1.50 % | +1.83 % | +1.77 % | - |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | extrapolated | in | +1.48 % | +0.87 % | +1.69 % | +0.87 % | - |
+| gen_ss_0p63v_125c_r_03 | ss_0p63v_125c | extrapolated | in | -0.91 % | +0.66 % | -0.89 % | +1.91 % | - |
+| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | extrapolated | in | +3.27 % | +3.42 % | +3.83 % | +3.42 % | - |
+| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | extrapolated | in | +2.24 % | +0.06 % | +3.49 % | +2.75 % | - |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | extrapolated | overrun | +1.13 % | +3.64 % | +2.38 % | +5.46 % | fall: u2 slew above; rise: u2 slew above |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | extrapolated | overrun | +4.51 % | +5.27 % | +4.51 % | +5.52 % | fall: u2 slew above; rise: u2 slew above |
+| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | extrapolated | in | +1.25 % | +0.90 % | +2.09 % | +5.36 % | - |
+| gen_ss_0p63v_125c_sl_02 | ss_0p63v_125c | extrapolated | in | +3.04 % | +2.20 % | +3.58 % | +4.36 % | - |
+| gen_ss_0p63v_125c_sl_03 | ss_0p63v_125c | extrapolated | in | +1.94 % | +2.82 % | +2.39 % | +3.78 % | - |
+| gen_ss_0p63v_125c_sl_04 | ss_0p63v_125c | extrapolated | in | +2.21 % | +2.50 % | +3.30 % | +2.62 % | - |
+| gen_ss_0p63v_125c_sl_05 | ss_0p63v_125c | extrapolated | in | +4.69 % | +3.25 % | +6.05 % | +3.65 % | - |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | extrapolated | overrun | +3.45 % | +2.07 % | +3.59 % | +11.24 % | rise: u2 slew above |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | extrapolated | overrun | +4.31 % | +5.38 % | +4.40 % | +5.49 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
 | full_a_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | +1.55 % | +0.97 % | +3.52 % | +4.88 % | - |
 | full_b_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | +0.42 % | +1.39 % | +0.82 % | +1.39 % | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +4.60 % | +4.77 % | +4.60 % | +5.05 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +3.31 % | +5.37 % | +11.92 % | +5.41 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +5.89 % | +5.06 % | +14.88 % | +5.74 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
+| gen_tt_0p70v_m55c_l_01 | tt_0p70v_m55c | extrapolated | in | +2.93 % | +2.21 % | +2.93 % | +2.21 % | - |
+| gen_tt_0p70v_m55c_l_02 | tt_0p70v_m55c | extrapolated | in | +1.96 % | +3.60 % | +4.32 % | +3.90 % | - |
+| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | extrapolated | in | +0.94 % | +1.14 % | +1.60 % | +1.14 % | - |
+| gen_tt_0p70v_m55c_l_04 | tt_0p70v_m55c | extrapolated | in | -0.13 % | +0.55 % | -0.13 % | +0.55 % | - |
+| gen_tt_0p70v_m55c_l_05 | tt_0p70v_m55c | extrapolated | in | +2.13 % | +2.94 % | +4.66 % | +5.95 % | - |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | extrapolated | overrun | +3.65 % | +3.98 % | +3.65 % | +3.98 % | fall: u1 load above; rise: u1 load above |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | extrapolated | overrun | +2.98 % | +3.37 % | +4.49 % | +3.92 % | fall: u2 load above; rise: u2 load above |
+| gen_tt_0p70v_m55c_mixed_01 | tt_0p70v_m55c | extrapolated | in | +1.33 % | +1.06 % | +3.21 % | +6.11 % | - |
+| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | extrapolated | in | +2.89 % | +2.36 % | +5.07 % | +3.00 % | - |
+| gen_tt_0p70v_m55c_mixed_03 | tt_0p70v_m55c | extrapolated | in | +1.94 % | +3.21 % | +2.39 % | +3.21 % | - |
+| gen_tt_0p70v_m55c_mixed_04 | tt_0p70v_m55c | extrapolated | in | +0.37 % | +0.06 % | +0.37 % | +0.06 % | - |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | extrapolated | in | -1.53 % | -0.50 % | -0.16 % | -0.11 % | - |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | extrapolated | overrun | +1.81 % | +2.21 % | +6.77 % | +2.72 % | fall: u6 load above; rise: u6 load above |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | extrapolated | overrun | +1.13 % | +1.72 % | +4.74 % | +7.81 % | fall: u3 load above; rise: u3 load above |
+| gen_tt_0p70v_m55c_r_01 | tt_0p70v_m55c | extrapolated | in | +1.76 % | +2.51 % | +1.77 % | +2.58 % | - |
+| gen_tt_0p70v_m55c_r_02 | tt_0p70v_m55c | extrapolated | in | +2.30 % | +1.28 % | +2.72 % | +1.76 % | - |
+| gen_tt_0p70v_m55c_r_03 | tt_0p70v_m55c | extrapolated | in | +0.29 % | +0.39 % | +0.62 % | +0.39 % | - |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | extrapolated | in | +1.51 % | +1.25 % | +3.60 % | +3.75 % | - |
+| gen_tt_0p70v_m55c_r_05 | tt_0p70v_m55c | extrapolated | in | +3.70 % | +2.57 % | +3.70 % | +2.81 % | - |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | extrapolated | overrun | +3.43 % | +4.53 % | +4.03 % | +4.66 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | extrapolated | overrun | +3.12 % | +3.77 % | +3.25 % | +10.61 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_m55c_sl_01 | tt_0p70v_m55c | extrapolated | in | +2.15 % | +1.24 % | +2.15 % | +4.46 % | - |
+| gen_tt_0p70v_m55c_sl_02 | tt_0p70v_m55c | extrapolated | in | +2.21 % | +2.69 % | +3.85 % | +3.81 % | - |
+| gen_tt_0p70v_m55c_sl_03 | tt_0p70v_m55c | extrapolated | in | +4.63 % | +2.92 % | +5.48 % | +3.14 % | - |
+| gen_tt_0p70v_m55c_sl_04 | tt_0p70v_m55c | extrapolated | in | +1.93 % | +1.92 % | +2.15 % | +1.92 % | - |
+| gen_tt_0p70v_m55c_sl_05 | tt_0p70v_m55c | extrapolated | in | +2.22 % | +1.94 % | +2.82 % | +2.41 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | extrapolated | overrun | +1.96 % | +3.89 % | +2.12 % | +11.18 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | extrapolated | overrun | +4.53 % | +3.87 % | +5.05 % | +9.50 % | fall: u3 load above; rise: u3 load above; u4 slew above |
 | full_a_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | +1.63 % | +1.45 % | +3.36 % | +5.15 % | - |
 | full_b_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | +0.90 % | +1.85 % | +1.21 % | +1.87 % | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +5.75 % | +5.09 % | +5.75 % | +5.28 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +3.22 % | +5.20 % | +10.66 % | +5.25 % | fall: u2 load above; rise: u2 load above |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +4.31 % | +3.72 % | +11.12 % | +4.21 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
+| gen_ff_0p77v_m55c_l_01 | ff_0p77v_m55c | extrapolated | in | +1.14 % | +1.63 % | +1.17 % | +1.65 % | - |
+| gen_ff_0p77v_m55c_l_02 | ff_0p77v_m55c | extrapolated | in | -0.25 % | +1.19 % | -0.25 % | +1.19 % | - |
+| gen_ff_0p77v_m55c_l_03 | ff_0p77v_m55c | extrapolated | in | -1.05 % | -0.41 % | -0.45 % | +1.83 % | - |
+| gen_ff_0p77v_m55c_l_04 | ff_0p77v_m55c | extrapolated | in | +2.06 % | +1.64 % | +2.78 % | +2.36 % | - |
+| gen_ff_0p77v_m55c_l_05 | ff_0p77v_m55c | extrapolated | in | simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 7.89641e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_g" | stderr tran simulation(s) aborted | | | | |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | extrapolated | overrun | +3.29 % | +3.72 % | +3.62 % | +3.74 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | extrapolated | overrun | +1.29 % | +1.88 % | +1.31 % | +7.00 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_m55c_mixed_01 | ff_0p77v_m55c | extrapolated | in | simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 9.15835e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_d" | stderr tran simulation(s) aborted | | | | |
+| gen_ff_0p77v_m55c_mixed_02 | ff_0p77v_m55c | extrapolated | in | +1.98 % | +2.52 % | +3.53 % | +2.88 % | - |
+| gen_ff_0p77v_m55c_mixed_03 | ff_0p77v_m55c | extrapolated | in | +1.99 % | +2.54 % | +2.14 % | +2.92 % | - |
+| gen_ff_0p77v_m55c_mixed_04 | ff_0p77v_m55c | extrapolated | in | +3.28 % | +2.45 % | +3.28 % | +2.45 % | - |
+| gen_ff_0p77v_m55c_mixed_05 | ff_0p77v_m55c | extrapolated | in | +2.10 % | +1.68 % | +2.65 % | +5.41 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | extrapolated | overrun | +3.62 % | +3.75 % | +3.62 % | +12.48 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | extrapolated | overrun | +4.07 % | +2.34 % | +4.07 % | +2.34 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_r_01 | ff_0p77v_m55c | extrapolated | in | +2.51 % | +1.52 % | +7.89 % | +1.84 % | - |
+| gen_ff_0p77v_m55c_r_02 | ff_0p77v_m55c | extrapolated | in | +3.81 % | +3.49 % | +5.68 % | +5.43 % | - |
+| gen_ff_0p77v_m55c_r_03 | ff_0p77v_m55c | extrapolated | in | +2.92 % | +1.86 % | +4.70 % | +2.32 % | - |
+| gen_ff_0p77v_m55c_r_04 | ff_0p77v_m55c | extrapolated | in | +3.12 % | +3.27 % | +3.23 % | +3.28 % | - |
+| gen_ff_0p77v_m55c_r_05 | ff_0p77v_m55c | extrapolated | in | +1.54 % | +1.61 % | +1.79 % | +1.64 % | - |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | extrapolated | overrun | +0.65 % | +1.57 % | +4.44 % | +2.67 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | extrapolated | overrun | +4.38 % | +2.86 % | +5.58 % | +5.13 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_sl_01 | ff_0p77v_m55c | extrapolated | in | +3.55 % | +3.68 % | +4.13 % | +4.35 % | - |
+| gen_ff_0p77v_m55c_sl_02 | ff_0p77v_m55c | extrapolated | in | +2.75 % | +2.93 % | +7.44 % | +4.02 % | - |
+| gen_ff_0p77v_m55c_sl_03 | ff_0p77v_m55c | extrapolated | in | +3.27 % | +3.33 % | +6.85 % | +6.32 % | - |
+| gen_ff_0p77v_m55c_sl_04 | ff_0p77v_m55c | extrapolated | in | +2.76 % | +2.88 % | +4.74 % | +3.38 % | - |
+| gen_ff_0p77v_m55c_sl_05 | ff_0p77v_m55c | extrapolated | in | +4.06 % | +3.14 % | +6.98 % | +3.22 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | extrapolated | overrun | +5.58 % | +3.69 % | +5.90 % | +3.77 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | extrapolated | overrun | +2.25 % | +2.97 % | +2.31 % | +4.08 % | fall: u1 load above; rise: u1 load above |
 | ext_ss | ss_0p63v_m55c | extrapolated | in | -0.44 % | -0.38 % | -0.13 % | +4.94 % | - |
 | full_a_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | +0.98 % | +0.36 % | +3.12 % | +4.31 % | - |
 | full_b_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | -0.58 % | +0.62 % | -0.06 % | +0.62 % | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +3.78 % | +4.63 % | +3.78 % | +4.92 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
 | full_over_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +3.05 % | +5.99 % | +12.94 % | +6.03 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +8.75 % | +7.10 % | +21.11 % | +8.01 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
+| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | extrapolated | in | +0.04 % | -0.56 % | +0.04 % | -0.33 % | - |
+| gen_ss_0p63v_m55c_l_02 | ss_0p63v_m55c | extrapolated | in | +4.12 % | +3.01 % | +6.26 % | +3.78 % | - |
+| gen_ss_0p63v_m55c_l_03 | ss_0p63v_m55c | extrapolated | in | +2.80 % | +2.29 % | +3.00 % | +3.03 % | - |
+| gen_ss_0p63v_m55c_l_04 | ss_0p63v_m55c | extrapolated | in | +1.79 % | +2.27 % | +1.79 % | +2.39 % | - |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | extrapolated | in | +1.98 % | +2.15 % | +2.46 % | +4.49 % | - |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | extrapolated | overrun | +0.75 % | +1.40 % | +0.79 % | +1.48 % | rise: u5 slew above |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | extrapolated | overrun | +1.14 % | +0.51 % | +1.17 % | +9.45 % | fall: u2 load above; rise: u2 load above; u3 slew above |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | extrapolated | in | +0.19 % | -3.24 % | +3.57 % | -3.22 % | - |
+| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | extrapolated | in | +3.08 % | +3.16 % | +8.64 % | +4.01 % | - |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | extrapolated | in | +1.68 % | +2.25 % | +2.21 % | +2.39 % | - |
+| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | extrapolated | in | +1.03 % | +2.36 % | +2.70 % | +5.02 % | - |
+| gen_ss_0p63v_m55c_mixed_05 | ss_0p63v_m55c | extrapolated | in | +0.14 % | +1.18 % | +0.33 % | +1.56 % | - |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | extrapolated | overrun | +2.59 % | +4.29 % | +2.65 % | +4.98 % | fall: u5 load above; u6 slew above; rise: u5 load above; u6 slew above |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | extrapolated | overrun | +3.50 % | +2.63 % | +3.50 % | +13.07 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | extrapolated | in | +1.10 % | +0.59 % | +2.47 % | +3.07 % | - |
+| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | extrapolated | in | +1.23 % | +1.33 % | +2.48 % | +1.54 % | - |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | extrapolated | in | -0.55 % | -0.98 % | +1.98 % | -0.42 % | - |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | extrapolated | in | +0.28 % | +0.67 % | +0.42 % | +0.83 % | - |
+| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | extrapolated | in | -1.30 % | +0.94 % | -1.30 % | +0.94 % | - |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | extrapolated | overrun | +1.41 % | +3.21 % | +4.07 % | +3.21 % | fall: u5 slew above |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | extrapolated | overrun | +5.84 % | +8.31 % | +5.90 % | +8.34 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_m55c_sl_01 | ss_0p63v_m55c | extrapolated | in | +2.07 % | +1.21 % | +4.78 % | +4.74 % | - |
+| gen_ss_0p63v_m55c_sl_02 | ss_0p63v_m55c | extrapolated | in | +2.89 % | +2.83 % | +2.89 % | +3.02 % | - |
+| gen_ss_0p63v_m55c_sl_03 | ss_0p63v_m55c | extrapolated | in | +3.03 % | +2.38 % | +3.03 % | +3.07 % | - |
+| gen_ss_0p63v_m55c_sl_04 | ss_0p63v_m55c | extrapolated | in | +1.82 % | +1.50 % | +2.29 % | +4.44 % | - |
+| gen_ss_0p63v_m55c_sl_05 | ss_0p63v_m55c | extrapolated | in | +3.88 % | +4.73 % | +3.88 % | +5.35 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | extrapolated | overrun | -0.17 % | +2.43 % | -0.10 % | +2.47 % | fall: u6 load above; u7 slew above; rise: u6 load above; u7 slew above |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | extrapolated | overrun | +1.63 % | +2.32 % | +2.45 % | +3.48 % | rise: u5 slew above |
 
 ## 3. Worst figures
 
 | Corner | Models | Worst in-range whole path (sensitised) | Chain |
 |---|---|---|---|
-| tt_0p70v_25c | inside | +3.55 % (+8.67 ps, rise) | trip |
-| ff_0p77v_0c | inside | +1.91 % (+1.99 ps, fall) | full_b_ff_0p77v_0c |
-| ss_0p63v_100c | inside | +1.62 % (+3.36 ps, fall) | full_b_ss_0p63v_100c |
-| tt_0p70v_125c | extrapolated | +1.61 % (+2.43 ps, fall) | full_b_tt_0p70v_125c |
-| ff_0p77v_125c | extrapolated | +1.98 % (+2.28 ps, fall) | full_b_ff_0p77v_125c |
-| ss_0p63v_125c | extrapolated | +1.69 % (+3.52 ps, fall) | full_b_ss_0p63v_125c |
-| tt_0p70v_m55c | extrapolated | +1.55 % (+2.01 ps, rise) | full_a_tt_0p70v_m55c |
-| ff_0p77v_m55c | extrapolated | +1.85 % (+1.82 ps, fall) | full_b_ff_0p77v_m55c |
-| ss_0p63v_m55c | extrapolated | +0.98 % (+1.84 ps, rise) | full_a_ss_0p63v_m55c |
+| tt_0p70v_25c | inside | +4.46 % (+5.06 ps, rise) | gen_tt_0p70v_25c_sl_01 |
+| ff_0p77v_0c | inside | +5.18 % (+3.47 ps, rise) | gen_ff_0p77v_0c_sl_05 |
+| ss_0p63v_100c | inside | +3.79 % (+8.76 ps, rise) | gen_ss_0p63v_100c_mixed_04 |
+| tt_0p70v_125c | extrapolated | +5.12 % (+4.09 ps, fall) | gen_tt_0p70v_125c_mixed_04 |
+| ff_0p77v_125c | extrapolated | +4.47 % (+2.26 ps, fall) | gen_ff_0p77v_125c_sl_01 |
+| ss_0p63v_125c | extrapolated | +4.69 % (+6.91 ps, rise) | gen_ss_0p63v_125c_sl_05 |
+| tt_0p70v_m55c | extrapolated | +4.63 % (+3.13 ps, rise) | gen_tt_0p70v_m55c_sl_03 |
+| ff_0p77v_m55c | extrapolated | +4.06 % (+3.48 ps, rise) | gen_ff_0p77v_m55c_sl_05 |
+| ss_0p63v_m55c | extrapolated | +4.73 % (+2.87 ps, fall) | gen_ss_0p63v_m55c_sl_05 |
 
-Largest out-of-range stage delay error (sensitised): +19.45 % (+13.58 ps) at u3 (MAJIxp5_ASAP7_75t_SL, slew above, fall path) of chain full_over_ss_0p63v_125c at ss_0p63v_125c.
+Largest out-of-range stage delay error (sensitised): -51.98 % (-2.29 ps) at u7 (NAND2xp5_ASAP7_75t_SL, slew above, rise path) of chain gen_ss_0p63v_m55c_sl_06 at ss_0p63v_m55c.
 
 ## 4. Trip-point chain
 

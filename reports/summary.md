@@ -3,13 +3,13 @@
 
 ## 1. Runs
 
-This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit d71e0bd on 2026-12-23. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
+This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit 884c790 with uncommitted changes on 2026-12-24. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
 | 1 | characterisation | `python3 -m wiretrip --build /work/full_build char --tasks (the cell-corners) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 7126 | 42151 |
-| 2 | paths | `python3 -m wiretrip --build /work/full_build paths -j 6` | 89292d6 | 2026-12-23T22:44:44+00:00 | 6 | 621 | 3609 |
-| 3 | audit | `python3 -m wiretrip --build /work/full_build audit -j 6` | 89292d6 | 2026-12-23T23:03:40+00:00 | 6 | 1455 | 1793 |
+| 2 | paths | `python3 -m wiretrip --build /work/full_build paths -j 6` | 24dac95 | 2026-12-24T01:34:18+00:00 | 6 | 486 | 2798 |
+| 3 | audit | `python3 -m wiretrip --build /work/full_build audit -j 6` | 24dac95 | 2026-12-24T01:42:33+00:00 | 6 | 1541 | 3867 |
 | 4 | signoff | `signoff run signoff/asap7_mission.toml` | 89292d6 | finished 2026-12-23T23:14:01+00:00 | - | - | - |
 
 The shipped ASAP7 tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C or 125 C below extrapolates the device models and has no kit table to compare with.
@@ -293,7 +293,73 @@ Out-of-range stage slew error by axis: stages per bin, with the median and worst
 | load above | 158 | -0.19 | -1.13 | 0 | 147 | 11 | 0 | 0 | 0 | 0 | 0 | 0 |
 | load below | 36 | +3.92 | -14.77 | 2 | 2 | 15 | 10 | 7 | 0 | 0 | 0 | 0 |
 
-## 6. Tables against ngspice and the kit
+## 6. Where stage errors come from
+
+The audit split the delay error of every simulated stage of the sensitised runs into five terms (run 3): lookup (report_dcalc against the project's lookup), table (the lookup against a ramp at the indexed slew), handed-on slew (that ramp against a ramp at the slew measured in the chain), waveform (that ramp against the chain's own input waveform replayed) and receiver (the replay against the chain). Each is a percent of the chain's SPICE delay, so the five add up to the stage's error. The stages are grouped by class: in range with none out of range before them, in range after one that is, and the audit's labels of out-of-range stages.
+
+![Lookup term of the stage delay by class](figures/term_lookup.png)
+
+Lookup term of the stage delay by class: stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below 0 | 0 to 0.01 | above 0.01 |
+|---|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 2524 | -0.00 | -0.00 | 0 | 2524 | 0 |
+| in range after one out | 369 | -0.00 | +0.00 | 0 | 369 | 0 |
+| earliest | 193 | -0.00 | -0.00 | 1 | 192 | 0 |
+| inherited | 85 | -0.00 | +0.00 | 0 | 85 | 0 |
+| independent | 40 | +0.00 | -0.00 | 0 | 40 | 0 |
+
+![Table term of the stage delay by class](figures/term_table.png)
+
+Table term of the stage delay by class: stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | above 8 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 2524 | -0.26 | -2.93 | 0 | 27 | 2063 | 434 | 0 | 0 | 0 | 0 |
+| in range after one out | 369 | -0.57 | -15.81 | 1 | 11 | 332 | 25 | 0 | 0 | 0 | 0 |
+| earliest | 193 | +0.00 | +22.46 | 0 | 0 | 77 | 93 | 6 | 4 | 2 | 11 |
+| inherited | 85 | +1.53 | +23.25 | 0 | 0 | 16 | 29 | 13 | 7 | 6 | 14 |
+| independent | 40 | +4.55 | +8.56 | 0 | 0 | 8 | 10 | 1 | 8 | 12 | 1 |
+
+![Handed-on term of the stage delay by class](figures/term_handed_on.png)
+
+Handed-on term of the stage delay by class: stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | above 8 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 2524 | -0.03 | -7.59 | 19 | 146 | 1135 | 1191 | 32 | 1 | 0 | 0 |
+| in range after one out | 369 | +0.90 | +13.50 | 2 | 6 | 128 | 106 | 64 | 20 | 16 | 27 |
+| earliest | 193 | +0.00 | +15.37 | 0 | 0 | 76 | 115 | 0 | 0 | 0 | 2 |
+| inherited | 85 | -0.03 | +2.88 | 0 | 0 | 57 | 26 | 2 | 0 | 0 | 0 |
+| independent | 40 | -1.14 | -6.37 | 3 | 14 | 5 | 2 | 14 | 2 | 0 | 0 |
+
+![Waveform term of the stage delay by class](figures/term_waveform.png)
+
+Waveform term of the stage delay by class: stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -7.5 | -7.5 to -5 | -5 to -2.5 | -2.5 to 0 | 0 to 2.5 | 2.5 to 5 | 5 to 7.5 | 7.5 to 10 | 10 to 12.5 | 12.5 to 15 | 15 to 17.5 | above 17.5 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 2524 | +0.02 | +15.51 | 2 | 42 | 198 | 795 | 1045 | 294 | 107 | 29 | 7 | 2 | 3 | 0 |
+| in range after one out | 369 | +4.48 | -268.25 | 2 | 6 | 27 | 53 | 46 | 63 | 51 | 49 | 22 | 17 | 10 | 23 |
+| earliest | 193 | +0.01 | +7.66 | 0 | 0 | 2 | 80 | 79 | 16 | 15 | 1 | 0 | 0 | 0 | 0 |
+| inherited | 85 | +5.28 | -74.84 | 5 | 1 | 2 | 9 | 2 | 20 | 29 | 9 | 1 | 2 | 3 | 2 |
+| independent | 40 | +4.68 | +17.30 | 0 | 0 | 0 | 4 | 14 | 3 | 5 | 10 | 0 | 0 | 4 | 0 |
+
+![Receiver term of the stage delay by class](figures/term_receiver.png)
+
+Receiver term of the stage delay by class: stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | 10 to 12 | above 12 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 2524 | +2.39 | +12.39 | 14 | 461 | 677 | 665 | 366 | 245 | 75 | 20 | 1 |
+| in range after one out | 369 | +1.11 | +89.48 | 4 | 120 | 88 | 73 | 46 | 31 | 6 | 0 | 1 |
+| earliest | 193 | +0.34 | +12.55 | 0 | 16 | 154 | 3 | 2 | 8 | 1 | 5 | 4 |
+| inherited | 85 | +2.00 | +23.20 | 1 | 13 | 30 | 23 | 5 | 10 | 0 | 1 | 2 |
+| independent | 40 | +0.33 | +3.02 | 0 | 9 | 27 | 4 | 0 | 0 | 0 | 0 | 0 |
+
+434 of 3211 split stages are marked shape (waveform term beyond 5 % or 2 ps); reports/audit.md names them.
+
+## 7. Tables against ngspice and the kit
 
 signoff's arcs check simulates each table at one grid point and one point between grid points; the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of report.json, run 4). Where ngspice_ps spans the side states of a default arc, a table inside the span counts as 0 and one outside is compared with the nearer end. The kit comparison is (own - kit) / kit over signoff's reference table (models/reference.CORNER.csv) at the reference corners.
 
@@ -317,28 +383,30 @@ Own table against the kit's by flavour: table entries per bin, with the median a
 | L | 58092 | +1.10 | +1880.91 | 0 | 900 | 19347 | 30317 | 5029 | 1215 | 584 | 293 | 407 |
 | SL | 58332 | +0.64 | +15578.13 | 117 | 2750 | 21546 | 28218 | 2992 | 1076 | 521 | 308 | 804 |
 
-## 7. Misses
+## 8. Misses
 
-### 7.1 Left out of a library
+### 8.1 Left out of a library
 
 Every row of signoff/pending, which lists each cell, arc and corner left out with its measured error and each part not built, is given below, then the cells of the build's run record that failed or were left out (run 1).
 
-- `plan:case:audit_rerun_single_cell` tests/test_audit.py compares the audit re-run's driven stage (load_origin fall, u3 NAND2xp5_ASAP7_75t_L from a 320 ps ramp into 1.5 fF and OAI21xp5_ASAP7_75t_R pin A1) with `wiretrip point` at report_dcalc's lumped 2.04 fF: 29.23 ps against 30.13 ps, -0.90 ps beyond the case's 0.5 ps; the cause given, a gate as receiver in place of its Liberty pin capacitance, is reasoned and has not been run
+- `plan:case:audit_rerun_single_cell` tests/test_audit.py compares the audit re-run's driven stage (load_origin fall, u3 NAND2xp5_ASAP7_75t_L from a 320 ps ramp into 1.5 fF and OAI21xp5_ASAP7_75t_R pin A1) with `wiretrip point` at report_dcalc's lumped 2.04 fF: 29.23 ps against 30.13 ps, -0.90 ps beyond the case's 0.5 ps; the same stage in the first run has a receiver term of +0.89 ps (its replayed input into 2.04 fF against the chain, where OAI21xp5_ASAP7_75t_R pin A1 is the receiver), measured by the audit's split in tests/test_audit.py
+- `plan:case:replay_dc_start` tests/test_audit.py drives load_origin fall u4 (OAI21xp5_ASAP7_75t_R, A1) from its saved input samples in a plain ngspice deck that starts from a DC operating point: 44.51 ps against the replay's 44.39 ps, -0.12 ps beyond the case's 0.1 ps; the replay starts like every characterisation run, 81 ps after the supply ramp, and the same plain deck started that way is within 0.1 ps of it (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of the cell is still settling at the edge
 - `plan:chain:gen_tt_0p70v_25c_l_06` overrunning chain: the rise path stops at 3.268 ns with "Timestep too small" at node xstage2.xu1.noxref_8 (u1 XOR2xp5_ASAP7_75t_L, B driven with A=0, into 24.6 fF), also with a 1.5, 1 and 0.5 ps maximum step; the fall path was not run
 - `plan:chain:gen_ff_0p77v_m55c_l_05` chain marked in range, so the whole-path gate on the nine-corner build misses it as not judged: the fall path stops at 0.790 ns with "Timestep too small" at node xstage3.xu2.n_m6_g (u2 FAx1_ASAP7_75t_L, CI to CON with A=0 B=1)
 - `plan:chain:gen_ff_0p77v_m55c_mixed_01` chain marked in range, so the whole-path gate on the nine-corner build misses it as not judged: the fall path stops at 0.916 ns with "Timestep too small" at node xstage3.xu2.n_m6_d (u2 FAx1_ASAP7_75t_R, B to SN with A=0 CI=1)
+- `plan:split:gen_tt_0p70v_25c_l_01/sensitised/fall/u5` the replay (run C) of u5 OAI21xp5_ASAP7_75t_L, B rising with A1=1 and A2=1 into 0.8 fF, stops at its own stop time (220.661 ps) with "Timestep too small" at node xcell.n_m4_d, so the stage has no terms; the same replay runs to its end with a 1 ps maximum step (10.575 ps) and with the load at 0.80001 fF (10.574 ps), and the ramp runs A and B of the stage ran
 - `plan:release:sky130` next release: sky130_fd_sc_hd with Magic-extracted netlists at the 10 % median, and max_transition and max_capacitance from extrapolation error
 
 No cell of the build failed or was left out.
 
-### 7.2 Chains beyond the whole-path bound
+### 8.2 Chains beyond the whole-path bound
 
 No chain marked in range is beyond 10 % (run 2).
 - gen_tt_0p70v_25c_l_06 (tt_0p70v_25c, marked overrun): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 3.26836e-09, timestep = 2.5e-24: trouble with node "xstage2.xu1.noxref_8" | stderr tran simulation(s) aborted
 - gen_ff_0p77v_m55c_l_05 (ff_0p77v_m55c, marked in): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 7.89641e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_g" | stderr tran simulation(s) aborted
 - gen_ff_0p77v_m55c_mixed_01 (ff_0p77v_m55c, marked in): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 9.15835e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_d" | stderr tran simulation(s) aborted
 
-### 7.3 Out-of-range stages
+### 8.3 Out-of-range stages
 
 Every out-of-range stage of the sensitised runs (/work/full_build/audit/stages.csv, run 3) is listed below with its label and its error against the chain's SPICE run.
 
@@ -666,7 +734,7 @@ Every out-of-range stage of the sensitised runs (/work/full_build/audit/stages.c
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | earliest | 13.50 | 29.374 | +0.36 | -0.07 |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_L | slew above | inherited | 437.05 | 1.833 | +12.82 | +9.16 |
 
-### 7.4 Runs that failed or were run again
+### 8.4 Runs that failed or were run again
 
 - AOI22xp5_ASAP7_75t_SL at tt_0p70v_25c: 24 extra runs over 3504 points (a longer settling or stop time, run 1)
 - MAJIxp5_ASAP7_75t_SL at tt_0p70v_25c: 11 extra runs over 1752 points (a longer settling or stop time, run 1)
@@ -702,3 +770,4 @@ Every out-of-range stage of the sensitised runs (/work/full_build/audit/stages.c
 - chain gen_tt_0p70v_25c_l_06: simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
 - chain gen_ff_0p77v_m55c_l_05: simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
 - chain gen_ff_0p77v_m55c_mixed_01: simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
+- audit split of gen_tt_0p70v_25c_l_01 sensitised fall u5: a direct run failed, so its terms are blank (run 3)
