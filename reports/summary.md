@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit 884c790 with uncommitted changes on 2026-12-24. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
+This summary was made by `make report BUILD=/work/full_build SIGNOFF_NAMES=asap7_mission` at commit 4913f69 on 2026-12-24. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
