@@ -437,7 +437,8 @@ class Characterizer:
         params["tfull"] = tfull
         text = self.replay_deck(pin, times, volts)
         point = {"replay": pin, "side": side, "edge": edge, "load": round(load, 6), "samples": samples,
-                 "deck": hashlib.sha256(text.encode()).hexdigest(),
+                 "deck": hashlib.sha256(text.replace(self.model, "MODEL").replace(self.netlist_path, "NETLIST")
+                                        .encode()).hexdigest(),
                  "commands": spice.alter_commands(params) + [spice.tran_command(
                      PRINT_STEP, stop_time(settle, tfull, post), max_step)]}
         key = self.key.key(point)
