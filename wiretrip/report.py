@@ -684,7 +684,10 @@ def audit(build_dir, output, command, commit=None, date=None):
         lines += [f"- {row['chain']} {row['mode']} {row['path_edge']}: {row['note']}" for row in problems]
     lines += [f"- {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']}: not split, "
               f"a direct run failed (the audit printed it)" for row in unsplit]
-    if not problems and not unsplit:
+    unsimulated = sorted({row["chain"] for row in runs if row["mode"] == "sensitised" and row["simulated"] == "0"})
+    lines += [f"- {name}: timed but not simulated in build/paths, so neither re-run in SPICE nor split"
+              for name in unsimulated]
+    if not problems and not unsplit and not unsimulated:
         lines.append("No assigned slew missed and every simulated stage of the sensitised runs was split. "
                      "Extrapolated and labelled stages are listed above with their error and are not gated.")
     with open(output, "w") as handle:
