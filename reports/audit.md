@@ -1858,3 +1858,6 @@ The table below splits the whole path of every run and edge with a stage out of 
 ## 8. Misses
 
 - gen_tt_0p70v_25c_l_01 sensitised fall u5 OAI21xp5_ASAP7_75t_L: not split, a direct run failed (the audit printed it)
+- gen_ff_0p77v_m55c_l_05: timed but not simulated in build/paths, so neither re-run in SPICE nor split
+- gen_ff_0p77v_m55c_mixed_01: timed but not simulated in build/paths, so neither re-run in SPICE nor split
+- gen_tt_0p70v_25c_l_06: timed but not simulated in build/paths, so neither re-run in SPICE nor split
