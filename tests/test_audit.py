@@ -584,12 +584,23 @@ def test_failed_direct_run_is_a_problem_naming_the_stage_and_gives_no_number(sim
                    for key in row)
 
 
-def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
-    build, stage_rows, chain_rows = simulated_audit
+def audit_report(build, tmp_path):
     output = str(tmp_path / "audit.md")
     report.audit(build, output, "pytest", commit="test", date="2026-12-23")
     with open(output) as handle:
-        text = handle.read()
+        return handle.read()
+
+
+def test_unsplit_rows_are_the_started_splits_without_terms():
+    started = {"mode": "sensitised", "shape": "0.8", "receiver_delay_ps": ""}
+    rows = [started, {**started, "receiver_delay_ps": "0.5"}, {**started, "shape": ""},
+            {**started, "mode": "tied"}, {**started, "mode": "sensitised_copy"}]
+    assert audit.unsplit(rows) == [rows[0], rows[4]]
+
+
+def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
+    build, stage_rows, chain_rows = simulated_audit
+    text = audit_report(build, tmp_path)
     assert "Command: `pytest`, commit test, date 2026-12-23" in text
     entry = next(row for row in chain_rows if row["mode"] == "sensitised" and row["path_edge"] == "fall")
     assert f"| load_origin | {CORNER} | sensitised | fall | {entry['earliest']} " in text
@@ -600,10 +611,7 @@ def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
 
 def test_report_gives_the_split_of_stages_and_paths(simulated_audit, tmp_path):
     build, stage_rows, chain_rows = simulated_audit
-    output = str(tmp_path / "audit.md")
-    report.audit(build, output, "pytest", commit="test", date="2026-12-24")
-    with open(output) as handle:
-        text = handle.read()
+    text = audit_report(build, tmp_path)
     assert "## 7. Where stage errors come from" in text
     rows = split_rows(stage_rows)
     marked = [row for row in rows if row["mark"]]

@@ -104,26 +104,26 @@ def test_samples_read_back_as_written(tmp_path):
     assert waves.digest(times, volts) == waves.digest(t[50:90], v[50:90])
 
 
-def test_missing_or_garbled_samples_fail_naming_the_file_and_pin(tmp_path):
+def test_missing_samples_fail_naming_the_file_and_pin(tmp_path):
     path = str(tmp_path / "waves_rise.txt")
     with pytest.raises(waves.WaveError, match="waves_rise.txt: missing"):
-        waves.read(path)
-    with open(path, "w") as handle:
-        handle.write("pin u1/A rise 3\n1e-12 0.0\n2e-12 nope\n3e-12 0.7\n")
-    with pytest.raises(waves.WaveError, match="u1/A is not a number"):
-        waves.read(path)
-    with open(path, "w") as handle:
-        handle.write("pin u1/A rise 3\n1e-12 0.0\n2e-12 0.3\n")
-    with pytest.raises(waves.WaveError, match="announces 3 samples"):
-        waves.read(path)
-    with open(path, "w") as handle:
-        handle.write("u1/A rise\n")
-    with pytest.raises(waves.WaveError, match="line 1: not a pin line"):
         waves.read(path)
     with open(path, "w") as handle:
         handle.write("pin u1/A rise 2\n1e-12 0.0\n2e-12 0.7\n")
     with pytest.raises(waves.WaveError, match="no samples of u3/A \\(chain c u3\\)"):
         waves.pin_samples(waves.read(path), "u3/A", path, "chain c u3")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pin u1/A rise 3\n1e-12 0.0\n2e-12 nope\n3e-12 0.7\n", "u1/A is not a number"),
+    ("pin u1/A rise 3\n1e-12 0.0\n2e-12 0.3\n", "announces 3 samples"),
+    ("u1/A rise\n", "line 1: not a pin line"),
+])
+def test_garbled_samples_fail_naming_the_file_and_pin(tmp_path, text, message):
+    path = tmp_path / "waves_rise.txt"
+    path.write_text(text)
+    with pytest.raises(waves.WaveError, match=f"waves_rise.txt.*{message}"):
+        waves.read(str(path))
 
 
 def test_thinning_keeps_the_corners_of_a_ramp_and_the_bend_of_a_curve():

@@ -599,6 +599,11 @@ def split_stage(row, tables, direct):
     return problems
 
 
+def unsplit(rows):
+    """Audit file rows whose split was started (their shape figure is set) and has no terms."""
+    return [row for row in rows if row["mode"] in JUDGED and row["shape"] != "" and row["receiver_delay_ps"] == ""]
+
+
 def split_paths(stage_rows, chain_rows, summary):
     """Each delay term summed over the stages of every split run and edge, over its SPICE path delay."""
     paths = {(row["chain"], row["mode"], row["path_edge"]): row for row in summary if row["simulated"]}

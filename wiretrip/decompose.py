@@ -9,6 +9,8 @@
 # replayed). Each term is kept in ps and as a percent of the chain's SPICE
 # figure, so both add up to the stage's error (design review DR-40).
 
+import statistics
+
 TERMS = ("lookup", "table", "handed_on", "waveform", "receiver")
 QUANTITIES = ("delay", "slew")
 STAGE_PCT = 5.0             # stage bound of the specification: 5 % or 2 ps, whichever is larger
@@ -79,9 +81,7 @@ def path_split(stage_splits, spice_path):
 def median(values):
     if not values:
         raise DecomposeError("median of no values")
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+    return statistics.median(values)
 
 
 def largest(values):

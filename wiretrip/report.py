@@ -677,8 +677,7 @@ def audit(build_dir, output, command, commit=None, date=None):
 
     lines += split_section(stages, runs, stage_path, chain_path, corners)
 
-    unsplit = [row for row in stages
-               if row["mode"] in auditmod.JUDGED and row["shape"] and not row["receiver_delay_ps"]]
+    unsplit = auditmod.unsplit(stages)
     lines += ["", "## 8. Misses", ""]
     if problems:
         lines += [f"- {row['chain']} {row['mode']} {row['path_edge']}: {row['note']}" for row in problems]

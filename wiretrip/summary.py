@@ -7,7 +7,6 @@ import datetime
 import json
 import math
 import os
-import statistics
 
 import numpy as np
 
@@ -69,16 +68,18 @@ def central(values):
 
 
 def median(values):
-    if not values:
-        raise SummaryError("median of no values")
-    return statistics.median(values)
+    try:
+        return decompose.median(values)
+    except decompose.DecomposeError as error:
+        raise SummaryError(str(error)) from None
 
 
 def worst(values):
     """The value of the largest size; of two of equal size, the positive one."""
-    if not values:
-        raise SummaryError("worst of no values")
-    return max(values, key=lambda value: (abs(value), value))
+    try:
+        return decompose.largest(values)
+    except decompose.DecomposeError as error:
+        raise SummaryError(str(error)) from None
 
 
 # ---------------------------------------------------------------- reading
@@ -647,10 +648,9 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
             elif "simulation failed" in part:
                 again.append(f"chain {row['chain']}: {part.strip()} ({cite('paths')})")
     split_path = os.path.join(build, "audit", "stages.csv")
-    for row in read_table(split_path, auditmod.STAGE_COLUMNS):
-        if row["mode"] in auditmod.JUDGED and row["shape"] and not row["receiver_delay_ps"]:
-            again.append(f"audit split of {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}: a direct "
-                         f"run failed, so its terms are blank ({cite('audit')})")
+    for row in auditmod.unsplit(read_table(split_path, auditmod.STAGE_COLUMNS)):
+        again.append(f"audit split of {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}: a direct "
+                     f"run failed, so its terms are blank ({cite('audit')})")
     audit_path = os.path.join(build, "audit", "chains.csv")
     for row in read_table(audit_path, auditmod.CHAIN_COLUMNS):
         for part in row["note"].split("; "):

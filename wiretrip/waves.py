@@ -111,36 +111,19 @@ def pin_samples(waves, node, path, what):
 
 
 # ---------------------------------------------------------------- figures
-def _times(times, volts, vdd, edge, low_pct, high_pct, what):
-    """Start and end crossings of a pair of levels, the start the last one before the end."""
+def slew(times, volts, vdd, edge, lower, upper, derate, what):
+    """Slew at a pin's thresholds, divided by the derate, in the unit of times, measured as the
+    characteriser measures it; what names the stage in an error."""
     try:
-        if edge == "rise":
-            end = measure.cross(times, volts, vdd * high_pct / 100.0, "rise")
-            starts = measure.crossings(times, volts, vdd * low_pct / 100.0, "rise")
-        else:
-            end = measure.cross(times, volts, vdd * low_pct / 100.0, "fall")
-            starts = measure.crossings(times, volts, vdd * high_pct / 100.0, "fall")
+        return measure.slew(times, volts, vdd, edge, lower, upper, derate)
     except measure.MeasureError as error:
         raise WaveError(f"{what}: {error}") from None
-    starts = starts[starts <= end]
-    if starts.size == 0:
-        raise WaveError(f"{what}: no {edge} start crossing before the end crossing")
-    return starts[-1], end
-
-
-def slew(times, volts, vdd, edge, lower, upper, derate, what):
-    """Slew at a pin's thresholds, divided by the derate, in the unit of times."""
-    start, end = _times(times, volts, vdd, edge, lower, upper, what)
-    return (end - start) / derate
 
 
 def shape(times, volts, vdd, edge, lower, upper, what):
     """The 30 % to 70 % time over the time between the slew thresholds, scaled so that a ramp gives 1."""
-    if not 0.0 < lower < upper < 100.0:
-        raise WaveError(f"{what}: slew thresholds {lower}/{upper} are not a valid pair")
-    start, end = _times(times, volts, vdd, edge, lower, upper, what)
-    middle_start, middle_end = _times(times, volts, vdd, edge, SHAPE_LOW, SHAPE_HIGH, what)
-    return (middle_end - middle_start) / (end - start) * (upper - lower) / (SHAPE_HIGH - SHAPE_LOW)
+    middle = slew(times, volts, vdd, edge, SHAPE_LOW, SHAPE_HIGH, 1.0, what)
+    return middle / slew(times, volts, vdd, edge, lower, upper, 1.0, what) * (upper - lower) / (SHAPE_HIGH - SHAPE_LOW)
 
 
 def thin(times, volts, tolerance, spacing=0.0):
