@@ -393,6 +393,29 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
        the overrunning chains (over_xor u3 fall slew by -52.06 ps, -34.1 %, at a 539.7 ps input),
        besides tests/test_nldm.py. tests/test_chains.py holds the bound just inside and just past
        0.1 ps, the worst in both orders and the bilinear formula written out at one point.
+   * - DR-33
+     - OpenSTA takes its command units from the first library read, so with the sky130 tt library
+       (1ns, 1pF) the scripts' bare slews and loads were read as ns and pF. report_dcalc prints its
+       lookups, Delay and Slew in the units of the cell's own library whatever set_cmd_units says:
+       after ``set_cmd_units -time ps -capacitance fF``, 30 ps in and 2 fF out were printed as
+       input_net_transition 0.030000 and total_output_net_capacitance 0.002000, while Driver
+       waveform slew is printed in the command units (17.199551 for a Slew of 0.017200).
+     - high
+     - Every script in sta/ sets ``set_cmd_units -time ps -capacitance fF`` right after reading
+       the libraries. wiretrip/dcalc.py scales each arc's indexes, Delay and Slew by the header
+       units of the library the arc names (the libraries of the run, as its params.tcl lists
+       them) into ps and fF, fails on a report without units or naming a library without them,
+       and fails an arc whose Driver waveform slew is not its Slew in ps.
+     - tests/test_units.py on tests/cases/units (sky130_fd_sc_hd__inv_1 into
+       sky130_fd_sc_hd__nand2_1, 42 ps in, 2.5 fF out, sta/two_stage.tcl on the kit's shipped
+       tt_025C_1v80 library read in place): u1 indexed 42 ps and u2 2.5 fF within 0.001, the
+       print's rounding; the four delays and four slews equal the own lookup of the shipped
+       tables within 0.0004 ps (bound 0.01 ps), and the table of the other edge lies 6.93 ps or
+       more away. A copy of the script without set_cmd_units indexed 42000 ps and 2500 fF, and
+       the reader refuses its report. On the ASAP7 libraries the 130 report_dcalc files under
+       build/paths and build/audit read to the same figures as before the change, and
+       time_chain.tcl (ten runs of build/paths), two_stage.tcl (two threshold cases),
+       read_formats.tcl and the mapping check wrote the same files.
 
 6. Chains at transistor level
 =============================

@@ -7,6 +7,9 @@
 foreach liberty $::env(WT_LIBS) {
   read_liberty $liberty
 }
+# Fix the command units at ps and fF, which OpenSTA otherwise takes from the
+# first library read (1ns and 1pF for sky130).
+set_cmd_units -time ps -capacitance fF
 if {[info exists ::env(WT_VERILOG)] && $::env(WT_VERILOG) ne ""} {
   read_verilog $::env(WT_VERILOG)
   link_design $::env(WT_TOP)

@@ -21,6 +21,9 @@ source $::env(WT_PARAMS)
 foreach liberty $wt_libs {
   read_liberty $liberty
 }
+# Fix the command units at ps and fF, which OpenSTA otherwise takes from the
+# first library read (1ns and 1pF for sky130).
+set_cmd_units -time ps -capacitance fF
 read_verilog $wt_verilog
 link_design $wt_top
 foreach {instance cell} $wt_replace {

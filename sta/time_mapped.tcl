@@ -7,6 +7,9 @@ set netlist $::env(WT_NETLIST)
 set top     $::env(WT_TOP)
 
 read_liberty $liberty
+# Fix the command units at ps and fF, which OpenSTA otherwise takes from the
+# first library read (1ns and 1pF for sky130).
+set_cmd_units -time ps -capacitance fF
 read_verilog $netlist
 link_design $top
 

@@ -6,10 +6,11 @@ import os
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from wiretrip import dcalc
 
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "dcalc", "full_0_100_u1.dcalc")
+LIBRARY = os.path.join(CASES, "thresholds", "sta", "full_0_100.lib")
 
 
 def text():
@@ -17,8 +18,12 @@ def text():
         return handle.read()
 
 
+def units():
+    return dcalc.library_units([LIBRARY])
+
+
 def test_both_edges_read_with_their_lookups():
-    arcs = dcalc.parse(text(), "fixture")
+    arcs = dcalc.parse(text(), units(), "fixture")
     assert [(arc.from_edge, arc.to_edge) for arc in arcs] == [("rise", "fall"), ("fall", "rise")]
     rise = dcalc.find(arcs, "rise")
     assert (rise.library, rise.cell, rise.sense) == ("sta_full", "INV_FULL", "negative_unate")
@@ -31,7 +36,7 @@ def test_both_edges_read_with_their_lookups():
 def test_line_not_understood_fails():
     bad = text().replace("PVT scale factor = 1.000000", "PVT scale factor is one", 1)
     with pytest.raises(dcalc.DcalcError, match=r"fixture line \d+: line not understood"):
-        dcalc.parse(bad, "fixture")
+        dcalc.parse(bad, units(), "fixture")
 
 
 def test_missing_slew_fails():
@@ -39,23 +44,23 @@ def test_missing_slew_fails():
     first_slew = next(n for n, line in enumerate(lines) if line.startswith("Slew = "))
     del lines[first_slew]
     with pytest.raises(dcalc.DcalcError, match="has no slew"):
-        dcalc.parse("\n".join(lines), "fixture")
+        dcalc.parse("\n".join(lines), units(), "fixture")
 
 
 def test_garbled_number_fails():
     bad = text().replace("Delay = 14.595674", "Delay = 14.59x674", 1)
     with pytest.raises(dcalc.DcalcError, match="line not understood"):
-        dcalc.parse(bad, "fixture")
+        dcalc.parse(bad, units(), "fixture")
 
 
 def test_empty_report_and_missing_file_fail(tmp_path):
     with pytest.raises(dcalc.DcalcError, match="no arc found"):
-        dcalc.parse("", "empty")
+        dcalc.parse("", units(), "empty")
     with pytest.raises(dcalc.DcalcError, match="unreadable"):
-        dcalc.read(str(tmp_path / "none.dcalc"))
+        dcalc.read(str(tmp_path / "none.dcalc"), units())
 
 
 def test_find_needs_exactly_one_arc():
-    arcs = dcalc.parse(text(), "fixture")
+    arcs = dcalc.parse(text(), units(), "fixture")
     with pytest.raises(dcalc.DcalcError, match="2 arcs"):
         dcalc.find(arcs + arcs, "rise")

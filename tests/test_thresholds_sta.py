@@ -20,7 +20,8 @@ from conftest import CASES, ROOT
 from wiretrip import dcalc, thresholds
 
 STA_CASES = os.path.join(CASES, "thresholds", "sta")
-PORT_SLEW = 40.0
+PORT_SLEW = 40.0                    # ps
+PORT_LOAD = 2.0                     # fF
 TOLERANCE = 0.005
 
 
@@ -32,13 +33,15 @@ def time_case(case, out):
     if shutil.which("sta") is None:
         raise AssertionError("OpenSTA (sta) not found")
     env = dict(os.environ, WT_LIBS=" ".join(case_files(case)), WT_OUT=str(out),
-               WT_NETLIST=os.path.join(STA_CASES, f"{case}.v"))
+               WT_NETLIST=os.path.join(STA_CASES, f"{case}.v"),
+               WT_INPUT_SLEW=f"{PORT_SLEW:g}", WT_OUTPUT_LOAD=f"{PORT_LOAD:g}")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "sta", "two_stage.tcl")],
                           env=env, capture_output=True, text=True, timeout=120)
     log = done.stdout + done.stderr
     if done.returncode != 0 or "wiretrip: script ended" not in log:
         raise AssertionError(f"OpenSTA failed on {case}: {log[-1500:]}")
-    return log, {stage: dcalc.read(os.path.join(out, f"{stage}.dcalc")) for stage in ("u1", "u2")}
+    units = dcalc.library_units(case_files(case))
+    return log, {stage: dcalc.read(os.path.join(out, f"{stage}.dcalc"), units) for stage in ("u1", "u2")}
 
 
 def span(pair):

@@ -190,12 +190,29 @@ def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), expo
     return stage_rows(chain, mode, out, model, whens)
 
 
-def _kept_set(chain, number, out, mode):
+def run_units(out):
+    """Units of the libraries that the run in folder out read, as its params.tcl names them."""
+    params = os.path.join(out, "params.tcl")
+    try:
+        with open(params) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TimingError(f"{params}: unreadable, so report_dcalc's units are unknown ({error})") from None
+    match = re.search(r"^set wt_libs \{(.*)\}$", text, re.MULTILINE)
+    if not match or not match.group(1).split():
+        raise TimingError(f"{params}: names no library, so report_dcalc's units are unknown")
+    try:
+        return dcalc.library_units(match.group(1).split())
+    except dcalc.DcalcError as error:
+        raise TimingError(str(error)) from None
+
+
+def _kept_set(chain, number, out, mode, units):
     """The arc set of report_dcalc that belongs to the true `when` (or the only arc)."""
     instance = chain.instance(number)
     edges = read_edges(os.path.join(out, f"{instance}.edges"))
     try:
-        arcs = dcalc.read(os.path.join(out, f"{instance}.dcalc"))
+        arcs = dcalc.read(os.path.join(out, f"{instance}.dcalc"), units)
     except dcalc.DcalcError as error:
         raise TimingError(str(error)) from None
     sets = sorted({arc.arc_set for arc in arcs})
@@ -223,7 +240,8 @@ def _kept_set(chain, number, out, mode):
 def stage_rows(chain, mode, out, model, whens):
     tables = model[0]
     rows = []
-    kept = {number: _kept_set(chain, number, out, mode) for number in range(1, len(chain.stages) + 1)}
+    units = run_units(out)
+    kept = {number: _kept_set(chain, number, out, mode, units) for number in range(1, len(chain.stages) + 1)}
     for path_edge in ("rise", "fall"):
         source = os.path.join(out, f"path_{path_edge}.txt")
         if not os.path.isfile(source):

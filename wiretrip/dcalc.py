@@ -4,9 +4,18 @@
 #
 # Every line of the report must be one that OpenSTA 3.1.0 writes for an NLDM
 # arc; any other line is an error, so a changed format cannot pass unread.
+#
+# OpenSTA prints the lookups, Delay and Slew in the units of the cell's own
+# library, whatever set_cmd_units says, and Driver waveform slew in the command
+# units. The reader scales the former by the library header's units into ps and
+# fF, and fails an arc whose Driver waveform slew is not its Slew in ps, so a run
+# whose command time unit is not ps cannot pass.
 
+import gzip
 import re
 from dataclasses import dataclass
+
+from liberty.parser import parse_liberty
 
 
 class DcalcError(RuntimeError):
@@ -15,6 +24,10 @@ class DcalcError(RuntimeError):
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EDGE = {"^": "rise", "v": "fall"}
+
+# project units
+PICOSECOND = 1e-12
+FEMTOFARAD = 1e-15
 
 _HEADER = {
     "library": re.compile(r"Library: (\S+)$"),
@@ -25,7 +38,8 @@ _HEADER = {
 _ARC = re.compile(r"(\S+) ([\^v]) -> (\S+) ([\^v])$")
 _SLEW_AXIS = re.compile(rf"------- input_net_transition = ({NUMBER})$")
 _LOAD_AXIS = re.compile(rf"\|\s+total_output_net_capacitance = ({NUMBER})$")
-_RESULT = re.compile(rf"(Table value|PVT scale factor|Delay|Slew|Driver waveform slew) = ({NUMBER})$")
+_RESULT = re.compile(rf"(Table value|PVT scale factor|Delay|Slew) = ({NUMBER})$")
+_DRIVER = re.compile(rf"Driver waveform slew = ({NUMBER})$")
 _IGNORED = [
     re.compile(rf"P = {NUMBER} V = {NUMBER} T = {NUMBER}$"),
     re.compile(rf"\|(\s+{NUMBER})+$"),                       # index_2 row of the printed table
@@ -36,9 +50,81 @@ _IGNORED = [
 ]
 
 
+# ---------------------------------------------------------------- library units
+@dataclass(frozen=True)
+class Units:
+    """A library's time and capacitance unit, in seconds and farads."""
+    time: float
+    capacitance: float
+
+    @property
+    def time_to_ps(self):
+        return round(self.time / PICOSECOND, 12)
+
+    @property
+    def capacitance_to_ff(self):
+        return round(self.capacitance / FEMTOFARAD, 12)
+
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_TIME_UNIT = re.compile(r"(\d+(?:\.\d*)?)\s*([fpnum]?)s", re.IGNORECASE)
+_CAP_UNIT = re.compile(r"([fpnum]?)f", re.IGNORECASE)
+
+
+def read_units(path):
+    """Library name and Units of one Liberty file, from the header before its first cell."""
+    lines = []
+    cell = False
+    try:
+        opener = gzip.open if path.endswith(".gz") else open
+        with opener(path, "rt") as handle:
+            for line in handle:
+                if re.match(r"\s*cell\s*\(", line):
+                    cell = True
+                    break
+                lines.append(line)
+    except OSError as error:
+        raise DcalcError(f"{path}: library unreadable ({error})") from None
+    header = "".join(lines) if cell else "".join(lines).rstrip().rstrip("}")
+    try:
+        library = parse_liberty(header + "\n}\n")
+    except Exception as error:
+        raise DcalcError(f"{path}: library header not parsed ({error})") from None
+    name = str(library.args[0]).strip('"') if library.args else ""
+    time = library.get("time_unit")
+    cap = library.get("capacitive_load_unit")
+    if not name or time is None or cap is None:
+        raise DcalcError(f"{path}: header lacks its name, time_unit or capacitive_load_unit")
+    time_match = _TIME_UNIT.fullmatch(str(time).strip('" '))
+    cap_match = _CAP_UNIT.fullmatch(str(cap[1]).strip('" ')) if len(cap) == 2 else None
+    if not time_match or not cap_match:
+        raise DcalcError(f"{path}: unreadable time_unit {time!r} or capacitive_load_unit {cap!r}")
+    try:
+        capacitance = float(cap[0]) * _PREFIX[cap_match.group(1).lower()]
+    except ValueError:
+        raise DcalcError(f"{path}: unreadable capacitive_load_unit {cap!r}") from None
+    time_scale = float(time_match.group(1)) * _PREFIX[time_match.group(2).lower()]
+    if time_scale <= 0 or capacitance <= 0:
+        raise DcalcError(f"{path}: time_unit {time!r} or capacitive_load_unit {cap!r} is not positive")
+    return name, Units(time_scale, capacitance)
+
+
+def library_units(paths):
+    """{library name: Units} of the Liberty files that one OpenSTA run read."""
+    units = {}
+    for path in paths:
+        name, found = read_units(path)
+        if units.setdefault(name, found) != found:
+            raise DcalcError(f"{path}: library {name} is read twice with different units")
+    if not units:
+        raise DcalcError("no library given for the units of report_dcalc")
+    return units
+
+
+# ---------------------------------------------------------------- report
 @dataclass
 class Arc:
-    """One arc and edge pair of report_dcalc: the lookups behind its delay and slew."""
+    """One arc and edge pair of report_dcalc: the lookups behind its delay and slew, in ps and fF."""
     library: str
     cell: str
     sense: str
@@ -55,13 +141,27 @@ class Arc:
     arc_set: int             # 0-based place of the arc's timing group in the report
 
 
-def parse(text, source="<report_dcalc>"):
-    """Every arc record of one report_dcalc output."""
+def _half_step(number):
+    """Half the last printed decimal of a number as OpenSTA wrote it."""
+    mantissa = number.lower().split("e")[0]
+    decimals = len(mantissa.split(".")[1]) if "." in mantissa else 0
+    return 0.5 * 10.0 ** -decimals
+
+
+def parse(text, units, source="<report_dcalc>"):
+    """Every arc record of one report_dcalc output, in ps and fF.
+
+    units: library_units() of the libraries of the run; a library the report names
+    without an entry there is an error."""
+    if not units:
+        raise DcalcError(f"{source}: no library units given, so the report's figures have no unit")
     arcs = []
     head = {}
     current = None
     axis = {}
     sets = -1
+    scale = None
+    printed_slew = None
 
     def fail(number, line, why):
         raise DcalcError(f"{source} line {number}: {why}: {line!r}")
@@ -69,10 +169,12 @@ def parse(text, source="<report_dcalc>"):
     def close(number):
         if current is None:
             return
-        missing = [key for key in ("delay", "slew") if key not in current]
+        missing = [name for key, name in (("delay", "delay"), ("slew", "slew"), ("driver", "driver waveform slew"))
+                   if key not in current]
         if missing:
             raise DcalcError(f"{source} line {number}: arc {current['from_pin']} -> {current['to_pin']} "
                              f"has no {' and no '.join(missing)}")
+        current.pop("driver")
         arcs.append(Arc(**current))
 
     for number, raw in enumerate(text.splitlines(), 1):
@@ -88,6 +190,9 @@ def parse(text, source="<report_dcalc>"):
                 if key == "library":
                     head = {}
                     sets += 1
+                    if match.group(1) not in units:
+                        fail(number, line, f"library {match.group(1)} has no known units")
+                    scale = units[match.group(1)]
                 head[key] = match.group(1)
                 matched = True
                 break
@@ -108,13 +213,13 @@ def parse(text, source="<report_dcalc>"):
         if match:
             if current is None:
                 fail(number, line, "lookup outside an arc")
-            axis = {"slew": float(match.group(1))}
+            axis = {"slew": float(match.group(1)) * scale.time_to_ps}
             continue
         match = _LOAD_AXIS.match(line)
         if match:
             if "slew" not in axis:
                 fail(number, line, "load axis without a slew axis")
-            axis["load"] = float(match.group(1))
+            axis["load"] = float(match.group(1)) * scale.capacitance_to_ff
             continue
         match = _RESULT.match(line)
         if match:
@@ -127,10 +232,26 @@ def parse(text, source="<report_dcalc>"):
                     fail(number, line, f"second {kind} in one arc")
                 if "load" not in axis:
                     fail(number, line, f"{kind} without its input_net_transition and load")
-                current[kind] = value
+                current[kind] = value * scale.time_to_ps
                 current[f"{kind}_slew"] = axis["slew"]
                 current[f"{kind}_load"] = axis["load"]
                 axis = {}
+                if kind == "slew":
+                    printed_slew = match.group(2)
+            continue
+        match = _DRIVER.match(line)
+        if match:
+            if current is None or "slew" not in current:
+                fail(number, line, "Driver waveform slew of an arc that has no slew")
+            if "driver" in current:
+                fail(number, line, "second driver waveform slew in one arc")
+            driver = float(match.group(1))
+            bound = _half_step(printed_slew) * scale.time_to_ps + _half_step(match.group(1)) + 1e-9 * abs(driver)
+            if abs(driver - current["slew"]) > bound:
+                fail(number, line, f"Driver waveform slew, printed in the command units, is not the arc's "
+                                   f"Slew of {current['slew']:.6f} ps: the run's command units are not ps "
+                                   f"(set_cmd_units -time ps missing?)")
+            current["driver"] = driver
             continue
         if any(pattern.match(line) for pattern in _IGNORED):
             continue
@@ -141,13 +262,13 @@ def parse(text, source="<report_dcalc>"):
     return arcs
 
 
-def read(path):
+def read(path, units):
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise DcalcError(f"{path}: report_dcalc output unreadable ({error})") from None
-    return parse(text, path)
+    return parse(text, units, path)
 
 
 def find(arcs, from_edge, to_edge=None):
