@@ -7,6 +7,32 @@ JOBS    ?= $(shell nproc)
 BUILD   ?= build
 WT       = $(PYTHON) -m wiretrip --build $(BUILD)
 
+# kit description of kits/KIT.toml: asap7 or sky130hd
+KIT ?= asap7
+
+ifeq ($(KIT),sky130hd)
+# ---------------------------------------------------------------- sky130_fd_sc_hd
+# CI sample at tt_025C_1v80, slowest first. fa_1 and a22oi_1 take 960 and 580
+# CPU s and are characterised outside CI with the rest of the library, at the
+# three kit corners (make lib KIT=sky130hd CORNERS=all); the six mission
+# corners are not built yet.
+SKY130_CI = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__o21ai_1 \
+            sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1
+SKY130 = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1 $(SKY130_CI)
+CORNERS ?= tt_025C_1v80
+ALL_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+ifeq ($(CORNERS),all)
+override CORNERS := $(ALL_CORNERS)
+$(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) := $(SKY130)))
+endif
+CELLS_tt_025C_1v80 ?= $(SKY130_CI)
+$(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(SKY130)))
+MAP_CORNERS ?= tt_025C_1v80
+FLAVOURS = hd
+NETLISTS = extract
+SLOW = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1
+else
+# ---------------------------------------------------------------- ASAP7
 # CI sample, slowest cells first so that two workers finish together. FAx1 in
 # L and SL is characterised outside CI (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
 CORNERS ?= tt_0p70v_25c ss_0p63v_m55c ff_0p77v_125c
@@ -37,27 +63,36 @@ $(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(TT_ALL)))
 MAP_CORNERS ?= tt_0p70v_25c
 FLAVOURS = R L SL
 
+NETLISTS = netlist
+
+# FAx1 of every corner goes first, because it takes the longest
+SLOW = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL FAx1_ASAP7_75t_R
+endif
+
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist test unit check-heldout check-map thresholds paths generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff bench \
+.PHONY: all lib netlist extract test unit check-heldout check-map thresholds paths generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff library-signoff step-study bench \
         print-tt-all clean
 
 all: lib check-map
 
 # ---------------------------------------------------------------- characterise
 netlist:
-	$(WT) netlist --flavours $(FLAVOURS)
+	$(WT) netlist --kit $(KIT) --flavours $(FLAVOURS)
 
-# one pool for every corner, so that no worker idles between corners; FAx1
-# of every corner goes first, because it takes the longest
-SLOW  = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL FAx1_ASAP7_75t_R
+# the project's own Magic extraction of every cell of the kit into build/extracted/
+extract:
+	$(WT) extract --kit $(KIT)
+
+# one pool for every corner, so that no worker idles between corners; the
+# slowest cells of every corner go first
 TASKS = $(foreach c,$(CORNERS),$(foreach n,$(filter $(SLOW),$(CELLS_$(c))),$(c):$(n))) \
         $(foreach c,$(CORNERS),$(foreach n,$(filter-out $(SLOW),$(CELLS_$(c))),$(c):$(n)))
 
 # A cell that fails is left out of its corner's library and the target fails
 # after every corner is written.
-lib: netlist
+lib: $(NETLISTS)
 	@status=0; \
 	$(WT) char --tasks $(TASKS) -j $(JOBS) || status=$$?; \
 	$(foreach c,$(CORNERS),$(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) || status=1; ) \
@@ -104,7 +139,7 @@ paths: netlist
 # chains/generated.toml from the merged libraries of the nine-corner build
 SEED ?= 1
 generate-chains:
-	$(WT) chains generate --seed $(SEED)
+	$(WT) chains generate --kit $(KIT) --seed $(SEED)
 
 # the whole-path gate on build/paths/chains.csv
 check-paths:
@@ -135,6 +170,8 @@ signoff:
 	signoff run signoff/wiretrip_extremes.toml
 	$(WT) record-signoff --report $(BUILD)/signoff/wiretrip_extremes/report.json \
 	  --command "signoff run signoff/wiretrip_extremes.toml"
+	signoff run signoff/sky130hd.toml
+	$(WT) record-signoff --report $(BUILD)/signoff/sky130hd/report.json --command "signoff run signoff/sky130hd.toml"
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
@@ -171,13 +208,45 @@ mission-signoff:
 	@status=0; signoff run signoff/asap7_mission.toml || status=$$?; \
 	$(WT) record-signoff --report $(BUILD)/signoff/asap7_mission/report.json \
 	  --command "signoff run signoff/asap7_mission.toml"; \
-	$(WT) report-mission --command "make mission-signoff" \
+	$(WT) report-mission --corners $(ALL_CORNERS) --command "make mission-signoff" \
 	  --logic-signoff $(BUILD)/signoff/asap7_mission_logic.json; exit $$status
+
+# A kit's library at its kit corners, outside CI, after make lib KIT=sky130hd
+# CORNERS=all: signoff's verdict is recorded in reports/KIT-library.md whatever
+# it is, and the target fails after the report is written when signoff failed.
+library-signoff:
+	@status=0; signoff run signoff/$(KIT)_library.toml || status=$$?; \
+	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_library/report.json \
+	  --command "signoff run signoff/$(KIT)_library.toml"; \
+	$(WT) report-library --kit $(KIT) --corners $(ALL_CORNERS) --output reports/$(KIT)-library.md \
+	  --command "make library-signoff KIT=$(KIT)" --signoff $(BUILD)/signoff/$(KIT)_library/report.json \
+	  --config signoff/$(KIT)_library.toml || status=1; exit $$status
+
+# maximum-step study: the kit's CI-corner cells characterised afresh at each
+# step of STEPS (ps) into BUILD/step/PS on a cold cache, held-out errors
+# against the finest
+STEPS ?= 2 5 10 20
+STEP_CORNER ?= $(firstword $(CORNERS))
+step-study: $(NETLISTS)
+	@set -e; for step in $(STEPS); do \
+	  rm -rf $(BUILD)/step/$$step; mkdir -p $(BUILD)/step/$$step; \
+	  ln -sfn $(abspath $(BUILD))/extracted $(BUILD)/step/$$step/extracted; \
+	  ln -sfn $(abspath $(BUILD))/netlist $(BUILD)/step/$$step/netlist; \
+	  $(PYTHON) -m wiretrip --build $(BUILD)/step/$$step char --corner $(STEP_CORNER) \
+	    --cells $(CELLS_$(STEP_CORNER)) -j $(JOBS) --max-step $$step; \
+	  $(PYTHON) -m wiretrip --build $(BUILD)/step/$$step write --corner $(STEP_CORNER) > /dev/null; \
+	done
+	$(WT) step-study --corner $(STEP_CORNER) --cells $(CELLS_$(STEP_CORNER)) \
+	  --output reports/$(KIT)-step-study.txt $(foreach s,$(STEPS),$(BUILD)/step/$(s))
 
 bench: netlist
 	$(WT) bench --corner tt_0p70v_25c --cells $(TT_R) -j $(JOBS)
 
-test: lib unit check-heldout check-map thresholds
+# The sky130_fd_sc_hd sample is built ahead of the unit tests, which read it.
+test: lib
+	$(MAKE) KIT=sky130hd lib
+	$(MAKE) unit check-heldout check-map thresholds
+	$(MAKE) KIT=sky130hd check-heldout check-map
 	$(MAKE) paths PATHS_ARGS=--ci
 	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
 	$(MAKE) audit-report AUDIT_COMMAND="make test" AUDIT_REPORT=$(BUILD)/audit/audit.md

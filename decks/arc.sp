@@ -3,7 +3,7 @@
 * arc.sp  one cell, one edge, power-up start from zero
 * ------------------------------------------------------------------------------
 ${options}
-.include "${model}"
+${models}
 .include "${netlist}"
 .temp ${temp}
 
@@ -16,13 +16,13 @@ ${options}
 ${level_params}
 
 * supplies
-vdd VDD 0 pwl(0 0 {tramp} {vdd})
-vss VSS 0 0
+vdd ${power} 0 pwl(0 0 {tramp} {vdd})
+vss ${ground} 0 0
 
 * inputs: s is the level held before the edge, d marks the driven pin
 ${input_sources}
 
-xcell ${ports} ${cell}
+xcell ${nodes} ${cell}
 
 * every output carries the table's load
 ${load_caps}

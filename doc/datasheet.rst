@@ -9,11 +9,20 @@ wiretrip datasheet
 1. Design
 =========
 
-wiretrip writes NLDM Liberty for ASAP7 cells from its own ngspice runs on the kit's extracted
-netlists and BSIM-CMG models. The shipped ASAP7 Liberty is read only for its header (thresholds,
-slew derate, units), each cell's index grid and function strings, and its tables serve as the
-reference that signoff compares with. One Liberty file is written per cell and corner and the
-passing cells of a corner are merged into build/lib/wiretrip_CORNER.lib.
+wiretrip writes NLDM Liberty for ASAP7 and sky130_fd_sc_hd cells from its own ngspice runs on
+extracted netlists: the ASAP7 kit's own, with its BSIM-CMG models, and the project's Magic
+extraction of the sky130 cells, with the kit's combined models (section 17). The shipped Liberty is
+read only for its header (thresholds, slew derate, units), each output's index grid and the function
+strings, and its tables serve as the reference that signoff compares with. One Liberty file is
+written per cell and corner and the passing cells of a corner are merged into
+build/lib/wiretrip_CORNER.lib.
+
+Each kit is described by one file, kits/asap7.toml and kits/sky130hd.toml, which gives the netlist
+source, the model file and its sections, the shipped Liberty and LEF, the cells by full name with
+their flavours, the supply, ground and body ports, the corners, the maximum time step and the floors
+of the run control. The code reads a kit through its file only, and corner and cell names are unique
+over all kit files, so a corner names its kit. ``make ... KIT=sky130hd`` selects the sky130 cells and
+corners; ``KIT=asap7`` is the default.
 
 2. Flow
 =======
@@ -25,6 +34,7 @@ Step   Command                         Result
 =====  ==============================  ===============================================
 1      ``wiretrip netlist``            kit names of all 24 cells confirmed in the netlists and
                                        the shipped Liberty; build/netlist/FLAVOUR.sp prepared
+                                       (``wiretrip extract`` for sky130, section 17)
 2      ``wiretrip char``               build/char/CORNER/CELL.json with tables, held-out
                                        runs and pin capacitances
 3      ``wiretrip write``              build/lib/CORNER/CELL.lib
@@ -38,8 +48,8 @@ missing kit name stops the run with an error that names it.
 3. Corners
 ==========
 
-Each corner takes its model card, supply and temperature from one table (wiretrip/kit.py), and
-every written library carries them as its operating conditions. The header and grid of a corner are
+Each corner takes its model card, supply and temperature from its kit file (kits/asap7.toml for
+the table below), and every written library carries them as its operating conditions. The header and grid of a corner are
 those of the shipped Liberty of the same process.
 
 =================  =======  =======  ========  ==========
@@ -68,8 +78,9 @@ signoff/asap7_mission.toml.
 ============
 
 One template, decks/arc.sp, serves every cell. It is rendered once per cell and corner and sourced
-once into a libngspice session, which loads bsimcmg.osdi once and runs with one thread. Points are
-set with ``alterparam`` and ``reset`` and each runs one ``tran`` with ``uic`` and a 2 ps maximum step.
+once into a libngspice session, which loads the kit's compiled model once where it has one
+(bsimcmg.osdi for ASAP7) and runs with one thread. Points are set with ``alterparam`` and ``reset``
+and each runs one ``tran`` with ``uic`` and the kit's maximum step (2 ps for both kits).
 
 No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
 the cell settles, and then the driven input makes one straight edge whose full swing is
@@ -78,8 +89,8 @@ FAx1 has two outputs, and both carry the table's load in every run, because that
 arcs bench and the shipped tables load it. No arc from CON to SN is written, since OpenSTA ignores
 timing groups from an output.
 
-The options line and the maximum step are kept in wiretrip/spice.py and used by every deck that
-the project writes. The line is shown below.
+The options line is kept in wiretrip/spice.py and the maximum step in the kit file, and both are
+used by every deck that the project writes. The line is shown below.
 
 ::
 
@@ -92,7 +103,7 @@ defaults, 5 ps to 10 ps edges at the fast and cold corners stopped with "Timeste
 The settling and stop times of a point depend on that point alone. The truth-table pass (section 5)
 runs every input vector at the largest load and measures the time its outputs take to enter the 1 %
 band after power-up. That time per farad, never below 10 kOhm, gives every point of the vector a
-settling time of 1.5 x rate x (load + 1 fF) + 20 ps. Before the grid, one run per input, side state
+settling time of 1.5 x rate x (load + 1 fF) + 20 ps, and never less than 40 ps. Before the grid, one run per input, side state
 and edge at the largest slew and load measures the time per farad that the outputs take to settle
 after the input ramp ends, and that rate sets the stop time of every other point of the state and
 edge in the same way. These calibration runs take their first stop time from the power-up rate of
@@ -100,7 +111,14 @@ the two vectors. A run whose outputs are not within 1 % of their rails before th
 once with four times the settling time, and a run whose outputs are not within 1 % of their final
 rails at the stop time is re-run once with four times the time after the edge. A run that still
 fails is an error naming the cell, input, edge, side state and point. No failed point receives a
-value.
+value. The 20 ps offset and the 40 ps and 30 ps floors are the ASAP7 figures of the kit file's
+``[run]`` table; sky130 takes 0.5 ns, 1 ns and 0.5 ns, because its two-stage cells need a few hundred
+ps at the smallest load (section 17).
+
+ngspice can stop a rounding error short of the stop time, with "Timestep too small" and a last step
+of 2.5e-24 s, as it did on sky130_fd_sc_hd__buf_8 at tt_025C_1v80 (A rising, 1.77477 ns, 0.05 pF,
+stop 5.53795 ns). Such a run is made again to the next whole picosecond, at most twice; any other
+failure stands.
 
 5. Logic and arcs
 =================
@@ -150,7 +168,9 @@ library and must stand on signoff/pending by name.
 ========
 
 Every point is cached in build/cache/ under a SHA-256 key of the rendered deck (include paths taken
-out), the text of the cell's own subcircuit and its PM\_ subcircuits, the model card and OSDI bytes,
+out), the text of the cell's own subcircuit and its PM\_ subcircuits (for sky130, the extracted
+subcircuit), the model file and OSDI bytes (for sky130, the top file of the combined models, whose
+section stands in the deck),
 the thresholds and derate, the measurement version, the ngspice version and the point. The point's
 part holds the exact ``alterparam`` values of its first attempt, settling time included, and its
 ``tran`` line with the print step, stop time and maximum step. A changed transistor therefore
@@ -162,7 +182,9 @@ from the cache writes the same tables as a fresh one.
 ==========
 
 Each file holds the header's thresholds, derate and units, the corner's operating conditions, the
-cell's area from the LEF, pg_pin VDD and VSS, the input capacitances, each output's function and the
+cell's area from the LEF, the pg_pins of the kit's supply, ground and body ports (VDD and VSS for
+ASAP7; VPWR, VGND and the wells VPB and VNB for sky130, with their voltage_map), the input
+capacitances, each output's function and the
 timing groups with related_pin, timing_sense, timing_type, ``when``, cell_rise, cell_fall,
 rise_transition and fall_transition. No normalized_driver_waveform is written, because the tables
 are made with a straight ramp. Leakage and internal power are not written. Pins are written by name,

@@ -17,7 +17,7 @@ POINTS = [{"pin": "A", "side": "-", "edge": edge, "slew": slew, "load": load}
 
 
 def keys(path):
-    the_kit = kit.Kit()
+    the_kit = kit.Kit("asap7")
     found = {}
     for name in CELLS:
         base = characterize.cell_key(name, "tt_0p70v_25c", the_kit, path, "45")
@@ -28,7 +28,7 @@ def keys(path):
 @pytest.fixture(scope="module")
 def netlist_copy(tmp_path_factory):
     path = tmp_path_factory.mktemp("netlist") / "R.sp"
-    path.write_text(netlist.prepare_text(kit.read_text(kit.Kit().netlist("R"))))
+    path.write_text(netlist.prepare_text(kit.read_text(kit.Kit("asap7").netlist("R"))))
     return str(path)
 
 

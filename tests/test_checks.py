@@ -47,11 +47,12 @@ def test_empty_or_garbled_points_fail():
         checks.worst([(10, 1, "12", 100.0)])
 
 
-def _result():
-    points = [[7.0, 1.0, 20.0], [30.0, 3.0, 36.5]]
+def _result(points=((7.0, 1.0, 20.0), (30.0, 3.0, 36.5)), unit="1ps"):
+    points = [list(point) for point in points]
     heldout = {f"{kind}_{edge}": points for kind in ("delay", "slew") for edge in ("rise", "fall")}
     default = {f"heldout_{key}": value for key, value in heldout.items()}
     return {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "inputs": ["A"], "outputs": ["Y"],
+            "header": {"units": {"time_unit": unit}},
             "arcs": [{"input": "A", "output": "Y", "states": [], "default": default}]}
 
 
@@ -68,6 +69,27 @@ def test_heldout_rows_pass_and_miss():
     assert all(row["pass"] for row in rows), rows
     shifted = [[23.0, 23.0, 40.0], [23.0, 23.0, 40.0], [40.0, 40.0, 40.0]]
     assert not any(row["pass"] for row in checks.heldout_rows(_result(), _tables(shifted)))
+
+
+def test_heldout_bound_is_taken_in_picoseconds():
+    """A 1 ns library: 1.5 ps off a 20 ps value passes on the 2 ps floor, 2.5 ps misses it; read as
+    bare numbers the 2.5 ps would pass against a floor of 2 ns."""
+    flat = [[0.020, 0.020, 0.040], [0.020, 0.020, 0.040], [0.040, 0.040, 0.040]]
+    near = _result(((7.0, 1.0, 0.0185),), unit="1ns")
+    rows = checks.heldout_rows(near, _tables(flat))
+    assert all(row["pass"] for row in rows)
+    assert rows[0]["error_ps"] == pytest.approx(1.5, rel=1e-6)
+    far = _result(((7.0, 1.0, 0.0175),), unit="1ns")
+    rows = checks.heldout_rows(far, _tables(flat))
+    assert not any(row["pass"] for row in rows)
+    assert rows[0]["error_ps"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_result_without_time_unit_fails():
+    result = _result()
+    del result["header"]
+    with pytest.raises(checks.CheckError, match="time unit"):
+        checks.heldout_rows(result, _tables([[20.0] * 3] * 3))
 
 
 def test_table_missing_from_library_fails():

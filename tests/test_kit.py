@@ -17,13 +17,13 @@ def test_unknown_kit_stops():
 
 
 def test_every_name_confirmed():
-    kit.Kit().confirm_names(kit.all_names(), "tt")
-    assert len(kit.all_names()) == 24
+    kit.Kit("asap7").confirm_names(kit.all_names(kit="asap7"), "tt")
+    assert len(kit.all_names(kit="asap7")) == 24
 
 
 def test_missing_cell_named():
     with pytest.raises(kit.KitError, match="NOCELLx1_ASAP7_75t_R"):
-        kit.Kit().confirm_names(["INVx1_ASAP7_75t_R", "NOCELLx1_ASAP7_75t_R"], "tt")
+        kit.Kit("asap7").confirm_names(["INVx1_ASAP7_75t_R", "NOCELLx1_ASAP7_75t_R"], "tt")
 
 
 def test_garbled_name_fails():
@@ -51,7 +51,7 @@ def test_prepare_renames_and_drops_width():
 
 
 def test_cell_text_holds_its_parasitics():
-    text = netlist.prepare_text(kit.read_text(kit.Kit().netlist("R")))
+    text = netlist.prepare_text(kit.read_text(kit.Kit("asap7").netlist("R")))
     body = netlist.cell_text(text, "INVx1_ASAP7_75t_R")
     assert ".subckt PM_INVx1_ASAP7_75t_R%A" in body and ".subckt PM_INVx1_ASAP7_75t_R%Y" in body
     assert "NAND2" not in body
@@ -61,7 +61,7 @@ def test_cell_text_holds_its_parasitics():
 
 # shipped header and grid
 def test_asap7_header_and_grid():
-    source = kit.Kit().liberty("INVx1", "R", "tt")
+    source = kit.Kit("asap7").liberty("INVx1", "R", "tt")
     shipped_header, cell = header.read_cell(source, "INVx1_ASAP7_75t_R")
     assert shipped_header.slew_pcts("rise") == (10.0, 90.0)
     assert shipped_header.full_swing(320.0, "rise") == pytest.approx(400.0)

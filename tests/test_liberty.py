@@ -33,6 +33,7 @@ def result(cell="NAND2xp5_ASAP7_75t_R"):
                                  "pulling_resistance_unit": "1kohm", "leakage_power_unit": "1pW",
                                  "capacitive_load_unit": [1.0, "ff"]}},
             "area": 0.08748, "inputs": ["A", "B"], "outputs": ["Y"],
+            "netlist_source": "ASAP7 kit netlists", "ports": {"power": "VDD", "ground": "VSS", "body": {}},
             "functions": {"Y": "(!A) + (!B)"}, "slews": SLEWS, "loads": LOADS,
             "pin_caps": {"A": {"rise": 0.5, "fall": 0.52}, "B": {"rise": 0.6, "fall": 0.58}}, "arcs": arcs}
 

@@ -15,7 +15,7 @@ import sys
 import pytest
 
 from conftest import BUILD, CASES, ROOT, sample_build, simulate_point
-from wiretrip import chains, correlate, liberty, pathsim, report, spice
+from wiretrip import chains, correlate, kit, liberty, pathsim, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 CASES_TOML = os.path.join(CASES, "chains", "cases.toml")
@@ -54,7 +54,7 @@ def test_simulated_deck_takes_the_options_line(buf_build):
         assert spice.options_line() in lines
         assert any(line.startswith(".include") and line.endswith('all.sp"') for line in lines)
         assert not any("stubs" in line for line in lines)
-    assert spice.tran_command(1e-12, 1e-9).endswith(f" 0 {spice.MAX_STEP:g} uic")
+    assert spice.tran_command(1e-12, 1e-9, kit.Kit("asap7").max_step).endswith(" 0 2e-12 uic")
 
 
 def test_bufx8_stage_against_the_characterisers_own_run(buf_build):

@@ -25,7 +25,7 @@ class StubSession:
 def run(tmp_path):
     if not os.path.isfile(os.path.join(BUILD, "netlist", "R.sp")):
         raise AssertionError("prepared netlist missing (run make lib first)")
-    found = characterize.Characterizer(CELL, CORNER, kit.Kit(), BUILD, run_dir=str(tmp_path),
+    found = characterize.Characterizer(CELL, CORNER, kit.Kit("asap7"), BUILD, run_dir=str(tmp_path),
                                        session=StubSession())
     table = logic.TruthTable(found.inputs, found.outputs)
     functions = {out: logic.Function(found.shipped.functions[out]) for out in found.outputs}
@@ -68,7 +68,7 @@ def test_tran_line_carries_the_maximum_step(run):
 # ---------------------------------------------------------------- keys
 def test_max_step_change_misses_every_key(run, monkeypatch):
     before = keys(run)
-    monkeypatch.setattr(spice, "MAX_STEP", 1.5e-12)
+    monkeypatch.setattr(run, "max_step", 1.5e-12)
     after = keys(run)
     assert len(before) == len(points(run))
     assert not set(before.values()) & set(after.values())

@@ -255,7 +255,7 @@ def test_command_fails_on_an_unknown_cell():
 # ---------------------------------------------------------------- characteriser
 def test_characteriser_takes_its_trip_points_from_the_resolver():
     """The kit's libraries set trip points at library level only: 10/90 and 50, source library."""
-    the_kit = kit.Kit()
+    the_kit = kit.Kit("asap7")
     name = "XOR2xp5_ASAP7_75t_R"
     trips = characterize.cell_trips(the_kit.liberty("XOR2xp5", "R", "TT"), name)
     assert sorted(trips) == ["A", "B", "Y"]
@@ -275,7 +275,7 @@ def test_characteriser_ramp_follows_the_driven_pin(tmp_path):
         def source(self, path):
             self.sourced = path
 
-    run = characterize.Characterizer("XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", kit.Kit(), BUILD,
+    run = characterize.Characterizer("XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", kit.Kit("asap7"), BUILD,
                                      run_dir=str(tmp_path), session=StubSession())
     assert run.full_swing("A", 320.0, "rise") == pytest.approx(400e-12)
     run.trips["A"] = {**run.trips["A"],

@@ -222,7 +222,7 @@ def direct_task(task):
     the error that stopped the cell as a whole (None when it started)."""
     name, corner, build, points, samples = task
     try:
-        run = characterize.Characterizer(name, corner, kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7")), build)
+        run = characterize.Characterizer(name, corner, kitmod.for_corner(corner), build)
         run.truth_table()
     except (characterize.CharError, spice.SpiceError, kitmod.KitError) as error:
         return name, corner, {}, str(error)

@@ -32,7 +32,7 @@ class CellKey:
             "deck": hashlib.sha256(deck_text.encode()).hexdigest(),
             "cell": hashlib.sha256(cell_text.encode()).hexdigest(),
             "model": file_digest(model_path),
-            "osdi": file_digest(osdi_path),
+            "osdi": file_digest(osdi_path) if osdi_path else None,
             "thresholds": {key: thresholds[key] for key in sorted(thresholds)},
             "derate": derate,
             "measure": MEASURE_VERSION,

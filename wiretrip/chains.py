@@ -98,7 +98,7 @@ def cell_pins(name, corner_name, kit=None):
     corner = kitmod.corner(corner_name)
     key = (name, corner.process)
     if key not in _PINS:
-        kit = kit or kitmod.Kit()
+        kit = kit or kitmod.for_corner(corner_name)
         _, shipped = headermod.read_cell(kit.liberty(base, flavour, corner.process), name)
         _PINS[key] = (list(shipped.inputs), dict(shipped.functions))
     return _PINS[key]
@@ -504,8 +504,9 @@ def generate(models, seed, in_range=5, overrun=2, kit=None):
     found = []
     for corner in [name for name in kitmod.CORNERS if name in models]:
         model = models[corner]
+        every = tuple(kitmod.spec(kitmod.kit_of(corner)).flavours)
         for kind in CLASSES:
-            flavours = tuple(kitmod.FLAVOURS) if kind == "mixed" else (kind,)
+            flavours = every if kind == "mixed" else (kind,)
             if not any(kitmod.full_name(base, flavour) in model[1] for base in WEAK_CELLS for flavour in flavours):
                 raise ChainError(f"{corner}: the merged library holds no {' or '.join(WEAK_CELLS)} in "
                                  f"{' or '.join(flavours)}, so no {kind} chain can be drawn")
@@ -515,7 +516,7 @@ def generate(models, seed, in_range=5, overrun=2, kit=None):
                 for _ in range(DRAWS):
                     count = rng.randint(MIN_STAGES, MAX_STAGES)
                     if kind == "mixed":
-                        flavours = [rng.choice(tuple(kitmod.FLAVOURS)) for _ in range(count)]
+                        flavours = [rng.choice(every) for _ in range(count)]
                         if len(set(flavours)) < 2:
                             continue
                     else:

@@ -9,6 +9,7 @@ import os
 import re
 import string
 import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -39,23 +40,22 @@ RETRY_FACTOR = 4.0
 FLOOR_RESISTANCE = 10e3  # least time per farad, and the first guess at power-up
 TRUTH_ATTEMPTS = 3
 MARGIN = 1.5             # on a measured time per farad
-OFFSET = 20e-12
 EXTRA_CAP = 1e-15        # stands in for the cell's own output capacitance
-MIN_SETTLE = 40e-12
-MIN_POST = 30e-12
 REFINE_PASSES = 2
+END_NUDGES = 2           # runs made again when ngspice stops just short of the stop time
 REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
 REPLAY_SPACING = 1e-15   # least time between two replayed samples
 
 
-def settle_time(rate, cap):
-    """Settling time after the power-up ramp at a time per farad and a load."""
-    return max(MIN_SETTLE, MARGIN * rate * cap + OFFSET)
+def settle_time(rate, cap, control):
+    """Settling time after the power-up ramp at a time per farad and a load; control holds the
+    kit's floors and offset in seconds."""
+    return max(control["settle_floor"], MARGIN * rate * cap + control["offset"])
 
 
-def post_time(rate, cap):
+def post_time(rate, cap, control):
     """Time after the input ramp ends, up to the stop."""
-    return max(MIN_POST, MARGIN * rate * cap + OFFSET)
+    return max(control["post_floor"], MARGIN * rate * cap + control["offset"])
 
 
 def stop_time(settle, tfull, post):
@@ -120,7 +120,7 @@ def heldout_grid(slews, loads):
     ]
 
 
-def render_deck(template_text, cell, corner, model, netlist_path, ports, inputs, outputs):
+def render_deck(template_text, cell, corner, kit, netlist_path, ports, inputs, outputs):
     params = "\n".join(f".param s_{pin.lower()}=0 d_{pin.lower()}=0" for pin in inputs)
     sources = []
     for pin in inputs:
@@ -131,9 +131,10 @@ def render_deck(template_text, cell, corner, model, netlist_path, ports, inputs,
     loads = "\n".join(f"c_{pin.lower()} {pin} 0 {{cl}}" for pin in outputs)
     saves = " ".join([f"v({pin})" for pin in inputs + outputs] + [f"i(v_{pin.lower()})" for pin in inputs])
     return string.Template(template_text).substitute(
-        options=spice.options_line(), cell=cell, corner=corner.name, model=model, netlist=netlist_path, temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}", level_params=params, input_sources="\n".join(sources),
-        ports=" ".join(ports), load_caps=loads, saves=saves)
+        options=spice.options_line(), cell=cell, corner=corner.name, models=kit.model_line(corner.name),
+        netlist=netlist_path, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", level_params=params,
+        input_sources="\n".join(sources), power=kit.power, ground=kit.ground,
+        nodes=" ".join(kit.node(port) for port in ports), load_caps=loads, saves=saves)
 
 
 def cell_trips(liberty_path, name):
@@ -154,16 +155,41 @@ def cell_key(name, corner_name, kit, netlist_path, ngspice_version, template=DEC
     with open(netlist_path) as handle:
         text = handle.read()
     with open(template) as handle:
-        deck = render_deck(handle.read(), name, corner, kit.model(corner_name), netlist_path,
+        deck = render_deck(handle.read(), name, corner, kit, netlist_path,
                            netlist.ports(text, name), list(shipped.inputs), sorted(shipped.functions))
     return cachemod.CellKey(deck, netlist.cell_text(text, name), kit.model(corner_name), kit.osdi(),
                             key_thresholds(cell_trips(kit.liberty(base, flavour, corner.process), name)),
                             shipped_header.slew_derate, ngspice_version, netlist_path)
 
 
+@dataclass
+class Grid:
+    """Index values of the outputs that share one kit grid."""
+    outputs: list
+    slews: list
+    loads: list
+    kit_slews: list
+    kit_loads: list
+    points: list = field(default_factory=list)
+
+
+def output_grids(outputs, shipped_grids):
+    """Outputs grouped by their kit grid, in output order; outputs on one grid share the group."""
+    groups = {}
+    for out in outputs:
+        if out not in shipped_grids:
+            raise CharError(f"output {out} has no kit grid")
+        slews, loads = (tuple(float(x) for x in axis) for axis in shipped_grids[out])
+        if (slews, loads) in groups:
+            groups[(slews, loads)].outputs.append(out)
+        else:
+            groups[(slews, loads)] = Grid([out], list(slews), list(loads), list(slews), list(loads))
+    return list(groups.values())
+
+
 class Characterizer:
     def __init__(self, name, corner_name, kit, build_dir="build", run_dir=None, session=None,
-                 template=DECK):
+                 template=DECK, max_step=None):
         self.name = name
         self.base, self.flavour = kitmod.split_name(name)
         self.corner = kitmod.corner(corner_name)
@@ -175,12 +201,8 @@ class Characterizer:
         self.header, self.shipped = headermod.read_cell(self.liberty_source, name)
         # every trip point of the testbench and the measurement comes from the resolver
         self.trips = cell_trips(self.liberty_source, name)
-        self.slews = [float(x) for x in self.shipped.slews]
-        self.loads = [float(x) for x in self.shipped.loads]
-        self.kit_slews = list(self.slews)
-        self.kit_loads = list(self.loads)
 
-        self.netlist_path = os.path.abspath(os.path.join(build_dir, "netlist", f"{self.flavour}.sp"))
+        self.netlist_path = kit.prepared(name, build_dir)
         if not os.path.isfile(self.netlist_path):
             raise CharError(f"prepared netlist missing: {self.netlist_path}")
         with open(self.netlist_path) as handle:
@@ -189,15 +211,18 @@ class Characterizer:
         self.ports = netlist.ports(text, name)
         self.outputs = sorted(self.shipped.functions)
         self.inputs = list(self.shipped.inputs)
-        signal_ports = set(self.ports) - {"VDD", "VSS"}
+        signal_ports = set(self.ports) - kit.supply_ports()
         if signal_ports != set(self.inputs) | set(self.outputs):
             raise CharError(f"{name}: netlist ports {sorted(signal_ports)} differ from Liberty pins "
                             f"{sorted(self.inputs + self.outputs)}")
+        self.grids = output_grids(self.outputs, self.shipped.grids)
 
         self.model = kit.model(self.corner.name)
         self.osdi = kit.osdi()
+        self.max_step = max_step or kit.max_step
+        self.control = kit.run_control
         with open(template) as handle:
-            self.deck_text = render_deck(handle.read(), name, self.corner, self.model,
+            self.deck_text = render_deck(handle.read(), name, self.corner, kit,
                                          self.netlist_path, self.ports, self.inputs, self.outputs)
         self.run_dir = os.path.abspath(run_dir or os.path.join(build_dir, "run", str(os.getpid())))
         os.makedirs(self.run_dir, exist_ok=True)
@@ -223,6 +248,35 @@ class Characterizer:
         self.table = None
         self.arcs = None
 
+    # ------------------------------------------------------------ grids
+    def grid(self, output):
+        for grid in self.grids:
+            if output in grid.outputs:
+                return grid
+        raise CharError(f"{self.name}: no grid holds output {output}")
+
+    @property
+    def slews(self):
+        return self.grids[0].slews
+
+    @property
+    def loads(self):
+        return self.grids[0].loads
+
+    @property
+    def kit_slews(self):
+        return self.grids[0].kit_slews
+
+    @property
+    def kit_loads(self):
+        return self.grids[0].kit_loads
+
+    def _state_grids(self, pin, side):
+        """Grids of the outputs that the arcs of one input and side state drive."""
+        outputs = {arc.output for arc in self.arcs for state in arc.states
+                   if arc.input == pin and state.key == side}
+        return [grid for grid in self.grids if outputs & set(grid.outputs)]
+
     # ------------------------------------------------------------ one run
     def _params(self, levels, driven, slew, load, edge, settle):
         params = {"cl": load * self.header.cap_scale, "tsettle": settle}
@@ -241,10 +295,23 @@ class Characterizer:
             self.session.source(deck)
             self.loaded = deck
         self.session.alter(params)
-        self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step))
+        step = max_step or self.max_step
+        for nudge in range(END_NUDGES + 1):
+            try:
+                self.session.tran(spice.tran_command(PRINT_STEP, stop, step))
+                break
+            except SpiceError as error:
+                # ngspice can stop a rounding error short of the stop time, with a last step of
+                # 1e-24 s; the run is made again to the next whole print step.
+                if nudge == END_NUDGES or not spice.stopped_at_end(str(error), stop):
+                    raise
+                self.session.command("destroy all", check=False)
+                self.runs += 1
+                stop = (math.floor(stop / PRINT_STEP + 1e-6) + 1) * PRINT_STEP
         names = [f"v({pin.lower()})" for pin in self.inputs + self.outputs]
         names += [f"i(v_{pin.lower()})" for pin in self.inputs]
         vectors = self.session.fetch(names)
+        vectors["stop"] = stop
         self.cpu += time.process_time() - start
         self.runs += 1
         return vectors
@@ -273,12 +340,12 @@ class Characterizer:
         point alone.
         """
         table = logic.TruthTable(self.inputs, self.outputs)
-        load = max(self.kit_loads)
+        load = self.calibration_point()[1]
         cap = self._cap(load)
         self.settle_rate = {}
         for vector in table.vectors():
             levels = dict(zip(self.inputs, vector))
-            settle = settle_time(FLOOR_RESISTANCE, cap)
+            settle = settle_time(FLOOR_RESISTANCE, cap, self.control)
             for attempt in range(TRUTH_ATTEMPTS):
                 stop = RAMP + settle
                 vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), stop)
@@ -306,7 +373,7 @@ class Characterizer:
     def powerup(self, levels, load):
         """Output voltages at the edge time that a point at this load gets."""
         expected = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
-        settle = settle_time(self.settle_rate[vector_key(levels)], self._cap(load))
+        settle = settle_time(self.settle_rate[vector_key(levels)], self._cap(load), self.control)
         for attempt in (0, 1):
             vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), RAMP + settle)
             at_edge = {out: float(vectors[f"v({out.lower()})"][-1]) for out in self.outputs}
@@ -321,7 +388,8 @@ class Characterizer:
 
     def calibration_point(self):
         """Largest slew and load, where the stop time per farad of each state and edge is measured."""
-        return max(self.kit_slews), max(self.kit_loads)
+        return (max(value for grid in self.grids for value in grid.kit_slews),
+                max(value for grid in self.grids for value in grid.kit_loads))
 
     def _post_rate(self, pin, side, edge, cached):
         key = (pin, side, edge)
@@ -340,13 +408,13 @@ class Characterizer:
             raise CharError(f"{self.name}: the truth-table pass must run before any point")
         levels, final = self._levels(pin, side, edge)
         cap = self._cap(load)
-        settle = settle_time(self.settle_rate[vector_key(levels)], cap)
+        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
         if (round(slew, 6), round(load, 6)) == tuple(round(x, 6) for x in self.calibration_point()):
             # the slower power-up of the two vectors stands in until this run measures it
             post = post_time(max(self.settle_rate[vector_key(levels)],
-                                 self.settle_rate[vector_key(final)]), cap)
+                                 self.settle_rate[vector_key(final)]), cap, self.control)
         else:
-            post = post_time(self._post_rate(pin, side, edge, cached), cap)
+            post = post_time(self._post_rate(pin, side, edge, cached), cap, self.control)
         params = self._params(levels, pin, slew, load, edge, settle)
         return params, settle, post
 
@@ -354,7 +422,7 @@ class Characterizer:
         """ngspice commands of one run: alterparam lines, reset and the tran line."""
         tfull = self.full_swing(pin, slew, edge)
         stop = stop_time(settle, tfull, post)
-        return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step)]
+        return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step or self.max_step)]
 
     def cache_key(self, pin, side, edge, slew, load):
         """Key of a point over the exact commands of its first attempt, with that attempt."""
@@ -430,8 +498,8 @@ class Characterizer:
         times, volts = waves.thin(times, volts, REPLAY_TOLERANCE * self.vdd, REPLAY_SPACING)
         levels, _ = self._levels(pin, side, edge)
         cap = self._cap(load)
-        settle = settle_time(self.settle_rate[vector_key(levels)], cap)
-        post = post_time(self._post_rate(pin, side, edge, True), cap)
+        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
+        post = post_time(self._post_rate(pin, side, edge, True), cap, self.control)
         tfull = float(times[-1] - times[0])
         params = self._params(levels, pin, 0.0, load, edge, settle)
         params["tfull"] = tfull
@@ -440,7 +508,7 @@ class Characterizer:
                  "deck": hashlib.sha256(text.replace(self.model, "MODEL").replace(self.netlist_path, "NETLIST")
                                         .encode()).hexdigest(),
                  "commands": spice.alter_commands(params) + [spice.tran_command(
-                     PRINT_STEP, stop_time(settle, tfull, post), max_step)]}
+                     PRINT_STEP, stop_time(settle, tfull, post), max_step or self.max_step)]}
         key = self.key.key(point)
         cached = self.cache.get(key)
         if cached is not None:
@@ -470,6 +538,7 @@ class Characterizer:
             params["tsettle"] = settle
             vectors = self._simulate(params, stop, max_step, deck)
             t = vectors["time"]
+            stop = vectors["stop"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
                 raise SpiceError(f"transient ended at {t[-1]:.4g} s, not {stop:.4g} s")
             unsettled = [out for out in self.outputs
@@ -532,12 +601,14 @@ class Characterizer:
             for edge in ("rise", "fall"):
                 self._post_rate(pin, side, edge, cached=True)
 
-    def run_grid(self, slews, loads, pairs=None):
+    def run_grid(self, pairs=None):
+        """Every state on the grid of each output it drives; every output carries the point's load."""
         for pin, side in pairs or self._states():
             for edge in ("rise", "fall"):
-                for load in sorted(loads):
-                    for slew in sorted(slews):
-                        self.run_point(pin, side, edge, slew, load)
+                for grid in self._state_grids(pin, side):
+                    for load in sorted(grid.loads):
+                        for slew in sorted(grid.slews):
+                            self.run_point(pin, side, edge, slew, load)
 
     def value(self, arc, state, out_edge, kind, slew, load):
         in_edge = arc.in_edge(state, out_edge)
@@ -549,8 +620,8 @@ class Characterizer:
         return entry[kind]
 
     def state_table(self, arc, state, out_edge, kind, slews=None, loads=None):
-        slews = slews or self.slews
-        loads = loads or self.loads
+        slews = slews or self.grid(arc.output).slews
+        loads = loads or self.grid(arc.output).loads
         return [[self.value(arc, state, out_edge, kind, s, l) for l in loads] for s in slews]
 
     def envelope_value(self, arc, out_edge, kind, slew, load):
@@ -563,81 +634,90 @@ class Characterizer:
                                for state in arc.states]) for kind in ("delay", "slew"))
 
     # ---------------------------------------------------------- refinement
-    def _midpoint_error(self, lookup, i, j, s_mid, l_mid):
-        corners = [[lookup(s, l) for l in self.loads[j:j + 2]] for s in self.slews[i:i + 2]]
-        guess = nldm.Table(self.slews[i:i + 2], self.loads[j:j + 2], corners).lookup(s_mid, l_mid)
+    def _midpoint_error(self, grid, lookup, i, j, s_mid, l_mid):
+        corners = [[lookup(s, l) for l in grid.loads[j:j + 2]] for s in grid.slews[i:i + 2]]
+        guess = nldm.Table(grid.slews[i:i + 2], grid.loads[j:j + 2], corners).lookup(s_mid, l_mid)
         return guess, lookup(s_mid, l_mid)
 
-    def _kink_axes(self, arc, out_edge, kind, i, j):
-        return kink_axes([[[self.value(arc, state, out_edge, kind, s, l) for l in self.loads[j:j + 2]]
-                           for s in self.slews[i:i + 2]] for state in arc.states])
+    def _kink_axes(self, grid, arc, out_edge, kind, i, j):
+        return kink_axes([[[self.value(arc, state, out_edge, kind, s, l) for l in grid.loads[j:j + 2]]
+                           for s in grid.slews[i:i + 2]] for state in arc.states])
 
     def refine(self):
         """Add grid values where the error between points exceeds half the arc bound.
 
         The slowest state of each arc and edge is checked, and the default table
         too where the arc has more than one state, so every state of such an arc
-        is simulated at the midpoints.
+        is simulated at the midpoints. Each output grid is refined on its own arcs.
         """
         log = []
+        # half the arc bound's floor, in the library's time unit
+        floor = ARC_PS / 2 * 1e-12 / self.header.time_scale
         for passes in range(REFINE_PASSES):
-            add_slews, add_loads = set(), set()
-            centre_slew = self.slews[len(self.slews) // 2]
-            centre_load = self.loads[len(self.loads) // 2]
-            for arc in self.arcs:
-                for out_edge in ("rise", "fall"):
-                    slowest = max(arc.states, key=lambda st: self.value(arc, st, out_edge, "delay",
-                                                                        centre_slew, centre_load))
-                    simulated = arc.states if len(arc.states) > 1 else [slowest]
-                    for i in range(len(self.slews) - 1):
-                        for j in range(len(self.loads) - 1):
-                            s_mid = round((self.slews[i] + self.slews[i + 1]) / 2, 6)
-                            l_mid = round((self.loads[j] + self.loads[j + 1]) / 2, 6)
-                            for state in simulated:
-                                self.run_point(arc.input, state.key, arc.in_edge(state, out_edge), s_mid, l_mid)
-                            for kind in ("delay", "slew"):
-                                candidates = [(slowest.when or "-",
-                                               lambda s, l: self.value(arc, slowest, out_edge, kind, s, l))]
-                                if len(arc.states) > 1:
-                                    candidates.append(("default",
-                                                       lambda s, l: self.envelope_value(arc, out_edge, kind, s, l)))
-                                for table_name, lookup in candidates:
-                                    guess, truth = self._midpoint_error(lookup, i, j, s_mid, l_mid)
-                                    if nldm.within(guess, truth, ARC_PCT / 2, ARC_PS / 2):
-                                        continue
-                                    axes = (self._kink_axes(arc, out_edge, kind, i, j) if table_name == "default"
-                                            else ("slew", "load"))
-                                    if "slew" in axes:
-                                        add_slews.add(s_mid)
-                                    if "load" in axes:
-                                        add_loads.add(l_mid)
-                                    log.append({"pass": passes + 1, "arc": f"{arc.input}->{arc.output}",
-                                                "table": table_name, "edge": out_edge, "kind": kind,
-                                                "slew": s_mid, "load": l_mid, "table_value": guess,
-                                                "spice": truth, "added": list(axes)})
-            if not add_slews and not add_loads:
+            added = []
+            for grid in self.grids:
+                add_slews, add_loads = set(), set()
+                centre_slew = grid.slews[len(grid.slews) // 2]
+                centre_load = grid.loads[len(grid.loads) // 2]
+                for arc in (arc for arc in self.arcs if arc.output in grid.outputs):
+                    for out_edge in ("rise", "fall"):
+                        slowest = max(arc.states, key=lambda st: self.value(arc, st, out_edge, "delay",
+                                                                            centre_slew, centre_load))
+                        simulated = arc.states if len(arc.states) > 1 else [slowest]
+                        for i in range(len(grid.slews) - 1):
+                            for j in range(len(grid.loads) - 1):
+                                s_mid = round((grid.slews[i] + grid.slews[i + 1]) / 2, 6)
+                                l_mid = round((grid.loads[j] + grid.loads[j + 1]) / 2, 6)
+                                for state in simulated:
+                                    self.run_point(arc.input, state.key, arc.in_edge(state, out_edge), s_mid, l_mid)
+                                for kind in ("delay", "slew"):
+                                    candidates = [(slowest.when or "-",
+                                                   lambda s, l: self.value(arc, slowest, out_edge, kind, s, l))]
+                                    if len(arc.states) > 1:
+                                        candidates.append(("default",
+                                                           lambda s, l: self.envelope_value(arc, out_edge, kind, s, l)))
+                                    for table_name, lookup in candidates:
+                                        guess, truth = self._midpoint_error(grid, lookup, i, j, s_mid, l_mid)
+                                        if nldm.within(guess, truth, ARC_PCT / 2, floor):
+                                            continue
+                                        axes = (self._kink_axes(grid, arc, out_edge, kind, i, j)
+                                                if table_name == "default" else ("slew", "load"))
+                                        if "slew" in axes:
+                                            add_slews.add(s_mid)
+                                        if "load" in axes:
+                                            add_loads.add(l_mid)
+                                        log.append({"pass": passes + 1, "arc": f"{arc.input}->{arc.output}",
+                                                    "table": table_name, "edge": out_edge, "kind": kind,
+                                                    "slew": s_mid, "load": l_mid, "table_value": guess,
+                                                    "spice": truth, "added": list(axes)})
+                added.append((grid, add_slews, add_loads))
+            if not any(add_slews or add_loads for _, add_slews, add_loads in added):
                 break
-            self.slews = sorted(set(self.slews) | add_slews)
-            self.loads = sorted(set(self.loads) | add_loads)
-            self.run_grid(self.slews, self.loads)
+            for grid, add_slews, add_loads in added:
+                grid.slews = sorted(set(grid.slews) | add_slews)
+                grid.loads = sorted(set(grid.loads) | add_loads)
+            self.run_grid()
         return log
 
     # ------------------------------------------------------------ held out
     def heldout(self):
-        points = heldout_grid(self.kit_slews, self.kit_loads)
+        for grid in self.grids:
+            grid.points = heldout_grid(grid.kit_slews, grid.kit_loads)
         for pin, side in self._states():
             for edge in ("rise", "fall"):
-                for slew, load in points:
-                    self.run_point(pin, side, edge, slew, load)
-        return points
+                for grid in self._state_grids(pin, side):
+                    for slew, load in grid.points:
+                        self.run_point(pin, side, edge, slew, load)
+        return self.grids[0].points
 
     # ------------------------------------------------------ pin capacitance
     def pin_caps(self):
-        slew = self.kit_slews[len(self.kit_slews) // 2]
-        load = self.kit_loads[len(self.kit_loads) // 2]
         caps = {}
         for pin in self.inputs:
             arc = next(arc for arc in self.arcs if arc.input == pin)
+            grid = self.grid(arc.output)
+            slew = grid.kit_slews[len(grid.kit_slews) // 2]
+            load = grid.kit_loads[len(grid.kit_loads) // 2]
             state = arc.states[0]
             values = {}
             for edge in ("rise", "fall"):
@@ -656,7 +736,7 @@ class Characterizer:
         if not self.arcs:
             raise CharError(f"{self.name}: no arc found")
         self.calibrate()
-        self.run_grid(self.slews, self.loads)
+        self.run_grid()
         refinement = self.refine()
         points = self.heldout()
         caps = self.pin_caps()
@@ -667,6 +747,7 @@ class Characterizer:
         for arc in self.arcs:
             entry = {"input": arc.input, "output": arc.output, "sense": arc.sense, "states": [],
                      "default": {}}
+            arc_points = self.grid(arc.output).points
             for state in arc.states:
                 tables = {}
                 heldout = {}
@@ -674,7 +755,7 @@ class Characterizer:
                     for kind in ("delay", "slew"):
                         tables[f"{kind}_{out_edge}"] = self.state_table(arc, state, out_edge, kind)
                         heldout[f"{kind}_{out_edge}"] = [
-                            [s, l, self.value(arc, state, out_edge, kind, s, l)] for s, l in points]
+                            [s, l, self.value(arc, state, out_edge, kind, s, l)] for s, l in arc_points]
                 entry["states"].append({"side": state.key, "when": state.when, "sense": state.sense,
                                         "tables": tables, "heldout": heldout})
             for out_edge in ("rise", "fall"):
@@ -682,7 +763,7 @@ class Characterizer:
                 entry["default"][f"delay_{out_edge}"] = delays
                 entry["default"][f"slew_{out_edge}"] = slews
                 held_delay, held_slew = [], []
-                for s, l in points:
+                for s, l in arc_points:
                     d, sl = self.default_tables(arc, out_edge, [s], [l])
                     held_delay.append([s, l, d[0][0]])
                     held_slew.append([s, l, sl[0][0]])
@@ -705,7 +786,13 @@ class Characterizer:
             "truth_table": {"".join(map(str, k)): v for k, v in self.table.rows.items()},
             "slews": self.slews, "loads": self.loads,
             "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
-            "heldout_points": points, "refinement": refinement, "pin_caps": caps, "arcs": arcs,
+            "heldout_points": points,
+            "grids": {out: {"slews": grid.slews, "loads": grid.loads, "kit_slews": grid.kit_slews,
+                            "kit_loads": grid.kit_loads, "heldout_points": grid.points}
+                      for grid in self.grids for out in grid.outputs},
+            "kit": self.kit.name, "netlist_source": self.kit.description,
+            "ports": {"power": self.kit.power, "ground": self.kit.ground, "body": self.kit.body},
+            "refinement": refinement, "pin_caps": caps, "arcs": arcs,
             "runs": self.runs, "cpu_s": self.cpu, "wall_s": wall,
             "points": len(self.results),
             "point_runs": sum(numbers.get("runs", 0) for numbers in self.results.values()),
@@ -743,8 +830,10 @@ def lef_area(path, name):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def characterize(name, corner_name, kit, build_dir="build", run_dir=None):
-    result = Characterizer(name, corner_name, kit, build_dir, run_dir).run()
+def characterize(name, corner_name, kit, build_dir="build", run_dir=None, max_step=None):
+    run = Characterizer(name, corner_name, kit, build_dir, run_dir, max_step=max_step)
+    result = run.run()
+    result["max_step"] = run.max_step
     path = os.path.join(build_dir, "char", corner_name, f"{name}.json")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:

@@ -6,6 +6,7 @@ import glob
 import json
 import os
 
+from . import header as headermod
 from . import liberty
 
 # Bound of the specification for tables against direct runs.
@@ -52,14 +53,24 @@ def _simulated(result):
     return found
 
 
+def picoseconds(result):
+    """Picoseconds per time unit of a characterisation result's library."""
+    try:
+        return headermod.unit_scale(result["header"]["units"]["time_unit"], "time_unit") / 1e-12
+    except (KeyError, TypeError, headermod.HeaderError) as error:
+        raise CheckError(f"{result.get('cell')}: no readable time unit ({error})") from None
+
+
 def heldout_rows(result, tables):
-    """Worst held-out error of every table that the result says should be written."""
+    """Worst held-out error of every table that the result says should be written; delays and
+    slews in ps, slew and load indices in the library's units."""
     rows = []
+    scale = picoseconds(result)
     for key, points in sorted(_simulated(result).items(), key=lambda item: str(item[0])):
         if key not in tables:
             raise CheckError(f"table {key} is missing from the library")
         table = tables[key]
-        worst_row = worst([(s, l, table.lookup(s, l), v) for s, l, v in points])
+        worst_row = worst([(s, l, table.lookup(s, l) * scale, v * scale) for s, l, v in points])
         cell, pin, related, when, kind = key
         rows.append({"cell": cell, "pin": pin, "related_pin": related, "when": when or "",
                      "kind": kind, **worst_row, "pass": worst_row["ratio"] <= 1.0})

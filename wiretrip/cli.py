@@ -19,6 +19,7 @@ from . import characterize
 from . import chains as chainsmod
 from . import checks
 from . import correlate
+from . import extract
 from . import kit as kitmod
 from . import liberty
 from . import logic
@@ -27,6 +28,7 @@ from . import netlist
 from . import pathsim
 from . import report
 from . import spice
+from . import stepstudy
 from . import summary
 from . import thresholds
 
@@ -44,16 +46,93 @@ def _pool(worker, tasks, jobs):
         yield from pool.imap_unordered(worker, tasks)
 
 
-def _kit():
-    return kitmod.Kit(os.environ.get("WIRETRIP_KIT", "asap7"))
+def _kit(corner):
+    return kitmod.for_corner(corner)
+
+
+def _chains_kit(chains):
+    """The one kit whose corners the chains name."""
+    kits = sorted({kitmod.kit_of(chain.corner) for chain in chains})
+    if len(kits) != 1:
+        raise kitmod.KitError(f"chains name corners of {len(kits)} kits: {', '.join(kits) or 'none'}")
+    return kitmod.Kit(kits[0])
 
 
 def cmd_netlist(args):
-    kit = _kit()
-    kit.confirm_names(kitmod.all_names(), "tt")
-    print(f"kit names confirmed: {len(kitmod.all_names())} cells in netlists and shipped Liberty")
-    for flavour in args.flavours:
-        print(netlist.prepare(kit, flavour, args.build))
+    kit = kitmod.Kit(args.kit)
+    names = kit.names()
+    kit.confirm_names(names, "tt")
+    print(f"kit names confirmed: {len(names)} cells of {kit.name} in netlists and shipped Liberty")
+    if kit.spec.section("netlist", "source"):
+        for flavour in args.flavours or list(kit.spec.flavours):
+            print(netlist.prepare(kit, flavour, args.build))
+
+
+def cmd_extract(args):
+    """The project's own Magic extraction of every cell of a kit."""
+    kit = kitmod.Kit(args.kit)
+    views = kit.extraction()
+    failed = []
+    for name in args.cells or kit.names():
+        out_dir = os.path.dirname(kit.prepared(name, args.build))
+        os.makedirs(out_dir, exist_ok=True)
+        try:
+            extracted, notes = extract.extract_cell(name, out_dir, views["mag_dir"], views["magicrc"],
+                                                    views["schematic"])
+        except (extract.ExtractError, OSError) as error:
+            print(f"extract: FAIL: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        print(extract.summary(extracted))
+        for note in notes:
+            print(f"  {name}: {note}")
+    if failed:
+        print(f"extraction failed for {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_step_study(args):
+    """Held-out errors of builds made at different maximum steps, against the finest."""
+    builds = []
+    for item in args.builds:
+        if not os.path.isdir(item):
+            print(f"wiretrip step-study: no build folder {item}", file=sys.stderr)
+            return 1
+        builds.append(item)
+    cells = args.cells or kitmod.for_corner(args.corner).names()
+    try:
+        rows = stepstudy.study(builds, args.corner, cells)
+        chosen = stepstudy.chosen_step(rows)
+    except (stepstudy.StudyError, checks.CheckError, liberty.LibertyError) as error:
+        print(f"wiretrip step-study: {error}", file=sys.stderr)
+        return 1
+    lines = [f"step study at {args.corner}, {len(cells)} cells, held-out errors against the "
+             f"{rows[0]['step_ps']:g} ps build (limit {stepstudy.MOVE_LIMIT_PS} ps)",
+             f"{'step ps':>8s} {'largest move ps':>16s} {'CPU s':>8s} {'runs':>6s}  where"]
+    for row in rows:
+        (cell, pin, related, when, kind), slew, load = row["at"]
+        lines.append(f"{row['step_ps']:8g} {row['move_ps']:+16.3f} {row['cpu_s']:8.1f} {row['runs']:6d}  "
+                     f"{cell} {kind} {related}->{pin} {when or 'default'} at {slew:g}, {load:g}  "
+                     f"{'within' if row['within'] else 'BEYOND'}  ({row['build']})")
+    lines.append(f"largest step within the limit: {chosen:g} ps")
+    lines.append("builds, from each one's build/char/runs.json:")
+    for row in rows:
+        try:
+            runs = report.run_records(row["build"])
+        except report.ReportError as error:
+            print(f"wiretrip step-study: {error}", file=sys.stderr)
+            return 1
+        for run in runs:
+            lines.append(f"  {row['step_ps']:g} ps: {summary._short(run['command'])} at {run['commit']}, "
+                         f"{run['start']}, {run['wall_s']:.0f} s wall, {run['cpu_s']:.0f} CPU s, "
+                         f"{run['jobs']} workers")
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if args.output:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    return 0
 
 
 def _process_cpu():
@@ -67,9 +146,9 @@ def _children_cpu():
 
 
 def _char_one(task):
-    name, corner, build = task
+    name, corner, build, max_step = task
     try:
-        path = characterize.characterize(name, corner, _kit(), build)
+        path = characterize.characterize(name, corner, _kit(corner), build, max_step=max_step)
         with open(path) as handle:
             result = json.load(handle)
         summary = {key: result[key] for key in ("runs", "cpu_s", "wall_s", "peak_rss_mb",
@@ -113,7 +192,6 @@ def _record_failure(build, corner, name, error):
 
 
 def cmd_char(args):
-    kit = _kit()
     pairs = [(args.corner, name) for name in args.cells or []]
     for task in args.tasks or []:
         corner, _, name = task.partition(":")
@@ -125,8 +203,9 @@ def cmd_char(args):
         print("nothing to characterise", file=sys.stderr)
         return 2
     for corner, name in pairs:
-        kit.confirm_names([name], kitmod.corner(corner).process)
-    tasks = [(name, corner, os.path.abspath(args.build)) for corner, name in pairs]
+        _kit(corner).confirm_names([name], kitmod.corner(corner).process)
+    max_step = args.max_step * 1e-12 if args.max_step else None
+    tasks = [(name, corner, os.path.abspath(args.build), max_step) for corner, name in pairs]
     failed = []
     start, commit = time.time(), report.head_commit()
     cpu = 0.0
@@ -151,7 +230,7 @@ def cmd_char(args):
 def _powerup_one(task):
     name, corner, build, vector = task
     try:
-        run = characterize.Characterizer(name, corner, _kit(), build)
+        run = characterize.Characterizer(name, corner, _kit(corner), build)
         table = run.truth_table()
         if len(vector) != len(table.inputs):
             raise ValueError(f"{name} has inputs {table.inputs}; vector {vector} does not fit")
@@ -187,7 +266,7 @@ def cmd_powerup(args):
 def _bench_one(task):
     name, corner, build = task
     try:
-        run = characterize.Characterizer(name, corner, _kit(), build)
+        run = characterize.Characterizer(name, corner, _kit(corner), build)
         run.truth_table()
         run.arcs = logic.arcs(run.table)
         arc = run.arcs[0]
@@ -221,7 +300,7 @@ def cmd_bench(args):
 
 def cmd_point(args):
     """Delay and slew of one point, simulated afresh, as JSON."""
-    run = characterize.Characterizer(args.cell, args.corner, _kit(), args.build)
+    run = characterize.Characterizer(args.cell, args.corner, _kit(args.corner), args.build)
     run.truth_table()
     max_step = args.max_step * 1e-12 if args.max_step else None
     numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
@@ -395,6 +474,17 @@ def cmd_report_mission(args):
     return 0
 
 
+def cmd_report_library(args):
+    try:
+        report.kit_library(args.build, args.kit, args.corners, args.output, args.command, args.signoff,
+                           args.config, args.commit)
+    except (report.ReportError, checks.CheckError, kitmod.KitError, liberty.LibertyError) as error:
+        print(f"wiretrip report-library: {error}", file=sys.stderr)
+        return 1
+    print(args.output)
+    return 0
+
+
 def _chains(args):
     found = chainsmod.load_all(args.chains)
     if args.ci:
@@ -434,7 +524,7 @@ def _path_one(task):
     chain, pending, netlists = task
     build = _PATH_WORKER["build"]
     cpu = _process_cpu()
-    kit = _kit()
+    kit = _kit(chain.corner)
     models = _path_model(chain.corner)
     lines = []
     base = {"chain": chain.name, "corner": chain.corner, "range": chain.range, "timed": 0, "simulated": 0,
@@ -472,7 +562,7 @@ def _path_one(task):
     chain_rows = None
     if netlists is not None:
         if _PATH_WORKER["simulator"] is None:
-            _PATH_WORKER["simulator"] = pathsim.Simulator(_PATH_WORKER["run"], kit.osdi())
+            _PATH_WORKER["simulator"] = pathsim.Simulator(_PATH_WORKER["run"], kit)
         try:
             chain_rows = correlate.simulate_chain(chain, build, runs, _PATH_WORKER["simulator"], kit,
                                                   models[chain.corner], netlists)
@@ -547,6 +637,8 @@ def _record(path, start, commit, cpu, jobs, extra):
 def cmd_chains_generate(args):
     """chains/generated.toml from the merged libraries of the build, read back and its marks checked."""
     models = {}
+    every = list(kitmod.Kit(args.kit).spec.corners)
+    args.corners = args.corners or every
     for corner in args.corners:
         path = liberty.merged_path(args.build, corner)
         try:
@@ -554,8 +646,8 @@ def cmd_chains_generate(args):
         except liberty.LibertyError as error:
             print(f"wiretrip chains generate: {error}", file=sys.stderr)
             return 1
-    command = f"python3 -m wiretrip chains generate --seed {args.seed}"
-    if args.corners != list(kitmod.CORNERS):
+    command = f"python3 -m wiretrip chains generate --kit {args.kit} --seed {args.seed}"
+    if args.corners != every:
         command += f" --corners {' '.join(args.corners)}"
     if (args.in_range, args.overrun) != (GENERATED_IN, GENERATED_OVERRUN):
         command += f" --in-range {args.in_range} --overrun {args.overrun}"
@@ -586,11 +678,15 @@ def cmd_audit(args):
     except chainsmod.ChainError as error:
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
-    kit = _kit()
+    try:
+        kit = _chains_kit(found)
+    except kitmod.KitError as error:
+        print(f"wiretrip audit: {error}", file=sys.stderr)
+        return 1
     start, commit, cpu = time.time(), report.head_commit(), _process_cpu() + _children_cpu()
     rerunner = mapper = None
     if not args.no_spice:
-        simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit.osdi())
+        simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit)
         rerunner = audit.Rerunner(simulator, kit, args.build, pathsim.write_netlists(args.build))
         mapper = lambda worker, tasks: _pool(worker, tasks, args.jobs)
     try:
@@ -739,14 +835,28 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     sub = commands.add_parser("netlist", help="confirm kit names and prepare netlists")
-    sub.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    sub.add_argument("--kit", required=True)
+    sub.add_argument("--flavours", nargs="+")
     sub.set_defaults(func=cmd_netlist)
+
+    sub = commands.add_parser("extract", help="extract the kit's cells from its Magic views")
+    sub.add_argument("--kit", required=True)
+    sub.add_argument("--cells", nargs="+")
+    sub.set_defaults(func=cmd_extract)
+
+    sub = commands.add_parser("step-study", help="held-out errors of builds at different maximum steps")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+")
+    sub.add_argument("--output")
+    sub.add_argument("builds", nargs="+", help="build folders, each characterised at one maximum step")
+    sub.set_defaults(func=cmd_step_study)
 
     sub = commands.add_parser("char", help="characterise cells")
     sub.add_argument("--corner")
     sub.add_argument("--cells", nargs="+")
     sub.add_argument("--tasks", nargs="+", help="CORNER:CELL pairs, in the order given")
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--max-step", type=float, help="maximum time step in ps (default: the kit's)")
     sub.set_defaults(func=cmd_char)
 
     sub = commands.add_parser("powerup", help="settled outputs after power-up at the largest load")
@@ -836,7 +946,8 @@ def main(argv=None):
                                                                                        required=True)
     sub = chain_commands.add_parser("generate", help="random chains at every corner, marked from the merged library")
     sub.add_argument("--seed", type=int, required=True)
-    sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))
+    sub.add_argument("--kit", required=True)
+    sub.add_argument("--corners", nargs="+", help="default: every corner of the kit")
     sub.add_argument("--in-range", type=int, default=GENERATED_IN, help="chains inside every table, per class")
     sub.add_argument("--overrun", type=int, default=GENERATED_OVERRUN, help="overrunning chains, per class")
     sub.add_argument("--output", default=chainsmod.GENERATED)
@@ -879,8 +990,18 @@ def main(argv=None):
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_summary)
 
+    sub = commands.add_parser("report-library", help="library report of one kit's corners")
+    sub.add_argument("--kit", required=True)
+    sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--output", required=True)
+    sub.add_argument("--command", required=True)
+    sub.add_argument("--signoff", required=True, help="report.json of the library's signoff run")
+    sub.add_argument("--config", required=True, help="the signoff configuration that made it")
+    sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.set_defaults(func=cmd_report_library)
+
     sub = commands.add_parser("report-mission", help="full-library report")
-    sub.add_argument("--corners", nargs="+", default=list(kitmod.CORNERS))
+    sub.add_argument("--corners", nargs="+", required=True)
     sub.add_argument("--output", default="reports/mission-library.md")
     sub.add_argument("--command", default="make report-mission")
     sub.add_argument("--signoff", default="build/signoff/asap7_mission/report.json")

@@ -27,6 +27,11 @@ UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
              "pulling_resistance_unit")
 
 
+def unit_scale(text, what):
+    """SI value of a Liberty unit string such as "1ns" or "1ps"."""
+    return _unit(text, what)
+
+
 def _unit(text, what):
     match = re.fullmatch(r"\s*\"?\s*(\d+(?:\.\d*)?)\s*([fpnumk]?)(s|v|a|w|ohm|f)\s*\"?\s*",
                          str(text), re.IGNORECASE)
@@ -178,20 +183,24 @@ class ShippedCell:
     slews: np.ndarray
     loads: np.ndarray
     tables: dict
+    grids: dict = field(default_factory=dict)
 
 
 def read_cell(path, name):
-    """Header, grid, functions and reference tables of one shipped cell."""
+    """Header, grids, functions and reference tables of one shipped cell.
+
+    Each output keeps the grid of its own tables; slews and loads are those of the
+    first output by name."""
     library = parse(kitmod.read_text(path), [name])
     header = read_header(library, path)
     cell = library.get_group("cell", name)
     functions = {}
     inputs = []
     tables = {}
-    grids = []
+    grids = {}
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
-        direction = str(pin["direction"])
+        direction = str(pin["direction"]).strip('"')
         if direction == "input":
             inputs.append(pin_name)
             continue
@@ -207,13 +216,14 @@ def read_cell(path, name):
                     slews = _array(table, "index_1")
                     loads = _array(table, "index_2")
                     if kind == "cell_rise":
-                        grids.append((tuple(slews), tuple(loads)))
+                        grids.setdefault(pin_name, set()).add((tuple(slews), tuple(loads)))
                     tables[(pin_name, related, when, kind)] = (slews, loads, table.get_array("values"))
     if not grids:
         raise HeaderError(f"{path}: cell {name} has no cell_rise table")
-    if len(set(grids)) != 1:
-        raise HeaderError(f"{path}: cell {name} has cell_rise tables on different grids")
-    slews, loads = grids[0]
+    for pin_name, found in sorted(grids.items()):
+        if len(found) != 1:
+            raise HeaderError(f"{path}: cell {name} has cell_rise tables on different grids at output {pin_name}")
+    grids = {pin_name: tuple(np.array(axis) for axis in next(iter(found))) for pin_name, found in grids.items()}
+    slews, loads = grids[sorted(grids)[0]]
     return header, ShippedCell(name=name, area=float(cell["area"]), functions=functions,
-                               inputs=sorted(inputs), slews=np.array(slews),
-                               loads=np.array(loads), tables=tables)
+                               inputs=sorted(inputs), slews=slews, loads=loads, tables=tables, grids=grids)

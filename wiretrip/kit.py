@@ -1,33 +1,21 @@
 # ----------------------------------------------------------------------------
-# kit.py  ASAP7 kit paths, cells, flavours and corners
+# kit.py  kit descriptions read from kits/
 # ----------------------------------------------------------------------------
 
 import glob
 import gzip
 import os
 import re
+import string
+import tomllib
 from dataclasses import dataclass
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+KITS_DIR = os.path.join(os.path.dirname(HERE), "kits")
 
 
 class KitError(RuntimeError):
     pass
-
-
-# cells
-# base name, shipped Liberty family
-CELLS = {
-    "AOI22xp5": "AO",
-    "OAI21xp5": "OA",
-    "MAJIxp5":  "SIMPLE",
-    "FAx1":     "SIMPLE",
-    "XOR2xp5":  "SIMPLE",
-    "BUFx8":    "INVBUF",
-    "INVx1":    "INVBUF",
-    "NAND2xp5": "SIMPLE",
-}
-
-# flavour suffix, Liberty threshold name
-FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 
 
 @dataclass(frozen=True)
@@ -37,39 +25,144 @@ class Corner:
     vdd: float
     temp: float
     kit_tables: bool
+    kit: str = ""
 
     @property
     def model_tag(self):
         return self.process.upper()
 
 
-# corners
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt_0p70v_25c",  "tt", 0.70,  25, True),
-    Corner("ff_0p77v_0c",   "ff", 0.77,   0, True),
-    Corner("ss_0p63v_100c", "ss", 0.63, 100, True),
-    Corner("tt_0p70v_125c", "tt", 0.70, 125, False),
-    Corner("ff_0p77v_125c", "ff", 0.77, 125, False),
-    Corner("ss_0p63v_125c", "ss", 0.63, 125, False),
-    Corner("tt_0p70v_m55c", "tt", 0.70, -55, False),
-    Corner("ff_0p77v_m55c", "ff", 0.77, -55, False),
-    Corner("ss_0p63v_m55c", "ss", 0.63, -55, False),
-)}
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    base: str
+    flavour: str
+    family: str
+    kit: str
+
+
+# ---------------------------------------------------------------- descriptions
+_REQUIRED = {
+    "": ("name", "description", "root", "max_step", "cells", "corners"),
+    "netlist": ("prepared",),
+    "models": ("file",),
+    "views": ("liberty", "lef"),
+    "ports": ("power", "ground", "body"),
+    "flavours": (),
+    "run": ("settle_floor", "post_floor", "offset"),
+}
+
+
+class Spec:
+    """One kit description, as read from its file."""
+
+    def __init__(self, path):
+        self.path = path
+        if not os.path.isfile(path):
+            raise KitError(f"kit description missing: {path}")
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise KitError(f"kit description {path} is unreadable: {error}") from None
+        for table, keys in _REQUIRED.items():
+            group = data if not table else data.get(table)
+            if not isinstance(group, dict):
+                raise KitError(f"{path}: no [{table}] table")
+            for key in keys:
+                if key not in group:
+                    raise KitError(f"{path}: {'[' + table + '] ' if table else ''}{key} is missing")
+        self.data = data
+        self.name = data["name"]
+        if os.path.basename(path) != f"{self.name}.toml":
+            raise KitError(f"{path}: names kit {self.name!r}, not its file name")
+        self.description = data["description"]
+        try:
+            self.max_step = float(data["max_step"])
+        except (TypeError, ValueError):
+            raise KitError(f"{path}: max_step is not a number: {data['max_step']!r}") from None
+        if not 0 < self.max_step < 1e-9:
+            raise KitError(f"{path}: max_step {self.max_step:g} s lies outside 0 to 1 ns")
+        self.flavours = {str(key): str(value) for key, value in data["flavours"].items()}
+        self.run_control = {}
+        for key in _REQUIRED["run"]:
+            value = data["run"][key]
+            if not isinstance(value, (int, float)) or not 0 < value < 1e-6:
+                raise KitError(f"{path}: [run] {key} = {value!r} is not a time in seconds")
+            self.run_control[key] = float(value)
+        self.ports = data["ports"]
+        self.process = data.get("process", {})
+
+        self.cells = {}
+        for entry in data["cells"]:
+            try:
+                cell = Cell(entry["name"], entry["base"], entry["flavour"], entry.get("family", ""), self.name)
+            except (KeyError, TypeError):
+                raise KitError(f"{path}: cell entry {entry!r} lacks name, base or flavour") from None
+            if cell.flavour not in self.flavours:
+                raise KitError(f"{path}: cell {cell.name} has flavour {cell.flavour}, which is not listed")
+            if cell.name in self.cells:
+                raise KitError(f"{path}: cell {cell.name} is listed twice")
+            self.cells[cell.name] = cell
+
+        self.corners = {}
+        for entry in data["corners"]:
+            try:
+                corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                bool(entry["kit_tables"]), self.name)
+            except (KeyError, TypeError, ValueError):
+                raise KitError(f"{path}: corner entry {entry!r} lacks name, process, vdd, temp or "
+                               "kit_tables") from None
+            if corner.name in self.corners:
+                raise KitError(f"{path}: corner {corner.name} is listed twice")
+            self.corners[corner.name] = corner
+
+    def section(self, table, key):
+        return self.data.get(table, {}).get(key)
+
+
+def _load_all():
+    specs = {}
+    for path in sorted(glob.glob(os.path.join(KITS_DIR, "*.toml"))):
+        spec = Spec(path)
+        specs[spec.name] = spec
+    seen = {}
+    for spec in specs.values():
+        for name in list(spec.cells) + list(spec.corners):
+            if name in seen:
+                raise KitError(f"{name} stands in both kits {seen[name]} and {spec.name}")
+            seen[name] = spec.name
+    return specs
+
+
+SPECS = _load_all()
+
+# every kit's cells, flavours and corners, in file order
+CORNERS = {name: corner for spec in SPECS.values() for name, corner in spec.corners.items()}
+FLAVOURS = {name: threshold for spec in SPECS.values() for name, threshold in spec.flavours.items()}
+CELLS = {cell.base: cell.family for spec in SPECS.values() for cell in spec.cells.values()}
+_CELLS = {name: cell for spec in SPECS.values() for name, cell in spec.cells.items()}
+
+
+def spec(name):
+    if name not in SPECS:
+        raise KitError(f"kit {name} has no description {os.path.join(KITS_DIR, name + '.toml')}")
+    return SPECS[name]
 
 
 def full_name(base, flavour):
+    for cell in _CELLS.values():
+        if cell.base == base and cell.flavour == flavour:
+            return cell.name
     if base not in CELLS:
         raise KitError(f"unknown cell {base}")
-    if flavour not in FLAVOURS:
-        raise KitError(f"unknown flavour {flavour}")
-    return f"{base}_ASAP7_75t_{flavour}"
+    raise KitError(f"unknown flavour {flavour} of {base}")
 
 
 def split_name(name):
-    match = re.fullmatch(r"(\w+?)_ASAP7_75t_(R|L|SL)", name)
-    if not match:
-        raise KitError(f"not an ASAP7 7.5-track cell name: {name}")
-    return match.group(1), match.group(2)
+    if name not in _CELLS:
+        raise KitError(f"not a cell of any kit description: {name}")
+    return _CELLS[name].base, _CELLS[name].flavour
 
 
 def corner(name):
@@ -78,65 +171,165 @@ def corner(name):
     return CORNERS[name]
 
 
-class Kit:
-    """Where the kit and the flow platform keep what is read."""
+def all_names(flavours=None, kit=None):
+    """Full names of the listed flavours (every flavour if None) of one kit or of all."""
+    return [cell.name for cell in _CELLS.values()
+            if (flavours is None or cell.flavour in flavours) and (kit is None or cell.kit == kit)]
 
-    def __init__(self, name="asap7", pdk_root=None, flow_home=None):
-        self.name = name
+
+def kit_of(name):
+    """Kit name of a cell or corner."""
+    if name in _CELLS:
+        return _CELLS[name].kit
+    return corner(name).kit
+
+
+def for_corner(name):
+    return Kit(corner(name).kit)
+
+
+# ------------------------------------------------------------------ the files
+class Kit:
+    """Where one kit keeps what is read, from its description."""
+
+    def __init__(self, name, pdk_root=None, flow_home=None, description=None):
+        self.spec = Spec(description) if description else spec(name)
+        self.name = self.spec.name
         self.pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
         self.flow_home = flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-        self.root = os.path.join(self.pdk_root, name)
-        self.platform = os.path.join(self.flow_home, "platforms", name)
+        self.root = self._expand(self.spec.data["root"])
         if not os.path.isdir(self.root):
-            raise KitError(f"kit {name} not found under {self.pdk_root}")
-        if not os.path.isdir(self.platform):
-            raise KitError(f"kit {name} has no flow platform under {self.flow_home}")
+            raise KitError(f"kit {self.name} not found: {self.root}")
+        self.platform = None
+        if "platform" in self.spec.data:
+            self.platform = self._expand(self.spec.data["platform"])
+            if not os.path.isdir(self.platform):
+                raise KitError(f"kit {self.name} has no flow platform: {self.platform}")
+        self.max_step = self.spec.max_step
+        self.run_control = dict(self.spec.run_control)
+        self.description = self.spec.description
+        self.power = self.spec.ports["power"]
+        self.ground = self.spec.ports["ground"]
+        self.body = dict(self.spec.ports["body"])
 
+    def _expand(self, text):
+        return string.Template(text).safe_substitute(PDK_ROOT=self.pdk_root, FLOW_HOME=self.flow_home)
+
+    def _fill(self, template, **values):
+        values.setdefault("root", self.root)
+        values.setdefault("platform", self.platform or "")
+        process = values.get("process")
+        if process:
+            values.setdefault("PROCESS", process.upper())
+            values.update({key: value for key, value in self.spec.process.get(process, {}).items()
+                           if key not in values})
+        try:
+            return self._expand(template).format(**values)
+        except KeyError as error:
+            raise KitError(f"kit {self.name}: {template} needs {error}") from None
+
+    def _file(self, path):
+        if not os.path.isfile(path):
+            raise KitError(f"kit {self.name}: missing {path}")
+        return path
+
+    def cell(self, name):
+        if name not in self.spec.cells:
+            raise KitError(f"kit {self.name} has no cell {name}")
+        return self.spec.cells[name]
+
+    def corner(self, name):
+        if name not in self.spec.corners:
+            raise KitError(f"kit {self.name} has no corner {name}")
+        return self.spec.corners[name]
+
+    def names(self, flavours=None):
+        return [cell.name for cell in self.spec.cells.values() if flavours is None or cell.flavour in flavours]
+
+    # netlists
     def netlist(self, flavour):
-        return self._file(self.root, "netlist", f"asap7sc7p5t_28_{flavour}.sp")
+        """The kit's own netlist of a flavour, which the project prepares."""
+        source = self.spec.section("netlist", "source")
+        if not source:
+            raise KitError(f"kit {self.name} has no netlist source to prepare")
+        return self._file(self._fill(source, flavour=flavour))
 
+    def prepared(self, name, build_dir="build"):
+        """The netlist that a deck of this cell includes, inside the build."""
+        cell = self.cell(name)
+        relative = self._fill(self.spec.section("netlist", "prepared"), cell=name, flavour=cell.flavour)
+        return os.path.abspath(os.path.join(build_dir, relative))
+
+    def extraction(self):
+        """Schematic, Magic views and rc file of a kit whose netlists are extracted."""
+        keys = ("schematic", "mag_dir", "magicrc")
+        values = {key: self.spec.section("netlist", key) for key in keys}
+        if not all(values.values()):
+            raise KitError(f"kit {self.name} describes no extraction")
+        return {key: self._fill(value) for key, value in values.items()}
+
+    # models
     def model(self, corner_name):
-        return self._file(self.root, "models", "ngspice", f"7nm_{corner(corner_name).model_tag}.pm")
+        corner = self.corner(corner_name)
+        return self._file(self._fill(self.spec.data["models"]["file"], process=corner.process))
+
+    def model_line(self, corner_name):
+        """The deck line that loads the device models of a corner."""
+        section = self.spec.section("models", "section")
+        if section:
+            return f'.lib "{self.model(corner_name)}" {self._fill(section, process=self.corner(corner_name).process)}'
+        return f'.include "{self.model(corner_name)}"'
 
     def osdi(self):
-        return self._file(self.root, "models", "osdi", "bsimcmg.osdi")
+        """Compiled Verilog-A model that each session loads, or None."""
+        path = self.spec.section("models", "osdi")
+        return self._file(self._fill(path)) if path else None
 
+    # views
     def lef(self, flavour):
-        return self._file(self.platform, "lef", f"asap7sc7p5t_28_{flavour}_1x_220121a.lef")
+        return self._file(self._fill(self.spec.data["views"]["lef"], flavour=flavour))
 
     def liberty(self, base, flavour, process):
-        """Shipped Liberty of a cell's family; the oldest release where two exist."""
-        family = CELLS[base]
-        pattern = os.path.join(self.platform, "lib", "NLDM",
-                               f"asap7sc7p5t_{family}_{FLAVOURS[flavour]}_{process.upper()}_nldm_*.lib*")
+        """Shipped Liberty of a cell at a process; the oldest release where two exist."""
+        family = CELLS.get(base, "")
+        pattern = self._fill(self.spec.data["views"]["liberty"], family=family, flavour=flavour,
+                             threshold=self.spec.flavours.get(flavour, ""), process=process.lower())
         found = sorted(glob.glob(pattern))
         if not found:
             raise KitError(f"kit {self.name}: no shipped Liberty matches {pattern}")
         return found[0]
 
-    def _file(self, *parts):
-        path = os.path.join(*parts)
-        if not os.path.isfile(path):
-            raise KitError(f"kit {self.name}: missing {path}")
-        return path
+    # ports
+    def supply_ports(self):
+        return {self.power, self.ground, *self.body}
+
+    def node(self, port):
+        """The deck node of a cell port: body ports sit on the rail they are tied to."""
+        return self.body.get(port, port)
 
     # name check
     def confirm_names(self, names, process="tt"):
-        """Every full name must stand in the netlist and in the shipped Liberty."""
+        """Every full name must stand in the kit description, its netlist and the shipped Liberty."""
         missing = []
         subckts = {}
         liberty_names = {}
         for name in names:
-            base, flavour = split_name(name)
-            if flavour not in subckts:
-                text = read_text(self.netlist(flavour))
-                subckts[flavour] = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
-            if name not in subckts[flavour]:
-                missing.append(f"{name} (netlist {self.netlist(flavour)})")
-            if base not in CELLS:
-                missing.append(f"{name} (no shipped Liberty family)")
+            if name not in self.spec.cells:
+                missing.append(f"{name} (kit description {self.spec.path})")
                 continue
-            path = self.liberty(base, flavour, process)
+            cell = self.spec.cells[name]
+            if self.spec.section("netlist", "source"):
+                if cell.flavour not in subckts:
+                    subckts[cell.flavour] = _subckt_names(read_text(self.netlist(cell.flavour)))
+                if name not in subckts[cell.flavour]:
+                    missing.append(f"{name} (netlist {self.netlist(cell.flavour)})")
+            else:
+                schematic = self.extraction()["schematic"]
+                if schematic not in subckts:
+                    subckts[schematic] = _subckt_names(read_text(self._file(schematic)))
+                if name not in subckts[schematic]:
+                    missing.append(f"{name} (schematic {schematic})")
+            path = self.liberty(cell.base, cell.flavour, process)
             if path not in liberty_names:
                 liberty_names[path] = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", read_text(path), re.MULTILINE))
             if name not in liberty_names[path]:
@@ -145,8 +338,8 @@ class Kit:
             raise KitError("kit names not found: " + ", ".join(missing))
 
 
-def all_names(flavours=("R", "L", "SL")):
-    return [full_name(base, flavour) for flavour in flavours for base in CELLS]
+def _subckt_names(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
 
 
 _text_cache = {}

@@ -275,15 +275,16 @@ def run_times(rows):
 class Simulator:
     """One libngspice session for the chain decks of this process."""
 
-    def __init__(self, run_dir, osdi):
-        self.session = spice.Session(run_dir, osdi)
+    def __init__(self, run_dir, kit):
+        self.session = spice.Session(run_dir, kit.osdi())
         self.run_dir = run_dir
+        self.max_step = kit.max_step
         self.runs = 0
 
     def run(self, deck_path, nodes, stop, max_step=None):
         self.session.source(deck_path)
         try:
-            self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step))
+            self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step or self.max_step))
             names = [f"v({node.lower()})" for node in nodes]
             vectors = self.session.fetch(names)
         finally:

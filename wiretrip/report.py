@@ -326,6 +326,125 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
     return output
 
 
+def reference_medians(signoff_report, corner):
+    """Median kit error (own against kit, in percent of the kit's value) over signoff's reference
+    table of a corner, by table kind and by cell: {"kind": {kind: (absolute, signed, entries)},
+    "cell": {cell: (absolute, signed, entries)}}; None where no table was written."""
+    table = os.path.join(os.path.dirname(signoff_report), "models", f"reference.{corner}.csv")
+    if not os.path.isfile(table):
+        return None
+    groups = {"kind": {}, "cell": {}}
+    with open(table) as handle:
+        reader = csv.DictReader(handle)
+        missing = {"cell", "table", "own_ps", "kit_ps"} - set(reader.fieldnames or ())
+        if missing:
+            raise ReportError(f"{table} has no column {', '.join(sorted(missing))}")
+        for row in reader:
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError:
+                raise ReportError(f"{table}: unreadable row {row}") from None
+            if not kit:
+                continue
+            error = 100.0 * (own - kit) / abs(kit)
+            groups["kind"].setdefault(row["table"], []).append(error)
+            groups["cell"].setdefault(row["cell"], []).append(error)
+    if not groups["cell"]:
+        raise ReportError(f"{table} holds no entry")
+    return {group: {name: (statistics.median(abs(value) for value in values), statistics.median(values),
+                           len(values)) for name, values in found.items()}
+            for group, found in groups.items()}
+
+
+def kit_library(build_dir, kit_name, corners, output, command, signoff_report, config, commit=None):
+    """Library report of one kit's corners: the runs, signoff's verdict and checks, each corner's
+    cells and the kit median by corner, table kind and cell."""
+    the_kit = kitmod.Kit(kit_name)
+    report = load_signoff(signoff_report)
+    medians = {key: value for key, value in (report.get("figures") or {}).items()
+               if key.startswith("kit_median_error_")}
+    runs = run_records(build_dir)
+    not_built = [name for name in the_kit.spec.corners if name not in corners]
+    lines = [f"# wiretrip {kit_name} library", "",
+             f"The library holds the cells of kits/{kit_name}.toml ({the_kit.description}) at "
+             f"{', '.join(corners)}, characterised from the project's own ngspice runs and judged by "
+             f"`signoff run {config}`. This report was made by `{command}` at commit {commit or head_commit()} "
+             f"on {datetime.date.today().isoformat()} from one build folder."
+             + (f" The corners {', '.join(not_built)} are not built yet and stand on signoff/pending."
+                if not_built else ""), "",
+             "## 1. Runs", "",
+             "The characterisation runs that made the build are listed below from its run record "
+             "(build/char/runs.json). Wall time is that of the worker pool; CPU time is the sum over its "
+             "worker processes.", "",
+             "| Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |",
+             "|---:|---|---|---|---:|---:|---:|---:|---|"]
+    for number, run in enumerate(runs, start=1):
+        shown = run["command"]
+        if len(run["tasks"]) > 4:
+            shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
+        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
+                     f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
+                     f"{', '.join(run['failed']) or 'none'} |")
+    lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
+              f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
+              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s.", "",
+              "## 2. Sign-off", "",
+              f"`signoff run {config}` gave {report['verdict']} on this build. Its checks are listed below.", "",
+              "| Check | Result | Items passed | Items failed |",
+              "|---|---|---:|---:|"]
+    for name, check in report["checks"].items():
+        items = check.get("items", [])
+        lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
+                     f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    lines += ["", "## 3. Corners", "",
+              "Each corner's merged library, the cells left out with their measured error, the worst "
+              "held-out error over all its tables (in ps, from the tables in the library's own units), "
+              "signoff's kit median and its items for the corner are listed below.", "",
+              "| Corner | Cells written | Left out | Worst held-out error | Kit median | signoff items |",
+              "|---|---:|---|---|---|---|"]
+    for corner in corners:
+        merged = liberty.merged_path(build_dir, corner)
+        if not os.path.isfile(merged):
+            lines.append(f"| {corner} | 0 | not run | none | none | none |")
+            continue
+        written = liberty.cells_in(merged)
+        rows, _ = checks.check_heldout(build_dir, corner, cells=written)
+        worst = max(rows, key=lambda row: row["ratio"])
+        found = [value for key, value in medians.items() if key.startswith(f"kit_median_error_{corner}_")]
+        median = f"{found[0]:.2f} %" if len(found) == 1 else "not reported"
+        passed, failed = signoff_by_corner(report, corner)
+        items = f"{passed} passed" + (f", {len(failed)} failed ({', '.join(failed)})" if failed else "")
+        lines.append(f"| {corner} | {len(written)} | {'; '.join(left_out(build_dir, corner)) or 'none'} | "
+                     f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, {worst['cell']} {worst['kind']} "
+                     f"{worst['related_pin']}->{worst['pin']} {worst['when'] or 'default'}) | {median} | {items} |")
+    by_corner = {corner: reference_medians(signoff_report, corner) for corner in corners}
+    kinds = sorted({kind for found in by_corner.values() if found for kind in found["kind"]})
+    cells = sorted({cell for found in by_corner.values() if found for cell in found["cell"]})
+    lines += ["", "## 4. Kit median by table kind", "",
+              "The median error of the written tables against the kit's at each grid entry that signoff "
+              "compared (models/reference.CORNER.csv), as median absolute / median signed error in percent of "
+              "the kit's value. A negative signed error means the kit's table is above the project's.", "",
+              "| Corner | " + " | ".join(kinds) + " |", "|---|" + "---:|" * len(kinds)]
+    for corner, found in by_corner.items():
+        if found is None:
+            lines.append(f"| {corner} | " + " | ".join("no table" for _ in kinds) + " |")
+            continue
+        lines.append(f"| {corner} | " + " | ".join(
+            f"{found['kind'][kind][0]:.2f} / {found['kind'][kind][1]:+.2f}" if kind in found["kind"] else "none"
+            for kind in kinds) + " |")
+    lines += ["", "## 5. Kit median by cell", "",
+              "The same figures for each cell over its four table kinds.", "",
+              "| Cell | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
+    for cell in cells:
+        lines.append(f"| {cell} | " + " | ".join(
+            f"{by_corner[corner]['cell'][cell][0]:.2f} / {by_corner[corner]['cell'][cell][1]:+.2f}"
+            if by_corner[corner] and cell in by_corner[corner]["cell"] else "none" for corner in corners) + " |")
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return output
+
+
 # ------------------------------------------------------------------ chains
 def _pct(value):
     return "-" if value in (None, "") else f"{float(value):+.2f} %"

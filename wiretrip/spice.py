@@ -14,11 +14,10 @@ class SpiceError(RuntimeError):
     pass
 
 
-# Every deck the project writes takes this options line and this step cap.
+# Every deck the project writes takes this options line and its kit's step cap.
 # The integration control is signoff's own; with ngspice's defaults, 5 ps to
 # 10 ps edges stopped with "Timestep too small" at the fast and cold corners.
 OPTIONS = "rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-MAX_STEP = 2e-12        # a 10 ps step moves an FAx1 slew by 2.1 ps
 
 
 def options_line():
@@ -30,8 +29,16 @@ def alter_commands(params):
     return [f"alterparam {name}={value:.9g}" for name, value in params.items()] + ["reset"]
 
 
-def tran_command(step, stop, max_step=None):
-    return f"tran {step:.6g} {stop:.9g} 0 {max_step or MAX_STEP:.6g} uic"
+def tran_command(step, stop, max_step):
+    if not max_step or max_step <= 0:
+        raise SpiceError(f"tran needs a positive maximum step, not {max_step!r}")
+    return f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g} uic"
+
+
+def stopped_at_end(message, stop):
+    """Whether a failed tran stopped with a too-small step at its own stop time."""
+    match = re.search(r"timestep too small; time = ([-+.\deE]+)", message, re.IGNORECASE)
+    return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
 
 
 class _VectorInfo(ctypes.Structure):
@@ -80,7 +87,7 @@ class Session:
         global _session_open
         if _session_open:
             raise SpiceError("one libngspice session per process")
-        if not os.path.isfile(osdi):
+        if osdi is not None and not os.path.isfile(osdi):
             raise SpiceError(f"OSDI model not found: {osdi}")
         os.makedirs(run_dir, exist_ok=True)
         self.run_dir = os.path.abspath(run_dir)
@@ -109,7 +116,8 @@ class Session:
             os.chdir(previous)
         _session_open = True
         self.command("set num_threads=1")
-        self.command(f"osdi {osdi}")
+        if osdi is not None:
+            self.command(f"osdi {osdi}")
         self.version = self._read_version()
 
     # callbacks

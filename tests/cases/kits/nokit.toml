@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------------------
+# nokit.toml  a kit description whose kit is not on the machine
+# ------------------------------------------------------------------------------
+
+name        = "nokit"
+description = "nokit netlists"
+root        = "$PDK_ROOT/nokit"
+max_step    = 2e-12
+cells       = [{name = "nokit_inv_1", base = "inv_1", flavour = "hd"}]
+corners     = [{name = "nokit_tt", process = "tt", vdd = 1.8, temp = 25, kit_tables = true}]
+
+[netlist]
+prepared = "extracted/{cell}.spice"
+
+[models]
+file = "{root}/models/nokit.lib"
+
+[views]
+liberty = "{root}/lib/nokit_{process}.lib"
+lef     = "{root}/lef/nokit.lef"
+
+[ports]
+power  = "VPWR"
+ground = "VGND"
+body   = {}
+
+[flavours]
+hd = "hd"
+
+[run]
+settle_floor = 1e-9
+post_floor   = 0.5e-9
+offset       = 0.5e-9

@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_stepstudy.py  held-out moves between maximum steps
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from wiretrip import nldm, stepstudy
+
+KEY = ("sky130_fd_sc_hd__inv_1", "Y", "A", None, "cell_fall")
+
+
+def _result(spice, unit="1ns"):
+    points = [[0.02, 0.001, spice[0]], [0.9, 0.1, spice[1]]]
+    heldout = {f"heldout_{kind}_{edge}": points for kind in ("delay", "slew") for edge in ("rise", "fall")}
+    return {"cell": KEY[0], "inputs": ["A"], "header": {"units": {"time_unit": unit}},
+            "arcs": [{"input": "A", "output": "Y", "default": heldout, "states": []}]}
+
+
+def _tables():
+    table = nldm.Table([0.01, 1.0], [0.0005, 0.2], [[0.010, 0.050], [0.200, 0.400]])
+    return {KEY[:4] + (kind,): table for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def test_errors_are_in_picoseconds():
+    errors = stepstudy.heldout_errors(_result([0.0150, 0.3]), _tables())
+    table = _tables()[KEY]
+    expected = (table.lookup(0.02, 0.001) - 0.0150) * 1000
+    assert errors[(KEY, 0.02, 0.001)] == pytest.approx(expected, rel=1e-9)
+
+
+def test_largest_move_in_both_orders():
+    reference = {"a": 0.0, "b": 0.0}
+    assert stepstudy.largest_move(reference, {"a": 0.15, "b": -0.25}) == (-0.25, "b")
+    assert stepstudy.largest_move(reference, {"a": -0.25, "b": 0.15}) == (-0.25, "a")
+
+
+def test_limit_is_strict():
+    rows = [{"step_ps": 2, "within": True}, {"step_ps": 5, "within": abs(0.2) < stepstudy.MOVE_LIMIT_PS},
+            {"step_ps": 10, "within": abs(0.1999) < stepstudy.MOVE_LIMIT_PS}]
+    assert rows[1]["within"] is False
+    assert stepstudy.chosen_step(rows) == 10
+
+
+def test_different_points_or_no_points_fail():
+    with pytest.raises(stepstudy.StudyError, match="different held-out points"):
+        stepstudy.largest_move({"a": 0.0}, {"b": 0.0})
+    with pytest.raises(stepstudy.StudyError):
+        stepstudy.largest_move({}, {})
+
+
+def test_missing_table_or_unit_fails():
+    with pytest.raises(stepstudy.StudyError, match="missing"):
+        stepstudy.heldout_errors(_result([0.015, 0.3]), {})
+    broken = _result([0.015, 0.3])
+    del broken["header"]["units"]["time_unit"]
+    with pytest.raises(Exception, match="time unit"):
+        stepstudy.heldout_errors(broken, _tables())
+
+
+def test_missing_build_fails(tmp_path):
+    with pytest.raises(stepstudy.StudyError):
+        stepstudy.study([str(tmp_path / "a"), str(tmp_path / "b")], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])

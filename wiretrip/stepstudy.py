@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# stepstudy.py  held-out errors across maximum time steps
+# ----------------------------------------------------------------------------
+
+import os
+
+from . import checks
+from . import liberty
+
+# A faster run is taken only where every held-out error moves by less than this.
+MOVE_LIMIT_PS = 0.2
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def heldout_errors(result, tables):
+    """Table minus SPICE in ps at every held-out point of every table that the result writes."""
+    scale = checks.picoseconds(result)
+    errors = {}
+    for key, points in checks._simulated(result).items():
+        if key not in tables:
+            raise StudyError(f"table {key} is missing from the library")
+        for slew, load, spice in points:
+            errors[(key, slew, load)] = (tables[key].lookup(slew, load) - spice) * scale
+    if not errors:
+        raise StudyError(f"{result['cell']}: no held-out point")
+    return errors
+
+
+def largest_move(reference, candidate):
+    """Largest change of a held-out error between two builds, and the point where it lies."""
+    if set(reference) != set(candidate):
+        differ = sorted(str(key) for key in set(reference) ^ set(candidate))
+        raise StudyError(f"the builds hold different held-out points: {', '.join(differ[:3])}")
+    if not reference:
+        raise StudyError("no held-out point to compare")
+    key = max(reference, key=lambda key: abs(candidate[key] - reference[key]))
+    return candidate[key] - reference[key], key
+
+
+def build_errors(build, corner, cells):
+    """Held-out errors of every cell of one build, with its CPU seconds and runs."""
+    errors, cpu, runs, steps = {}, 0.0, 0, set()
+    for cell in cells:
+        path = os.path.join(build, "char", corner, f"{cell}.json")
+        if not os.path.isfile(path):
+            raise StudyError(f"no characterisation result {path}")
+        result = checks.load_result(path)
+        if "max_step" not in result:
+            raise StudyError(f"{path} does not record its maximum step")
+        steps.add(result["max_step"])
+        library = os.path.join(build, "lib", corner, f"{cell}.lib")
+        if not os.path.isfile(library):
+            raise StudyError(f"no written library {library}")
+        for key, value in heldout_errors(result, liberty.read_tables(library)).items():
+            errors[key] = value
+        cpu += result["cpu_s"]
+        runs += result["runs"]
+    if len(steps) != 1:
+        raise StudyError(f"{build}: cells ran at {len(steps)} maximum steps")
+    return errors, cpu, runs, steps.pop()
+
+
+def study(builds, corner, cells):
+    """One row per build, the reference (finest step) first: its step, the largest held-out move
+    against the reference and where, CPU seconds and runs."""
+    if len(builds) < 2:
+        raise StudyError("a step study needs a reference build and at least one other")
+    found = [build_errors(build, corner, cells) for build in builds]
+    order = sorted(range(len(builds)), key=lambda index: found[index][3])
+    reference = found[order[0]][0]
+    rows = []
+    for index in order:
+        errors, cpu, runs, step = found[index]
+        move, key = largest_move(reference, errors)
+        rows.append({"build": builds[index], "step_ps": step * 1e12, "move_ps": move, "at": key,
+                     "cpu_s": cpu, "runs": runs, "within": abs(move) < MOVE_LIMIT_PS})
+    return rows
+
+
+def chosen_step(rows):
+    """Largest step whose every held-out error moves by less than the limit, in ps."""
+    within = [row["step_ps"] for row in rows if row["within"]]
+    if not within:
+        raise StudyError("no build keeps the limit, not even the reference")
+    return max(within)
