@@ -640,3 +640,135 @@ runs (command, commit, start and, for signoff, when its report was written). Its
 * every characterised cell whose points were run again with a longer settling or stop time (its
   runs beyond one per point), and every chain simulation and audit re-run that was run again or
   failed.
+
+17. sky130_fd_sc_hd
+===================
+
+The same characterisation runs on eight cells of the SkyWater 130 nm high-density library, described
+by kits/sky130hd.toml. The cells match the ASAP7 set by function where the library allows; it has no
+inverting majority gate, so maj3_1 stands in for MAJIxp5, and fa_1 has true outputs. The functions
+are derived from the truth table of the netlist and compared with the shipped strings, as for ASAP7.
+
+==========================  ===========  ================================
+Cell                        Outputs      Function
+==========================  ===========  ================================
+sky130_fd_sc_hd__a22oi_1    Y            !(A1&A2 | B1&B2)
+sky130_fd_sc_hd__o21ai_1    Y            !((A1|A2)&B1)
+sky130_fd_sc_hd__maj3_1     X            maj(A,B,C)
+sky130_fd_sc_hd__fa_1       COUT, SUM    maj(A,B,CIN), A^B^CIN
+sky130_fd_sc_hd__xor2_1     X            A^B
+sky130_fd_sc_hd__buf_8      X            A
+sky130_fd_sc_hd__inv_1      Y            !A
+sky130_fd_sc_hd__nand2_1    Y            !(A&B)
+==========================  ===========  ================================
+
+17.1 Netlists
+-------------
+
+``make extract KIT=sky130hd`` (``wiretrip extract``) runs decks/extract.tcl in
+``magic -dnull -noconsole`` with the kit's sky130A.magicrc, once per cell, from the scratch folder
+build/extracted/ext/. The script loads the cell's .mag, runs ``extract do local`` and ``extract all``,
+and writes the netlist with ``ext2spice lvs`` and ``ext2spice cthresh 0`` into
+build/extracted/CELL.spice, a flat subcircuit of the devices and every coupling capacitance.
+Without ``extract do local`` Magic writes its .ext file next to the .mag, into the kit, so the
+script stops if a .ext appears there. wiretrip/extract.py then checks the netlist against the
+kit's schematic (libs.ref/sky130_fd_sc_hd/spice): the port order, the device count, the model of
+every device and its W and L must agree, and every value must parse. Magic writes the capacitors
+in an order that changes from run to run, so they are sorted by their node pair and value and
+numbered again; the cache keys on that text. Couplings below 1 aF are written by ext2spice as 0
+and are kept.
+
+The extraction of the eight cells is listed below (``make extract KIT=sky130hd`` at e1ec06e).
+
+========================  =======  =============  ==========  ===============================
+Cell                      Devices  Capacitors     Total (fF)  Smallest / largest above 0 (fF)
+========================  =======  =============  ==========  ===============================
+sky130_fd_sc_hd__a22oi_1  8        54 (6 at 0)    3.63056     0.00101 / 0.60476
+sky130_fd_sc_hd__o21ai_1  6        40 (5 at 0)    2.60474     0.00450 / 0.42757
+sky130_fd_sc_hd__maj3_1   14       58 (12 at 0)   5.07378     0.00117 / 0.78196
+sky130_fd_sc_hd__fa_1     28       112 (26 at 0)  12.44332    0.00111 / 1.49072
+sky130_fd_sc_hd__xor2_1   10       46 (3 at 0)    4.15789     0.00137 / 0.69336
+sky130_fd_sc_hd__buf_8    22       21             7.01042     0.00160 / 1.13634
+sky130_fd_sc_hd__inv_1    2        15             1.56305     0.01319 / 0.33898
+sky130_fd_sc_hd__nand2_1  4        24 (1 at 0)    1.97431     0.00201 / 0.33898
+========================  =======  =============  ==========  ===============================
+
+17.2 Decks and models
+---------------------
+
+The device models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, loaded with ``.lib``
+and the corner's process section (tt, ss or ff), once per session, as signoff simulates them. No
+OSDI model is loaded. The supply ramps on VPWR, VGND is the ground, and the body ports VPB and VNB
+sit on VPWR and VGND in every deck. The written Liberty has pg_pins VPWR (primary_power), VGND
+(primary_ground), VPB (nwell) and VNB (pwell) with their voltage_map.
+
+The shipped header is read as for ASAP7 and differs from it in every respect that the reader must
+not assume: 20/80 slew thresholds, 50 % delay thresholds, a time unit of 1 ns and a capacitance
+unit of 1 pF. The ramp's full swing is therefore slew / 0.6, and a 0.6 ns slew drives a 1 ns ramp.
+The written Liberty keeps the kit's units. The held-out gate and the refinement rule take their
+2 ps floor in ps through the header's time unit, so a sky130 table is judged at 0.002 of its own
+unit. Every OpenSTA script sets ``set_cmd_units -time ps -capacitance fF`` after reading the
+libraries, and the report_dcalc reader scales each arc's figures by the units of the library that
+the arc names (DR-33).
+
+fa_1's two outputs have a load grid each at every kit corner (COUT ends at 0.156565 pF and SUM at
+0.15565 pF at tt_025C_1v80, with 0.00130294 and 0.00130167 pF as second values). The grid is kept
+per output: the outputs that share a kit grid form one group, each group is refined on its own
+arcs, and a side state is run on the grid of every output that its arcs drive, with both outputs
+loaded at that index value. A state that toggles both outputs is therefore run at both grids
+(DR-34).
+
+The run control is that of section 4 with the floors of the kit file's ``[run]`` table: settling
+never below 1 ns, the time after the input ramp never below 0.5 ns, and an offset of 0.5 ns over
+the measured time per farad. With the ASAP7 figures (40 ps, 30 ps, 20 ps) maj3_1 at 10 ps and
+0.5 fF was still moving at the stop time after its one retry.
+
+17.3 Time step
+--------------
+
+The maximum step was set by the rule of section 10 from a study at tt_025C_1v80: the eight cells
+were characterised afresh, each build on a cold cache, at 2, 5, 10 and 20 ps, and every held-out
+error of every written table (table minus the direct run, at the held-out points) was compared
+with the 2 ps build (``wiretrip step-study``, reports/sky130hd-step-study.txt). The figures are
+listed below.
+
+=========  ==================  ========  =====================================================
+Step (ps)  Largest move (ps)   CPU (s)   Where
+=========  ==================  ========  =====================================================
+2          0 (reference)       4944
+5          -0.077              3079      fa_1 rise_transition CIN->SUM default, 0.0128 ns, 0.67 fF
+10         -0.100              2518      fa_1 fall_transition B->SUM default, 0.0414 ns, 4.5 fF
+20         -0.217              2272      xor2_1 fall_transition B->X (!A), 1.168 ns, 59.8 fF
+=========  ==================  ========  =====================================================
+
+10 ps is the largest step whose every held-out error moves by less than 0.2 ps, and it is this
+kit's maximum step. It halves the CPU time of the 2 ps build.
+
+17.4 Corners and sign-off
+-------------------------
+
+Three kit corners carry the reference check; the six mission corners use the same process sections
+and supplies at -55 C and 125 C and are not built yet (signoff/pending).
+
+==============  =======  =======  ========  ==========
+Corner          Section  VDD (V)  Temp (C)  Kit tables
+==============  =======  =======  ========  ==========
+tt_025C_1v80    tt       1.80     25        yes
+ss_100C_1v60    ss       1.60     100       yes
+ff_n40C_1v95    ff       1.95     -40       yes
+tt_125C_1v80    tt       1.80     125       not built
+tt_n55C_1v80    tt       1.80     -55       not built
+ss_125C_1v60    ss       1.60     125       not built
+ss_n55C_1v60    ss       1.60     -55       not built
+ff_125C_1v95    ff       1.95     125       not built
+ff_n55C_1v95    ff       1.95     -55       not built
+==============  =======  =======  ========  ==========
+
+CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 and judges them
+with signoff/sky130hd.toml, whose median bound against the kit's tables is 10 % because the netlists
+carry parasitics. fa_1 and a22oi_1 take 963 and 584 CPU s at 10 ps and are built outside CI with
+the rest of the library: ``make lib KIT=sky130hd CORNERS=all`` characterises the eight cells at the
+three kit corners and ``make library-signoff KIT=sky130hd`` judges them with
+signoff/sky130hd_library.toml and writes reports/sky130hd-library.md. fa_1's cell at tt_025C_1v80 is
+committed from that run (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib) and
+tests/test_sky130.py checks that each output's tables carry its own kit grid.

@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import BUILD, CASES, simulate_point
+from conftest import BUILD, CASES, ROOT, simulate_point
 from wiretrip import characterize, checks, extract, header, kit, liberty, logic, spice
 
 CORNER = "tt_025C_1v80"
@@ -86,21 +86,24 @@ def _built(path):
 
 
 def test_fa_1_tables_carry_each_outputs_own_kit_grid():
-    result = checks.load_result(_built(os.path.join(BUILD, "char", CORNER, f"{FA}.json")))
+    """fa_1 is characterised outside CI; its cell at tt_025C_1v80 is committed from that run."""
+    sample = os.path.join(ROOT, "liberty", f"{FA}.{CORNER}.lib")
     _, cell = header.read_cell(kit.Kit("sky130hd").liberty("fa_1", "hd", "tt"), FA)
-    tables = liberty.read_tables(_built(liberty.merged_path(BUILD, CORNER)))
+    tables = liberty.read_tables(sample)
     for output in ("COUT", "SUM"):
         kit_slews, kit_loads = cell.grids[output]
-        grid = result["grids"][output]
-        assert np.allclose(grid["kit_loads"], kit_loads) and np.allclose(grid["kit_slews"], kit_slews)
         written = [table for key, table in tables.items() if key[0] == FA and key[1] == output]
         assert written
+        first = written[0]
         for table in written:
-            assert np.allclose(table.index_2, grid["loads"]) and np.allclose(table.index_1, grid["slews"])
-            assert all(np.isclose(table.index_2, load).any() for load in kit_loads)
+            assert np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)
+            assert all(np.isclose(table.index_2, load, rtol=1e-5).any() for load in kit_loads)
+            assert all(np.isclose(table.index_1, slew, rtol=1e-5).any() for slew in kit_slews)
     cout = next(table for key, table in tables.items() if key[0] == FA and key[1] == "COUT")
     summed = next(table for key, table in tables.items() if key[0] == FA and key[1] == "SUM")
-    assert not np.isclose(cout.index_2[-1], summed.index_2[-1])
+    assert cout.index_2[-1] == pytest.approx(0.156565) and summed.index_2[-1] == pytest.approx(0.15565)
+    assert not any(np.isclose(cout.index_2, 0.00130167, rtol=1e-5))
+    assert not any(np.isclose(summed.index_2, 0.00130294, rtol=1e-5))
 
 
 def test_written_table_in_kit_units_equals_a_plain_ngspice_run():
@@ -180,13 +183,15 @@ def test_buf_8_point_that_stopped_at_its_end_simulates():
 
 
 def test_fa_1_runs_each_arc_on_its_outputs_grid(tmp_path):
-    """The grid pass of fa_1, with the runs recorded instead of simulated: an arc to COUT is run
-    at COUT's loads only, one to SUM at SUM's, and no run takes the union of both."""
+    """The grid pass of fa_1 on the kit's schematic netlist, with the runs recorded instead of
+    simulated: a state that drives COUT only is run at COUT's loads, one that drives SUM only at
+    SUM's, and one that drives both at each output's loads."""
     sky = kit.Kit("sky130hd")
-    netlist = _built(os.path.join(BUILD, "extracted", f"{FA}.spice"))
+    schematic = kit.read_text(sky.extraction()["schematic"])
+    body = re.search(r"^\.subckt " + FA + r" .*?^\.ends", schematic, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
-    os.symlink(netlist, build / "extracted" / f"{FA}.spice")
+    (build / "extracted" / f"{FA}.spice").write_text(body.group(0) + "\n")
     run = characterize.Characterizer(FA, CORNER, sky, str(build), run_dir=str(tmp_path / "run"))
     assert [grid.outputs for grid in run.grids] == [["COUT"], ["SUM"]]
     cout, summed = run.grid("COUT"), run.grid("SUM")

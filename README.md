@@ -7,7 +7,10 @@ characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FA
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
 integration options of signoff's own benches. CI characterises 22 of the 24 cells at tt_0p70v_25c
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
-CI (section 3), and reports/mission-library.md records that run. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
+CI (section 3), and reports/mission-library.md records that run. The next release's first step,
+sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
+at the three kit corners, six of them at tt_025C_1v80 in CI (datasheet section 17,
+reports/sky130hd-library.md). reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
 and its review in doc/design_review.rst.
 
 ## 1. Set-up
@@ -25,7 +28,8 @@ The tools below are used where the machine image installs them.
 
 | Tool | Use |
 |---|---|
-| ngspice 45 (libngspice) | every simulation, through ctypes, with the kit's bsimcmg.osdi |
+| ngspice 45 (libngspice) | every simulation, through ctypes, with ASAP7's bsimcmg.osdi and sky130's combined models |
+| Magic 8.3 (`magic -dnull -noconsole`) | extraction of the sky130 cells (decks/extract.tcl) |
 | OpenSTA 3.1.0 (`sta`) | timing the mapped adder |
 | Yosys 0.69 | mapping tests/cases/map/adder.v onto the written cells |
 | signoff | sign-off of the written library |
@@ -53,11 +57,15 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
-| `make signoff` | `signoff run signoff/wiretrip.toml` |
+| `make signoff` | `signoff run` on signoff/wiretrip.toml, wiretrip_extremes.toml and sky130hd.toml |
 | `make report` | reports/summary.md and reports/figures/: error histograms by flavour and corner and the miss list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
 | `make char-report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
+| `make extract KIT=sky130hd` | the kit's cells extracted from their Magic views into build/extracted/, checked against the schematic |
+| `make lib KIT=sky130hd` | the sky130 CI sample at tt_025C_1v80 (`CORNERS=all`: the eight cells at the three kit corners) |
+| `make library-signoff KIT=sky130hd` | signoff/sky130hd_library.toml on the three kit corners, then reports/sky130hd-library.md |
+| `make step-study KIT=sky130hd STEPS="2 5 10 20"` | the CI corner's cells characterised afresh at each maximum step, held-out errors against the finest (reports/sky130hd-step-study.txt) |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
 | `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference, `--run-control` to print its settling and stop times too) |
@@ -79,3 +87,11 @@ with the CI configuration:
 
 Outputs go under build/: prepared netlists in build/netlist/, results in build/char/CORNER/,
 Liberty in build/lib/CORNER/ and build/lib/wiretrip_CORNER.lib, and the cache in build/cache/.
+
+The sky130_fd_sc_hd library at its three kit corners is built and judged with two commands:
+
+    make lib KIT=sky130hd CORNERS=all
+    make library-signoff KIT=sky130hd
+
+The kit descriptions are kits/asap7.toml and kits/sky130hd.toml, and the sky130 netlists that the
+decks include are the project's own extraction in build/extracted/CELL.spice.
