@@ -729,8 +729,10 @@ the measured time per farad. With the ASAP7 figures (40 ps, 30 ps, 20 ps) maj3_1
 The maximum step was set by the rule of section 10 from a study at tt_025C_1v80: the eight cells
 were characterised afresh, each build on a cold cache, at 2, 5, 10 and 20 ps, and every held-out
 error of every written table (table minus the direct run, at the held-out points) was compared
-with the 2 ps build (``wiretrip step-study``, reports/sky130hd-step-study.txt). The figures are
-listed below.
+with the 2 ps build (``wiretrip step-study``, reports/sky130hd-step-study.txt). The four builds ran
+from a copy of the working tree before commit e1ec06e, whose characterisation code they share, so
+their run records name no commit; the 2 ps build took the kit file's step of the time, and the
+others ``--max-step``. The figures are listed below.
 
 =========  ==================  ========  =====================================================
 Step (ps)  Largest move (ps)   CPU (s)   Where

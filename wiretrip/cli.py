@@ -107,7 +107,8 @@ def cmd_step_study(args):
     except (stepstudy.StudyError, checks.CheckError, liberty.LibertyError) as error:
         print(f"wiretrip step-study: {error}", file=sys.stderr)
         return 1
-    lines = [f"step study at {args.corner}, {len(cells)} cells, held-out errors against the "
+    lines = ["made by: " + " ".join(["python3 -m wiretrip"] + sys.argv[1:]),
+             f"step study at {args.corner}, {len(cells)} cells, held-out errors against the "
              f"{rows[0]['step_ps']:g} ps build (limit {stepstudy.MOVE_LIMIT_PS} ps)",
              f"{'step ps':>8s} {'largest move ps':>16s} {'CPU s':>8s} {'runs':>6s}  where"]
     for row in rows:
