@@ -393,29 +393,6 @@ INVx1 R, XOR2xp5 R with B at 0 into 5.76 fF, INVx1 R; 40 ps in) and from ``make 
        the overrunning chains (over_xor u3 fall slew by -52.06 ps, -34.1 %, at a 539.7 ps input),
        besides tests/test_nldm.py. tests/test_chains.py holds the bound just inside and just past
        0.1 ps, the worst in both orders and the bilinear formula written out at one point.
-   * - DR-33
-     - OpenSTA takes its command units from the first library read, so with the sky130 tt library
-       (1ns, 1pF) the scripts' bare slews and loads were read as ns and pF. report_dcalc prints its
-       lookups, Delay and Slew in the units of the cell's own library whatever set_cmd_units says:
-       after ``set_cmd_units -time ps -capacitance fF``, 30 ps in and 2 fF out were printed as
-       input_net_transition 0.030000 and total_output_net_capacitance 0.002000, while Driver
-       waveform slew is printed in the command units (17.199551 for a Slew of 0.017200).
-     - high
-     - Every script in sta/ sets ``set_cmd_units -time ps -capacitance fF`` right after reading
-       the libraries. wiretrip/dcalc.py scales each arc's indexes, Delay and Slew by the header
-       units of the library the arc names (the libraries of the run, as its params.tcl lists
-       them) into ps and fF, fails on a report without units or naming a library without them,
-       and fails an arc whose Driver waveform slew is not its Slew in ps.
-     - tests/test_units.py on tests/cases/units (sky130_fd_sc_hd__inv_1 into
-       sky130_fd_sc_hd__nand2_1, 42 ps in, 2.5 fF out, sta/two_stage.tcl on the kit's shipped
-       tt_025C_1v80 library read in place): u1 indexed 42 ps and u2 2.5 fF within 0.001, the
-       print's rounding; the four delays and four slews equal the own lookup of the shipped
-       tables within 0.0004 ps (bound 0.01 ps), and the table of the other edge lies 6.93 ps or
-       more away. A copy of the script without set_cmd_units indexed 42000 ps and 2500 fF, and
-       the reader refuses its report. On the ASAP7 libraries the 130 report_dcalc files under
-       build/paths and build/audit read to the same figures as before the change, and
-       time_chain.tcl (ten runs of build/paths), two_stage.tcl (two threshold cases),
-       read_formats.tcl and the mapping check wrote the same files.
 
 6. Chains at transistor level
 =============================
@@ -604,3 +581,112 @@ the case's 0.1 ps. Started the way the replay is, the plain deck agrees within 0
 grows with the settling time (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of
 OAI21xp5 R is still settling at the edge. A, B and C share that start, and so do the characterised
 points; how far it moves them was not measured beyond this stage.
+
+8. sky130_fd_sc_hd
+==================
+
+Architecture section 13 carried DR-33 and DR-34 from its review, and both were built with the kit
+descriptions and the project's Magic extraction (commits 1bb6a04 and e1ec06e). The parts of
+datasheet section 17 that the architecture did not spell out (the run-control floors of the kit
+file, the run made again at its stop time, the sorted capacitors, the grid groups, the 2 ps floor
+in ps, the 10 ps step and the six-cell CI sample) were then read by one reviewer, who saw only the
+requirements, the architecture and the datasheet, and who found DR-42 to DR-46. Each was checked
+against a measurement before its fix went in; the figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - OpenSTA takes its command units from the first library read, so with the sky130 tt library
+       (1ns, 1pF) the scripts' bare slews and loads were read as ns and pF. report_dcalc prints its
+       lookups, Delay and Slew in the units of the cell's own library whatever set_cmd_units says:
+       after ``set_cmd_units -time ps -capacitance fF``, 30 ps in and 2 fF out were printed as
+       input_net_transition 0.030000 and total_output_net_capacitance 0.002000, while Driver
+       waveform slew is printed in the command units (17.199551 for a Slew of 0.017200).
+     - high
+     - Every script in sta/ sets ``set_cmd_units -time ps -capacitance fF`` right after reading
+       the libraries. wiretrip/dcalc.py scales each arc's indexes, Delay and Slew by the header
+       units of the library the arc names (the libraries of the run, as its params.tcl lists
+       them) into ps and fF, fails on a report without units or naming a library without them,
+       and fails an arc whose Driver waveform slew is not its Slew in ps.
+     - tests/test_units.py on tests/cases/units (sky130_fd_sc_hd__inv_1 into
+       sky130_fd_sc_hd__nand2_1, 42 ps in, 2.5 fF out, sta/two_stage.tcl on the kit's shipped
+       tt_025C_1v80 library read in place): u1 indexed 42 ps and u2 2.5 fF within 0.001, the
+       print's rounding; the four delays and four slews equal the own lookup of the shipped
+       tables within 0.0004 ps (bound 0.01 ps), and the table of the other edge lies 6.93 ps or
+       more away. A copy of the script without set_cmd_units indexed 42000 ps and 2500 fF, and
+       the reader refuses its report. On the ASAP7 libraries the 130 report_dcalc files under
+       build/paths and build/audit read to the same figures as before the change, and
+       time_chain.tcl (ten runs of build/paths), two_stage.tcl (two threshold cases),
+       read_formats.tcl and the mapping check wrote the same files.
+   * - DR-34
+     - sky130_fd_sc_hd__fa_1 has one load grid per output at every kit corner (COUT ends at
+       0.156565 pF and SUM at 0.15565 pF at tt_025C_1v80, with 0.00130294 and 0.00130167 pF as
+       second values); the header reader stopped on "cell_rise tables on different grids", and the
+       union of the grids would cost 1.86 times the runs.
+     - high
+     - The grid is kept per output: outputs that share a kit grid form one group, each group is
+       refined on its own arcs, and a side state is run on the grid of every output its arcs drive,
+       with both outputs loaded at that index value (wiretrip/characterize.py output_grids).
+     - tests/test_sky130.py: the shipped grids of COUT and SUM differ as above; the grid pass of
+       fa_1, recorded instead of simulated, runs a state that drives SUM only at SUM's loads and one
+       that drives both at each output's loads; the committed fa_1 cell at tt_025C_1v80
+       (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib, from the outside-CI build) carries each
+       output's kit grid in its tables; its A->SUM entry at 0.122474 ns and SUM's 0.00882184 pF,
+       simulated afresh, gives the table's 0.20915 ns, and 0.209358 ns at COUT's 0.00884774 pF.
+       The one_output_grid fault in signoff/sky130hd.toml.
+   * - DR-42
+     - The step study compares held-out errors, table minus direct run, both at the step under
+       study, so a shift that the step puts into both cancels; and it ran at tt_025C_1v80 only,
+       while the fastest edges are at ff_n40C_1v95 (inv_1 Y fall 5.4 ps in the kit's table).
+     - high
+     - The rule of section 10 stands and sets 10 ps. The shift that it does not see was measured
+       and is recorded here, not gated: the tables of the 10 ps build lie up to +0.79 ps
+       (+0.73 %, fa_1 rise_transition CIN->COUT at 1.075 ns and 0.0061 pF) from the 2 ps build at
+       common grid points, and those of the 5 ps build up to +0.33 ps, all in the same direction,
+       within the arc bound of 5 % or 2 ps. At ff_n40C_1v95 the fastest points (0.01 ns,
+       0.0005 pF) of inv_1, nand2_1, xor2_1 and buf_8 with ``wiretrip point`` at 10 ps against
+       0.5 ps differ by at most 0.035 ps in delay (nand2_1, A falling) and 0.078 ps in slew
+       (xor2_1, X falling).
+     - reports/sky130hd-step-study.txt; signoff's arcs check, which simulates each table at grid
+       and between-grid points, on the 10 ps CI sample and on the three kit corners
+       (reports/sky130hd-library.md). A gate on the absolute shift against a finer step is not
+       built.
+   * - DR-43
+     - The per-output grid code would not run in CI, because fa_1 is built outside it, and a test
+       that reads a committed file cannot see a regression of the code.
+     - medium
+     - A CI test runs fa_1's grid pass on the kit's schematic netlist with the runs recorded, and
+       a second simulates one A->SUM entry of the committed cell afresh at SUM's index and at
+       COUT's.
+     - tests/test_sky130.py, as under DR-34; the one_output_grid fault makes the first fail.
+   * - DR-44
+     - The CI time with the sky130 sample was projected, not measured, and the projection reached
+       51 to 59 minutes.
+     - medium
+     - Two-core CI runs with the sample were measured (section 17.4 of the datasheet gives the
+       time); fa_1 and a22oi_1 (963 and 584 CPU s at 10 ps) are outside CI.
+     - The CI time in the closing record of the change and in the datasheet.
+   * - DR-45
+     - The rate floor (10 kOhm), the 1.5 margin and the 1 fF term of the run control are ASAP7
+       figures outside the kit file's ``[run]`` table; at buf_8's 5 pF load they give 75.5 ns of
+       settling and as much after the ramp, about three times what the 1 % band needs.
+     - low
+     - Not built. No figure is wrong, because every run is still checked at the 1 % band; the cost
+       is CPU time on buf_8's largest loads.
+     - None; a later change moves the three figures into ``[run]`` and rebuilds the sky130 library.
+   * - DR-46
+     - No test stood just past the 2 ps floor in a 1 ns library, where a floor read as 2 ns would
+       pass every sky130 table below 40 ns.
+     - low
+     - Cases on both sides of the floor and of the percentage, and of the refinement's 1 ps.
+     - tests/test_checks.py: 1.99 ps passes and 2.01 ps fails on a 20 ps value in a 1 ns library,
+       and 4.99 % passes and 5.01 % fails on a 95 ps value; tests/test_sky130.py: the refinement's
+       floor is 0.001 ns, with 0.99 ps inside and 1.01 ps outside. The heldout_units fault makes the
+       first fail.

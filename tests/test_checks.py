@@ -71,18 +71,19 @@ def test_heldout_rows_pass_and_miss():
     assert not any(row["pass"] for row in checks.heldout_rows(_result(), _tables(shifted)))
 
 
-def test_heldout_bound_is_taken_in_picoseconds():
-    """A 1 ns library: 1.5 ps off a 20 ps value passes on the 2 ps floor, 2.5 ps misses it; read as
-    bare numbers the 2.5 ps would pass against a floor of 2 ns."""
-    flat = [[0.020, 0.020, 0.040], [0.020, 0.020, 0.040], [0.040, 0.040, 0.040]]
-    near = _result(((7.0, 1.0, 0.0185),), unit="1ns")
-    rows = checks.heldout_rows(near, _tables(flat))
-    assert all(row["pass"] for row in rows)
-    assert rows[0]["error_ps"] == pytest.approx(1.5, rel=1e-6)
-    far = _result(((7.0, 1.0, 0.0175),), unit="1ns")
-    rows = checks.heldout_rows(far, _tables(flat))
-    assert not any(row["pass"] for row in rows)
-    assert rows[0]["error_ps"] == pytest.approx(2.5, rel=1e-6)
+@pytest.mark.parametrize("spice, passes", [
+    (0.02 - 0.00199, True), (0.02 - 0.00201, False),      # 2 ps floor on a 20 ps value
+    (0.1 / 1.0499, True), (0.1 / 1.0501, False),          # 5 % of a 95 ps value
+])
+def test_heldout_bound_is_taken_in_picoseconds(spice, passes):
+    """A 1 ns library, on both sides of the floor and of the percentage; read as bare numbers, each
+    of these errors would pass against a floor of 2 ns."""
+    table = [[0.02, 0.02, 0.1], [0.02, 0.02, 0.1], [0.1, 0.1, 0.1]]
+    point = (7.0, 1.0, spice) if spice < 0.05 else (40.0, 4.0, spice)
+    rows = checks.heldout_rows(_result((point,), unit="1ns"), _tables(table))
+    expected = (nldm.Table([5, 10, 40], [0.5, 2, 4], table).lookup(*point[:2]) - spice) * 1000
+    assert rows[0]["error_ps"] == pytest.approx(expected, rel=1e-6)
+    assert all(row["pass"] == passes for row in rows)
 
 
 def test_result_without_time_unit_fails():

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import BUILD, CASES, ROOT, simulate_point
-from wiretrip import characterize, checks, extract, header, kit, liberty, logic, spice
+from wiretrip import characterize, checks, extract, header, kit, liberty, logic, nldm, spice
 
 CORNER = "tt_025C_1v80"
 FA = "sky130_fd_sc_hd__fa_1"
@@ -106,6 +106,23 @@ def test_fa_1_tables_carry_each_outputs_own_kit_grid():
     assert not any(np.isclose(summed.index_2, 0.00130294, rtol=1e-5))
 
 
+def test_fa_1_sum_point_runs_at_sums_own_load():
+    """One A->SUM entry of the committed fa_1 cell, simulated afresh at SUM's fourth load index; at
+    COUT's fourth index, 0.3 % higher, the delay moves by more than the tolerance."""
+    _built(os.path.join(BUILD, "extracted", f"{FA}.spice"))
+    table = liberty.read_tables(os.path.join(ROOT, "liberty", f"{FA}.{CORNER}.lib"))[
+        (FA, "SUM", "A", "(!B * !CIN)", "cell_rise")]
+    slew, load = float(table.index_1[3]), float(table.index_2[3])
+    assert load == pytest.approx(0.00882184)
+    own = simulate_point(BUILD, FA, CORNER, "A", "rise", slew, load, "B=0,CIN=0")["SUM"]
+    other = simulate_point(BUILD, FA, CORNER, "A", "rise", slew, 0.00884774, "B=0,CIN=0")["SUM"]
+    print(f"fa_1 A->SUM at {slew} ns: table {table.values[3][3]}, {own['delay']:.6f} ns at {load} pF, "
+          f"{other['delay']:.6f} ns at 0.00884774 pF")
+    assert own["edge"] == "rise"
+    assert own["delay"] == pytest.approx(table.values[3][3], rel=1e-4)
+    assert other["delay"] != pytest.approx(table.values[3][3], rel=1e-4)
+
+
 def test_written_table_in_kit_units_equals_a_plain_ngspice_run():
     """inv_1 cell_fall at one grid point, read back in ns, against a deck of its own in seconds and farads."""
     library = _built(liberty.merged_path(BUILD, CORNER))
@@ -162,6 +179,13 @@ def test_char_result_names_its_kit_and_ports():
 
 
 # ---------------------------------------------------------------- run control
+def test_refinement_floor_in_the_librarys_unit():
+    assert characterize.refine_floor(1e-12) == 1.0
+    assert characterize.refine_floor(1e-9) == pytest.approx(0.001, rel=1e-12)
+    assert nldm.within(0.0200, 0.0200 - 0.00099, characterize.ARC_PCT / 2, characterize.refine_floor(1e-9))
+    assert not nldm.within(0.0200, 0.0200 - 0.00101, characterize.ARC_PCT / 2, characterize.refine_floor(1e-9))
+
+
 MESSAGE = ("ngspice failed on 'tran 1e-12 5.53795e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; "
            "time = 5.53795e-09, timestep = 2.5e-24: trouble with node \"v_a#branch\"")
 

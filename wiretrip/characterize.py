@@ -77,6 +77,11 @@ def envelope(tables):
     return [[max(table[i][j] for table in tables) for j in range(shape[1])] for i in range(shape[0])]
 
 
+def refine_floor(time_scale):
+    """Half the arc bound's floor in a library's time unit (time_scale in seconds)."""
+    return ARC_PS / 2 * 1e-12 / time_scale
+
+
 def kink_axes(tables):
     """Axes across which the largest state changes in one 2x2 grid interval.
 
@@ -651,8 +656,7 @@ class Characterizer:
         is simulated at the midpoints. Each output grid is refined on its own arcs.
         """
         log = []
-        # half the arc bound's floor, in the library's time unit
-        floor = ARC_PS / 2 * 1e-12 / self.header.time_scale
+        floor = refine_floor(self.header.time_scale)
         for passes in range(REFINE_PASSES):
             added = []
             for grid in self.grids:
