@@ -219,8 +219,13 @@ Check                         Fails when
                               direct run against ``wiretrip point``); or a case of the chain
                               generator (one seed, one file; marks and propagation against
                               OpenSTA) or of the summary (bin counts, median and worst, inputs)
-                              fails
-``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point
+                              fails; or a sky130 case fails (kit files missing, garbled or naming
+                              nokit, the tt header, the extraction of inv_1 against its hand sum,
+                              fa_1's grids, a written inv_1 table against a plain ngspice deck in
+                              seconds and farads within 2 %, the two-stage report_dcalc case of
+                              DR-33, the step study's picks)
+``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point (run for
+                              both kits, the floor taken in ps through the header's time unit)
 ``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
                               path whose start, end or stage count differs from the chain, a
                               stage whose kept arc is not the one whose ``when`` holds), a
@@ -245,9 +250,10 @@ Check                         Fails when
                               (the trip points of every arc are written to
                               build/thresholds/CORNER.txt)
 ``make check-map``            Yosys cannot map the adder onto the written cells, or OpenSTA
-                              prints a warning or error timing it
-``signoff run``               SIGNOFF FAIL of wiretrip.toml or wiretrip_extremes.toml: liberty,
-                              logic, arcs, reference, rebuilt or faults
+                              prints a warning or error timing it (tt_0p70v_25c and
+                              tt_025C_1v80)
+``signoff run``               SIGNOFF FAIL of wiretrip.toml, wiretrip_extremes.toml or
+                              sky130hd.toml: liberty, logic, arcs, reference, rebuilt or faults
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
@@ -259,6 +265,9 @@ group asked before the pin group (tests/test_thresholds.py), an OpenSTA column t
 pin-level trip points (tests/test_thresholds_sta.py), a whole-path bound of 20 %
 (tests/test_pathsim.py) and the inherited and independent labels swapped (tests/test_audit.py, on
 the case chains of tests/cases/audit, whose labels were read from their OpenSTA reports).
+signoff/sky130hd.toml plants three more: fa_1's outputs on one grid (tests/test_sky130.py), the
+held-out error taken in the library's unit (tests/test_checks.py) and report_dcalc read without
+the library's units (tests/test_units.py).
 
 11. Trip points
 ===============

@@ -236,3 +236,19 @@ def test_fa_1_runs_each_arc_on_its_outputs_grid(tmp_path):
     only_sum = [key for key in loads if {arc.output for arc in run.arcs for state in arc.states
                                          if (arc.input, state.key) == key} == {"SUM"}]
     assert only_sum and all(loads[key] == set(summed.loads) for key in only_sum)
+
+
+def test_cache_key_covers_the_extracted_netlist(tmp_path):
+    """A changed coupling capacitor of the extracted inv_1 misses its key; the same text hits it."""
+    sky = kit.Kit("sky130hd")
+    text = open(_built(os.path.join(BUILD, "extracted", f"{INV}.spice"))).read()
+    first = tmp_path / "first.spice"
+    first.write_text(text)
+    changed = tmp_path / "changed.spice"
+    changed.write_text(text.replace("C14 VPWR Y 0.12759f", "C14 VPWR Y 0.12760f"))
+    assert changed.read_text() != text
+    again = tmp_path / "again.spice"
+    again.write_text(text)
+    keys = [characterize.cell_key(INV, CORNER, sky, str(path), "45").key({"point": 1})
+            for path in (first, again, changed)]
+    assert keys[0] == keys[1] != keys[2]
