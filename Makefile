@@ -214,13 +214,19 @@ mission-signoff:
 # A kit's library at its kit corners, outside CI, after make lib KIT=sky130hd
 # CORNERS=all: signoff's verdict is recorded in reports/KIT-library.md whatever
 # it is, and the target fails after the report is written when signoff failed.
+# KIT_measure.toml gives the kit median of the corners that the library
+# configuration leaves out.
 library-signoff:
 	@status=0; signoff run signoff/$(KIT)_library.toml || status=$$?; \
 	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_library/report.json \
 	  --command "signoff run signoff/$(KIT)_library.toml"; \
+	signoff run signoff/$(KIT)_measure.toml --only reference || status=1; \
+	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_measure/report.json \
+	  --command "signoff run signoff/$(KIT)_measure.toml --only reference"; \
 	$(WT) report-library --kit $(KIT) --corners $(ALL_CORNERS) --output reports/$(KIT)-library.md \
 	  --command "make library-signoff KIT=$(KIT)" --signoff $(BUILD)/signoff/$(KIT)_library/report.json \
-	  --config signoff/$(KIT)_library.toml || status=1; exit $$status
+	  --config signoff/$(KIT)_library.toml --measure-signoff $(BUILD)/signoff/$(KIT)_measure/report.json \
+	  --measure-config signoff/$(KIT)_measure.toml || status=1; exit $$status
 
 # maximum-step study: the kit's CI-corner cells characterised afresh at each
 # step of STEPS (ps) into BUILD/step/PS on a cold cache, held-out errors

@@ -82,8 +82,8 @@ def test_heldout_bound_is_taken_in_picoseconds(spice, passes):
     point = (7.0, 1.0, spice) if spice < 0.05 else (40.0, 4.0, spice)
     rows = checks.heldout_rows(_result((point,), unit="1ns"), _tables(table))
     expected = (nldm.Table([5, 10, 40], [0.5, 2, 4], table).lookup(*point[:2]) - spice) * 1000
-    assert rows[0]["error_ps"] == pytest.approx(expected, rel=1e-6)
-    assert all(row["pass"] == passes for row in rows)
+    assert rows[0]["error_ps"] == pytest.approx(expected, rel=1e-6), "held-out errors must be taken in ps in a 1 ns library"
+    assert all(row["pass"] == passes for row in rows), "held-out errors must be taken in ps in a 1 ns library"
 
 
 def test_result_without_time_unit_fails():

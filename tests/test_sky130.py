@@ -217,8 +217,10 @@ def test_fa_1_runs_each_arc_on_its_outputs_grid(tmp_path):
     (build / "extracted").mkdir(parents=True)
     (build / "extracted" / f"{FA}.spice").write_text(body.group(0) + "\n")
     run = characterize.Characterizer(FA, CORNER, sky, str(build), run_dir=str(tmp_path / "run"))
-    assert [grid.outputs for grid in run.grids] == [["COUT"], ["SUM"]]
+    assert [grid.outputs for grid in run.grids] == [["COUT"], ["SUM"]], \
+        "a state that drives SUM only must run at SUM's own kit loads"
     cout, summed = run.grid("COUT"), run.grid("SUM")
+    assert cout.loads != summed.loads
     assert cout.loads[-1] == pytest.approx(0.156565) and summed.loads[-1] == pytest.approx(0.15565)
     run.table = logic.TruthTable(run.inputs, run.outputs)
     for vector in run.table.vectors():
@@ -232,10 +234,12 @@ def test_fa_1_runs_each_arc_on_its_outputs_grid(tmp_path):
             outputs = {other.output for other in run.arcs for other_state in other.states
                        if other.input == arc.input and other_state.key == state.key}
             expected = set().union(*(run.grid(output).loads for output in outputs))
-            assert loads[(arc.input, state.key)] == expected
+            assert loads[(arc.input, state.key)] == expected, \
+                "a state that drives SUM only must run at SUM's own kit loads"
     only_sum = [key for key in loads if {arc.output for arc in run.arcs for state in arc.states
                                          if (arc.input, state.key) == key} == {"SUM"}]
-    assert only_sum and all(loads[key] == set(summed.loads) for key in only_sum)
+    assert only_sum and all(loads[key] == set(summed.loads) for key in only_sum), \
+        "a state that drives SUM only must run at SUM's own kit loads"
 
 
 def test_cache_key_covers_the_extracted_netlist(tmp_path):

@@ -91,7 +91,8 @@ def arcs(reports, units):
 def test_library_is_in_ns_and_pf(units):
     (name, found), = units.items()
     assert name == "sky130_fd_sc_hd__tt_025C_1v80"
-    assert (found.time_to_ps, found.capacitance_to_ff) == (1000.0, 1000.0)
+    assert (found.time_to_ps, found.capacitance_to_ff) == (1000.0, 1000.0), \
+        "report_dcalc must be read back in ps and fF through the library's units"
 
 
 def test_indexed_slew_and_load_are_the_case_values(arcs):

@@ -478,7 +478,7 @@ def cmd_report_mission(args):
 def cmd_report_library(args):
     try:
         report.kit_library(args.build, args.kit, args.corners, args.output, args.command, args.signoff,
-                           args.config, args.commit)
+                           args.config, args.commit, args.measure_signoff, args.measure_config)
     except (report.ReportError, checks.CheckError, kitmod.KitError, liberty.LibertyError) as error:
         print(f"wiretrip report-library: {error}", file=sys.stderr)
         return 1
@@ -998,6 +998,8 @@ def main(argv=None):
     sub.add_argument("--command", required=True)
     sub.add_argument("--signoff", required=True, help="report.json of the library's signoff run")
     sub.add_argument("--config", required=True, help="the signoff configuration that made it")
+    sub.add_argument("--measure-signoff", help="report.json of a reference-only run over every built corner")
+    sub.add_argument("--measure-config", help="the configuration of that run")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_library)
 

@@ -356,12 +356,15 @@ def reference_medians(signoff_report, corner):
             for group, found in groups.items()}
 
 
-def kit_library(build_dir, kit_name, corners, output, command, signoff_report, config, commit=None):
+def kit_library(build_dir, kit_name, corners, output, command, signoff_report, config, commit=None,
+                measure_report=None, measure_config=None):
     """Library report of one kit's corners: the runs, signoff's verdict and checks, each corner's
-    cells and the kit median by corner, table kind and cell."""
+    cells and the kit median by corner, table kind and cell. The medians come from measure_report
+    where given (a reference-only run that holds the corners the configuration leaves out)."""
     the_kit = kitmod.Kit(kit_name)
     report = load_signoff(signoff_report)
-    medians = {key: value for key, value in (report.get("figures") or {}).items()
+    measured = load_signoff(measure_report) if measure_report else report
+    medians = {key: value for key, value in (measured.get("figures") or {}).items()
                if key.startswith("kit_median_error_")}
     runs = run_records(build_dir)
     not_built = [name for name in the_kit.spec.corners if name not in corners]
@@ -396,6 +399,10 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
         items = check.get("items", [])
         lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
                      f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    if measure_report:
+        lines += ["", f"The kit medians below come from `signoff run {measure_config} --only reference`, "
+                  f"which gave {measured['verdict']} and compares every built kit corner, those that "
+                  f"{config} leaves out for missing the bound included."]
     lines += ["", "## 3. Corners", "",
               "Each corner's merged library, the cells left out with their measured error, the worst "
               "held-out error over all its tables (in ps, from the tables in the library's own units), "
@@ -417,7 +424,7 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
         lines.append(f"| {corner} | {len(written)} | {'; '.join(left_out(build_dir, corner)) or 'none'} | "
                      f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, {worst['cell']} {worst['kind']} "
                      f"{worst['related_pin']}->{worst['pin']} {worst['when'] or 'default'}) | {median} | {items} |")
-    by_corner = {corner: reference_medians(signoff_report, corner) for corner in corners}
+    by_corner = {corner: reference_medians(measure_report or signoff_report, corner) for corner in corners}
     kinds = sorted({kind for found in by_corner.values() if found for kind in found["kind"]})
     cells = sorted({cell for found in by_corner.values() if found for cell in found["cell"]})
     lines += ["", "## 4. Kit median by table kind", "",
