@@ -215,12 +215,13 @@ mission-signoff:
 # CORNERS=all: signoff's verdict is recorded in reports/KIT-library.md whatever
 # it is, and the target fails after the report is written when signoff failed.
 # KIT_measure.toml gives the kit median of the corners that the library
-# configuration leaves out.
+# configuration leaves out; its FAIL on those corners is what it measures, and
+# only its ERROR (a run that could not be read) fails the target.
 library-signoff:
 	@status=0; signoff run signoff/$(KIT)_library.toml || status=$$?; \
 	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_library/report.json \
 	  --command "signoff run signoff/$(KIT)_library.toml"; \
-	signoff run signoff/$(KIT)_measure.toml --only reference || status=1; \
+	signoff run signoff/$(KIT)_measure.toml --only reference; measured=$$?; [ $$measured -le 1 ] || status=1; \
 	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_measure/report.json \
 	  --command "signoff run signoff/$(KIT)_measure.toml --only reference"; \
 	$(WT) report-library --kit $(KIT) --corners $(ALL_CORNERS) --output reports/$(KIT)-library.md \
