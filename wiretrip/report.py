@@ -388,9 +388,18 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
         lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
                      f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
                      f"{', '.join(run['failed']) or 'none'} |")
+    cached = []
+    for corner in corners:
+        for path in checks.result_paths(build_dir, corner):
+            result = checks.load_result(path)
+            if result.get("cache_hits"):
+                cached.append(f"{result['cell']} at {corner} ({result['cache_hits']} of "
+                              f"{result['cache_hits'] + result['cache_misses']} points)")
     lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
               f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
-              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s.", "",
+              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s. "
+              + (f"The results in the build took points from the cache of an earlier run: {'; '.join(cached)}."
+                 if cached else "No result in the build took a point from the cache."), "",
               "## 2. Sign-off", "",
               f"`signoff run {config}` gave {report['verdict']} on this build. Its checks are listed below.", "",
               "| Check | Result | Items passed | Items failed |",
@@ -421,7 +430,10 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
         median = f"{found[0]:.2f} %" if len(found) == 1 else "not reported"
         passed, failed = signoff_by_corner(report, corner)
         items = f"{passed} passed" + (f", {len(failed)} failed ({', '.join(failed)})" if failed else "")
-        lines.append(f"| {corner} | {len(written)} | {'; '.join(left_out(build_dir, corner)) or 'none'} | "
+        missing = left_out(build_dir, corner)
+        if f"{corner}/present" in failed:
+            missing.insert(0, f"the whole corner: {config} gives it no library")
+        lines.append(f"| {corner} | {len(written)} | {'; '.join(missing) or 'none'} | "
                      f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, {worst['cell']} {worst['kind']} "
                      f"{worst['related_pin']}->{worst['pin']} {worst['when'] or 'default'}) | {median} | {items} |")
     by_corner = {corner: reference_medians(measure_report or signoff_report, corner) for corner in corners}
