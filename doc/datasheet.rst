@@ -80,7 +80,8 @@ signoff/asap7_mission.toml.
 One template, decks/arc.sp, serves every cell. It is rendered once per cell and corner and sourced
 once into a libngspice session, which loads the kit's compiled model once where it has one
 (bsimcmg.osdi for ASAP7) and runs with one thread. Points are set with ``alterparam`` and ``reset``
-and each runs one ``tran`` with ``uic`` and the kit's maximum step (2 ps for both kits).
+and each runs one ``tran`` with ``uic`` and the kit's maximum step (2 ps for ASAP7, 10 ps for
+sky130, section 17.3).
 
 No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
 the cell settles, and then the driven input makes one straight edge whose full swing is
@@ -759,27 +760,43 @@ kit's maximum step. It halves the CPU time of the 2 ps build.
 -------------------------
 
 Three kit corners carry the reference check; the six mission corners use the same process sections
-and supplies at -55 C and 125 C and are not built yet (signoff/pending).
+and supplies at -55 C and 125 C and are not built yet (signoff/pending). The kit medians below are
+signoff's, from ``make library-signoff KIT=sky130hd`` at 6178312 on the build of
+``make lib KIT=sky130hd CORNERS=all`` (e1ec06e; reports/sky130hd-library.md).
 
-==============  =======  =======  ========  ==========
-Corner          Section  VDD (V)  Temp (C)  Kit tables
-==============  =======  =======  ========  ==========
-tt_025C_1v80    tt       1.80     25        yes
-ss_100C_1v60    ss       1.60     100       yes
-ff_n40C_1v95    ff       1.95     -40       yes
-tt_125C_1v80    tt       1.80     125       not built
-tt_n55C_1v80    tt       1.80     -55       not built
-ss_125C_1v60    ss       1.60     125       not built
-ss_n55C_1v60    ss       1.60     -55       not built
-ff_125C_1v95    ff       1.95     125       not built
-ff_n55C_1v95    ff       1.95     -55       not built
-==============  =======  =======  ========  ==========
+==============  =======  =======  ========  ==========  ===================================
+Corner          Section  VDD (V)  Temp (C)  Kit median  State
+==============  =======  =======  ========  ==========  ===================================
+tt_025C_1v80    tt       1.80     25        6.86 %      signed off (eight cells)
+ss_100C_1v60    ss       1.60     100       11.37 %     left out, above the 10 % bound
+ff_n40C_1v95    ff       1.95     -40       21.12 %     left out, above the 10 % bound
+tt_125C_1v80    tt       1.80     125       none        not built
+tt_n55C_1v80    tt       1.80     -55       none        not built
+ss_125C_1v60    ss       1.60     125       none        not built
+ss_n55C_1v60    ss       1.60     -55       none        not built
+ff_125C_1v95    ff       1.95     125       none        not built
+ff_n55C_1v95    ff       1.95     -55       none        not built
+==============  =======  =======  ========  ==========  ===================================
 
-CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 and judges them
-with signoff/sky130hd.toml, whose median bound against the kit's tables is 10 % because the netlists
-carry parasitics. fa_1 and a22oi_1 take 963 and 584 CPU s at 10 ps and are built outside CI with
-the rest of the library: ``make lib KIT=sky130hd CORNERS=all`` characterises the eight cells at the
-three kit corners and ``make library-signoff KIT=sky130hd`` judges them with
-signoff/sky130hd_library.toml and writes reports/sky130hd-library.md. fa_1's cell at tt_025C_1v80 is
-committed from that run (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib) and
-tests/test_sky130.py checks that each output's tables carry its own kit grid.
+The median bound against the kit's tables is 10 % because the netlists carry parasitics, and it
+is not widened. At ss_100C_1v60 the kit's falling tables are slower than the project's (cell_fall
+median -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.05 %; at
+ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +25.62 %, rise_transition
++29.68 %, cell_fall +21.93 %, fall_transition +8.16 %, signed medians of own minus kit over kit).
+signoff's arcs check, which simulates the same netlists with the same models, passed every table of
+both corners (1713 items over the three corners, in the first run of the library configuration at
+da7751a, before the two corners were left out). Both corners are therefore left out of
+signoff/sky130hd_library.toml and stand on signoff/pending with their medians, and
+signoff/sky130hd_measure.toml, run with ``--only reference``, keeps measuring them. Their held-out
+gate passes (worst +1.70 % at ss_100C_1v60 and +2.01 % at ff_n40C_1v95).
+
+CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 (942 CPU s in
+the CI run at ffa385a) and judges them with signoff/sky130hd.toml. A clean-clone CI on two cores
+with this sample took 2985 s to the end of signoff (it stopped there on the three new faults, whose
+tests did not yet print what the faults say), while the outside-CI build used the other six cores.
+fa_1 and a22oi_1 take 963 and 584 CPU s at 10 ps, which would bring CI near 65 minutes, so they are
+built outside CI with the rest of the library: ``make lib KIT=sky130hd CORNERS=all`` characterises
+the eight cells at the three kit corners (2974 s on six workers, 8563 CPU s) and
+``make library-signoff KIT=sky130hd`` judges them and writes reports/sky130hd-library.md. fa_1's
+cell at tt_025C_1v80 is committed from that build (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib)
+and tests/test_sky130.py checks that each output's tables carry its own kit grid.

@@ -10,7 +10,8 @@ and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built 
 CI (section 3), and reports/mission-library.md records that run. The next release's first step,
 sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
 at the three kit corners, six of them at tt_025C_1v80 in CI (datasheet section 17,
-reports/sky130hd-library.md). reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
+reports/sky130hd-library.md). tt_025C_1v80 is signed off at a 6.86 % kit median; ss_100C_1v60 and
+ff_n40C_1v95 miss the 10 % bound (11.37 % and 21.12 %) and stand on signoff/pending. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
 and its review in doc/design_review.rst.
 
 ## 1. Set-up
