@@ -68,3 +68,39 @@ def test_signoff_report_without_verdict_fails(tmp_path):
     path.write_text(json.dumps({"checks": {}}))
     with pytest.raises(report.ReportError, match="no verdict"):
         report.load_signoff(str(path))
+
+
+# ---------------------------------------------------------------- kit medians
+def _reference(tmp_path, rows, header="cell,arc,timing_type,table,index,own_ps,kit_ps"):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / "reference.tt_025C_1v80.csv").write_text(header + "\n" + "\n".join(rows) + "\n")
+    return str(tmp_path / "report.json")
+
+
+def test_reference_medians_by_kind_and_cell(tmp_path):
+    """Hand figures: cell_rise of X errs +10 % and -20 %, of Y +30 %; cell_fall of X -5 %."""
+    path = _reference(tmp_path, ["X,A-Y,combinational,cell_rise,0 0,110,100",
+                                 "X,A-Y,combinational,cell_rise,0 1,80,100",
+                                 "Y,A-Y,combinational,cell_rise,0 0,13,10",
+                                 "X,A-Y,combinational,cell_fall,0 0,95,100",
+                                 "X,A-Y,combinational,cell_fall,0 1,7,0"])
+    found = report.reference_medians(path, "tt_025C_1v80")
+    assert found["kind"]["cell_rise"] == pytest.approx((20.0, 10.0, 3))
+    assert found["kind"]["cell_fall"] == pytest.approx((5.0, -5.0, 1))
+    assert found["cell"]["X"] == pytest.approx((10.0, -5.0, 3))
+    assert found["cell"]["Y"] == pytest.approx((30.0, 30.0, 1))
+
+
+def test_reference_medians_missing_or_garbled_fail(tmp_path):
+    assert report.reference_medians(str(tmp_path / "report.json"), "tt_025C_1v80") is None
+    garbled = _reference(tmp_path, ["X,A-Y,combinational,cell_rise,0 0,1l0,100"])
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.reference_medians(garbled, "tt_025C_1v80")
+
+
+def test_reference_medians_without_a_column_fail(tmp_path):
+    path = _reference(tmp_path, ["X,A-Y,combinational,cell_rise,0 0,100"],
+                      header="cell,arc,timing_type,table,index,own_ps")
+    with pytest.raises(report.ReportError, match="kit_ps"):
+        report.reference_medians(path, "tt_025C_1v80")

@@ -195,6 +195,7 @@ def test_stop_short_of_the_end_is_told_apart():
     assert not spice.stopped_at_end(MESSAGE, 5.53795e-09 * (1 + 2e-6))
     assert not spice.stopped_at_end(MESSAGE.replace("5.53795e-09, timestep", "4.2e-09, timestep"), 5.53795e-09)
     assert not spice.stopped_at_end("Timestep too small; time = garbled", 5.53795e-09)
+    assert not spice.stopped_at_end("Timestep too small; time = -.e, timestep", 5.53795e-09)
 
 
 def test_buf_8_point_that_stopped_at_its_end_simulates():

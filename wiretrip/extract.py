@@ -298,7 +298,7 @@ def sort_capacitors(text, cell):
 
     Magic writes the couplings in an order that changes from run to run, which
     would change the cell text that the cache keys on. Each capacitor keeps its
-    nodes and its value as written."""
+    two nodes, written in name order, and its value as written."""
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
                   if line.split()[:2] == [".subckt", cell]), None)

@@ -38,7 +38,10 @@ def tran_command(step, stop, max_step):
 def stopped_at_end(message, stop):
     """Whether a failed tran stopped with a too-small step at its own stop time."""
     match = re.search(r"timestep too small; time = ([-+.\deE]+)", message, re.IGNORECASE)
-    return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
+    try:
+        return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
+    except ValueError:
+        return False
 
 
 class _VectorInfo(ctypes.Structure):
