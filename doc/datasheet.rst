@@ -790,10 +790,12 @@ signoff/sky130hd_library.toml and stand on signoff/pending with their medians, a
 signoff/sky130hd_measure.toml, run with ``--only reference``, keeps measuring them. Their held-out
 gate passes (worst +1.70 % at ss_100C_1v60 and +2.01 % at ff_n40C_1v95).
 
-CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 (942 CPU s in
-the CI run at ffa385a) and judges them with signoff/sky130hd.toml. A clean-clone CI on two cores
-with this sample took 2985 s to the end of signoff (it stopped there on the three new faults, whose
-tests did not yet print what the faults say), while the outside-CI build used the other six cores.
+CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 and judges them
+with signoff/sky130hd.toml, which gave SIGNOFF PASS at an 8.02 % kit median. A clean-clone CI on two
+cores at 0ef00e6 took 3063 s and passed: the ASAP7 characterisation took 1658 s of it
+(3245 CPU s) and the sky130 sample 466 s (915 CPU s). The ASAP7 part ran about 25 % slower than in
+earlier runs of the same code on this machine; FAx1 R's bench state measured 0.416 CPU s per run on
+bd8d5bb and 0.415 on this change, side by side, so the difference is the machine's.
 fa_1 and a22oi_1 take 963 and 584 CPU s at 10 ps, which would bring CI near 65 minutes, so they are
 built outside CI with the rest of the library: ``make lib KIT=sky130hd CORNERS=all`` characterises
 the eight cells at the three kit corners (2974 s on six workers, 8563 CPU s) and

@@ -670,9 +670,10 @@ against a measurement before its fix went in; the figures name their runs.
      - The CI time with the sky130 sample was projected, not measured, and the projection reached
        51 to 59 minutes.
      - medium
-     - Two-core CI runs with the sample were measured (section 17.4 of the datasheet gives the
-       time); fa_1 and a22oi_1 (963 and 584 CPU s at 10 ps) are outside CI.
-     - The CI time in the closing record of the change and in the datasheet.
+     - Two-core CI runs with the sample were measured; fa_1 and a22oi_1 (963 and 584 CPU s at
+       10 ps) are outside CI.
+     - A clean-clone two-core CI at 0ef00e6 passed in 3063 s, 466 s of it the sky130 sample
+       (datasheet section 17.4).
    * - DR-45
      - The rate floor (10 kOhm), the 1.5 margin and the 1 fF term of the run control are ASAP7
        figures outside the kit file's ``[run]`` table; at buf_8's 5 pF load they give 75.5 ns of
