@@ -72,20 +72,9 @@ def cmd_extract(args):
     """The project's own Magic extraction of every cell of a kit."""
     kit = kitmod.Kit(args.kit)
     views = kit.extraction()
-    failed = []
-    for name in args.cells or kit.names():
-        out_dir = os.path.dirname(kit.prepared(name, args.build))
-        os.makedirs(out_dir, exist_ok=True)
-        try:
-            extracted, notes = extract.extract_cell(name, out_dir, views["mag_dir"], views["magicrc"],
-                                                    views["schematic"])
-        except (extract.ExtractError, OSError) as error:
-            print(f"extract: FAIL: {name}: {error}", file=sys.stderr)
-            failed.append(name)
-            continue
-        print(extract.summary(extracted))
-        for note in notes:
-            print(f"  {name}: {note}")
+    names = args.cells or kit.names()
+    failed = extract.extract_cells({name: os.path.dirname(kit.prepared(name, args.build)) for name in names},
+                                   views["mag_dir"], views["magicrc"], views["schematic"])
     if failed:
         print(f"extraction failed for {' '.join(failed)}", file=sys.stderr)
         return 1

@@ -358,6 +358,23 @@ def summary(subcircuit):
     return line
 
 
+def extract_cells(out_dirs, mag_dir, magicrc, schematic_path):
+    """Extract every cell into its folder ({cell: folder}), one summary line each; the cells that failed."""
+    failed = []
+    for cell, out_dir in out_dirs.items():
+        os.makedirs(out_dir, exist_ok=True)
+        try:
+            extracted, notes = extract_cell(cell, out_dir, mag_dir, magicrc, schematic_path)
+        except (ExtractError, OSError) as error:
+            print(f"extract: FAIL: {cell}: {error}", file=sys.stderr)
+            failed.append(cell)
+            continue
+        print(summary(extracted))
+        for note in notes:
+            print(f"  {cell}: {note}")
+    return failed
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m wiretrip.extract",
                                      description="extract cells from the kit's Magic views")
@@ -367,18 +384,7 @@ def main(argv):
     parser.add_argument("--schematic", required=True)
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
-    os.makedirs(args.out, exist_ok=True)
-    failed = []
-    for cell in args.cells:
-        try:
-            extracted, notes = extract_cell(cell, args.out, args.mag_dir, args.magicrc, args.schematic)
-        except (ExtractError, OSError) as error:
-            print(f"extract: FAIL: {cell}: {error}", file=sys.stderr)
-            failed.append(cell)
-            continue
-        print(summary(extracted))
-        for note in notes:
-            print(f"  {cell}: {note}")
+    failed = extract_cells({cell: args.out for cell in args.cells}, args.mag_dir, args.magicrc, args.schematic)
     if failed:
         print(f"extract: {len(failed)} of {len(args.cells)} cells failed: {' '.join(failed)}", file=sys.stderr)
         return 1

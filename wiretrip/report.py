@@ -254,6 +254,34 @@ def signoff_by_corner(report, corner):
     return passed, failed
 
 
+def run_table(runs):
+    """Section lines of the characterisation runs of a build, from its run record."""
+    lines = ["## 1. Runs", "",
+             "The characterisation runs that made the build are listed below from its run record "
+             "(build/char/runs.json). Wall time is that of the worker pool; CPU time is the sum over its "
+             "worker processes.", "",
+             "| Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |",
+             "|---:|---|---|---|---:|---:|---:|---:|---|"]
+    for number, run in enumerate(runs, start=1):
+        shown = run["command"]
+        if len(run["tasks"]) > 4:
+            shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
+        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
+                     f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
+                     f"{', '.join(run['failed']) or 'none'} |")
+    return lines
+
+
+def check_table(report):
+    """Table rows of signoff's checks: result, items passed and failed."""
+    lines = []
+    for name, check in report["checks"].items():
+        items = check.get("items", [])
+        lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
+                     f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    return lines
+
+
 def mission(build_dir, corners, output, command, signoff_report, logic_report=None, commit=None):
     """Full-library report: the runs, signoff's verdicts and every corner's cells."""
     report = load_signoff(signoff_report)
@@ -269,19 +297,7 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
              f"{datetime.date.today().isoformat()} from one build folder. The shipped ASAP7 tables cover "
              "0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and "
              "has no kit table to compare with.", "",
-             "## 1. Runs", "",
-             "The characterisation runs that made the build are listed below from its run record "
-             "(build/char/runs.json). Wall time is that of the worker pool; CPU time is the sum over its "
-             "worker processes.", "",
-             "| Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |",
-             "|---:|---|---|---|---:|---:|---:|---:|---|"]
-    for number, run in enumerate(runs, start=1):
-        shown = run["command"]
-        if len(run["tasks"]) > 4:
-            shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
-        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
-                     f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
-                     f"{', '.join(run['failed']) or 'none'} |")
+             ] + run_table(runs)
     lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
               f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
               f"{sum(run['cpu_s'] for run in runs):.0f} CPU s.", "",
@@ -290,10 +306,7 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
               "are listed below.", "",
               "| Check | Result | Items passed | Items failed |",
               "|---|---|---:|---:|"]
-    for name, check in report["checks"].items():
-        items = check.get("items", [])
-        lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
-                     f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    lines += check_table(report)
     if logic:
         items = logic["checks"].get("logic", {}).get("items", [])
         lines += ["", f"`signoff run signoff/asap7_mission.toml --only logic` gave {logic['verdict']}, with "
@@ -375,19 +388,7 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
              f"on {datetime.date.today().isoformat()} from one build folder."
              + (f" The corners {', '.join(not_built)} are not built yet and stand on signoff/pending."
                 if not_built else ""), "",
-             "## 1. Runs", "",
-             "The characterisation runs that made the build are listed below from its run record "
-             "(build/char/runs.json). Wall time is that of the worker pool; CPU time is the sum over its "
-             "worker processes.", "",
-             "| Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |",
-             "|---:|---|---|---|---:|---:|---:|---:|---|"]
-    for number, run in enumerate(runs, start=1):
-        shown = run["command"]
-        if len(run["tasks"]) > 4:
-            shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
-        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
-                     f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
-                     f"{', '.join(run['failed']) or 'none'} |")
+             ] + run_table(runs)
     cached = []
     for corner in corners:
         for path in checks.result_paths(build_dir, corner):
@@ -404,10 +405,7 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
               f"`signoff run {config}` gave {report['verdict']} on this build. Its checks are listed below.", "",
               "| Check | Result | Items passed | Items failed |",
               "|---|---|---:|---:|"]
-    for name, check in report["checks"].items():
-        items = check.get("items", [])
-        lines.append(f"| {name} | {check['status']} | {sum(1 for i in items if i.get('status') == 'pass')} | "
-                     f"{sum(1 for i in items if i.get('status') in ('fail', 'error'))} |")
+    lines += check_table(report)
     if measure_report:
         lines += ["", f"The kit medians below come from `signoff run {measure_config} --only reference`, "
                   f"which gave {measured['verdict']} and compares every built kit corner, those that "
