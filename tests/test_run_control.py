@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from conftest import BUILD
+from conftest import BUILD, CASES
 from wiretrip import characterize, kit, logic, spice
 
 CELL = "XOR2xp5_ASAP7_75t_R"
@@ -84,7 +84,7 @@ def test_settling_estimate_change_misses_every_key(run):
 
 def test_margin_change_misses_every_key(run, monkeypatch):
     before = keys(run)
-    monkeypatch.setattr(characterize, "MARGIN", 1.6)
+    monkeypatch.setitem(run.control, "margin", 1.6)
     after = keys(run)
     assert not set(before.values()) & set(after.values())
 
@@ -167,3 +167,74 @@ def test_kink_axes(swap):
     assert characterize.kink_axes(pick(across_slew)) == ("slew",)
     assert characterize.kink_axes(pick(none)) == ("slew", "load")
     assert characterize.kink_axes(pick(both)) == ("slew", "load")
+
+
+# ---------------------------------------------------------------- floors
+# The three floors of each kit's [run] table, just inside and just past each.
+@pytest.mark.parametrize("kit_name", ["asap7", "sky130hd"])
+@pytest.mark.parametrize("rule, floor", [(characterize.settle_time, "settle_floor"),
+                                         (characterize.post_time, "post_floor")])
+def test_time_floor(kit_name, rule, floor):
+    control = kit.Kit(kit_name).run_control
+    cap = 10e-15
+    # the rate at which margin x rate x cap + offset equals the floor
+    rate = (control[floor] - control["offset"]) / (control["margin"] * cap)
+    if rate <= 0:
+        # the floor equals the offset (sky130's post_floor): it holds only for an output that needs no time
+        assert rule(0.0, cap, control) == control[floor]
+        assert rule(1.0, cap, control) > control[floor]
+        return
+    inside = rule(rate * (1 - 1e-3), cap, control)
+    past = rule(rate * (1 + 1e-3), cap, control)
+    assert inside == control[floor]
+    assert past > control[floor]
+    assert past == pytest.approx(control["margin"] * rate * (1 + 1e-3) * cap + control["offset"], rel=1e-12)
+
+
+@pytest.mark.parametrize("kit_name", ["asap7", "sky130hd"])
+def test_rate_floor(kit_name):
+    control = kit.Kit(kit_name).run_control
+    cap = 50e-15
+    floor = control["rate_floor"]
+    assert characterize.time_per_farad(floor * cap * (1 - 1e-3), cap, control) == floor
+    assert characterize.time_per_farad(floor * cap * (1 + 1e-3), cap, control) == pytest.approx(floor * (1 + 1e-3))
+    # an output that never left its rail needs no time and gets the floor
+    assert characterize.time_per_farad(-5e-11, cap, control) == floor
+
+
+def test_run_control_figures_of_each_kit():
+    """ASAP7 keeps the figures its written Liberty was made with; sky130's come from its settling study."""
+    assert kit.Kit("asap7").run_control == {"settle_floor": 40e-12, "post_floor": 30e-12, "offset": 20e-12,
+                                            "rate_floor": 10e3, "margin": 1.5, "extra_cap": 1e-15}
+    sky = kit.Kit("sky130hd").run_control
+    assert sky["rate_floor"] == 800 and sky["margin"] == 1.5 and sky["extra_cap"] == 1e-15
+
+
+def _description(tmp_path, key, value):
+    text = open(os.path.join(CASES, "kits", "nokit.toml")).read()
+    lines = [line for line in text.splitlines() if not line.startswith(f"{key} ")]
+    if value is not None:
+        lines.append(f"{key} = {value}")
+    path = tmp_path / "nokit.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("rate_floor", None, "rate_floor is missing"),
+    ("rate_floor", '"ten"', "not a time per farad"),
+    ("rate_floor", "0", "not a time per farad"),
+    ("margin", "0.99", "not a factor of at least 1"),
+    ("margin", "true", "not a factor of at least 1"),
+    ("extra_cap", "1e-6", "not a capacitance"),
+    ("extra_cap", None, "extra_cap is missing"),
+    ("post_floor", "-1e-9", "not a time in seconds"),
+])
+def test_garbled_or_missing_run_figure_fails(tmp_path, key, value, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.Spec(_description(tmp_path, key, value))
+
+
+def test_run_figures_just_inside_their_ranges_read(tmp_path):
+    assert kit.Spec(_description(tmp_path, "margin", "1.0")).run_control["margin"] == 1.0
+    assert kit.Spec(_description(tmp_path, "extra_cap", "0.999e-9")).run_control["extra_cap"] == 0.999e-9

@@ -60,3 +60,34 @@ def test_missing_table_or_unit_fails():
 def test_missing_build_fails(tmp_path):
     with pytest.raises(stepstudy.StudyError):
         stepstudy.study([str(tmp_path / "a"), str(tmp_path / "b")], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])
+
+
+# ---------------------------------------------------------------- run-control comparison
+def _builds(monkeypatch, found):
+    monkeypatch.setattr(stepstudy, "build_errors", lambda build, corner, cells: found[build])
+
+
+@pytest.mark.parametrize("move, within", [(0.199, True), (0.201, False), (-0.201, False)])
+def test_compare_limit_on_both_sides(monkeypatch, move, within):
+    _builds(monkeypatch, {"before": ({"a": 0.5, "b": -0.1}, 900.0, 10, 1e-11),
+                          "after": ({"a": 0.5 + move, "b": -0.1}, 760.0, 12, 1e-11)})
+    rows = stepstudy.compare("before", ["after"], "tt_025C_1v80", ["x"])
+    assert rows[0]["move_ps"] == 0.0 and rows[0]["within"]
+    assert rows[1]["move_ps"] == pytest.approx(move) and rows[1]["at"] == "a"
+    assert rows[1]["within"] is within
+    assert (rows[0]["cpu_s"], rows[1]["cpu_s"], rows[1]["runs"]) == (900.0, 760.0, 12)
+
+
+@pytest.mark.parametrize("moves", [(0.05, -0.15), (-0.15, 0.05)])
+def test_compare_takes_the_largest_move_in_both_orders(monkeypatch, moves):
+    _builds(monkeypatch, {"before": ({"a": 0.0, "b": 0.0}, 1.0, 1, 1e-11),
+                          "after": ({"a": moves[0], "b": moves[1]}, 1.0, 1, 1e-11)})
+    row = stepstudy.compare("before", ["after"], "tt_025C_1v80", ["x"])[1]
+    assert row["move_ps"] == -0.15 and row["at"] == ("b" if moves[1] == -0.15 else "a")
+
+
+def test_compare_without_builds_or_with_a_missing_one_fails(tmp_path):
+    with pytest.raises(stepstudy.StudyError, match="beside its reference"):
+        stepstudy.compare(str(tmp_path), [], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])
+    with pytest.raises(stepstudy.StudyError, match="no characterisation result"):
+        stepstudy.compare(str(tmp_path / "a"), [str(tmp_path / "b")], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])

@@ -37,10 +37,7 @@ RAMP = 50e-12           # supply and held-high inputs, from zero
 PRINT_STEP = 1e-12
 SETTLE_BAND = 0.01      # outputs within 1 % of a rail
 RETRY_FACTOR = 4.0
-FLOOR_RESISTANCE = 10e3  # least time per farad, and the first guess at power-up
-TRUTH_ATTEMPTS = 3
-MARGIN = 1.5             # on a measured time per farad
-EXTRA_CAP = 1e-15        # stands in for the cell's own output capacitance
+TRUTH_ATTEMPTS = 4      # power-up runs, each four times as long as the one before
 REFINE_PASSES = 2
 END_NUDGES = 2           # runs made again when ngspice stops just short of the stop time
 REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
@@ -48,14 +45,19 @@ REPLAY_SPACING = 1e-15   # least time between two replayed samples
 
 
 def settle_time(rate, cap, control):
-    """Settling time after the power-up ramp at a time per farad and a load; control holds the
-    kit's floors and offset in seconds."""
-    return max(control["settle_floor"], MARGIN * rate * cap + control["offset"])
+    """Settling time after the power-up ramp at a time per farad and a load; control is the
+    kit's [run] table."""
+    return max(control["settle_floor"], control["margin"] * rate * cap + control["offset"])
 
 
 def post_time(rate, cap, control):
     """Time after the input ramp ends, up to the stop."""
-    return max(control["post_floor"], MARGIN * rate * cap + control["offset"])
+    return max(control["post_floor"], control["margin"] * rate * cap + control["offset"])
+
+
+def time_per_farad(needed, cap, control):
+    """Measured time per farad of a settling output, never below the kit's rate floor."""
+    return max(needed / cap, control["rate_floor"])
 
 
 def stop_time(settle, tfull, post):
@@ -250,6 +252,8 @@ class Characterizer:
         self.cpu = 0.0
         self.settle_rate = {}
         self.post_rate = {}
+        self.settle_needed = {}
+        self.post_needed = {}
         self.table = None
         self.arcs = None
 
@@ -335,7 +339,7 @@ class Characterizer:
         return headermod.ramp_full_swing(slew, self.header.slew_derate, lower, upper) * self.header.time_scale
 
     def _cap(self, load):
-        return load * self.header.cap_scale + EXTRA_CAP
+        return load * self.header.cap_scale + self.control["extra_cap"]
 
     def truth_table(self):
         """Settled outputs of every input vector after power-up at the largest load.
@@ -348,9 +352,10 @@ class Characterizer:
         load = self.calibration_point()[1]
         cap = self._cap(load)
         self.settle_rate = {}
+        self.settle_needed = {}
         for vector in table.vectors():
             levels = dict(zip(self.inputs, vector))
-            settle = settle_time(FLOOR_RESISTANCE, cap, self.control)
+            settle = settle_time(self.control["rate_floor"], cap, self.control)
             for attempt in range(TRUTH_ATTEMPTS):
                 stop = RAMP + settle
                 vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), stop)
@@ -371,7 +376,8 @@ class Characterizer:
             needed = max(self._last_outside(vectors["time"], vectors[f"v({out.lower()})"],
                                             self.vdd if row[out] else 0.0, stop)
                          for out in self.outputs) - RAMP
-            self.settle_rate[vector_key(levels)] = max(needed / cap, FLOOR_RESISTANCE)
+            self.settle_needed[vector_key(levels)] = needed
+            self.settle_rate[vector_key(levels)] = time_per_farad(needed, cap, self.control)
         self.table = table
         return table
 
@@ -404,7 +410,8 @@ class Characterizer:
                 numbers = self.run_point(pin, side, edge, slew, load)
             else:
                 numbers = self.simulate_point(pin, side, edge, slew, load)
-            self.post_rate[key] = max(numbers["post_needed_s"] / self._cap(load), FLOOR_RESISTANCE)
+            self.post_needed[key] = numbers["post_needed_s"]
+            self.post_rate[key] = time_per_farad(numbers["post_needed_s"], self._cap(load), self.control)
         return self.post_rate[key]
 
     def first_attempt(self, pin, side, edge, slew, load, cached=True):

@@ -49,7 +49,17 @@ _REQUIRED = {
     "views": ("liberty", "lef"),
     "ports": ("power", "ground", "body"),
     "flavours": (),
-    "run": ("settle_floor", "post_floor", "offset"),
+    "run": ("settle_floor", "post_floor", "offset", "rate_floor", "margin", "extra_cap"),
+}
+
+# run control: what each key of [run] holds, and its range
+_RUN_UNITS = {
+    "settle_floor": ("a time in seconds", 0.0, 1e-6),
+    "post_floor":   ("a time in seconds", 0.0, 1e-6),
+    "offset":       ("a time in seconds", 0.0, 1e-6),
+    "rate_floor":   ("a time per farad in ohms", 0.0, 1e9),
+    "margin":       ("a factor of at least 1", 1.0, 100.0),
+    "extra_cap":    ("a capacitance in farads", 0.0, 1e-9),
 }
 
 
@@ -87,8 +97,10 @@ class Spec:
         self.run_control = {}
         for key in _REQUIRED["run"]:
             value = data["run"][key]
-            if not isinstance(value, (int, float)) or not 0 < value < 1e-6:
-                raise KitError(f"{path}: [run] {key} = {value!r} is not a time in seconds")
+            meaning, low, high = _RUN_UNITS[key]
+            number = isinstance(value, (int, float)) and not isinstance(value, bool)
+            if not number or not (low <= value < high if key == "margin" else low < value < high):
+                raise KitError(f"{path}: [run] {key} = {value!r} is not {meaning}")
             self.run_control[key] = float(value)
         self.ports = data["ports"]
         self.process = data.get("process", {})

@@ -80,6 +80,22 @@ def study(builds, corner, cells):
     return rows
 
 
+def compare(reference, builds, corner, cells):
+    """One row per build against a reference build made with other run control: the largest held-out
+    move and where, CPU seconds and runs, the reference first with no move."""
+    if not builds:
+        raise StudyError("a comparison needs a build beside its reference")
+    errors, cpu, runs, step = build_errors(reference, corner, cells)
+    rows = [{"build": reference, "step_ps": step * 1e12, "move_ps": 0.0, "at": None, "cpu_s": cpu, "runs": runs,
+             "within": True}]
+    for build in builds:
+        found, cpu, runs, step = build_errors(build, corner, cells)
+        move, key = largest_move(errors, found)
+        rows.append({"build": build, "step_ps": step * 1e12, "move_ps": move, "at": key, "cpu_s": cpu,
+                     "runs": runs, "within": abs(move) < MOVE_LIMIT_PS})
+    return rows
+
+
 def chosen_step(rows):
     """Largest step whose every held-out error moves by less than the limit, in ps."""
     within = [row["step_ps"] for row in rows if row["within"]]

@@ -31,3 +31,6 @@ hd = "hd"
 settle_floor = 1e-9
 post_floor   = 0.5e-9
 offset       = 0.5e-9
+rate_floor   = 10e3
+margin       = 1.5
+extra_cap    = 1e-15
