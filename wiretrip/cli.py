@@ -27,6 +27,7 @@ from . import measure
 from . import netlist
 from . import pathsim
 from . import report
+from . import settling
 from . import spice
 from . import stepstudy
 from . import summary
@@ -96,7 +97,7 @@ def cmd_step_study(args):
     except (stepstudy.StudyError, checks.CheckError, liberty.LibertyError) as error:
         print(f"wiretrip step-study: {error}", file=sys.stderr)
         return 1
-    lines = ["made by: " + " ".join(["python3 -m wiretrip"] + sys.argv[1:]),
+    lines = ["made by: " + report.command_text(" ".join(["python3 -m wiretrip"] + sys.argv[1:])),
              f"step study at {args.corner}, {len(cells)} cells, held-out errors against the "
              f"{rows[0]['step_ps']:g} ps build (limit {stepstudy.MOVE_LIMIT_PS} ps)",
              f"{'step ps':>8s} {'largest move ps':>16s} {'CPU s':>8s} {'runs':>6s}  where"]
@@ -104,7 +105,7 @@ def cmd_step_study(args):
         (cell, pin, related, when, kind), slew, load = row["at"]
         lines.append(f"{row['step_ps']:8g} {row['move_ps']:+16.3f} {row['cpu_s']:8.1f} {row['runs']:6d}  "
                      f"{cell} {kind} {related}->{pin} {when or 'default'} at {slew:g}, {load:g}  "
-                     f"{'within' if row['within'] else 'BEYOND'}  ({row['build']})")
+                     f"{'within' if row['within'] else 'BEYOND'}  ({report.folder_name(row['build'])})")
     lines.append(f"largest step within the limit: {chosen:g} ps")
     lines.append("builds, from each one's build/char/runs.json:")
     for row in rows:
@@ -114,7 +115,8 @@ def cmd_step_study(args):
             print(f"wiretrip step-study: {error}", file=sys.stderr)
             return 1
         for run in runs:
-            lines.append(f"  {row['step_ps']:g} ps: {summary._short(run['command'])} at {run['commit']}, "
+            lines.append(f"  {row['step_ps']:g} ps: {report.command_text(summary._short(run['command']))} "
+                         f"at {run['commit']}, "
                          f"{run['start']}, {run['wall_s']:.0f} s wall, {run['cpu_s']:.0f} CPU s, "
                          f"{run['jobs']} workers")
     text = "\n".join(lines) + "\n"
@@ -123,6 +125,45 @@ def cmd_step_study(args):
         with open(args.output, "w") as handle:
             handle.write(text)
     return 0
+
+
+def cmd_heldout_move(args):
+    """Held-out errors of builds made with other run control, against a reference build."""
+    for item in [args.reference] + args.builds:
+        if not os.path.isdir(item):
+            print(f"wiretrip heldout-move: no build folder {item}", file=sys.stderr)
+            return 1
+    cells = args.cells or kitmod.for_corner(args.corner).names()
+    try:
+        rows = stepstudy.compare(args.reference, args.builds, args.corner, cells)
+        records = [report.run_records(row["build"]) for row in rows]
+    except (stepstudy.StudyError, checks.CheckError, liberty.LibertyError, report.ReportError) as error:
+        print(f"wiretrip heldout-move: {error}", file=sys.stderr)
+        return 1
+    lines = ["made by: " + report.command_text(" ".join(["python3 -m wiretrip"] + sys.argv[1:])),
+             f"held-out errors at {args.corner}, {len(cells)} cells, against the first build "
+             f"(limit {stepstudy.MOVE_LIMIT_PS} ps)",
+             f"{'build':>6s} {'step ps':>8s} {'largest move ps':>16s} {'CPU s':>8s} {'runs':>6s}  where"]
+    for number, row in enumerate(rows, 1):
+        where = "reference"
+        if row["at"]:
+            (cell, pin, related, when, kind), slew, load = row["at"]
+            where = (f"{cell} {kind} {related}->{pin} {when or 'default'} at {slew:g}, {load:g}  "
+                     f"{'within' if row['within'] else 'BEYOND'}")
+        lines.append(f"{number:6d} {row['step_ps']:8g} {row['move_ps']:+16.3f} {row['cpu_s']:8.1f} "
+                     f"{row['runs']:6d}  {where}")
+    lines.append("builds, from each one's build/char/runs.json:")
+    for number, runs in enumerate(records, 1):
+        for run in runs:
+            lines.append(f"  {number}: {report.command_text(summary._short(run['command']))} at {run['commit']}, "
+                         f"{run['start']}, {run['wall_s']:.0f} s wall, {run['cpu_s']:.0f} CPU s, "
+                         f"{run['jobs']} workers")
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if args.output:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    return 0 if all(row["within"] for row in rows) else 1
 
 
 def _process_cpu():
@@ -253,6 +294,43 @@ def cmd_powerup(args):
     return status
 
 
+def _settling_one(task):
+    name, corner, build = task
+    try:
+        return name, corner, None, settling.measure(name, corner, build)
+    except Exception as error:
+        return name, corner, f"{error}", None
+
+
+def cmd_settling(args):
+    """Measured times per farad behind the kit's run control, at the largest load."""
+    build = os.path.abspath(args.build)
+    tasks = [(name, corner, build) for corner in args.corners for name in args.cells]
+    found, status = {}, 0
+    for name, corner, error, row in _pool(_settling_one, tasks, args.jobs):
+        if error:
+            print(f"settling {name} {corner}: FAIL: {error}", file=sys.stderr)
+            status = 1
+            continue
+        found[(corner, name)] = row
+    if status:
+        return status
+    rows = [found[(corner, name)] for corner in args.corners for name in args.cells]
+    try:
+        text = settling.table(rows)
+    except settling.SettlingError as error:
+        print(f"wiretrip settling: {error}", file=sys.stderr)
+        return 1
+    cpu = sum(row["cpu_s"] for row in rows)
+    text = "\n".join([f"made by: {report.command_text(' '.join(['python3 -m wiretrip'] + sys.argv[1:]))}",
+                      f"{sum(row['runs'] for row in rows)} runs, {cpu:.0f} CPU s", text]) + "\n"
+    print(text, end="")
+    if args.output:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    return 0
+
+
 def _bench_one(task):
     name, corner, build = task
     try:
@@ -295,7 +373,7 @@ def cmd_point(args):
     max_step = args.max_step * 1e-12 if args.max_step else None
     numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
     if args.run_control:
-        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s")}))
+        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s", "post_needed_s")}))
     else:
         print(json.dumps(numbers["outputs"]))
     return 0
@@ -644,7 +722,7 @@ def cmd_chains_generate(args):
     try:
         found = chainsmod.generate(models, args.seed, args.in_range, args.overrun)
         with open(args.output, "w") as handle:
-            handle.write(chainsmod.generated_text(found, command))
+            handle.write(chainsmod.generated_text(found, report.command_text(command)))
         for chain in chainsmod.load(args.output):
             mark = chainsmod.range_mark(chainsmod.propagate(chain, models[chain.corner]), chainsmod.MARK_MARGIN)
             if mark != chain.range:
@@ -841,6 +919,13 @@ def main(argv=None):
     sub.add_argument("builds", nargs="+", help="build folders, each characterised at one maximum step")
     sub.set_defaults(func=cmd_step_study)
 
+    sub = commands.add_parser("heldout-move", help="held-out errors of builds against a reference build")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+")
+    sub.add_argument("--output")
+    sub.add_argument("--reference", required=True, help="build folder of the reference")
+    sub.add_argument("--builds", nargs="+", required=True, help="build folders compared with it")
+    sub.set_defaults(func=cmd_heldout_move)
     sub = commands.add_parser("char", help="characterise cells")
     sub.add_argument("--corner")
     sub.add_argument("--cells", nargs="+")
@@ -856,6 +941,12 @@ def main(argv=None):
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     sub.set_defaults(func=cmd_powerup)
 
+    sub = commands.add_parser("settling", help="measured settling behind the kit's run control")
+    sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--output")
+    sub.set_defaults(func=cmd_settling)
     sub = commands.add_parser("bench", help="runs, CPU per run and worker memory per cell")
     sub.add_argument("--corner", default="tt_0p70v_25c")
     sub.add_argument("--cells", nargs="+", required=True)

@@ -30,6 +30,12 @@ NOTE_POINTS = (
     "kit median per cell is the median of |own - kit| / kit over signoff's reference table "
     "(models/reference.CORNER.csv of the signoff run).")
 
+CHECKOUT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTSIDE = "a build folder outside the checkout"
+
+# An absolute path in a command line or message, not part of a URL or the tail of $NAME, ${NAME} or $(NAME)
+ABSOLUTE = re.compile(r"(?<![\w.$})/~])(?:~[\w.-]*)?/(?!/)[^\s,;:()\[\]'\"`<>|]+")
+
 
 def head_commit():
     try:
@@ -40,6 +46,30 @@ def head_commit():
         return "unknown"
     commit = run.stdout.strip() or "unknown"
     return commit + (" with uncommitted changes" if dirty else "")
+
+
+# ------------------------------------------------------------------ folder names
+def folder_name(path):
+    """A folder or file as a committed report names it: relative inside the checkout, otherwise
+    OUTSIDE. A relative path stays as given unless it climbs out."""
+    if path.startswith("~"):
+        return OUTSIDE
+    if not os.path.isabs(path):
+        return OUTSIDE if os.path.normpath(path).split(os.sep)[0] == ".." else path
+    for root in dict.fromkeys((CHECKOUT, os.path.realpath(CHECKOUT))):
+        relative = os.path.relpath(os.path.normpath(path), root)
+        if relative.split(os.sep)[0] != "..":
+            return relative
+    return OUTSIDE
+
+
+def command_text(text):
+    """A command line or message as a committed report gives it, each absolute path in it renamed
+    by folder_name and OUTSIDE in brackets, as the command's own words go on after it."""
+    def rename(match):
+        name = folder_name(match.group())
+        return f"({name})" if name == OUTSIDE else name
+    return ABSOLUTE.sub(rename, text)
 
 
 # ------------------------------------------------------------------ reading
@@ -183,7 +213,7 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
     if not commit:
         commit = ", ".join(sorted({run["commit"] for run in run_records(build_dir)}))
     lines = ["# wiretrip characterisation report", "",
-             f"Made by `{command}` at commit {commit} on "
+             f"Made by `{command_text(command)}` at commit {commit} on "
              f"{datetime.date.today().isoformat()}. Every figure below comes from that run, except where "
              "a section names another.", ""]
     number = 0
@@ -227,8 +257,8 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         made = ", ".join(sorted({f"{run['commit']} on {run['start'][:10]}" for run in run_records(outside["build"])}))
         lines += [f"## {number}. {', '.join(outside['cells'])} at {corner}, outside CI", "",
                   f"These cells are characterised outside CI for their run time. The figures of this section "
-                  f"come from the build of `{outside['command']}` (characterised at commit {made}), judged by "
-                  f"`{outside['signoff_command']}` with the verdict {verdict}.", ""]
+                  f"come from the build of `{command_text(outside['command'])}` (characterised at commit {made}), "
+                  f"judged by `{command_text(outside['signoff_command'])}` with the verdict {verdict}.", ""]
         key = f"kit_median_error_{corner}_plain_pct"
         if key in found:
             lines += [f"signoff's kit median error over that library at {corner} is {found[key]:.2f} % "
@@ -266,7 +296,7 @@ def run_table(runs):
         shown = run["command"]
         if len(run["tasks"]) > 4:
             shown = re.sub(r"--tasks( \S+)+?( -j \d+)$", r"--tasks (the cell-corners, slow cells first)\2", shown)
-        lines.append(f"| {number} | `{shown}` | {run['commit']} | {run['start']} | {run['jobs']} | "
+        lines.append(f"| {number} | `{command_text(shown)}` | {run['commit']} | {run['start']} | {run['jobs']} | "
                      f"{len(run['tasks'])} | {run['wall_s']:.0f} | {run['cpu_s']:.0f} | "
                      f"{', '.join(run['failed']) or 'none'} |")
     return lines
@@ -293,7 +323,7 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
     lines = ["# wiretrip mission library", "",
              "The full library holds every cell in R, L and SL at the nine corners, characterised from "
              "the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. "
-             f"This report was made by `{command}` at commit {commit or head_commit()} on "
+             f"This report was made by `{command_text(command)}` at commit {commit or head_commit()} on "
              f"{datetime.date.today().isoformat()} from one build folder. The shipped ASAP7 tables cover "
              "0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and "
              "has no kit table to compare with.", "",
@@ -375,6 +405,8 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
     cells and the kit median by corner, table kind and cell. The medians come from measure_report
     where given (a reference-only run that holds the corners the configuration leaves out)."""
     the_kit = kitmod.Kit(kit_name)
+    command, config = command_text(command), command_text(config)
+    measure_config = measure_config and command_text(measure_config)
     report = load_signoff(signoff_report)
     measured = load_signoff(measure_report) if measure_report else report
     medians = {key: value for key, value in (measured.get("figures") or {}).items()
@@ -479,7 +511,8 @@ def paths(build_dir, output, command, commit=None, date=None):
         "",
         "## 1. Run",
         "",
-        f"Command: `{command}`, commit {commit}, date {date}. Each chain was timed in OpenSTA 3.1.0 tied and "
+        f"Command: `{command_text(command)}`, commit {commit}, date {date}. "
+        "Each chain was timed in OpenSTA 3.1.0 tied and "
         "sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated "
         "once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage "
         "was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE "
@@ -675,7 +708,8 @@ def audit(build_dir, output, command, commit=None, date=None):
         "",
         "## 1. Run",
         "",
-        f"Command: `{command}`, commit {commit}, date {date}. The audit read the stage tables of every timed "
+        f"Command: `{command_text(command)}`, commit {commit}, date {date}. "
+        "The audit read the stage tables of every timed "
         "chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). "
         "A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest "
         "or above the largest index value of its table. The earliest such stage of each run and edge was "

@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=/work/full_build JOBS=6 (486 s) and make audit BUILD=/work/full_build JOBS=6 (1541 s wall, 3867 CPU s), both at 24dac95 on six workers, on the nine-corner build of make lib CORNERS=all at c8c86df`, commit 24dac95, date 2026-12-24. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated.
+Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 (486 s) and make audit BUILD=(a build folder outside the checkout) JOBS=6 (1541 s wall, 3867 CPU s), both at 24dac95 on six workers, on the nine-corner build of make lib CORNERS=all at c8c86df`, commit 24dac95, date 2026-12-24. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated.
 
 The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
 

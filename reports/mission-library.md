@@ -8,7 +8,7 @@ The characterisation runs that made the build are listed below from its run reco
 
 | Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |
 |---:|---|---|---|---:|---:|---:|---:|---|
-| 1 | `python3 -m wiretrip --build /work/full_build char --tasks (the cell-corners, slow cells first) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 216 | 7126 | 42151 | none |
+| 1 | `python3 -m wiretrip --build (a build folder outside the checkout) char --tasks (the cell-corners, slow cells first) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 216 | 7126 | 42151 | none |
 
 In all, 216 cell-corners took 7126 s of wall time and 42151 CPU s.
 

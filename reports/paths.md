@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=/work/full_build JOBS=6 at 24dac95 (486 s wall, 2798 CPU s on six workers), on the nine-corner build of make lib CORNERS=all at c8c86df with chains/chains.toml and chains/generated.toml`, commit 24dac95, date 2026-12-24. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
+Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at 24dac95 (486 s wall, 2798 CPU s on six workers), on the nine-corner build of make lib CORNERS=all at c8c86df with chains/chains.toml and chains/generated.toml`, commit 24dac95, date 2026-12-24. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
 
 The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
 
