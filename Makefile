@@ -14,13 +14,20 @@ ifeq ($(KIT),sky130hd)
 # ---------------------------------------------------------------- sky130_fd_sc_hd
 # CI sample at tt_025C_1v80, slowest first. fa_1 and a22oi_1 take 960 and 580
 # CPU s and are characterised outside CI with the rest of the library, at the
-# three kit corners (make lib KIT=sky130hd CORNERS=all); the six mission
-# corners are not built yet.
+# nine corners (make lib KIT=sky130hd CORNERS=all).
 SKY130_CI = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__o21ai_1 \
             sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1
 SKY130 = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1 $(SKY130_CI)
-CORNERS ?= tt_025C_1v80
-ALL_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+
+# mission-temperature part of the CI sample
+SKY130_EXTREMES = sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1
+CORNERS ?= tt_025C_1v80 ss_n55C_1v60 ff_125C_1v95
+CELLS_ss_n55C_1v60 ?= $(SKY130_EXTREMES)
+CELLS_ff_125C_1v95 ?= $(SKY130_EXTREMES)
+
+# kit corners first, then the mission corners at 125 C and -55 C
+ALL_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_125C_1v80 ss_125C_1v60 ff_125C_1v95 \
+              tt_n55C_1v80 ss_n55C_1v60 ff_n55C_1v95
 ifeq ($(CORNERS),all)
 override CORNERS := $(ALL_CORNERS)
 $(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) := $(SKY130)))
@@ -172,6 +179,9 @@ signoff:
 	  --command "signoff run signoff/wiretrip_extremes.toml"
 	signoff run signoff/sky130hd.toml
 	$(WT) record-signoff --report $(BUILD)/signoff/sky130hd/report.json --command "signoff run signoff/sky130hd.toml"
+	signoff run signoff/sky130hd_extremes.toml
+	$(WT) record-signoff --report $(BUILD)/signoff/sky130hd_extremes/report.json \
+	  --command "signoff run signoff/sky130hd_extremes.toml"
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
