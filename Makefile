@@ -224,16 +224,16 @@ mission-signoff:
 # A kit's library at its kit corners, outside CI, after make lib KIT=sky130hd
 # CORNERS=all: signoff's verdict is recorded in reports/KIT-library.md whatever
 # it is, and the target fails after the report is written when signoff failed.
-# KIT_measure.toml gives the kit median of the corners that the library
-# configuration leaves out; its FAIL on those corners is what it measures, and
-# only its ERROR (a run that could not be read) fails the target.
+# KIT_measure.toml gives the kit median and arcs items of the corners that the
+# library configuration leaves out; its FAIL on those corners is what it
+# measures, and only its ERROR (a run that could not be read) fails the target.
 library-signoff:
 	@status=0; signoff run signoff/$(KIT)_library.toml || status=$$?; \
 	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_library/report.json \
 	  --command "signoff run signoff/$(KIT)_library.toml"; \
-	signoff run signoff/$(KIT)_measure.toml --only reference; measured=$$?; [ $$measured -le 1 ] || status=1; \
+	signoff run signoff/$(KIT)_measure.toml --only reference,arcs; measured=$$?; [ $$measured -le 1 ] || status=1; \
 	$(WT) record-signoff --report $(BUILD)/signoff/$(KIT)_measure/report.json \
-	  --command "signoff run signoff/$(KIT)_measure.toml --only reference"; \
+	  --command "signoff run signoff/$(KIT)_measure.toml --only reference,arcs"; \
 	$(WT) report-library --kit $(KIT) --corners $(ALL_CORNERS) --output reports/$(KIT)-library.md \
 	  --command "make library-signoff KIT=$(KIT)" --signoff $(BUILD)/signoff/$(KIT)_library/report.json \
 	  --config signoff/$(KIT)_library.toml --measure-signoff $(BUILD)/signoff/$(KIT)_measure/report.json \
