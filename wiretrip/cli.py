@@ -1078,8 +1078,9 @@ def main(argv=None):
     sub.add_argument("--command", required=True)
     sub.add_argument("--signoff", required=True, help="report.json of the library's signoff run")
     sub.add_argument("--config", required=True, help="the signoff configuration that made it")
-    sub.add_argument("--measure-signoff", help="report.json of a reference-only run over every built corner")
-    sub.add_argument("--measure-config", help="the configuration of that run")
+    sub.add_argument("--measure-signoff", help="report.json of the measuring run, which judges the kit corners "
+                     "that the library's configuration leaves out")
+    sub.add_argument("--measure-config", help="the configuration of that run, needed with --measure-signoff")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
     sub.set_defaults(func=cmd_report_library)
 

@@ -9,6 +9,7 @@ import os
 import re
 import statistics
 import subprocess
+import tomllib
 
 from . import audit as auditmod
 from . import checks
@@ -76,11 +77,30 @@ def command_text(text):
 def load_signoff(path):
     if not os.path.isfile(path):
         raise ReportError(f"signoff report missing: {path}")
-    with open(path) as handle:
-        report = json.load(handle)
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path} does not read as a signoff report: {error}") from None
+    if not isinstance(report, dict):
+        raise ReportError(f"{path} is not a signoff report")
     for key in ("verdict", "checks"):
         if key not in report:
             raise ReportError(f"{path} has no {key}")
+    if not isinstance(report["checks"], dict):
+        raise ReportError(f"{path}: checks is not a table of checks")
+    for name, check in report["checks"].items():
+        if not isinstance(check, dict) or "status" not in check:
+            raise ReportError(f"{path}: check {name} has no status")
+        items = check.get("items", [])
+        if not isinstance(items, list) or not all(
+                isinstance(item, dict) and isinstance(item.get("name"), str)
+                and item.get("status") in ("pass", "fail", "error") for item in items):
+            raise ReportError(f"{path}: check {name} has an item without a name or a status")
+    figures = report.get("figures") or {}
+    if not isinstance(figures, dict) or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) for value in figures.values()):
+        raise ReportError(f"{path}: a figure is not a number")
     return report
 
 
@@ -399,95 +419,304 @@ def reference_medians(signoff_report, corner):
             for group, found in groups.items()}
 
 
+# ------------------------------------------------------------------ kit library
+MEDIAN_KINDS = ("extracted", "plain")
+
+
+def spoken(names, joined="and"):
+    """Names as a sentence lists them: a, b and c."""
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" {joined} " + names[-1]
+
+
+def held_corners(config):
+    """Corners to which a signoff configuration gives a library. Its included files are not read,
+    since signoff keeps the lib paths out of the locked limits. A corner that an include holds has
+    arcs items that this list lacks, and kit_library fails on those."""
+    if not os.path.isfile(config):
+        raise ReportError(f"signoff configuration missing: {config}")
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"signoff configuration {config} is unreadable: {error}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) and "name" in entry for entry in entries):
+        raise ReportError(f"{config}: a [[corner]] has no name")
+    return [entry["name"] for entry in entries if entry.get("lib")]
+
+
+def kit_range(spec):
+    """Least and greatest temperature of the kit's corners with kit tables."""
+    temperatures = [corner.temp for corner in spec.corners.values() if corner.kit_tables]
+    if not temperatures:
+        raise ReportError(f"{spec.path}: no corner has kit_tables = true")
+    return min(temperatures), max(temperatures)
+
+
+def kit_corner_of(spec, corner):
+    """The kit corner of a corner's process, from the kit's [process] table. A kit without that
+    table (ASAP7) has one kit corner per process, which is taken instead."""
+    process = spec.corners[corner].process
+    entry = spec.process.get(process)
+    if isinstance(entry, dict) and "kit_corner" in entry:
+        name = entry["kit_corner"]
+    elif entry is None and not spec.process:
+        found = [other.name for other in spec.corners.values() if other.kit_tables and other.process == process]
+        if len(found) != 1:
+            raise ReportError(f"{spec.path}: no [process] table, and process {process} has "
+                              f"{len(found)} corners with kit tables")
+        name = found[0]
+    else:
+        raise ReportError(f"{spec.path}: [process] gives process {process} no kit_corner")
+    if name not in spec.corners or not spec.corners[name].kit_tables or spec.corners[name].process != process:
+        raise ReportError(f"{spec.path}: kit corner {name} of process {process} is no corner of that "
+                          "process with kit tables")
+    return name
+
+
+def corner_medians(report, corner):
+    """signoff's kit median figures of a corner, by netlist kind."""
+    figures = report.get("figures") or {}
+    return {kind: figures[f"kit_median_error_{corner}_{kind}_pct"] for kind in MEDIAN_KINDS
+            if f"kit_median_error_{corner}_{kind}_pct" in figures}
+
+
+def median_text(found):
+    if len(found) == 1:
+        return f"{next(iter(found.values())):.2f} %"
+    return ", ".join(f"{value:.2f} % ({kind})" for kind, value in found.items())
+
+
+def arcs_corners(report, names):
+    """Corners among names that the arcs items of a report name."""
+    items = report["checks"].get("arcs", {}).get("items", [])
+    return {name for name in names if any(name in item["name"].split("/") for item in items)}
+
+
+def items_text(passed, failed):
+    if not passed and not failed:
+        return "no item"
+    return f"{passed} passed, {len(failed)} failed" + (f" ({', '.join(failed)})" if failed else "")
+
+
+def signoff_run(report_path, config, role):
+    """One signoff run of the report: its report, configuration, the corners it holds and the
+    command recorded beside it by wiretrip record-signoff."""
+    found = {"role": role, "path": report_path, "report": load_signoff(report_path),
+             "config": command_text(config), "held": held_corners(config)}
+    record = os.path.join(os.path.dirname(report_path), "run.json")
+    found["command"] = f"signoff run {found['config']}"
+    if os.path.isfile(record):
+        try:
+            with open(record) as handle:
+                found["command"] = command_text(json.load(handle)["command"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ReportError(f"{record} names no command: {error}") from None
+    if "arcs" not in found["report"]["checks"]:
+        raise ReportError(f"{report_path} has no arcs check")
+    return found
+
+
 def kit_library(build_dir, kit_name, corners, output, command, signoff_report, config, commit=None,
                 measure_report=None, measure_config=None):
-    """Library report of one kit's corners: the runs, signoff's verdict and checks, each corner's
-    cells and the kit median by corner, table kind and cell. The medians come from measure_report
-    where given (a reference-only run that holds the corners the configuration leaves out)."""
-    the_kit = kitmod.Kit(kit_name)
-    command, config = command_text(command), command_text(config)
-    measure_config = measure_config and command_text(measure_config)
-    report = load_signoff(signoff_report)
-    measured = load_signoff(measure_report) if measure_report else report
-    medians = {key: value for key, value in (measured.get("figures") or {}).items()
-               if key.startswith("kit_median_error_")}
-    runs = run_records(build_dir)
-    not_built = [name for name in the_kit.spec.corners if name not in corners]
+    """Library report of one kit's corners: the runs, both signoff verdicts and checks, each corner's
+    cells and items from the run that judged it, and the kit median by corner, table kind and cell.
+    The measuring run (measure_report, made by measure_config) judges the kit corners that the
+    library's configuration leaves out."""
+    spec = kitmod.spec(kit_name)
+    unknown = [name for name in corners if name not in spec.corners]
+    if unknown:
+        raise ReportError(f"kits/{kit_name}.toml has no corner {spoken(unknown)}")
+    if bool(measure_report) != bool(measure_config):
+        raise ReportError("the measuring run needs both its report and its configuration")
+    library = signoff_run(signoff_report, config, "library")
+    runs = [library] + ([signoff_run(measure_report, measure_config, "measuring")] if measure_report else [])
+
+    # which run judges each corner
+    for run in runs:
+        stray = arcs_corners(run["report"], spec.corners) - set(run["held"])
+        if stray:
+            raise ReportError(f"{run['path']} has arcs items at {spoken(sorted(stray))}, to which "
+                              f"{run['config']} gives no library")
+    judge = {}
+    for name in spec.corners:
+        judge[name] = next((run for run in runs if name in run["held"]), None)
+    for name in corners:
+        if judge[name] and name not in arcs_corners(judge[name]["report"], [name]):
+            raise ReportError(f"{judge[name]['path']} has no arcs item at {name}, which "
+                              f"{judge[name]['config']} holds")
+
+    def built(name):
+        return os.path.isfile(liberty.merged_path(build_dir, name))
+
+    def unjudged(name):
+        return "built and not judged" if built(name) else "not built"
+
+    # kit medians of the kit corners, from the runs that judged them
+    kit_corners = [name for name, found in spec.corners.items() if found.kit_tables]
+    medians, reference_runs = {}, {}
+    for name in kit_corners:
+        judging = [run for run in runs if name in run["held"]]
+        if not judging:
+            continue
+        run = next((run for run in judging if corner_medians(run["report"], name)), None)
+        if run is None:
+            raise ReportError(f"kit corner {name}: no kit median in {spoken(other['path'] for other in judging)}")
+        medians[name], reference_runs[name] = median_text(corner_medians(run["report"], name)), run
+
+    def median_of(name):
+        if name in medians:
+            return medians[name]
+        return "not judged" if built(name) else "not built"
+
+    low, high = kit_range(spec)
+    span = f"{low:g} C to {high:g} C"
+
+    def tables_text(name):
+        found = spec.corners[name]
+        if found.kit_tables:
+            return f"shipped ({found.temp:g} C)"
+        if low <= found.temp <= high:
+            return f"none, the kit ships no table at {found.temp:g} C, inside the kit tables' range of {span}"
+        return (f"none, {found.temp:g} C lies outside the kit tables' range of {span}, and every figure here "
+                "extrapolates the device models")
+
+    made = f"`{command_text(command)}` at commit {commit or head_commit()} on {datetime.date.today().isoformat()}"
+    mission_corners = [name for name in corners if not spec.corners[name].kit_tables]
+    uncovered = [name for name in spec.corners if name not in corners]
     lines = [f"# wiretrip {kit_name} library", "",
-             f"The library holds the cells of kits/{kit_name}.toml ({the_kit.description}) at "
-             f"{', '.join(corners)}, characterised from the project's own ngspice runs and judged by "
-             f"`signoff run {config}`. This report was made by `{command}` at commit {commit or head_commit()} "
-             f"on {datetime.date.today().isoformat()} from one build folder."
-             + (f" The corners {', '.join(not_built)} are not built yet and stand on signoff/pending."
-                if not_built else ""), "",
-             ] + run_table(runs)
+             f"This report covers the cells of kits/{kit_name}.toml ({spec.description}) at {spoken(corners)}, "
+             f"characterised from the project's own ngspice runs. The library is judged by `{library['command']}`"
+             + (f", and the corners that it leaves out by `{runs[1]['command']}`" if len(runs) > 1 else "")
+             + f". This report was made by {made} from one build folder."
+             + (f" The kit description also lists {spoken(uncovered)}, which this report does not cover."
+                if uncovered else ""), "",
+             f"The kit ships tables at {spoken(kit_corners)}, the corners of kits/{kit_name}.toml with kit tables, "
+             f"which span {span}."
+             + (f" The corners {spoken(mission_corners)} have no kit tables, so signoff judges them by liberty, "
+                "logic and arcs only. A figure at a temperature outside the kit tables' range extrapolates the "
+                "device models, and its row in section 3 says so." if mission_corners else ""), ""]
+
+    records = run_records(build_dir)
     cached = []
-    for corner in corners:
-        for path in checks.result_paths(build_dir, corner):
+    for name in corners:
+        for path in checks.result_paths(build_dir, name):
             result = checks.load_result(path)
             if result.get("cache_hits"):
-                cached.append(f"{result['cell']} at {corner} ({result['cache_hits']} of "
+                cached.append(f"{result['cell']} at {name} ({result['cache_hits']} of "
                               f"{result['cache_hits'] + result['cache_misses']} points)")
-    lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
-              f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
-              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s. "
+    lines += run_table(records)
+    lines += ["", f"In all, {sum(len(run['tasks']) for run in records)} cell-corners took "
+              f"{sum(run['wall_s'] for run in records):.0f} s of wall time and "
+              f"{sum(run['cpu_s'] for run in records):.0f} CPU s. "
               + (f"The results in the build took points from the cache of an earlier run: {'; '.join(cached)}."
                  if cached else "No result in the build took a point from the cache."), "",
-              "## 2. Sign-off", "",
-              f"`signoff run {config}` gave {report['verdict']} on this build. Its checks are listed below.", "",
-              "| Check | Result | Items passed | Items failed |",
-              "|---|---|---:|---:|"]
-    lines += check_table(report)
-    if measure_report:
-        lines += ["", f"The kit medians below come from `signoff run {measure_config} --only reference`, "
-                  f"which gave {measured['verdict']} and compares every built kit corner, those that "
-                  f"{config} leaves out for missing the bound included."]
+              "## 2. Sign-off", ""]
+
+    # both verdicts, then what each run holds
+    for run in runs:
+        report = run["report"]
+        judged = [name for name in corners if judge[name] is run]
+        words = (f"`{run['command']}` gave {report['verdict']} on this build." if run["role"] == "library" else
+                 f"The measuring run `{run['command']}` gave {report['verdict']}. It judges "
+                 f"{spoken(judged) if judged else 'no corner of this report'}, which {library['config']} leaves "
+                 f"out, and its {report['verdict']} is a figure of these corners, not the library's verdict.")
+        if report.get("not_run"):
+            words += f" It did not run {spoken(report['not_run'])}."
+        lines += [f"{words} Its checks are listed below.", "",
+                  "| Check | Result | Items passed | Items failed |",
+                  "|---|---|---:|---:|"] + check_table(report) + [""]
+    holds = [name for name in corners if name in library["held"]]
+    measured = [name for name in corners if name not in library["held"] and judge[name]]
+    alone = [name for name in corners if not judge[name]]
+    words = (f"{library['config']} holds {spoken(holds)}, so its verdict {library['report']['verdict']} is the "
+             "sign-off of these corners." if holds else f"{library['config']} holds no corner of this report.")
+    if measured:
+        words += " It leaves out " + spoken(f"{name} (kit median {medians[name]})" if name in medians
+                                            else f"{name} (no kit tables)" for name in measured)
+        words += ", which the measuring run judged."
+    if alone:
+        words += " Neither run holds " + spoken((f"{name} ({unjudged(name)})" for name in alone), "or") + "."
+    lines.append(words)
+
     lines += ["", "## 3. Corners", "",
-              "Each corner's merged library, the cells left out with their measured error, the worst "
-              "held-out error over all its tables (in ps, from the tables in the library's own units), "
-              "signoff's kit median and its items for the corner are listed below.", "",
-              "| Corner | Cells written | Left out | Worst held-out error | Kit median | signoff items |",
-              "|---|---:|---|---|---|---|"]
-    for corner in corners:
-        merged = liberty.merged_path(build_dir, corner)
+              "Each corner's kit tables, the run that judged it, its merged library, the cells left out with "
+              "their measured error, the worst held-out error over all its tables (in ps, from the tables in "
+              "the library's own units), the kit median and the corner's arcs items and other signoff items "
+              "from the run that judged it are listed below. A corner without kit tables carries the kit "
+              "median of the kit corner of its process.", "",
+              "| Corner | Kit tables | Judged by | Cells written | Left out | Worst held-out error | Kit median "
+              "| arcs items | Other items |",
+              "|---|---|---|---:|---|---|---|---|---|"]
+    for name in corners:
+        run = judge[name]
+        if spec.corners[name].kit_tables:
+            median = median_of(name)
+        else:
+            kit_corner = kit_corner_of(spec, name)
+            median = f"no kit table ({kit_corner}: {median_of(kit_corner)})"
+        if run:
+            arcs = signoff_by_corner({"checks": {"arcs": run["report"]["checks"]["arcs"]}}, name)
+            others = signoff_by_corner({"checks": {key: check for key, check in run["report"]["checks"].items()
+                                                   if key != "arcs"}}, name)
+            judged, arcs, others = run["config"], items_text(*arcs), items_text(*others)
+        else:
+            judged = arcs = others = "not judged"
+        merged = liberty.merged_path(build_dir, name)
         if not os.path.isfile(merged):
-            lines.append(f"| {corner} | 0 | not run | none | none | none |")
+            lines.append(f"| {name} | {tables_text(name)} | {judged} | not built | not built | not built | {median} "
+                         f"| {arcs} | {others} |")
             continue
         written = liberty.cells_in(merged)
-        rows, _ = checks.check_heldout(build_dir, corner, cells=written)
+        try:
+            rows, _ = checks.check_heldout(build_dir, name, cells=written)
+        except checks.CheckError as error:
+            raise ReportError(f"{name}: {error}") from None
+        if not rows:
+            raise ReportError(f"{name}: the merged library {merged} has no held-out rows")
         worst = max(rows, key=lambda row: row["ratio"])
-        found = [value for key, value in medians.items() if key.startswith(f"kit_median_error_{corner}_")]
-        median = f"{found[0]:.2f} %" if len(found) == 1 else "not reported"
-        passed, failed = signoff_by_corner(report, corner)
-        items = f"{passed} passed" + (f", {len(failed)} failed ({', '.join(failed)})" if failed else "")
-        missing = left_out(build_dir, corner)
-        if f"{corner}/present" in failed:
-            missing.insert(0, f"the whole corner: {config} gives it no library")
-        lines.append(f"| {corner} | {len(written)} | {'; '.join(missing) or 'none'} | "
-                     f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, {worst['cell']} {worst['kind']} "
-                     f"{worst['related_pin']}->{worst['pin']} {worst['when'] or 'default'}) | {median} | {items} |")
-    by_corner = {corner: reference_medians(measure_report or signoff_report, corner) for corner in corners}
-    kinds = sorted({kind for found in by_corner.values() if found for kind in found["kind"]})
-    cells = sorted({cell for found in by_corner.values() if found for cell in found["cell"]})
+        missing = left_out(build_dir, name)
+        if name not in library["held"]:
+            missing.insert(0, f"the whole corner: {library['config']} gives it no library")
+        lines.append(f"| {name} | {tables_text(name)} | {judged} | {len(written)} | "
+                     f"{'; '.join(missing) or 'no cell'} | {worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps, "
+                     f"{worst['cell']} {worst['kind']} {worst['related_pin']}->{worst['pin']} "
+                     f"{worst['when'] or 'default'}) | {median} | {arcs} | {others} |")
+
+    # sections 4 and 5: the judged kit corners
+    judged_kit = [name for name in corners if name in reference_runs]
+    by_corner = {}
+    for name in judged_kit:
+        by_corner[name] = reference_medians(reference_runs[name]["path"], name)
+        if by_corner[name] is None:
+            raise ReportError(f"kit corner {name}: {reference_runs[name]['path']} has a kit median and no "
+                              f"models/reference.{name}.csv beside it")
+    left_kit = [name for name in corners if spec.corners[name].kit_tables and name not in reference_runs]
+    kinds = sorted({kind for found in by_corner.values() for kind in found["kind"]})
+    cells = sorted({cell for found in by_corner.values() for cell in found["cell"]})
     lines += ["", "## 4. Kit median by table kind", "",
-              "The median error of the written tables against the kit's at each grid entry that signoff "
-              "compared (models/reference.CORNER.csv), as median absolute / median signed error in percent of "
-              "the kit's value. A negative signed error means the kit's table is above the project's.", "",
-              "| Corner | " + " | ".join(kinds) + " |", "|---|" + "---:|" * len(kinds)]
-    for corner, found in by_corner.items():
-        if found is None:
-            lines.append(f"| {corner} | " + " | ".join("no table" for _ in kinds) + " |")
-            continue
-        lines.append(f"| {corner} | " + " | ".join(
-            f"{found['kind'][kind][0]:.2f} / {found['kind'][kind][1]:+.2f}" if kind in found["kind"] else "none"
-            for kind in kinds) + " |")
-    lines += ["", "## 5. Kit median by cell", "",
-              "The same figures for each cell over its four table kinds.", "",
-              "| Cell | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
-    for cell in cells:
-        lines.append(f"| {cell} | " + " | ".join(
-            f"{by_corner[corner]['cell'][cell][0]:.2f} / {by_corner[corner]['cell'][cell][1]:+.2f}"
-            if by_corner[corner] and cell in by_corner[corner]["cell"] else "none" for corner in corners) + " |")
+              "Sections 4 and 5 cover the kit corners, the only ones with kit tables to compare with."
+              + (f" They leave out {spoken(f'{name} ({unjudged(name)})' for name in left_kit)}." if left_kit else "")]
+    if not judged_kit:
+        lines += ["", "No kit corner of this report was judged, so neither section has a figure."]
+    else:
+        lines += ["", "The median error of the written tables against the kit's at each grid entry that signoff "
+                  "compared (models/reference.CORNER.csv of the run that judged the corner), as median absolute / "
+                  "median signed error in percent of the kit's value. A negative signed error means the kit's "
+                  "table is above the project's.", "",
+                  "| Corner | " + " | ".join(kinds) + " |", "|---|" + "---:|" * len(kinds)]
+        for name, found in by_corner.items():
+            lines.append(f"| {name} | " + " | ".join(
+                f"{found['kind'][kind][0]:.2f} / {found['kind'][kind][1]:+.2f}" if kind in found["kind"]
+                else "not compared" for kind in kinds) + " |")
+        lines += ["", "## 5. Kit median by cell", "",
+                  "The same figures for each cell over its four table kinds.", "",
+                  "| Cell | " + " | ".join(judged_kit) + " |", "|---|" + "---:|" * len(judged_kit)]
+        for cell in cells:
+            lines.append(f"| {cell} | " + " | ".join(
+                f"{by_corner[name]['cell'][cell][0]:.2f} / {by_corner[name]['cell'][cell][1]:+.2f}"
+                if cell in by_corner[name]["cell"] else "not compared" for name in judged_kit) + " |")
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
