@@ -2,11 +2,14 @@
 # test_settling.py  settling study behind the run control
 # ----------------------------------------------------------------------------
 
+import json
 import os
+import subprocess
+import sys
 
 import pytest
 
-from conftest import BUILD, simulate_point
+from conftest import BUILD, ROOT, simulate_point
 from wiretrip import kit, settling
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -57,7 +60,14 @@ def test_step_rate_against_a_point_run(tmp_path):
     own process: both give the same time after the ramp, so the rate is not off by a unit or an edge."""
     if not os.path.isfile(os.path.join(BUILD, "extracted", f"{INV}.spice")):
         raise AssertionError("extracted netlist missing (run make extract KIT=sky130hd first)")
-    found = settling.measure(INV, CORNER, BUILD, run_dir=str(tmp_path))
+    # one libngspice session per process, so the study runs in a process of its own
+    script = ("import json, sys; from wiretrip import settling; "
+              "print(json.dumps(settling.measure(*sys.argv[1:4], run_dir=sys.argv[4])))")
+    run = subprocess.run([sys.executable, "-c", script, INV, CORNER, BUILD, str(tmp_path)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    if run.returncode != 0:
+        raise AssertionError(f"settling study failed: {run.stderr[-1500:]}")
+    found = json.loads(run.stdout.strip().splitlines()[-1])
     sky = kit.Kit("sky130hd")
     load = found["load"] * 1e12
     slew = 0.01
