@@ -205,9 +205,11 @@ def test_rate_floor(kit_name):
 def test_run_control_figures_of_each_kit():
     """ASAP7 keeps the figures its written Liberty was made with; sky130's come from its settling study."""
     assert kit.Kit("asap7").run_control == {"settle_floor": 40e-12, "post_floor": 30e-12, "offset": 20e-12,
-                                            "rate_floor": 10e3, "margin": 1.5, "extra_cap": 1e-15}
+                                            "rate_floor": 10e3, "margin": 1.5, "extra_cap": 1e-15,
+                                            "calibration": ("largest",)}
     sky = kit.Kit("sky130hd").run_control
     assert sky["rate_floor"] == 800 and sky["margin"] == 1.5 and sky["extra_cap"] == 1e-15
+    assert sky["calibration"] == ("largest", "smallest")
 
 
 def _description(tmp_path, key, value):
@@ -235,6 +237,70 @@ def test_garbled_or_missing_run_figure_fails(tmp_path, key, value, message):
         kit.Spec(_description(tmp_path, key, value))
 
 
+@pytest.mark.parametrize("value", [None, "[]", '["middle"]', '["smallest"]', '["smallest", "largest"]',
+                                   '["largest", "largest"]', '"largest"'])
+def test_garbled_or_missing_calibration_fails(tmp_path, value):
+    with pytest.raises(kit.KitError, match="calibration"):
+        kit.Spec(_description(tmp_path, "calibration", value))
+
+
 def test_run_figures_just_inside_their_ranges_read(tmp_path):
     assert kit.Spec(_description(tmp_path, "margin", "1.0")).run_control["margin"] == 1.0
     assert kit.Spec(_description(tmp_path, "extra_cap", "0.999e-9")).run_control["extra_cap"] == 0.999e-9
+
+
+# ---------------------------------------------------------------- stop-rate calibration
+def _recorded(run, needed):
+    """Stands in for the calibration runs: post_needed_s by slew, and the slews asked for."""
+    asked = []
+
+    def point(pin, side, edge, slew, load):
+        asked.append(slew)
+        return {"post_needed_s": needed[slew]}
+    run.run_point = point
+    run.simulate_point = point
+    run.post_rate.clear()
+    return asked
+
+
+@pytest.mark.parametrize("order", [(2e-9, 9e-9), (9e-9, 2e-9)])
+def test_stop_rate_takes_the_larger_of_both_ends(run, monkeypatch, order):
+    monkeypatch.setitem(run.control, "calibration", ("largest", "smallest"))
+    largest, smallest = max(run.kit_slews), min(run.kit_slews)
+    load = run.calibration_point()[1]
+    asked = _recorded(run, {largest: order[0], smallest: order[1]})
+    pin, side = run._states()[0]
+    rate = run._post_rate(pin, side, "rise", cached=True)
+    assert asked == [largest, smallest]
+    assert rate == pytest.approx(9e-9 / run._cap(load))
+    assert run.calibration_points() == [(largest, load), (smallest, load)]
+
+
+def test_stop_rate_of_the_largest_end_alone(run):
+    assert run.control["calibration"] == ("largest",)
+    largest, smallest = max(run.kit_slews), min(run.kit_slews)
+    asked = _recorded(run, {largest: 2e-9, smallest: 9e-9})
+    pin, side = run._states()[0]
+    rate = run._post_rate(pin, side, "fall", cached=False)
+    assert asked == [largest]
+    assert rate == pytest.approx(2e-9 / run._cap(run.calibration_point()[1]))
+
+
+def test_stop_rate_never_below_the_floor(run, monkeypatch):
+    monkeypatch.setitem(run.control, "calibration", ("largest", "smallest"))
+    largest, smallest = max(run.kit_slews), min(run.kit_slews)
+    _recorded(run, {largest: -1.7e-10, smallest: 1e-15})
+    pin, side = run._states()[0]
+    assert run._post_rate(pin, side, "rise", cached=True) == run.control["rate_floor"]
+
+
+def test_smallest_slew_calibration_point_does_not_use_the_stop_rate(run, monkeypatch):
+    monkeypatch.setitem(run.control, "calibration", ("largest", "smallest"))
+    load = run.calibration_point()[1]
+    slew = min(run.kit_slews)
+    pin, side = run._states()[0]
+    calibration = run.cache_key(pin, side, "rise", slew, load)[0]
+    other = run.cache_key(pin, side, "rise", slew, min(run.kit_loads))[0]
+    run.post_rate[(pin, side, "rise")] *= 3
+    assert run.cache_key(pin, side, "rise", slew, load)[0] == calibration
+    assert run.cache_key(pin, side, "rise", slew, min(run.kit_loads))[0] != other

@@ -402,16 +402,26 @@ class Characterizer:
         return (max(value for grid in self.grids for value in grid.kit_slews),
                 max(value for grid in self.grids for value in grid.kit_loads))
 
+    def calibration_points(self):
+        """Points of the stop-rate runs, in the kit's order: the largest slew, and where the kit asks
+        for it the smallest, both at the largest load."""
+        slews = {"largest": max(value for grid in self.grids for value in grid.kit_slews),
+                 "smallest": min(value for grid in self.grids for value in grid.kit_slews)}
+        load = self.calibration_point()[1]
+        return [(slews[end], load) for end in self.control["calibration"]]
+
     def _post_rate(self, pin, side, edge, cached):
         key = (pin, side, edge)
         if key not in self.post_rate:
-            slew, load = self.calibration_point()
-            if cached:
-                numbers = self.run_point(pin, side, edge, slew, load)
-            else:
-                numbers = self.simulate_point(pin, side, edge, slew, load)
-            self.post_needed[key] = numbers["post_needed_s"]
-            self.post_rate[key] = time_per_farad(numbers["post_needed_s"], self._cap(load), self.control)
+            needed = []
+            for slew, load in self.calibration_points():
+                if cached:
+                    numbers = self.run_point(pin, side, edge, slew, load)
+                else:
+                    numbers = self.simulate_point(pin, side, edge, slew, load)
+                needed.append(numbers["post_needed_s"])
+            self.post_needed[key] = max(needed)
+            self.post_rate[key] = time_per_farad(max(needed), self._cap(load), self.control)
         return self.post_rate[key]
 
     def first_attempt(self, pin, side, edge, slew, load, cached=True):
@@ -421,7 +431,8 @@ class Characterizer:
         levels, final = self._levels(pin, side, edge)
         cap = self._cap(load)
         settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
-        if (round(slew, 6), round(load, 6)) == tuple(round(x, 6) for x in self.calibration_point()):
+        calibration = {tuple(round(x, 6) for x in point) for point in self.calibration_points()}
+        if (round(slew, 6), round(load, 6)) in calibration:
             # the slower power-up of the two vectors stands in until this run measures it
             post = post_time(max(self.settle_rate[vector_key(levels)],
                                  self.settle_rate[vector_key(final)]), cap, self.control)

@@ -102,6 +102,12 @@ class Spec:
             if not number or not (low <= value < high if key == "margin" else low < value < high):
                 raise KitError(f"{path}: [run] {key} = {value!r} is not {meaning}")
             self.run_control[key] = float(value)
+        ends = data["run"].get("calibration")
+        if (not isinstance(ends, list) or not ends or len(set(map(str, ends))) != len(ends)
+                or not set(map(str, ends)) <= {"largest", "smallest"} or ends[0] != "largest"):
+            raise KitError(f"{path}: [run] calibration = {ends!r} is not [\"largest\"] or "
+                           f"[\"largest\", \"smallest\"]")
+        self.run_control["calibration"] = tuple(ends)
         self.ports = data["ports"]
         self.process = data.get("process", {})
 

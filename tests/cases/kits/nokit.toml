@@ -34,3 +34,4 @@ offset       = 0.5e-9
 rate_floor   = 10e3
 margin       = 1.5
 extra_cap    = 1e-15
+calibration  = ["largest", "smallest"]
