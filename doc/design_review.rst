@@ -679,9 +679,17 @@ against a measurement before its fix went in; the figures name their runs.
        figures outside the kit file's ``[run]`` table; at buf_8's 5 pF load they give 75.5 ns of
        settling and as much after the ramp, about three times what the 1 % band needs.
      - low
-     - Not built. No figure is wrong, because every run is still checked at the 1 % band; the cost
-       is CPU time on buf_8's largest loads.
-     - None; a later change moves the three figures into ``[run]`` and rebuilds the sky130 library.
+     - The three figures moved into ``[run]`` as rate_floor, margin and extra_cap. ASAP7 keeps
+       10 kOhm, 1.5 and 1 fF, so its commands, cache keys and tables are unchanged. sky130 takes
+       800 Ohm, below the least time per farad that an output needs after the fastest edge at the
+       largest load (847 Ohm, buf_8 at ff_n55C_1v95), and 1 fF, the least own capacitance found
+       (inv_1), both from ``wiretrip settling`` over the eight cells at the nine corners
+       (reports/sky130hd-settling.txt). The margin stays 1.5. With the lower floor the first
+       power-up guess is shorter, so a truth-table vector gets four attempts, and sky130's stop
+       rate is calibrated at its smallest slew as well as its largest (DR-53).
+     - tests/test_run_control.py stands just inside and just past each floor of both kits and
+       rejects a missing or garbled figure; reports/sky130hd-run-control.txt compares the six-cell
+       CI sample on a cold cache before and after the change (datasheet section 17.2).
    * - DR-46
      - No test stood just past the 2 ps floor in a 1 ns library, where a floor read as 2 ns would
        pass every sky130 table below 40 ns.
@@ -691,3 +699,120 @@ against a measurement before its fix went in; the figures name their runs.
        and 4.99 % passes and 5.01 % fails on a 95 ps value; tests/test_sky130.py: the refinement's
        floor is 0.001 ns, with 0.99 ps inside and 1.01 ps outside. The heldout_units fault makes the
        first fail.
+
+9. Review after the seventh landing
+===================================
+
+The sky130 kit-corner build and its report landed at 458bfbb. One reviewer, who saw only the
+requirements and the architecture, read the sky130 sections and the CI budget and reported the
+rows below. DR-47 was measured at review with a second simulation outside the project. Its rows
+DR-48, DR-49 and DR-51 belong to the sky130 chains and the limits, and are kept with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-47
+     - The kit's sky130 ss and ff tables do not come from the installed models. The first build
+       missed the 10 % kit median at ss_100C_1v60 (11.37 %) and ff_n40C_1v95 (21.12 %) while
+       signoff's arcs check passed every table against ngspice. A second simulation of inv_1 at
+       four grid points of each corner tried the combined ss and ff sections, the older
+       libs.tech/ngspice set, every other section of the combined file (sf, fs, ll, hh, hl, lh,
+       ss_mm, ff_mm), the corner's temperature against 25 C and supplies of 1.40 V to 2.10 V. None
+       brought both edges within 10 %. At ss the falling edge came out 15 % to 23 % fast and the
+       rising edge 13 % to 19 % slow, and at ff the rising edge 30 % to 69 % slow. The pattern
+       followed the process section at every kit file tried (tt_100C_1v80, ss_n40C_1v60,
+       ss_n40C_1v76, ff_100C_1v95, ff_n40C_1v65). At the smallest slew and load the kit's ss
+       tables are 1.52 to 2.14 times its tt tables, where the models give 1.40 to 1.60. The kit's
+       Liberty names no model file or simulator.
+     - high
+     - None in the characterisation, which agrees with ngspice. Both corners stay out of the
+       written library and on signoff/pending with their medians and this cause, and no
+       ``unlike_kit`` is set, because that would drop the gate. Their libraries are still built,
+       and signoff/sky130hd_measure.toml, run with ``--only reference,arcs``, gives their medians
+       and arcs items. The six mission corners use the same sections, so every ss and ff figure of
+       the library report carries its kit corner's median.
+     - signoff reference on every kit corner at each build (``make library-signoff KIT=sky130hd``),
+       and the medians per table kind and per cell in reports/sky130hd-library.md.
+   * - DR-50
+     - The CI headroom was taken from the faster of two two-core runs of nearly the same CI
+       (2803 s and 3063 s), so an addition measured against it could pass 55 minutes.
+     - medium
+     - The budget is taken from the slower run. Each addition is measured as the larger of two
+       two-core runs, and where CI would pass 55 minutes the characterisation's run time is cut
+       first (DR-45), then the L and SL flavours of cells that CI also holds in R leave CI, heaviest
+       first.
+     - The two two-core CI times in datasheet section 17.4.
+
+10. Review of the run-control change
+====================================
+
+Moving the rate floor, margin and extra capacitance into the kit file (DR-45) with sky130's own
+figures changed sections 4.3 and 10 of the architecture: a first build with an 800 Ohm floor failed
+xor2_1 at ss_100C_1v60 and ss_125C_1v60, and the fix calibrates the stop rate at both ends of the
+slew axis. One reviewer, who saw only the requirements and the changed plan, worked cases through it
+with probes of their own on the kit's schematic netlists and reported the rows below. DR-53 is the
+change itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-53
+     - With the 800 Ohm floor and the stop rate from the largest slew alone, xor2_1 at ss_100C_1v60
+       and ss_125C_1v60 (A falling, B=0, 0.01 ns, 0.1618 pF) failed after its fourfold retry. After
+       the 5 ns ramp the output is in its band before the ramp ends (-0.17 ns needed), while after
+       the fast edge it needs 2.94 ns; with the 10 kOhm floor its first stop time was 2.94 ns, within
+       a rounding of failing.
+     - high
+     - ``[run] calibration`` names the slews of the stop-rate runs: ``["largest"]`` for ASAP7, as
+       before, and ``["largest", "smallest"]`` for sky130, whose stop rate is the larger of the two.
+     - tests/test_run_control.py (both orders of the two rates, the floor, the largest end alone);
+       tests/test_settling.py runs the next-to-smallest slew of that state at ss_125C_1v60 once,
+       where four times the stop time of the largest end alone falls short.
+   * - DR-54
+     - The plan gave the stop-rate runs no first stop time of their own, so at the 800 Ohm floor
+       inv_1 at tt (A falling, 0.1813 pF, 4.88 ns needed) would start at 0.72 ns and fail after its
+       retry at 2.88 ns.
+     - high (on the plan's text)
+     - Every calibration run, at either end, takes its first stop time from the power-up rates of
+       its two vectors, as the largest-slew run did before (architecture 4.3); inv_1's final vector
+       settles at 26.7 kOhm, which gives it 7.8 ns. The sentence is now in the changed section.
+     - tests/test_run_control.py: the smallest-slew calibration point's key does not move with the
+       stop rate; the inv_1 and xor2_1 states at ss_125C_1v60 in the nine-corner build.
+   * - DR-55
+     - Held-out errors compare a table with a direct run under the same run control, so a shift
+       that both take cancels. A shorter settling moved buf_8's A falling delay at 5 pF by -1.25 ps
+       (2096.34 ps to 2095.08 ps) in the reviewer's probe, while the held-out errors moved 0.1 ps.
+     - medium
+     - The gate of the issue stays on the held-out errors (0.2 ps). ``wiretrip heldout-move`` also
+       gives the largest move of a table entry at the index points both builds hold, recorded and
+       not gated, as DR-42 records the step's shift.
+     - reports/sky130hd-run-control.txt; tests/test_stepstudy.py (the table move in ps on a 1 ns
+       library, in both orders, at shared points only).
+   * - DR-56
+     - Nothing in CI would fail if the smallest-slew calibration were removed: the CI corners
+       (tt_025C_1v80, ss_n55C_1v60, ff_125C_1v95) pass with the largest end alone.
+     - medium
+     - A case that needs it runs in CI.
+     - tests/test_settling.py, as under DR-53.
+   * - DR-57
+     - The plan did not say which outputs the stop check and the calibration watch, and it gave
+       1.5 ns as the largest slew at tt and ff, while buf_8's is 5 ns at every corner.
+     - low
+     - Both watch every output of the cell (fa_1's SUM and COUT), as section 4.3 does at power-up,
+       and the stop rate is the largest time any of them needs; the sentence on the slews is
+       corrected.
+     - The calibration code takes post_needed over every output; fa_1 at the nine corners in the
+       nine-corner build.
+

@@ -78,3 +78,24 @@ def test_step_rate_against_a_point_run(tmp_path):
     assert found["step"][1] == pytest.approx(max(needed.values()) / cap, rel=1e-6)
     # the two edges of inv_1 settle at rates more than 2 apart, so a swapped edge fails above
     assert max(needed.values()) > 2 * min(needed.values())
+
+
+# ---------------------------------------------------------------- both ends of the slew axis
+def test_fast_edge_after_a_slow_calibration_runs_once():
+    """xor2_1 at ss_125C_1v60, A falling with B=0 at the largest load: after the 5 ns ramp the output
+    is settled before the ramp ends, so the largest slew alone would give the rate floor and a first
+    stop time that even its fourfold retry leaves short of what the next-to-smallest slew needs. With
+    the smallest slew calibrated as well, that point runs once."""
+    corner, cell = "ss_125C_1v60", "sky130_fd_sc_hd__xor2_1"
+    if not os.path.isfile(os.path.join(BUILD, "extracted", f"{cell}.spice")):
+        raise AssertionError("extracted netlist missing (run make extract KIT=sky130hd first)")
+    control = kit.Kit("sky130hd").run_control
+    assert control["calibration"] == ("largest", "smallest")
+    load = 0.161753
+    slow = simulate_point(BUILD, cell, corner, "A", "fall", 5.0, load, side="B=0", run_control=True)
+    fast = simulate_point(BUILD, cell, corner, "A", "fall", 0.0281727, load, side="B=0", run_control=True)
+    assert slow["post_needed_s"] < 0.1e-9
+    largest_alone = max(control["post_floor"], control["margin"] * control["rate_floor"]
+                        * (load * 1e-12 + control["extra_cap"]) + control["offset"])
+    assert 4 * largest_alone < fast["post_needed_s"]
+    assert fast["runs"] == 1 and fast["post_s"] > fast["post_needed_s"]

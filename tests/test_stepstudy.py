@@ -65,6 +65,8 @@ def test_missing_build_fails(tmp_path):
 # ---------------------------------------------------------------- run-control comparison
 def _builds(monkeypatch, found):
     monkeypatch.setattr(stepstudy, "build_errors", lambda build, corner, cells: found[build])
+    monkeypatch.setattr(stepstudy, "build_tables", lambda build, corner, cells: (build, 1000.0))
+    monkeypatch.setattr(stepstudy, "table_moves", lambda reference, candidate, scale: (0.5, 100.0, (KEY, 0.01, 0.2)))
 
 
 @pytest.mark.parametrize("move, within", [(0.199, True), (0.201, False), (-0.201, False)])
@@ -91,3 +93,33 @@ def test_compare_without_builds_or_with_a_missing_one_fails(tmp_path):
         stepstudy.compare(str(tmp_path), [], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])
     with pytest.raises(stepstudy.StudyError, match="no characterisation result"):
         stepstudy.compare(str(tmp_path / "a"), [str(tmp_path / "b")], "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])
+
+
+# ---------------------------------------------------------------- table entries
+def _entries(values, index_1=(0.01, 1.0), index_2=(0.0005, 0.2)):
+    return {KEY: nldm.Table(list(index_1), list(index_2), values)}
+
+
+@pytest.mark.parametrize("order", [(0.0012, -0.0008), (-0.0008, 0.0012)])
+def test_table_move_in_ps_takes_the_largest_in_both_orders(order):
+    reference = _entries([[0.010, 0.050], [0.200, 0.400]])
+    candidate = _entries([[0.010 + order[0], 0.050], [0.200, 0.400 + order[1]]])
+    move, value, (key, slew, load) = stepstudy.table_moves(reference, candidate, 1000.0)
+    # 1.2 ps on a 1 ns library: a move read in the library's unit would be 0.0012
+    assert move == pytest.approx(1.2)
+    where = (0.01, 0.0005, 10.0) if order[0] > 0 else (1.0, 0.2, 400.0)
+    assert (slew, load) == where[:2] and value == pytest.approx(where[2])
+
+
+def test_table_move_only_at_shared_index_points():
+    reference = _entries([[0.010, 0.050], [0.200, 0.400]])
+    refined = _entries([[0.010, 0.030, 0.050], [0.200, 0.900, 0.401]], index_2=(0.0005, 0.01, 0.2))
+    move, _, (_, slew, load) = stepstudy.table_moves(reference, refined, 1000.0)
+    assert move == pytest.approx(1.0) and (slew, load) == (1.0, 0.2)
+
+
+def test_table_move_without_shared_points_or_tables_fails():
+    with pytest.raises(stepstudy.StudyError, match="share no index point"):
+        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), _entries([[1, 2], [3, 4]], index_1=(0.02, 2.0)), 1.0)
+    with pytest.raises(stepstudy.StudyError, match="different tables"):
+        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), {}, 1.0)

@@ -152,6 +152,13 @@ def cmd_heldout_move(args):
                      f"{'within' if row['within'] else 'BEYOND'}")
         lines.append(f"{number:6d} {row['step_ps']:8g} {row['move_ps']:+16.3f} {row['cpu_s']:8.1f} "
                      f"{row['runs']:6d}  {where}")
+    lines.append("largest move of a table entry at an index point both builds hold (not a gate, because "
+                 "held-out errors cannot see a shift that the table and its direct run share):")
+    for number, row in enumerate(rows[1:], 2):
+        (cell, pin, related, when, kind), slew, load = row["table_at"]
+        lines.append(f"  {number}: {row['table_move_ps']:+.3f} ps ({100 * row['table_move_ps'] / row['table_value_ps']:+.3f} % "
+                     f"of {row['table_value_ps']:.2f} ps), {cell} {kind} {related}->{pin} {when or 'default'} "
+                     f"at {slew:g}, {load:g}")
     lines.append("builds, from each one's build/char/runs.json:")
     for number, runs in enumerate(records, 1):
         for run in runs:
@@ -373,7 +380,7 @@ def cmd_point(args):
     max_step = args.max_step * 1e-12 if args.max_step else None
     numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
     if args.run_control:
-        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s", "post_needed_s")}))
+        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s", "post_needed_s", "runs")}))
     else:
         print(json.dumps(numbers["outputs"]))
     return 0

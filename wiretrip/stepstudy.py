@@ -80,6 +80,47 @@ def study(builds, corner, cells):
     return rows
 
 
+def table_moves(reference, candidate, scale):
+    """Largest change of a table entry between two libraries at the index points both hold, in ps
+    (scale ps per unit), with the entry's reference value and where it lies. Held-out errors cannot
+    see a shift that both the table and its direct run take, so this is read beside them."""
+    if set(reference) != set(candidate):
+        differ = sorted(str(key) for key in set(reference) ^ set(candidate))
+        raise StudyError(f"the libraries hold different tables: {', '.join(differ[:3])}")
+    found = None
+    for key, table in reference.items():
+        other = candidate[key]
+        for i, slew in enumerate(table.index_1):
+            for j, load in enumerate(table.index_2):
+                at_i = [n for n, value in enumerate(other.index_1) if abs(value - slew) <= 1e-9 * abs(slew)]
+                at_j = [n for n, value in enumerate(other.index_2) if abs(value - load) <= 1e-9 * abs(load)]
+                if not at_i or not at_j:
+                    continue
+                move = (other.values[at_i[0], at_j[0]] - table.values[i, j]) * scale
+                if found is None or abs(move) > abs(found[0]):
+                    found = (move, table.values[i, j] * scale, (key, float(slew), float(load)))
+    if found is None:
+        raise StudyError("the libraries share no index point")
+    return found
+
+
+def build_tables(build, corner, cells):
+    """Tables of every cell of one build, with the library's ps per unit."""
+    tables, scales = {}, set()
+    for cell in cells:
+        path = os.path.join(build, "char", corner, f"{cell}.json")
+        if not os.path.isfile(path):
+            raise StudyError(f"no characterisation result {path}")
+        scales.add(checks.picoseconds(checks.load_result(path)))
+        library = os.path.join(build, "lib", corner, f"{cell}.lib")
+        if not os.path.isfile(library):
+            raise StudyError(f"no written library {library}")
+        tables.update(liberty.read_tables(library))
+    if len(scales) != 1:
+        raise StudyError(f"{build}: the cells' libraries use {len(scales)} time units")
+    return tables, scales.pop()
+
+
 def compare(reference, builds, corner, cells):
     """One row per build against a reference build made with other run control: the largest held-out
     move and where, CPU seconds and runs, the reference first with no move."""
@@ -88,11 +129,14 @@ def compare(reference, builds, corner, cells):
     errors, cpu, runs, step = build_errors(reference, corner, cells)
     rows = [{"build": reference, "step_ps": step * 1e12, "move_ps": 0.0, "at": None, "cpu_s": cpu, "runs": runs,
              "within": True}]
+    tables, scale = build_tables(reference, corner, cells)
     for build in builds:
         found, cpu, runs, step = build_errors(build, corner, cells)
         move, key = largest_move(errors, found)
+        table_move, value, where = table_moves(tables, build_tables(build, corner, cells)[0], scale)
         rows.append({"build": build, "step_ps": step * 1e12, "move_ps": move, "at": key, "cpu_s": cpu,
-                     "runs": runs, "within": abs(move) < MOVE_LIMIT_PS})
+                     "runs": runs, "within": abs(move) < MOVE_LIMIT_PS, "table_move_ps": table_move,
+                     "table_value_ps": value, "table_at": where})
     return rows
 
 
