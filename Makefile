@@ -37,7 +37,9 @@ $(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(SKY130)))
 MAP_CORNERS ?= tt_025C_1v80
 FLAVOURS = hd
 NETLISTS = extract
-SLOW = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1
+# xor2_1 at ss_n55C_1v60 is the longest cell-corner of the CI sample, so the
+# cell goes first at every corner
+SLOW = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__xor2_1
 else
 # ---------------------------------------------------------------- ASAP7
 # CI sample, slowest cells first so that two workers finish together. FAx1 in
@@ -106,8 +108,9 @@ lib: $(NETLISTS)
 	exit $$status
 
 # ---------------------------------------------------------------- own checks
+# test files share out over the workers whole, so that a module's fixtures run once
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 check-heldout:
 	$(foreach c,$(CORNERS),$(WT) check heldout --corners $(c) --cells $(CELLS_$(c)) && ) true
