@@ -20,10 +20,13 @@ if {[catch {
     }
 
     # layout
-    # load creates an empty cell when the file is missing.
+    # load creates an empty cell when the file is missing. Magic locks a .mag it
+    # opens, and a second extraction of the cell from another build then finds
+    # it locked and reads no cell, so locking is off; the kit is only read.
     if {![file isfile $mag]} {
         error "no such file: $mag"
     }
+    locking disable
     load $mag
     if {[cellname list self] ne $cell} {
         error "$mag holds cell [cellname list self], not $cell"
