@@ -103,18 +103,33 @@ defaults, 5 ps to 10 ps edges at the fast and cold corners stopped with "Timeste
 
 The settling and stop times of a point depend on that point alone. The truth-table pass (section 5)
 runs every input vector at the largest load and measures the time its outputs take to enter the 1 %
-band after power-up. That time per farad, never below 10 kOhm, gives every point of the vector a
-settling time of 1.5 x rate x (load + 1 fF) + 20 ps, and never less than 40 ps. Before the grid, one run per input, side state
-and edge at the largest slew and load measures the time per farad that the outputs take to settle
-after the input ramp ends, and that rate sets the stop time of every other point of the state and
-edge in the same way. These calibration runs take their first stop time from the power-up rate of
-the two vectors. A run whose outputs are not within 1 % of their rails before the edge is re-run
-once with four times the settling time, and a run whose outputs are not within 1 % of their final
-rails at the stop time is re-run once with four times the time after the edge. A run that still
-fails is an error naming the cell, input, edge, side state and point. No failed point receives a
-value. The 20 ps offset and the 40 ps and 30 ps floors are the ASAP7 figures of the kit file's
-``[run]`` table; sky130 takes 0.5 ns, 1 ns and 0.5 ns, because its two-stage cells need a few hundred
-ps at the smallest load (section 17).
+band after power-up. That time per farad, never below the kit's rate floor, gives every point of the
+vector a settling time of margin x rate x (load + extra_cap) + offset, and never less than the
+settling floor. Before the grid, one run per input, side state and edge at the largest slew and
+load measures the time per farad that the outputs take to settle after the input ramp ends, and
+that rate sets the time after the ramp of every other point of the state and edge in the same way,
+never less than the post floor. These calibration runs take their first stop time from the
+power-up rate of the two vectors. A run whose outputs are not within 1 % of their rails before the
+edge is re-run once with four times the settling time, and a run whose outputs are not within 1 %
+of their final rails at the stop time is re-run once with four times the time after the edge. A run
+that still fails is an error naming the cell, input, edge, side state and point. No failed point
+receives a value. The truth-table pass starts each vector at the rate floor and tries up to four
+settling times, each four times the one before.
+
+The figures come from the kit file's ``[run]`` table and are listed below. sky130's floors and
+offset are longer because its two-stage cells need a few hundred ps at the smallest load, and its
+rate floor and extra capacitance come from its settling study (section 17.2).
+
+==============  ========  ========  ==============================================================
+Figure          ASAP7     sky130    Use
+==============  ========  ========  ==============================================================
+settle_floor    40 ps     1 ns      least settling after the power-up ramp
+post_floor      30 ps     0.5 ns    least time after the input ramp
+offset          20 ps     0.5 ns    added to margin x rate x (load + extra_cap)
+rate_floor      10 kOhm   800 Ohm   least time per farad, and the first power-up guess
+margin          1.5       1.5       on a measured time per farad
+extra_cap       1 fF      1 fF      stands in for the cell's own output capacitance
+==============  ========  ========  ==============================================================
 
 ngspice can stop a rounding error short of the stop time, with "Timestep too small" and a last step
 of 2.5e-24 s, as it did on sky130_fd_sc_hd__buf_8 at tt_025C_1v80 (A rising, 1.77477 ns, 0.05 pF,
@@ -224,7 +239,15 @@ Check                         Fails when
                               nokit, the tt header, the extraction of inv_1 against its hand sum,
                               fa_1's grids, a written inv_1 table against a plain ngspice deck in
                               seconds and farads within 2 %, the two-stage report_dcalc case of
-                              DR-33, the step study's picks)
+                              DR-33, the step study's picks, fa_1's grids at the six mission
+                              corners against the kit file of each one's process, one inv_1
+                              entry at ss_n55C_1v60 and at ff_125C_1v95 against a plain ngspice
+                              deck within 2 % where the same deck at 25 C differs by more than
+                              5 %); or a run-control case fails (just inside and just past each
+                              floor of both kits, a missing or garbled ``[run]`` figure, the
+                              settling study's step rate against ``wiretrip point``); or a
+                              committed report or the first line of chains/generated.toml names
+                              an absolute folder
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point (run for
                               both kits, the floor taken in ps through the header's time unit)
 ``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
@@ -253,8 +276,9 @@ Check                         Fails when
 ``make check-map``            Yosys cannot map the adder onto the written cells, or OpenSTA
                               prints a warning or error timing it (tt_0p70v_25c and
                               tt_025C_1v80)
-``signoff run``               SIGNOFF FAIL of wiretrip.toml, wiretrip_extremes.toml or
-                              sky130hd.toml: liberty, logic, arcs, reference, rebuilt or faults
+``signoff run``               SIGNOFF FAIL of wiretrip.toml, wiretrip_extremes.toml,
+                              sky130hd.toml or sky130hd_extremes.toml: liberty, logic, arcs,
+                              reference, rebuilt or faults
 ``wiretrip check pending``    an accuracy gate stands on signoff/pending
 ============================  ====================================================================
 
@@ -728,10 +752,54 @@ arcs, and a side state is run on the grid of every output that its arcs drive, w
 loaded at that index value. A state that toggles both outputs is therefore run at both grids
 (DR-34).
 
-The run control is that of section 4 with the floors of the kit file's ``[run]`` table: settling
-never below 1 ns, the time after the input ramp never below 0.5 ns, and an offset of 0.5 ns over
-the measured time per farad. With the ASAP7 figures (40 ps, 30 ps, 20 ps) maj3_1 at 10 ps and
-0.5 fF was still moving at the stop time after its one retry.
+The run control is that of section 4 with sky130's figures of the kit file's ``[run]`` table. Its
+floors and offset are those of the first build: with the ASAP7 figures (40 ps, 30 ps, 20 ps) maj3_1
+at 10 ps and 0.5 fF was still moving at the stop time after its one retry. The rate floor and the
+extra capacitance come from a settling study, ``wiretrip settling`` over the eight cells at the
+nine corners, all at the largest load (reports/sky130hd-settling.txt). It gives each input
+vector's time per farad after power-up, each state's and edge's after the largest and after the
+smallest slew, and each cell's own capacitance as its settling sees it. The least time per farad
+after the fastest edge was 847 Ohm (buf_8 at ff_n55C_1v95), so the floor is 800 Ohm, and the least
+own capacitance was 1.00 fF (inv_1 at ff_n55C_1v95), so extra_cap stays 1 fF. With ASAP7's 10 kOhm
+floor the whole run of buf_8's fastest edges at 5 pF was 4.3 to 10.4 times what it needed, and
+that of the small cells 1.3 to 2.4 times (the same study run before the change).
+
+sky130's largest slew index is 5 ns at ss and for buf_8 at every corner, and an output can settle
+inside such a ramp. sky130's stop rate is therefore the larger of the rates after the largest and
+after the smallest slew, both at the largest load (``calibration = ["largest", "smallest"]``,
+DR-53), while ASAP7 keeps the largest alone and its tables are unchanged. A first build with the
+largest slew alone failed xor2_1 at ss_100C_1v60 and ss_125C_1v60 (A falling, B=0, 0.01 ns,
+0.1618 pF): after the 5 ns ramp the output needed -0.17 ns, after the fast edge 2.94 ns, and the
+fourfold retry of a 0.695 ns first stop time fell short.
+
+With the new figures the whole run of buf_8's fastest edges at 5 pF is 1.74 to 2.41 times what it
+needs, and that of the other cells 1.50 to 2.73 times (reports/sky130hd-settling.txt, from the
+nine-corner build at c8c1f95). The change was measured on the six-cell CI sample at tt_025C_1v80:
+458bfbb and 8485803 characterised it side by side on a cold cache, with one worker each on a core
+of its own (``wiretrip heldout-move``, reports/sky130hd-run-control.txt). The figures are listed
+below.
+
+==================================  ============  ============
+Figure                              458bfbb       8485803
+==================================  ============  ============
+CPU s of the six cells              986.0         911.9
+CPU s of buf_8                      243.9         141.8
+CPU s of maj3_1                     284.5         302.5
+Runs                                9774          9786
+Largest held-out move               reference     -0.090 ps
+Largest table move at a shared      reference     -2.800 ps
+index point                                       (-0.22 %)
+==================================  ============  ============
+
+The largest held-out move (buf_8 cell_fall A->X at 3.66 ns and 3.15 pF) is within the 0.2 ps that
+section 10 allows. Held-out errors compare a table with a direct run under the same run control,
+so a shift common to both cancels (DR-55). The largest move of a table entry is therefore
+recorded as well, and is not a gate: nand2_1 cell_rise A->Y at 0.01 ns and 0.1666 pF moved from
+1254.24 ps by -2.80 ps, because the vector A=1 B=1, whose output sits at its rail after power-up,
+now settles for the 1 ns floor where the 10 kOhm floor gave it 3 ns. A direct run of that point
+with 1 ns, 3 ns and 10 ns of settling left Y at 2.28 mV, 0.033 mV and 0 mV at the edge and gave
+1251.44 ps, 1254.24 ps and 1254.28 ps, so the 1 % band admits a start that costs 0.23 % there. buf_8 takes 42 % less CPU, while the smallest-slew calibration lengthens the
+runs after the ramp of maj3_1, xor2_1 and o21ai_1 by a few percent.
 
 17.3 Time step
 --------------
@@ -759,46 +827,53 @@ kit's maximum step. It halves the CPU time of the 2 ps build.
 17.4 Corners and sign-off
 -------------------------
 
-Three kit corners carry the reference check; the six mission corners use the same process sections
-and supplies at -55 C and 125 C and are not built yet (signoff/pending). The kit medians below are
-signoff's, from ``make library-signoff KIT=sky130hd`` at 6178312 on the build of
-``make lib KIT=sky130hd CORNERS=all`` (e1ec06e; reports/sky130hd-library.md).
+The eight cells are characterised at nine corners. The three kit corners carry the reference
+check, and the six mission corners use the same process sections and supplies at 125 C and -55 C,
+each on the grid of the kit file of its process. The kit's tables span -40 C to 100 C, so every
+125 C and -55 C figure lies outside them and extrapolates the device models. The figures below are
+signoff's, from ``make library-signoff KIT=sky130hd`` (reports/sky130hd-library.md) on the build of
+``make lib KIT=sky130hd CORNERS=all`` at c8c1f95. That pool was stopped once and started again with
+more workers, so the run that finished it took the points already simulated from the cache; it
+took 3564 s on six workers and 20421 CPU s.
 
-==============  =======  =======  ========  ==========  ===================================
-Corner          Section  VDD (V)  Temp (C)  Kit median  State
-==============  =======  =======  ========  ==========  ===================================
-tt_025C_1v80    tt       1.80     25        6.86 %      signed off (eight cells)
-ss_100C_1v60    ss       1.60     100       11.37 %     left out, above the 10 % bound
-ff_n40C_1v95    ff       1.95     -40       21.12 %     left out, above the 10 % bound
-tt_125C_1v80    tt       1.80     125       none        not built
-tt_n55C_1v80    tt       1.80     -55       none        not built
-ss_125C_1v60    ss       1.60     125       none        not built
-ss_n55C_1v60    ss       1.60     -55       none        not built
-ff_125C_1v95    ff       1.95     125       none        not built
-ff_n55C_1v95    ff       1.95     -55       none        not built
-==============  =======  =======  ========  ==========  ===================================
+==============  =======  =======  ========  ===================  ======================  ==========
+Corner          Section  VDD (V)  Temp (C)  Kit median           Worst held-out error    State
+==============  =======  =======  ========  ===================  ======================  ==========
+tt_025C_1v80    tt       1.80     25        6.86 %               +2.26 % (+0.69 ps)      signed off
+ss_100C_1v60    ss       1.60     100       11.37 %              +1.70 % (+1.01 ps)      left out
+ff_n40C_1v95    ff       1.95     -40       21.12 %              +2.01 % (+0.72 ps)      left out
+tt_125C_1v80    tt       1.80     125       none (tt: 6.86 %)    +2.47 % (+0.79 ps)      signed off
+ss_125C_1v60    ss       1.60     125       none (ss: 11.37 %)   +1.68 % (+1.14 ps)      signed off
+ff_125C_1v95    ff       1.95     125       none (ff: 21.12 %)   +1.90 % (+0.76 ps)      signed off
+tt_n55C_1v80    tt       1.80     -55       none (tt: 6.86 %)    +2.19 % (+0.88 ps)      signed off
+ss_n55C_1v60    ss       1.60     -55       none (ss: 11.37 %)   +2.46 % (+1.13 ps)      signed off
+ff_n55C_1v95    ff       1.95     -55       none (ff: 21.12 %)   +1.97 % (+0.66 ps)      signed off
+==============  =======  =======  ========  ===================  ======================  ==========
+
+signoff/sky130hd_library.toml holds the seven corners marked signed off and gave OPEN, with the two
+left-out corners as its only open items: liberty 196 items, logic 63 and arcs 3997 passed, and
+the reference check passed at tt_025C_1v80. The logic and arcs benches found an operating point
+for every cell at -55 C with the shunt of every configuration (DR-18), so no cell is left out.
+A mission corner has no kit table, and its median column gives that of the kit corner of its
+process, which the same model section missed at ss and ff.
 
 The median bound against the kit's tables is 10 % because the netlists carry parasitics, and it
 is not widened. At ss_100C_1v60 the kit's falling tables are slower than the project's (cell_fall
-median -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.05 %; at
+median -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.10 %; at
 ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +25.62 %, rise_transition
 +29.68 %, cell_fall +21.93 %, fall_transition +8.16 %, signed medians of own minus kit over kit).
-signoff's arcs check, which simulates the same netlists with the same models, passed every table of
-both corners (1713 items over the three corners, in the first run of the library configuration at
-da7751a, before the two corners were left out). Both corners are therefore left out of
-signoff/sky130hd_library.toml and stand on signoff/pending with their medians, and
-signoff/sky130hd_measure.toml, run with ``--only reference``, keeps measuring them. Their held-out
-gate passes (worst +1.70 % at ss_100C_1v60 and +2.01 % at ff_n40C_1v95).
+A second simulation of inv_1 at review found no model section, temperature or supply that brings
+both edges within 10 %: the kit's ss and ff tables are spread wider than the released sections
+(DR-47). Both corners are therefore left out of signoff/sky130hd_library.toml, no ``unlike_kit``
+is set, and they stand on signoff/pending with their medians. Their libraries are still built,
+and signoff/sky130hd_measure.toml, run with ``--only reference,arcs``, measures their medians and
+passed all 1142 of their arcs items.
 
-CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80 and judges them
-with signoff/sky130hd.toml, which gave SIGNOFF PASS at an 8.02 % kit median. A clean-clone CI on two
-cores at 0ef00e6 took 3063 s and passed: the ASAP7 characterisation took 1658 s of it
-(3245 CPU s) and the sky130 sample 466 s (915 CPU s). The ASAP7 part ran about 25 % slower than in
-earlier runs of the same code on this machine; FAx1 R's bench state measured 0.416 CPU s per run on
-bd8d5bb and 0.415 on this change, side by side, so the difference is the machine's.
-fa_1 and a22oi_1 take 963 and 584 CPU s at 10 ps, which would bring CI near 65 minutes, so they are
-built outside CI with the rest of the library: ``make lib KIT=sky130hd CORNERS=all`` characterises
-the eight cells at the three kit corners (2974 s on six workers, 8563 CPU s) and
-``make library-signoff KIT=sky130hd`` judges them and writes reports/sky130hd-library.md. fa_1's
-cell at tt_025C_1v80 is committed from that build (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib)
-and tests/test_sky130.py checks that each output's tables carry its own kit grid.
+CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80, judged by
+signoff/sky130hd.toml, and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95, judged by
+signoff/sky130hd_extremes.toml, whose locked limits name those two corners. The extremes gave
+SIGNOFF PASS (liberty 20, logic 4 and arcs 118 items) on the committed sample. fa_1 and a22oi_1
+take 904 and 480 CPU s at tt_025C_1v80 and more at ss (2700 and 775 s at ss_100C_1v60), so they
+are built outside CI with the rest of the library. fa_1's cell at tt_025C_1v80 is committed from
+the nine-corner build (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib), and tests/test_sky130.py
+checks that each output's tables carry its own kit grid.

@@ -795,9 +795,12 @@ change itself.
        that both take cancels. A shorter settling moved buf_8's A falling delay at 5 pF by -1.25 ps
        (2096.34 ps to 2095.08 ps) in the reviewer's probe, while the held-out errors moved 0.1 ps.
      - medium
-     - The gate of the issue stays on the held-out errors (0.2 ps). ``wiretrip heldout-move`` also
-       gives the largest move of a table entry at the index points both builds hold, recorded and
-       not gated, as DR-42 records the step's shift.
+     - The gate stays on the held-out errors (0.2 ps). ``wiretrip heldout-move`` also gives the
+       largest move of a table entry at the index points both builds hold, recorded and not gated,
+       as DR-42 records the step's shift. Measured on the CI sample: -2.80 ps (-0.22 %) at nand2_1
+       cell_rise A->Y, 0.01 ns and 0.1666 pF, whose starting vector now settles for 1 ns instead of
+       3 ns and leaves Y at 2.28 mV at the edge; 10 ns of settling gives 1254.28 ps against the
+       new table's 1251.44 ps. The 1 % settling band is not tightened.
      - reports/sky130hd-run-control.txt; tests/test_stepstudy.py (the table move in ps on a 1 ns
        library, in both orders, at shared points only).
    * - DR-56

@@ -9,9 +9,11 @@ integration options of signoff's own benches. CI characterises 22 of the 24 cell
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
 CI (section 3), and reports/mission-library.md records that run. The next release's first step,
 sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
-at the three kit corners, six of them at tt_025C_1v80 in CI (datasheet section 17,
-reports/sky130hd-library.md). tt_025C_1v80 is signed off at a 6.86 % kit median; ss_100C_1v60 and
-ff_n40C_1v95 miss the 10 % bound (11.37 % and 21.12 %) and stand on signoff/pending. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
+at its three kit corners and its six mission corners (125 C and -55 C), with six cells at
+tt_025C_1v80 and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95 in CI (datasheet section 17,
+reports/sky130hd-library.md). ss_100C_1v60 and ff_n40C_1v95 miss the 10 % kit median, because the
+kit's ss and ff tables are spread wider than the released model sections, and stand on
+signoff/pending. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
 and its review in doc/design_review.rst.
 
 ## 1. Set-up
@@ -58,14 +60,16 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
-| `make signoff` | `signoff run` on signoff/wiretrip.toml, wiretrip_extremes.toml and sky130hd.toml |
+| `make signoff` | `signoff run` on signoff/wiretrip.toml, wiretrip_extremes.toml, sky130hd.toml and sky130hd_extremes.toml |
 | `make report` | reports/summary.md and reports/figures/: error histograms by flavour and corner and the miss list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
 | `make char-report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
 | `make extract KIT=sky130hd` | the kit's cells extracted from their Magic views into build/extracted/, checked against the schematic |
-| `make lib KIT=sky130hd` | the sky130 CI sample at tt_025C_1v80 (`CORNERS=all`: the eight cells at the three kit corners) |
-| `make library-signoff KIT=sky130hd` | signoff/sky130hd_library.toml on the three kit corners, then reports/sky130hd-library.md |
+| `make lib KIT=sky130hd` | the sky130 CI sample at tt_025C_1v80, ss_n55C_1v60 and ff_125C_1v95 (`CORNERS=all`: the eight cells at the nine corners) |
+| `make library-signoff KIT=sky130hd` | signoff/sky130hd_library.toml on the corners that pass and signoff/sky130hd_measure.toml (reference and arcs) on the two left-out kit corners, then reports/sky130hd-library.md |
+| `python3 -m wiretrip settling --corners ... --cells ... -j N` | times per farad after power-up and after the input ramp at the largest load, and each cell's own capacitance, behind the kit's `[run]` figures |
+| `python3 -m wiretrip heldout-move --corner C --reference DIR --builds DIR ...` | held-out errors of builds made with other run control against a reference build (0.2 ps) |
 | `make step-study KIT=sky130hd STEPS="2 5 10 20"` | the CI corner's cells characterised afresh at each maximum step, held-out errors against the finest (reports/sky130hd-step-study.txt) |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
@@ -89,7 +93,7 @@ with the CI configuration:
 Outputs go under build/: prepared netlists in build/netlist/, results in build/char/CORNER/,
 Liberty in build/lib/CORNER/ and build/lib/wiretrip_CORNER.lib, and the cache in build/cache/.
 
-The sky130_fd_sc_hd library at its three kit corners is built and judged with two commands:
+The sky130_fd_sc_hd library at its nine corners is built and judged with two commands:
 
     make lib KIT=sky130hd CORNERS=all
     make library-signoff KIT=sky130hd
