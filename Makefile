@@ -43,15 +43,19 @@ SLOW = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__xor2_1
 else
 # ---------------------------------------------------------------- ASAP7
 # CI sample, slowest cells first so that two workers finish together. FAx1 in
-# L and SL is characterised outside CI (make lib CELLS_tt_0p70v_25c="$(TT_ALL)").
+# L and SL and AOI22xp5 in L are characterised outside CI (make lib
+# CELLS_tt_0p70v_25c="$(TT_ALL)"); AOI22xp5 L, the heaviest of the L and SL
+# cells that CI also holds in R, left CI when two two-core runs took 3374 s
+# and 3358 s.
 CORNERS ?= tt_0p70v_25c ss_0p63v_m55c ff_0p77v_125c
 TT_R  = FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R \
         OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R
-TT_L  = AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L OAI21xp5_ASAP7_75t_L \
+TT_L  = MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L OAI21xp5_ASAP7_75t_L \
         XOR2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_L INVx1_ASAP7_75t_L
 TT_SL = AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL \
         XOR2xp5_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_SL
-TT_ALL = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL $(TT_R) $(TT_L) $(TT_SL)
+OUTSIDE_CI = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL AOI22xp5_ASAP7_75t_L
+TT_ALL = $(OUTSIDE_CI) $(TT_R) $(TT_L) $(TT_SL)
 CELLS_tt_0p70v_25c ?= $(TT_R) $(TT_L) $(TT_SL)
 
 # mission-temperature part of the CI sample
@@ -200,7 +204,7 @@ report:
 	  --signoff $(foreach n,$(SIGNOFF_NAMES),$(BUILD)/signoff/$(n)/report.json)
 
 # REPORT_COMMAND names the run that made the build; OUTSIDE_BUILD, when set,
-# adds the section on FAx1 in L and SL from a full-library build.
+# adds the section on the cells outside CI from a full-library build.
 REPORT_COMMAND ?= make
 BENCH_BEFORE   ?= d6339d3=reports/bench/bench-d6339d3.txt
 BENCH          ?= reports/bench/bench.txt
@@ -209,7 +213,7 @@ char-report:
 	$(WT) report --corners $(CORNERS) --command "$(REPORT_COMMAND)" \
 	  --signoff $(BUILD)/signoff/wiretrip/report.json $(BUILD)/signoff/wiretrip_extremes/report.json \
 	  --bench $(BENCH) --bench-before $(BENCH_BEFORE) \
-	  $(if $(OUTSIDE_BUILD),--outside-build $(OUTSIDE_BUILD) --outside-cells FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL \
+	  $(if $(OUTSIDE_BUILD),--outside-build $(OUTSIDE_BUILD) --outside-cells $(OUTSIDE_CI) \
 	    --outside-signoff $(OUTSIDE_BUILD)/signoff/asap7_mission/report.json)
 
 # ---------------------------------------------------------------- full library

@@ -5,7 +5,7 @@ correlates chains of those cells timed in OpenSTA with transistor-level runs and
 that reads a table out of range. This release holds the
 characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FAx1, XOR2xp5, BUFx8,
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
-integration options of signoff's own benches. CI characterises 22 of the 24 cells at tt_0p70v_25c
+integration options of signoff's own benches. CI characterises 21 of the 24 cells at tt_0p70v_25c
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
 CI (section 3), and reports/mission-library.md records that run. The next release's first step,
 sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
@@ -82,13 +82,13 @@ The full library is built and judged with two commands:
     make lib CORNERS=all
     make mission-signoff
 
-FAx1 in L and SL is characterised in that build, and `make report OUTSIDE_BUILD=DIR` takes their
-section of reports/characterisation.md from it. They can also be built into the CI library and judged
-with the CI configuration:
+FAx1 in L and SL and AOI22xp5 in L are characterised in that build, and `make report
+OUTSIDE_BUILD=DIR` takes their section of reports/characterisation.md from it. They can also be
+built into the CI library and judged with the CI configuration:
 
     make lib CELLS_tt_0p70v_25c="$(make -s print-tt-all)"
     signoff run signoff/wiretrip.toml --only liberty,logic,arcs,reference \
-        -D fax1_l=FAx1_ASAP7_75t_L -D fax1_sl=FAx1_ASAP7_75t_SL
+        -D fax1_l=FAx1_ASAP7_75t_L -D fax1_sl=FAx1_ASAP7_75t_SL -D aoi22_l=AOI22xp5_ASAP7_75t_L
 
 Outputs go under build/: prepared netlists in build/netlist/, results in build/char/CORNER/,
 Liberty in build/lib/CORNER/ and build/lib/wiretrip_CORNER.lib, and the cache in build/cache/.
