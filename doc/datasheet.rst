@@ -69,11 +69,10 @@ ss_0p63v_m55c      7nm_SS   0.63     -55       no
 The shipped tables cover 0 C to 100 C only. Every -55 C and 125 C figure extrapolates the device
 models and has no kit table to be compared with.
 
-CI characterises 21 cells at tt_0p70v_25c (all eight in R, all but FAx1 in L and SL, and AOI22xp5 in
-SL but not in L, section 17.4) and BUFx8,
-XOR2xp5 and MAJIxp5 in R at ss_0p63v_m55c and ff_0p77v_125c, judged by signoff/wiretrip.toml and
-signoff/wiretrip_extremes.toml. ``make lib CORNERS=all`` builds all 24 cells at the nine corners for
-signoff/asap7_mission.toml.
+CI characterises 21 cells at tt_0p70v_25c (all eight in R, and in L and SL all but FAx1, with
+AOI22xp5 in SL only, section 17.4) and BUFx8, XOR2xp5 and MAJIxp5 in R at ss_0p63v_m55c and
+ff_0p77v_125c, judged by signoff/wiretrip.toml and signoff/wiretrip_extremes.toml.
+``make lib CORNERS=all`` builds all 24 cells at the nine corners for signoff/asap7_mission.toml.
 
 4. Testbench
 ============
