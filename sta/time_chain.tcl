@@ -9,7 +9,8 @@
 #   wt_stages       {instance input output {pin value ...}} per stage
 #   wt_mode         tied or sensitised     wt_out  folder for the reports
 #   wt_export       1 to export the paths with write_path_spice, with
-#                   wt_stubs (subcircuit stubs) and wt_model (model card)
+#                   wt_stubs (subcircuit stubs), wt_model (model card) and
+#                   wt_power and wt_ground (the kit's supply ports)
 #   wt_assigned     {pin rise|fall ps ...} set with set_assigned_transition
 #                   (the audit's re-run), empty otherwise
 # Per stage it writes INSTANCE.edges (every timing edge from the driven input
@@ -99,7 +100,7 @@ if {[info exists wt_export] && $wt_export ne ""} {
   foreach edge {rise fall} {
     write_path_spice -path_args [list -${edge}_from [get_ports chain_in] -to [get_ports chain_out] \
       -unconstrained] -spice_file $wt_out/path_$edge -lib_subckt_file $wt_stubs \
-      -model_file $wt_model -power VDD -ground VSS -simulator ngspice
+      -model_file $wt_model -power $wt_power -ground $wt_ground -simulator ngspice
   }
 }
 puts "wiretrip: script ended"

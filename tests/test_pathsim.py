@@ -74,7 +74,8 @@ def test_tie_that_contradicts_the_when_fails_naming_the_stage(buf_build, tmp_pat
     chain = next(c for c in chains.load(CASES_TOML) if c.name == "xor_b0")
     folder = tmp_path / "xor_b0"
     paths = chains.write(chain, str(folder), model[1])
-    export = {"stubs": os.path.join(str(buf_build), "netlist", "stubs.sp"), "model": "/dev/null"}
+    export = {"stubs": os.path.join(str(buf_build), "netlist", "stubs.sp"), "model": "/dev/null",
+              "power": "VDD", "ground": "VSS"}
     correlate.time_run(chain, "sensitised", [SAMPLE], paths["v"], paths["spef"], str(folder / "sensitised"), model,
                        export=export)
     whens = [correlate.enabled_when(model, stage) for stage in chain.stages]

@@ -335,7 +335,7 @@ class Rerunner:
         try:
             vectors, edge_time, deck, retried = pathsim.simulate_path(
                 self.simulator, correlate.exported_path(self.build, chain, path_edge), chain, corner,
-                self.kit.model(chain.corner), self.netlists["all"], path_edge, rows, context["whens"], tfull,
+                self.kit, self.netlists["all"], path_edge, rows, context["whens"], tfull,
                 context["extra"], folder, start=start, deck_name=f"rerun_{path_edge}_u{start}_{len(self.done)}.sp")
             measured = measure.slew(vectors["time"], vectors[pin], corner.vdd, in_edge, lower, upper, derate,
                                     after=edge_time) * 1e12

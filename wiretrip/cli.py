@@ -576,12 +576,12 @@ def _chains(args):
 _PATH_WORKER = {}
 
 
-def _path_worker_start(build, counter):
+def _path_worker_start(build, counter, kit_name):
     with counter.get_lock():
         counter.value += 1
         index = counter.value
-    _PATH_WORKER.update({"build": build, "run": os.path.join(build, "run", "paths", f"w{index}"), "models": {},
-                         "simulator": None})
+    _PATH_WORKER.update({"build": build, "run": os.path.join(build, "run", "paths", f"{kit_name}_w{index}"),
+                         "models": {}, "simulator": None})
 
 
 def _path_model(corner):
@@ -605,7 +605,8 @@ def _path_one(task):
     base = {"chain": chain.name, "corner": chain.corner, "range": chain.range, "timed": 0, "simulated": 0,
             "judged": 0}
     export = None if netlists is None else {
-        "stubs": os.path.abspath(os.path.join(build, "netlist", "stubs.sp")), "model": kit.model(chain.corner)}
+        "stubs": os.path.abspath(netlists["stubs"]), "model": kit.model(chain.corner), "power": kit.power,
+        "ground": kit.ground}
     try:
         runs = correlate.time_chain(chain, build, models, export)
     except correlate.NotTimed as miss:
@@ -676,22 +677,30 @@ def cmd_paths(args):
         return 1
     build = os.path.abspath(args.build)
     pending = correlate.pending_names(args.pending)
-    netlists = None if args.no_spice else pathsim.write_netlists(build)
     start, commit = time.time(), report.head_commit()
     context = multiprocessing.get_context("spawn")
-    counter = context.Value("i", 0)
     results, failed, cpu, status = {}, [], 0.0, 0
-    kitmod.clear_cache()
-    with context.Pool(processes=args.jobs, initializer=_path_worker_start, initargs=(build, counter)) as pool:
-        for name, chain_rows, lines, chain_status, chain_cpu in pool.imap_unordered(
-                _path_one, [(chain, pending, netlists) for chain in found]):
-            for line in lines:
-                print(line, flush=True)
-            results[name] = chain_rows
-            status = max(status, chain_status)
-            cpu += chain_cpu
-            if chain_status:
-                failed.append(name)
+    # one pool per kit, because a worker's libngspice session loads its kit's models
+    for kit_name in sorted({kitmod.kit_of(chain.corner) for chain in found}):
+        here = [chain for chain in found if kitmod.kit_of(chain.corner) == kit_name]
+        try:
+            netlists = None if args.no_spice else pathsim.write_netlists(build, kitmod.Kit(kit_name))
+        except (pathsim.PathError, kitmod.KitError, netlist.NetlistError) as error:
+            print(f"wiretrip paths: {error}", file=sys.stderr)
+            return 1
+        counter = context.Value("i", 0)
+        kitmod.clear_cache()
+        with context.Pool(processes=args.jobs, initializer=_path_worker_start,
+                          initargs=(build, counter, kit_name)) as pool:
+            for name, chain_rows, lines, chain_status, chain_cpu in pool.imap_unordered(
+                    _path_one, [(chain, pending, netlists) for chain in here]):
+                for line in lines:
+                    print(line, flush=True)
+                results[name] = chain_rows
+                status = max(status, chain_status)
+                cpu += chain_cpu
+                if chain_status:
+                    failed.append(name)
     summary = [row for chain in found for row in results[chain.name]]
     path = os.path.join(args.build, "paths", "chains.csv")
     correlate.write_chain_rows(summary, path)
@@ -762,7 +771,7 @@ def cmd_audit(args):
     rerunner = mapper = None
     if not args.no_spice:
         simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit)
-        rerunner = audit.Rerunner(simulator, kit, args.build, pathsim.write_netlists(args.build))
+        rerunner = audit.Rerunner(simulator, kit, args.build, pathsim.write_netlists(args.build, kit))
         mapper = lambda worker, tasks: _pool(worker, tasks, args.jobs)
     try:
         stage_rows, chain_rows, problems = audit.run(args.build, found, kit, mapper, rerunner,

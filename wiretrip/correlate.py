@@ -153,7 +153,8 @@ def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), e
         f"set wt_assigned {_tcl_list(f'{pin} {edge} {slew:.6f}' for pin, edge, slew in assigned)}",
     ]
     if export:
-        lines += ["set wt_export 1", f"set wt_stubs {export['stubs']}", f"set wt_model {export['model']}"]
+        lines += ["set wt_export 1", f"set wt_stubs {export['stubs']}", f"set wt_model {export['model']}",
+                  f"set wt_power {export['power']}", f"set wt_ground {export['ground']}"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -179,7 +180,7 @@ def run_sta(script, env, source):
 def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None, assigned=()):
     """Time one chain in one mode; return its stage rows for both input edges.
 
-    export: {"stubs": path, "model": path} to write the rising and falling path with write_path_spice.
+    export: {"stubs": path, "model": path, "power": port, "ground": port} to write the rising and falling path with write_path_spice.
     assigned: (pin, edge, ps) slews set on pins with set_assigned_transition."""
     whens = [enabled_when(model, stage) for stage in chain.stages]
     os.makedirs(out, exist_ok=True)
@@ -552,7 +553,7 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
     """Simulate the rising and the falling path of the sensitised run once, and compare every run's
     stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows.
 
-    model: read_model() of the corner's merged library; netlists: pathsim.write_netlists()."""
+    model: read_model() of the corner's merged library; netlists: pathsim.write_netlists() of its kit."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
     context = simulation_context(chain, build, runs, model)
     merged, extra, whens, mode_trips = context["merged"], context["extra"], context["whens"], context["trips"]
@@ -573,7 +574,7 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
             raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
                               f"{exported_ramp:.4g} s, the resolved thresholds give {tfull:.4g} s")
         vectors, edge_time, deck, retried = pathsim.simulate_path(simulator, exported, chain, corner,
-                                                         kit.model(chain.corner), netlists["all"], path_edge,
+                                                         kit, netlists["all"], path_edge,
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
         write_waves(chain, corner, path_edge, vectors, edge_time, rows, waves_path(build, chain, path_edge))
         for mode, mode_rows in runs.items():
