@@ -9,6 +9,7 @@ import os
 import re
 
 import pytest
+import tomllib
 
 from conftest import CASES, ROOT
 from wiretrip import chains, correlate, liberty, nldm
@@ -245,8 +246,8 @@ def test_merged_run_of_the_trip_chain_is_in_range(trip_runs):
 
 
 # ---------------------------------------------------------------- range marks
-def fake_rows(flags):
-    return [{"instance": f"u{n}", "path_edge": "rise", "in_range": flag, "out_of_range": "" if flag else "slew above"}
+def fake_rows(flags, edge="rise"):
+    return [{"instance": f"u{n}", "path_edge": edge, "in_range": flag, "out_of_range": "" if flag else "slew above"}
             for n, flag in enumerate(flags, 1)]
 
 
@@ -260,6 +261,40 @@ def test_range_mark_must_agree_with_the_timing(cases):
         assert correlate.range_verdict(chain, {"sensitised": fake_rows([0, 1, 1])}) is None
     finally:
         chain.range = "in"
+
+
+def test_overrun_mark_names_its_path_edges(cases):
+    chain = cases["xor_b0"]
+    rise_only = fake_rows([1, 0, 1], "rise") + fake_rows([1, 1, 1], "fall")
+    fall_only = fake_rows([1, 1, 1], "rise") + fake_rows([0, 1, 1], "fall")
+    both = fake_rows([1, 0, 1], "rise") + fake_rows([0, 1, 1], "fall")
+    chain.range = "overrun"
+    try:
+        for mark, agrees in (("rise", rise_only), ("fall", fall_only), ("both", both)):
+            chain.overrun_on = mark
+            for rows in (rise_only, fall_only, both):
+                verdict = correlate.range_verdict(chain, {"sensitised": rows})
+                assert (verdict is None) == (rows is agrees), (mark, verdict)
+        chain.overrun_on = "rise"
+        assert "on the fall path u1 (slew above) lie outside" in correlate.range_verdict(chain, {"sensitised": both})
+        chain.overrun_on = "both"
+        assert "every stage of the fall path lies inside" in correlate.range_verdict(
+            chain, {"sensitised": rise_only})
+    finally:
+        chain.range, chain.overrun_on = "in", ""
+
+
+def test_overrun_mark_is_checked_when_read():
+    stage = '{ cell = "INVx1_ASAP7_75t_R", input = "A", load = 1.0 }'
+    def text(extra, mark="overrun"):
+        return (f'[[chain]]\nname = "c"\ncorner = "tt_0p70v_25c"\nrange = "{mark}"\ninput_slew = 20\n{extra}'
+                f'stages = [{stage}, {stage}, {stage}]\n')
+    assert chains.parse(tomllib.loads(text('overrun_on = "fall"\n')))[0].overrun_edges == ("fall",)
+    assert chains.parse(tomllib.loads(text("")))[0].overrun_edges == ()
+    with pytest.raises(chains.ChainError, match="overrun_on must be rise, fall or both, not 'up'"):
+        chains.parse(tomllib.loads(text('overrun_on = "up"\n')))
+    with pytest.raises(chains.ChainError, match="overrun_on rise on a chain marked in"):
+        chains.parse(tomllib.loads(text('overrun_on = "rise"\n', "in")))
 
 
 # ---------------------------------------------------------------- lookup check

@@ -66,6 +66,11 @@ class Chain:
     input_slew: float            # ps, set_input_transition on the input port
     stages: list
     trip_copy: int = 0           # 1-based stage moved onto the trip-point copy, 0 for none
+    overrun_on: str = ""         # path edges that overrun: rise, fall or both ("" when not named)
+
+    @property
+    def overrun_edges(self):
+        return {"rise": ("rise",), "fall": ("fall",), "both": ("rise", "fall")}.get(self.overrun_on, ())
 
     def instance(self, number):
         return f"u{number}"
@@ -158,27 +163,34 @@ def parse(data, kit=None, source="chains.toml"):
         name = raw.get("name")
         if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z]\w*", name):
             raise ChainError(f"{source}: chain name {name!r} is not an identifier")
-        unknown = set(raw) - {"name", "corner", "corners", "range", "ci", "input_slew", "stages", "trip_copy"}
+        unknown = set(raw) - {"name", "corner", "corners", "range", "overrun_on", "ci", "input_slew", "stages",
+                              "trip_copy"}
         if unknown:
             raise ChainError(f"chain {name}: unknown keys {sorted(unknown)}")
         if "corners" not in raw:
-            expanded.append((name, raw, raw.get("corner"), raw.get("range")))
+            expanded.append((name, raw, raw.get("corner"), raw.get("range"), raw.get("overrun_on", "")))
             continue
         # one definition at several corners: NAME_CORNER, with a range mark per corner
-        corners, marks = raw["corners"], raw.get("range")
+        corners, marks, edges = raw["corners"], raw.get("range"), raw.get("overrun_on", {})
         if "corner" in raw or not isinstance(corners, list) or not corners:
             raise ChainError(f"chain {name}: corners must be a list, without corner")
         if not isinstance(marks, dict) or set(marks) != set(corners):
             raise ChainError(f"chain {name}: range must give a mark for each of its corners")
+        if not isinstance(edges, dict) or not set(edges) <= set(corners):
+            raise ChainError(f"chain {name}: overrun_on must be a table of its corners")
         for corner in corners:
-            expanded.append((f"{name}_{corner}", raw, corner, marks[corner]))
-    for name, raw, corner, mark in expanded:
+            expanded.append((f"{name}_{corner}", raw, corner, marks[corner], edges.get(corner, "")))
+    for name, raw, corner, mark, overrun_on in expanded:
         if any(chain.name == name for chain in chains):
             raise ChainError(f"chain {name}: defined twice")
         if corner not in kitmod.CORNERS:
             raise ChainError(f"chain {name}: unknown corner {corner!r}")
         if mark not in ("in", "overrun"):
             raise ChainError(f"chain {name}: range must be 'in' or 'overrun', not {mark!r}")
+        if overrun_on not in ("", "rise", "fall", "both"):
+            raise ChainError(f"chain {name}: overrun_on must be rise, fall or both, not {overrun_on!r}")
+        if overrun_on and mark != "overrun":
+            raise ChainError(f"chain {name}: overrun_on {overrun_on} on a chain marked {mark}")
         stages = raw.get("stages")
         if not isinstance(stages, list) or not MIN_STAGES <= len(stages) <= MAX_STAGES:
             count = len(stages) if isinstance(stages, list) else 0
@@ -193,7 +205,7 @@ def parse(data, kit=None, source="chains.toml"):
                             input_slew=input_slew,
                             stages=[_stage(stage, number, name, corner, kit)
                                     for number, stage in enumerate(stages, 1)],
-                            trip_copy=trip_copy))
+                            trip_copy=trip_copy, overrun_on=overrun_on))
     return chains
 
 
@@ -413,6 +425,14 @@ def placement(value, limits, margin):
     return "edge"
 
 
+def overrun_edges(lookups, margin):
+    """rise, fall or both: the path edges on which a stage lies outside its table ("" for none)."""
+    edges = [edge for edge in ("rise", "fall")
+             if any("outside" in (placement(row.slew, row.slew_index, margin), placement(row.load, row.load_index, margin))
+                    for row in lookups.get(edge, []))]
+    return {("rise",): "rise", ("fall",): "fall", ("rise", "fall"): "both"}.get(tuple(edges), "")
+
+
 def range_mark(lookups, margin):
     """in, overrun, or None when a stage lies within margin of an index edge on either edge of the path."""
     places = [placement(row.slew, row.slew_index, margin) for rows in lookups.values() for row in rows]
@@ -525,7 +545,9 @@ def generate(models, seed, in_range=5, overrun=2, kit=None):
                     chain = _draw(rng, name, corner, flavours, weak_at, model, kit)
                     if chain is None:
                         continue
-                    chain.range = range_mark(propagate(chain, model), MARK_MARGIN)
+                    lookups = propagate(chain, model)
+                    chain.range = range_mark(lookups, MARK_MARGIN)
+                    chain.overrun_on = overrun_edges(lookups, MARK_MARGIN) if chain.range == "overrun" else ""
                     if chain.range == wanted:
                         found.append(chain)
                         break
@@ -557,7 +579,10 @@ def generated_text(chain_list, command):
              "# merged library; make paths fails where OpenSTA's sensitised run disagrees."]
     for chain in chain_list:
         lines += ["", "[[chain]]", f'name = "{chain.name}"', f'corner = "{chain.corner}"',
-                  f'range = "{chain.range}"', f"input_slew = {chain.input_slew:g}", "stages = ["]
+                  f'range = "{chain.range}"']
+        if chain.overrun_on:
+            lines.append(f'overrun_on = "{chain.overrun_on}"')
+        lines += [f"input_slew = {chain.input_slew:g}", "stages = ["]
         lines += [_toml_stage(stage, len(stage.outputs) == 1) for stage in chain.stages]
         lines.append("]")
     return "\n".join(lines) + "\n"

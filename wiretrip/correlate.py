@@ -466,13 +466,22 @@ def time_chain(chain, build, models, export=None):
 
 
 def range_verdict(chain, runs):
-    """None when the chain's mark agrees with its sensitised run on the merged library, else the reason."""
+    """None when the chain's mark, with the path edges it names, agrees with its sensitised run on
+    the merged library, else the reason."""
     outside = [row for row in runs["sensitised"] if not row["in_range"]]
     if chain.range == "in" and outside:
         names = ", ".join(f"{row['instance']} ({row['path_edge']}: {row['out_of_range']})" for row in outside)
         return f"marked in range but {names} lie outside their tables"
     if chain.range == "overrun" and not outside:
         return "marked overrunning but every stage lies inside its table"
+    if chain.overrun_on:
+        for edge in ("rise", "fall"):
+            here = [row for row in outside if row["path_edge"] == edge]
+            if edge in chain.overrun_edges and not here:
+                return f"marked overrunning on {chain.overrun_on} but every stage of the {edge} path lies inside"
+            if edge not in chain.overrun_edges and here:
+                names = ", ".join(f"{row['instance']} ({row['out_of_range']})" for row in here)
+                return f"marked overrunning on {chain.overrun_on} but on the {edge} path {names} lie outside"
     return None
 
 
