@@ -307,12 +307,18 @@ def rerun_start(assigned):
 class Rerunner:
     """SPICE re-runs of a build, one libngspice session, each deck simulated once."""
 
-    def __init__(self, simulator, kit, build, netlists):
+    def __init__(self, simulator, build):
         self.simulator = simulator
-        self.kit = kit
         self.build = build
-        self.netlists = netlists
+        self.netlists = {}
         self.done = {}
+
+    def kit_netlists(self, corner):
+        """The corner's kit and the netlists of that kit, written once."""
+        kit = kitmod.for_corner(corner)
+        if kit.name not in self.netlists:
+            self.netlists[kit.name] = pathsim.write_netlists(self.build, kit)
+        return kit, self.netlists[kit.name]
 
     def run(self, chain, context, mode, path_edge, start, slew, rows, folder):
         """Vectors of the chain from gate u(start) on, its input pin driven by an ideal ramp of slew ps
@@ -333,9 +339,10 @@ class Rerunner:
         corner = kitmod.corner(chain.corner)
         os.makedirs(folder, exist_ok=True)
         try:
+            kit, netlists = self.kit_netlists(chain.corner)
             vectors, edge_time, deck, retried = pathsim.simulate_path(
                 self.simulator, correlate.exported_path(self.build, chain, path_edge), chain, corner,
-                self.kit, self.netlists["all"], path_edge, rows, context["whens"], tfull,
+                kit, netlists["all"], path_edge, rows, context["whens"], tfull,
                 context["extra"], folder, start=start, deck_name=f"rerun_{path_edge}_u{start}_{len(self.done)}.sp")
             measured = measure.slew(vectors["time"], vectors[pin], corner.vdd, in_edge, lower, upper, derate,
                                     after=edge_time) * 1e12
@@ -528,7 +535,7 @@ def direct_result(direct, row, point, run_name):
     return numbers
 
 
-def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
+def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct):
     """Written-table and kit-index lookups beside the direct run, on every extrapolated sensitised stage.
     Returns the problems: direct runs that failed."""
     problems = []
@@ -542,7 +549,7 @@ def judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit):
             problems.append(str(error))
             continue
         tables = tables_by_chain[row["chain"]][row["library"]]
-        slews, loads = kit_grid(row["cell"], row["corner"], kit)
+        slews, loads = kit_grid(row["cell"], row["corner"], kitmod.for_corner(row["corner"]))
         for quantity, kind in (("delay", f"cell_{row['out_edge']}"), ("slew", f"{row['out_edge']}_transition")):
             key = table_key(row, kind)
             if key not in tables:
@@ -657,7 +664,7 @@ def number(row, key, path):
 
 
 # ---------------------------------------------------------------- whole build
-def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
+def run(build, chain_list, mapper=None, rerunner=None, only=None):
     """Audit every timed chain of build/paths; write build/audit/stages.csv and chains.csv.
 
     mapper: maps direct_task over tasks (None leaves the direct runs out, with rerunner None: OpenSTA only).
@@ -705,7 +712,7 @@ def run(build, chain_list, kit, mapper=None, rerunner=None, only=None):
             if error:
                 raise AuditError(f"direct runs of {cell} at {corner}: {error}")
             direct[(cell, corner)] = found
-        problems += judge_extrapolation(stage_rows, definitions, tables_by_chain, direct, kit)
+        problems += judge_extrapolation(stage_rows, definitions, tables_by_chain, direct)
         for row in stage_rows:
             if "_points" in row:
                 problems += split_stage(row, tables_by_chain[row["chain"]][row["library"]], direct)

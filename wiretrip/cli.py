@@ -51,14 +51,6 @@ def _kit(corner):
     return kitmod.for_corner(corner)
 
 
-def _chains_kit(chains):
-    """The one kit whose corners the chains name."""
-    kits = sorted({kitmod.kit_of(chain.corner) for chain in chains})
-    if len(kits) != 1:
-        raise kitmod.KitError(f"chains name corners of {len(kits)} kits: {', '.join(kits) or 'none'}")
-    return kitmod.Kit(kits[0])
-
-
 def cmd_netlist(args):
     kit = kitmod.Kit(args.kit)
     names = kit.names()
@@ -638,7 +630,7 @@ def _path_one(task):
     chain_rows = None
     if netlists is not None:
         if _PATH_WORKER["simulator"] is None:
-            _PATH_WORKER["simulator"] = pathsim.Simulator(_PATH_WORKER["run"], kit)
+            _PATH_WORKER["simulator"] = pathsim.Simulator(_PATH_WORKER["run"], [kit])
         try:
             chain_rows = correlate.simulate_chain(chain, build, runs, _PATH_WORKER["simulator"], kit,
                                                   models[chain.corner], netlists)
@@ -762,21 +754,22 @@ def cmd_audit(args):
     except chainsmod.ChainError as error:
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
+    start, commit, cpu = time.time(), report.head_commit(), _process_cpu() + _children_cpu()
+    rerunner = mapper = None
     try:
-        kit = _chains_kit(found)
+        kits = [kitmod.Kit(name) for name in sorted({kitmod.kit_of(chain.corner) for chain in found})]
     except kitmod.KitError as error:
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
-    start, commit, cpu = time.time(), report.head_commit(), _process_cpu() + _children_cpu()
-    rerunner = mapper = None
     if not args.no_spice:
-        simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kit)
-        rerunner = audit.Rerunner(simulator, kit, args.build, pathsim.write_netlists(args.build, kit))
+        simulator = pathsim.Simulator(os.path.join(args.build, "run", "audit"), kits)
+        rerunner = audit.Rerunner(simulator, args.build)
         mapper = lambda worker, tasks: _pool(worker, tasks, args.jobs)
     try:
-        stage_rows, chain_rows, problems = audit.run(args.build, found, kit, mapper, rerunner,
+        stage_rows, chain_rows, problems = audit.run(args.build, found, mapper, rerunner,
                                                      set(args.chain) if args.chain else None)
-    except (audit.AuditError, correlate.TimingError, liberty.LibertyError) as error:
+    except (audit.AuditError, correlate.TimingError, liberty.LibertyError, pathsim.PathError,
+            kitmod.KitError) as error:
         print(f"wiretrip audit: {error}", file=sys.stderr)
         return 1
     for entry in chain_rows:

@@ -293,18 +293,22 @@ def run_times(rows):
 
 
 class Simulator:
-    """One libngspice session for the chain decks of this process."""
+    """One libngspice session for the chain decks of this process, with the compiled models of every
+    kit it serves loaded."""
 
-    def __init__(self, run_dir, kit):
-        self.session = spice.Session(run_dir, kit.osdi())
+    def __init__(self, run_dir, kits):
+        osdis = sorted({kit.osdi() for kit in kits if kit.osdi()})
+        self.session = spice.Session(run_dir, osdis[0] if osdis else None)
+        for path in osdis[1:]:
+            self.session.command(f"osdi {path}")
         self.run_dir = run_dir
-        self.max_step = kit.max_step
+        self.kits = {kit.name for kit in kits}
         self.runs = 0
 
-    def run(self, deck_path, nodes, stop, max_step=None):
+    def run(self, deck_path, nodes, stop, max_step):
         self.session.source(deck_path)
         try:
-            self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step or self.max_step))
+            self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step))
             names = [f"v({node.lower()})" for node in nodes]
             vectors = self.session.fetch(names)
         finally:
@@ -327,6 +331,8 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
     start > 1 leaves out the stages before gate u(start) and drives its input pin with the ramp
     instead of chain_in (the audit's re-run); rows are then that stage's and the later ones.
     Returns the vectors, the time of the input edge, the deck and the retries taken ("settle", "post")."""
+    if kit.name not in simulator.kits:
+        raise PathError(f"chain {chain.name}: the simulator does not load the models of kit {kit.name}")
     with open(exported_path) as handle:
         text = handle.read()
     check_ties(text, chain, whens, kit.supply_ports())
@@ -355,7 +361,7 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
         deck_path = os.path.join(folder, deck_name or f"sim_{path_edge}.sp")
         with open(deck_path, "w") as handle:
             handle.write(deck)
-        vectors = simulator.run(deck_path, nodes, stop)
+        vectors = simulator.run(deck_path, nodes, stop, kit.max_step)
         late = settled(vectors, nodes, before, edge_time, corner.vdd)
         if late:
             if "settle" in retried:
