@@ -12,11 +12,12 @@ import sys
 import pytest
 
 from conftest import ROOT
-from wiretrip import chains, correlate, liberty, nldm
+from wiretrip import chains, correlate, kit, liberty, nldm
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 SS_SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_ss_0p63v_m55c.lib")
 CORNER = "tt_0p70v_25c"
+DRAW = kit.spec("asap7").generator
 
 
 @pytest.fixture(scope="module")
@@ -54,13 +55,13 @@ def test_draw_holds_every_class_and_mark(drawn):
         flavours = {stage.cell.rsplit("_", 1)[1] for stage in chain.stages}
         kind = chain.name.split("_")[-2]
         assert flavours == {kind.upper()} if kind != "mixed" else len(flavours) >= 2
-        mission = sum(1 for stage in chain.stages if stage.cell.split("_")[0] in chains.MISSION_CELLS)
+        mission = sum(1 for stage in chain.stages if stage.cell.split("_")[0] in DRAW.mission)
         assert 2 * mission > len(chain.stages)
 
 
 def test_overrunning_chain_has_a_weak_cell_before_a_heavy_net(model, drawn):
     for chain in [chain for chain in drawn if chain.range == "overrun"]:
-        heavy = [stage for stage in chain.stages[:-1] if stage.cell.split("_")[0] in chains.WEAK_CELLS
+        heavy = [stage for stage in chain.stages[:-1] if stage.cell.split("_")[0] in DRAW.weak
                  and stage.load >= chains.HEAVY_RANGE[0] * 23.04 - 1.0]
         assert heavy, chain.name
 
@@ -139,3 +140,48 @@ def test_chain_names_repeated_across_files_fail(tmp_path, drawn):
         path.write_text(chains.generated_text(drawn[:1], "python3 -m wiretrip chains generate --kit asap7 --seed 7"))
     with pytest.raises(chains.ChainError, match=f"chain {drawn[0].name} is defined in an earlier file too"):
         chains.load_all([str(first), str(second)])
+
+
+# ---------------------------------------------------------------- the kit's draw
+def _kit_with(tmp_path, key, value):
+    text = open(os.path.join(ROOT, "tests", "cases", "kits", "nokit.toml")).read()
+    text = "\n".join(f"{key} = {value}" if line.startswith(f"{key} ") else line for line in text.splitlines())
+    path = tmp_path / "nokit.toml"
+    path.write_text(text + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("weak", '["INVx1"]', "weak .* is not a list of the kit's base cells"),
+    ("mission", "[]", "mission .* is not a list"),
+    ("input_slew", "[400.0, 40.0]", "input_slew .* is not a rising pair"),
+    ("input_slew", "[40.0]", "input_slew .* is not a rising pair"),
+    ("min_net", "0", "min_net .* is not a capacitance"),
+    ("in_range", "-1", "in_range .* is not a count"),
+    ("overrun", "1.5", "overrun .* is not a count"),
+    ("generated", '"chains/generated"', "generated .* is not a .toml file"),
+])
+def test_garbled_draw_of_a_kit_fails(tmp_path, key, value, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.Spec(_kit_with(tmp_path, key, value))
+
+
+def test_sky130_draw_gives_one_class_of_twelve_chains():
+    spec = kit.spec("sky130hd")
+    assert chains.classes(spec) == ("hd",)
+    assert spec.generator.in_range + spec.generator.overrun == 12 and spec.generator.overrun == 3
+    assert chains.classes(kit.spec("asap7")) == ("R", "L", "SL", "mixed")
+
+
+def test_left_out_corner_gets_no_chains(tmp_path):
+    from wiretrip import cli
+    pending = tmp_path / "pending"
+    pending.write_text("sky130hd_library:liberty:ss_100C_1v60/present  kit median 11.37 %\n"
+                       "plan:release:sky130  not built\n")
+    assert cli.left_out_corners(str(pending)) == {"ss_100C_1v60"}
+    run = subprocess.run([sys.executable, "-m", "wiretrip", "--build", str(tmp_path), "chains", "generate",
+                          "--kit", "sky130hd", "--seed", "1", "--corners", "ss_100C_1v60",
+                          "--pending", str(pending), "--output", str(tmp_path / "out.toml")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1 and "ss_100C_1v60: not a written corner of kit sky130hd" in run.stderr
+    assert not (tmp_path / "out.toml").exists()

@@ -444,16 +444,10 @@ def range_mark(lookups, margin):
 
 # ---------------------------------------------------------------- generator
 GENERATED = os.path.join("chains", "generated.toml")
-CLASSES = ("R", "L", "SL", "mixed")
-MISSION_CELLS = ("AOI22xp5", "OAI21xp5", "MAJIxp5", "FAx1", "XOR2xp5", "BUFx8")
-SUPPORT_CELLS = ("INVx1", "NAND2xp5")
-WEAK_CELLS = ("AOI22xp5", "XOR2xp5")
 MARK_MARGIN = 0.02          # a generated stage keeps 2 % from every index edge, so OpenSTA cannot flip its mark
 DRAWS = 500                 # draws per chain before the generator gives up
-SLEW_RANGE = (10.0, 80.0)   # ps, the chain's input transition
 LOAD_RANGE = (0, 3)         # kit index positions that bound an in-range net's total load
 HEAVY_RANGE = (0.7, 1.5)    # the heavy net, times the weak cell's largest load index
-MIN_NET = 0.2               # fF, the least capacitor of a net
 
 
 def side_states(function, driven, inputs):
@@ -471,18 +465,25 @@ def _log_uniform(rng, low, high):
     return math.exp(rng.uniform(math.log(low), math.log(high)))
 
 
-def _draw(rng, name, corner, flavours, weak_at, model, kit):
+def classes(spec):
+    """Flavour classes of a kit's generated chains: each flavour, and mixed where there are two or more."""
+    flavours = tuple(spec.flavours)
+    return flavours + ("mixed",) if len(flavours) > 1 else flavours
+
+
+def _draw(rng, name, corner, flavours, weak_at, model, kit, draw):
     """One chain of the given stage flavours, with a weak cell before a heavy net at stage weak_at
-    (1-based, 0 for none); None when a cell it needs is not in the library."""
+    (1-based, 0 for none); None when a cell it needs is not in the library. draw: the kit's
+    generator settings."""
     tables, pins, senses = model
     raw = []
     for number, flavour in enumerate(flavours, 1):
         if number == weak_at:
-            bases = WEAK_CELLS
+            bases = draw.weak
         elif rng.random() < 0.75:
-            bases = MISSION_CELLS
+            bases = draw.mission
         else:
-            bases = SUPPORT_CELLS
+            bases = draw.support
         base = rng.choice(bases)
         cell = kitmod.full_name(base, flavour)
         if cell not in pins:
@@ -493,11 +494,11 @@ def _draw(rng, name, corner, flavours, weak_at, model, kit):
         states = side_states(logic.Function(functions[output]), driven, inputs)
         raw.append({"cell": cell, "input": driven, "output": output, "ties": rng.choice(states)})
     bases = [kitmod.split_name(entry["cell"])[0] for entry in raw]
-    if sum(1 for base in bases if base in MISSION_CELLS) * 2 <= len(bases):
+    if sum(1 for base in bases if base in draw.mission) * 2 <= len(bases):
         return None
 
     # loads: a total on the driving table's own load index, of which the net's capacitor is the
-    # part beyond the receiver's pin, never less than MIN_NET
+    # part beyond the receiver's pin, never less than the kit's least net
     for number, entry in enumerate(raw, 1):
         key = next(key for key in tables if key[:3] == (entry["cell"], entry["output"], entry["input"]))
         index = tables[key].index_2
@@ -508,30 +509,35 @@ def _draw(rng, name, corner, flavours, weak_at, model, kit):
         if number == weak_at:
             total = rng.uniform(*HEAVY_RANGE) * index[-1]
         else:
-            low = max(index[LOAD_RANGE[0]] * (1 + 2 * MARK_MARGIN), receiver + MIN_NET)
+            low = max(index[LOAD_RANGE[0]] * (1 + 2 * MARK_MARGIN), receiver + draw.min_net)
             total = _log_uniform(rng, low, max(index[LOAD_RANGE[1]], 1.5 * low))
-        entry["load"] = round(max(total - receiver, MIN_NET), 2)
+        entry["load"] = round(max(total - receiver, draw.min_net), 2)
     data = {"chain": [{"name": name, "corner": corner, "range": "in",
-                       "input_slew": round(_log_uniform(rng, *SLEW_RANGE) * 2) / 2, "stages": raw}]}
+                       "input_slew": round(_log_uniform(rng, *draw.input_slew) * 2) / 2, "stages": raw}]}
     return parse(data, kit, source="the generator")[0]
 
 
-def generate(models, seed, in_range=5, overrun=2, kit=None):
+def generate(models, seed, in_range=None, overrun=None, kit=None):
     """Chains for every corner of models ({corner: read_model()}), per flavour class in_range
     chains inside every table and overrun chains with a weak cell before a heavy net, each
-    marked from propagate(). The draw depends on the seed and the libraries alone."""
+    marked from propagate(); the counts default to the kit's. The draw depends on the seed and the
+    libraries alone."""
     rng = random.Random(seed)
     found = []
     for corner in [name for name in kitmod.CORNERS if name in models]:
         model = models[corner]
-        every = tuple(kitmod.spec(kitmod.kit_of(corner)).flavours)
-        for kind in CLASSES:
+        spec = kitmod.spec(kitmod.kit_of(corner))
+        draw = spec.generator
+        every = tuple(spec.flavours)
+        inside = draw.in_range if in_range is None else in_range
+        outside = draw.overrun if overrun is None else overrun
+        for kind in classes(spec):
             flavours = every if kind == "mixed" else (kind,)
-            if not any(kitmod.full_name(base, flavour) in model[1] for base in WEAK_CELLS for flavour in flavours):
-                raise ChainError(f"{corner}: the merged library holds no {' or '.join(WEAK_CELLS)} in "
+            if not any(kitmod.full_name(base, flavour) in model[1] for base in draw.weak for flavour in flavours):
+                raise ChainError(f"{corner}: the merged library holds no {' or '.join(draw.weak)} in "
                                  f"{' or '.join(flavours)}, so no {kind} chain can be drawn")
-            for number in range(1, in_range + overrun + 1):
-                wanted = "in" if number <= in_range else "overrun"
+            for number in range(1, inside + outside + 1):
+                wanted = "in" if number <= inside else "overrun"
                 name = f"gen_{corner}_{kind.lower()}_{number:02d}"
                 for _ in range(DRAWS):
                     count = rng.randint(MIN_STAGES, MAX_STAGES)
@@ -542,7 +548,7 @@ def generate(models, seed, in_range=5, overrun=2, kit=None):
                     else:
                         flavours = [kind] * count
                     weak_at = rng.randint(1, count - 1) if wanted == "overrun" else 0
-                    chain = _draw(rng, name, corner, flavours, weak_at, model, kit)
+                    chain = _draw(rng, name, corner, flavours, weak_at, model, kit, draw)
                     if chain is None:
                         continue
                     lookups = propagate(chain, model)

@@ -9,6 +9,7 @@ import glob
 import json
 import multiprocessing
 import os
+import re
 import resource
 import sys
 import time
@@ -33,9 +34,8 @@ from . import stepstudy
 from . import summary
 from . import thresholds
 
-CHAIN_FILES = ["chains/chains.toml", chainsmod.GENERATED]
-GENERATED_IN = 5            # per corner and flavour class
-GENERATED_OVERRUN = 2
+# the hand-written chains, then every kit's generated chains
+CHAIN_FILES = ["chains/chains.toml"] + [spec.generator.output for spec in kitmod.SPECS.values()]
 
 
 def _pool(worker, tasks, jobs):
@@ -710,11 +710,32 @@ def _record(path, start, commit, cpu, jobs, extra):
         json.dump(_run_record(start, commit, cpu, jobs, extra), handle, indent=1)
 
 
+def left_out_corners(pending_path):
+    """Corners whose library is left out, from the pending list's KIT_library:liberty:CORNER/present rows."""
+    return {match.group(1) for key, _ in checks.pending_rows(pending_path)
+            for match in [re.fullmatch(r"\w+_library:liberty:(\w+)/present", key)] if match}
+
+
 def cmd_chains_generate(args):
-    """chains/generated.toml from the merged libraries of the build, read back and its marks checked."""
+    """The kit's generated chains from the merged libraries of the build, read back and their marks
+    checked; a corner whose library is left out gets none."""
+    spec = kitmod.Kit(args.kit).spec
+    draw = spec.generator
+    every = list(spec.corners)
+    try:
+        left_out = left_out_corners(args.pending)
+    except checks.CheckError as error:
+        print(f"wiretrip chains generate: {error}", file=sys.stderr)
+        return 1
+    written = [corner for corner in every if corner not in left_out]
+    args.corners = args.corners or written
+    refused = [corner for corner in args.corners if corner in left_out or corner not in every]
+    if refused:
+        print(f"wiretrip chains generate: {', '.join(refused)}: not a written corner of kit {args.kit} "
+              f"(left out: {', '.join(sorted(left_out)) or 'none'})", file=sys.stderr)
+        return 1
+    args.output = args.output or draw.output
     models = {}
-    every = list(kitmod.Kit(args.kit).spec.corners)
-    args.corners = args.corners or every
     for corner in args.corners:
         path = liberty.merged_path(args.build, corner)
         try:
@@ -723,9 +744,13 @@ def cmd_chains_generate(args):
             print(f"wiretrip chains generate: {error}", file=sys.stderr)
             return 1
     command = f"python3 -m wiretrip chains generate --kit {args.kit} --seed {args.seed}"
-    if args.corners != every:
+    if args.corners != written:
         command += f" --corners {' '.join(args.corners)}"
-    if (args.in_range, args.overrun) != (GENERATED_IN, GENERATED_OVERRUN):
+    if args.in_range is None:
+        args.in_range = draw.in_range
+    if args.overrun is None:
+        args.overrun = draw.overrun
+    if (args.in_range, args.overrun) != (draw.in_range, draw.overrun):
         command += f" --in-range {args.in_range} --overrun {args.overrun}"
     try:
         found = chainsmod.generate(models, args.seed, args.in_range, args.overrun)
@@ -1037,10 +1062,11 @@ def main(argv=None):
     sub = chain_commands.add_parser("generate", help="random chains at every corner, marked from the merged library")
     sub.add_argument("--seed", type=int, required=True)
     sub.add_argument("--kit", required=True)
-    sub.add_argument("--corners", nargs="+", help="default: every corner of the kit")
-    sub.add_argument("--in-range", type=int, default=GENERATED_IN, help="chains inside every table, per class")
-    sub.add_argument("--overrun", type=int, default=GENERATED_OVERRUN, help="overrunning chains, per class")
-    sub.add_argument("--output", default=chainsmod.GENERATED)
+    sub.add_argument("--corners", nargs="+", help="default: every corner of the kit whose library is written")
+    sub.add_argument("--in-range", type=int, help="chains inside every table, per class (default: the kit's)")
+    sub.add_argument("--overrun", type=int, help="overrunning chains, per class (default: the kit's)")
+    sub.add_argument("--output", help="default: the kit's generated chain file")
+    sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_chains_generate)
 
     sub = commands.add_parser("audit", help="extrapolation audit of the timed chains in build/paths")

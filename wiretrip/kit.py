@@ -50,6 +50,7 @@ _REQUIRED = {
     "ports": ("power", "ground", "body"),
     "flavours": (),
     "run": ("settle_floor", "post_floor", "offset", "rate_floor", "margin", "extra_cap"),
+    "chains": ("generated", "mission", "support", "weak", "input_slew", "min_net", "in_range", "overrun"),
 }
 
 # run control: what each key of [run] holds, and its range
@@ -61,6 +62,50 @@ _RUN_UNITS = {
     "margin":       ("a factor of at least 1", 1.0, 100.0),
     "extra_cap":    ("a capacitance in farads", 0.0, 1e-9),
 }
+
+
+@dataclass(frozen=True)
+class Generator:
+    """The chain generator's draw for a kit: bases by role, the input transition (ps), the least net
+    capacitor (fF) and the chains per corner and flavour class."""
+    output: str
+    mission: tuple
+    support: tuple
+    weak: tuple
+    input_slew: tuple
+    min_net: float
+    in_range: int
+    overrun: int
+
+
+def _generator(path, table, bases):
+    def names(key):
+        value = table[key]
+        if (not isinstance(value, list) or not value or not all(isinstance(name, str) for name in value)
+                or not set(value) <= bases):
+            raise KitError(f"{path}: [chains] {key} = {value!r} is not a list of the kit's base cells")
+        return tuple(value)
+
+    def count(key):
+        value = table[key]
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise KitError(f"{path}: [chains] {key} = {value!r} is not a count")
+        return value
+
+    slew, net, output = table["input_slew"], table["min_net"], table["generated"]
+    if (not isinstance(slew, list) or len(slew) != 2 or not all(_positive(value) for value in slew)
+            or slew[0] >= slew[1]):
+        raise KitError(f"{path}: [chains] input_slew = {slew!r} is not a rising pair of times in ps")
+    if not _positive(net):
+        raise KitError(f"{path}: [chains] min_net = {net!r} is not a capacitance in fF")
+    if not isinstance(output, str) or not output.endswith(".toml"):
+        raise KitError(f"{path}: [chains] generated = {output!r} is not a .toml file")
+    return Generator(output, names("mission"), names("support"), names("weak"), (float(slew[0]), float(slew[1])),
+                     float(net), count("in_range"), count("overrun"))
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
 
 
 class Spec:
@@ -134,6 +179,7 @@ class Spec:
             if corner.name in self.corners:
                 raise KitError(f"{path}: corner {corner.name} is listed twice")
             self.corners[corner.name] = corner
+        self.generator = _generator(path, data["chains"], {cell.base for cell in self.cells.values()})
 
     def section(self, table, key):
         return self.data.get(table, {}).get(key)

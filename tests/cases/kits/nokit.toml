@@ -27,6 +27,16 @@ body   = {}
 [flavours]
 hd = "hd"
 
+[chains]
+generated  = "chains/generated_nokit.toml"
+mission    = ["inv_1"]
+support    = ["inv_1"]
+weak       = ["inv_1"]
+input_slew = [40.0, 400.0]
+min_net    = 1.0
+in_range   = 1
+overrun    = 1
+
 [run]
 settle_floor = 1e-9
 post_floor   = 0.5e-9
@@ -35,3 +45,4 @@ rate_floor   = 10e3
 margin       = 1.5
 extra_cap    = 1e-15
 calibration  = ["largest", "smallest"]
+
