@@ -237,10 +237,15 @@ Check                         Fails when
                               OpenSTA) or of the summary (bin counts, median and worst, inputs)
                               fails; or a sky130 case fails (kit files missing, garbled or naming
                               nokit, the tt header, the extraction of inv_1 against its hand sum,
-                              fa_1's grids, a written inv_1 table against a plain ngspice deck in
-                              seconds and farads within 2 %, the two-stage report_dcalc case of
-                              DR-33, the step study's picks, fa_1's grids at the six mission
-                              corners against the kit file of each one's process, one inv_1
+                              fa_1's grids, a written inv_1 table and the committed sample's
+                              inv_1 delay and slew, read back in ps and fF, against a plain
+                              ngspice deck in seconds and farads within 2 %, the sample's inv_1
+                              pin capacitance in fF, a copy of the sample whose header says 1ps
+                              or 1fF read 1000 times smaller and failing the lookup on an
+                              OpenSTA chain of the sample, a missing or garbled unit, the
+                              two-stage report_dcalc case of DR-33, the step study's picks,
+                              fa_1's grids at the six mission corners against the kit file of
+                              each one's process, one inv_1
                               entry at ss_n55C_1v60 and at ff_125C_1v95 against a plain ngspice
                               deck within 2 % where the same deck at 25 C differs by more than
                               5 %); or a run-control case fails (just inside and just past each
@@ -744,6 +749,14 @@ The written Liberty keeps the kit's units. The held-out gate and the refinement 
 unit. Every OpenSTA script sets ``set_cmd_units -time ps -capacitance fF`` after reading the
 libraries, and the report_dcalc reader scales each arc's figures by the units of the library that
 the arc names (DR-33).
+
+A written library is brought into ps and fF in one place, wiretrip/liberty.py, which returns its
+slew indices, delays and slews in ps and its load indices and pin capacitances in fF, scaled by the
+header's time_unit and capacitive_load_unit. A header that lacks either unit, or gives one that
+cannot be read, is an error naming the file. The chains, the lookup check, the audit and the
+held-out check therefore work in ps and fF for both kits. The characterisation result keeps its
+held-out runs in the library's units, so each point is scaled by the result's header before it is
+looked up, and the held-out rows still give its slew and load in the library's units.
 
 fa_1's two outputs have a load grid each at every kit corner (COUT ends at 0.156565 pF and SUM at
 0.15565 pF at tt_025C_1v80, with 0.00130294 and 0.00130167 pF as second values). The grid is kept

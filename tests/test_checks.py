@@ -47,17 +47,20 @@ def test_empty_or_garbled_points_fail():
         checks.worst([(10, 1, "12", 100.0)])
 
 
-def _result(points=((7.0, 1.0, 20.0), (30.0, 3.0, 36.5)), unit="1ps"):
+def _result(points=((7.0, 1.0, 20.0), (30.0, 3.0, 36.5)), unit="1ps", cap=(1.0, "ff")):
     points = [list(point) for point in points]
     heldout = {f"{kind}_{edge}": points for kind in ("delay", "slew") for edge in ("rise", "fall")}
     default = {f"heldout_{key}": value for key, value in heldout.items()}
     return {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "inputs": ["A"], "outputs": ["Y"],
-            "header": {"units": {"time_unit": unit}},
+            "header": {"units": {"time_unit": unit, "capacitive_load_unit": list(cap)}},
             "arcs": [{"input": "A", "output": "Y", "states": [], "default": default}]}
 
 
-def _tables(values):
-    table = nldm.Table([5, 10, 40], [0.5, 2, 4], values)
+def _tables(values, scale=1.0):
+    """The same table in every kind, read_tables() style in ps and fF; scale is ps and fF per unit
+    of the library whose values and indices are given."""
+    table = nldm.Table([5 * scale, 10 * scale, 40 * scale], [0.5 * scale, 2 * scale, 4 * scale],
+                       [[value * scale for value in row] for row in values])
     kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     return {("INVx1_ASAP7_75t_R", "Y", "A", None, kind): table for kind in kinds}
 
@@ -76,11 +79,11 @@ def test_heldout_rows_pass_and_miss():
     (0.1 / 1.0499, True), (0.1 / 1.0501, False),          # 5 % of a 95 ps value
 ])
 def test_heldout_bound_is_taken_in_picoseconds(spice, passes):
-    """A 1 ns library, on both sides of the floor and of the percentage; read as bare numbers, each
-    of these errors would pass against a floor of 2 ns."""
+    """A 1 ns and 1 pF library whose tables are read in ps and fF, on both sides of the floor and of
+    the percentage; read as bare numbers, each of these errors would pass against a floor of 2 ns."""
     table = [[0.02, 0.02, 0.1], [0.02, 0.02, 0.1], [0.1, 0.1, 0.1]]
     point = (7.0, 1.0, spice) if spice < 0.05 else (40.0, 4.0, spice)
-    rows = checks.heldout_rows(_result((point,), unit="1ns"), _tables(table))
+    rows = checks.heldout_rows(_result((point,), unit="1ns", cap=(1.0, "pf")), _tables(table, 1000.0))
     expected = (nldm.Table([5, 10, 40], [0.5, 2, 4], table).lookup(*point[:2]) - spice) * 1000
     assert rows[0]["error_ps"] == pytest.approx(expected, rel=1e-6), "held-out errors must be taken in ps in a 1 ns library"
     assert all(row["pass"] == passes for row in rows), "held-out errors must be taken in ps in a 1 ns library"
@@ -91,6 +94,30 @@ def test_result_without_time_unit_fails():
     del result["header"]
     with pytest.raises(checks.CheckError, match="time unit"):
         checks.heldout_rows(result, _tables([[20.0] * 3] * 3))
+
+
+def test_result_without_capacitance_unit_fails():
+    for cap in (None, (1.0, "pv"), ("one", "pf")):
+        result = _result()
+        if cap is None:
+            del result["header"]["units"]["capacitive_load_unit"]
+        else:
+            result["header"]["units"]["capacitive_load_unit"] = list(cap)
+        with pytest.raises(checks.CheckError, match="capacitance unit"):
+            checks.heldout_rows(result, _tables([[20.0] * 3] * 3))
+
+
+def test_heldout_load_is_taken_in_femtofarads():
+    """A held-out load of 2 pF on a table read in fF; taken as 2 fF, it would be extrapolated far
+    below the load index and miss."""
+    table = nldm.Table([5, 10, 40], [500, 2000, 4000], [[20.0, 40.0, 40.0], [20.0, 40.0, 40.0], [40.0] * 3])
+    tables = {("INVx1_ASAP7_75t_R", "Y", "A", None, kind): table
+              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    rows = checks.heldout_rows(_result(((7.0, 2.0, 40.0),), cap=(1.0, "pf")), tables)
+    assert all(row["pass"] and row["error_ps"] == pytest.approx(0.0, abs=1e-9) for row in rows)
+    assert rows[0]["load"] == 2.0, "the held-out point is reported in the library's units"
+    rows = checks.heldout_rows(_result(((7.0, 2.0, 40.0),), cap=(1.0, "ff")), tables)
+    assert not any(row["pass"] for row in rows)
 
 
 def test_table_missing_from_library_fails():

@@ -133,7 +133,7 @@ def _liberty(corner, cells):
     body = "".join(f'  cell ({cell}) {{\n    pin (Y) {{\n      direction : output;\n      timing () {{\n'
                    f'        related_pin : "A";\n        timing_sense : negative_unate;\n{timing}      }}\n'
                    f"    }}\n  }}\n" for cell in cells)
-    return f'library (wiretrip_{corner}) {{\n  time_unit : "1ns";\n{body}}}\n'
+    return f'library (wiretrip_{corner}) {{\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n{body}}}\n'
 
 
 def _result(cell, corner, error_pct):
@@ -141,7 +141,7 @@ def _result(cell, corner, error_pct):
     point = [[0.01, 0.01, 0.04 / (1 + error_pct / 100)]]
     default = {f"heldout_{key}": point for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall")}
     return {"cell": cell, "corner": corner, "inputs": ["A"], "outputs": ["Y"],
-            "header": {"units": {"time_unit": "1ns"}},
+            "header": {"units": {"time_unit": "1ns", "capacitive_load_unit": [1, "pf"]}},
             "arcs": [{"input": "A", "output": "Y", "default": default, "states": []}]}
 
 

@@ -86,12 +86,13 @@ def _built(path):
 
 
 def test_fa_1_tables_carry_each_outputs_own_kit_grid():
-    """fa_1 is characterised outside CI; its cell at tt_025C_1v80 is committed from that run."""
+    """fa_1 is characterised outside CI; its cell at tt_025C_1v80 is committed from that run. The
+    tables are read in ps and fF, the kit's grid in ns and pF."""
     sample = os.path.join(ROOT, "liberty", f"{FA}.{CORNER}.lib")
     _, cell = header.read_cell(kit.Kit("sky130hd").liberty("fa_1", "hd", "tt"), FA)
     tables = liberty.read_tables(sample)
     for output in ("COUT", "SUM"):
-        kit_slews, kit_loads = cell.grids[output]
+        kit_slews, kit_loads = (1000 * axis for axis in cell.grids[output])
         written = [table for key, table in tables.items() if key[0] == FA and key[1] == output]
         assert written
         first = written[0]
@@ -101,36 +102,39 @@ def test_fa_1_tables_carry_each_outputs_own_kit_grid():
             assert all(np.isclose(table.index_1, slew, rtol=1e-5).any() for slew in kit_slews)
     cout = next(table for key, table in tables.items() if key[0] == FA and key[1] == "COUT")
     summed = next(table for key, table in tables.items() if key[0] == FA and key[1] == "SUM")
-    assert cout.index_2[-1] == pytest.approx(0.156565) and summed.index_2[-1] == pytest.approx(0.15565)
-    assert not any(np.isclose(cout.index_2, 0.00130167, rtol=1e-5))
-    assert not any(np.isclose(summed.index_2, 0.00130294, rtol=1e-5))
+    assert cout.index_2[-1] == pytest.approx(156.565) and summed.index_2[-1] == pytest.approx(155.65)
+    assert not any(np.isclose(cout.index_2, 1.30167, rtol=1e-5))
+    assert not any(np.isclose(summed.index_2, 1.30294, rtol=1e-5))
 
 
 def test_fa_1_sum_point_runs_at_sums_own_load():
     """One A->SUM entry of the committed fa_1 cell, simulated afresh at SUM's fourth load index; at
-    COUT's fourth index, 0.3 % higher, the delay moves by more than the tolerance."""
+    COUT's fourth index, 0.3 % higher, the delay moves by more than the tolerance. The table is read
+    in ps and fF, and wiretrip point takes and gives the library's ns and pF."""
     _built(os.path.join(BUILD, "extracted", f"{FA}.spice"))
     table = liberty.read_tables(os.path.join(ROOT, "liberty", f"{FA}.{CORNER}.lib"))[
         (FA, "SUM", "A", "(!B * !CIN)", "cell_rise")]
-    slew, load = float(table.index_1[3]), float(table.index_2[3])
+    slew, load = float(table.index_1[3]) / 1000, float(table.index_2[3]) / 1000
+    entry = table.values[3][3] / 1000
     assert load == pytest.approx(0.00882184)
     own = simulate_point(BUILD, FA, CORNER, "A", "rise", slew, load, "B=0,CIN=0")["SUM"]
     other = simulate_point(BUILD, FA, CORNER, "A", "rise", slew, 0.00884774, "B=0,CIN=0")["SUM"]
-    print(f"fa_1 A->SUM at {slew} ns: table {table.values[3][3]}, {own['delay']:.6f} ns at {load} pF, "
+    print(f"fa_1 A->SUM at {slew} ns: table {entry}, {own['delay']:.6f} ns at {load} pF, "
           f"{other['delay']:.6f} ns at 0.00884774 pF")
     assert own["edge"] == "rise"
-    assert own["delay"] == pytest.approx(table.values[3][3], rel=1e-4)
-    assert other["delay"] != pytest.approx(table.values[3][3], rel=1e-4)
+    assert own["delay"] == pytest.approx(entry, rel=1e-4)
+    assert other["delay"] != pytest.approx(entry, rel=1e-4)
 
 
-def test_written_table_in_kit_units_equals_a_plain_ngspice_run():
-    """inv_1 cell_fall at one grid point, read back in ns, against a deck of its own in seconds and farads."""
+def test_written_table_read_in_ps_and_ff_equals_a_plain_ngspice_run():
+    """inv_1 cell_fall at one grid point of the build's library, read back in ps and fF, against a
+    deck of its own in seconds and farads."""
     library = _built(liberty.merged_path(BUILD, CORNER))
     netlist = _built(os.path.join(BUILD, "extracted", f"{INV}.spice"))
     table = liberty.read_tables(library)[(INV, "Y", "A", None, "cell_fall")]
     slew, load = float(table.index_1[3]), float(table.index_2[3])
     sky = kit.Kit("sky130hd")
-    full = slew / 0.6 * 1e-9
+    full = slew / 0.6 * 1e-12
     deck = "\n".join([
         "* inv_1 cell_fall in seconds and farads",
         ".options rshunt=1e10",
@@ -141,7 +145,7 @@ def test_written_table_in_kit_units_equals_a_plain_ngspice_run():
         "vss VGND 0 0",
         f"va A 0 pwl(0 0 2n 0 {2e-9 + full:.6e} 1.8)",
         "xcell A VGND VGND VPWR VPWR Y sky130_fd_sc_hd__inv_1",
-        f"cy Y 0 {load * 1e-12:.6e}",
+        f"cy Y 0 {load * 1e-15:.6e}",
         ".control",
         "set num_threads=1",
         "tran 1p 12n 0 2p",
@@ -154,8 +158,8 @@ def test_written_table_in_kit_units_equals_a_plain_ngspice_run():
     found = re.search(r"^tdelay\s*=\s*(\S+)", run.stdout, re.MULTILINE)
     assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
     spice_seconds = float(found.group(1))
-    table_seconds = table.lookup(slew, load) * 1e-9
-    print(f"inv_1 cell_fall at {slew} ns, {load} pF: table {table_seconds:.4e} s, ngspice {spice_seconds:.4e} s")
+    table_seconds = table.lookup(slew, load) * 1e-12
+    print(f"inv_1 cell_fall at {slew} ps, {load} fF: table {table_seconds:.4e} s, ngspice {spice_seconds:.4e} s")
     assert table_seconds == pytest.approx(spice_seconds, rel=0.02)
 
 

@@ -36,6 +36,7 @@ TOLERANCE = 0.02
 TEMPERATURE_SHIFT = 0.05
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PER_UNIT = 1000.0                   # ps per ns and fF per pF: the written tables are read in ps and fF
 
 
 # ---------------------------------------------------------------- files
@@ -165,10 +166,11 @@ def test_written_inv_1_holds_every_kit_index_of_its_process(corner):
     other_loads = kit_grids(other, INV)["Y"][1]
     for kind in TABLES:
         table = tables[(INV, "Y", "A", None, kind)]
-        missing = [value for value in own_slews if not np.isclose(table.index_1, value, rtol=1e-5).any()]
-        missing += [value for value in own_loads if not np.isclose(table.index_2, value, rtol=1e-5).any()]
+        slews, loads = table.index_1 / PER_UNIT, table.index_2 / PER_UNIT
+        missing = [value for value in own_slews if not np.isclose(slews, value, rtol=1e-5).any()]
+        missing += [value for value in own_loads if not np.isclose(loads, value, rtol=1e-5).any()]
         assert not missing, f"{corner} {kind} lacks kit index values {missing}"
-        assert not all(np.isclose(table.index_2, value, rtol=1e-5).any() for value in other_loads), \
+        assert not all(np.isclose(loads, value, rtol=1e-5).any() for value in other_loads), \
             f"{corner} {kind} holds every {other} kit load as well"
 
 
@@ -234,9 +236,9 @@ def test_mission_point_equals_a_plain_deck_at_its_temperature(tmp_path, corner):
     slew, load = kit_slews[SLEW_INDEX], kit_loads[LOAD_INDEX]
     fall = tables[(INV, "Y", "A", None, "cell_fall")]
     rise = tables[(INV, "Y", "A", None, "cell_rise")]
-    i = int(np.flatnonzero(np.isclose(fall.index_1, slew, rtol=1e-5))[0])
-    j = int(np.flatnonzero(np.isclose(fall.index_2, load, rtol=1e-5))[0])
-    entry = float(fall.values[i][j])
+    i = int(np.flatnonzero(np.isclose(fall.index_1, slew * PER_UNIT, rtol=1e-5))[0])
+    j = int(np.flatnonzero(np.isclose(fall.index_2, load * PER_UNIT, rtol=1e-5))[0])
+    entry = float(fall.values[i][j]) / PER_UNIT
     grid = result["grids"]["Y"]
     row = int(np.flatnonzero(np.isclose(grid["slews"], slew, rtol=1e-5))[0])
     column = int(np.flatnonzero(np.isclose(grid["loads"], load, rtol=1e-5))[0])
@@ -249,10 +251,11 @@ def test_mission_point_equals_a_plain_deck_at_its_temperature(tmp_path, corner):
     shift = (at_25 - entry) / entry
     print(f"inv_1 cell_fall at {corner}, {slew:g} ns, {load:g} pF: table {entry:.6f} ns, plain deck "
           f"{at_corner:.6f} ns at {temp:g} C ({(at_corner - entry) / entry * 100:+.2f} %), "
-          f"{at_25:.6f} ns at 25 C ({shift * 100:+.2f} %); cell_rise {rise.values[i][j]:.6f} ns")
+          f"{at_25:.6f} ns at 25 C ({shift * 100:+.2f} %); cell_rise {rise.values[i][j] / PER_UNIT:.6f} ns")
     assert entry == pytest.approx(at_corner, rel=TOLERANCE)
     assert abs(shift) > TEMPERATURE_SHIFT, "the table entry does not tell the corner's temperature from 25 C"
-    assert abs(rise.values[i][j] - at_corner) > TOLERANCE * at_corner, "cell_rise cannot be told from cell_fall"
+    assert abs(rise.values[i][j] / PER_UNIT - at_corner) > TOLERANCE * at_corner, \
+        "cell_rise cannot be told from cell_fall"
 
 
 # ---------------------------------------------------------------- missing files

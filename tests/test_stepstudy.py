@@ -12,19 +12,21 @@ KEY = ("sky130_fd_sc_hd__inv_1", "Y", "A", None, "cell_fall")
 def _result(spice, unit="1ns"):
     points = [[0.02, 0.001, spice[0]], [0.9, 0.1, spice[1]]]
     heldout = {f"heldout_{kind}_{edge}": points for kind in ("delay", "slew") for edge in ("rise", "fall")}
-    return {"cell": KEY[0], "inputs": ["A"], "header": {"units": {"time_unit": unit}},
+    units = {"time_unit": unit, "capacitive_load_unit": [1, "pf"]}
+    return {"cell": KEY[0], "inputs": ["A"], "header": {"units": units},
             "arcs": [{"input": "A", "output": "Y", "default": heldout, "states": []}]}
 
 
 def _tables():
-    table = nldm.Table([0.01, 1.0], [0.0005, 0.2], [[0.010, 0.050], [0.200, 0.400]])
+    """A 1 ns and 1 pF table as read_tables() gives it, in ps and fF."""
+    table = nldm.Table([10.0, 1000.0], [0.5, 200.0], [[10.0, 50.0], [200.0, 400.0]])
     return {KEY[:4] + (kind,): table for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 def test_errors_are_in_picoseconds():
     errors = stepstudy.heldout_errors(_result([0.0150, 0.3]), _tables())
-    table = _tables()[KEY]
-    expected = (table.lookup(0.02, 0.001) - 0.0150) * 1000
+    in_ns = nldm.Table([0.01, 1.0], [0.0005, 0.2], [[0.010, 0.050], [0.200, 0.400]])
+    expected = (in_ns.lookup(0.02, 0.001) - 0.0150) * 1000
     assert errors[(KEY, 0.02, 0.001)] == pytest.approx(expected, rel=1e-9)
 
 
@@ -65,7 +67,7 @@ def test_missing_build_fails(tmp_path):
 # ---------------------------------------------------------------- run-control comparison
 def _builds(monkeypatch, found):
     monkeypatch.setattr(stepstudy, "build_errors", lambda build, corner, cells: found[build])
-    monkeypatch.setattr(stepstudy, "build_tables", lambda build, corner, cells: (build, 1000.0))
+    monkeypatch.setattr(stepstudy, "build_tables", lambda build, corner, cells: (build, (1000.0, 1000.0)))
     monkeypatch.setattr(stepstudy, "table_moves", lambda reference, candidate, scale: (0.5, 100.0, (KEY, 0.01, 0.2)))
 
 
@@ -96,30 +98,35 @@ def test_compare_without_builds_or_with_a_missing_one_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- table entries
+NS_PF = (1000.0, 1000.0)            # ps and fF per unit of a 1 ns and 1 pF library
+
+
 def _entries(values, index_1=(0.01, 1.0), index_2=(0.0005, 0.2)):
-    return {KEY: nldm.Table(list(index_1), list(index_2), values)}
+    """A 1 ns and 1 pF table given in its own units, as read_tables() gives it in ps and fF."""
+    return {KEY: nldm.Table([1000 * value for value in index_1], [1000 * value for value in index_2],
+                            [[1000 * value for value in row] for row in values])}
 
 
 @pytest.mark.parametrize("order", [(0.0012, -0.0008), (-0.0008, 0.0012)])
 def test_table_move_in_ps_takes_the_largest_in_both_orders(order):
     reference = _entries([[0.010, 0.050], [0.200, 0.400]])
     candidate = _entries([[0.010 + order[0], 0.050], [0.200, 0.400 + order[1]]])
-    move, value, (key, slew, load) = stepstudy.table_moves(reference, candidate, 1000.0)
-    # 1.2 ps on a 1 ns library: a move read in the library's unit would be 0.0012
+    move, value, (key, slew, load) = stepstudy.table_moves(reference, candidate, NS_PF)
+    # 1.2 ps on a 1 ns library; the point is given in the library's units, as the held-out points are
     assert move == pytest.approx(1.2)
     where = (0.01, 0.0005, 10.0) if order[0] > 0 else (1.0, 0.2, 400.0)
-    assert (slew, load) == where[:2] and value == pytest.approx(where[2])
+    assert (slew, load) == pytest.approx(where[:2], rel=1e-12) and value == pytest.approx(where[2])
 
 
 def test_table_move_only_at_shared_index_points():
     reference = _entries([[0.010, 0.050], [0.200, 0.400]])
     refined = _entries([[0.010, 0.030, 0.050], [0.200, 0.900, 0.401]], index_2=(0.0005, 0.01, 0.2))
-    move, _, (_, slew, load) = stepstudy.table_moves(reference, refined, 1000.0)
-    assert move == pytest.approx(1.0) and (slew, load) == (1.0, 0.2)
+    move, _, (_, slew, load) = stepstudy.table_moves(reference, refined, NS_PF)
+    assert move == pytest.approx(1.0) and (slew, load) == pytest.approx((1.0, 0.2), rel=1e-12)
 
 
 def test_table_move_without_shared_points_or_tables_fails():
     with pytest.raises(stepstudy.StudyError, match="share no index point"):
-        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), _entries([[1, 2], [3, 4]], index_1=(0.02, 2.0)), 1.0)
+        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), _entries([[1, 2], [3, 4]], index_1=(0.02, 2.0)), NS_PF)
     with pytest.raises(stepstudy.StudyError, match="different tables"):
-        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), {}, 1.0)
+        stepstudy.table_moves(_entries([[1, 2], [3, 4]]), {}, NS_PF)

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import characterize
 from . import correlate
+from . import dcalc
 from . import decompose
 from . import header as headermod
 from . import kit as kitmod
@@ -199,12 +200,14 @@ _KIT_GRIDS = {}
 
 
 def kit_grid(cell, corner_name, kit):
-    """The kit's own slew and load index values of a cell at a corner's process."""
+    """The kit's own slew and load index values of a cell at a corner's process, in ps and fF."""
     process = kitmod.corner(corner_name).process
     if (cell, process) not in _KIT_GRIDS:
         base, flavour = kitmod.split_name(cell)
-        _, shipped = headermod.read_cell(kit.liberty(base, flavour, process), cell)
-        _KIT_GRIDS[(cell, process)] = ([float(x) for x in shipped.slews], [float(x) for x in shipped.loads])
+        shipped_header, shipped = headermod.read_cell(kit.liberty(base, flavour, process), cell)
+        units = dcalc.Units(shipped_header.time_scale, shipped_header.cap_scale)
+        _KIT_GRIDS[(cell, process)] = ([float(x) * units.time_to_ps for x in shipped.slews],
+                                       [float(x) * units.capacitance_to_ff for x in shipped.loads])
     return _KIT_GRIDS[(cell, process)]
 
 
@@ -218,31 +221,37 @@ def direct_task(task):
     """Worker: one cell at one corner, its ramp points (runs A and B, cached as characterisation
     caches them) and its replays (run C, cached under the samples' hash).
 
-    Returns the cell, the corner, {point: the output's numbers or the error text of that run} and
-    the error that stopped the cell as a whole (None when it started)."""
+    Points give slews in ps and loads in fF. Returns the cell, the corner, {point: the output's
+    numbers in ps or the error text of that run} and the error that stopped the cell as a whole
+    (None when it started)."""
     name, corner, build, points, samples = task
     try:
         run = characterize.Characterizer(name, corner, kitmod.for_corner(corner), build)
         run.truth_table()
     except (characterize.CharError, spice.SpiceError, kitmod.KitError) as error:
         return name, corner, {}, str(error)
+
+    # the characteriser works in the shipped library's units
+    units = dcalc.Units(run.header.time_scale, run.header.cap_scale)
+    to_ps, to_ff = units.time_to_ps, units.capacitance_to_ff
     found = {}
     for point in points:
         try:
             if point[0] == "replay":
                 _, pin, side_text, edge, load, output, ident = point
                 times, volts = samples[ident]
-                numbers = run.replay_point(pin, side_text, edge, times, volts, load)
+                numbers = run.replay_point(pin, side_text, edge, times, volts, load / to_ff)
             else:
                 _, pin, side_text, edge, slew, load, output = point
-                numbers = run.run_point(pin, side_text, edge, slew, load)
+                numbers = run.run_point(pin, side_text, edge, slew / to_ps, load / to_ff)
         except characterize.CharError as error:
             found[point] = str(error)
             continue
         if output not in numbers["outputs"]:
             found[point] = f"{pin} {edge} with {side_text} does not toggle {output}"
             continue
-        found[point] = numbers["outputs"][output]
+        numbers = numbers["outputs"][output]
+        found[point] = {**numbers, "delay": numbers["delay"] * to_ps, "slew": numbers["slew"] * to_ps}
     return name, corner, found, None
 
 

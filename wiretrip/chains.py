@@ -241,7 +241,7 @@ def verilog(chain):
 
 # ---------------------------------------------------------------- SPEF
 def receiver_cap(chain, number, pins):
-    """Pin capacitance that stage number drives on its path output (0 for the port)."""
+    """Pin capacitance in fF that stage number drives on its path output (0 for the port)."""
     if number == len(chain.stages):
         return 0.0
     following = chain.stages[number]
@@ -254,7 +254,7 @@ def other_output_cap(chain, number, pins):
 
 
 def spef(chain, pins, c_only=False):
-    """SPEF of every net of the chain; pins are the merged library's pin records.
+    """SPEF of every net of the chain; pins are the merged library's pin records (read_model, in fF).
 
     c_only leaves out the *RES sections (the case of design review DR-9)."""
     out = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{chain.name}"', '*DATE "generated"',
@@ -369,7 +369,8 @@ def enabled_arc(senses, stage):
 
 
 def propagate(chain, model):
-    """{path edge: [StageLookup]} of every stage, through the enabled arcs of the merged library.
+    """{path edge: [StageLookup]} of every stage, through the enabled arcs of the merged library
+    (read_model, in ps and fF).
 
     This is the sensitised run in OpenSTA: the chain's input transition reaches u1, each stage's
     table slew reaches the next stage, and a stage's load is its net's capacitor plus the next

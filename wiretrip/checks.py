@@ -6,6 +6,7 @@ import glob
 import json
 import os
 
+from . import dcalc
 from . import header as headermod
 from . import liberty
 
@@ -61,16 +62,29 @@ def picoseconds(result):
         raise CheckError(f"{result.get('cell')}: no readable time unit ({error})") from None
 
 
+def femtofarads(result):
+    """Femtofarads per capacitance unit of a characterisation result's library."""
+    try:
+        units = result["header"]["units"]
+        return dcalc.parse_units(units["time_unit"], units["capacitive_load_unit"], result["cell"]).capacitance_to_ff
+    except (KeyError, TypeError, dcalc.DcalcError) as error:
+        raise CheckError(f"{result.get('cell')}: no readable capacitance unit ({error})") from None
+
+
 def heldout_rows(result, tables):
-    """Worst held-out error of every table that the result says should be written; delays and
-    slews in ps, slew and load indices in the library's units."""
+    """Worst held-out error of every table that the result says should be written.
+
+    tables: read_tables() of the written library, in ps and fF. The held-out runs are stored in
+    the library's units, so each point is looked up in ps and fF, its delays and slews are given
+    in ps and its slew and load indices stay in the library's units."""
     rows = []
-    scale = picoseconds(result)
+    time_scale, cap_scale = picoseconds(result), femtofarads(result)
     for key, points in sorted(_simulated(result).items(), key=lambda item: str(item[0])):
         if key not in tables:
             raise CheckError(f"table {key} is missing from the library")
         table = tables[key]
-        worst_row = worst([(s, l, table.lookup(s, l) * scale, v * scale) for s, l, v in points])
+        worst_row = worst([(s, l, table.lookup(s * time_scale, l * cap_scale), v * time_scale)
+                           for s, l, v in points])
         cell, pin, related, when, kind = key
         rows.append({"cell": cell, "pin": pin, "related_pin": related, "when": when or "",
                      "kind": kind, **worst_row, "pass": worst_row["ratio"] <= 1.0})

@@ -238,6 +238,8 @@ def _kept_set(chain, number, out, mode, units):
 
 
 def stage_rows(chain, mode, out, model, whens):
+    """Stage rows of one timed run; model is read_model() of the merged library, in ps and fF like
+    the report_dcalc figures that it is compared with."""
     tables = model[0]
     rows = []
     units = run_units(out)
@@ -340,7 +342,8 @@ def read_rows(path):
 def check_lookup(rows, tables_by_library):
     """Own NLDM lookup at each stage's indexed slew and load against report_dcalc.
 
-    Returns (failures, worst) where worst is (row, quantity, relative error, difference)."""
+    tables_by_library: read_tables() per library name, in ps and fF like the rows. Returns
+    (failures, worst) where worst is (row, quantity, relative error, difference)."""
     failures = []
     worst = None
     for row in rows:

@@ -91,22 +91,33 @@ def read_units(path):
     except Exception as error:
         raise DcalcError(f"{path}: library header not parsed ({error})") from None
     name = str(library.args[0]).strip('"') if library.args else ""
-    time = library.get("time_unit")
-    cap = library.get("capacitive_load_unit")
-    if not name or time is None or cap is None:
-        raise DcalcError(f"{path}: header lacks its name, time_unit or capacitive_load_unit")
+    if not name:
+        raise DcalcError(f"{path}: header lacks its name")
+    return name, header_units(library, path)
+
+
+def header_units(library, source):
+    """Units of a parsed Liberty library group, from its time_unit and capacitive_load_unit."""
+    return parse_units(library.get("time_unit"), library.get("capacitive_load_unit"), source)
+
+
+def parse_units(time, cap, source):
+    """Units from a time_unit such as "1ns" and a capacitive_load_unit pair such as (1, pf)."""
+    if time is None or cap is None:
+        raise DcalcError(f"{source}: header lacks its time_unit or capacitive_load_unit")
     time_match = _TIME_UNIT.fullmatch(str(time).strip('" '))
-    cap_match = _CAP_UNIT.fullmatch(str(cap[1]).strip('" ')) if len(cap) == 2 else None
+    pair = isinstance(cap, (list, tuple)) and len(cap) == 2
+    cap_match = _CAP_UNIT.fullmatch(str(cap[1]).strip('" ')) if pair else None
     if not time_match or not cap_match:
-        raise DcalcError(f"{path}: unreadable time_unit {time!r} or capacitive_load_unit {cap!r}")
+        raise DcalcError(f"{source}: unreadable time_unit {time!r} or capacitive_load_unit {cap!r}")
     try:
         capacitance = float(cap[0]) * _PREFIX[cap_match.group(1).lower()]
-    except ValueError:
-        raise DcalcError(f"{path}: unreadable capacitive_load_unit {cap!r}") from None
+    except (TypeError, ValueError):
+        raise DcalcError(f"{source}: unreadable capacitive_load_unit {cap!r}") from None
     time_scale = float(time_match.group(1)) * _PREFIX[time_match.group(2).lower()]
     if time_scale <= 0 or capacitance <= 0:
-        raise DcalcError(f"{path}: time_unit {time!r} or capacitive_load_unit {cap!r} is not positive")
-    return name, Units(time_scale, capacitance)
+        raise DcalcError(f"{source}: time_unit {time!r} or capacitive_load_unit {cap!r} is not positive")
+    return Units(time_scale, capacitance)
 
 
 def library_units(paths):

@@ -7,8 +7,10 @@ import json
 import os
 import re
 
+import numpy as np
 from liberty.parser import parse_liberty
 
+from . import dcalc
 from . import header as headermod
 from . import nldm
 
@@ -247,12 +249,14 @@ def merge(paths, path):
 
 # ------------------------------------------------------------------ reading
 def read_tables(path):
-    """Every timing table of a written library, keyed by cell, pin, related pin, when and kind."""
+    """Every timing table of a written library, keyed by cell, pin, related pin, when and kind,
+    in ps and fF."""
     return read_model(path)[0]
 
 
 def read_model(path):
-    """Timing tables, pins and timing senses of a written library.
+    """Timing tables, pins and timing senses of a written library, in ps and fF whatever the
+    library's own units.
 
     pins: {cell: {pin: {"direction", "capacitance", "rise_capacitance", "fall_capacitance"}}}
     senses: {(cell, pin, related pin, when): timing_sense}"""
@@ -264,6 +268,12 @@ def read_model(path):
         library = parse_liberty(text)
     except Exception as error:
         raise LibertyError(f"{path}: {error}") from error
+    try:
+        units = dcalc.header_units(library, path)
+    except dcalc.DcalcError as error:
+        raise LibertyError(str(error)) from None
+    to_ps, to_ff = units.time_to_ps, units.capacitance_to_ff
+
     tables, pins, senses = {}, {}, {}
     for cell in library.get_groups("cell"):
         cell_name = str(cell.args[0]).strip('"')
@@ -273,7 +283,7 @@ def read_model(path):
             entry = {"direction": str(pin["direction"]).strip('"')}
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pin[key] is not None:
-                    entry[key] = float(pin[key])
+                    entry[key] = float(pin[key]) * to_ff
             pins[cell_name][pin_name] = entry
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
@@ -285,10 +295,10 @@ def read_model(path):
                     if len(group) != 1:
                         raise LibertyError(f"{path}: {cell_name} {pin_name} from {related} "
                                            f"when {when} has {len(group)} {kind} groups")
-                    slews = headermod._array(group[0], "index_1")
-                    loads = headermod._array(group[0], "index_2")
-                    tables[(cell_name, pin_name, related, when, kind)] = nldm.Table(
-                        slews, loads, group[0].get_array("values"))
+                    slews = headermod._array(group[0], "index_1") * to_ps
+                    loads = headermod._array(group[0], "index_2") * to_ff
+                    values = np.asarray(group[0].get_array("values"), dtype=float) * to_ps
+                    tables[(cell_name, pin_name, related, when, kind)] = nldm.Table(slews, loads, values)
     return tables, pins, senses
 
 

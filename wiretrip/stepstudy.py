@@ -16,14 +16,18 @@ class StudyError(RuntimeError):
 
 
 def heldout_errors(result, tables):
-    """Table minus SPICE in ps at every held-out point of every table that the result writes."""
-    scale = checks.picoseconds(result)
+    """Table minus SPICE in ps at every held-out point of every table that the result writes.
+
+    tables: read_tables() of the written library, in ps and fF. The points keep the library's
+    units, as the result stores them."""
+    time_scale, cap_scale = checks.picoseconds(result), checks.femtofarads(result)
     errors = {}
     for key, points in checks._simulated(result).items():
         if key not in tables:
             raise StudyError(f"table {key} is missing from the library")
         for slew, load, spice in points:
-            errors[(key, slew, load)] = (tables[key].lookup(slew, load) - spice) * scale
+            table = tables[key].lookup(slew * time_scale, load * cap_scale)
+            errors[(key, slew, load)] = table - spice * time_scale
     if not errors:
         raise StudyError(f"{result['cell']}: no held-out point")
     return errors
@@ -80,10 +84,12 @@ def study(builds, corner, cells):
     return rows
 
 
-def table_moves(reference, candidate, scale):
-    """Largest change of a table entry between two libraries at the index points both hold, in ps
-    (scale ps per unit), with the entry's reference value and where it lies. Held-out errors cannot
-    see a shift that both the table and its direct run take, so this is read beside them."""
+def table_moves(reference, candidate, units):
+    """Largest change of a table entry between two libraries at the index points both hold, in ps,
+    with the entry's reference value in ps and where it lies in the library's units (units: ps and
+    fF per library unit), as the held-out points are given. Held-out errors cannot see a shift that
+    both the table and its direct run take, so this is read beside them."""
+    time_scale, cap_scale = units
     if set(reference) != set(candidate):
         differ = sorted(str(key) for key in set(reference) ^ set(candidate))
         raise StudyError(f"the libraries hold different tables: {', '.join(differ[:3])}")
@@ -96,28 +102,29 @@ def table_moves(reference, candidate, scale):
                 at_j = [n for n, value in enumerate(other.index_2) if abs(value - load) <= 1e-9 * abs(load)]
                 if not at_i or not at_j:
                     continue
-                move = (other.values[at_i[0], at_j[0]] - table.values[i, j]) * scale
+                move = other.values[at_i[0], at_j[0]] - table.values[i, j]
                 if found is None or abs(move) > abs(found[0]):
-                    found = (move, table.values[i, j] * scale, (key, float(slew), float(load)))
+                    found = (move, table.values[i, j], (key, float(slew) / time_scale, float(load) / cap_scale))
     if found is None:
         raise StudyError("the libraries share no index point")
     return found
 
 
 def build_tables(build, corner, cells):
-    """Tables of every cell of one build, with the library's ps per unit."""
+    """Tables of every cell of one build in ps and fF, with the library's ps and fF per unit."""
     tables, scales = {}, set()
     for cell in cells:
         path = os.path.join(build, "char", corner, f"{cell}.json")
         if not os.path.isfile(path):
             raise StudyError(f"no characterisation result {path}")
-        scales.add(checks.picoseconds(checks.load_result(path)))
+        result = checks.load_result(path)
+        scales.add((checks.picoseconds(result), checks.femtofarads(result)))
         library = os.path.join(build, "lib", corner, f"{cell}.lib")
         if not os.path.isfile(library):
             raise StudyError(f"no written library {library}")
         tables.update(liberty.read_tables(library))
     if len(scales) != 1:
-        raise StudyError(f"{build}: the cells' libraries use {len(scales)} time units")
+        raise StudyError(f"{build}: the cells' libraries use {len(scales)} sets of units")
     return tables, scales.pop()
 
 
@@ -129,11 +136,11 @@ def compare(reference, builds, corner, cells):
     errors, cpu, runs, step = build_errors(reference, corner, cells)
     rows = [{"build": reference, "step_ps": step * 1e12, "move_ps": 0.0, "at": None, "cpu_s": cpu, "runs": runs,
              "within": True}]
-    tables, scale = build_tables(reference, corner, cells)
+    tables, units = build_tables(reference, corner, cells)
     for build in builds:
         found, cpu, runs, step = build_errors(build, corner, cells)
         move, key = largest_move(errors, found)
-        table_move, value, where = table_moves(tables, build_tables(build, corner, cells)[0], scale)
+        table_move, value, where = table_moves(tables, build_tables(build, corner, cells)[0], units)
         rows.append({"build": build, "step_ps": step * 1e12, "move_ps": move, "at": key, "cpu_s": cpu,
                      "runs": runs, "within": abs(move) < MOVE_LIMIT_PS, "table_move_ps": table_move,
                      "table_value_ps": value, "table_at": where})
