@@ -1020,7 +1020,7 @@ def main(argv=None):
     sub = check_commands.add_parser("dcalc", help="own lookup against report_dcalc at every stage")
     sub.set_defaults(func=cmd_check_dcalc)
 
-    sub = check_commands.add_parser("paths", help="whole-path gate: chains in range within 10 % of SPICE")
+    sub = check_commands.add_parser("paths", help="whole-path gate: chains in range within 10 %% of SPICE")
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_check_paths)
 
