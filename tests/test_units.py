@@ -181,6 +181,24 @@ def test_report_with_an_unparsed_line_fails(reports, units):
         dcalc.parse("\n".join(lines), units, "u2")
 
 
+@pytest.mark.parametrize("driver, fails", [("462.587494", False), ("462.593", False), ("462.594", True),
+                                            ("462.583", False), ("462.582", True), ("0.462588", True)])
+def test_driver_waveform_slew_just_inside_and_past_its_bound(reports, units, driver, fails):
+    # measured on a sky130 xor2_1 stage at 1.5 ns: Slew 0.462588 ns, driver waveform 462.587494 ps;
+    # the bound is the printing steps and 1e-5 of the slew, 0.0056 ps here
+    text = reports["u2"]
+    lines = text.splitlines()
+    at = next(number for number, line in enumerate(lines) if line.startswith("Driver waveform slew"))
+    slew_at = max(number for number in range(at) if lines[number].startswith("Slew = "))
+    lines[slew_at] = "Slew = 0.462588"
+    lines[at] = f"Driver waveform slew = {driver}"
+    if fails:
+        with pytest.raises(dcalc.DcalcError, match="command units are not ps"):
+            dcalc.parse("\n".join(lines), units, "u2")
+    else:
+        dcalc.parse("\n".join(lines), units, "u2")
+
+
 def test_library_without_readable_units_fails(tmp_path):
     good = ('library (case) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n}\n')
     (tmp_path / "good.lib").write_text(good)

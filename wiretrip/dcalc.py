@@ -40,6 +40,7 @@ _SLEW_AXIS = re.compile(rf"------- input_net_transition = ({NUMBER})$")
 _LOAD_AXIS = re.compile(rf"\|\s+total_output_net_capacitance = ({NUMBER})$")
 _RESULT = re.compile(rf"(Table value|PVT scale factor|Delay|Slew) = ({NUMBER})$")
 _DRIVER = re.compile(rf"Driver waveform slew = ({NUMBER})$")
+DRIVER_RELATIVE = 1e-5      # of the slew, between the printed Slew and the driver waveform
 _IGNORED = [
     re.compile(rf"P = {NUMBER} V = {NUMBER} T = {NUMBER}$"),
     re.compile(rf"\|(\s+{NUMBER})+$"),                       # index_2 row of the printed table
@@ -257,7 +258,11 @@ def parse(text, units, source="<report_dcalc>"):
             if "driver" in current:
                 fail(number, line, "second driver waveform slew in one arc")
             driver = float(match.group(1))
-            bound = _half_step(printed_slew) * scale.time_to_ps + _half_step(match.group(1)) + 1e-9 * abs(driver)
+            # OpenSTA works the driver waveform out apart from the printed Slew, and the two were
+            # measured 1.1e-6 apart (sky130 xor2_1 at 1.5 ns: 0.462588 ns against 462.587494 ps),
+            # so 1e-5 of the slew is allowed beside the printing steps; a unit is a factor of 1000
+            bound = (_half_step(printed_slew) * scale.time_to_ps + _half_step(match.group(1))
+                     + DRIVER_RELATIVE * abs(driver))
             if abs(driver - current["slew"]) > bound:
                 fail(number, line, f"Driver waveform slew, printed in the command units, is not the arc's "
                                    f"Slew of {current['slew']:.6f} ps: the run's command units are not ps "
