@@ -361,6 +361,8 @@ over_xor       tt_0p70v_25c    overrun    OAI21xp5 SL (B), XOR2xp5 R (B; A=0) in
 trip           tt_0p70v_25c    in         four INVx1 R; stage 2 drives 34.5 fF and moves onto the copy
 ext_ss         ss_0p63v_m55c   in         BUFx8 R into 5 fF, XOR2xp5 R (A; B=0), MAJIxp5 R (A; B=0 C=1)
 ext_ff         ff_0p77v_125c   in         as ext_ss
+trip_hd        tt_025C_1v80    in         nand2_1 (A; B=1), inv_1 into 120 fF, inv_1 on the copy,
+                                          maj3_1 (A; B=1 C=0), o21ai_1 (A1; A2=0 B1=1)
 full_a         all nine        in         INVx1 L, AOI22xp5 SL (A1), XOR2xp5 R (A; B=0), MAJIxp5 L
                                           (A; B=1 C=0), OAI21xp5 SL (A1; A2=0 B=1), FAx1 L (A to SN)
 full_b         all nine        in         BUFx8 L, FAx1 SL (CI to CON; A=1 B=0), XOR2xp5 SL (B; A=1),
@@ -373,7 +375,8 @@ full_below     all nine        overrun    INVx1 SL into NAND2xp5 R pin A alone, 
                                           L (A; B=1 C=0), INVx1 R into 0.3 fF
 =============  ==============  =========  ==========================================================
 
-The first nine are timed in CI (``ci = true``). full_a, full_b, full_over, full_slew and full_below
+The first ten are timed in CI (``ci = true``). The cells of trip_hd are listed without their
+sky130_fd_sc_hd\_\_ prefix. full_a, full_b, full_over, full_slew and full_below
 are defined once with a list of corners and a mark per corner, and give chains NAME_CORNER; they
 need the full library (``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
 full_slew and full_below repeat the audit's case designs of tests/cases/audit at every corner.
@@ -436,12 +439,33 @@ table's index limits, whether the stage lies inside them and the arrival at chai
 build/paths/chains.csv lists every run and edge of every chain with its out-of-range stages, and
 every chain that was not timed with its reason.
 
-The trip-point chain is timed a second time with its second stage moved by replace_cell onto
-build/paths/trip/tripcopy.lib, a copy of the merged library named tripcopy with library-level slew
-thresholds of 20/80 and 10/90 on every pin of the copied cell (DR-24, DR-25). OpenSTA's column of
-the resolver predicts 0.75 into the copy and 4/3 out of it; at both boundaries the slew that
-report_dcalc indexed must equal the driving stage's output slew times that ratio within 0.5 % or
-0.1 ps.
+A trip-point chain is timed a second time with one stage moved by replace_cell onto
+build/paths/CHAIN/tripcopy.lib, a copy of the merged library named tripcopy (DR-24, DR-25, DR-58).
+Every pin of the copied cell keeps the merged library's library-level slew pair, at which its tables
+were measured, as a pin-level pair. At library level the copy takes the pair of the kit file's
+``[trip_copy] library_slew``. OpenSTA converts a slew between two libraries by their library-level
+spans alone, so a kit pair whose span equals the merged library's on either edge is refused with an
+error. A missing or garbled kit pair stops the kit file's read. The pairs of each kit and the ratios
+that OpenSTA's column of the resolver predicts are listed below.
+
+==========  ======  ==============  =============  ===============  =================
+Kit         Header  Copy (library)  Into the copy  Out of the copy  Chain (copied)
+==========  ======  ==============  =============  ===============  =================
+asap7       10/90   20/80           0.75           4/3              trip (stage 2)
+sky130hd    20/80   10/90           4/3            0.75             trip_hd (stage 3)
+==========  ======  ==============  =============  ===============  =================
+
+At both boundaries the slew that report_dcalc indexed must equal the driving stage's output slew
+times that ratio within 0.5 % or 0.1 ps. The check takes the slew of the driving stage's enabled
+arc, while a tied run hands on the largest slew of every arc (DR-10). The copied stage and the stage
+before it therefore have one arc each.
+
+Each chain is placed so that the enlarged side of the conversion overruns its table while the run
+on the merged library stays inside. In trip the copied stage drives the next INVx1 at 0.75 to 1 of
+its 320 ps slew index, and 4/3 takes that input past the index. In trip_hd the second stage drives
+the copied inv_1 at 1299 ps on the rising path, 0.87 of its 1.5 ns index, and 4/3 gives 1732 ps. No
+sky130 CI cell gives both edges in that band at a load inside its own table (nand2_1 comes closest
+with 1.50 ns rising and 1.12 ns falling at 142 fF), so trip_hd overruns on the rising path alone.
 
 ``wiretrip check dcalc`` evaluates wiretrip/nldm.py on the written table of each sensitised stage's
 enabled arc at the slew and load that report_dcalc indexed, and compares it with report_dcalc's
@@ -486,7 +510,7 @@ chain is compared with every timing of it: (STA - SPICE) / SPICE and the differe
 (build/paths/CHAIN/stages.csv) and for the whole path from chain_in to chain_out
 (build/paths/chains.csv). ``wiretrip check paths`` is the gate: the sensitised run of every chain
 marked in range must lie within 10 % on both edges. Tied runs, overrunning chains, the trip-point
-chain's runs with the copy and out-of-range stages are printed with their error and not gated; the
+chains' runs with the copy and out-of-range stages are printed with their error and not gated; each
 trip-point chain's cost of OpenSTA's trip points is printed per stage and over the path.
 ``wiretrip report-paths`` writes reports/paths.md from a build.
 

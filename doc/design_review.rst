@@ -819,3 +819,41 @@ change itself.
      - The calibration code takes post_needed over every output; fa_1 at the nine corners in the
        nine-corner build.
 
+
+11. Trip-point copy per kit
+===========================
+
+The trip-point copy had fixed slew pairs, 20/80 at library level and 10/90 on the copied cell's pins,
+which suit ASAP7's 10/90 header alone. DR-58 was found at review on three sky130 inv_1 stages with
+the middle one on the copy. The figures of the fix come from tests/test_trip_copy.py on the committed
+tt_025C_1v80 and tt_0p70v_25c samples and from ``wiretrip paths`` on the trip and trip_hd chains of a
+CI build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-58
+     - With sky130's 20/80 header the copy's library-level pair was the merged library's own, so
+       OpenSTA converted every slew by exactly 1 and the boundary check could not fail. The three
+       inv_1 stages kept 117.4887 ps into the copy and 250.2810 ps out of it.
+     - high
+     - The copy keeps the merged library's library-level pair, at which its tables were measured,
+       on every pin of the copied cell, and takes the kit file's ``[trip_copy] library_slew`` at
+       library level (20/80 for ASAP7, 10/90 for sky130). A kit pair whose span equals the merged
+       library's on either edge is refused, because OpenSTA converts by the spans alone. The sky130
+       chain trip_hd is timed in CI. At review the three stages with a 10/90 copy gave 156.65 ps
+       into the copy from 117.49 ps and 187.89 ps out of it from 250.52 ps.
+     - tests/test_trip_copy.py: trip_hd's rising 1298.99 ps became 1731.99 ps into the copy (4/3)
+       and 251.15 ps became 188.36 ps out of it (3/4), with 523.15 ps to 697.54 ps and 187.73 ps
+       to 140.79 ps on the falling path. The same copy with 20/80 at library level misses at all
+       four boundaries with a ratio of 1. The refused pairs, a missing or garbled kit pair and the
+       boundary check just inside and just past 0.5 % or 0.1 ps are cases of their own. The ASAP7
+       copy is the text that the fixed pairs wrote, and on the CI build tripcopy.lib and every
+       file of build/paths/trip (report_dcalc, stages.csv and the SPICE figures) are the same as
+       before the change.

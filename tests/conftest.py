@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -41,3 +42,13 @@ def simulate_point(build, cell, corner, pin, edge, slew, load, side="-", max_ste
     if run.returncode != 0:
         raise AssertionError(f"wiretrip point failed: {run.stderr[-1500:]}")
     return json.loads(run.stdout.strip().splitlines()[-1])
+
+
+def with_library_slew(text, pair):
+    """A Liberty text with its library-level slew thresholds set to pair on both edges."""
+    text, count = re.subn(r"^  slew_(lower|upper)_threshold_pct_(rise|fall) : [^;\n]*;",
+                          lambda found: f"  slew_{found[1]}_threshold_pct_{found[2]} : "
+                                        f"{pair[0] if found[1] == 'lower' else pair[1]:g};", text, flags=re.MULTILINE)
+    if count != 4:
+        raise AssertionError(f"{count} library-level slew thresholds, not 4")
+    return text

@@ -10,8 +10,8 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT
-from wiretrip import chains, correlate, liberty, nldm
+from conftest import CASES, ROOT, with_library_slew
+from wiretrip import chains, correlate, kit, liberty, nldm
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 CHAIN_CASES = os.path.join(CASES, "chains")
@@ -69,8 +69,8 @@ def test_project_chain_list_reads():
     assert sum(chain.range == "overrun" for chain in tt) == 2
     fax1 = {stage.output for chain in tt for stage in chain.stages if stage.cell.startswith("FAx1")}
     assert fax1 == {"SN", "CON"}
-    assert sum(1 for chain in ci if chain.trip_copy) == 1
-    assert {chain.corner for chain in ci} == {"tt_0p70v_25c", "ss_0p63v_m55c", "ff_0p77v_125c"}
+    assert sorted(chain.name for chain in ci if chain.trip_copy) == ["trip", "trip_hd"]
+    assert {chain.corner for chain in ci} == {"tt_0p70v_25c", "ss_0p63v_m55c", "ff_0p77v_125c", "tt_025C_1v80"}
     for chain in tt:
         mission = sum(1 for stage in chain.stages if not stage.cell.startswith(("INVx1", "NAND2xp5")))
         assert mission > len(chain.stages) / 2, chain.name
@@ -188,10 +188,11 @@ def trip_runs(model, tmp_path_factory):
     with open(SAMPLE) as handle:
         merged = handle.read()
     good = tmp_path / "tripcopy.lib"
-    good.write_text(chains.trip_copy(merged, cell))
+    good.write_text(chains.trip_copy(merged, cell, kit.spec("asap7").copy_slew))
+    # the copy with the merged library's own 10/90 at library level, which trip_copy refuses
     kept = tmp_path / "kept" / "tripcopy.lib"
     kept.parent.mkdir()
-    kept.write_text(chains.trip_copy(merged, cell, lib_slew=(10, 90)))
+    kept.write_text(with_library_slew(good.read_text(), (10, 90)))
     replace = [chain.instance(chain.trip_copy), f"{chains.COPY_LIBRARY}/{cell}"]
     runs = {
         "copy": timed(chain, model, tmp_path, "sensitised_copy", (SAMPLE, str(good)), replace=replace),
@@ -368,7 +369,7 @@ def test_each_chain_reads_its_own_trip_point_copy(tmp_path):
     for name, cell in (("a", "INVx1_ASAP7_75t_R"), ("b", "BUFx8_ASAP7_75t_R")):
         folder = tmp_path / name
         folder.mkdir()
-        (folder / f"{chains.COPY_LIBRARY}.lib").write_text(chains.trip_copy(text, cell))
+        (folder / f"{chains.COPY_LIBRARY}.lib").write_text(chains.trip_copy(text, cell, kit.spec("asap7").copy_slew))
         folders.append(folder)
     rows = [{"chain": "a", "instance": "u1", "corner": "tt_0p70v_25c", "library": chains.COPY_LIBRARY},
             {"chain": "a", "instance": "u2", "corner": "tt_0p70v_25c", "library": "wiretrip_tt_0p70v_25c"}]

@@ -26,8 +26,6 @@ WIRE_RES = 0.001            # ohm, driver to each load pin and port
 INPUT_PORT = "chain_in"
 OUTPUT_PORT = "chain_out"
 COPY_LIBRARY = "tripcopy"
-COPY_SLEW = (20, 80)        # library-level slew pair of the copy
-COPY_PIN_SLEW = (10, 90)    # pin-level slew pair on every pin of the copied cell
 
 
 class ChainError(RuntimeError):
@@ -298,31 +296,82 @@ def spef(chain, pins, c_only=False):
 
 
 # ---------------------------------------------------------------- trip-point copy
-def trip_copy(merged_text, cell, library_name=COPY_LIBRARY, lib_slew=COPY_SLEW, pin_slew=COPY_PIN_SLEW):
-    """The merged library under its own name, slew thresholds lib_slew at library level and
-    pin_slew on every pin of cell (datasheet section 12, design review DR-24)."""
+_LIBRARY_SLEW = re.compile(r"^  slew_(lower|upper)_threshold_pct_(rise|fall) : ([^;\n]*);", re.MULTILINE)
+
+
+def library_slew(merged_text):
+    """{edge: (lower, upper)}, the library-level slew pair of a merged library's text, which its tables
+    were measured at."""
+    found = {}
+    for bound, edge, value in _LIBRARY_SLEW.findall(merged_text):
+        name = f"slew_{bound}_threshold_pct_{edge}"
+        if (bound, edge) in found:
+            raise ChainError(f"merged library sets {name} twice at library level")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise ChainError(f"merged library {name} is not a number: {value.strip()!r}")
+        found[(bound, edge)] = number
+    missing = [f"slew_{bound}_threshold_pct_{edge}" for edge in ("rise", "fall") for bound in ("lower", "upper")
+               if (bound, edge) not in found]
+    if missing:
+        raise ChainError(f"merged library sets no {', '.join(missing)} at library level")
+    return {edge: (found[("lower", edge)], found[("upper", edge)]) for edge in ("rise", "fall")}
+
+
+def _pairs(pairs):
+    if pairs["rise"] == pairs["fall"]:
+        return "/".join(f"{value:g}" for value in pairs["rise"])
+    return ", ".join(f"{edge} " + "/".join(f"{value:g}" for value in pairs[edge]) for edge in ("rise", "fall"))
+
+
+def trip_copy(merged_text, cell, copy_slew, library_name=COPY_LIBRARY):
+    """The merged library under library_name, with copy_slew (the kit's pair) at library level and the
+    merged library's own pair on every pin of cell (datasheet section 12).
+
+    OpenSTA converts a slew between two libraries by their library-level spans alone, so a copy_slew
+    whose span equals the merged library's on either edge is refused: it would convert nothing."""
     text, count = re.subn(r"^library \(\w+\)", f"library ({library_name})", merged_text, count=1,
                           flags=re.MULTILINE)
     if count != 1:
         raise ChainError("merged library has no library group")
-    for bound, value in (("lower", lib_slew[0]), ("upper", lib_slew[1])):
-        text, count = re.subn(rf"^(  slew_{bound}_threshold_pct_(rise|fall)) : [\d.]+;", rf"\1 : {value};",
-                              text, flags=re.MULTILINE)
-        if count != 2:
-            raise ChainError(f"merged library has {count} library-level slew_{bound} thresholds, not 2")
+    own = library_slew(text)
+    lower, upper = copy_slew
+    if not 0 < lower < upper < 100:
+        raise ChainError(f"trip-point copy's library-level slew pair {lower:g}/{upper:g} is not a valid pair")
+    for edge, (own_lower, own_upper) in own.items():
+        if (lower, upper) == (own_lower, own_upper):
+            raise ChainError(f"trip-point copy's library-level slew pair {lower:g}/{upper:g} is the merged "
+                             f"library's own on {edge}, so OpenSTA would convert no slew at the copied stage")
+        if math.isclose(upper - lower, own_upper - own_lower, rel_tol=1e-9):
+            raise ChainError(f"trip-point copy's library-level slew pair {lower:g}/{upper:g} spans as much as the "
+                             f"merged library's {own_lower:g}/{own_upper:g} on {edge}, so OpenSTA would convert "
+                             f"no slew at the copied stage")
+
+    def library_level(found):
+        bound, edge = found[1], found[2]
+        return f"  slew_{bound}_threshold_pct_{edge} : {lower if bound == 'lower' else upper:g};"
+
+    text = _LIBRARY_SLEW.sub(library_level, text)
+    copied = {"rise": (lower, upper), "fall": (lower, upper)}
+
     match = re.search(r"^  cell \(" + re.escape(cell) + r"\) \{\n", text, re.MULTILINE)
     if not match:
         raise ChainError(f"merged library has no cell {cell}")
     end = text.index("\n  }\n", match.end())
     body = text[match.end():end]
-    lines = "".join(f"      slew_lower_threshold_pct_{edge} : {pin_slew[0]};\n"
-                    f"      slew_upper_threshold_pct_{edge} : {pin_slew[1]};\n" for edge in ("rise", "fall"))
+    if re.search(r"^\s+slew_(lower|upper)_threshold_pct_", body, re.MULTILINE):
+        raise ChainError(f"cell {cell} sets slew thresholds at pin level already")
+    lines = "".join(f"      slew_lower_threshold_pct_{edge} : {own[edge][0]:g};\n"
+                    f"      slew_upper_threshold_pct_{edge} : {own[edge][1]:g};\n" for edge in ("rise", "fall"))
     body, count = re.subn(r"^(    pin \(\w+\) \{\n)", lambda found: found.group(1) + lines, body,
                           flags=re.MULTILINE)
     if count == 0:
         raise ChainError(f"cell {cell} has no pin group")
     banner = (f"/* Generated by wiretrip (wiretrip/chains.py): a copy of the merged library as {library_name},\n"
-              f"   slew thresholds {lib_slew[0]}/{lib_slew[1]} at library level and {pin_slew[0]}/{pin_slew[1]}"
+              f"   slew thresholds {_pairs(copied)} at library level and {_pairs(own)}"
               f" on every pin of {cell}. */\n")
     return banner + text[:match.end()] + body + text[end:]
 

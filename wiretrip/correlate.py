@@ -454,7 +454,8 @@ def time_chain(chain, build, models, export=None):
     if chain.trip_copy:
         copy, replace = copy_binding(chain, folder)
         with open(merged) as handle:
-            text = chainsmod.trip_copy(handle.read(), chain.stages[chain.trip_copy - 1].cell)
+            text = chainsmod.trip_copy(handle.read(), chain.stages[chain.trip_copy - 1].cell,
+                                       kitmod.spec(kitmod.kit_of(chain.corner)).copy_slew)
         with open(copy, "w") as handle:
             handle.write(text)
         for mode in MODES:

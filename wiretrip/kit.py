@@ -50,6 +50,7 @@ _REQUIRED = {
     "ports": ("power", "ground", "body"),
     "flavours": (),
     "run": ("settle_floor", "post_floor", "offset", "rate_floor", "margin", "extra_cap"),
+    "trip_copy": ("library_slew",),
 }
 
 # run control: what each key of [run] holds, and its range
@@ -108,6 +109,7 @@ class Spec:
             raise KitError(f"{path}: [run] calibration = {ends!r} is not [\"largest\"] or "
                            f"[\"largest\", \"smallest\"]")
         self.run_control["calibration"] = tuple(ends)
+        self.copy_slew = _slew_pair(data["trip_copy"]["library_slew"], f"{path}: [trip_copy] library_slew")
         self.ports = data["ports"]
         self.process = data.get("process", {})
 
@@ -137,6 +139,16 @@ class Spec:
 
     def section(self, table, key):
         return self.data.get(table, {}).get(key)
+
+
+def _slew_pair(value, where):
+    """Lower and upper slew threshold in percent, each inside 0 to 100 and the lower below the upper."""
+    numbers = (isinstance(value, list) and len(value) == 2
+               and all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value))
+    if not numbers or not 0 < value[0] < value[1] < 100:
+        raise KitError(f"{where} = {value!r} is not a slew pair [lower, upper] in percent, "
+                       f"with 0 < lower < upper < 100")
+    return float(value[0]), float(value[1])
 
 
 def _load_all():

@@ -28,6 +28,9 @@ body   = {}
 [flavours]
 hd = "hd"
 
+[trip_copy]
+library_slew = [10, 90]
+
 [run]
 settle_floor = 1e-9
 post_floor   = 0.5e-9
