@@ -37,6 +37,9 @@ min_net    = 1.0
 in_range   = 1
 overrun    = 1
 
+[trip_copy]
+library_slew = [10, 90]
+
 [run]
 settle_floor = 1e-9
 post_floor   = 0.5e-9
