@@ -134,7 +134,9 @@ extra_cap       1 fF      1 fF      stands in for the cell's own output capacita
 ngspice can stop a rounding error short of the stop time, with "Timestep too small" and a last step
 of 2.5e-24 s, as it did on sky130_fd_sc_hd__buf_8 at tt_025C_1v80 (A rising, 1.77477 ns, 0.05 pF,
 stop 5.53795 ns). Such a run is made again to the next whole picosecond, at most twice; any other
-failure stands.
+failure stands. The rule is kept once in wiretrip/spice.py and applies to every deck that the project
+runs: the characteriser's points, the audit's direct runs and replays, the chain decks and the
+audit's re-runs.
 
 5. Logic and arcs
 =================
@@ -478,6 +480,18 @@ their rails before the edge is run again with four times the settling time, and 
 not settled by the stop time with four times the time after the edge; a second failure is an
 error. A run taken again is written in the note column of build/paths/chains.csv and named in
 reports/paths.md.
+
+A chain deck that ngspice stops with "Timestep too small" before its own stop time is run once more
+with ``chgtol=1e-16`` left out of the options line, so that ngspice's default applies, and with
+nothing else changed. The retry deck is written beside the first as sim_EDGE_chgtol_default.sp, and
+the note column gives the retry with the time and node of the first stop. A deck that stops on the
+retry too is an error that names the chain, the edge and the node, and the chain is listed as not
+simulated. The node is the one that ngspice names, which need not be the cause. In
+gen_tt_0p70v_25c_l_06 ngspice names xstage2.xu1.noxref_8 also for a stop that a broken source
+elsewhere in the deck causes. ``wiretrip chgtol`` simulates chosen chains with both options lines and gives the largest
+stage difference per chain and edge (reports/chgtol.txt). On the CI chains the default moves a
+stage by up to 0.18 ps in delay and 0.44 ps in slew, so a retried chain's figures are not those of
+the options line to within 0.1 ps.
 
 Each stage's delay runs from its input pin's crossing at the input threshold to its output pin's
 crossing at the output threshold, and its slew is the time between the output pin's slew thresholds,

@@ -184,7 +184,7 @@ def test_a_rerun_with_a_longer_time_is_written_in_the_note_and_the_report(tmp_pa
     correlate.write_rows([], str(tmp_path / "paths" / "c" / "stages.csv"))
     report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
     text = out.read_text()
-    assert text.count("Paths simulated twice") == 1
+    assert text.count("Paths run again") == 1
     assert f"c fall (run again with the time after the edge x{pathsim.RETRY_FACTOR:g})" in text
     assert "c rise (" not in text
 

@@ -418,7 +418,8 @@ def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None,
                         chain, context, mode, path_edge, start, slew, after_rows,
                         os.path.join(out, chain.name, f"{mode}_{path_edge}"))
                     if retried:
-                        entry["note"] += f" re-run {correlate.retry_note(retried)};"
+                        entry["note"] += "".join(f" re-run {part};"
+                                                 for part in correlate.retry_note(retried).split("; "))
                     entry["spice_assigned"] = round(measured, 6)
                     if not nldm.within(measured, slew, ASSIGNED_PCT, ASSIGNED_PS):
                         entry["note"] += f" SPICE re-run measured {measured:.6f} ps at {pin}, assigned {slew:.6f} ps;"

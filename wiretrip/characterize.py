@@ -39,7 +39,6 @@ SETTLE_BAND = 0.01      # outputs within 1 % of a rail
 RETRY_FACTOR = 4.0
 TRUTH_ATTEMPTS = 4      # power-up runs, each four times as long as the one before
 REFINE_PASSES = 2
-END_NUDGES = 2           # runs made again when ngspice stops just short of the stop time
 REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
 REPLAY_SPACING = 1e-15   # least time between two replayed samples
 
@@ -305,18 +304,13 @@ class Characterizer:
             self.loaded = deck
         self.session.alter(params)
         step = max_step or self.max_step
-        for nudge in range(END_NUDGES + 1):
-            try:
-                self.session.tran(spice.tran_command(PRINT_STEP, stop, step))
-                break
-            except SpiceError as error:
-                # ngspice can stop a rounding error short of the stop time, with a last step of
-                # 1e-24 s; the run is made again to the next whole print step.
-                if nudge == END_NUDGES or not spice.stopped_at_end(str(error), stop):
-                    raise
-                self.session.command("destroy all", check=False)
-                self.runs += 1
-                stop = (math.floor(stop / PRINT_STEP + 1e-6) + 1) * PRINT_STEP
+
+        def clear():
+            self.session.command("destroy all", check=False)
+            self.runs += 1
+
+        stop = spice.run_to_stop(lambda end: self.session.tran(spice.tran_command(PRINT_STEP, end, step)),
+                                 stop, PRINT_STEP, clear)
         names = [f"v({pin.lower()})" for pin in self.inputs + self.outputs]
         names += [f"i(v_{pin.lower()})" for pin in self.inputs]
         vectors = self.session.fetch(names)

@@ -18,6 +18,7 @@ from . import audit
 from . import characterize
 from . import chains as chainsmod
 from . import checks
+from . import chgtol
 from . import correlate
 from . import extract
 from . import kit as kitmod
@@ -702,6 +703,59 @@ def cmd_paths(args):
     return status
 
 
+def _chgtol_one(task):
+    """Worker: one chain's sensitised paths with and without chgtol=1e-16, in a libngspice session of its own."""
+    chain, build, netlists = task
+    kit = _kit(chain.corner)
+    try:
+        simulator = pathsim.Simulator(os.path.join(build, "run", "chgtol", chain.name), kit)
+        model = liberty.read_model(liberty.merged_path(build, chain.corner))
+        return chain.name, chgtol.compare(chain, build, simulator, kit, model, netlists,
+                                          os.path.join(build, "chgtol", chain.name)), None
+    except (chgtol.ChgtolError, pathsim.PathError, correlate.TimingError, correlate.NotTimed, spice.SpiceError,
+            measure.MeasureError, liberty.LibertyError, thresholds.ThresholdError) as error:
+        return chain.name, [], str(error)
+
+
+def cmd_chgtol(args):
+    """Simulate the chosen chains' sensitised paths again with and without chgtol=1e-16 and give the largest
+    stage difference per chain and edge."""
+    try:
+        found = chainsmod.load_all(args.chains)
+    except chainsmod.ChainError as error:
+        print(f"wiretrip chgtol: {error}", file=sys.stderr)
+        return 1
+    chosen = [chain for chain in found if (args.ci and chain.ci) or chain.corner in (args.corner or [])]
+    if not chosen:
+        print("wiretrip chgtol: no chain chosen (give --ci or --corner)", file=sys.stderr)
+        return 1
+    build = os.path.abspath(args.build)
+    try:
+        chain_rows = correlate.read_chain_rows(os.path.join(build, "paths", "chains.csv"))
+    except correlate.TimingError as error:
+        print(f"wiretrip chgtol: {error}", file=sys.stderr)
+        return 1
+    missing = [(chain.name, chgtol.measurable(chain, build, chain_rows)) for chain in chosen]
+    missing = [(name, reason) for name, reason in missing if reason]
+    skipped = {name for name, _ in missing}
+    measured = [chain for chain in chosen if chain.name not in skipped]
+    netlists = pathsim.write_netlists(build) if measured else None
+    results, failed = {}, []
+    for name, entries, error in _pool(_chgtol_one, [(chain, build, netlists) for chain in measured], args.jobs):
+        if error:
+            print(f"wiretrip chgtol: {name}: {error}", file=sys.stderr)
+            failed.append((name, f"failed: {error}"))
+        results[name] = entries
+    entries = [entry for chain in measured for entry in results[chain.name]]
+    command = report.command_text(" ".join(["python3 -m wiretrip"] + sys.argv[1:]))
+    text, beyond = chgtol.table(entries, missing + failed, command)
+    print(text, end="")
+    if args.output:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    return 1 if beyond or missing or failed else 0
+
+
 def _record(path, start, commit, cpu, jobs, extra):
     """build/STEP/run.json: the record of the last run of a step."""
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -1029,6 +1083,14 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("--no-spice", action="store_true", help="time only; export and simulate nothing")
     sub.set_defaults(func=cmd_paths)
+
+    sub = commands.add_parser("chgtol", help="chain paths simulated with and without chgtol=1e-16")
+    sub.add_argument("--chains", nargs="+", default=CHAIN_FILES)
+    sub.add_argument("--ci", action="store_true", help="the chains marked ci")
+    sub.add_argument("--corner", action="append", help="every chain at this corner (repeat)")
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--output", help="also write the text to this file")
+    sub.set_defaults(func=cmd_chgtol)
 
     chain_commands = commands.add_parser("chains", help="chain lists").add_subparsers(dest="chains_command",
                                                                                        required=True)

@@ -548,6 +548,23 @@ def simulation_context(chain, build, modes, model):
             "trips": {mode: pathsim.stage_trips(libraries[mode], chain, replace.get(mode)) for mode in modes}}
 
 
+def input_full_swing(chain, merged, exported, path_edge):
+    """Rail-to-rail time in seconds of the chain's input ramp at the first stage's resolved slew pair,
+    which OpenSTA's exported deck must give within 1 %."""
+    if not os.path.isfile(exported):
+        raise TimingError(f"{exported}: write_path_spice wrote no deck")
+    with open(exported) as handle:
+        text = handle.read()
+    first = pathsim.stage_trips([merged], chain)[chain.instance(1)][chain.stages[0].input]
+    lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
+    tfull = headermod.ramp_full_swing(chain.input_slew, merged.slew_derate, lower, upper) * 1e-12
+    exported_ramp = pathsim.input_ramp_time(text)
+    if abs(exported_ramp - tfull) > 0.01 * tfull:
+        raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
+                          f"{exported_ramp:.4g} s, the resolved thresholds give {tfull:.4g} s")
+    return tfull
+
+
 def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
     """Simulate the rising and the falling path of the sensitised run once, and compare every run's
     stages and whole path with it. Adds the SPICE columns to the stage rows; returns chain rows.
@@ -557,21 +574,11 @@ def simulate_chain(chain, build, runs, simulator, kit, model, netlists):
     context = simulation_context(chain, build, runs, model)
     merged, extra, whens, mode_trips = context["merged"], context["extra"], context["whens"], context["trips"]
     corner = kitmod.corner(chain.corner)
-    first = pathsim.stage_trips([merged], chain)[chain.instance(1)][chain.stages[0].input]
     chain_rows = []
     for path_edge in ("rise", "fall"):
         exported = exported_path(build, chain, path_edge)
-        if not os.path.isfile(exported):
-            raise TimingError(f"{exported}: write_path_spice wrote no deck")
-        with open(exported) as handle:
-            text = handle.read()
         rows = [row for row in runs["sensitised"] if row["path_edge"] == path_edge]
-        lower, upper = (first[key].value for key in thresholds.slew_keys(path_edge))
-        tfull = headermod.ramp_full_swing(chain.input_slew, merged.slew_derate, lower, upper) * 1e-12
-        exported_ramp = pathsim.input_ramp_time(text)
-        if abs(exported_ramp - tfull) > 0.01 * tfull:
-            raise TimingError(f"chain {chain.name} {path_edge}: OpenSTA's input ramp takes "
-                              f"{exported_ramp:.4g} s, the resolved thresholds give {tfull:.4g} s")
+        tfull = input_full_swing(chain, merged, exported, path_edge)
         vectors, edge_time, deck, retried = pathsim.simulate_path(simulator, exported, chain, corner,
                                                          kit.model(chain.corner), netlists["all"], path_edge,
                                                          rows, whens, tfull, extra, os.path.dirname(exported))
@@ -621,9 +628,13 @@ def write_waves(chain, corner, path_edge, vectors, edge_time, rows, path):
 
 
 def retry_note(retried):
-    """The note of a chain row whose simulation was run again with a longer settle or stop."""
-    words = {"settle": "settling time before the edge", "post": "time after the edge"}
-    return "; ".join(f"run again with the {words[name]} x{pathsim.RETRY_FACTOR:g}" for name in retried)
+    """The note of a chain row whose simulation was run again with a longer settle or stop, or with
+    ngspice's default chgtol; retried holds the names, or {name: detail}."""
+    words = {"settle": f"the settling time before the edge x{pathsim.RETRY_FACTOR:g}",
+             "post": f"the time after the edge x{pathsim.RETRY_FACTOR:g}", "chgtol": "ngspice's default chgtol"}
+    details = retried if isinstance(retried, dict) else {}
+    return "; ".join(f"run again with {words[name]}" + (f" after {details[name]}" if details.get(name) else "")
+                     for name in sorted(retried))
 
 
 def write_chain_rows(rows, path):

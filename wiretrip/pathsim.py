@@ -147,15 +147,17 @@ def path_nodes(text):
 
 
 def prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps,
-            driven=(chainsmod.INPUT_PORT, None), nodes=None):
+            driven=(chainsmod.INPUT_PORT, None), nodes=None, default_chgtol=False):
     """The simulated deck: exported stages and subcircuits with the project's start and numerics.
 
     extra_caps: {(instance, pin): farad} added inside the stage that holds the instance, and
     {(None, node): farad} added at the top level. driven: the node the ramp drives and its edge
-    (the path's edge when None); nodes: the nodes saved (every node of the .print line when None)."""
+    (the path's edge when None); nodes: the nodes saved (every node of the .print line when None);
+    default_chgtol: the options line without chgtol=1e-16."""
     vdd = corner.vdd
     lines = [f"* wiretrip chain deck: {chain.name} at {corner.name}, {path_edge} input, from write_path_spice",
-             spice.options_line(), f'.include "{model_path}"', f'.include "{all_path}"', f".temp {corner.temp:g}"]
+             spice.options_line(default_chgtol), f'.include "{model_path}"', f'.include "{all_path}"',
+             f".temp {corner.temp:g}"]
     body = text.splitlines()
     skip_source = False
     instance = None
@@ -282,11 +284,22 @@ class Simulator:
         self.runs = 0
 
     def run(self, deck_path, nodes, stop, max_step=None):
+        """Vectors of the nodes; a run that stops at its own stop time is made again a little longer."""
+        step = max_step or self.max_step
+
+        def clear():
+            self.session.command("destroy all", check=False)
+            self.runs += 1
+
         self.session.source(deck_path)
         try:
-            self.session.tran(spice.tran_command(PRINT_STEP, stop, max_step or self.max_step))
+            stop = spice.run_to_stop(lambda end: self.session.tran(spice.tran_command(PRINT_STEP, end, step)),
+                                     stop, PRINT_STEP, clear)
             names = [f"v({node.lower()})" for node in nodes]
             vectors = self.session.fetch(names)
+        except spice.SpiceError:
+            self.session.command("destroy all", check=False)
+            raise
         finally:
             self.session.command("remcirc", check=False)
         self.runs += 1
@@ -300,12 +313,15 @@ class Simulator:
 
 
 def simulate_path(simulator, exported_path, chain, corner, model_path, all_path, path_edge, rows, whens,
-                  tfull, extra_caps, folder, start=1, deck_name=None):
-    """Simulate one exported path with the power-up start; retry the settling and the stop once each.
+                  tfull, extra_caps, folder, start=1, deck_name=None, default_chgtol=False):
+    """Simulate one exported path with the power-up start; retry the settling, the stop and the
+    options line once each.
 
     start > 1 leaves out the stages before gate u(start) and drives its input pin with the ramp
     instead of chain_in (the audit's re-run); rows are then that stage's and the later ones.
-    Returns the vectors, the time of the input edge, the deck and the retries taken ("settle", "post")."""
+    default_chgtol: run with ngspice's default chgtol from the start.
+    Returns the vectors, the time of the input edge, the deck and the retries taken, {name: detail}
+    with the names settle, post and chgtol."""
     with open(exported_path) as handle:
         text = handle.read()
     check_ties(text, chain, whens)
@@ -325,22 +341,39 @@ def simulate_path(simulator, exported_path, chain, corner, model_path, all_path,
         nodes = nodes[nodes.index(driven[0]):]
     before, after = node_levels(chain, rows, path_edge)
     settle, post = run_times(rows)
-    retried = set()
+    deck_path = os.path.join(folder, deck_name or f"sim_{path_edge}.sp")
+    retried = {}
     while True:
         edge_time = RAMP + settle
         stop = characterize.stop_time(settle, tfull, post)
         deck = prepare(text, chain, corner, model_path, all_path, path_edge, tfull, settle, stop, extra_caps,
-                       driven, nodes)
-        deck_path = os.path.join(folder, deck_name or f"sim_{path_edge}.sp")
+                       driven, nodes, default_chgtol)
         with open(deck_path, "w") as handle:
             handle.write(deck)
-        vectors = simulator.run(deck_path, nodes, stop)
+        try:
+            vectors = simulator.run(deck_path, nodes, stop)
+        except spice.SpiceError as error:
+            # chgtol=1e-16 can stop a deck with a too-small step inside the path; it is run once
+            # more with ngspice's default chgtol and the first deck is kept beside it
+            inside = spice.stopped_inside(str(error), stop)
+            if inside is None:
+                raise
+            at, node = inside
+            where = f"{at * 1e9:.3f} ns at node {node or '(none named)'}"
+            if default_chgtol:
+                also = "also " if "chgtol" in retried else ""
+                raise PathError(f"chain {chain.name} {path_edge}: ngspice stops with \"Timestep too small\" at "
+                                f"{where}, {also}with its default chgtol") from None
+            retried["chgtol"] = f"\"Timestep too small\" at {where}"
+            default_chgtol = True
+            deck_path = f"{os.path.splitext(deck_path)[0]}_chgtol_default.sp"
+            continue
         late = settled(vectors, nodes, before, edge_time, corner.vdd)
         if late:
             if "settle" in retried:
                 raise PathError(f"chain {chain.name} {path_edge}: {late} not within 1 % of a rail before the "
                                 f"edge after {settle * 1e12:.0f} ps")
-            retried.add("settle")
+            retried["settle"] = ""
             settle *= RETRY_FACTOR
             continue
         unfinished = settled(vectors, nodes, after, stop, corner.vdd)
@@ -348,7 +381,7 @@ def simulate_path(simulator, exported_path, chain, corner, model_path, all_path,
             if "post" in retried:
                 raise PathError(f"chain {chain.name} {path_edge}: {unfinished} not within 1 % of a rail by the "
                                 f"stop time")
-            retried.add("post")
+            retried["post"] = ""
             post *= RETRY_FACTOR
             continue
-        return vectors, edge_time, deck_path, sorted(retried)
+        return vectors, edge_time, deck_path, retried

@@ -805,7 +805,7 @@ def paths(build_dir, output, command, commit=None, date=None):
                     if row["simulated"] and row["mode"] == "sensitised"
                     for part in row["note"].split("; ") if part.startswith("run again")})
     if again:
-        lines += ["", "Paths simulated twice, the first run not settled in time: " + "; ".join(again) + "."]
+        lines += ["", "Paths run again, each with its reason: " + "; ".join(again) + "."]
     trip_chains = sorted({row["chain"] for row in rows if row["mode"].endswith("_copy")})
     if trip_chains:
         lines += ["", "## 4. Trip-point chain"]

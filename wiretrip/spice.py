@@ -4,6 +4,7 @@
 
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 
@@ -18,10 +19,16 @@ class SpiceError(RuntimeError):
 # The integration control is signoff's own; with ngspice's defaults, 5 ps to
 # 10 ps edges stopped with "Timestep too small" at the fast and cold corners.
 OPTIONS = "rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+CHGTOL = "chgtol=1e-16"
+END_NUDGES = 2           # runs made again when ngspice stops just short of the stop time
 
 
-def options_line():
-    return f".options {OPTIONS}"
+def options_line(default_chgtol=False):
+    """The options line; default_chgtol leaves out chgtol=1e-16, so ngspice's default applies."""
+    options = OPTIONS.split()
+    if default_chgtol:
+        options.remove(CHGTOL)
+    return ".options " + " ".join(options)
 
 
 def alter_commands(params):
@@ -35,13 +42,48 @@ def tran_command(step, stop, max_step):
     return f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g} uic"
 
 
+_TOO_SMALL = re.compile(r"timestep too small; time = ([-+.\deE]+)", re.IGNORECASE)
+_NODE = re.compile(r'trouble with node "([^"]+)"')
+
+
 def stopped_at_end(message, stop):
     """Whether a failed tran stopped with a too-small step at its own stop time."""
-    match = re.search(r"timestep too small; time = ([-+.\deE]+)", message, re.IGNORECASE)
+    match = _TOO_SMALL.search(message)
     try:
         return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
     except ValueError:
         return False
+
+
+def stopped_inside(message, stop):
+    """(time, node) of a tran that stopped with a too-small step before its own stop time, else None.
+    The node is None where ngspice names none."""
+    match = _TOO_SMALL.search(message)
+    try:
+        time = float(match.group(1)) if match else None
+    except ValueError:
+        return None
+    if time is None or time >= stop * (1 - 1e-6):
+        return None
+    node = _NODE.search(message)
+    return time, node.group(1) if node else None
+
+
+def run_to_stop(tran, stop, step, clear):
+    """Run tran(stop) and return the stop time of the run that finished.
+
+    ngspice can stop a rounding error short of the stop time, with a last step of 1e-24 s. Such a
+    run is made again to the next whole step, at most END_NUDGES times; clear() is called before
+    each run made again. Every other failure stands."""
+    for nudge in range(END_NUDGES + 1):
+        try:
+            tran(stop)
+            return stop
+        except SpiceError as error:
+            if nudge == END_NUDGES or not stopped_at_end(str(error), stop):
+                raise
+            clear()
+            stop = (math.floor(stop / step + 1e-6) + 1) * step
 
 
 class _VectorInfo(ctypes.Structure):

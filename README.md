@@ -55,6 +55,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make generate-chains SEED=N` | chains/generated.toml drawn from the merged libraries of the nine corners and marked from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
+| `python3 -m wiretrip --build DIR chgtol --ci -j N --output FILE` | the chosen chains' sensitised paths simulated again with and without chgtol=1e-16, largest stage difference per chain and edge (`--corner C` for every chain at a corner; reports/chgtol.txt) |
 | `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, each extrapolated stage against a direct run, and every simulated sensitised stage's error split into lookup, table, handed-on slew, waveform and receiver terms with the `shape` mark, into build/audit/ |
 | `python3 -m wiretrip --build DIR report-audit --command "..."` | reports/audit.md from the audit of a build |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
