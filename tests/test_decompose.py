@@ -197,30 +197,53 @@ def test_path_split_sums_each_term_over_the_stages():
         decompose.path_split([], 32.0)
 
 
-# ---------------------------------------------------------------- replay deck
+# ---------------------------------------------------------------- replay sources
 class _Replay:
-    """The replay deck of characterize.Characterizer without a session."""
+    """The replay sources of characterize.Characterizer without a session."""
     name = "NAND2xp5_ASAP7_75t_R"
-    deck_text = ("v_a A 0 pwl(0 0 {tramp} {vdd*s_a} {tramp+tsettle} {vdd*s_a} {tramp+tsettle+tfull} "
-                 "{vdd*(s_a+d_a-2*s_a*d_a)})\n"
-                 "v_b B 0 pwl(0 0 {tramp} {vdd*s_b} {tramp+tsettle} {vdd*s_b} {tramp+tsettle+tfull} "
-                 "{vdd*(s_b+d_b-2*s_b*d_b)})\n")
-    replay_deck = characterize.Characterizer.replay_deck
+    inputs = ["A", "B"]
+    vdd = 0.7
+    replay_sources = characterize.Characterizer.replay_sources
 
 
-def test_replay_deck_drives_only_its_pin_and_ends_on_the_tfull_breakpoint():
-    text = _Replay().replay_deck("A", np.array([1e-12, 3e-12, 5e-12]), np.array([0.01, 0.35, 0.69]))
-    lines = text.splitlines()
-    assert lines[0] == "v_a A 0 pwl("
-    assert lines[1] == "+ 0 0 {tramp} 1.000000000e-02 {tramp+tsettle} 1.000000000e-02"
-    assert lines[2] == "+ {tramp+tsettle+2.000000000000e-12} 3.500000000e-01"
-    assert lines[3] == "+ {tramp+tsettle+tfull} 6.900000000e-01"
-    assert lines[4] == "+ )"
-    assert lines[5].startswith("v_b B 0 pwl(0 0 {tramp} {vdd*s_b}")
+def vectors_of(commands):
+    """{source: breakpoints} from the let and alter commands of a replay."""
+    found, sizes, altered = {}, {}, []
+    for command in commands:
+        words = command.split()
+        if words[0] == "let" and words[3].startswith("vector("):
+            sizes[words[1]] = int(words[3][7:-1])
+            found[words[1]] = [None] * sizes[words[1]]
+        elif words[0] == "let":
+            name, index = words[1][:-1].split("[")
+            found[name][int(index)] = float(words[3])
+        else:
+            assert words[0] == "alter" and words[2:4] == ["pwl", "="], command
+            altered.append(words[1])
+            assert found[words[4]] and None not in found[words[4]]
+    return {source: found[f"wt_{source}"] for source in altered}
+
+
+def test_replay_drives_only_its_pin_and_every_source_shares_its_breakpoints():
+    drive = _Replay().replay_sources("A", np.array([1e-12, 3e-12, 5e-12]), np.array([-0.01, 0.35, 0.69]))
+    settle, tfull = 300e-12, 4e-12
+    found = vectors_of(drive({"tsettle": settle, "tfull": tfull, "s_a": 0, "s_b": 1}))
+    ramp, edge = characterize.RAMP, characterize.RAMP + settle
+    assert found == {"vdd": [0, 0, ramp, 0.7],
+                     "v_a": [0, 0, ramp, -0.01, edge, -0.01, edge + 2e-12, 0.35, edge + tfull, 0.69],
+                     "v_b": [0, 0, ramp, 0.7, edge, 0.7, edge + tfull, 0.7]}
+
+
+def test_long_replay_stays_under_the_command_line_limit():
+    times = np.linspace(0.0, 100e-12, 400)
+    drive = _Replay().replay_sources("A", times, np.linspace(0.0, 0.7, 400))
+    commands = drive({"tsettle": 300e-12, "tfull": 100e-12, "s_a": 0, "s_b": 0})
+    assert max(len(command) for command in commands) < 100
+    assert len(vectors_of(commands)["v_a"]) == 2 * 400 + 4
 
 
 def test_replay_of_one_sample_or_of_an_undriven_pin_fails():
     with pytest.raises(characterize.CharError, match="two samples"):
-        _Replay().replay_deck("A", np.array([1e-12]), np.array([0.0]))
-    with pytest.raises(characterize.CharError, match="no single source on C"):
-        _Replay().replay_deck("C", np.array([1e-12, 2e-12]), np.array([0.0, 0.7]))
+        _Replay().replay_sources("A", np.array([1e-12]), np.array([0.0]))
+    with pytest.raises(characterize.CharError, match="has no input C"):
+        _Replay().replay_sources("C", np.array([1e-12, 2e-12]), np.array([0.0, 0.7]))

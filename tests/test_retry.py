@@ -134,8 +134,8 @@ class FakeSession:
 
 def test_chain_simulator_moves_its_stop_time():
     simulator = pathsim.Simulator.__new__(pathsim.Simulator)
-    simulator.session, simulator.max_step, simulator.runs = FakeSession(stops=2), 2e-12, 0
-    vectors = simulator.run("deck.sp", ["chain_in"], STOP)
+    simulator.session, simulator.runs = FakeSession(stops=2), 0
+    vectors = simulator.run("deck.sp", ["chain_in"], STOP, 2e-12)
     trans = [command for command in simulator.session.commands if command.startswith("tran")]
     assert trans == [spice.tran_command(1e-12, stop, 2e-12) for stop in (STOP, 221e-12, 222e-12)]
     assert vectors["time"][-1] == pytest.approx(222e-12, abs=1e-18)
@@ -144,9 +144,9 @@ def test_chain_simulator_moves_its_stop_time():
 
 def test_chain_simulator_gives_up_after_two():
     simulator = pathsim.Simulator.__new__(pathsim.Simulator)
-    simulator.session, simulator.max_step, simulator.runs = FakeSession(stops=3), 2e-12, 0
+    simulator.session, simulator.runs = FakeSession(stops=3), 0
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        simulator.run("deck.sp", ["chain_in"], STOP)
+        simulator.run("deck.sp", ["chain_in"], STOP, 2e-12)
     assert simulator.session.commands[-1] == "remcirc"
 
 

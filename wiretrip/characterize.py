@@ -294,15 +294,17 @@ class Characterizer:
             params[f"d_{pin.lower()}"] = 1 if pin == driven else 0
         return params
 
-    def _simulate(self, params, stop, max_step=None, deck=None):
+    def _simulate(self, params, stop, max_step=None, drive=None):
+        """One run of the arc deck with params; drive(params), when given, returns the alter commands
+        that replace the deck's sources for this run (a replay)."""
         start = time.process_time()
-        deck = deck or self.deck_path
-        if self.loaded != deck:
-            # a replay deck replaces the arc deck in the session, and the other way round
+        if self.loaded != self.deck_path:
             self.session.command("remcirc")
-            self.session.source(deck)
-            self.loaded = deck
+            self.session.source(self.deck_path)
+            self.loaded = self.deck_path
         self.session.alter(params)
+        for command in (drive(params) if drive else []):
+            self.session.command(command)
         step = max_step or self.max_step
 
         def clear():
@@ -468,12 +470,12 @@ class Characterizer:
         params, settle, post = self.first_attempt(pin, side, edge, slew, load, cached=False)
         return self._measure(pin, side, edge, slew, load, params, settle, post, max_step)
 
-    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, deck=None):
+    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, replay=None):
         runs_before, cpu_before = self.runs, self.cpu
         try:
-            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step, tfull, deck)
+            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step, tfull, replay)
         except (SpiceError, measure.MeasureError) as error:
-            drive = f"slew {slew:g}" if deck is None else "replayed waveform"
+            drive = f"slew {slew:g}" if replay is None else "replayed waveform"
             raise CharError(f"{self.name} {self.corner.name}: input {pin} {edge}, side state "
                             f"{side or '-'}, {drive}, load {load:g}: {error}") from None
         numbers["runs"] = self.runs - runs_before
@@ -488,23 +490,46 @@ class Characterizer:
         return levels, final
 
     # ------------------------------------------------------------ replay
-    def replay_deck(self, pin, times, volts):
-        """The arc deck with pin driven by sampled volts: the first sample is held from the end of the
-        power-up ramp to the edge, and the samples follow from the edge on. tfull must be set to the
-        samples' span."""
-        source = f"v_{pin.lower()} {pin} 0 pwl("
-        lines = [line for line in self.deck_text.splitlines() if line.startswith(source)]
-        if len(lines) != 1:
-            raise CharError(f"{self.name}: the arc deck has no single source on {pin}")
+    def replay_sources(self, pin, times, volts):
+        """drive(params): alter commands that give the supply and every input of the arc deck absolute
+        breakpoints for one run, with pin driven by sampled volts. The first sample is held from the end
+        of the power-up ramp to the edge, and the samples follow from the edge on; tfull must be set to
+        the samples' span.
+
+        The deck is read once a session, because the sky130 model file takes longer to read each time a
+        session reads it again; `reset` after the next alterparam restores the deck's own sources.
+        Every breakpoint is worked out here, so that no two sources put theirs a rounding error apart."""
+        if pin not in self.inputs:
+            raise CharError(f"{self.name}: the arc deck has no input {pin}")
         if times.size < 2:
             raise CharError(f"{self.name}: a replayed waveform needs two samples")
-        # The last point shares the expression of the other inputs' last breakpoint; two expressions
-        # that meet within a rounding error leave ngspice a step it cannot take.
-        points = [f"+ 0 0 {{tramp}} {volts[0]:.9e} {{tramp+tsettle}} {volts[0]:.9e}"]
-        points += [f"+ {{tramp+tsettle+{t - times[0]:.12e}}} {v:.9e}" for t, v in zip(times[1:-1], volts[1:-1])]
-        points.append(f"+ {{tramp+tsettle+tfull}} {volts[-1]:.9e}")
-        text = "\n".join([source] + points + ["+ )"])
-        return self.deck_text.replace(lines[0], text)
+        offsets = [float(t - times[0]) for t in times[1:-1]]
+
+        def vector(source, points):
+            # ngspice cuts a command line near 1000 characters, so the breakpoints go into a vector
+            # one element a command
+            name = f"wt_{source}"
+            return ([f"let {name} = vector({len(points)})"]
+                    + [f"let {name}[{index}] = {value:.17g}" for index, value in enumerate(points)]
+                    + [f"alter {source} pwl = {name}"])
+
+        def drive(params):
+            edge = RAMP + params["tsettle"]
+            end = edge + params["tfull"]
+            commands = vector("vdd", [0.0, 0.0, RAMP, self.vdd])
+            for name in self.inputs:
+                if name == pin:
+                    points = [0.0, 0.0, RAMP, float(volts[0]), edge, float(volts[0])]
+                    for offset, value in zip(offsets, volts[1:-1]):
+                        points += [edge + offset, float(value)]
+                    points += [end, float(volts[-1])]
+                else:
+                    level = self.vdd * params[f"s_{name.lower()}"]
+                    points = [0.0, 0.0, RAMP, level, edge, level, end, level]
+                commands += vector(f"v_{name.lower()}", points)
+            return commands
+
+        return drive
 
     def replay_point(self, pin, side, edge, times, volts, load, max_step=None):
         """Delay and slew of every toggled output with pin driven by a sampled waveform (seconds and
@@ -520,24 +545,19 @@ class Characterizer:
         tfull = float(times[-1] - times[0])
         params = self._params(levels, pin, 0.0, load, edge, settle)
         params["tfull"] = tfull
-        text = self.replay_deck(pin, times, volts)
+        drive = self.replay_sources(pin, times, volts)
         point = {"replay": pin, "side": side, "edge": edge, "load": round(load, 6), "samples": samples,
-                 "deck": hashlib.sha256(text.replace(self.model, "MODEL").replace(self.netlist_path, "NETLIST")
-                                        .encode()).hexdigest(),
-                 "commands": spice.alter_commands(params) + [spice.tran_command(
+                 "commands": spice.alter_commands(params) + drive(params) + [spice.tran_command(
                      PRINT_STEP, stop_time(settle, tfull, post), max_step or self.max_step)]}
         key = self.key.key(point)
         cached = self.cache.get(key)
         if cached is not None:
             return cached
-        deck = os.path.join(self.run_dir, f"{self.name}.{self.corner.name}.replay.{samples[:16]}.sp")
-        with open(deck, "w") as handle:
-            handle.write(text)
-        numbers = self._measure(pin, side, edge, 0.0, load, params, settle, post, max_step, tfull, deck)
+        numbers = self._measure(pin, side, edge, 0.0, load, params, settle, post, max_step, tfull, drive)
         self.cache.put(key, numbers)
         return numbers
 
-    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, deck=None):
+    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, replay=None):
         levels, final = self._levels(pin, side, edge)
         before = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
         after = {out: self.table.value(self.table.vector(final), out) for out in self.outputs}
@@ -545,7 +565,7 @@ class Characterizer:
         if not toggled:
             raise CharError(f"{self.name}: {pin} {edge} with {side} toggles no output")
 
-        drive = f"slew {slew:g}" if deck is None else "replayed waveform"
+        drive = f"slew {slew:g}" if replay is None else "replayed waveform"
         if tfull is None:
             tfull = self.full_swing(pin, slew, edge)
         retried = set()
@@ -553,7 +573,7 @@ class Characterizer:
             edge_time = RAMP + settle
             stop = stop_time(settle, tfull, post)
             params["tsettle"] = settle
-            vectors = self._simulate(params, stop, max_step, deck)
+            vectors = self._simulate(params, stop, max_step, replay)
             t = vectors["time"]
             stop = vectors["stop"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
