@@ -157,6 +157,10 @@ class Spec:
         self.copy_slew = _slew_pair(data["trip_copy"]["library_slew"], f"{path}: [trip_copy] library_slew")
         self.ports = data["ports"]
         self.process = data.get("process", {})
+        alone = data["models"].get("one_deck_per_session", False)
+        if not isinstance(alone, bool):
+            raise KitError(f"{path}: [models] one_deck_per_session = {alone!r} is not true or false")
+        self.one_deck_per_session = alone
 
         self.cells = {}
         for entry in data["cells"]:
@@ -282,6 +286,7 @@ class Kit:
             if not os.path.isdir(self.platform):
                 raise KitError(f"kit {self.name} has no flow platform: {self.platform}")
         self.max_step = self.spec.max_step
+        self.one_deck_per_session = self.spec.one_deck_per_session
         self.run_control = dict(self.spec.run_control)
         self.description = self.spec.description
         self.power = self.spec.ports["power"]

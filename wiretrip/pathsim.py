@@ -12,8 +12,11 @@
 # not written by OpenSTA and are added here. Every side-input tie of the deck
 # is checked against the `when` of the stage's enabled arc.
 
+import json
 import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 
@@ -295,37 +298,33 @@ def run_times(rows):
 
 
 class Simulator:
-    """One libngspice session for the chain decks of this process, with the compiled models of every
-    kit it serves loaded."""
+    """The libngspice session for the chain decks of this process, with the compiled models of every
+    kit it serves loaded. A deck of a kit that reads one deck a session runs in a process of its own."""
 
     def __init__(self, run_dir, kits):
         osdis = sorted({kit.osdi() for kit in kits if kit.osdi()})
-        self.session = spice.Session(run_dir, osdis[0] if osdis else None)
-        for path in osdis[1:]:
-            self.session.command(f"osdi {path}")
+        self.osdis = osdis
+        self.session = None
         self.run_dir = run_dir
         self.kits = {kit.name for kit in kits}
+        self.alone = {kit.name for kit in kits if kit.one_deck_per_session}
         self.runs = 0
 
-    def run(self, deck_path, nodes, stop, max_step):
+    def _session(self):
+        if self.session is None:
+            self.session = spice.Session(self.run_dir, self.osdis[0] if self.osdis else None)
+            for path in self.osdis[1:]:
+                self.session.command(f"osdi {path}")
+        return self.session
+
+    def run(self, deck_path, nodes, stop, max_step, kit=None):
         """Vectors of the nodes; a run that stops at its own stop time is made again a little longer."""
-
-        def clear():
-            self.session.command("destroy all", check=False)
-            self.runs += 1
-
-        self.session.source(deck_path)
-        try:
-            stop = spice.run_to_stop(lambda end: self.session.tran(spice.tran_command(PRINT_STEP, end, max_step)),
-                                     stop, PRINT_STEP, clear)
-            names = [f"v({node.lower()})" for node in nodes]
-            vectors = self.session.fetch(names)
-        except spice.SpiceError:
-            self.session.command("destroy all", check=False)
-            raise
-        finally:
-            self.session.command("remcirc", check=False)
-        self.runs += 1
+        if kit is not None and kit in self.alone:
+            vectors, stop, runs = run_alone(self.run_dir, self.osdis, deck_path, nodes, stop, max_step)
+            self.runs += runs
+        else:
+            vectors, stop, runs = run_deck(self._session(), deck_path, nodes, stop, max_step)
+            self.runs += runs
         out = {"time": vectors["time"]}
         for node in nodes:
             out[node] = vectors[f"v({node.lower()})"]
@@ -333,6 +332,65 @@ class Simulator:
         if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
             raise PathError(f"transient ended at {t[-1]:.4g} s, not {stop:.4g} s")
         return out
+
+
+def run_deck(session, deck_path, nodes, stop, max_step):
+    """(vectors, stop time of the run that finished, runs) of one deck in a session."""
+    runs = [0]
+
+    def clear():
+        session.command("destroy all", check=False)
+        runs[0] += 1
+
+    session.source(deck_path)
+    try:
+        stop = spice.run_to_stop(lambda end: session.tran(spice.tran_command(PRINT_STEP, end, max_step)),
+                                 stop, PRINT_STEP, clear)
+        vectors = session.fetch([f"v({node.lower()})" for node in nodes])
+    except spice.SpiceError:
+        session.command("destroy all", check=False)
+        raise
+    finally:
+        session.command("remcirc", check=False)
+    return vectors, stop, runs[0] + 1
+
+
+def run_alone(run_dir, osdis, deck_path, nodes, stop, max_step):
+    """run_deck() in a new process (python3 -m wiretrip.pathsim), whose session reads this deck only.
+    A failure of ngspice comes back as the SpiceError it raised there."""
+    deck_path = os.path.abspath(deck_path)
+    out = f"{os.path.splitext(deck_path)[0]}.vectors.npz"
+    request = {"run_dir": os.path.abspath(run_dir), "osdis": osdis, "deck": deck_path, "nodes": nodes,
+               "stop": stop, "max_step": max_step, "out": out}
+    done = subprocess.run([sys.executable, "-m", "wiretrip.pathsim", json.dumps(request)], capture_output=True,
+                          text=True, cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    if done.returncode == 3:
+        raise spice.SpiceError(done.stdout.strip())
+    if done.returncode != 0 or not os.path.isfile(out):
+        raise PathError(f"{deck_path}: the deck's own ngspice process failed (exit {done.returncode}): "
+                        f"{(done.stdout + done.stderr)[-800:]}")
+    names = ["time"] + [f"v({node.lower()})" for node in nodes]
+    with np.load(out) as data:
+        vectors = {name: data[f"arr_{index}"] for index, name in enumerate(names)}
+        found_stop, runs = float(data["stop"]), int(data["runs"])
+    os.remove(out)
+    return vectors, found_stop, runs
+
+
+def _alone(request):
+    """Body of the process that run_alone() starts."""
+    session = spice.Session(request["run_dir"], request["osdis"][0] if request["osdis"] else None)
+    for path in request["osdis"][1:]:
+        session.command(f"osdi {path}")
+    try:
+        vectors, stop, runs = run_deck(session, request["deck"], request["nodes"], request["stop"],
+                                       request["max_step"])
+    except spice.SpiceError as error:
+        print(str(error))
+        return 3
+    names = ["time"] + [f"v({node.lower()})" for node in request["nodes"]]
+    np.savez(request["out"], *[vectors[name] for name in names], stop=stop, runs=runs)
+    return 0
 
 
 def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_edge, rows, whens,
@@ -377,7 +435,7 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
         with open(deck_path, "w") as handle:
             handle.write(deck)
         try:
-            vectors = simulator.run(deck_path, nodes, stop, kit.max_step)
+            vectors = simulator.run(deck_path, nodes, stop, kit.max_step, kit.name)
         except spice.SpiceError as error:
             # chgtol=1e-16 can stop a deck with a too-small step inside the path; it is run once
             # more with ngspice's default chgtol and the first deck is kept beside it
@@ -411,3 +469,7 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
             post *= RETRY_FACTOR
             continue
         return vectors, edge_time, deck_path, retried
+
+
+if __name__ == "__main__":
+    sys.exit(_alone(json.loads(sys.argv[1])))
