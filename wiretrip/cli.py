@@ -809,7 +809,8 @@ def cmd_chains_generate(args):
     try:
         found = chainsmod.generate(models, args.seed, args.in_range, args.overrun)
         with open(args.output, "w") as handle:
-            handle.write(chainsmod.generated_text(found, report.command_text(command)))
+            handle.write(chainsmod.generated_text(found, report.command_text(command),
+                                                  os.path.basename(args.output)))
         for chain in chainsmod.load(args.output):
             mark = chainsmod.range_mark(chainsmod.propagate(chain, models[chain.corner]), chainsmod.MARK_MARGIN)
             if mark != chain.range:
