@@ -877,3 +877,13 @@ take 904 and 480 CPU s at tt_025C_1v80 and more at ss (2700 and 775 s at ss_100C
 are built outside CI with the rest of the library. fa_1's cell at tt_025C_1v80 is committed from
 the nine-corner build (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib), and tests/test_sky130.py
 checks that each output's tables carry its own kit grid.
+
+The CI budget is 55 minutes on two cores, taken as the slower of two clean-clone runs (DR-50).
+With the mission-corner sample and the run-control change, two runs at ead888f took 3374 s and
+3358 s, past the budget, although the unit tests already shared out over both workers by file
+(pytest-xdist, 243 s against 459 s serially on one build) and xor2_1 went first at every sky130
+corner. AOI22xp5 L, the heaviest of the L and SL cells that CI also holds in R (221 CPU s), then
+left CI, and the two CI chains that used it moved to AOI22xp5 SL. Two clean-clone runs at 23bfe07
+took 3225 s and 3214 s with SIGNOFF PASS on all four configurations, so the budget figure is
+3225 s. In the first of them ASAP7's characterisation took 1580 s (3067 CPU s), sky130's 814 s
+(1604 CPU s), the unit tests 283 s, the chains 39 s and the audit 94 s.

@@ -747,7 +747,8 @@ DR-48, DR-49 and DR-51 belong to the sky130 chains and the limits, and are kept 
        two-core runs, and where CI would pass 55 minutes the characterisation's run time is cut
        first (DR-45), then the L and SL flavours of cells that CI also holds in R leave CI, heaviest
        first.
-     - The two two-core CI times in datasheet section 17.4.
+     - Two clean-clone two-core runs at 23bfe07, after AOI22xp5 L left CI, took 3225 s and
+       3214 s (datasheet section 17.4); the two at ead888f before it took 3374 s and 3358 s.
 
 10. Review of the run-control change
 ====================================
