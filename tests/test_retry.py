@@ -232,7 +232,7 @@ class StoppingSimulator:
         self.decks = []
         self.kits = {"asap7"}
 
-    def run(self, deck_path, nodes, stop, max_step):
+    def run(self, deck_path, nodes, stop, max_step, kit=None):
         with open(deck_path) as handle:
             self.decks.append(handle.read().splitlines())
         raise too_small(self.at or stop, stop, self.node)
