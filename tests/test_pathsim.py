@@ -8,10 +8,12 @@
 # build.
 
 import csv
+import json
 import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import BUILD, CASES, ROOT, sample_build, simulate_point
@@ -212,3 +214,52 @@ def test_report_gives_every_trip_point_chain(tmp_path):
     assert "Chain trip_a: one SPICE run" in text and "Chain trip_b: one SPICE run" in text
     assert "- rise u1: STA 10.00 ps merged, 13.00 ps with the copy (+3.00 ps)" in text
     assert "- rise u1: STA 20.00 ps merged, 23.00 ps with the copy (+3.00 ps)" in text
+
+
+# ---------------------------------------------------------------- a deck in a session of its own
+RC_DECK = """* rc
+.options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+v_in in 0 pwl(0 0 10p 0 20p 1)
+r1 in out 1k
+c1 out 0 10f
+.save v(in) v(out)
+.end
+"""
+
+
+def test_deck_run_alone_equals_the_same_deck_in_a_session(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    alone, stop, runs = pathsim.run_alone(str(tmp_path / "run"), [], str(deck), ["in", "out"], 100e-12, 1e-12)
+    here = subprocess.run([sys.executable, "-c", (
+        "import json, sys; from wiretrip import pathsim, spice; "
+        f"s = spice.Session({str(tmp_path / 'run2')!r}, None); "
+        f"v, stop, runs = pathsim.run_deck(s, {str(deck)!r}, ['in', 'out'], 100e-12, 1e-12); "
+        "print(json.dumps({k: list(map(float, x)) for k, x in v.items()}))")],
+        cwd=ROOT, capture_output=True, text=True, check=True)
+    session = json.loads(here.stdout.strip().splitlines()[-1])
+    assert stop == 100e-12 and runs == 1
+    assert sorted(alone) == sorted(session) == ["time", "v(in)", "v(out)"]
+    for name in session:
+        assert list(map(float, alone[name])) == session[name], name
+    # hand figure, RC of 10 ps after a 10 ps ramp: e^-1 at the ramp's end, then 1 - (1 - e^-1) e^-1
+    # 10 ps later
+    t, out = alone["time"], alone["v(out)"]
+    assert float(np.interp(20e-12, t, out)) == pytest.approx(np.exp(-1), abs=0.005)
+    assert float(np.interp(30e-12, t, out)) == pytest.approx(1 - (1 - np.exp(-1)) * np.exp(-1), abs=0.005)
+
+
+def test_deck_run_alone_passes_on_ngspices_failure(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(RC_DECK.replace("c1 out 0 10f", "x1 out 0 nosuchcell"))
+    with pytest.raises(spice.SpiceError, match="nosuchcell|unknown subckt|could not find"):
+        pathsim.run_alone(str(tmp_path / "run"), [], str(deck), ["in", "out"], 100e-12, 1e-12)
+
+
+def test_kit_that_reads_one_deck_a_session_is_named_in_its_file(tmp_path):
+    assert kit.Kit("sky130hd").one_deck_per_session and not kit.Kit("asap7").one_deck_per_session
+    text = open(os.path.join(ROOT, "kits", "sky130hd.toml")).read().replace(
+        "one_deck_per_session = true", 'one_deck_per_session = "yes"')
+    (tmp_path / "sky130hd.toml").write_text(text)
+    with pytest.raises(kit.KitError, match="one_deck_per_session = 'yes' is not true or false"):
+        kit.Spec(str(tmp_path / "sky130hd.toml"))
