@@ -318,6 +318,68 @@ def test_case_chain_labels_match_the_opensta_reading(case_audit, entry):
         assert found[label].split() == entry[label], f"{label} labels differ from the OpenSTA reading"
 
 
+# ---------------------------------------------------------------- sky130 case chains in OpenSTA
+SKY_SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_025C_1v80.lib")
+SKY_CASES = os.path.join(CASES, "audit", "sky130.toml")
+SKY_CORNER = "tt_025C_1v80"
+
+
+def sky_expectations():
+    with open(SKY_CASES, "rb") as handle:
+        return tomllib.load(handle)["expect"]
+
+
+@pytest.fixture(scope="module")
+def sky_case_audit(tmp_path_factory):
+    build = tmp_path_factory.mktemp("sky130") / "build"
+    (build / "lib").mkdir(parents=True)
+    shutil.copy(SKY_SAMPLE, build / "lib" / f"wiretrip_{SKY_CORNER}.lib")
+    sky_model = liberty.read_model(SKY_SAMPLE)
+    found = chains.load(SKY_CASES)
+    summary, runs_by_chain = [], {}
+    for chain in found:
+        runs_by_chain[chain.name] = correlate.time_chain(chain, str(build), {SKY_CORNER: sky_model})
+        summary += [{**summary_row(chain.name), "corner": SKY_CORNER, "mode": mode, "path_edge": edge}
+                    for mode in runs_by_chain[chain.name] for edge in ("rise", "fall")]
+    write_summary(str(build), summary)
+    stage_rows, chain_rows, problems = audit.run(str(build), found, None)
+    return str(build), runs_by_chain, chain_rows, problems
+
+
+@pytest.mark.parametrize("entry", sky_expectations(), ids=lambda entry: f"{entry['chain']}-{entry['mode']}-"
+                                                                      f"{entry['path_edge']}")
+def test_sky130_case_chain_labels_match_the_opensta_reading(sky_case_audit, entry):
+    _, _, chain_rows, problems = sky_case_audit
+    assert problems == []
+    found = next(row for row in chain_rows if (row["chain"], row["mode"], row["path_edge"]) ==
+                 (entry["chain"], entry["mode"], entry["path_edge"]))
+    assert (found["earliest"], found["axis"], found["side"]) == (entry["earliest"], entry["axis"], entry["side"])
+    assigned = [part.split() for part in found["assigned"].split("; ")] if found.get("assigned") else []
+    assert [(pin, edge) for pin, edge, _ in assigned] == [(pin, edge) for pin, edge, _ in entry["assigned"]]
+    for (_, _, got), (_, _, want) in zip(assigned, entry["assigned"]):
+        assert float(got) == pytest.approx(want, abs=1e-3)
+    assert bool(found.get("limited")) == entry["limited"]
+    for label in ("inherited", "independent", "new"):
+        assert found.get(label, "").split() == entry[label], f"{label} labels differ from the OpenSTA reading"
+
+
+def test_sky130_case_chains_hold_a_later_stage_of_each_label_and_both_axes():
+    expected = sky_expectations()
+    assert {entry["axis"] for entry in expected} == {"slew", "load"}
+    assert any(entry["inherited"] for entry in expected) and any(entry["independent"] for entry in expected)
+
+
+def test_sky130_case_chain_lookup_holds_against_report_dcalc(sky_case_audit):
+    # every stage, the extrapolated ones included, in ps and fF from a 1 ns, 1 pF library
+    _, runs_by_chain, _, _ = sky_case_audit
+    tables = {"wiretrip_tt_025C_1v80": liberty.read_tables(SKY_SAMPLE)}
+    rows = [row for runs in runs_by_chain.values() for row in runs["sensitised"]]
+    outside = [row for row in rows if not row["in_range"]]
+    assert len(rows) == 20 and len(outside) >= 6
+    failures, worst = correlate.check_lookup(rows, tables)
+    assert failures == [], f"own lookup off report_dcalc: {[(r['chain'], r['instance'], q) for r, q, _, _ in failures]}"
+
+
 def test_assigned_slew_is_indexed_by_report_dcalc_in_every_case_rerun(case_audit):
     _, chain_rows, _ = case_audit
     checked = 0
