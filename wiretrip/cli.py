@@ -591,7 +591,8 @@ def _path_one(task):
     Returns the chain's name, its chains.csv rows, the lines to print, its status and the CPU seconds."""
     chain, pending, netlists = task
     build = _PATH_WORKER["build"]
-    cpu = _process_cpu()
+    # the chain's OpenSTA runs and decks run in processes of their own count as well
+    cpu = _process_cpu() + _children_cpu()
     kit = _kit(chain.corner)
     models = _path_model(chain.corner)
     lines = []
@@ -608,11 +609,11 @@ def _path_one(task):
                      + ("" if named else " (no pending row names it)"))
         row = {**base, "mode": "-", "path_edge": "-",
                "note": f"not timed: {miss}" + (f"; left out: {miss.cell}" if miss.cell else "")}
-        return chain.name, [row], lines, 0 if named else 1, _process_cpu() - cpu
+        return chain.name, [row], lines, 0 if named else 1, _process_cpu() + _children_cpu() - cpu
     except (correlate.TimingError, chainsmod.ChainError) as error:
         lines.append(f"{chain.name:<24} {chain.corner:<14} error: {error}")
         row = {**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"}
-        return chain.name, [row], lines, 1, _process_cpu() - cpu
+        return chain.name, [row], lines, 1, _process_cpu() + _children_cpu() - cpu
     status = 0
     note = ""
     verdict = correlate.range_verdict(chain, runs)
@@ -657,7 +658,7 @@ def _path_one(task):
                      f" STA {row['sta_path_ps']:8.2f} ps  {spice_text}  outside: {row['outside'] or '-'}")
     for text in sorted({row["note"] for row in chain_rows if row["note"]}):
         lines.append(f"{chain.name:<24} {text}")
-    return chain.name, chain_rows, lines, status, _process_cpu() - cpu
+    return chain.name, chain_rows, lines, status, _process_cpu() + _children_cpu() - cpu
 
 
 def cmd_paths(args):
