@@ -343,9 +343,10 @@ tt_0p70v_25c sample (tests/cases/thresholds/sta), and the figures are in the des
 12. Chains in OpenSTA
 =====================
 
-chains/chains.toml holds the chains: per chain its corner, its range mark at that corner (``in``:
-every stage inside its table in the sensitised run on the merged library; ``overrun``: at least one
-stage outside), the input transition, and per stage the cell's full kit name, the driven input, the
+chains/chains.toml holds the chains of both kits, a corner naming its kit: per chain its corner, its
+range mark at that corner (``in``: every stage inside its table in the sensitised run on the merged
+library; ``overrun``: at least one stage outside), for an overrunning chain the path edges on which
+it overruns (``overrun_on``: rise, fall or both, DR-51), the input transition, and per stage the cell's full kit name, the driven input, the
 output (for FAx1), the ties of the side inputs and the lumped load of the stage's output net beside
 the next stage's pin. The last stage's load is set on the output port with set_load. A chain has 3
 to 8 stages; an unknown cell, an input that the cell lacks, a negative load, ties that do not name
@@ -370,6 +371,14 @@ ext_ss         ss_0p63v_m55c   in         BUFx8 R into 5 fF, XOR2xp5 R (A; B=0),
 ext_ff         ff_0p77v_125c   in         as ext_ss
 trip_hd        tt_025C_1v80    in         nand2_1 (A; B=1), inv_1 into 120 fF, inv_1 on the copy,
                                           maj3_1 (A; B=1 C=0), o21ai_1 (A1; A2=0 B1=1)
+sky_in_a       tt_025C_1v80    in         inv_1, nand2_1 (A; B=1), xor2_1 (A; B=0), o21ai_1 (A1;
+                                          A2=0 B1=1)
+sky_in_b       tt_025C_1v80    in         buf_8 into 60 fF, maj3_1 (B; A=0 C=1), inv_1, xor2_1 (B;
+                                          A=1), nand2_1 (B; A=1)
+sky_slew       tt_025C_1v80    overrun    nand2_1 (A; B=1), inv_1 into 160 fF, xor2_1 (A; B=0), inv_1;
+                                          rise only
+sky_load       tt_025C_1v80    overrun    inv_1, o21ai_1 (A1; A2=0 B1=1) into 120 fF, nand2_1 (A;
+                                          B=1), inv_1; both edges
 full_a         all nine        in         INVx1 L, AOI22xp5 SL (A1), XOR2xp5 R (A; B=0), MAJIxp5 L
                                           (A; B=1 C=0), OAI21xp5 SL (A1; A2=0 B=1), FAx1 L (A to SN)
 full_b         all nine        in         BUFx8 L, FAx1 SL (CI to CON; A=1 B=0), XOR2xp5 SL (B; A=1),
@@ -382,17 +391,28 @@ full_below     all nine        overrun    INVx1 SL into NAND2xp5 R pin A alone, 
                                           L (A; B=1 C=0), INVx1 R into 0.3 fF
 =============  ==============  =========  ==========================================================
 
-The first ten are timed in CI (``ci = true``). The cells of trip_hd are listed without their
-sky130_fd_sc_hd\_\_ prefix. full_a, full_b, full_over, full_slew and full_below
+The first fourteen are timed in CI (``ci = true``). The cells of the sky130 chains are listed
+without their sky130_fd_sc_hd\_\_ prefix, and they use the six cells of the sky130 CI sample only.
+A small sky130 cell's rising output at its own last load index already passes the 1.5 ns slew index
+(inv_1 1.92 ns, nand2_1 1.78 ns, o21ai_1 1.75 ns, xor2_1 1.68 ns in the written tt tables) while
+the falling one stays under 0.9 ns. sky_slew therefore drives a net inside inv_1's load index (164
+fF against 181 fF), and xor2_1 reads its 1.74 ns rise past its slew index on the rising path alone.
+sky_load drives 122 fF from o21ai_1, past its 80.6 fF index, on both edges (DR-51). full_a, full_b, full_over, full_slew and full_below
 are defined once with a list of corners and a mark per corner, and give chains NAME_CORNER; they
 need the full library (``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
 full_slew and full_below repeat the audit's case designs of tests/cases/audit at every corner.
 
-chains/generated.toml holds the chains that the summary's histograms need, drawn by
-``wiretrip chains generate --seed N`` (``make generate-chains``) from the merged library of each of
-the nine corners and committed with a first line that names the command and its seed. The draw
-depends on the seed and the libraries alone. Per corner it holds seven chains in each flavour
-class, R, L, SL and mixed (at least two flavours):
+chains/generated.toml (ASAP7) and chains/generated_sky130hd.toml hold the chains that the summary's
+histograms need, drawn by ``wiretrip chains generate --kit KIT --seed N`` (``make generate-chains``)
+from the merged library of each corner of the kit whose library is written, and committed with a
+first line that names the command, its kit and its seed. A corner whose library is left out (a
+``KIT_library:liberty:CORNER/present`` row of signoff/pending) gets no chains, and naming one is an
+error. The draw depends on the seed and the libraries alone, and its cells, counts, input
+transitions and least net come from the kit file's ``[chains]`` table. ASAP7 gets seven chains per
+corner in each flavour class, R, L, SL and mixed (at least two flavours), five in range and two
+overrunning. sky130 has one flavour and gets twelve per corner, nine in range and three
+overrunning, with an input transition of 40 ps to 400 ps and at least 1 fF of capacitor per net.
+The rules below are ASAP7's:
 
 =================  ===========================================================================
 Part               Rule
@@ -413,14 +433,16 @@ Mark               from the project's own propagation through the enabled arcs o
                    one is at least 2 % outside; a chain in between is drawn again
 =================  ===========================================================================
 
-The 2 % margin keeps a mark away from an index edge, where a rounding in OpenSTA could turn it.
+The 2 % margin keeps a mark away from an index edge, where a rounding in OpenSTA could turn it. The
+generator writes ``overrun_on`` from the same propagation, and chains/generated.toml, drawn before
+that, names no edges; a chain without ``overrun_on`` is checked for an overrun on either edge.
 On the committed tt_0p70v_25c sample the propagation gives the slew and load that report_dcalc
 indexed at every stage of a drawn chain within 0.5 % or 0.1 ps, and ``make paths`` fails where
 OpenSTA's sensitised run contradicts a mark, as for chains/chains.toml.
 
-``make paths JOBS=N`` (``wiretrip paths -j N``) reads both chain files and runs one chain and
-corner per worker. Each worker holds one libngspice session on one thread and its own run folder
-(build/run/paths/wN). build/paths/chains.csv is written in the order of the chain files whatever
+``make paths JOBS=N`` (``wiretrip paths -j N``) reads every chain file and runs one chain and
+corner per worker, in one worker pool per kit. Each worker holds one libngspice session on one
+thread and its own run folder (build/run/paths/KIT_wN). build/paths/chains.csv is written in the order of the chain files whatever
 finishes first, and build/paths/run.json records the command, commit, start, wall and CPU time and
 workers of the run.
 
@@ -484,15 +506,19 @@ SPEF on its libraries.
 ==============================
 
 ``make paths`` also exports the rising and the falling path of every chain's sensitised run with
-write_path_spice. OpenSTA 3.1.0 cannot read the kit's extracted subcircuits (Error 1605, design
-review DR-8), so it is given build/netlist/stubs.sp, which holds only the .subckt line and ports of
-every cell in every flavour. wiretrip/pathsim.py then writes the deck that is simulated,
-build/paths/CHAIN/sensitised/sim_EDGE.sp:
+write_path_spice, with the kit's supply ports as its power and ground. OpenSTA 3.1.0 cannot read
+the kit's extracted subcircuits (Error 1605, design review DR-8), so it is given the kit's stub
+file, which holds only the .subckt line and ports of every cell: build/netlist/stubs.sp for ASAP7
+(every cell in every flavour) and build/extracted/stubs.sp for sky130. wiretrip/pathsim.py then
+writes the deck that is simulated, build/paths/CHAIN/sensitised/sim_EDGE.sp:
 
-* the title, the options line of wiretrip/spice.py, the corner's model card, build/netlist/all.sp
-  (the three prepared netlists) in place of the stubs, and the corner's temperature (DR-28);
+* the title, the options line of wiretrip/spice.py, the corner's model line (ASAP7's model card,
+  sky130's combined file and section), the kit's netlists in place of the stubs
+  (build/netlist/all.sp, the three prepared netlists, or build/extracted/all.sp, the extracted
+  netlists that the sky130 tables were made from), and the corner's temperature (DR-28);
 * the stages and stage subcircuits as OpenSTA wrote them, with every supply and every tie held high
-  turned into a ramp from zero over 50 ps;
+  turned into a ramp from zero over 50 ps, and every body port (sky130's VPB and VNB) tied to its
+  rail by a 0 V source, as in characterisation;
 * the input source, held at its start level after the ramp for a settling time and then ramped
   over the full swing that the resolver's slew pair of the first stage's input gives for the
   chain's input transition (checked against OpenSTA's own ramp within 1 %);
@@ -502,7 +528,13 @@ build/paths/CHAIN/sensitised/sim_EDGE.sp:
 
 Before simulation every tie in the exported deck is checked against the ``when`` of the stage's
 enabled arc and against the chain's ties; a mismatch is an error that names the stage. The deck is
-run in one libngspice session with the 2 ps maximum step and uic. The settling time is 200 ps plus
+run with the kit's maximum step (2 ps for ASAP7, 10 ps for sky130) and uic. An ASAP7 deck runs in
+the worker's libngspice session. libngspice reads sky130's model file slower each time one session
+reads it again (4.4, 12.4, 21.3 and 42.3 s for one deck read four times in a session, measured
+here), so a kit file may set ``one_deck_per_session`` and sky130's does: each of its chain decks
+runs in an ngspice process of its own (``python3 -m wiretrip.pathsim``), which hands back the
+vectors or ngspice's error, and gives the same vectors as a session to the last bit
+(tests/test_pathsim.py). The settling time is 200 ps plus
 three times the sum of the stages' STA slews, and the stop time after the edge the path's STA
 delay plus three times its largest slew plus 200 ps. A run whose path pins are not within 1 % of
 their rails before the edge is run again with four times the settling time, and one whose pins have
@@ -620,13 +652,18 @@ C    the chain's own input waveform at that pin, replayed from build/paths/CHAIN
 ===  ============================================================================================
 
 A and B are points of the characteriser (``wiretrip point`` simulates the same point afresh) and are
-cached with its points. C replaces the driven pin's source of the arc deck: the first sample is held
-from the end of the supply ramp to the edge and the samples follow from the edge on. The replay
-keeps the samples needed to stay within 0.05 % of vdd of every sample left out, and none closer than
-1 fs to the one before, so a ramp replays as its two corners and the time step is controlled as in
-a ramp run; its last point shares the other inputs' last breakpoint, because two breakpoints a
-rounding error apart stop ngspice with "Timestep too small". C is cached under a key that holds the
-hash of the saved samples and of the replay deck (DR-39). The three runs go to the audit's pool,
+cached with its points. C runs on the arc deck itself: after the run's alterparam and reset, the
+supply and every input source are given absolute breakpoints with ``alter``, the driven pin's the
+saved samples, so the arc deck is read once a session. The first sample is held from the end of the
+supply ramp to the edge and the samples follow from the edge on. ngspice cuts a command line near
+1000 characters, so each source's breakpoints are set one element a command into a vector that
+``alter`` takes whole. The replay keeps the samples needed to stay within 0.05 % of vdd of every
+sample left out, and none closer than 1 fs to the one before, so a ramp replays as its two corners
+and the time step is controlled as in a ramp run. Every source's breakpoints are worked out in one
+place, because two breakpoints a rounding error apart stop ngspice with "Timestep too small", and
+the next run's reset restores the deck's own sources. The replay of one AOI22xp5 SL stage gave the
+same delay and slew as a replay deck read afresh to within 1e-8 ps, in 0.08 s against 0.70 s. C is
+cached under a key that holds the hash of the saved samples and the replay's commands (DR-39). The three runs go to the audit's pool,
 one worker per cell and corner.
 
 The five terms are given for delay and for slew in build/audit/stages.csv, in ps and as a percent of
