@@ -51,8 +51,8 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
-| `make paths JOBS=N` | every chain of chains/chains.toml and chains/generated.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
-| `make generate-chains SEED=N` | chains/generated.toml drawn from the merged libraries of the nine corners and marked from the project's own NLDM propagation |
+| `make paths JOBS=N` | every chain of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker and one pool per kit (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
+| `make generate-chains SEED=N [KIT=sky130hd]` | the kit's generated chains (chains/generated.toml, chains/generated_sky130hd.toml) drawn from the merged libraries of its corners whose library is written, and marked with their overrunning edges from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
 | `python3 -m wiretrip --build DIR chgtol --ci -j N --output FILE` | the chosen chains' sensitised paths simulated again with and without chgtol=1e-16, largest stage difference per chain and edge (`--corner C` for every chain at a corner; reports/chgtol.txt) |
