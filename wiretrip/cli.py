@@ -741,9 +741,12 @@ def cmd_chgtol(args):
     missing = [(name, reason) for name, reason in missing if reason]
     skipped = {name for name, _ in missing}
     measured = [chain for chain in chosen if chain.name not in skipped]
-    netlists = pathsim.write_netlists(build) if measured else None
+    netlists = {}
+    for kit_name in sorted({kitmod.kit_of(chain.corner) for chain in measured}):
+        netlists[kit_name] = pathsim.write_netlists(build, kitmod.Kit(kit_name))
     results, failed = {}, []
-    for name, entries, error in _pool(_chgtol_one, [(chain, build, netlists) for chain in measured], args.jobs):
+    tasks = [(chain, build, netlists[kitmod.kit_of(chain.corner)]) for chain in measured]
+    for name, entries, error in _pool(_chgtol_one, tasks, args.jobs):
         if error:
             print(f"wiretrip chgtol: {name}: {error}", file=sys.stderr)
             failed.append((name, f"failed: {error}"))
