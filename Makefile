@@ -85,7 +85,7 @@ endif
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist extract test unit check-heldout check-map thresholds paths generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff library-signoff step-study bench \
+.PHONY: all lib netlist extract test unit check-heldout check-map thresholds paths paths-report generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff library-signoff step-study bench \
         print-tt-all clean
 
 all: lib check-map
@@ -155,6 +155,16 @@ SEED ?= 1
 generate-chains:
 	$(WT) chains generate --kit $(KIT) --seed $(SEED)
 
+# reports/paths.md, a section per kit; PATHS_COMMAND and PATHS_COMMIT name the
+# run that made the chains (the commit defaults to HEAD), PATHS_REPORT is the
+# file written, and the signoff reports of SIGNOFF_NAMES give the kit medians
+PATHS_COMMAND ?= make paths
+PATHS_COMMIT  ?=
+PATHS_REPORT  ?= reports/paths.md
+paths-report:
+	$(WT) report-paths --command "$(PATHS_COMMAND)" --output $(PATHS_REPORT) $(if $(PATHS_COMMIT),--commit $(PATHS_COMMIT)) \
+	  --signoff $(foreach n,$(SIGNOFF_NAMES),$(BUILD)/signoff/$(n)/report.json)
+
 # the whole-path gate on build/paths/chains.csv
 check-paths:
 	$(WT) check paths
@@ -195,8 +205,9 @@ pending:
 	$(WT) check pending
 
 # reports/summary.md and reports/figures/ from the build's chains, audit and
-# signoff reports (SIGNOFF_NAMES=asap7_mission for the nine-corner build)
-SIGNOFF_NAMES  ?= wiretrip wiretrip_extremes
+# signoff reports, a section per kit (SIGNOFF_NAMES=asap7_mission for the
+# nine-corner build)
+SIGNOFF_NAMES  ?= wiretrip wiretrip_extremes sky130hd sky130hd_extremes
 REPORT_DIR     ?= reports
 SUMMARY_COMMAND ?= make report
 report:
@@ -273,6 +284,7 @@ test: lib
 	$(MAKE) KIT=sky130hd check-heldout check-map
 	$(MAKE) paths PATHS_ARGS=--ci
 	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
+	$(MAKE) paths-report PATHS_COMMAND="make test" PATHS_REPORT=$(BUILD)/paths/paths.md
 	$(MAKE) audit-report AUDIT_COMMAND="make test" AUDIT_REPORT=$(BUILD)/audit/audit.md
 	$(MAKE) report REPORT_DIR=$(BUILD)/report SUMMARY_COMMAND="make test"
 

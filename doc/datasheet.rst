@@ -531,7 +531,23 @@ chain is compared with every timing of it: (STA - SPICE) / SPICE and the differe
 marked in range must lie within 10 % on both edges. Tied runs, overrunning chains, the trip-point
 chains' runs with the copy and out-of-range stages are printed with their error and not gated; each
 trip-point chain's cost of OpenSTA's trip points is printed per stage and over the path.
-``wiretrip report-paths`` writes reports/paths.md from a build.
+``wiretrip report-paths`` (``make paths-report``) writes reports/paths.md from a build.
+
+The three chain reports (reports/paths.md, reports/audit.md and reports/summary.md) give each kit
+of the build's chains a numbered section of its own, ASAP7 first, in the order of the kit files.
+A build with chains of one kit gives that section alone, and a chain at a corner that no kit file
+describes fails the command with its name. Each section names the kit's corners and states the
+temperature range of the kit's tables from its kit file (0 C to 100 C for ASAP7, -40 C to 100 C for
+sky130), so every 125 C and -55 C figure is marked as extrapolated. A sky130 corner reads the
+shipped library of its process's kit corner, so each sky130 section also gives the kit median that
+each of its corners carries from that kit corner and names the corners whose kit corner lies
+beyond the bound (ss and ff, section 17.4). The median is read from the signoff reports given
+(``--signoff``, by default every report.json under build/signoff/ for reports/paths.md), and a
+needed median that none holds, or one given twice with two values, fails the command. In
+reports/paths.md a kit's section holds its whole paths, the worst in-range path per corner, the
+whole-path gate's count of judged chains and paths beyond 10 %, the lookup of every sensitised
+stage against report_dcalc as ``wiretrip check dcalc`` makes it (per corner, over the chains of
+build/paths/chains.csv) and its trip-point chains.
 
 The samples of every probed pin over its transition window are written to
 build/paths/CHAIN/waves_EDGE.txt (seconds and volts, never committed), so that the audit can replay
@@ -596,7 +612,8 @@ Extrapolated stages are reported and never gated.
 
 ``make test`` runs the audit on the CI chains with its re-runs and direct runs simulated. The
 nine-corner audit runs outside CI on the build of ``make lib CORNERS=all``, and
-``wiretrip report-audit --command "..."`` writes reports/audit.md from it.
+``wiretrip report-audit --command "..."`` (``make audit-report``) writes reports/audit.md from it,
+with the audit's figures in a section per kit (section 13).
 
 
 15. Where a stage's error comes from
@@ -669,10 +686,19 @@ reports/figures/ from one build: the chains' stage tables and build/paths/chains
 build/audit/stages.csv and chains.csv, the run records (build/char/runs.json,
 build/paths/run.json, build/audit/run.json, and the run.json that ``wiretrip record-signoff`` writes
 beside each signoff report.json), signoff's report.json with its models/reference.CORNER.csv, and
-signoff/pending. ``SIGNOFF_NAMES`` names the signoff configurations of the build (wiretrip and
-wiretrip_extremes in CI, asap7_mission for the nine-corner build). ``make test`` makes it from the
-CI build into build/report/, so a broken report fails CI. The committed reports/summary.md comes
-from the nine-corner build with the generated chains.
+signoff/pending. ``SIGNOFF_NAMES`` names the signoff configurations of the build (wiretrip,
+wiretrip_extremes, sky130hd and sky130hd_extremes in CI, asap7_mission for the nine-corner build).
+``make test`` makes it from the CI build into build/report/, and reports/paths.md and
+reports/audit.md into build/paths/ and build/audit/, so a broken report fails CI. The committed
+reports/summary.md comes from the nine-corner build with the generated chains.
+
+Each kit has a section of its own (section 13) with every histogram and miss list below, drawn
+over that kit's chains, corners and signoff runs alone. The flavour classes are those of the
+kit's chain generator: each flavour, and mixed where the kit has more than one (R, L, SL and mixed
+for ASAP7, hd alone for sky130). A figure file carries the kit's name
+(reports/figures/asap7_stage_delay_flavour.png). A kit whose chains no signoff report given
+covers, by arcs items or a kit median, fails the command. The rows of signoff/pending close the
+summary.
 
 The populations are drawn apart, because only the first is bounded:
 
@@ -683,7 +709,7 @@ In-range stages           every stage of a sensitised run on the merged library 
                           indices, after an out-of-range stage too; (STA - SPICE) / SPICE of delay
                           and of slew, by flavour and by corner
 Whole paths               sensitised runs of chains marked in range, and of overrunning chains
-                          apart; arrival at chain_out, by flavour class (R, L, SL, mixed) and by
+                          apart; arrival at chain_out, by flavour class of the kit and by
                           corner
 Out-of-range stages       the audit's out-of-range stages of the sensitised and the sensitised
                           copy runs; delay and slew error by label (earliest, inherited,
@@ -706,12 +732,13 @@ beyond are counted below and above them, because a few near-zero kit entries rea
 percent. A missing file or column, an empty table and a figure that is not a number fail the command
 and name the file.
 
-The summary quotes signoff's kit median per reference corner, states that every -55 C and 125 C
-figure extrapolates the device models, and names the runs of every section by number in its table of
-runs (command, commit, start and, for signoff, when its report was written). Its miss list gives:
+The summary quotes signoff's kit median per reference corner of each kit against the bound of
+its netlists (25 % plain, 10 % extracted), states which figures extrapolate the device models,
+and names the runs of every section by number in its table of runs (command, commit, start and,
+for signoff, when its report was written). Each kit's miss list gives:
 
-* every row of signoff/pending, and each cell of the run record that failed or was left out of its
-  corner's library with its measured error;
+* each cell of the run record that failed or was left out of a library of the kit, with its
+  measured error;
 * every chain marked in range beyond 10 % on an edge, and every chain that was not simulated;
 * every out-of-range stage with its label, slew, load and error;
 * every characterised cell whose points were run again with a longer settling or stop time (its

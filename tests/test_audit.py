@@ -612,7 +612,7 @@ def test_report_gives_the_audit_figures(simulated_audit, tmp_path):
 def test_report_gives_the_split_of_stages_and_paths(simulated_audit, tmp_path):
     build, stage_rows, chain_rows = simulated_audit
     text = audit_report(build, tmp_path)
-    assert "## 7. Where stage errors come from" in text
+    assert "### 2.6 Where stage errors come from" in text
     rows = split_rows(stage_rows)
     marked = [row for row in rows if row["mark"]]
     assert f"{len(marked)} of {len(rows)} split stages are marked shape" in text

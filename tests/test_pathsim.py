@@ -10,6 +10,7 @@
 import csv
 import json
 import os
+import shutil
 import subprocess
 import sys
 
@@ -193,16 +194,27 @@ def test_a_rerun_with_a_longer_time_is_written_in_the_note_and_the_report(tmp_pa
 
 
 def test_report_gives_every_trip_point_chain(tmp_path):
+    tables = liberty.read_tables(SAMPLE)
+
     def stage_row(chain, mode, edge, delay):
+        out_edge = "fall" if edge == "rise" else "rise"
         row = {key: 1.0 for key in correlate.STAGE_COLUMNS}
         row.update({"chain": chain, "corner": "tt_0p70v_25c", "mode": mode, "path_edge": edge, "stage": 1,
-                    "instance": "u1", "cell": "INVx1_ASAP7_75t_R", "library": "x", "when": "", "in_range": 1,
-                    "out_of_range": "", "sta_delay": delay, "sta_path": delay})
+                    "instance": "u1", "cell": "INVx1_ASAP7_75t_R", "input": "A", "output": "Y", "when": "",
+                    "library": "tripcopy" if mode.endswith("_copy") else "wiretrip_tt_0p70v_25c",
+                    "out_edge": out_edge, "indexed_slew": 20.0, "in_range": 1, "out_of_range": "",
+                    "sta_delay": delay, "sta_path": delay})
+        for figure, kind in (("dcalc_delay", f"cell_{out_edge}"), ("dcalc_slew", f"{out_edge}_transition")):
+            row[figure] = tables[("INVx1_ASAP7_75t_R", "Y", "A", None, kind)].lookup(20.0, 1.0)
         return row
+    (tmp_path / "lib").mkdir()
+    shutil.copy(SAMPLE, tmp_path / "lib" / "wiretrip_tt_0p70v_25c.lib")
     rows = []
     for name, delay in (("trip_a", 10.0), ("trip_b", 20.0)):
         rows += [gate_row(name, edge, 1.0, mode=mode) for mode in ("sensitised", "sensitised_copy")
                  for edge in ("rise", "fall")]
+        (tmp_path / "paths" / name).mkdir(parents=True)
+        shutil.copy(SAMPLE, tmp_path / "paths" / name / "tripcopy.lib")
         correlate.write_rows([stage_row(name, mode, edge, delay + (3.0 if mode.endswith("_copy") else 0.0))
                               for mode in ("sensitised", "sensitised_copy") for edge in ("rise", "fall")],
                              str(tmp_path / "paths" / name / "stages.csv"))
@@ -210,7 +222,8 @@ def test_report_gives_every_trip_point_chain(tmp_path):
     out = tmp_path / "paths.md"
     report.paths(str(tmp_path), str(out), "test", commit="0000000", date="2026-12-23")
     text = out.read_text()
-    assert text.count("## 4. Trip-point chain") == 1
+    assert text.count("### 2.4 Trip-point chain") == 1
+    assert "| tt_0p70v_25c | 8 | 0 | +0.000000 ps (+0 %) |" in text
     assert "Chain trip_a: one SPICE run" in text and "Chain trip_b: one SPICE run" in text
     assert "- rise u1: STA 10.00 ps merged, 13.00 ps with the copy (+3.00 ps)" in text
     assert "- rise u1: STA 20.00 ps merged, 23.00 ps with the copy (+3.00 ps)" in text

@@ -175,9 +175,7 @@ def test_chgtol_retry_note_in_the_summary_miss_list(tmp_path):
     audited = {"chain": CHAIN, "corner": "tt_0p70v_25c", "mode": "tied", "path_edge": "rise", "note": ""}
     for name, columns in (("stages.csv", audit.STAGE_COLUMNS), ("chains.csv", audit.CHAIN_COLUMNS)):
         correlate.write_table([audited], columns, str(tmp_path / "audit" / name))
-    pending = tmp_path / "pending"
-    pending.write_text("plan:none  nothing\n")
-    lines = summary.misses(str(tmp_path), rows, [], str(tmp_path / "audit" / "stages.csv"), str(pending), 9,
+    lines = summary.misses(str(tmp_path), kit.spec("asap7"), rows, [], str(tmp_path / "audit" / "stages.csv"), "9",
                            lambda name: name)
     assert f"- chain {CHAIN} sensitised rise: run again with ngspice's default chgtol after {DETAIL} (paths)" in lines
 

@@ -201,7 +201,7 @@ def test_summary_counts_stages_runs_and_misses(made_up, tmp_path):
     assert "0 of 2 split stages are marked shape" in text
     for name in ("stage_delay_flavour", "path_in_class", "outside_slew_axis", "arcs_flavour", "kit_flavour",
                  "term_waveform", "term_receiver"):
-        assert (out / "figures" / f"{name}.png").stat().st_size > 1000
+        assert (out / "figures" / f"asap7_{name}.png").stat().st_size > 1000
 
 
 def test_arcs_item_inside_a_side_state_span_counts_as_zero(made_up):

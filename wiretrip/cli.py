@@ -496,7 +496,11 @@ def cmd_report(args):
 
 
 def cmd_report_paths(args):
-    report.paths(args.build, args.output, args.command, args.commit)
+    try:
+        report.paths(args.build, args.output, args.command, args.commit, signoff_reports=args.signoff)
+    except (report.ReportError, correlate.TimingError, kitmod.KitError) as error:
+        print(f"wiretrip report-paths: {error}", file=sys.stderr)
+        return 1
     print(args.output)
     return 0
 
@@ -1148,6 +1152,8 @@ def main(argv=None):
     sub.add_argument("--output", default="reports/paths.md")
     sub.add_argument("--command", default="make paths")
     sub.add_argument("--commit", help="commit of the run that made the build (default: HEAD)")
+    sub.add_argument("--signoff", nargs="+", help="signoff report.json files that give the kit medians "
+                     "(default: every signoff report of the build)")
     sub.set_defaults(func=cmd_report_paths)
 
     sub = commands.add_parser("report-audit", help="extrapolation audit report")

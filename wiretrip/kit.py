@@ -133,6 +133,9 @@ class Spec:
         if os.path.basename(path) != f"{self.name}.toml":
             raise KitError(f"{path}: names kit {self.name!r}, not its file name")
         self.description = data["description"]
+        self.title = data.get("title", self.name)
+        if not isinstance(self.title, str) or not self.title:
+            raise KitError(f"{path}: title = {self.title!r} is not a name")
         try:
             self.max_step = float(data["max_step"])
         except (TypeError, ValueError):

@@ -4,6 +4,7 @@
 
 import csv
 import datetime
+import glob
 import json
 import os
 import re
@@ -723,17 +724,99 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
     return output
 
 
+# ------------------------------------------------------------------ kits
+# reference_plain_pct and reference_extracted_pct of signoff/*.limits.toml
+KIT_BOUND_PCT = {"plain": 25.0, "extracted": 10.0}
+
+
+def kit_of_row(row, source):
+    """Kit of a chain row's corner; a corner that no kit file describes is an error naming the chain."""
+    try:
+        return kitmod.kit_of(row["corner"])
+    except kitmod.KitError:
+        raise ReportError(f"{source}: chain {row.get('chain', '?')} is at corner {row['corner']!r}, which no "
+                          "kit file under kits/ describes") from None
+
+
+def by_kit(rows, source):
+    """Rows by the kit of their corner, the kits in the order of kits/ (asap7 first)."""
+    found = {}
+    for row in rows:
+        found.setdefault(kit_of_row(row, source), []).append(row)
+    return {name: found[name] for name in kitmod.SPECS if name in found}
+
+
+def kit_heading(spec, number):
+    return f"## {number}. {spec.title} (kit {spec.name})"
+
+
+def extrapolation_text(spec, joined, tail):
+    """The temperature range of the kit's tables and the temperatures whose figures extrapolate the
+    device models."""
+    low, high = kit_range(spec)
+    outside = sorted({corner.temp for corner in spec.corners.values() if not low <= corner.temp <= high})
+    text = f"The shipped tables and the kit's corners cover {low:g} C to {high:g} C."
+    if outside:
+        text += f" Every figure at {joined.join(f'{temp:g} C' for temp in outside)} below extrapolates the device " \
+                f"models{tail}"
+    return text
+
+
+def signoff_medians(signoff_reports):
+    """Kit median figures of the signoff reports; one figure given twice with two values is an error."""
+    medians, source = {}, {}
+    for path in signoff_reports:
+        for key, value in kit_medians(path)[0].items():
+            if key in medians and medians[key] != value:
+                raise ReportError(f"{key} is {medians[key]:g} in {source[key]} and {value:g} in {path}")
+            medians[key], source[key] = value, path
+    return medians
+
+
+def carried_text(spec, corners, medians):
+    """For a kit whose [process] table names a kit corner per process: the kit median that each corner
+    carries from the kit corner of its process, and the corners whose kit corner lies beyond the bound."""
+    groups = {}
+    for name in corners:
+        groups.setdefault(kit_corner_of(spec, name), []).append(name)
+    parts, beyond, bounds = [], [], {}
+    for kit_corner in sorted(groups, key=list(spec.corners).index):
+        names = groups[kit_corner]
+        found = corner_medians({"figures": medians or {}}, kit_corner)
+        if not found:
+            raise ReportError(f"no signoff report given holds the kit median of {kit_corner}, which "
+                              f"{spoken(names)} carry as the kit corner of process "
+                              f"{spec.corners[kit_corner].process}")
+        bounds.update({kind: KIT_BOUND_PCT[kind] for kind in found})
+        parts.append(f"{median_text(found)} of {kit_corner} at {spoken(names)}")
+        if any(value > KIT_BOUND_PCT[kind] for kind, value in found.items()):
+            beyond += names
+    text = ("Each corner carries the kit median of the kit corner of its process, signoff's median of "
+            "|own - kit| / kit against the " + spoken(f"{kind}-netlist bound of {bound:g} %"
+                                                      for kind, bound in bounds.items())
+            + f": {spoken(parts)}.")
+    if beyond:
+        text += (f" The figures at {spoken(beyond)} therefore come from libraries whose kit corner lies beyond "
+                 "that bound.")
+    return text
+
+
 # ------------------------------------------------------------------ chains
 def _pct(value):
     return "-" if value in (None, "") else f"{float(value):+.2f} %"
 
 
-def paths(build_dir, output, command, commit=None, date=None):
-    """reports/paths.md from build/paths/chains.csv and the chains' stage tables."""
-    rows = correlate.read_chain_rows(os.path.join(build_dir, "paths", "chains.csv"))
+def paths(build_dir, output, command, commit=None, date=None, signoff_reports=None):
+    """reports/paths.md from build/paths/chains.csv and the chains' stage tables, a section per kit.
+    signoff_reports give the kit medians that a kit's corners carry (default: every signoff
+    report.json of the build)."""
+    chains_path = os.path.join(build_dir, "paths", "chains.csv")
+    rows = correlate.read_chain_rows(chains_path)
+    kits = by_kit(rows, chains_path)
+    if not kits:
+        raise ReportError(f"{chains_path}: no chain")
     commit = commit or head_commit()
     date = date or datetime.date.today().isoformat()
-    corners = [name for name in kitmod.CORNERS if any(row["corner"] == name for row in rows)]
     lines = [
         "<!-- reports/paths.md  generated by wiretrip report-paths from build/paths -->",
         "# wiretrip chain correlation",
@@ -746,45 +829,70 @@ def paths(build_dir, output, command, commit=None, date=None):
         "once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage "
         "was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE "
         "of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains "
-        "marked in range; overrunning chains and the tied runs are reported only.",
-        "",
-        "The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below "
-        "extrapolates the device models; the models column marks them.",
-        "",
-        "## 2. Whole paths",
-        "",
-        "| Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | "
-        "Out of range (sensitised) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of "
+        "its own below.",
     ]
+    medians = None
+    if any(kitmod.spec(name).process for name in kits):
+        if signoff_reports is None:
+            signoff_reports = sorted(glob.glob(os.path.join(build_dir, "signoff", "*", "report.json")))
+        medians = signoff_medians(signoff_reports)
+    read = {}
+    for number, (name, kit_rows) in enumerate(kits.items(), start=2):
+        lines += [""] + paths_section(build_dir, kitmod.spec(name), kit_rows, number, medians, read)
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return output
+
+
+def _models(corner):
+    return "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
+
+
+def paths_section(build_dir, spec, rows, number, medians, read):
+    """The section of one kit's chains: whole paths, worst figures and the gate, the lookup check and
+    the trip-point chains."""
+    corners = [name for name in spec.corners if any(row["corner"] == name for row in rows)]
+    lines = [kit_heading(spec, number), "",
+             f"The chains of this section are timed on the libraries of kits/{spec.name}.toml at "
+             f"{spoken(corners)}. {extrapolation_text(spec, ' and at ', '; the models column marks them.')}"
+             + (f" {carried_text(spec, corners, medians)}" if spec.process else ""),
+             "", f"### {number}.1 Whole paths", "",
+             "The table below gives the whole-path error of every chain, both runs and both edges, with the "
+             "stages that the sensitised run reads outside their tables.", "",
+             "| Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | "
+             "Out of range (sensitised) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     by_chain = {}
     for row in rows:
         by_chain.setdefault((row["chain"], row["corner"]), []).append(row)
     for (name, corner), chain_rows in sorted(by_chain.items(), key=lambda item: (corners.index(item[0][1]),
                                                                                   item[0][0])):
-        models = "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
         get = {(row["mode"], row["path_edge"]): row for row in chain_rows}
         if not any(row["simulated"] for row in chain_rows):
             note = "; ".join(sorted({row["note"] for row in chain_rows if row["note"]})) or "not simulated"
-            lines.append(f"| {name} | {corner} | {models} | {chain_rows[0]['range']} | {note} | | | | |")
+            lines.append(f"| {name} | {corner} | {_models(corner)} | {chain_rows[0]['range']} | {note} | | | | |")
             continue
         outside = "; ".join(sorted({f"{row['path_edge']}: {row['outside']}" for row in chain_rows
                                     if row["mode"] == "sensitised" and row["outside"]})) or "-"
         cells = [_pct(get.get((mode, edge), {}).get("error_pct")) for mode in ("sensitised", "tied")
                  for edge in ("rise", "fall")]
-        lines.append(f"| {name} | {corner} | {models} | {chain_rows[0]['range']} | " + " | ".join(cells)
+        lines.append(f"| {name} | {corner} | {_models(corner)} | {chain_rows[0]['range']} | " + " | ".join(cells)
                      + f" | {outside} |")
-    lines += ["", "## 3. Worst figures", "",
+
+    # worst figures and the gate
+    lines += ["", f"### {number}.2 Worst figures", "",
+              "The worst in-range whole path of each corner is listed below.", "",
               "| Corner | Models | Worst in-range whole path (sensitised) | Chain |", "|---|---|---|---|"]
     for corner in corners:
         judged = [row for row in rows if row["corner"] == corner and row["judged"] and row["simulated"]]
-        models = "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
         if not judged:
-            lines.append(f"| {corner} | {models} | none judged | - |")
+            lines.append(f"| {corner} | {_models(corner)} | none judged | - |")
             continue
         worst = max(judged, key=lambda row: abs(row["error_pct"]))
-        lines.append(f"| {corner} | {models} | {worst['error_pct']:+.2f} % ({worst['diff_ps']:+.2f} ps, "
+        lines.append(f"| {corner} | {_models(corner)} | {worst['error_pct']:+.2f} % ({worst['diff_ps']:+.2f} ps, "
                      f"{worst['path_edge']}) | {worst['chain']} |")
+    lines += ["", gate_text(rows)]
     worst_stage = None
     for (name, corner), chain_rows in by_chain.items():
         if not any(row["simulated"] for row in chain_rows):
@@ -795,20 +903,22 @@ def paths(build_dir, output, command, commit=None, date=None):
                 continue
             if worst_stage is None or abs(stage["delay_error_pct"]) > abs(worst_stage["delay_error_pct"]):
                 worst_stage = stage
-    lines.append("")
     if worst_stage:
-        lines.append(f"Largest out-of-range stage delay error (sensitised): {worst_stage['delay_error_pct']:+.2f} % "
-                     f"({worst_stage['delay_diff_ps']:+.2f} ps) at {worst_stage['instance']} "
-                     f"({worst_stage['cell']}, {worst_stage['out_of_range']}, {worst_stage['path_edge']} path) "
-                     f"of chain {worst_stage['chain']} at {worst_stage['corner']}.")
+        lines += ["", f"Largest out-of-range stage delay error (sensitised): {worst_stage['delay_error_pct']:+.2f} % "
+                  f"({worst_stage['delay_diff_ps']:+.2f} ps) at {worst_stage['instance']} "
+                  f"({worst_stage['cell']}, {worst_stage['out_of_range']}, {worst_stage['path_edge']} path) "
+                  f"of chain {worst_stage['chain']} at {worst_stage['corner']}."]
     again = sorted({f"{row['chain']} {row['path_edge']} ({part})" for row in rows
                     if row["simulated"] and row["mode"] == "sensitised"
                     for part in row["note"].split("; ") if part.startswith("run again")})
     if again:
         lines += ["", "Paths run again, each with its reason: " + "; ".join(again) + "."]
+
+    lines += ["", f"### {number}.3 Lookup check", ""] + lookup_lines(build_dir, rows, corners, read)
+
     trip_chains = sorted({row["chain"] for row in rows if row["mode"].endswith("_copy")})
     if trip_chains:
-        lines += ["", "## 4. Trip-point chain"]
+        lines += ["", f"### {number}.4 Trip-point chain"]
     for name in trip_chains:
         lines += ["", f"Chain {name}: one SPICE run compared with four timings.", "",
                   "| Run | Rise | Fall |", "|---|---|---|"]
@@ -819,9 +929,56 @@ def paths(build_dir, output, command, commit=None, date=None):
         stages = correlate.read_rows(os.path.join(build_dir, "paths", name, "stages.csv"))
         lines += ["", "Cost of OpenSTA's trip points, per stage and over the path:", ""]
         lines += [f"- {line}" for line in correlate.trip_cost(stages)]
-    with open(output, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return output
+    return lines
+
+
+def gate_text(rows, bound=correlate.PATH_BOUND_PCT):
+    """The whole-path gate over one kit's chain rows, as a sentence."""
+    marked = sorted({row["chain"] for row in rows if row["range"] == "in"})
+    judged = [name for name in marked if {row["path_edge"] for row in rows if row["chain"] == name
+                                          and row["judged"] and row["simulated"]} == {"rise", "fall"}]
+    beyond = [row for row in rows if row["chain"] in judged and row["judged"] and row["simulated"]
+              and abs(row["error_pct"]) > bound]
+    text = (f"The whole-path gate ({bound:g} %) judged {len(judged)} of the {len(marked)} chains marked in range "
+            "on both edges, and " + (f"{len(beyond)} of their paths lie beyond it: " + "; ".join(
+                f"{row['chain']} {row['path_edge']} {row['error_pct']:+.2f} %" for row in beyond)
+                if beyond else "none of their paths lies beyond it"))
+    left = [name for name in marked if name not in judged]
+    if left:
+        text += f". {spoken(left)} {'is' if len(left) == 1 else 'are'} not judged, as the table above notes"
+    return text + "."
+
+
+def lookup_lines(build_dir, rows, corners, read):
+    """wiretrip check dcalc's comparison over one kit's timed chains, per corner."""
+    found = {corner: [] for corner in corners}
+    for name in sorted({row["chain"] for row in rows if row["timed"]}):
+        path = os.path.join(build_dir, "paths", name, "stages.csv")
+        stages = [stage for stage in correlate.read_rows(path) if stage["mode"].startswith("sensitised")]
+        tables = correlate.chain_tables(stages, os.path.dirname(path), build_dir, read)
+        failures, worst = correlate.check_lookup(stages, tables)
+        for stage in stages:
+            if stage["corner"] not in found:
+                raise ReportError(f"{path}: chain {name} has a stage at {stage['corner']}, not at its own corner")
+        if stages:
+            corner = stages[0]["corner"]
+            found[corner].append((len(stages), len(failures), worst))
+    lines = [f"`wiretrip check dcalc` looks up the written table of every sensitised stage's enabled arc at the "
+             f"slew and load that report_dcalc indexed, and compares it with report_dcalc's delay and slew "
+             f"against {correlate.LOOKUP_PCT:g} % or {correlate.LOOKUP_PS:g} ps. The table below gives per corner "
+             "the stage rows compared, those beyond the bound and the largest difference.", "",
+             "| Corner | Stage rows | Beyond | Largest difference | Where |", "|---|---:|---:|---|---|"]
+    for corner in corners:
+        entries = found[corner]
+        if not entries:
+            lines.append(f"| {corner} | 0 | - | - | - |")
+            continue
+        worst = max((entry[2] for entry in entries), key=lambda entry: abs(entry[3]))
+        row, quantity, relative, difference = worst
+        lines.append(f"| {corner} | {sum(entry[0] for entry in entries)} | {sum(entry[1] for entry in entries)} | "
+                     f"{difference:+.6f} ps ({100 * relative:+.2g} %) | {row['chain']} {row['mode']} "
+                     f"{row['instance']} {row['path_edge']} {quantity} |")
+    return lines
 
 
 # ------------------------------------------------------------------ audit
@@ -834,10 +991,10 @@ def _spread(rows, key, path):
     return f"{decompose.median(values):+.2f} / {decompose.largest(values):+.2f}"
 
 
-def split_section(stages, runs, stage_path, chain_path, corners):
-    """Section 7 of reports/audit.md: the five terms of every split stage and path."""
+def split_section(stages, runs, stage_path, chain_path, corners, spec, heading):
+    """The five terms of every split stage and path of one kit."""
     split = [row for row in stages if row["receiver_delay_ps"]]
-    lines = ["", "## 7. Where stage errors come from", ""]
+    lines = ["", heading, ""]
     if not split:
         return lines + ["No stage was split: the audit ran without its direct runs."]
     try:
@@ -870,7 +1027,7 @@ def split_section(stages, runs, stage_path, chain_path, corners):
             lines.append(f"| {kind} | {quantity} | {len(rows)} | {_spread(rows, f'{quantity}_error_pct', stage_path)} "
                          "| " + " | ".join(_spread(rows, f"{term}_{quantity}_pct", stage_path)
                                            for term in decompose.TERMS) + " |")
-    for group, order in (("flavour", kitmod.FLAVOURS), ("corner", corners)):
+    for group, order in (("flavour", tuple(spec.flavours)), ("corner", corners)):
         lines += ["", f"The table below gives the delay terms by class and {group}, median / worst in percent.", "",
                   f"| Class | {group.capitalize()} | Stages | Error | {terms} |",
                   "|---|---|---:|---|---|---|---|---|---|"]
@@ -911,7 +1068,7 @@ def split_section(stages, runs, stage_path, chain_path, corners):
 
 
 def audit(build_dir, output, command, commit=None, date=None):
-    """reports/audit.md from build/audit/stages.csv and chains.csv."""
+    """reports/audit.md from build/audit/stages.csv and chains.csv, a section per kit."""
     stage_path = os.path.join(build_dir, "audit", "stages.csv")
     chain_path = os.path.join(build_dir, "audit", "chains.csv")
     try:
@@ -921,15 +1078,10 @@ def audit(build_dir, output, command, commit=None, date=None):
         raise ReportError(str(error)) from None
     if not stages:
         raise ReportError(f"{stage_path}: no stage row")
+    stages_by_kit = by_kit(stages, stage_path)
+    runs_by_kit = by_kit(runs, chain_path)
     commit = commit or head_commit()
     date = date or datetime.date.today().isoformat()
-    corners = [name for name in kitmod.CORNERS if any(row["corner"] == name for row in stages)]
-
-    def models(corner):
-        return "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
-
-    def outside(row):
-        return row["slew_side"] or row["load_side"]
 
     lines = [
         "<!-- reports/audit.md  generated by wiretrip report-audit from build/audit -->",
@@ -947,12 +1099,34 @@ def audit(build_dir, output, command, commit=None, date=None):
         "extrapolated stage of the sensitised runs was also looked up on the written table and on the table at "
         "the kit's own index values only, and both were compared with a direct single-cell run at the stage's "
         "indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never "
-        "gated.",
+        "gated. Each kit has a section of its own below.",
+    ]
+    kits = [name for name in kitmod.SPECS if name in stages_by_kit or name in runs_by_kit]
+    for number, name in enumerate(kits, start=2):
+        lines += [""] + audit_section(kitmod.spec(name), stages_by_kit.get(name, []), runs_by_kit.get(name, []),
+                                      stage_path, chain_path, number)
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return output
+
+
+def audit_section(spec, stages, runs, stage_path, chain_path, number):
+    """The audit figures of one kit's chains."""
+    corners = [name for name in spec.corners if any(row["corner"] == name for row in stages)]
+
+    def outside(row):
+        return row["slew_side"] or row["load_side"]
+
+    lines = [
+        kit_heading(spec, number),
         "",
-        "The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below "
-        "extrapolates the device models; the models column marks them.",
+        f"The chains of this section are timed on the libraries of kits/{spec.name}.toml at {spoken(corners)}. "
+        if corners else f"No chain of kits/{spec.name}.toml has a stage row in the audit. ",
+    ]
+    lines[-1] += extrapolation_text(spec, " and at ", "; the models column marks them.")
+    lines += [
         "",
-        "## 2. Out-of-range stages",
+        f"### {number}.1 Out-of-range stages",
         "",
         "The table below counts stage rows (one per chain, run, edge and stage) outside their table, by axis "
         "and side. A stage outside on both axes counts on each.",
@@ -965,10 +1139,10 @@ def audit(build_dir, output, command, commit=None, date=None):
             rows = [row for row in stages if row["corner"] == corner and row["mode"] in modes]
             counts = [sum(1 for row in rows if row[f"{axis}_side"] == where)
                       for axis in ("slew", "load") for where in ("above", "below")]
-            lines.append(f"| {corner} | {models(corner)} | {kind} | " + " | ".join(str(count) for count in counts)
+            lines.append(f"| {corner} | {_models(corner)} | {kind} | " + " | ".join(str(count) for count in counts)
                          + f" | {len(rows)} |")
 
-    lines += ["", "## 3. Earliest stages and their re-runs", "",
+    lines += ["", f"### {number}.2 Earliest stages and their re-runs", "",
               "The table below names the earliest out-of-range stage of every run and edge, what the re-run "
               "assigned, and the labels of the later stages. The limit column marks a load-axis origin whose "
               "table slew was limited to the next table's slew index (design review DR-31). The re-run error is "
@@ -980,9 +1154,13 @@ def audit(build_dir, output, command, commit=None, date=None):
     for row in runs:
         if not row["earliest"]:
             continue
-        cell = next(stage["cell"] for stage in stages if (stage["chain"], stage["mode"], stage["path_edge"],
-                                                           stage["instance"]) == (row["chain"], row["mode"],
-                                                                                  row["path_edge"], row["earliest"]))
+        cell = next((stage["cell"] for stage in stages if (stage["chain"], stage["mode"], stage["path_edge"],
+                                                            stage["instance"]) == (row["chain"], row["mode"],
+                                                                                   row["path_edge"], row["earliest"])),
+                    None)
+        if cell is None:
+            raise ReportError(f"{chain_path}: chain {row['chain']} {row['mode']} {row['path_edge']} names earliest "
+                              f"stage {row['earliest']}, which {stage_path} does not hold")
         for label in totals:
             totals[label] += len(row[label].split())
         assigned = "; ".join(f"{part.split()[0]} {float(part.split()[2]):.2f}" for part in row["assigned"].split("; ")
@@ -992,13 +1170,13 @@ def audit(build_dir, output, command, commit=None, date=None):
                      f"{'yes' if row['limited'] == '1' else '-'} | {row['inherited'] or '-'} | "
                      f"{row['independent'] or '-'} | {row['new'] or '-'} | {row['false_arc'] or '-'} | "
                      f"{_pct(row['rerun_error_pct'])} |")
-    lines += ["", f"Labels over all runs and edges: {totals['inherited']} inherited, {totals['independent']} "
-              f"independent, {totals['new']} newly out of range in a re-run."]
+    lines += ["", f"Labels over all runs and edges of this kit: {totals['inherited']} inherited, "
+              f"{totals['independent']} independent, {totals['new']} newly out of range in a re-run."]
     not_audited = [row for row in runs if row["mode"] == "-"]
     for row in not_audited:
         lines.append(f"Chain {row['chain']} at {row['corner']}: {row['note']}.")
 
-    lines += ["", "## 4. Assigned slews", "",
+    lines += ["", f"### {number}.3 Assigned slews", "",
               "Each assigned slew was checked twice: report_dcalc must index it at its pin, and the SPICE re-run's "
               "slew measured there must equal it, both within 0.5 % or 0.1 ps. The table below gives per corner "
               "the number of re-runs and the largest difference of each check.", "",
@@ -1019,7 +1197,7 @@ def audit(build_dir, output, command, commit=None, date=None):
                      f"{'-' if worst_spice is None else f'{worst_spice:+.6f}'} | {len(spice_gaps)} of {len(rows)} |")
     lines += ["", f"{sum(1 for row in runs if row['assigned'])} re-runs, {len(problems)} assigned slews missed."]
 
-    lines += ["", "## 5. Stage errors before and after the re-run", "",
+    lines += ["", f"### {number}.4 Stage errors before and after the re-run", "",
               "The table below gives every labelled stage of the sensitised runs with its delay and slew error "
               "against SPICE in the first run and in the re-run.", "",
               "| Chain | Corner | Edge | Stage | Label | Slew (ps) | Load (fF) | Delay before | Delay after | "
@@ -1033,7 +1211,7 @@ def audit(build_dir, output, command, commit=None, date=None):
                      f"{_pct(row['slew_error_pct'])} | {_pct(row['rerun_slew_error_pct'])} |")
 
     judged = [row for row in stages if row["mode"] in auditmod.JUDGED and outside(row)]
-    lines += ["", "## 6. Extrapolation apart from the chain", "",
+    lines += ["", f"### {number}.5 Extrapolation apart from the chain", "",
               "Every extrapolated stage of the sensitised runs was simulated alone at its indexed slew and load with "
               "the ramp, load and run control of `wiretrip point`. The written table and the table at the kit's "
               "index values only (the written table at those indices, with the same linear extrapolation) are "
@@ -1067,17 +1245,18 @@ def audit(build_dir, output, command, commit=None, date=None):
                     for row in rows]
             written_closer = sum(1 for gap in gaps if gap > 0.01)
             closer = sum(1 for gap in gaps if gap < -0.01)
-            lines.append(f"| {corner} | {'-' if corner == 'all' else models(corner)} | {len(rows)} | {quantity} | "
+            lines.append(f"| {corner} | {'-' if corner == 'all' else _models(corner)} | {len(rows)} | {quantity} | "
                          f"{written[1]:+.2f} % ({written[0]['chain']} {written[0]['instance']}) | "
                          f"{auditmod.median_size(rows, f'written_{quantity}_error_pct', stage_path):.2f} % | "
                          f"{kit[1]:+.2f} % ({kit[0]['chain']} {kit[0]['instance']}) | "
                          f"{auditmod.median_size(rows, f'kit_{quantity}_error_pct', stage_path):.2f} % | "
                          f"{written_closer} | {closer} |")
 
-    lines += split_section(stages, runs, stage_path, chain_path, corners)
+    lines += split_section(stages, runs, stage_path, chain_path, corners, spec,
+                           f"### {number}.6 Where stage errors come from")
 
     unsplit = auditmod.unsplit(stages)
-    lines += ["", "## 8. Misses", ""]
+    lines += ["", f"### {number}.7 Misses", ""]
     if problems:
         lines += [f"- {row['chain']} {row['mode']} {row['path_edge']}: {row['note']}" for row in problems]
     lines += [f"- {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']}: not split, "
@@ -1088,6 +1267,4 @@ def audit(build_dir, output, command, commit=None, date=None):
     if not problems and not unsplit and not unsimulated:
         lines.append("No assigned slew missed and every simulated stage of the sensitised runs was split. "
                      "Extrapolated and labelled stages are listed above with their error and are not gated.")
-    with open(output, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return output
+    return lines

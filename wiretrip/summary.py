@@ -11,20 +11,18 @@ import os
 import numpy as np
 
 from . import audit as auditmod
+from . import chains as chainsmod
 from . import checks
 from . import correlate
 from . import decompose
 from . import kit as kitmod
 from . import report
 
-FLAVOURS = tuple(kitmod.FLAVOURS)
-CLASSES = FLAVOURS + ("mixed",)
 LABELS = ("earliest", "inherited", "independent")
 AXES = ("slew above", "slew below", "load above", "load below")
 MAX_BINS = 10
 CENTRAL_COUNT = 100
 STEPS = tuple(mantissa * 10.0 ** exponent for exponent in range(-2, 7) for mantissa in (1, 2, 2.5, 5))
-KIT_BOUND_PCT = 25.0
 
 
 class SummaryError(RuntimeError):
@@ -151,7 +149,7 @@ def runs(build, signoff_reports):
     for path in signoff_reports:
         record = read_json(os.path.join(os.path.dirname(path), "run.json"), ("command", "commit", "finished"))
         found.append({"step": "signoff", "start": f"finished {record['finished']}", "wall_s": None, "cpu_s": None,
-                      "jobs": None, "command": record["command"], "commit": record["commit"]})
+                      "jobs": None, "command": record["command"], "commit": record["commit"], "path": path})
     for number, run in enumerate(found, 1):
         run["number"] = number
     return found
@@ -251,20 +249,25 @@ def arcs_items(signoff_reports):
                                    f"ngspice_ps {item.get('ngspice_ps')!r}") from None
             if spice == 0 or not (math.isfinite(table) and math.isfinite(spice)):
                 raise SummaryError(f"{path}: arcs item {name} has table_ps {table!r} and ngspice_ps {spice!r}")
-            values.append({"name": name, "flavour": flavour(name.split("/")[0]),
+            cell = name.split("/")[0]
+            try:
+                kit = kitmod.kit_of(cell)
+            except kitmod.KitError:
+                raise SummaryError(f"{path}: arcs item {name} names no cell of a kit file") from None
+            values.append({"name": name, "path": path, "kit": kit, "flavour": flavour(cell),
                            "error": 100.0 * (table - spice) / abs(spice)})
     if not values:
         raise SummaryError(f"{', '.join(signoff_reports)}: no arcs item with table_ps and ngspice_ps")
     return values
 
 
-def kit_rows(signoff_reports):
-    """Own against the kit's tables at the reference corners (models/reference.CORNER.csv)."""
+def kit_rows(signoff_reports, spec):
+    """Own against the kit's tables at the kit's reference corners (models/reference.CORNER.csv)."""
     values = []
     for path in signoff_reports:
-        for corner in kitmod.CORNERS:
+        for corner in spec.corners:
             table = os.path.join(os.path.dirname(path), "models", f"reference.{corner}.csv")
-            if not kitmod.corner(corner).kit_tables or not os.path.isfile(table):
+            if not spec.corners[corner].kit_tables or not os.path.isfile(table):
                 continue
             for row in read_table(table, ("cell", "own_ps", "kit_ps")):
                 own, kit = figure(row, "own_ps", table), figure(row, "kit_ps", table)
@@ -366,37 +369,66 @@ def _count(value, form):
     return "-" if value is None else form.format(value)
 
 
+def by_kit(rows, source):
+    try:
+        return report.by_kit(rows, source)
+    except report.ReportError as error:
+        raise SummaryError(str(error)) from None
+
+
+def signoff_figures(signoff_reports):
+    """Kit medians and verdicts of the signoff reports; a median given twice with two values is an error."""
+    medians, source, verdicts = {}, {}, {}
+    for path in signoff_reports:
+        data = read_json(path, ("verdict", "checks"))
+        for key, value in (data.get("figures") or {}).items():
+            if not key.startswith("kit_median_error_"):
+                continue
+            if key in medians and medians[key] != value:
+                raise SummaryError(f"{key} is {medians[key]:g} in {source[key]} and {value:g} in {path}")
+            medians[key], source[key] = value, path
+        verdicts[path] = f"{data['verdict']} ({os.path.basename(os.path.dirname(path))})"
+    return medians, verdicts
+
+
 def write(build, output, command, signoff_reports, pending_path="signoff/pending", commit=None, date=None):
-    """output/summary.md and output/figures/*.png from a build; returns the summary's path."""
+    """output/summary.md and output/figures/*.png from a build, a section per kit; returns the summary's path."""
     commit = commit or report.head_commit()
     date = date or datetime.date.today().isoformat()
     made = runs(build, signoff_reports)
-    run_of = {}
-    for run in made:
-        run_of.setdefault(run["step"], []).append(run["number"])
 
-    def cite(*steps):
-        numbers = [number for step in steps for number in run_of.get(step, [])]
+    chain_rows, chains_path = path_rows(build)
+    kits = by_kit(chain_rows, chains_path)
+    stages = stage_rows(build, chain_rows)
+    outside, outside_path = outside_rows(build, {row["chain"] for row in chain_rows if row["simulated"] == "1"})
+    audit_kits = set(by_kit(read_table(outside_path, auditmod.STAGE_COLUMNS), outside_path))
+    audit_chains = os.path.join(build, "audit", "chains.csv")
+    audit_kits |= set(by_kit(read_table(audit_chains, auditmod.CHAIN_COLUMNS), audit_chains))
+    stray = sorted(audit_kits - set(kits))
+    if stray:
+        raise SummaryError(f"{os.path.dirname(outside_path)} holds chains of kit {', '.join(stray)}, which "
+                           f"{chains_path} does not")
+    split, split_path = split_rows(build)
+    arcs = arcs_items(signoff_reports)
+    medians, verdicts = signoff_figures(signoff_reports)
+
+    # signoff runs of each kit
+    report_kits = {path: {item["kit"] for item in arcs if item["path"] == path} for path in signoff_reports}
+    for path in signoff_reports:
+        data = read_json(path, ("verdict", "checks"))
+        for key in (data.get("figures") or {}):
+            corner = next((name for name in kitmod.CORNERS if key.startswith(f"kit_median_error_{name}_")), None)
+            if corner:
+                report_kits[path].add(kitmod.kit_of(corner))
+
+    def cite(*steps, kit=None):
+        numbers = [run["number"] for run in made if run["step"] in steps
+                   and (run["step"] != "signoff" or kit is None or kit in report_kits[run["path"]])]
         return "run " + ", ".join(str(number) for number in numbers) if len(numbers) == 1 else \
             "runs " + ", ".join(str(number) for number in numbers)
 
-    chain_rows, chains_path = path_rows(build)
-    stages = stage_rows(build, chain_rows)
-    outside, outside_path = outside_rows(build, {row["chain"] for row in chain_rows if row["simulated"] == "1"})
-    measured = [row for row in outside if row["delay_error_pct"] is not None]
-    arcs = arcs_items(signoff_reports)
-    kit = kit_rows(signoff_reports)
-    corners = [name for name in kitmod.CORNERS if any(row["corner"] == name for row in chain_rows)]
     figures = os.path.join(output, "figures")
     os.makedirs(figures, exist_ok=True)
-
-    medians, verdicts = {}, []
-    for path in signoff_reports:
-        data = read_json(path, ("verdict", "checks"))
-        medians.update({key: value for key, value in (data.get("figures") or {}).items()
-                        if key.startswith("kit_median_error_")})
-        verdicts.append(f"{data['verdict']} ({os.path.basename(os.path.dirname(path))})")
-
     lines = [
         f"<!-- {report.folder_name(os.path.join(output, 'summary.md'))}  generated by wiretrip report from "
         f"{report.folder_name(build)} -->",
@@ -406,7 +438,7 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
         "",
         f"This summary was made by `{report.command_text(command)}` at commit {commit} on {date}. Every figure "
         "below comes from one of the runs listed here, which made the build it was read from, and each section "
-        "names its runs.",
+        "names its runs. Each kit has a section of its own.",
         "",
         "| Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |",
         "|---:|---|---|---|---|---:|---:|---:|",
@@ -415,33 +447,94 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
         lines.append(f"| {run['number']} | {run['step']} | `{report.command_text(_short(run['command']))}` | "
                      f"{run['commit']} | {run['start']} | {_count(run['jobs'], '{:d}')} | "
                      f"{_count(run['wall_s'], '{:.0f}')} | {_count(run['cpu_s'], '{:.0f}')} |")
-    lines += ["", "The shipped ASAP7 tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C or "
-              "125 C below extrapolates the device models and has no kit table to compare with.", ""]
+    lines.append("")
+
+    number = 1
+    for number, (name, rows) in enumerate(kits.items(), start=2):
+        spec = kitmod.spec(name)
+        kit_corners = set(spec.corners)
+        context = {
+            "build": build, "output": output, "figures": figures, "number": number, "chain_rows": rows,
+            "chains_path": chains_path, "stages": [row for row in stages if row["corner"] in kit_corners],
+            "outside": [row for row in outside if row["corner"] in kit_corners], "outside_path": outside_path,
+            "split": [row for row in split if row["corner"] in kit_corners], "split_path": split_path,
+            "arcs": [item for item in arcs if item["kit"] == name], "medians": medians,
+            "signoff": [path for path in signoff_reports if name in report_kits[path]], "verdicts": verdicts,
+            "cite": lambda *steps, kit=name: cite(*steps, kit=kit)}
+        lines += kit_section(spec, context)
+
+    number += 1
+    lines += [f"## {number}. Pending list", "",
+              "Every row of signoff/pending, which lists each cell, arc and corner left out with its measured "
+              "error and each part not built, is given below.", ""]
+    try:
+        rows = checks.pending_rows(pending_path)
+    except checks.CheckError as error:
+        raise SummaryError(str(error)) from None
+    lines += [f"- `{key}` {reason}" for key, reason in rows] or ["- signoff/pending holds no row."]
+    path = os.path.join(output, "summary.md")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def kit_section(spec, context):
+    """The figures of one kit: kit reference, stages, whole paths, out-of-range stages, terms, tables
+    and misses."""
+    number, cite, output, figures = context["number"], context["cite"], context["output"], context["figures"]
+    chain_rows, stages = context["chain_rows"], context["stages"]
+    name, title = spec.name, spec.title
+    corners = [corner for corner in spec.corners if any(row["corner"] == corner for row in chain_rows)]
+    flavours = tuple(spec.flavours)
+    classes = chainsmod.classes(spec)
+    if not context["signoff"]:
+        raise SummaryError(f"no signoff report given holds an arcs item or a kit median of kit {name}, whose "
+                           f"chains {context['chains_path']} lists")
+
+    def figure_name(base):
+        return f"{name}_{base}"
+
+    def titled(text):
+        return f"{text} ({title})"
+
+    try:
+        carried = report.carried_text(spec, corners, context["medians"]) if spec.process else ""
+    except report.ReportError as error:
+        raise SummaryError(str(error)) from None
+    lines = [report.kit_heading(spec, number), "",
+             f"The chains of this section are timed on the libraries of kits/{name}.toml at {report.spoken(corners)}, "
+             + (f"and its flavour classes are {report.spoken(classes)}. " if len(classes) > 1
+                else f"and its one flavour class is {classes[0]}. ")
+             + report.extrapolation_text(spec, " or ", " and has no kit table to compare with.")
+             + (f" {carried}" if carried else ""), ""]
 
     # kit median
-    lines += ["## 2. Kit reference", "",
-              f"signoff's kit median error (median of |own - kit| / kit over its reference table) per reference "
-              f"corner is given below, against the plain-netlist bound of {KIT_BOUND_PCT:g} % ({cite('signoff')}; "
-              f"verdict {', '.join(verdicts)}).", "",
-              "| Corner | Kit median error (%) |", "|---|---:|"]
-    quoted = 0
-    for corner in kitmod.CORNERS:
-        if not kitmod.corner(corner).kit_tables:
+    kinds = {}
+    rows = []
+    for corner, found in spec.corners.items():
+        if not found.kit_tables:
             continue
-        key = f"kit_median_error_{corner}_plain_pct"
-        if key in medians:
-            lines.append(f"| {corner} | {medians[key]:.2f} |")
-            quoted += 1
-    if not quoted:
-        raise SummaryError(f"{', '.join(signoff_reports)}: no kit median of a reference corner")
+        for kind in report.MEDIAN_KINDS:
+            key = f"kit_median_error_{corner}_{kind}_pct"
+            if key in context["medians"]:
+                kinds[kind] = report.KIT_BOUND_PCT[kind]
+                rows.append((corner, kind, context["medians"][key]))
+    if not rows:
+        raise SummaryError(f"{', '.join(context['signoff'])}: no kit median of a reference corner of kit {name}")
+    bounds = report.spoken(f"{kind}-netlist bound of {bound:g} %" for kind, bound in kinds.items())
+    lines += [f"### {number}.1 Kit reference", "",
+              f"signoff's kit median error (median of |own - kit| / kit over its reference table) per reference "
+              f"corner is given below, against the {bounds} ({cite('signoff')}; verdict "
+              f"{', '.join(context['verdicts'][path] for path in context['signoff'])}).", "",
+              "| Corner | Kit median error (%) |", "|---|---:|"]
+    lines += [f"| {corner}{f' ({kind})' if len(kinds) > 1 else ''} | {value:.2f} |" for corner, kind, value in rows]
     lines.append("")
 
     # in-range stages
     inside = [row for row in stages if row["in_range"]]
     if not inside:
-        raise SummaryError(f"{chains_path}: no in-range stage in a simulated chain")
-    section = 3
-    lines += [f"## {section}. In-range stages", "",
+        raise SummaryError(f"{context['chains_path']}: no in-range stage in a simulated chain of kit {name}")
+    lines += [f"### {number}.2 In-range stages", "",
               f"Every stage of a simulated chain's sensitised run on the merged library that read its tables "
               f"inside their index ({cite('paths')}), on both path edges, including the in-range stages that "
               "follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output "
@@ -449,53 +542,53 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
               "more the bins span the 1st to the 99th percentile, with the rest counted below and above them.", ""]
     histograms = []
     for quantity in ("delay", "slew"):
-        for key, order, title in (("flavour", FLAVOURS, "flavour"), ("corner", corners, "corner")):
-            histograms.append((Histogram(f"stage_{quantity}_{key}", f"In-range stage {quantity} error by {title}",
-                                         "error (%)", grouped(inside, key, order,
-                                                             lambda row, q=quantity: row[f"{q}_error_pct"])),
-                               title.capitalize()))
+        for key, order, group in (("flavour", flavours, "flavour"), ("corner", corners, "corner")):
+            histograms.append((Histogram(figure_name(f"stage_{quantity}_{key}"),
+                                         titled(f"In-range stage {quantity} error by {group}"), "error (%)",
+                                         grouped(inside, key, order, lambda row, q=quantity: row[f"{q}_error_pct"])),
+                               group.capitalize()))
     lines += _histogram_lines(histograms, figures, output)
     lines += ["The table below gives the stages per corner and flavour with the median and worst error.", "",
               "| Corner | Flavour | Stages | Delay median (%) | Delay worst (%) | Slew median (%) | "
               "Slew worst (%) |", "|---|---|---:|---:|---:|---:|---:|"]
     for corner in corners:
-        for name in FLAVOURS:
-            here = [row for row in inside if row["corner"] == corner and row["flavour"] == name]
+        for kind in flavours:
+            here = [row for row in inside if row["corner"] == corner and row["flavour"] == kind]
             if not here:
                 continue
             delays = [row["delay_error_pct"] for row in here]
             slews = [row["slew_error_pct"] for row in here]
-            lines.append(f"| {corner} | {name} | {len(here)} | {median(delays):+.2f} | {worst(delays):+.2f} | "
+            lines.append(f"| {corner} | {kind} | {len(here)} | {median(delays):+.2f} | {worst(delays):+.2f} | "
                          f"{median(slews):+.2f} | {worst(slews):+.2f} |")
     lines.append("")
 
     # whole paths
-    section += 1
     sensitised = [row for row in chain_rows if row["mode"] == "sensitised" and row["simulated"] == "1"]
-    classes = {row["chain"]: row["class"] for row in stages}
+    chain_classes = {row["chain"]: row["class"] for row in stages}
     for row in sensitised:
-        row["class"] = classes[row["chain"]]
-    lines += [f"## {section}. Whole paths", "",
+        row["class"] = chain_classes[row["chain"]]
+    grouping = ("A chain of one flavour gives that flavour's figure and the others are mixed." if len(flavours) > 1
+                else f"The kit has the one flavour {flavours[0]}, so every chain falls in its class.")
+    lines += [f"### {number}.3 Whole paths", "",
               f"The whole-path error is (STA - SPICE) / SPICE of the arrival at chain_out, sensitised run, both "
-              f"edges ({cite('paths')}). A chain of one flavour gives that flavour's figure and the others "
-              f"are mixed. Chains marked in range are judged at {correlate.PATH_BOUND_PCT:g} %; overrunning chains "
-              "are reported only.", ""]
+              f"edges ({cite('paths')}). {grouping} Chains marked in range are judged at "
+              f"{correlate.PATH_BOUND_PCT:g} %; overrunning chains are reported only.", ""]
     histograms = []
     for mark, words in (("in", "in-range chains"), ("overrun", "overrunning chains")):
         rows = [row for row in sensitised if row["range"] == mark]
         if not rows:
             continue
-        tag = "in" if mark == "in" else "overrun"
-        for key, order, title in (("class", CLASSES, "flavour class"), ("corner", corners, "corner")):
-            histograms.append((Histogram(f"path_{tag}_{key}", f"Whole-path error of {words} by {title}", "error (%)",
+        for key, order, group in (("class", classes, "flavour class"), ("corner", corners, "corner")):
+            histograms.append((Histogram(figure_name(f"path_{mark}_{key}"), titled(f"Whole-path error of {words} by "
+                                                                                   f"{group}"), "error (%)",
                                          grouped(rows, key, order, lambda row: row["error_pct"]), "paths"),
-                               title.capitalize()))
+                               group.capitalize()))
     lines += _histogram_lines(histograms, figures, output)
     lines += ["The worst whole path of each flavour class and corner is listed below.", "",
               "| Corner | Class | Mark | Paths | Worst error (%) | Difference (ps) | Chain | Edge |",
               "|---|---|---|---:|---:|---:|---|---|"]
     for corner in corners:
-        for kind in CLASSES:
+        for kind in classes:
             for mark in ("in", "overrun"):
                 here = [row for row in sensitised if row["corner"] == corner and row["class"] == kind
                         and row["range"] == mark]
@@ -507,28 +600,29 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
     lines.append("")
 
     # out-of-range stages
-    section += 1
-    lines += [f"## {section}. Out-of-range stages", "",
+    measured = [row for row in context["outside"] if row["delay_error_pct"] is not None]
+    lines += [f"### {number}.4 Out-of-range stages", "",
               f"Stages of the sensitised runs (and the trip-point chain's copy run) whose indexed slew or load "
               f"lies outside their table, with the audit's label ({cite('paths', 'audit')}). These are reported "
               "and never gated. A stage outside on both axes counts under each.", ""]
-    histograms = []
     if measured:
+        histograms = []
         for quantity in ("delay", "slew"):
             value = (lambda row, q=quantity: row[f"{q}_error_pct"])
-            histograms.append((Histogram(f"outside_{quantity}_label", f"Out-of-range stage {quantity} error by label",
-                                         "error (%)", grouped(measured, "label", LABELS, value)), "Label"))
+            histograms.append((Histogram(figure_name(f"outside_{quantity}_label"),
+                                         titled(f"Out-of-range stage {quantity} error by label"), "error (%)",
+                                         grouped(measured, "label", LABELS, value)), "Label"))
             by_axis = [(axis, [value(row) for row in measured if axis in row["axes"]]) for axis in AXES]
-            histograms.append((Histogram(f"outside_{quantity}_axis", f"Out-of-range stage {quantity} error by axis",
-                                         "error (%)", [group for group in by_axis if group[1]]), "Axis"))
+            histograms.append((Histogram(figure_name(f"outside_{quantity}_axis"),
+                                         titled(f"Out-of-range stage {quantity} error by axis"), "error (%)",
+                                         [group for group in by_axis if group[1]]), "Axis"))
         lines += _histogram_lines(histograms, figures, output)
     else:
         lines += ["No simulated stage of a sensitised run lies outside its table.", ""]
 
     # terms
-    section += 1
-    split, split_path = split_rows(build)
-    lines += [f"## {section}. Where stage errors come from", "",
+    split = context["split"]
+    lines += [f"### {number}.5 Where stage errors come from", "",
               f"The audit split the delay error of every simulated stage of the sensitised runs into five terms "
               f"({cite('audit')}): lookup (report_dcalc against the project's lookup), table (the lookup against "
               "a ramp at the indexed slew), handed-on slew (that ramp against a ramp at the slew measured in the "
@@ -539,7 +633,8 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
     if split:
         histograms = []
         for term in decompose.TERMS:
-            histograms.append((Histogram(f"term_{term}", f"{report.TERM_NAMES[term]} term of the stage delay by class",
+            histograms.append((Histogram(figure_name(f"term_{term}"),
+                                         titled(f"{report.TERM_NAMES[term]} term of the stage delay by class"),
                                          "term (% of SPICE)", grouped(split, "class", decompose.CLASSES,
                                                                       lambda row, t=term: row[f"{t}_delay_pct"])),
                                "Class"))
@@ -548,32 +643,35 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
         lines += [f"{marked} of {len(split)} split stages are marked shape (waveform term beyond 5 % or 2 ps); "
                   f"reports/audit.md names them.", ""]
     else:
-        lines += [f"{os.path.relpath(split_path, build)} of the build holds no split stage.", ""]
+        lines += [f"{os.path.relpath(context['split_path'], context['build'])} of the build holds no split stage "
+                  "of this kit.", ""]
 
     # tables
-    section += 1
-    lines += [f"## {section}. Tables against ngspice and the kit", "",
+    arcs = context["arcs"]
+    if not arcs:
+        raise SummaryError(f"{', '.join(context['signoff'])}: no arcs item of kit {name} with table_ps and "
+                           "ngspice_ps")
+    kit = kit_rows(context["signoff"], spec)
+    lines += [f"### {number}.6 Tables against ngspice and the kit", "",
               f"signoff's arcs check simulates each table at one grid point and one point between grid points; "
               f"the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of "
               f"report.json, {cite('signoff')}). Where ngspice_ps spans the side states of a default arc, a "
-              "table inside the span counts as 0 and one outside is compared with the nearer end. The kit comparison is (own - kit) / kit over signoff's reference "
-              f"table (models/reference.CORNER.csv) at the reference corners.", ""]
-    histograms = [(Histogram("arcs_flavour", "Table against ngspice (signoff arcs) by flavour", "error (%)",
-                             grouped(arcs, "flavour", FLAVOURS, lambda row: row["error"]), "items"), "Flavour")]
+              "table inside the span counts as 0 and one outside is compared with the nearer end. The kit "
+              "comparison is (own - kit) / kit over signoff's reference table (models/reference.CORNER.csv) at "
+              "the reference corners.", ""]
+    histograms = [(Histogram(figure_name("arcs_flavour"), titled("Table against ngspice (signoff arcs) by flavour"),
+                             "error (%)", grouped(arcs, "flavour", flavours, lambda row: row["error"]), "items"),
+                   "Flavour")]
     if kit:
-        histograms.append((Histogram("kit_flavour", "Own table against the kit's by flavour", "error (%)",
-                                     grouped(kit, "flavour", FLAVOURS, lambda row: row["error"]), "table entries"),
-                           "Flavour"))
+        histograms.append((Histogram(figure_name("kit_flavour"), titled("Own table against the kit's by flavour"),
+                                     "error (%)", grouped(kit, "flavour", flavours, lambda row: row["error"]),
+                                     "table entries"), "Flavour"))
     lines += _histogram_lines(histograms, figures, output)
 
     # misses
-    section += 1
-    lines += [f"## {section}. Misses", ""] + misses(build, chain_rows, outside, outside_path, pending_path,
-                                                    section, cite)
-    path = os.path.join(output, "summary.md")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    lines += [f"### {number}.7 Misses", ""] + misses(context["build"], spec, chain_rows, context["outside"],
+                                                     context["outside_path"], f"{number}.7", cite)
+    return lines + [""]
 
 
 def _histogram_lines(histograms, figures, output):
@@ -586,19 +684,15 @@ def _histogram_lines(histograms, figures, output):
     return lines
 
 
-def misses(build, chain_rows, outside, outside_path, pending_path, section, cite):
-    """The miss list: what was left out, chains past the bound, out-of-range stages, failed and retried runs."""
-    lines = [f"### {section}.1 Left out of a library", "",
-             "Every row of signoff/pending, which lists each cell, arc and corner left out with its measured "
-             "error and each part not built, is given below, then the cells of the build's run record that "
-             f"failed or were left out ({cite('characterisation')}).", ""]
-    try:
-        rows = checks.pending_rows(pending_path)
-    except checks.CheckError as error:
-        raise SummaryError(str(error)) from None
-    lines += [f"- `{key}` {reason}" for key, reason in rows] or ["- signoff/pending holds no row."]
+def misses(build, spec, chain_rows, outside, outside_path, section, cite):
+    """The miss list of one kit: cells that failed or were left out, chains past the bound, out-of-range
+    stages, failed and retried runs."""
+    lines = [f"#### {section}.1 Left out of a library", "",
+             "The cells of the build's run record that failed or were left out of a library of this kit are "
+             f"listed below ({cite('characterisation')}); the pending list at the end gives every row of "
+             "signoff/pending.", ""]
     left = []
-    for corner in kitmod.CORNERS:
+    for corner in spec.corners:
         try:
             failed = checks.failures(build, corner)
         except checks.CheckError as error:
@@ -606,9 +700,8 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
         left += [f"{cell} at {corner}: characterisation failed ({report.command_text(why)})"
                  for cell, why in sorted(failed.items())]
         left += [f"{entry} at {corner}: left out of the merged library" for entry in report.left_out(build, corner)]
-    lines += [""] + ([f"- {entry}" for entry in left] or ["No cell of the build failed or was left out."])
-
-    lines += ["", f"### {section}.2 Chains beyond the whole-path bound", ""]
+    lines += [f"- {entry}" for entry in left] or ["No cell of the build failed or was left out."]
+    lines += ["", f"#### {section}.2 Chains beyond the whole-path bound", ""]
     beyond = [row for row in chain_rows if row["mode"] == "sensitised" and row["simulated"] == "1"
               and row["judged"] == "1" and abs(row["error_pct"]) > correlate.PATH_BOUND_PCT]
     lines += [f"- {row['chain']} ({row['corner']}) {row['path_edge']}: {row['error_pct']:+.2f} % "
@@ -621,7 +714,7 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
     lines += [f"- {name} ({corner}, marked {mark}): not simulated, so not judged; {note}"
               for (name, corner, mark), note in not_simulated.items()]
 
-    lines += ["", f"### {section}.3 Out-of-range stages", "",
+    lines += ["", f"#### {section}.3 Out-of-range stages", "",
               f"Every out-of-range stage of the sensitised runs ({os.path.relpath(outside_path, build)} of the "
               f"build, {cite('audit')}) is listed below "
               "with its label and its error against the chain's SPICE run.", ""]
@@ -636,9 +729,9 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
     else:
         lines.append("None.")
 
-    lines += ["", f"### {section}.4 Runs that failed or were run again", ""]
+    lines += ["", f"#### {section}.4 Runs that failed or were run again", ""]
     again = []
-    for corner in kitmod.CORNERS:
+    for corner in spec.corners:
         for path in checks.result_paths(build, corner):
             result = checks.load_result(path)
             extra = result["point_runs"] - result["points"]
@@ -652,11 +745,14 @@ def misses(build, chain_rows, outside, outside_path, pending_path, section, cite
             elif "simulation failed" in part:
                 again.append(f"chain {row['chain']}: {part.strip()} ({cite('paths')})")
     split_path = os.path.join(build, "audit", "stages.csv")
-    for row in auditmod.unsplit(read_table(split_path, auditmod.STAGE_COLUMNS)):
+    audited = [row for row in read_table(split_path, auditmod.STAGE_COLUMNS) if row["corner"] in spec.corners]
+    for row in auditmod.unsplit(audited):
         again.append(f"audit split of {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}: a direct "
                      f"run failed, so its terms are blank ({cite('audit')})")
     audit_path = os.path.join(build, "audit", "chains.csv")
     for row in read_table(audit_path, auditmod.CHAIN_COLUMNS):
+        if row["corner"] not in spec.corners:
+            continue
         for part in row["note"].split("; "):
             if part.startswith("re-run run again"):
                 again.append(f"audit re-run of {row['chain']} {row['mode']} {row['path_edge']}: "

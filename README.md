@@ -54,15 +54,15 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make paths JOBS=N` | every chain of chains/chains.toml and chains/generated.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
 | `make generate-chains SEED=N` | chains/generated.toml drawn from the merged libraries of the nine corners and marked from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
-| `python3 -m wiretrip --build DIR report-paths --command "..."` | reports/paths.md from the chains of a build |
+| `make paths-report` | reports/paths.md from the chains of a build, a section per kit with its whole paths, the whole-path gate and the lookup against report_dcalc (`PATHS_COMMAND="..."` names the run that made the chains, `PATHS_REPORT=FILE` another file; `python3 -m wiretrip --build DIR report-paths --command "..."` reads the kit medians from every signoff report of the build) |
 | `python3 -m wiretrip --build DIR chgtol --ci -j N --output FILE` | the chosen chains' sensitised paths simulated again with and without chgtol=1e-16, largest stage difference per chain and edge (`--corner C` for every chain at a corner; reports/chgtol.txt) |
 | `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, each extrapolated stage against a direct run, and every simulated sensitised stage's error split into lookup, table, handed-on slew, waveform and receiver terms with the `shape` mark, into build/audit/ |
-| `python3 -m wiretrip --build DIR report-audit --command "..."` | reports/audit.md from the audit of a build |
+| `make audit-report` | reports/audit.md from the audit of a build, a section per kit (`AUDIT_COMMAND="..."` names the run that made the audit; `python3 -m wiretrip --build DIR report-audit --command "..."` is the same) |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
 | `make signoff` | `signoff run` on signoff/wiretrip.toml, wiretrip_extremes.toml, sky130hd.toml and sky130hd_extremes.toml |
-| `make report` | reports/summary.md and reports/figures/: error histograms by flavour and corner and the miss list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
+| `make report` | reports/summary.md and reports/figures/: a section per kit with its error histograms by flavour class and corner (figures named KIT_NAME.png) and its miss list, then the pending list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
 | `make char-report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
