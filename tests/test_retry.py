@@ -256,8 +256,8 @@ def test_stop_at_the_stop_time_is_not_run_with_the_default_chgtol(tmp_path):
 
 def in_own_process(deck, folder):
     """simulate_case in a process of its own, one libngspice session per process."""
-    if not os.path.isfile(os.path.join(BUILD, "netlist", "all.sp")):
-        raise AssertionError("prepared netlists missing (run make paths first)")
+    # the chain decks' netlists, from the build's prepared netlists, as make paths writes them
+    pathsim.write_netlists(BUILD, kit.Kit("asap7"))
     script = ("import json, sys; sys.path.insert(0, sys.argv[1]); import test_retry; "
               "print(json.dumps(test_retry.simulate_case(*sys.argv[2:])))")
     done = subprocess.run([sys.executable, "-c", script, os.path.dirname(__file__), deck, folder], cwd=ROOT,
