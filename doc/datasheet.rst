@@ -1002,3 +1002,56 @@ left CI, and the two CI chains that used it moved to AOI22xp5 SL. Two clean-clon
 took 3225 s and 3214 s with SIGNOFF PASS on all four configurations, so the budget figure is
 3225 s. In the first of them ASAP7's characterisation took 1580 s (3067 CPU s), sky130's 814 s
 (1604 CPU s), the unit tests 283 s, the chains 39 s and the audit 94 s.
+
+17.5 Chains and audit
+---------------------
+
+The sky130 chains run through the same steps as ASAP7's: OpenSTA with the tied and the sensitised
+run, the trip-point chain with its copy, write_path_spice with the kit's stubs, the chain deck with
+the extracted netlists and the wells tied to their rails, the whole-path gate, ``check dcalc``, the
+audit with its re-runs and the five-term split. The Liberty readers give every index, table and pin
+capacitance in ps and fF, converted once where a library is read by its header's units, so a sky130
+library (1 ns, 1 pF) and an ASAP7 library (1 ps, 1 fF) reach the correlator, the lookup check, the
+audit and the chain writer alike. A sky130 table entry of inv_1 read back that way agrees with a plain
+ngspice deck in seconds and farads within 2 % (tests/test_liberty_units.py), and a copy of the
+library whose header claims 1 ps fails the lookup check at every stage.
+
+The five sky130 CI chains at tt_025C_1v80 gave the whole-path errors below on a CI build of the
+six-cell sample (``wiretrip paths --ci``), and the lookup check held every one of their stages
+within 0.0066 ps.
+
+===========  ========  ===============  ===============  =====================================
+Chain        Mark      Sensitised rise  Sensitised fall  Out of range (sensitised)
+===========  ========  ===============  ===============  =====================================
+sky_in_a     in        -0.97 %          -2.39 %          none
+sky_in_b     in        -1.06 %          -2.30 %          none
+sky_slew     overrun   -0.37 %          -1.00 %          rise: u3 slew 1739.6 ps
+sky_load     overrun   +2.53 %          +0.16 %          u2 load 122.5 fF; rise: u3 slew 2610 ps
+trip_hd      in        +0.73 %          -0.71 %          none (the copy run: rise u3 at 1732 ps)
+===========  ========  ===============  ===============  =====================================
+
+The seven written corners were correlated on the chains of chains/generated_sky130hd.toml (84
+chains, 21 of them overrunning) with ``wiretrip paths`` and ``wiretrip audit`` on the nine-corner
+build of section 17.4 (reports/sky130hd-paths.md, reports/sky130hd-audit.md). The whole-path gate
+judged all 63 in-range chains on both edges and none lay beyond 10 %; the worst was -3.02 %
+(-52.88 ps, gen_ss_125C_1v60_hd_09 fall). The lookup check held all 982 stage rows within 0.5 % or
+0.1 ps (largest +0.027 ps). The audit labelled 19 inherited stages and split all 982 simulated
+stages into their five terms; an inherited stage's delay error has a median of +10.35 % and reaches
++77.64 % (maj3_1 at ff_n55C_1v95 reading a 2.6 ns slew), most of it the table's extrapolation,
+while in-range stages keep a median of +0.12 % with waveform and receiver terms of up to 13 % and
+10 % that cancel in part. Every figure at 125 C and -55 C extrapolates the device models, and the
+ss and ff figures come from process sections whose kit corners miss the 10 % median (section 17.4).
+
+The audit's own sky130 case chains (tests/cases/audit/sky130.toml) hold a load-axis origin with an
+inherited and an independent later stage, and a slew-axis origin, their labels read from their
+OpenSTA reports. The swap_labels and clip_to_edge faults make them fail (faults swap_labels_sky130
+and clip_to_edge_sky130 of signoff/wiretrip.toml). A slew-axis origin with an inherited later stage
+could not be placed with the six CI cells: the only positive-unate cells that pass a rising slew on
+(xor2_1, maj3_1, buf_8) change their output slew by 0.1 ps to 7 ps between a 1.74 ns and a 1.5 ns
+input, so no later stage sits between the two runs' readings by more than a rounding.
+
+A chain deck that stops with "Timestep too small" runs again with ngspice's default chgtol
+(section 13). On the CI chains of both kits the two options lines differ by more than 0.1 ps at
+some stage of 26 of 28 paths, up to 0.53 ps in delay and 1.04 ps in slew on sky130
+(reports/chgtol.txt), so a retried chain carries that much of the time step's error, named in its
+note.
