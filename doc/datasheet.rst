@@ -1046,9 +1046,11 @@ The audit's own sky130 case chains (tests/cases/audit/sky130.toml) hold a load-a
 inherited and an independent later stage, and a slew-axis origin, their labels read from their
 OpenSTA reports. The swap_labels and clip_to_edge faults make them fail (faults swap_labels_sky130
 and clip_to_edge_sky130 of signoff/wiretrip.toml). A slew-axis origin with an inherited later stage
-could not be placed with the six CI cells: the only positive-unate cells that pass a rising slew on
-(xor2_1, maj3_1, buf_8) change their output slew by 0.1 ps to 7 ps between a 1.74 ns and a 1.5 ns
-input, so no later stage sits between the two runs' readings by more than a rounding.
+could not be placed with the six CI cells. Only a positive-unate arc passes a rising slew on, and
+those of xor2_1, maj3_1 and buf_8 move their rising output slew by at most 1.6 ps between a 1.74 ns
+and a 1.5 ns input in the written tables (xor2_1 0.06 ps and 1.5 ps, maj3_1 0.25 ps to 0.96 ps,
+buf_8 0.03 ps, at 0.9 and 1.0 of their last load index), so a later stage would have to sit within
+that much of the 1.5 ns index.
 
 A chain deck that stops with "Timestep too small" runs again with ngspice's default chgtol
 (section 13). On the CI chains of both kits the two options lines differ by more than 0.1 ps at
