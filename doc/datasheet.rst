@@ -1036,11 +1036,10 @@ build of section 17.4 (reports/sky130hd-paths.md, reports/sky130hd-audit.md). Th
 judged all 63 in-range chains on both edges and none lay beyond 10 %; the worst was -3.02 %
 (-52.88 ps, gen_ss_125C_1v60_hd_09 fall). The lookup check held all 982 stage rows within 0.5 % or
 0.1 ps (largest +0.027 ps). The audit labelled 19 inherited stages and split all 982 simulated
-stages into their five terms; an inherited stage's delay error has a median of +10.35 % and reaches
+stages into their five terms. An inherited stage's delay error has a median of +10.35 % and reaches
 +77.64 % (maj3_1 at ff_n55C_1v95 reading a 3.23 ns slew into 1.07 fF), most of it the table's
-extrapolation,
-while in-range stages keep a median of +0.12 % with waveform and receiver terms of up to 13 % and
-10 % that cancel in part. Every figure at 125 C and -55 C extrapolates the device models, and the
+extrapolation. In-range stages keep a median of +0.12 %, with waveform and receiver terms of up to
+13 % and 10 % that cancel in part. Every figure at 125 C and -55 C extrapolates the device models, and the
 ss and ff figures come from process sections whose kit corners miss the 10 % median (section 17.4).
 
 The audit's own sky130 case chains (tests/cases/audit/sky130.toml) hold a load-axis origin with an
