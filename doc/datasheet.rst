@@ -346,12 +346,12 @@ tt_0p70v_25c sample (tests/cases/thresholds/sta), and the figures are in the des
 chains/chains.toml holds the chains of both kits, a corner naming its kit: per chain its corner, its
 range mark at that corner (``in``: every stage inside its table in the sensitised run on the merged
 library; ``overrun``: at least one stage outside), for an overrunning chain the path edges on which
-it overruns (``overrun_on``: rise, fall or both, DR-51), the input transition, and per stage the cell's full kit name, the driven input, the
-output (for FAx1), the ties of the side inputs and the lumped load of the stage's output net beside
-the next stage's pin. The last stage's load is set on the output port with set_load. A chain has 3
-to 8 stages; an unknown cell, an input that the cell lacks, a negative load, ties that do not name
-exactly the side inputs or that block the driven input, and a chain of 2 or 9 stages stop the read
-with an error that names the chain.
+it overruns (``overrun_on``: rise, fall or both, DR-51), the input transition, and per stage the
+cell's full kit name, the driven input, the output (for FAx1), the ties of the side inputs and the
+lumped load of the stage's output net beside the next stage's pin. The last stage's load is set on
+the output port with set_load. A chain has 3 to 8 stages; an unknown cell, an input that the cell
+lacks, a negative load, ties that do not name exactly the side inputs or that block the driven
+input, and a chain of 2 or 9 stages stop the read with an error that names the chain.
 
 =============  ==============  =========  ==========================================================
 Chain          Corner          Mark       Stages (driven input; ties)
@@ -375,8 +375,8 @@ sky_in_a       tt_025C_1v80    in         inv_1, nand2_1 (A; B=1), xor2_1 (A; B=
                                           A2=0 B1=1)
 sky_in_b       tt_025C_1v80    in         buf_8 into 60 fF, maj3_1 (B; A=0 C=1), inv_1, xor2_1 (B;
                                           A=1), nand2_1 (B; A=1)
-sky_slew       tt_025C_1v80    overrun    nand2_1 (A; B=1), inv_1 into 160 fF, xor2_1 (A; B=0), inv_1;
-                                          rise only
+sky_slew       tt_025C_1v80    overrun    nand2_1 (A; B=1), inv_1 into 160 fF, xor2_1 (A; B=0),
+                                          inv_1; rise only
 sky_load       tt_025C_1v80    overrun    inv_1, o21ai_1 (A1; A2=0 B1=1) into 120 fF, nand2_1 (A;
                                           B=1), inv_1; both edges
 full_a         all nine        in         INVx1 L, AOI22xp5 SL (A1), XOR2xp5 R (A; B=0), MAJIxp5 L
@@ -392,15 +392,16 @@ full_below     all nine        overrun    INVx1 SL into NAND2xp5 R pin A alone, 
 =============  ==============  =========  ==========================================================
 
 The first fourteen are timed in CI (``ci = true``). The cells of the sky130 chains are listed
-without their sky130_fd_sc_hd\_\_ prefix, and they use the six cells of the sky130 CI sample only.
-A small sky130 cell's rising output at its own last load index already passes the 1.5 ns slew index
-(inv_1 1.92 ns, nand2_1 1.78 ns, o21ai_1 1.75 ns, xor2_1 1.68 ns in the written tt tables) while
-the falling one stays under 0.9 ns. sky_slew therefore drives a net inside inv_1's load index (164
-fF against 181 fF), and xor2_1 reads its 1.74 ns rise past its slew index on the rising path alone.
-sky_load drives 122 fF from o21ai_1, past its 80.6 fF index, on both edges (DR-51). full_a, full_b, full_over, full_slew and full_below
-are defined once with a list of corners and a mark per corner, and give chains NAME_CORNER; they
-need the full library (``make lib CORNERS=all``) and are timed with ``make paths`` on that build.
-full_slew and full_below repeat the audit's case designs of tests/cases/audit at every corner.
+without their sky130_fd_sc_hd\_\_ prefix, and they use the six cells of the sky130 CI sample only. A
+small sky130 cell's rising output at its own last load index already passes the 1.5 ns slew index
+(inv_1 1.92 ns, nand2_1 1.78 ns, o21ai_1 1.75 ns, xor2_1 1.68 ns in the written tt tables) while the
+falling one stays under 0.9 ns. sky_slew therefore drives a net inside inv_1's load index (164 fF
+against 181 fF), and xor2_1 reads its 1.74 ns rise past its slew index on the rising path alone.
+sky_load drives 122 fF from o21ai_1, past its 80.6 fF index, on both edges (DR-51). full_a, full_b,
+full_over, full_slew and full_below are defined once with a list of corners and a mark per corner,
+and give chains NAME_CORNER; they need the full library (``make lib CORNERS=all``) and are timed
+with ``make paths`` on that build. full_slew and full_below repeat the audit's case designs of
+tests/cases/audit at every corner.
 
 chains/generated.toml (ASAP7) and chains/generated_sky130hd.toml hold the chains that the summary's
 histograms need, drawn by ``wiretrip chains generate --kit KIT --seed N`` (``make generate-chains``)
@@ -469,7 +470,7 @@ build/paths/chains.csv lists every run and edge of every chain with its out-of-r
 every chain that was not timed with its reason.
 
 A trip-point chain is timed a second time with one stage moved by replace_cell onto
-build/paths/CHAIN/tripcopy.lib, a copy of the merged library named tripcopy (DR-24, DR-25, DR-58).
+build/paths/CHAIN/tripcopy.lib, a copy of the merged library named tripcopy (DR-24, DR-25, DR-48).
 Every pin of the copied cell keeps the merged library's library-level slew pair, at which its tables
 were measured, as a pin-level pair. At library level the copy takes the pair of the kit file's
 ``[trip_copy] library_slew``. OpenSTA converts a slew between two libraries by their library-level

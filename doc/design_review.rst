@@ -825,10 +825,10 @@ change itself.
 ===========================
 
 The trip-point copy had fixed slew pairs, 20/80 at library level and 10/90 on the copied cell's pins,
-which suit ASAP7's 10/90 header alone. DR-58 was found at review on three sky130 inv_1 stages with
-the middle one on the copy. The figures of the fix come from tests/test_trip_copy.py on the committed
-tt_025C_1v80 and tt_0p70v_25c samples and from ``wiretrip paths`` on the trip and trip_hd chains of a
-CI build.
+which suit ASAP7's 10/90 header alone. DR-48 was found at the review after the seventh landing
+(section 9) on three sky130 inv_1 stages with the middle one on the copy. The figures of the fix come
+from tests/test_trip_copy.py on the committed tt_025C_1v80 and tt_0p70v_25c samples and from
+``wiretrip paths`` on the trip and trip_hd chains of a CI build.
 
 .. list-table::
    :header-rows: 1
@@ -839,7 +839,7 @@ CI build.
      - Severity
      - Fix
      - Covered by
-   * - DR-58
+   * - DR-48
      - With sky130's 20/80 header the copy's library-level pair was the merged library's own, so
        OpenSTA converted every slew by exactly 1 and the boundary check could not fail. The three
        inv_1 stages kept 117.4887 ps into the copy and 250.2810 ps out of it.

@@ -2,12 +2,16 @@
 # test_decompose.py  error terms, shape figure, saved waveforms
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
+from conftest import BUILD, ROOT
 from wiretrip import characterize
 from wiretrip import decompose
 from wiretrip import measure
@@ -247,3 +251,77 @@ def test_replay_of_one_sample_or_of_an_undriven_pin_fails():
         _Replay().replay_sources("A", np.array([1e-12]), np.array([0.0]))
     with pytest.raises(characterize.CharError, match="has no input C"):
         _Replay().replay_sources("C", np.array([1e-12, 2e-12]), np.array([0.0, 0.7]))
+
+# ---------------------------------------------------------------- replay against a deck of its own
+REPLAY_AGAINST_DECK = r"""
+import json, os, sys
+import numpy as np
+from wiretrip import characterize, kit, waves
+cell, corner, pin, edge, load, build = sys.argv[1:7]
+load = float(load)
+run = characterize.Characterizer(cell, corner, kit.for_corner(corner), build)
+run.truth_table()
+vdd = run.vdd
+times = np.linspace(0.0, 60e-12 if vdd < 1 else 400e-12, 41)
+shape = 0.5 * (1 + np.tanh((times - times[-1] / 2) / (times[-1] / 8)))
+volts = vdd * (shape if edge == "rise" else 1 - shape)
+new = run.replay_point(pin, "-", edge, times, volts, load)["outputs"]
+
+# the same waveform as a PWL source of a deck written here, read afresh
+times, volts = waves.thin(times, volts, characterize.REPLAY_TOLERANCE * vdd, characterize.REPLAY_SPACING)
+source = f"v_{pin.lower()} {pin} 0 pwl("
+line = next(text for text in run.deck_text.splitlines() if text.startswith(source))
+points = [f"+ 0 0 {{tramp}} {volts[0]:.9e} {{tramp+tsettle}} {volts[0]:.9e}"]
+points += [f"+ {{tramp+tsettle+{t - times[0]:.12e}}} {v:.9e}" for t, v in zip(times[1:-1], volts[1:-1])]
+points.append(f"+ {{tramp+tsettle+tfull}} {volts[-1]:.9e}")
+deck = os.path.join(build, "replay_deck.sp")
+with open(deck, "w") as handle:
+    # the deck's own tfull is the samples' span, so its PWL reads increasing before alterparam
+    handle.write(run.deck_text.replace(line, "\n".join([source] + points + ["+ )"]))
+                 .replace(".param tfull=50p", f".param tfull={times[-1] - times[0]:.12e}"))
+levels, _ = run._levels(pin, "-", edge)
+cap = run._cap(load)
+settle = characterize.settle_time(run.settle_rate[characterize.vector_key(levels)], cap, run.control)
+post = characterize.post_time(run._post_rate(pin, "-", edge, True), cap, run.control)
+tfull = float(times[-1] - times[0])
+params = run._params(levels, pin, 0.0, load, edge, settle)
+params["tfull"] = tfull
+run.deck_path = deck
+old = run._measure(pin, "-", edge, 0.0, load, params, settle, post, None, tfull)["outputs"]
+print(json.dumps({"new": new, "old": old}))
+"""
+
+
+@pytest.mark.parametrize("cell, corner, edge, load", [("INVx1_ASAP7_75t_R", "tt_0p70v_25c", "rise", 2.0),
+                                                      ("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", "fall", 0.01)])
+def test_replay_on_the_arc_deck_equals_a_replay_deck_of_its_own(tmp_path, cell, corner, edge, load):
+    # second simulation of run C: the waveform as a source of a deck written here
+    build = tmp_path / "build"
+    build.mkdir()
+    for folder in ("netlist", "extracted"):
+        if os.path.isdir(os.path.join(BUILD, folder)):
+            os.symlink(os.path.join(BUILD, folder), build / folder)
+    done = subprocess.run([sys.executable, "-c", REPLAY_AGAINST_DECK, cell, corner, "A", edge, str(load), str(build)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stderr[-2000:]
+    found = json.loads(done.stdout.strip().splitlines()[-1])
+    for quantity in ("delay", "slew"):
+        # the two place their breakpoints by different arithmetic, so the time steps differ by a hair
+        # (0.002 ps of INVx1 slew measured); 0.01 ps is the review's bound (DR-61)
+        assert found["new"]["Y"][quantity] == pytest.approx(found["old"]["Y"][quantity], abs=0.01), quantity
+
+
+def test_replayed_pin_off_its_samples_fails():
+    class Run:
+        name, corner = "INVx1_ASAP7_75t_R", type("Corner", (), {"name": "tt_0p70v_25c"})
+    drive = _Replay().replay_sources("A", np.array([0.0, 1e-12, 2e-12]), np.array([0.0, 0.35, 0.7]))
+    drive({"tsettle": 100e-12, "tfull": 2e-12, "s_a": 0, "s_b": 0})
+    t = np.linspace(0.0, 300e-12, 3001)
+    edge = characterize.RAMP + 100e-12
+    good = np.interp(t, [0, edge, edge + 1e-12, edge + 2e-12, 1], [0, 0, 0.35, 0.7, 0.7])
+    check = characterize.Characterizer._check_replay
+    check(Run(), {"time": t, "v(a)": good}, drive)
+    for off in (0.0011, -0.0011):
+        with pytest.raises(characterize.CharError, match="replayed pin A is 1.10 mV off its samples"):
+            check(Run(), {"time": t, "v(a)": good + off}, drive)
+    check(Run(), {"time": t, "v(a)": good + 0.0009}, drive)

@@ -276,3 +276,27 @@ def test_kit_that_reads_one_deck_a_session_is_named_in_its_file(tmp_path):
     (tmp_path / "sky130hd.toml").write_text(text)
     with pytest.raises(kit.KitError, match="one_deck_per_session = 'yes' is not true or false"):
         kit.Spec(str(tmp_path / "sky130hd.toml"))
+
+
+def test_command_ngspice_would_cut_fails_and_one_byte_less_runs(tmp_path):
+    script = ("import sys; from wiretrip import spice; "
+              f"s = spice.Session({str(tmp_path / 'run')!r}, None); "
+              "s.command('echo ' + 'x' * (spice.COMMAND_LIMIT - 6)); "
+              "s.command('echo ' + 'x' * (spice.COMMAND_LIMIT - 5))")
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "command of 1000 bytes, which ngspice would cut" in done.stderr
+
+
+def test_pwl_warning_of_ngspice_fails_the_run(tmp_path):
+    deck = tmp_path / "pwl.sp"
+    deck.write_text(RC_DECK.replace("pwl(0 0 10p 0 20p 1)", "pwl(0 0 20p 0 10p 1)"))
+    with pytest.raises(spice.SpiceError, match="non-increasing PWL"):
+        pathsim.run_alone(str(tmp_path / "run"), [], str(deck), ["in", "out"], 100e-12, 1e-12)
+
+
+def test_unknown_model_key_of_a_kit_fails(tmp_path):
+    text = open(os.path.join(ROOT, "kits", "sky130hd.toml")).read().replace(
+        "one_deck_per_session = true", "one_deck_a_session = true")
+    (tmp_path / "sky130hd.toml").write_text(text)
+    with pytest.raises(kit.KitError, match=r"\[models\] has unknown keys \['one_deck_a_session'\]"):
+        kit.Spec(str(tmp_path / "sky130hd.toml"))

@@ -41,6 +41,7 @@ TRUTH_ATTEMPTS = 4      # power-up runs, each four times as long as the one befo
 REFINE_PASSES = 2
 REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
 REPLAY_SPACING = 1e-15   # least time between two replayed samples
+REPLAY_CHECK = 1e-3      # V, the replayed pin against its samples
 
 
 def settle_time(rate, cap, control):
@@ -514,7 +515,7 @@ class Characterizer:
                     + [f"alter {source} pwl = {name}"])
 
         def drive(params):
-            edge = RAMP + params["tsettle"]
+            drive.edge = edge = RAMP + params["tsettle"]
             end = edge + params["tfull"]
             commands = vector("vdd", [0.0, 0.0, RAMP, self.vdd])
             for name in self.inputs:
@@ -529,7 +530,18 @@ class Characterizer:
                 commands += vector(f"v_{name.lower()}", points)
             return commands
 
+        drive.pin, drive.offsets, drive.volts = pin, [0.0] + offsets, [float(value) for value in volts[:-1]]
         return drive
+
+    def _check_replay(self, vectors, drive):
+        """The driven pin must follow the replayed samples; a source that ngspice did not take as given
+        (a cut vector, a reset after the alter) fails here."""
+        t, v = vectors["time"], vectors[f"v({drive.pin.lower()})"]
+        found = np.interp([drive.edge + offset for offset in drive.offsets], t, v)
+        worst = float(np.max(np.abs(found - np.array(drive.volts))))
+        if worst > REPLAY_CHECK:
+            raise CharError(f"{self.name} {self.corner.name}: the replayed pin {drive.pin} is {worst * 1e3:.2f} mV "
+                            f"off its samples")
 
     def replay_point(self, pin, side, edge, times, volts, load, max_step=None):
         """Delay and slew of every toggled output with pin driven by a sampled waveform (seconds and
@@ -574,6 +586,8 @@ class Characterizer:
             stop = stop_time(settle, tfull, post)
             params["tsettle"] = settle
             vectors = self._simulate(params, stop, max_step, replay)
+            if replay is not None:
+                self._check_replay(vectors, replay)
             t = vectors["time"]
             stop = vectors["stop"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:

@@ -160,6 +160,9 @@ class Spec:
         self.copy_slew = _slew_pair(data["trip_copy"]["library_slew"], f"{path}: [trip_copy] library_slew")
         self.ports = data["ports"]
         self.process = data.get("process", {})
+        unknown = set(data["models"]) - {"file", "section", "osdi", "one_deck_per_session"}
+        if unknown:
+            raise KitError(f"{path}: [models] has unknown keys {sorted(unknown)}")
         alone = data["models"].get("one_deck_per_session", False)
         if not isinstance(alone, bool):
             raise KitError(f"{path}: [models] one_deck_per_session = {alone!r} is not true or false")

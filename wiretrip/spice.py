@@ -109,6 +109,10 @@ _FAILURE = re.compile(
     r"gmin stepping failed|source stepping failed",
     re.IGNORECASE)
 _BENIGN = re.compile(r"warning|note:|reference value", re.IGNORECASE)
+# warnings after which ngspice runs on with a waveform other than the one given
+_WRONG = re.compile(r"non-increasing pwl", re.IGNORECASE)
+# ngspice cuts a longer command line without a word (design review DR-59)
+COMMAND_LIMIT = 1000
 
 _session_open = False
 
@@ -176,6 +180,8 @@ class Session:
 
     # commands
     def command(self, text, check=True):
+        if len(text.encode()) >= COMMAND_LIMIT:
+            raise SpiceError(f"command of {len(text.encode())} bytes, which ngspice would cut: {text[:80]}...")
         start = len(self._lines)
         status = self._lib.ngSpice_Command(text.encode())
         output = self._lines[start:]
@@ -183,7 +189,7 @@ class Session:
             raise SpiceError(f"ngspice exited on: {text}")
         if check:
             bad = [line for line in output
-                   if _FAILURE.search(line) and not _BENIGN.search(line)]
+                   if (_FAILURE.search(line) and not _BENIGN.search(line)) or _WRONG.search(line)]
             if status != 0 or bad:
                 raise SpiceError(f"ngspice failed on '{text}': " + " | ".join(bad or output[-5:]))
         return output
