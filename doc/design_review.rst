@@ -858,3 +858,132 @@ from tests/test_trip_copy.py on the committed tt_025C_1v80 and tt_0p70v_25c samp
        copy is the text that the fixed pairs wrote, and on the CI build tripcopy.lib and every
        file of build/paths/trip (report_dcalc, stages.csv and the SPICE figures) are the same as
        before the change.
+
+   * - DR-51
+     - The sky130 overrun rule gave only load-axis origins: a weak cell before a net of 0.25 pF or
+       more is already past its own load index (0.077 pF to 0.181 pF), so the audit's slew-axis
+       branch would never run on sky130, and a mark did not say on which edge a chain overruns.
+     - medium
+     - The slew-axis CI chain (sky_slew) drives a net inside inv_1's load index, whose 1.74 ns rise
+       passes xor2_1's 1.5 ns index on the rising path alone; the load-axis chain (sky_load) drives
+       122 fF from o21ai_1 against its 80.6 fF index. A chain's ``overrun_on`` names rise, fall or
+       both, and ``wiretrip paths`` fails where the sensitised run disagrees. CI chains use the six
+       CI cells only.
+     - tests/test_chains.py: each mark against rows overrunning on rise, fall and both, in every
+       order; the CI run of both chains; tests/cases/audit/sky130.toml with its labels read from
+       the OpenSTA reports.
+
+12. Review of the sky130 chain decks and replays
+================================================
+
+Two changes were made while the sky130 chains were built, after libngspice was measured to read
+sky130's model file slower each time one session reads it again (4.4, 12.4, 21.3 and 42.3 s for one
+deck read four times): a kit file may set ``one_deck_per_session``, and sky130's chain decks then
+run in an ngspice process of their own; and the audit's run C alters the arc deck's sources instead
+of reading a replay deck. They were built before this review, which is a fault of the process and is
+recorded here. One reviewer, who saw only the requirements, the architecture and a description of
+the two changes, probed libngspice with sky130 and ASAP7 decks and reported the rows below. The
+fixes name the tests that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-59
+     - ngspice cuts any command line near 1000 characters without a word (an ``echo`` of 1100 or 3000
+       characters came back as 1025), so a long ``alter``, ``save`` or ``write`` line would run cut.
+     - low
+     - Session.command refuses a command of 1000 bytes or more; the replay builds each vector one
+       element a command.
+     - tests/test_pathsim.py: 999 bytes run and 1000 bytes fail; tests/test_decompose.py: a
+       400-sample replay stays under 100 characters a command.
+   * - DR-60
+     - A replay loses its waveform on any retry that resets: after the alters, reset and tran drove
+       the deck's own ramp (crossing at 250.5 ps against the replay's 397.5 ps), and the five terms
+       still add up, so the split could not notice.
+     - high
+     - The alters are made after every run's alterparam and reset, on the first run and on every
+       retry, and a run that ngspice stops at its stop time is made again without a reset. After
+       each replay run the driven pin must lie within 1 mV of every sample, or the run fails.
+     - tests/test_decompose.py: the pin check just inside (0.9 mV) and past (1.1 mV) on both
+       sides.
+   * - DR-61
+     - Nothing independent checked run C once the separate replay deck was retired; ngspice takes
+       an odd-length or non-increasing PWL vector with at most a warning and runs on with another
+       waveform.
+     - medium
+     - A test writes the replay as a deck of its own and reads it afresh, for one ASAP7 and one
+       sky130 stage, within 0.01 ps. ngspice's "non-increasing PWL time points" warning fails a
+       run.
+     - tests/test_decompose.py: INVx1 R and inv_1, delay and slew within 0.01 ps (0.002 ps of INVx1
+       slew measured); tests/test_pathsim.py: a deck with decreasing PWL times fails.
+   * - DR-62
+     - The slowdown stays wherever one process reads several sky130 decks in turn: characterisation,
+       the audit's direct runs, and later the limit runs and their check, about 5n² s for n decks.
+     - high
+     - None needed as built: characterisation and the audit's direct runs already take one cell and
+       corner per process (one arc deck, maxtasksperchild=1), and run C no longer reads a deck. The
+       limit runs of the next issue must keep that.
+     - The audit of the five sky130 CI chains took 61 s wall and 90 CPU s on two workers after the
+       change, against 1357 s and 2500 CPU s before it.
+   * - DR-63
+     - A failed run in the deck's own process could come back as a success or not at all: a tran
+       stopped with "Timestep too small" still returned 0 from ngSpice_Command with partial vectors.
+     - medium
+     - The process runs the same session code as a worker, which reads ngspice's output for
+       failure lines and raises; the caller requires the last time point to be the stop time, raises
+       on a non-zero exit or a missing file, and deletes the vector file after reading it. There is
+       no time limit, since the project's limits are counts.
+     - tests/test_pathsim.py: ngspice's failure passes to the caller as the same error, and the same
+       deck gives the same vectors to the last bit both ways.
+   * - DR-64
+     - The equality test on an RC deck cannot fail on what differs between the two ways of running
+       (temperature, options, the working folder's .spiceinit); a misspelt kit key would silently
+       keep decks in the session.
+     - medium
+     - Both ways open their session with the same code, which starts libngspice in the run folder
+       that holds no .spiceinit; temperature and options are lines of the deck. Unknown keys of
+       ``[models]`` are an error. The sky130 CI chains gave the same whole-path figures to the
+       hundredth of a percent in a session and in processes of their own.
+     - tests/test_pathsim.py: an unknown ``[models]`` key fails and sky130's flag reads true.
+   * - DR-65
+     - The change carried no measured CI cost: every sky130 chain deck now reads the model file
+       afresh, about 5 s each.
+     - medium
+     - Measured as DR-50 requires, with two clean-clone two-core runs.
+     - The two-core CI times in the closing note of this landing.
+   * - DR-66
+     - ngspice does not read Python's numbers back exactly (1181 of 4000 repr values came back 1 to
+       2 ulp off), so breakpoints placed in one function may still lie an ulp apart.
+     - low
+     - Samples closer than 1 fs are merged before the replay, and the shared breakpoints of every
+       source are written from the same number. The reviewer's probes at 1 ulp, 4 ulp and 1e-22 s
+       all ran to their end.
+     - The review's probes; no test of the project's own.
+   * - DR-67
+     - The replay's cache key must hold the cell's whole key, or a changed transistor reuses stale
+       replays.
+     - low
+     - None needed: the replay is keyed by the characteriser's cell key (the rendered arc deck, the
+       cell's netlist, the model and OSDI files, thresholds, derate and ngspice version) with the
+       samples' hash and the replay's commands.
+     - tests/test_cache.py for the cell key.
+   * - DR-68
+     - Held-high side inputs held at vdd while the supply ramps would differ from the power-up start
+       of the ramp runs.
+     - low
+     - None needed: every source, side inputs included, ramps from zero with the supply over the
+       same 50 ps.
+     - tests/test_decompose.py: the side input's breakpoints equal the supply's ramp.
+   * - DR-69
+     - The deck's own process writes its vectors to a file, and its CPU time would be left out of
+       the run records.
+     - low
+     - The file is deleted once read, as the chains' saved samples are kept under build/paths, and
+       the paths and audit records count the CPU time of child processes.
+     - build/paths/run.json and build/audit/run.json of a build.
