@@ -821,14 +821,15 @@ change itself.
        nine-corner build.
 
 
-11. Trip-point copy per kit
-===========================
+11. sky130 chains: trip-point copy and overrun marks
+====================================================
 
 The trip-point copy had fixed slew pairs, 20/80 at library level and 10/90 on the copied cell's pins,
 which suit ASAP7's 10/90 header alone. DR-48 was found at the review after the seventh landing
 (section 9) on three sky130 inv_1 stages with the middle one on the copy. The figures of the fix come
 from tests/test_trip_copy.py on the committed tt_025C_1v80 and tt_0p70v_25c samples and from
-``wiretrip paths`` on the trip and trip_hd chains of a CI build.
+``wiretrip paths`` on the trip and trip_hd chains of a CI build. DR-51, from the same review,
+belongs to the sky130 CI chains.
 
 .. list-table::
    :header-rows: 1
@@ -929,8 +930,9 @@ fixes name the tests that cover them.
      - None needed as built: characterisation and the audit's direct runs already take one cell and
        corner per process (one arc deck, maxtasksperchild=1), and run C no longer reads a deck. The
        limit runs of the next issue must keep that.
-     - The audit of the five sky130 CI chains took 61 s wall and 90 CPU s on two workers after the
-       change, against 1357 s and 2500 CPU s before it.
+     - Before the change the audit of four sky130 CI chains took 1357 s wall and 2500 CPU s on two
+       workers; after it, five chains took 61 s and 90 CPU s, with runs A and B taken from the cache
+       of the first audit, so the figures are not of one cold run.
    * - DR-63
      - A failed run in the deck's own process could come back as a success or not at all: a tran
        stopped with "Timestep too small" still returned 0 from ngSpice_Command with partial vectors.
