@@ -20,7 +20,9 @@ import pytest
 from conftest import CASES, ROOT, sample_build, simulate_point
 from wiretrip import audit, chains, correlate, decompose, liberty, nldm, report, spice, waves
 
-SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
+# the case chains need AOI22xp5 SL and MAJIxp5 L, which left the CI sample, so they are timed on the
+# 21-cell sample that the case chains were read from (committed beside them)
+SAMPLE = os.path.join(CASES, "audit", "wiretrip_tt_0p70v_25c.lib")
 AUDIT_CASES = os.path.join(CASES, "audit", "chains.toml")
 CHAIN_CASES = os.path.join(CASES, "chains", "cases.toml")
 CORNER = "tt_0p70v_25c"

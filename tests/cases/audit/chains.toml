@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # tests/cases/audit/chains.toml  chains for the range audit, tt_0p70v_25c
 # ------------------------------------------------------------------------------
+# Timed on wiretrip_tt_0p70v_25c.lib beside this file: the CI sample of 21 cells
+# as make lib wrote and merged it at c39e04e, before AOI22xp5 SL and MAJIxp5 L
+# left CI; its labels below were read from OpenSTA on that library.
 
 # ---------------------------------------------------------------- chains
 
