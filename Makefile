@@ -42,19 +42,21 @@ NETLISTS = extract
 SLOW = sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__xor2_1
 else
 # ---------------------------------------------------------------- ASAP7
-# CI sample, slowest cells first so that two workers finish together. FAx1 in
-# L and SL and AOI22xp5 in L are characterised outside CI (make lib
-# CELLS_tt_0p70v_25c="$(TT_ALL)"); AOI22xp5 L, the heaviest of the L and SL
-# cells that CI also holds in R, left CI when two two-core runs took 3374 s
-# and 3358 s.
+# CI sample, slowest cells first so that two workers finish together. FAx1,
+# AOI22xp5 and MAJIxp5 in L and SL are characterised outside CI (make lib
+# CELLS_tt_0p70v_25c="$(TT_ALL)"). They left CI heaviest first, as the L and
+# SL cells that CI also holds in R: AOI22xp5 L when two two-core runs took
+# 3374 s and 3358 s, then AOI22xp5 SL, MAJIxp5 L and MAJIxp5 SL when the
+# sky130 chains took them to 3422 s and 3427 s.
 CORNERS ?= tt_0p70v_25c ss_0p63v_m55c ff_0p77v_125c
 TT_R  = FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R \
         OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R
 TT_L  = BUFx8_ASAP7_75t_L OAI21xp5_ASAP7_75t_L \
         XOR2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_L INVx1_ASAP7_75t_L
-TT_SL = MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL \
+TT_SL = BUFx8_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL \
         XOR2xp5_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_SL
-OUTSIDE_CI = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL AOI22xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_L
+OUTSIDE_CI = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL AOI22xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL \
+             MAJIxp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_SL
 TT_ALL = $(OUTSIDE_CI) $(TT_R) $(TT_L) $(TT_SL)
 CELLS_tt_0p70v_25c ?= $(TT_R) $(TT_L) $(TT_SL)
 

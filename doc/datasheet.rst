@@ -69,8 +69,8 @@ ss_0p63v_m55c      7nm_SS   0.63     -55       no
 The shipped tables cover 0 C to 100 C only. Every -55 C and 125 C figure extrapolates the device
 models and has no kit table to be compared with.
 
-CI characterises 19 cells at tt_0p70v_25c (all eight in R, BUFx8, OAI21xp5, XOR2xp5, NAND2xp5 and
-INVx1 in L and SL, and MAJIxp5 in SL, section 17.4) and BUFx8, XOR2xp5 and MAJIxp5 in R at ss_0p63v_m55c and
+CI characterises 18 cells at tt_0p70v_25c (all eight in R, and BUFx8, OAI21xp5, XOR2xp5, NAND2xp5
+and INVx1 in L and SL, section 17.4) and BUFx8, XOR2xp5 and MAJIxp5 in R at ss_0p63v_m55c and
 ff_0p77v_125c, judged by signoff/wiretrip.toml and signoff/wiretrip_extremes.toml.
 ``make lib CORNERS=all`` builds all 24 cells at the nine corners for signoff/asap7_mission.toml.
 
@@ -358,14 +358,14 @@ Chain          Corner          Mark       Stages (driven input; ties)
 =============  ==============  =========  ==========================================================
 mix_a          tt_0p70v_25c    in         INVx1 R, AOI22xp5 R (A1; A2=1 B1=0 B2=0), XOR2xp5 SL
                                           (A; B=0), MAJIxp5 R (A; B=1 C=0), OAI21xp5 L (A1; A2=0 B=1)
-mix_b          tt_0p70v_25c    in         BUFx8 SL, MAJIxp5 SL (B; A=0 C=1), XOR2xp5 R (B; A=1),
+mix_b          tt_0p70v_25c    in         BUFx8 SL, MAJIxp5 R (B; A=0 C=1), XOR2xp5 R (B; A=1),
                                           AOI22xp5 R (B2; A1=0 A2=1 B1=1)
 fa_sn          tt_0p70v_25c    in         INVx1 L, FAx1 R (A to SN; B=0 CI=0), XOR2xp5 L (A; B=1)
 fa_con         tt_0p70v_25c    in         BUFx8 R, FAx1 R (CI to CON; A=1 B=0), AOI22xp5 R
                                           (A1; A2=1 B1=0 B2=1), INVx1 SL
 over_aoi       tt_0p70v_25c    overrun    INVx1 R, AOI22xp5 R (A1) into 40 fF, BUFx8 L, XOR2xp5 SL
 over_xor       tt_0p70v_25c    overrun    OAI21xp5 SL (B), XOR2xp5 R (B; A=0) into 30 fF,
-                                          MAJIxp5 SL (C), INVx1 R, AOI22xp5 R (B1)
+                                          MAJIxp5 R (C), INVx1 R, AOI22xp5 R (B1)
 trip           tt_0p70v_25c    in         four INVx1 R; stage 2 drives 34.5 fF and moves onto the copy
 ext_ss         ss_0p63v_m55c   in         BUFx8 R into 5 fF, XOR2xp5 R (A; B=0), MAJIxp5 R (A; B=0 C=1)
 ext_ff         ff_0p77v_125c   in         as ext_ss

@@ -83,14 +83,14 @@ The full library is built and judged with two commands:
     make lib CORNERS=all
     make mission-signoff
 
-FAx1 in L and SL, AOI22xp5 in L and SL and MAJIxp5 in L are characterised in that build, and `make report
+FAx1, AOI22xp5 and MAJIxp5 in L and SL are characterised in that build, and `make report
 OUTSIDE_BUILD=DIR` takes their section of reports/characterisation.md from it. They can also be
 built into the CI library and judged with the CI configuration:
 
     make lib CELLS_tt_0p70v_25c="$(make -s print-tt-all)"
     signoff run signoff/wiretrip.toml --only liberty,logic,arcs,reference \
         -D fax1_l=FAx1_ASAP7_75t_L -D fax1_sl=FAx1_ASAP7_75t_SL -D aoi22_l=AOI22xp5_ASAP7_75t_L \
-        -D aoi22_sl=AOI22xp5_ASAP7_75t_SL -D maji_l=MAJIxp5_ASAP7_75t_L
+        -D aoi22_sl=AOI22xp5_ASAP7_75t_SL -D maji_l=MAJIxp5_ASAP7_75t_L -D maji_sl=MAJIxp5_ASAP7_75t_SL
 
 Outputs go under build/: prepared netlists in build/netlist/, results in build/char/CORNER/,
 Liberty in build/lib/CORNER/ and build/lib/wiretrip_CORNER.lib, and the cache in build/cache/.
