@@ -1004,6 +1004,16 @@ took 3225 s and 3214 s with SIGNOFF PASS on all four configurations, so the budg
 3225 s. In the first of them ASAP7's characterisation took 1580 s (3067 CPU s), sky130's 814 s
 (1604 CPU s), the unit tests 283 s, the chains 39 s and the audit 94 s.
 
+The sky130 chains, their audit and their case chains then took two clean-clone runs at aabe79d to
+3422 s and 3427 s, with SIGNOFF PASS on all four configurations: the chains 75 s (135 CPU s), the
+audit 117 s (186 CPU s), the unit tests 283 s and the faults of signoff/wiretrip.toml 212 s, while
+ASAP7's characterisation took 1780 s against 1580 s before with the same cells. The next L and SL
+cells that CI also holds in R then left CI, heaviest first by their CPU time in that run: AOI22xp5 SL
+(186 CPU s), MAJIxp5 L (165 CPU s) and MAJIxp5 SL (133 CPU s). The CI chains that used them took
+AOI22xp5 R and MAJIxp5 R, with their marks unchanged, and the audit's case chains keep the 21-cell
+sample they were read from (tests/cases/audit/wiretrip_tt_0p70v_25c.lib). The two-core times after
+this cut are given with the landing that made it.
+
 17.5 Chains and audit
 ---------------------
 

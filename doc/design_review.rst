@@ -748,7 +748,9 @@ DR-48, DR-49 and DR-51 belong to the sky130 chains and the limits, and are kept 
        first (DR-45), then the L and SL flavours of cells that CI also holds in R leave CI, heaviest
        first.
      - Two clean-clone two-core runs at 23bfe07, after AOI22xp5 L left CI, took 3225 s and
-       3214 s (datasheet section 17.4); the two at ead888f before it took 3374 s and 3358 s.
+       3214 s (datasheet section 17.4); the two at ead888f before it took 3374 s and 3358 s. With
+       the sky130 chains two runs at aabe79d took 3422 s and 3427 s, and AOI22xp5 SL, MAJIxp5 L
+       and MAJIxp5 SL left CI.
 
 10. Review of the run-control change
 ====================================
@@ -957,7 +959,9 @@ fixes name the tests that cover them.
      - The change carried no measured CI cost: every sky130 chain deck now reads the model file
        afresh, about 5 s each.
      - medium
-     - Measured as DR-50 requires, with two clean-clone two-core runs.
+     - Measured as DR-50 requires, with two clean-clone two-core runs: 3422 s and 3427 s at
+       aabe79d with the sky130 chains, their audit and case chains, past 55 minutes, so three more
+       L and SL cells left CI (DR-50, datasheet section 17.4).
      - The two-core CI times in the closing note of this landing.
    * - DR-66
      - ngspice does not read Python's numbers back exactly (1181 of 4000 repr values came back 1 to
