@@ -5,7 +5,7 @@ correlates chains of those cells timed in OpenSTA with transistor-level runs and
 that reads a table out of range. This release holds the
 characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FAx1, XOR2xp5, BUFx8,
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
-integration options of signoff's own benches. CI characterises 21 of the 24 cells at tt_0p70v_25c
+integration options of signoff's own benches. CI characterises 18 of the 24 cells at tt_0p70v_25c
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
 CI (section 3), and reports/mission-library.md records that run. The next release's first step,
 sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
@@ -13,7 +13,9 @@ at its three kit corners and its six mission corners (125 C and -55 C), with six
 tt_025C_1v80 and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95 in CI (datasheet section 17,
 reports/sky130hd-library.md). ss_100C_1v60 and ff_n40C_1v95 miss the 10 % kit median, because the
 kit's ss and ff tables are spread wider than the released model sections, and stand on
-signoff/pending. reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
+signoff/pending. The sky130 chains run through OpenSTA, ngspice and the audit as ASAP7's do: five
+in CI at tt_025C_1v80, and 84 generated ones at the seven written corners outside it
+(reports/sky130hd-paths.md, reports/sky130hd-audit.md). reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
 and its review in doc/design_review.rst.
 
 ## 1. Set-up
