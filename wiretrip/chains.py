@@ -123,6 +123,9 @@ def _stage(raw, number, name, corner, kit):
     cell = raw.get("cell")
     if cell not in kitmod.all_names():
         raise ChainError(f"{where}: unknown cell {cell!r}")
+    if kitmod.kit_of(cell) != kitmod.kit_of(corner):
+        raise ChainError(f"{where}: {cell} is a cell of kit {kitmod.kit_of(cell)}, and corner {corner} "
+                         f"is of kit {kitmod.kit_of(corner)}")
     inputs, functions = cell_pins(cell, corner, kit)
     driven = raw.get("input")
     if driven not in inputs:
