@@ -181,13 +181,18 @@ def test_chgtol_retry_note_in_the_summary_miss_list(tmp_path):
 
 
 # ---------------------------------------------------------------- the recorded stopping chain
+CASE_LIBRARY = os.path.join(ROOT, "tests", "cases", "audit", "wiretrip_tt_0p70v_25c.lib")
+
+
 def case_inputs(deck):
     """The chain, its corner and kit, rows, enabled whens, input ramp and added capacitors of the committed
-    rising path, as `wiretrip paths` gives them, from the CI build's merged library."""
+    rising path, as `wiretrip paths` gives them, from the library it was exported with."""
     with open(ROWS, "rb") as handle:
         rows = tomllib.load(handle)["stage"]
     chain = next(found for found in chains.load(os.path.join(ROOT, chains.GENERATED)) if found.name == CHAIN)
-    merged_path = liberty.merged_path(BUILD, chain.corner)
+    # MAJIxp5 L and FAx1 L left the CI sample, so the pins and thresholds come from the 21-cell sample
+    # that the deck was exported with (MAJIxp5 L is a receiver here, FAx1 L only a driver)
+    merged_path = CASE_LIBRARY
     pins = liberty.read_model(merged_path)[1]
     extra = {(None, chains.OUTPUT_PORT): chain.output_load * 1e-15}
     for number, stage in enumerate(chain.stages, 1):
