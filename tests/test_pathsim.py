@@ -269,13 +269,21 @@ def test_deck_run_alone_passes_on_ngspices_failure(tmp_path):
         pathsim.run_alone(str(tmp_path / "run"), [], str(deck), ["in", "out"], 100e-12, 1e-12)
 
 
-def test_kit_that_reads_one_deck_a_session_is_named_in_its_file(tmp_path):
+def sky130_description(tmp_path, old, new):
+    """A copy of kits/sky130hd.toml with one line changed, as read by kit.Spec."""
+    text = open(os.path.join(ROOT, "kits", "sky130hd.toml")).read()
+    assert old in text
+    (tmp_path / "sky130hd.toml").write_text(text.replace(old, new))
+    return str(tmp_path / "sky130hd.toml")
+
+
+@pytest.mark.parametrize("new, message", [
+    ('one_deck_per_session = "yes"', "one_deck_per_session = 'yes' is not true or false"),
+    ("one_deck_a_session = true", r"\[models\] has unknown keys \['one_deck_a_session'\]")])
+def test_kit_that_reads_one_deck_a_session_is_named_in_its_file(tmp_path, new, message):
     assert kit.Kit("sky130hd").one_deck_per_session and not kit.Kit("asap7").one_deck_per_session
-    text = open(os.path.join(ROOT, "kits", "sky130hd.toml")).read().replace(
-        "one_deck_per_session = true", 'one_deck_per_session = "yes"')
-    (tmp_path / "sky130hd.toml").write_text(text)
-    with pytest.raises(kit.KitError, match="one_deck_per_session = 'yes' is not true or false"):
-        kit.Spec(str(tmp_path / "sky130hd.toml"))
+    with pytest.raises(kit.KitError, match=message):
+        kit.Spec(sky130_description(tmp_path, "one_deck_per_session = true", new))
 
 
 def test_command_ngspice_would_cut_fails_and_one_byte_less_runs(tmp_path):
@@ -292,11 +300,3 @@ def test_pwl_warning_of_ngspice_fails_the_run(tmp_path):
     deck.write_text(RC_DECK.replace("pwl(0 0 10p 0 20p 1)", "pwl(0 0 20p 0 10p 1)"))
     with pytest.raises(spice.SpiceError, match="non-increasing PWL"):
         pathsim.run_alone(str(tmp_path / "run"), [], str(deck), ["in", "out"], 100e-12, 1e-12)
-
-
-def test_unknown_model_key_of_a_kit_fails(tmp_path):
-    text = open(os.path.join(ROOT, "kits", "sky130hd.toml")).read().replace(
-        "one_deck_per_session = true", "one_deck_a_session = true")
-    (tmp_path / "sky130hd.toml").write_text(text)
-    with pytest.raises(kit.KitError, match=r"\[models\] has unknown keys \['one_deck_a_session'\]"):
-        kit.Spec(str(tmp_path / "sky130hd.toml"))

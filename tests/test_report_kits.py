@@ -53,29 +53,35 @@ def out_edge(path_edge, number):
     return "fall" if (path_edge == "rise") == (number % 2 == 1) else "rise"
 
 
-def stage_rows(name, tables, offsets):
-    """Stage rows of one chain, report_dcalc's figures equal to the own lookup plus the offsets (ps)
-    given by (mode, edge, stage, quantity)."""
+def each_stage(name):
+    """(corner, mark, slew, load, mode, path edge, stage number, cell) of every stage of both runs."""
     corner, cells, mark, _ = CHAINS[name]
     slew, load = POINT[kit.kit_of(corner)]
-    rows = []
     for mode in ("tied", "sensitised"):
         for edge in ("rise", "fall"):
             for number, cell in enumerate(cells, 1):
-                edge_out = out_edge(edge, number)
-                outside = mark == "overrun" and mode == "sensitised" and number == 2
-                row = {key: 1.0 for key in correlate.STAGE_COLUMNS}
-                row.update({"chain": name, "corner": corner, "mode": mode, "path_edge": edge, "stage": number,
-                            "instance": f"u{number}", "cell": cell, "library": liberty.library_name(corner),
-                            "input": "A", "output": "Y", "when": "", "in_edge": out_edge(edge, number - 1),
-                            "out_edge": edge_out, "indexed_slew": slew, "load": load, "in_range": int(not outside),
-                            "out_of_range": "slew above" if outside else "", "delay_error_pct": 2.0 * number,
-                            "slew_error_pct": -1.0 * number, "delay_diff_ps": 0.1 * number,
-                            "slew_diff_ps": -0.1 * number})
-                for quantity, kind in (("delay", f"cell_{edge_out}"), ("slew", f"{edge_out}_transition")):
-                    own = tables[corner][(cell, "Y", "A", None, kind)].lookup(slew, load)
-                    row[f"dcalc_{quantity}"] = own - offsets.get((mode, edge, number, quantity), 0.0)
-                rows.append(row)
+                yield corner, mark, slew, load, mode, edge, number, cell
+
+
+def stage_rows(name, tables, offsets):
+    """Stage rows of one chain, report_dcalc's figures equal to the own lookup plus the offsets (ps)
+    given by (mode, edge, stage, quantity)."""
+    rows = []
+    for corner, mark, slew, load, mode, edge, number, cell in each_stage(name):
+        edge_out = out_edge(edge, number)
+        outside = mark == "overrun" and mode == "sensitised" and number == 2
+        row = {key: 1.0 for key in correlate.STAGE_COLUMNS}
+        row.update({"chain": name, "corner": corner, "mode": mode, "path_edge": edge, "stage": number,
+                    "instance": f"u{number}", "cell": cell, "library": liberty.library_name(corner),
+                    "input": "A", "output": "Y", "when": "", "in_edge": out_edge(edge, number - 1),
+                    "out_edge": edge_out, "indexed_slew": slew, "load": load, "in_range": int(not outside),
+                    "out_of_range": "slew above" if outside else "", "delay_error_pct": 2.0 * number,
+                    "slew_error_pct": -1.0 * number, "delay_diff_ps": 0.1 * number,
+                    "slew_diff_ps": -0.1 * number})
+        for quantity, kind in (("delay", f"cell_{edge_out}"), ("slew", f"{edge_out}_transition")):
+            own = tables[corner][(cell, "Y", "A", None, kind)].lookup(slew, load)
+            row[f"dcalc_{quantity}"] = own - offsets.get((mode, edge, number, quantity), 0.0)
+        rows.append(row)
     return rows
 
 
@@ -95,21 +101,17 @@ def chain_rows(name):
 def audit_rows(name):
     """Audit stage rows: every stage of both runs, the overrunning chain's u2 out of range with its
     direct run."""
-    corner, cells, mark, _ = CHAINS[name]
-    slew, load = POINT[kit.kit_of(corner)]
     rows = []
-    for mode in ("tied", "sensitised"):
-        for edge in ("rise", "fall"):
-            for number, cell in enumerate(cells, 1):
-                row = {"chain": name, "corner": corner, "mode": mode, "path_edge": edge, "stage": number,
-                       "instance": f"u{number}", "cell": cell, "indexed_slew": slew, "load": load,
-                       "delay_error_pct": 2.0 * number, "slew_error_pct": -1.0 * number}
-                if mark == "overrun" and number == 2:
-                    row.update({"slew_side": "above", "label": "earliest", "direct_delay": 50.0,
-                                "direct_slew": 60.0, "written_delay_error_pct": 1.5,
-                                "written_slew_error_pct": -0.5, "kit_delay_error_pct": 2.5,
-                                "kit_slew_error_pct": -1.5})
-                rows.append(row)
+    for corner, mark, slew, load, mode, edge, number, cell in each_stage(name):
+        row = {"chain": name, "corner": corner, "mode": mode, "path_edge": edge, "stage": number,
+               "instance": f"u{number}", "cell": cell, "indexed_slew": slew, "load": load,
+               "delay_error_pct": 2.0 * number, "slew_error_pct": -1.0 * number}
+        if mark == "overrun" and number == 2:
+            row.update({"slew_side": "above", "label": "earliest", "direct_delay": 50.0,
+                        "direct_slew": 60.0, "written_delay_error_pct": 1.5,
+                        "written_slew_error_pct": -0.5, "kit_delay_error_pct": 2.5,
+                        "kit_slew_error_pct": -1.5})
+        rows.append(row)
     return rows
 
 
