@@ -853,10 +853,12 @@ unit. Every OpenSTA script sets ``set_cmd_units -time ps -capacitance fF`` after
 libraries, and the report_dcalc reader scales each arc's figures by the units of the library that
 the arc names (DR-33).
 
-A written library is brought into ps and fF in one place, wiretrip/liberty.py, which returns its
-slew indices, delays and slews in ps and its load indices and pin capacitances in fF, scaled by the
-header's time_unit and capacitive_load_unit. A header that lacks either unit, or gives one that
-cannot be read, is an error naming the file. The chains, the lookup check, the audit and the
+Every time_unit and capacitive_load_unit is read by one function, unit_scales of
+wiretrip/header.py, which gives ps per time unit and fF per capacitance unit to the shipped header,
+the written libraries, the libraries of a report_dcalc run and the held-out check. A unit that is
+missing or cannot be read is an error naming its file or cell. A written library is brought into
+ps and fF in wiretrip/liberty.py, which returns its slew indices, delays and slews in ps and its
+load indices and pin capacitances in fF. The chains, the lookup check, the audit and the
 held-out check therefore work in ps and fF for both kits. The characterisation result keeps its
 held-out runs in the library's units, so each point is scaled by the result's header before it is
 looked up, and the held-out rows still give its slew and load in the library's units.

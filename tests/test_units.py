@@ -202,7 +202,7 @@ def test_driver_waveform_slew_just_inside_and_past_its_bound(reports, units, dri
 def test_library_without_readable_units_fails(tmp_path):
     good = ('library (case) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n}\n')
     (tmp_path / "good.lib").write_text(good)
-    assert dcalc.library_units([str(tmp_path / "good.lib")]) == {"case": dcalc.Units(1e-9, 1e-12)}
+    assert dcalc.library_units([str(tmp_path / "good.lib")]) == {"case": dcalc.Units(1000.0, 1000.0)}
     for name, text, why in (
             ("no_time.lib", good.replace('  time_unit : "1ns";\n', ""), "lacks"),
             ("no_cap.lib", good.replace("  capacitive_load_unit (1, pf);\n", ""), "lacks"),

@@ -10,7 +10,6 @@ import numpy as np
 
 from . import characterize
 from . import correlate
-from . import dcalc
 from . import decompose
 from . import header as headermod
 from . import kit as kitmod
@@ -205,9 +204,8 @@ def kit_grid(cell, corner_name, kit):
     if (cell, process) not in _KIT_GRIDS:
         base, flavour = kitmod.split_name(cell)
         shipped_header, shipped = headermod.read_cell(kit.liberty(base, flavour, process), cell)
-        units = dcalc.Units(shipped_header.time_scale, shipped_header.cap_scale)
-        _KIT_GRIDS[(cell, process)] = ([float(x) * units.time_to_ps for x in shipped.slews],
-                                       [float(x) * units.capacitance_to_ff for x in shipped.loads])
+        _KIT_GRIDS[(cell, process)] = ([float(x) * shipped_header.time_to_ps for x in shipped.slews],
+                                       [float(x) * shipped_header.capacitance_to_ff for x in shipped.loads])
     return _KIT_GRIDS[(cell, process)]
 
 
@@ -232,8 +230,7 @@ def direct_task(task):
         return name, corner, {}, str(error)
 
     # the characteriser works in the shipped library's units
-    units = dcalc.Units(run.header.time_scale, run.header.cap_scale)
-    to_ps, to_ff = units.time_to_ps, units.capacitance_to_ff
+    to_ps, to_ff = run.header.time_to_ps, run.header.capacitance_to_ff
     found = {}
     for point in points:
         try:

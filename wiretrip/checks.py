@@ -6,7 +6,6 @@ import glob
 import json
 import os
 
-from . import dcalc
 from . import header as headermod
 from . import liberty
 
@@ -54,21 +53,14 @@ def _simulated(result):
     return found
 
 
-def picoseconds(result):
-    """Picoseconds per time unit of a characterisation result's library."""
-    try:
-        return headermod.unit_scale(result["header"]["units"]["time_unit"], "time_unit") / 1e-12
-    except (KeyError, TypeError, headermod.HeaderError) as error:
-        raise CheckError(f"{result.get('cell')}: no readable time unit ({error})") from None
-
-
-def femtofarads(result):
-    """Femtofarads per capacitance unit of a characterisation result's library."""
+def unit_scales(result):
+    """Picoseconds per time unit and femtofarads per capacitance unit of a characterisation
+    result's library."""
     try:
         units = result["header"]["units"]
-        return dcalc.parse_units(units["time_unit"], units["capacitive_load_unit"], result["cell"]).capacitance_to_ff
-    except (KeyError, TypeError, dcalc.DcalcError) as error:
-        raise CheckError(f"{result.get('cell')}: no readable capacitance unit ({error})") from None
+        return headermod.unit_scales(units.get("time_unit"), units.get("capacitive_load_unit"), result.get("cell"))
+    except (KeyError, TypeError, AttributeError, headermod.HeaderError) as error:
+        raise CheckError(f"{result.get('cell')}: no readable time unit or capacitance unit ({error})") from None
 
 
 def heldout_rows(result, tables):
@@ -78,7 +70,7 @@ def heldout_rows(result, tables):
     the library's units, so each point is looked up in ps and fF, its delays and slews are given
     in ps and its slew and load indices stay in the library's units."""
     rows = []
-    time_scale, cap_scale = picoseconds(result), femtofarads(result)
+    time_scale, cap_scale = unit_scales(result)
     for key, points in sorted(_simulated(result).items(), key=lambda item: str(item[0])):
         if key not in tables:
             raise CheckError(f"table {key} is missing from the library")

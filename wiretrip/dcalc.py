@@ -17,6 +17,8 @@ from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
 
+from . import header as headermod
+
 
 class DcalcError(RuntimeError):
     pass
@@ -24,10 +26,6 @@ class DcalcError(RuntimeError):
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EDGE = {"^": "rise", "v": "fall"}
-
-# project units
-PICOSECOND = 1e-12
-FEMTOFARAD = 1e-15
 
 _HEADER = {
     "library": re.compile(r"Library: (\S+)$"),
@@ -54,22 +52,9 @@ _IGNORED = [
 # ---------------------------------------------------------------- library units
 @dataclass(frozen=True)
 class Units:
-    """A library's time and capacitance unit, in seconds and farads."""
-    time: float
-    capacitance: float
-
-    @property
-    def time_to_ps(self):
-        return round(self.time / PICOSECOND, 12)
-
-    @property
-    def capacitance_to_ff(self):
-        return round(self.capacitance / FEMTOFARAD, 12)
-
-
-_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-_TIME_UNIT = re.compile(r"(\d+(?:\.\d*)?)\s*([fpnum]?)s", re.IGNORECASE)
-_CAP_UNIT = re.compile(r"([fpnum]?)f", re.IGNORECASE)
+    """A library's picoseconds per time unit and femtofarads per capacitance unit."""
+    time_to_ps: float
+    capacitance_to_ff: float
 
 
 def read_units(path):
@@ -99,26 +84,10 @@ def read_units(path):
 
 def header_units(library, source):
     """Units of a parsed Liberty library group, from its time_unit and capacitive_load_unit."""
-    return parse_units(library.get("time_unit"), library.get("capacitive_load_unit"), source)
-
-
-def parse_units(time, cap, source):
-    """Units from a time_unit such as "1ns" and a capacitive_load_unit pair such as (1, pf)."""
-    if time is None or cap is None:
-        raise DcalcError(f"{source}: header lacks its time_unit or capacitive_load_unit")
-    time_match = _TIME_UNIT.fullmatch(str(time).strip('" '))
-    pair = isinstance(cap, (list, tuple)) and len(cap) == 2
-    cap_match = _CAP_UNIT.fullmatch(str(cap[1]).strip('" ')) if pair else None
-    if not time_match or not cap_match:
-        raise DcalcError(f"{source}: unreadable time_unit {time!r} or capacitive_load_unit {cap!r}")
     try:
-        capacitance = float(cap[0]) * _PREFIX[cap_match.group(1).lower()]
-    except (TypeError, ValueError):
-        raise DcalcError(f"{source}: unreadable capacitive_load_unit {cap!r}") from None
-    time_scale = float(time_match.group(1)) * _PREFIX[time_match.group(2).lower()]
-    if time_scale <= 0 or capacitance <= 0:
-        raise DcalcError(f"{source}: time_unit {time!r} or capacitive_load_unit {cap!r} is not positive")
-    return Units(time_scale, capacitance)
+        return Units(*headermod.unit_scales(library.get("time_unit"), library.get("capacitive_load_unit"), source))
+    except headermod.HeaderError as error:
+        raise DcalcError(str(error)) from None
 
 
 def library_units(paths):

@@ -2,6 +2,7 @@
 # header.py  shipped Liberty header, index grids and reference tables
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -15,8 +16,6 @@ class HeaderError(RuntimeError):
     pass
 
 
-_UNIT_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
-
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -27,19 +26,37 @@ UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
              "pulling_resistance_unit")
 
 
-def unit_scale(text, what):
-    """SI value of a Liberty unit string such as "1ns" or "1ps"."""
-    return _unit(text, what)
+# ---------------------------------------------------------------- units
+_EXPONENT = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
+_TIME_UNIT = re.compile(r"(\d+(?:\.\d*)?)\s*([fpnum]?)s", re.IGNORECASE)
+_CAP_UNIT = re.compile(r"([fpnum]?)f", re.IGNORECASE)
 
 
-def _unit(text, what):
-    match = re.fullmatch(r"\s*\"?\s*(\d+(?:\.\d*)?)\s*([fpnumk]?)(s|v|a|w|ohm|f)\s*\"?\s*",
-                         str(text), re.IGNORECASE)
-    if not match:
-        raise HeaderError(f"unreadable {what}: {text!r}")
-    prefix = match.group(2)
-    prefix = prefix if prefix in ("m", "k") and match.group(3).lower() == "ohm" else prefix.lower()
-    return float(match.group(1)) * _UNIT_SCALE[prefix]
+def unit_scales(time_unit, capacitive_load_unit, source):
+    """Picoseconds per time unit and femtofarads per capacitance unit of a Liberty library, from
+    its time_unit such as "1ns" and its capacitive_load_unit pair such as (1, pf)."""
+    for key, value in (("time_unit", time_unit), ("capacitive_load_unit", capacitive_load_unit)):
+        if value is None:
+            raise HeaderError(f"{source}: header lacks its {key}")
+
+    time = _TIME_UNIT.fullmatch(str(time_unit).strip('" '))
+    if not time:
+        raise HeaderError(f"{source}: unreadable time_unit {time_unit!r}")
+    pair = isinstance(capacitive_load_unit, (list, tuple)) and len(capacitive_load_unit) == 2
+    cap = _CAP_UNIT.fullmatch(str(capacitive_load_unit[1]).strip('" ')) if pair else None
+    try:
+        cap_value = float(capacitive_load_unit[0]) if cap else None
+    except (TypeError, ValueError):
+        cap = None
+    if not cap:
+        raise HeaderError(f"{source}: unreadable capacitive_load_unit {capacitive_load_unit!r}")
+
+    picoseconds = round(float(time.group(1)) * 10.0 ** (_EXPONENT[time.group(2).lower()] + 12), 12)
+    femtofarads = round(cap_value * 10.0 ** (_EXPONENT[cap.group(1).lower()] + 15), 12)
+    if not 0 < picoseconds < math.inf or not 0 < femtofarads < math.inf:
+        raise HeaderError(f"{source}: time_unit {time_unit!r} or capacitive_load_unit "
+                          f"{capacitive_load_unit!r} is not positive")
+    return picoseconds, femtofarads
 
 
 @dataclass
@@ -49,11 +66,21 @@ class Header:
     thresholds: dict
     slew_derate: float
     units: dict
-    time_scale: float
-    cap_scale: float
+    time_to_ps: float
+    capacitance_to_ff: float
     nom_voltage: float
     nom_temperature: float
     raw_units: dict = field(default_factory=dict)
+
+    @property
+    def time_scale(self):
+        """Seconds per time unit."""
+        return self.time_to_ps / 1e12
+
+    @property
+    def cap_scale(self):
+        """Farads per capacitance unit."""
+        return self.capacitance_to_ff / 1e15
 
     def delay_pct(self, pin_kind, edge):
         return self.thresholds[f"{pin_kind}_threshold_pct_{edge}"]
@@ -127,28 +154,23 @@ def read_header(library, source="<text>"):
     if values["slew_derate_from_library"] <= 0:
         raise HeaderError(f"{source}: slew_derate_from_library must be positive")
 
+    cap = library.get("capacitive_load_unit")
+    time_to_ps, capacitance_to_ff = unit_scales(library.get("time_unit"), cap, source)
     raw_units = {}
     for key in UNIT_KEYS:
         value = library.get(key)
         if value is None:
             raise HeaderError(f"{source}: header has no {key}")
         raw_units[key] = str(value).strip('"')
-    cap = library.get("capacitive_load_unit")
-    if not cap or len(cap) != 2:
-        raise HeaderError(f"{source}: header has no capacitive_load_unit")
     raw_units["capacitive_load_unit"] = (float(cap[0]), str(cap[1]).strip('"'))
-    cap_name = str(cap[1]).strip('"').lower()
-    if not re.fullmatch(r"[fpnu]?f", cap_name):
-        raise HeaderError(f"{source}: unreadable capacitive_load_unit {cap!r}")
-    cap_scale = float(cap[0]) * _UNIT_SCALE[cap_name[:-1]]
 
     return Header(
         source=source,
         thresholds={key: values[key] for key in THRESHOLD_KEYS},
         slew_derate=values["slew_derate_from_library"],
         units={key: raw_units[key] for key in raw_units},
-        time_scale=_unit(raw_units["time_unit"], "time_unit"),
-        cap_scale=cap_scale,
+        time_to_ps=time_to_ps,
+        capacitance_to_ff=capacitance_to_ff,
         nom_voltage=values["nom_voltage"],
         nom_temperature=values["nom_temperature"],
         raw_units=raw_units,

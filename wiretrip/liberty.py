@@ -10,7 +10,6 @@ import re
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import dcalc
 from . import header as headermod
 from . import nldm
 
@@ -269,10 +268,9 @@ def read_model(path):
     except Exception as error:
         raise LibertyError(f"{path}: {error}") from error
     try:
-        units = dcalc.header_units(library, path)
-    except dcalc.DcalcError as error:
+        to_ps, to_ff = headermod.unit_scales(library.get("time_unit"), library.get("capacitive_load_unit"), path)
+    except headermod.HeaderError as error:
         raise LibertyError(str(error)) from None
-    to_ps, to_ff = units.time_to_ps, units.capacitance_to_ff
 
     tables, pins, senses = {}, {}, {}
     for cell in library.get_groups("cell"):

@@ -20,7 +20,7 @@ def heldout_errors(result, tables):
 
     tables: read_tables() of the written library, in ps and fF. The points keep the library's
     units, as the result stores them."""
-    time_scale, cap_scale = checks.picoseconds(result), checks.femtofarads(result)
+    time_scale, cap_scale = checks.unit_scales(result)
     errors = {}
     for key, points in checks._simulated(result).items():
         if key not in tables:
@@ -118,7 +118,7 @@ def build_tables(build, corner, cells):
         if not os.path.isfile(path):
             raise StudyError(f"no characterisation result {path}")
         result = checks.load_result(path)
-        scales.add((checks.picoseconds(result), checks.femtofarads(result)))
+        scales.add(checks.unit_scales(result))
         library = os.path.join(build, "lib", corner, f"{cell}.lib")
         if not os.path.isfile(library):
             raise StudyError(f"no written library {library}")
