@@ -406,13 +406,18 @@ tests/cases/audit at every corner.
 chains/generated.toml (ASAP7) and chains/generated_sky130hd.toml hold the chains that the summary's
 histograms need, drawn by ``wiretrip chains generate --kit KIT --seed N`` (``make generate-chains``)
 from the merged library of each corner of the kit whose library is written, and committed with a
-first line that names the command, its kit and its seed. A corner whose library is left out (a
-``KIT_library:liberty:CORNER/present`` row of signoff/pending) gets no chains, and naming one is an
-error. The draw depends on the seed and the libraries alone, and its cells, counts, input
-transitions and least net come from the kit file's ``[chains]`` table. ASAP7 gets seven chains per
-corner in each flavour class, R, L, SL and mixed (at least two flavours), five in range and two
-overrunning. sky130 has one flavour and gets twelve per corner, nine in range and three
-overrunning, with an input transition of 40 ps to 400 ps and at least 1 fF of capacitor per net.
+first line that names the command, its kit and its seed. The written corners are the ``[[corner]]``
+entries of the kit's library configuration, which the kit file's ``[chains] library`` names
+(signoff/asap7_mission.toml, signoff/sky130hd_library.toml). A corner of the kit that the
+configuration leaves out gets no chains, and naming one is an error. Each left-out corner must have
+a ``NAME:liberty:CORNER/present`` row of signoff/pending, NAME being the configuration's file name
+without .toml, and no written corner may have one. Either disagreement, and a missing or unreadable
+configuration, stops the command with an error that names the corner or the file. The draw
+depends on the seed and the libraries alone, and its cells, counts, input transitions and least net
+come from the kit file's ``[chains]`` table. ASAP7 gets seven chains per corner in each flavour
+class, R, L, SL and mixed (at least two flavours), five in range and two overrunning. sky130 has one
+flavour and gets twelve per corner, nine in range and three overrunning, with an input transition
+of 40 ps to 400 ps and at least 1 fF of capacitor per net.
 The rules below are ASAP7's:
 
 =================  ===========================================================================

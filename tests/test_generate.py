@@ -160,6 +160,7 @@ def _kit_with(tmp_path, key, value):
     ("in_range", "-1", "in_range .* is not a count"),
     ("overrun", "1.5", "overrun .* is not a count"),
     ("generated", '"chains/generated"', "generated .* is not a .toml file"),
+    ("library", '"signoff/sky130hd_library"', "library .* is not a .toml file"),
 ])
 def test_garbled_draw_of_a_kit_fails(tmp_path, key, value, message):
     with pytest.raises(kit.KitError, match=message):
@@ -174,14 +175,10 @@ def test_sky130_draw_gives_one_class_of_twelve_chains():
 
 
 def test_left_out_corner_gets_no_chains(tmp_path):
-    from wiretrip import cli
-    pending = tmp_path / "pending"
-    pending.write_text("sky130hd_library:liberty:ss_100C_1v60/present  kit median 11.37 %\n"
-                       "plan:release:sky130  not built\n")
-    assert cli.left_out_corners(str(pending)) == {"ss_100C_1v60"}
     run = subprocess.run([sys.executable, "-m", "wiretrip", "--build", str(tmp_path), "chains", "generate",
                           "--kit", "sky130hd", "--seed", "1", "--corners", "ss_100C_1v60",
-                          "--pending", str(pending), "--output", str(tmp_path / "out.toml")],
+                          "--output", str(tmp_path / "out.toml")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1 and "ss_100C_1v60: not a written corner of kit sky130hd" in run.stderr
+    assert "left out: ff_n40C_1v95, ss_100C_1v60" in run.stderr
     assert not (tmp_path / "out.toml").exists()

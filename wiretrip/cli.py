@@ -13,6 +13,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 import traceback
 
 from . import audit
@@ -772,10 +773,47 @@ def _record(path, start, commit, cpu, jobs, extra):
         json.dump(_run_record(start, commit, cpu, jobs, extra), handle, indent=1)
 
 
-def left_out_corners(pending_path):
-    """Corners whose library is left out, from the pending list's KIT_library:liberty:CORNER/present rows."""
-    return {match.group(1) for key, _ in checks.pending_rows(pending_path)
-            for match in [re.fullmatch(r"\w+_library:liberty:(\w+)/present", key)] if match}
+def written_corners(spec, library_path, pending_path):
+    """The kit's corners that its library configuration names, in the kit's order, and those it
+    leaves out. A left-out corner must stand on the pending list as NAME:liberty:CORNER/present,
+    NAME being the configuration's, and a written one must not."""
+    if not os.path.isfile(library_path):
+        raise checks.CheckError(f"library configuration missing: {library_path}")
+    try:
+        with open(library_path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise checks.CheckError(f"library configuration {library_path} is unreadable: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise checks.CheckError(f"{library_path}: no [[corner]] entry")
+    named = []
+    for entry in entries:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise checks.CheckError(f"{library_path}: corner entry {entry!r} has no name")
+        if entry["name"] not in spec.corners:
+            raise checks.CheckError(f"{library_path}: corner {entry['name']} is not a corner of kit {spec.name}")
+        named.append(entry["name"])
+
+    name = os.path.splitext(os.path.basename(library_path))[0]
+    pending = set()
+    for key, _ in checks.pending_rows(pending_path):
+        match = re.fullmatch(re.escape(name) + r":liberty:([^/\s]+)/present", key)
+        if match:
+            pending.add(match.group(1))
+    written = [corner for corner in spec.corners if corner in named]
+    left_out = [corner for corner in spec.corners if corner not in named]
+    for corner in left_out:
+        if corner not in pending:
+            raise checks.CheckError(f"corner {corner} of kit {spec.name} is left out of {library_path} with no "
+                                    f"pending row {name}:liberty:{corner}/present")
+    for corner in sorted(pending):
+        if corner in named:
+            raise checks.CheckError(f"pending row {name}:liberty:{corner}/present leaves out corner {corner}, "
+                                    f"which {library_path} writes")
+        if corner not in spec.corners:
+            raise checks.CheckError(f"pending row {name}:liberty:{corner}/present names no corner of kit "
+                                    f"{spec.name}")
+    return written, left_out
 
 
 def cmd_chains_generate(args):
@@ -783,15 +821,13 @@ def cmd_chains_generate(args):
     checked; a corner whose library is left out gets none."""
     spec = kitmod.Kit(args.kit).spec
     draw = spec.generator
-    every = list(spec.corners)
     try:
-        left_out = left_out_corners(args.pending)
+        written, left_out = written_corners(spec, args.library_config or draw.library, args.pending)
     except checks.CheckError as error:
         print(f"wiretrip chains generate: {error}", file=sys.stderr)
         return 1
-    written = [corner for corner in every if corner not in left_out]
     args.corners = args.corners or written
-    refused = [corner for corner in args.corners if corner in left_out or corner not in every]
+    refused = [corner for corner in args.corners if corner not in written]
     if refused:
         print(f"wiretrip chains generate: {', '.join(refused)}: not a written corner of kit {args.kit} "
               f"(left out: {', '.join(sorted(left_out)) or 'none'})", file=sys.stderr)
@@ -1138,6 +1174,7 @@ def main(argv=None):
     sub.add_argument("--overrun", type=int, help="overrunning chains, per class (default: the kit's)")
     sub.add_argument("--output", help="default: the kit's generated chain file")
     sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--library-config", help="signoff configuration whose corners are written (default: the kit's)")
     sub.set_defaults(func=cmd_chains_generate)
 
     sub = commands.add_parser("audit", help="extrapolation audit of the timed chains in build/paths")

@@ -50,7 +50,8 @@ _REQUIRED = {
     "ports": ("power", "ground", "body"),
     "flavours": (),
     "run": ("settle_floor", "post_floor", "offset", "rate_floor", "margin", "extra_cap"),
-    "chains": ("generated", "mission", "support", "weak", "input_slew", "min_net", "in_range", "overrun"),
+    "chains": ("generated", "library", "mission", "support", "weak", "input_slew", "min_net", "in_range",
+               "overrun"),
     "trip_copy": ("library_slew",),
 }
 
@@ -70,6 +71,7 @@ class Generator:
     """The chain generator's draw for a kit: bases by role, the input transition (ps), the least net
     capacitor (fF) and the chains per corner and flavour class."""
     output: str
+    library: str
     mission: tuple
     support: tuple
     weak: tuple
@@ -101,8 +103,11 @@ def _generator(path, table, bases):
         raise KitError(f"{path}: [chains] min_net = {net!r} is not a capacitance in fF")
     if not isinstance(output, str) or not output.endswith(".toml"):
         raise KitError(f"{path}: [chains] generated = {output!r} is not a .toml file")
-    return Generator(output, names("mission"), names("support"), names("weak"), (float(slew[0]), float(slew[1])),
-                     float(net), count("in_range"), count("overrun"))
+    library = table["library"]
+    if not isinstance(library, str) or not library.endswith(".toml"):
+        raise KitError(f"{path}: [chains] library = {library!r} is not a .toml file")
+    return Generator(output, library, names("mission"), names("support"), names("weak"),
+                     (float(slew[0]), float(slew[1])), float(net), count("in_range"), count("overrun"))
 
 
 def _positive(value):

@@ -29,6 +29,7 @@ hd = "hd"
 
 [chains]
 generated  = "chains/generated_nokit.toml"
+library    = "signoff/nokit_library.toml"
 mission    = ["inv_1"]
 support    = ["inv_1"]
 weak       = ["inv_1"]
