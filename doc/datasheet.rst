@@ -581,7 +581,10 @@ shipped library of its process's kit corner, so each sky130 section also gives t
 each of its corners carries from that kit corner and names the corners whose kit corner lies
 beyond the bound (ss and ff, section 17.4). The median is read from the signoff reports given
 (``--signoff``, by default every report.json under build/signoff/ for reports/paths.md), and a
-needed median that none holds, or one given twice with two values, fails the command. In
+needed median that none holds, or one given twice with two values, fails the command. The bound is
+the limits' reference_plain_pct or reference_extracted_pct of the configuration that made the
+report, signoff/NAME.toml and the files it includes for build/signoff/NAME/report.json. A median
+whose configuration sets no bound, and two reports of one kit with two bounds, fail the command. In
 reports/paths.md a kit's section holds its whole paths, the worst in-range path per corner, the
 whole-path gate's count of judged chains and paths beyond 10 %, the lookup of every sensitised
 stage against report_dcalc as ``wiretrip check dcalc`` makes it (per corner, over the chains of

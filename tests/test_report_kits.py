@@ -7,7 +7,6 @@ import json
 import os
 import re
 import shutil
-import tomllib
 
 import pytest
 
@@ -347,21 +346,90 @@ def test_a_kit_median_given_twice_with_two_values_fails(tmp_path):
 @pytest.mark.parametrize("median, beyond", [(10.0, False), (10.01, True)])
 def test_a_kit_corner_is_beyond_the_bound_just_past_it(median, beyond):
     spec = kit.spec("sky130hd")
-    text = report.carried_text(spec, ["tt_125C_1v80"], {"kit_median_error_tt_025C_1v80_extracted_pct": median})
+    text = report.carried_text(spec, ["tt_125C_1v80"], {"kit_median_error_tt_025C_1v80_extracted_pct": median},
+                               {"extracted": 10.0})
     assert f"{median:.2f} % of tt_025C_1v80 at tt_125C_1v80." in text
     assert ("The figures at tt_125C_1v80 therefore" in text) == beyond
 
 
-def test_kit_bounds_are_those_of_the_signoff_limits():
-    found = {}
-    for name in os.listdir(os.path.join(ROOT, "signoff")):
-        if name.endswith(".limits.toml"):
-            with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
-                limits = tomllib.load(handle)["limits"]
-            for kind in report.MEDIAN_KINDS:
-                if f"reference_{kind}_pct" in limits:
-                    found.setdefault(kind, set()).add(float(limits[f"reference_{kind}_pct"]))
-    assert found == {kind: {bound} for kind, bound in report.KIT_BOUND_PCT.items()}
+# ---------------------------------------------------------------- kit median bounds
+def bound_root(tmp_path, bounds):
+    """A project root whose signoff/NAME.toml includes signoff/NAME.limits.toml with the bounds given
+    (None: a limits file without reference_extracted_pct)."""
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    for name, bound in bounds.items():
+        limits = "[limits]\narc_error_pct = 5\n" + ("" if bound is None else f"reference_extracted_pct = {bound}\n")
+        (tmp_path / "signoff" / f"{name}.limits.toml").write_text('kind = "models"\nkit  = "sky130hd"\n\n' + limits)
+        (tmp_path / "signoff" / f"{name}.toml").write_text(f'include = "signoff/{name}.limits.toml"\n')
+    return str(tmp_path)
+
+
+def median_report(build, name, corner, value):
+    folder = build / "signoff" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {},
+                                                    "figures": {f"kit_median_error_{corner}_extracted_pct": value}}))
+    return str(folder / "report.json")
+
+
+def test_kit_bounds_are_read_back_from_the_signoff_limits(tmp_path):
+    build = tmp_path / "build"
+    reports = [signoff_report(build, name, [], [corner]) for name, corner in (
+        ("wiretrip", "tt_0p70v_25c"), ("wiretrip_extremes", "tt_0p70v_25c"), ("asap7_mission", "tt_0p70v_25c"),
+        ("sky130hd", "tt_025C_1v80"), ("sky130hd_extremes", "tt_025C_1v80"),
+        ("sky130hd_library", "tt_025C_1v80"), ("sky130hd_measure", "ss_100C_1v60"))]
+    assert report.kit_bounds(reports) == {"asap7": {"plain": 25.0}, "sky130hd": {"extracted": 10.0}}
+    # a report without a kit median needs no bound, nor a configuration
+    assert report.kit_bounds([signoff_report(build, "nokit_config", ["tt_025C_1v80"], [])]) == {}
+
+
+@pytest.mark.parametrize("median, beyond", [(11.99, False), (12.01, True)])
+def test_the_bound_of_the_configuration_judges_the_median(tmp_path, median, beyond):
+    root = bound_root(tmp_path, {"wider": 12})
+    path = median_report(tmp_path / "build", "wider", "tt_025C_1v80", median)
+    bounds = report.kit_bounds([path], root)
+    assert bounds == {"sky130hd": {"extracted": 12.0}}
+    text = report.carried_text(kit.spec("sky130hd"), ["tt_125C_1v80"],
+                               {"kit_median_error_tt_025C_1v80_extracted_pct": median}, bounds["sky130hd"])
+    assert "extracted-netlist bound of 12 %" in text
+    assert ("The figures at tt_125C_1v80 therefore" in text) == beyond
+
+
+def test_a_configuration_without_the_bound_fails(tmp_path):
+    root = bound_root(tmp_path, {"unbound": None})
+    path = median_report(tmp_path / "build", "unbound", "tt_025C_1v80", 6.86)
+    with pytest.raises(report.ReportError, match="gives kit_median_error_tt_025C_1v80_extracted_pct, but "
+                                                 "signoff/unbound.toml and its includes set no positive "
+                                                 "limits.reference_extracted_pct"):
+        report.kit_bounds([path], root)
+    with pytest.raises(report.ReportError, match="no signoff configuration given sets the extracted-netlist bound "
+                                                 "of kit sky130hd"):
+        report.carried_text(kit.spec("sky130hd"), ["tt_125C_1v80"],
+                            {"kit_median_error_tt_025C_1v80_extracted_pct": 6.86}, {})
+
+
+def test_two_reports_of_one_kit_with_two_bounds_fail_in_both_orders(tmp_path):
+    root = bound_root(tmp_path, {"narrow": 10, "wide": 12})
+    narrow = median_report(tmp_path / "build", "narrow", "tt_025C_1v80", 6.86)
+    wide = median_report(tmp_path / "build", "wide", "ss_100C_1v60", 11.37)
+    for first, second, values in ((narrow, wide, "10 % .* and 12 %"), (wide, narrow, "12 % .* and 10 %")):
+        with pytest.raises(report.ReportError, match=f"the extracted-netlist bound of kit sky130hd is {values}"):
+            report.kit_bounds([first, second], root)
+
+
+def test_a_report_of_no_configuration_fails_the_reports(tmp_path):
+    build, reports = make_build(tmp_path, ["hd_tt", "hd_ss"])
+    other = build / "signoff" / "nokit_config"
+    shutil.copytree(build / "signoff" / "sky130hd", other)
+    with pytest.raises(report.ReportError, match="signoff configuration missing: signoff/nokit_config.toml"):
+        paths_text(build, tmp_path)
+    with pytest.raises(summary.SummaryError, match="signoff configuration missing: signoff/nokit_config.toml"):
+        summary_text(build, tmp_path, reports + [str(other / "report.json")])
+    garbled = tmp_path / "garbled"
+    (garbled / "signoff").mkdir(parents=True)
+    (garbled / "signoff" / "sky130hd.toml").write_text('include = "signoff/sky130hd.limits.toml\n')
+    with pytest.raises(report.ReportError, match="signoff configuration signoff/sky130hd.toml is unreadable"):
+        report.kit_bounds(reports, str(garbled))
 
 
 def test_summary_without_a_signoff_report_of_a_kit_fails(tmp_path):

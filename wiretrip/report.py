@@ -231,6 +231,7 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         medians.update(found)
         verdicts.append(f"{verdict} ({os.path.basename(os.path.dirname(path))})")
     verdict = ", ".join(verdicts)
+    bounds = kit_bounds(signoff_reports)
     if not commit:
         commit = ", ".join(sorted({run["commit"] for run in run_records(build_dir)}))
     lines = ["# wiretrip characterisation report", "",
@@ -244,8 +245,9 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
         if not kitmod.corner(corner).kit_tables:
             lines.append(f"{extrapolation_note(corner)} The signoff verdict was {verdict}.")
         elif key in medians:
+            bound = bounds[kitmod.kit_of(corner)]["plain"]
             lines.append(f"signoff's kit median error at {corner} is {medians[key]:.2f} % "
-                         f"(bound 25 %); the signoff verdict was {verdict}.")
+                         f"(bound {bound:g} %); the signoff verdict was {verdict}.")
         else:
             lines.append(f"signoff reported no kit median for {corner}.")
         mapped = os.path.join(build_dir, "map", corner, "cells.txt")
@@ -282,8 +284,9 @@ def characterisation(build_dir, corners, output, command, signoff_reports, cells
                   f"judged by `{command_text(outside['signoff_command'])}` with the verdict {verdict}.", ""]
         key = f"kit_median_error_{corner}_plain_pct"
         if key in found:
+            bound = kit_bounds([outside["signoff"]])[kitmod.kit_of(corner)]["plain"]
             lines += [f"signoff's kit median error over that library at {corner} is {found[key]:.2f} % "
-                      "(bound 25 %).", ""]
+                      f"(bound {bound:g} %).", ""]
         lines += cell_sections(outside["build"], corner, outside["cells"], [outside["signoff"]], number)
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     with open(output, "w") as handle:
@@ -725,8 +728,74 @@ def kit_library(build_dir, kit_name, corners, output, command, signoff_report, c
 
 
 # ------------------------------------------------------------------ kits
-# reference_plain_pct and reference_extracted_pct of signoff/*.limits.toml
-KIT_BOUND_PCT = {"plain": 25.0, "extracted": 10.0}
+def configuration_limits(name, root=CHECKOUT):
+    """The [limits] of signoff/NAME.toml and of the files that it includes, whose paths are taken
+    from root as signoff takes them from the project's."""
+    limits, files, seen = {}, [os.path.join("signoff", f"{name}.toml")], set()
+    while files:
+        file = files.pop(0)
+        if file in seen:
+            continue
+        seen.add(file)
+        path = os.path.join(root, file)
+        if not os.path.isfile(path):
+            raise ReportError(f"signoff configuration missing: {file}")
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ReportError(f"signoff configuration {file} is unreadable: {error}") from None
+        include = data.get("include", [])
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(other, str) for other in include):
+            raise ReportError(f"{file}: include = {include!r} is not a file or a list of files")
+        files += include
+        for key, value in (data.get("limits") or {}).items():
+            if key in limits and limits[key] != value:
+                raise ReportError(f"{file}: limits.{key} is {value!r}, and {limits[key]!r} in another file")
+            limits[key] = value
+    return limits
+
+
+def kit_bounds(signoff_reports, root=CHECKOUT):
+    """{kit: {kind: bound in %}} for the kit medians of the signoff reports. Each bound is
+    reference_KIND_pct of the limits of the configuration that made the report, signoff/NAME.toml
+    for build/signoff/NAME/report.json. A median whose configuration has no bound, and two reports
+    of one kit with two bounds, are errors."""
+    bounds, source = {}, {}
+    for path in signoff_reports:
+        try:
+            with open(path) as handle:
+                figures = json.load(handle).get("figures") or {}
+        except (OSError, ValueError, AttributeError) as error:
+            raise ReportError(f"{path}: signoff report unreadable ({error})") from None
+        if not isinstance(figures, dict):
+            raise ReportError(f"{path}: figures is not a table")
+        medians = [key for key in figures if key.startswith("kit_median_error_")]
+        if not medians:
+            continue
+        name = os.path.basename(os.path.dirname(os.path.abspath(path)))
+        limits = configuration_limits(name, root)
+        for key in sorted(medians):
+            match = re.fullmatch(r"kit_median_error_(\w+)_(" + "|".join(MEDIAN_KINDS) + r")_pct", key)
+            if not match:
+                raise ReportError(f"{path}: {key} names no corner and netlist kind")
+            corner, kind = match.groups()
+            try:
+                kit = kitmod.kit_of(corner)
+            except kitmod.KitError:
+                raise ReportError(f"{path}: {key} is at corner {corner!r}, which no kit file under kits/ "
+                                  "describes") from None
+            bound = limits.get(f"reference_{kind}_pct")
+            if not isinstance(bound, (int, float)) or isinstance(bound, bool) or bound <= 0:
+                raise ReportError(f"{path} gives {key}, but signoff/{name}.toml and its includes set no "
+                                  f"positive limits.reference_{kind}_pct")
+            found = bounds.setdefault(kit, {})
+            if kind in found and found[kind] != float(bound):
+                raise ReportError(f"the {kind}-netlist bound of kit {kit} is {found[kind]:g} % in "
+                                  f"{source[(kit, kind)]} and {float(bound):g} % in signoff/{name}.toml ({path})")
+            found[kind], source[(kit, kind)] = float(bound), f"signoff/{name}.toml ({path})"
+    return bounds
 
 
 def kit_of_row(row, source):
@@ -773,13 +842,14 @@ def signoff_medians(signoff_reports):
     return medians
 
 
-def carried_text(spec, corners, medians):
+def carried_text(spec, corners, medians, bounds):
     """For a kit whose [process] table names a kit corner per process: the kit median that each corner
-    carries from the kit corner of its process, and the corners whose kit corner lies beyond the bound."""
+    carries from the kit corner of its process, and the corners whose kit corner lies beyond the bound
+    (bounds: the kit's {kind: bound in %} from kit_bounds)."""
     groups = {}
     for name in corners:
         groups.setdefault(kit_corner_of(spec, name), []).append(name)
-    parts, beyond, bounds = [], [], {}
+    parts, beyond, used = [], [], {}
     for kit_corner in sorted(groups, key=list(spec.corners).index):
         names = groups[kit_corner]
         found = corner_medians({"figures": medians or {}}, kit_corner)
@@ -787,13 +857,17 @@ def carried_text(spec, corners, medians):
             raise ReportError(f"no signoff report given holds the kit median of {kit_corner}, which "
                               f"{spoken(names)} carry as the kit corner of process "
                               f"{spec.corners[kit_corner].process}")
-        bounds.update({kind: KIT_BOUND_PCT[kind] for kind in found})
+        unbound = [kind for kind in found if kind not in bounds]
+        if unbound:
+            raise ReportError(f"no signoff configuration given sets the {unbound[0]}-netlist bound of kit "
+                              f"{spec.name}, which the kit median of {kit_corner} needs")
+        used.update({kind: bounds[kind] for kind in found})
         parts.append(f"{median_text(found)} of {kit_corner} at {spoken(names)}")
-        if any(value > KIT_BOUND_PCT[kind] for kind, value in found.items()):
+        if any(value > bounds[kind] for kind, value in found.items()):
             beyond += names
     text = ("Each corner carries the kit median of the kit corner of its process, signoff's median of "
             "|own - kit| / kit against the " + spoken(f"{kind}-netlist bound of {bound:g} %"
-                                                      for kind, bound in bounds.items())
+                                                      for kind, bound in used.items())
             + f": {spoken(parts)}.")
     if beyond:
         text += (f" The figures at {spoken(beyond)} therefore come from libraries whose kit corner lies beyond "
@@ -832,14 +906,16 @@ def paths(build_dir, output, command, commit=None, date=None, signoff_reports=No
         "marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of "
         "its own below.",
     ]
-    medians = None
+    medians, bounds = None, {}
     if any(kitmod.spec(name).process for name in kits):
         if signoff_reports is None:
             signoff_reports = sorted(glob.glob(os.path.join(build_dir, "signoff", "*", "report.json")))
         medians = signoff_medians(signoff_reports)
+        bounds = kit_bounds(signoff_reports)
     read = {}
     for number, (name, kit_rows) in enumerate(kits.items(), start=2):
-        lines += [""] + paths_section(build_dir, kitmod.spec(name), kit_rows, number, medians, read)
+        lines += [""] + paths_section(build_dir, kitmod.spec(name), kit_rows, number, medians,
+                                      bounds.get(name, {}), read)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output
@@ -849,14 +925,14 @@ def _models(corner):
     return "inside" if kitmod.corner(corner).kit_tables else "extrapolated"
 
 
-def paths_section(build_dir, spec, rows, number, medians, read):
+def paths_section(build_dir, spec, rows, number, medians, bounds, read):
     """The section of one kit's chains: whole paths, worst figures and the gate, the lookup check and
     the trip-point chains."""
     corners = [name for name in spec.corners if any(row["corner"] == name for row in rows)]
     lines = [kit_heading(spec, number), "",
              f"The chains of this section are timed on the libraries of kits/{spec.name}.toml at "
              f"{spoken(corners)}. {extrapolation_text(spec, ' and at ', '; the models column marks them.')}"
-             + (f" {carried_text(spec, corners, medians)}" if spec.process else ""),
+             + (f" {carried_text(spec, corners, medians, bounds)}" if spec.process else ""),
              "", f"### {number}.1 Whole paths", "",
              "The table below gives the whole-path error of every chain, both runs and both edges, with the "
              "stages that the sensitised run reads outside their tables.", "",

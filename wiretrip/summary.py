@@ -411,6 +411,10 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
     split, split_path = split_rows(build)
     arcs = arcs_items(signoff_reports)
     medians, verdicts = signoff_figures(signoff_reports)
+    try:
+        bounds = report.kit_bounds(signoff_reports)
+    except report.ReportError as error:
+        raise SummaryError(str(error)) from None
 
     # signoff runs of each kit
     report_kits = {path: {item["kit"] for item in arcs if item["path"] == path} for path in signoff_reports}
@@ -459,6 +463,7 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
             "outside": [row for row in outside if row["corner"] in kit_corners], "outside_path": outside_path,
             "split": [row for row in split if row["corner"] in kit_corners], "split_path": split_path,
             "arcs": [item for item in arcs if item["kit"] == name], "medians": medians,
+            "bounds": bounds.get(name, {}),
             "signoff": [path for path in signoff_reports if name in report_kits[path]], "verdicts": verdicts,
             "cite": lambda *steps, kit=name: cite(*steps, kit=kit)}
         lines += kit_section(spec, context)
@@ -498,7 +503,7 @@ def kit_section(spec, context):
         return f"{text} ({title})"
 
     try:
-        carried = report.carried_text(spec, corners, context["medians"]) if spec.process else ""
+        carried = report.carried_text(spec, corners, context["medians"], context["bounds"]) if spec.process else ""
     except report.ReportError as error:
         raise SummaryError(str(error)) from None
     lines = [report.kit_heading(spec, number), "",
@@ -517,7 +522,7 @@ def kit_section(spec, context):
         for kind in report.MEDIAN_KINDS:
             key = f"kit_median_error_{corner}_{kind}_pct"
             if key in context["medians"]:
-                kinds[kind] = report.KIT_BOUND_PCT[kind]
+                kinds[kind] = context["bounds"][kind]
                 rows.append((corner, kind, context["medians"][key]))
     if not rows:
         raise SummaryError(f"{', '.join(context['signoff'])}: no kit median of a reference corner of kit {name}")
