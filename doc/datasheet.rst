@@ -1021,8 +1021,11 @@ ASAP7's characterisation took 1780 s against 1580 s before with the same cells. 
 cells that CI also holds in R then left CI, heaviest first by their CPU time in that run: AOI22xp5 SL
 (186 CPU s), MAJIxp5 L (165 CPU s) and MAJIxp5 SL (133 CPU s). The CI chains that used them took
 AOI22xp5 R and MAJIxp5 R, with their marks unchanged, and the audit's case chains keep the 21-cell
-sample they were read from (tests/cases/audit/wiretrip_tt_0p70v_25c.lib). The two-core times after
-this cut are given with the landing that made it.
+sample they were read from (tests/cases/audit/wiretrip_tt_0p70v_25c.lib). After this cut two
+clean-clone two-core runs at c9188df took 2796 s and 2790 s with SIGNOFF PASS on all four
+configurations, so the budget figure is 2796 s. In the first of them ASAP7's characterisation took
+1248 s (2411 CPU s), sky130's 718 s (1417 CPU s), the unit tests 299 s, the chains 78 s (135 CPU s),
+the audit 103 s (155 CPU s) and the faults of signoff/wiretrip.toml 181 s.
 
 17.5 Chains and audit
 ---------------------

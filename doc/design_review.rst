@@ -750,7 +750,7 @@ DR-48, DR-49 and DR-51 belong to the sky130 chains and the limits, and are kept 
      - Two clean-clone two-core runs at 23bfe07, after AOI22xp5 L left CI, took 3225 s and
        3214 s (datasheet section 17.4); the two at ead888f before it took 3374 s and 3358 s. With
        the sky130 chains two runs at aabe79d took 3422 s and 3427 s, and AOI22xp5 SL, MAJIxp5 L
-       and MAJIxp5 SL left CI.
+       and MAJIxp5 SL left CI; two runs at c9188df after the cut took 2796 s and 2790 s.
 
 10. Review of the run-control change
 ====================================
@@ -962,7 +962,7 @@ fixes name the tests that cover them.
      - Measured as DR-50 requires, with two clean-clone two-core runs: 3422 s and 3427 s at
        aabe79d with the sky130 chains, their audit and case chains, past 55 minutes, so three more
        L and SL cells left CI (DR-50, datasheet section 17.4).
-     - The two-core CI times in the closing note of this landing.
+     - Two clean-clone two-core runs at c9188df took 2796 s and 2790 s (datasheet section 17.4).
    * - DR-66
      - ngspice does not read Python's numbers back exactly (1181 of 4000 repr values came back 1 to
        2 ulp off), so breakpoints placed in one function may still lie an ulp apart.
