@@ -411,3 +411,34 @@ def test_report_library_command_fails_on_a_garbled_report(library_build, tmp_pat
     assert "does not read as a signoff report" in capsys.readouterr().err
     assert cli.main(argv[:-4] + argv[-2:]) == 1
     assert "needs both its report and its configuration" in capsys.readouterr().err
+
+
+def _cached_build(tmp_path, counts):
+    for number, (hits, misses) in enumerate(counts):
+        folder = tmp_path / "char" / "tt_0p70v_25c"
+        folder.mkdir(parents=True, exist_ok=True)
+        result = {**_result(f"CELL{number}", "tt_0p70v_25c", 0.0), "cache_hits": hits, "cache_misses": misses}
+        (folder / f"CELL{number}.json").write_text(json.dumps(result))
+    return str(tmp_path)
+
+
+def test_cache_text_counts_results_and_points_from_the_cache(tmp_path):
+    build = _cached_build(tmp_path, [(0, 10), (5, 10)])
+    assert report.cache_text(build, ["tt_0p70v_25c"]) == (
+        "1 of the 2 results took points from the cache of an earlier run (5 of 25 points), so the CPU time "
+        "above leaves out the runs that made them.")
+
+
+def test_cache_text_without_hits(tmp_path):
+    build = _cached_build(tmp_path, [(0, 10), (0, 3)])
+    assert report.cache_text(build, ["tt_0p70v_25c"]) == "No result in the build took a point from the cache."
+
+
+def test_cache_text_fails_on_a_result_without_counts(tmp_path):
+    build = _cached_build(tmp_path, [(0, 10)])
+    path = tmp_path / "char" / "tt_0p70v_25c" / "CELL0.json"
+    result = json.loads(path.read_text())
+    del result["cache_hits"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(report.ReportError, match="CELL0.json gives no count"):
+        report.cache_text(build, ["tt_0p70v_25c"])

@@ -326,6 +326,26 @@ def run_table(runs):
     return lines
 
 
+def cache_text(build_dir, corners):
+    """How many of the build's results took points from the cache of an earlier run, whose CPU time
+    the run record does not hold."""
+    hits, points, results, cached = 0, 0, 0, 0
+    for name in corners:
+        for path in checks.result_paths(build_dir, name):
+            result = checks.load_result(path)
+            if not all(isinstance(result.get(key), int) for key in ("cache_hits", "cache_misses")):
+                raise ReportError(f"{path} gives no count of its cache hits and misses")
+            results += 1
+            points += result["cache_hits"] + result["cache_misses"]
+            if result["cache_hits"]:
+                cached += 1
+                hits += result["cache_hits"]
+    if not cached:
+        return "No result in the build took a point from the cache."
+    return (f"{cached} of the {results} results took points from the cache of an earlier run ({hits} of "
+            f"{points} points), so the CPU time above leaves out the runs that made them.")
+
+
 def check_table(report):
     """Table rows of signoff's checks: result, items passed and failed."""
     lines = []
@@ -354,7 +374,7 @@ def mission(build_dir, corners, output, command, signoff_report, logic_report=No
              ] + run_table(runs)
     lines += ["", f"In all, {sum(len(run['tasks']) for run in runs)} cell-corners took "
               f"{sum(run['wall_s'] for run in runs):.0f} s of wall time and "
-              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s.", "",
+              f"{sum(run['cpu_s'] for run in runs):.0f} CPU s. " + cache_text(build_dir, corners), "",
               "## 2. Sign-off", "",
               f"`signoff run signoff/asap7_mission.toml` gave {report['verdict']} on this build. Its checks "
               "are listed below.", "",
