@@ -332,5 +332,5 @@ def test_comparison_names_the_chains_it_could_not_measure(tmp_path):
     assert chgtol.measurable(chain, BUILD, rows).endswith("not simulated in build/paths (simulation failed: x)")
     assert chgtol.measurable(chain, BUILD, [{**rows[1], "simulated": 1}, rows[0]]) is None
     text, _ = chgtol.table([entry(0.0, 0.0)], [(CHAIN, "the build has no merged library at ff_0p77v_m55c")], "x")
-    assert f"1 chains, the build has no merged library at ff_0p77v_m55c: {CHAIN}" in text
+    assert f"{CHAIN}: the build has no merged library at ff_0p77v_m55c" in text
     assert text.rstrip().endswith("1 of 1 paths agree within 0.1 ps at every stage; 1 chains not measured.")

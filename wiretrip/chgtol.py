@@ -64,8 +64,8 @@ def compare(chain, build, simulator, kit, model, netlists, folder):
                 context["whens"], tfull, context["extra"], folder,
                 deck_name=f"sim_{path_edge}{'_chgtol_default' if default else ''}.sp", default_chgtol=default)
             if "chgtol" in retried and not default:
-                raise ChgtolError(f"chain {chain.name} {path_edge}: stops with chgtol=1e-16 "
-                                  f"({retried['chgtol']}), so there is nothing to compare")
+                raise ChgtolError(f"the {path_edge} path stops with chgtol=1e-16 ({retried['chgtol']}) and runs "
+                                  "only with the default chgtol, so there is nothing to compare")
             figures[default], _ = pathsim.measure_stages(vectors, chain, edge_rows, context["trips"]["sensitised"],
                                                          corner.vdd, edge_time, context["merged"].slew_derate)
             retries[default] = sorted(retried)
@@ -104,7 +104,7 @@ def table(entries, missing, command):
         for name, reason in missing:
             by_reason.setdefault(reason, []).append(name)
         for reason, names in by_reason.items():
-            lines.append(f"{len(names)} chains, {reason}: {', '.join(names)}")
+            lines.append(f"{', '.join(names)}: {reason}")
     lines += ["", f"{len(entries) - beyond} of {len(entries)} paths agree within {BOUND_PS:g} ps at every stage"
                   f"{'' if not missing else f'; {len(missing)} chains not measured'}."]
     return "\n".join(lines) + "\n", beyond

@@ -754,7 +754,7 @@ def cmd_chgtol(args):
     for name, entries, error in _pool(_chgtol_one, tasks, args.jobs):
         if error:
             print(f"wiretrip chgtol: {name}: {error}", file=sys.stderr)
-            failed.append((name, f"failed: {error}"))
+            failed.append((name, str(error)))
         results[name] = entries
     entries = [entry for chain in measured for entry in results[chain.name]]
     command = report.command_text(" ".join(["python3 -m wiretrip"] + sys.argv[1:]))

@@ -3,11 +3,15 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at 24dac95 (486 s wall, 2798 CPU s on six workers), on the nine-corner build of make lib CORNERS=all at c8c86df with chains/chains.toml and chains/generated.toml`, commit 24dac95, date 2026-12-24. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only.
+Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at b50c17e (783 s wall, 4079 CPU s on six workers), on one build holding the nine ASAP7 corners of make lib CORNERS=all at c9188df and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all at c8c1f95, with chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml`, commit b50c17e, date 2026-12-25. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of its own below.
 
-The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
+## 2. ASAP7 (kit asap7)
 
-## 2. Whole paths
+The chains of this section are timed on the libraries of kits/asap7.toml at tt_0p70v_25c, ff_0p77v_0c, ss_0p63v_100c, tt_0p70v_125c, ff_0p77v_125c, ss_0p63v_125c, tt_0p70v_m55c, ff_0p77v_m55c and ss_0p63v_m55c. The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
+
+### 2.1 Whole paths
+
+The table below gives the whole-path error of every chain, both runs and both edges, with the stages that the sensitised run reads outside their tables.
 
 | Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | Out of range (sensitised) |
 |---|---|---|---|---|---|---|---|---|
@@ -23,7 +27,7 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | gen_tt_0p70v_25c_l_03 | tt_0p70v_25c | inside | in | +2.23 % | +1.43 % | +2.60 % | +2.31 % | - |
 | gen_tt_0p70v_25c_l_04 | tt_0p70v_25c | inside | in | +0.82 % | -0.29 % | +3.91 % | +0.02 % | - |
 | gen_tt_0p70v_25c_l_05 | tt_0p70v_25c | inside | in | +0.43 % | -0.02 % | +1.57 % | +2.03 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | inside | overrun | simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 3.26836e-09, timestep = 2.5e-24: trouble with node "xstage2.xu1.noxref_8" | stderr tran simulation(s) aborted | | | | |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | inside | overrun | +2.74 % | +1.52 % | +2.84 % | +6.47 % | fall: u1 load above; rise: u1 load above; u2 slew above |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | inside | overrun | +2.80 % | +2.16 % | +3.83 % | +2.52 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
 | gen_tt_0p70v_25c_mixed_01 | tt_0p70v_25c | inside | in | +1.88 % | +1.62 % | +2.50 % | +4.20 % | - |
 | gen_tt_0p70v_25c_mixed_02 | tt_0p70v_25c | inside | in | +0.13 % | -0.84 % | +0.34 % | +1.35 % | - |
@@ -46,10 +50,10 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | gen_tt_0p70v_25c_sl_05 | tt_0p70v_25c | inside | in | +4.06 % | +4.03 % | +5.17 % | +4.41 % | - |
 | gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | inside | overrun | +3.90 % | +2.50 % | +4.01 % | +9.09 % | fall: u1 load above; rise: u1 load above; u2 slew above |
 | gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | inside | overrun | +4.50 % | +2.78 % | +4.75 % | +4.53 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
-| mix_a | tt_0p70v_25c | inside | in | +0.15 % | +1.25 % | +3.03 % | +5.76 % | - |
-| mix_b | tt_0p70v_25c | inside | in | +0.41 % | -0.70 % | +0.54 % | -0.63 % | - |
+| mix_a | tt_0p70v_25c | inside | in | +0.12 % | +1.23 % | +3.49 % | +5.97 % | - |
+| mix_b | tt_0p70v_25c | inside | in | -0.44 % | -1.44 % | -0.15 % | -1.41 % | - |
 | over_aoi | tt_0p70v_25c | inside | overrun | +2.81 % | +3.41 % | +6.11 % | +3.44 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| over_xor | tt_0p70v_25c | inside | overrun | +4.39 % | +4.47 % | +14.67 % | +4.47 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| over_xor | tt_0p70v_25c | inside | overrun | +3.13 % | +4.93 % | +13.74 % | +5.01 % | fall: u2 load above; u3 slew above; rise: u2 load above |
 | trip | tt_0p70v_25c | inside | in | +3.55 % | +3.09 % | +3.55 % | +3.09 % | - |
 | full_a_ff_0p77v_0c | ff_0p77v_0c | inside | in | +1.60 % | +1.44 % | +3.42 % | +5.14 % | - |
 | full_b_ff_0p77v_0c | ff_0p77v_0c | inside | in | +0.82 % | +1.91 % | +1.19 % | +1.92 % | - |
@@ -259,10 +263,10 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | gen_ff_0p77v_m55c_l_02 | ff_0p77v_m55c | extrapolated | in | -0.25 % | +1.19 % | -0.25 % | +1.19 % | - |
 | gen_ff_0p77v_m55c_l_03 | ff_0p77v_m55c | extrapolated | in | -1.05 % | -0.41 % | -0.45 % | +1.83 % | - |
 | gen_ff_0p77v_m55c_l_04 | ff_0p77v_m55c | extrapolated | in | +2.06 % | +1.64 % | +2.78 % | +2.36 % | - |
-| gen_ff_0p77v_m55c_l_05 | ff_0p77v_m55c | extrapolated | in | simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 7.89641e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_g" | stderr tran simulation(s) aborted | | | | |
+| gen_ff_0p77v_m55c_l_05 | ff_0p77v_m55c | extrapolated | in | +4.22 % | +4.18 % | +4.26 % | +4.41 % | - |
 | gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | extrapolated | overrun | +3.29 % | +3.72 % | +3.62 % | +3.74 % | fall: u1 load above; rise: u1 load above |
 | gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | extrapolated | overrun | +1.29 % | +1.88 % | +1.31 % | +7.00 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_m55c_mixed_01 | ff_0p77v_m55c | extrapolated | in | simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 9.15835e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_d" | stderr tran simulation(s) aborted | | | | |
+| gen_ff_0p77v_m55c_mixed_01 | ff_0p77v_m55c | extrapolated | in | +2.93 % | +2.53 % | +4.04 % | +6.47 % | - |
 | gen_ff_0p77v_m55c_mixed_02 | ff_0p77v_m55c | extrapolated | in | +1.98 % | +2.52 % | +3.53 % | +2.88 % | - |
 | gen_ff_0p77v_m55c_mixed_03 | ff_0p77v_m55c | extrapolated | in | +1.99 % | +2.54 % | +2.14 % | +2.92 % | - |
 | gen_ff_0p77v_m55c_mixed_04 | ff_0p77v_m55c | extrapolated | in | +3.28 % | +2.45 % | +3.28 % | +2.45 % | - |
@@ -318,7 +322,9 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | extrapolated | overrun | -0.17 % | +2.43 % | -0.10 % | +2.47 % | fall: u6 load above; u7 slew above; rise: u6 load above; u7 slew above |
 | gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | extrapolated | overrun | +1.63 % | +2.32 % | +2.45 % | +3.48 % | rise: u5 slew above |
 
-## 3. Worst figures
+### 2.2 Worst figures
+
+The worst in-range whole path of each corner is listed below.
 
 | Corner | Models | Worst in-range whole path (sensitised) | Chain |
 |---|---|---|---|
@@ -329,12 +335,32 @@ The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55
 | ff_0p77v_125c | extrapolated | +4.47 % (+2.26 ps, fall) | gen_ff_0p77v_125c_sl_01 |
 | ss_0p63v_125c | extrapolated | +4.69 % (+6.91 ps, rise) | gen_ss_0p63v_125c_sl_05 |
 | tt_0p70v_m55c | extrapolated | +4.63 % (+3.13 ps, rise) | gen_tt_0p70v_m55c_sl_03 |
-| ff_0p77v_m55c | extrapolated | +4.06 % (+3.48 ps, rise) | gen_ff_0p77v_m55c_sl_05 |
+| ff_0p77v_m55c | extrapolated | +4.22 % (+4.61 ps, rise) | gen_ff_0p77v_m55c_l_05 |
 | ss_0p63v_m55c | extrapolated | +4.73 % (+2.87 ps, fall) | gen_ss_0p63v_m55c_sl_05 |
+
+The whole-path gate (10 %) judged 205 of the 205 chains marked in range on both edges, and none of their paths lies beyond it.
 
 Largest out-of-range stage delay error (sensitised): -51.98 % (-2.29 ps) at u7 (NAND2xp5_ASAP7_75t_SL, slew above, rise path) of chain gen_ss_0p63v_m55c_sl_06 at ss_0p63v_m55c.
 
-## 4. Trip-point chain
+Paths run again, each with its reason: gen_ff_0p77v_m55c_l_05 fall (run again with ngspice's default chgtol after "Timestep too small" at 0.790 ns at node xstage3.xu2.n_m6_g); gen_ff_0p77v_m55c_mixed_01 fall (run again with ngspice's default chgtol after "Timestep too small" at 0.916 ns at node xstage3.xu2.n_m6_d); gen_tt_0p70v_25c_l_06 rise (run again with ngspice's default chgtol after "Timestep too small" at 3.268 ns at node xstage2.xu1.noxref_8).
+
+### 2.3 Lookup check
+
+`wiretrip check dcalc` looks up the written table of every sensitised stage's enabled arc at the slew and load that report_dcalc indexed, and compares it with report_dcalc's delay and slew against 0.5 % or 0.1 ps. The table below gives per corner the stage rows compared, those beyond the bound and the largest difference.
+
+| Corner | Stage rows | Beyond | Largest difference | Where |
+|---|---:|---:|---|---|
+| tt_0p70v_25c | 438 | 0 | -0.000140 ps (-3.9e-05 %) | full_slew_tt_0p70v_25c sensitised u3 rise slew |
+| ff_0p77v_0c | 338 | 0 | +0.000072 ps (+1.3e-05 %) | full_slew_ff_0p77v_0c sensitised u2 fall slew |
+| ss_0p63v_100c | 370 | 0 | +0.000229 ps (+5.9e-05 %) | full_slew_ss_0p63v_100c sensitised u3 rise delay |
+| tt_0p70v_125c | 356 | 0 | -0.000253 ps (-5.8e-05 %) | full_slew_tt_0p70v_125c sensitised u3 rise slew |
+| ff_0p77v_125c | 342 | 0 | +0.000067 ps (+3.9e-05 %) | full_slew_ff_0p77v_125c sensitised u3 rise delay |
+| ss_0p63v_125c | 332 | 0 | -0.000374 ps (-6.5e-05 %) | full_slew_ss_0p63v_125c sensitised u3 fall slew |
+| tt_0p70v_m55c | 366 | 0 | +0.000083 ps (+2.7e-05 %) | full_slew_tt_0p70v_m55c sensitised u3 rise slew |
+| ff_0p77v_m55c | 350 | 0 | +0.000068 ps (+2.3e-05 %) | gen_ff_0p77v_m55c_l_07 sensitised u3 rise slew |
+| ss_0p63v_m55c | 366 | 0 | +0.000100 ps (+2.6e-05 %) | full_slew_ss_0p63v_m55c sensitised u3 fall slew |
+
+### 2.4 Trip-point chain
 
 Chain trip: one SPICE run compared with four timings.
 
@@ -357,3 +383,163 @@ Cost of OpenSTA's trip points, per stage and over the path:
 - fall u3: STA 62.53 ps merged, 71.69 ps with the copy (+9.15 ps), SPICE 58.22 ps; copy run outside: slew above
 - fall u4: STA 24.25 ps merged, 26.35 ps with the copy (+2.10 ps), SPICE 21.81 ps
 - fall path: STA 229.36 ps merged, 239.19 ps with the copy (+9.83 ps)
+
+## 3. sky130_fd_sc_hd (kit sky130hd)
+
+The chains of this section are timed on the libraries of kits/sky130hd.toml at tt_025C_1v80, tt_125C_1v80, ss_125C_1v60, ff_125C_1v95, tt_n55C_1v80, ss_n55C_1v60 and ff_n55C_1v95. The shipped tables and the kit's corners cover -40 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them. Each corner carries the kit median of the kit corner of its process, signoff's median of |own - kit| / kit against the extracted-netlist bound of 10 %: 6.86 % of tt_025C_1v80 at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, 11.37 % of ss_100C_1v60 at ss_125C_1v60 and ss_n55C_1v60 and 21.12 % of ff_n40C_1v95 at ff_125C_1v95 and ff_n55C_1v95. The figures at ss_125C_1v60, ss_n55C_1v60, ff_125C_1v95 and ff_n55C_1v95 therefore come from libraries whose kit corner lies beyond that bound.
+
+### 3.1 Whole paths
+
+The table below gives the whole-path error of every chain, both runs and both edges, with the stages that the sensitised run reads outside their tables.
+
+| Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | Out of range (sensitised) |
+|---|---|---|---|---|---|---|---|---|
+| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | inside | in | -0.88 % | +0.61 % | -0.61 % | +0.61 % | - |
+| gen_tt_025C_1v80_hd_02 | tt_025C_1v80 | inside | in | -0.38 % | -0.02 % | +0.62 % | +0.01 % | - |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | inside | in | -1.75 % | +1.02 % | -1.19 % | +2.76 % | - |
+| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | inside | in | +1.18 % | +0.47 % | +1.39 % | +1.33 % | - |
+| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | inside | in | -0.05 % | +0.07 % | +0.72 % | +0.13 % | - |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | inside | in | -1.68 % | +0.27 % | -0.56 % | +3.09 % | - |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | inside | in | -1.86 % | +0.25 % | -1.86 % | +0.50 % | - |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | inside | in | +0.35 % | -0.25 % | +3.02 % | +1.09 % | - |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | inside | in | -2.24 % | +0.77 % | -1.68 % | +1.21 % | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | inside | overrun | -0.12 % | +1.14 % | +0.19 % | +1.49 % | fall: u5 load above; u6 slew above; rise: u5 load above |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | inside | overrun | -0.42 % | -1.20 % | +0.78 % | -0.99 % | fall: u6 load above; rise: u6 load above; u7 slew above |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | inside | overrun | +0.74 % | -0.09 % | +0.89 % | +0.21 % | fall: u6 load above; rise: u6 load above; u7 slew above |
+| sky_in_a | tt_025C_1v80 | inside | in | -0.97 % | -2.39 % | -0.60 % | -0.29 % | - |
+| sky_in_b | tt_025C_1v80 | inside | in | -1.06 % | -2.30 % | -0.87 % | -1.95 % | - |
+| sky_load | tt_025C_1v80 | inside | overrun | +2.53 % | +0.16 % | +2.53 % | +0.16 % | fall: u2 load above; rise: u2 load above; u3 slew above |
+| sky_slew | tt_025C_1v80 | inside | overrun | -0.37 % | -1.00 % | +0.32 % | +6.61 % | rise: u3 slew above |
+| trip_hd | tt_025C_1v80 | inside | in | +0.73 % | -0.71 % | +0.78 % | -0.71 % | - |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | extrapolated | in | +0.15 % | -1.20 % | +1.46 % | +2.67 % | - |
+| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | extrapolated | in | -1.22 % | -1.31 % | -1.17 % | +3.19 % | - |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | extrapolated | in | -0.59 % | -0.79 % | +1.57 % | -0.29 % | - |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | extrapolated | in | +0.07 % | +0.31 % | +0.45 % | +1.00 % | - |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | extrapolated | in | -0.84 % | -0.15 % | -0.84 % | +0.12 % | - |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | extrapolated | in | -1.02 % | +0.31 % | -0.75 % | +0.44 % | - |
+| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | extrapolated | in | -1.02 % | +0.35 % | -0.84 % | +0.82 % | - |
+| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | extrapolated | in | -0.22 % | +0.84 % | +0.16 % | +0.84 % | - |
+| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | extrapolated | in | -0.24 % | +0.99 % | -0.21 % | +1.97 % | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | extrapolated | overrun | -0.84 % | -0.55 % | -0.84 % | -0.55 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | extrapolated | overrun | +0.61 % | +0.02 % | +0.71 % | +1.36 % | fall: u5 load above; rise: u5 load above; u6 slew above |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | extrapolated | overrun | -0.13 % | -0.03 % | +0.56 % | +6.15 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | extrapolated | in | -0.66 % | -0.51 % | -0.48 % | -0.51 % | - |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | extrapolated | in | -0.68 % | +0.41 % | -0.66 % | +1.83 % | - |
+| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | extrapolated | in | -1.57 % | -1.22 % | -1.54 % | -0.63 % | - |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | extrapolated | in | -1.84 % | -0.25 % | +0.23 % | +1.97 % | - |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | extrapolated | in | -2.25 % | -0.71 % | -0.47 % | +0.96 % | - |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | extrapolated | in | -2.58 % | -0.22 % | -1.46 % | +0.69 % | - |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | extrapolated | in | -2.61 % | +0.02 % | -1.89 % | +0.02 % | - |
+| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | extrapolated | in | +0.25 % | -0.17 % | +0.59 % | +3.39 % | - |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | extrapolated | in | -1.01 % | -3.02 % | +0.12 % | +0.48 % | - |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | extrapolated | overrun | -0.56 % | -0.01 % | -0.46 % | +0.24 % | fall: u4 load above; u5 slew above; rise: u4 load above |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | extrapolated | overrun | -0.36 % | +0.11 % | +0.80 % | +5.61 % | fall: u4 load above; rise: u4 load above; u5 slew above |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | extrapolated | overrun | -0.46 % | +1.41 % | +12.65 % | +1.53 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | extrapolated | in | +1.01 % | +1.04 % | +1.11 % | +1.15 % | - |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | extrapolated | in | -0.48 % | +0.93 % | +1.16 % | +1.79 % | - |
+| gen_ff_125C_1v95_hd_03 | ff_125C_1v95 | extrapolated | in | +1.64 % | -0.11 % | +1.69 % | -0.04 % | - |
+| gen_ff_125C_1v95_hd_04 | ff_125C_1v95 | extrapolated | in | -1.75 % | +0.39 % | -0.72 % | +1.65 % | - |
+| gen_ff_125C_1v95_hd_05 | ff_125C_1v95 | extrapolated | in | -0.33 % | +0.30 % | +0.00 % | +0.82 % | - |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | extrapolated | in | +0.24 % | +0.76 % | +0.34 % | +0.78 % | - |
+| gen_ff_125C_1v95_hd_07 | ff_125C_1v95 | extrapolated | in | +0.50 % | +0.69 % | +2.85 % | +0.93 % | - |
+| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | extrapolated | in | +0.08 % | -0.21 % | +0.61 % | +1.52 % | - |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | extrapolated | in | -0.09 % | +1.48 % | +0.17 % | +2.32 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | extrapolated | overrun | +0.92 % | -0.06 % | +0.92 % | -0.01 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | extrapolated | overrun | +1.21 % | +1.48 % | +1.22 % | +1.51 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | extrapolated | overrun | +1.03 % | +1.38 % | +2.58 % | +1.40 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | extrapolated | in | -0.57 % | +1.39 % | -0.55 % | +1.47 % | - |
+| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | extrapolated | in | +0.62 % | +1.02 % | +1.17 % | +1.45 % | - |
+| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | extrapolated | in | -0.23 % | +0.27 % | +0.32 % | +0.33 % | - |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | extrapolated | in | -0.13 % | +0.48 % | -0.13 % | +0.59 % | - |
+| gen_tt_n55C_1v80_hd_05 | tt_n55C_1v80 | extrapolated | in | +0.96 % | -1.49 % | +1.63 % | -1.16 % | - |
+| gen_tt_n55C_1v80_hd_06 | tt_n55C_1v80 | extrapolated | in | +1.07 % | +0.55 % | +1.67 % | +1.12 % | - |
+| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | extrapolated | in | +0.88 % | +2.00 % | +0.88 % | +2.09 % | - |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | extrapolated | in | -0.54 % | +0.49 % | +0.31 % | +0.58 % | - |
+| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | extrapolated | in | +0.01 % | +0.86 % | +0.07 % | +0.87 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | extrapolated | overrun | -1.09 % | +2.16 % | +2.33 % | +2.31 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | extrapolated | overrun | +2.04 % | -0.80 % | +2.72 % | +6.78 % | fall: u5 load above; rise: u5 load above; u6 slew above |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | extrapolated | overrun | -0.05 % | +1.14 % | -0.05 % | +1.31 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | extrapolated | in | -1.86 % | +0.47 % | -1.86 % | +0.47 % | - |
+| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | extrapolated | in | -1.22 % | +0.24 % | +1.00 % | +0.67 % | - |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | extrapolated | in | -2.66 % | -0.86 % | +3.18 % | -0.51 % | - |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | extrapolated | in | -2.19 % | -0.78 % | -1.70 % | +0.44 % | - |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | extrapolated | in | -0.03 % | -0.64 % | +3.87 % | -0.43 % | - |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | extrapolated | in | -2.90 % | +0.88 % | -2.84 % | +0.90 % | - |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | extrapolated | in | +0.03 % | +0.29 % | +0.08 % | +0.36 % | - |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | extrapolated | in | -1.56 % | -0.32 % | -0.73 % | +0.69 % | - |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | extrapolated | in | -0.65 % | -1.51 % | -0.63 % | +1.97 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | extrapolated | overrun | +0.91 % | -2.41 % | +1.45 % | -2.22 % | fall: u7 load above; rise: u7 load above; u8 slew above |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | extrapolated | overrun | -4.25 % | +0.11 % | -4.23 % | +0.23 % | fall: u5 slew above |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | extrapolated | overrun | -1.57 % | +0.15 % | -1.37 % | +0.21 % | fall: u2 slew above |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | extrapolated | in | +0.57 % | +1.33 % | +0.60 % | +1.33 % | - |
+| gen_ff_n55C_1v95_hd_02 | ff_n55C_1v95 | extrapolated | in | +0.44 % | -1.11 % | +0.84 % | -0.83 % | - |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | extrapolated | in | +0.34 % | -1.07 % | +1.00 % | -0.86 % | - |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | extrapolated | in | -0.34 % | +0.54 % | +0.72 % | +2.11 % | - |
+| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | extrapolated | in | +1.73 % | +1.41 % | +1.77 % | +1.54 % | - |
+| gen_ff_n55C_1v95_hd_06 | ff_n55C_1v95 | extrapolated | in | -0.35 % | +1.05 % | +0.20 % | +1.43 % | - |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | extrapolated | in | +1.41 % | +0.80 % | +1.45 % | +1.21 % | - |
+| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | extrapolated | in | -1.06 % | -0.35 % | -1.06 % | -0.35 % | - |
+| gen_ff_n55C_1v95_hd_09 | ff_n55C_1v95 | extrapolated | in | +0.39 % | +0.92 % | +0.65 % | +1.18 % | - |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | extrapolated | overrun | -0.41 % | -0.09 % | +1.06 % | -1.88 % | fall: u5 load above; u6 slew above; rise: u5 load above |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | extrapolated | overrun | -0.50 % | +1.32 % | -0.47 % | +1.32 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | extrapolated | overrun | +1.46 % | +0.02 % | +1.46 % | +0.05 % | fall: u4 load above; rise: u4 load above; u5 slew above |
+
+### 3.2 Worst figures
+
+The worst in-range whole path of each corner is listed below.
+
+| Corner | Models | Worst in-range whole path (sensitised) | Chain |
+|---|---|---|---|
+| tt_025C_1v80 | inside | -2.39 % (-19.77 ps, fall) | sky_in_a |
+| tt_125C_1v80 | extrapolated | -1.31 % (-7.57 ps, fall) | gen_tt_125C_1v80_hd_02 |
+| ss_125C_1v60 | extrapolated | -3.02 % (-52.88 ps, fall) | gen_ss_125C_1v60_hd_09 |
+| ff_125C_1v95 | extrapolated | -1.75 % (-12.82 ps, rise) | gen_ff_125C_1v95_hd_04 |
+| tt_n55C_1v80 | extrapolated | +2.00 % (+9.39 ps, fall) | gen_tt_n55C_1v80_hd_07 |
+| ss_n55C_1v60 | extrapolated | -2.90 % (-42.54 ps, rise) | gen_ss_n55C_1v60_hd_06 |
+| ff_n55C_1v95 | extrapolated | +1.73 % (+10.43 ps, rise) | gen_ff_n55C_1v95_hd_05 |
+
+The whole-path gate (10 %) judged 66 of the 66 chains marked in range on both edges, and none of their paths lies beyond it.
+
+Largest out-of-range stage delay error (sensitised): +77.64 % (+40.18 ps) at u5 (sky130_fd_sc_hd__maj3_1, slew above, rise path) of chain gen_ff_n55C_1v95_hd_12 at ff_n55C_1v95.
+
+Paths run again, each with its reason: gen_ff_n55C_1v95_hd_11 rise (run again with the settling time before the edge x4); gen_ff_n55C_1v95_hd_12 fall (run again with the settling time before the edge x4); gen_ss_125C_1v60_hd_12 rise (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_10 fall (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_11 rise (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_12 rise (run again with the settling time before the edge x4); gen_tt_n55C_1v80_hd_11 fall (run again with the settling time before the edge x4).
+
+### 3.3 Lookup check
+
+`wiretrip check dcalc` looks up the written table of every sensitised stage's enabled arc at the slew and load that report_dcalc indexed, and compares it with report_dcalc's delay and slew against 0.5 % or 0.1 ps. The table below gives per corner the stage rows compared, those beyond the bound and the largest difference.
+
+| Corner | Stage rows | Beyond | Largest difference | Where |
+|---|---:|---:|---|---|
+| tt_025C_1v80 | 202 | 0 | +0.010495 ps (+0.0059 %) | gen_tt_025C_1v80_hd_03 sensitised u7 rise slew |
+| tt_125C_1v80 | 146 | 0 | +0.009371 ps (+0.0065 %) | gen_tt_125C_1v80_hd_05 sensitised u7 rise slew |
+| ss_125C_1v60 | 142 | 0 | +0.027273 ps (+0.004 %) | gen_ss_125C_1v60_hd_12 sensitised u3 fall delay |
+| ff_125C_1v95 | 136 | 0 | -0.007785 ps (-0.0064 %) | gen_ff_125C_1v95_hd_03 sensitised u4 rise slew |
+| tt_n55C_1v80 | 134 | 0 | +0.012524 ps (+0.0058 %) | gen_tt_n55C_1v80_hd_12 sensitised u2 fall delay |
+| ss_n55C_1v60 | 130 | 0 | +0.019477 ps (+0.005 %) | gen_ss_n55C_1v60_hd_08 sensitised u3 fall slew |
+| ff_n55C_1v95 | 146 | 0 | +0.009108 ps (+0.0042 %) | gen_ff_n55C_1v95_hd_01 sensitised u2 rise slew |
+
+### 3.4 Trip-point chain
+
+Chain trip_hd: one SPICE run compared with four timings.
+
+| Run | Rise | Fall |
+|---|---|---|
+| sensitised | +0.73 % | -0.71 % |
+| tied | +0.78 % | -0.71 % |
+| sensitised_copy | -0.02 % | +3.37 % |
+| tied_copy | +0.03 % | +3.37 % |
+
+Cost of OpenSTA's trip points, per stage and over the path:
+
+- rise u1: STA 73.38 ps merged, 73.38 ps with the copy (+0.00 ps), SPICE 71.10 ps
+- rise u2: STA 945.20 ps merged, 945.20 ps with the copy (+0.00 ps), SPICE 949.68 ps
+- rise u3: STA 125.20 ps merged, 119.18 ps with the copy (-6.02 ps), SPICE 122.21 ps; copy run outside: slew above
+- rise u4: STA 434.18 ps merged, 427.36 ps with the copy (-6.82 ps), SPICE 423.09 ps
+- rise u5: STA 139.93 ps merged, 139.93 ps with the copy (-0.00 ps), SPICE 139.38 ps
+- rise path: STA 1717.89 ps merged, 1705.05 ps with the copy (-12.84 ps)
+- fall u1: STA 98.78 ps merged, 98.78 ps with the copy (+0.00 ps), SPICE 97.36 ps
+- fall u2: STA 428.00 ps merged, 428.00 ps with the copy (+0.00 ps), SPICE 433.23 ps
+- fall u3: STA 261.09 ps merged, 308.21 ps with the copy (+47.12 ps), SPICE 262.02 ps
+- fall u4: STA 191.04 ps merged, 186.68 ps with the copy (-4.36 ps), SPICE 191.99 ps
+- fall u5: STA 61.81 ps merged, 61.75 ps with the copy (-0.06 ps), SPICE 63.51 ps
+- fall path: STA 1040.72 ps merged, 1083.42 ps with the copy (+42.70 ps)
