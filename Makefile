@@ -207,8 +207,8 @@ pending:
 	$(WT) check pending
 
 # reports/summary.md and reports/figures/ from the build's chains, audit and
-# signoff reports, a section per kit (SIGNOFF_NAMES=asap7_mission for the
-# nine-corner build)
+# signoff reports, a section per kit (SIGNOFF_NAMES="asap7_mission
+# sky130hd_library sky130hd_measure" for the full builds of both kits)
 SIGNOFF_NAMES  ?= wiretrip wiretrip_extremes sky130hd sky130hd_extremes
 REPORT_DIR     ?= reports
 SUMMARY_COMMAND ?= make report

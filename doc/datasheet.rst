@@ -556,9 +556,15 @@ retry too is an error that names the chain, the edge and the node, and the chain
 simulated. The node is the one that ngspice names, which need not be the cause. In
 gen_tt_0p70v_25c_l_06 ngspice names xstage2.xu1.noxref_8 also for a stop that a broken source
 elsewhere in the deck causes. ``wiretrip chgtol`` simulates chosen chains with both options lines and gives the largest
-stage difference per chain and edge (reports/chgtol.txt). On the CI chains the default moves a
-stage by up to 0.18 ps in delay and 0.44 ps in slew, so a retried chain's figures are not those of
-the options line to within 0.1 ps.
+stage difference per chain and edge (reports/chgtol.txt). On the ASAP7 CI chains the default moves
+a stage by up to 0.18 ps in delay and 0.44 ps in slew, and on the 31 ff_0p77v_m55c chains of the
+nine-corner build that run with both options lines (62 paths) by up to 0.32 ps in delay and 1.00 ps
+in slew, so a retried chain's figures are not those of the options line to within 0.1 ps. On that
+build three paths stopped and ran to their end on the retry: gen_tt_0p70v_25c_l_06 rise (at
+3.268 ns, node xstage2.xu1.noxref_8), gen_ff_0p77v_m55c_l_05 fall (0.790 ns, xstage3.xu2.n_m6_g)
+and gen_ff_0p77v_m55c_mixed_01 fall (0.916 ns, xstage3.xu2.n_m6_d). The last two are marked in
+range, and the whole-path gate judged them at +4.18 % and +2.53 % on their fall paths
+(reports/paths.md).
 
 Each stage's delay runs from its input pin's crossing at the input threshold to its output pin's
 crossing at the output threshold, and its slew is the time between the output pin's slew thresholds,
@@ -733,10 +739,12 @@ build/audit/stages.csv and chains.csv, the run records (build/char/runs.json,
 build/paths/run.json, build/audit/run.json, and the run.json that ``wiretrip record-signoff`` writes
 beside each signoff report.json), signoff's report.json with its models/reference.CORNER.csv, and
 signoff/pending. ``SIGNOFF_NAMES`` names the signoff configurations of the build (wiretrip,
-wiretrip_extremes, sky130hd and sky130hd_extremes in CI, asap7_mission for the nine-corner build).
-``make test`` makes it from the CI build into build/report/, and reports/paths.md and
-reports/audit.md into build/paths/ and build/audit/, so a broken report fails CI. The committed
-reports/summary.md comes from the nine-corner build with the generated chains.
+wiretrip_extremes, sky130hd and sky130hd_extremes in CI; asap7_mission, sky130hd_library and
+sky130hd_measure for the full builds). ``make test`` makes it from the CI build into build/report/,
+and reports/paths.md and reports/audit.md into build/paths/ and build/audit/, so a broken report
+fails CI. The committed reports/paths.md, reports/audit.md and reports/summary.md come from one
+build that holds the nine ASAP7 corners and the seven written sky130 corners, with the generated
+chains of both kits.
 
 Each kit has a section of its own (section 13) with every histogram and miss list below, drawn
 over that kit's chains, corners and signoff runs alone. The flavour classes are those of the

@@ -14,9 +14,13 @@ tt_025C_1v80 and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95 in CI (datash
 reports/sky130hd-library.md). ss_100C_1v60 and ff_n40C_1v95 miss the 10 % kit median, because the
 kit's ss and ff tables are spread wider than the released model sections, and stand on
 signoff/pending. The sky130 chains run through OpenSTA, ngspice and the audit as ASAP7's do: five
-in CI at tt_025C_1v80, and 84 generated ones at the seven written corners outside it
-(reports/sky130hd-paths.md, reports/sky130hd-audit.md). reports/summary.md gives the stage and whole-path error histograms by flavour and corner and the miss list from that build, with 306 chains at the nine corners (chains/chains.toml and the generated chains/generated.toml). The design is in doc/datasheet.rst
-and its review in doc/design_review.rst.
+in CI at tt_025C_1v80, and 84 generated ones at the seven written corners outside it.
+reports/paths.md, reports/audit.md and reports/summary.md give both kits in sections of their own,
+each from one command on one build that holds the nine ASAP7 corners and the seven written sky130
+corners, with 395 chains (chains/chains.toml, chains/generated.toml and
+chains/generated_sky130hd.toml). The summary gives the stage and whole-path error histograms by
+flavour class and corner and the miss list. The design is in doc/datasheet.rst and its review in
+doc/design_review.rst.
 
 ## 1. Set-up
 
@@ -64,7 +68,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
 | `make thresholds` | trip points of every arc of each merged library, documented and as OpenSTA applies them, in build/thresholds/CORNER.txt (`THRESHOLD_LIBS="A.lib B.lib" THRESHOLD_CELLS=X` for other libraries) |
 | `make signoff` | `signoff run` on signoff/wiretrip.toml, wiretrip_extremes.toml, sky130hd.toml and sky130hd_extremes.toml |
-| `make report` | reports/summary.md and reports/figures/: a section per kit with its error histograms by flavour class and corner (figures named KIT_NAME.png) and its miss list, then the pending list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES=asap7_mission` for the nine-corner build, `REPORT_DIR=DIR` for another folder) |
+| `make report` | reports/summary.md and reports/figures/: a section per kit with its error histograms by flavour class and corner (figures named KIT_NAME.png) and its miss list, then the pending list, from the build's chains, audit and signoff reports (`SIGNOFF_NAMES="asap7_mission sky130hd_library sky130hd_measure"` for the full builds, `REPORT_DIR=DIR` for another folder) |
 | `make char-report` | reports/characterisation.md from the last build and signoff run (`OUTSIDE_BUILD=DIR` adds FAx1 L and SL from a full-library build) |
 | `make bench` | one side state of each R cell on the kit grid: runs, CPU s per run, worker memory |
 | `make lib CORNERS=all` | all 24 cells at the nine corners, in one worker pool |
@@ -84,6 +88,12 @@ The full library is built and judged with two commands:
 
     make lib CORNERS=all
     make mission-signoff
+
+The chain reports of both kits come from one build that also holds the sky130 library
+(`make lib KIT=sky130hd CORNERS=all` and `make library-signoff KIT=sky130hd`):
+
+    make paths audit
+    make paths-report audit-report report SIGNOFF_NAMES="asap7_mission sky130hd_library sky130hd_measure"
 
 FAx1, AOI22xp5 and MAJIxp5 in L and SL are characterised in that build, and `make report
 OUTSIDE_BUILD=DIR` takes their section of reports/characterisation.md from it. They can also be
