@@ -50,10 +50,30 @@ def test_stop_inside_the_run_names_time_and_node():
 
 
 def test_stop_at_the_stop_time_is_not_inside():
-    just_inside = str(too_small(STOP * (1 - 2e-6), STOP))
-    at_end = str(too_small(STOP * (1 - 0.5e-6), STOP))
+    # one unit in the sixth digit of 2.20661e-10 s is 1e-15 s
+    just_inside = str(too_small(STOP - 1.5e-15, STOP))
+    at_end = str(too_small(STOP - 0.5e-15, STOP))
     assert spice.stopped_inside(just_inside, STOP) is not None and not spice.stopped_at_end(just_inside, STOP)
     assert spice.stopped_inside(at_end, STOP) is None and spice.stopped_at_end(at_end, STOP)
+
+
+REPLAY_STOP = 3.2498353e-10
+REPLAY = ("ngspice failed on 'tran 1e-12 3.2498353e-10 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; "
+          "time = {time}, timestep = 2.5e-24: trouble with node \"xcell.n_m4_g\" | stderr tran simulation(s) aborted")
+
+
+def test_stop_time_printed_to_six_digits_is_the_stop_time():
+    # full_over_ff_0p77v_m55c sensitised fall u4, run C of the nine-corner audit
+    printed = REPLAY.format(time="3.24984e-10")
+    assert spice.stopped_at_end(printed, REPLAY_STOP) and spice.stopped_inside(printed, REPLAY_STOP) is None
+    within_a_unit = REPLAY.format(time="3.24983e-10")
+    assert spice.stopped_at_end(within_a_unit, REPLAY_STOP)
+    past_a_unit = REPLAY.format(time="3.24982e-10")
+    assert not spice.stopped_at_end(past_a_unit, REPLAY_STOP)
+    assert spice.stopped_inside(past_a_unit, REPLAY_STOP) == (3.24982e-10, "xcell.n_m4_g")
+    for garbled in ("-3.2e-10", "0", "nan"):
+        assert not spice.stopped_at_end(REPLAY.format(time=garbled), REPLAY_STOP)
+        assert spice.stopped_inside(REPLAY.format(time=garbled), REPLAY_STOP) is None
 
 
 def test_garbled_or_other_failure_is_not_a_stop_inside():

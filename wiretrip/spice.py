@@ -46,25 +46,34 @@ _TOO_SMALL = re.compile(r"timestep too small; time = ([-+.\deE]+)", re.IGNORECAS
 _NODE = re.compile(r'trouble with node "([^"]+)"')
 
 
-def stopped_at_end(message, stop):
-    """Whether a failed tran stopped with a too-small step at its own stop time."""
-    match = _TOO_SMALL.search(message)
-    try:
-        return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
-    except ValueError:
-        return False
+def _stop_time(message, stop):
+    """(time, tolerance) of a too-small step in ngspice's message, else None.
 
-
-def stopped_inside(message, stop):
-    """(time, node) of a tran that stopped with a too-small step before its own stop time, else None.
-    The node is None where ngspice names none."""
+    ngspice prints the time with six significant digits (%g), so a stop at 3.2498353e-10 s reads
+    3.24984e-10. One unit in the sixth digit is allowed, and never less than 1e-6 of the stop."""
     match = _TOO_SMALL.search(message)
     try:
         time = float(match.group(1)) if match else None
     except ValueError:
         return None
-    if time is None or time >= stop * (1 - 1e-6):
+    if time is None or not 0 < time < math.inf:
         return None
+    return time, max(1e-6 * stop, 10.0 ** (math.floor(math.log10(time)) - 5))
+
+
+def stopped_at_end(message, stop):
+    """Whether a failed tran stopped with a too-small step at its own stop time."""
+    found = _stop_time(message, stop)
+    return found is not None and abs(found[0] - stop) <= found[1]
+
+
+def stopped_inside(message, stop):
+    """(time, node) of a tran that stopped with a too-small step before its own stop time, else None.
+    The node is None where ngspice names none."""
+    found = _stop_time(message, stop)
+    if found is None or found[0] >= stop - found[1]:
+        return None
+    time = found[0]
     node = _NODE.search(message)
     return time, node.group(1) if node else None
 

@@ -1,6 +1,6 @@
 # wiretrip mission library
 
-The full library holds every cell in R, L and SL at the nine corners, characterised from the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. This report was made by `make mission-signoff` at commit 89292d6 on 2026-12-23 from one build folder. The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and has no kit table to compare with.
+The full library holds every cell in R, L and SL at the nine corners, characterised from the project's own ngspice runs and judged whole by `signoff run signoff/asap7_mission.toml`. This report was made by `make mission-signoff` at commit bf68f54 on 2026-12-25 from one build folder. The shipped ASAP7 tables cover 0 C to 100 C only, so every -55 C and 125 C figure below extrapolates the device models and has no kit table to compare with.
 
 ## 1. Runs
 
@@ -8,9 +8,9 @@ The characterisation runs that made the build are listed below from its run reco
 
 | Run | Command | Commit | Start (UTC) | Workers | Cell-corners | Wall (s) | CPU (s) | Failed |
 |---:|---|---|---|---:|---:|---:|---:|---|
-| 1 | `python3 -m wiretrip --build (a build folder outside the checkout) char --tasks (the cell-corners, slow cells first) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 216 | 7126 | 42151 | none |
+| 1 | `python3 -m wiretrip --build (a build folder outside the checkout) char --tasks (the cell-corners, slow cells first) -j 4` | c9188df | 2026-12-25T05:11:45+00:00 | 4 | 216 | 2675 | 9564 | none |
 
-In all, 216 cell-corners took 7126 s of wall time and 42151 CPU s.
+In all, 216 cell-corners took 2675 s of wall time and 9564 CPU s. 103 of the 216 results took points from the cache of an earlier run (181286 of 333644 points), so the CPU time above leaves out the runs that made them.
 
 ## 2. Sign-off
 
