@@ -3,11 +3,13 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 (486 s) and make audit BUILD=(a build folder outside the checkout) JOBS=6 (1541 s wall, 3867 CPU s), both at 24dac95 on six workers, on the nine-corner build of make lib CORNERS=all at c8c86df`, commit 24dac95, date 2026-12-24. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated.
+Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at b50c17e (783 s wall, 4079 CPU s) and make audit BUILD=(a build folder outside the checkout) JOBS=8 at 9013f45 (1412 s wall, 2334 CPU s), on one build holding the nine ASAP7 corners of make lib CORNERS=all and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all`, commit 9013f45, date 2026-12-25. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated. Each kit has a section of its own below.
 
-The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
+## 2. ASAP7 (kit asap7)
 
-## 2. Out-of-range stages
+The chains of this section are timed on the libraries of kits/asap7.toml at tt_0p70v_25c, ff_0p77v_0c, ss_0p63v_100c, tt_0p70v_125c, ff_0p77v_125c, ss_0p63v_125c, tt_0p70v_m55c, ff_0p77v_m55c and ss_0p63v_m55c. The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
+
+### 2.1 Out-of-range stages
 
 The table below counts stage rows (one per chain, run, edge and stage) outside their table, by axis and side. A stage outside on both axes counts on each.
 
@@ -32,7 +34,7 @@ The table below counts stage rows (one per chain, run, edge and stage) outside t
 | ss_0p63v_m55c | extrapolated | sensitised | 16 | 1 | 14 | 4 | 366 |
 | ss_0p63v_m55c | extrapolated | tied | 19 | 1 | 14 | 4 | 366 |
 
-## 3. Earliest stages and their re-runs
+### 2.2 Earliest stages and their re-runs
 
 The table below names the earliest out-of-range stage of every run and edge, what the re-run assigned, and the labels of the later stages. The limit column marks a load-axis origin whose table slew was limited to the next table's slew index (design review DR-31). The re-run error is the path from the assigned pin to chain_out, STA against the SPICE re-run.
 
@@ -42,10 +44,10 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 | over_aoi | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.25 | - | u3 | - | - | - | +0.39 % |
 | over_aoi | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (40.8698, index 0.36 to 23.04) | u3/A 294.92 | - | u3 | - | - | - | +0.19 % |
 | over_aoi | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.25 | - | u3 | - | - | u3 u4 | +0.39 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (31.0328, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | - | +13.23 % |
-| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (31.0366, index 0.36 to 23.04) | u3/C 163.36 | - | - | - | - | - | +7.71 % |
-| over_xor | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (31.0328, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | - | +13.40 % |
-| over_xor | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (31.0366, index 0.36 to 23.04) | u3/C 163.36 | - | u3 | - | - | u3 u4 u5 | +7.71 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.917, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | - | +5.69 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9246, index 0.36 to 23.04) | u3/C 163.36 | - | - | - | - | - | +4.81 % |
+| over_xor | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.917, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | u4 u5 | +5.96 % |
+| over_xor | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9246, index 0.36 to 23.04) | u3/C 163.36 | - | u3 | - | - | u3 u4 u5 | +4.81 % |
 | trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (326.004, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.82 % |
 | trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | slew above (418.721, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +5.55 % |
 | trip | tt_0p70v_25c | tied_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (326.004, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.82 % |
@@ -166,10 +168,10 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +0.90 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9579, index 0.36 to 23.04) | u3/A 295.02 | - | u3 | - | - | u4 u5 | +16.03 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u4 u5 | +11.87 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | - | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 u7 u8 | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | - | +1.19 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.38 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | +1.53 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 u7 u8 | +3.57 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +3.93 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (30.8281, index 0.36 to 23.04) | u3/B 247.72 | - | u3 | - | - | - | +3.44 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | u2 u4 | +4.10 % |
@@ -429,15 +431,15 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.374, index 0.36 to 23.04) | u2/A 150.06 | - | u2 | - | - | u2 u3 | +2.77 % |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3744, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.56 % |
 
-Labels over all runs and edges: 185 inherited, 82 independent, 0 newly out of range in a re-run.
+Labels over all runs and edges of this kit: 185 inherited, 82 independent, 0 newly out of range in a re-run.
 
-## 4. Assigned slews
+### 2.3 Assigned slews
 
 Each assigned slew was checked twice: report_dcalc must index it at its pin, and the SPICE re-run's slew measured there must equal it, both within 0.5 % or 0.1 ps. The table below gives per corner the number of re-runs and the largest difference of each check.
 
 | Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | Simulated |
 |---|---|---|---|---|
-| tt_0p70v_25c | 56 | +0.000016 | +0.000004 | 52 of 56 |
+| tt_0p70v_25c | 56 | +0.000016 | +0.000004 | 56 of 56 |
 | ff_0p77v_0c | 44 | +0.000012 | -0.000004 | 44 of 44 |
 | ss_0p63v_100c | 40 | +0.000010 | +0.000004 | 40 of 40 |
 | tt_0p70v_125c | 42 | -0.000014 | -0.000006 | 42 of 42 |
@@ -449,7 +451,7 @@ Each assigned slew was checked twice: report_dcalc must index it at its pin, and
 
 390 re-runs, 0 assigned slews missed.
 
-## 5. Stage errors before and after the re-run
+### 2.4 Stage errors before and after the re-run
 
 The table below gives every labelled stage of the sensitised runs with its delay and slew error against SPICE in the first run and in the re-run.
 
@@ -459,9 +461,9 @@ The table below gives every labelled stage of the sensitised runs with its delay
 | over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 517.44 | 9.054 | +13.27 % | -0.54 % | +8.43 % | -0.58 % |
 | over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 14.04 | 40.871 | +0.23 % | - | -0.07 % | - |
 | over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 539.23 | 9.056 | +13.44 % | -0.36 % | +9.69 % | -0.29 % |
-| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 22.53 | 31.033 | -0.15 % | - | -0.11 % | - |
-| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 539.74 | 2.615 | +8.00 % | +4.17 % | +15.50 % | -2.52 % |
-| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 28.32 | 31.037 | -0.55 % | - | -0.23 % | - |
+| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 22.53 | 30.917 | -0.09 % | - | -0.12 % | - |
+| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 537.77 | 2.615 | +14.36 % | +1.64 % | +9.15 % | -1.18 % |
+| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 28.32 | 30.925 | -0.54 % | - | -0.22 % | - |
 | trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | earliest | 326.00 | 2.615 | +23.12 % | +2.61 % | +17.70 % | -2.49 % |
 | trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | earliest | 418.72 | 2.615 | +25.60 % | +2.65 % | +24.91 % | -1.06 % |
 | full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 18.01 | 31.187 | +0.35 % | - | -0.15 % | - |
@@ -590,9 +592,9 @@ The table below gives every labelled stage of the sensitised runs with its delay
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 381.43 | 1.087 | +7.48 % | +0.77 % | +5.59 % | +1.11 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 21.76 | 29.964 | -0.25 % | - | -0.05 % | - |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 521.51 | 1.089 | +11.69 % | +1.28 % | +4.73 % | +2.85 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | - | - | - | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | - | - | - | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | inherited | 366.51 | 2.240 | - | - | - | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.34 % | - | -0.24 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.38 % | - | -0.06 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | inherited | 366.51 | 2.240 | +9.47 % | +4.48 % | +11.71 % | -1.33 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 22.18 | 30.829 | -0.01 % | - | -0.21 % | - |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 444.62 | 1.986 | +8.89 % | +1.55 % | +11.40 % | -2.29 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.36 | 30.828 | -0.62 % | - | -0.31 % | - |
@@ -777,7 +779,7 @@ The table below gives every labelled stage of the sensitised runs with its delay
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.36 % | - | -0.07 % | - |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | inherited | 437.05 | 1.833 | +12.82 % | +2.91 % | +9.16 % | -2.03 % |
 
-## 6. Extrapolation apart from the chain
+### 2.5 Extrapolation apart from the chain
 
 Every extrapolated stage of the sensitised runs was simulated alone at its indexed slew and load with the ramp, load and run control of `wiretrip point`. The written table and the table at the kit's index values only (the written table at those indices, with the same linear extrapolation) are compared with that direct run; the chain error (STA against the chain's SPICE run) stands beside them.
 
@@ -787,9 +789,9 @@ Every extrapolated stage of the sensitised runs was simulated alone at its index
 | over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 87.647338 | +5.40 % | +5.40 % | +13.27 % | 30.331985 | +3.60 % | +3.60 % | +8.43 % |
 | over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 262.408185 | +0.00 % | +0.00 % | +0.23 % | 539.225851 | +0.00 % | +0.00 % | -0.07 % |
 | over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 65.358757 | +8.80 % | +8.80 % | +13.44 % | 30.574918 | +3.91 % | +3.91 % | +9.69 % |
-| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 267.403384 | -0.06 % | -0.06 % | -0.15 % | 539.738952 | +0.00 % | +0.00 % | -0.11 % |
-| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 23.46022 | +9.35 % | +14.48 % | +8.00 % | 151.624866 | +0.76 % | +1.00 % | +15.50 % |
-| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 129.876587 | -0.08 % | -0.08 % | -0.55 % | 218.537863 | -0.07 % | -0.07 % | -0.23 % |
+| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 266.48283 | -0.06 % | -0.06 % | -0.09 % | 537.763009 | +0.00 % | +0.00 % | -0.12 % |
+| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | slew above | 90.276667 | +5.04 % | +7.66 % | +14.36 % | 107.460645 | +2.32 % | +3.21 % | +9.15 % |
+| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 129.49576 | -0.08 % | -0.08 % | -0.54 % | 217.760298 | -0.07 % | -0.07 % | -0.22 % |
 | trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | slew above | 71.776321 | -0.13 % | -0.44 % | +23.12 % | 84.524435 | -0.10 % | -0.40 % | +17.70 % |
 | trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | slew above | 71.565009 | +1.90 % | +2.98 % | +25.60 % | 84.677789 | +1.33 % | +2.01 % | +24.91 % |
 | full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 213.72582 | +0.00 % | +0.00 % | +0.35 % | 449.30487 | -0.00 % | -0.00 % | -0.15 % |
@@ -918,9 +920,9 @@ Every extrapolated stage of the sensitised runs was simulated alone at its index
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | slew above | 58.183603 | +0.76 % | +1.54 % | +7.48 % | 20.688718 | +0.34 % | +0.56 % | +5.59 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 251.300687 | +0.01 % | +0.01 % | -0.25 % | 521.500427 | +0.00 % | +0.00 % | -0.05 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | slew above | 84.06729 | +3.76 % | +5.75 % | +11.69 % | 33.537803 | +0.63 % | +1.03 % | +4.73 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 87.72303 | -0.02 % | -0.02 % | - | 153.00227 | -0.02 % | -0.02 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 173.827669 | -0.04 % | -0.04 % | - | 366.510704 | +0.00 % | +0.00 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | slew above | 35.045061 | -0.48 % | +0.40 % | - | 73.032052 | -0.23 % | +0.13 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 87.72303 | -0.02 % | -0.02 % | +0.34 % | 153.00227 | -0.02 % | -0.02 % | -0.24 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 173.827669 | -0.04 % | -0.04 % | +0.38 % | 366.510704 | +0.00 % | +0.00 % | -0.06 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | slew above | 35.045061 | -0.48 % | +0.40 % | +9.47 % | 73.032052 | -0.23 % | +0.13 % | +11.71 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 205.616088 | +0.01 % | +0.01 % | -0.01 % | 444.611487 | +0.00 % | +0.00 % | -0.21 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | slew above | 38.417456 | +2.89 % | +3.85 % | +8.89 % | 86.392883 | +1.11 % | +1.35 % | +11.40 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 157.881478 | +0.01 % | +0.01 % | -0.62 % | 329.481517 | -0.01 % | -0.01 % | -0.31 % |
@@ -1130,7 +1132,7 @@ The table below gives per corner the worst and the median size of the error agai
 | all | - | 321 | delay | +93.87 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.05 % | +154.27 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.07 % | 96 | 12 |
 | all | - | 321 | slew | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.09 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.12 % | 102 | 14 |
 
-## 7. Where stage errors come from
+### 2.6 Where stage errors come from
 
 Every stage of the sensitised runs (and of the trip-point chain's copy run) was simulated alone three times with the characteriser's deck, run control and side ties, every output loaded with the load report_dcalc indexed: A with a ramp at the indexed slew, B with a ramp at the slew the chain's SPICE run measured at the input pin, and C with the chain's own input waveform replayed from its saved samples. The stage's error, report_dcalc less the chain's SPICE figure, splits into lookup (report_dcalc less the project's lookup of the written table), table (lookup less A), handed-on slew (A less B), waveform (B less C) and receiver (C less the chain, where the next stage's transistors replace its Liberty pin capacitance). Each term is a percent of the chain's SPICE figure, so the terms add up to the stage's error. A stage is marked shape where its waveform term alone exceeds 5 % or 2 ps, whichever is larger. The shape figure is the 30 % to 70 % time of the input over the time between its slew thresholds, scaled so that a ramp gives 1.
 
@@ -1138,14 +1140,14 @@ The table below gives, per class of stage, the median and the worst (largest in 
 
 | Class | Quantity | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | delay | 2524 | +1.88 / +19.94 | -0.00 / -0.00 | -0.26 / -2.93 | -0.03 / -7.59 | +0.02 / +15.51 | +2.39 / +12.39 |
-| in range, none out before | slew | 2524 | -1.04 / +17.13 | +0.00 / -0.00 | +0.30 / -2.85 | +0.00 / -6.23 | -0.58 / -14.57 | -0.18 / +15.13 |
-| in range after one out | delay | 369 | +6.23 / -193.65 | -0.00 / +0.00 | -0.57 / -15.81 | +0.90 / +13.50 | +4.48 / -268.25 | +1.11 / +89.48 |
-| in range after one out | slew | 369 | +3.80 / +52.66 | -0.00 / -0.00 | +0.07 / +1.74 | +0.32 / +17.17 | +2.40 / +37.12 | -0.34 / -10.73 |
-| earliest | delay | 193 | +0.32 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / +15.37 | +0.01 / +7.66 | +0.34 / +12.55 |
-| earliest | slew | 193 | -0.11 / +24.91 | -0.00 / +0.00 | -0.01 / -9.98 | +0.00 / +19.18 | -0.00 / +20.63 | -0.01 / +13.32 |
-| inherited | delay | 85 | +9.58 / -51.98 | -0.00 / +0.00 | +1.53 / +23.25 | -0.03 / +2.88 | +5.28 / -74.84 | +2.00 / +23.20 |
-| inherited | slew | 85 | +11.34 / +29.09 | -0.00 / +0.00 | +0.50 / +10.76 | -0.07 / +5.03 | +9.89 / +24.11 | -0.05 / +8.79 |
+| in range, none out before | delay | 2555 | +1.91 / +19.94 | -0.00 / +0.00 | -0.26 / -2.93 | -0.03 / -7.59 | +0.02 / +15.51 | +2.39 / +12.39 |
+| in range, none out before | slew | 2555 | -1.05 / +17.13 | -0.00 / -0.00 | +0.30 / -2.85 | +0.00 / -6.23 | -0.58 / -14.57 | -0.18 / +15.13 |
+| in range after one out | delay | 382 | +5.83 / -193.65 | +0.00 / +0.00 | -0.56 / -15.81 | +0.79 / +13.50 | +4.39 / -268.25 | +1.16 / +89.48 |
+| in range after one out | slew | 382 | +3.19 / +52.66 | +0.00 / -0.00 | +0.07 / +1.74 | +0.22 / +17.17 | +1.95 / +37.12 | -0.34 / -10.73 |
+| earliest | delay | 195 | +0.32 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / +15.37 | +0.01 / +7.66 | +0.35 / +12.55 |
+| earliest | slew | 195 | -0.12 / +24.91 | -0.00 / +0.00 | -0.01 / -9.98 | +0.00 / +19.18 | -0.00 / +20.63 | -0.03 / +13.32 |
+| inherited | delay | 86 | +9.67 / -51.98 | -0.00 / +0.00 | +1.52 / +23.25 | -0.03 / +2.88 | +5.34 / -74.84 | +2.00 / +23.20 |
+| inherited | slew | 86 | +11.28 / +29.09 | -0.00 / +0.00 | +0.49 / +10.76 | -0.07 / +5.03 | +9.79 / +24.11 | -0.06 / +8.79 |
 | independent | delay | 40 | +8.19 / +28.08 | +0.00 / -0.00 | +4.55 / +8.56 | -1.14 / -6.37 | +4.68 / +17.30 | +0.33 / +3.02 |
 | independent | slew | 40 | -0.21 / +27.72 | -0.00 / +0.00 | +0.03 / +7.14 | -1.46 / -5.80 | +0.34 / +19.74 | +0.51 / +2.92 |
 
@@ -1153,18 +1155,18 @@ The table below gives the delay terms by class and flavour, median / worst in pe
 
 | Class | Flavour | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | R | 832 | +1.56 / +19.94 | +0.00 / -0.00 | -0.16 / -2.25 | -0.01 / -7.59 | +0.00 / +15.37 | +2.33 / +10.97 |
-| in range, none out before | L | 864 | +1.73 / +15.92 | -0.00 / -0.00 | -0.29 / -2.93 | -0.05 / -4.27 | +0.03 / +9.18 | +2.11 / +11.09 |
-| in range, none out before | SL | 828 | +2.45 / +18.10 | +0.00 / -0.00 | -0.37 / -2.90 | -0.02 / +5.23 | +0.09 / +15.51 | +2.50 / +12.39 |
-| in range after one out | R | 118 | +8.77 / +37.88 | +0.00 / -0.00 | -0.49 / -2.68 | +1.08 / +13.50 | +6.90 / +28.01 | +1.72 / +8.87 |
-| in range after one out | L | 141 | +4.14 / +30.70 | +0.00 / -0.00 | -0.46 / -2.44 | +0.58 / +9.44 | +2.67 / +22.12 | +1.09 / +8.76 |
-| in range after one out | SL | 110 | +6.93 / -193.65 | +0.00 / +0.00 | -0.76 / -15.81 | +1.08 / +12.30 | +4.61 / -268.25 | +0.96 / +89.48 |
+| in range, none out before | R | 844 | +1.55 / +19.94 | +0.00 / +0.00 | -0.15 / -2.25 | -0.01 / -7.59 | +0.00 / +15.37 | +2.32 / +10.97 |
+| in range, none out before | L | 883 | +1.78 / +15.92 | +0.00 / -0.00 | -0.31 / -2.93 | -0.08 / -4.27 | +0.04 / +9.18 | +2.16 / +11.09 |
+| in range, none out before | SL | 828 | +2.47 / +18.10 | -0.00 / +0.00 | -0.37 / -2.90 | -0.02 / +5.23 | +0.08 / +15.51 | +2.51 / +12.39 |
+| in range after one out | R | 121 | +8.67 / +37.14 | -0.00 / +0.00 | -0.49 / -2.68 | +1.05 / +13.50 | +6.68 / +28.01 | +1.59 / +8.87 |
+| in range after one out | L | 152 | +3.70 / +30.70 | +0.00 / -0.00 | -0.46 / -2.44 | +0.34 / +9.44 | +2.22 / +22.12 | +1.21 / +8.76 |
+| in range after one out | SL | 109 | +6.91 / -193.65 | +0.00 / +0.00 | -0.77 / -15.81 | +1.21 / +12.30 | +4.58 / -268.25 | +0.95 / +89.48 |
 | earliest | R | 57 | +0.23 / +25.60 | -0.00 / -0.00 | +0.01 / +4.91 | +0.00 / +15.37 | +0.01 / +7.66 | +0.41 / +4.95 |
-| earliest | L | 53 | +0.31 / +12.18 | -0.00 / +0.00 | +0.00 / +2.45 | +0.00 / +0.40 | +0.01 / +5.47 | +0.30 / +5.28 |
+| earliest | L | 55 | +0.32 / +12.18 | -0.00 / +0.00 | +0.00 / +2.45 | +0.00 / +0.40 | +0.01 / +5.47 | +0.32 / +5.28 |
 | earliest | SL | 83 | +0.36 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / -0.47 | +0.01 / +5.87 | +0.34 / +12.55 |
-| inherited | R | 41 | +9.77 / +30.44 | +0.00 / -0.00 | +1.20 / +18.07 | -0.02 / +2.88 | +5.78 / +19.25 | +2.86 / +7.90 |
-| inherited | L | 19 | +9.77 / -30.34 | +0.00 / +0.00 | +2.42 / +14.89 | -0.04 / +0.37 | +5.43 / -54.90 | +1.07 / +23.20 |
-| inherited | SL | 25 | +9.01 / -51.98 | -0.00 / -0.00 | +2.18 / +23.25 | -0.04 / +0.53 | +4.72 / -74.84 | +1.79 / +14.25 |
+| inherited | R | 42 | +10.21 / +30.44 | +0.00 / -0.00 | +1.26 / +18.07 | -0.02 / +2.88 | +5.88 / +19.25 | +2.82 / +7.90 |
+| inherited | L | 20 | +9.62 / -30.34 | +0.00 / +0.00 | +2.22 / +14.89 | -0.04 / +0.37 | +5.36 / -54.90 | +1.29 / +23.20 |
+| inherited | SL | 24 | +9.30 / -51.98 | -0.00 / -0.00 | +2.12 / +23.25 | -0.04 / +0.53 | +4.73 / -74.84 | +1.69 / +14.25 |
 | independent | R | 22 | +9.93 / +28.08 | -0.00 / +0.00 | +6.33 / +8.56 | -2.84 / -6.37 | +7.89 / +17.30 | +0.22 / +3.02 |
 | independent | L | 18 | +3.46 / +5.94 | +0.00 / -0.00 | +0.00 / -0.01 | +2.36 / +4.65 | +0.57 / +1.05 | +0.41 / +0.94 |
 
@@ -1172,16 +1174,16 @@ The table below gives the delay terms by class and corner, median / worst in per
 
 | Class | Corner | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | tt_0p70v_25c | 323 | +1.62 / +18.10 | +0.00 / -0.00 | -0.24 / -2.66 | -0.05 / -4.06 | +0.01 / +15.51 | +2.23 / +11.86 |
+| in range, none out before | tt_0p70v_25c | 324 | +1.62 / +18.10 | +0.00 / +0.00 | -0.24 / -2.66 | -0.05 / -4.06 | +0.01 / +15.51 | +2.21 / +11.86 |
 | in range, none out before | ff_0p77v_0c | 266 | +2.20 / +19.94 | -0.00 / -0.00 | -0.36 / -2.93 | +0.00 / +5.23 | +0.02 / +15.37 | +2.42 / +10.82 |
-| in range, none out before | ss_0p63v_100c | 314 | +1.72 / +14.59 | +0.00 / -0.00 | -0.20 / -2.43 | -0.07 / -4.11 | +0.01 / +11.07 | +2.23 / +11.13 |
+| in range, none out before | ss_0p63v_100c | 314 | +1.72 / +14.59 | +0.00 / -0.00 | -0.20 / -2.43 | -0.07 / -4.11 | +0.01 / +11.06 | +2.23 / +11.13 |
 | in range, none out before | tt_0p70v_125c | 282 | +2.08 / +15.96 | +0.00 / -0.00 | -0.31 / -2.30 | -0.02 / -6.15 | +0.06 / +9.43 | +2.26 / +11.12 |
 | in range, none out before | ff_0p77v_125c | 250 | +2.04 / +11.73 | -0.00 / +0.00 | -0.43 / -2.51 | +0.00 / -4.27 | +0.08 / +8.33 | +1.74 / +9.13 |
 | in range, none out before | ss_0p63v_125c | 261 | +1.69 / +15.92 | -0.00 / -0.00 | -0.24 / -2.49 | -0.05 / -6.30 | +0.03 / +8.93 | +2.00 / +12.39 |
 | in range, none out before | tt_0p70v_m55c | 280 | +1.96 / +13.46 | +0.00 / -0.00 | -0.22 / -2.90 | -0.06 / -7.59 | +0.02 / +9.94 | +2.68 / +10.66 |
-| in range, none out before | ff_0p77v_m55c | 238 | +2.51 / +14.37 | +0.00 / -0.00 | -0.32 / -2.24 | -0.09 / -5.86 | +0.06 / +13.47 | +2.67 / +10.13 |
+| in range, none out before | ff_0p77v_m55c | 268 | +2.62 / +14.37 | -0.00 / -0.00 | -0.35 / -2.24 | -0.10 / -5.86 | +0.25 / +13.47 | +2.78 / +10.13 |
 | in range, none out before | ss_0p63v_m55c | 310 | +1.64 / +14.54 | -0.00 / +0.00 | -0.12 / -2.08 | -0.08 / -6.33 | -0.01 / +12.41 | +2.74 / +10.81 |
-| in range after one out | tt_0p70v_25c | 49 | +8.55 / +43.20 | -0.00 / +0.00 | -0.46 / -2.03 | +2.21 / +12.94 | +3.39 / +31.57 | +1.72 / +8.49 |
+| in range after one out | tt_0p70v_25c | 62 | +5.28 / +43.20 | +0.00 / +0.00 | -0.45 / -2.03 | +1.28 / +12.94 | +2.93 / +31.57 | +1.54 / +8.49 |
 | in range after one out | ff_0p77v_0c | 42 | +4.80 / +37.69 | +0.00 / +0.00 | -0.70 / -2.01 | -0.01 / +10.99 | +4.20 / +28.42 | +0.20 / +6.83 |
 | in range after one out | ss_0p63v_100c | 19 | +5.04 / +36.26 | +0.00 / +0.00 | -0.33 / -1.66 | +1.15 / +10.04 | +1.52 / +26.76 | +2.58 / +8.76 |
 | in range after one out | tt_0p70v_125c | 36 | +7.43 / +37.07 | +0.00 / +0.00 | -0.68 / -2.44 | +0.92 / +12.30 | +4.49 / +24.97 | +0.99 / +7.99 |
@@ -1190,7 +1192,7 @@ The table below gives the delay terms by class and corner, median / worst in per
 | in range after one out | tt_0p70v_m55c | 52 | +6.89 / +36.49 | -0.00 / -0.00 | -0.74 / -1.76 | +0.87 / +9.61 | +5.72 / +27.65 | +1.55 / +7.65 |
 | in range after one out | ff_0p77v_m55c | 54 | +6.24 / -193.65 | +0.00 / +0.00 | -0.65 / -15.81 | +0.01 / +10.07 | +5.71 / -268.25 | +1.22 / +89.48 |
 | in range after one out | ss_0p63v_m55c | 21 | +5.97 / +32.97 | -0.00 / -0.00 | -0.42 / -2.68 | +0.99 / +13.50 | +5.23 / +25.16 | +0.07 / +7.05 |
-| earliest | tt_0p70v_25c | 26 | +0.18 / +25.60 | -0.00 / -0.00 | +0.01 / +10.78 | +0.00 / +15.37 | -0.01 / +5.39 | +0.48 / +10.64 |
+| earliest | tt_0p70v_25c | 28 | +0.21 / +25.60 | -0.00 / -0.00 | +0.00 / +10.78 | +0.00 / +15.37 | -0.01 / +5.39 | +0.42 / +10.64 |
 | earliest | ff_0p77v_0c | 22 | +0.26 / +11.63 | -0.00 / -0.00 | -0.01 / +4.15 | -0.03 / -0.44 | +0.07 / +5.22 | +0.26 / +12.39 |
 | earliest | ss_0p63v_100c | 20 | +0.27 / +26.25 | -0.00 / -0.00 | +0.01 / +22.19 | +0.00 / +0.36 | -0.01 / +7.66 | +0.42 / +12.28 |
 | earliest | tt_0p70v_125c | 21 | +0.44 / +17.68 | -0.00 / -0.00 | +0.00 / +13.50 | +0.00 / +0.29 | -0.00 / +5.14 | +0.43 / +11.17 |
@@ -1199,7 +1201,7 @@ The table below gives the delay terms by class and corner, median / worst in per
 | earliest | tt_0p70v_m55c | 22 | +0.35 / +13.65 | -0.00 / +0.00 | +0.00 / +8.28 | +0.00 / -0.47 | +0.01 / +5.87 | +0.35 / +10.34 |
 | earliest | ff_0p77v_m55c | 22 | +0.31 / +12.13 | +0.00 / +0.00 | +0.00 / +2.88 | +0.00 / +0.29 | +0.01 / +5.73 | +0.27 / +12.36 |
 | earliest | ss_0p63v_m55c | 19 | +0.36 / +23.46 | -0.00 / -0.00 | +0.01 / +19.72 | +0.00 / +0.25 | +0.01 / +6.51 | +0.41 / +10.14 |
-| inherited | tt_0p70v_25c | 19 | +9.01 / +23.13 | +0.00 / +0.00 | +1.31 / +16.07 | -0.04 / +2.50 | +5.55 / -31.48 | +1.87 / +14.25 |
+| inherited | tt_0p70v_25c | 20 | +9.84 / +23.13 | +0.00 / +0.00 | +1.06 / +16.07 | -0.04 / +2.50 | +5.66 / -31.48 | +1.99 / +14.25 |
 | inherited | ff_0p77v_0c | 4 | +6.76 / -8.37 | +0.00 / -0.00 | +0.11 / +1.13 | +0.07 / +1.00 | -1.26 / -9.36 | +3.82 / +7.59 |
 | inherited | ss_0p63v_100c | 11 | +12.64 / +25.32 | +0.00 / +0.00 | +5.24 / +20.93 | -0.05 / -0.34 | +5.12 / +9.65 | +0.07 / +3.35 |
 | inherited | tt_0p70v_125c | 13 | +9.77 / -42.77 | +0.00 / +0.00 | +2.59 / +9.38 | -0.04 / +1.72 | +5.39 / -56.49 | +0.22 / +11.10 |
@@ -1218,17 +1220,17 @@ The table below gives the delay terms by class and corner, median / worst in per
 | independent | ff_0p77v_m55c | 4 | +6.52 / +12.23 | +0.00 / -0.00 | +3.22 / +6.53 | -0.13 / -2.98 | +3.04 / +8.88 | +0.29 / +0.41 |
 | independent | ss_0p63v_m55c | 4 | +4.58 / +9.04 | -0.00 / +0.00 | +2.20 / +5.05 | -1.81 / -6.37 | +4.10 / +8.84 | +0.46 / +0.94 |
 
-434 of 3211 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
+436 of 3258 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
 
 | Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |
 |---|---|---|---|---|---|---:|---|---|---|
-| mix_a | tt_0p70v_25c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.793 | -2.03 ps (-6.64 %) | -3.02 ps (-6.85 %) | -3.45 % |
-| mix_b | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.816 | -2.75 ps (-7.52 %) | -3.71 ps (-7.29 %) | -4.25 % |
+| mix_a | tt_0p70v_25c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.792 | -1.98 ps (-6.47 %) | -3.01 ps (-6.83 %) | -3.36 % |
+| mix_b | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.822 | -2.64 ps (-6.92 %) | -3.93 ps (-7.74 %) | -3.82 % |
+| mix_b | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.814 | -0.92 ps (-2.22 %) | -3.62 ps (-6.76 %) | -2.99 % |
 | over_aoi | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.852 | +6.09 ps (+7.47 %) | +1.45 ps (+4.99 %) | +13.27 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.851 | -1.61 ps (-6.78 %) | +22.93 ps (+17.34 %) | +8.00 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.689 | +8.81 ps (+27.09 %) | +8.82 ps (+23.19 %) | +37.88 % |
-| over_xor | tt_0p70v_25c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.875 | +2.20 ps (+5.21 %) | +5.37 ps (+6.41 %) | +7.18 % |
-| over_xor | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.706 | +4.55 ps (+18.29 %) | +3.53 ps (+13.17 %) | +22.42 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 0.851 | +5.48 ps (+6.60 %) | +7.89 ps (+7.83 %) | +14.36 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.805 | +4.58 ps (+14.69 %) | +4.20 ps (+11.82 %) | +21.63 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.785 | +3.25 ps (+12.29 %) | +2.31 ps (+8.25 %) | +13.18 % |
 | trip | tt_0p70v_25c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.872 | +2.93 ps (+5.03 %) | +2.18 ps (+3.05 %) | +7.40 % |
 | trip | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.818 | +2.65 ps (+12.16 %) | +2.47 ps (+10.92 %) | +11.19 % |
 | trip | tt_0p70v_25c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.864 | +3.13 ps (+5.39 %) | +3.39 ps (+4.93 %) | +7.86 % |
@@ -1321,6 +1323,8 @@ The table below gives the delay terms by class and corner, median / worst in per
 | gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.817 | -0.94 ps (-3.88 %) | -2.17 ps (-6.41 %) | +3.13 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.851 | +3.03 ps (+5.55 %) | +0.88 ps (+4.48 %) | +7.48 % |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.852 | +5.03 ps (+6.44 %) | +0.69 ps (+2.15 %) | +11.69 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.841 | +1.30 ps (+4.09 %) | +8.21 ps (+12.59 %) | +9.47 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.796 | +3.77 ps (+9.01 %) | +0.42 ps (+1.47 %) | +12.19 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.837 | +1.45 ps (+4.00 %) | +9.84 ps (+12.54 %) | +8.89 % |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +3.92 ps (+8.70 %) | +7.38 ps (+10.59 %) | +10.22 % |
 | gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.756 | +0.70 ps (+7.04 %) | +2.13 ps (+12.66 %) | +11.45 % |
@@ -1401,7 +1405,7 @@ The table below gives the delay terms by class and corner, median / worst in per
 | gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_L | inherited | 0.838 | +2.02 ps (+5.28 %) | +12.25 ps (+14.82 %) | +13.24 % |
 | gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.777 | +3.82 ps (+14.62 %) | +4.65 ps (+9.94 %) | +28.16 % |
 | gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range, none out before | 0.766 | +1.41 ps (+4.95 %) | +4.90 ps (+9.71 %) | +3.71 % |
-| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.777 | +1.44 ps (+8.25 %) | +2.18 ps (+6.70 %) | +12.48 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.777 | +1.44 ps (+8.24 %) | +2.19 ps (+6.74 %) | +12.48 % |
 | gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.754 | +1.03 ps (+6.12 %) | +2.84 ps (+9.47 %) | +8.35 % |
 | gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | in range, none out before | 0.805 | +0.34 ps (+2.68 %) | +2.99 ps (+12.60 %) | +10.97 % |
 | gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.797 | +0.57 ps (+2.22 %) | +4.31 ps (+8.09 %) | +9.97 % |
@@ -1414,7 +1418,7 @@ The table below gives the delay terms by class and corner, median / worst in per
 | gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | -0.85 ps (-3.49 %) | +20.80 ps (+20.63 %) | -2.44 % |
 | gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.826 | +3.30 ps (+7.77 %) | +10.77 ps (+12.03 %) | +7.31 % |
 | gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.834 | +2.91 ps (+6.36 %) | +1.21 ps (+2.46 %) | +7.94 % |
-| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.834 | +2.39 ps (+11.07 %) | +1.33 ps (+5.51 %) | +9.83 % |
+| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.834 | +2.38 ps (+11.06 %) | +1.34 ps (+5.53 %) | +9.83 % |
 | gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.812 | -2.10 ps (-6.06 %) | -3.01 ps (-5.51 %) | -6.75 % |
 | gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | fall | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.839 | +2.97 ps (+5.10 %) | +4.67 ps (+6.25 %) | +4.29 % |
 | gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.837 | +2.00 ps (+5.40 %) | +3.88 ps (+6.83 %) | +9.51 % |
@@ -1442,7 +1446,7 @@ The table below gives the delay terms by class and corner, median / worst in per
 | gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.680 | +0.60 ps (+3.86 %) | +10.62 ps (+24.09 %) | +3.55 % |
 | gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.763 | +0.68 ps (+4.22 %) | +3.76 ps (+9.98 %) | +6.30 % |
 | gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.727 | +1.21 ps (+11.37 %) | +2.40 ps (+14.04 %) | +13.70 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.743 | +2.07 ps (+9.78 %) | +3.02 ps (+6.14 %) | +12.52 % |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.743 | +2.07 ps (+9.78 %) | +3.03 ps (+6.16 %) | +12.52 % |
 | gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.733 | +0.31 ps (+3.43 %) | +3.83 ps (+20.19 %) | +2.11 % |
 | gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.834 | +0.74 ps (+2.81 %) | +5.09 ps (+9.16 %) | +8.41 % |
 | gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u4 INVx1_ASAP7_75t_SL | in range, none out before | 0.799 | +1.76 ps (+9.43 %) | +2.72 ps (+8.18 %) | +12.75 % |
@@ -1663,8 +1667,8 @@ The table below splits the whole path of every run and edge with a stage out of 
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
 | over_aoi | tt_0p70v_25c | sensitised | fall | +12.59 | +0.00 % | +1.26 % | +0.08 % | +1.53 % | +0.53 % | +0.000 | Waveform | u3 |
 | over_aoi | tt_0p70v_25c | sensitised | rise | +10.18 | +0.00 % | +1.56 % | +0.10 % | +0.21 % | +0.94 % | +0.000 | Table | - |
-| over_xor | tt_0p70v_25c | sensitised | fall | +15.91 | +0.00 % | +0.47 % | +1.10 % | +2.35 % | +0.55 % | +0.000 | Waveform | u3 u4 |
-| over_xor | tt_0p70v_25c | sensitised | rise | +10.18 | +0.00 % | -0.23 % | +0.50 % | +3.07 % | +1.04 % | +0.000 | Waveform | u3 u4 |
+| over_xor | tt_0p70v_25c | sensitised | fall | +20.62 | +0.00 % | +0.97 % | +0.57 % | +2.72 % | +0.67 % | +0.000 | Waveform | u3 u4 |
+| over_xor | tt_0p70v_25c | sensitised | rise | +8.27 | +0.00 % | -0.27 % | -0.03 % | +2.28 % | +1.16 % | -0.000 | Waveform | u4 |
 | trip | tt_0p70v_25c | sensitised_copy | fall | +16.70 | +0.00 % | -0.10 % | +4.45 % | +1.45 % | +1.70 % | -0.000 | Handed-on | u3 u4 |
 | trip | tt_0p70v_25c | sensitised_copy | rise | +20.48 | +0.00 % | +0.49 % | +4.46 % | +1.53 % | +1.90 % | -0.000 | Handed-on | u3 u4 |
 | full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +17.02 | +0.00 % | +0.22 % | +1.01 % | +3.78 % | +0.62 % | +0.000 | Waveform | u3 u4 |
@@ -1725,10 +1729,12 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | +10.94 | +0.00 % | +0.14 % | +0.37 % | +1.17 % | +1.40 % | +0.000 | Receiver | u2 u3 u5 |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | +5.46 | +0.00 % | +0.13 % | +0.21 % | +0.60 % | +0.82 % | -0.000 | Receiver | u3 |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | +9.93 | +0.00 % | +0.75 % | +0.15 % | +0.65 % | +0.98 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | +4.47 | +0.00 % | -0.40 % | -0.48 % | +1.51 % | +0.89 % | -0.000 | Waveform | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | +9.96 | +0.00 % | -0.25 % | +0.27 % | +1.46 % | +1.26 % | +0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | +6.45 | +0.00 % | +0.34 % | +0.43 % | +0.31 % | +1.09 % | +0.000 | Receiver | u3 |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | +7.27 | +0.00 % | -0.05 % | +0.46 % | +1.20 % | +1.19 % | +0.000 | Waveform | u3 |
 | gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | +5.21 | +0.00 % | -0.29 % | +0.45 % | +1.54 % | +0.81 % | +0.000 | Waveform | u3 |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | +11.65 | +0.00 % | -0.20 % | +0.89 % | +2.51 % | +0.70 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | +11.65 | +0.00 % | -0.20 % | +0.89 % | +2.51 % | +0.70 % | -0.000 | Waveform | u2 u3 u4 |
 | gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | +7.38 | +0.00 % | -0.24 % | +0.80 % | +1.10 % | +1.12 % | +0.000 | Receiver | u5 u6 |
 | gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | +14.19 | +0.00 % | -0.04 % | +0.88 % | +2.07 % | +1.58 % | -0.000 | Waveform | u5 u6 |
 | gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | +9.64 | +0.00 % | -0.48 % | +0.52 % | +2.50 % | +2.15 % | -0.000 | Waveform | u2 u3 |
@@ -1743,7 +1749,7 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | +7.51 | +0.00 % | -0.25 % | +0.01 % | +1.95 % | +1.08 % | -0.000 | Waveform | u2 |
 | gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | -0.36 | +0.00 % | +0.03 % | -0.05 % | -0.44 % | +0.27 % | -0.000 | Waveform | u3 |
 | gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | +2.04 | +0.00 % | -0.07 % | -0.08 % | +1.48 % | +0.42 % | +0.000 | Waveform | u3 |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | +2.92 | +0.00 % | -0.39 % | +0.01 % | +1.16 % | +0.91 % | -0.000 | Waveform | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | +2.92 | +0.00 % | -0.39 % | +0.01 % | +1.16 % | +0.91 % | +0.000 | Waveform | - |
 | gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | rise | +3.96 | +0.00 % | -0.47 % | +0.15 % | +0.86 % | +1.13 % | +0.000 | Receiver | - |
 | gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | +4.98 | +0.00 % | -0.49 % | +0.23 % | +1.13 % | +1.61 % | +0.000 | Receiver | u7 u8 |
 | gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | +9.03 | +0.00 % | -0.44 % | +0.66 % | +2.24 % | +1.68 % | +0.000 | Waveform | u7 u8 |
@@ -1773,7 +1779,7 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | +4.37 | +0.00 % | -0.36 % | +0.02 % | +2.10 % | +1.17 % | +0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | +8.40 | +0.00 % | +0.26 % | +0.47 % | +1.70 % | +0.89 % | -0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | +12.80 | +0.00 % | -0.16 % | +2.24 % | +1.26 % | +1.41 % | +0.000 | Handed-on | u2 u3 u4 |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | +11.95 | +0.00 % | -0.39 % | +0.98 % | +3.04 % | +0.90 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | +11.95 | +0.00 % | -0.39 % | +0.98 % | +3.04 % | +0.90 % | -0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | +2.28 | +0.00 % | -0.15 % | +0.17 % | +0.83 % | -0.07 % | +0.000 | Waveform | u5 u6 |
 | gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | +5.82 | +0.00 % | -0.33 % | +0.08 % | +1.72 % | +0.71 % | +0.000 | Waveform | u5 u6 |
 | gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | +14.37 | +0.00 % | +0.46 % | +0.02 % | +1.50 % | +1.27 % | +0.000 | Waveform | u3 u6 |
@@ -1790,7 +1796,7 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | +11.64 | +0.00 % | -0.34 % | +0.53 % | +3.70 % | +1.32 % | -0.000 | Waveform | u4 u5 u6 |
 | gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | -3.30 | +0.00 % | -0.16 % | +0.06 % | -2.55 % | +0.68 % | -0.000 | Waveform | u4 |
 | gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | +2.40 | +0.00 % | -0.21 % | -0.02 % | +1.13 % | +0.54 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | +7.78 | +0.00 % | -0.57 % | +1.22 % | +2.38 % | +0.26 % | +0.000 | Waveform | u3 u4 u6 |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | +7.78 | +0.00 % | -0.57 % | +1.22 % | +2.38 % | +0.26 % | -0.000 | Waveform | u3 u4 u6 |
 | gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | +16.62 | +0.00 % | -0.45 % | +1.90 % | +4.06 % | +0.62 % | +0.000 | Waveform | u3 u4 u5 |
 | gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | +7.01 | +0.00 % | +0.11 % | -0.07 % | +1.28 % | +0.63 % | -0.000 | Waveform | u4 |
 | gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | +3.64 | +0.00 % | -0.29 % | -0.06 % | +0.73 % | +1.31 % | -0.000 | Receiver | - |
@@ -1798,7 +1804,7 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | +8.14 | +0.00 % | -0.41 % | +0.67 % | +1.21 % | +1.88 % | +0.000 | Receiver | u4 u5 |
 | gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | +19.75 | +0.00 % | +1.41 % | -0.15 % | +1.93 % | +0.45 % | -0.000 | Waveform | u3 |
 | gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | +5.37 | +0.00 % | -0.02 % | -0.16 % | +0.71 % | +0.60 % | +0.000 | Waveform | u3 |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | +23.17 | +0.00 % | +0.70 % | +0.91 % | +2.38 % | +1.29 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | +23.17 | +0.00 % | +0.70 % | +0.91 % | +2.38 % | +1.29 % | +0.000 | Waveform | u2 u3 |
 | gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | +16.13 | +0.00 % | -0.11 % | +0.56 % | +2.15 % | +1.90 % | -0.000 | Waveform | u2 u3 |
 | gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | +11.98 | +0.00 % | -0.23 % | -0.12 % | +1.57 % | +1.22 % | +0.000 | Waveform | u2 u3 |
 | gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | +12.34 | +0.00 % | +0.15 % | -0.19 % | +1.34 % | +1.59 % | -0.000 | Receiver | u7 |
@@ -1808,7 +1814,7 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | +27.42 | +0.00 % | +2.05 % | +0.38 % | +3.34 % | +0.68 % | +0.000 | Waveform | u2 u3 u4 |
 | gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | +14.31 | +0.00 % | +0.37 % | +0.29 % | +2.26 % | +1.41 % | +0.000 | Waveform | u3 u4 |
 | gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | +21.34 | +0.00 % | +1.53 % | +0.48 % | +1.13 % | +0.90 % | -0.000 | Table | u2 u3 u5 |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | +12.82 | +0.00 % | +0.42 % | +0.20 % | +1.62 % | +0.75 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | +12.82 | +0.00 % | +0.42 % | +0.20 % | +1.62 % | +0.75 % | -0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | +19.53 | +0.00 % | -0.01 % | +0.41 % | +2.63 % | +1.50 % | -0.000 | Waveform | u2 u3 |
 | gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | +13.15 | +0.00 % | -0.26 % | +0.14 % | +1.60 % | +1.95 % | -0.000 | Receiver | u2 u3 |
 | gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | +12.97 | +0.00 % | -0.19 % | +0.02 % | +3.35 % | +0.59 % | -0.000 | Waveform | u2 u3 |
@@ -1855,9 +1861,656 @@ The table below splits the whole path of every run and edge with a stage out of 
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | +5.10 | +0.00 % | -0.41 % | -0.08 % | +2.32 % | +0.80 % | +0.000 | Waveform | u2 |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | +10.26 | +0.00 % | +0.40 % | +0.33 % | +1.94 % | +0.84 % | -0.000 | Waveform | u2 u3 |
 
-## 8. Misses
+### 2.7 Misses
 
-- gen_tt_0p70v_25c_l_01 sensitised fall u5 OAI21xp5_ASAP7_75t_L: not split, a direct run failed (the audit printed it)
-- gen_ff_0p77v_m55c_l_05: timed but not simulated in build/paths, so neither re-run in SPICE nor split
-- gen_ff_0p77v_m55c_mixed_01: timed but not simulated in build/paths, so neither re-run in SPICE nor split
-- gen_tt_0p70v_25c_l_06: timed but not simulated in build/paths, so neither re-run in SPICE nor split
+No assigned slew missed and every simulated stage of the sensitised runs was split. Extrapolated and labelled stages are listed above with their error and are not gated.
+
+## 3. sky130_fd_sc_hd (kit sky130hd)
+
+The chains of this section are timed on the libraries of kits/sky130hd.toml at tt_025C_1v80, tt_125C_1v80, ss_125C_1v60, ff_125C_1v95, tt_n55C_1v80, ss_n55C_1v60 and ff_n55C_1v95. The shipped tables and the kit's corners cover -40 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them.
+
+### 3.1 Out-of-range stages
+
+The table below counts stage rows (one per chain, run, edge and stage) outside their table, by axis and side. A stage outside on both axes counts on each.
+
+| Corner | Models | Runs | Slew above | Slew below | Load above | Load below | Stage rows |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inside | sensitised | 6 | 0 | 8 | 0 | 202 |
+| tt_025C_1v80 | inside | tied | 6 | 0 | 8 | 0 | 202 |
+| tt_125C_1v80 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 146 |
+| tt_125C_1v80 | extrapolated | tied | 3 | 0 | 6 | 0 | 146 |
+| ss_125C_1v60 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 142 |
+| ss_125C_1v60 | extrapolated | tied | 3 | 0 | 6 | 0 | 142 |
+| ff_125C_1v95 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 136 |
+| ff_125C_1v95 | extrapolated | tied | 3 | 0 | 6 | 0 | 136 |
+| tt_n55C_1v80 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 134 |
+| tt_n55C_1v80 | extrapolated | tied | 3 | 0 | 6 | 0 | 134 |
+| ss_n55C_1v60 | extrapolated | sensitised | 3 | 0 | 2 | 0 | 130 |
+| ss_n55C_1v60 | extrapolated | tied | 3 | 0 | 2 | 0 | 130 |
+| ff_n55C_1v95 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 146 |
+| ff_n55C_1v95 | extrapolated | tied | 3 | 0 | 6 | 0 | 146 |
+
+### 3.2 Earliest stages and their re-runs
+
+The table below names the earliest out-of-range stage of every run and edge, what the re-run assigned, and the labels of the later stages. The limit column marks a load-axis origin whose table slew was limited to the next table's slew index (design review DR-31). The re-run error is the path from the assigned pin to chain_out, STA against the SPICE re-run.
+
+| Chain | Corner | Run | Edge | Earliest | Out | Assigned (ps) | Limit | Inherited | Independent | New | False-arc slew | Re-run error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky_slew | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.59, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | +0.26 % |
+| sky_slew | tt_025C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.59, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u4 | +2.64 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.28 | - | - | - | - | - | +0.54 % |
+| sky_load | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 1500.00 | yes | u3 | - | - | - | +3.83 % |
+| sky_load | tt_025C_1v80 | tied | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.28 | - | - | - | - | - | +0.54 % |
+| sky_load | tt_025C_1v80 | tied | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 1500.00 | yes | u3 | - | - | - | +3.83 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | -0.47 % |
+| trip_hd | tt_025C_1v80 | tied_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u5 | -0.34 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.695, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | - | +0.32 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.665, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | - | +0.92 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.695, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | u3 u4 u5 u6 u7 u8 | +0.95 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.665, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | u4 u6 | +0.92 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | load above (83.73, index 0.5 to 76.9143) | u7/A 576.37 | - | - | - | - | - | -0.60 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | load above (83.75, index 0.5 to 76.9143) | u7/A 1500.00 | yes | u7 | - | - | - | -0.37 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | tied | fall | u6 sky130_fd_sc_hd__xor2_1 | load above (83.73, index 0.5 to 76.9143) | u7/A 576.37 | - | - | - | - | u3 u4 u5 | -0.60 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | tied | rise | u6 sky130_fd_sc_hd__xor2_1 | load above (83.75, index 0.5 to 76.9143) | u7/A 1500.00 | yes | u7 | - | - | u3 u4 | -0.37 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.621, index 0.5 to 88.8161) | u7/C 674.84 | - | - | - | - | - | -0.28 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.642, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | - | -0.01 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.621, index 0.5 to 88.8161) | u7/C 674.84 | - | - | - | - | u4 | -0.28 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.642, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | u4 u5 | -0.01 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.491, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.38 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.481, index 0.5 to 76.9143) | u4/A 703.45 | - | - | - | - | - | -0.24 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.491, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.38 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.481, index 0.5 to 76.9143) | u4/A 703.45 | - | - | - | - | - | -0.24 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.98 | - | - | - | - | - | +2.33 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | - | +3.43 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.98 | - | - | - | - | u2 u3 u5 u6 | +2.33 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | u2 u6 u7 | +3.43 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.46 | - | - | - | - | - | -0.17 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (79.995, index 0.5 to 76.9143) | u4/B 1498.52 | - | u4 | - | - | - | -0.06 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.46 | - | - | - | - | u3 u4 u5 u6 | +0.75 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (79.995, index 0.5 to 76.9143) | u4/B 1498.52 | - | u4 | - | - | u3 u4 u5 u6 | +0.16 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.095, index 0.5 to 196.085) | u5/C 5000.00 | yes | u5 | - | - | - | -1.25 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.048, index 0.5 to 196.085) | u5/C 2493.39 | - | - | - | - | - | -0.42 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.095, index 0.5 to 196.085) | u5/C 5000.00 | yes | u5 | - | - | u4 u7 u8 | -1.03 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.048, index 0.5 to 196.085) | u5/C 2493.39 | - | - | - | - | u4 u6 | -0.23 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.015, index 0.5 to 196.085) | u5/B 2476.28 | - | - | - | - | - | -0.38 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.955, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | - | +0.72 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.015, index 0.5 to 196.085) | u5/B 2476.28 | - | - | - | - | u2 u3 u4 u6 | +24.05 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.955, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | u2 u4 u6 | +10.54 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.93 | - | u3 | - | - | - | +2.42 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.154, index 0.5 to 161.753) | u3/A 1111.35 | - | - | - | - | - | -0.46 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.93 | - | u3 | - | - | u5 | +2.73 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.154, index 0.5 to 161.753) | u3/A 1111.35 | - | - | - | - | u3 u4 u5 | +10.86 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.22, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | - | +0.48 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.214, index 0.5 to 106.211) | u3/B 735.09 | - | - | - | - | - | +0.30 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.22, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | u4 u5 | +0.75 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.214, index 0.5 to 106.211) | u3/B 735.09 | - | - | - | - | - | +0.30 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | - | +3.35 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | - | +4.87 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | u3 | +3.35 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | u4 u5 | +4.87 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.817, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | - | +2.68 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.892, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | - | +1.30 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.817, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | u3 u4 | +2.70 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.892, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | u3 u4 u5 u6 | +4.52 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.556, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | - | +2.51 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.613, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | - | -0.94 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.556, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | u2 u3 u5 | +2.84 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.613, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | u3 u4 u5 u6 | +4.73 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.25 | - | - | - | - | - | +1.35 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | - | +8.54 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.27 | - | - | - | - | u2 u4 u5 u6 u7 u8 | +2.56 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 u7 | +8.54 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.783, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | - | +1.39 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.782, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.81 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.783, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | u2 u3 u7 u8 | +1.68 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.782, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.81 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.19, index 0.5 to 196.085) | u8/A 1738.42 | - | - | - | - | - | -0.47 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.209, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | - | -0.49 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.19, index 0.5 to 196.085) | u8/A 1738.42 | - | - | - | - | u3 u6 | -0.47 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.209, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | u3 u4 | -0.49 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5505.84, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | - | +0.49 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | tied | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5536.58, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | u5 u6 | +0.63 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6386.8, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | - | -0.13 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | tied | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6417.05, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | u5 | -0.10 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.461, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | - | -3.08 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.441, index 0.5 to 119.944) | u6/A 560.25 | - | - | - | - | - | -0.64 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.461, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 | -3.08 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.441, index 0.5 to 119.944) | u6/A 560.26 | - | - | - | - | u2 u3 u4 u5 u6 | -0.64 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.291, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | - | +0.06 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.282, index 0.5 to 119.944) | u3/A 564.68 | - | - | - | - | - | +0.52 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.291, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | - | +0.06 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.282, index 0.5 to 119.944) | u3/A 564.68 | - | - | - | - | u4 | +0.60 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.752, index 0.5 to 119.944) | u5/A 564.68 | - | - | - | - | - | -0.24 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.761, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | - | -0.15 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.752, index 0.5 to 119.944) | u5/A 564.68 | - | - | - | - | u3 | -0.24 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.761, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | - | -0.15 % |
+
+Labels over all runs and edges of this kit: 40 inherited, 0 independent, 0 newly out of range in a re-run.
+
+### 3.3 Assigned slews
+
+Each assigned slew was checked twice: report_dcalc must index it at its pin, and the SPICE re-run's slew measured there must equal it, both within 0.5 % or 0.1 ps. The table below gives per corner the number of re-runs and the largest difference of each check.
+
+| Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | Simulated |
+|---|---|---|---|---|
+| tt_025C_1v80 | 20 | -0.000491 | -0.000018 | 20 of 20 |
+| tt_125C_1v80 | 12 | +0.000406 | +0.000024 | 12 of 12 |
+| ss_125C_1v60 | 12 | +0.000320 | -0.000039 | 12 of 12 |
+| ff_125C_1v95 | 12 | +0.000267 | +0.000030 | 12 of 12 |
+| tt_n55C_1v80 | 12 | +0.000313 | +0.000030 | 12 of 12 |
+| ss_n55C_1v60 | 8 | -0.000260 | +0.000040 | 8 of 8 |
+| ff_n55C_1v95 | 12 | -0.000413 | -0.000024 | 12 of 12 |
+
+88 re-runs, 0 assigned slews missed.
+
+### 3.4 Stage errors before and after the re-run
+
+The table below gives every labelled stage of the sensitised runs with its delay and slew error against SPICE in the first run and in the re-run.
+
+| Chain | Corner | Edge | Stage | Label | Slew (ps) | Load (fF) | Delay before | Delay after | Slew before | Slew after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 1739.59 | 12.422 | +0.55 % | +0.51 % | -1.90 % | -1.90 % |
+| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 93.19 | 122.483 | +0.93 % | - | -0.02 % | - |
+| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 47.96 | 122.483 | -0.09 % | - | -0.19 % | - |
+| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | inherited | 2610.14 | 10.422 | +15.22 % | +2.13 % | +6.83 % | -0.65 % |
+| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | earliest | 1731.99 | 5.933 | -2.48 % | +4.78 % | +25.18 % | +0.27 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 57.93 | 125.695 | -0.32 % | - | -0.30 % | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | inherited | 2680.72 | 4.783 | +12.25 % | +1.40 % | +2.30 % | +2.30 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 146.26 | 125.665 | -0.46 % | - | -0.16 % | - |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__xor2_1 | earliest | 74.26 | 83.730 | -0.23 % | - | +0.00 % | - |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__xor2_1 | earliest | 52.60 | 83.750 | -0.51 % | - | -0.06 % | - |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__xor2_1 | inherited | 1809.87 | 1.190 | +0.57 % | -0.37 % | +4.81 % | +0.22 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 77.26 | 119.621 | -0.01 % | - | +0.21 % | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 89.13 | 119.642 | -0.07 % | - | -0.19 % | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | inherited | 2589.69 | 2.290 | +10.35 % | -0.01 % | +4.10 % | +0.02 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 93.15 | 85.491 | -0.83 % | - | -0.34 % | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | inherited | 1676.89 | 1.510 | -0.18 % | -0.38 % | +1.65 % | -0.31 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 206.72 | 85.481 | -1.14 % | - | -0.30 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 138.67 | 126.029 | -0.84 % | - | -0.32 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 79.09 | 126.030 | -0.69 % | - | -0.20 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | inherited | 2454.74 | 8.059 | +13.43 % | +3.55 % | +7.89 % | -0.02 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 90.08 | 79.994 | -0.61 % | - | -0.07 % | - |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 140.86 | 79.995 | -0.38 % | - | -0.30 % | - |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 1556.47 | 5.699 | +4.42 % | +4.13 % | +4.77 % | +0.72 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 108.70 | 254.095 | -0.72 % | - | -0.14 % | - |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | inherited | 7349.92 | 8.978 | +6.74 % | +0.15 % | +1.24 % | -0.29 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 106.67 | 254.048 | +0.36 % | - | -0.05 % | - |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 226.42 | 280.015 | -0.26 % | - | -0.21 % | - |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 126.16 | 279.955 | -1.28 % | - | -0.08 % | - |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | inherited | 8057.81 | 4.093 | +10.00 % | +0.62 % | -1.62 % | -1.34 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 274.47 | 232.174 | -0.19 % | - | -0.03 % | - |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 6655.89 | 5.478 | +8.14 % | +2.20 % | +7.07 % | +1.19 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 124.38 | 232.154 | -0.51 % | - | -0.04 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 22.49 | 129.220 | -0.37 % | - | -0.29 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 2100.97 | 10.112 | +2.84 % | +2.22 % | -4.49 % | -5.84 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 24.85 | 129.214 | +0.98 % | - | +0.04 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 87.72 | 148.610 | -0.39 % | - | -0.28 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 78.49 | 148.610 | -0.33 % | - | -0.16 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 2392.42 | 4.904 | +39.40 % | +15.41 % | +10.60 % | +2.72 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 20.84 | 129.817 | +0.01 % | - | -0.06 % | - |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 2123.44 | 7.288 | +6.04 % | +2.62 % | +4.70 % | -1.59 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 21.77 | 129.892 | +0.34 % | - | -0.03 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.556 | +0.11 % | - | -0.08 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | inherited | 2329.51 | 3.347 | +16.12 % | +4.52 % | +5.61 % | +1.01 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.613 | +0.85 % | - | +0.31 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | earliest | 81.45 | 105.735 | -1.10 % | - | -0.19 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | earliest | 258.11 | 105.735 | +0.02 % | - | -0.21 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | inherited | 2520.07 | 4.056 | +34.20 % | +9.20 % | +6.20 % | +0.89 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.783 | -0.26 % | - | -0.12 % | - |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | inherited | 2078.45 | 3.385 | +10.71 % | +4.16 % | +5.91 % | +2.12 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.782 | +0.62 % | - | +0.14 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 120.77 | 232.190 | -0.47 % | - | +0.01 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 71.87 | 232.209 | -0.70 % | - | +0.06 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | inherited | 9985.19 | 1.850 | +13.72 % | -0.49 % | +3.66 % | +0.56 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | earliest | 5505.84 | 7.942 | +1.02 % | +1.02 % | -0.75 % | +0.37 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | earliest | 6386.80 | 5.520 | +1.23 % | +0.21 % | -1.28 % | +1.47 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 41.45 | 166.461 | -0.35 % | - | -0.06 % | - |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 2304.77 | 2.410 | -1.37 % | -3.08 % | +7.53 % | -0.10 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 109.45 | 166.441 | -0.35 % | - | -0.09 % | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 53.75 | 166.291 | -0.07 % | - | -0.17 % | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 3048.89 | 4.397 | +34.44 % | -0.16 % | +1.73 % | -1.78 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 60.13 | 166.282 | -0.45 % | - | -0.22 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 55.50 | 175.752 | -0.18 % | - | -0.04 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 50.66 | 175.761 | -0.07 % | - | -0.11 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 3233.66 | 1.070 | +77.64 % | -0.15 % | +10.80 % | +0.00 % |
+
+### 3.5 Extrapolation apart from the chain
+
+Every extrapolated stage of the sensitised runs was simulated alone at its indexed slew and load with the ramp, load and run control of `wiretrip point`. The written table and the table at the kit's index values only (the written table at those indices, with the same linear extrapolation) are compared with that direct run; the chain error (STA against the chain's SPICE run) stands beside them.
+
+| Chain | Corner | Edge | Stage | Out | Direct delay (ps) | Written | Kit index | Chain | Direct slew (ps) | Written | Kit index | Chain |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above | 376.542913 | +0.83 % | +1.67 % | +0.55 % | 312.194355 | +0.01 % | +0.06 % | -1.90 % |
+| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above | 716.320923 | +0.02 % | +0.04 % | +0.93 % | 896.110439 | -0.00 % | -0.00 % | -0.02 % |
+| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above | 1953.523751 | +0.07 % | +0.10 % | -0.09 % | 2609.968245 | +0.01 % | +0.01 % | -0.19 % |
+| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | slew above | 280.549362 | +12.09 % | +18.40 % | +15.22 % | 448.507676 | +4.49 % | +6.62 % | +6.83 % |
+| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | slew above | 117.791289 | +1.17 % | -0.60 % | -2.48 % | 250.390088 | +0.30 % | -0.29 % | +25.18 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 2005.978307 | +0.00 % | +0.04 % | -0.32 % | 2680.718763 | +0.00 % | +0.00 % | -0.30 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | slew above | 368.131936 | +11.58 % | +17.34 % | +12.25 % | 114.302004 | -0.24 % | -0.49 % | +2.30 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 760.757759 | +0.02 % | +0.04 % | -0.46 % | 931.21292 | +0.00 % | -0.04 % | -0.16 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__xor2_1 | load above | 506.437986 | +0.00 % | +0.01 % | -0.23 % | 625.146072 | -0.00 % | -0.00 % | +0.00 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__xor2_1 | load above | 1375.949327 | +0.01 % | +0.01 % | -0.51 % | 1809.855381 | +0.00 % | +0.00 % | -0.06 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__xor2_1 | slew above | 129.716773 | +3.29 % | +6.49 % | +0.57 % | 198.056081 | +0.92 % | +1.76 % | +4.81 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above | 706.109781 | +0.02 % | +0.04 % | -0.01 % | 895.282003 | +0.00 % | +0.00 % | +0.21 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above | 1967.399728 | -0.02 % | -0.01 % | -0.07 % | 2589.5735 | +0.00 % | +0.01 % | -0.19 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | slew above | 369.59826 | +11.16 % | +16.91 % | +10.35 % | 88.828525 | +2.76 % | +1.93 % | +4.10 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 1244.151202 | +0.01 % | +0.01 % | -0.83 % | 1676.866024 | +0.00 % | +0.00 % | -0.34 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | slew above | 269.639094 | +0.90 % | +1.89 % | -0.18 % | 74.972796 | +0.13 % | +0.25 % | +1.65 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 642.15518 | +0.01 % | +0.01 % | -1.14 % | 777.86915 | -0.00 % | -0.04 % | -0.30 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 888.184861 | +0.02 % | +0.05 % | -0.84 % | 1137.193661 | +0.01 % | -0.01 % | -0.32 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1786.691433 | -0.04 % | -0.04 % | -0.69 % | 2454.666551 | +0.00 % | +0.01 % | -0.20 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | slew above | 164.028729 | +10.63 % | +15.65 % | +13.43 % | 358.284756 | +3.10 % | +4.41 % | +7.89 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 468.324111 | +0.00 % | +0.01 % | -0.61 % | 411.536923 | -0.02 % | -0.05 % | -0.07 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1187.062387 | -0.02 % | -0.08 % | -0.38 % | 1556.462331 | +0.00 % | +0.00 % | -0.30 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 181.736242 | -0.25 % | -1.90 % | +4.42 % | 242.724236 | -0.07 % | -0.59 % | +4.77 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 5475.335803 | -0.05 % | -0.13 % | -0.72 % | 7349.748301 | +0.00 % | +0.01 % | -0.14 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | 1087.531092 | +5.91 % | +9.33 % | +6.74 % | 287.739818 | +0.17 % | -0.43 % | +1.24 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2440.730772 | +0.01 % | +0.01 % | +0.36 % | 3208.984999 | +0.00 % | +0.01 % | -0.05 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2700.448542 | +0.00 % | +0.01 % | -0.26 % | 3512.068987 | +0.00 % | +0.00 % | -0.21 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 5963.67661 | -0.09 % | -0.20 % | -1.28 % | 8057.659005 | +0.00 % | +0.00 % | -0.08 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | slew above | 466.08215 | +11.32 % | +18.89 % | +10.00 % | 262.751725 | -1.58 % | -3.13 % | -1.62 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 5053.296524 | +0.01 % | -0.02 % | -0.19 % | 6655.894166 | -0.00 % | +0.00 % | -0.03 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 663.638668 | +3.96 % | +6.71 % | +8.14 % | 722.80521 | +1.85 % | +2.67 % | +7.07 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 1444.244029 | +0.00 % | +0.01 % | -0.51 % | 1585.230299 | -0.04 % | -0.14 % | -0.04 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 1528.047345 | +0.03 % | +0.05 % | -0.37 % | 2100.933563 | +0.00 % | +0.00 % | -0.29 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 179.256399 | +6.27 % | +10.83 % | +2.84 % | 153.153674 | +0.23 % | -0.01 % | -4.49 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 657.817334 | +0.01 % | +0.02 % | +0.98 % | 888.30517 | +0.00 % | +0.00 % | +0.04 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 765.510674 | +0.02 % | +0.03 % | -0.39 % | 1017.489472 | +0.00 % | +0.01 % | -0.28 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1748.989923 | +0.05 % | +0.09 % | -0.33 % | 2392.413902 | +0.00 % | +0.00 % | -0.16 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 41.505612 | +22.84 % | +35.30 % | +39.40 % | 324.821746 | +2.33 % | +3.54 % | +10.60 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 1524.86048 | +0.01 % | +0.02 % | +0.01 % | 2123.441677 | +0.00 % | +0.00 % | -0.06 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 165.337551 | +5.69 % | +10.07 % | +6.04 % | 405.991857 | +1.54 % | +2.54 % | +4.70 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 654.042224 | -0.00 % | -0.00 % | +0.34 % | 886.541779 | +0.00 % | -0.00 % | -0.03 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1857.068167 | +0.02 % | +0.03 % | +0.11 % | 2329.491211 | +0.00 % | +0.00 % | -0.08 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | slew above | 193.169005 | +10.89 % | +16.96 % | +16.12 % | 287.597975 | +2.32 % | +3.61 % | +5.61 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 531.809149 | +0.01 % | +0.03 % | +0.85 % | 597.414683 | -0.01 % | -0.25 % | +0.31 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | load above | 501.807647 | +0.08 % | +0.23 % | -1.10 % | 402.844404 | -0.34 % | -0.66 % | -0.19 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | load above | 1992.078865 | +0.01 % | -0.01 % | +0.02 % | 2520.087069 | -0.00 % | +0.00 % | -0.21 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | slew above | 129.51513 | +19.80 % | +27.38 % | +34.20 % | 319.897195 | +3.11 % | +4.32 % | +6.20 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1627.353485 | +0.01 % | -0.00 % | -0.26 % | 2078.454117 | +0.00 % | +0.00 % | -0.12 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | slew above | 204.721171 | +5.67 % | +9.29 % | +10.71 % | 219.995943 | +1.25 % | +2.02 % | +5.91 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 448.845018 | +0.01 % | +0.02 % | +0.62 % | 533.279033 | -0.00 % | -0.01 % | +0.14 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above | 1645.40704 | +0.00 % | +0.01 % | -0.47 % | 2050.976773 | +0.00 % | +0.00 % | +0.01 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above | 7816.240851 | -0.00 % | +0.02 % | -0.70 % | 9985.141734 | +0.00 % | +0.00 % | +0.06 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | slew above | 1141.969046 | +13.71 % | +20.00 % | +13.72 % | 690.288253 | +1.93 % | +3.14 % | +3.66 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | 1608.48917 | +0.46 % | +0.80 % | +1.02 % | 228.421866 | -0.05 % | +0.66 % | -0.75 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | slew above | 1074.287538 | +2.44 % | +4.44 % | +1.23 % | 119.402471 | +0.38 % | +0.05 % | -1.28 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1659.774174 | +0.04 % | +0.05 % | -0.35 % | 2304.743853 | +0.00 % | +0.00 % | -0.06 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | slew above | -38.77545 | +30.44 % | +51.81 % | -1.37 % | 214.925879 | +2.64 % | +4.47 % | +7.53 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 619.230054 | +0.01 % | +0.02 % | -0.35 % | 771.81499 | -0.00 % | -0.00 % | -0.09 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 2231.571093 | +0.05 % | +0.08 % | -0.07 % | 3048.855888 | +0.00 % | +0.00 % | -0.17 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 84.968527 | +53.67 % | +78.26 % | +34.44 % | 104.089249 | +2.66 % | +3.06 % | +1.73 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 604.806894 | +0.01 % | +0.02 % | -0.45 % | 775.570847 | -0.01 % | -0.01 % | -0.22 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 637.031803 | +0.02 % | +0.03 % | -0.18 % | 818.663221 | -0.01 % | -0.01 % | -0.04 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2364.548868 | +0.06 % | +0.08 % | -0.07 % | 3233.544938 | +0.00 % | +0.01 % | -0.11 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | slew above | 38.439874 | +139.17 % | +201.65 % | +77.64 % | 67.282221 | +8.38 % | +10.72 % | +10.80 % |
+
+The table below gives per corner the worst and the median size of the error against the direct run, and the number of stages where each lookup lies closer to the direct run than the other by more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last load interval the kit grid and the written grid share).
+
+| Corner | Models | Stages | Quantity | Written worst | Written median | Kit index worst | Kit index median | Written closer | Kit index closer |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inside | 14 | delay | +12.09 % (sky_load u3) | 0.04 % | +18.40 % (sky_load u3) | 0.07 % | 10 | 2 |
+| tt_025C_1v80 | inside | 14 | slew | +4.49 % (sky_load u3) | 0.01 % | +6.62 % (sky_load u3) | 0.03 % | 5 | 2 |
+| tt_125C_1v80 | extrapolated | 9 | delay | +10.63 % (gen_tt_125C_1v80_hd_11 u6) | 0.02 % | +15.65 % (gen_tt_125C_1v80_hd_11 u6) | 0.05 % | 5 | 0 |
+| tt_125C_1v80 | extrapolated | 9 | slew | +3.10 % (gen_tt_125C_1v80_hd_11 u6) | 0.01 % | +4.41 % (gen_tt_125C_1v80_hd_11 u6) | 0.04 % | 5 | 0 |
+| ss_125C_1v60 | extrapolated | 9 | delay | +11.32 % (gen_ss_125C_1v60_hd_11 u5) | 0.05 % | +18.89 % (gen_ss_125C_1v60_hd_11 u5) | 0.13 % | 5 | 0 |
+| ss_125C_1v60 | extrapolated | 9 | slew | +1.85 % (gen_ss_125C_1v60_hd_12 u3) | 0.00 % | -3.13 % (gen_ss_125C_1v60_hd_11 u5) | 0.01 % | 4 | 0 |
+| ff_125C_1v95 | extrapolated | 9 | delay | +22.84 % (gen_ff_125C_1v95_hd_11 u4) | 0.03 % | +35.30 % (gen_ff_125C_1v95_hd_11 u4) | 0.05 % | 8 | 0 |
+| ff_125C_1v95 | extrapolated | 9 | slew | +2.33 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | +3.54 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | 2 | 1 |
+| tt_n55C_1v80 | extrapolated | 9 | delay | +19.80 % (gen_tt_n55C_1v80_hd_11 u6) | 0.02 % | +27.38 % (gen_tt_n55C_1v80_hd_11 u6) | 0.03 % | 7 | 0 |
+| tt_n55C_1v80 | extrapolated | 9 | slew | +3.11 % (gen_tt_n55C_1v80_hd_11 u6) | 0.01 % | +4.32 % (gen_tt_n55C_1v80_hd_11 u6) | 0.25 % | 5 | 0 |
+| ss_n55C_1v60 | extrapolated | 5 | delay | +13.71 % (gen_ss_n55C_1v60_hd_10 u8) | 0.46 % | +20.00 % (gen_ss_n55C_1v60_hd_10 u8) | 0.80 % | 4 | 0 |
+| ss_n55C_1v60 | extrapolated | 5 | slew | +1.93 % (gen_ss_n55C_1v60_hd_10 u8) | 0.05 % | +3.14 % (gen_ss_n55C_1v60_hd_10 u8) | 0.05 % | 2 | 1 |
+| ff_n55C_1v95 | extrapolated | 9 | delay | +139.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.05 % | +201.65 % (gen_ff_n55C_1v95_hd_12 u5) | 0.08 % | 8 | 0 |
+| ff_n55C_1v95 | extrapolated | 9 | slew | +8.38 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | +10.72 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 3 | 0 |
+| all | - | 64 | delay | +139.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.04 % | +201.65 % (gen_ff_n55C_1v95_hd_12 u5) | 0.07 % | 47 | 2 |
+| all | - | 64 | slew | +8.38 % (gen_ff_n55C_1v95_hd_12 u5) | 0.00 % | +10.72 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 26 | 4 |
+
+### 3.6 Where stage errors come from
+
+Every stage of the sensitised runs (and of the trip-point chain's copy run) was simulated alone three times with the characteriser's deck, run control and side ties, every output loaded with the load report_dcalc indexed: A with a ramp at the indexed slew, B with a ramp at the slew the chain's SPICE run measured at the input pin, and C with the chain's own input waveform replayed from its saved samples. The stage's error, report_dcalc less the chain's SPICE figure, splits into lookup (report_dcalc less the project's lookup of the written table), table (lookup less A), handed-on slew (A less B), waveform (B less C) and receiver (C less the chain, where the next stage's transistors replace its Liberty pin capacitance). Each term is a percent of the chain's SPICE figure, so the terms add up to the stage's error. A stage is marked shape where its waveform term alone exceeds 5 % or 2 ps, whichever is larger. The shape figure is the 30 % to 70 % time of the input over the time between its slew thresholds, scaled so that a ramp gives 1.
+
+The table below gives, per class of stage, the median and the worst (largest in size) of the stage error and of each term, in percent of the chain's SPICE figure, as median / worst.
+
+| Class | Quantity | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | delay | 875 | +0.05 / +17.63 | -0.00 / -0.01 | -0.05 / -2.11 | +0.00 / +17.77 | -1.23 / -13.09 | +1.41 / +9.82 |
+| in range, none out before | slew | 875 | -0.26 / -19.25 | -0.00 / -0.01 | +0.01 / +2.97 | +0.00 / +17.17 | -1.08 / -20.62 | +1.48 / +16.09 |
+| in range after one out | delay | 97 | +0.27 / +17.86 | +0.00 / +0.01 | -0.22 / -1.36 | -0.04 / -5.86 | -0.54 / +13.23 | +0.36 / +11.31 |
+| in range after one out | slew | 97 | -1.11 / +12.64 | -0.00 / +0.01 | -0.04 / +2.46 | +0.00 / -8.56 | -1.38 / -14.51 | +0.24 / +11.76 |
+| earliest | delay | 44 | -0.29 / -2.48 | -0.00 / +0.00 | +0.01 / +2.41 | +0.00 / -6.38 | -0.97 / -2.69 | +0.86 / +4.46 |
+| earliest | slew | 44 | -0.12 / +25.18 | -0.00 / +0.00 | +0.00 / +0.38 | -0.00 / +21.16 | -0.64 / +3.11 | +0.48 / +2.08 |
+| inherited | delay | 20 | +10.53 / +77.64 | -0.00 / -0.01 | +11.13 / +103.37 | +0.02 / +0.51 | -1.61 / -47.18 | +1.93 / +33.54 |
+| inherited | slew | 20 | +4.79 / +10.80 | -0.00 / -0.00 | +1.95 / +8.56 | -0.06 / -0.19 | +2.41 / +5.85 | +0.04 / -6.18 |
+
+The table below gives the delay terms by class and flavour, median / worst in percent.
+
+| Class | Flavour | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | hd | 875 | +0.05 / +17.63 | -0.00 / -0.01 | -0.05 / -2.11 | +0.00 / +17.77 | -1.23 / -13.09 | +1.41 / +9.82 |
+| in range after one out | hd | 97 | +0.27 / +17.86 | +0.00 / +0.01 | -0.22 / -1.36 | -0.04 / -5.86 | -0.54 / +13.23 | +0.36 / +11.31 |
+| earliest | hd | 44 | -0.29 / -2.48 | -0.00 / +0.00 | +0.01 / +2.41 | +0.00 / -6.38 | -0.97 / -2.69 | +0.86 / +4.46 |
+| inherited | hd | 20 | +10.53 / +77.64 | -0.00 / -0.01 | +11.13 / +103.37 | +0.02 / +0.51 | -1.61 / -47.18 | +1.93 / +33.54 |
+
+The table below gives the delay terms by class and corner, median / worst in percent.
+
+| Class | Corner | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
+|---|---|---:|---|---|---|---|---|---|
+| in range, none out before | tt_025C_1v80 | 175 | -0.05 / +17.63 | +0.00 / +0.01 | -0.04 / -1.49 | +0.00 / +17.77 | -1.16 / -9.01 | +1.28 / +9.70 |
+| in range, none out before | tt_125C_1v80 | 128 | +0.05 / -10.31 | +0.00 / -0.00 | -0.10 / -1.35 | +0.00 / -3.63 | -1.32 / -10.79 | +1.49 / +9.42 |
+| in range, none out before | ss_125C_1v60 | 118 | -0.56 / -9.01 | -0.00 / -0.01 | -0.05 / -1.61 | +0.00 / -3.35 | -2.05 / -9.17 | +1.14 / +6.08 |
+| in range, none out before | ff_125C_1v95 | 108 | +0.56 / +10.20 | +0.00 / +0.01 | -0.12 / -1.32 | +0.00 / -1.89 | -0.57 / -6.62 | +1.28 / +9.42 |
+| in range, none out before | tt_n55C_1v80 | 96 | +0.43 / -10.09 | -0.00 / -0.01 | -0.04 / -1.73 | +0.01 / -2.50 | -1.19 / -11.60 | +1.52 / +8.83 |
+| in range, none out before | ss_n55C_1v60 | 118 | -0.68 / +8.86 | -0.00 / -0.00 | -0.01 / -2.11 | +0.05 / +3.28 | -2.46 / -13.09 | +1.94 / +9.23 |
+| in range, none out before | ff_n55C_1v95 | 132 | +0.48 / +8.78 | -0.00 / -0.01 | -0.08 / -1.68 | +0.00 / -1.94 | -0.94 / -8.08 | +1.15 / +9.82 |
+| in range after one out | tt_025C_1v80 | 13 | +0.27 / +10.85 | -0.00 / +0.00 | -0.12 / -1.21 | -0.03 / +4.07 | +0.03 / +6.82 | +0.02 / +2.62 |
+| in range after one out | tt_125C_1v80 | 9 | +2.16 / -7.16 | +0.00 / +0.00 | -0.33 / -1.09 | -0.17 / +2.73 | +1.82 / +4.87 | +0.12 / +3.69 |
+| in range after one out | ss_125C_1v60 | 15 | +0.03 / +7.81 | +0.00 / -0.00 | -0.12 / -0.94 | -0.06 / +2.39 | -0.17 / -5.28 | +0.06 / -1.40 |
+| in range after one out | ff_125C_1v95 | 19 | +1.16 / +9.23 | +0.00 / +0.01 | -0.25 / -1.36 | -0.01 / +3.72 | +0.26 / +7.58 | +0.72 / +7.72 |
+| in range after one out | tt_n55C_1v80 | 29 | -0.43 / +17.86 | -0.00 / +0.01 | -0.08 / -1.27 | +0.00 / -5.86 | -1.39 / +13.23 | +1.49 / +11.31 |
+| in range after one out | ss_n55C_1v60 | 7 | -1.42 / -6.17 | +0.00 / +0.00 | -0.22 / -0.83 | -0.17 / +2.64 | -1.12 / -7.23 | +0.02 / +3.62 |
+| in range after one out | ff_n55C_1v95 | 5 | -0.93 / +1.90 | +0.00 / +0.00 | -0.45 / -0.65 | -0.05 / -1.76 | +0.03 / +2.99 | -0.24 / -0.65 |
+| earliest | tt_025C_1v80 | 10 | -0.16 / -2.48 | +0.00 / +0.00 | +0.02 / +1.13 | +0.01 / -6.38 | -0.86 / -2.59 | +0.78 / +4.46 |
+| earliest | tt_125C_1v80 | 6 | -0.76 / -1.14 | +0.00 / -0.00 | +0.00 / -0.04 | -0.07 / -0.23 | -1.06 / -1.76 | +0.40 / +0.74 |
+| earliest | ss_125C_1v60 | 6 | -0.38 / -1.28 | -0.00 / -0.00 | +0.00 / -0.09 | +0.02 / +0.15 | -0.93 / -2.69 | +0.75 / +2.28 |
+| earliest | ff_125C_1v95 | 6 | -0.16 / +0.98 | +0.00 / +0.00 | +0.01 / +0.05 | +0.01 / +0.17 | -0.56 / -1.94 | +1.10 / +1.51 |
+| earliest | tt_n55C_1v80 | 6 | +0.06 / -1.10 | +0.00 / +0.00 | +0.01 / +0.08 | +0.00 / -0.76 | -0.53 / -1.17 | +0.57 / +1.78 |
+| earliest | ss_n55C_1v60 | 4 | +0.27 / +1.23 | -0.00 / +0.00 | +0.23 / +2.41 | -0.07 / +0.20 | -1.55 / -2.59 | +0.96 / +1.91 |
+| earliest | ff_n55C_1v95 | 6 | -0.27 / -0.45 | -0.00 / -0.00 | +0.03 / +0.06 | +0.03 / +0.26 | -1.58 / -1.91 | +1.25 / +1.45 |
+| inherited | tt_025C_1v80 | 4 | +11.30 / +15.22 | -0.00 / -0.00 | +11.36 / +12.43 | +0.02 / +0.02 | -1.11 / -2.34 | +0.80 / +3.97 |
+| inherited | tt_125C_1v80 | 3 | +4.42 / +13.43 | -0.01 / -0.01 | +0.89 / +10.90 | -0.01 / -0.04 | -0.65 / -2.53 | +4.71 / +5.04 |
+| inherited | ss_125C_1v60 | 3 | +8.14 / +10.00 | +0.00 / -0.00 | +5.95 / +11.19 | -0.01 / -0.03 | +0.69 / -1.77 | +0.56 / +3.34 |
+| inherited | ff_125C_1v95 | 3 | +6.04 / +39.40 | -0.00 / -0.01 | +6.07 / +25.93 | +0.21 / +0.44 | -5.69 / -20.49 | +2.46 / +33.54 |
+| inherited | tt_n55C_1v80 | 3 | +16.12 / +34.20 | -0.01 / -0.01 | +11.41 / +22.18 | +0.01 / +0.16 | -1.45 / -3.85 | +6.15 / +15.71 |
+| inherited | ss_n55C_1v60 | 1 | +13.72 / +13.72 | -0.00 / -0.00 | +13.71 / +13.71 | +0.03 / +0.03 | +0.75 / +0.75 | -0.75 / -0.75 |
+| inherited | ff_n55C_1v95 | 3 | +34.44 / +77.64 | -0.00 / -0.01 | +46.96 / +103.37 | +0.47 / +0.51 | -26.09 / -47.18 | -0.14 / +0.98 |
+
+232 of 1036 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
+
+| Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |
+|---|---|---|---|---|---|---:|---|---|---|
+| sky_in_a | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.961 | -14.58 ps (-8.03 %) | -13.71 ps (-8.18 %) | -5.30 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.968 | -3.79 ps (-2.09 %) | -8.07 ps (-5.38 %) | +0.15 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.950 | -11.22 ps (-6.65 %) | -12.93 ps (-8.97 %) | -5.87 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -7.16 ps (-4.85 %) | -12.63 ps (-11.83 %) | -8.44 % |
+| sky_in_b | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.955 | -2.01 ps (-1.55 %) | -6.75 ps (-6.40 %) | -0.35 % |
+| sky_slew | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.967 | -2.59 ps (-2.67 %) | -5.14 ps (-6.91 %) | -2.82 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | -1.85 ps (-0.42 %) | -18.49 ps (-6.29 %) | -1.19 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.952 | +3.18 ps (+3.75 %) | +4.04 ps (+5.52 %) | +0.27 % |
+| sky_load | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.965 | +14.32 ps (+6.82 %) | +10.81 ps (+8.67 %) | +10.85 % |
+| trip_hd | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.30 ps (-1.26 %) | -9.14 ps (-5.39 %) | -0.36 % |
+| trip_hd | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.958 | -1.12 ps (-1.77 %) | -2.17 ps (-5.73 %) | -2.68 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.30 ps (-1.26 %) | -9.14 ps (-5.39 %) | +17.63 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.958 | -1.12 ps (-1.77 %) | -2.17 ps (-5.73 %) | -2.78 % |
+| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -0.56 ps (-0.46 %) | -6.61 ps (-7.22 %) | -0.60 % |
+| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.954 | -7.80 ps (-5.02 %) | -0.34 ps (-0.78 %) | -4.46 % |
+| gen_tt_025C_1v80_hd_02 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.953 | -4.27 ps (-5.93 %) | -7.38 ps (-12.50 %) | +3.96 % |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.956 | -0.42 ps (-0.30 %) | -6.25 ps (-5.76 %) | +4.99 % |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -4.53 ps (-3.87 %) | -6.61 ps (-6.90 %) | -1.60 % |
+| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.947 | -6.66 ps (-5.05 %) | -1.47 ps (-6.92 %) | -2.77 % |
+| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.952 | -4.65 ps (-6.26 %) | -7.60 ps (-12.40 %) | +3.12 % |
+| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.974 | -5.83 ps (-5.08 %) | -0.57 ps (-3.03 %) | -6.07 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -1.70 ps (-1.55 %) | -8.52 ps (-9.40 %) | +2.90 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -0.98 ps (-1.33 %) | -5.54 ps (-9.53 %) | +2.36 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.947 | -2.12 ps (-2.51 %) | -4.07 ps (-6.72 %) | +0.71 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.943 | -7.52 ps (-6.93 %) | -4.56 ps (-4.62 %) | -7.16 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.949 | -10.93 ps (-7.77 %) | -2.19 ps (-10.75 %) | -6.75 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -6.93 ps (-9.01 %) | -5.38 ps (-8.58 %) | -2.25 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.938 | -2.59 ps (-5.84 %) | -1.24 ps (-3.11 %) | -0.00 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.951 | -8.07 ps (-7.41 %) | -3.23 ps (-2.50 %) | +0.19 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.884 | -12.49 ps (-6.21 %) | -2.18 ps (-2.86 %) | -3.81 % |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.952 | -5.18 ps (-5.73 %) | -6.39 ps (-8.83 %) | -1.35 % |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -8.77 ps (-6.23 %) | -13.94 ps (-13.01 %) | -2.39 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.925 | -0.47 ps (-0.71 %) | -2.78 ps (-5.43 %) | +2.99 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.957 | -3.64 ps (-5.39 %) | -5.35 ps (-9.88 %) | +0.57 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -6.98 ps (-8.55 %) | -5.18 ps (-7.41 %) | -4.35 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.952 | -8.48 ps (-5.21 %) | -0.36 ps (-0.72 %) | -5.63 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.952 | -2.18 ps (-2.32 %) | -3.73 ps (-6.30 %) | -0.25 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.961 | -12.45 ps (-1.86 %) | -6.24 ps (-6.65 %) | -1.95 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.946 | -6.83 ps (-7.75 %) | -6.60 ps (-8.56 %) | -4.50 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.963 | -1.80 ps (-2.25 %) | -3.15 ps (-5.58 %) | +1.41 % |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.935 | -5.68 ps (-6.35 %) | -4.91 ps (-6.33 %) | -5.87 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.949 | +1.10 ps (+1.04 %) | -4.80 ps (-5.40 %) | +5.76 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.941 | -9.21 ps (-8.15 %) | -6.20 ps (-6.33 %) | -6.60 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.960 | -4.61 ps (-3.14 %) | -7.36 ps (-6.37 %) | +0.40 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.921 | -8.61 ps (-6.41 %) | -10.66 ps (-8.87 %) | -2.36 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.927 | -7.48 ps (-7.25 %) | -11.53 ps (-12.85 %) | -1.65 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -5.24 ps (-4.55 %) | -8.93 ps (-9.56 %) | -0.09 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -1.25 ps (-1.29 %) | -6.66 ps (-7.65 %) | +0.79 % |
+| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.950 | -12.56 ps (-6.23 %) | -1.15 ps (-1.50 %) | -2.98 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.932 | -11.91 ps (-8.95 %) | -15.41 ps (-12.89 %) | +1.26 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.944 | -4.32 ps (-3.24 %) | -2.27 ps (-9.39 %) | -5.37 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.953 | -10.22 ps (-7.14 %) | -6.67 ps (-3.63 %) | -0.34 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.944 | -10.27 ps (-5.47 %) | -0.56 ps (-0.75 %) | -1.47 % |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.954 | -4.95 ps (-3.45 %) | -6.17 ps (-5.01 %) | +0.21 % |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.941 | -13.72 ps (-8.24 %) | -18.47 ps (-12.32 %) | +0.05 % |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.942 | -1.70 ps (-1.22 %) | -2.47 ps (-10.84 %) | -4.68 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.935 | -7.55 ps (-6.17 %) | -4.67 ps (-3.42 %) | -1.36 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.937 | -0.41 ps (-0.74 %) | -4.46 ps (-10.63 %) | -2.87 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.945 | -4.30 ps (-5.48 %) | -5.83 ps (-7.61 %) | -0.67 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.947 | -9.83 ps (-10.79 %) | -9.61 ps (-13.23 %) | -10.31 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.948 | -4.17 ps (-5.34 %) | -6.42 ps (-9.16 %) | -0.38 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.962 | -6.45 ps (-5.44 %) | -0.95 ps (-3.81 %) | -5.35 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.948 | -12.51 ps (-7.61 %) | -16.66 ps (-11.20 %) | +0.78 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -2.66 ps (-1.84 %) | -2.63 ps (-9.79 %) | -3.58 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.946 | -3.63 ps (-8.19 %) | -5.29 ps (-15.56 %) | -4.27 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.923 | -2.70 ps (-8.32 %) | -2.45 ps (-9.36 %) | -2.18 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.962 | -3.15 ps (-5.84 %) | -1.51 ps (-2.79 %) | -1.92 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.937 | -0.65 ps (-1.34 %) | -2.69 ps (-6.91 %) | -1.79 % |
+| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.942 | -10.07 ps (-5.32 %) | -0.71 ps (-1.52 %) | -5.51 % |
+| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.935 | -0.71 ps (-1.53 %) | -2.36 ps (-6.42 %) | -1.89 % |
+| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.939 | -1.41 ps (-2.42 %) | -5.64 ps (-12.35 %) | -3.90 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.948 | -11.10 ps (-5.18 %) | -1.06 ps (-1.37 %) | -4.27 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.947 | -6.58 ps (-6.47 %) | -8.36 ps (-9.84 %) | -3.23 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.959 | +8.11 ps (+4.87 %) | +8.41 ps (+7.64 %) | +5.23 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.938 | -0.23 ps (-0.23 %) | -4.89 ps (-5.22 %) | +4.36 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__fa_1 | in range after one out | 0.925 | -9.05 ps (-4.55 %) | -2.70 ps (-5.55 %) | -7.16 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.971 | -0.38 ps (-0.27 %) | -6.09 ps (-5.81 %) | +4.47 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.939 | -15.40 ps (-5.70 %) | -0.51 ps (-0.79 %) | -6.16 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.946 | -3.33 ps (-3.82 %) | -8.78 ps (-14.43 %) | +0.02 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.851 | -2.69 ps (-2.27 %) | -15.71 ps (-17.12 %) | +2.76 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.924 | -2.85 ps (-1.80 %) | -8.77 ps (-6.05 %) | -1.99 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.925 | -5.82 ps (-3.64 %) | -2.43 ps (-7.95 %) | -5.71 % |
+| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.918 | -7.83 ps (-7.53 %) | -7.49 ps (-8.73 %) | -0.33 % |
+| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.919 | -10.43 ps (-8.82 %) | -7.86 ps (-8.29 %) | -4.47 % |
+| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.951 | -12.43 ps (-6.53 %) | -5.97 ps (-3.08 %) | -2.84 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.960 | -8.65 ps (-5.64 %) | -5.81 ps (-4.90 %) | -2.55 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.943 | -1.20 ps (-0.66 %) | -6.95 ps (-5.84 %) | -0.25 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -6.19 ps (-2.77 %) | -11.59 ps (-6.99 %) | -1.08 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.941 | -3.63 ps (-2.26 %) | -14.29 ps (-11.55 %) | +2.24 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.968 | +2.42 ps (+2.65 %) | -3.03 ps (-5.62 %) | +1.65 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.944 | -3.23 ps (-2.71 %) | -4.80 ps (-5.95 %) | +1.42 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.944 | -14.94 ps (-8.37 %) | -5.53 ps (-3.41 %) | -5.83 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.944 | -18.91 ps (-8.66 %) | -16.24 ps (-9.58 %) | -7.38 % |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.936 | -0.03 ps (-0.04 %) | -2.31 ps (-6.66 %) | -1.39 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.941 | -3.25 ps (-2.40 %) | -6.67 ps (-7.45 %) | +0.37 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.938 | -12.64 ps (-8.83 %) | -9.01 ps (-5.95 %) | -6.10 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.855 | -2.48 ps (-2.41 %) | -6.41 ps (-11.60 %) | -7.19 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.948 | -8.80 ps (-6.16 %) | -8.09 ps (-7.21 %) | -2.14 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.936 | -10.81 ps (-7.85 %) | -12.08 ps (-12.49 %) | -6.54 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.944 | -6.04 ps (-5.37 %) | -7.67 ps (-9.05 %) | -2.59 % |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.933 | -8.87 ps (-5.29 %) | -4.22 ps (-3.24 %) | -5.53 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.946 | -4.35 ps (-2.17 %) | -12.77 ps (-9.16 %) | +1.77 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.936 | +0.22 ps (+0.18 %) | -10.36 ps (-12.27 %) | +0.03 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.946 | -7.68 ps (-6.55 %) | -6.48 ps (-7.04 %) | -4.07 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.973 | +0.21 ps (+0.19 %) | -4.55 ps (-7.40 %) | +0.38 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.919 | -0.64 ps (-0.66 %) | -5.43 ps (-7.90 %) | +1.34 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.869 | -30.83 ps (-9.17 %) | -1.23 ps (-1.24 %) | -8.47 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.946 | -0.47 ps (-0.60 %) | -2.96 ps (-6.48 %) | -2.30 % |
+| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.972 | +1.53 ps (+1.72 %) | -3.62 ps (-6.88 %) | +0.86 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.954 | -3.78 ps (-2.75 %) | -5.39 ps (-5.51 %) | +0.70 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.923 | -31.35 ps (-7.58 %) | -1.92 ps (-1.31 %) | -9.01 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.941 | -14.81 ps (-6.84 %) | -19.07 ps (-11.84 %) | -4.27 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.963 | -3.10 ps (-4.18 %) | -5.90 ps (-12.26 %) | -3.42 % |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.959 | -28.16 ps (-1.44 %) | -13.33 ps (-6.44 %) | -1.78 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.938 | -6.76 ps (-5.03 %) | -6.97 ps (-7.59 %) | -2.20 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.963 | +4.10 ps (+3.68 %) | -3.40 ps (-5.41 %) | +3.21 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -7.20 ps (-3.78 %) | -17.08 ps (-12.60 %) | -0.00 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.923 | +46.48 ps (+5.17 %) | -1.30 ps (-0.87 %) | +7.81 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__fa_1 | in range after one out | 0.942 | -17.09 ps (-5.28 %) | -1.21 ps (-1.35 %) | -6.59 % |
+| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.945 | -6.37 ps (-5.93 %) | -2.16 ps (-9.36 %) | -4.46 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.957 | -2.75 ps (-3.59 %) | -3.79 ps (-5.30 %) | +0.30 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.939 | -2.30 ps (-3.28 %) | -5.49 ps (-8.09 %) | -0.02 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.955 | -2.32 ps (-3.83 %) | -4.34 ps (-7.65 %) | -2.04 % |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.949 | -5.22 ps (-5.04 %) | -1.76 ps (-7.97 %) | -3.60 % |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -5.90 ps (-5.55 %) | -2.10 ps (-9.31 %) | -4.44 % |
+| gen_ff_125C_1v95_hd_07 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.957 | -0.14 ps (-0.32 %) | -2.03 ps (-5.01 %) | +3.13 % |
+| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.960 | -2.00 ps (-2.78 %) | -5.94 ps (-8.91 %) | -2.08 % |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.928 | -4.45 ps (-6.62 %) | -4.60 ps (-6.98 %) | -3.41 % |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -1.09 ps (-1.74 %) | -4.65 ps (-7.39 %) | +2.81 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.960 | -10.54 ps (-5.69 %) | +2.41 ps (+1.50 %) | +2.84 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 0.957 | -7.49 ps (-20.49 %) | +17.58 ps (+5.85 %) | +39.40 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.942 | +21.06 ps (+7.58 %) | +8.15 ps (+2.79 %) | +9.23 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.939 | -4.29 ps (-7.06 %) | -3.87 ps (-6.68 %) | -5.99 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.969 | -2.07 ps (-4.70 %) | -2.93 ps (-8.02 %) | -4.23 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.952 | -7.30 ps (-7.47 %) | -3.58 ps (-3.48 %) | +2.19 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.853 | -12.83 ps (-6.07 %) | -1.37 ps (-1.32 %) | -3.84 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.956 | -1.19 ps (-1.88 %) | -2.66 ps (-6.72 %) | -1.75 % |
+| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -4.21 ps (-5.65 %) | -5.42 ps (-9.71 %) | +0.66 % |
+| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.960 | -5.12 ps (-6.11 %) | -7.25 ps (-12.07 %) | -0.86 % |
+| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.946 | +1.54 ps (+1.64 %) | -6.06 ps (-8.53 %) | +6.55 % |
+| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -1.04 ps (-1.77 %) | -2.44 ps (-6.97 %) | +2.53 % |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -4.08 ps (-6.73 %) | -5.63 ps (-11.81 %) | -5.37 % |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.950 | -1.36 ps (-2.40 %) | -4.45 ps (-10.74 %) | +4.42 % |
+| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.964 | -1.13 ps (-1.91 %) | -2.54 ps (-6.00 %) | -2.43 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.942 | -0.07 ps (-0.16 %) | -2.15 ps (-7.82 %) | +4.59 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.966 | -3.44 ps (-3.77 %) | -3.80 ps (-5.19 %) | +0.14 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.960 | -1.75 ps (-2.93 %) | -2.76 ps (-7.96 %) | -1.20 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.969 | -2.69 ps (-4.51 %) | -2.68 ps (-5.67 %) | -0.50 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.947 | -11.11 ps (-11.60 %) | -3.92 ps (-4.99 %) | -10.09 % |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.949 | -1.10 ps (-2.29 %) | -3.64 ps (-10.85 %) | +0.27 % |
+| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.932 | -8.22 ps (-5.85 %) | -1.18 ps (-6.24 %) | -4.52 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.923 | +23.68 ps (+13.23 %) | +4.89 ps (+5.57 %) | +17.86 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.950 | -7.36 ps (-7.37 %) | -2.92 ps (-3.53 %) | -6.07 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.939 | -8.69 ps (-5.22 %) | -0.41 ps (-1.25 %) | -5.30 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.970 | -9.02 ps (-2.24 %) | -15.57 ps (-8.42 %) | -2.14 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.947 | -6.04 ps (-5.07 %) | -12.17 ps (-13.56 %) | -0.69 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.985 | -9.56 ps (-3.43 %) | -16.79 ps (-11.26 %) | -2.74 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.959 | -2.89 ps (-4.10 %) | -4.08 ps (-8.44 %) | -5.07 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.10 ps (-1.78 %) | -4.89 ps (-6.18 %) | +1.44 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | +14.49 ps (+7.41 %) | +4.19 ps (+4.17 %) | +12.47 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.910 | +9.47 ps (+6.46 %) | -2.51 ps (-3.14 %) | +11.81 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range after one out | 0.957 | -13.46 ps (-9.79 %) | -1.05 ps (-4.96 %) | -7.61 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.970 | -12.55 ps (-3.15 %) | -17.76 ps (-9.16 %) | -2.65 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.906 | +5.77 ps (+9.77 %) | +4.01 ps (+9.05 %) | +8.58 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range after one out | 0.955 | -12.73 ps (-9.00 %) | -1.11 ps (-4.73 %) | -6.25 % |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.964 | -3.64 ps (-7.46 %) | -3.47 ps (-10.61 %) | -4.09 % |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.951 | -30.22 ps (-12.20 %) | -1.76 ps (-5.62 %) | -8.86 % |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -5.17 ps (-4.42 %) | -5.76 ps (-5.06 %) | +4.17 % |
+| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.928 | -16.10 ps (-7.31 %) | -1.03 ps (-3.13 %) | -4.83 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.971 | -12.37 ps (-7.74 %) | -7.76 ps (-6.92 %) | -4.96 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.967 | -23.72 ps (-5.38 %) | -1.68 ps (-1.67 %) | -5.38 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -6.20 ps (-5.97 %) | -7.21 ps (-12.49 %) | -2.81 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.941 | -0.26 ps (-0.22 %) | -5.66 ps (-8.51 %) | +2.37 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.970 | -6.78 ps (-5.27 %) | -4.74 ps (-5.84 %) | -1.32 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -17.55 ps (-5.66 %) | -0.94 ps (-1.86 %) | -5.24 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.917 | -11.19 ps (-6.80 %) | -5.60 ps (-4.47 %) | -3.52 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.960 | -9.16 ps (-5.02 %) | -7.24 ps (-5.30 %) | -0.78 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.963 | -6.39 ps (-5.48 %) | -8.48 ps (-13.88 %) | -2.57 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.940 | +9.53 ps (+6.32 %) | +0.63 ps (+0.76 %) | +8.86 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -8.16 ps (-7.08 %) | -10.58 ps (-14.18 %) | -3.55 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.966 | -5.37 ps (-4.41 %) | -4.35 ps (-5.25 %) | -0.81 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.909 | -22.21 ps (-13.09 %) | -7.76 ps (-6.26 %) | -7.59 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.964 | -15.94 ps (-5.12 %) | -0.95 ps (-0.81 %) | -3.05 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.958 | -5.15 ps (-4.94 %) | -9.25 ps (-13.86 %) | +1.04 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.956 | -13.03 ps (-7.85 %) | -6.62 ps (-4.69 %) | -5.78 % |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.961 | -20.35 ps (-5.65 %) | -1.46 ps (-2.07 %) | -5.27 % |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -8.61 ps (-6.03 %) | -7.44 ps (-6.54 %) | +0.26 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.49 ps (-3.73 %) | -9.67 ps (-13.92 %) | -1.22 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.968 | -4.47 ps (-2.08 %) | -9.54 ps (-8.27 %) | +1.27 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.939 | -5.46 ps (-3.26 %) | -7.26 ps (-6.38 %) | -2.37 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.54 ps (-5.07 %) | -9.40 ps (-17.48 %) | -4.05 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.942 | -9.38 ps (-5.45 %) | -6.93 ps (-4.55 %) | +0.02 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.971 | -12.85 ps (-8.24 %) | -12.88 ps (-13.04 %) | -5.82 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.952 | -0.93 ps (-0.60 %) | -6.92 ps (-7.62 %) | +2.38 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.971 | -4.27 ps (-3.74 %) | -4.29 ps (-7.81 %) | -3.38 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.969 | -5.32 ps (-5.23 %) | -1.89 ps (-1.93 %) | -0.28 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.923 | -27.08 ps (-7.29 %) | -0.73 ps (-0.87 %) | -4.39 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.937 | -27.47 ps (-11.61 %) | -1.53 ps (-4.75 %) | -8.08 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.970 | -10.88 ps (-8.30 %) | -9.17 ps (-9.32 %) | -2.83 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.947 | +4.30 ps (+2.83 %) | -5.06 ps (-5.66 %) | +6.20 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.976 | -67.95 ps (-4.78 %) | -50.87 ps (-14.51 %) | -6.17 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.976 | -4.65 ps (-2.47 %) | -5.13 ps (-6.02 %) | -0.57 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.922 | -11.84 ps (-5.76 %) | -8.30 ps (-4.30 %) | -5.95 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.951 | -1.33 ps (-1.52 %) | -7.45 ps (-14.53 %) | +0.39 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -3.88 ps (-4.10 %) | -4.27 ps (-7.98 %) | -0.32 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.948 | -14.01 ps (-9.21 %) | -6.31 ps (-4.80 %) | -4.25 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.976 | -142.71 ps (-10.29 %) | -9.88 ps (-7.44 %) | -8.78 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.960 | -4.47 ps (-4.40 %) | -8.78 ps (-13.81 %) | +0.04 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.954 | -12.57 ps (-7.23 %) | -6.56 ps (-4.61 %) | -5.00 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.955 | -0.75 ps (-0.75 %) | -7.16 ps (-10.92 %) | +0.18 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.974 | -62.10 ps (-6.30 %) | -11.85 ps (-20.62 %) | -5.84 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.969 | -5.51 ps (-4.27 %) | -6.29 ps (-9.12 %) | -1.50 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.901 | +0.11 ps (+0.15 %) | -3.69 ps (-5.85 %) | +8.78 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u7 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -0.66 ps (-1.54 %) | -2.87 ps (-7.73 %) | +4.03 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.965 | -2.18 ps (-4.64 %) | -3.21 ps (-8.51 %) | -5.37 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.975 | -2.37 ps (-3.93 %) | -4.90 ps (-8.97 %) | +0.70 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.964 | -3.87 ps (-5.68 %) | -4.34 ps (-7.81 %) | -4.90 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -3.06 ps (-5.51 %) | -4.35 ps (-9.44 %) | -3.18 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -0.42 ps (-0.93 %) | -2.88 ps (-8.78 %) | -1.63 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.970 | -6.60 ps (-6.26 %) | -1.02 ps (-4.81 %) | -3.57 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.954 | -2.07 ps (-2.51 %) | -4.61 ps (-6.42 %) | +5.37 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.959 | -5.48 ps (-5.22 %) | -1.06 ps (-5.57 %) | -5.04 % |
+| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.970 | -2.39 ps (-3.75 %) | -2.60 ps (-5.02 %) | +5.90 % |
+| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.964 | -6.19 ps (-6.40 %) | -0.72 ps (-3.97 %) | -4.93 % |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -3.19 ps (-6.92 %) | -1.82 ps (-5.12 %) | -7.28 % |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.20 ps (-4.10 %) | -4.19 ps (-9.82 %) | +2.68 % |
+| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.960 | -3.61 ps (-8.08 %) | -4.43 ps (-13.17 %) | -8.63 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.962 | -1.38 ps (-1.32 %) | -4.38 ps (-5.25 %) | +1.80 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.962 | -1.64 ps (-3.07 %) | -3.44 ps (-8.05 %) | +1.28 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 0.968 | -12.55 ps (-47.18 %) | +9.53 ps (+4.65 %) | -1.37 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -12.10 ps (-12.46 %) | +2.13 ps (+2.03 %) | +34.44 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -13.51 ps (-26.09 %) | +1.52 ps (+2.31 %) | +77.64 % |
+
+The table below splits the whole path of every run and edge with a stage out of range: each delay term summed over the path's stages, in percent of the path's SPICE delay, beside the path's error. The rest is the path's error less the terms, which the wires and the path's own measurement from chain_in to chain_out hold.
+
+| Chain | Corner | Run | Edge | Path error (ps) | Lookup | Table | Handed-on | Waveform | Receiver | Rest (ps) | Largest | Shape |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
+| sky_slew | tt_025C_1v80 | sensitised | rise | -6.69 | -0.00 % | +0.12 % | +0.04 % | -1.93 % | +1.40 % | +0.002 | Waveform | - |
+| sky_load | tt_025C_1v80 | sensitised | fall | +2.19 | +0.00 % | -0.40 % | -0.18 % | -0.55 % | +1.30 % | -0.001 | Receiver | u3 u4 |
+| sky_load | tt_025C_1v80 | sensitised | rise | +63.52 | +0.00 % | +1.38 % | +0.35 % | -0.15 % | +0.95 % | -0.000 | Table | u4 |
+| trip_hd | tt_025C_1v80 | sensitised_copy | rise | -0.40 | +0.00 % | +0.02 % | -0.67 % | -1.06 % | +1.68 % | +0.000 | Receiver | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | +37.28 | -0.00 % | +1.24 % | +0.00 % | -0.92 % | +0.81 % | +0.001 | Table | u4 |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | -3.20 | -0.00 % | -0.16 % | +0.13 % | -1.38 % | +1.29 % | +0.001 | Waveform | u6 |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | -21.00 | -0.00 % | +0.02 % | -0.09 % | -1.94 % | +0.80 % | +0.001 | Waveform | u2 u4 u5 |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | -10.30 | -0.00 % | +0.06 % | -0.10 % | -1.08 % | +0.70 % | +0.000 | Waveform | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | -2.05 | +0.00 % | -0.19 % | -0.08 % | -0.80 % | +0.98 % | +0.001 | Receiver | u2 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | +25.01 | +0.00 % | +1.16 % | -0.03 % | -1.15 % | +0.75 % | +0.001 | Table | u2 u4 |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | -9.40 | -0.00 % | +0.12 % | -0.00 % | -0.97 % | +0.31 % | +0.001 | Waveform | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | -11.99 | +0.00 % | -0.18 % | -0.01 % | -1.05 % | +0.41 % | +0.000 | Waveform | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | +0.37 | +0.00 % | -0.12 % | -0.01 % | -1.14 % | +1.29 % | +0.001 | Receiver | u2 |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | +16.78 | -0.00 % | +0.56 % | +0.14 % | -0.83 % | +0.74 % | -0.000 | Waveform | u4 u7 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | -0.44 | +0.00 % | -0.15 % | -0.26 % | -1.01 % | +1.39 % | -0.001 | Receiver | u2 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | -2.71 | +0.00 % | -0.18 % | +0.00 % | -0.57 % | +0.62 % | -0.001 | Receiver | u6 |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | -0.88 | +0.00 % | +0.68 % | +0.01 % | -0.97 % | +0.26 % | -0.002 | Waveform | - |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | -43.16 | -0.00 % | -0.09 % | -0.05 % | -1.03 % | +0.61 % | +0.000 | Waveform | u5 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | +5.01 | -0.00 % | -0.05 % | +0.05 % | -1.65 % | +1.76 % | +0.000 | Receiver | u2 u6 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | -25.48 | +0.00 % | +0.63 % | -0.01 % | -2.18 % | +1.21 % | -0.001 | Waveform | u3 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | +107.01 | -0.00 % | +0.36 % | +0.25 % | +0.54 % | +0.25 % | -0.001 | Waveform | u4 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | -14.17 | -0.00 % | -0.14 % | -0.10 % | -0.65 % | +0.43 % | +0.001 | Waveform | u5 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | -1.17 | +0.00 % | +0.58 % | -0.03 % | -1.00 % | +0.40 % | +0.001 | Waveform | u3 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | +14.15 | -0.00 % | -0.14 % | -0.03 % | +0.02 % | +1.07 % | -0.000 | Receiver | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | +20.65 | +0.00 % | -0.15 % | +0.05 % | -0.21 % | +1.78 % | -0.001 | Receiver | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | +29.12 | +0.00 % | +0.34 % | +0.44 % | -0.29 % | +0.72 % | +0.001 | Receiver | u4 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | +32.10 | -0.00 % | +0.18 % | +0.18 % | -0.42 % | +1.43 % | -0.000 | Receiver | u4 u8 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | +14.91 | +0.00 % | -0.26 % | -0.03 % | -0.02 % | +1.34 % | +0.000 | Receiver | u8 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | +57.00 | +0.00 % | +0.78 % | +0.39 % | -0.44 % | +1.44 % | +0.001 | Receiver | u3 u5 u7 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | -17.91 | -0.00 % | -0.14 % | -0.28 % | -1.18 % | +0.51 % | -0.001 | Waveform | u2 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | -13.65 | -0.00 % | -0.22 % | -0.33 % | -1.15 % | +0.90 % | -0.001 | Waveform | u4 u6 u8 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | +63.50 | -0.00 % | +0.74 % | +0.31 % | +0.12 % | +0.87 % | -0.001 | Receiver | u2 u7 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | +30.94 | -0.00 % | +0.36 % | +0.18 % | -0.46 % | +1.07 % | +0.000 | Receiver | u3 u5 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | -1.02 | +0.00 % | -0.17 % | -0.13 % | -2.08 % | +2.33 % | +0.000 | Receiver | u2 u3 u7 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | -104.56 | -0.00 % | -0.18 % | +0.17 % | -3.39 % | +0.99 % | -0.000 | Waveform | u2 u4 u8 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | +94.01 | -0.00 % | +1.48 % | +0.00 % | -1.55 % | +0.99 % | -0.000 | Waveform | u3 u4 |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | +7.91 | -0.00 % | +0.08 % | -0.04 % | -1.16 % | +1.23 % | -0.000 | Receiver | u3 |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | +10.33 | +0.00 % | +0.36 % | -0.01 % | -0.45 % | +0.25 % | -0.002 | Waveform | u4 u5 u6 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | -2.04 | +0.00 % | +0.54 % | +0.01 % | -1.91 % | +1.27 % | -0.000 | Waveform | u2 u4 u6 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | -6.69 | +0.00 % | -0.30 % | -0.04 % | -0.98 % | +0.91 % | -0.000 | Waveform | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | +34.56 | -0.00 % | +1.77 % | +0.04 % | -1.75 % | +1.25 % | +0.000 | Table | u3 |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | -6.37 | -0.00 % | -0.20 % | +0.01 % | -1.13 % | +0.83 % | -0.000 | Waveform | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | +0.36 | -0.00 % | -0.29 % | +0.10 % | -0.75 % | +0.97 % | -0.000 | Receiver | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | +42.61 | -0.00 % | +1.89 % | +0.08 % | -1.94 % | +1.44 % | +0.001 | Waveform | u5 |
+
+### 3.7 Misses
+
+No assigned slew missed and every simulated stage of the sensitised runs was split. Extrapolated and labelled stages are listed above with their error and are not gated.

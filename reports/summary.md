@@ -3,18 +3,22 @@
 
 ## 1. Runs
 
-This summary was made by `make report BUILD=(a build folder outside the checkout) SIGNOFF_NAMES=asap7_mission` at commit 4913f69 on 2026-12-24. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs.
+This summary was made by `make report SIGNOFF_NAMES=(asap7_mission sky130hd_library sky130hd_measure) on one build holding the nine ASAP7 corners and the seven written sky130 corners, after make paths at b50c17e and make audit at 9013f45` at commit 6bb1251 with uncommitted changes on 2026-12-25. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs. Each kit has a section of its own.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
-| 1 | characterisation | `python3 -m wiretrip --build (a build folder outside the checkout) char --tasks (the cell-corners) -j 6` | c8c86df | 2026-12-23T20:42:57+00:00 | 6 | 7126 | 42151 |
-| 2 | paths | `python3 -m wiretrip --build (a build folder outside the checkout) paths -j 6` | 24dac95 | 2026-12-24T01:34:18+00:00 | 6 | 486 | 2798 |
-| 3 | audit | `python3 -m wiretrip --build (a build folder outside the checkout) audit -j 6` | 24dac95 | 2026-12-24T01:42:33+00:00 | 6 | 1541 | 3867 |
-| 4 | signoff | `signoff run signoff/asap7_mission.toml` | 89292d6 | finished 2026-12-23T23:14:01+00:00 | - | - | - |
+| 1 | characterisation | `python3 -m wiretrip --build (a build folder outside the checkout) char --tasks (the cell-corners) -j 4` | c9188df | 2026-12-25T05:11:45+00:00 | 4 | 2675 | 9564 |
+| 2 | paths | `python3 -m wiretrip --build build paths -j 6` | b50c17e | 2026-12-25T06:00:59+00:00 | 6 | 783 | 4079 |
+| 3 | audit | `python3 -m wiretrip --build build audit -j 8` | 9013f45 | 2026-12-25T06:56:32+00:00 | 8 | 1412 | 2334 |
+| 4 | signoff | `signoff run signoff/asap7_mission.toml` | bf68f54 | finished 2026-12-25T06:46:45+00:00 | - | - | - |
+| 5 | signoff | `signoff run signoff/sky130hd_library.toml` | 14cd783 | finished 2026-12-24T21:13:46+00:00 | - | - | - |
+| 6 | signoff | `signoff run signoff/sky130hd_measure.toml --only reference,arcs` | 14cd783 | finished 2026-12-24T21:14:05+00:00 | - | - | - |
 
-The shipped ASAP7 tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C or 125 C below extrapolates the device models and has no kit table to compare with.
+## 2. ASAP7 (kit asap7)
 
-## 2. Kit reference
+The chains of this section are timed on the libraries of kits/asap7.toml at tt_0p70v_25c, ff_0p77v_0c, ss_0p63v_100c, tt_0p70v_125c, ff_0p77v_125c, ss_0p63v_125c, tt_0p70v_m55c, ff_0p77v_m55c and ss_0p63v_m55c, and its flavour classes are R, L, SL and mixed. The shipped tables and the kit's corners cover 0 C to 100 C. Every figure at -55 C or 125 C below extrapolates the device models and has no kit table to compare with.
+
+### 2.1 Kit reference
 
 signoff's kit median error (median of |own - kit| / kit over its reference table) per reference corner is given below, against the plain-netlist bound of 25 % (run 4; verdict PASS (asap7_mission)).
 
@@ -24,69 +28,69 @@ signoff's kit median error (median of |own - kit| / kit over its reference table
 | ff_0p77v_0c | 1.70 |
 | ss_0p63v_100c | 3.05 |
 
-## 3. In-range stages
+### 2.2 In-range stages
 
 Every stage of a simulated chain's sensitised run on the merged library that read its tables inside their index (run 2), on both path edges, including the in-range stages that follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output slew at the resolved trip points. Bins hold their lower edge, and in every histogram of 100 values or more the bins span the 1st to the 99th percentile, with the rest counted below and above them.
 
-![In-range stage delay error by flavour](figures/stage_delay_flavour.png)
+![In-range stage delay error by flavour (ASAP7)](figures/asap7_stage_delay_flavour.png)
 
-In-range stage delay error by flavour: stages per bin, with the median and worst error in %.
+In-range stage delay error by flavour (ASAP7): stages per bin, with the median and worst error in %.
 
 | Flavour | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | above 25 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| R | 944 | +1.81 | +37.88 | 10 | 277 | 415 | 178 | 32 | 9 | 7 | 16 |
-| L | 1006 | +1.95 | +30.70 | 10 | 259 | 503 | 180 | 41 | 4 | 6 | 3 |
-| SL | 938 | +2.76 | -193.65 | 5 | 182 | 479 | 200 | 47 | 13 | 5 | 7 |
+| R | 959 | +1.81 | +37.14 | 10 | 279 | 423 | 183 | 33 | 9 | 7 | 15 |
+| L | 1035 | +1.98 | +30.70 | 10 | 264 | 518 | 188 | 42 | 4 | 6 | 3 |
+| SL | 937 | +2.77 | -193.65 | 5 | 180 | 481 | 199 | 47 | 13 | 5 | 7 |
 
-![In-range stage delay error by corner](figures/stage_delay_corner.png)
+![In-range stage delay error by corner (ASAP7)](figures/asap7_stage_delay_corner.png)
 
-In-range stage delay error by corner: stages per bin, with the median and worst error in %.
+In-range stage delay error by corner (ASAP7): stages per bin, with the median and worst error in %.
 
 | Corner | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | above 25 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 367 | +1.90 | +43.20 | 1 | 98 | 186 | 53 | 17 | 4 | 3 | 5 |
+| tt_0p70v_25c | 380 | +1.87 | +43.20 | 1 | 101 | 194 | 55 | 18 | 4 | 3 | 4 |
 | ff_0p77v_0c | 308 | +2.42 | +37.69 | 3 | 74 | 145 | 63 | 15 | 5 | 1 | 2 |
 | ss_0p63v_100c | 333 | +1.78 | +36.26 | 6 | 91 | 157 | 64 | 12 | 0 | 1 | 2 |
 | tt_0p70v_125c | 318 | +2.38 | +37.07 | 2 | 70 | 162 | 70 | 9 | 2 | 1 | 2 |
 | ff_0p77v_125c | 307 | +2.51 | -57.23 | 2 | 64 | 163 | 53 | 15 | 1 | 5 | 4 |
 | ss_0p63v_125c | 300 | +1.97 | +34.43 | 3 | 85 | 131 | 59 | 13 | 6 | 1 | 2 |
 | tt_0p70v_m55c | 332 | +2.33 | +36.49 | 1 | 77 | 162 | 70 | 15 | 2 | 2 | 3 |
-| ff_0p77v_m55c | 292 | +2.92 | -193.65 | 2 | 56 | 143 | 66 | 14 | 4 | 3 | 4 |
+| ff_0p77v_m55c | 322 | +3.00 | -193.65 | 2 | 58 | 160 | 76 | 15 | 4 | 3 | 4 |
 | ss_0p63v_m55c | 331 | +1.77 | +32.97 | 5 | 103 | 148 | 60 | 10 | 2 | 1 | 2 |
 
-![In-range stage slew error by flavour](figures/stage_slew_flavour.png)
+![In-range stage slew error by flavour (ASAP7)](figures/asap7_stage_slew_flavour.png)
 
-In-range stage slew error by flavour: stages per bin, with the median and worst error in %.
+In-range stage slew error by flavour (ASAP7): stages per bin, with the median and worst error in %.
 
 | Flavour | Count | Median | Worst | below -15 | -15 to -10 | -10 to -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | above 25 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| R | 944 | -1.04 | +42.19 | 2 | 20 | 147 | 455 | 215 | 69 | 18 | 5 | 4 | 9 |
-| L | 1006 | -1.11 | +33.39 | 1 | 12 | 144 | 494 | 272 | 59 | 14 | 4 | 3 | 3 |
-| SL | 938 | -0.26 | +52.66 | 0 | 6 | 63 | 436 | 266 | 91 | 35 | 22 | 7 | 12 |
+| R | 959 | -1.06 | +42.19 | 2 | 21 | 148 | 464 | 219 | 70 | 18 | 5 | 4 | 8 |
+| L | 1035 | -1.12 | +33.39 | 1 | 13 | 156 | 504 | 278 | 59 | 14 | 4 | 3 | 3 |
+| SL | 937 | -0.26 | +52.66 | 0 | 6 | 63 | 435 | 266 | 91 | 35 | 22 | 7 | 12 |
 
-![In-range stage slew error by corner](figures/stage_slew_corner.png)
+![In-range stage slew error by corner (ASAP7)](figures/asap7_stage_slew_corner.png)
 
-In-range stage slew error by corner: stages per bin, with the median and worst error in %.
+In-range stage slew error by corner (ASAP7): stages per bin, with the median and worst error in %.
 
 | Corner | Count | Median | Worst | below -15 | -15 to -10 | -10 to -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | above 25 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 367 | -0.84 | +41.93 | 0 | 4 | 40 | 183 | 98 | 23 | 8 | 5 | 1 | 5 |
+| tt_0p70v_25c | 380 | -0.90 | +41.93 | 0 | 4 | 44 | 191 | 100 | 23 | 8 | 5 | 1 | 4 |
 | ff_0p77v_0c | 308 | -0.58 | +52.66 | 1 | 1 | 29 | 150 | 82 | 28 | 8 | 3 | 3 | 3 |
 | ss_0p63v_100c | 333 | -1.23 | +38.72 | 1 | 5 | 54 | 162 | 82 | 22 | 5 | 0 | 1 | 1 |
 | tt_0p70v_125c | 318 | -0.67 | +38.64 | 0 | 2 | 36 | 142 | 94 | 29 | 6 | 3 | 1 | 5 |
 | ff_0p77v_125c | 307 | -0.08 | +42.19 | 0 | 4 | 20 | 131 | 100 | 29 | 8 | 7 | 4 | 4 |
 | ss_0p63v_125c | 300 | -1.02 | +39.81 | 1 | 4 | 42 | 152 | 67 | 19 | 11 | 1 | 1 | 2 |
 | tt_0p70v_m55c | 332 | -1.01 | +26.02 | 0 | 3 | 52 | 151 | 96 | 20 | 6 | 2 | 1 | 1 |
-| ff_0p77v_m55c | 292 | -0.77 | +35.41 | 0 | 5 | 28 | 146 | 68 | 22 | 11 | 7 | 2 | 3 |
+| ff_0p77v_m55c | 322 | -0.81 | +35.41 | 0 | 7 | 37 | 156 | 76 | 23 | 11 | 7 | 2 | 3 |
 | ss_0p63v_m55c | 331 | -1.31 | +17.93 | 0 | 10 | 53 | 168 | 66 | 27 | 4 | 3 | 0 | 0 |
 
 The table below gives the stages per corner and flavour with the median and worst error.
 
 | Corner | Flavour | Stages | Delay median (%) | Delay worst (%) | Slew median (%) | Slew worst (%) |
 |---|---|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | R | 121 | +1.44 | +37.88 | -0.90 | +33.90 |
-| tt_0p70v_25c | L | 126 | +1.29 | +12.84 | -1.64 | +13.83 |
-| tt_0p70v_25c | SL | 120 | +2.75 | +43.20 | -0.14 | +41.93 |
+| tt_0p70v_25c | R | 130 | +1.49 | +36.73 | -0.87 | +33.90 |
+| tt_0p70v_25c | L | 133 | +1.28 | +12.84 | -1.66 | +13.83 |
+| tt_0p70v_25c | SL | 117 | +2.77 | +43.20 | -0.14 | +41.93 |
 | ff_0p77v_0c | R | 99 | +2.53 | +35.76 | -0.68 | +34.33 |
 | ff_0p77v_0c | L | 99 | +1.98 | +13.08 | -0.93 | +11.71 |
 | ff_0p77v_0c | SL | 110 | +2.79 | +37.69 | -0.28 | +52.66 |
@@ -105,62 +109,62 @@ The table below gives the stages per corner and flavour with the median and wors
 | tt_0p70v_m55c | R | 113 | +2.65 | +36.27 | -1.00 | +26.02 |
 | tt_0p70v_m55c | L | 112 | +1.57 | +13.46 | -1.32 | -8.99 |
 | tt_0p70v_m55c | SL | 107 | +3.33 | +36.49 | -0.87 | +22.60 |
-| ff_0p77v_m55c | R | 106 | +2.92 | +37.14 | -0.74 | +31.47 |
-| ff_0p77v_m55c | L | 92 | +2.34 | +23.00 | -1.09 | +13.64 |
-| ff_0p77v_m55c | SL | 94 | +3.33 | -193.65 | -0.37 | +35.41 |
+| ff_0p77v_m55c | R | 112 | +2.79 | +37.14 | -0.79 | +31.47 |
+| ff_0p77v_m55c | L | 114 | +2.77 | +23.00 | -1.12 | +13.64 |
+| ff_0p77v_m55c | SL | 96 | +3.47 | -193.65 | -0.27 | +35.41 |
 | ss_0p63v_m55c | R | 110 | +0.37 | +32.97 | -2.54 | +17.93 |
 | ss_0p63v_m55c | L | 117 | +2.01 | +12.97 | -1.66 | -14.21 |
 | ss_0p63v_m55c | SL | 104 | +2.35 | +15.80 | -0.43 | +17.30 |
 
-## 4. Whole paths
+### 2.3 Whole paths
 
 The whole-path error is (STA - SPICE) / SPICE of the arrival at chain_out, sensitised run, both edges (run 2). A chain of one flavour gives that flavour's figure and the others are mixed. Chains marked in range are judged at 10 %; overrunning chains are reported only.
 
-![Whole-path error of in-range chains by flavour class](figures/path_in_class.png)
+![Whole-path error of in-range chains by flavour class (ASAP7)](figures/asap7_path_in_class.png)
 
-Whole-path error of in-range chains by flavour class: paths per bin, with the median and worst error in %.
+Whole-path error of in-range chains by flavour class (ASAP7): paths per bin, with the median and worst error in %.
 
 | Flavour class | Count | Median | Worst | below -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | above 5 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | R | 96 | +1.24 | +4.03 | 1 | 2 | 12 | 27 | 29 | 14 | 10 | 1 | 0 |
-| L | 88 | +1.84 | +4.12 | 1 | 3 | 10 | 15 | 23 | 23 | 12 | 1 | 0 |
+| L | 90 | +1.86 | +4.22 | 1 | 3 | 10 | 15 | 23 | 23 | 12 | 3 | 0 |
 | SL | 90 | +2.39 | +5.18 | 0 | 2 | 2 | 5 | 23 | 29 | 18 | 10 | 1 |
-| mixed | 132 | +1.58 | +5.12 | 3 | 2 | 11 | 24 | 52 | 21 | 16 | 2 | 1 |
+| mixed | 134 | +1.59 | +5.12 | 3 | 3 | 11 | 23 | 52 | 23 | 16 | 2 | 1 |
 
-![Whole-path error of in-range chains by corner](figures/path_in_corner.png)
+![Whole-path error of in-range chains by corner (ASAP7)](figures/asap7_path_in_corner.png)
 
-Whole-path error of in-range chains by corner: paths per bin, with the median and worst error in %.
+Whole-path error of in-range chains by corner (ASAP7): paths per bin, with the median and worst error in %.
 
 | Corner | Count | Median | Worst | below -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | above 5 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 54 | +1.27 | +4.46 | 0 | 0 | 6 | 15 | 19 | 5 | 6 | 3 | 0 |
+| tt_0p70v_25c | 54 | +1.26 | +4.46 | 0 | 1 | 6 | 14 | 19 | 5 | 6 | 3 | 0 |
 | ff_0p77v_0c | 44 | +2.02 | +5.18 | 0 | 1 | 2 | 4 | 15 | 11 | 7 | 3 | 1 |
 | ss_0p63v_100c | 44 | +1.31 | +3.79 | 0 | 0 | 8 | 11 | 16 | 7 | 2 | 0 | 0 |
 | tt_0p70v_125c | 44 | +1.85 | +5.12 | 0 | 2 | 4 | 8 | 9 | 9 | 11 | 0 | 1 |
 | ff_0p77v_125c | 46 | +1.86 | +4.47 | 1 | 2 | 2 | 7 | 16 | 10 | 5 | 3 | 0 |
 | ss_0p63v_125c | 44 | +1.49 | +4.69 | 3 | 1 | 3 | 7 | 12 | 10 | 7 | 1 | 0 |
 | tt_0p70v_m55c | 44 | +1.93 | +4.63 | 0 | 1 | 2 | 8 | 15 | 14 | 3 | 1 | 0 |
-| ff_0p77v_m55c | 40 | +2.27 | +4.06 | 0 | 1 | 2 | 1 | 14 | 11 | 10 | 1 | 0 |
+| ff_0p77v_m55c | 44 | +2.51 | +4.22 | 0 | 1 | 2 | 1 | 14 | 13 | 10 | 3 | 0 |
 | ss_0p63v_m55c | 46 | +1.28 | +4.73 | 1 | 1 | 6 | 10 | 11 | 10 | 5 | 2 | 0 |
 
-![Whole-path error of overrunning chains by flavour class](figures/path_overrun_class.png)
+![Whole-path error of overrunning chains by flavour class (ASAP7)](figures/asap7_path_overrun_class.png)
 
-Whole-path error of overrunning chains by flavour class: paths per bin, with the median and worst error in %.
+Whole-path error of overrunning chains by flavour class (ASAP7): paths per bin, with the median and worst error in %.
 
 | Flavour class | Count | Median | Worst | below -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 | 6 to 7 | 7 to 8 | 8 to 9 | above 9 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | R | 36 | +2.40 | +8.31 | 0 | 1 | 3 | 10 | 9 | 6 | 4 | 2 | 0 | 0 | 1 | 0 |
-| L | 34 | +2.85 | +5.21 | 0 | 1 | 2 | 7 | 10 | 12 | 1 | 1 | 0 | 0 | 0 | 0 |
+| L | 36 | +2.79 | +5.21 | 0 | 1 | 2 | 8 | 11 | 12 | 1 | 1 | 0 | 0 | 0 | 0 |
 | SL | 36 | +2.49 | +6.13 | 1 | 1 | 3 | 7 | 9 | 6 | 6 | 2 | 1 | 0 | 0 | 0 |
-| mixed | 94 | +4.31 | +9.94 | 0 | 0 | 1 | 9 | 11 | 20 | 26 | 16 | 3 | 5 | 1 | 2 |
+| mixed | 94 | +4.30 | +9.94 | 0 | 0 | 1 | 9 | 11 | 21 | 25 | 16 | 3 | 5 | 1 | 2 |
 
-![Whole-path error of overrunning chains by corner](figures/path_overrun_corner.png)
+![Whole-path error of overrunning chains by corner (ASAP7)](figures/asap7_path_overrun_corner.png)
 
-Whole-path error of overrunning chains by corner: paths per bin, with the median and worst error in %.
+Whole-path error of overrunning chains by corner (ASAP7): paths per bin, with the median and worst error in %.
 
 | Corner | Count | Median | Worst | below -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 | 6 to 7 | 7 to 8 | 8 to 9 | above 9 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_0p70v_25c | 24 | +3.65 | +6.58 | 0 | 0 | 0 | 3 | 6 | 4 | 8 | 2 | 1 | 0 | 0 | 0 |
+| tt_0p70v_25c | 26 | +3.23 | +6.58 | 0 | 0 | 0 | 4 | 7 | 5 | 7 | 2 | 1 | 0 | 0 | 0 |
 | ff_0p77v_0c | 22 | +2.33 | +5.58 | 0 | 1 | 3 | 6 | 5 | 2 | 3 | 2 | 0 | 0 | 0 | 0 |
 | ss_0p63v_100c | 22 | +3.07 | +9.82 | 0 | 1 | 2 | 4 | 4 | 5 | 3 | 0 | 0 | 2 | 0 | 1 |
 | tt_0p70v_125c | 22 | +3.28 | +7.41 | 0 | 0 | 1 | 2 | 6 | 5 | 4 | 3 | 0 | 1 | 0 | 0 |
@@ -177,7 +181,7 @@ The worst whole path of each flavour class and corner is listed below.
 | tt_0p70v_25c | R | in | 12 | +3.55 | +8.67 | trip | rise |
 | tt_0p70v_25c | R | overrun | 4 | +4.85 | +20.48 | gen_tt_0p70v_25c_r_06 | fall |
 | tt_0p70v_25c | L | in | 10 | +3.17 | +3.69 | gen_tt_0p70v_25c_l_02 | rise |
-| tt_0p70v_25c | L | overrun | 2 | +2.80 | +7.27 | gen_tt_0p70v_25c_l_07 | rise |
+| tt_0p70v_25c | L | overrun | 4 | +2.80 | +7.27 | gen_tt_0p70v_25c_l_07 | rise |
 | tt_0p70v_25c | SL | in | 10 | +4.46 | +5.06 | gen_tt_0p70v_25c_sl_01 | rise |
 | tt_0p70v_25c | SL | overrun | 4 | +4.50 | +14.19 | gen_tt_0p70v_25c_sl_07 | rise |
 | tt_0p70v_25c | mixed | in | 22 | +3.80 | +3.81 | gen_tt_0p70v_25c_mixed_03 | rise |
@@ -232,11 +236,11 @@ The worst whole path of each flavour class and corner is listed below.
 | tt_0p70v_m55c | mixed | overrun | 10 | +5.89 | +43.65 | full_slew_tt_0p70v_m55c | rise |
 | ff_0p77v_m55c | R | in | 10 | +3.81 | +6.36 | gen_ff_0p77v_m55c_r_02 | rise |
 | ff_0p77v_m55c | R | overrun | 4 | +4.38 | +9.10 | gen_ff_0p77v_m55c_r_07 | rise |
-| ff_0p77v_m55c | L | in | 8 | +2.06 | +0.70 | gen_ff_0p77v_m55c_l_04 | rise |
+| ff_0p77v_m55c | L | in | 10 | +4.22 | +4.61 | gen_ff_0p77v_m55c_l_05 | rise |
 | ff_0p77v_m55c | L | overrun | 4 | +3.72 | +9.05 | gen_ff_0p77v_m55c_l_06 | fall |
 | ff_0p77v_m55c | SL | in | 10 | +4.06 | +3.48 | gen_ff_0p77v_m55c_sl_05 | rise |
 | ff_0p77v_m55c | SL | overrun | 4 | +5.58 | +9.53 | gen_ff_0p77v_m55c_sl_06 | rise |
-| ff_0p77v_m55c | mixed | in | 12 | +3.28 | +2.47 | gen_ff_0p77v_m55c_mixed_04 | rise |
+| ff_0p77v_m55c | mixed | in | 14 | +3.28 | +2.47 | gen_ff_0p77v_m55c_mixed_04 | rise |
 | ff_0p77v_m55c | mixed | overrun | 10 | +5.75 | +1.88 | full_below_ff_0p77v_m55c | rise |
 | ss_0p63v_m55c | R | in | 12 | +1.33 | +2.13 | gen_ss_0p63v_m55c_r_02 | fall |
 | ss_0p63v_m55c | R | overrun | 4 | +8.31 | +53.80 | gen_ss_0p63v_m55c_r_07 | fall |
@@ -247,125 +251,125 @@ The worst whole path of each flavour class and corner is listed below.
 | ss_0p63v_m55c | mixed | in | 14 | -3.24 | -5.57 | gen_ss_0p63v_m55c_mixed_01 | fall |
 | ss_0p63v_m55c | mixed | overrun | 10 | +8.75 | +99.60 | full_slew_ss_0p63v_m55c | rise |
 
-## 5. Out-of-range stages
+### 2.4 Out-of-range stages
 
 Stages of the sensitised runs (and the trip-point chain's copy run) whose indexed slew or load lies outside their table, with the audit's label (runs 2, 3). These are reported and never gated. A stage outside on both axes counts under each.
 
-![Out-of-range stage delay error by label](figures/outside_delay_label.png)
+![Out-of-range stage delay error by label (ASAP7)](figures/asap7_outside_delay_label.png)
 
-Out-of-range stage delay error by label: stages per bin, with the median and worst error in %.
+Out-of-range stage delay error by label (ASAP7): stages per bin, with the median and worst error in %.
 
 | Label | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| earliest | 193 | +0.32 | +26.47 | 0 | 44 | 101 | 22 | 15 | 3 | 5 | 3 | 0 |
-| inherited | 85 | +9.58 | -51.98 | 4 | 3 | 4 | 34 | 23 | 7 | 6 | 3 | 1 |
+| earliest | 195 | +0.32 | +26.47 | 0 | 44 | 103 | 22 | 15 | 3 | 5 | 3 | 0 |
+| inherited | 86 | +9.67 | -51.98 | 4 | 3 | 4 | 34 | 24 | 7 | 6 | 3 | 1 |
 | independent | 40 | +8.19 | +28.08 | 0 | 0 | 16 | 14 | 6 | 0 | 2 | 2 | 0 |
 
-![Out-of-range stage delay error by axis](figures/outside_delay_axis.png)
+![Out-of-range stage delay error by axis (ASAP7)](figures/asap7_outside_delay_axis.png)
 
-Out-of-range stage delay error by axis: stages per bin, with the median and worst error in %.
+Out-of-range stage delay error by axis (ASAP7): stages per bin, with the median and worst error in %.
 
 | Axis | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| slew above | 115 | +10.95 | -51.98 | 4 | 5 | 7 | 37 | 30 | 10 | 13 | 8 | 1 |
+| slew above | 116 | +10.99 | -51.98 | 4 | 5 | 7 | 37 | 31 | 10 | 13 | 8 | 1 |
 | slew below | 9 | +6.80 | +7.05 | 0 | 0 | 0 | 9 | 0 | 0 | 0 | 0 | 0 |
-| load above | 158 | +0.25 | +5.94 | 0 | 42 | 114 | 2 | 0 | 0 | 0 | 0 | 0 |
+| load above | 160 | +0.26 | +5.94 | 0 | 42 | 116 | 2 | 0 | 0 | 0 | 0 | 0 |
 | load below | 36 | +9.60 | +13.19 | 0 | 0 | 0 | 22 | 14 | 0 | 0 | 0 | 0 |
 
-![Out-of-range stage slew error by label](figures/outside_slew_label.png)
+![Out-of-range stage slew error by label (ASAP7)](figures/asap7_outside_slew_label.png)
 
-Out-of-range stage slew error by label: stages per bin, with the median and worst error in %.
+Out-of-range stage slew error by label (ASAP7): stages per bin, with the median and worst error in %.
 
 | Label | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| earliest | 193 | -0.11 | +24.91 | 0 | 137 | 30 | 12 | 11 | 1 | 2 | 0 | 0 |
-| inherited | 85 | +11.34 | +29.09 | 1 | 2 | 16 | 20 | 19 | 17 | 6 | 4 | 0 |
+| earliest | 195 | -0.12 | +24.91 | 0 | 139 | 30 | 12 | 11 | 1 | 2 | 0 | 0 |
+| inherited | 86 | +11.28 | +29.09 | 1 | 2 | 16 | 21 | 20 | 16 | 6 | 4 | 0 |
 | independent | 40 | -0.21 | +27.72 | 2 | 19 | 7 | 7 | 1 | 0 | 2 | 2 | 0 |
 
-![Out-of-range stage slew error by axis](figures/outside_slew_axis.png)
+![Out-of-range stage slew error by axis (ASAP7)](figures/asap7_outside_slew_axis.png)
 
-Out-of-range stage slew error by axis: stages per bin, with the median and worst error in %.
+Out-of-range stage slew error by axis (ASAP7): stages per bin, with the median and worst error in %.
 
 | Axis | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| slew above | 115 | +10.01 | +29.09 | 1 | 9 | 22 | 25 | 24 | 18 | 10 | 6 | 0 |
+| slew above | 116 | +9.98 | +29.09 | 1 | 9 | 22 | 26 | 25 | 17 | 10 | 6 | 0 |
 | slew below | 9 | +4.87 | +7.98 | 0 | 0 | 5 | 4 | 0 | 0 | 0 | 0 | 0 |
-| load above | 158 | -0.19 | -1.13 | 0 | 147 | 11 | 0 | 0 | 0 | 0 | 0 | 0 |
+| load above | 160 | -0.19 | -1.13 | 0 | 149 | 11 | 0 | 0 | 0 | 0 | 0 | 0 |
 | load below | 36 | +3.92 | -14.77 | 2 | 2 | 15 | 10 | 7 | 0 | 0 | 0 | 0 |
 
-## 6. Where stage errors come from
+### 2.5 Where stage errors come from
 
 The audit split the delay error of every simulated stage of the sensitised runs into five terms (run 3): lookup (report_dcalc against the project's lookup), table (the lookup against a ramp at the indexed slew), handed-on slew (that ramp against a ramp at the slew measured in the chain), waveform (that ramp against the chain's own input waveform replayed) and receiver (the replay against the chain). Each is a percent of the chain's SPICE delay, so the five add up to the stage's error. The stages are grouped by class: in range with none out of range before them, in range after one that is, and the audit's labels of out-of-range stages.
 
-![Lookup term of the stage delay by class](figures/term_lookup.png)
+![Lookup term of the stage delay by class (ASAP7)](figures/asap7_term_lookup.png)
 
-Lookup term of the stage delay by class: stages per bin, with the median and worst error in %.
+Lookup term of the stage delay by class (ASAP7): stages per bin, with the median and worst error in %.
 
 | Class | Count | Median | Worst | below 0 | 0 to 0.01 | above 0.01 |
 |---|---:|---:|---:|---:|---:|---:|
-| in range, none out before | 2524 | -0.00 | -0.00 | 0 | 2524 | 0 |
-| in range after one out | 369 | -0.00 | +0.00 | 0 | 369 | 0 |
-| earliest | 193 | -0.00 | -0.00 | 1 | 192 | 0 |
-| inherited | 85 | -0.00 | +0.00 | 0 | 85 | 0 |
+| in range, none out before | 2555 | -0.00 | +0.00 | 0 | 2555 | 0 |
+| in range after one out | 382 | +0.00 | +0.00 | 0 | 382 | 0 |
+| earliest | 195 | -0.00 | -0.00 | 1 | 194 | 0 |
+| inherited | 86 | -0.00 | +0.00 | 0 | 86 | 0 |
 | independent | 40 | +0.00 | -0.00 | 0 | 40 | 0 |
 
-![Table term of the stage delay by class](figures/term_table.png)
+![Table term of the stage delay by class (ASAP7)](figures/asap7_term_table.png)
 
-Table term of the stage delay by class: stages per bin, with the median and worst error in %.
+Table term of the stage delay by class (ASAP7): stages per bin, with the median and worst error in %.
 
 | Class | Count | Median | Worst | below -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | above 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| in range, none out before | 2524 | -0.26 | -2.93 | 0 | 27 | 2063 | 434 | 0 | 0 | 0 | 0 |
-| in range after one out | 369 | -0.57 | -15.81 | 1 | 11 | 332 | 25 | 0 | 0 | 0 | 0 |
-| earliest | 193 | +0.00 | +22.46 | 0 | 0 | 77 | 93 | 6 | 4 | 2 | 11 |
-| inherited | 85 | +1.53 | +23.25 | 0 | 0 | 16 | 29 | 13 | 7 | 6 | 14 |
+| in range, none out before | 2555 | -0.26 | -2.93 | 0 | 28 | 2090 | 437 | 0 | 0 | 0 | 0 |
+| in range after one out | 382 | -0.56 | -15.81 | 1 | 11 | 343 | 27 | 0 | 0 | 0 | 0 |
+| earliest | 195 | +0.00 | +22.46 | 0 | 0 | 79 | 93 | 6 | 4 | 2 | 11 |
+| inherited | 86 | +1.52 | +23.25 | 0 | 0 | 17 | 29 | 13 | 8 | 6 | 13 |
 | independent | 40 | +4.55 | +8.56 | 0 | 0 | 8 | 10 | 1 | 8 | 12 | 1 |
 
-![Handed-on term of the stage delay by class](figures/term_handed_on.png)
+![Handed-on term of the stage delay by class (ASAP7)](figures/asap7_term_handed_on.png)
 
-Handed-on term of the stage delay by class: stages per bin, with the median and worst error in %.
+Handed-on term of the stage delay by class (ASAP7): stages per bin, with the median and worst error in %.
 
 | Class | Count | Median | Worst | below -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | above 8 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| in range, none out before | 2524 | -0.03 | -7.59 | 19 | 146 | 1135 | 1191 | 32 | 1 | 0 | 0 |
-| in range after one out | 369 | +0.90 | +13.50 | 2 | 6 | 128 | 106 | 64 | 20 | 16 | 27 |
-| earliest | 193 | +0.00 | +15.37 | 0 | 0 | 76 | 115 | 0 | 0 | 0 | 2 |
-| inherited | 85 | -0.03 | +2.88 | 0 | 0 | 57 | 26 | 2 | 0 | 0 | 0 |
+| in range, none out before | 2555 | -0.03 | -7.59 | 21 | 151 | 1147 | 1202 | 33 | 1 | 0 | 0 |
+| in range after one out | 382 | +0.79 | +13.50 | 2 | 8 | 135 | 109 | 66 | 22 | 14 | 26 |
+| earliest | 195 | +0.00 | +15.37 | 0 | 0 | 76 | 117 | 0 | 0 | 0 | 2 |
+| inherited | 86 | -0.03 | +2.88 | 0 | 0 | 59 | 25 | 2 | 0 | 0 | 0 |
 | independent | 40 | -1.14 | -6.37 | 3 | 14 | 5 | 2 | 14 | 2 | 0 | 0 |
 
-![Waveform term of the stage delay by class](figures/term_waveform.png)
+![Waveform term of the stage delay by class (ASAP7)](figures/asap7_term_waveform.png)
 
-Waveform term of the stage delay by class: stages per bin, with the median and worst error in %.
+Waveform term of the stage delay by class (ASAP7): stages per bin, with the median and worst error in %.
 
 | Class | Count | Median | Worst | below -7.5 | -7.5 to -5 | -5 to -2.5 | -2.5 to 0 | 0 to 2.5 | 2.5 to 5 | 5 to 7.5 | 7.5 to 10 | 10 to 12.5 | 12.5 to 15 | 15 to 17.5 | above 17.5 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| in range, none out before | 2524 | +0.02 | +15.51 | 2 | 42 | 198 | 795 | 1045 | 294 | 107 | 29 | 7 | 2 | 3 | 0 |
-| in range after one out | 369 | +4.48 | -268.25 | 2 | 6 | 27 | 53 | 46 | 63 | 51 | 49 | 22 | 17 | 10 | 23 |
-| earliest | 193 | +0.01 | +7.66 | 0 | 0 | 2 | 80 | 79 | 16 | 15 | 1 | 0 | 0 | 0 | 0 |
-| inherited | 85 | +5.28 | -74.84 | 5 | 1 | 2 | 9 | 2 | 20 | 29 | 9 | 1 | 2 | 3 | 2 |
+| in range, none out before | 2555 | +0.02 | +15.51 | 1 | 45 | 197 | 804 | 1052 | 303 | 112 | 29 | 7 | 2 | 3 | 0 |
+| in range after one out | 382 | +4.39 | -268.25 | 2 | 6 | 28 | 55 | 52 | 67 | 50 | 50 | 23 | 18 | 10 | 21 |
+| earliest | 195 | +0.01 | +7.66 | 0 | 0 | 2 | 81 | 80 | 16 | 15 | 1 | 0 | 0 | 0 | 0 |
+| inherited | 86 | +5.34 | -74.84 | 5 | 0 | 2 | 9 | 2 | 21 | 30 | 9 | 1 | 2 | 3 | 2 |
 | independent | 40 | +4.68 | +17.30 | 0 | 0 | 0 | 4 | 14 | 3 | 5 | 10 | 0 | 0 | 4 | 0 |
 
-![Receiver term of the stage delay by class](figures/term_receiver.png)
+![Receiver term of the stage delay by class (ASAP7)](figures/asap7_term_receiver.png)
 
-Receiver term of the stage delay by class: stages per bin, with the median and worst error in %.
+Receiver term of the stage delay by class (ASAP7): stages per bin, with the median and worst error in %.
 
 | Class | Count | Median | Worst | below -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | 10 to 12 | above 12 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| in range, none out before | 2524 | +2.39 | +12.39 | 14 | 461 | 677 | 665 | 366 | 245 | 75 | 20 | 1 |
-| in range after one out | 369 | +1.11 | +89.48 | 4 | 120 | 88 | 73 | 46 | 31 | 6 | 0 | 1 |
-| earliest | 193 | +0.34 | +12.55 | 0 | 16 | 154 | 3 | 2 | 8 | 1 | 5 | 4 |
-| inherited | 85 | +2.00 | +23.20 | 1 | 13 | 30 | 23 | 5 | 10 | 0 | 1 | 2 |
+| in range, none out before | 2555 | +2.39 | +12.39 | 14 | 467 | 682 | 671 | 371 | 250 | 79 | 20 | 1 |
+| in range after one out | 382 | +1.16 | +89.48 | 4 | 125 | 90 | 78 | 47 | 31 | 6 | 0 | 1 |
+| earliest | 195 | +0.35 | +12.55 | 0 | 16 | 156 | 3 | 2 | 8 | 1 | 5 | 4 |
+| inherited | 86 | +2.00 | +23.20 | 1 | 13 | 30 | 24 | 5 | 10 | 0 | 1 | 2 |
 | independent | 40 | +0.33 | +3.02 | 0 | 9 | 27 | 4 | 0 | 0 | 0 | 0 | 0 |
 
-434 of 3211 split stages are marked shape (waveform term beyond 5 % or 2 ps); reports/audit.md names them.
+436 of 3258 split stages are marked shape (waveform term beyond 5 % or 2 ps); reports/audit.md names them.
 
-## 7. Tables against ngspice and the kit
+### 2.6 Tables against ngspice and the kit
 
 signoff's arcs check simulates each table at one grid point and one point between grid points; the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of report.json, run 4). Where ngspice_ps spans the side states of a default arc, a table inside the span counts as 0 and one outside is compared with the nearer end. The kit comparison is (own - kit) / kit over signoff's reference table (models/reference.CORNER.csv) at the reference corners.
 
-![Table against ngspice (signoff arcs) by flavour](figures/arcs_flavour.png)
+![Table against ngspice (signoff arcs) by flavour (ASAP7)](figures/asap7_arcs_flavour.png)
 
-Table against ngspice (signoff arcs) by flavour: items per bin, with the median and worst error in %.
+Table against ngspice (signoff arcs) by flavour (ASAP7): items per bin, with the median and worst error in %.
 
 | Flavour | Count | Median | Worst | below -2.5 | -2.5 to -2 | -2 to -1.5 | -1.5 to -1 | -1 to -0.5 | -0.5 to 0 | 0 to 0.5 | 0.5 to 1 | 1 to 1.5 | above 1.5 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -373,9 +377,9 @@ Table against ngspice (signoff arcs) by flavour: items per bin, with the median 
 | L | 4968 | -0.14 | -6.60 | 53 | 32 | 82 | 260 | 645 | 1997 | 1710 | 140 | 28 | 21 |
 | SL | 4968 | -0.09 | -16.93 | 22 | 21 | 57 | 164 | 635 | 2022 | 1836 | 168 | 31 | 12 |
 
-![Own table against the kit's by flavour](figures/kit_flavour.png)
+![Own table against the kit's by flavour (ASAP7)](figures/asap7_kit_flavour.png)
 
-Own table against the kit's by flavour: table entries per bin, with the median and worst error in %.
+Own table against the kit's by flavour (ASAP7): table entries per bin, with the median and worst error in %.
 
 | Flavour | Count | Median | Worst | below -10 | -10 to -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | above 25 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -383,30 +387,19 @@ Own table against the kit's by flavour: table entries per bin, with the median a
 | L | 58092 | +1.10 | +1880.91 | 0 | 900 | 19347 | 30317 | 5029 | 1215 | 584 | 293 | 407 |
 | SL | 58332 | +0.64 | +15578.13 | 117 | 2750 | 21546 | 28218 | 2992 | 1076 | 521 | 308 | 804 |
 
-## 8. Misses
+### 2.7 Misses
 
-### 8.1 Left out of a library
+#### 2.7.1 Left out of a library
 
-Every row of signoff/pending, which lists each cell, arc and corner left out with its measured error and each part not built, is given below, then the cells of the build's run record that failed or were left out (run 1).
-
-- `plan:case:audit_rerun_single_cell` tests/test_audit.py compares the audit re-run's driven stage (load_origin fall, u3 NAND2xp5_ASAP7_75t_L from a 320 ps ramp into 1.5 fF and OAI21xp5_ASAP7_75t_R pin A1) with `wiretrip point` at report_dcalc's lumped 2.04 fF: 29.23 ps against 30.13 ps, -0.90 ps beyond the case's 0.5 ps; the same stage in the first run has a receiver term of +0.89 ps (its replayed input into 2.04 fF against the chain, where OAI21xp5_ASAP7_75t_R pin A1 is the receiver), measured by the audit's split in tests/test_audit.py
-- `plan:case:replay_dc_start` tests/test_audit.py drives load_origin fall u4 (OAI21xp5_ASAP7_75t_R, A1) from its saved input samples in a plain ngspice deck that starts from a DC operating point: 44.51 ps against the replay's 44.39 ps, -0.12 ps beyond the case's 0.1 ps; the replay starts like every characterisation run, 81 ps after the supply ramp, and the same plain deck started that way is within 0.1 ps of it (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of the cell is still settling at the edge
-- `plan:chain:gen_tt_0p70v_25c_l_06` overrunning chain: the rise path stops at 3.268 ns with "Timestep too small" at node xstage2.xu1.noxref_8 (u1 XOR2xp5_ASAP7_75t_L, B driven with A=0, into 24.6 fF), also with a 1.5, 1 and 0.5 ps maximum step; the fall path was not run
-- `plan:chain:gen_ff_0p77v_m55c_l_05` chain marked in range, so the whole-path gate on the nine-corner build misses it as not judged: the fall path stops at 0.790 ns with "Timestep too small" at node xstage3.xu2.n_m6_g (u2 FAx1_ASAP7_75t_L, CI to CON with A=0 B=1)
-- `plan:chain:gen_ff_0p77v_m55c_mixed_01` chain marked in range, so the whole-path gate on the nine-corner build misses it as not judged: the fall path stops at 0.916 ns with "Timestep too small" at node xstage3.xu2.n_m6_d (u2 FAx1_ASAP7_75t_R, B to SN with A=0 CI=1)
-- `plan:split:gen_tt_0p70v_25c_l_01/sensitised/fall/u5` the replay (run C) of u5 OAI21xp5_ASAP7_75t_L, B rising with A1=1 and A2=1 into 0.8 fF, stops at its own stop time (220.661 ps) with "Timestep too small" at node xcell.n_m4_d, so the stage has no terms; the same replay runs to its end with a 1 ps maximum step (10.575 ps) and with the load at 0.80001 fF (10.574 ps), and the ramp runs A and B of the stage ran
-- `plan:release:sky130` next release: sky130_fd_sc_hd with Magic-extracted netlists at the 10 % median, and max_transition and max_capacitance from extrapolation error
+The cells of the build's run record that failed or were left out of a library of this kit are listed below (run 1); the pending list at the end gives every row of signoff/pending.
 
 No cell of the build failed or was left out.
 
-### 8.2 Chains beyond the whole-path bound
+#### 2.7.2 Chains beyond the whole-path bound
 
 No chain marked in range is beyond 10 % (run 2).
-- gen_tt_0p70v_25c_l_06 (tt_0p70v_25c, marked overrun): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 3.26836e-09, timestep = 2.5e-24: trouble with node "xstage2.xu1.noxref_8" | stderr tran simulation(s) aborted
-- gen_ff_0p77v_m55c_l_05 (ff_0p77v_m55c, marked in): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 7.89641e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_g" | stderr tran simulation(s) aborted
-- gen_ff_0p77v_m55c_mixed_01 (ff_0p77v_m55c, marked in): not simulated, so not judged; simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; time = 9.15835e-10, timestep = 2.5e-24: trouble with node "xstage3.xu2.n_m6_d" | stderr tran simulation(s) aborted
 
-### 8.3 Out-of-range stages
+#### 2.7.3 Out-of-range stages
 
 Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, run 3) is listed below with its label and its error against the chain's SPICE run.
 
@@ -416,9 +409,9 @@ Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, 
 | over_aoi | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | slew above | inherited | 517.44 | 9.054 | +13.27 | +8.43 |
 | over_aoi | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above | earliest | 14.04 | 40.871 | +0.23 | -0.07 |
 | over_aoi | tt_0p70v_25c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | slew above | inherited | 539.23 | 9.056 | +13.44 | +9.69 |
-| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above | earliest | 22.53 | 31.033 | -0.15 | -0.11 |
-| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | inherited | 539.74 | 2.615 | +8.00 | +15.50 |
-| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above | earliest | 28.32 | 31.037 | -0.55 | -0.23 |
+| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above | earliest | 22.53 | 30.917 | -0.09 | -0.12 |
+| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | slew above | inherited | 537.77 | 2.615 | +14.36 | +9.15 |
+| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above | earliest | 28.32 | 30.925 | -0.54 | -0.22 |
 | trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | slew above | earliest | 326.00 | 2.615 | +23.12 | +17.70 |
 | trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | slew above | earliest | 418.72 | 2.615 | +25.60 | +24.91 |
 | full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above | earliest | 18.01 | 31.187 | +0.35 | -0.15 |
@@ -547,9 +540,9 @@ Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, 
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | slew above | inherited | 381.43 | 1.087 | +7.48 | +5.59 |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above | earliest | 21.76 | 29.964 | -0.25 | -0.05 |
 | gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | slew above | inherited | 521.51 | 1.089 | +11.69 | +4.73 |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above | earliest | 14.50 | 25.238 | not simulated | not simulated |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above | earliest | 14.50 | 25.238 | not simulated | not simulated |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_L | slew above | inherited | 366.51 | 2.240 | not simulated | not simulated |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above | earliest | 14.50 | 25.238 | +0.34 | -0.24 |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above | earliest | 14.50 | 25.238 | +0.38 | -0.06 |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_L | slew above | inherited | 366.51 | 2.240 | +9.47 | +11.71 |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above | earliest | 22.18 | 30.829 | -0.01 | -0.21 |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_L | slew above | inherited | 444.62 | 1.986 | +8.89 | +11.40 |
 | gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above | earliest | 25.36 | 30.828 | -0.62 | -0.31 |
@@ -734,7 +727,7 @@ Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, 
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | earliest | 13.50 | 29.374 | +0.36 | -0.07 |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_L | slew above | inherited | 437.05 | 1.833 | +12.82 | +9.16 |
 
-### 8.4 Runs that failed or were run again
+#### 2.7.4 Runs that failed or were run again
 
 - AOI22xp5_ASAP7_75t_SL at tt_0p70v_25c: 24 extra runs over 3504 points (a longer settling or stop time, run 1)
 - MAJIxp5_ASAP7_75t_SL at tt_0p70v_25c: 11 extra runs over 1752 points (a longer settling or stop time, run 1)
@@ -767,7 +760,386 @@ Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, 
 - XOR2xp5_ASAP7_75t_L at ff_0p77v_m55c: 39 extra runs over 1320 points (a longer settling or stop time, run 1)
 - XOR2xp5_ASAP7_75t_R at ff_0p77v_m55c: 5 extra runs over 1320 points (a longer settling or stop time, run 1)
 - XOR2xp5_ASAP7_75t_SL at ff_0p77v_m55c: 2 extra runs over 864 points (a longer settling or stop time, run 1)
-- chain gen_tt_0p70v_25c_l_06: simulation failed: ngspice failed on 'tran 1e-12 4.94324889e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
-- chain gen_ff_0p77v_m55c_l_05: simulation failed: ngspice failed on 'tran 1e-12 1.20268832e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
-- chain gen_ff_0p77v_m55c_mixed_01: simulation failed: ngspice failed on 'tran 1e-12 1.47757322e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small (run 2)
-- audit split of gen_tt_0p70v_25c_l_01 sensitised fall u5: a direct run failed, so its terms are blank (run 3)
+- chain gen_tt_0p70v_25c_l_06 tied rise: run again with ngspice's default chgtol after "Timestep too small" at 3.268 ns at node xstage2.xu1.noxref_8 (run 2)
+- chain gen_tt_0p70v_25c_l_06 sensitised rise: run again with ngspice's default chgtol after "Timestep too small" at 3.268 ns at node xstage2.xu1.noxref_8 (run 2)
+- chain gen_ff_0p77v_m55c_l_05 tied fall: run again with ngspice's default chgtol after "Timestep too small" at 0.790 ns at node xstage3.xu2.n_m6_g (run 2)
+- chain gen_ff_0p77v_m55c_l_05 sensitised fall: run again with ngspice's default chgtol after "Timestep too small" at 0.790 ns at node xstage3.xu2.n_m6_g (run 2)
+- chain gen_ff_0p77v_m55c_mixed_01 tied fall: run again with ngspice's default chgtol after "Timestep too small" at 0.916 ns at node xstage3.xu2.n_m6_d (run 2)
+- chain gen_ff_0p77v_m55c_mixed_01 sensitised fall: run again with ngspice's default chgtol after "Timestep too small" at 0.916 ns at node xstage3.xu2.n_m6_d (run 2)
+
+## 3. sky130_fd_sc_hd (kit sky130hd)
+
+The chains of this section are timed on the libraries of kits/sky130hd.toml at tt_025C_1v80, tt_125C_1v80, ss_125C_1v60, ff_125C_1v95, tt_n55C_1v80, ss_n55C_1v60 and ff_n55C_1v95, and its one flavour class is hd. The shipped tables and the kit's corners cover -40 C to 100 C. Every figure at -55 C or 125 C below extrapolates the device models and has no kit table to compare with. Each corner carries the kit median of the kit corner of its process, signoff's median of |own - kit| / kit against the extracted-netlist bound of 10 %: 6.86 % of tt_025C_1v80 at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, 11.37 % of ss_100C_1v60 at ss_125C_1v60 and ss_n55C_1v60 and 21.12 % of ff_n40C_1v95 at ff_125C_1v95 and ff_n55C_1v95. The figures at ss_125C_1v60, ss_n55C_1v60, ff_125C_1v95 and ff_n55C_1v95 therefore come from libraries whose kit corner lies beyond that bound.
+
+### 3.1 Kit reference
+
+signoff's kit median error (median of |own - kit| / kit over its reference table) per reference corner is given below, against the extracted-netlist bound of 10 % (runs 5, 6; verdict OPEN (sky130hd_library), FAIL (sky130hd_measure)).
+
+| Corner | Kit median error (%) |
+|---|---:|
+| tt_025C_1v80 | 6.86 |
+| ss_100C_1v60 | 11.37 |
+| ff_n40C_1v95 | 21.12 |
+
+### 3.2 In-range stages
+
+Every stage of a simulated chain's sensitised run on the merged library that read its tables inside their index (run 2), on both path edges, including the in-range stages that follow an out-of-range one. The error is (STA - SPICE) / SPICE of the stage's delay and output slew at the resolved trip points. Bins hold their lower edge, and in every histogram of 100 values or more the bins span the 1st to the 99th percentile, with the rest counted below and above them.
+
+![In-range stage delay error by flavour (sky130_fd_sc_hd)](figures/sky130hd_stage_delay_flavour.png)
+
+In-range stage delay error by flavour (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Flavour | Count | Median | Worst | below -8 | -8 to -6 | -6 to -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | above 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 963 | +0.05 | +17.86 | 9 | 20 | 72 | 135 | 231 | 276 | 129 | 53 | 23 | 9 | 6 |
+
+![In-range stage delay error by corner (sky130_fd_sc_hd)](figures/sky130hd_stage_delay_corner.png)
+
+In-range stage delay error by corner (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Corner | Count | Median | Worst | below -8 | -8 to -6 | -6 to -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | above 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 179 | -0.05 | +10.85 | 1 | 5 | 13 | 22 | 51 | 52 | 25 | 8 | 0 | 1 | 1 |
+| tt_125C_1v80 | 137 | +0.11 | -10.31 | 1 | 2 | 10 | 19 | 32 | 37 | 28 | 7 | 1 | 0 | 0 |
+| ss_125C_1v60 | 133 | -0.33 | -9.01 | 2 | 6 | 9 | 26 | 33 | 38 | 14 | 4 | 1 | 0 | 0 |
+| ff_125C_1v95 | 127 | +0.60 | +10.20 | 0 | 0 | 6 | 14 | 33 | 37 | 18 | 12 | 4 | 2 | 1 |
+| tt_n55C_1v80 | 125 | +0.42 | +17.86 | 1 | 3 | 9 | 15 | 25 | 35 | 16 | 8 | 5 | 4 | 4 |
+| ss_n55C_1v60 | 125 | -0.72 | +8.86 | 3 | 3 | 19 | 19 | 30 | 27 | 10 | 7 | 6 | 1 | 0 |
+| ff_n55C_1v95 | 137 | +0.43 | +8.78 | 1 | 1 | 6 | 20 | 27 | 50 | 18 | 7 | 6 | 1 | 0 |
+
+![In-range stage slew error by flavour (sky130_fd_sc_hd)](figures/sky130hd_stage_slew_flavour.png)
+
+In-range stage slew error by flavour (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Flavour | Count | Median | Worst | below -12.5 | -12.5 to -10 | -10 to -7.5 | -7.5 to -5 | -5 to -2.5 | -2.5 to 0 | 0 to 2.5 | 2.5 to 5 | 5 to 7.5 | 7.5 to 10 | above 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 963 | -0.33 | -19.25 | 5 | 21 | 37 | 82 | 138 | 264 | 210 | 141 | 48 | 11 | 6 |
+
+![In-range stage slew error by corner (sky130_fd_sc_hd)](figures/sky130hd_stage_slew_corner.png)
+
+In-range stage slew error by corner (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Corner | Count | Median | Worst | below -12.5 | -12.5 to -10 | -10 to -7.5 | -7.5 to -5 | -5 to -2.5 | -2.5 to 0 | 0 to 2.5 | 2.5 to 5 | 5 to 7.5 | 7.5 to 10 | above 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 179 | -0.24 | -12.73 | 1 | 3 | 6 | 15 | 34 | 41 | 40 | 29 | 9 | 0 | 1 |
+| tt_125C_1v80 | 137 | -1.02 | +12.15 | 0 | 6 | 8 | 16 | 24 | 34 | 23 | 22 | 3 | 0 | 1 |
+| ss_125C_1v60 | 133 | -0.46 | -14.28 | 2 | 3 | 5 | 13 | 13 | 39 | 39 | 13 | 6 | 0 | 0 |
+| ff_125C_1v95 | 127 | -0.93 | -12.28 | 0 | 1 | 6 | 8 | 23 | 44 | 26 | 12 | 7 | 0 | 0 |
+| tt_n55C_1v80 | 125 | +0.00 | -12.14 | 0 | 2 | 4 | 12 | 12 | 32 | 31 | 21 | 7 | 3 | 1 |
+| ss_n55C_1v60 | 125 | +0.26 | -19.25 | 1 | 5 | 5 | 7 | 12 | 28 | 23 | 26 | 8 | 7 | 3 |
+| ff_n55C_1v95 | 137 | -0.45 | -13.09 | 1 | 1 | 3 | 11 | 20 | 46 | 28 | 18 | 8 | 1 | 0 |
+
+The table below gives the stages per corner and flavour with the median and worst error.
+
+| Corner | Flavour | Stages | Delay median (%) | Delay worst (%) | Slew median (%) | Slew worst (%) |
+|---|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | hd | 179 | -0.05 | +10.85 | -0.24 | -12.73 |
+| tt_125C_1v80 | hd | 137 | +0.11 | -10.31 | -1.02 | +12.15 |
+| ss_125C_1v60 | hd | 133 | -0.33 | -9.01 | -0.46 | -14.28 |
+| ff_125C_1v95 | hd | 127 | +0.60 | +10.20 | -0.93 | -12.28 |
+| tt_n55C_1v80 | hd | 125 | +0.42 | +17.86 | +0.00 | -12.14 |
+| ss_n55C_1v60 | hd | 125 | -0.72 | +8.86 | +0.26 | -19.25 |
+| ff_n55C_1v95 | hd | 137 | +0.43 | +8.78 | -0.45 | -13.09 |
+
+### 3.3 Whole paths
+
+The whole-path error is (STA - SPICE) / SPICE of the arrival at chain_out, sensitised run, both edges (run 2). The kit has the one flavour hd, so every chain falls in its class. Chains marked in range are judged at 10 %; overrunning chains are reported only.
+
+![Whole-path error of in-range chains by flavour class (sky130_fd_sc_hd)](figures/sky130hd_path_in_class.png)
+
+Whole-path error of in-range chains by flavour class (sky130_fd_sc_hd): paths per bin, with the median and worst error in %.
+
+| Flavour class | Count | Median | Worst | below -3 | -3 to -2.5 | -2.5 to -2 | -2 to -1.5 | -1.5 to -1 | -1 to -0.5 | -0.5 to 0 | 0 to 0.5 | 0.5 to 1 | 1 to 1.5 | 1.5 to 2 | above 2 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 132 | -0.10 | -3.02 | 1 | 4 | 5 | 9 | 13 | 16 | 22 | 28 | 19 | 12 | 3 | 0 |
+
+![Whole-path error of in-range chains by corner (sky130_fd_sc_hd)](figures/sky130hd_path_in_corner.png)
+
+Whole-path error of in-range chains by corner (sky130_fd_sc_hd): paths per bin, with the median and worst error in %.
+
+| Corner | Count | Median | Worst | below -3 | -3 to -2.5 | -2.5 to -2 | -2 to -1.5 | -1.5 to -1 | -1 to -0.5 | -0.5 to 0 | 0 to 0.5 | 0.5 to 1 | 1 to 1.5 | 1.5 to 2 | above 2 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 24 | -0.15 | -2.39 | 0 | 0 | 3 | 3 | 1 | 3 | 4 | 5 | 3 | 2 | 0 | 0 |
+| tt_125C_1v80 | 18 | -0.23 | -1.31 | 0 | 0 | 0 | 0 | 5 | 3 | 3 | 5 | 2 | 0 | 0 | 0 |
+| ss_125C_1v60 | 18 | -0.69 | -3.02 | 1 | 2 | 1 | 2 | 2 | 4 | 3 | 3 | 0 | 0 | 0 | 0 |
+| ff_125C_1v95 | 18 | +0.35 | -1.75 | 0 | 0 | 0 | 1 | 0 | 0 | 5 | 4 | 4 | 3 | 1 | 0 |
+| tt_n55C_1v80 | 18 | +0.52 | +2.00 | 0 | 0 | 0 | 0 | 1 | 2 | 2 | 4 | 5 | 3 | 1 | 0 |
+| ss_n55C_1v60 | 18 | -0.71 | -2.90 | 0 | 2 | 1 | 3 | 1 | 4 | 2 | 4 | 1 | 0 | 0 | 0 |
+| ff_n55C_1v95 | 18 | +0.49 | +1.73 | 0 | 0 | 0 | 0 | 3 | 0 | 3 | 3 | 4 | 4 | 1 | 0 |
+
+![Whole-path error of overrunning chains by flavour class (sky130_fd_sc_hd)](figures/sky130hd_path_overrun_class.png)
+
+Whole-path error of overrunning chains by flavour class (sky130_fd_sc_hd): paths per bin, with the median and worst error in %.
+
+| Flavour class | Count | Median | Worst | below -5 | -5 to -4 | -4 to -3 | -3 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | above 3 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 46 | -0.02 | -4.25 | 0 | 1 | 0 | 1 | 3 | 19 | 10 | 9 | 3 | 0 |
+
+![Whole-path error of overrunning chains by corner (sky130_fd_sc_hd)](figures/sky130hd_path_overrun_corner.png)
+
+Whole-path error of overrunning chains by corner (sky130_fd_sc_hd): paths per bin, with the median and worst error in %.
+
+| Corner | Count | Median | Worst | below -5 | -5 to -4 | -4 to -3 | -3 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | above 3 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 10 | -0.10 | +2.53 | 0 | 0 | 0 | 0 | 1 | 5 | 2 | 1 | 1 | 0 |
+| tt_125C_1v80 | 6 | -0.08 | -0.84 | 0 | 0 | 0 | 0 | 0 | 4 | 2 | 0 | 0 | 0 |
+| ss_125C_1v60 | 6 | -0.18 | +1.41 | 0 | 0 | 0 | 0 | 0 | 4 | 1 | 1 | 0 | 0 |
+| ff_125C_1v95 | 6 | +1.12 | +1.48 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 4 | 0 | 0 |
+| tt_n55C_1v80 | 6 | +0.54 | +2.16 | 0 | 0 | 0 | 0 | 1 | 2 | 0 | 1 | 2 | 0 |
+| ss_n55C_1v60 | 6 | -0.73 | -4.25 | 0 | 1 | 0 | 1 | 1 | 0 | 3 | 0 | 0 | 0 |
+| ff_n55C_1v95 | 6 | -0.03 | +1.46 | 0 | 0 | 0 | 0 | 0 | 3 | 1 | 2 | 0 | 0 |
+
+The worst whole path of each flavour class and corner is listed below.
+
+| Corner | Class | Mark | Paths | Worst error (%) | Difference (ps) | Chain | Edge |
+|---|---|---|---:|---:|---:|---|---|
+| tt_025C_1v80 | hd | in | 24 | -2.39 | -19.77 | sky_in_a | fall |
+| tt_025C_1v80 | hd | overrun | 10 | +2.53 | +63.52 | sky_load | rise |
+| tt_125C_1v80 | hd | in | 18 | -1.31 | -7.57 | gen_tt_125C_1v80_hd_02 | fall |
+| tt_125C_1v80 | hd | overrun | 6 | -0.84 | -11.99 | gen_tt_125C_1v80_hd_10 | rise |
+| ss_125C_1v60 | hd | in | 18 | -3.02 | -52.88 | gen_ss_125C_1v60_hd_09 | fall |
+| ss_125C_1v60 | hd | overrun | 6 | +1.41 | +107.01 | gen_ss_125C_1v60_hd_12 | fall |
+| ff_125C_1v95 | hd | in | 18 | -1.75 | -12.82 | gen_ff_125C_1v95_hd_04 | rise |
+| ff_125C_1v95 | hd | overrun | 6 | +1.48 | +20.65 | gen_ff_125C_1v95_hd_11 | fall |
+| tt_n55C_1v80 | hd | in | 18 | +2.00 | +9.39 | gen_tt_n55C_1v80_hd_07 | fall |
+| tt_n55C_1v80 | hd | overrun | 6 | +2.16 | +57.00 | gen_tt_n55C_1v80_hd_10 | fall |
+| ss_n55C_1v60 | hd | in | 18 | -2.90 | -42.54 | gen_ss_n55C_1v60_hd_06 | rise |
+| ss_n55C_1v60 | hd | overrun | 6 | -4.25 | -145.58 | gen_ss_n55C_1v60_hd_11 | rise |
+| ff_n55C_1v95 | hd | in | 18 | +1.73 | +10.43 | gen_ff_n55C_1v95_hd_05 | rise |
+| ff_n55C_1v95 | hd | overrun | 6 | +1.46 | +42.61 | gen_ff_n55C_1v95_hd_12 | rise |
+
+### 3.4 Out-of-range stages
+
+Stages of the sensitised runs (and the trip-point chain's copy run) whose indexed slew or load lies outside their table, with the audit's label (runs 2, 3). These are reported and never gated. A stage outside on both axes counts under each.
+
+![Out-of-range stage delay error by label (sky130_fd_sc_hd)](figures/sky130hd_outside_delay_label.png)
+
+Out-of-range stage delay error by label (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Label | Count | Median | Worst | below -10 | -10 to 0 | 0 to 10 | 10 to 20 | 20 to 30 | 30 to 40 | 40 to 50 | 50 to 60 | 60 to 70 | 70 to 80 | above 80 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| earliest | 44 | -0.29 | -2.48 | 0 | 32 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| inherited | 20 | +10.53 | +77.64 | 0 | 2 | 6 | 8 | 0 | 3 | 0 | 0 | 0 | 1 | 0 |
+
+![Out-of-range stage delay error by axis (sky130_fd_sc_hd)](figures/sky130hd_outside_delay_axis.png)
+
+Out-of-range stage delay error by axis (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Axis | Count | Median | Worst | below -10 | -10 to 0 | 0 to 10 | 10 to 20 | 20 to 30 | 30 to 40 | 40 to 50 | 50 to 60 | 60 to 70 | 70 to 80 | above 80 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| slew above | 24 | +9.07 | +77.64 | 0 | 3 | 9 | 8 | 0 | 3 | 0 | 0 | 0 | 1 | 0 |
+| load above | 40 | -0.33 | -1.28 | 0 | 31 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+![Out-of-range stage slew error by label (sky130_fd_sc_hd)](figures/sky130hd_outside_slew_label.png)
+
+Out-of-range stage slew error by label (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Label | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| earliest | 44 | -0.12 | +25.18 | 0 | 36 | 7 | 0 | 0 | 0 | 0 | 1 | 0 |
+| inherited | 20 | +4.79 | +10.80 | 0 | 2 | 9 | 7 | 2 | 0 | 0 | 0 | 0 |
+
+![Out-of-range stage slew error by axis (sky130_fd_sc_hd)](figures/sky130hd_outside_slew_axis.png)
+
+Out-of-range stage slew error by axis (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Axis | Count | Median | Worst | below -5 | -5 to 0 | 0 to 5 | 5 to 10 | 10 to 15 | 15 to 20 | 20 to 25 | 25 to 30 | above 30 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| slew above | 24 | +4.73 | +25.18 | 0 | 5 | 9 | 7 | 2 | 0 | 0 | 1 | 0 |
+| load above | 40 | -0.10 | -0.34 | 0 | 33 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+### 3.5 Where stage errors come from
+
+The audit split the delay error of every simulated stage of the sensitised runs into five terms (run 3): lookup (report_dcalc against the project's lookup), table (the lookup against a ramp at the indexed slew), handed-on slew (that ramp against a ramp at the slew measured in the chain), waveform (that ramp against the chain's own input waveform replayed) and receiver (the replay against the chain). Each is a percent of the chain's SPICE delay, so the five add up to the stage's error. The stages are grouped by class: in range with none out of range before them, in range after one that is, and the audit's labels of out-of-range stages.
+
+![Lookup term of the stage delay by class (sky130_fd_sc_hd)](figures/sky130hd_term_lookup.png)
+
+Lookup term of the stage delay by class (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -0.01 | -0.01 to 0 | 0 to 0.01 | above 0.01 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 875 | -0.00 | -0.01 | 0 | 424 | 451 | 0 |
+| in range after one out | 97 | +0.00 | +0.01 | 0 | 40 | 57 | 0 |
+| earliest | 44 | -0.00 | +0.00 | 0 | 20 | 24 | 0 |
+| inherited | 20 | -0.00 | -0.01 | 1 | 12 | 7 | 0 |
+
+![Table term of the stage delay by class (sky130_fd_sc_hd)](figures/sky130hd_term_table.png)
+
+Table term of the stage delay by class (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | 10 to 12 | above 12 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 875 | -0.05 | -2.11 | 1 | 621 | 253 | 0 | 0 | 0 | 0 | 0 | 0 |
+| in range after one out | 97 | -0.22 | -1.36 | 0 | 84 | 13 | 0 | 0 | 0 | 0 | 0 | 0 |
+| earliest | 44 | +0.01 | +2.41 | 0 | 7 | 36 | 1 | 0 | 0 | 0 | 0 | 0 |
+| inherited | 20 | +11.13 | +103.37 | 0 | 1 | 1 | 1 | 4 | 1 | 0 | 5 | 7 |
+
+![Handed-on term of the stage delay by class (sky130_fd_sc_hd)](figures/sky130hd_term_handed_on.png)
+
+Handed-on term of the stage delay by class (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -4 | -4 to -3 | -3 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | above 4 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 875 | +0.00 | +17.77 | 1 | 6 | 12 | 64 | 250 | 467 | 61 | 8 | 5 | 1 |
+| in range after one out | 97 | -0.04 | -5.86 | 3 | 1 | 2 | 7 | 45 | 24 | 4 | 5 | 3 | 3 |
+| earliest | 44 | +0.00 | -6.38 | 1 | 0 | 0 | 0 | 17 | 26 | 0 | 0 | 0 | 0 |
+| inherited | 20 | +0.02 | +0.51 | 0 | 0 | 0 | 0 | 5 | 15 | 0 | 0 | 0 | 0 |
+
+![Waveform term of the stage delay by class (sky130_fd_sc_hd)](figures/sky130hd_term_waveform.png)
+
+Waveform term of the stage delay by class (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -10 | -10 to -8 | -8 to -6 | -6 to -4 | -4 to -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | above 6 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 875 | -1.23 | -13.09 | 6 | 17 | 40 | 73 | 196 | 330 | 198 | 13 | 1 | 1 |
+| in range after one out | 97 | -0.54 | +13.23 | 0 | 2 | 3 | 9 | 10 | 31 | 19 | 10 | 7 | 6 |
+| earliest | 44 | -0.97 | -2.69 | 0 | 0 | 0 | 0 | 4 | 38 | 2 | 0 | 0 | 0 |
+| inherited | 20 | -1.61 | -47.18 | 4 | 0 | 0 | 1 | 4 | 7 | 4 | 0 | 0 | 0 |
+
+![Receiver term of the stage delay by class (sky130_fd_sc_hd)](figures/sky130hd_term_receiver.png)
+
+Receiver term of the stage delay by class (sky130_fd_sc_hd): stages per bin, with the median and worst error in %.
+
+| Class | Count | Median | Worst | below -2 | -2 to 0 | 0 to 2 | 2 to 4 | 4 to 6 | 6 to 8 | 8 to 10 | above 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| in range, none out before | 875 | +1.41 | +9.82 | 5 | 131 | 375 | 226 | 98 | 23 | 17 | 0 |
+| in range after one out | 97 | +0.36 | +11.31 | 1 | 29 | 48 | 10 | 5 | 2 | 1 | 1 |
+| earliest | 44 | +0.86 | +4.46 | 0 | 3 | 38 | 2 | 1 | 0 | 0 | 0 |
+| inherited | 20 | +1.93 | +33.54 | 0 | 5 | 5 | 4 | 3 | 1 | 0 | 2 |
+
+232 of 1036 split stages are marked shape (waveform term beyond 5 % or 2 ps); reports/audit.md names them.
+
+### 3.6 Tables against ngspice and the kit
+
+signoff's arcs check simulates each table at one grid point and one point between grid points; the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of report.json, runs 5, 6). Where ngspice_ps spans the side states of a default arc, a table inside the span counts as 0 and one outside is compared with the nearer end. The kit comparison is (own - kit) / kit over signoff's reference table (models/reference.CORNER.csv) at the reference corners.
+
+![Table against ngspice (signoff arcs) by flavour (sky130_fd_sc_hd)](figures/sky130hd_arcs_flavour.png)
+
+Table against ngspice (signoff arcs) by flavour (sky130_fd_sc_hd): items per bin, with the median and worst error in %.
+
+| Flavour | Count | Median | Worst | below -5 | -5 to -4 | -4 to -3 | -3 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 3 | above 3 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 4968 | -0.05 | -32.26 | 3 | 58 | 76 | 142 | 388 | 2104 | 1648 | 287 | 229 | 33 |
+
+![Own table against the kit's by flavour (sky130_fd_sc_hd)](figures/sky130hd_kit_flavour.png)
+
+Own table against the kit's by flavour (sky130_fd_sc_hd): table entries per bin, with the median and worst error in %.
+
+| Flavour | Count | Median | Worst | below -50 | -50 to -25 | -25 to 0 | 0 to 25 | 25 to 50 | 50 to 75 | 75 to 100 | 100 to 125 | 125 to 150 | above 150 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hd | 123652 | +3.25 | +1147721.04 | 502 | 6594 | 44909 | 52366 | 13855 | 2908 | 732 | 348 | 239 | 1199 |
+
+### 3.7 Misses
+
+#### 3.7.1 Left out of a library
+
+The cells of the build's run record that failed or were left out of a library of this kit are listed below (run 1); the pending list at the end gives every row of signoff/pending.
+
+No cell of the build failed or was left out.
+
+#### 3.7.2 Chains beyond the whole-path bound
+
+No chain marked in range is beyond 10 % (run 2).
+
+#### 3.7.3 Out-of-range stages
+
+Every out-of-range stage of the sensitised runs (audit/stages.csv of the build, run 3) is listed below with its label and its error against the chain's SPICE run.
+
+| Chain | Corner | Run | Edge | Stage | Out | Label | Slew (ps) | Load (fF) | Delay error (%) | Slew error (%) |
+|---|---|---|---|---|---|---|---:|---:|---:|---:|
+| sky_slew | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above | earliest | 1739.59 | 12.422 | +0.55 | -1.90 |
+| sky_load | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above | earliest | 93.19 | 122.483 | +0.93 | -0.02 |
+| sky_load | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above | earliest | 47.96 | 122.483 | -0.09 | -0.19 |
+| sky_load | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | slew above | inherited | 2610.14 | 10.422 | +15.22 | +6.83 |
+| trip_hd | tt_025C_1v80 | sensitised_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above | earliest | 1731.99 | 5.933 | -2.48 | +25.18 |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 57.93 | 125.695 | -0.32 | -0.30 |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 2680.72 | 4.783 | +12.25 | +2.30 |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 146.26 | 125.665 | -0.46 | -0.16 |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | load above | earliest | 74.26 | 83.730 | -0.23 | +0.00 |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | load above | earliest | 52.60 | 83.750 | -0.51 | -0.06 |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 1809.87 | 1.190 | +0.57 | +4.81 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 77.26 | 119.621 | -0.01 | +0.21 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 89.13 | 119.642 | -0.07 | -0.19 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 2589.69 | 2.290 | +10.35 | +4.10 |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 93.15 | 85.491 | -0.83 | -0.34 |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 1676.89 | 1.510 | -0.18 | +1.65 |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 206.72 | 85.481 | -1.14 | -0.30 |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 138.67 | 126.029 | -0.84 | -0.32 |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 79.09 | 126.030 | -0.69 | -0.20 |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | slew above | inherited | 2454.74 | 8.059 | +13.43 | +7.89 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 90.08 | 79.994 | -0.61 | -0.07 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 140.86 | 79.995 | -0.38 | -0.30 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | inherited | 1556.47 | 5.699 | +4.42 | +4.77 |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 108.70 | 254.095 | -0.72 | -0.14 |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 7349.92 | 8.978 | +6.74 | +1.24 |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 106.67 | 254.048 | +0.36 | -0.05 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 226.42 | 280.015 | -0.26 | -0.21 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 126.16 | 279.955 | -1.28 | -0.08 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 8057.81 | 4.093 | +10.00 | -1.62 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | earliest | 274.47 | 232.174 | -0.19 | -0.03 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 6655.89 | 5.478 | +8.14 | +7.07 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | earliest | 124.38 | 232.154 | -0.51 | -0.04 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | earliest | 22.49 | 129.220 | -0.37 | -0.29 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 2100.97 | 10.112 | +2.84 | -4.49 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | earliest | 24.85 | 129.214 | +0.98 | +0.04 |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 87.72 | 148.610 | -0.39 | -0.28 |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | earliest | 78.49 | 148.610 | -0.33 | -0.16 |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | inherited | 2392.42 | 4.904 | +39.40 | +10.60 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 20.84 | 129.817 | +0.01 | -0.06 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 2123.44 | 7.288 | +6.04 | +4.70 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 21.77 | 129.892 | +0.34 | -0.03 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | earliest | 177.50 | 97.556 | +0.11 | -0.08 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 2329.51 | 3.347 | +16.12 | +5.61 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | earliest | 177.50 | 97.613 | +0.85 | +0.31 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | load above | earliest | 81.45 | 105.735 | -1.10 | -0.19 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | load above | earliest | 258.11 | 105.735 | +0.02 | -0.21 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__o21ai_1 | slew above | inherited | 2520.07 | 4.056 | +34.20 | +6.20 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | earliest | 86.50 | 86.783 | -0.26 | -0.12 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | slew above | inherited | 2078.45 | 3.385 | +10.71 | +5.91 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | earliest | 86.50 | 86.782 | +0.62 | +0.14 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 120.77 | 232.190 | -0.47 | +0.01 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 71.87 | 232.209 | -0.70 | +0.06 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 9985.19 | 1.850 | +13.72 | +3.66 |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | earliest | 5505.84 | 7.942 | +1.02 | -0.75 |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__buf_8 | slew above | earliest | 6386.80 | 5.520 | +1.23 | -1.28 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 41.45 | 166.461 | -0.35 | -0.06 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | slew above | inherited | 2304.77 | 2.410 | -1.37 | +7.53 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 109.45 | 166.441 | -0.35 | -0.09 |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 53.75 | 166.291 | -0.07 | -0.17 |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 3048.89 | 4.397 | +34.44 | +1.73 |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 60.13 | 166.282 | -0.45 | -0.22 |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 55.50 | 175.752 | -0.18 | -0.04 |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | earliest | 50.66 | 175.761 | -0.07 | -0.11 |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | slew above | inherited | 3233.66 | 1.070 | +77.64 | +10.80 |
+
+#### 3.7.4 Runs that failed or were run again
+
+- chain gen_ss_125C_1v60_hd_12 tied rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_125C_1v60_hd_12 sensitised rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_tt_n55C_1v80_hd_11 tied fall: run again with the settling time before the edge x4 (run 2)
+- chain gen_tt_n55C_1v80_hd_11 sensitised fall: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_10 tied fall: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_10 sensitised fall: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_11 tied rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_11 sensitised rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_12 tied rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ss_n55C_1v60_hd_12 sensitised rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ff_n55C_1v95_hd_11 tied rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ff_n55C_1v95_hd_11 sensitised rise: run again with the settling time before the edge x4 (run 2)
+- chain gen_ff_n55C_1v95_hd_12 tied fall: run again with the settling time before the edge x4 (run 2)
+- chain gen_ff_n55C_1v95_hd_12 sensitised fall: run again with the settling time before the edge x4 (run 2)
+
+## 4. Pending list
+
+Every row of signoff/pending, which lists each cell, arc and corner left out with its measured error and each part not built, is given below.
+
+- `plan:case:audit_rerun_single_cell` tests/test_audit.py compares the audit re-run's driven stage (load_origin fall, u3 NAND2xp5_ASAP7_75t_L from a 320 ps ramp into 1.5 fF and OAI21xp5_ASAP7_75t_R pin A1) with `wiretrip point` at report_dcalc's lumped 2.04 fF: 29.23 ps against 30.13 ps, -0.90 ps beyond the case's 0.5 ps; the same stage in the first run has a receiver term of +0.89 ps (its replayed input into 2.04 fF against the chain, where OAI21xp5_ASAP7_75t_R pin A1 is the receiver), measured by the audit's split in tests/test_audit.py
+- `plan:case:replay_dc_start` tests/test_audit.py drives load_origin fall u4 (OAI21xp5_ASAP7_75t_R, A1) from its saved input samples in a plain ngspice deck that starts from a DC operating point: 44.51 ps against the replay's 44.39 ps, -0.12 ps beyond the case's 0.1 ps; the replay starts like every characterisation run, 81 ps after the supply ramp, and the same plain deck started that way is within 0.1 ps of it (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of the cell is still settling at the edge
+- `plan:chgtol:ci` every ASAP7 CI chain run with both options lines: stages differ by up to +0.18 ps in delay (ext_ff rise u2) and +0.44 ps in slew (over_aoi fall u4), beyond the 0.1 ps the design expects of the retry, in 16 of 18 paths (reports/chgtol.txt); at a 0.5 ps maximum step both agree within 0.003 ps, so the difference is time-step error at 2 ps, larger with the default chgtol
+- `plan:chgtol:ff_0p77v_m55c` every ff_0p77v_m55c chain of the nine-corner build run with both options lines, 31 chains and 62 paths: all 62 differ beyond 0.1 ps at some stage, by up to +0.32 ps in delay (gen_ff_0p77v_m55c_sl_04 fall u3, 2.28 %) and +1.00 ps in slew (gen_ff_0p77v_m55c_sl_01 fall u3, 14.46 % of a fast edge) (reports/chgtol.txt); gen_ff_0p77v_m55c_l_05 and gen_ff_0p77v_m55c_mixed_01 stop with chgtol=1e-16 on their fall paths and run only with the default chgtol, so they have nothing to compare
+- `plan:chgtol:sky130` every sky130 CI chain run with both options lines: stages differ by up to +0.53 ps in delay (trip_hd fall u4, 0.28 %) and +1.04 ps in slew (trip_hd fall u4, 1.44 %), beyond 0.1 ps in all 10 paths (reports/chgtol.txt)
+- `plan:split:gen_tt_0p70v_25c_l_01/sensitised/fall/u5` the replay (run C) of u5 OAI21xp5_ASAP7_75t_L, B rising with A1=1 and A2=1 into 0.8 fF, stops at its own stop time (220.661 ps) with "Timestep too small" at node xcell.n_m4_d, so the stage has no terms; the same replay runs to its end with a 1 ps maximum step (10.575 ps) and with the load at 0.80001 fF (10.574 ps), and the ramp runs A and B of the stage ran
+- `sky130hd_library:liberty:ss_100C_1v60/present` kit median 11.37 % against the bound of 10 %: the kit's falling tables are slower than the models give (signed cell_fall -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.10 %; the kit's ss tables are spread wider than the released ss section (DR-47), and signoff's arcs check passes every table of the corner against ngspice
+- `sky130hd_library:liberty:ff_n40C_1v95/present` kit median 21.12 % against the bound of 10 %: the kit's tables are faster than the models give in every kind (signed cell_rise +25.62 %, rise_transition +29.68 %, cell_fall +21.93 %, fall_transition +8.16 %); the kit's ff tables are spread wider than the released ff section (DR-47), and signoff's arcs check passes every table of the corner against ngspice
+- `plan:release:sky130:reports` reports/paths.md, audit.md and summary.md come from the nine-corner ASAP7 build alone; the seven-corner sky130 run stands in reports/sky130hd-paths.md and reports/sky130hd-audit.md, and its summary histograms are not committed. The report commands give each kit a section of its own, but no build holds the nine ASAP7 and the seven sky130 corners together, so the three reports are not yet made from one command each
+- `plan:release:limits` max_transition and max_capacitance of both kits from extrapolation error
