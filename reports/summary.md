@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-This summary was made by `make report SIGNOFF_NAMES=(asap7_mission sky130hd_library sky130hd_measure) on one build holding the nine ASAP7 corners and the seven written sky130 corners, after make paths at b50c17e and make audit at 9013f45` at commit 6bb1251 with uncommitted changes on 2026-12-25. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs. Each kit has a section of its own.
+This summary was made by `make report SIGNOFF_NAMES=(asap7_mission sky130hd_library sky130hd_measure) on one build holding the nine ASAP7 corners and the seven written sky130 corners, after make paths at b50c17e and make audit at 9013f45` at commit 14f6a0d on 2026-12-25. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs. Each kit has a section of its own.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
