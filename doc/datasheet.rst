@@ -134,7 +134,10 @@ extra_cap       1 fF      1 fF      stands in for the cell's own output capacita
 ngspice can stop a rounding error short of the stop time, with "Timestep too small" and a last step
 of 2.5e-24 s, as it did on sky130_fd_sc_hd__buf_8 at tt_025C_1v80 (A rising, 1.77477 ns, 0.05 pF,
 stop 5.53795 ns). Such a run is made again to the next whole picosecond, at most twice; any other
-failure stands. The rule is kept once in wiretrip/spice.py and applies to every deck that the project
+failure stands. ngspice prints the time of the stop to six significant digits, so a stop within one
+unit of the sixth digit of the stop time counts as at the stop time: the replay of
+full_over_ff_0p77v_m55c sensitised fall u4 stopped at 0.32498353 ns and was printed as
+3.24984e-10 s, 1.4e-6 of the stop time off. The rule is kept once in wiretrip/spice.py and applies to every deck that the project
 runs: the characteriser's points, the audit's direct runs and replays, the chain decks and the
 audit's re-runs.
 
@@ -1063,16 +1066,18 @@ trip_hd      in        +0.73 %          -0.71 %          none (the copy run: ris
 ===========  ========  ===============  ===============  =====================================
 
 The seven written corners were correlated on the chains of chains/generated_sky130hd.toml (84
-chains, 21 of them overrunning) with ``wiretrip paths`` and ``wiretrip audit`` on the nine-corner
-build of section 17.4 (reports/sky130hd-paths.md, reports/sky130hd-audit.md). The whole-path gate
-judged all 63 in-range chains on both edges and none lay beyond 10 %; the worst was -3.02 %
-(-52.88 ps, gen_ss_125C_1v60_hd_09 fall). The lookup check held all 982 stage rows within 0.5 % or
-0.1 ps (largest +0.027 ps). The audit labelled 19 inherited stages and split all 982 simulated
-stages into their five terms. An inherited stage's delay error has a median of +10.35 % and reaches
-+77.64 % (maj3_1 at ff_n55C_1v95 reading a 3.23 ns slew into 1.07 fF), most of it the table's
-extrapolation. In-range stages keep a median of +0.12 %, with waveform and receiver terms of up to
-13 % and 10 % that cancel in part. Every figure at 125 C and -55 C extrapolates the device models, and the
-ss and ff figures come from process sections whose kit corners miss the 10 % median (section 17.4).
+chains, 21 of them overrunning) and the CI chains with ``wiretrip paths`` and ``wiretrip audit``, on
+one build that holds them with the nine ASAP7 corners (reports/paths.md, reports/audit.md,
+reports/summary.md, each in a section per kit). The whole-path gate judged all 66 in-range sky130
+chains on both edges and none lay beyond 10 %; the worst was -3.02 % (-52.88 ps,
+gen_ss_125C_1v60_hd_09 fall). The lookup check held all 1036 sky130 stage rows within 0.5 % or
+0.1 ps (largest +0.027 ps). The audit split all 1036 simulated sky130 stages into their five terms
+and labelled 20 inherited stages in the sensitised runs, whose delay error has a median of
++10.53 % and reaches +77.64 % (maj3_1 at ff_n55C_1v95 reading a 3.23 ns slew into 1.07 fF), most of
+it the table's extrapolation. In-range sensitised stages keep a median of +0.05 %, while the
+waveform and receiver terms of single stages reach -47.18 % and +33.54 % and cancel in part. Every
+figure at 125 C and -55 C extrapolates the device models, and the ss and ff figures come from
+process sections whose kit corners miss the 10 % median (section 17.4).
 
 The audit's own sky130 case chains (tests/cases/audit/sky130.toml) hold a load-axis origin with an
 inherited and an independent later stage, and a slew-axis origin, their labels read from their
