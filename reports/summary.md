@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-This summary was made by `make report SIGNOFF_NAMES=(asap7_mission sky130hd_library sky130hd_measure) on one build holding the nine ASAP7 corners and the seven written sky130 corners, after make paths at b50c17e and make audit at 9013f45` at commit 14f6a0d on 2026-12-25. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs. Each kit has a section of its own.
+This summary was made by `make report SIGNOFF_NAMES=(asap7_mission sky130hd_library sky130hd_measure) on one build holding the nine ASAP7 corners and the seven written sky130 corners, after make paths at b50c17e and make audit at 9013f45` at commit 69f3db5 on 2026-12-25. Every figure below comes from one of the runs listed here, which made the build it was read from, and each section names its runs. Each kit has a section of its own.
 
 | Run | Step | Command | Commit | Start (UTC) | Workers | Wall (s) | CPU (s) |
 |---:|---|---|---|---|---:|---:|---:|
@@ -1138,8 +1138,6 @@ Every row of signoff/pending, which lists each cell, arc and corner left out wit
 - `plan:chgtol:ci` every ASAP7 CI chain run with both options lines: stages differ by up to +0.18 ps in delay (ext_ff rise u2) and +0.44 ps in slew (over_aoi fall u4), beyond the 0.1 ps the design expects of the retry, in 16 of 18 paths (reports/chgtol.txt); at a 0.5 ps maximum step both agree within 0.003 ps, so the difference is time-step error at 2 ps, larger with the default chgtol
 - `plan:chgtol:ff_0p77v_m55c` every ff_0p77v_m55c chain of the nine-corner build run with both options lines, 31 chains and 62 paths: all 62 differ beyond 0.1 ps at some stage, by up to +0.32 ps in delay (gen_ff_0p77v_m55c_sl_04 fall u3, 2.28 %) and +1.00 ps in slew (gen_ff_0p77v_m55c_sl_01 fall u3, 14.46 % of a fast edge) (reports/chgtol.txt); gen_ff_0p77v_m55c_l_05 and gen_ff_0p77v_m55c_mixed_01 stop with chgtol=1e-16 on their fall paths and run only with the default chgtol, so they have nothing to compare
 - `plan:chgtol:sky130` every sky130 CI chain run with both options lines: stages differ by up to +0.53 ps in delay (trip_hd fall u4, 0.28 %) and +1.04 ps in slew (trip_hd fall u4, 1.44 %), beyond 0.1 ps in all 10 paths (reports/chgtol.txt)
-- `plan:split:gen_tt_0p70v_25c_l_01/sensitised/fall/u5` the replay (run C) of u5 OAI21xp5_ASAP7_75t_L, B rising with A1=1 and A2=1 into 0.8 fF, stops at its own stop time (220.661 ps) with "Timestep too small" at node xcell.n_m4_d, so the stage has no terms; the same replay runs to its end with a 1 ps maximum step (10.575 ps) and with the load at 0.80001 fF (10.574 ps), and the ramp runs A and B of the stage ran
 - `sky130hd_library:liberty:ss_100C_1v60/present` kit median 11.37 % against the bound of 10 %: the kit's falling tables are slower than the models give (signed cell_fall -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.10 %; the kit's ss tables are spread wider than the released ss section (DR-47), and signoff's arcs check passes every table of the corner against ngspice
 - `sky130hd_library:liberty:ff_n40C_1v95/present` kit median 21.12 % against the bound of 10 %: the kit's tables are faster than the models give in every kind (signed cell_rise +25.62 %, rise_transition +29.68 %, cell_fall +21.93 %, fall_transition +8.16 %); the kit's ff tables are spread wider than the released ff section (DR-47), and signoff's arcs check passes every table of the corner against ngspice
-- `plan:release:sky130:reports` reports/paths.md, audit.md and summary.md come from the nine-corner ASAP7 build alone; the seven-corner sky130 run stands in reports/sky130hd-paths.md and reports/sky130hd-audit.md, and its summary histograms are not committed. The report commands give each kit a section of its own, but no build holds the nine ASAP7 and the seven sky130 corners together, so the three reports are not yet made from one command each
 - `plan:release:limits` max_transition and max_capacitance of both kits from extrapolation error
