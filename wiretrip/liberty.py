@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 
@@ -160,8 +161,26 @@ def _pin_thresholds(result, pin):
     return "".join(f"      {key} : {values[key]:g};\n" for key in sorted(values))
 
 
-def cell_text(result):
+def _limit_lines(result, limits, pin, kind):
+    """A pin's limit attribute in the library's units, from a limit in ps or fF."""
+    entry = (limits or {}).get(pin)
+    if entry is None:
+        return ""
+    if entry["kind"] != kind:
+        role = "an input" if kind == "max_transition" else "an output"
+        raise LibertyError(f"{result['cell']} pin {pin} carries {entry['kind']}, which {role} pin cannot hold")
+    units = result["header"]["units"]
+    to_ps, to_ff = headermod.unit_scales(units.get("time_unit"), units.get("capacitive_load_unit"), result["cell"])
+    value = entry["limit"] / (to_ps if kind == "max_transition" else to_ff)
+    return f"      {kind} : {value:.6g};\n"
+
+
+def cell_text(result, limits=None):
+    """One cell group; limits holds {pin: {"kind", "limit"}} in ps and fF for the pins that carry one."""
     power, ground = result["ports"]["power"], result["ports"]["ground"]
+    unknown = sorted(set(limits or {}) - set(result["inputs"]) - set(result["outputs"]))
+    if unknown:
+        raise LibertyError(f"{result['cell']} has no pin {', '.join(unknown)} to carry a limit")
     pins = []
     for pin in result["inputs"]:
         cap = result["pin_caps"][pin]
@@ -172,6 +191,7 @@ def cell_text(result):
             f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};\n"
             f"      rise_capacitance : {cap['rise']:.6g};\n"
             f"      fall_capacitance : {cap['fall']:.6g};\n"
+            + _limit_lines(result, limits, pin, "max_transition") +
             f"      related_power_pin : {power};\n"
             f"      related_ground_pin : {ground};\n"
             "    }\n")))
@@ -192,6 +212,7 @@ def cell_text(result):
             "      direction : output;\n"
             + _pin_thresholds(result, output) +
             f"      function : \"{result['functions'][output]}\";\n"
+            + _limit_lines(result, limits, output, "max_capacitance") +
             f"      related_power_pin : {power};\n"
             f"      related_ground_pin : {ground};\n"
             + "".join(timings) +
@@ -204,9 +225,9 @@ def cell_text(result):
             "  }\n")
 
 
-def write_cell(result, path):
+def write_cell(result, path, limits=None):
     text = (header_text(result) + "".join(template_text(slews, loads) for slews, loads in result_grids(result))
-            + cell_text(result) + "}\n")
+            + cell_text(result, limits) + "}\n")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
         handle.write(text)
@@ -257,7 +278,8 @@ def read_model(path):
     """Timing tables, pins and timing senses of a written library, in ps and fF whatever the
     library's own units.
 
-    pins: {cell: {pin: {"direction", "capacitance", "rise_capacitance", "fall_capacitance"}}}
+    pins: {cell: {pin: {"direction", "capacitance", "rise_capacitance", "fall_capacitance"}}}, with
+    "max_transition" (ps) and "max_capacitance" (fF) where the pin carries them
     senses: {(cell, pin, related pin, when): timing_sense}"""
     if not os.path.isfile(path):
         raise LibertyError(f"{path}: library file not found")
@@ -279,9 +301,17 @@ def read_model(path):
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
             entry = {"direction": str(pin["direction"]).strip('"')}
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for key, scale in (("capacitance", to_ff), ("rise_capacitance", to_ff), ("fall_capacitance", to_ff),
+                               ("max_transition", to_ps), ("max_capacitance", to_ff)):
                 if pin[key] is not None:
-                    entry[key] = float(pin[key]) * to_ff
+                    try:
+                        value = float(pin[key])
+                    except (TypeError, ValueError):
+                        value = math.nan
+                    if not math.isfinite(value) or (key.startswith("max_") and value <= 0):
+                        raise LibertyError(f"{path}: {cell_name} pin {pin_name} {key} {pin[key]!r} "
+                                           f"is not a positive number")
+                    entry[key] = value * scale
             pins[cell_name][pin_name] = entry
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
