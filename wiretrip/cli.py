@@ -25,6 +25,7 @@ from . import correlate
 from . import extract
 from . import kit as kitmod
 from . import liberty
+from . import limits
 from . import logic
 from . import measure
 from . import netlist
@@ -385,10 +386,86 @@ def cmd_write(args):
     if not paths:
         print(f"no results for {args.corner}", file=sys.stderr)
         return 1
-    for path in paths:
-        result = checks.load_result(path)
-        print(liberty.write_cell(result, os.path.join(args.build, "lib", args.corner,
-                                                      f"{result['cell']}.lib")))
+    limits_file = limits.limits_path(args.build, args.corner)
+    try:
+        found = limits.read_limits(limits_file, args.corner) if os.path.exists(limits_file) else {"cells": {}}
+        results = [checks.load_result(path) for path in paths]
+        unknown = sorted(set(found["cells"]) - {result["cell"] for result in results})
+        if unknown:
+            raise limits.LimitError(f"{limits_file} names {', '.join(unknown)}, which has no result at "
+                                    f"{args.corner}")
+        for result in results:
+            print(liberty.write_cell(result, os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib"),
+                                     limits.cell_limits(found, result)))
+    except (limits.LimitError, liberty.LibertyError, checks.CheckError) as error:
+        print(f"wiretrip write: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _limit_text(pin, entry):
+    unit = "ps" if entry["kind"] == "max_transition" else "fF"
+    return (f"{pin} {entry['kind']} {entry['limit']:g} {unit} ({entry['multiple']:g} x {entry['last_index']:g} "
+            f"{unit})")
+
+
+def cmd_limits(args):
+    """max_transition and max_capacitance of each cell from direct runs past its last indices."""
+    if not args.cells:
+        print("wiretrip limits: no cell named", file=sys.stderr)
+        return 2
+    try:
+        kit = _kit(args.corner)
+        kit.confirm_names(args.cells, kitmod.corner(args.corner).process)
+    except kitmod.KitError as error:
+        print(f"wiretrip limits: {error}", file=sys.stderr)
+        return 1
+    record_path = os.path.join(limits.folder(args.build), "run.json")
+    try:
+        with open(record_path) as handle:
+            records = json.load(handle)
+        if not isinstance(records, dict):
+            raise ValueError("not a table of kits")
+    except FileNotFoundError:
+        records = {}
+    except (OSError, ValueError) as error:
+        print(f"wiretrip limits: cannot read {record_path} ({error})", file=sys.stderr)
+        return 1
+    build = os.path.abspath(args.build)
+    tasks = [(name, args.corner, build) for name in args.cells]
+    start, commit = time.time(), report.head_commit()
+    cells, misses, failed = {}, [], []
+    cpu = 0.0
+    for name, corner, error, found in _pool(limits.cell_task, tasks, args.jobs):
+        cpu += found["process_cpu_s"]
+        if error:
+            failed.append(name)
+            print(f"FAILED {name} {corner}: {error}", file=sys.stderr)
+            continue
+        cells[name] = {"pins": found["pins"], "runs": found["runs"], "cpu_s": round(found["cpu_s"], 3)}
+        misses += found["misses"]
+        steps = "".join(f", corner try stepped {pin} from {before:g} to {after:g}"
+                        for pin, before, after in found["steps"])
+        print(f"{name} {corner}: " + ", ".join(_limit_text(pin, entry) for pin, entry in sorted(found["pins"].items()))
+              + f"; {found['runs']} runs, {found['cpu_s']:.1f} CPU s, {found['points']} direct points, "
+              f"cache {found['cache_hits']} hits" + steps)
+    misses.sort(key=lambda row: (row["cell"], row["pin"], row["input"], row["output"], row["when"], row["edge"],
+                                 row["quantity"], row["slew_ps"], row["load_ff"]))
+    print(limits.write_limits(args.build, args.corner, kit.name, cells))
+    print(limits.write_misses(args.build, args.corner, misses))
+
+    record = _run_record(start, commit, cpu, args.jobs, {
+        "kit": kit.name, "corner": args.corner, "cells": sorted(args.cells), "failed": sorted(failed),
+        "runs": sum(entry["runs"] for entry in cells.values()),
+        "simulated_cpu_s": round(sum(entry["cpu_s"] for entry in cells.values()), 1)})
+    records.setdefault(kit.name, {})[args.corner] = record
+    with open(record_path, "w") as handle:
+        json.dump(records, handle, indent=1)
+    print(f"limits {args.corner}: {record['runs']} runs, {record['simulated_cpu_s']:.1f} simulated CPU s, "
+          f"{record['cpu_s']:.1f} worker CPU s, {record['wall_s']:.0f} s wall")
+    if failed:
+        print(f"limits failed for {', '.join(sorted(failed))}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -1102,6 +1179,12 @@ def main(argv=None):
     sub = commands.add_parser("write", help="write one Liberty file per cell")
     sub.add_argument("--corner", required=True)
     sub.set_defaults(func=cmd_write)
+
+    sub = commands.add_parser("limits", help="max_transition and max_capacitance from direct runs")
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.set_defaults(func=cmd_limits)
 
     sub = commands.add_parser("merge", help="merge the passing cells of a corner")
     sub.add_argument("--corner", required=True)
