@@ -84,6 +84,11 @@ NETLISTS = netlist
 SLOW = FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL FAx1_ASAP7_75t_R
 endif
 
+# cells whose pins carry max_transition and max_capacitance, by corner
+LIMIT_CELLS_tt_0p70v_25c = INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
+LIMIT_CELLS_tt_025C_1v80 = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+limited = $(filter $(CELLS_$(1)),$(LIMIT_CELLS_$(1)))
+
 export TMPDIR = /tmp
 export TERM ?= dumb
 
@@ -106,11 +111,16 @@ TASKS = $(foreach c,$(CORNERS),$(foreach n,$(filter $(SLOW),$(CELLS_$(c))),$(c):
         $(foreach c,$(CORNERS),$(foreach n,$(filter-out $(SLOW),$(CELLS_$(c))),$(c):$(n)))
 
 # A cell that fails is left out of its corner's library and the target fails
-# after every corner is written.
+# after every corner is written. The limits are derived from the written
+# tables, so the corner is written a second time with the limits that could be
+# derived.
 lib: $(NETLISTS)
 	@status=0; \
 	$(WT) char --tasks $(TASKS) -j $(JOBS) || status=$$?; \
-	$(foreach c,$(CORNERS),$(WT) write --corner $(c) && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) || status=1; ) \
+	$(foreach c,$(CORNERS),$(WT) write --corner $(c) \
+	  $(if $(call limited,$(c)),&& { $(WT) limits --corner $(c) --cells $(call limited,$(c)) -j $(JOBS) || status=1; } \
+	    && $(WT) write --corner $(c)) \
+	  && $(WT) merge --corner $(c) --cells $(CELLS_$(c)) || status=1; ) \
 	exit $$status
 
 # ---------------------------------------------------------------- own checks
