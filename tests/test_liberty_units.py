@@ -135,7 +135,16 @@ def test_a_ps_header_gives_times_1000_times_smaller(tmp_path, model):
         assert np.allclose(other.index_1 * 1000, table.index_1, rtol=1e-12, atol=0)
         assert np.allclose(other.values * 1000, table.values, rtol=1e-12, atol=0)
         assert np.array_equal(other.index_2, table.index_2)
-    assert other_pins == pins
+    limited = [(cell, name) for cell, cell_pins in pins.items() for name, entry in cell_pins.items()
+               if "max_transition" in entry]
+    assert limited, "the sample carries no max_transition"
+    for cell, name in limited:
+        assert other_pins[cell][name]["max_transition"] * 1000 == pytest.approx(pins[cell][name]["max_transition"],
+                                                                                rel=1e-12)
+    assert ({cell: {name: {key: value for key, value in entry.items() if key != "max_transition"}
+                    for name, entry in cell_pins.items()} for cell, cell_pins in other_pins.items()}
+            == {cell: {name: {key: value for key, value in entry.items() if key != "max_transition"}
+                       for name, entry in cell_pins.items()} for cell, cell_pins in pins.items()})
 
 
 def test_a_ff_header_gives_capacitances_1000_times_smaller(tmp_path, model):
@@ -148,9 +157,11 @@ def test_a_ff_header_gives_capacitances_1000_times_smaller(tmp_path, model):
         assert np.array_equal(other.index_1, table.index_1) and np.array_equal(other.values, table.values)
     for cell, cell_pins in pins.items():
         for name, entry in cell_pins.items():
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
                 if key in entry:
                     assert other_pins[cell][name][key] * 1000 == pytest.approx(entry[key], rel=1e-12)
+            if "max_transition" in entry:
+                assert other_pins[cell][name]["max_transition"] == entry["max_transition"]
 
 
 @pytest.fixture(scope="module")
