@@ -38,7 +38,10 @@ Step   Command                         Result
 2      ``wiretrip char``               build/char/CORNER/CELL.json with tables, held-out
                                        runs and pin capacitances
 3      ``wiretrip write``              build/lib/CORNER/CELL.lib
-4      ``wiretrip merge``              build/lib/wiretrip_CORNER.lib of the cells that pass
+4      ``wiretrip limits``             build/limits/CORNER.json and CORNER.csv for the cells
+                                       that the Makefile's LIMIT_CELLS_CORNER names
+                                       (section 18), then ``wiretrip write`` again
+5      ``wiretrip merge``              build/lib/wiretrip_CORNER.lib of the cells that pass
                                        the held-out gate
 =====  ==============================  ===============================================
 
@@ -209,7 +212,9 @@ capacitances, each output's function and the
 timing groups with related_pin, timing_sense, timing_type, ``when``, cell_rise, cell_fall,
 rise_transition and fall_transition. No normalized_driver_waveform is written, because the tables
 are made with a straight ramp. Leakage and internal power are not written. Pins are written by name,
-timing groups by related pin and then ``when``.
+timing groups by related pin and then ``when``. A cell that build/limits/CORNER.json names carries
+max_transition on its input pins and max_capacitance on its output pins, in the library's units
+(section 18), and no other cell carries either.
 
 10. Verification
 ================
@@ -1094,3 +1099,93 @@ A chain deck that stops with "Timestep too small" runs again with ngspice's defa
 some stage of 26 of 28 paths, up to 0.53 ps in delay and 1.04 ps in slew on sky130
 (reports/chgtol.txt), so a retried chain carries that much of the time step's error, named in its
 note.
+
+
+18. Limits
+==========
+
+The max_transition of every input pin and the max_capacitance of every output pin are set by how
+far the written tables extrapolate within the arc bound. Five candidates lie past the last index, at
+1.25, 1.5, 2, 3 and 4 times it. For max_transition the input slew is set to each candidate of the
+last slew index and held at the first, middle and last load index of each arc's table; for
+max_capacitance the load is set to each candidate of the last load index and held at the first,
+middle and last slew index. The middle index is the characteriser's centre, the entry at n // 2 of
+an axis of n values. Every point is run for every side state and both output edges with the
+characteriser's own point run, so every output carries the load and the run control and cache are
+those of characterisation. Each cell and corner runs in a process of its own (DR-62).
+
+Every written table is judged at every point: each ``when`` table against its own state's run, and
+the default table against the largest run over the arc's states, because each default entry is the
+largest state value at its point (section 5). The result keeps no note of which state gave an entry,
+so the derivation confirms that the default tables are the envelope of the state tables on the grid
+and stops otherwise. The table's value is the linear extrapolation that OpenSTA takes and that
+``check dcalc`` holds to report_dcalc. A candidate passes when every delay and slew of every arc
+from the input pin, or to the output pin, lies within 5 % or 2 ps of its direct run at every held
+value. The limit is the largest candidate that passes with every smaller one passing, and the last
+index itself (multiple 1.0) where 1.25 times already misses. All five candidates are run whatever
+the first miss.
+
+The pair is then tried together, every arc at its input's max_transition and its output's
+max_capacitance. Where an arc misses, its output's max_capacitance steps down one candidate and the
+whole cell is tried again, and only an output already at its last index passes the step to the
+input's max_transition. An arc at both last indices sits on its grid point, so a miss there is an
+error. A failed or missing direct run, a table that the library lacks and a written index that
+differs from the characterised grid stop the cell with an error that names the cell, the limit, the
+run and its point, and the cell then gets no limit. All the arcs of a pin must end on one index, or
+the pin could not carry a single multiple.
+
+``wiretrip limits --corner C --cells ... -j N`` writes the files below.
+
+==========================  ===================================================================
+File                        Contents
+==========================  ===================================================================
+build/limits/CORNER.json    per cell its pins (kind, last index, limit, multiple), runs and
+                            simulated CPU s; ps for max_transition, fF for max_capacitance
+build/limits/CORNER.csv     every miss that set a limit: cell, pin, kind, input, output, when,
+                            output edge, quantity, slew (ps), load (fF), table, direct run and
+                            error (ps and %)
+build/limits/run.json       per kit and corner the last run's command, commit, wall and CPU
+                            time, workers, runs and cells
+==========================  ===================================================================
+
+A miss that set a limit is one at the first candidate that failed on its axis, or, for a pin that the
+pair try stepped, one at the pair point that caused its last step. ``wiretrip write`` converts each
+limit into the library's units (1 ps and 1 fF for ASAP7, 1 ns and 1 pF for sky130), and refuses a
+file whose last index differs from the cell's result. OpenSTA reads the limits in those units with
+no warning, and Yosys reads the library with no warning.
+
+CI derives the limits of four cells, named in the Makefile, and the committed tt samples in
+liberty/ carry them. The figures below come from a cold cache, two workers and ``taskset -c 4-7``.
+
+==============================  ====  ===============  ============  ==========  ========  ============
+Cell                            Pin   Kind             Last index    Limit       Multiple  Set by
+==============================  ====  ===============  ============  ==========  ========  ============
+INVx1_ASAP7_75t_R               A     max_transition   320 ps        480 ps      1.5       axis, 2.0
+INVx1_ASAP7_75t_R               Y     max_capacitance  46.08 fF      69.12 fF    1.5       pair, 2.0
+NAND2xp5_ASAP7_75t_R            A, B  max_transition   320 ps        480 ps      1.5       axis, 2.0
+NAND2xp5_ASAP7_75t_R            Y     max_capacitance  23.04 fF      34.56 fF    1.5       pair, 2.0
+sky130_fd_sc_hd__inv_1          A     max_transition   1500 ps       1875 ps     1.25      axis, 1.5
+sky130_fd_sc_hd__inv_1          Y     max_capacitance  181.284 fF    226.605 fF  1.25      pair, 1.5
+sky130_fd_sc_hd__nand2_1        A, B  max_transition   1500 ps       1500 ps     1.0       axis, 1.25
+sky130_fd_sc_hd__nand2_1        Y     max_capacitance  166.636 fF    249.954 fF  1.5       axis, 2.0
+==============================  ====  ===============  ============  ==========  ========  ============
+
+The last column gives the try that set the limit and the candidate that missed. On the slew axis
+the ASAP7 cells miss in delay at twice their slew index, by up to +12.7 % (NAND2xp5 A with a falling
+output into 0.36 fF), and inv_1 at 1.5 times, by +9.9 % (falling output into 6.543 fF). The pair try
+stepped the ASAP7 outputs from twice their load index, where the table's output slew reads 5.0 % to
+5.4 % low at the input's limit, and inv_1 Y from 1.5 times, where its falling delay reads 5.5 %
+high. The nand2_1 inputs miss at 1.25 times on a falling
+delay near zero at the first load (-0.30 ps in the table against -3.45 ps from A, 17.35 ps against
+14.13 ps from B), past the 2 ps floor, so neither carries a limit above its index. The ASAP7 pair took 207 runs (13.9 CPU s simulated,
+16.6 CPU s in the workers, 12 s wall) and the sky130 pair 209 runs (11.4 CPU s simulated, 22.7 CPU s
+in the workers, 14 s wall), most of the difference being the model reading of each sky130 process.
+
+tests/test_limits.py holds the rule just inside and past 5 % and 2 ps, unequal errors over arcs in
+both orders, the pair try stepping max_capacitance first, made-up cells in ps and ns libraries, the
+limits read back in each library's units, and failed, missing and garbled inputs. It derives the
+limits of INVx1_ASAP7_75t_R and sky130_fd_sc_hd__inv_1 on a build of their own, and a plain ngspice
+deck from the DC operating point, with ngspice's default integration, passes at pin A's written limit
+and misses at the next candidate, at the miss of the misses file that errs most against its bound.
+The same deck agrees with the characteriser's direct run there within 1 % or 0.5 ps (0.013 ps and
+0.049 ps), so a unit off by 1000 or a swapped edge fails it.

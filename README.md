@@ -54,7 +54,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 
 | Command | Does |
 |---|---|
-| `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
+| `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, derive the limits of the cells of LIMIT_CELLS_<corner> and write again, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
 | `make paths JOBS=N` | every chain of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker and one pool per kit (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
@@ -80,6 +80,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make step-study KIT=sky130hd STEPS="2 5 10 20"` | the CI corner's cells characterised afresh at each maximum step, held-out errors against the finest (reports/sky130hd-step-study.txt) |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
+| `python3 -m wiretrip limits --corner C --cells ... -j N` | max_transition and max_capacitance of each cell from direct runs past its last indices, one cell per worker, into build/limits/ (datasheet section 18); `make lib` runs it for the cells of LIMIT_CELLS_CORNER and writes them into the Liberty |
 | `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference, `--run-control` to print its settling and stop times too) |
 | `python3 -m wiretrip thresholds --lib A.lib [--lib B.lib] [--cell X]` | one row per arc: resolved trip points with their source, OpenSTA's values, `*` where they differ |
 | `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
