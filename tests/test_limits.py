@@ -9,7 +9,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
 from conftest import BUILD, CASES, ROOT
@@ -452,6 +451,19 @@ def test_write_fails_on_limits_of_a_cell_without_a_result_or_of_another_grid(tmp
     (build / "limits" / f"{corner}.json").write_text("{")
     run = wiretrip(build, "write", "--corner", corner)
     assert run.returncode == 1 and "cannot read" in run.stderr
+
+
+def test_limits_fails_on_a_corner_of_no_kit_a_missing_result_and_a_garbled_run_record(tmp_path):
+    run = wiretrip(tmp_path, "limits", "--corner", "nokit", "--cells", ASAP7[0])
+    assert run.returncode == 1 and "unknown corner nokit" in run.stderr
+
+    run = wiretrip(tmp_path, "limits", "--corner", ASAP7[1], "--cells", ASAP7[0], "-j", "1")
+    assert run.returncode == 1 and f"FAILED {ASAP7[0]} {ASAP7[1]}: cannot read" in run.stderr
+    assert limits.read_limits(limits.limits_path(str(tmp_path), ASAP7[1]))["cells"] == {}
+
+    (tmp_path / "limits" / "run.json").write_text("[")
+    run = wiretrip(tmp_path, "limits", "--corner", ASAP7[1], "--cells", ASAP7[0], "-j", "1")
+    assert run.returncode == 1 and "cannot read" in run.stderr and "run.json" in run.stderr
 
 
 # ---------------------------------------------------------------- a second simulation
