@@ -25,6 +25,7 @@ from . import correlate
 from . import extract
 from . import kit as kitmod
 from . import liberty
+from . import limitcheck
 from . import logic
 from . import measure
 from . import netlist
@@ -463,6 +464,53 @@ def cmd_check_heldout(args):
             print(f"check heldout {corner}: FAIL: {failure}")
         status = status or (1 if failures else 0)
     print("check heldout: " + ("FAIL" if status else "PASS"))
+    return status
+
+
+def cmd_check_limits(args):
+    """Held-out points of the limits of every cell in build/limits/CORNER.json, simulated directly
+    and judged against the merged library's extrapolation."""
+    status = 0
+    mapper = lambda worker, tasks: _pool(worker, tasks, args.jobs)
+    for corner in args.corners:
+        path = os.path.join(args.build, "limits", f"check_{corner}.csv")
+        if os.path.isfile(path):
+            os.remove(path)
+        try:
+            rows, failures, figures = limitcheck.run_corner(args.build, corner, mapper, args.cells)
+            judged, worst = limitcheck.judge(rows) if rows else ([], None)
+        except (limitcheck.LimitCheckError, kitmod.KitError, OSError) as error:
+            print(f"check limits {corner}: FAIL: {error}")
+            status = 1
+            continue
+        for failure in failures:
+            print(f"check limits {corner}: FAIL: {failure}")
+        if not judged:
+            print(f"check limits {corner}: FAIL: no held-out point of the limits judged")
+            status = 1
+            continue
+        limitcheck.write_rows(judged, path)
+
+        points = {}
+        for row in judged:
+            points.setdefault((row["cell"], row["point"], row["input"], row["output"], row["slew"], row["load"]),
+                              []).append(row)
+        for (cell, point, pin, output, slew, load), group in points.items():
+            row = max(group, key=lambda item: item["ratio"])
+            print(f"{corner} {cell:24s} {point:15s} {pin}->{output} at {slew:8.2f} ps {load:8.3f} fF  "
+                  f"{len(group):2d} values  worst {row['error_pct']:+7.2f} % {row['error_ps']:+7.2f} ps "
+                  f"({row['quantity']} {row['edge']} {row['when'] or 'default'})  {'pass' if row['pass'] else 'MISS'}")
+        missed = [row for row in judged if not row["pass"]]
+        runs = sum(entry["runs"] for entry in figures.values())
+        cpu = sum(entry["cpu_s"] for entry in figures.values())
+        print(f"check limits {corner}: {len(points)} points of {len({row['cell'] for row in judged})} cells, "
+              f"{len(judged)} values, {len(missed)} beyond {checks.HELDOUT_PCT:g} % or {checks.HELDOUT_PS:g} ps; "
+              f"worst {worst['cell']} {worst['point']} {worst['input']}->{worst['output']} {worst['quantity']} "
+              f"{worst['edge']} {worst['when'] or 'default'} {worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps); "
+              f"{runs} runs, {cpu:.1f} CPU s; {path}")
+        if missed or failures:
+            status = 1
+    print("check limits: " + ("FAIL" if status else "PASS"))
     return status
 
 
@@ -1115,6 +1163,12 @@ def main(argv=None):
     sub.add_argument("--cells", nargs="+", help="cells meant for the merged library (default: every result)")
     sub.add_argument("--pending", default="signoff/pending")
     sub.set_defaults(func=cmd_check_heldout)
+
+    sub = check_commands.add_parser("limits", help="held-out points of the limits against the written tables")
+    sub.add_argument("--corners", nargs="+", required=True)
+    sub.add_argument("--cells", nargs="+", help="cells that build/limits/CORNER.json must name (default: any)")
+    sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    sub.set_defaults(func=cmd_check_limits)
 
     sub = check_commands.add_parser("dcalc", help="own lookup against report_dcalc at every stage")
     sub.set_defaults(func=cmd_check_dcalc)
