@@ -35,6 +35,7 @@ endif
 CELLS_tt_025C_1v80 ?= $(SKY130_CI)
 $(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(SKY130)))
 MAP_CORNERS ?= tt_025C_1v80
+LIMIT_CORNERS = tt_025C_1v80
 FLAVOURS = hd
 NETLISTS = extract
 # xor2_1 at ss_n55C_1v60 is the longest cell-corner of the CI sample, so the
@@ -76,6 +77,7 @@ $(foreach c,$(ALL_CORNERS),$(eval CELLS_$(c) ?= $(TT_ALL)))
 
 # ABC needs INVx1 and NAND2xp5, which only the typical corner carries.
 MAP_CORNERS ?= tt_0p70v_25c
+LIMIT_CORNERS = tt_0p70v_25c
 FLAVOURS = R L SL
 
 NETLISTS = netlist
@@ -87,7 +89,7 @@ endif
 export TMPDIR = /tmp
 export TERM ?= dumb
 
-.PHONY: all lib netlist extract test unit check-heldout check-map thresholds paths paths-report generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff library-signoff step-study bench \
+.PHONY: all lib netlist extract test unit check-heldout check-limits check-map thresholds paths paths-report generate-chains audit audit-report check-paths check-dcalc check-formats signoff pending report char-report mission-signoff library-signoff step-study bench \
         print-tt-all clean
 
 all: lib check-map
@@ -120,6 +122,10 @@ unit:
 
 check-heldout:
 	$(foreach c,$(CORNERS),$(WT) check heldout --corners $(c) --cells $(CELLS_$(c)) && ) true
+
+# held-out points of the limits at the corners that carry them
+check-limits:
+	$(foreach c,$(LIMIT_CORNERS),$(WT) check limits --corners $(c) --cells $(LIMIT_CELLS_$(c)) -j $(JOBS) && ) true
 
 check-map:
 	@set -e; for corner in $(MAP_CORNERS); do \
@@ -282,8 +288,8 @@ bench: netlist
 # The sky130_fd_sc_hd sample is built ahead of the unit tests, which read it.
 test: lib
 	$(MAKE) KIT=sky130hd lib
-	$(MAKE) unit check-heldout check-map thresholds
-	$(MAKE) KIT=sky130hd check-heldout check-map
+	$(MAKE) unit check-heldout check-limits check-map thresholds
+	$(MAKE) KIT=sky130hd check-heldout check-limits check-map
 	$(MAKE) paths PATHS_ARGS=--ci
 	$(MAKE) audit check-paths check-dcalc check-formats signoff pending
 	$(MAKE) paths-report PATHS_COMMAND="make test" PATHS_REPORT=$(BUILD)/paths/paths.md
