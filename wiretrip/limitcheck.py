@@ -22,8 +22,9 @@ FRACTION = 0.7
 # relative closeness at which two index values count as the same
 SAME = 1e-9
 
-# relative agreement of a limit or last index written in two places
-WRITTEN = 1e-6
+# A limit or index value written in two places agrees to 1e-5, because Liberty
+# holds six significant digits.
+WRITTEN = 1e-5
 
 QUANTITIES = {"cell_rise": ("delay", "rise"), "rise_transition": ("slew", "rise"),
               "cell_fall": ("delay", "fall"), "fall_transition": ("slew", "fall")}
