@@ -256,10 +256,28 @@ Check                         Fails when
                               5 %); or a run-control case fails (just inside and just past each
                               floor of both kits, a missing or garbled ``[run]`` figure, the
                               settling study's step rate against ``wiretrip point``); or a
+                              limits-check case fails (points off the candidates and held
+                              values on both axes, just inside and just past 5 % and 2 ps, a
+                              missing or garbled limits file, a cell missing from the library,
+                              the points against ``wiretrip point``, and a copy of the limit
+                              rule patched with tests/cases/limits/no_smaller_clause.patch
+                              whose limits must fail the check on a made-up error table where
+                              the rule's own pass, DR-49); or a
                               committed report or the first line of chains/generated.toml names
                               an absolute folder
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point (run for
                               both kits, the floor taken in ps through the header's time unit)
+``make check-limits``         a delay or slew of any written table misses 5 % or 2 ps at a
+                              held-out point of the limits, a direct run fails, or no point is
+                              judged, or build/limits/CORNER.json is missing or garbled or names
+                              a cell or pin that the merged library lacks (tt_0p70v_25c and
+                              tt_025C_1v80). Each pin with a limit above its last index has a
+                              point at 0.7 of the way from the last index to the limit, with the
+                              other axis halfway between its middle (index n // 2) and last
+                              index, on every arc from or to it, and every arc whose input and
+                              output both have one has a point at 0.7 of the way to both. The
+                              points are placed from the limits and indices alone, and a point
+                              that falls on a candidate or held value of the derivation fails.
 ``make paths``                a chain cannot be read or timed (OpenSTA warning or error, a
                               path whose start, end or stage count differs from the chain, a
                               stage whose kept arc is not the one whose ``when`` holds), a

@@ -56,6 +56,7 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 |---|---|
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
+| `make check-limits` | held-out points of the max_transition and max_capacitance limits at the kit's limit corner, simulated and compared with the merged table's extrapolation (5 % or 2 ps), into build/limits/check_CORNER.csv |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
 | `make paths JOBS=N` | every chain of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker and one pool per kit (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
 | `make generate-chains SEED=N [KIT=sky130hd]` | the kit's generated chains (chains/generated.toml, chains/generated_sky130hd.toml) drawn from the merged libraries of its corners whose library is written, and marked with their overrunning edges from the project's own NLDM propagation |
