@@ -13,6 +13,8 @@
 #                   wt_power and wt_ground (the kit's supply ports)
 #   wt_assigned     {pin rise|fall ps ...} set with set_assigned_transition
 #                   (the audit's re-run), empty otherwise
+#   wt_check_types  file for the max_slew and max_capacitance violators, or
+#                   empty to leave that report out
 # Per stage it writes INSTANCE.edges (every timing edge from the driven input
 # to the output, in OpenSTA's order, with its sense, state and condition) and
 # INSTANCE.dcalc; then path_rise.txt and path_fall.txt from report_checks.
@@ -93,6 +95,11 @@ report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports chai
   -fields {slew input_pins} -digits 6 > $wt_out/path_rise.txt
 report_checks -unconstrained -fall_from [get_ports chain_in] -to [get_ports chain_out] \
   -fields {slew input_pins} -digits 6 > $wt_out/path_fall.txt
+# the limits are reported for the record and never gated; -violators lists
+# each pin once, on its worse edge
+if {[info exists wt_check_types] && $wt_check_types ne ""} {
+  report_check_types -max_slew -max_capacitance -violators -digits 6 > $wt_check_types
+}
 # export the rising and the falling path for simulation: the stubs hold only
 # the .subckt lines, because OpenSTA cannot read the kit's extracted bodies
 # (design review DR-8)

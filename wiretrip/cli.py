@@ -608,6 +608,7 @@ def _path_one(task):
         "ground": kit.ground}
     try:
         runs = correlate.time_chain(chain, build, models, export)
+        violators = correlate.check_types_text(correlate.read_check_types(correlate.check_types_path(build, chain)))
     except correlate.NotTimed as miss:
         named = miss.cell is not None and correlate.named(miss.cell, pending)
         lines.append(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
@@ -619,6 +620,8 @@ def _path_one(task):
         lines.append(f"{chain.name:<24} {chain.corner:<14} error: {error}")
         row = {**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"}
         return chain.name, [row], lines, 1, _process_cpu() + _children_cpu() - cpu
+    if violators:
+        lines.append(f"{chain.name:<24} {chain.corner:<14} beyond a written limit (reported only): {violators}")
     status = 0
     note = ""
     verdict = correlate.range_verdict(chain, runs)

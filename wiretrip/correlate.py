@@ -48,6 +48,8 @@ SPICE_COLUMNS = ("spice_delay", "spice_slew", "delay_error_pct", "delay_diff_ps"
 CHAIN_COLUMNS = ["chain", "corner", "range", "mode", "path_edge", "timed", "simulated", "judged", "sta_path_ps",
                  "spice_path_ps", "error_pct", "diff_ps", "outside", "note"]
 PATH_BOUND_PCT = 10.0               # whole path against SPICE, chains in range (datasheet section 10)
+CHECK_TYPES = "check_types.txt"
+CHECK_KINDS = {"max slew": "max_slew", "max capacitance": "max_capacitance"}
 
 
 class TimingError(RuntimeError):
@@ -104,6 +106,75 @@ def parse_path(text, source):
     return start, end, rows
 
 
+# ---------------------------------------------------------------- report_check_types
+_CHECK_ROW = re.compile(r"(?P<pin>\S+)\s+(?P<limit>[-\d.]+)\s+(?P<value>[-\d.]+)\s+(?P<slack>[-\d.]+) \(VIOLATED\)$")
+_CHECK_HEADS = {"max_slew": re.compile(r"Pin\s+Limit\s+Slew\s+Slack$"),
+                "max_capacitance": re.compile(r"Pin\s+Limit\s+Cap\s+Slack$")}
+
+
+@dataclass(frozen=True)
+class Violation:
+    limit: float
+    value: float
+    slack: float
+
+
+def check_types_path(build, chain):
+    return os.path.join(build, "paths", chain.name, CHECK_TYPES)
+
+
+def read_check_types(path):
+    """{"max_slew": {pin: Violation}, "max_capacitance": {pin: Violation}} of one
+    report_check_types -violators report, in the command units (ps and fF). An empty report has no
+    violator; a missing file, a line not understood or a pin listed twice in one check is an error."""
+    if not os.path.isfile(path):
+        raise TimingError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    found = {kind: {} for kind in CHECK_KINDS.values()}
+    kind, state = None, None
+    for number, line in enumerate(lines, 1):
+        where = f"{path} line {number}"
+        if not line.strip():
+            continue
+        if line in CHECK_KINDS:
+            if state not in (None, "rows"):
+                raise TimingError(f"{where}: the {kind} check ends before its rows")
+            kind, state = CHECK_KINDS[line], "head"
+            continue
+        if state == "head" and _CHECK_HEADS[kind].match(line):
+            state = "rule"
+            continue
+        if state == "rule" and re.fullmatch(r"-+", line):
+            state = "rows"
+            continue
+        match = _CHECK_ROW.match(line) if state == "rows" else None
+        if match is None:
+            raise TimingError(f"{where}: line not understood: {line!r}")
+        try:
+            limit, value, slack = (float(match[key]) for key in ("limit", "value", "slack"))
+        except ValueError:
+            raise TimingError(f"{where}: a figure is not a number: {line!r}") from None
+        # OpenSTA keeps the figures in single precision, so the slack can miss limit - value by a few 1e-6
+        if abs(slack - (limit - value)) > max(1e-3, 1e-6 * abs(limit)) or value <= limit:
+            raise TimingError(f"{where}: {match['pin']} limit {limit:g}, value {value:g} and slack {slack:g} "
+                              f"are not a violation")
+        if match["pin"] in found[kind]:
+            raise TimingError(f"{where}: {match['pin']} is listed twice under {kind}")
+        found[kind][match["pin"]] = Violation(limit, value, slack)
+    if state not in (None, "rows"):
+        raise TimingError(f"{path}: the {kind} check ends before its rows")
+    return found
+
+
+def check_types_text(found):
+    """One line naming every violator of a read_check_types() result, or "" when there is none."""
+    units = {"max_slew": "ps", "max_capacitance": "fF"}
+    parts = [f"{pin} {kind} {entry.value:g} {units[kind]} over {entry.limit:g} {units[kind]}"
+             for kind, pins in found.items() for pin, entry in sorted(pins.items())]
+    return "; ".join(parts)
+
+
 def read_edges(path):
     """INSTANCE.edges: OpenSTA's timing edges from the driven input to the output, in order."""
     edges = []
@@ -133,7 +204,8 @@ def _tcl_list(items):
     return "{" + " ".join(str(item) for item in items) + "}"
 
 
-def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), export=None, assigned=()):
+def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), export=None, assigned=(),
+                 check_types=None):
     stages = []
     for number, stage in enumerate(chain.stages, 1):
         ties = " ".join(f"{pin} {value}" for pin, value in sorted(stage.ties.items()))
@@ -151,6 +223,7 @@ def write_params(path, chain, libraries, verilog, spef, mode, out, replace=(), e
         f"set wt_mode {mode}",
         f"set wt_out {out}",
         f"set wt_assigned {_tcl_list(f'{pin} {edge} {slew:.6f}' for pin, edge, slew in assigned)}",
+        f"set wt_check_types {{{check_types or ''}}}",
     ]
     if export:
         lines += ["set wt_export 1", f"set wt_stubs {export['stubs']}", f"set wt_model {export['model']}",
@@ -177,17 +250,24 @@ def run_sta(script, env, source):
     return log
 
 
-def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None, assigned=()):
+def time_run(chain, mode, libraries, verilog, spef, out, model, replace=(), export=None, assigned=(),
+             check_types=None):
     """Time one chain in one mode; return its stage rows for both input edges.
 
     export: {"stubs": path, "model": path, "power": port, "ground": port} to write the rising and falling path with write_path_spice.
-    assigned: (pin, edge, ps) slews set on pins with set_assigned_transition."""
+    assigned: (pin, edge, ps) slews set on pins with set_assigned_transition.
+    check_types: the file for report_check_types' max_slew and max_capacitance violators, read back
+    after the run (None leaves the report out)."""
     whens = [enabled_when(model, stage) for stage in chain.stages]
     os.makedirs(out, exist_ok=True)
     params = os.path.join(out, "params.tcl")
+    if check_types and os.path.exists(check_types):
+        os.remove(check_types)
     write_params(params, chain, libraries, verilog, spef, "sensitised" if mode.startswith("sensitised") else "tied",
-                 out, replace, export, assigned)
+                 out, replace, export, assigned, check_types)
     run_sta(TIME_CHAIN, {"WT_PARAMS": params}, f"chain {chain.name} {mode}")
+    if check_types:
+        read_check_types(check_types)
     return stage_rows(chain, mode, out, model, whens)
 
 
@@ -367,6 +447,18 @@ def check_lookup(rows, tables_by_library):
     return failures, worst
 
 
+def library_source(row, folder, build):
+    """The file of the library that a stage row names: its corner's merged library or the chain's
+    trip-point copy in folder."""
+    name = row["library"]
+    if name == chainsmod.COPY_LIBRARY:
+        return os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
+    if name == liberty.library_name(row["corner"]):
+        return liberty.merged_path(build, row["corner"])
+    raise TimingError(f"chain {row['chain']} {row['instance']}: report_dcalc names library {name}, "
+                      f"neither {liberty.library_name(row['corner'])} nor {chainsmod.COPY_LIBRARY}")
+
+
 def chain_tables(rows, folder, build, read):
     """Timing tables of the libraries that one chain's stage rows name, keyed by library name.
 
@@ -378,13 +470,7 @@ def chain_tables(rows, folder, build, read):
         name = row["library"]
         if name in tables:
             continue
-        if name == chainsmod.COPY_LIBRARY:
-            source = os.path.join(folder, f"{chainsmod.COPY_LIBRARY}.lib")
-        elif name == liberty.library_name(row["corner"]):
-            source = liberty.merged_path(build, row["corner"])
-        else:
-            raise TimingError(f"chain {row['chain']} {row['instance']}: report_dcalc names library {name}, "
-                              f"neither {liberty.library_name(row['corner'])} nor {chainsmod.COPY_LIBRARY}")
+        source = library_source(row, folder, build)
         if source not in read:
             try:
                 read[source] = liberty.read_tables(source)
@@ -453,7 +539,8 @@ def time_chain(chain, build, models, export=None):
     runs = {}
     for mode in MODES:
         runs[mode] = time_run(chain, mode, [merged], paths["v"], paths["spef"], os.path.join(folder, mode), model,
-                              export=export if mode == "sensitised" else None)
+                              export=export if mode == "sensitised" else None,
+                              check_types=os.path.join(folder, CHECK_TYPES) if mode == "sensitised" else None)
     if chain.trip_copy:
         copy, replace = copy_binding(chain, folder)
         with open(merged) as handle:
