@@ -103,7 +103,7 @@ def audit_rows(name):
     rows = []
     for corner, mark, slew, load, mode, edge, number, cell in each_stage(name):
         row = {"chain": name, "corner": corner, "mode": mode, "path_edge": edge, "stage": number,
-               "instance": f"u{number}", "cell": cell, "indexed_slew": slew, "load": load,
+               "instance": f"u{number}", "cell": cell, "indexed_slew": slew, "load": load, "limit": "no limit",
                "delay_error_pct": 2.0 * number, "slew_error_pct": -1.0 * number}
         if mark == "overrun" and number == 2:
             row.update({"slew_side": "above", "label": "earliest", "direct_delay": 50.0,

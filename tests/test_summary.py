@@ -135,16 +135,19 @@ def made_up(tmp_path):
         stage("b", "rise", 2, "INVx1_ASAP7_75t_SL", 0, 14.0, 11.0),
         stage("b", "fall", 1, "XOR2xp5_ASAP7_75t_L", 0, 0.75, 0.5),
         stage("b", "fall", 2, "INVx1_ASAP7_75t_SL", 1, 5.0, 6.0)])
-    outside = {"corner": "tt_0p70v_25c", "mode": "sensitised", "chain": "b", "indexed_slew": 20.0, "load": 30.0}
+    outside = {"corner": "tt_0p70v_25c", "mode": "sensitised", "chain": "b", "indexed_slew": 20.0, "load": 30.0,
+               "limit": "no limit"}
     write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, [
         {**outside, **split(0.0, 0.1, 0.0, 0.2, 0.2), "path_edge": "rise", "stage": 1, "instance": "u1",
          "cell": "XOR2xp5_ASAP7_75t_L", "load_side": "above", "label": "earliest", "delay_error_pct": 0.5,
          "slew_error_pct": 0.25},
         {**outside, **split(0.0, 4.0, 6.0, 3.5, 0.5), "path_edge": "rise", "stage": 2, "instance": "u2",
          "cell": "INVx1_ASAP7_75t_SL", "slew_side": "above", "label": "inherited", "indexed_slew": 400.0,
-         "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0},
+         "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0, "limit": "beyond u2/A max_transition 360 ps",
+         "table_slew_pct": -5.5},
         {**outside, "path_edge": "fall", "stage": 1, "instance": "u1", "cell": "XOR2xp5_ASAP7_75t_L",
-         "load_side": "above", "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5}])
+         "load_side": "above", "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5,
+         "limit": "within"}])
     write_csv(str(build / "audit" / "chains.csv"), audit.CHAIN_COLUMNS, [
         {"chain": "b", "corner": "tt_0p70v_25c", "mode": "sensitised", "path_edge": "rise",
          "note": "re-run run again with the time after the edge x4"}])

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import math
 import os
 from dataclasses import dataclass
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from . import characterize
 from . import correlate
@@ -35,7 +37,7 @@ LABELS = ("earliest", "inherited", "independent", "new")
 STAGE_COLUMNS = [
     "chain", "corner", "mode", "path_edge", "stage", "instance", "cell", "library", "input", "output", "when",
     "in_edge", "out_edge", "indexed_slew", "load", "slew_min", "slew_max", "load_min", "load_max",
-    "slew_side", "load_side", "false_arc", "paired_slew", "label",
+    "slew_side", "load_side", "limit", "false_arc", "paired_slew", "label",
     "sta_delay", "sta_slew", "spice_delay", "spice_slew", "delay_error_pct", "slew_error_pct",
     "rerun_indexed_slew", "rerun_load", "rerun_slew_side", "rerun_load_side", "rerun_sta_delay",
     "rerun_sta_slew", "rerun_spice_delay", "rerun_spice_slew", "rerun_delay_error_pct", "rerun_slew_error_pct",
@@ -51,6 +53,10 @@ CHAIN_COLUMNS = [
     "false_arc", "rerun_from", "rerun_sta_ps", "rerun_spice_ps", "rerun_error_pct", "note",
     "spice_path_ps", "diff_ps", "shape", "worst_term", "rest_path_ps",
 ] + [f"{term}_path_{unit}" for unit in ("ps", "pct") for term in decompose.TERMS]
+
+
+LIMITS = {"max_transition": ("input", "ps"), "max_capacitance": ("output", "fF")}
+WITHIN, NO_LIMIT = "within", "no limit"
 
 
 class AuditError(RuntimeError):
@@ -109,6 +115,97 @@ def false_arc_marks(tied, sensitised):
         if not nldm.within(row["indexed_slew"], other["indexed_slew"], FALSE_ARC_PCT, FALSE_ARC_PS):
             marks[row["stage"]] = other["indexed_slew"]
     return marks
+
+
+# ---------------------------------------------------------------- written limits
+def pin_limits(path):
+    """{cell: {pin: {"direction", "max_transition" in ps or "max_capacitance" in fF}}} of a written
+    library, whatever its own units; a pin without a limit has neither key. A limit that is not one
+    positive number, is given twice or sits on a pin of the other direction is an error naming the pin."""
+    try:
+        with open(path) as handle:
+            library = parse_liberty(handle.read())
+        scales = dict(zip(("ps", "fF"), headermod.unit_scales(library.get("time_unit"),
+                                                               library.get("capacitive_load_unit"), path)))
+    except OSError as error:
+        raise AuditError(f"{path}: library unreadable ({error})") from None
+    except headermod.HeaderError as error:
+        raise AuditError(str(error)) from None
+    except Exception as error:
+        raise AuditError(f"{path}: {error}") from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = str(cell.args[0]).strip('"')
+        found[cell_name] = {}
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            entry = {"direction": str(pin["direction"]).strip('"')}
+            for kind, (direction, unit) in LIMITS.items():
+                values = [attribute.value for attribute in pin.attributes if attribute.name == kind]
+                if not values:
+                    continue
+                where = f"{path}: {cell_name} pin {pin_name}"
+                value = values[0]
+                if len(values) > 1:
+                    raise AuditError(f"{where}: {kind} given {len(values)} times")
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                    raise AuditError(f"{where}: {kind} {str(value)!r} is not a positive number")
+                if entry["direction"] != direction:
+                    raise AuditError(f"{where}: {kind} on a pin of direction {entry['direction']}, "
+                                     f"not {direction}")
+                entry[kind] = float(value) * scales[unit]
+            found[cell_name][pin_name] = entry
+    return found
+
+
+def chain_limits(rows, folder, build, read):
+    """pin_limits() of every library that one chain's stage rows name, keyed by library name; read
+    caches them by file path."""
+    limits = {}
+    for row in rows:
+        name = row["library"]
+        if name in limits:
+            continue
+        try:
+            source = correlate.library_source(row, folder, build)
+        except correlate.TimingError as error:
+            raise AuditError(str(error)) from None
+        if source not in read:
+            read[source] = pin_limits(source)
+        limits[name] = read[source]
+    return limits
+
+
+def stage_limit(row, pins):
+    """within, beyond (naming each pin and limit passed) or no limit: the stage's indexed slew against
+    its input pin's max_transition and its load against its output pin's max_capacitance.
+
+    pins: pin_limits() of the stage's library. A value on its limit is within."""
+    where = f"chain {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}"
+    cell = pins.get(row["cell"])
+    if cell is None:
+        raise AuditError(f"{where}: cell {row['cell']} is not in its library {row['library']}")
+    checks = []
+    for kind, pin, value in (("max_transition", row["input"], row["indexed_slew"]),
+                             ("max_capacitance", row["output"], row["load"])):
+        if pin not in cell:
+            raise AuditError(f"{where}: {row['cell']} has no pin {pin} in {row['library']}")
+        if kind in cell[pin]:
+            checks.append((kind, pin, value, cell[pin][kind]))
+    if not checks:
+        return NO_LIMIT
+    beyond = [f"{row['instance']}/{pin} {kind} {limit:g} {LIMITS[kind][1]}"
+              for kind, pin, value, limit in checks if value > limit]
+    return "beyond " + " and ".join(beyond) if beyond else WITHIN
+
+
+def limit_class(text, where):
+    """within, beyond or no limit of an audit row's limit column; anything else is an error."""
+    if text in (WITHIN, NO_LIMIT):
+        return text
+    if text.startswith("beyond ") and (" max_transition " in text or " max_capacitance " in text):
+        return "beyond"
+    raise AuditError(f"{where}: limit {text!r} is neither within, beyond nor no limit")
 
 
 # ---------------------------------------------------------------- re-run
@@ -362,16 +459,18 @@ def _pct(value):
     return round(100 * value, 4)
 
 
-def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None, samples=None):
+def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None, samples=None, limits_read=None):
     """Stage rows and chain rows of one chain, every run and edge. simulated: the (mode, edge) pairs
     that chains.csv records as simulated; rerunner: None to time the re-runs in OpenSTA only;
-    samples: a dict that collects the input waveforms to replay (None leaves the split out)."""
+    samples: a dict that collects the input waveforms to replay (None leaves the split out);
+    limits_read: a dict that caches the libraries' written limits by file path."""
     path = os.path.join(build, "paths", chain.name, "stages.csv")
     try:
         rows = correlate.read_rows(path)
         tables = correlate.chain_tables(rows, os.path.dirname(path), build, tables_read)
     except correlate.TimingError as error:
         raise AuditError(f"chain {chain.name}: {error}") from None
+    limits = chain_limits(rows, os.path.dirname(path), build, {} if limits_read is None else limits_read)
     for row in rows:
         if bool(row["in_range"]) == bool(flags(row)):
             raise AuditError(f"{path}: {row['mode']} {row['path_edge']} {row['instance']} is marked "
@@ -449,6 +548,8 @@ def audit_chain(chain, build, out, model, tables_read, simulated, rerunner=None,
         chain_out.append(entry)
         written = [stage_row(row, marks, labels, rerun.get(row["stage"]), spice_after.get(row["stage"]), mode in PAIRS)
                    for row in first]
+        for row in written:
+            row["limit"] = stage_limit(row, limits[row["library"]])
         if samples is not None and simulated_run and mode in JUDGED:
             split_inputs(chain, mode, path_edge, written, context, build, samples)
         stage_out += written
@@ -686,7 +787,7 @@ def run(build, chain_list, mapper=None, rerunner=None, only=None):
             names.append(row["chain"])
     if not names:
         raise AuditError(f"{build}/paths/chains.csv names no chain")
-    models, tables_read, tables_by_chain, samples = {}, {}, {}, {}
+    models, tables_read, limits_read, tables_by_chain, samples = {}, {}, {}, {}, {}
     stage_rows, chain_rows, problems = [], [], []
     for name in names:
         rows = [row for row in summary if row["chain"] == name]
@@ -702,7 +803,7 @@ def run(build, chain_list, mapper=None, rerunner=None, only=None):
         simulated = {(row["mode"], row["path_edge"]) for row in rows if row["simulated"]}
         stages, entries, tables_by_chain[name] = audit_chain(chain, build, out, models[chain.corner], tables_read,
                                                              simulated, rerunner,
-                                                             samples if mapper is not None else None)
+                                                             samples if mapper is not None else None, limits_read)
         if rerunner is not None and not simulated:
             problems.append(f"chain {name}: not simulated, so its re-runs were not simulated")
         stage_rows += stages
