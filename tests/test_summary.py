@@ -202,9 +202,33 @@ def test_summary_counts_stages_runs_and_misses(made_up, tmp_path):
     assert "| earliest | 1 | +0.20 | +0.20 | " in text
     assert "| inherited | 1 | +3.50 | +3.50 | " in text
     assert "0 of 2 split stages are marked shape" in text
+    # b rise u2 beyond with its split, b fall u1 within and unsplit
+    assert "| tt_0p70v_25c | 1 | 1 | 1 | +4.00 / +4.00 | -5.50 / -5.50 |" in text
     for name in ("stage_delay_flavour", "path_in_class", "outside_slew_axis", "arcs_flavour", "kit_flavour",
                  "term_waveform", "term_receiver"):
         assert (out / "figures" / f"asap7_{name}.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_table_term_of_the_beyond_stages_in_both_orders(made_up, tmp_path, order):
+    build = made_up[0]
+    stages = summary.read_table(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS)
+    other = {**stages[1], "instance": "u3", "stage": 3, "table_delay_pct": "-7.0", "table_slew_pct": "2.5",
+             "limit": "beyond u3/Y max_capacitance 46.08 fF"}
+    pair = [stages[1], other]
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS,
+              [stages[0]] + [pair[index] for index in order] + stages[2:])
+    text = open(make(made_up, tmp_path)[0]).read()
+    assert "| tt_0p70v_25c | 1 | 2 | 1 | -1.50 / -7.00 | -1.50 / -5.50 |" in text
+
+
+def test_garbled_limit_fails_the_summary_naming_the_file_and_line(made_up, tmp_path):
+    build = made_up[0]
+    stages = summary.read_table(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS)
+    stages[2]["limit"] = "beyond"
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, stages)
+    with pytest.raises(summary.SummaryError, match=r"audit/stages.csv line 4: limit 'beyond' is neither"):
+        make(made_up, tmp_path)
 
 
 def test_arcs_item_inside_a_side_state_span_counts_as_zero(made_up):

@@ -1163,6 +1163,58 @@ def split_section(stages, runs, stage_path, chain_path, corners, spec, heading):
     return lines
 
 
+LIMIT_CLASSES = ("within", "beyond", "no limit")
+
+
+def limit_classes(rows, path):
+    """{row index: within, beyond or no limit} of audit stage rows; a garbled limit fails naming the file."""
+    found = {}
+    for index, row in enumerate(rows):
+        where = f"{path}: {row['chain']} {row['mode']} {row['path_edge']} {row['instance']}"
+        try:
+            found[index] = auditmod.limit_class(row["limit"], where)
+        except auditmod.AuditError as error:
+            raise ReportError(str(error)) from None
+    return found
+
+
+def limit_section(stages, corners, stage_path, heading, split_section_name):
+    """Stage rows of one kit within, beyond and without the written limits of their library, and
+    every beyond stage of the sensitised runs with its table terms."""
+    classes = limit_classes(stages, stage_path)
+    lines = ["", heading, "",
+             "Each stage row's indexed slew is compared with the max_transition of its input pin and its load "
+             "with the max_capacitance of its output pin, as its library writes them. A stage past either limit "
+             "is beyond, one whose pins carry a limit and that passes none is within (a value on its limit is "
+             "within), and one whose pins carry none has no limit. OpenSTA's report_check_types of each "
+             "chain's sensitised run is kept beside it in build/paths/CHAIN/check_types.txt. Limits are "
+             "reported and never gated. The table below counts stage rows per corner and run.", "",
+             "| Corner | Models | Runs | Within | Beyond | No limit | Stage rows |", "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for kind, modes in (("sensitised", auditmod.JUDGED), ("tied", tuple(auditmod.PAIRS))):
+            here = [classes[index] for index, row in enumerate(stages)
+                    if row["corner"] == corner and row["mode"] in modes]
+            lines.append(f"| {corner} | {_models(corner)} | {kind} | "
+                         + " | ".join(str(here.count(name)) for name in LIMIT_CLASSES) + f" | {len(here)} |")
+    beyond = [row for index, row in enumerate(stages) if classes[index] == "beyond" and row["mode"] in auditmod.JUDGED]
+    if not beyond:
+        return lines + ["", "No stage of a sensitised run is beyond a written limit."]
+    lines += ["", "The table below names every beyond stage of the sensitised runs with its table term (the "
+              f"project's lookup of the written table less the direct run A, {split_section_name}) and its error "
+              "against the chain's SPICE run, both in percent of the chain's SPICE figure. A stage without its "
+              "split has no table term.", "",
+              "| Chain | Corner | Run | Edge | Stage | Limit | Slew (ps) | Load (fF) | Table delay | Table slew | "
+              "Delay error | Slew error |", "|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|"]
+    for row in beyond:
+        lines.append(f"| {row['chain']} | {row['corner']} | {row['mode']} | {row['path_edge']} | {row['instance']} "
+                     f"{row['cell']} | {row['limit'][len('beyond '):]} | "
+                     f"{auditmod.number(row, 'indexed_slew', stage_path):.2f} | "
+                     f"{auditmod.number(row, 'load', stage_path):.3f} | {_pct(row['table_delay_pct'])} | "
+                     f"{_pct(row['table_slew_pct'])} | {_pct(row['delay_error_pct'])} | "
+                     f"{_pct(row['slew_error_pct'])} |")
+    return lines
+
+
 def audit(build_dir, output, command, commit=None, date=None):
     """reports/audit.md from build/audit/stages.csv and chains.csv, a section per kit."""
     stage_path = os.path.join(build_dir, "audit", "stages.csv")
@@ -1351,8 +1403,11 @@ def audit_section(spec, stages, runs, stage_path, chain_path, number):
     lines += split_section(stages, runs, stage_path, chain_path, corners, spec,
                            f"### {number}.6 Where stage errors come from")
 
+    lines += limit_section(stages, corners, stage_path, f"### {number}.7 Stages against the written limits",
+                           f"section {number}.6")
+
     unsplit = auditmod.unsplit(stages)
-    lines += ["", f"### {number}.7 Misses", ""]
+    lines += ["", f"### {number}.8 Misses", ""]
     if problems:
         lines += [f"- {row['chain']} {row['mode']} {row['path_edge']}: {row['note']}" for row in problems]
     lines += [f"- {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']}: not split, "

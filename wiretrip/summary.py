@@ -223,6 +223,25 @@ def split_rows(build):
     return split, path
 
 
+def limit_rows(build):
+    """Stages of the sensitised runs from the audit with their limit (within, beyond or no limit) and,
+    where split, their table terms as numbers."""
+    path = os.path.join(build, "audit", "stages.csv")
+    rows = []
+    for row in read_table(path, auditmod.STAGE_COLUMNS):
+        if row["mode"] not in auditmod.JUDGED:
+            continue
+        try:
+            row["limit_class"] = auditmod.limit_class(row["limit"], f"{path} line {row['_line']}")
+        except auditmod.AuditError as error:
+            raise SummaryError(str(error)) from None
+        for quantity in decompose.QUANTITIES:
+            key = f"table_{quantity}_pct"
+            row[key] = figure(row, key, path) if row[key] != "" else None
+        rows.append(row)
+    return rows, path
+
+
 def arcs_items(signoff_reports):
     """Table against ngspice for every delay and slew item of signoff's arcs check, by flavour.
 
@@ -409,6 +428,7 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
         raise SummaryError(f"{os.path.dirname(outside_path)} holds chains of kit {', '.join(stray)}, which "
                            f"{chains_path} does not")
     split, split_path = split_rows(build)
+    limited, limited_path = limit_rows(build)
     arcs = arcs_items(signoff_reports)
     medians, verdicts = signoff_figures(signoff_reports)
     try:
@@ -462,6 +482,7 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
             "chains_path": chains_path, "stages": [row for row in stages if row["corner"] in kit_corners],
             "outside": [row for row in outside if row["corner"] in kit_corners], "outside_path": outside_path,
             "split": [row for row in split if row["corner"] in kit_corners], "split_path": split_path,
+            "limited": [row for row in limited if row["corner"] in kit_corners], "limited_path": limited_path,
             "arcs": [item for item in arcs if item["kit"] == name], "medians": medians,
             "bounds": bounds.get(name, {}),
             "signoff": [path for path in signoff_reports if name in report_kits[path]], "verdicts": verdicts,
@@ -484,8 +505,8 @@ def write(build, output, command, signoff_reports, pending_path="signoff/pending
 
 
 def kit_section(spec, context):
-    """The figures of one kit: kit reference, stages, whole paths, out-of-range stages, terms, tables
-    and misses."""
+    """The figures of one kit: kit reference, stages, whole paths, out-of-range stages, terms, written
+    limits, tables and misses."""
     number, cite, output, figures = context["number"], context["cite"], context["output"], context["figures"]
     chain_rows, stages = context["chain_rows"], context["stages"]
     name, title = spec.name, spec.title
@@ -651,13 +672,37 @@ def kit_section(spec, context):
         lines += [f"{os.path.relpath(context['split_path'], context['build'])} of the build holds no split stage "
                   "of this kit.", ""]
 
+    # written limits
+    limited = context["limited"]
+    lines += [f"### {number}.6 Written limits", "",
+              f"Every stage of the sensitised runs is within, beyond or without the written limits of its library "
+              f"({cite('audit')}): its indexed slew against its input pin's max_transition and its load against its "
+              "output pin's max_capacitance, a stage past either being beyond. The table terms of the beyond "
+              "stages (the lookup of the written table less a direct run at the same slew and load, in % of the "
+              "chain's SPICE figure) are given as median / worst over the stages that were split. Limits are "
+              "reported and never gated.", "",
+              "| Corner | Within | Beyond | No limit | Beyond table delay (%) | Beyond table slew (%) |",
+              "|---|---:|---:|---:|---|---|"]
+    for corner in corners:
+        here = [row for row in limited if row["corner"] == corner]
+        if not here:
+            continue
+        found = [sum(1 for row in here if row["limit_class"] == name) for name in report.LIMIT_CLASSES]
+        terms = []
+        for quantity in decompose.QUANTITIES:
+            values = [row[f"table_{quantity}_pct"] for row in here
+                      if row["limit_class"] == "beyond" and row[f"table_{quantity}_pct"] is not None]
+            terms.append(f"{median(values):+.2f} / {worst(values):+.2f}" if values else "-")
+        lines.append(f"| {corner} | " + " | ".join(str(count) for count in found) + " | " + " | ".join(terms) + " |")
+    lines += ["", "reports/audit.md names every beyond stage with its limit.", ""]
+
     # tables
     arcs = context["arcs"]
     if not arcs:
         raise SummaryError(f"{', '.join(context['signoff'])}: no arcs item of kit {name} with table_ps and "
                            "ngspice_ps")
     kit = kit_rows(context["signoff"], spec)
-    lines += [f"### {number}.6 Tables against ngspice and the kit", "",
+    lines += [f"### {number}.7 Tables against ngspice and the kit", "",
               f"signoff's arcs check simulates each table at one grid point and one point between grid points; "
               f"the error below is (table - ngspice) / ngspice of its items (table_ps and ngspice_ps of "
               f"report.json, {cite('signoff')}). Where ngspice_ps spans the side states of a default arc, a "
@@ -674,8 +719,8 @@ def kit_section(spec, context):
     lines += _histogram_lines(histograms, figures, output)
 
     # misses
-    lines += [f"### {number}.7 Misses", ""] + misses(context["build"], spec, chain_rows, context["outside"],
-                                                     context["outside_path"], f"{number}.7", cite)
+    lines += [f"### {number}.8 Misses", ""] + misses(context["build"], spec, chain_rows, context["outside"],
+                                                     context["outside_path"], f"{number}.8", cite)
     return lines + [""]
 
 
