@@ -925,14 +925,19 @@ def cmd_audit(args):
                   f"term delay {row['waveform_delay_ps']:+.2f} ps ({row['waveform_delay_pct']:+.2f} %), slew "
                   f"{row['waveform_slew_ps']:+.2f} ps ({row['waveform_slew_pct']:+.2f} %); input shape "
                   f"{row['shape']:.3f}")
+    for row in stage_rows:
+        if row["mode"] in audit.JUDGED and row["limit"].startswith("beyond "):
+            print(f"limit {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']} (slew "
+                  f"{row['indexed_slew']:.2f} ps, load {row['load']:.3f} fF): {row['limit']}")
     for problem in problems:
         print(f"MISS {problem}")
     outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
+    beyond = sum(1 for row in stage_rows if row["limit"].startswith("beyond "))
     _record(os.path.join(args.build, "audit", "run.json"), start, commit, _process_cpu() + _children_cpu() - cpu,
             args.jobs,
             {"chains": len({row["chain"] for row in stage_rows}), "problems": problems})
     print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
-          f"of range, {len(judged)} judged against a direct run, {len(split)} split into terms, "
+          f"of range, {beyond} beyond a written limit, {len(judged)} judged against a direct run, {len(split)} split into terms, "
           f"{sum(1 for row in split if row['mark'])} marked shape, {len(problems)} problems; "
           f"{os.path.join(args.build, 'audit')}")
     return 1 if problems else 0
