@@ -477,6 +477,13 @@ table's index limits, whether the stage lies inside them and the arrival at chai
 build/paths/chains.csv lists every run and edge of every chain with its out-of-range stages, and
 every chain that was not timed with its reason.
 
+The sensitised run also writes ``report_check_types -max_slew -max_capacitance -violators -digits 6``
+to build/paths/CHAIN/check_types.txt, in ps and fF. OpenSTA lists each pin past its written limit
+once, on its worse edge, and nothing for a pin without a limit. The report is kept for the record
+and never gated, and ``make paths`` prints the chains that it names. A missing report, a line that
+is not one OpenSTA 3.1.0 writes, a row whose slack is not its limit less its value and a pin listed
+twice under one check fail the chain.
+
 A trip-point chain is timed a second time with one stage moved by replace_cell onto
 build/paths/CHAIN/tripcopy.lib, a copy of the merged library named tripcopy (DR-24, DR-25, DR-48).
 Every pin of the copied cell keeps the merged library's library-level slew pair, at which its tables
@@ -653,6 +660,26 @@ SPICE re-run measures there must equal it, both within 0.5 % or 0.1 ps. A miss, 
 missing stage table, a row whose in-range mark disagrees with its own limits, a simulated run
 without SPICE figures and a re-run that cannot be timed or simulated fail the command.
 
+Every stage row also carries a ``limit`` column, worked out from the written limits of the library
+that report_dcalc names for it. The indexed slew is compared with the max_transition of the stage's
+input pin and the load with the max_capacitance of its output pin, both read in ps and fF whatever
+the library's units:
+
+=============  ===================================================================================
+Limit          Stage
+=============  ===================================================================================
+within         at least one of the two pins carries a limit, and no value lies past its limit (a
+               value on its limit is within)
+beyond         a value lies past its limit; the column names each such pin and limit
+               (``beyond u3/A max_transition 1500 ps``), so a stage beyond one limit and within
+               the other is beyond
+no limit       neither pin carries a limit
+=============  ===================================================================================
+
+A limit that is not one positive number, a limit given twice and a limit on a pin of the other
+direction fail the audit and name the cell and pin. The column is reported and never gated, and
+``wiretrip audit`` prints every beyond stage of the sensitised runs.
+
 Every extrapolated stage of the sensitised runs is also simulated alone at its indexed slew and
 load, with the side state of its enabled arc and the run control of ``wiretrip point``, one worker
 per cell and corner. The written table and the table at the kit's own index values only (the
@@ -730,7 +757,10 @@ stages, in ps and over the path's SPICE delay, the largest term, the marked stag
 path's error less the terms, which the wires and the measurement from chain_in to chain_out hold).
 reports/audit.md gives the median and worst of each term by class of stage (in range with no stage
 out of range before it, in range after one, earliest, inherited and independent), by flavour and by
-corner, names every marked stage, and splits every path with a stage out of range.
+corner, names every marked stage, and splits every path with a stage out of range. It then counts
+the stage rows within, beyond and without a written limit per corner and run, and names every
+beyond stage of the sensitised runs with its table term for delay and slew beside its error against
+the chain's SPICE run.
 
 
 16. Summary report
@@ -788,6 +818,11 @@ its upper edge. With 100 values or more the bins cover the 1st to the 99th perce
 beyond are counted below and above them, because a few near-zero kit entries reach thousands of
 percent. A missing file or column, an empty table and a figure that is not a number fail the command
 and name the file.
+
+Each kit's section also counts the stages of the sensitised and sensitised copy runs within,
+beyond and without a written limit per corner (the audit's ``limit`` column, section 14), with the
+median and worst table term for delay and for slew over the beyond stages that were split. A limit
+column that is none of the three fails the command and names the file and line.
 
 The summary quotes signoff's kit median per reference corner of each kit against the bound of
 its netlists (25 % plain, 10 % extracted), states which figures extrapolate the device models,
