@@ -57,12 +57,12 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make lib CORNERS=... CELLS_<corner>=...` | characterise, write one Liberty file per cell, merge the passing cells |
 | `make check-heldout` | held-out points against the written tables (5 % or 2 ps) |
 | `make check-map` | Yosys maps the adder, OpenSTA times it with no warning |
-| `make paths JOBS=N` | every chain of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker and one pool per kit (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit |
+| `make paths JOBS=N` | every chain of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml timed tied and sensitised in OpenSTA and simulated, one chain per worker and one pool per kit (`PATHS_ARGS=--ci` for the CI list, `--chain NAME` for one) into build/paths/, with the samples of every probed pin over its transition (waves_EDGE.txt) for the audit and OpenSTA's max_slew and max_capacitance violators of the sensitised run (check_types.txt) |
 | `make generate-chains SEED=N [KIT=sky130hd]` | the kit's generated chains (chains/generated.toml, chains/generated_sky130hd.toml) drawn from the merged libraries of its corners whose library is written, and marked with their overrunning edges from the project's own NLDM propagation |
 | `make check-paths` | whole-path gate: sensitised run of every chain marked in range within 10 % of SPICE |
 | `make paths-report` | reports/paths.md from the chains of a build, a section per kit with its whole paths, the whole-path gate and the lookup against report_dcalc (`PATHS_COMMAND="..."` names the run that made the chains, `PATHS_REPORT=FILE` another file; `python3 -m wiretrip --build DIR report-paths --command "..."` reads the kit medians from every signoff report of the build) |
 | `python3 -m wiretrip --build DIR chgtol --ci -j N --output FILE` | the chosen chains' sensitised paths simulated again with and without chgtol=1e-16, largest stage difference per chain and edge (`--corner C` for every chain at a corner; reports/chgtol.txt) |
-| `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, each extrapolated stage against a direct run, and every simulated sensitised stage's error split into lookup, table, handed-on slew, waveform and receiver terms with the `shape` mark, into build/audit/ |
+| `make audit` | range flags, false-arc marks, the earliest out-of-range stage and its re-run in OpenSTA and SPICE for every timed run of build/paths, each extrapolated stage against a direct run, every simulated sensitised stage's error split into lookup, table, handed-on slew, waveform and receiver terms with the `shape` mark, and every stage within, beyond or without the written limits of its library, into build/audit/ |
 | `make audit-report` | reports/audit.md from the audit of a build, a section per kit (`AUDIT_COMMAND="..."` names the run that made the audit; `python3 -m wiretrip --build DIR report-audit --command "..."` is the same) |
 | `make check-dcalc` | own NLDM lookup against report_dcalc at every sensitised stage (0.5 % or 0.1 ps) |
 | `make check-formats` | OpenSTA reads every written Liberty file and chain SPEF with no warning |
