@@ -135,16 +135,19 @@ def made_up(tmp_path):
         stage("b", "rise", 2, "INVx1_ASAP7_75t_SL", 0, 14.0, 11.0),
         stage("b", "fall", 1, "XOR2xp5_ASAP7_75t_L", 0, 0.75, 0.5),
         stage("b", "fall", 2, "INVx1_ASAP7_75t_SL", 1, 5.0, 6.0)])
-    outside = {"corner": "tt_0p70v_25c", "mode": "sensitised", "chain": "b", "indexed_slew": 20.0, "load": 30.0}
+    outside = {"corner": "tt_0p70v_25c", "mode": "sensitised", "chain": "b", "indexed_slew": 20.0, "load": 30.0,
+               "limit": "no limit"}
     write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, [
         {**outside, **split(0.0, 0.1, 0.0, 0.2, 0.2), "path_edge": "rise", "stage": 1, "instance": "u1",
          "cell": "XOR2xp5_ASAP7_75t_L", "load_side": "above", "label": "earliest", "delay_error_pct": 0.5,
          "slew_error_pct": 0.25},
         {**outside, **split(0.0, 4.0, 6.0, 3.5, 0.5), "path_edge": "rise", "stage": 2, "instance": "u2",
          "cell": "INVx1_ASAP7_75t_SL", "slew_side": "above", "label": "inherited", "indexed_slew": 400.0,
-         "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0},
+         "load": 1.0, "delay_error_pct": 14.0, "slew_error_pct": 11.0, "limit": "beyond u2/A max_transition 360 ps",
+         "table_slew_pct": -5.5},
         {**outside, "path_edge": "fall", "stage": 1, "instance": "u1", "cell": "XOR2xp5_ASAP7_75t_L",
-         "load_side": "above", "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5}])
+         "load_side": "above", "label": "earliest", "delay_error_pct": 0.75, "slew_error_pct": 0.5,
+         "limit": "within"}])
     write_csv(str(build / "audit" / "chains.csv"), audit.CHAIN_COLUMNS, [
         {"chain": "b", "corner": "tt_0p70v_25c", "mode": "sensitised", "path_edge": "rise",
          "note": "re-run run again with the time after the edge x4"}])
@@ -199,9 +202,33 @@ def test_summary_counts_stages_runs_and_misses(made_up, tmp_path):
     assert "| earliest | 1 | +0.20 | +0.20 | " in text
     assert "| inherited | 1 | +3.50 | +3.50 | " in text
     assert "0 of 2 split stages are marked shape" in text
+    # b rise u2 beyond with its split, b fall u1 within and unsplit
+    assert "| tt_0p70v_25c | 1 | 1 | 1 | +4.00 / +4.00 | -5.50 / -5.50 |" in text
     for name in ("stage_delay_flavour", "path_in_class", "outside_slew_axis", "arcs_flavour", "kit_flavour",
                  "term_waveform", "term_receiver"):
         assert (out / "figures" / f"asap7_{name}.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_table_term_of_the_beyond_stages_in_both_orders(made_up, tmp_path, order):
+    build = made_up[0]
+    stages = summary.read_table(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS)
+    other = {**stages[1], "instance": "u3", "stage": 3, "table_delay_pct": "-7.0", "table_slew_pct": "2.5",
+             "limit": "beyond u3/Y max_capacitance 46.08 fF"}
+    pair = [stages[1], other]
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS,
+              [stages[0]] + [pair[index] for index in order] + stages[2:])
+    text = open(make(made_up, tmp_path)[0]).read()
+    assert "| tt_0p70v_25c | 1 | 2 | 1 | -1.50 / -7.00 | -1.50 / -5.50 |" in text
+
+
+def test_garbled_limit_fails_the_summary_naming_the_file_and_line(made_up, tmp_path):
+    build = made_up[0]
+    stages = summary.read_table(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS)
+    stages[2]["limit"] = "beyond"
+    write_csv(str(build / "audit" / "stages.csv"), audit.STAGE_COLUMNS, stages)
+    with pytest.raises(summary.SummaryError, match=r"audit/stages.csv line 4: limit 'beyond' is neither"):
+        make(made_up, tmp_path)
 
 
 def test_arcs_item_inside_a_side_state_span_counts_as_zero(made_up):

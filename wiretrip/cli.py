@@ -733,6 +733,7 @@ def _path_one(task):
         "ground": kit.ground}
     try:
         runs = correlate.time_chain(chain, build, models, export)
+        violators = correlate.check_types_text(correlate.read_check_types(correlate.check_types_path(build, chain)))
     except correlate.NotTimed as miss:
         named = miss.cell is not None and correlate.named(miss.cell, pending)
         lines.append(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
@@ -744,6 +745,8 @@ def _path_one(task):
         lines.append(f"{chain.name:<24} {chain.corner:<14} error: {error}")
         row = {**base, "mode": "-", "path_edge": "-", "note": f"error: {error}"}
         return chain.name, [row], lines, 1, _process_cpu() + _children_cpu() - cpu
+    if violators:
+        lines.append(f"{chain.name:<24} {chain.corner:<14} beyond a written limit (reported only): {violators}")
     status = 0
     note = ""
     verdict = correlate.range_verdict(chain, runs)
@@ -1047,14 +1050,19 @@ def cmd_audit(args):
                   f"term delay {row['waveform_delay_ps']:+.2f} ps ({row['waveform_delay_pct']:+.2f} %), slew "
                   f"{row['waveform_slew_ps']:+.2f} ps ({row['waveform_slew_pct']:+.2f} %); input shape "
                   f"{row['shape']:.3f}")
+    for row in stage_rows:
+        if row["mode"] in audit.JUDGED and row["limit"].startswith("beyond "):
+            print(f"limit {row['chain']} {row['mode']} {row['path_edge']} {row['instance']} {row['cell']} (slew "
+                  f"{row['indexed_slew']:.2f} ps, load {row['load']:.3f} fF): {row['limit']}")
     for problem in problems:
         print(f"MISS {problem}")
     outside = sum(1 for row in stage_rows if row["slew_side"] or row["load_side"])
+    beyond = sum(1 for row in stage_rows if row["limit"].startswith("beyond "))
     _record(os.path.join(args.build, "audit", "run.json"), start, commit, _process_cpu() + _children_cpu() - cpu,
             args.jobs,
             {"chains": len({row["chain"] for row in stage_rows}), "problems": problems})
     print(f"audit: {len({row['chain'] for row in stage_rows})} chains, {len(stage_rows)} stage rows, {outside} out "
-          f"of range, {len(judged)} judged against a direct run, {len(split)} split into terms, "
+          f"of range, {beyond} beyond a written limit, {len(judged)} judged against a direct run, {len(split)} split into terms, "
           f"{sum(1 for row in split if row['mark'])} marked shape, {len(problems)} problems; "
           f"{os.path.join(args.build, 'audit')}")
     return 1 if problems else 0
