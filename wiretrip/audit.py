@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import math
 import os
 from dataclasses import dataclass
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import characterize
 from . import correlate
@@ -120,42 +118,11 @@ def false_arc_marks(tied, sensitised):
 # ---------------------------------------------------------------- written limits
 def pin_limits(path):
     """{cell: {pin: {"direction", "max_transition" in ps or "max_capacitance" in fF}}} of a written
-    library, whatever its own units; a pin without a limit has neither key. A limit that is not one
-    positive number, is given twice or sits on a pin of the other direction is an error naming the pin."""
+    library (liberty.read_model's pins); a pin without a limit has neither key."""
     try:
-        with open(path) as handle:
-            library = parse_liberty(handle.read())
-        scales = dict(zip(("ps", "fF"), headermod.unit_scales(library.get("time_unit"),
-                                                               library.get("capacitive_load_unit"), path)))
-    except OSError as error:
-        raise AuditError(f"{path}: library unreadable ({error})") from None
-    except headermod.HeaderError as error:
+        return liberty.read_model(path)[1]
+    except (liberty.LibertyError, nldm.TableError) as error:
         raise AuditError(str(error)) from None
-    except Exception as error:
-        raise AuditError(f"{path}: {error}") from None
-    found = {}
-    for cell in library.get_groups("cell"):
-        cell_name = str(cell.args[0]).strip('"')
-        found[cell_name] = {}
-        for pin in cell.get_groups("pin"):
-            pin_name = str(pin.args[0]).strip('"')
-            entry = {"direction": str(pin["direction"]).strip('"')}
-            for kind, (direction, unit) in LIMITS.items():
-                values = [attribute.value for attribute in pin.attributes if attribute.name == kind]
-                if not values:
-                    continue
-                where = f"{path}: {cell_name} pin {pin_name}"
-                value = values[0]
-                if len(values) > 1:
-                    raise AuditError(f"{where}: {kind} given {len(values)} times")
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-                    raise AuditError(f"{where}: {kind} {str(value)!r} is not a positive number")
-                if entry["direction"] != direction:
-                    raise AuditError(f"{where}: {kind} on a pin of direction {entry['direction']}, "
-                                     f"not {direction}")
-                entry[kind] = float(value) * scales[unit]
-            found[cell_name][pin_name] = entry
-    return found
 
 
 def chain_limits(rows, folder, build, read):

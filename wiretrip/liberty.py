@@ -301,17 +301,31 @@ def read_model(path):
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
             entry = {"direction": str(pin["direction"]).strip('"')}
-            for key, scale in (("capacitance", to_ff), ("rise_capacitance", to_ff), ("fall_capacitance", to_ff),
-                               ("max_transition", to_ps), ("max_capacitance", to_ff)):
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pin[key] is not None:
                     try:
                         value = float(pin[key])
                     except (TypeError, ValueError):
                         value = math.nan
-                    if not math.isfinite(value) or (key.startswith("max_") and value <= 0):
+                    if not math.isfinite(value):
                         raise LibertyError(f"{path}: {cell_name} pin {pin_name} {key} {pin[key]!r} "
-                                           f"is not a positive number")
-                    entry[key] = value * scale
+                                           f"is not a number")
+                    entry[key] = value * to_ff
+            for key, (direction, scale) in (("max_transition", ("input", to_ps)),
+                                            ("max_capacitance", ("output", to_ff))):
+                values = [attribute.value for attribute in pin.attributes if attribute.name == key]
+                if not values:
+                    continue
+                where = f"{path}: {cell_name} pin {pin_name}"
+                value = values[0]
+                if len(values) > 1:
+                    raise LibertyError(f"{where}: {key} given {len(values)} times")
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                    raise LibertyError(f"{where}: {key} {str(value)!r} is not a positive number")
+                if entry["direction"] != direction:
+                    raise LibertyError(f"{where}: {key} on a pin of direction {entry['direction']}, "
+                                       f"not {direction}")
+                entry[key] = float(value) * scale
             pins[cell_name][pin_name] = entry
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import json
 import math
 import os
 
@@ -11,6 +10,7 @@ from . import characterize
 from . import checks
 from . import kit as kitmod
 from . import liberty
+from . import limits as limitsmod
 from . import spice
 
 KINDS = ("max_transition", "max_capacitance")
@@ -38,10 +38,7 @@ class LimitCheckError(RuntimeError):
 
 
 def _multiples():
-    # candidates of the derivation, read where they are needed so that the rest of the
-    # check imports without wiretrip/limits.py
-    from . import limits
-    return tuple(float(multiple) for multiple in limits.MULTIPLES)
+    return tuple(float(multiple) for multiple in limitsmod.MULTIPLES)
 
 
 def _close(first, second, relative):
@@ -64,12 +61,9 @@ def read_limits(path, corner):
     if not os.path.isfile(path):
         raise LimitCheckError(f"{path} missing (run wiretrip limits --corner {corner})")
     try:
-        with open(path) as handle:
-            found = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise LimitCheckError(f"cannot read {path}: {error}") from None
-    if not isinstance(found, dict):
-        raise LimitCheckError(f"{path} is not a table")
+        found = limitsmod.read_limits(path)
+    except limitsmod.LimitError as error:
+        raise LimitCheckError(str(error)) from None
     if found.get("corner") != corner:
         raise LimitCheckError(f"{path} is of corner {found.get('corner')!r}, not {corner}")
     try:
@@ -106,8 +100,8 @@ def read_limits(path, corner):
 
 
 def confirm_pins(cell, entry, pins):
-    """Every input pin holds a max_transition and every output pin a max_capacitance, and a limit
-    that the library carries is the one in the limits file.
+    """Every input pin holds a max_transition and every output pin a max_capacitance, in the limits
+    file and in the library alike, and both give the same value.
 
     pins: read_model's pin entries of the cell, in ps and fF."""
     limits = entry["pins"]
@@ -122,7 +116,10 @@ def confirm_pins(cell, entry, pins):
             raise LimitCheckError(f"{cell} {pin}: no {kind} in the limits file")
         if limits[pin]["kind"] != kind:
             raise LimitCheckError(f"{cell} {pin} is an {found['direction']} pin with a {limits[pin]['kind']}")
-        if kind in found and not _close(float(found[kind]), limits[pin]["limit"], WRITTEN):
+        if kind not in found:
+            raise LimitCheckError(f"{cell} {pin}: the library carries no {kind}, while the limits file "
+                                  f"gives {limits[pin]['limit']:g}")
+        if not _close(float(found[kind]), limits[pin]["limit"], WRITTEN):
             raise LimitCheckError(f"{cell} {pin}: the library's {kind} {found[kind]:g} is not the limits "
                                   f"file's {limits[pin]['limit']:g}")
 
