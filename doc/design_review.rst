@@ -993,3 +993,36 @@ fixes name the tests that cover them.
      - The file is deleted once read, as the chains' saved samples are kept under build/paths, and
        the paths and audit records count the CPU time of child processes.
      - build/paths/run.json and build/audit/run.json of a build.
+
+13. Limits
+==========
+
+DR-49 was found when the plan for the limits was reviewed, before they were built; the fix is the
+design that datasheet section 18 describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-49
+     - A limits check on chain stages would gate extrapolated stages and could judge none: which
+       stages fall between the last index and a limit is incidental, and CI's over_aoi rise u3 and
+       over_xor fall u3 sit at 1.69 times the index with table terms of +8.80 % and +9.35 %, so a
+       limit set one candidate too high could pass. report_check_types lists a pin once, on its
+       worse edge, and nothing for a pin without a limit.
+     - high
+     - The limits have held-out points of their own, placed by a fixed rule before any run (0.7 of
+       the way from the last index to each limit, the other axis halfway between its middle and last
+       index, and one point past both indices), judged by ``wiretrip check limits`` in CI. Chain
+       stages stay reported only; the audit's ``limit`` column is worked out per stage and edge
+       (within, beyond or no limit), and report_check_types is kept for the record.
+     - tests/test_limitcheck.py: a copy of the rule without its "every smaller candidate passing"
+       clause (tests/cases/limits/no_smaller_clause.patch) sets limits on a made-up error table
+       whose held-out points then fail the check, where the rule's own limits pass;
+       tests/test_chain_limits.py: stages just within and beyond each limit, and sky_load against
+       report_check_types.

@@ -54,11 +54,11 @@ def test_garbled_limit_fails_naming_the_pin(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(audit.AuditError) as caught:
         audit.pin_limits(str(path))
-    assert f"{path}: {INV} pin A: {message}" in str(caught.value)
+    assert f"{path}: {INV} pin A {message}" in str(caught.value)
 
 
 def test_missing_or_unparsed_library_fails_naming_it(tmp_path):
-    with pytest.raises(audit.AuditError, match=f"{tmp_path}/none.lib: library unreadable"):
+    with pytest.raises(audit.AuditError, match=f"{tmp_path}/none.lib: library file not found"):
         audit.pin_limits(str(tmp_path / "none.lib"))
     path = tmp_path / "cut.lib"
     path.write_text(open(CASE).read()[:-40])

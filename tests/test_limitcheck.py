@@ -89,9 +89,30 @@ def run_made_up(points, result, tables, direct_of):
     return limitcheck.compare(points, result, tables, found)
 
 
+def _with_limits(text, limits_text):
+    """Library text carrying the limits of a limits file (ASAP7 units, ps and fF), where it can be read."""
+    try:
+        found = json.loads(limits_text)
+        cells = found["cells"].items()
+    except (ValueError, KeyError, TypeError, AttributeError):
+        return text
+    for cell, entry in cells:
+        start = text.find(f"  cell ({cell}) {{")
+        if start < 0 or not isinstance(entry, dict) or not isinstance(entry.get("pins"), dict):
+            continue
+        for pin, item in entry["pins"].items():
+            if not isinstance(item, dict) or not isinstance(item.get("limit"), (int, float)):
+                continue
+            match = re.compile(rf"    pin \({pin}\) {{\n      direction : \w+;\n").search(text, start)
+            if match:
+                line = f"      {item.get('kind')} : {item['limit']:.6g};\n"
+                text = text[:match.end()] + line + text[match.end():]
+    return text
+
+
 def sample_build(tmp_path, limits_text=None):
-    """A build folder holding the build's merged library without its own limits, the build's results
-    and netlists, and a limits file."""
+    """A build folder holding the build's merged library with the limits of the limits file in place
+    of its own, the build's results and netlists, and that limits file."""
     build = tmp_path / "build"
     (build / "lib").mkdir(parents=True)
     merged = liberty.merged_path(BUILD, CORNER)
@@ -99,13 +120,13 @@ def sample_build(tmp_path, limits_text=None):
         raise AssertionError(f"merged library missing: {merged} (run make lib first)")
     with open(merged) as handle:
         text = re.sub(r"^ *max_(transition|capacitance) : [^;\n]*;\n", "", handle.read(), flags=re.MULTILINE)
-    (build / "lib" / os.path.basename(merged)).write_text(text)
-    os.symlink(os.path.join(os.path.abspath(BUILD), "char"), build / "char")
-    os.symlink(os.path.join(os.path.abspath(BUILD), "netlist"), build / "netlist")
-    (build / "limits").mkdir()
     if limits_text is None:
         with open(LIMITS_CASE) as handle:
             limits_text = handle.read()
+    (build / "lib" / os.path.basename(merged)).write_text(_with_limits(text, limits_text))
+    os.symlink(os.path.join(os.path.abspath(BUILD), "char"), build / "char")
+    os.symlink(os.path.join(os.path.abspath(BUILD), "netlist"), build / "netlist")
+    (build / "limits").mkdir()
     (build / "limits" / f"{CORNER}.json").write_text(limits_text)
     return build
 
@@ -290,12 +311,12 @@ A = ("cells", INV, "pins", "A")
     (garbled(_set(("corner",), "ff_0p77v_125c")), "is of corner 'ff_0p77v_125c'"),
     (garbled(_set(("kit",), "nokit")), "names kit 'nokit', not asap7"),
     (garbled(_set(("cells",), {})), "names no cell"),
-    (garbled(_set(("cells", INV, "pins"), {})), f"{INV} has no pins"),
-    (garbled(_set(A + ("kind",), "max_slew")), "A has kind 'max_slew'"),
-    (garbled(_set(A + ("limit",), "480")), "A limit is not a number"),
-    (garbled(_set(A + ("last_index",), KeyError)), "A last_index is not a number"),
-    (garbled(_set(A + ("multiple",), 1.75)), "A multiple 1.75 is neither 1 nor a candidate"),
-    (garbled(_set(A + ("limit",), 500.0)), "A limit 500 is not 1.5 times 320"),
+    (garbled(_set(("cells", INV, "pins"), {})), f"{INV} has no pin"),
+    (garbled(_set(A + ("kind",), "max_slew")), "A: kind 'max_slew' is neither of max_transition, max_capacitance"),
+    (garbled(_set(A + ("limit",), "480")), "A limit is not a finite number"),
+    (garbled(_set(A + ("last_index",), KeyError)), "A has no last_index"),
+    (garbled(_set(A + ("multiple",), 1.75)), "A: multiple 1.75 is none of 1, 1.25, 1.5, 2, 3, 4"),
+    (garbled(_set(A + ("limit",), 500.0)), "A: limit 500 is not 1.5 times 320"),
     (garbled(_set(A + ("last_index",), -320.0)), "last_index -320 is not positive"),
 ])
 def test_garbled_limits_file_fails(rule, tmp_path, text, message):
@@ -314,12 +335,14 @@ def test_case_file_reads(rule):
 
 @pytest.mark.parametrize("pins, message", [
     ({"A": {"direction": "input"}}, "no pin Y in the library"),
-    ({"A": {"direction": "input"}, "Y": {"direction": "output"}, "B": {"direction": "input"}},
-     "B: no max_transition in the limits file"),
+    ({"A": {"direction": "input", "max_transition": 480.0}, "Y": {"direction": "output", "max_capacitance": 69.12},
+      "B": {"direction": "input"}}, "B: no max_transition in the limits file"),
+    ({"A": {"direction": "input"}, "Y": {"direction": "output", "max_capacitance": 69.12}},
+     "A: the library carries no max_transition, while the limits file gives 480"),
     ({"A": {"direction": "output"}, "Y": {"direction": "output"}}, "A is an output pin with a max_transition"),
     ({"A": {"direction": "input", "max_transition": 400.0}, "Y": {"direction": "output"}},
      "the library's max_transition 400 is not the limits file's 480"),
-    ({"A": {"direction": "input"}, "Y": {"direction": "output", "max_capacitance": 0.06912}},
+    ({"A": {"direction": "input", "max_transition": 480.0}, "Y": {"direction": "output", "max_capacitance": 0.06912}},
      "the library's max_capacitance 0.06912 is not the limits file's 69.12"),
 ])
 def test_pins_against_the_library(rule, pins, message):

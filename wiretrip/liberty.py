@@ -319,11 +319,11 @@ def read_model(path):
                 where = f"{path}: {cell_name} pin {pin_name}"
                 value = values[0]
                 if len(values) > 1:
-                    raise LibertyError(f"{where}: {key} given {len(values)} times")
+                    raise LibertyError(f"{where} {key} given {len(values)} times")
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-                    raise LibertyError(f"{where}: {key} {str(value)!r} is not a positive number")
+                    raise LibertyError(f"{where} {key} {str(value)!r} is not a positive number")
                 if entry["direction"] != direction:
-                    raise LibertyError(f"{where}: {key} on a pin of direction {entry['direction']}, "
+                    raise LibertyError(f"{where} {key} on a pin of direction {entry['direction']}, "
                                        f"not {direction}")
                 entry[key] = float(value) * scale
             pins[cell_name][pin_name] = entry
