@@ -50,6 +50,9 @@ def row(rows, path_edge, stage):
     ("bad_two_stages.toml", "bad_short", "2 stages; a chain has 3 to 8"),
     ("bad_nine_stages.toml", "bad_long", "9 stages; a chain has 3 to 8"),
     ("bad_tie.toml", "bad_tie", "A does not reach Y"),
+    ("bad_other_load.toml", "bad_other", "INVx1_ASAP7_75t_R has one output, so other_load has no net to load"),
+    ("bad_negative_other_load.toml", "bad_other_negative", "negative other_load -0.1 fF"),
+    ("bad_other_load_word.toml", "bad_other_word", "stage 2 other_load is not a number: '2.3 fF'"),
 ])
 def test_garbled_chain_fails_naming_the_chain(name, chain, message):
     with pytest.raises(chains.ChainError) as caught:
@@ -65,7 +68,11 @@ def test_missing_chain_file_fails():
 def test_project_chain_list_reads():
     found = chains.load(os.path.join(ROOT, "chains", "chains.toml"))
     ci = [chain for chain in found if chain.ci]
-    tt = [chain for chain in ci if chain.corner == "tt_0p70v_25c" and not chain.trip_copy]
+    # the FAx1 cases with another load on the other output repeat an adder's bit, so they are left
+    # out of the mix rules below with the trip-point chains
+    loaded = [chain for chain in ci if any(stage.other_load is not None for stage in chain.stages)]
+    assert sorted(chain.name for chain in loaded) == ["fa_heavy_con", "fa_ripple"]
+    tt = [chain for chain in ci if chain.corner == "tt_0p70v_25c" and not chain.trip_copy and chain not in loaded]
     assert len(tt) == 6
     assert sum(chain.range == "overrun" for chain in tt) == 2
     fax1 = {stage.output for chain in tt for stage in chain.stages if stage.cell.startswith("FAx1")}
@@ -87,6 +94,23 @@ def test_verilog_ties_and_other_output(model):
     # the other output carries the path output's total load: 1.5 fF and XOR2xp5 L's A pin
     cap = 1.5 + model[1]["XOR2xp5_ASAP7_75t_L"]["A"]["capacitance"]
     assert re.search(rf"\*D_NET u2_CON {cap:.6g}\n", spef)
+
+
+def test_other_load_sets_the_other_output_alone(model):
+    found = {chain.name: chain for chain in chains.load(os.path.join(ROOT, "chains", "chains.toml"))}
+    heavy = found["fa_heavy_con"]
+    spef = chains.spef(heavy, model[1])
+    assert re.search(r"\*D_NET u2_CON 30\n", spef)
+    assert re.search(r"\*D_NET n2 1.5\n", spef)
+    assert chains.other_output_cap(heavy, 2, model[1]) == 30.0
+    # a zero capacitor is a load, not a missing key
+    raw = {"chain": [{"name": "zero", "corner": "tt_0p70v_25c", "range": "in", "input_slew": 20, "stages": [
+        {"cell": "INVx1_ASAP7_75t_R", "input": "A", "load": 1.0},
+        {"cell": "FAx1_ASAP7_75t_R", "input": "A", "output": "SN", "ties": {"B": 1, "CI": 0}, "load": 0.5,
+         "other_load": 0},
+        {"cell": "INVx1_ASAP7_75t_R", "input": "A", "load": 1.5}]}]}
+    zero = chains.parse(raw)[0]
+    assert chains.other_output_cap(zero, 2, model[1]) == 0.0
 
 
 # ---------------------------------------------------------------- DR-9

@@ -42,6 +42,7 @@ class Stage:
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     function: str = ""
+    other_load: float = None     # fF on each other output's net; None: the path output's total load
 
     @property
     def other_outputs(self):
@@ -117,7 +118,7 @@ def _stage(raw, number, name, corner, kit):
     where = f"chain {name} stage {number}"
     if not isinstance(raw, dict):
         raise ChainError(f"{where}: not a table")
-    unknown = set(raw) - {"cell", "input", "output", "ties", "load"}
+    unknown = set(raw) - {"cell", "input", "output", "ties", "load", "other_load"}
     if unknown:
         raise ChainError(f"{where}: unknown keys {sorted(unknown)}")
     cell = raw.get("cell")
@@ -146,8 +147,15 @@ def _stage(raw, number, name, corner, kit):
     load = _number(raw.get("load"), f"stage {number} load", name)
     if load < 0:
         raise ChainError(f"{where}: negative load {load:g} fF")
+    other_load = None
+    if "other_load" in raw:
+        if len(outputs) < 2:
+            raise ChainError(f"{where}: {cell} has one output, so other_load has no net to load")
+        other_load = _number(raw["other_load"], f"stage {number} other_load", name)
+        if other_load < 0:
+            raise ChainError(f"{where}: negative other_load {other_load:g} fF")
     stage = Stage(cell=cell, input=driven, output=output, ties=dict(ties), load=load, inputs=inputs,
-                  outputs=outputs, function=functions[output])
+                  outputs=outputs, function=functions[output], other_load=other_load)
     function = logic.Function(stage.function)
     if function({**ties, driven: 0}) == function({**ties, driven: 1}):
         raise ChainError(f"{where}: {cell} {driven} does not reach {output} with ties {ties}")
@@ -262,8 +270,12 @@ def receiver_cap(chain, number, pins):
 
 
 def other_output_cap(chain, number, pins):
-    """Capacitor on an FAx1 stage's other output: the path output's total load."""
-    return chain.stages[number - 1].load + receiver_cap(chain, number, pins)
+    """Capacitor on an FAx1 stage's other output: the stage's other_load, or else the path output's
+    total load."""
+    stage = chain.stages[number - 1]
+    if stage.other_load is not None:
+        return stage.other_load
+    return stage.load + receiver_cap(chain, number, pins)
 
 
 def spef(chain, pins, c_only=False):

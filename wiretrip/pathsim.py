@@ -8,8 +8,8 @@
 # the prepared netlists in place of the stubs, and the characteriser's
 # power-up start: the supplies and every tie held high ramp up from zero, the
 # chain settles, and only then the input edge is applied. The port load set
-# with set_load and the equal capacitor on an FAx1 stage's other output are
-# not written by OpenSTA and are added here. Every side-input tie of the deck
+# with set_load and the capacitor on an FAx1 stage's other output are not
+# written by OpenSTA and are added here. Every side-input tie of the deck
 # is checked against the `when` of the stage's enabled arc.
 
 import json
