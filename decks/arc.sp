@@ -12,7 +12,7 @@ ${models}
 .param tramp=50p
 .param tsettle=300p
 .param tfull=50p
-.param cl=1f
+${load_params}
 ${level_params}
 
 * supplies
@@ -24,7 +24,7 @@ ${input_sources}
 
 xcell ${nodes} ${cell}
 
-* every output carries the table's load
+* every output carries the table's load unless a run gives it another
 ${load_caps}
 
 .save ${saves}

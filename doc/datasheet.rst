@@ -88,10 +88,14 @@ sky130, section 17.3).
 
 No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
 the cell settles, and then the driven input makes one straight edge whose full swing is
-slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of the table's load.
-FAx1 has two outputs, and both carry the table's load in every run, because that is how signoff's
-arcs bench and the shipped tables load it. No arc from CON to SN is written, since OpenSTA ignores
-timing groups from an output.
+slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of its own, which
+is the table's load except in the other-load runs of section 5. FAx1 has two outputs, and both
+carry the table's load in every table run, because that is how signoff's arcs bench and the shipped
+tables load it. No arc from CON to SN is written. OpenSTA 3.1.0 prints Warning 1212 for a timing
+group from an output pin and still builds the arc (the kit's FAx1 is timed through CON that way),
+and its table lookup gives a related_out_total_output_net_capacitance axis the value 0 whatever the
+other output's load. No Liberty form that OpenSTA reads without a warning therefore carries CON's
+load into SN's timing, and section 5 leaves out the pin pairs whose delay follows it.
 
 The options line is kept in wiretrip/spice.py and the maximum step in the kit file, and both are
 used by every deck that the project writes. The line is shown below.
@@ -156,6 +160,41 @@ states at that point, taken for delay and for slew separately, so the default bo
 cell with one input has the default arc only. One run serves every output that
 its edge toggles.
 
+A cell with more than one output is run again after its held-out points (section 7). Every side
+state of every arc, on both edges, is run at the four corners of its output's kit grid (first and
+last slew, first and last load) with every other output at the smallest and then at the largest
+load index of its own kit grid. A run whose loads are all the point's own is the table's run, so
+it is not made again, and FAx1 takes 144 such runs. Each run is compared with the table. A pin
+pair leaves the written library, its default and every ``when``, where the delay of any of its
+runs misses the arc bound (5 % or 2 ps, whichever is larger): its output then switches through the
+other output, and the states that remained would time the pair with the wrong sense and too fast.
+A pair that leaves at one corner of a build leaves at every corner of that build, so that the
+libraries of a cell carry the same timing groups. Each left-out pair stands on signoff/pending as
+``plan:arc:CELL/RELATED->PIN`` with its measured error, and build/lib/CORNER/left_out.json lists
+it with its worst run.
+
+In FAx1, A, B and CI each switch SN through CON in the two side states where the other two inputs
+differ, so the pairs to SN leave and SN carries no timing group. OpenSTA then finds no path through
+SN. A chain through SN is not timed (section 12). The worst runs of FAx1_ASAP7_75t_R at
+tt_0p70v_25c in ``make lib`` of the CI sample are listed below. Each error is (table - run) / run.
+
+==========  =======  ==================================================================  =================
+Pair        Written  Worst delay                                                          Worst slew
+==========  =======  ==================================================================  =================
+A->SN       no       +195.9 % (+617.5 ps), SN falling at 46.08 fF with CON at 0.72 fF     -77.8 %
+B->SN       no       +194.0 % (+608.9 ps), the same point                                 -77.8 %
+CI->SN      no       +198.7 % (+619.8 ps), the same point                                 -77.0 %
+A->CON      yes      -1.7 % (-0.33 ps), CON rising at 0.72 fF with SN at 46.08 fF        +12.1 % (+8.6 ps)
+B->CON      yes      -2.1 % (-0.40 ps), the same point                                    +12.1 % (+8.7 ps)
+CI->CON     yes      -1.0 % (-0.18 ps), the same point                                    +10.7 % (+8.5 ps)
+==========  =======  ==================================================================  =================
+
+The CON pairs' delay holds, and their slew misses the arc bound at CON's smallest load index with SN
+at its largest, from a 320 ps input, by up to 2.43 times the bound; from CON 2.88 fF up it holds at
+every SN load. The slew miss is the receiver's coupling that a table of one output's load cannot
+carry. It stands on signoff/pending as a listed case (plan:case:fax1_con_slew), and the chain
+fa_con_light judges it over a whole path (section 12).
+
 6. Measurement
 ==============
 
@@ -210,7 +249,7 @@ cell's area from the LEF, the pg_pins of the kit's supply, ground and body ports
 ASAP7; VPWR, VGND and the wells VPB and VNB for sky130, with their voltage_map), the input
 capacitances, each output's function and the
 timing groups with related_pin, timing_sense, timing_type, ``when``, cell_rise, cell_fall,
-rise_transition and fall_transition. No normalized_driver_waveform is written, because the tables
+rise_transition and fall_transition, less the pin pairs that section 5 leaves out. No normalized_driver_waveform is written, because the tables
 are made with a straight ramp. Leakage and internal power are not written. Pins are written by name,
 timing groups by related pin and then ``when``. A cell that build/limits/CORNER.json names carries
 max_transition on its input pins and max_capacitance on its output pins, in the library's units
@@ -267,11 +306,20 @@ Check                         Fails when
                               the points against ``wiretrip point``, and a copy of the limit
                               rule patched with tests/cases/limits/no_smaller_clause.patch
                               whose limits must fail the check on a made-up error table where
-                              the rule's own pass, DR-49); or a
+                              the rule's own pass, DR-49); or an other-load case fails (the arc
+                              bound just inside and just past on both sides of 40 ps, the worst
+                              in both orders, a missing or garbled run, a pair that leaves at
+                              one corner leaving at every corner, the writer and the held-out
+                              check without the pair, the pair's pending name, FAx1's three SN
+                              pairs left out of the CI build, and its B->SN run with CON at
+                              46.08 fF against a deck of its own from a DC operating point within
+                              0.5 %); or a
                               committed report or the first line of chains/generated.toml names
                               an absolute folder
 ``make check-heldout``        a written table misses 5 % or 2 ps at a held-out point (run for
-                              both kits, the floor taken in ps through the header's time unit)
+                              both kits, the floor taken in ps through the header's time unit),
+                              a table of a left-out pin pair is written, or a left-out pair has
+                              no pending row naming it (section 5)
 ``make check-limits``         a delay or slew of any written table misses 5 % or 2 ps at a
                               held-out point of the limits, a direct run fails, or no point is
                               judged, or build/limits/CORNER.json is missing or garbled or names
@@ -288,15 +336,15 @@ Check                         Fails when
                               stage whose kept arc is not the one whose ``when`` holds), a
                               chain's range mark disagrees with its sensitised run, the
                               trip-point chain misses its boundary check, or a chain that
-                              holds a left-out cell has no pending row naming the cell
+                              holds a left-out cell or pin pair has no pending row naming it
 ``make audit``                a stage table is missing or garbled, a simulated run has no SPICE
                               figures, a re-run cannot be timed or simulated, or an assigned slew
                               is not indexed by report_dcalc or measured in the SPICE re-run
                               within 0.5 % or 0.1 ps
 ``make check-paths``          a chain marked in range misses SPICE by more than 10 % over the
                               whole path on either edge of its sensitised run, is not judged
-                              without a pending row naming its left-out cell, or no chain is
-                              judged
+                              without a pending row naming its left-out cell or pin pair, or no
+                              chain is judged
 ``make report``               a run record, stage table, audit table or signoff report is missing
                               or garbled, or a figure is not a number (written to build/report/)
 ``make check-dcalc``          the own lookup misses report_dcalc by more than 0.5 % or 0.1 ps
@@ -375,9 +423,11 @@ library; ``overrun``: at least one stage outside), for an overrunning chain the 
 it overruns (``overrun_on``: rise, fall or both, DR-51), the input transition, and per stage the
 cell's full kit name, the driven input, the output (for FAx1), the ties of the side inputs and the
 lumped load of the stage's output net beside the next stage's pin. The last stage's load is set on
-the output port with set_load. A chain has 3 to 8 stages; an unknown cell, an input that the cell
-lacks, a negative load, ties that do not name exactly the side inputs or that block the driven
-input, and a chain of 2 or 9 stages stop the read with an error that names the chain.
+the output port with set_load. An FAx1 stage may set ``other_load``, the capacitor on its other
+output. A chain has 3 to 8 stages; an unknown cell, an input that the cell lacks, a negative load,
+an ``other_load`` that is negative, not a number or on a cell of one output, ties that do not name
+exactly the side inputs or that block the driven input, and a chain of 2 or 9 stages stop the read
+with an error that names the chain.
 
 =============  ==============  =========  ==========================================================
 Chain          Corner          Mark       Stages (driven input; ties)
@@ -389,6 +439,12 @@ mix_b          tt_0p70v_25c    in         BUFx8 SL, MAJIxp5 R (B; A=0 C=1), XOR2
 fa_sn          tt_0p70v_25c    in         INVx1 L, FAx1 R (A to SN; B=0 CI=0), XOR2xp5 L (A; B=1)
 fa_con         tt_0p70v_25c    in         BUFx8 R, FAx1 R (CI to CON; A=1 B=0), AOI22xp5 R
                                           (A1; A2=1 B1=0 B2=1), INVx1 SL
+fa_ripple      tt_0p70v_25c    in         INVx1 R, FAx1 R (A to SN; B=1 CI=0) into 0.5 fF with CON at
+                                          2.3 fF, INVx1 R: one bit of a ripple adder
+fa_heavy_con   tt_0p70v_25c    in         INVx1 R, FAx1 R (B to SN; A=0 CI=1) into 1.5 fF with CON at
+                                          30 fF, INVx1 R
+fa_con_light   tt_0p70v_25c    in         INVx1 R, FAx1 R (A to CON; B=1 CI=0) into 0.3 fF with SN at
+                                          46 fF, INVx1 R
 over_aoi       tt_0p70v_25c    overrun    INVx1 R, AOI22xp5 R (A1) into 40 fF, BUFx8 L, XOR2xp5 SL
 over_xor       tt_0p70v_25c    overrun    OAI21xp5 SL (B), XOR2xp5 R (B; A=0) into 30 fF,
                                           MAJIxp5 R (C), INVx1 R, AOI22xp5 R (B1)
@@ -481,8 +537,10 @@ workers of the run.
 ``make paths`` writes build/paths/CHAIN/CHAIN.v and CHAIN.spef. Every net carries its lumped load
 as \*CAP at the driver and a 1 mOhm \*RES from the driver to each load pin and port, because OpenSTA
 reads a C-only net as a total that already holds the receivers' pins and drops the port load (design
-review DR-9). The other output of an FAx1 stage carries the path output's total load, net and
-receiver pin. sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
+review DR-9). The other output of an FAx1 stage carries its ``other_load`` where the chain sets
+one, and otherwise the path output's total load, net and receiver pin, which is the condition that
+the FAx1 tables are made in. fa_ripple and fa_heavy_con load CON unlike SN and fa_con_light loads
+SN unlike CON. sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
 transition and the output load, and writes report_dcalc -digits 6 for every stage and report_checks
 for the rising and the falling input, twice:
 
@@ -492,8 +550,10 @@ for the rising and the falling input, twice:
 
 OpenSTA's warnings and errors are errors, and each timed path must run from chain_in through every
 stage's driven input and output to chain_out (DR-11). A chain that holds a cell left out of the
-merged library, or a stage whose enabled ``when`` arc was left out, is not timed and is listed with
-that miss. build/paths/CHAIN/stages.csv keeps per run, input edge and stage the library that
+merged library, a stage whose pin pair was left out (section 5), or a stage whose enabled ``when``
+arc was left out, is not timed and is listed with that miss, and its note names the cell or the
+pair (left out: FAx1_ASAP7_75t_R/A->SN). Every chain through FAx1's SN is so listed, fa_ripple and
+fa_heavy_con among them. build/paths/CHAIN/stages.csv keeps per run, input edge and stage the library that
 report_dcalc names, the enabled ``when``, the edges, the driving stage's output slew, the slew and
 load that report_dcalc indexed, the path's delay and slew, report_dcalc's table delay and slew, the
 table's index limits, whether the stage lies inside them and the arrival at chain_out.

@@ -68,14 +68,17 @@ names that part, and the part stands on signoff/pending.
      - CI run time in the closing note of each issue, and the bench section of
        reports/characterisation.md.
    * - DR-7
-     - OpenSTA ignores output-to-output timing groups (Warning 1212). The first fix left CON unloaded
-       while SN was measured, but signoff's arcs bench and the shipped tables load both outputs (the
-       shipped CI to SN table is 115 % above a CON-unloaded bench).
+     - The first fix left CON unloaded while SN was measured, but signoff's arcs bench and the
+       shipped tables load both outputs (the shipped CI to SN table is 115 % above a CON-unloaded
+       bench).
      - high
-     - No output-to-output arc is written; every output carries the table's load in every run.
+     - Every output carries the table's load in every table run. No output-to-output arc is
+       written, because OpenSTA 3.1.0 prints Warning 1212 for a timing group from an output pin
+       (and still builds the arc). The pairs whose delay follows the other output's load leave the
+       library (DR-70).
      - The deck loads every output (decks/arc.sp); signoff liberty and arcs on the tt_0p70v_25c
-       library, which holds FAx1_ASAP7_75t_R. The chain test of the other output's load waits for
-       path correlation (plan:correlation).
+       library, which holds FAx1_ASAP7_75t_R; fa_ripple, fa_heavy_con and fa_con_light load the
+       other output unlike the path output.
    * - DR-8
      - write_path_spice cannot read the kit's extracted netlist and writes an empty deck.
      - high
@@ -154,6 +157,12 @@ names that part, and the part stands on signoff/pending.
      - The double_fin_length [[fault]] in signoff; tests/test_fin_fault.py simulates the damaged
        INVx1 directly: Y fall moves from 34.31 ps to 41.05 ps at 40 ps and 5.76 fF, and from
        131.33 ps to 156.37 ps at 160 ps and 23.04 fF (run of that test on this build).
+   * - DR-70
+     - FAx1 SN switches through CON, so its tables miss with CON loaded unlike SN (fa_heavy_con
+       -71.9 %).
+     - high
+     - Pin pairs whose delay follows another output's load leave the library whole.
+     - fa_ripple, fa_heavy_con, fa_con_light; tests/test_otherload.py.
 
 2. Second review
 ================

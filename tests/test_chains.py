@@ -68,10 +68,10 @@ def test_missing_chain_file_fails():
 def test_project_chain_list_reads():
     found = chains.load(os.path.join(ROOT, "chains", "chains.toml"))
     ci = [chain for chain in found if chain.ci]
-    # the FAx1 cases with another load on the other output repeat an adder's bit, so they are left
-    # out of the mix rules below with the trip-point chains
+    # the FAx1 cases with a load of their own on the other output are left out of the mix rules
+    # below, as the trip-point chains are
     loaded = [chain for chain in ci if any(stage.other_load is not None for stage in chain.stages)]
-    assert sorted(chain.name for chain in loaded) == ["fa_heavy_con", "fa_ripple"]
+    assert sorted(chain.name for chain in loaded) == ["fa_con_light", "fa_heavy_con", "fa_ripple"]
     tt = [chain for chain in ci if chain.corner == "tt_0p70v_25c" and not chain.trip_copy and chain not in loaded]
     assert len(tt) == 6
     assert sum(chain.range == "overrun" for chain in tt) == 2

@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from conftest import BUILD, CASES, ROOT, sample_build, simulate_point
-from wiretrip import chains, correlate, kit, liberty, pathsim, report, spice
+from wiretrip import chains, checks, correlate, kit, liberty, pathsim, report, spice
 
 SAMPLE = os.path.join(ROOT, "liberty", "wiretrip_tt_0p70v_25c.lib")
 CASES_TOML = os.path.join(CASES, "chains", "cases.toml")
@@ -169,7 +169,14 @@ def test_only_a_pending_row_key_excuses_a_left_out_cell(tmp_path):
     pending.write_text("plan:cell:FAx1_ASAP7_75t_L  held-out miss\n")
     failures, _, _ = correlate.path_gate(rows, correlate.pending_names(str(pending)))
     assert failures == []
-    assert not correlate.named("FAx1_ASAP7_75t_L", "plan:cell:FAx1_ASAP7_75t_LX")
+    assert not checks.named("FAx1_ASAP7_75t_L", "plan:cell:FAx1_ASAP7_75t_LX")
+    # a stage whose pin pair was left out needs the pair's own row
+    rows[2]["note"] = "not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN"
+    failures, _, _ = correlate.path_gate(rows, correlate.pending_names(str(pending)))
+    assert [name for name, _ in failures] == ["d"]
+    pending.write_text("plan:arc:FAx1_ASAP7_75t_L/A->SN  delay follows CON's load\n")
+    failures, _, _ = correlate.path_gate(rows, correlate.pending_names(str(pending)))
+    assert failures == []
     with pytest.raises(correlate.TimingError, match="pending list missing"):
         correlate.pending_names(str(tmp_path / "none"))
 

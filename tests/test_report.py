@@ -60,10 +60,14 @@ def test_left_out_names_failure_and_miss(tmp_path):
         {"cell": "FAx1_ASAP7_75t_L", "no_table": "ngspice failed"},
         {"cell": "XOR2xp5_ASAP7_75t_L", "tables_missed": 2, "worst": {
             "pin": "Y", "related_pin": "A", "when": None, "kind": "fall_transition", "slew": 5.0,
-            "load": 0.36, "error_pct": 6.1, "error_ps": 2.5}}]))
+            "load": 0.36, "error_pct": 6.1, "error_ps": 2.5}},
+        {"pair": "FAx1_ASAP7_75t_R/A->SN", "cell": "FAx1_ASAP7_75t_R", "related_pin": "A", "pin": "SN",
+         "corner": "ss_0p63v_m55c", "delay": {"error_pct": 195.9, "error_ps": 617.48}, "slew": {}}]))
     assert report.left_out(str(tmp_path), "ff_0p77v_0c") == [
         "FAx1_ASAP7_75t_L (no table: ngspice failed)",
-        "XOR2xp5_ASAP7_75t_L (2 tables miss, worst +6.10 % (+2.50 ps) in fall_transition A->Y default)"]
+        "XOR2xp5_ASAP7_75t_L (2 tables miss, worst +6.10 % (+2.50 ps) in fall_transition A->Y default)",
+        "FAx1_ASAP7_75t_R/A->SN (its delay follows another output's load, worst +195.90 % (+617.48 ps) at "
+        "ss_0p63v_m55c)"]
 
 
 def test_signoff_report_without_verdict_fails(tmp_path):

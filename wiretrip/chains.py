@@ -538,7 +538,7 @@ def classes(spec):
 
 def _draw(rng, name, corner, flavours, weak_at, model, kit, draw):
     """One chain of the given stage flavours, with a weak cell before a heavy net at stage weak_at
-    (1-based, 0 for none); None when a cell it needs is not in the library. draw: the kit's
+    (1-based, 0 for none); None when a cell or pin pair it needs is not in the library. draw: the kit's
     generator settings."""
     tables, pins, senses = model
     raw = []
@@ -558,6 +558,9 @@ def _draw(rng, name, corner, flavours, weak_at, model, kit, draw):
         driven = rng.choice(inputs)
         states = side_states(logic.Function(functions[output]), driven, inputs)
         raw.append({"cell": cell, "input": driven, "output": output, "ties": rng.choice(states)})
+        if not any(key[:3] == (cell, output, driven) for key in tables):
+            # a pin pair left out of the library (FAx1 to SN) cannot be timed
+            return None
     bases = [kitmod.split_name(entry["cell"])[0] for entry in raw]
     if sum(1 for base in bases if base in draw.mission) * 2 <= len(bases):
         return None

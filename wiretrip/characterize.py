@@ -135,11 +135,13 @@ def render_deck(template_text, cell, corner, kit, netlist_path, ports, inputs, o
         sources.append(
             f"v_{pin.lower()} {pin} 0 pwl(0 0 {{tramp}} {{vdd*{s}}} {{tramp+tsettle}} {{vdd*{s}}} "
             f"{{tramp+tsettle+tfull}} {{vdd*({s}+{d}-2*{s}*{d})}})")
-    loads = "\n".join(f"c_{pin.lower()} {pin} 0 {{cl}}" for pin in outputs)
+    loads = "\n".join(f"c_{pin.lower()} {pin} 0 {{cl_{pin.lower()}}}" for pin in outputs)
+    load_params = ".param " + " ".join(f"cl_{pin.lower()}=1f" for pin in outputs)
     saves = " ".join([f"v({pin})" for pin in inputs + outputs] + [f"i(v_{pin.lower()})" for pin in inputs])
     return string.Template(template_text).substitute(
         options=spice.options_line(), cell=cell, corner=corner.name, models=kit.model_line(corner.name),
         netlist=netlist_path, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", level_params=params,
+        load_params=load_params,
         input_sources="\n".join(sources), power=kit.power, ground=kit.ground,
         nodes=" ".join(kit.node(port) for port in ports), load_caps=loads, saves=saves)
 
@@ -287,8 +289,12 @@ class Characterizer:
         return [grid for grid in self.grids if outputs & set(grid.outputs)]
 
     # ------------------------------------------------------------ one run
-    def _params(self, levels, driven, slew, load, edge, settle):
-        params = {"cl": load * self.header.cap_scale, "tsettle": settle}
+    def _params(self, levels, driven, slew, load, edge, settle, other=None):
+        """Run parameters; every output carries load, except those that other gives a load of
+        their own."""
+        params = {"tsettle": settle}
+        for out in self.outputs:
+            params[f"cl_{out.lower()}"] = (other or {}).get(out, load) * self.header.cap_scale
         params["tfull"] = self.full_swing(driven, slew, edge) if driven else 1e-12
         for pin in self.inputs:
             params[f"s_{pin.lower()}"] = levels[pin]
@@ -760,6 +766,66 @@ class Characterizer:
                         self.run_point(pin, side, edge, slew, load)
         return self.grids[0].points
 
+    # ---------------------------------------------------------- other loads
+    def other_load_point(self, pin, side, edge, slew, load, other):
+        """One point with the outputs that other names at loads of their own, cached. Settling and the
+        time after the edge are those of the heaviest output."""
+        if self.table is None:
+            raise CharError(f"{self.name}: the truth-table pass must run before any point")
+        levels, _ = self._levels(pin, side, edge)
+        cap = self._cap(max([load] + list(other.values())))
+        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
+        post = post_time(self._post_rate(pin, side, edge, True), cap, self.control)
+        params = self._params(levels, pin, slew, load, edge, settle, other)
+        point = {"pin": pin, "side": side, "edge": edge, "slew": round(slew, 6), "load": round(load, 6),
+                 "other": {out: round(value, 6) for out, value in sorted(other.items())},
+                 "commands": self.commands(params, settle, post, pin, edge, slew)}
+        key = self.key.key(point)
+        cached = self.cache.get(key)
+        if cached is not None:
+            return cached
+        try:
+            numbers = self._measure(pin, side, edge, slew, load, params, settle, post, None)
+        except CharError as error:
+            loads = ", ".join(f"{out} at {value:g}" for out, value in sorted(other.items()))
+            raise CharError(f"{error} ({loads})") from None
+        self.cache.put(key, numbers)
+        return numbers
+
+    def other_loads(self):
+        """Every side state of every arc of a cell with several outputs, at the four corners of its
+        output's kit grid, with every other output at the smallest and then at the largest load
+        index of its own kit grid, beside the run at the table's own condition. A run whose loads
+        are all the point's own is that run, so it is not made again."""
+        if len(self.outputs) < 2:
+            return None
+        rows = []
+        for arc in self.arcs:
+            grid = self.grid(arc.output)
+            others = [out for out in self.outputs if out != arc.output]
+            for state in arc.states:
+                for out_edge in ("rise", "fall"):
+                    in_edge = arc.in_edge(state, out_edge)
+                    for slew in (grid.kit_slews[0], grid.kit_slews[-1]):
+                        for load in (grid.kit_loads[0], grid.kit_loads[-1]):
+                            for end in (0, -1):
+                                other = {out: self.grid(out).kit_loads[end] for out in others}
+                                if all(round(value, 6) == round(load, 6) for value in other.values()):
+                                    continue
+                                numbers = self.other_load_point(arc.input, state.key, in_edge, slew, load, other)
+                                entry = numbers["outputs"].get(arc.output)
+                                if entry is None or entry["edge"] != out_edge:
+                                    raise CharError(f"{self.name}: {arc.input} to {arc.output} with {state.key} "
+                                                    f"gave no {out_edge} output with other loads {other}")
+                                rows.append({"input": arc.input, "output": arc.output, "side": state.key,
+                                             "when": state.when, "edge": out_edge, "slew": slew, "load": load,
+                                             "other": other,
+                                             "table_delay": self.value(arc, state, out_edge, "delay", slew, load),
+                                             "run_delay": entry["delay"],
+                                             "table_slew": self.value(arc, state, out_edge, "slew", slew, load),
+                                             "run_slew": entry["slew"]})
+        return rows
+
     # ------------------------------------------------------ pin capacitance
     def pin_caps(self):
         caps = {}
@@ -789,10 +855,11 @@ class Characterizer:
         self.run_grid()
         refinement = self.refine()
         points = self.heldout()
+        other_load = self.other_loads()
         caps = self.pin_caps()
-        return self.result(refinement, points, caps, time.time() - wall)
+        return self.result(refinement, points, caps, time.time() - wall, other_load)
 
-    def result(self, refinement, points, caps, wall):
+    def result(self, refinement, points, caps, wall, other_load=None):
         arcs = []
         for arc in self.arcs:
             entry = {"input": arc.input, "output": arc.output, "sense": arc.sense, "states": [],
@@ -843,6 +910,7 @@ class Characterizer:
             "kit": self.kit.name, "netlist_source": self.kit.description,
             "ports": {"power": self.kit.power, "ground": self.kit.ground, "body": self.kit.body},
             "refinement": refinement, "pin_caps": caps, "arcs": arcs,
+            **({"other_load": other_load} if other_load is not None else {}),
             "runs": self.runs, "cpu_s": self.cpu, "wall_s": wall,
             "points": len(self.results),
             "point_runs": sum(numbers.get("runs", 0) for numbers in self.results.values()),

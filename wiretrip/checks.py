@@ -5,9 +5,11 @@
 import glob
 import json
 import os
+import re
 
 from . import header as headermod
 from . import liberty
+from . import otherload
 
 # Bound of the specification for tables against direct runs.
 HELDOUT_PCT = 5.0
@@ -63,8 +65,9 @@ def unit_scales(result):
         raise CheckError(f"{result.get('cell')}: no readable time unit or capacitance unit ({error})") from None
 
 
-def heldout_rows(result, tables):
-    """Worst held-out error of every table that the result says should be written.
+def heldout_rows(result, tables, left_out=()):
+    """Worst held-out error of every table that the result says should be written, less the
+    (input, output) pairs of left_out.
 
     tables: read_tables() of the written library, in ps and fF. The held-out runs are stored in
     the library's units, so each point is looked up in ps and fF, its delays and slews are given
@@ -72,6 +75,10 @@ def heldout_rows(result, tables):
     rows = []
     time_scale, cap_scale = unit_scales(result)
     for key, points in sorted(_simulated(result).items(), key=lambda item: str(item[0])):
+        if (key[2], key[1]) in left_out:
+            if any(other[:3] == key[:3] for other in tables):
+                raise CheckError(f"table {key} of a left-out pair is in the library")
+            continue
         if key not in tables:
             raise CheckError(f"table {key} is missing from the library")
         table = tables[key]
@@ -95,11 +102,28 @@ def load_result(path):
     return result
 
 
-def cell_heldout(result_path, library_path):
+def left_out_pairs(build_dir, result):
+    """The (input, output) pairs of a result's cell that leave the written library, with their
+    figures (otherload.left_out over every corner of the build)."""
+    if len(result["outputs"]) < 2:
+        return {}
+    try:
+        return otherload.left_out(build_dir, result["cell"])
+    except otherload.OtherLoadError as error:
+        raise CheckError(str(error)) from None
+
+
+def cell_heldout(result_path, library_path, build_dir):
     result = load_result(result_path)
     if not os.path.isfile(library_path):
         raise CheckError(f"library missing: {library_path}")
-    return heldout_rows(result, liberty.read_tables(library_path))
+    return heldout_rows(result, liberty.read_tables(library_path), left_out_pairs(build_dir, result))
+
+
+def named(name, pending_keys):
+    """True when a pending row's key names a cell or a pin pair (CELL/RELATED->PIN) as a whole
+    word; a cell is not named by a row of one of its pin pairs."""
+    return re.search(rf"(?<![\w]){re.escape(name)}(?![\w])(?!/\w+->)", pending_keys) is not None
 
 
 def pending_rows(path="signoff/pending"):
@@ -160,18 +184,22 @@ def check_heldout(build_dir, corner, pending_path="signoff/pending", cells=None)
     for path in results:
         result = load_result(path)
         cell = result["cell"]
+        left_out = left_out_pairs(build_dir, result)
         if cell in written:
-            cell_rows = heldout_rows(result, merged_tables)
+            cell_rows = heldout_rows(result, merged_tables, left_out)
         else:
             cell_rows = heldout_rows(result, liberty.read_tables(
-                os.path.join(build_dir, "lib", corner, f"{cell}.lib")))
+                os.path.join(build_dir, "lib", corner, f"{cell}.lib")), left_out)
+        for related, pin in sorted(left_out):
+            if not named(otherload.pair_name(cell, related, pin), pending):
+                failures.append(f"{otherload.pair_name(cell, related, pin)} is left out but has no pending row")
         rows += cell_rows
         missed = [row for row in cell_rows if not row["pass"]]
         if cell in written and missed:
             failures.append(f"{cell} is in the merged library and misses the held-out bound")
         if cell not in written and not missed:
             failures.append(f"{cell} passes but is not in the merged library")
-        if cell not in written and missed and cell not in pending:
+        if cell not in written and missed and not named(cell, pending):
             failures.append(f"{cell} is left out but has no pending row")
     return rows, failures
 

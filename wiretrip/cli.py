@@ -30,6 +30,7 @@ from . import limits
 from . import logic
 from . import measure
 from . import netlist
+from . import otherload
 from . import pathsim
 from . import report
 from . import settling
@@ -397,7 +398,7 @@ def cmd_write(args):
                                     f"{args.corner}")
         for result in results:
             print(liberty.write_cell(result, os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib"),
-                                     limits.cell_limits(found, result)))
+                                     limits.cell_limits(found, result), checks.left_out_pairs(args.build, result)))
     except (limits.LimitError, liberty.LibertyError, checks.CheckError) as error:
         print(f"wiretrip write: {error}", file=sys.stderr)
         return 1
@@ -491,7 +492,16 @@ def cmd_merge(args):
     for path in paths:
         result = checks.load_result(path)
         library = os.path.join(args.build, "lib", args.corner, f"{result['cell']}.lib")
-        rows = checks.cell_heldout(path, library)
+        rows = checks.cell_heldout(path, library, args.build)
+        for (related, pin), entry in sorted(checks.left_out_pairs(args.build, result).items()):
+            name = otherload.pair_name(result["cell"], related, pin)
+            worst_delay = entry["delay"]
+            left_out.append({"pair": name, "cell": result["cell"], "related_pin": related, "pin": pin,
+                             "corner": entry["corner"], "delay": worst_delay, "slew": entry["slew"]})
+            print(f"left out {name}: its delay follows another output's load, worst {worst_delay['error_pct']:+.2f} % "
+                  f"({worst_delay['error_ps']:+.2f} ps) at {entry['corner']} ({worst_delay['when'] or '-'}, "
+                  f"{worst_delay['edge']}, slew {worst_delay['slew']:g}, load {worst_delay['load']:g}, other "
+                  + ", ".join(f"{out} {value:g}" for out, value in sorted(worst_delay["other"].items())) + ")")
         missed = [row for row in rows if not row["pass"]]
         if missed:
             worst_row = max(missed, key=lambda row: row["ratio"])
@@ -735,7 +745,7 @@ def _path_one(task):
         runs = correlate.time_chain(chain, build, models, export)
         violators = correlate.check_types_text(correlate.read_check_types(correlate.check_types_path(build, chain)))
     except correlate.NotTimed as miss:
-        named = miss.cell is not None and correlate.named(miss.cell, pending)
+        named = miss.cell is not None and checks.named(miss.cell, pending)
         lines.append(f"{chain.name:<24} {chain.corner:<14} not timed: {miss}"
                      + ("" if named else " (no pending row names it)"))
         row = {**base, "mode": "-", "path_edge": "-",

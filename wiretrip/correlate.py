@@ -24,6 +24,7 @@ from . import kit as kitmod
 from . import liberty
 from . import logic
 from . import nldm
+from . import otherload
 from . import pathsim
 from . import thresholds
 from . import waves
@@ -193,6 +194,10 @@ def enabled_when(model, stage):
     _, pins, senses = model
     if stage.cell not in pins:
         raise NotTimed(f"cell {stage.cell} is not in the library", stage.cell)
+    if not any(cell == stage.cell and pin == stage.output and related == stage.input
+               for cell, pin, related, _ in senses):
+        raise NotTimed(f"{stage.cell} has no arc from {stage.input} to {stage.output}",
+                       otherload.pair_name(stage.cell, stage.input, stage.output))
     try:
         return chainsmod.enabled_arc(senses, stage)
     except chainsmod.ChainError as error:
@@ -529,6 +534,8 @@ def time_chain(chain, build, models, export=None):
     models: {corner: read_model(merged library)}. Returns {mode: rows}; the trip-point chain
     also has tied_copy and sensitised_copy, timed with one stage moved onto the copy."""
     folder = os.path.abspath(os.path.join(build, "paths", chain.name))
+    # an earlier run's files must not stand for a chain that this run cannot time
+    shutil.rmtree(folder, ignore_errors=True)
     merged = os.path.abspath(liberty.merged_path(build, chain.corner))
     if not os.path.isfile(merged):
         raise NotTimed(f"merged library {merged} not built")
@@ -582,11 +589,6 @@ def pending_names(pending_path):
         return " ".join(key for key, _ in checks.pending_rows(pending_path))
     except checks.CheckError as error:
         raise TimingError(str(error)) from None
-
-
-def named(cell, pending_keys):
-    """True when a pending row's key names the cell as a whole word."""
-    return re.search(rf"(?<![\w]){re.escape(cell)}(?![\w])", pending_keys) is not None
 
 
 # ---------------------------------------------------------------- formats
@@ -783,7 +785,7 @@ def path_gate(rows, pending_text, bound=PATH_BOUND_PCT):
         edges = {row["path_edge"] for row in gated}
         if edges != {"rise", "fall"}:
             cells = re.findall(r"left out: (\S+)", " ".join(row["note"] for row in chain_rows))
-            if cells and all(named(cell, pending_text) for cell in cells):
+            if cells and all(checks.named(cell, pending_text) for cell in cells):
                 continue
             failures.append((name, f"marked in range but not judged ({'; '.join(r['note'] for r in chain_rows)})"))
             continue

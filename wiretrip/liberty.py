@@ -175,8 +175,9 @@ def _limit_lines(result, limits, pin, kind):
     return f"      {kind} : {value:.6g};\n"
 
 
-def cell_text(result, limits=None):
-    """One cell group; limits holds {pin: {"kind", "limit"}} in ps and fF for the pins that carry one."""
+def cell_text(result, limits=None, left_out=()):
+    """One cell group; limits holds {pin: {"kind", "limit"}} in ps and fF for the pins that carry one,
+    and left_out the (input, output) pairs whose timing groups are not written."""
     power, ground = result["ports"]["power"], result["ports"]["ground"]
     unknown = sorted(set(limits or {}) - set(result["inputs"]) - set(result["outputs"]))
     if unknown:
@@ -199,7 +200,8 @@ def cell_text(result, limits=None):
         slews, loads = output_grid(result, output)
         template = template_name(slews, loads)
         timings = []
-        for arc in sorted((a for a in result["arcs"] if a["output"] == output), key=lambda a: a["input"]):
+        for arc in sorted((a for a in result["arcs"] if a["output"] == output and (a["input"], output) not in left_out),
+                          key=lambda a: a["input"]):
             groups = [(None, _timing(arc, None, arc["sense"], arc["default"], template, slews, loads))]
             if len(result["inputs"]) > 1:
                 for state in arc["states"]:
@@ -225,9 +227,9 @@ def cell_text(result, limits=None):
             "  }\n")
 
 
-def write_cell(result, path, limits=None):
+def write_cell(result, path, limits=None, left_out=()):
     text = (header_text(result) + "".join(template_text(slews, loads) for slews, loads in result_grids(result))
-            + cell_text(result, limits) + "}\n")
+            + cell_text(result, limits, left_out) + "}\n")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
         handle.write(text)

@@ -141,7 +141,8 @@ def run_records(build_dir):
 
 
 def left_out(build_dir, corner):
-    """Cells of a corner left out of its library, each with its measured error or failure."""
+    """Cells and pin pairs of a corner left out of its library, each with its measured error or
+    failure."""
     path = os.path.join(build_dir, "lib", corner, "left_out.json")
     if not os.path.isfile(path):
         return []
@@ -151,6 +152,10 @@ def left_out(build_dir, corner):
     for item in entries:
         if "no_table" in item:
             found.append(f"{item['cell']} (no table: {item['no_table']})")
+        elif "pair" in item:
+            delay = item["delay"]
+            found.append(f"{item['pair']} (its delay follows another output's load, worst {delay['error_pct']:+.2f} % "
+                         f"({delay['error_ps']:+.2f} ps) at {item['corner']})")
         else:
             worst = item["worst"]
             found.append(f"{item['cell']} ({item['tables_missed']} tables miss, worst {worst['error_pct']:+.2f} % "
