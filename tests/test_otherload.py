@@ -45,6 +45,15 @@ def test_delay_just_inside_and_just_past_the_arc_bound(table, truth, leaves):
     assert pairs[("A", "SN")]["leaves"] is leaves
 
 
+def test_negative_delay_is_judged_on_its_size():
+    """A slow input can let the output cross first (FAx1 L at ff_0p77v_125c gave -3.49 ps)."""
+    assert not otherload.judge([run(-1.5, -3.49)], 1e-12)[("A", "SN")]["leaves"]
+    entry = otherload.judge([run(-1.48, -3.49)], 1e-12)[("A", "SN")]
+    assert entry["leaves"] and entry["delay"]["error_pct"] == pytest.approx(100 * 2.01 / 3.49)
+    assert otherload.judge([run(-200.0, -189.0)], 1e-12)[("A", "SN")]["leaves"]
+    assert not otherload.judge([run(-198.45, -189.0)], 1e-12)[("A", "SN")]["leaves"]
+
+
 def test_floor_in_a_nanosecond_library():
     assert not otherload.judge([run(0.022, 0.020)], 1e-9)[("A", "SN")]["leaves"]
     assert otherload.judge([run(0.02201, 0.020)], 1e-9)[("A", "SN")]["leaves"]
@@ -75,7 +84,8 @@ def test_one_state_takes_its_pair_out_and_no_other():
 @pytest.mark.parametrize("change, message", [
     ({"table_delay": "fast"}, "table_delay is not a number"),
     ({"run_slew": float("nan")}, "run_slew is not a number"),
-    ({"run_delay": 0.0}, "run_delay 0.0 is not positive"),
+    ({"run_slew": 0.0}, "a slew of 0.0 is not positive"),
+    ({"table_slew": -1.0}, "a slew of -1.0 is not positive"),
     ({"other": {}}, "no other output's load"),
     ({"input": None}, "no pin pair"),
 ])

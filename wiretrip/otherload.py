@@ -60,14 +60,16 @@ def judge(rows, time_scale, cell="cell"):
         entry = pairs.setdefault((row["input"], row["output"]), {"delay": None, "slew": None})
         for kind in KINDS:
             table, run = _figure(row, f"table_{kind}", where), _figure(row, f"run_{kind}", where)
-            if run <= 0:
-                raise OtherLoadError(f"{where}: run_{kind} {run!r} is not positive")
+            # a delay can be negative where the output crosses before a slow input does; a slew cannot
+            if kind == "slew" and min(table, run) <= 0:
+                raise OtherLoadError(f"{where}: a slew of {min(table, run)!r} is not positive")
             difference = table - run
             figure = {"side": row.get("side"), "when": row.get("when"), "edge": row.get("edge"),
                       "slew": row.get("slew"), "load": row.get("load"), "other": row["other"],
-                      "table": table, "run": run, "error_pct": 100.0 * difference / run,
+                      "table": table, "run": run,
+                      "error_pct": 100.0 * difference / abs(run) if run else math.copysign(math.inf, difference),
                       "error_ps": difference * time_scale / 1e-12,
-                      "ratio": abs(difference) / max(ARC_PCT / 100.0 * run, floor)}
+                      "ratio": abs(difference) / max(ARC_PCT / 100.0 * abs(run), floor)}
             if entry[kind] is None or figure["ratio"] > entry[kind]["ratio"]:
                 entry[kind] = figure
     for entry in pairs.values():

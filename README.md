@@ -7,7 +7,10 @@ characterisation method, run on all eight cells (AOI22xp5, OAI21xp5, MAJIxp5, FA
 INVx1, NAND2xp5) in the R, L and SL flavours at the nine corners of doc/datasheet.rst, with the
 integration options of signoff's own benches. CI characterises 18 of the 24 cells at tt_0p70v_25c
 and three R cells at ss_0p63v_m55c and ff_0p77v_125c; the full library is built and judged outside
-CI (section 3), and reports/mission-library.md records that run. The next release's first step,
+CI (section 3), and reports/mission-library.md records that run. FAx1's pin pairs to SN are left
+out of every written library, because SN switches through CON and its delay follows CON's load,
+which no Liberty form that OpenSTA reads without a warning can carry (datasheet section 5); they
+stand on signoff/pending. The next release's first step,
 sky130_fd_sc_hd, is characterised the same way from the project's own Magic extraction: eight cells
 at its three kit corners and its six mission corners (125 C and -55 C), with six cells at
 tt_025C_1v80 and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95 in CI (datasheet section 17,
