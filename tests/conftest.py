@@ -52,3 +52,48 @@ def with_library_slew(text, pair):
     if count != 4:
         raise AssertionError(f"{count} library-level slew thresholds, not 4")
     return text
+
+
+def plain_point(folder, kit_name, corner_name, cell, netlist_path, levels, pin, in_edge, full_swing, loads,
+                output, out_edge, delay_trips=(50.0, 50.0), slew_trips=(10.0, 90.0), stop=3e-9, step=0.5e-12):
+    """Delay and slew (ps) of one output from a plain ngspice deck of its own, with the project's
+    options line and nothing else of its decks: DC supplies and held inputs, a transient from the DC operating point of the starting vector (no uic), and pin driven
+    by one linear ramp of full_swing seconds rail to rail, 20 ps after the start. levels: {pin: 0 or
+    1} of every held input; loads: {output: farad}; the cell's ports are read from the netlist."""
+    import subprocess
+    from wiretrip import kit as kitmod
+    from wiretrip import netlist as netlistmod
+    from wiretrip import spice
+    kit = kitmod.Kit(kit_name)
+    corner = kitmod.corner(corner_name)
+    vdd = corner.vdd
+    with open(netlist_path) as handle:
+        ports = netlistmod.ports(handle.read(), cell)
+    supplies = {kit.power: vdd, kit.ground: 0.0}
+    start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    sources = [f"v_{port.lower()} {port} 0 {value:g}" for port, value in supplies.items()]
+    sources += [f"v_{name.lower()} {name} 0 {level * vdd:g}" for name, level in levels.items() if name != pin]
+    sources.append(f"v_{pin.lower()} {pin} 0 pwl(0 {start:g} 20p {start:g} {20e-12 + full_swing:.9g} {end:g})")
+    lower, upper = (value / 100 * vdd for value in slew_trips)
+    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+    text = "\n".join([
+        f"* plain deck: {cell} {pin} {in_edge} with {levels} at {corner_name}, from the DC operating point",
+        spice.options_line(),
+        kit.model_line(corner_name), f'.include "{netlist_path}"', f".temp {corner.temp:g}",
+        *sources,
+        f"xcell {' '.join(kit.node(port) for port in ports)} {cell}",
+        *[f"c_{name.lower()} {name} 0 {farad:.9g}" for name, farad in loads.items()],
+        f".tran 0.1p {stop:.9g} 0 {step:.9g}",
+        f".meas tran delay trig v({pin}) val={delay_trips[0] / 100 * vdd:g} {in_edge}=1 "
+        f"targ v({output}) val={delay_trips[1] / 100 * vdd:g} {out_edge}=1",
+        f".meas tran slew trig v({output}) val={first:g} {out_edge}=1 targ v({output}) val={second:g} {out_edge}=1",
+        ".control", *([f"pre_osdi {kit.osdi()}"] if kit.osdi() else []), "set num_threads=1", "run", ".endc",
+        ".end", ""])
+    deck = os.path.join(folder, "plain.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
+    found = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    if done.returncode != 0 or len(found) != 2:
+        raise AssertionError(f"plain deck did not measure: {done.stdout[-600:]} {done.stderr[-600:]}")
+    return float(found["delay"]) * 1e12, float(found["slew"]) * 1e12
