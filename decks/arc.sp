@@ -1,6 +1,6 @@
 * wiretrip arc deck: ${cell} at ${corner}
 * ------------------------------------------------------------------------------
-* arc.sp  one cell, one edge, power-up start from zero
+* arc.sp  one cell, one edge, from the DC operating point of its input vector
 * ------------------------------------------------------------------------------
 ${options}
 ${models}
@@ -9,17 +9,17 @@ ${models}
 
 * point parameters, set per run with alterparam
 .param vdd=${vdd}
-.param tramp=50p
-.param tsettle=300p
+.param tlead=${lead}
 .param tfull=50p
 ${load_params}
 ${level_params}
 
-* supplies
-vdd ${power} 0 pwl(0 0 {tramp} {vdd})
+* supplies, DC: the transient starts from the operating point of the held inputs
+vdd ${power} 0 {vdd}
 vss ${ground} 0 0
 
-* inputs: s is the level held before the edge, d marks the driven pin
+* inputs: s is the level held before the edge, d marks the driven pin, whose ramp
+* starts tlead after the operating point
 ${input_sources}
 
 xcell ${nodes} ${cell}

@@ -33,9 +33,7 @@ def run(tmp_path):
         table.rows[vector] = {out: int(functions[out](table.assignment(vector))) for out in found.outputs}
     found.table = table
     found.arcs = logic.arcs(table)
-    # made-up rates, unequal per vector and per state, as a truth-table pass would give
-    for number, vector in enumerate(table.vectors()):
-        found.settle_rate[characterize.vector_key(table.assignment(vector))] = 12e3 + 1e3 * number
+    # made-up stop rates, unequal per state and edge, as the calibration runs would give
     for number, (pin, side) in enumerate(found._states()):
         for edge in ("rise", "fall"):
             found.post_rate[(pin, side, edge)] = 15e3 + 500 * number + (100 if edge == "fall" else 0)
@@ -55,14 +53,39 @@ def keys(run, order=None):
 def test_options_line_in_rendered_deck(run):
     lines = run.deck_text.splitlines()
     assert spice.options_line() in lines
-    assert spice.options_line() == ".options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    assert spice.options_line() == (".options rshunt=1e10 klu method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-16 "
+                                    "trtol=0.15 noopiter")
 
 
-def test_tran_line_carries_the_maximum_step(run):
+def test_tran_line_carries_the_maximum_step_and_starts_from_the_operating_point(run):
     point = points(run)[5]
-    params, settle, post = run.first_attempt(*point)
-    tran = run.commands(params, settle, post, point[0], point[2], point[3])[-1]
-    assert tran.startswith("tran 1e-12 ") and tran.endswith(" 0 2e-12 uic")
+    params, post, attempts = run.first_attempt(*point)
+    tran = run.commands(params, post, point[0], point[2], point[3])[-1]
+    assert tran.startswith("tran 1e-12 ") and tran.endswith(" 0 2e-12")
+    assert "uic" not in tran
+
+
+def test_deck_holds_dc_supplies_and_inputs_that_start_at_their_level(run):
+    lines = run.deck_text.splitlines()
+    assert "vdd VDD 0 {vdd}" in lines
+    assert ".param tlead=2e-11" in lines
+    assert "v_a A 0 pwl(0 {vdd*s_a} {tlead} {vdd*s_a} {tlead+tfull} {vdd*(s_a+d_a-2*s_a*d_a)})" in lines
+    assert not any("tramp" in line or "tsettle" in line for line in lines)
+
+
+def test_stop_time_is_the_lead_the_ramp_and_the_time_after_it():
+    assert characterize.stop_time(100e-12, 30e-12) == pytest.approx(150e-12, rel=1e-12)
+
+
+def test_calibration_point_gets_five_runs_from_the_rate_floor_and_others_two(run):
+    slew, load = run.calibration_point()
+    pin, side = run._states()[0]
+    params, post, attempts = run.first_attempt(pin, side, "rise", slew, load)
+    assert attempts == characterize.CALIBRATION_ATTEMPTS == 5
+    assert post == characterize.post_time(run.control["rate_floor"], run._cap(load), run.control)
+    params, post, attempts = run.first_attempt(pin, side, "rise", run.kit_slews[0], load)
+    assert attempts == 2
+    assert post == characterize.post_time(run.post_rate[(pin, side, "rise")], run._cap(load), run.control)
 
 
 # ---------------------------------------------------------------- keys
@@ -74,12 +97,13 @@ def test_max_step_change_misses_every_key(run, monkeypatch):
     assert not set(before.values()) & set(after.values())
 
 
-def test_settling_estimate_change_misses_every_key(run):
+def test_rate_floor_change_misses_every_calibration_key_and_no_other(run, monkeypatch):
     before = keys(run)
-    for vector in run.settle_rate:
-        run.settle_rate[vector] *= 1.01
+    monkeypatch.setitem(run.control, "rate_floor", run.control["rate_floor"] * 1.01)
     after = keys(run)
-    assert not set(before.values()) & set(after.values())
+    calibration = run.calibration_point()
+    for point, key in before.items():
+        assert (after[point] != key) == (point[3:] == calibration), point
 
 
 def test_margin_change_misses_every_key(run, monkeypatch):
@@ -89,17 +113,14 @@ def test_margin_change_misses_every_key(run, monkeypatch):
     assert not set(before.values()) & set(after.values())
 
 
-def test_one_vector_rate_moves_only_its_points(run):
+def test_one_state_rate_moves_only_its_points(run):
     before = keys(run)
-    changed = characterize.vector_key({"A": 0, "B": 1})
-    run.settle_rate[changed] *= 2
+    changed = next(iter(run.post_rate))
+    run.post_rate[changed] *= 2
     after = keys(run)
     calibration = run.calibration_point()
     for point, key in before.items():
-        levels, final = run._levels(point[0], point[1], point[2])
-        # the calibration run's stop time also takes the rate of the vector it ends in
-        moved = characterize.vector_key(levels) == changed or (
-            point[3:] == calibration and characterize.vector_key(final) == changed)
+        moved = point[:3] == changed and point[3:] != calibration
         assert (after[point] != key) == moved, point
 
 
@@ -170,10 +191,9 @@ def test_kink_axes(swap):
 
 
 # ---------------------------------------------------------------- floors
-# The three floors of each kit's [run] table, just inside and just past each.
+# The two floors of each kit's [run] table, just inside and just past each.
 @pytest.mark.parametrize("kit_name", ["asap7", "sky130hd"])
-@pytest.mark.parametrize("rule, floor", [(characterize.settle_time, "settle_floor"),
-                                         (characterize.post_time, "post_floor")])
+@pytest.mark.parametrize("rule, floor", [(characterize.post_time, "post_floor")])
 def test_time_floor(kit_name, rule, floor):
     control = kit.Kit(kit_name).run_control
     cap = 10e-15
@@ -204,7 +224,7 @@ def test_rate_floor(kit_name):
 
 def test_run_control_figures_of_each_kit():
     """ASAP7 keeps the figures its written Liberty was made with; sky130's come from its settling study."""
-    assert kit.Kit("asap7").run_control == {"settle_floor": 40e-12, "post_floor": 30e-12, "offset": 20e-12,
+    assert kit.Kit("asap7").run_control == {"post_floor": 30e-12, "offset": 20e-12,
                                             "rate_floor": 10e3, "margin": 1.5, "extra_cap": 1e-15,
                                             "calibration": ("largest",)}
     sky = kit.Kit("sky130hd").run_control

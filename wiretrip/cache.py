@@ -7,7 +7,7 @@ import json
 import os
 
 # Raise this whenever measure.py or the run procedure changes what a number means.
-MEASURE_VERSION = "4"
+MEASURE_VERSION = "5"
 
 
 def file_digest(path):

@@ -32,26 +32,23 @@ DECK = os.path.join(os.path.dirname(HERE), "decks", "arc.sp")
 ARC_PCT = 5.0
 ARC_PS = 2.0
 
-# Run control. Times are in seconds.
-RAMP = 50e-12           # supply and held-high inputs, from zero
+# Run control. Times are in seconds. Every run starts from the DC operating point
+# of its starting input vector (datasheet section 4).
+LEAD = 20e-12           # the driven input holds its starting level this long before its ramp
 PRINT_STEP = 1e-12
 SETTLE_BAND = 0.01      # outputs within 1 % of a rail
 RETRY_FACTOR = 4.0
-TRUTH_ATTEMPTS = 4      # power-up runs, each four times as long as the one before
+TRUTH_STOP = 100e-12    # truth-table runs: the operating point, held with no edge
+CALIBRATION_ATTEMPTS = 5  # stop-rate runs, from the kit's rate floor, each four times as long
 REFINE_PASSES = 2
 REPLAY_TOLERANCE = 5e-4  # of vdd: samples a replay may leave out of its straight segments
 REPLAY_SPACING = 1e-15   # least time between two replayed samples
 REPLAY_CHECK = 1e-3      # V, the replayed pin against its samples
 
 
-def settle_time(rate, cap, control):
-    """Settling time after the power-up ramp at a time per farad and a load; control is the
-    kit's [run] table."""
-    return max(control["settle_floor"], control["margin"] * rate * cap + control["offset"])
-
-
 def post_time(rate, cap, control):
-    """Time after the input ramp ends, up to the stop."""
+    """Time after the input ramp ends, up to the stop, at a time per farad and a load; control is
+    the kit's [run] table."""
     return max(control["post_floor"], control["margin"] * rate * cap + control["offset"])
 
 
@@ -60,13 +57,9 @@ def time_per_farad(needed, cap, control):
     return max(needed / cap, control["rate_floor"])
 
 
-def stop_time(settle, tfull, post):
-    """End of a point's run: power-up ramp, settling, input ramp, time after it."""
-    return RAMP + settle + tfull + post
-
-
-def vector_key(levels):
-    return tuple(sorted(levels.items()))
+def stop_time(tfull, post):
+    """End of a point's run: the lead before the input ramp, the ramp, the time after it."""
+    return LEAD + tfull + post
 
 
 def envelope(tables):
@@ -133,14 +126,15 @@ def render_deck(template_text, cell, corner, kit, netlist_path, ports, inputs, o
     for pin in inputs:
         s, d = f"s_{pin.lower()}", f"d_{pin.lower()}"
         sources.append(
-            f"v_{pin.lower()} {pin} 0 pwl(0 0 {{tramp}} {{vdd*{s}}} {{tramp+tsettle}} {{vdd*{s}}} "
-            f"{{tramp+tsettle+tfull}} {{vdd*({s}+{d}-2*{s}*{d})}})")
+            f"v_{pin.lower()} {pin} 0 pwl(0 {{vdd*{s}}} {{tlead}} {{vdd*{s}}} "
+            f"{{tlead+tfull}} {{vdd*({s}+{d}-2*{s}*{d})}})")
     loads = "\n".join(f"c_{pin.lower()} {pin} 0 {{cl_{pin.lower()}}}" for pin in outputs)
     load_params = ".param " + " ".join(f"cl_{pin.lower()}=1f" for pin in outputs)
     saves = " ".join([f"v({pin})" for pin in inputs + outputs] + [f"i(v_{pin.lower()})" for pin in inputs])
     return string.Template(template_text).substitute(
         options=spice.options_line(), cell=cell, corner=corner.name, models=kit.model_line(corner.name),
-        netlist=netlist_path, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", level_params=params,
+        netlist=netlist_path, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", lead=f"{LEAD:g}",
+        level_params=params,
         load_params=load_params,
         input_sources="\n".join(sources), power=kit.power, ground=kit.ground,
         nodes=" ".join(kit.node(port) for port in ports), load_caps=loads, saves=saves)
@@ -252,9 +246,7 @@ class Characterizer:
         self.results = {}
         self.runs = 0
         self.cpu = 0.0
-        self.settle_rate = {}
         self.post_rate = {}
-        self.settle_needed = {}
         self.post_needed = {}
         self.table = None
         self.arcs = None
@@ -289,10 +281,10 @@ class Characterizer:
         return [grid for grid in self.grids if outputs & set(grid.outputs)]
 
     # ------------------------------------------------------------ one run
-    def _params(self, levels, driven, slew, load, edge, settle, other=None):
+    def _params(self, levels, driven, slew, load, edge, other=None):
         """Run parameters; every output carries load, except those that other gives a load of
         their own."""
-        params = {"tsettle": settle}
+        params = {}
         for out in self.outputs:
             params[f"cl_{out.lower()}"] = (other or {}).get(out, load) * self.header.cap_scale
         params["tfull"] = self.full_swing(driven, slew, edge) if driven else 1e-12
@@ -345,57 +337,38 @@ class Characterizer:
         return load * self.header.cap_scale + self.control["extra_cap"]
 
     def truth_table(self):
-        """Settled outputs of every input vector after power-up at the largest load.
+        """Outputs of every input vector at its DC operating point, at the largest load.
 
-        The same runs give each vector's settling time per farad. They are always
-        simulated and never cached, so every point's settling time depends on that
-        point alone.
+        Each vector's run starts from its operating point and holds it for TRUTH_STOP with no
+        edge. Every output must stand within 1 % of a rail at the operating point and at the
+        end of the run, on the same rail; an output between the rails, or one that leaves its
+        operating point, fails the cell. The runs are always simulated and never cached.
         """
         table = logic.TruthTable(self.inputs, self.outputs)
         load = self.calibration_point()[1]
-        cap = self._cap(load)
-        self.settle_rate = {}
-        self.settle_needed = {}
         for vector in table.vectors():
             levels = dict(zip(self.inputs, vector))
-            settle = settle_time(self.control["rate_floor"], cap, self.control)
-            for attempt in range(TRUTH_ATTEMPTS):
-                stop = RAMP + settle
-                vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), stop)
-                row = {}
-                for pin in self.outputs:
-                    final = float(vectors[f"v({pin.lower()})"][-1])
-                    if measure.settled(final, self.vdd, True):
-                        row[pin] = 1
-                    elif measure.settled(final, self.vdd, False):
-                        row[pin] = 0
-                if len(row) == len(self.outputs):
-                    break
-                settle *= RETRY_FACTOR
-            else:
-                raise CharError(f"{self.name} {self.corner.name}: inputs {levels} leave an output "
-                                f"off the rails after power-up at {load:g}")
+            start, end = self.operating_point(levels, load)
+            row = {}
+            for pin in self.outputs:
+                for level in (1, 0):
+                    if measure.settled(start[pin], self.vdd, level) and measure.settled(end[pin], self.vdd, level):
+                        row[pin] = level
+                if pin not in row:
+                    raise CharError(f"{self.name} {self.corner.name}: inputs {levels} leave output {pin} off "
+                                    f"the rails at the DC operating point ({start[pin]:.4g} V) or after "
+                                    f"{TRUTH_STOP * 1e12:.0f} ps ({end[pin]:.4g} V)")
             table.rows[vector] = row
-            needed = max(self._last_outside(vectors["time"], vectors[f"v({out.lower()})"],
-                                            self.vdd if row[out] else 0.0, stop)
-                         for out in self.outputs) - RAMP
-            self.settle_needed[vector_key(levels)] = needed
-            self.settle_rate[vector_key(levels)] = time_per_farad(needed, cap, self.control)
         self.table = table
         return table
 
-    def powerup(self, levels, load):
-        """Output voltages at the edge time that a point at this load gets."""
-        expected = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
-        settle = settle_time(self.settle_rate[vector_key(levels)], self._cap(load), self.control)
-        for attempt in (0, 1):
-            vectors = self._simulate(self._params(levels, None, 0, load, "rise", settle), RAMP + settle)
-            at_edge = {out: float(vectors[f"v({out.lower()})"][-1]) for out in self.outputs}
-            if all(measure.settled(at_edge[out], self.vdd, expected[out]) for out in self.outputs):
-                break
-            if attempt == 0:
-                settle *= RETRY_FACTOR
-        return expected, at_edge, settle
+    def operating_point(self, levels, load):
+        """Output voltages at the DC operating point of an input vector and TRUTH_STOP after it,
+        from one run with no edge: ({output: V}, {output: V})."""
+        vectors = self._simulate(self._params(levels, None, 0, load, "rise"), TRUTH_STOP)
+        start = {out: float(vectors[f"v({out.lower()})"][0]) for out in self.outputs}
+        end = {out: float(vectors[f"v({out.lower()})"][-1]) for out in self.outputs}
+        return start, end
 
     def point_key(self, pin, side, edge, slew, load):
         return (pin, side, edge, round(slew, 6), round(load, 6))
@@ -428,59 +401,62 @@ class Characterizer:
         return self.post_rate[key]
 
     def first_attempt(self, pin, side, edge, slew, load, cached=True):
-        """Parameters and stop time of a point's first run, from that point alone."""
+        """Parameters, time after the ramp and number of runs allowed of a point, from that point
+        alone. A calibration point starts from the kit's rate floor and may run CALIBRATION_ATTEMPTS
+        times, each four times as long; every other point starts from its state's measured rate
+        and may run twice."""
         if self.table is None:
             raise CharError(f"{self.name}: the truth-table pass must run before any point")
-        levels, final = self._levels(pin, side, edge)
+        levels, _ = self._levels(pin, side, edge)
         cap = self._cap(load)
-        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
         calibration = {tuple(round(x, 6) for x in point) for point in self.calibration_points()}
         if (round(slew, 6), round(load, 6)) in calibration:
-            # the slower power-up of the two vectors stands in until this run measures it
-            post = post_time(max(self.settle_rate[vector_key(levels)],
-                                 self.settle_rate[vector_key(final)]), cap, self.control)
+            post = post_time(self.control["rate_floor"], cap, self.control)
+            attempts = CALIBRATION_ATTEMPTS
         else:
             post = post_time(self._post_rate(pin, side, edge, cached), cap, self.control)
-        params = self._params(levels, pin, slew, load, edge, settle)
-        return params, settle, post
+            attempts = 2
+        params = self._params(levels, pin, slew, load, edge)
+        return params, post, attempts
 
-    def commands(self, params, settle, post, pin, edge, slew, max_step=None):
+    def commands(self, params, post, pin, edge, slew, max_step=None):
         """ngspice commands of one run: alterparam lines, reset and the tran line."""
         tfull = self.full_swing(pin, slew, edge)
-        stop = stop_time(settle, tfull, post)
+        stop = stop_time(tfull, post)
         return spice.alter_commands(params) + [spice.tran_command(PRINT_STEP, stop, max_step or self.max_step)]
 
     def cache_key(self, pin, side, edge, slew, load):
         """Key of a point over the exact commands of its first attempt, with that attempt."""
-        params, settle, post = self.first_attempt(pin, side, edge, slew, load)
+        params, post, attempts = self.first_attempt(pin, side, edge, slew, load)
         point = {"pin": pin, "side": side, "edge": edge, "slew": round(slew, 6), "load": round(load, 6),
-                 "commands": self.commands(params, settle, post, pin, edge, slew)}
-        return self.key.key(point), (params, settle, post)
+                 "commands": self.commands(params, post, pin, edge, slew)}
+        return self.key.key(point), (params, post, attempts)
 
     def run_point(self, pin, side, edge, slew, load):
         """Delay and slew of every output that the edge toggles, cached."""
         key = self.point_key(pin, side, edge, slew, load)
         if key in self.results:
             return self.results[key]
-        cache_key, (params, settle, post) = self.cache_key(pin, side, edge, slew, load)
+        cache_key, (params, post, attempts) = self.cache_key(pin, side, edge, slew, load)
         cached = self.cache.get(cache_key)
         if cached is not None:
             self.results[key] = cached
             return cached
-        numbers = self._measure(pin, side, edge, slew, load, params, settle, post, None)
+        numbers = self._measure(pin, side, edge, slew, load, params, post, attempts, None)
         self.cache.put(cache_key, numbers)
         self.results[key] = numbers
         return numbers
 
     def simulate_point(self, pin, side, edge, slew, load, max_step=None):
         """One point simulated afresh, with the run control that characterisation gives it."""
-        params, settle, post = self.first_attempt(pin, side, edge, slew, load, cached=False)
-        return self._measure(pin, side, edge, slew, load, params, settle, post, max_step)
+        params, post, attempts = self.first_attempt(pin, side, edge, slew, load, cached=False)
+        return self._measure(pin, side, edge, slew, load, params, post, attempts, max_step)
 
-    def _measure(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, replay=None):
+    def _measure(self, pin, side, edge, slew, load, params, post, attempts, max_step, tfull=None, replay=None):
         runs_before, cpu_before = self.runs, self.cpu
         try:
-            numbers = self._run_point(pin, side, edge, slew, load, params, settle, post, max_step, tfull, replay)
+            numbers = self._run_point(pin, side, edge, slew, load, params, post, attempts, max_step, tfull,
+                                      replay)
         except (SpiceError, measure.MeasureError) as error:
             drive = f"slew {slew:g}" if replay is None else "replayed waveform"
             raise CharError(f"{self.name} {self.corner.name}: input {pin} {edge}, side state "
@@ -498,10 +474,10 @@ class Characterizer:
 
     # ------------------------------------------------------------ replay
     def replay_sources(self, pin, times, volts):
-        """drive(params): alter commands that give the supply and every input of the arc deck absolute
-        breakpoints for one run, with pin driven by sampled volts. The first sample is held from the end
-        of the power-up ramp to the edge, and the samples follow from the edge on; tfull must be set to
-        the samples' span.
+        """drive(params): alter commands that give every input of the arc deck absolute breakpoints for
+        one run, with pin driven by sampled volts. The first sample is held from the start, the DC
+        operating point, to the edge at LEAD, and the samples follow from the edge on; tfull must be
+        set to the samples' span.
 
         The deck is read once a session, because the sky130 model file takes longer to read each time a
         session reads it again; `reset` after the next alterparam restores the deck's own sources.
@@ -521,18 +497,18 @@ class Characterizer:
                     + [f"alter {source} pwl = {name}"])
 
         def drive(params):
-            drive.edge = edge = RAMP + params["tsettle"]
+            drive.edge = edge = LEAD
             end = edge + params["tfull"]
-            commands = vector("vdd", [0.0, 0.0, RAMP, self.vdd])
+            commands = []
             for name in self.inputs:
                 if name == pin:
-                    points = [0.0, 0.0, RAMP, float(volts[0]), edge, float(volts[0])]
+                    points = [0.0, float(volts[0]), edge, float(volts[0])]
                     for offset, value in zip(offsets, volts[1:-1]):
                         points += [edge + offset, float(value)]
                     points += [end, float(volts[-1])]
                 else:
                     level = self.vdd * params[f"s_{name.lower()}"]
-                    points = [0.0, 0.0, RAMP, level, edge, level, end, level]
+                    points = [0.0, level, edge, level, end, level]
                 commands += vector(f"v_{name.lower()}", points)
             return commands
 
@@ -558,24 +534,23 @@ class Characterizer:
         times, volts = waves.thin(times, volts, REPLAY_TOLERANCE * self.vdd, REPLAY_SPACING)
         levels, _ = self._levels(pin, side, edge)
         cap = self._cap(load)
-        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
         post = post_time(self._post_rate(pin, side, edge, True), cap, self.control)
         tfull = float(times[-1] - times[0])
-        params = self._params(levels, pin, 0.0, load, edge, settle)
+        params = self._params(levels, pin, 0.0, load, edge)
         params["tfull"] = tfull
         drive = self.replay_sources(pin, times, volts)
         point = {"replay": pin, "side": side, "edge": edge, "load": round(load, 6), "samples": samples,
                  "commands": spice.alter_commands(params) + drive(params) + [spice.tran_command(
-                     PRINT_STEP, stop_time(settle, tfull, post), max_step or self.max_step)]}
+                     PRINT_STEP, stop_time(tfull, post), max_step or self.max_step)]}
         key = self.key.key(point)
         cached = self.cache.get(key)
         if cached is not None:
             return cached
-        numbers = self._measure(pin, side, edge, 0.0, load, params, settle, post, max_step, tfull, drive)
+        numbers = self._measure(pin, side, edge, 0.0, load, params, post, 2, max_step, tfull, drive)
         self.cache.put(key, numbers)
         return numbers
 
-    def _run_point(self, pin, side, edge, slew, load, params, settle, post, max_step, tfull=None, replay=None):
+    def _run_point(self, pin, side, edge, slew, load, params, post, attempts, max_step, tfull=None, replay=None):
         levels, final = self._levels(pin, side, edge)
         before = {out: self.table.value(self.table.vector(levels), out) for out in self.outputs}
         after = {out: self.table.value(self.table.vector(final), out) for out in self.outputs}
@@ -586,11 +561,9 @@ class Characterizer:
         drive = f"slew {slew:g}" if replay is None else "replayed waveform"
         if tfull is None:
             tfull = self.full_swing(pin, slew, edge)
-        retried = set()
-        while True:
-            edge_time = RAMP + settle
-            stop = stop_time(settle, tfull, post)
-            params["tsettle"] = settle
+        edge_time = LEAD
+        for attempt in range(attempts):
+            stop = stop_time(tfull, post)
             vectors = self._simulate(params, stop, max_step, replay)
             if replay is not None:
                 self._check_replay(vectors, replay)
@@ -598,28 +571,24 @@ class Characterizer:
             stop = vectors["stop"]
             if abs(t[-1] - stop) > 1e-15 + 1e-6 * stop:
                 raise SpiceError(f"transient ended at {t[-1]:.4g} s, not {stop:.4g} s")
-            unsettled = [out for out in self.outputs
-                         if not measure.settled(np.interp(edge_time, t, vectors[f"v({out.lower()})"]),
-                                                self.vdd, before[out])]
-            if unsettled:
-                if "settle" in retried:
-                    raise CharError(f"{self.name} {self.corner.name}: outputs {unsettled} not within "
-                                    f"1 % of a rail before the edge after {settle * 1e12:.0f} ps "
-                                    f"(input {pin} {edge}, side {side or '-'}, {drive}, load {load:g})")
-                retried.add("settle")
-                settle *= RETRY_FACTOR
-                continue
+            off = [out for out in self.outputs
+                   if not measure.settled(np.interp(edge_time, t, vectors[f"v({out.lower()})"]),
+                                          self.vdd, before[out])]
+            if off:
+                # the run starts from the operating point, so an output off its rail at the edge
+                # is a false operating point and no longer start would mend it
+                raise CharError(f"{self.name} {self.corner.name}: outputs {off} not within 1 % of a rail "
+                                f"at the edge, from the DC operating point (input {pin} {edge}, side "
+                                f"{side or '-'}, {drive}, load {load:g})")
             unfinished = [out for out in self.outputs
                           if not measure.settled(vectors[f"v({out.lower()})"][-1], self.vdd, after[out])]
-            if unfinished:
-                if "post" in retried:
-                    raise CharError(f"{self.name} {self.corner.name}: outputs {unfinished} not within "
-                                    f"1 % of a rail by the stop time (input {pin} {edge}, side "
-                                    f"{side or '-'}, {drive}, load {load:g})")
-                retried.add("post")
-                post *= RETRY_FACTOR
-                continue
-            break
+            if not unfinished:
+                break
+            post *= RETRY_FACTOR
+        else:
+            raise CharError(f"{self.name} {self.corner.name}: outputs {unfinished} not within 1 % of a rail "
+                            f"by the stop time after {attempts} runs (input {pin} {edge}, side "
+                            f"{side or '-'}, {drive}, load {load:g})")
 
         post_needed = max(self._last_outside(t, vectors[f"v({out.lower()})"],
                                              self.vdd if after[out] else 0.0, stop)
@@ -640,8 +609,8 @@ class Characterizer:
             out_numbers[out] = {"edge": out_edge, "delay": delay / scale, "slew": out_slew / scale}
         charge = measure.charge(t, vectors[f"i(v_{pin.lower()})"], edge_time, t[-1])
         at_edge = {out: float(np.interp(edge_time, t, vectors[f"v({out.lower()})"])) for out in self.outputs}
-        return {"outputs": out_numbers, "charge": charge, "at_edge": at_edge, "settle_s": settle,
-                "post_s": post, "post_needed_s": post_needed}
+        return {"outputs": out_numbers, "charge": charge, "at_edge": at_edge, "post_s": post,
+                "post_needed_s": post_needed}
 
     # ------------------------------------------------------------- tables
     def _states(self):
@@ -768,24 +737,23 @@ class Characterizer:
 
     # ---------------------------------------------------------- other loads
     def other_load_point(self, pin, side, edge, slew, load, other):
-        """One point with the outputs that other names at loads of their own, cached. Settling and the
-        time after the edge are those of the heaviest output."""
+        """One point with the outputs that other names at loads of their own, cached. The time after
+        the edge is that of the heaviest output."""
         if self.table is None:
             raise CharError(f"{self.name}: the truth-table pass must run before any point")
         levels, _ = self._levels(pin, side, edge)
         cap = self._cap(max([load] + list(other.values())))
-        settle = settle_time(self.settle_rate[vector_key(levels)], cap, self.control)
         post = post_time(self._post_rate(pin, side, edge, True), cap, self.control)
-        params = self._params(levels, pin, slew, load, edge, settle, other)
+        params = self._params(levels, pin, slew, load, edge, other)
         point = {"pin": pin, "side": side, "edge": edge, "slew": round(slew, 6), "load": round(load, 6),
                  "other": {out: round(value, 6) for out, value in sorted(other.items())},
-                 "commands": self.commands(params, settle, post, pin, edge, slew)}
+                 "commands": self.commands(params, post, pin, edge, slew)}
         key = self.key.key(point)
         cached = self.cache.get(key)
         if cached is not None:
             return cached
         try:
-            numbers = self._measure(pin, side, edge, slew, load, params, settle, post, None)
+            numbers = self._measure(pin, side, edge, slew, load, params, post, 2, None)
         except CharError as error:
             loads = ", ".join(f"{out} at {value:g}" for out, value in sorted(other.items()))
             raise CharError(f"{error} ({loads})") from None

@@ -262,7 +262,7 @@ def cmd_char(args):
     return 0
 
 
-def _powerup_one(task):
+def _op_one(task):
     name, corner, build, vector = task
     try:
         run = characterize.Characterizer(name, corner, _kit(corner), build)
@@ -271,30 +271,34 @@ def _powerup_one(task):
             raise ValueError(f"{name} has inputs {table.inputs}; vector {vector} does not fit")
         levels = dict(zip(table.inputs, (int(bit) for bit in vector)))
         load = max(run.loads)
-        expected, at_edge, settle = run.powerup(levels, load)
-        rows = [(out, expected[out], at_edge[out], abs(at_edge[out] - (run.vdd if expected[out] else 0.0)) / run.vdd)
+        start, end = run.operating_point(levels, load)
+        expected = {out: table.value(table.vector(levels), out) for out in table.outputs}
+        rows = [(out, expected[out], start[out], end[out],
+                 max(abs(volts - (run.vdd if expected[out] else 0.0)) for volts in (start[out], end[out])) / run.vdd)
                 for out in table.outputs]
-        return name, None, (load, settle, rows)
+        return name, None, (load, rows)
     except Exception as error:
         return name, f"{error}", None
 
 
-def cmd_powerup(args):
-    """Outputs at the edge after power-up, at the largest load, for one input vector."""
+def cmd_op(args):
+    """Outputs at the DC operating point of one input vector and a truth-table run's length after it,
+    at the largest load."""
     tasks = [(name, args.corner, os.path.abspath(args.build), args.vector) for name in args.cells]
     status = 0
-    for name, error, found in _pool(_powerup_one, tasks, args.jobs):
+    for name, error, found in _pool(_op_one, tasks, args.jobs):
         if error:
-            print(f"powerup {name} {args.corner}: FAIL: {error}")
+            print(f"op {name} {args.corner}: FAIL: {error}")
             status = 1
             continue
-        load, settle, rows = found
-        for out, expected, volts, share in rows:
-            verdict = "pass" if share <= 0.01 else "FAIL"
-            status = status or (0 if share <= 0.01 else 1)
-            print(f"powerup {name} {args.corner} inputs {args.vector} load {load:g}: {out} "
-                  f"{volts * 1000:.2f} mV at the edge (rail {expected}, {100 * share:.3f} % of the supply) "
-                  f"after {settle * 1e12:.0f} ps settling  {verdict}")
+        load, rows = found
+        for out, expected, start, end, share in rows:
+            verdict = "pass" if share <= characterize.SETTLE_BAND else "FAIL"
+            status = status or (0 if verdict == "pass" else 1)
+            print(f"op {name} {args.corner} inputs {args.vector} load {load:g}: {out} "
+                  f"{start * 1000:.2f} mV at the operating point, {end * 1000:.2f} mV "
+                  f"{characterize.TRUTH_STOP * 1e12:.0f} ps later (rail {expected}, {100 * share:.3f} % of "
+                  f"the supply)  {verdict}")
     return status
 
 
@@ -377,7 +381,7 @@ def cmd_point(args):
     max_step = args.max_step * 1e-12 if args.max_step else None
     numbers = run.simulate_point(args.pin, args.side, args.edge, args.slew, args.load, max_step)
     if args.run_control:
-        print(json.dumps({key: numbers[key] for key in ("outputs", "settle_s", "post_s", "post_needed_s", "runs")}))
+        print(json.dumps({key: numbers[key] for key in ("outputs", "post_s", "post_needed_s", "runs")}))
     else:
         print(json.dumps(numbers["outputs"]))
     return 0
@@ -1210,12 +1214,12 @@ def main(argv=None):
     sub.add_argument("--max-step", type=float, help="maximum time step in ps (default: the kit's)")
     sub.set_defaults(func=cmd_char)
 
-    sub = commands.add_parser("powerup", help="settled outputs after power-up at the largest load")
+    sub = commands.add_parser("op", help="outputs at the DC operating point of one input vector")
     sub.add_argument("--corner", required=True)
     sub.add_argument("--cells", nargs="+", required=True)
     sub.add_argument("--vector", required=True)
     sub.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    sub.set_defaults(func=cmd_powerup)
+    sub.set_defaults(func=cmd_op)
 
     sub = commands.add_parser("settling", help="measured settling behind the kit's run control")
     sub.add_argument("--corners", nargs="+", required=True)

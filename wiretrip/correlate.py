@@ -731,10 +731,9 @@ def write_waves(chain, corner, path_edge, vectors, edge_time, rows, path):
 
 
 def retry_note(retried):
-    """The note of a chain row whose simulation was run again with a longer settle or stop, or with
-    ngspice's default chgtol; retried holds the names, or {name: detail}."""
-    words = {"settle": f"the settling time before the edge x{pathsim.RETRY_FACTOR:g}",
-             "post": f"the time after the edge x{pathsim.RETRY_FACTOR:g}", "chgtol": "ngspice's default chgtol"}
+    """The note of a chain row whose simulation was run again with a longer stop, or with ngspice's
+    default chgtol; retried holds the names, or {name: detail}."""
+    words = {"post": f"the time after the edge x{pathsim.RETRY_FACTOR:g}", "chgtol": "ngspice's default chgtol"}
     details = retried if isinstance(retried, dict) else {}
     return "; ".join(f"run again with {words[name]}" + (f" after {details[name]}" if details.get(name) else "")
                      for name in sorted(retried))

@@ -49,7 +49,7 @@ _REQUIRED = {
     "views": ("liberty", "lef"),
     "ports": ("power", "ground", "body"),
     "flavours": (),
-    "run": ("settle_floor", "post_floor", "offset", "rate_floor", "margin", "extra_cap"),
+    "run": ("post_floor", "offset", "rate_floor", "margin", "extra_cap"),
     "chains": ("generated", "library", "mission", "support", "weak", "input_slew", "min_net", "in_range",
                "overrun"),
     "trip_copy": ("library_slew",),
@@ -57,7 +57,6 @@ _REQUIRED = {
 
 # run control: what each key of [run] holds, and its range
 _RUN_UNITS = {
-    "settle_floor": ("a time in seconds", 0.0, 1e-6),
     "post_floor":   ("a time in seconds", 0.0, 1e-6),
     "offset":       ("a time in seconds", 0.0, 1e-6),
     "rate_floor":   ("a time per farad in ohms", 0.0, 1e9),

@@ -5,9 +5,9 @@
 # OpenSTA's write_path_spice writes the sensitised path with stub subcircuits
 # (design review DR-8). Before simulation the deck is given the corner's model
 # and temperature, the characteriser's options line and maximum step (DR-28),
-# the prepared netlists in place of the stubs, and the characteriser's
-# power-up start: the supplies and every tie held high ramp up from zero, the
-# chain settles, and only then the input edge is applied. The port load set
+# the prepared netlists in place of the stubs, and the characteriser's start:
+# the transient starts from the DC operating point of the chain with its input
+# at the starting level, and the input edge follows LEAD later. The port load set
 # with set_load and the capacitor on an FAx1 stage's other output are not
 # written by OpenSTA and are added here. Every side-input tie of the deck
 # is checked against the `when` of the stage's enabled arc.
@@ -29,11 +29,10 @@ from . import netlist
 from . import spice
 from . import thresholds
 
-RAMP = characterize.RAMP
+LEAD = characterize.LEAD
 PRINT_STEP = characterize.PRINT_STEP
 SETTLE_BAND = characterize.SETTLE_BAND
 RETRY_FACTOR = characterize.RETRY_FACTOR
-SETTLE_BASE = 200e-12        # settling after the supply ramp, before the slews of the stages add up
 SETTLE_SLEWS = 3.0           # per stage: three of its slews take a 10/90 edge to within 1 % of a rail
 STOP_MARGIN = 200e-12
 
@@ -154,7 +153,7 @@ def path_nodes(text):
     return re.findall(r"v\(([^)]+)\)", match.group(1))
 
 
-def prepare(text, chain, corner, model_line, all_path, path_edge, tfull, settle, stop, extra_caps,
+def prepare(text, chain, corner, model_line, all_path, path_edge, tfull, stop, extra_caps,
             driven=(chainsmod.INPUT_PORT, None), nodes=None, wells=None, default_chgtol=False):
     """The simulated deck: exported stages and subcircuits with the project's start and numerics.
 
@@ -195,16 +194,10 @@ def prepare(text, chain, corner, model_line, all_path, path_edge, tfull, settle,
             # a body port sits on its rail, as in characterisation
             lines.append(f"{source.group(1)} {source.group(2)} {owner}/{wells[pin]} 0")
             continue
-        if source and float(source.group(3)) > 0:
-            # a supply or a tie held high ramps up from zero with the supplies
-            lines.append(f"{source.group(1)} {source.group(2)} 0 pwl(0 0 {RAMP:.6g} {float(source.group(3)):.6g})")
-            continue
         lines.append(line)
     node, drive_edge = driven
     start, end = (0.0, vdd) if (drive_edge or path_edge) == "rise" else (vdd, 0.0)
-    edge = RAMP + settle
-    lines.append(f"v_in {node} 0 pwl(0 0 {RAMP:.6g} {start:.6g} {edge:.9g} {start:.6g} "
-                 f"{edge + tfull:.9g} {end:.6g})")
+    lines.append(f"v_in {node} 0 pwl(0 {start:.6g} {LEAD:.9g} {start:.6g} {LEAD + tfull:.9g} {end:.6g})")
     for (owner, node), farad in sorted(extra_caps.items(), key=lambda item: str(item[0])):
         if owner is None:
             lines.append(f"c_port_{node} {node} 0 {farad:.6g}")
@@ -282,11 +275,9 @@ def node_levels(chain, rows, path_edge):
 
 
 def run_times(rows):
-    """First settling time and stop time (after the edge) of a path from its STA figures alone."""
+    """First time after the input ramp, up to the stop, of a path from its STA figures alone."""
     slews = [max(row["sta_slew"], row["driver_slew"]) * 1e-12 for row in rows]
-    settle = SETTLE_BASE + SETTLE_SLEWS * sum(slews)
-    post = sum(max(row["sta_delay"], 0.0) for row in rows) * 1e-12 + SETTLE_SLEWS * max(slews) + STOP_MARGIN
-    return settle, post
+    return sum(max(row["sta_delay"], 0.0) for row in rows) * 1e-12 + SETTLE_SLEWS * max(slews) + STOP_MARGIN
 
 
 class Simulator:
@@ -390,15 +381,15 @@ def _alone(request):
 
 def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_edge, rows, whens,
                   tfull, extra_caps, folder, start=1, deck_name=None, default_chgtol=False):
-    """Simulate one exported path with the power-up start; retry the settling, the stop and the
-    options line once each.
+    """Simulate one exported path from its DC operating point; retry the stop and the options line
+    once each.
 
     kit: the corner's kit, for its model line and its supply and body ports; all_path: its netlists.
     start > 1 leaves out the stages before gate u(start) and drives its input pin with the ramp
     instead of chain_in (the audit's re-run); rows are then that stage's and the later ones.
     default_chgtol: run with ngspice's default chgtol from the start.
     Returns the vectors, the time of the input edge, the deck and the retries taken, {name: detail}
-    with the names settle, post and chgtol."""
+    with the names post and chgtol."""
     if kit.name not in simulator.kits:
         raise PathError(f"chain {chain.name}: the simulator does not load the models of kit {kit.name}")
     with open(exported_path) as handle:
@@ -419,13 +410,13 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
         driven = (f"{chain.instance(start)}/{chain.stages[start - 1].input}", rows[0]["in_edge"])
         nodes = nodes[nodes.index(driven[0]):]
     before, after = node_levels(chain, rows, path_edge)
-    settle, post = run_times(rows)
+    post = run_times(rows)
     deck_path = os.path.join(folder, deck_name or f"sim_{path_edge}.sp")
     retried = {}
+    edge_time = LEAD
     while True:
-        edge_time = RAMP + settle
-        stop = characterize.stop_time(settle, tfull, post)
-        deck = prepare(text, chain, corner, kit.model_line(corner.name), all_path, path_edge, tfull, settle, stop,
+        stop = characterize.stop_time(tfull, post)
+        deck = prepare(text, chain, corner, kit.model_line(corner.name), all_path, path_edge, tfull, stop,
                        extra_caps, driven, nodes, kit.body, default_chgtol)
         with open(deck_path, "w") as handle:
             handle.write(deck)
@@ -449,12 +440,9 @@ def simulate_path(simulator, exported_path, chain, corner, kit, all_path, path_e
             continue
         late = settled(vectors, nodes, before, edge_time, corner.vdd)
         if late:
-            if "settle" in retried:
-                raise PathError(f"chain {chain.name} {path_edge}: {late} not within 1 % of a rail before the "
-                                f"edge after {settle * 1e12:.0f} ps")
-            retried["settle"] = ""
-            settle *= RETRY_FACTOR
-            continue
+            # the run starts from the operating point, so no longer start would mend it
+            raise PathError(f"chain {chain.name} {path_edge}: {late} not within 1 % of a rail at the edge, "
+                            f"from the DC operating point")
         unfinished = settled(vectors, nodes, after, stop, corner.vdd)
         if unfinished:
             if "post" in retried:

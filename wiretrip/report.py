@@ -925,7 +925,7 @@ def paths(build_dir, output, command, commit=None, date=None, signoff_reports=No
         f"Command: `{command_text(command)}`, commit {commit}, date {date}. "
         "Each chain was timed in OpenSTA 3.1.0 tied and "
         "sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated "
-        "once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage "
+        "once in ngspice with the characteriser's options line, maximum step and start from the DC operating point, and every stage "
         "was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE "
         "of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains "
         "marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of "

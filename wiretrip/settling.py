@@ -27,14 +27,13 @@ def own_capacitance(small, large, load_small, load_large):
 def measure(name, corner, build, run_dir=None):
     """Times per farad of one cell at one corner, all at its largest load.
 
-    power-up: each input vector's settling after the supply ramp (the truth-table pass).
     stop: each state and edge after the input ramp at the largest slew, which sets its stop rate.
     step: the same after the smallest slew, the fastest edge, which the stop rate must also cover.
     own: the capacitance at which the step run's settling time, taken as a straight line in the load
     through the smallest and the largest load, would reach zero; it is what the kit's extra_cap
     stands in for.
     The step run's stop time under the kit's [run] table is given against the time it needed: the
-    power-up ramp, its vector's settling, the input ramp and the settling after it.
+    lead from the DC operating point, the input ramp and the settling after it.
     """
     run = characterize.Characterizer(name, corner, kitmod.for_corner(corner), build, run_dir=run_dir)
     run.truth_table()
@@ -45,7 +44,6 @@ def measure(name, corner, build, run_dir=None):
     cap = run._cap(load_max)
     scale = run.header.cap_scale
 
-    powerup = [needed / cap for needed in run.settle_needed.values()]
     stop, step, given, own = [], [], [], []
     for pin, side in run._states():
         for edge in ("rise", "fall"):
@@ -55,16 +53,14 @@ def measure(name, corner, build, run_dir=None):
                 raise SettlingError(f"{name} {corner}: {pin} {edge} ({side or '-'}) needed no time after "
                                     f"its fastest edge at the largest load")
             step.append(fast["post_needed_s"] / cap)
-            levels, _ = run._levels(pin, side, edge)
-            ramp = characterize.RAMP + run.full_swing(pin, slew_min, edge)
-            needed = ramp + max(run.settle_needed[characterize.vector_key(levels)], 0.0) + fast["post_needed_s"]
-            given.append((ramp + fast["settle_s"] + fast["post_s"]) / needed)
+            ramp = characterize.LEAD + run.full_swing(pin, slew_min, edge)
+            given.append((ramp + fast["post_s"]) / (ramp + fast["post_needed_s"]))
             small = run.simulate_point(pin, side, edge, slew_min, load_min)["post_needed_s"]
             try:
                 own.append(own_capacitance(small, fast["post_needed_s"], load_min * scale, load_max * scale))
             except SettlingError as error:
                 raise SettlingError(f"{name} {corner}: {pin} {edge} ({side or '-'}): {error}") from None
-    return {"cell": name, "corner": corner, "load": load_max * run.header.cap_scale, "powerup": positive(powerup),
+    return {"cell": name, "corner": corner, "load": load_max * run.header.cap_scale,
             "stop": positive(stop), "step": positive(step), "given": (min(given), max(given)),
             "own": (min(own), max(own)),
             "runs": run.runs, "cpu_s": run.cpu}
@@ -77,10 +73,10 @@ def table(rows):
             return f"{'none':>17s}"
         return f"{pair[0] * scale:8.{digits}f}..{pair[1] * scale:<8.{digits}f}".rstrip().rjust(17)
 
-    lines = [f"{'cell':26s} {'corner':14s} {'load pF':>8s} {'power-up ohm':>17s} {'stop ohm':>17s} "
+    lines = [f"{'cell':26s} {'corner':14s} {'load pF':>8s} {'stop ohm':>17s} "
              f"{'step ohm':>17s} {'own fF':>17s} {'given/needed':>17s}"]
     for row in rows:
-        lines.append(f"{row['cell']:26s} {row['corner']:14s} {row['load'] * 1e12:8.4f} {span(row['powerup'])} "
+        lines.append(f"{row['cell']:26s} {row['corner']:14s} {row['load'] * 1e12:8.4f} "
                      f"{span(row['stop'])} {span(row['step'])} {span(row['own'], 1e15, 2)} "
                      f"{span(row['given'], digits=2)}")
     every = [row["step"][0] for row in rows if row["step"][0] is not None]

@@ -18,7 +18,13 @@ class SpiceError(RuntimeError):
 # Every deck the project writes takes this options line and its kit's step cap.
 # The integration control is signoff's own; with ngspice's defaults, 5 ps to
 # 10 ps edges stopped with "Timestep too small" at the fast and cold corners.
-OPTIONS = "rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# Every run starts from the DC operating point of its input vector (datasheet
+# section 4): rshunt lets that operating point converge on the cold stacks,
+# noopiter goes straight to gmin and source stepping, because KLU's first
+# Newton solve found a false operating point (an output at 2.4e15 V), and
+# abstol=1e-9 keeps the transient from stopping at a stack node that the
+# operating point leaves at a leakage current (design review DR-4).
+OPTIONS = "rshunt=1e10 klu method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-16 trtol=0.15 noopiter"
 CHGTOL = "chgtol=1e-16"
 END_NUDGES = 2           # runs made again when ngspice stops just short of the stop time
 
@@ -39,7 +45,7 @@ def alter_commands(params):
 def tran_command(step, stop, max_step):
     if not max_step or max_step <= 0:
         raise SpiceError(f"tran needs a positive maximum step, not {max_step!r}")
-    return f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g} uic"
+    return f"tran {step:.6g} {stop:.9g} 0 {max_step:.6g}"
 
 
 _TOO_SMALL = re.compile(r"timestep too small; time = ([-+.\deE]+)", re.IGNORECASE)

@@ -79,15 +79,15 @@ Every package that requirements.txt names is served by PyPI, so none is replaced
 | `make extract KIT=sky130hd` | the kit's cells extracted from their Magic views into build/extracted/, checked against the schematic |
 | `make lib KIT=sky130hd` | the sky130 CI sample at tt_025C_1v80, ss_n55C_1v60 and ff_125C_1v95 (`CORNERS=all`: the eight cells at the nine corners) |
 | `make library-signoff KIT=sky130hd` | signoff/sky130hd_library.toml on the corners that pass and signoff/sky130hd_measure.toml (reference and arcs) on the two left-out kit corners, then reports/sky130hd-library.md |
-| `python3 -m wiretrip settling --corners ... --cells ... -j N` | times per farad after power-up and after the input ramp at the largest load, and each cell's own capacitance, behind the kit's `[run]` figures |
+| `python3 -m wiretrip settling --corners ... --cells ... -j N` | times per farad after the input ramp at the largest load, and each cell's own capacitance, behind the kit's `[run]` figures |
 | `python3 -m wiretrip heldout-move --corner C --reference DIR --builds DIR ...` | held-out errors of builds made with other run control against a reference build (0.2 ps) |
 | `make step-study KIT=sky130hd STEPS="2 5 10 20"` | the CI corner's cells characterised afresh at each maximum step, held-out errors against the finest (reports/sky130hd-step-study.txt) |
 | `make mission-signoff` | signoff/asap7_mission.toml with `--only logic` and whole, then reports/mission-library.md |
 | `python3 -m wiretrip char --corner C --cells ... -j N` | characterise with N workers |
 | `python3 -m wiretrip limits --corner C --cells ... -j N` | max_transition and max_capacitance of each cell from direct runs past its last indices, one cell per worker, into build/limits/ (datasheet section 18); `make lib` runs it for the cells of LIMIT_CELLS_CORNER and writes them into the Liberty |
-| `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference, `--run-control` to print its settling and stop times too) |
+| `python3 -m wiretrip point --cell X --corner C --pin A --side B=1 --edge rise --slew S --load L` | one point simulated afresh, with the run control of characterisation (`--max-step PS` for a finer reference, `--run-control` to print its time after the ramp and the time it needed too) |
 | `python3 -m wiretrip thresholds --lib A.lib [--lib B.lib] [--cell X]` | one row per arc: resolved trip points with their source, OpenSTA's values, `*` where they differ |
-| `python3 -m wiretrip powerup --corner C --cells ... --vector 000` | outputs after power-up at the largest load |
+| `python3 -m wiretrip op --corner C --cells ... --vector 000` | outputs at the DC operating point of one input vector, and 100 ps after it, at the largest load |
 
 The full library is built and judged with two commands:
 
