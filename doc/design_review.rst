@@ -44,15 +44,17 @@ names that part, and the part stands on signoff/pending.
        against 0.8 with the patch).
      - slew_10_90 [[fault]] with tests/test_measure.py.
    * - DR-4
-     - The extracted netlists have no reliable DC operating point (MAJIxp5 at ss_0p63v_m55c, FAx1 at
-       tt 25 C with 010), and the transient operating-point search then runs for half an hour.
+     - The extracted netlists have no reliable DC operating point with ngspice's defaults (MAJIxp5
+       at ss_0p63v_m55c, FAx1 at tt 25 C with 010), and the transient operating-point search then
+       runs for half an hour.
      - high
-     - No operating point is solved in characterisation: every run starts with uic from zero, ramps
-       the supply and held-high inputs over 50 ps and checks every output within 1 % of its rail
-       before the edge.
-     - Every characterisation run checks the settled state; FAx1_ASAP7_75t_R at tt_0p70v_25c is
-       characterised to the end in CI. tests/test_powerup.py settles FAx1 R and MAJIxp5 R with inputs
-       000 at ss_0p63v_m55c. Characterisation at the mission corners waits for plan:corner rows.
+     - Every run starts from the DC operating point of its starting input vector, solved with
+       ``rshunt=1e10``, KLU and ``noopiter`` (gmin and source stepping; KLU's first Newton solve
+       gave OAI21xp5 L at ss_0p63v_m55c a false point, Y at 2.4e15 V), and ``abstol=1e-9``; every
+       output must stand within 1 % of its rail at the operating point and at the edge, or the
+       run fails.
+     - The truth-table pass of every characterised cell; tests/test_op.py takes FAx1 R and MAJIxp5
+       R at tt_0p70v_25c and ss_0p63v_m55c and stubs off-rail outputs; tests/test_dc_start.py.
    * - DR-5
      - Plots kept in the session grow by about 3 MB per FAx1 transient.
      - medium
@@ -132,11 +134,9 @@ names that part, and the part stands on signoff/pending.
      - A fixed 350 ps settling time left FAx1 SN at 24 mV before the edge at 15 fF; FAx1 needs up to
        2.0 ns at tt_0p70v_25c and 2.6 ns at ss_0p63v_m55c with 46.08 fF.
      - high
-     - The settling time is a time constant per farad times the load, measured for each input vector
-       by its truth-table run at the largest load (DR-21); an unsettled run is re-run once with four
-       times the settling time.
-     - tests/test_powerup.py: FAx1 R and MAJIxp5 R with inputs 000 at the largest load index, at
-       tt_0p70v_25c and ss_0p63v_m55c, every output within 1 % of its rail before the edge.
+     - No settling time is needed: every run starts from the DC operating point (DR-4).
+     - tests/test_op.py: FAx1 R and MAJIxp5 R at the largest load index, at tt_0p70v_25c and
+       ss_0p63v_m55c, every output within 1 % of its rail at the operating point.
    * - DR-17
      - A header copied with PreDriver20.5 makes signoff simulate that waveform against ramp-made tables
        (52.67 ps against 55.91 ps for BUFx8 at 80 ps and 11.52 fF).
@@ -163,6 +163,12 @@ names that part, and the part stands on signoff/pending.
      - high
      - Pin pairs whose delay follows another output's load leave the library whole.
      - fa_ripple, fa_heavy_con, fa_con_light; tests/test_otherload.py.
+   * - DR-71
+     - Tables began after a supply ramp: MAJIxp5 R stack nodes stood undrained, slew +16.4 % at
+       ss_0p63v_m55c.
+     - high
+     - Runs start from the DC operating point (DR-4).
+     - tests/test_dc_start.py; the rebuilt library.
 
 2. Second review
 ================
@@ -241,9 +247,9 @@ the change that made the fix (f01ad42), unless another run is named.
      - Settling and stop times were learned from the runs made before a point, and cached points
        taught nothing, so AOI22xp5 L at ff_0p77v_0c failed in a first run and passed from the cache.
      - medium
-     - Settling rates per input vector come from the truth-table pass at the largest load, which is
-       always simulated; stop rates per input, side state and edge come from one run at the largest
-       slew and load, made before the grid in a fixed order.
+     - Every run starts from the DC operating point, so no settling time is learned; stop rates per
+       input, side state and edge come from one run at the largest slew and load, made before the
+       grid in a fixed order.
      - tests/test_point_only.py characterises XOR2xp5 R at ff_0p77v_125c fresh, deletes every other
        cache entry in name order, runs it again, and finds the same grid, tables, held-out values,
        pin capacitances and refinement log.
@@ -274,11 +280,12 @@ the change that made the fix (f01ad42), unless another run is named.
      - The cache key left out run control, so a change of maximum step, print step or settling time
        on a warm cache would hit every key and show no movement.
      - medium
-     - The key of a point covers the exact ``alterparam`` values (settling time included) and the
-       ``tran`` line of its first attempt.
-     - tests/test_run_control.py: a change of maximum step, of the settling rates or of the margin
-       on them misses every key of XOR2xp5 R, a change of one vector's rate misses only that
-       vector's keys, and keys do not depend on the order they are made in.
+     - The key of a point covers the exact ``alterparam`` values and the ``tran`` line of its first
+       attempt.
+     - tests/test_run_control.py: a change of maximum step or of the margin misses every key of
+       XOR2xp5 R, a change of the rate floor misses every calibration key and no other, a change of
+       one state's stop rate misses only that state's keys, and keys do not depend on the order they
+       are made in.
    * - DR-28
      - Chain and re-run decks would keep ngspice's defaults, so CI would compare tables made with
        gear against chains run with the trapezoidal rule.
@@ -434,7 +441,8 @@ reports/paths.md.
      - The exported chain decks would keep ngspice's default numerics.
      - medium
      - The simulated deck takes the options line of wiretrip/spice.py, and its ``tran`` is
-       spice.tran_command with the 2 ps maximum step and uic, as in characterisation.
+       spice.tran_command with the 2 ps maximum step from the DC operating point, as in
+       characterisation.
      - tests/test_pathsim.py finds the options line in both simulated decks, and
        tests/test_audit.py in every re-run deck of the load_origin case chain.
    * - DR-30
@@ -571,7 +579,7 @@ reports/audit.md (commit d9cb9f8).
        stages in range with nothing out of range before them the waveform term reaches +15.51 % and
        the receiver term, whose median is +2.39 %, +12.39 % (reports/audit.md). tests/test_audit.py: the first stage of load_origin, driven by the
        chain's ramp, has handed-on and waveform terms within 0.1 ps and a shape of 1; the replay of
-       u4 equals a plain ngspice deck driven by the same samples with the same power-up within
+       u4 equals a plain ngspice deck driven by the same samples from the DC operating point within
        0.1 ps. tests/test_decompose.py: the shape of a ramp at 10/90 and 20/80, of an exponential
        tail against its hand figure, the mark just past and just inside 5 % and 2 ps, and the
        largest term of a path in both orders.
@@ -582,14 +590,6 @@ path) measured 29.23 ps where ``wiretrip point`` at report_dcalc's lumped 2.04 f
 0.90 ps beyond the case's 0.5 ps. The same stage in the first run, split by the audit in
 tests/test_audit.py, has a receiver term of +0.89 ps: its replayed input into 2.04 fF is 0.89 ps
 slower than the chain, where OAI21xp5 R pin A1 is the receiver. The re-run itself is not split.
-
-A second own case misses and stays listed (plan:case:replay_dc_start): load_origin's u4 replay,
-started like every characterisation run after its 81 ps settle, gives 44.39 ps, while a plain
-ngspice deck driven by the same samples from a DC operating point gives 44.51 ps, 0.12 ps beyond
-the case's 0.1 ps. Started the way the replay is, the plain deck agrees within 0.1 ps, and its delay
-grows with the settling time (44.37 ps after 100 ps, 44.46 ps after 3 ns), so an internal node of
-OAI21xp5 R is still settling at the edge. A, B and C share that start, and so do the characterised
-points; how far it moves them was not measured beyond this stage.
 
 8. sky130_fd_sc_hd
 ==================
@@ -693,9 +693,8 @@ against a measurement before its fix went in; the figures name their runs.
        800 Ohm, below the least time per farad that an output needs after the fastest edge at the
        largest load (847 Ohm, buf_8 at ff_n55C_1v95), and 1 fF, the least own capacitance found
        (inv_1), both from ``wiretrip settling`` over the eight cells at the nine corners
-       (reports/sky130hd-settling.txt). The margin stays 1.5. With the lower floor the first
-       power-up guess is shorter, so a truth-table vector gets four attempts, and sky130's stop
-       rate is calibrated at its smallest slew as well as its largest (DR-53).
+       (reports/sky130hd-settling.txt). The margin stays 1.5, and sky130's stop rate is calibrated at
+       its smallest slew as well as its largest (DR-53).
      - tests/test_run_control.py stands just inside and just past each floor of both kits and
        rejects a missing or garbled figure; reports/sky130hd-run-control.txt compares the six-cell
        CI sample on a cold cache before and after the change (datasheet section 17.2).
@@ -797,9 +796,8 @@ change itself.
        inv_1 at tt (A falling, 0.1813 pF, 4.88 ns needed) would start at 0.72 ns and fail after its
        retry at 2.88 ns.
      - high (on the plan's text)
-     - Every calibration run, at either end, takes its first stop time from the power-up rates of
-       its two vectors, as the largest-slew run did before (architecture 4.3); inv_1's final vector
-       settles at 26.7 kOhm, which gives it 7.8 ns. The sentence is now in the changed section.
+     - Every calibration run, at either end, starts from the rate floor and may run five times,
+       each four times as long (inv_1's 4.88 ns is reached at the third run, 11.5 ns).
      - tests/test_run_control.py: the smallest-slew calibration point's key does not move with the
        stop rate; the inv_1 and xor2_1 states at ss_125C_1v60 in the nine-corner build.
    * - DR-55
@@ -810,9 +808,7 @@ change itself.
      - The gate stays on the held-out errors (0.2 ps). ``wiretrip heldout-move`` also gives the
        largest move of a table entry at the index points both builds hold, recorded and not gated,
        as DR-42 records the step's shift. Measured on the CI sample: -2.80 ps (-0.22 %) at nand2_1
-       cell_rise A->Y, 0.01 ns and 0.1666 pF, whose starting vector now settles for 1 ns instead of
-       3 ns and leaves Y at 2.28 mV at the edge; 10 ns of settling gives 1254.28 ps against the
-       new table's 1251.44 ps. The 1 % settling band is not tightened.
+       cell_rise A->Y, 0.01 ns and 0.1666 pF.
      - reports/sky130hd-run-control.txt; tests/test_stepstudy.py (the table move in ps on a 1 ns
        library, in both orders, at shared points only).
    * - DR-56
@@ -825,7 +821,7 @@ change itself.
      - The plan did not say which outputs the stop check and the calibration watch, and it gave
        1.5 ns as the largest slew at tt and ff, while buf_8's is 5 ns at every corner.
      - low
-     - Both watch every output of the cell (fa_1's SUM and COUT), as section 4.3 does at power-up,
+     - Both watch every output of the cell (fa_1's SUM and COUT), as the truth-table pass does,
        and the stop rate is the largest time any of them needs; the sentence on the slews is
        corrected.
      - The calibration code takes post_needed over every output; fa_1 at the nine corners in the
@@ -989,12 +985,12 @@ fixes name the tests that cover them.
        samples' hash and the replay's commands.
      - tests/test_cache.py for the cell key.
    * - DR-68
-     - Held-high side inputs held at vdd while the supply ramps would differ from the power-up start
-       of the ramp runs.
+     - Held-high side inputs held at vdd while the supply ramps would differ from the start of the
+       ramp runs.
      - low
-     - None needed: every source, side inputs included, ramps from zero with the supply over the
-       same 50 ps.
-     - tests/test_decompose.py: the side input's breakpoints equal the supply's ramp.
+     - None needed: the supply is the deck's DC source, and every input, side inputs included,
+       starts at its level at the DC operating point, as in the ramp runs.
+     - tests/test_decompose.py: every input's breakpoints start at its level.
    * - DR-69
      - The deck's own process writes its vectors to a file, and its CPU time would be left out of
        the run records.

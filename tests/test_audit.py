@@ -534,23 +534,22 @@ def test_b_run_equals_wiretrip_point_at_the_measured_slew(simulated_audit, audit
     assert outputs[row["output"]]["slew"] == pytest.approx(float(row["b_slew"]), abs=0.1)
 
 
-def plain_replay(build, row, ties, tmp_path, settle=None):
-    """A standalone ngspice deck of the stage's cell driven by every saved sample of its input, measured
-    with .meas; returns the delay and the slew in ps. settle None starts from a DC operating point;
-    otherwise the supplies and the held-high pins ramp up from zero in 50 ps, as in characterisation,
-    and the samples start settle seconds later."""
+def plain_replay(build, row, ties, tmp_path):
+    """A standalone ngspice deck of the stage's cell driven by every saved sample of its input, from the
+    DC operating point of its starting vector, measured with .meas; returns the delay and the slew in
+    ps."""
     path_edge, node = row["path_edge"], f"{row['instance']}/{row['input']}"
     _, times, volts = waves.read(os.path.join(build, "paths", row["chain"], f"waves_{path_edge}.txt"))[node]
-    start = 100e-12 if settle is None else 50e-12 + settle
+    start = 100e-12
     points = " ".join(f"{start + t - times[0]:.12e} {v:.9e}" for t, v in zip(times, volts))
     stop = start + times[-1] - times[0] + 600e-12
-    held = "0.7" if settle is None else "pwl(0 0 50p 0.7)"
-    first = f"0 {volts[0]:.9e}" if settle is None else f"0 0 50p {volts[0]:.9e}"
+    held = "0.7"
+    first = f"0 {volts[0]:.9e}"
     sources = "\n".join(f"v_{pin} {pin} 0 {held if level else 0}" for pin, level in sorted(ties.items()))
     in_edge, out_edge = row["in_edge"], row["out_edge"]
     slew_from, slew_to = (0.07, 0.63) if out_edge == "rise" else (0.63, 0.07)
     deck = f"""* {row['cell']} driven by the saved samples of {node}, {row['chain']} {path_edge}
-.options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+{spice.options_line()}
 .include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
 .include "{os.path.join(build, 'netlist', 'R.sp')}"
 .temp 25
@@ -560,7 +559,7 @@ v_in {row['input']} 0 pwl({first} {points})
 {sources}
 xcell A1 VSS VDD A2 B Y {row['cell']}
 c_y Y 0 {float(row['load']) * 1e-15:.6g}
-.tran 1p {stop:.6g} 0 2p{'' if settle is None else ' uic'}
+.tran 1p {stop:.6g} 0 2p
 .meas tran delay_s trig v({row['input']}) val=0.35 {in_edge}=1 targ v(Y) val=0.35 {out_edge}=1
 .meas tran slew_s trig v(Y) val={slew_from} {out_edge}=1 targ v(Y) val={slew_to} {out_edge}=1
 .control
@@ -570,7 +569,7 @@ run
 .endc
 .end
 """
-    path = tmp_path / f"plain_replay_{'dc' if settle is None else 'powerup'}.sp"
+    path = tmp_path / "plain_replay.sp"
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=str(tmp_path), capture_output=True, text=True, timeout=300)
     found = dict(re.findall(r"^(delay_s|slew_s)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
@@ -589,27 +588,13 @@ def replayed_stage(simulated_audit):
     return build, row
 
 
-def test_replay_run_equals_a_plain_deck_with_the_same_power_up(simulated_audit, audit_chains, tmp_path):
-    build, row = replayed_stage(simulated_audit)
-    side = audit.side_state(audit_chains["load_origin"].stages[3])
-    # the B run has the replay's pin, side state, edge and load, so the same settling time
-    settle = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
-                            float(row["spice_in_slew"]), float(row["load"]), side, run_control=True)["settle_s"]
-    delay, slew = plain_replay(build, row, audit_chains["load_origin"].stages[3].ties, tmp_path, settle)
-    assert float(row["c_delay"]) == pytest.approx(delay, abs=0.1)
-    assert float(row["c_slew"]) == pytest.approx(slew, abs=0.1)
-    # tight enough to tell the replay from the ramp at the measured slew
-    assert abs(float(row["b_delay"]) - delay) > 0.1 or abs(float(row["b_slew"]) - slew) > 0.1
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending plan:case:replay_dc_start): from a DC operating "
-                   "point the plain deck gives 44.51 ps where the replay, started like every characterisation run "
-                   "after an 81 ps settle, gives 44.39 ps")
 def test_replay_run_equals_a_plain_deck_from_a_dc_operating_point(simulated_audit, audit_chains, tmp_path):
     build, row = replayed_stage(simulated_audit)
     delay, slew = plain_replay(build, row, audit_chains["load_origin"].stages[3].ties, tmp_path)
     assert float(row["c_delay"]) == pytest.approx(delay, abs=0.1)
     assert float(row["c_slew"]) == pytest.approx(slew, abs=0.1)
+    # tight enough to tell the replay from the ramp at the measured slew
+    assert abs(float(row["b_delay"]) - delay) > 0.1 or abs(float(row["b_slew"]) - slew) > 0.1
 
 
 def test_stage_without_its_saved_waveform_fails_naming_the_stage(simulated_audit, audit_chains, model, tmp_path):

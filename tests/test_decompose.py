@@ -230,20 +230,20 @@ def vectors_of(commands):
 
 def test_replay_drives_only_its_pin_and_every_source_shares_its_breakpoints():
     drive = _Replay().replay_sources("A", np.array([1e-12, 3e-12, 5e-12]), np.array([-0.01, 0.35, 0.69]))
-    settle, tfull = 300e-12, 4e-12
-    found = vectors_of(drive({"tsettle": settle, "tfull": tfull, "s_a": 0, "s_b": 1}))
-    ramp, edge = characterize.RAMP, characterize.RAMP + settle
-    assert found == {"vdd": [0, 0, ramp, 0.7],
-                     "v_a": [0, 0, ramp, -0.01, edge, -0.01, edge + 2e-12, 0.35, edge + tfull, 0.69],
-                     "v_b": [0, 0, ramp, 0.7, edge, 0.7, edge + tfull, 0.7]}
+    tfull = 4e-12
+    found = vectors_of(drive({"tfull": tfull, "s_a": 0, "s_b": 1}))
+    edge = characterize.LEAD
+    # the supply is the deck's DC source; every input starts at its level, the operating point's
+    assert found == {"v_a": [0, -0.01, edge, -0.01, edge + 2e-12, 0.35, edge + tfull, 0.69],
+                     "v_b": [0, 0.7, edge, 0.7, edge + tfull, 0.7]}
 
 
 def test_long_replay_stays_under_the_command_line_limit():
     times = np.linspace(0.0, 100e-12, 400)
     drive = _Replay().replay_sources("A", times, np.linspace(0.0, 0.7, 400))
-    commands = drive({"tsettle": 300e-12, "tfull": 100e-12, "s_a": 0, "s_b": 0})
+    commands = drive({"tfull": 100e-12, "s_a": 0, "s_b": 0})
     assert max(len(command) for command in commands) < 100
-    assert len(vectors_of(commands)["v_a"]) == 2 * 400 + 4
+    assert len(vectors_of(commands)["v_a"]) == 2 * 400 + 2
 
 
 def test_replay_of_one_sample_or_of_an_undriven_pin_fails():
@@ -271,9 +271,9 @@ new = run.replay_point(pin, "-", edge, times, volts, load)["outputs"]
 times, volts = waves.thin(times, volts, characterize.REPLAY_TOLERANCE * vdd, characterize.REPLAY_SPACING)
 source = f"v_{pin.lower()} {pin} 0 pwl("
 line = next(text for text in run.deck_text.splitlines() if text.startswith(source))
-points = [f"+ 0 0 {{tramp}} {volts[0]:.9e} {{tramp+tsettle}} {volts[0]:.9e}"]
-points += [f"+ {{tramp+tsettle+{t - times[0]:.12e}}} {v:.9e}" for t, v in zip(times[1:-1], volts[1:-1])]
-points.append(f"+ {{tramp+tsettle+tfull}} {volts[-1]:.9e}")
+points = [f"+ 0 {volts[0]:.9e} {{tlead}} {volts[0]:.9e}"]
+points += [f"+ {{tlead+{t - times[0]:.12e}}} {v:.9e}" for t, v in zip(times[1:-1], volts[1:-1])]
+points.append(f"+ {{tlead+tfull}} {volts[-1]:.9e}")
 deck = os.path.join(build, "replay_deck.sp")
 with open(deck, "w") as handle:
     # the deck's own tfull is the samples' span, so its PWL reads increasing before alterparam
@@ -281,13 +281,12 @@ with open(deck, "w") as handle:
                  .replace(".param tfull=50p", f".param tfull={times[-1] - times[0]:.12e}"))
 levels, _ = run._levels(pin, "-", edge)
 cap = run._cap(load)
-settle = characterize.settle_time(run.settle_rate[characterize.vector_key(levels)], cap, run.control)
 post = characterize.post_time(run._post_rate(pin, "-", edge, True), cap, run.control)
 tfull = float(times[-1] - times[0])
-params = run._params(levels, pin, 0.0, load, edge, settle)
+params = run._params(levels, pin, 0.0, load, edge)
 params["tfull"] = tfull
 run.deck_path = deck
-old = run._measure(pin, "-", edge, 0.0, load, params, settle, post, None, tfull)["outputs"]
+old = run._measure(pin, "-", edge, 0.0, load, params, post, 2, None, tfull)["outputs"]
 print(json.dumps({"new": new, "old": old}))
 """
 
@@ -315,9 +314,9 @@ def test_replayed_pin_off_its_samples_fails():
     class Run:
         name, corner = "INVx1_ASAP7_75t_R", type("Corner", (), {"name": "tt_0p70v_25c"})
     drive = _Replay().replay_sources("A", np.array([0.0, 1e-12, 2e-12]), np.array([0.0, 0.35, 0.7]))
-    drive({"tsettle": 100e-12, "tfull": 2e-12, "s_a": 0, "s_b": 0})
+    drive({"tfull": 2e-12, "s_a": 0, "s_b": 0})
     t = np.linspace(0.0, 300e-12, 3001)
-    edge = characterize.RAMP + 100e-12
+    edge = characterize.LEAD
     good = np.interp(t, [0, edge, edge + 1e-12, edge + 2e-12, 1], [0, 0, 0.35, 0.7, 0.7])
     check = characterize.Characterizer._check_replay
     check(Run(), {"time": t, "v(a)": good}, drive)

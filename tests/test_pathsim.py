@@ -57,7 +57,12 @@ def test_simulated_deck_takes_the_options_line(buf_build):
         assert spice.options_line() in lines
         assert any(line.startswith(".include") and line.endswith('all.sp"') for line in lines)
         assert not any("stubs" in line for line in lines)
-    assert spice.tran_command(1e-12, 1e-9, kit.Kit("asap7").max_step).endswith(" 0 2e-12 uic")
+        # the chain starts from its DC operating point: no supply or tie ramps, and the input holds its
+        # starting level until the lead
+        assert not any("pwl" in line for line in lines if not line.startswith("v_in "))
+        start = "0" if edge == "rise" else "0.7"
+        assert any(line.startswith(f"v_in chain_in 0 pwl(0 {start} 2e-11 {start} ") for line in lines)
+    assert spice.tran_command(1e-12, 1e-9, kit.Kit("asap7").max_step).endswith(" 0 2e-12")
 
 
 def test_bufx8_stage_against_the_characterisers_own_run(buf_build):
@@ -183,9 +188,9 @@ def test_only_a_pending_row_key_excuses_a_left_out_cell(tmp_path):
 
 def test_a_rerun_with_a_longer_time_is_written_in_the_note_and_the_report(tmp_path):
     assert correlate.retry_note([]) == ""
-    note = correlate.retry_note(["post", "settle"])
-    assert note == (f"run again with the time after the edge x{pathsim.RETRY_FACTOR:g}; "
-                    f"run again with the settling time before the edge x{pathsim.RETRY_FACTOR:g}")
+    note = correlate.retry_note(["post", "chgtol"])
+    assert note == ("run again with ngspice's default chgtol; "
+                    f"run again with the time after the edge x{pathsim.RETRY_FACTOR:g}")
     rows = [gate_row("c", "rise", 1.0), {**gate_row("c", "fall", 2.0), "note": note},
             {**gate_row("c", "fall", 2.0, mode="tied"), "note": note}]
     correlate.write_chain_rows(rows, str(tmp_path / "paths" / "chains.csv"))

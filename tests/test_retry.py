@@ -19,7 +19,7 @@ CHAIN = "gen_tt_0p70v_25c_l_06"
 DECK = os.path.join(CASES, "retry", f"{CHAIN}_rise.sp")
 ROWS = os.path.join(CASES, "retry", f"{CHAIN}_rise.toml")
 STOP = 220.661e-12
-TOO_SMALL = ("ngspice failed on 'tran 1e-12 {stop:.9g} 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; "
+TOO_SMALL = ("ngspice failed on 'tran 1e-12 {stop:.9g} 0 2e-12': stderr doAnalyses: TRAN:  Timestep too small; "
              "time = {time:.9g}, timestep = 2.5e-24: trouble with node \"{node}\" | stderr tran simulation(s) aborted")
 
 # a ring of one inverter and no delay, started at 1 ns while the chain settles: no time step can follow it
@@ -58,7 +58,7 @@ def test_stop_at_the_stop_time_is_not_inside():
 
 
 REPLAY_STOP = 3.2498353e-10
-REPLAY = ("ngspice failed on 'tran 1e-12 3.2498353e-10 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; "
+REPLAY = ("ngspice failed on 'tran 1e-12 3.2498353e-10 0 2e-12': stderr doAnalyses: TRAN:  Timestep too small; "
           "time = {time}, timestep = 2.5e-24: trouble with node \"xcell.n_m4_g\" | stderr tran simulation(s) aborted")
 
 
@@ -292,19 +292,19 @@ def in_own_process(deck, folder):
     return json.loads(done.stdout.strip().splitlines()[-1])
 
 
-def test_recorded_stop_runs_to_its_end_on_the_retry(tmp_path):
+def test_recorded_stop_runs_to_its_end_from_the_operating_point(tmp_path):
+    """The committed deck stopped with "Timestep too small" at 3.268 ns at node xstage2.xu1.noxref_8 under
+    chgtol=1e-16 when chains started with a supply ramp and a settle; from the DC operating point it runs
+    to its stop time on the first run, with the project's options line. The retry itself is tested on
+    the stopping stand-in above and on the ring deck below."""
     found = in_own_process(DECK, str(tmp_path))
     assert "error" not in found, found
-    detail = found["retried"]["chgtol"]
-    assert "3.268 ns at node xstage2.xu1.noxref_8" in detail
-    assert correlate.retry_note(found["retried"]).startswith(f"run again with ngspice's default chgtol after {detail}")
-    first = (tmp_path / "sim_rise.sp").read_text().splitlines()
-    retry = (tmp_path / "sim_rise_chgtol_default.sp").read_text().splitlines()
-    assert found["deck"] == str(tmp_path / "sim_rise_chgtol_default.sp")
-    assert [index for index, (a, b) in enumerate(zip(first, retry)) if a != b] == [1] and len(first) == len(retry)
-    assert (first[1], retry[1]) == (spice.options_line(), spice.options_line(default_chgtol=True))
-    # a run that ends before its stop time is an error of the simulator, so this is the stop time
-    assert found["end"] > 4.9e-9
+    assert found["retried"] == {}
+    assert found["deck"] == str(tmp_path / "sim_rise.sp")
+    assert spice.options_line() in (tmp_path / "sim_rise.sp").read_text().splitlines()
+    assert not (tmp_path / "sim_rise_chgtol_default.sp").exists()
+    stop = pathsim.input_ramp_time(open(DECK).read())
+    assert found["end"] > pathsim.LEAD + stop
 
 
 def test_deck_that_stops_on_the_retry_names_chain_edge_and_node(tmp_path):

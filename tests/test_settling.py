@@ -17,7 +17,7 @@ CORNER = "tt_025C_1v80"
 
 
 def _row(cell, corner, step, own):
-    return {"cell": cell, "corner": corner, "load": 1e-13, "powerup": (2e4, 3e4), "stop": (5e3, 2e4),
+    return {"cell": cell, "corner": corner, "load": 1e-13, "stop": (5e3, 2e4),
             "step": step, "own": own, "given": (1.5, 2.0), "runs": 10, "cpu_s": 1.0}
 
 

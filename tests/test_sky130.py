@@ -190,7 +190,7 @@ def test_refinement_floor_in_the_librarys_unit():
     assert not nldm.within(0.0200, 0.0200 - 0.00101, characterize.ARC_PCT / 2, characterize.refine_floor(1e-9))
 
 
-MESSAGE = ("ngspice failed on 'tran 1e-12 5.53795e-09 0 2e-12 uic': stderr doAnalyses: TRAN:  Timestep too small; "
+MESSAGE = ("ngspice failed on 'tran 1e-12 5.53795e-09 0 2e-12': stderr doAnalyses: TRAN:  Timestep too small; "
            "time = 5.53795e-09, timestep = 2.5e-24: trouble with node \"v_a#branch\"")
 
 
