@@ -83,12 +83,14 @@ ff_0p77v_125c, judged by signoff/wiretrip.toml and signoff/wiretrip_extremes.tom
 One template, decks/arc.sp, serves every cell. It is rendered once per cell and corner and sourced
 once into a libngspice session, which loads the kit's compiled model once where it has one
 (bsimcmg.osdi for ASAP7) and runs with one thread. Points are set with ``alterparam`` and ``reset``
-and each runs one ``tran`` with ``uic`` and the kit's maximum step (2 ps for ASAP7, 10 ps for
-sky130, section 17.3).
+and each runs one ``tran`` with the kit's maximum step (2 ps for ASAP7, 10 ps for sky130, section
+17.3).
 
-No DC operating point is solved. The supply and every input held high ramp from zero over 50 ps,
-the cell settles, and then the driven input makes one straight edge whose full swing is
-slew x derate / ((upper - lower) / 100). Every output carries an ideal capacitor of its own, which
+Every run starts from the DC operating point of its starting input vector, which ngspice solves
+before the transient (no ``uic``): the supply and every held input are DC sources, so the cell
+starts settled, as one whose inputs have stood still. The driven input holds its starting level
+for 20 ps and then makes one straight edge whose full swing is slew x derate / ((upper - lower) /
+100). Every output carries an ideal capacitor of its own, which
 is the table's load except in the other-load runs of section 5. FAx1 has two outputs, and both
 carry the table's load in every table run, because that is how signoff's arcs bench and the shipped
 tables load it. No arc from CON to SN is written. OpenSTA 3.1.0 prints Warning 1212 for a timing
@@ -102,26 +104,27 @@ used by every deck that the project writes. The line is shown below.
 
 ::
 
-    .options rshunt=1e10 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+    .options rshunt=1e10 klu method=gear reltol=1e-3 abstol=1e-9 chgtol=1e-16 trtol=0.15 noopiter
 
 The integration options are those of signoff's own benches, and ``rshunt`` is the shunt that the
 signoff configurations set, so that both simulate one circuit with one method. With ngspice's
-defaults, 5 ps to 10 ps edges at the fast and cold corners stopped with "Timestep too small".
+defaults, 5 ps to 10 ps edges at the fast and cold corners stopped with "Timestep too small". The
+operating point needs ``rshunt`` on the cold stacks; ``noopiter`` goes straight to gmin and source
+stepping, because KLU's first Newton solve gave OAI21xp5_ASAP7_75t_L at ss_0p63v_m55c, inputs 010,
+a false operating point with Y at 2.4e15 V; and ``abstol=1e-9`` keeps the transient from stopping
+with "Timestep too small" at a stack node that the operating point leaves at a leakage current
+(design review DR-4).
 
-The settling and stop times of a point depend on that point alone. The truth-table pass (section 5)
-runs every input vector at the largest load and measures the time its outputs take to enter the 1 %
-band after power-up. That time per farad, never below the kit's rate floor, gives every point of the
-vector a settling time of margin x rate x (load + extra_cap) + offset, and never less than the
-settling floor. Before the grid, one run per input, side state and edge at the largest slew and
-load measures the time per farad that the outputs take to settle after the input ramp ends, and
-that rate sets the time after the ramp of every other point of the state and edge in the same way,
-never less than the post floor. These calibration runs take their first stop time from the
-power-up rate of the two vectors. A run whose outputs are not within 1 % of their rails before the
-edge is re-run once with four times the settling time, and a run whose outputs are not within 1 %
-of their final rails at the stop time is re-run once with four times the time after the edge. A run
-that still fails is an error naming the cell, input, edge, side state and point. No failed point
-receives a value. The truth-table pass starts each vector at the rate floor and tries up to four
-settling times, each four times the one before.
+The stop time of a point depends on that point alone. Before the grid, one run per input, side
+state and edge at the largest slew and load (and for sky130 also at the smallest slew) measures the
+time per farad that the outputs take to settle after the input ramp ends. That time per farad,
+never below the kit's rate floor, sets the time after the ramp of every other point of the state
+and edge as margin x rate x (load + extra_cap) + offset, never less than the post floor. A
+calibration run starts from the rate floor and may run five times, each four times as long as the
+one before; every other run may run twice. An output that is not within 1 % of its rail at the
+edge fails the run at once, because a run that starts from the operating point cannot settle
+further before it; an output not within 1 % of its final rail after the last run fails it too. The
+error names the cell, input, edge, side state and point, and no failed point receives a value.
 
 The figures come from the kit file's ``[run]`` table and are listed below. sky130's floors and
 offset are longer because its two-stage cells need a few hundred ps at the smallest load, and its
@@ -130,10 +133,9 @@ rate floor and extra capacitance come from its settling study (section 17.2).
 ==============  ========  ========  ==============================================================
 Figure          ASAP7     sky130    Use
 ==============  ========  ========  ==============================================================
-settle_floor    40 ps     1 ns      least settling after the power-up ramp
 post_floor      30 ps     0.5 ns    least time after the input ramp
 offset          20 ps     0.5 ns    added to margin x rate x (load + extra_cap)
-rate_floor      10 kOhm   800 Ohm   least time per farad, and the first power-up guess
+rate_floor      10 kOhm   800 Ohm   least time per farad, and the calibration runs' first guess
 margin          1.5       1.5       on a measured time per farad
 extra_cap       1 fF      1 fF      stands in for the cell's own output capacitance
 ==============  ========  ========  ==============================================================
@@ -151,8 +153,10 @@ audit's re-runs.
 5. Logic and arcs
 =================
 
-The function of every output is read from a truth table of settled power-up runs, one per input
-vector, and compared with the shipped function string; a disagreement stops the run. For each
+The function of every output is read from a truth table of DC operating points, one per input
+vector at the largest load: each vector's run holds its operating point for 100 ps with no edge,
+and every output must stand within 1 % of one rail at the operating point and at the end, or the
+cell fails. The table is compared with the shipped function string; a disagreement stops the run. For each
 output and input, every assignment of the other inputs under which the input toggles the output is a
 side state, written as a timing group with its ``when``. One default arc without ``when`` is written
 per input and output pair. Each of its entries is the largest value of that table over the side
@@ -181,17 +185,26 @@ tt_0p70v_25c in ``make lib`` of the CI sample are listed below. Each error is (t
 ==========  =======  ==================================================================  =================
 Pair        Written  Worst delay                                                          Worst slew
 ==========  =======  ==================================================================  =================
-A->SN       no       +195.9 % (+617.5 ps), SN falling at 46.08 fF with CON at 0.72 fF     -77.8 %
-B->SN       no       +194.0 % (+608.9 ps), the same point                                 -77.8 %
-CI->SN      no       +198.7 % (+619.8 ps), the same point                                 -77.0 %
-A->CON      yes      -1.7 % (-0.33 ps), CON rising at 0.72 fF with SN at 46.08 fF        +12.1 % (+8.6 ps)
-B->CON      yes      -2.1 % (-0.40 ps), the same point                                    +12.1 % (+8.7 ps)
-CI->CON     yes      -1.0 % (-0.18 ps), the same point                                    +10.7 % (+8.5 ps)
+A->SN       no       +196.2 % (+617.9 ps), SN falling at 46.08 fF with CON at 0.72 fF     -77.8 %
+B->SN       no       +193.7 % (+608.7 ps), the same point                                 -77.7 %
+CI->SN      no       +199.1 % (+620.2 ps), the same point                                 -76.8 %
+A->CON      yes      -0.5 % (-0.09 ps), CON rising at 0.72 fF with SN at 46.08 fF        +11.6 % (+8.1 ps)
+B->CON      yes      -0.6 % (-0.12 ps), the same point                                    +14.1 % (+4.4 ps)
+CI->CON     yes      -0.7 % (-0.12 ps), the same point                                    +10.2 % (+8.2 ps)
 ==========  =======  ==================================================================  =================
 
+sky130_fd_sc_hd__fa_1 drives each output through an inverter of its own, and still the delay of its
+B and CIN pairs to SUM follows COUT's load: with SUM at its smallest load index and COUT at its
+largest, B->SUM misses by 1.03 times the bound and CIN->SUM by 1.10 times (+5.51 %, +50.62 ps) at
+ss_n55C_1v60, and CIN->SUM by 1.02 times at ff_125C_1v95 and 1.0001 times at tt_n55C_1v80, in
+``make lib KIT=sky130hd CORNERS=all``. Both pairs therefore leave fa_1's library at every corner,
+and its A pairs and COUT pairs stay (0.95 times at worst). fa_1 is characterised outside CI, and its committed cell (section 17.4) carries
+neither pair.
+
 The CON pairs' delay holds, and their slew misses the arc bound at CON's smallest load index with SN
-at its largest, from a 320 ps input, by up to 2.43 times the bound; from CON 2.88 fF up it holds at
-every SN load. The slew miss is the receiver's coupling that a table of one output's load cannot
+at its largest, by up to 2.32 times the bound (A->CON from a 320 ps input); at CON 1.44 fF it still
+misses by 1.51 times, and at CON 2.88 fF it holds, 0.79 times at worst, in other-load runs of every
+CON state from 5 ps and 320 ps with SN at 46.08 fF on the CI build. The slew miss is the receiver's coupling that a table of one output's load cannot
 carry. It stands on signoff/pending as a listed case (plan:case:fax1_con_slew), and the chain
 fa_con_light judges it over a whole path (section 12).
 
@@ -235,8 +248,7 @@ out), the text of the cell's own subcircuit and its PM\_ subcircuits (for sky130
 subcircuit), the model file and OSDI bytes (for sky130, the top file of the combined models, whose
 section stands in the deck),
 the thresholds and derate, the measurement version, the ngspice version and the point. The point's
-part holds the exact ``alterparam`` values of its first attempt, settling time included, and its
-``tran`` line with the print step, stop time and maximum step. A changed transistor therefore
+part holds the exact ``alterparam`` values of its first attempt and its ``tran`` line with the print step, stop time and maximum step. A changed transistor therefore
 re-simulates its own cell only, and a change of run control misses every key that it touches.
 Because a point's run control depends on the point alone, a build that takes part of its points
 from the cache writes the same tables as a fresh one.
@@ -267,9 +279,13 @@ Check                         Fails when
                               logic, cache, run control, envelope or writer fails; the BUFx8
                               point differs from the standalone reference deck by more than
                               0.15 ps; INVx1's written pin capacitance differs from a second
-                              simulation by more than 5 %; FAx1 or MAJIxp5 is not settled to 1 %
-                              after power-up at the largest load (tt_0p70v_25c and
-                              ss_0p63v_m55c); the damaged INVx1 moves by less than the arc
+                              simulation by more than 5 %; FAx1 or MAJIxp5 is not within 1 % of
+                              a rail at the DC operating point of a vector at the largest load
+                              (tt_0p70v_25c and ss_0p63v_m55c), or a stub of an output off its
+                              rail is taken; one of three MAJIxp5 R tables (ss_0p63v_m55c C->Y
+                              and B->Y, tt_0p70v_25c C->Y), committed or built, misses a plain
+                              ngspice run from the DC operating point by more than 5 % or 2 ps;
+                              the damaged INVx1 moves by less than the arc
                               bound; XOR2xp5 R at ff_0p77v_125c gives other tables with half of
                               its cache entries deleted; one of four fast-edge points fails to
                               simulate or differs by more than 0.25 ps of delay from a 0.5 ps
@@ -538,9 +554,12 @@ workers of the run.
 as \*CAP at the driver and a 1 mOhm \*RES from the driver to each load pin and port, because OpenSTA
 reads a C-only net as a total that already holds the receivers' pins and drops the port load (design
 review DR-9). The other output of an FAx1 stage carries its ``other_load`` where the chain sets
-one, and otherwise the path output's total load, net and receiver pin, which is the condition that
-the FAx1 tables are made in. fa_ripple and fa_heavy_con load CON unlike SN and fa_con_light loads
-SN unlike CON. sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
+one, and otherwise the path output's total load, net and receiver pin, which is the only condition
+that the FAx1 tables are made in. SN's timing fails the whole-path bound when CON carries a load
+unlike SN's, because SN switches through CON and its table then gives up to three times its delay
+(section 5), so FAx1's pairs to SN are left out of the library and no chain is timed through
+SN until the FAx1 model follows CON's load. fa_ripple and fa_heavy_con load CON unlike SN and fa_con_light loads SN unlike CON.
+sta/time_chain.tcl reads the merged library, the Verilog and the SPEF, sets the input
 transition and the output load, and writes report_dcalc -digits 6 for every stage and report_checks
 for the rising and the falling input, twice:
 
@@ -615,30 +634,29 @@ writes the deck that is simulated, build/paths/CHAIN/sensitised/sim_EDGE.sp:
   sky130's combined file and section), the kit's netlists in place of the stubs
   (build/netlist/all.sp, the three prepared netlists, or build/extracted/all.sp, the extracted
   netlists that the sky130 tables were made from), and the corner's temperature (DR-28);
-* the stages and stage subcircuits as OpenSTA wrote them, with every supply and every tie held high
-  turned into a ramp from zero over 50 ps, and every body port (sky130's VPB and VNB) tied to its
-  rail by a 0 V source, as in characterisation;
-* the input source, held at its start level after the ramp for a settling time and then ramped
+* the stages and stage subcircuits as OpenSTA wrote them, their supplies and ties DC sources, and
+  every body port (sky130's VPB and VNB) tied to its rail by a 0 V source, as in characterisation;
+* the input source, held at its start level from the DC operating point for 20 ps and then ramped
   over the full swing that the resolver's slew pair of the first stage's input gives for the
   chain's input transition (checked against OpenSTA's own ramp within 1 %);
-* the output port's load from set_load and, on an FAx1 stage's other output, the path output's
-  total load, neither of which write_path_spice writes;
+* the output port's load from set_load and, on an FAx1 stage's other output, its ``other_load`` or
+  the path output's total load, neither of which write_path_spice writes;
 * a .save of every pin on the path.
 
 Before simulation every tie in the exported deck is checked against the ``when`` of the stage's
 enabled arc and against the chain's ties; a mismatch is an error that names the stage. The deck is
-run with the kit's maximum step (2 ps for ASAP7, 10 ps for sky130) and uic. An ASAP7 deck runs in
+run with the kit's maximum step (2 ps for ASAP7, 10 ps for sky130) from the chain's DC operating
+point, as a characterisation run starts (section 4). An ASAP7 deck runs in
 the worker's libngspice session. libngspice reads sky130's model file slower each time one session
 reads it again (4.4, 12.4, 21.3 and 42.3 s for one deck read four times in a session, measured
 here), so a kit file may set ``one_deck_per_session`` and sky130's does: each of its chain decks
 runs in an ngspice process of its own (``python3 -m wiretrip.pathsim``), which hands back the
 vectors or ngspice's error, and gives the same vectors as a session to the last bit
-(tests/test_pathsim.py). The settling time is 200 ps plus
-three times the sum of the stages' STA slews, and the stop time after the edge the path's STA
-delay plus three times its largest slew plus 200 ps. A run whose path pins are not within 1 % of
-their rails before the edge is run again with four times the settling time, and one whose pins have
-not settled by the stop time with four times the time after the edge; a second failure is an
-error. A run taken again is written in the note column of build/paths/chains.csv and named in
+(tests/test_pathsim.py). The stop time after the edge is the path's STA delay plus three times its
+largest slew plus 200 ps. A run whose path pins are not within 1 % of their rails at the edge is an
+error at once, since no longer start would change a DC operating point; one whose pins have not
+settled by the stop time is run again with four times the time after the edge, and a second
+failure is an error. A run taken again is written in the note column of build/paths/chains.csv and named in
 reports/paths.md.
 
 A chain deck that ngspice stops with "Timestep too small" before its own stop time is run once more
@@ -734,7 +752,8 @@ is independent, and one that is out only in the re-run is listed as new with no 
 on the load axis only, with no stage after it, is not re-run. The SPICE re-run deck is the exported
 sensitised path with the stages before the deepest assigned pin left out and that pin driven from
 an ideal ramp, whose full swing comes from the pin's resolved slew thresholds in the run's
-libraries. It takes the options line, maximum step, power-up start and retries of section 13
+libraries. It takes the options line, maximum step, start from the DC operating point and retries
+of section 13
 (build/audit/CHAIN/MODE_EDGE/rerun_*.sp). Every stage keeps its figures of both runs, and the
 re-run's path is taken from the assigned pin to chain_out.
 
@@ -782,7 +801,8 @@ with the audit's figures in a section per kit (section 13).
 A stage's error is report_dcalc's figure less the chain's SPICE figure. The audit prices what makes
 it up on every simulated stage of the sensitised runs and of the trip-point chain's
 sensitised_copy run, on both edges, in range or not. Each stage is simulated alone three times with
-the characteriser's deck, options line, maximum step, power-up start and side ties, and every output
+the characteriser's deck, options line, maximum step, start from the DC operating point and side
+ties, and every output
 of the cell (both for FAx1) is loaded with the load that report_dcalc indexed for that stage and
 edge, the net's capacitor plus the receivers' pin capacitance (DR-38):
 
@@ -797,10 +817,10 @@ C    the chain's own input waveform at that pin, replayed from build/paths/CHAIN
 ===  ============================================================================================
 
 A and B are points of the characteriser (``wiretrip point`` simulates the same point afresh) and are
-cached with its points. C runs on the arc deck itself: after the run's alterparam and reset, the
-supply and every input source are given absolute breakpoints with ``alter``, the driven pin's the
-saved samples, so the arc deck is read once a session. The first sample is held from the end of the
-supply ramp to the edge and the samples follow from the edge on. ngspice cuts a command line near
+cached with its points. C runs on the arc deck itself: after the run's alterparam and reset, every
+input source is given absolute breakpoints with ``alter``, the driven pin's the saved samples, so
+the arc deck is read once a session. The first sample is the driven pin's level at the DC operating
+point and is held to the edge at 20 ps, and the samples follow from the edge on. ngspice cuts a command line near
 1000 characters, so each source's breakpoints are set one element a command into a vector that
 ``alter`` takes whole. The replay keeps the samples needed to stay within 0.05 % of vdd of every
 sample left out, and none closer than 1 fs to the one before, so a ramp replays as its two corners
@@ -977,7 +997,7 @@ sky130_fd_sc_hd__nand2_1  4        24 (1 at 0)    1.97431     0.00201 / 0.33898
 
 The device models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, loaded with ``.lib``
 and the corner's process section (tt, ss or ff), once per session, as signoff simulates them. No
-OSDI model is loaded. The supply ramps on VPWR, VGND is the ground, and the body ports VPB and VNB
+OSDI model is loaded. VPWR is a DC source, VGND is the ground, and the body ports VPB and VNB
 sit on VPWR and VGND in every deck. The written Liberty has pg_pins VPWR (primary_power), VGND
 (primary_ground), VPB (nwell) and VNB (pwell) with their voltage_map.
 
@@ -1011,9 +1031,11 @@ The run control is that of section 4 with sky130's figures of the kit file's ``[
 floors and offset are those of the first build: with the ASAP7 figures (40 ps, 30 ps, 20 ps) maj3_1
 at 10 ps and 0.5 fF was still moving at the stop time after its one retry. The rate floor and the
 extra capacitance come from a settling study, ``wiretrip settling`` over the eight cells at the
-nine corners, all at the largest load (reports/sky130hd-settling.txt). It gives each input
-vector's time per farad after power-up, each state's and edge's after the largest and after the
-smallest slew, and each cell's own capacitance as its settling sees it. The least time per farad
+nine corners, all at the largest load (reports/sky130hd-settling.txt). It gives each state's and
+edge's time per farad after the largest and after the smallest slew, and each cell's own
+capacitance as its settling sees it. The study was run when every run started from a supply ramp;
+it measures the time after the input ramp, which the start does not enter, and it has not been run
+again since runs start from the DC operating point (section 4). The least time per farad
 after the fastest edge was 847 Ohm (buf_8 at ff_n55C_1v95), so the floor is 800 Ohm, and the least
 own capacitance was 1.00 fF (inv_1 at ff_n55C_1v95), so extra_cap stays 1 fF. With ASAP7's 10 kOhm
 floor the whole run of buf_8's fastest edges at 5 pF was 4.3 to 10.4 times what it needed, and
@@ -1050,10 +1072,8 @@ The largest held-out move (buf_8 cell_fall A->X at 3.66 ns and 3.15 pF) is withi
 section 10 allows. Held-out errors compare a table with a direct run under the same run control,
 so a shift common to both cancels (DR-55). The largest move of a table entry is therefore
 recorded as well, and is not a gate: nand2_1 cell_rise A->Y at 0.01 ns and 0.1666 pF moved from
-1254.24 ps by -2.80 ps, because the vector A=1 B=1, whose output sits at its rail after power-up,
-now settles for the 1 ns floor where the 10 kOhm floor gave it 3 ns. A direct run of that point
-with 1 ns, 3 ns and 10 ns of settling left Y at 2.28 mV, 0.033 mV and 0 mV at the edge and gave
-1251.44 ps, 1254.24 ps and 1254.28 ps, so the 1 % band admits a start that costs 0.23 % there. buf_8 takes 42 % less CPU, while the smallest-slew calibration lengthens the
+1254.24 ps by -2.80 ps. Both builds started every run from a supply ramp and a settling time, which
+the decks no longer have (section 4). buf_8 takes 42 % less CPU, while the smallest-slew calibration lengthens the
 runs after the ramp of maj3_1, xor2_1 and o21ai_1 by a few percent.
 
 17.3 Time step
@@ -1087,42 +1107,43 @@ check, and the six mission corners use the same process sections and supplies at
 each on the grid of the kit file of its process. The kit's tables span -40 C to 100 C, so every
 125 C and -55 C figure lies outside them and extrapolates the device models. The figures below are
 signoff's, from ``make library-signoff KIT=sky130hd`` (reports/sky130hd-library.md) on the build of
-``make lib KIT=sky130hd CORNERS=all`` at c8c1f95. That pool was stopped once and started again with
+``make lib KIT=sky130hd CORNERS=all`` at 3b7b6aa. That pool was stopped once and started again with
 more workers, so the run that finished it took the points already simulated from the cache; it
-took 3564 s on six workers and 20421 CPU s.
+took 3349 s on eight workers and 18872 CPU s.
 
 ==============  =======  =======  ========  ===================  ======================  ==========
 Corner          Section  VDD (V)  Temp (C)  Kit median           Worst held-out error    State
 ==============  =======  =======  ========  ===================  ======================  ==========
-tt_025C_1v80    tt       1.80     25        6.86 %               +2.26 % (+0.69 ps)      signed off
-ss_100C_1v60    ss       1.60     100       11.37 %              +1.70 % (+1.01 ps)      left out
-ff_n40C_1v95    ff       1.95     -40       21.12 %              +2.01 % (+0.72 ps)      left out
-tt_125C_1v80    tt       1.80     125       none (tt: 6.86 %)    +2.47 % (+0.79 ps)      signed off
-ss_125C_1v60    ss       1.60     125       none (ss: 11.37 %)   +1.68 % (+1.14 ps)      signed off
-ff_125C_1v95    ff       1.95     125       none (ff: 21.12 %)   +1.90 % (+0.76 ps)      signed off
-tt_n55C_1v80    tt       1.80     -55       none (tt: 6.86 %)    +2.19 % (+0.88 ps)      signed off
-ss_n55C_1v60    ss       1.60     -55       none (ss: 11.37 %)   +2.46 % (+1.13 ps)      signed off
-ff_n55C_1v95    ff       1.95     -55       none (ff: 21.12 %)   +1.97 % (+0.66 ps)      signed off
+tt_025C_1v80    tt       1.80     25        6.77 %               +2.26 % (+0.69 ps)      signed off
+ss_100C_1v60    ss       1.60     100       11.33 %              +1.70 % (+1.01 ps)      left out
+ff_n40C_1v95    ff       1.95     -40       20.53 %              +2.01 % (+0.72 ps)      left out
+tt_125C_1v80    tt       1.80     125       none (tt: 6.77 %)    +2.47 % (+0.79 ps)      signed off
+ss_125C_1v60    ss       1.60     125       none (ss: 11.33 %)   +1.68 % (+1.14 ps)      signed off
+ff_125C_1v95    ff       1.95     125       none (ff: 20.53 %)   +1.90 % (+0.76 ps)      signed off
+tt_n55C_1v80    tt       1.80     -55       none (tt: 6.77 %)    +2.19 % (+0.88 ps)      signed off
+ss_n55C_1v60    ss       1.60     -55       none (ss: 11.33 %)   +2.46 % (+1.13 ps)      signed off
+ff_n55C_1v95    ff       1.95     -55       none (ff: 20.53 %)   +1.97 % (+0.66 ps)      signed off
 ==============  =======  =======  ========  ===================  ======================  ==========
 
 signoff/sky130hd_library.toml holds the seven corners marked signed off and gave OPEN, with the two
-left-out corners as its only open items: liberty 196 items, logic 63 and arcs 3997 passed, and
-the reference check passed at tt_025C_1v80. The logic and arcs benches found an operating point
+left-out corners as its only open items: liberty 196 items, logic 63 and arcs 3437 passed, and
+the reference check passed at tt_025C_1v80. Its liberty check notes the two fa_1 pairs to SUM that
+section 5 leaves out. The logic and arcs benches found an operating point
 for every cell at -55 C with the shunt of every configuration (DR-18), so no cell is left out.
 A mission corner has no kit table, and its median column gives that of the kit corner of its
 process, which the same model section missed at ss and ff.
 
 The median bound against the kit's tables is 10 % because the netlists carry parasitics, and it
 is not widened. At ss_100C_1v60 the kit's falling tables are slower than the project's (cell_fall
-median -21.33 %, fall_transition -15.99 %) while the rising ones agree within 6.10 %; at
-ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +25.62 %, rise_transition
-+29.68 %, cell_fall +21.93 %, fall_transition +8.16 %, signed medians of own minus kit over kit).
+median -21.76 %, fall_transition -15.81 %) while the rising ones agree within 5.99 %; at
+ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +25.25 %, rise_transition
++29.39 %, cell_fall +21.59 %, fall_transition +8.02 %, signed medians of own minus kit over kit).
 A second simulation of inv_1 at review found no model section, temperature or supply that brings
 both edges within 10 %: the kit's ss and ff tables are spread wider than the released sections
 (DR-47). Both corners are therefore left out of signoff/sky130hd_library.toml, no ``unlike_kit``
 is set, and they stand on signoff/pending with their medians. Their libraries are still built,
 and signoff/sky130hd_measure.toml, run with ``--only reference,arcs``, measures their medians and
-passed all 1142 of their arcs items.
+passed all 982 of their arcs items.
 
 CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v80, judged by
 signoff/sky130hd.toml, and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95, judged by
@@ -1171,16 +1192,16 @@ library whose header claims 1 ps fails the lookup check at every stage.
 
 The five sky130 CI chains at tt_025C_1v80 gave the whole-path errors below on a CI build of the
 six-cell sample (``wiretrip paths --ci``), and the lookup check held every one of their stages
-within 0.0066 ps.
+within 0.011 ps.
 
 ===========  ========  ===============  ===============  =====================================
 Chain        Mark      Sensitised rise  Sensitised fall  Out of range (sensitised)
 ===========  ========  ===============  ===============  =====================================
-sky_in_a     in        -0.97 %          -2.39 %          none
-sky_in_b     in        -1.06 %          -2.30 %          none
-sky_slew     overrun   -0.37 %          -1.00 %          rise: u3 slew 1739.6 ps
-sky_load     overrun   +2.53 %          +0.16 %          u2 load 122.5 fF; rise: u3 slew 2610 ps
-trip_hd      in        +0.73 %          -0.71 %          none (the copy run: rise u3 at 1732 ps)
+sky_in_a     in        -0.93 %          -2.34 %          none
+sky_in_b     in        -0.86 %          -1.75 %          none
+sky_slew     overrun   -0.36 %          -1.28 %          rise: u3 slew 1739.6 ps
+sky_load     overrun   +2.65 %          -0.57 %          u2 load 122.5 fF; rise: u3 slew 2610 ps
+trip_hd      in        +0.89 %          -0.72 %          none (the copy run: rise u3 at 1732 ps)
 ===========  ========  ===============  ===============  =====================================
 
 The seven written corners were correlated on the chains of chains/generated_sky130hd.toml (84
@@ -1268,7 +1289,8 @@ file whose last index differs from the cell's result. OpenSTA reads the limits i
 no warning, and Yosys reads the library with no warning.
 
 CI derives the limits of four cells, named in the Makefile, and the committed tt samples in
-liberty/ carry them. The figures below come from a cold cache, two workers and ``taskset -c 4-7``.
+liberty/ carry them. The figures below come from ``make lib`` and ``make lib KIT=sky130hd`` of the
+CI sample with one worker each.
 
 ==============================  ====  ===============  ============  ==========  ========  ============
 Cell                            Pin   Kind             Last index    Limit       Multiple  Set by
@@ -1284,15 +1306,16 @@ sky130_fd_sc_hd__nand2_1        Y     max_capacitance  166.636 fF    249.954 fF 
 ==============================  ====  ===============  ============  ==========  ========  ============
 
 The last column gives the try that set the limit and the candidate that missed. On the slew axis
-the ASAP7 cells miss in delay at twice their slew index, by up to +12.7 % (NAND2xp5 A with a falling
-output into 0.36 fF), and inv_1 at 1.5 times, by +9.9 % (falling output into 6.543 fF). The pair try
-stepped the ASAP7 outputs from twice their load index, where the table's output slew reads 5.0 % to
-5.4 % low at the input's limit, and inv_1 Y from 1.5 times, where its falling delay reads 5.5 %
-high. The nand2_1 inputs miss at 1.25 times on a falling
-delay near zero at the first load (-0.30 ps in the table against -3.45 ps from A, 17.35 ps against
-14.13 ps from B), past the 2 ps floor, so neither carries a limit above its index. The ASAP7 pair took 207 runs (13.9 CPU s simulated,
-16.6 CPU s in the workers, 12 s wall) and the sky130 pair 209 runs (11.4 CPU s simulated, 22.7 CPU s
-in the workers, 14 s wall), most of the difference being the model reading of each sky130 process.
+the ASAP7 cells miss in delay at twice their slew index, by up to +11.9 % (NAND2xp5 A with a falling
+output into 0.36 fF), and inv_1 at 1.5 times, by +10.0 % (falling output into 6.543 fF). The pair try
+stepped the ASAP7 outputs from twice their load index, where the table's output slew reads 5.4 % low
+(INVx1) and 5.5 % low (NAND2xp5) at the input's limit, and inv_1 Y from 1.5 times, where its falling
+delay reads 5.5 % high. The nand2_1 inputs miss at 1.25 times on a falling
+delay near zero at the first load (-0.30 ps in the table against -3.45 ps from A, 17.86 ps against
+14.69 ps from B), past the 2 ps floor, so neither carries a limit above its index. The ASAP7 pair took
+198 runs (7.9 CPU s simulated, 10.9 CPU s in the worker, 10 s wall) and the sky130 pair 190 runs
+(8.8 CPU s simulated, 19.9 CPU s in the worker, 19 s wall), most of the difference being the model
+reading of each sky130 process.
 
 tests/test_limits.py holds the rule just inside and past 5 % and 2 ps, unequal errors over arcs in
 both orders, the pair try stepping max_capacitance first, made-up cells in ps and ns libraries, the
@@ -1300,5 +1323,5 @@ limits read back in each library's units, and failed, missing and garbled inputs
 limits of INVx1_ASAP7_75t_R and sky130_fd_sc_hd__inv_1 on a build of their own, and a plain ngspice
 deck from the DC operating point, with ngspice's default integration, passes at pin A's written limit
 and misses at the next candidate, at the miss of the misses file that errs most against its bound.
-The same deck agrees with the characteriser's direct run there within 1 % or 0.5 ps (0.013 ps and
-0.049 ps), so a unit off by 1000 or a swapped edge fails it.
+The same deck agrees with the characteriser's direct run there within 1 % or 0.5 ps (0.011 ps and
+0.040 ps), so a unit off by 1000 or a swapped edge fails it.

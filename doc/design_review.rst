@@ -586,9 +586,9 @@ reports/audit.md (commit d9cb9f8).
 
 One own case of the audit misses and stays listed (plan:case:audit_rerun_single_cell in
 signoff/pending): the re-run's driven stage of load_origin (NAND2xp5 L from a 320 ps ramp, falling
-path) measured 29.23 ps where ``wiretrip point`` at report_dcalc's lumped 2.04 fF gave 30.13 ps,
-0.90 ps beyond the case's 0.5 ps. The same stage in the first run, split by the audit in
-tests/test_audit.py, has a receiver term of +0.89 ps: its replayed input into 2.04 fF is 0.89 ps
+path) measured 29.26 ps where ``wiretrip point`` at report_dcalc's lumped 2.04 fF gave 30.21 ps,
+0.95 ps beyond the case's 0.5 ps. The same stage in the first run, split by the audit in
+tests/test_audit.py, has a receiver term of +0.95 ps: its replayed input into 2.04 fF is 0.95 ps
 slower than the chain, where OAI21xp5 R pin A1 is the receiver. The re-run itself is not split.
 
 8. sky130_fd_sc_hd

@@ -475,7 +475,7 @@ def test_direct_run_equals_wiretrip_point(simulated_audit, audit_chains):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending plan:case:audit_rerun_single_cell): at a "
-                   "320 ps ramp the re-run's NAND2xp5 L delay is 0.90 ps below a single-cell run into "
+                   "320 ps ramp the re-run's NAND2xp5 L delay is 0.95 ps below a single-cell run into "
                    "report_dcalc's lumped load, past the 0.5 ps of this case")
 def test_rerun_first_stage_agrees_with_a_single_cell_run(simulated_audit):
     # the re-run's driven stage against `wiretrip point` at the assigned slew and report_dcalc's load
@@ -488,6 +488,9 @@ def test_rerun_first_stage_agrees_with_a_single_cell_run(simulated_audit):
         entry["chain"])].stages[start - 1])
     outputs = simulate_point(build, row["cell"], row["corner"], row["input"], row["in_edge"],
                              float(row["rerun_indexed_slew"]), float(row["rerun_load"]), side)
+    print(f"{entry['chain']} {entry['path_edge']} {row['instance']} {row['cell']}: re-run "
+          f"{float(row['rerun_spice_delay']):.2f} ps, point {outputs[row['output']]['delay']:.2f} ps at "
+          f"{float(row['rerun_indexed_slew']):g} ps and {float(row['rerun_load']):g} fF")
     assert outputs[row["output"]]["delay"] == pytest.approx(float(row["rerun_spice_delay"]), abs=0.5)
 
 

@@ -40,7 +40,7 @@ stages     = [
 # load index 0.5 fF to 80.5764 fF (o21ai_1) and 181.284 fF (inv_1).
 
 # sky_load_origin, rise: u2 load 120 + 2.483 (nand2_1 A) = 122.483 fF over
-# 80.5764; u3/A indexed 2610.14 ps; u2 rise_transition at 47.96 ps and
+# 80.5764; u3/A indexed 2610.17 ps; u2 rise_transition at 48.07 ps and
 # 80.5764 fF passes 1500 ps, so the re-run's u3/A is limited to 1500 ps and u3
 # is back inside; u5 load 200 fF over 181.284 in both runs
 [[expect]]
@@ -56,8 +56,8 @@ inherited   = ["u3"]
 independent = ["u5"]
 new         = []
 
-# fall: u2 load 122.483 fF over 80.5764; u3/A indexed 896.08 ps, inside; the
-# re-run's u3/A takes 596.28 ps, u2 fall_transition at 93.19 ps and 80.5764 fF
+# fall: u2 load 122.483 fF over 80.5764; u3/A indexed 896.14 ps, inside; the
+# re-run's u3/A takes 596.30 ps, u2 fall_transition at 93.32 ps and 80.5764 fF
 [[expect]]
 chain       = "sky_load_origin"
 mode        = "sensitised"
@@ -65,7 +65,7 @@ path_edge   = "fall"
 earliest    = "u2"
 axis        = "load"
 side        = "above"
-assigned    = [["u3/A", "fall", 596.281952]]
+assigned    = [["u3/A", "fall", 596.303567]]
 limited     = false
 inherited   = []
 independent = ["u5"]
@@ -85,7 +85,7 @@ independent = ["u5"]
 new         = []
 
 # sky_slew_origin, rise: u2 load 160 + 4.42 (xor2_1 A) = 164.42 fF inside
-# 181.284; u3/A indexed 1739.59 ps over 1500; u5 load 200 fF over 181.284
+# 181.284; u3/A indexed 1739.56 ps over 1500; u5 load 200 fF over 181.284
 [[expect]]
 chain       = "sky_slew_origin"
 mode        = "sensitised"
@@ -99,7 +99,7 @@ inherited   = []
 independent = ["u5"]
 new         = []
 
-# fall: u3/A 700.5 ps inside; the first stage out of range is u5 (200 fF)
+# fall: u3/A 700.6 ps inside; the first stage out of range is u5 (200 fF)
 [[expect]]
 chain       = "sky_slew_origin"
 mode        = "sensitised"
