@@ -1107,22 +1107,26 @@ check, and the six mission corners use the same process sections and supplies at
 each on the grid of the kit file of its process. The kit's tables span -40 C to 100 C, so every
 125 C and -55 C figure lies outside them and extrapolates the device models. The figures below are
 signoff's, from ``make library-signoff KIT=sky130hd`` (reports/sky130hd-library.md) on the build of
-``make lib KIT=sky130hd CORNERS=all`` at 3b7b6aa. That pool was stopped once and started again with
-more workers, so the run that finished it took the points already simulated from the cache; it
-took 3349 s on eight workers and 18872 CPU s.
+``make lib KIT=sky130hd CORNERS=all`` at 0d63ffd. That pool ran with three workers beside the
+nine-corner ASAP7 build, and three one-worker pools (``wiretrip char --tasks``) took the smaller
+cells from the other end of the task list on the cores that the ASAP7 build freed. The pools share
+the build's cache, so a pool that reached a cell another had finished took its points from it. Two
+pools wrote and read the result of o21ai_1 at ff_n40C_1v95 at once and failed on it, so ``make lib``
+ran again with eight workers, every point from the cache. In all the sky130 build took 7729 s of
+wall time and 26320 CPU s (reports/sky130hd-library.md lists its runs).
 
 ==============  =======  =======  ========  ===================  ======================  ==========
 Corner          Section  VDD (V)  Temp (C)  Kit median           Worst held-out error    State
 ==============  =======  =======  ========  ===================  ======================  ==========
-tt_025C_1v80    tt       1.80     25        6.77 %               +2.26 % (+0.69 ps)      signed off
-ss_100C_1v60    ss       1.60     100       11.33 %              +1.70 % (+1.01 ps)      left out
-ff_n40C_1v95    ff       1.95     -40       20.53 %              +2.01 % (+0.72 ps)      left out
-tt_125C_1v80    tt       1.80     125       none (tt: 6.77 %)    +2.47 % (+0.79 ps)      signed off
-ss_125C_1v60    ss       1.60     125       none (ss: 11.33 %)   +1.68 % (+1.14 ps)      signed off
-ff_125C_1v95    ff       1.95     125       none (ff: 20.53 %)   +1.90 % (+0.76 ps)      signed off
-tt_n55C_1v80    tt       1.80     -55       none (tt: 6.77 %)    +2.19 % (+0.88 ps)      signed off
-ss_n55C_1v60    ss       1.60     -55       none (ss: 11.33 %)   +2.46 % (+1.13 ps)      signed off
-ff_n55C_1v95    ff       1.95     -55       none (ff: 20.53 %)   +1.97 % (+0.66 ps)      signed off
+tt_025C_1v80    tt       1.80     25        7.21 %               +1.83 % (+0.70 ps)      signed off
+ss_100C_1v60    ss       1.60     100       10.84 %              +1.69 % (+1.23 ps)      left out
+ff_n40C_1v95    ff       1.95     -40       21.17 %              +2.00 % (+0.72 ps)      left out
+tt_125C_1v80    tt       1.80     125       none (tt: 7.21 %)    -2.14 % (-0.99 ps)      signed off
+ss_125C_1v60    ss       1.60     125       none (ss: 10.84 %)   +1.74 % (+1.25 ps)      signed off
+ff_125C_1v95    ff       1.95     125       none (ff: 21.17 %)   +1.80 % (+0.72 ps)      signed off
+tt_n55C_1v80    tt       1.80     -55       none (tt: 7.21 %)    +2.23 % (+0.89 ps)      signed off
+ss_n55C_1v60    ss       1.60     -55       none (ss: 10.84 %)   +2.41 % (+1.11 ps)      signed off
+ff_n55C_1v95    ff       1.95     -55       none (ff: 21.17 %)   +1.91 % (+0.64 ps)      signed off
 ==============  =======  =======  ========  ===================  ======================  ==========
 
 signoff/sky130hd_library.toml holds the seven corners marked signed off and gave OPEN, with the two
@@ -1135,9 +1139,9 @@ process, which the same model section missed at ss and ff.
 
 The median bound against the kit's tables is 10 % because the netlists carry parasitics, and it
 is not widened. At ss_100C_1v60 the kit's falling tables are slower than the project's (cell_fall
-median -21.76 %, fall_transition -15.81 %) while the rising ones agree within 5.99 %; at
-ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +25.25 %, rise_transition
-+29.39 %, cell_fall +21.59 %, fall_transition +8.02 %, signed medians of own minus kit over kit).
+median -20.86 %, fall_transition -15.65 %) while the rising ones agree within 5.65 %; at
+ff_n40C_1v95 the kit's tables are faster in every kind (cell_rise +26.16 %, rise_transition
++29.45 %, cell_fall +22.72 %, fall_transition +8.31 %, signed medians of own minus kit over kit).
 A second simulation of inv_1 at review found no model section, temperature or supply that brings
 both edges within 10 %: the kit's ss and ff tables are spread wider than the released sections
 (DR-47). Both corners are therefore left out of signoff/sky130hd_library.toml, no ``unlike_kit``
