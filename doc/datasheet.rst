@@ -668,13 +668,10 @@ simulated. The node is the one that ngspice names, which need not be the cause. 
 gen_tt_0p70v_25c_l_06 ngspice names xstage2.xu1.noxref_8 also for a stop that a broken source
 elsewhere in the deck causes. ``wiretrip chgtol`` simulates chosen chains with both options lines and gives the largest
 stage difference per chain and edge (reports/chgtol.txt). On the ASAP7 CI chains the default moves
-a stage by up to 0.18 ps in delay and 0.44 ps in slew, and on the 31 ff_0p77v_m55c chains of the
-nine-corner build that run with both options lines (62 paths) by up to 0.32 ps in delay and 1.00 ps
-in slew, so a retried chain's figures are not those of the options line to within 0.1 ps. On that
-build three paths stopped and ran to their end on the retry: gen_tt_0p70v_25c_l_06 rise (at
-3.268 ns, node xstage2.xu1.noxref_8), gen_ff_0p77v_m55c_l_05 fall (0.790 ns, xstage3.xu2.n_m6_g)
-and gen_ff_0p77v_m55c_mixed_01 fall (0.916 ns, xstage3.xu2.n_m6_d). The last two are marked in
-range, and the whole-path gate judged them at +4.18 % and +2.53 % on their fall paths
+a stage by up to 0.18 ps in delay and 0.45 ps in slew, and on the 25 simulated ff_0p77v_m55c chains
+of the nine-corner build (50 paths) by up to 0.40 ps in delay and 1.01 ps in slew, so a retried
+chain's figures are not those of the options line to within 0.1 ps. On the nine-corner build at
+0d63ffd, whose chains start from the DC operating point, no path stopped and none was run again
 (reports/paths.md).
 
 Each stage's delay runs from its input pin's crossing at the input threshold to its output pin's
@@ -1153,7 +1150,8 @@ CI characterises maj3_1, buf_8, xor2_1, o21ai_1, nand2_1 and inv_1 at tt_025C_1v
 signoff/sky130hd.toml, and inv_1 and xor2_1 at ss_n55C_1v60 and ff_125C_1v95, judged by
 signoff/sky130hd_extremes.toml, whose locked limits name those two corners. The extremes gave
 SIGNOFF PASS (liberty 20, logic 4 and arcs 118 items) on the committed sample. fa_1 and a22oi_1
-take 904 and 480 CPU s at tt_025C_1v80 and more at ss (2700 and 775 s at ss_100C_1v60), so they
+take 659 and 342 CPU s at tt_025C_1v80 and more at ss (1675 and 550 s at ss_100C_1v60, in the
+nine-corner build at 0d63ffd), so they
 are built outside CI with the rest of the library. fa_1's cell at tt_025C_1v80 is committed from
 the nine-corner build (liberty/sky130_fd_sc_hd__fa_1.tt_025C_1v80.lib), and tests/test_sky130.py
 checks that each output's tables carry its own kit grid.
@@ -1179,7 +1177,10 @@ sample they were read from (tests/cases/audit/wiretrip_tt_0p70v_25c.lib). After 
 clean-clone two-core runs at c9188df took 2796 s and 2790 s with SIGNOFF PASS on all four
 configurations, so the budget figure is 2796 s. In the first of them ASAP7's characterisation took
 1248 s (2411 CPU s), sky130's 718 s (1417 CPU s), the unit tests 299 s, the chains 78 s (135 CPU s),
-the audit 103 s (155 CPU s) and the faults of signoff/wiretrip.toml 181 s.
+the audit 103 s (155 CPU s) and the faults of signoff/wiretrip.toml 181 s. With every run
+starting from the DC operating point (section 4), one clean-clone two-core run at 30a3dde took
+2125 s with SIGNOFF PASS on all four configurations (reports/characterisation.md); a second run
+was not made.
 
 17.5 Chains and audit
 ---------------------
@@ -1211,14 +1212,16 @@ trip_hd      in        +0.89 %          -0.72 %          none (the copy run: ris
 The seven written corners were correlated on the chains of chains/generated_sky130hd.toml (84
 chains, 21 of them overrunning) and the CI chains with ``wiretrip paths`` and ``wiretrip audit``, on
 one build that holds them with the nine ASAP7 corners (reports/paths.md, reports/audit.md,
-reports/summary.md, each in a section per kit). The whole-path gate judged all 66 in-range sky130
-chains on both edges and none lay beyond 10 %; the worst was -3.02 % (-52.88 ps,
-gen_ss_125C_1v60_hd_09 fall). The lookup check held all 1036 sky130 stage rows within 0.5 % or
-0.1 ps (largest +0.027 ps). The audit split all 1036 simulated sky130 stages into their five terms
-and labelled 20 inherited stages in the sensitised runs, whose delay error has a median of
-+10.53 % and reaches +77.64 % (maj3_1 at ff_n55C_1v95 reading a 3.23 ns slew into 1.07 fF), most of
-it the table's extrapolation. In-range sensitised stages keep a median of +0.05 %, while the
-waveform and receiver terms of single stages reach -47.18 % and +33.54 % and cancel in part. Every
+reports/summary.md, each in a section per kit). The whole-path gate judged 56 of the 66 in-range
+sky130 chains on both edges and none lay beyond 10 %; the worst was -2.71 % (-47.75 ps,
+gen_ss_125C_1v60_hd_09 fall). The other ten pass through fa_1's B or CIN pin to SUM, which section 5
+leaves out, and are not timed. The lookup check held all 878 sky130 stage rows within 0.5 % or
+0.1 ps (largest -0.019 ps). The audit split all 878 simulated sky130 stages into their five terms
+and labelled 18 inherited stages in the sensitised runs, whose delay error has a median of
++12.01 % and reaches +78.11 % (maj3_1 at ff_n55C_1v95 reading a 3.23 ns slew into 1.07 fF), most of
+it the table's extrapolation. In-range sensitised stages with nothing out of range before them
+keep a median of +0.26 %, while the waveform and receiver terms of single stages reach -47.44 % and
++39.51 % and cancel in part. Every
 figure at 125 C and -55 C extrapolates the device models, and the ss and ff figures come from
 process sections whose kit corners miss the 10 % median (section 17.4).
 
@@ -1234,7 +1237,7 @@ that much of the 1.5 ns index.
 
 A chain deck that stops with "Timestep too small" runs again with ngspice's default chgtol
 (section 13). On the CI chains of both kits the two options lines differ by more than 0.1 ps at
-some stage of 26 of 28 paths, up to 0.53 ps in delay and 1.04 ps in slew on sky130
+some stage of 27 of 28 paths, up to 0.55 ps in delay and 0.96 ps in slew on sky130
 (reports/chgtol.txt), so a retried chain carries that much of the time step's error, named in its
 note.
 

@@ -573,11 +573,12 @@ reports/audit.md (commit d9cb9f8).
      - The five-term split of every simulated stage, the shape figure of its input, and the
        ``shape`` mark on a stage whose waveform term alone exceeds 5 % or 2 ps.
      - The CI audit marks 16 of 78 split stages, among them over_xor fall u4 (INVx1 R, in range
-       after an out-of-range stage), whose +37.88 % holds a waveform term of +8.81 ps (+27.09 %)
-       with an input shape of 0.689, and trip rise u4 (in range, nothing out before it), whose
-       +14.08 % holds +13.20 %. The nine-corner audit marks 434 of 3211 split stages; among the 2524
-       stages in range with nothing out of range before them the waveform term reaches +15.51 % and
-       the receiver term, whose median is +2.39 %, +12.39 % (reports/audit.md). tests/test_audit.py: the first stage of load_origin, driven by the
+       after an out-of-range stage), whose +21.19 % holds a waveform term of +4.55 ps (+14.61 %)
+       with an input shape of 0.806, and trip rise u4 (in range, nothing out before it), whose
+       +14.10 % holds +13.21 %. The nine-corner audit marks 298 of 2206 split ASAP7 stages and 195
+       of 878 sky130 stages; among the 1709 ASAP7 stages in range with nothing out of range before
+       them the waveform term reaches +15.54 % and the receiver term, whose median is +2.76 %,
+       +12.45 % (reports/audit.md). tests/test_audit.py: the first stage of load_origin, driven by the
        chain's ramp, has handed-on and waveform terms within 0.1 ps and a shape of 1; the replay of
        u4 equals a plain ngspice deck driven by the same samples from the DC operating point within
        0.1 ps. tests/test_decompose.py: the shape of a ramp at 10/90 and 20/80, of an exponential

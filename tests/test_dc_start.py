@@ -6,8 +6,8 @@
 # input vector. Each point here is run in a plain ngspice deck of its own from
 # that operating point, with one linear input ramp of the table's slew (10 to
 # 90 %) and the table's load on Y, and compared with the written table at the
-# arc bound of 5 % or 2 ps (datasheet section 4). The points are those where
-# tables made from a power-up start missed (design review DR-4).
+# arc bound of 5 % or 2 ps (datasheet section 4). The points are those of
+# design review DR-71.
 
 import os
 

@@ -30,7 +30,6 @@ hd = "hd"
 library_slew = [10, 90]
 
 [run]
-settle_floor = 1e-9
 post_floor   = 0.5e-9
 offset       = 0.5e-9
 rate_floor   = 10e3

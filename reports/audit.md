@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at b50c17e (783 s wall, 4079 CPU s) and make audit BUILD=(a build folder outside the checkout) JOBS=8 at 9013f45 (1412 s wall, 2334 CPU s), on one build holding the nine ASAP7 corners of make lib CORNERS=all and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all`, commit 9013f45, date 2026-12-25. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated. Each kit has a section of its own below.
+Command: `make paths JOBS=6 at 0d63ffd (449 s wall, 2619 CPU s) and make audit JOBS=5 at 0d63ffd (1150 s wall, 2082 CPU s), on one build holding the nine ASAP7 corners of make lib CORNERS=all and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all, all at 0d63ffd`, commit 0d63ffd with uncommitted changes, date 2026-12-26. The audit read the stage tables of every timed chain in build/paths (tied, sensitised and, for the trip-point chain, both copy runs, on both edges). A stage is out of range when the slew that report_dcalc indexed or its load lies below the smallest or above the largest index value of its table. The earliest such stage of each run and edge was brought back inside its table with set_assigned_transition and the chain timed again in OpenSTA, and the SPICE re-run drove the assigned pin from an ideal ramp with the stages before it left out. Every extrapolated stage of the sensitised runs was also looked up on the written table and on the table at the kit's own index values only, and both were compared with a direct single-cell run at the stage's indexed slew and load. Errors are (STA - SPICE) / SPICE. Extrapolated stages are reported and never gated. Each kit has a section of its own below.
 
 ## 2. ASAP7 (kit asap7)
 
@@ -15,24 +15,24 @@ The table below counts stage rows (one per chain, run, edge and stage) outside t
 
 | Corner | Models | Runs | Slew above | Slew below | Load above | Load below | Stage rows |
 |---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | inside | sensitised | 23 | 1 | 24 | 4 | 438 |
-| tt_0p70v_25c | inside | tied | 26 | 1 | 24 | 4 | 438 |
-| ff_0p77v_0c | inside | sensitised | 4 | 2 | 20 | 4 | 338 |
-| ff_0p77v_0c | inside | tied | 5 | 2 | 20 | 4 | 338 |
-| ss_0p63v_100c | inside | sensitised | 19 | 0 | 14 | 4 | 370 |
-| ss_0p63v_100c | inside | tied | 20 | 0 | 14 | 4 | 370 |
-| tt_0p70v_125c | extrapolated | sensitised | 16 | 0 | 18 | 4 | 356 |
-| tt_0p70v_125c | extrapolated | tied | 18 | 0 | 18 | 4 | 356 |
-| ff_0p77v_125c | extrapolated | sensitised | 10 | 1 | 20 | 4 | 342 |
-| ff_0p77v_125c | extrapolated | tied | 11 | 1 | 20 | 4 | 342 |
-| ss_0p63v_125c | extrapolated | sensitised | 18 | 0 | 10 | 4 | 332 |
-| ss_0p63v_125c | extrapolated | tied | 19 | 0 | 10 | 4 | 332 |
-| tt_0p70v_m55c | extrapolated | sensitised | 8 | 2 | 20 | 4 | 366 |
-| tt_0p70v_m55c | extrapolated | tied | 10 | 2 | 20 | 4 | 366 |
-| ff_0p77v_m55c | extrapolated | sensitised | 2 | 2 | 20 | 4 | 350 |
-| ff_0p77v_m55c | extrapolated | tied | 3 | 2 | 20 | 4 | 350 |
-| ss_0p63v_m55c | extrapolated | sensitised | 16 | 1 | 14 | 4 | 366 |
-| ss_0p63v_m55c | extrapolated | tied | 19 | 1 | 14 | 4 | 366 |
+| tt_0p70v_25c | inside | sensitised | 15 | 1 | 16 | 4 | 308 |
+| tt_0p70v_25c | inside | tied | 17 | 1 | 16 | 4 | 308 |
+| ff_0p77v_0c | inside | sensitised | 1 | 2 | 12 | 4 | 238 |
+| ff_0p77v_0c | inside | tied | 1 | 2 | 12 | 4 | 238 |
+| ss_0p63v_100c | inside | sensitised | 14 | 0 | 12 | 4 | 266 |
+| ss_0p63v_100c | inside | tied | 15 | 0 | 12 | 4 | 266 |
+| tt_0p70v_125c | extrapolated | sensitised | 9 | 0 | 12 | 4 | 176 |
+| tt_0p70v_125c | extrapolated | tied | 11 | 0 | 12 | 4 | 176 |
+| ff_0p77v_125c | extrapolated | sensitised | 3 | 1 | 12 | 4 | 220 |
+| ff_0p77v_125c | extrapolated | tied | 4 | 1 | 12 | 4 | 220 |
+| ss_0p63v_125c | extrapolated | sensitised | 11 | 0 | 8 | 4 | 242 |
+| ss_0p63v_125c | extrapolated | tied | 12 | 0 | 8 | 4 | 242 |
+| tt_0p70v_m55c | extrapolated | sensitised | 6 | 1 | 14 | 4 | 256 |
+| tt_0p70v_m55c | extrapolated | tied | 7 | 1 | 14 | 4 | 256 |
+| ff_0p77v_m55c | extrapolated | sensitised | 0 | 2 | 14 | 4 | 256 |
+| ff_0p77v_m55c | extrapolated | tied | 0 | 2 | 14 | 4 | 256 |
+| ss_0p63v_m55c | extrapolated | sensitised | 6 | 1 | 8 | 4 | 244 |
+| ss_0p63v_m55c | extrapolated | tied | 8 | 1 | 8 | 4 | 244 |
 
 ### 2.2 Earliest stages and their re-runs
 
@@ -40,398 +40,375 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 
 | Chain | Corner | Run | Edge | Earliest | Out | Assigned (ps) | Limit | Inherited | Independent | New | False-arc slew | Re-run error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| over_aoi | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (40.8698, index 0.36 to 23.04) | u3/A 294.92 | - | u3 | - | - | - | +0.19 % |
-| over_aoi | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.25 | - | u3 | - | - | - | +0.39 % |
-| over_aoi | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (40.8698, index 0.36 to 23.04) | u3/A 294.92 | - | u3 | - | - | - | +0.19 % |
-| over_aoi | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.25 | - | u3 | - | - | u3 u4 | +0.39 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.917, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | - | +5.69 % |
-| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9246, index 0.36 to 23.04) | u3/C 163.36 | - | - | - | - | - | +4.81 % |
-| over_xor | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.917, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | u4 u5 | +5.96 % |
-| over_xor | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9246, index 0.36 to 23.04) | u3/C 163.36 | - | u3 | - | - | u3 u4 u5 | +4.81 % |
-| trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (326.004, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.82 % |
-| trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | slew above (418.721, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +5.55 % |
-| trip | tt_0p70v_25c | tied_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (326.004, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.82 % |
-| trip | tt_0p70v_25c | tied_copy | rise | u3 INVx1_ASAP7_75t_R | slew above (418.721, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +5.55 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1871, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +12.25 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1888, index 0.36 to 23.04) | u3/B 139.97 | - | - | - | - | - | +3.83 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1871, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +12.25 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1888, index 0.36 to 23.04) | u3/B 139.97 | - | u3 | - | - | u3 u4 | +4.61 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3311, index 0.36 to 23.04) | u3/B 233.69 | - | - | - | - | - | +11.91 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3326, index 0.36 to 23.04) | u3/B 105.40 | - | - | - | - | - | +3.68 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3311, index 0.36 to 23.04) | u3/B 233.69 | - | - | - | - | - | +11.91 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3326, index 0.36 to 23.04) | u3/B 105.40 | - | - | - | - | u3 u4 | +4.16 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1019, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.74 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.0998, index 0.36 to 23.04) | u3/B 200.84 | - | - | - | - | - | +4.58 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1019, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.74 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.0998, index 0.36 to 23.04) | u3/B 200.84 | - | u3 | - | - | u3 u4 | +5.15 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.2079, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.63 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.206, index 0.36 to 23.04) | u3/B 152.89 | - | - | - | - | - | +4.52 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.2079, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.63 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.206, index 0.36 to 23.04) | u3/B 152.89 | - | u3 | - | - | u3 u4 | +4.82 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3491, index 0.36 to 23.04) | u3/B 274.28 | - | u3 | - | - | - | +10.79 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3483, index 0.36 to 23.04) | u3/B 118.27 | - | - | - | - | - | +3.76 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3491, index 0.36 to 23.04) | u3/B 274.28 | - | u3 | - | - | - | +10.79 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3483, index 0.36 to 23.04) | u3/B 118.27 | - | - | - | - | u3 u4 | +3.99 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.106, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.48 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1039, index 0.36 to 23.04) | u3/B 204.58 | - | - | - | - | - | +4.93 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.106, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.48 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1039, index 0.36 to 23.04) | u3/B 204.58 | - | u3 | - | - | u3 u4 | +5.39 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1736, index 0.36 to 23.04) | u3/B 288.64 | - | u3 | - | - | - | +12.17 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1773, index 0.36 to 23.04) | u3/B 128.03 | - | - | - | - | - | +3.49 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1736, index 0.36 to 23.04) | u3/B 288.64 | - | u3 | - | - | - | +12.17 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1773, index 0.36 to 23.04) | u3/B 128.03 | - | - | - | - | u3 u4 | +4.61 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.326, index 0.36 to 23.04) | u3/B 213.66 | - | - | - | - | - | +11.47 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3283, index 0.36 to 23.04) | u3/B 99.20 | - | - | - | - | - | +4.07 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.326, index 0.36 to 23.04) | u3/B 213.66 | - | - | - | - | - | +11.47 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3283, index 0.36 to 23.04) | u3/B 99.20 | - | - | - | - | u3 u4 | +4.76 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.0651, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +9.36 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.0704, index 0.36 to 23.04) | u3/B 171.63 | - | - | - | - | - | +2.94 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.0651, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +9.36 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.0704, index 0.36 to 23.04) | u3/B 171.63 | - | u3 | - | - | u3 u4 | +4.60 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (793.39, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +2.56 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (751.464, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +3.83 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (793.39, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u4 u5 | +4.46 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1108.72, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +3.95 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (567.221, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +2.37 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (504.04, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +4.14 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (567.221, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | u4 u5 | +3.71 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (738.322, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +4.34 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1241.33, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | - | +2.67 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1244.61, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | - | +3.23 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1241.33, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u4 u5 | +5.72 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1849, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u3 u4 u5 | +3.33 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (882.232, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +2.53 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (852.327, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +3.83 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (882.232, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u4 u5 | +4.32 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1260.77, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +3.96 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (658.187, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +2.44 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (591.855, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +4.48 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (658.187, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u4 u5 | +3.51 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (871.196, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +4.65 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1264.36, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | - | +2.73 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1273.64, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | - | +3.28 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1264.36, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u4 u5 | +5.71 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1892.73, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u3 u4 u5 | +3.38 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (708.75, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +2.60 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (650.323, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +3.91 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (708.75, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | u4 u5 | +4.78 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (957.034, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +4.06 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (524.321, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +2.46 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (458.737, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | - | +4.14 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (524.321, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | u4 u5 | +3.80 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (670.187, index 5 to 320) | u3/A2 320.00 | - | - | u5 | - | u3 u4 u5 | +4.34 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1039.61, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +2.32 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (994.04, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | - | +2.68 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above (1039.61, index 5 to 320) | u3/A2 320.00 | - | - | u4 u5 | - | u4 u5 | +5.82 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above (1474.92, index 5 to 320) | u3/A2 320.00 | - | u4 | u5 | - | u3 u4 u5 | +2.78 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.478009, index 0.72 to 46.08) | u2/A 7.22 | - | - | u4 | - | - | +4.43 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.477884, index 0.72 to 46.08) | u2/A 5.98 | - | u2 | u4 | - | - | +5.14 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.478009, index 0.72 to 46.08) | u2/A 7.22 | - | - | u4 | - | u4 | +4.70 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.477884, index 0.72 to 46.08) | u2/A 5.98 | - | u2 | u4 | - | - | +5.14 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.530288, index 0.72 to 46.08) | u2/A 5.67 | - | u2 | u4 | - | - | +4.54 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.529856, index 0.72 to 46.08) | u2/A 5.02 | - | u2 | u4 | - | - | +5.72 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.530288, index 0.72 to 46.08) | u2/A 5.67 | - | u2 | u4 | - | u4 | +4.75 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.529856, index 0.72 to 46.08) | u2/A 5.02 | - | u2 | u4 | - | - | +5.72 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.446331, index 0.72 to 46.08) | u2/A 10.34 | - | - | u4 | - | - | +4.34 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.445916, index 0.72 to 46.08) | u2/A 7.73 | - | - | u4 | - | - | +4.88 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.446331, index 0.72 to 46.08) | u2/A 10.34 | - | - | u4 | - | u4 | +4.65 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.445916, index 0.72 to 46.08) | u2/A 7.73 | - | - | u4 | - | - | +4.88 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.487871, index 0.72 to 46.08) | u2/A 8.15 | - | - | u4 | - | - | +4.54 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.487546, index 0.72 to 46.08) | u2/A 6.51 | - | - | u4 | - | - | +5.62 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.487871, index 0.72 to 46.08) | u2/A 8.15 | - | - | u4 | - | u4 | +4.74 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.487546, index 0.72 to 46.08) | u2/A 6.51 | - | - | u4 | - | - | +5.62 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.540669, index 0.72 to 46.08) | u2/A 6.48 | - | - | u4 | - | - | +4.21 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.540484, index 0.72 to 46.08) | u2/A 5.57 | - | u2 | u4 | - | - | +5.25 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.540669, index 0.72 to 46.08) | u2/A 6.48 | - | - | u4 | - | u4 | +4.43 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.540484, index 0.72 to 46.08) | u2/A 5.57 | - | u2 | u4 | - | - | +5.25 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.449174, index 0.72 to 46.08) | u2/A 10.64 | - | - | u4 | - | - | +4.28 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.448685, index 0.72 to 46.08) | u2/A 7.89 | - | - | u4 | - | - | +4.82 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.449174, index 0.72 to 46.08) | u2/A 10.64 | - | - | u4 | - | u4 | +4.59 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.448685, index 0.72 to 46.08) | u2/A 7.89 | - | - | u4 | - | - | +4.82 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.471928, index 0.72 to 46.08) | u2/A 6.36 | - | u2 | u4 | - | - | +4.45 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.471855, index 0.72 to 46.08) | u2/A 5.54 | - | u2 | u4 | - | - | +4.85 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.471928, index 0.72 to 46.08) | u2/A 6.36 | - | u2 | u4 | - | u4 | +4.76 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.471855, index 0.72 to 46.08) | u2/A 5.54 | - | u2 | u4 | - | - | +4.85 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.527271, index 0.72 to 46.08) | u2/A 5.27 | - | u2 | u4 | - | - | +4.66 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.527635, index 0.72 to 46.08) | u2/A 5.00 | yes | u2 | u4 | - | - | +5.83 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.527271, index 0.72 to 46.08) | u2/A 5.27 | - | u2 | u4 | - | u4 | +4.87 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.527635, index 0.72 to 46.08) | u2/A 5.00 | yes | u2 | u4 | - | - | +5.83 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.430389, index 0.72 to 46.08) | u2/A 8.05 | - | - | u4 | - | - | +4.56 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.43051, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.22 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.430389, index 0.72 to 46.08) | u2/A 8.05 | - | - | u4 | - | u4 | +4.87 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.43051, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.22 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9952, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.77 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9955, index 0.36 to 23.04) | u2/A 292.40 | - | u2 | - | - | - | +2.59 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9952, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.77 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9955, index 0.36 to 23.04) | u2/A 292.40 | - | u2 | - | - | - | +2.59 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9579, index 0.36 to 23.04) | u3/A 295.02 | - | u3 | - | - | - | +0.75 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +0.90 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9579, index 0.36 to 23.04) | u3/A 295.02 | - | u3 | - | - | u4 u5 | +16.03 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9642, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u4 u5 | +11.87 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | - | +1.19 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.38 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2384, index 0.36 to 23.04) | u2/A 139.99 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | +1.53 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2381, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 u7 u8 | +3.57 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +3.93 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (30.8281, index 0.36 to 23.04) | u3/B 247.72 | - | u3 | - | - | - | +3.44 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (30.8286, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | u2 u4 | +4.10 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (30.8281, index 0.36 to 23.04) | u3/B 247.72 | - | u3 | - | - | u2 u4 | +3.82 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1257, index 0.36 to 23.04) | u2/A 127.09 | - | - | - | - | - | +3.30 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1092, index 0.36 to 23.04) | u2/A 292.06 | - | u2 | - | - | - | +5.30 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1257, index 0.36 to 23.04) | u2/A 127.09 | - | - | - | - | u2 u3 u4 u5 | +8.08 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (26.1092, index 0.36 to 23.04) | u2/A 292.06 | - | u2 | - | - | u4 u5 | +5.44 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5188, index 0.36 to 23.04) | u5/B 220.98 | - | u5 | - | - | - | +5.29 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5171, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | - | +12.68 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5188, index 0.36 to 23.04) | u5/B 220.98 | - | u5 | - | - | u2 u3 u4 u6 u7 | +6.06 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5171, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | u2 u3 u7 | +13.11 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.0344, index 0.36 to 23.04) | u2/A 163.48 | - | - | - | - | - | +8.76 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.0359, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +16.47 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.0344, index 0.36 to 23.04) | u2/A 163.48 | - | u2 | - | - | u2 u3 u4 u5 | +18.14 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.0359, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 | +19.41 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8998, index 0.36 to 23.04) | u3/A 292.40 | - | u3 | - | - | - | -0.70 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.46 | - | u3 | - | - | - | -0.62 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8998, index 0.36 to 23.04) | u3/A 292.40 | - | u3 | - | - | u2 u3 | -0.70 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.46 | - | u3 | - | - | u3 | -0.62 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.3803, index 0.36 to 23.04) | u4/A1 269.08 | - | u4 | - | - | - | -0.39 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.3802, index 0.36 to 23.04) | u4/A1 117.47 | - | - | - | - | - | -0.25 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.3803, index 0.36 to 23.04) | u4/A1 269.08 | - | u4 | - | - | u2 u3 | -0.39 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.3802, index 0.36 to 23.04) | u4/A1 117.47 | - | - | - | - | u2 u3 u4 | -0.29 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.879, index 0.36 to 23.04) | u3/A 268.08 | - | - | - | - | - | +4.78 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8788, index 0.36 to 23.04) | u3/A 212.13 | - | - | - | - | - | -0.70 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.879, index 0.36 to 23.04) | u3/A 268.08 | - | - | - | - | u4 u5 | +9.48 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8788, index 0.36 to 23.04) | u3/A 212.13 | - | - | - | - | u5 | +0.15 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (26.3384, index 0.36 to 23.04) | u2/B1 234.20 | - | - | - | - | - | +2.02 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (26.3375, index 0.36 to 23.04) | u2/B1 186.62 | - | - | - | - | - | +1.86 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (26.3384, index 0.36 to 23.04) | u2/B1 234.20 | - | - | - | - | u3 u4 u5 u6 | +4.03 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (26.3375, index 0.36 to 23.04) | u2/B1 186.62 | - | - | - | - | u3 u4 u5 u6 | +3.05 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1687, index 0.36 to 23.04) | u3/A 233.69 | - | u3 | - | - | - | -2.80 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1644, index 0.36 to 23.04) | u3/A 105.43 | - | - | - | - | - | -1.03 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1687, index 0.36 to 23.04) | u3/A 233.69 | - | u3 | - | - | - | -2.80 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1644, index 0.36 to 23.04) | u3/A 105.43 | - | - | - | - | u3 | -1.03 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3386, index 0.36 to 23.04) | u6/A 98.68 | - | - | - | - | - | +0.60 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3408, index 0.36 to 23.04) | u6/A 212.01 | - | - | - | - | - | +0.42 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | tied | fall | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3386, index 0.36 to 23.04) | u6/A 98.81 | - | - | - | - | u3 u5 u6 u7 | +0.59 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | tied | rise | u5 XOR2xp5_ASAP7_75t_SL | load above (25.3408, index 0.36 to 23.04) | u6/A 212.01 | - | - | - | - | u5 u6 | +0.42 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2419, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | - | +4.63 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2279, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | - | +9.14 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2419, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | u8 | +7.26 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2279, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | u4 u5 u6 | +11.25 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9374, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.85 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.59 | - | - | - | - | - | -1.51 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9374, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.85 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.59 | - | - | - | - | u7 | -1.51 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5715, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | - | -0.56 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5724, index 0.36 to 23.04) | u4/A1 161.31 | - | - | - | - | - | -0.89 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5715, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | u4 | -0.56 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5724, index 0.36 to 23.04) | u4/A1 161.31 | - | - | - | - | u4 | -0.90 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0901, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.29 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0882, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.61 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0901, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u2 u3 | -0.29 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0882, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u3 u4 u5 u6 u7 | -0.61 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (543.066, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.62 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (368.48, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.81 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (545.399, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u2 u3 | -0.62 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (370.688, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u3 u4 | -0.81 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1885, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +2.73 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1996, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.34 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1885, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u2 u3 u4 u5 u6 | +7.45 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1996, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +6.33 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1039, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +5.23 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +6.25 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1039, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u5 | +7.50 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u3 u4 u5 | +7.32 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.303, index 0.36 to 23.04) | u3/A 312.88 | - | u3 | - | - | - | -0.81 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3037, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.303, index 0.36 to 23.04) | u3/A 312.88 | - | u3 | - | - | u2 | -0.81 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3037, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 | -1.41 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above (377.826, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.47 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | tied | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above (377.826, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u3 | -0.47 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (389.642, index 5 to 320) | u7/C 320.00 | - | - | - | - | - | -1.02 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | tied | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (391.843, index 5 to 320) | u7/C 320.00 | - | - | - | - | u2 u3 u5 u6 u7 | -1.02 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4209, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4026, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4209, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4026, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
+| over_aoi | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (40.8692, index 0.36 to 23.04) | u3/A 294.92 | - | u3 | - | - | - | +0.21 % |
+| over_aoi | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.24 | - | u3 | - | - | - | +0.39 % |
+| over_aoi | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (40.8692, index 0.36 to 23.04) | u3/A 294.92 | - | u3 | - | - | - | +0.21 % |
+| over_aoi | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (40.8709, index 0.36 to 23.04) | u3/A 307.24 | - | u3 | - | - | u3 u4 | +0.39 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.9219, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | - | +5.81 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9854, index 0.36 to 23.04) | u3/C 163.32 | - | - | - | - | - | +4.81 % |
+| over_xor | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (30.9219, index 0.36 to 23.04) | u3/C 320.00 | yes | u3 | - | - | u4 u5 | +6.23 % |
+| over_xor | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (30.9854, index 0.36 to 23.04) | u3/C 163.32 | - | u3 | - | - | u3 u4 u5 | +4.81 % |
+| trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (325.98, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.81 % |
+| trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | slew above (418.704, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +5.54 % |
+| trip | tt_0p70v_25c | tied_copy | fall | u3 INVx1_ASAP7_75t_R | slew above (325.98, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +4.81 % |
+| trip | tt_0p70v_25c | tied_copy | rise | u3 INVx1_ASAP7_75t_R | slew above (418.704, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +5.54 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1868, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +12.34 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1968, index 0.36 to 23.04) | u3/B 139.93 | - | - | - | - | - | +4.01 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1868, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +12.34 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1968, index 0.36 to 23.04) | u3/B 139.93 | - | u3 | - | - | u3 u4 | +4.83 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3315, index 0.36 to 23.04) | u3/B 233.68 | - | - | - | - | - | +12.01 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3424, index 0.36 to 23.04) | u3/B 105.38 | - | - | - | - | - | +3.82 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3315, index 0.36 to 23.04) | u3/B 233.68 | - | - | - | - | - | +12.01 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3424, index 0.36 to 23.04) | u3/B 105.38 | - | - | - | - | u3 u4 | +4.33 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1013, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.86 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1023, index 0.36 to 23.04) | u3/B 200.80 | - | - | - | - | - | +4.77 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1013, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.86 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1023, index 0.36 to 23.04) | u3/B 200.80 | - | u3 | - | - | u3 u4 | +5.35 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.2066, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.72 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.2073, index 0.36 to 23.04) | u3/B 152.86 | - | - | - | - | - | +4.66 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.2066, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.72 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.2073, index 0.36 to 23.04) | u3/B 152.86 | - | u3 | - | - | u3 u4 | +4.96 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3487, index 0.36 to 23.04) | u3/B 274.27 | - | u3 | - | - | - | +10.85 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3485, index 0.36 to 23.04) | u3/B 118.24 | - | - | - | - | - | +3.89 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3487, index 0.36 to 23.04) | u3/B 274.27 | - | u3 | - | - | - | +10.85 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3485, index 0.36 to 23.04) | u3/B 118.24 | - | - | - | - | u3 u4 | +4.12 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.106, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.58 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1059, index 0.36 to 23.04) | u3/B 204.55 | - | - | - | - | - | +5.11 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.106, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +10.58 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1059, index 0.36 to 23.04) | u3/B 204.55 | - | u3 | - | - | u3 u4 | +5.57 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1729, index 0.36 to 23.04) | u3/B 288.63 | - | u3 | - | - | - | +12.15 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.2341, index 0.36 to 23.04) | u3/B 127.99 | - | - | - | - | - | +2.98 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.1729, index 0.36 to 23.04) | u3/B 288.63 | - | u3 | - | - | - | +12.15 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.2341, index 0.36 to 23.04) | u3/B 127.99 | - | - | - | - | u3 u4 | +3.78 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3254, index 0.36 to 23.04) | u3/B 213.65 | - | - | - | - | - | +11.50 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3824, index 0.36 to 23.04) | u3/B 99.18 | - | - | - | - | - | +3.61 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.3254, index 0.36 to 23.04) | u3/B 213.65 | - | - | - | - | - | +11.50 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.3824, index 0.36 to 23.04) | u3/B 99.18 | - | - | - | - | u3 u4 | +4.08 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.0645, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +9.38 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1297, index 0.36 to 23.04) | u3/B 171.59 | - | - | - | - | - | +2.30 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (31.0645, index 0.36 to 23.04) | u3/B 320.00 | yes | u3 | - | - | - | +9.38 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (31.1297, index 0.36 to 23.04) | u3/B 171.59 | - | u3 | - | - | u3 u4 | +3.57 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.485266, index 0.72 to 46.08) | u2/A 7.22 | - | - | u4 | - | - | +4.61 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.477866, index 0.72 to 46.08) | u2/A 5.98 | - | u2 | u4 | - | - | +5.21 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.485266, index 0.72 to 46.08) | u2/A 7.22 | - | - | u4 | - | u4 | +4.92 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.477866, index 0.72 to 46.08) | u2/A 5.98 | - | u2 | u4 | - | - | +5.21 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.536566, index 0.72 to 46.08) | u2/A 5.67 | - | u2 | u4 | - | - | +4.60 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.529845, index 0.72 to 46.08) | u2/A 5.02 | - | u2 | u4 | - | - | +5.80 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.536566, index 0.72 to 46.08) | u2/A 5.67 | - | u2 | u4 | - | u4 | +4.85 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.529845, index 0.72 to 46.08) | u2/A 5.02 | - | u2 | u4 | - | - | +5.80 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.453294, index 0.72 to 46.08) | u2/A 10.34 | - | - | u4 | - | - | +4.42 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.445996, index 0.72 to 46.08) | u2/A 7.73 | - | - | u4 | - | - | +4.94 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.453294, index 0.72 to 46.08) | u2/A 10.34 | - | - | u4 | - | u4 | +4.76 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.445996, index 0.72 to 46.08) | u2/A 7.73 | - | - | u4 | - | - | +4.94 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.493313, index 0.72 to 46.08) | u2/A 8.14 | - | - | u4 | - | - | +4.60 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.487563, index 0.72 to 46.08) | u2/A 6.50 | - | - | u4 | - | - | +5.69 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.493313, index 0.72 to 46.08) | u2/A 8.14 | - | - | u4 | - | u4 | +4.81 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.487563, index 0.72 to 46.08) | u2/A 6.50 | - | - | u4 | - | - | +5.69 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.54524, index 0.72 to 46.08) | u2/A 6.50 | - | - | u4 | - | - | +4.32 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.540436, index 0.72 to 46.08) | u2/A 5.58 | - | u2 | u4 | - | - | +5.31 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.54524, index 0.72 to 46.08) | u2/A 6.50 | - | - | u4 | - | u4 | +4.54 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.540436, index 0.72 to 46.08) | u2/A 5.58 | - | u2 | u4 | - | - | +5.31 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.455257, index 0.72 to 46.08) | u2/A 10.65 | - | - | u4 | - | - | +4.41 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.449015, index 0.72 to 46.08) | u2/A 7.89 | - | - | u4 | - | - | +4.92 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.455257, index 0.72 to 46.08) | u2/A 10.65 | - | - | u4 | - | u4 | +4.72 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.449015, index 0.72 to 46.08) | u2/A 7.89 | - | - | u4 | - | - | +4.92 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.476798, index 0.72 to 46.08) | u2/A 6.39 | - | - | u4 | - | - | +4.46 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.471498, index 0.72 to 46.08) | u2/A 5.55 | - | u2 | u4 | - | - | +4.84 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.476798, index 0.72 to 46.08) | u2/A 6.39 | - | - | u4 | - | u4 | +4.89 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.471498, index 0.72 to 46.08) | u2/A 5.55 | - | u2 | u4 | - | - | +4.84 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.532711, index 0.72 to 46.08) | u2/A 5.27 | - | u2 | u4 | - | - | +4.73 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.527783, index 0.72 to 46.08) | u2/A 5.00 | yes | u2 | u4 | - | - | +5.90 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.532711, index 0.72 to 46.08) | u2/A 5.27 | - | u2 | u4 | - | u4 | +5.00 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.527783, index 0.72 to 46.08) | u2/A 5.00 | yes | u2 | u4 | - | - | +5.90 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u1 INVx1_ASAP7_75t_SL | load below (0.435328, index 0.72 to 46.08) | u2/A 8.07 | - | - | u4 | - | - | +4.63 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u1 INVx1_ASAP7_75t_SL | load below (0.429564, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.17 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | fall | u1 INVx1_ASAP7_75t_SL | load below (0.435328, index 0.72 to 46.08) | u2/A 8.07 | - | - | u4 | - | u4 | +5.11 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | tied | rise | u1 INVx1_ASAP7_75t_SL | load below (0.429564, index 0.72 to 46.08) | u2/A 6.66 | - | u2 | u4 | - | - | +4.17 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9953, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.91 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9946, index 0.36 to 23.04) | u2/A 292.39 | - | u2 | - | - | - | +2.82 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9953, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.91 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9946, index 0.36 to 23.04) | u2/A 292.39 | - | u2 | - | - | - | +2.82 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9682, index 0.36 to 23.04) | u3/A 295.01 | - | u3 | - | - | - | +1.01 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9639, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +1.10 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.9682, index 0.36 to 23.04) | u3/A 295.01 | - | u3 | - | - | u2 u4 u5 | +16.24 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.9639, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u4 u5 | +12.08 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2376, index 0.36 to 23.04) | u2/A 139.95 | - | - | - | - | - | +1.28 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2383, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.54 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.2376, index 0.36 to 23.04) | u2/A 139.95 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | +1.64 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.2383, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u5 u7 u8 | +3.75 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5268, index 0.36 to 23.04) | u5/B 220.97 | - | u5 | - | - | - | +5.32 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5168, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | - | +12.72 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | fall | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5268, index 0.36 to 23.04) | u5/B 220.97 | - | u5 | - | - | u2 u3 u4 u6 u7 | +6.11 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | tied | rise | u4 AOI22xp5_ASAP7_75t_SL | load above (34.5168, index 0.36 to 23.04) | u5/B 292.66 | - | u5 | - | - | u2 u3 u7 | +13.15 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8992, index 0.36 to 23.04) | u3/A 292.39 | - | u3 | - | - | - | -0.70 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.44 | - | u3 | - | - | - | -0.61 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (25.8992, index 0.36 to 23.04) | u3/A 292.39 | - | u3 | - | - | u2 u3 | -0.70 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (25.9009, index 0.36 to 23.04) | u3/A 300.44 | - | u3 | - | - | u3 | -0.61 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.8792, index 0.36 to 23.04) | u3/A 268.07 | - | - | - | - | - | +4.64 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8789, index 0.36 to 23.04) | u3/A 212.18 | - | - | - | - | - | -0.58 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | fall | u2 AOI22xp5_ASAP7_75t_R | load above (26.8792, index 0.36 to 23.04) | u3/A 268.07 | - | - | - | - | u4 u5 | +9.39 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | tied | rise | u2 AOI22xp5_ASAP7_75t_R | load above (26.8789, index 0.36 to 23.04) | u3/A 212.18 | - | - | - | - | u5 | +0.24 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1681, index 0.36 to 23.04) | u3/A 233.68 | - | u3 | - | - | - | -2.86 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1706, index 0.36 to 23.04) | u3/A 105.40 | - | - | - | - | - | -0.98 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (34.1681, index 0.36 to 23.04) | u3/A 233.68 | - | u3 | - | - | - | -2.86 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (34.1706, index 0.36 to 23.04) | u3/A 105.40 | - | - | - | - | u3 | -0.98 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2413, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | - | +4.62 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2271, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | - | +9.14 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2413, index 0.36 to 23.04) | u7/B 173.82 | - | - | - | - | u8 | +7.25 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (32.2271, index 0.36 to 23.04) | u7/B 213.37 | - | - | - | - | u4 u5 u6 | +11.25 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9396, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.84 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.57 | - | - | - | - | - | -1.51 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | fall | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9396, index 0.36 to 23.04) | u7/B 213.34 | - | - | - | - | - | -1.84 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | tied | rise | u6 XOR2xp5_ASAP7_75t_SL | load above (30.9369, index 0.36 to 23.04) | u7/B 98.57 | - | - | - | - | u7 | -1.51 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5763, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | - | -0.54 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5764, index 0.36 to 23.04) | u4/A1 161.30 | - | - | - | - | - | -0.70 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5763, index 0.36 to 23.04) | u4/A1 171.49 | - | - | - | - | u4 | -0.54 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (25.5764, index 0.36 to 23.04) | u4/A1 161.30 | - | - | - | - | u4 | -0.70 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0893, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0921, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | - | -0.54 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | fall | u7 XOR2xp5_ASAP7_75t_R | load above (26.0893, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u2 u3 | -0.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | tied | rise | u7 XOR2xp5_ASAP7_75t_R | load above (26.0921, index 0.36 to 23.04) | u8/A2 320.00 | yes | u8 | - | - | u3 u4 u5 u6 u7 | -0.54 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (543.182, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.55 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (368.548, index 5 to 320) | u4/A1 320.00 | - | - | - | - | - | -0.72 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | fall | u4 AOI22xp5_ASAP7_75t_R | slew above (545.522, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u2 u3 | -0.55 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | tied | rise | u4 AOI22xp5_ASAP7_75t_R | slew above (370.815, index 5 to 320) | u4/A1 320.00 | - | - | - | - | u3 u4 | -0.72 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1939, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +2.84 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1959, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.44 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (31.1939, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u2 u3 u4 u5 u6 | +7.53 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (31.1959, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +6.42 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1033, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +5.24 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +6.30 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (29.1033, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u5 | +7.53 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (29.1031, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 u3 u4 u5 | +7.36 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3026, index 0.36 to 23.04) | u3/A 312.87 | - | u3 | - | - | - | -0.81 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3027, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | fall | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3026, index 0.36 to 23.04) | u3/A 312.87 | - | u3 | - | - | u2 | -0.81 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | tied | rise | u2 XOR2xp5_ASAP7_75t_SL | load above (24.3027, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u2 | -1.41 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (389.771, index 5 to 320) | u7/C 320.00 | - | - | - | - | - | -0.19 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | tied | rise | u7 MAJIxp5_ASAP7_75t_R | slew above (391.978, index 5 to 320) | u7/C 320.00 | - | - | - | - | u2 u3 u5 u6 u7 | -0.19 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4006, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4036, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.4006, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.55 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | tied | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.4036, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.67 % |
 | gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.7905, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | - | -0.47 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7902, index 0.36 to 23.04) | u4/B 178.45 | - | - | - | - | - | -0.77 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7907, index 0.36 to 23.04) | u4/B 178.41 | - | - | - | - | - | -0.77 % |
 | gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (29.7905, index 0.36 to 23.04) | u4/B 320.00 | yes | u4 | - | - | u2 u3 | -0.47 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7902, index 0.36 to 23.04) | u4/B 178.45 | - | u4 | - | - | u2 u4 | -0.75 % |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.716, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +1.34 % |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | tied | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.862, index 5 to 320) | u3/A 320.00 | - | - | - | - | u5 u6 | +1.59 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6494, index 0.36 to 23.04) | u3/A 272.83 | - | u3 | - | - | - | +0.79 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6498, index 0.36 to 23.04) | u3/A 288.54 | - | u3 | - | - | - | +0.50 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6494, index 0.36 to 23.04) | u3/A 272.83 | - | u3 | - | - | u3 | +0.79 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6498, index 0.36 to 23.04) | u3/A 288.54 | - | u3 | - | - | u2 u3 u4 | +0.50 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7744, index 0.36 to 23.04) | u2/A2 152.94 | - | - | - | - | - | +3.88 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.49 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7744, index 0.36 to 23.04) | u2/A2 152.94 | - | - | - | - | u2 u3 | +3.88 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.49 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3979, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +12.52 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.396, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | - | +4.23 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3979, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +14.70 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.396, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | u3 | +4.24 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0673, index 0.36 to 23.04) | u4/CI 320.00 | yes | u4 | - | - | - | +1.24 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0719, index 0.36 to 23.04) | u4/CI 248.53 | - | - | - | - | - | +2.13 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0673, index 0.36 to 23.04) | u4/CI 320.00 | yes | u4 | - | - | u3 u4 u5 u6 | +6.21 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (25.0719, index 0.36 to 23.04) | u4/CI 248.53 | - | - | - | - | u5 u6 | +13.43 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.5996, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +1.79 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.6006, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | +0.86 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (29.5996, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u6 | +3.02 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (29.6006, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | u5 u6 | +1.55 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5796, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.5806, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5796, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.5806, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | load above (31.8233, index 0.36 to 23.04) | u5/A 242.80 | - | u5 | - | - | - | -0.22 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | load above (31.8267, index 0.36 to 23.04) | u5/A 315.51 | - | u5 | - | - | - | -0.13 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | tied | fall | u4 AOI22xp5_ASAP7_75t_R | load above (31.8233, index 0.36 to 23.04) | u5/A 242.80 | - | u5 | - | - | u2 u5 | -0.22 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | tied | rise | u4 AOI22xp5_ASAP7_75t_R | load above (31.8267, index 0.36 to 23.04) | u5/A 315.51 | - | u5 | - | - | u2 u3 u4 | -0.13 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 315.03 | - | u5 | - | - | - | +1.34 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 132.84 | - | - | - | - | - | +3.35 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | tied | fall | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 315.05 | - | u5 | - | - | u3 u4 u6 | +1.93 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | tied | rise | u4 XOR2xp5_ASAP7_75t_R | load above (29.5156, index 0.36 to 23.04) | u5/B 132.85 | - | - | - | - | u3 u4 u5 u6 | +3.84 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (23.9661, index 0.36 to 23.04) | u2/A1 274.97 | - | - | - | - | - | +5.90 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (23.9647, index 0.36 to 23.04) | u2/A1 212.02 | - | - | - | - | - | +4.96 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (23.9661, index 0.36 to 23.04) | u2/A1 274.97 | - | - | - | - | u2 u3 u4 u5 u6 u7 | +8.71 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (23.9647, index 0.36 to 23.04) | u2/A1 212.02 | - | - | - | - | u2 u3 u4 u5 u6 u7 u8 | +7.78 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8068, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | - | +17.50 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (29.7907, index 0.36 to 23.04) | u4/B 178.41 | - | u4 | - | - | u2 u4 | -0.77 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.698, index 5 to 320) | u3/A 320.00 | - | - | - | - | - | +1.38 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | tied | fall | u3 BUFx8_ASAP7_75t_R | slew above (434.841, index 5 to 320) | u3/A 320.00 | - | - | - | - | u5 u6 | +1.61 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6483, index 0.36 to 23.04) | u3/A 272.82 | - | u3 | - | - | - | +0.78 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6495, index 0.36 to 23.04) | u3/A 288.53 | - | u3 | - | - | - | +0.49 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | load above (28.6483, index 0.36 to 23.04) | u3/A 272.82 | - | u3 | - | - | u3 | +0.78 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_L | load above (28.6495, index 0.36 to 23.04) | u3/A 288.53 | - | u3 | - | - | u2 u3 u4 | +0.49 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7742, index 0.36 to 23.04) | u2/A2 152.90 | - | - | - | - | - | +3.84 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.48 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (25.7742, index 0.36 to 23.04) | u2/A2 152.90 | - | - | - | - | u2 u3 | +3.84 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (25.7741, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +7.48 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3966, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +12.51 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3973, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | - | +4.22 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3966, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 | +14.69 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (27.3973, index 0.36 to 23.04) | u2/B 248.53 | - | - | - | - | u3 | +4.23 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5786, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.58, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | fall | u2 XOR2xp5_ASAP7_75t_R | load above (26.5786, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.17 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | tied | rise | u2 XOR2xp5_ASAP7_75t_R | load above (26.58, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -0.19 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8081, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | - | +17.54 % |
 | gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_L | load above (30.8066, index 0.36 to 23.04) | u4/A 214.09 | - | - | - | - | - | +8.82 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8068, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | u3 | +17.50 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | tied | fall | u3 AOI22xp5_ASAP7_75t_L | load above (30.8081, index 0.36 to 23.04) | u4/A 274.97 | - | u4 | - | - | u3 | +17.54 % |
 | gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | tied | rise | u3 AOI22xp5_ASAP7_75t_L | load above (30.8066, index 0.36 to 23.04) | u4/A 214.12 | - | - | - | - | u2 u3 u4 | +8.82 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9783, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.84 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9768, index 0.36 to 23.04) | u4/A 199.09 | - | - | - | - | - | -0.96 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9783, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.84 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9768, index 0.36 to 23.04) | u4/A 199.12 | - | - | - | - | u2 u3 | -0.96 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | - | +4.37 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | - | +8.21 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | u4 u5 u6 u7 u8 | +5.24 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5566, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | u4 u5 u6 u7 | +9.07 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.6883, index 0.36 to 23.04) | u4/A 315.03 | - | u4 | - | - | - | +1.78 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6868, index 0.36 to 23.04) | u4/A 132.74 | - | - | - | - | - | +2.84 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.6883, index 0.36 to 23.04) | u4/A 315.03 | - | u4 | - | - | u2 u3 u5 u6 u7 u8 | +15.86 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6868, index 0.36 to 23.04) | u4/A 132.74 | - | u4 | - | - | u2 u4 u5 u6 u7 u8 | +27.94 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 198.93 | - | - | - | - | - | +8.19 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 248.30 | - | - | - | - | - | +8.27 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 198.93 | - | - | - | - | u5 u6 | +9.54 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9956, index 0.36 to 23.04) | u4/B 248.30 | - | - | - | - | u4 u5 u6 | +8.93 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | u2 FAx1_ASAP7_75t_R | slew above (557.237, index 5 to 320) | u2/B 320.00 | - | - | - | - | - | +0.84 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | u2 FAx1_ASAP7_75t_R | slew above (376.777, index 5 to 320) | u2/B 320.00 | - | - | - | - | - | +0.78 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | tied | fall | u2 FAx1_ASAP7_75t_R | slew above (557.237, index 5 to 320) | u2/B 320.00 | - | - | - | - | u3 | +4.19 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | tied | rise | u2 FAx1_ASAP7_75t_R | slew above (376.777, index 5 to 320) | u2/B 320.00 | - | - | - | - | u3 | +2.96 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (512.923, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +4.61 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.083, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.04 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (512.923, index 5 to 320) | u2/C 320.00 | - | - | - | - | u3 u4 | +5.16 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.083, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.04 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.425, index 5 to 320) | u2/A1 320.00 | - | - | - | - | - | +1.96 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.425, index 5 to 320) | u2/A1 320.00 | - | - | - | - | u3 u4 | +2.24 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | slew above (429.223, index 5 to 320) | u7/A 320.00 | - | - | - | - | - | -0.13 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | tied | rise | u7 INVx1_ASAP7_75t_L | slew above (431.613, index 5 to 320) | u7/A 320.00 | - | - | - | - | u2 u3 u4 u5 u6 u7 | -0.13 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above (387.647, index 5 to 320) | u2/A1 320.00 | - | - | - | - | - | +5.85 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above (387.664, index 5 to 320) | u2/A1 320.00 | - | - | - | - | u3 | +6.20 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1153, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +8.03 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1155, index 0.36 to 23.04) | u2/A 320.00 | - | u2 | - | - | - | +4.53 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1153, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 | +8.24 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1155, index 0.36 to 23.04) | u2/A 320.00 | - | u2 | - | - | u2 | +4.53 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0483, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.70 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.058, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.96 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0483, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 | +5.09 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.058, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u4 | +5.56 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2489, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +3.51 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2481, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +2.64 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2489, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +10.35 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2481, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +8.01 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5385, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +4.94 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.5505, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | - | +3.00 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5385, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u6 u7 | +5.10 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.5505, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | u3 u4 u5 | +3.97 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9257, index 0.36 to 23.04) | u2/A 265.71 | - | u2 | - | - | - | +2.80 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9325, index 0.36 to 23.04) | u2/A 264.83 | - | u2 | - | - | - | +2.33 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9257, index 0.36 to 23.04) | u2/A 265.71 | - | u2 | - | - | u2 u3 | +2.80 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9325, index 0.36 to 23.04) | u2/A 264.83 | - | u2 | - | - | u3 | +2.44 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4181, index 0.36 to 23.04) | u2/A1 288.84 | - | - | - | - | - | +7.07 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4165, index 0.36 to 23.04) | u2/A1 224.02 | - | - | - | - | - | +4.30 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4181, index 0.36 to 23.04) | u2/A1 288.84 | - | - | - | - | - | +7.07 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4165, index 0.36 to 23.04) | u2/A1 224.02 | - | - | - | - | - | +4.30 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.1556, index 0.36 to 23.04) | u3/B 289.89 | - | - | - | - | - | +5.93 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.1637, index 0.36 to 23.04) | u3/B 224.69 | - | - | - | - | - | +3.28 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.1556, index 0.36 to 23.04) | u3/B 289.93 | - | - | - | - | u2 | +5.93 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.1637, index 0.36 to 23.04) | u3/B 225.01 | - | - | - | - | u2 u4 u5 | +4.68 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0089, index 0.36 to 23.04) | u4/B 116.80 | - | - | - | - | - | +6.08 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0098, index 0.36 to 23.04) | u4/B 253.46 | - | u4 | - | - | - | +6.90 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0089, index 0.36 to 23.04) | u4/B 116.80 | - | - | - | - | u2 u4 u5 u6 | +9.85 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0098, index 0.36 to 23.04) | u4/B 253.46 | - | u4 | - | - | u3 u5 u6 | +7.89 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0131, index 0.36 to 23.04) | u4/A1 116.83 | - | - | - | - | - | +6.00 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0136, index 0.36 to 23.04) | u4/A1 254.75 | - | u4 | - | - | - | +11.51 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0131, index 0.36 to 23.04) | u4/A1 116.84 | - | - | - | - | u2 u3 u4 u5 u6 u7 | +6.45 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0136, index 0.36 to 23.04) | u4/A1 254.75 | - | u4 | - | - | u2 u6 u7 | +13.61 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.38 | - | - | - | - | - | -0.79 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.75 | - | - | - | - | - | -0.83 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.38 | - | - | - | - | u6 | -0.79 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.75 | - | u7 | - | - | u6 u7 u8 | -0.84 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1929, index 0.36 to 23.04) | u4/A 202.68 | - | - | - | - | - | +0.35 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1963, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | - | +1.05 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1929, index 0.36 to 23.04) | u4/A 203.12 | - | - | - | - | u3 u4 u5 | +24.87 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_SL | load above (24.1963, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | u3 u4 u5 | +7.87 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.04, index 0.36 to 23.04) | u4/A 194.50 | - | - | - | - | - | -0.49 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.0427, index 0.36 to 23.04) | u4/A 183.13 | - | - | - | - | - | -0.24 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | tied | fall | u3 AOI22xp5_ASAP7_75t_R | load above (33.04, index 0.36 to 23.04) | u4/A 194.88 | - | - | - | - | u3 | -0.50 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | tied | rise | u3 AOI22xp5_ASAP7_75t_R | load above (33.0427, index 0.36 to 23.04) | u4/A 183.40 | - | u4 | - | - | u3 u4 u5 | -0.24 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (28.0774, index 0.36 to 23.04) | u2/A 188.27 | - | - | - | - | - | +3.77 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (28.071, index 0.36 to 23.04) | u2/A 196.70 | - | - | - | - | - | +5.28 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (28.0774, index 0.36 to 23.04) | u2/A 188.27 | - | - | - | - | u2 u3 u4 u5 | +5.65 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (28.071, index 0.36 to 23.04) | u2/A 196.70 | - | - | - | - | u3 u4 u5 | +9.53 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4273, index 0.36 to 23.04) | u2/B 213.07 | - | - | - | - | - | +5.75 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.4348, index 0.36 to 23.04) | u2/B 174.53 | - | - | - | - | - | +3.61 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4273, index 0.36 to 23.04) | u2/B 213.07 | - | - | - | - | - | +5.75 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.4348, index 0.36 to 23.04) | u2/B 174.53 | - | - | - | - | u2 u3 u4 u6 | +4.21 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 99.21 | - | - | - | - | - | -0.82 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5467, index 0.36 to 23.04) | u4/A2 213.66 | - | - | - | - | - | -0.72 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 99.21 | - | - | - | - | u4 | -0.82 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5467, index 0.36 to 23.04) | u4/A2 213.66 | - | - | - | - | - | -0.72 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9271, index 0.36 to 23.04) | u4/C 196.11 | - | - | - | - | - | +11.93 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9316, index 0.36 to 23.04) | u4/C 162.77 | - | - | - | - | - | +7.86 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9271, index 0.36 to 23.04) | u4/C 196.11 | - | - | - | - | u2 u3 | +11.93 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9316, index 0.36 to 23.04) | u4/C 162.77 | - | - | - | - | u2 u3 u5 u6 | +8.30 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4038, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | - | +9.98 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4034, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.80 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4038, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | u2 u3 | +9.98 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4034, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.80 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.3847, index 0.36 to 23.04) | u2/C 99.34 | - | - | - | - | - | +4.87 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3751, index 0.36 to 23.04) | u2/C 214.83 | - | - | - | - | - | +8.85 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.3847, index 0.36 to 23.04) | u2/C 99.34 | - | - | - | - | u2 u3 u4 | +5.19 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3751, index 0.36 to 23.04) | u2/C 214.83 | - | - | - | - | - | +8.85 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0848, index 0.36 to 23.04) | u2/A 244.76 | - | - | - | - | - | +21.32 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0841, index 0.36 to 23.04) | u2/A 195.53 | - | - | - | - | - | +4.92 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0848, index 0.36 to 23.04) | u2/A 244.76 | - | - | - | - | - | +21.32 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0841, index 0.36 to 23.04) | u2/A 195.53 | - | - | - | - | - | +4.92 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | slew above (376.934, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | +5.41 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | tied | fall | u5 NAND2xp5_ASAP7_75t_R | slew above (376.934, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | +5.41 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +2.94 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.1405, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +3.11 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u5 | +3.02 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.1405, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u3 | +3.11 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_L | slew above (368.538, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | -1.24 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | tied | rise | u5 FAx1_ASAP7_75t_L | slew above (369.991, index 5 to 320) | u5/A 320.00 | - | - | - | - | - | -1.24 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.522, index 0.36 to 23.04) | u3/A 171.63 | - | - | - | - | - | -0.85 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.5122, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | tied | fall | u2 XOR2xp5_ASAP7_75t_L | load above (24.522, index 0.36 to 23.04) | u3/A 171.63 | - | u3 | - | - | u3 | -0.85 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | tied | rise | u2 XOR2xp5_ASAP7_75t_L | load above (24.5122, index 0.36 to 23.04) | u3/A 320.00 | yes | u3 | - | - | - | -1.41 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.32 | - | u7 | - | - | - | -0.38 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2742, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | - | -1.98 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.32 | - | u7 | - | - | - | -0.38 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2742, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | u2 | -1.98 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | slew above (326.848, index 5 to 320) | u5/CI 320.00 | - | - | - | - | - | +4.62 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | tied | rise | u5 FAx1_ASAP7_75t_SL | slew above (328.267, index 5 to 320) | u5/CI 320.00 | - | - | - | - | u3 u4 | +4.62 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5704, index 0.36 to 23.04) | u6/A 320.00 | yes | u6 | - | - | - | +3.86 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5705, index 0.36 to 23.04) | u6/A 261.43 | - | u6 | - | - | - | +2.80 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | tied | fall | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5704, index 0.36 to 23.04) | u6/A 320.00 | yes | u6 | - | - | u3 u4 u5 | +3.86 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | tied | rise | u5 AOI22xp5_ASAP7_75t_SL | load above (29.5705, index 0.36 to 23.04) | u6/A 261.43 | - | u6 | - | - | u3 u5 | +2.80 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.374, index 0.36 to 23.04) | u2/A 150.06 | - | - | - | - | - | +2.77 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3744, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.56 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.374, index 0.36 to 23.04) | u2/A 150.06 | - | u2 | - | - | u2 u3 | +2.77 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3744, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.56 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.977, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.81 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9771, index 0.36 to 23.04) | u4/A 199.10 | - | - | - | - | - | -0.96 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (28.977, index 0.36 to 23.04) | u4/A 250.02 | - | - | - | - | - | -5.81 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (28.9771, index 0.36 to 23.04) | u4/A 199.12 | - | - | - | - | u2 u3 | -0.96 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5565, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | - | +4.29 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5565, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | - | +8.22 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5565, index 0.36 to 23.04) | u3/A2 199.90 | - | - | - | - | u4 u5 u6 u7 u8 | +5.16 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | tied | rise | u2 AOI22xp5_ASAP7_75t_SL | load above (26.5565, index 0.36 to 23.04) | u3/A2 250.76 | - | - | - | - | u4 u5 u6 u7 | +9.09 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.687, index 0.36 to 23.04) | u4/A 315.01 | - | u4 | - | - | - | +1.78 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6871, index 0.36 to 23.04) | u4/A 132.71 | - | - | - | - | - | +2.95 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_R | load above (32.687, index 0.36 to 23.04) | u4/A 315.01 | - | u4 | - | - | u2 u3 u5 u6 u7 u8 | +15.86 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_R | load above (32.6871, index 0.36 to 23.04) | u4/A 132.71 | - | u4 | - | - | u2 u4 u5 u6 u7 u8 | +28.06 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9949, index 0.36 to 23.04) | u4/B 198.92 | - | - | - | - | - | +8.17 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.999, index 0.36 to 23.04) | u4/B 248.28 | - | - | - | - | - | +8.27 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (26.9949, index 0.36 to 23.04) | u4/B 198.92 | - | - | - | - | u5 u6 | +9.55 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (26.999, index 0.36 to 23.04) | u4/B 248.28 | - | - | - | - | u4 u5 u6 | +8.92 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (513.098, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +4.63 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.327, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.05 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | fall | u2 MAJIxp5_ASAP7_75t_R | slew above (513.098, index 5 to 320) | u2/C 320.00 | - | - | - | - | u3 u4 | +5.39 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | tied | rise | u2 MAJIxp5_ASAP7_75t_R | slew above (348.327, index 5 to 320) | u2/C 320.00 | - | - | - | - | - | +6.05 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.451, index 5 to 320) | u2/A1 320.00 | - | - | - | - | - | +2.02 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | tied | fall | u2 AOI22xp5_ASAP7_75t_L | slew above (404.451, index 5 to 320) | u2/A1 320.00 | - | - | - | - | u3 u4 | +2.29 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | slew above (429.207, index 5 to 320) | u7/A 320.00 | - | - | - | - | - | -0.13 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | tied | rise | u7 INVx1_ASAP7_75t_L | slew above (431.605, index 5 to 320) | u7/A 320.00 | - | - | - | - | u2 u3 u4 u5 u6 u7 | -0.13 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1154, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +8.02 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1157, index 0.36 to 23.04) | u2/A 319.98 | - | u2 | - | - | - | +4.51 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1154, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 | +8.23 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (25.1157, index 0.36 to 23.04) | u2/A 319.98 | - | u2 | - | - | u2 | +4.51 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0578, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.87 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.053, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +4.99 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (28.0578, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u3 u4 | +5.37 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (28.053, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | u4 | +5.59 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2502, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +3.55 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2482, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +2.69 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (25.2502, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +10.40 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (25.2482, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u3 u4 u5 u6 u7 | +8.05 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5377, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | - | +5.00 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.6304, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | - | +3.25 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_R | load above (26.5377, index 0.36 to 23.04) | u2/B 320.00 | yes | u2 | - | - | u6 u7 | +5.17 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_R | load above (26.6304, index 0.36 to 23.04) | u2/B 265.05 | - | - | - | - | u3 u4 u5 | +4.21 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9301, index 0.36 to 23.04) | u2/A 265.70 | - | u2 | - | - | - | +2.82 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9882, index 0.36 to 23.04) | u2/A 264.82 | - | u2 | - | - | - | +2.27 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (30.9301, index 0.36 to 23.04) | u2/A 265.70 | - | u2 | - | - | u2 u3 | +2.82 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (30.9882, index 0.36 to 23.04) | u2/A 264.82 | - | u2 | - | - | u3 | +2.53 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4177, index 0.36 to 23.04) | u2/A1 288.83 | - | - | - | - | - | +7.07 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4251, index 0.36 to 23.04) | u2/A1 224.05 | - | - | - | - | - | +4.29 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (24.4177, index 0.36 to 23.04) | u2/A1 288.83 | - | - | - | - | - | +7.07 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (24.4251, index 0.36 to 23.04) | u2/A1 224.05 | - | - | - | - | - | +4.29 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0092, index 0.36 to 23.04) | u4/B 116.77 | - | - | - | - | - | +6.09 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0129, index 0.36 to 23.04) | u4/B 253.44 | - | u4 | - | - | - | +6.96 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0092, index 0.36 to 23.04) | u4/B 116.77 | - | - | - | - | u2 u4 u5 u6 | +9.86 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (33.0129, index 0.36 to 23.04) | u4/B 253.44 | - | u4 | - | - | u3 u5 u6 | +7.96 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0182, index 0.36 to 23.04) | u4/A1 116.79 | - | - | - | - | - | +6.12 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0137, index 0.36 to 23.04) | u4/A1 254.74 | - | u4 | - | - | - | +11.34 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0182, index 0.36 to 23.04) | u4/A1 116.80 | - | - | - | - | u2 u3 u4 u5 u6 u7 | +6.62 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (32.0137, index 0.36 to 23.04) | u4/A1 254.74 | - | u4 | - | - | u2 u6 u7 | +13.44 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.37 | - | - | - | - | - | -0.70 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.74 | - | - | - | - | - | -0.79 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_L | load above (29.8436, index 0.36 to 23.04) | u7/A 222.37 | - | - | - | - | u6 | -0.70 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_L | load above (29.8449, index 0.36 to 23.04) | u7/A 217.74 | - | u7 | - | - | u6 u7 u8 | -0.79 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4281, index 0.36 to 23.04) | u2/B 213.06 | - | - | - | - | - | +5.86 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.508, index 0.36 to 23.04) | u2/B 174.52 | - | - | - | - | - | +3.65 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_L | load above (33.4281, index 0.36 to 23.04) | u2/B 213.06 | - | - | - | - | - | +5.86 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_L | load above (33.508, index 0.36 to 23.04) | u2/B 174.52 | - | - | - | - | u2 u3 u6 | +4.04 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.555, index 0.36 to 23.04) | u4/A2 99.20 | - | - | - | - | - | -0.76 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 213.65 | - | - | - | - | - | -0.71 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_L | load above (32.555, index 0.36 to 23.04) | u4/A2 99.20 | - | - | - | - | u4 | -0.76 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_L | load above (32.5472, index 0.36 to 23.04) | u4/A2 213.65 | - | - | - | - | - | -0.71 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9307, index 0.36 to 23.04) | u4/C 196.10 | - | - | - | - | - | +12.28 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.983, index 0.36 to 23.04) | u4/C 162.76 | - | - | - | - | - | +8.38 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | fall | u3 XOR2xp5_ASAP7_75t_SL | load above (31.9307, index 0.36 to 23.04) | u4/C 196.10 | - | - | - | - | u2 u3 | +12.28 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | tied | rise | u3 XOR2xp5_ASAP7_75t_SL | load above (31.983, index 0.36 to 23.04) | u4/C 162.76 | - | - | - | - | u2 u3 u5 u6 | +8.86 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.404, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | - | +10.02 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4041, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.78 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_SL | load above (26.404, index 0.36 to 23.04) | u2/A2 150.72 | - | - | - | - | u2 u3 | +10.02 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_SL | load above (26.4041, index 0.36 to 23.04) | u2/A2 163.13 | - | - | - | - | - | -0.78 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.4544, index 0.36 to 23.04) | u2/C 99.32 | - | - | - | - | - | +4.75 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3812, index 0.36 to 23.04) | u2/C 214.82 | - | - | - | - | - | +9.00 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_L | load above (30.4544, index 0.36 to 23.04) | u2/C 99.32 | - | - | - | - | u2 u3 u4 | +5.26 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_L | load above (30.3812, index 0.36 to 23.04) | u2/C 214.82 | - | - | - | - | - | +9.00 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0895, index 0.36 to 23.04) | u2/A 244.75 | - | - | - | - | - | +21.31 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0843, index 0.36 to 23.04) | u2/A 195.56 | - | - | - | - | - | +5.02 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (26.0895, index 0.36 to 23.04) | u2/A 244.75 | - | - | - | - | - | +21.31 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (26.0843, index 0.36 to 23.04) | u2/A 195.56 | - | - | - | - | - | +5.02 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +3.13 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.153, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | - | +2.58 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | fall | u1 AOI22xp5_ASAP7_75t_R | load above (33.1414, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u5 | +3.22 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | tied | rise | u1 AOI22xp5_ASAP7_75t_R | load above (33.153, index 0.36 to 23.04) | u2/A2 320.00 | yes | u2 | - | - | u3 | +2.58 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.31 | - | u7 | - | - | - | -0.38 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2795, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | - | -1.97 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | fall | u6 AOI22xp5_ASAP7_75t_SL | load above (33.274, index 0.36 to 23.04) | u7/A 258.31 | - | u7 | - | - | u2 | -0.38 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | tied | rise | u6 AOI22xp5_ASAP7_75t_SL | load above (33.2795, index 0.36 to 23.04) | u7/A 320.00 | yes | u7 | - | - | u2 | -1.97 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3737, index 0.36 to 23.04) | u2/A 150.01 | - | - | - | - | - | +2.77 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3736, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.72 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | fall | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3737, index 0.36 to 23.04) | u2/A 150.01 | - | u2 | - | - | u2 u3 | +2.77 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | tied | rise | u1 XOR2xp5_ASAP7_75t_SL | load above (29.3736, index 0.36 to 23.04) | u2/A 320.00 | yes | u2 | - | - | - | +3.72 % |
 
-Labels over all runs and edges of this kit: 185 inherited, 82 independent, 0 newly out of range in a re-run.
+Labels over all runs and edges of this kit: 136 inherited, 36 independent, 0 newly out of range in a re-run.
+Chain fa_sn at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain fa_ripple at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain fa_heavy_con at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain full_a_tt_0p70v_25c at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ff_0p77v_0c at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ss_0p63v_100c at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_tt_0p70v_125c at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ff_0p77v_125c at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ss_0p63v_125c at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_tt_0p70v_m55c at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ff_0p77v_m55c at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_a_ss_0p63v_m55c at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain full_slew_tt_0p70v_25c at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ff_0p77v_0c at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ss_0p63v_100c at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_tt_0p70v_125c at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ff_0p77v_125c at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ss_0p63v_125c at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_tt_0p70v_m55c at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ff_0p77v_m55c at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain full_slew_ss_0p63v_m55c at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_tt_0p70v_25c_r_01 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_tt_0p70v_25c_r_02 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_tt_0p70v_25c_r_05 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_tt_0p70v_25c_l_05 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_tt_0p70v_25c_l_07 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_tt_0p70v_25c_sl_03 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_tt_0p70v_25c_sl_06 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_tt_0p70v_25c_mixed_03 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_tt_0p70v_25c_mixed_05 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_tt_0p70v_25c_mixed_06 at tt_0p70v_25c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_ff_0p77v_0c_r_03 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_ff_0p77v_0c_r_05 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_ff_0p77v_0c_r_06 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_ff_0p77v_0c_l_06 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_ff_0p77v_0c_sl_06 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_ff_0p77v_0c_mixed_03 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ff_0p77v_0c_mixed_04 at ff_0p77v_0c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_ss_0p63v_100c_l_02 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_ss_0p63v_100c_l_05 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_ss_0p63v_100c_sl_03 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_ss_0p63v_100c_sl_04 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_ss_0p63v_100c_sl_07 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_ss_0p63v_100c_mixed_02 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_100c_mixed_04 at ss_0p63v_100c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_tt_0p70v_125c_r_01 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_tt_0p70v_125c_r_03 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_tt_0p70v_125c_l_05 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_tt_0p70v_125c_sl_01 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_tt_0p70v_125c_sl_02 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_tt_0p70v_125c_sl_03 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_tt_0p70v_125c_sl_04 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_tt_0p70v_125c_sl_07 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_tt_0p70v_125c_mixed_01 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_tt_0p70v_125c_mixed_02 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_tt_0p70v_125c_mixed_03 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_tt_0p70v_125c_mixed_05 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_tt_0p70v_125c_mixed_06 at tt_0p70v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_ff_0p77v_125c_r_06 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_ff_0p77v_125c_r_07 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ff_0p77v_125c_l_03 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_ff_0p77v_125c_l_04 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_ff_0p77v_125c_l_06 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_ff_0p77v_125c_sl_04 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_ff_0p77v_125c_sl_05 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_ff_0p77v_125c_mixed_01 at ff_0p77v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_125c_r_03 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_ss_0p63v_125c_r_05 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_125c_r_06 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_125c_l_03 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_ss_0p63v_125c_sl_06 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_ss_0p63v_125c_mixed_04 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_125c_mixed_05 at ss_0p63v_125c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_tt_0p70v_m55c_r_04 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_tt_0p70v_m55c_l_02 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_tt_0p70v_m55c_l_05 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_tt_0p70v_m55c_l_07 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN.
+Chain gen_tt_0p70v_m55c_sl_01 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_tt_0p70v_m55c_sl_02 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_tt_0p70v_m55c_sl_04 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_tt_0p70v_m55c_mixed_07 at tt_0p70v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN.
+Chain gen_ff_0p77v_m55c_r_01 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_ff_0p77v_m55c_r_02 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ff_0p77v_m55c_r_06 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN.
+Chain gen_ff_0p77v_m55c_r_07 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN.
+Chain gen_ff_0p77v_m55c_l_01 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_ff_0p77v_m55c_mixed_01 at ff_0p77v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_m55c_r_06 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN.
+Chain gen_ss_0p63v_m55c_l_06 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_ss_0p63v_m55c_l_07 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN.
+Chain gen_ss_0p63v_m55c_sl_01 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
+Chain gen_ss_0p63v_m55c_sl_04 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN.
+Chain gen_ss_0p63v_m55c_sl_07 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_ss_0p63v_m55c_mixed_04 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN.
+Chain gen_ss_0p63v_m55c_mixed_06 at ss_0p63v_m55c: not audited, not timed: not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN.
 
 ### 2.3 Assigned slews
 
@@ -439,17 +416,17 @@ Each assigned slew was checked twice: report_dcalc must index it at its pin, and
 
 | Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | Simulated |
 |---|---|---|---|---|
-| tt_0p70v_25c | 56 | +0.000016 | +0.000004 | 56 of 56 |
-| ff_0p77v_0c | 44 | +0.000012 | -0.000004 | 44 of 44 |
-| ss_0p63v_100c | 40 | +0.000010 | +0.000004 | 40 of 40 |
-| tt_0p70v_125c | 42 | -0.000014 | -0.000006 | 42 of 42 |
-| ff_0p77v_125c | 44 | +0.000020 | -0.000006 | 44 of 44 |
-| ss_0p63v_125c | 38 | +0.000005 | -0.000008 | 38 of 38 |
-| tt_0p70v_m55c | 44 | -0.000018 | +0.000006 | 44 of 44 |
-| ff_0p77v_m55c | 44 | +0.000011 | +0.000008 | 44 of 44 |
-| ss_0p63v_m55c | 38 | +0.000004 | +0.000007 | 38 of 38 |
+| tt_0p70v_25c | 40 | -0.000025 | +0.000001 | 40 of 40 |
+| ff_0p77v_0c | 28 | -0.000010 | -0.000001 | 28 of 28 |
+| ss_0p63v_100c | 34 | -0.000012 | +0.000000 | 34 of 34 |
+| tt_0p70v_125c | 30 | -0.000021 | +0.000000 | 30 of 30 |
+| ff_0p77v_125c | 28 | +0.000016 | +0.000001 | 28 of 28 |
+| ss_0p63v_125c | 28 | -0.000011 | -0.000001 | 28 of 28 |
+| tt_0p70v_m55c | 32 | -0.000019 | -0.000001 | 32 of 32 |
+| ff_0p77v_m55c | 32 | +0.000013 | +0.000000 | 32 of 32 |
+| ss_0p63v_m55c | 20 | -0.000006 | -0.000001 | 20 of 20 |
 
-390 re-runs, 0 assigned slews missed.
+272 re-runs, 0 assigned slews missed.
 
 ### 2.4 Stage errors before and after the re-run
 
@@ -457,327 +434,223 @@ The table below gives every labelled stage of the sensitised runs with its delay
 
 | Chain | Corner | Edge | Stage | Label | Slew (ps) | Load (fF) | Delay before | Delay after | Slew before | Slew after |
 |---|---|---|---|---|---|---|---|---|---|---|
-| over_aoi | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 17.28 | 40.870 | +0.24 % | - | -0.09 % | - |
-| over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 517.44 | 9.054 | +13.27 % | -0.54 % | +8.43 % | -0.58 % |
-| over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 14.04 | 40.871 | +0.23 % | - | -0.07 % | - |
-| over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 539.23 | 9.056 | +13.44 % | -0.36 % | +9.69 % | -0.29 % |
-| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 22.53 | 30.917 | -0.09 % | - | -0.12 % | - |
-| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 537.77 | 2.615 | +14.36 % | +1.64 % | +9.15 % | -1.18 % |
-| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 28.32 | 30.925 | -0.54 % | - | -0.22 % | - |
-| trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | earliest | 326.00 | 2.615 | +23.12 % | +2.61 % | +17.70 % | -2.49 % |
-| trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | earliest | 418.72 | 2.615 | +25.60 % | +2.65 % | +24.91 % | -1.06 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 18.01 | 31.187 | +0.35 % | - | -0.15 % | - |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 449.30 | 2.541 | +9.01 % | +1.63 % | +15.91 % | -0.95 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.47 | 31.189 | +0.55 % | - | -0.47 % | - |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 14.99 | 31.331 | +0.36 % | - | -0.15 % | - |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 13.69 | 31.333 | +0.69 % | - | -0.52 % | - |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 24.58 | 31.102 | +0.20 % | - | -0.12 % | - |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 714.71 | 2.503 | +18.84 % | +1.91 % | +18.55 % | -0.60 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.05 | 31.100 | +0.44 % | - | -0.42 % | - |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 20.48 | 31.208 | +0.32 % | - | -0.12 % | - |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 514.42 | 2.552 | +10.21 % | +1.45 % | +18.35 % | -1.56 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 17.07 | 31.206 | +0.61 % | - | -0.48 % | - |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 17.34 | 31.349 | +0.35 % | - | -0.14 % | - |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 370.93 | 2.616 | +6.84 % | +1.06 % | +19.04 % | -1.49 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.47 | 31.348 | +0.74 % | - | -0.54 % | - |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 25.40 | 31.106 | +0.19 % | - | -0.11 % | - |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 735.67 | 2.506 | +19.45 % | +1.88 % | +18.89 % | -0.83 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.51 | 31.104 | +0.44 % | - | -0.42 % | - |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.88 | 31.174 | +0.36 % | - | -0.12 % | - |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 388.33 | 2.536 | +7.52 % | +1.47 % | +13.75 % | -0.50 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 14.29 | 31.177 | +0.63 % | - | -0.42 % | - |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 13.92 | 31.326 | +0.36 % | - | -0.13 % | - |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 12.91 | 31.328 | +0.69 % | - | -0.45 % | - |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.12 | 31.065 | +0.29 % | - | -0.12 % | - |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 551.97 | 2.487 | +12.81 % | +1.95 % | +13.88 % | +0.45 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 16.27 | 31.070 | +0.57 % | - | -0.37 % | - |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 793.39 | 20.978 | +15.39 % | -0.22 % | +2.85 % | -0.08 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 350.09 | 2.638 | +18.73 % | +14.39 % | +21.48 % | +14.83 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u5 INVx1_ASAP7_75t_L | independent | 83.71 | 50.000 | +2.69 % | +1.39 % | -0.47 % | -0.43 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 751.46 | 20.978 | +14.55 % | -0.29 % | +4.25 % | -0.14 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 359.65 | 2.638 | +23.13 % | +16.91 % | +21.74 % | +11.97 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u5 INVx1_ASAP7_75t_L | independent | 107.39 | 50.000 | +4.08 % | +2.01 % | -0.45 % | -0.65 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 567.22 | 21.030 | +9.54 % | -0.25 % | +6.23 % | -0.21 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | fall | u5 INVx1_ASAP7_75t_L | independent | 59.99 | 50.000 | +2.62 % | +1.68 % | -0.37 % | -0.37 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 504.04 | 21.030 | +6.46 % | -0.23 % | +5.45 % | -0.18 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | rise | u5 INVx1_ASAP7_75t_L | independent | 72.67 | 50.000 | +3.26 % | +2.34 % | -0.29 % | -0.33 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 1241.33 | 20.946 | +24.06 % | -0.28 % | -2.88 % | -0.06 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 545.43 | 2.594 | +23.63 % | +14.64 % | +21.70 % | +12.78 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u5 INVx1_ASAP7_75t_L | independent | 139.96 | 50.000 | +3.13 % | +1.13 % | -0.51 % | -0.43 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 1244.61 | 20.946 | +26.25 % | -0.30 % | -0.70 % | -0.07 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 549.05 | 2.593 | +27.31 % | +14.46 % | +26.49 % | +8.87 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u5 INVx1_ASAP7_75t_L | independent | 185.94 | 50.000 | +5.73 % | +1.41 % | -0.40 % | -0.96 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 882.23 | 20.988 | +17.68 % | -0.26 % | +2.59 % | +0.02 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 441.81 | 2.644 | +20.27 % | +14.11 % | +26.44 % | +18.55 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u5 INVx1_ASAP7_75t_L | independent | 110.37 | 50.000 | +3.59 % | +1.71 % | -0.47 % | -0.49 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 852.33 | 20.988 | +17.11 % | -0.27 % | +3.11 % | -0.03 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 440.06 | 2.645 | +25.42 % | +17.84 % | +25.93 % | +15.21 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u5 INVx1_ASAP7_75t_L | independent | 133.82 | 50.000 | +4.85 % | +2.10 % | -0.19 % | -0.66 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 658.19 | 21.041 | +11.63 % | -0.35 % | +6.73 % | -0.01 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 347.50 | 2.712 | +14.89 % | +13.20 % | +29.09 % | +21.72 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u5 INVx1_ASAP7_75t_L | independent | 86.65 | 50.000 | +3.89 % | +2.23 % | -0.38 % | -0.47 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 591.85 | 21.040 | +8.52 % | -0.26 % | +4.90 % | +0.01 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 339.27 | 2.712 | +25.20 % | +21.07 % | +26.12 % | +20.26 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u5 INVx1_ASAP7_75t_L | independent | 98.21 | 50.000 | +4.64 % | +2.95 % | +0.08 % | -0.39 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 1264.36 | 20.949 | +24.32 % | -0.27 % | -3.07 % | -0.04 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 575.81 | 2.595 | +24.88 % | +15.03 % | +23.07 % | +14.01 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u5 INVx1_ASAP7_75t_L | independent | 149.48 | 50.000 | +3.36 % | +1.23 % | -0.54 % | -0.47 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 1273.64 | 20.949 | +26.47 % | -0.29 % | -1.28 % | -0.05 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 575.66 | 2.595 | +28.08 % | +14.86 % | +27.72 % | +10.17 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u5 INVx1_ASAP7_75t_L | independent | 195.83 | 50.000 | +5.94 % | +1.48 % | -0.28 % | -0.97 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 708.75 | 20.972 | +13.65 % | -0.17 % | +3.09 % | -0.17 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | fall | u5 INVx1_ASAP7_75t_L | independent | 67.65 | 50.000 | +2.29 % | +1.24 % | -0.43 % | -0.39 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 650.32 | 20.972 | +11.96 % | -0.35 % | +4.08 % | -0.25 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | rise | u5 INVx1_ASAP7_75t_L | independent | 87.30 | 50.000 | +3.56 % | +1.98 % | -0.51 % | -0.59 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 524.32 | 21.027 | +8.84 % | -0.21 % | +6.08 % | -0.30 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | fall | u5 INVx1_ASAP7_75t_L | independent | 52.05 | 50.000 | +2.34 % | +1.59 % | -0.34 % | -0.36 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 458.74 | 21.028 | +5.55 % | -0.23 % | +5.03 % | -0.26 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | rise | u5 INVx1_ASAP7_75t_L | independent | 64.11 | 50.000 | +3.05 % | +2.33 % | -0.23 % | -0.27 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 1039.61 | 20.930 | +22.10 % | -0.19 % | -0.86 % | -0.15 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 384.89 | 2.584 | +18.10 % | +12.61 % | +12.95 % | +5.71 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u5 INVx1_ASAP7_75t_L | independent | 91.47 | 50.000 | +1.94 % | +0.51 % | -0.39 % | -0.35 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 994.04 | 20.931 | +23.46 % | -0.43 % | +2.03 % | -0.15 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 408.51 | 2.584 | +22.61 % | +11.94 % | +14.97 % | -0.18 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u5 INVx1_ASAP7_75t_L | independent | 120.60 | 50.000 | +3.71 % | +0.67 % | -0.72 % | -0.63 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.478 | +10.72 % | - | +1.39 % | - |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u4 INVx1_ASAP7_75t_R | independent | 39.39 | 0.300 | +9.18 % | +9.18 % | +5.06 % | +5.58 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.478 | +6.09 % | - | +10.71 % | - |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.76 | 1.609 | +6.55 % | +7.30 % | +4.11 % | +5.32 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u4 INVx1_ASAP7_75t_R | independent | 31.20 | 0.300 | +9.65 % | +9.65 % | +0.56 % | +0.36 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.530 | +11.63 % | - | +1.89 % | - |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.81 | 1.677 | +7.05 % | +7.60 % | +7.77 % | +8.93 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u4 INVx1_ASAP7_75t_R | independent | 29.06 | 0.300 | +9.55 % | +9.79 % | +7.88 % | +8.14 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.530 | +7.73 % | - | +9.52 % | - |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.30 | 1.677 | +6.80 % | +7.43 % | +4.67 % | +6.27 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u4 INVx1_ASAP7_75t_R | independent | 24.47 | 0.300 | +12.07 % | +12.10 % | +5.49 % | +5.46 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.446 | +12.66 % | - | +1.04 % | - |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u4 INVx1_ASAP7_75t_R | independent | 61.10 | 0.300 | +8.59 % | +8.59 % | +1.78 % | +2.25 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.446 | +8.17 % | - | +12.34 % | - |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u4 INVx1_ASAP7_75t_R | independent | 44.66 | 0.300 | +9.87 % | +9.89 % | -0.88 % | -0.85 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.488 | +11.71 % | - | +1.21 % | - |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 45.77 | 0.300 | +10.20 % | +10.20 % | +8.77 % | +8.48 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.488 | +6.27 % | - | +11.11 % | - |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 35.43 | 0.300 | +12.94 % | +12.99 % | +8.36 % | +8.16 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.541 | +10.36 % | - | +1.24 % | - |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 34.59 | 0.300 | +9.55 % | +9.58 % | +10.17 % | +9.78 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.540 | +7.22 % | - | +9.95 % | - |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.82 | 1.682 | +6.93 % | +7.75 % | +3.76 % | +5.50 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 28.64 | 0.300 | +12.27 % | +12.27 % | +8.97 % | +9.05 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.449 | +13.19 % | - | +1.01 % | - |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 63.13 | 0.300 | +8.52 % | +8.51 % | +2.91 % | +2.72 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.449 | +8.22 % | - | +12.20 % | - |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 46.00 | 0.300 | +10.17 % | +10.20 % | +0.02 % | +0.03 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.472 | +9.87 % | - | +1.29 % | - |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.98 | 1.606 | +6.99 % | +7.06 % | +7.98 % | +8.63 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 33.70 | 0.300 | +8.68 % | +8.75 % | +1.44 % | +1.37 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.472 | +6.16 % | - | +10.00 % | - |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.40 | 1.606 | +6.33 % | +7.07 % | +4.87 % | +6.58 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 27.66 | 0.300 | +7.86 % | +7.92 % | -4.98 % | -5.00 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.527 | +12.13 % | - | +1.90 % | - |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.47 | 1.677 | +7.01 % | +7.54 % | +7.98 % | +9.06 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 26.50 | 0.300 | +9.99 % | +10.01 % | +7.59 % | +7.67 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.528 | +7.93 % | - | +9.07 % | - |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.08 | 1.676 | +6.73 % | +7.21 % | +5.19 % | +6.87 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 22.73 | 0.300 | +12.23 % | +12.27 % | +4.93 % | +4.99 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.430 | +10.74 % | - | +1.10 % | - |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 46.09 | 0.300 | +9.04 % | +9.03 % | -5.20 % | -5.30 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.431 | +6.89 % | - | +11.16 % | - |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.90 | 1.555 | +5.28 % | +6.94 % | +4.58 % | +5.94 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 35.81 | 0.300 | +5.44 % | +5.48 % | -14.77 % | -15.01 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.37 % | - | -0.05 % | - |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | inherited | 537.61 | 1.328 | +16.29 % | +2.56 % | +14.79 % | +0.78 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.32 % | - | -0.07 % | - |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | inherited | 391.65 | 1.328 | +12.33 % | +3.02 % | +7.13 % | -2.11 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 30.25 | 29.958 | -0.03 % | - | -0.13 % | - |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 381.43 | 1.087 | +7.48 % | +0.77 % | +5.59 % | +1.11 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 21.76 | 29.964 | -0.25 % | - | -0.05 % | - |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 521.51 | 1.089 | +11.69 % | +1.28 % | +4.73 % | +2.85 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.34 % | - | -0.24 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.38 % | - | -0.06 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | inherited | 366.51 | 2.240 | +9.47 % | +4.48 % | +11.71 % | -1.33 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 22.18 | 30.829 | -0.01 % | - | -0.21 % | - |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 444.62 | 1.986 | +8.89 % | +1.55 % | +11.40 % | -2.29 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.36 | 30.828 | -0.62 % | - | -0.31 % | - |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u3 OAI21xp5_ASAP7_75t_L | inherited | 329.44 | 1.990 | +10.22 % | +1.45 % | +8.81 % | -1.83 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 18.50 | 26.126 | -0.17 % | - | -0.40 % | - |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 18.50 | 26.109 | +0.19 % | - | -0.49 % | - |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u2 FAx1_ASAP7_75t_SL | inherited | 330.11 | 3.454 | +5.33 % | +0.49 % | +11.34 % | -0.66 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 15.74 | 34.519 | +0.18 % | - | -0.17 % | - |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 329.14 | 1.096 | +8.05 % | +0.48 % | +13.66 % | -2.28 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | earliest | 14.86 | 34.517 | +0.01 % | - | -0.11 % | - |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 435.03 | 1.096 | +10.24 % | +2.83 % | +17.82 % | -2.74 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_R | earliest | 71.00 | 26.034 | +0.03 % | - | +0.06 % | - |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_R | earliest | 71.00 | 26.036 | +0.06 % | - | +0.15 % | - |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_SL | inherited | 452.92 | 0.764 | -1.53 % | +11.68 % | +14.93 % | -3.68 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 31.05 | 25.900 | -0.55 % | - | -0.51 % | - |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 328.08 | 28.420 | +5.46 % | -0.70 % | +1.91 % | -0.03 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 24.95 | 25.901 | +0.04 % | - | -0.45 % | - |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 337.15 | 28.420 | +3.38 % | -0.62 % | +2.17 % | +0.35 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 17.91 | 29.380 | -0.03 % | - | -0.04 % | - |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u4 OAI21xp5_ASAP7_75t_R | inherited | 341.12 | 0.750 | +6.72 % | -0.39 % | +11.23 % | -0.23 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 18.71 | 29.380 | -0.09 % | - | -0.19 % | - |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 16.33 | 26.879 | +0.34 % | - | -0.09 % | - |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 18.07 | 26.879 | -0.45 % | - | -0.19 % | - |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 18.00 | 26.338 | +0.16 % | - | -0.07 % | - |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 18.00 | 26.338 | +0.29 % | - | -0.28 % | - |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 25.37 | 34.169 | +0.06 % | - | +0.15 % | - |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 343.97 | 0.430 | -8.37 % | -2.80 % | +21.45 % | -0.60 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 24.30 | 34.164 | +0.23 % | - | -0.09 % | - |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | fall | u5 XOR2xp5_ASAP7_75t_SL | earliest | 35.98 | 25.339 | +1.01 % | - | -0.51 % | - |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | rise | u5 XOR2xp5_ASAP7_75t_SL | earliest | 62.12 | 25.341 | +0.54 % | - | -0.12 % | - |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 26.09 | 32.242 | -0.73 % | - | -0.26 % | - |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 25.17 | 32.228 | -0.12 % | - | -0.36 % | - |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 10.49 | 30.937 | +0.10 % | - | -0.04 % | - |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 10.00 | 30.937 | +0.33 % | - | -0.21 % | - |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 11.33 | 25.572 | -0.03 % | - | -0.10 % | - |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 10.80 | 25.572 | -0.02 % | - | -0.10 % | - |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | earliest | 65.11 | 26.090 | -0.53 % | - | -0.21 % | - |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 755.30 | 0.520 | +20.32 % | -0.29 % | +18.48 % | -0.29 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | earliest | 94.14 | 26.088 | -3.35 % | - | -1.13 % | - |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 516.77 | 0.520 | +9.77 % | -0.61 % | +13.53 % | -0.10 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 543.07 | 1.060 | +12.39 % | -0.62 % | +11.28 % | -0.20 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 368.48 | 1.060 | +5.39 % | -0.81 % | +7.57 % | -0.31 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.188 | +0.10 % | - | +0.02 % | - |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | inherited | 544.37 | 2.325 | +14.27 % | +0.46 % | +11.96 % | -1.53 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.200 | -0.38 % | - | +0.18 % | - |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | inherited | 486.91 | 2.329 | +11.03 % | +1.16 % | +8.47 % | -1.00 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.27 | 29.104 | -0.82 % | - | -0.31 % | - |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | inherited | 454.82 | 1.179 | +12.64 % | +2.11 % | +12.68 % | +0.02 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.12 | 29.103 | -0.25 % | - | -0.13 % | - |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | inherited | 506.93 | 1.175 | +13.24 % | +2.28 % | +16.66 % | -0.72 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | earliest | 32.55 | 24.303 | -0.12 % | - | -0.27 % | - |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | inherited | 329.58 | 1.010 | +8.73 % | -0.81 % | +13.91 % | -0.19 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | earliest | 33.34 | 24.304 | +0.32 % | - | -0.12 % | - |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | inherited | 474.69 | 1.010 | -0.50 % | -1.41 % | +22.45 % | -0.30 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 377.83 | 1.270 | -2.44 % | -0.47 % | +20.63 % | -0.01 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 389.64 | 0.770 | +6.24 % | -1.02 % | +12.61 % | +1.89 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | earliest | 25.97 | 33.421 | +0.48 % | - | -0.20 % | - |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | inherited | 660.37 | 4.790 | +11.33 % | -0.55 % | +10.14 % | -0.03 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | earliest | 23.36 | 33.403 | +0.22 % | - | -0.15 % | - |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | inherited | 965.45 | 4.790 | +25.32 % | -0.67 % | +16.71 % | -0.04 % |
+| over_aoi | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 17.36 | 40.869 | +0.34 % | - | -0.09 % | - |
+| over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 517.44 | 9.056 | +13.24 % | -0.55 % | +8.60 % | -0.60 % |
+| over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 14.06 | 40.871 | +0.28 % | - | -0.07 % | - |
+| over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 539.22 | 9.056 | +13.43 % | -0.36 % | +9.70 % | -0.30 % |
+| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 22.53 | 30.922 | -0.09 % | - | -0.12 % | - |
+| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 537.84 | 2.615 | +14.66 % | +2.02 % | +8.30 % | -1.92 % |
+| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 28.29 | 30.985 | -0.36 % | - | -0.07 % | - |
+| trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | earliest | 325.98 | 2.615 | +23.11 % | +2.60 % | +17.71 % | -2.51 % |
+| trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | earliest | 418.70 | 2.615 | +25.58 % | +2.64 % | +24.87 % | -1.08 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 17.95 | 31.187 | +0.35 % | - | -0.15 % | - |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 449.27 | 2.542 | +9.02 % | +1.64 % | +15.90 % | -0.94 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.51 | 31.197 | +0.65 % | - | -0.48 % | - |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 14.97 | 31.331 | +0.36 % | - | -0.16 % | - |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 13.70 | 31.342 | +0.77 % | - | -0.52 % | - |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 24.57 | 31.101 | +0.21 % | - | -0.12 % | - |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 714.69 | 2.503 | +18.85 % | +1.92 % | +18.50 % | -0.60 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.07 | 31.102 | +0.50 % | - | -0.42 % | - |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 20.50 | 31.207 | +0.31 % | - | -0.13 % | - |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 514.38 | 2.552 | +10.21 % | +1.45 % | +18.31 % | -1.56 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 17.04 | 31.207 | +0.68 % | - | -0.50 % | - |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 17.39 | 31.349 | +0.35 % | - | -0.15 % | - |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 370.91 | 2.615 | +6.83 % | +1.04 % | +19.00 % | -1.50 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.49 | 31.348 | +0.81 % | - | -0.57 % | - |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 25.37 | 31.106 | +0.19 % | - | -0.11 % | - |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 735.67 | 2.506 | +19.48 % | +1.88 % | +18.88 % | -0.83 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.52 | 31.106 | +0.50 % | - | -0.42 % | - |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 15.90 | 31.173 | +0.36 % | - | -0.13 % | - |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 388.31 | 2.536 | +7.52 % | +1.47 % | +13.75 % | -0.49 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 14.35 | 31.234 | +0.79 % | - | -0.49 % | - |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 13.92 | 31.325 | +0.35 % | - | -0.13 % | - |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 12.94 | 31.382 | +0.86 % | - | -0.48 % | - |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 19.12 | 31.064 | +0.29 % | - | -0.13 % | - |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 551.94 | 2.487 | +12.81 % | +1.96 % | +13.89 % | +0.46 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 16.31 | 31.130 | +0.71 % | - | -0.44 % | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.485 | +11.34 % | - | +1.56 % | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u4 INVx1_ASAP7_75t_R | independent | 39.39 | 0.300 | +9.45 % | +9.44 % | +4.82 % | +5.10 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.478 | +6.13 % | - | +10.94 % | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.76 | 1.609 | +6.47 % | +7.28 % | +4.00 % | +5.28 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u4 INVx1_ASAP7_75t_R | independent | 31.30 | 0.300 | +9.67 % | +9.76 % | +0.71 % | +0.22 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.537 | +12.00 % | - | +1.89 % | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.84 | 1.677 | +7.26 % | +7.85 % | +7.83 % | +8.91 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u4 INVx1_ASAP7_75t_R | independent | 29.06 | 0.300 | +9.66 % | +9.77 % | +8.44 % | +8.11 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.530 | +7.67 % | - | +9.72 % | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.30 | 1.677 | +6.83 % | +7.42 % | +4.58 % | +6.20 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u4 INVx1_ASAP7_75t_R | independent | 24.55 | 0.300 | +12.21 % | +12.27 % | +5.65 % | +5.66 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.453 | +13.56 % | - | +0.93 % | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u4 INVx1_ASAP7_75t_R | independent | 61.09 | 0.300 | +8.46 % | +8.42 % | +2.26 % | +1.98 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.446 | +8.13 % | - | +12.14 % | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u4 INVx1_ASAP7_75t_R | independent | 44.75 | 0.300 | +9.92 % | +9.95 % | -1.31 % | -1.36 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.493 | +11.96 % | - | +1.17 % | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 45.77 | 0.300 | +9.92 % | +9.95 % | +8.52 % | +8.70 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.488 | +6.28 % | - | +10.74 % | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 35.43 | 0.300 | +12.99 % | +13.04 % | +8.30 % | +8.36 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.545 | +10.80 % | - | +1.70 % | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 34.58 | 0.300 | +9.51 % | +9.40 % | +9.85 % | +9.56 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.540 | +7.19 % | - | +10.01 % | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.82 | 1.682 | +6.97 % | +7.77 % | +3.60 % | +5.32 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 28.65 | 0.300 | +12.27 % | +12.34 % | +8.76 % | +8.79 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.455 | +13.87 % | - | +0.99 % | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u4 INVx1_ASAP7_75t_R | independent | 63.11 | 0.300 | +8.50 % | +8.45 % | +2.90 % | +2.88 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.449 | +8.29 % | - | +12.55 % | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u4 INVx1_ASAP7_75t_R | independent | 46.05 | 0.300 | +10.28 % | +10.31 % | +0.63 % | +0.74 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.477 | +10.54 % | - | +1.87 % | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 33.73 | 0.300 | +8.38 % | +8.41 % | +0.64 % | +0.66 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.471 | +6.15 % | - | +10.20 % | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.41 | 1.606 | +6.37 % | +7.11 % | +4.67 % | +6.32 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 27.76 | 0.300 | +7.85 % | +7.80 % | -4.37 % | -4.28 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.533 | +12.43 % | - | +1.89 % | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.49 | 1.677 | +7.25 % | +7.80 % | +7.93 % | +9.04 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 26.51 | 0.300 | +10.00 % | +9.95 % | +7.79 % | +7.52 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.528 | +7.95 % | - | +9.03 % | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.09 | 1.676 | +6.76 % | +7.22 % | +5.24 % | +6.88 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 22.80 | 0.300 | +12.31 % | +12.36 % | +5.41 % | +5.51 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.435 | +11.36 % | - | +1.61 % | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 INVx1_ASAP7_75t_R | independent | 46.09 | 0.300 | +9.05 % | +9.14 % | -5.21 % | -5.11 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | earliest | 6.00 | 0.430 | +6.88 % | - | +11.60 % | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | inherited | 4.90 | 1.555 | +5.32 % | +6.98 % | +4.66 % | +5.93 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | independent | 35.94 | 0.300 | +5.14 % | +5.21 % | -15.42 % | -15.02 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.40 % | - | -0.05 % | - |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | inherited | 537.60 | 1.328 | +16.31 % | +2.56 % | +14.70 % | +0.79 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 15.50 | 30.995 | +0.42 % | - | -0.07 % | - |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | inherited | 391.63 | 1.335 | +12.57 % | +3.24 % | +7.24 % | -2.00 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 30.25 | 29.968 | +0.06 % | - | -0.12 % | - |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 381.56 | 1.094 | +7.48 % | +0.87 % | +6.00 % | +1.16 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 21.88 | 29.964 | -0.35 % | - | -0.05 % | - |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 521.49 | 1.088 | +11.68 % | +1.27 % | +4.77 % | +2.84 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.41 % | - | -0.27 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 14.50 | 25.238 | +0.33 % | - | -0.07 % | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | inherited | 366.51 | 2.239 | +9.43 % | +4.47 % | +11.72 % | -1.37 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 15.74 | 34.527 | +0.32 % | - | -0.14 % | - |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 329.21 | 1.098 | +8.16 % | +0.56 % | +13.66 % | -2.28 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | earliest | 14.88 | 34.517 | +0.03 % | - | -0.11 % | - |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 435.03 | 1.095 | +10.27 % | +2.82 % | +17.82 % | -2.76 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 30.95 | 25.899 | -0.51 % | - | -0.51 % | - |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 328.06 | 28.420 | +5.44 % | -0.70 % | +1.92 % | -0.03 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 24.93 | 25.901 | +0.06 % | - | -0.45 % | - |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 337.13 | 28.420 | +3.37 % | -0.61 % | +2.12 % | +0.34 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | earliest | 16.33 | 26.879 | +0.39 % | - | -0.09 % | - |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | earliest | 18.06 | 26.879 | -0.34 % | - | -0.18 % | - |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 25.36 | 34.168 | +0.05 % | - | +0.15 % | - |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 343.95 | 0.430 | -8.35 % | -2.86 % | +21.43 % | -0.60 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 24.31 | 34.171 | +0.08 % | - | -0.20 % | - |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 26.07 | 32.241 | -0.61 % | - | -0.21 % | - |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 25.18 | 32.227 | -0.12 % | - | -0.36 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | earliest | 10.48 | 30.940 | +0.11 % | - | -0.04 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | earliest | 9.99 | 30.937 | +0.41 % | - | -0.25 % | - |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 11.32 | 25.576 | +0.08 % | - | -0.09 % | - |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 10.81 | 25.576 | -0.01 % | - | -0.09 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | earliest | 65.13 | 26.089 | -0.43 % | - | -0.22 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 755.27 | 0.520 | +20.29 % | -0.29 % | +18.50 % | -0.32 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | earliest | 94.06 | 26.092 | -3.28 % | - | -1.12 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 516.84 | 0.520 | +9.52 % | -0.54 % | +13.89 % | -0.22 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 543.18 | 1.060 | +12.35 % | -0.55 % | +11.32 % | -0.37 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 368.55 | 1.060 | +5.42 % | -0.72 % | +7.54 % | -0.46 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.194 | +0.17 % | - | +0.03 % | - |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | inherited | 544.45 | 2.327 | +14.28 % | +0.51 % | +11.98 % | -1.56 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 25.00 | 31.196 | -0.29 % | - | +0.17 % | - |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | inherited | 486.85 | 2.329 | +10.95 % | +1.19 % | +8.49 % | -1.05 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.24 | 29.103 | -0.73 % | - | -0.31 % | - |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | inherited | 454.81 | 1.179 | +12.66 % | +2.13 % | +12.68 % | +0.02 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 25.13 | 29.103 | -0.20 % | - | -0.14 % | - |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | inherited | 506.91 | 1.177 | +13.33 % | +2.34 % | +16.76 % | -0.69 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | earliest | 32.50 | 24.303 | -0.03 % | - | -0.27 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | inherited | 329.57 | 1.010 | +8.73 % | -0.81 % | +13.90 % | -0.23 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | earliest | 33.34 | 24.303 | +0.35 % | - | -0.12 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | inherited | 474.66 | 1.010 | -0.52 % | -1.41 % | +22.41 % | -0.29 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 389.77 | 0.770 | +7.29 % | -0.19 % | +9.44 % | -0.12 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | earliest | 26.01 | 33.401 | +0.53 % | - | -0.26 % | - |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | inherited | 659.98 | 4.790 | +11.30 % | -0.55 % | +10.08 % | -0.03 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | earliest | 23.40 | 33.404 | +0.43 % | - | -0.15 % | - |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | inherited | 965.49 | 4.790 | +25.33 % | -0.67 % | +16.65 % | -0.04 % |
 | gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 39.42 | 29.791 | +0.42 % | - | -0.06 % | - |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 586.82 | 0.630 | +13.15 % | -0.47 % | +18.37 % | -0.33 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 33.37 | 29.790 | +0.30 % | - | -0.18 % | - |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | earliest | 434.72 | 15.797 | +8.50 % | -0.23 % | +2.50 % | -0.80 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.09 | 28.649 | +0.62 % | - | -0.33 % | - |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 337.91 | 9.844 | +7.27 % | -0.73 % | +4.56 % | -0.24 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 31.36 | 28.650 | +0.67 % | - | -0.37 % | - |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 357.17 | 9.845 | +5.18 % | -0.67 % | +5.67 % | -0.14 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.29 % | - | -0.35 % | - |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.27 % | - | -0.09 % | - |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 428.19 | 1.744 | +9.77 % | +3.73 % | +14.26 % | -2.80 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.398 | +0.32 % | - | -0.11 % | - |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 399.81 | 1.903 | -42.77 % | +9.26 % | +20.57 % | -3.00 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.396 | +0.44 % | - | -0.28 % | - |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 25.18 | 25.067 | -0.85 % | - | +0.16 % | - |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u4 FAx1_ASAP7_75t_SL | inherited | 364.66 | 2.344 | +0.27 % | -1.53 % | +1.48 % | -2.41 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 32.41 | 25.072 | -1.73 % | - | -0.04 % | - |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 40.23 | 29.600 | +0.69 % | - | -0.22 % | - |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | inherited | 416.97 | 17.398 | +8.32 % | -0.09 % | +4.70 % | +0.42 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 36.47 | 29.601 | +0.79 % | - | -0.15 % | - |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | inherited | 585.10 | 17.397 | +15.21 % | -0.05 % | +6.15 % | +0.51 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 26.17 | 26.580 | +0.15 % | - | -0.27 % | - |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | inherited | 375.28 | 8.780 | +6.99 % | -0.17 % | +4.36 % | +0.04 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 24.87 | 26.581 | +0.08 % | - | -0.23 % | - |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | inherited | 526.59 | 8.780 | +13.23 % | -0.19 % | +7.42 % | -0.20 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 33.02 | 31.823 | +0.49 % | - | -0.15 % | - |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u5 XOR2xp5_ASAP7_75t_R | inherited | 332.72 | 0.910 | +4.23 % | -0.22 % | +6.71 % | -0.21 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 26.06 | 31.827 | +0.27 % | - | -0.07 % | - |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u5 XOR2xp5_ASAP7_75t_R | inherited | 432.92 | 0.910 | +8.86 % | -0.13 % | +3.85 % | +0.37 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_R | earliest | 43.09 | 29.516 | +0.36 % | - | -0.07 % | - |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u5 OAI21xp5_ASAP7_75t_R | inherited | 401.55 | 2.310 | +4.58 % | -2.96 % | +9.94 % | -3.19 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | rise | u4 XOR2xp5_ASAP7_75t_R | earliest | 46.43 | 29.516 | +0.36 % | - | -0.32 % | - |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 16.50 | 23.966 | +0.06 % | - | -0.05 % | - |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 16.50 | 23.965 | +0.04 % | - | -0.07 % | - |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | earliest | 29.82 | 30.807 | -0.20 % | - | -0.17 % | - |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 365.12 | 1.261 | -30.34 % | +19.35 % | +16.58 % | -4.90 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | earliest | 27.08 | 30.807 | -0.26 % | - | -0.18 % | - |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 34.09 | 28.978 | -0.63 % | - | -0.20 % | - |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.54 | 28.977 | -0.99 % | - | -0.35 % | - |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | earliest | 22.61 | 26.557 | +0.27 % | - | -0.14 % | - |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 23.31 | 26.557 | +0.51 % | - | -0.25 % | - |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 27.44 | 32.688 | +0.12 % | - | -0.07 % | - |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 443.94 | 2.447 | +9.58 % | +0.67 % | +3.93 % | -2.11 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 24.55 | 32.687 | +0.16 % | - | -0.23 % | - |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 35.78 | 26.996 | -1.93 % | - | -0.75 % | - |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.77 | 26.996 | -0.48 % | - | -0.21 % | - |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | earliest | 557.24 | 4.007 | +6.12 % | -0.11 % | -1.71 % | -0.84 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | earliest | 376.78 | 4.006 | +0.55 % | -0.07 % | -3.40 % | -0.56 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 512.92 | 1.292 | +13.94 % | +2.38 % | +10.01 % | +0.01 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 348.08 | 1.292 | +9.90 % | +4.57 % | +1.40 % | -4.32 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 404.42 | 1.723 | +12.18 % | +4.83 % | +9.95 % | -2.38 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | earliest | 429.22 | 2.270 | +7.75 % | -0.13 % | +13.73 % | -0.06 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 387.65 | 2.739 | -1.28 % | -1.52 % | +14.95 % | -2.36 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.115 | +0.24 % | - | -0.10 % | - |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 506.98 | 2.049 | +11.79 % | +4.56 % | +17.47 % | -2.71 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.116 | +0.36 % | - | -0.26 % | - |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 348.06 | 2.051 | +10.95 % | +2.76 % | +6.78 % | -2.69 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.048 | -0.28 % | - | +0.14 % | - |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | inherited | 564.68 | 2.314 | +16.61 % | +2.04 % | +5.91 % | -1.08 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.058 | +0.10 % | - | +0.04 % | - |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | inherited | 388.79 | 2.316 | +9.11 % | +2.89 % | -0.45 % | -3.50 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.249 | -0.01 % | - | -0.05 % | - |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 748.38 | 1.585 | +23.05 % | +2.82 % | +17.06 % | -1.31 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.248 | +0.19 % | - | -0.07 % | - |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 507.69 | 1.573 | +8.95 % | -1.50 % | +13.56 % | -1.55 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.538 | +0.57 % | - | -0.17 % | - |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 398.83 | 1.228 | +10.64 % | +2.47 % | +9.06 % | +1.54 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.551 | +0.71 % | - | -0.30 % | - |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.926 | +0.20 % | - | -0.05 % | - |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | inherited | 354.80 | 4.844 | +7.58 % | +0.16 % | +0.37 % | -1.74 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.933 | -0.12 % | - | +0.18 % | - |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | inherited | 353.37 | 4.845 | +6.39 % | +0.18 % | -2.37 % | -1.35 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.418 | +0.31 % | - | -0.11 % | - |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.417 | +0.17 % | - | -0.11 % | - |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 42.06 | 24.156 | +0.68 % | - | -0.30 % | - |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 50.54 | 24.164 | +0.78 % | - | -0.62 % | - |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.10 | 33.009 | +0.33 % | - | -0.22 % | - |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 36.28 | 33.010 | +0.17 % | - | -0.04 % | - |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 360.72 | 1.520 | -1.46 % | -0.24 % | +16.32 % | -1.16 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.92 | 32.013 | +0.33 % | - | -0.23 % | - |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.74 | 32.014 | +0.16 % | - | -0.00 % | - |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 351.40 | 0.848 | +12.97 % | +6.82 % | +19.07 % | +0.11 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | earliest | 26.01 | 29.844 | +0.38 % | - | -0.39 % | - |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | earliest | 26.01 | 29.845 | -0.19 % | - | -0.49 % | - |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 36.00 | 24.193 | -0.12 % | - | -0.29 % | - |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 30.84 | 24.196 | -0.24 % | - | -0.28 % | - |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_R | earliest | 54.41 | 33.040 | +0.72 % | - | -0.65 % | - |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_R | earliest | 45.92 | 33.043 | -0.79 % | - | -0.95 % | - |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 73.00 | 28.077 | +0.16 % | - | +0.01 % | - |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 73.00 | 28.071 | +0.33 % | - | -0.02 % | - |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.427 | +0.30 % | - | -0.17 % | - |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.435 | +0.42 % | - | -0.39 % | - |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | earliest | 21.00 | 32.547 | +0.32 % | - | -0.18 % | - |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 586.81 | 0.630 | +13.13 % | -0.47 % | +18.41 % | -0.33 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 33.35 | 29.791 | +0.35 % | - | -0.18 % | - |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | earliest | 434.70 | 15.797 | +8.48 % | -0.24 % | +2.59 % | -0.76 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 39.14 | 28.648 | +0.71 % | - | -0.34 % | - |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | inherited | 337.89 | 9.844 | +7.27 % | -0.74 % | +4.55 % | -0.22 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | earliest | 31.35 | 28.650 | +0.70 % | - | -0.37 % | - |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | inherited | 357.17 | 9.845 | +5.17 % | -0.67 % | +5.70 % | -0.16 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.34 % | - | -0.38 % | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 23.00 | 25.774 | +0.26 % | - | -0.09 % | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 428.19 | 1.744 | +9.79 % | +3.75 % | +14.20 % | -2.81 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.397 | +0.33 % | - | -0.12 % | - |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 399.78 | 1.902 | -42.82 % | +9.24 % | +20.57 % | -3.01 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 12.00 | 27.397 | +0.55 % | - | -0.28 % | - |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | earliest | 26.15 | 26.579 | +0.25 % | - | -0.27 % | - |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | inherited | 375.26 | 8.780 | +6.97 % | -0.17 % | +4.22 % | -0.03 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | earliest | 24.90 | 26.580 | +0.12 % | - | -0.23 % | - |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | inherited | 526.57 | 8.780 | +13.20 % | -0.19 % | +7.39 % | -0.21 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | earliest | 29.85 | 30.808 | -0.18 % | - | -0.16 % | - |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 365.13 | 1.261 | -30.24 % | +19.36 % | +16.59 % | -4.91 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | earliest | 27.08 | 30.807 | -0.16 % | - | -0.18 % | - |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 34.11 | 28.977 | -0.63 % | - | -0.20 % | - |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.56 | 28.977 | -0.91 % | - | -0.35 % | - |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | earliest | 22.63 | 26.557 | +0.33 % | - | -0.14 % | - |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 23.31 | 26.557 | +0.52 % | - | -0.25 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | earliest | 27.44 | 32.687 | +0.11 % | - | -0.08 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 443.90 | 2.448 | +9.57 % | +0.68 % | +3.94 % | -2.09 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | earliest | 24.57 | 32.687 | +0.24 % | - | -0.25 % | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 35.78 | 26.995 | -1.86 % | - | -0.76 % | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.74 | 26.999 | -0.47 % | - | -0.20 % | - |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 513.10 | 1.292 | +14.35 % | +3.05 % | +8.39 % | -1.53 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 348.33 | 1.292 | +9.95 % | +4.61 % | +1.39 % | -4.40 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 404.45 | 1.723 | +12.20 % | +4.84 % | +9.93 % | -2.39 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | earliest | 429.21 | 2.270 | +7.75 % | -0.13 % | +13.71 % | -0.06 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.115 | +0.29 % | - | -0.10 % | - |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 506.98 | 2.049 | +11.80 % | +4.56 % | +17.48 % | -2.71 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 36.50 | 25.116 | +0.45 % | - | -0.26 % | - |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 348.05 | 2.050 | +10.93 % | +2.74 % | +6.75 % | -2.70 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.058 | -0.23 % | - | +0.17 % | - |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | inherited | 564.86 | 2.316 | +17.00 % | +2.51 % | +4.86 % | -1.85 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 40.00 | 28.053 | +0.17 % | - | +0.02 % | - |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | inherited | 388.71 | 2.316 | +9.12 % | +2.92 % | -0.48 % | -3.54 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.250 | +0.19 % | - | -0.05 % | - |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 748.41 | 1.585 | +23.02 % | +2.82 % | +17.12 % | -1.32 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 11.50 | 25.248 | +0.30 % | - | -0.07 % | - |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 507.71 | 1.573 | +8.97 % | -1.50 % | +13.56 % | -1.55 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.538 | +0.60 % | - | -0.18 % | - |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 398.77 | 1.228 | +10.63 % | +2.47 % | +9.04 % | +1.54 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | earliest | 48.00 | 26.630 | +1.01 % | - | -0.42 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.930 | +0.27 % | - | -0.01 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | inherited | 354.84 | 4.844 | +7.70 % | +0.22 % | +0.28 % | -1.82 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 33.00 | 30.988 | -0.11 % | - | -0.05 % | - |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | inherited | 353.99 | 4.845 | +5.87 % | +0.36 % | -2.98 % | -1.55 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.418 | +0.32 % | - | -0.12 % | - |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 53.00 | 24.425 | +0.25 % | - | -0.09 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.14 | 33.009 | +0.39 % | - | -0.26 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 36.22 | 33.013 | +0.17 % | - | -0.04 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 360.73 | 1.520 | -1.66 % | -0.51 % | +15.94 % | -1.49 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 30.91 | 32.018 | +0.40 % | - | -0.26 % | - |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 37.73 | 32.014 | +0.15 % | - | -0.01 % | - |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 351.39 | 0.848 | +12.96 % | +6.77 % | +19.01 % | +0.19 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | earliest | 25.98 | 29.844 | +0.48 % | - | -0.39 % | - |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | earliest | 25.97 | 29.845 | -0.18 % | - | -0.49 % | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.428 | +0.33 % | - | -0.17 % | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | earliest | 45.50 | 33.508 | +0.62 % | - | -0.42 % | - |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | earliest | 21.04 | 32.555 | +0.34 % | - | -0.17 % | - |
 | gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_L | earliest | 21.66 | 32.547 | +0.29 % | - | -0.05 % | - |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 16.65 | 31.927 | -0.02 % | - | -0.08 % | - |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 13.93 | 31.932 | +0.10 % | - | -0.13 % | - |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.404 | +0.26 % | - | -0.18 % | - |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.403 | +0.34 % | - | -0.24 % | - |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.385 | +0.10 % | - | -0.16 % | - |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.375 | +0.07 % | - | -0.04 % | - |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.085 | -0.00 % | - | -0.06 % | - |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.084 | +0.10 % | - | -0.06 % | - |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | fall | u5 NAND2xp5_ASAP7_75t_R | earliest | 376.93 | 1.562 | +9.20 % | +1.39 % | +3.90 % | +0.93 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.141 | +0.14 % | - | -0.05 % | - |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 763.47 | 0.703 | +30.44 % | +4.30 % | +19.12 % | +3.02 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.141 | +0.19 % | - | -0.08 % | - |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 552.57 | 0.703 | +20.48 % | +4.18 % | +12.71 % | +4.92 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_L | earliest | 368.54 | 1.760 | +4.64 % | -1.24 % | +8.28 % | +0.35 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | earliest | 37.10 | 24.522 | +0.56 % | - | -0.28 % | - |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | earliest | 43.79 | 24.512 | -0.04 % | - | -0.26 % | - |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u3 FAx1_ASAP7_75t_L | inherited | 437.33 | 1.960 | +6.63 % | -1.41 % | +9.56 % | +0.22 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | earliest | 22.21 | 33.274 | -0.46 % | - | -0.21 % | - |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 371.14 | 0.470 | +12.05 % | -0.38 % | +10.61 % | -0.34 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | earliest | 18.05 | 33.274 | -0.22 % | - | -0.15 % | - |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 491.28 | 0.470 | -51.98 % | -1.98 % | +20.22 % | -0.34 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_SL | earliest | 326.85 | 1.049 | +4.25 % | +1.21 % | +8.32 % | -2.36 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u5 AOI22xp5_ASAP7_75t_SL | earliest | 21.19 | 29.570 | +0.21 % | - | -0.19 % | - |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u6 NAND2xp5_ASAP7_75t_R | inherited | 438.72 | 2.497 | +11.97 % | +1.96 % | +0.04 % | -1.27 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u5 AOI22xp5_ASAP7_75t_SL | earliest | 19.97 | 29.571 | -0.14 % | - | -0.28 % | - |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u6 NAND2xp5_ASAP7_75t_R | inherited | 333.46 | 2.499 | +5.95 % | +0.80 % | -9.31 % | -3.15 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.32 % | - | -0.26 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | earliest | 16.66 | 31.931 | -0.04 % | - | -0.07 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | earliest | 13.94 | 31.983 | +0.07 % | - | -0.10 % | - |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.404 | +0.29 % | - | -0.18 % | - |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | earliest | 38.00 | 26.404 | +0.42 % | - | -0.24 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.454 | -0.05 % | - | -0.18 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | earliest | 40.00 | 30.381 | +0.07 % | - | -0.03 % | - |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.090 | +0.02 % | - | -0.05 % | - |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 12.00 | 26.084 | +0.21 % | - | -0.05 % | - |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.141 | +0.25 % | - | -0.05 % | - |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 763.47 | 0.703 | +30.45 % | +4.33 % | +19.33 % | +3.24 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | earliest | 51.50 | 33.153 | +0.30 % | - | -0.08 % | - |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 552.81 | 0.703 | +20.76 % | +4.61 % | +10.57 % | +3.69 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | earliest | 22.22 | 33.274 | -0.36 % | - | -0.21 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 371.13 | 0.470 | +12.06 % | -0.38 % | +10.53 % | -0.34 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | earliest | 18.06 | 33.280 | -0.19 % | - | -0.14 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 491.33 | 0.470 | -52.08 % | -1.97 % | +20.29 % | -0.34 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.39 % | - | -0.29 % | - |
 | gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | earliest | 13.50 | 29.374 | +0.36 % | - | -0.07 % | - |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | inherited | 437.05 | 1.833 | +12.82 % | +2.91 % | +9.16 % | -2.03 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | inherited | 437.03 | 1.845 | +13.13 % | +3.19 % | +9.08 % | -2.11 % |
 
 ### 2.5 Extrapolation apart from the chain
 
@@ -785,352 +658,248 @@ Every extrapolated stage of the sensitised runs was simulated alone at its index
 
 | Chain | Corner | Edge | Stage | Out | Direct delay (ps) | Written | Kit index | Chain | Direct slew (ps) | Written | Kit index | Chain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| over_aoi | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 255.443535 | +0.02 % | +0.02 % | +0.24 % | 517.412846 | +0.01 % | +0.01 % | -0.09 % |
-| over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 87.647338 | +5.40 % | +5.40 % | +13.27 % | 30.331985 | +3.60 % | +3.60 % | +8.43 % |
-| over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 262.408185 | +0.00 % | +0.00 % | +0.23 % | 539.225851 | +0.00 % | +0.00 % | -0.07 % |
-| over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 65.358757 | +8.80 % | +8.80 % | +13.44 % | 30.574918 | +3.91 % | +3.91 % | +9.69 % |
-| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 266.48283 | -0.06 % | -0.06 % | -0.09 % | 537.763009 | +0.00 % | +0.00 % | -0.12 % |
-| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | slew above | 90.276667 | +5.04 % | +7.66 % | +14.36 % | 107.460645 | +2.32 % | +3.21 % | +9.15 % |
-| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 129.49576 | -0.08 % | -0.08 % | -0.54 % | 217.760298 | -0.07 % | -0.07 % | -0.22 % |
-| trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | slew above | 71.776321 | -0.13 % | -0.44 % | +23.12 % | 84.524435 | -0.10 % | -0.40 % | +17.70 % |
-| trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | slew above | 71.565009 | +1.90 % | +2.98 % | +25.60 % | 84.677789 | +1.33 % | +2.01 % | +24.91 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 213.72582 | +0.00 % | +0.00 % | +0.35 % | 449.30487 | -0.00 % | -0.00 % | -0.15 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 48.345379 | +2.04 % | +3.74 % | +9.01 % | 135.286652 | +0.43 % | +0.70 % | +15.91 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 104.987896 | +0.00 % | +0.00 % | +0.55 % | 188.22511 | -0.08 % | -0.08 % | -0.47 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 147.581644 | -0.03 % | -0.03 % | +0.36 % | 315.859477 | +0.00 % | +0.00 % | -0.15 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 77.417726 | -0.00 % | -0.00 % | +0.69 % | 142.401757 | -0.09 % | -0.09 % | -0.52 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 336.328473 | -0.01 % | -0.01 % | +0.20 % | 714.717804 | -0.00 % | -0.00 % | -0.12 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 74.496859 | +11.12 % | +15.17 % | +18.84 % | 228.854392 | +2.25 % | +2.54 % | +18.55 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 151.496184 | +0.02 % | +0.02 % | +0.44 % | 269.206581 | -0.08 % | -0.08 % | -0.42 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 236.23621 | +0.01 % | +0.01 % | +0.32 % | 514.425044 | -0.00 % | -0.00 % | -0.12 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 50.817571 | +3.91 % | +6.39 % | +10.21 % | 196.037234 | +0.27 % | +0.38 % | +18.35 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 111.962984 | +0.01 % | +0.01 % | +0.61 % | 205.659918 | -0.10 % | -0.10 % | -0.48 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 168.013751 | -0.01 % | -0.01 % | +0.35 % | 370.928596 | -0.00 % | -0.00 % | -0.14 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 39.268904 | +0.31 % | +0.96 % | +6.84 % | 155.769548 | +0.03 % | -0.01 % | +19.04 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 84.640558 | +0.01 % | +0.01 % | +0.74 % | 159.797191 | -0.11 % | -0.11 % | -0.54 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 342.268702 | -0.02 % | -0.02 % | +0.19 % | 735.685866 | -0.00 % | -0.00 % | -0.11 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 74.527553 | +11.90 % | +16.21 % | +19.45 % | 252.316326 | +1.89 % | +2.10 % | +18.89 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 153.194508 | +0.02 % | +0.02 % | +0.44 % | 274.249355 | -0.08 % | -0.08 % | -0.42 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 189.158286 | -0.01 % | -0.01 % | +0.36 % | 388.340598 | -0.00 % | -0.00 % | -0.12 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 43.835891 | +0.58 % | +1.52 % | +7.52 % | 99.671362 | +0.12 % | +0.33 % | +13.75 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 97.276803 | -0.01 % | -0.01 % | +0.63 % | 172.151385 | -0.07 % | -0.07 % | -0.42 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 136.150199 | -0.04 % | -0.03 % | +0.36 % | 288.746842 | +0.00 % | -0.00 % | -0.13 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 73.364489 | -0.03 % | -0.02 % | +0.69 % | 134.020193 | -0.04 % | -0.08 % | -0.45 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 277.590448 | +0.01 % | +0.01 % | +0.29 % | 551.972314 | -0.00 % | -0.00 % | -0.12 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 65.366014 | +5.71 % | +8.15 % | +12.81 % | 123.393864 | +2.34 % | +3.07 % | +13.88 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 134.001062 | +0.02 % | +0.02 % | +0.57 % | 229.940471 | -0.05 % | -0.05 % | -0.37 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 199.397843 | +9.48 % | +11.86 % | +15.39 % | 360.517964 | -2.89 % | -4.65 % | +2.85 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 69.430518 | +0.27 % | +0.34 % | +18.73 % | 83.60965 | +0.12 % | +0.12 % | +21.48 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | fall | u5 INVx1_ASAP7_75t_L | load above | 192.238187 | +0.00 % | +0.00 % | +2.69 % | 378.259907 | -0.08 % | -0.06 % | -0.47 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 203.094037 | +10.39 % | +12.93 % | +14.55 % | 364.248865 | -1.26 % | -2.56 % | +4.25 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 97.447975 | +0.46 % | +0.76 % | +23.13 % | 106.958812 | +0.40 % | +0.58 % | +21.74 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | rise | u5 INVx1_ASAP7_75t_L | load above | 171.029707 | +0.00 % | +0.01 % | +4.08 % | 299.253011 | -0.08 % | +0.15 % | -0.45 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 134.531208 | +3.94 % | +5.77 % | +9.54 % | 261.286437 | -0.95 % | -1.84 % | +6.23 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | fall | u5 INVx1_ASAP7_75t_L | load above | 132.308052 | +0.01 % | +0.01 % | +2.62 % | 267.223087 | +0.03 % | +0.03 % | -0.37 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 141.761606 | +2.67 % | +4.46 % | +6.46 % | 264.820774 | -0.35 % | -0.75 % | +5.45 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | rise | u5 INVx1_ASAP7_75t_L | load above | 121.931811 | -0.00 % | -0.00 % | +3.26 % | 225.561382 | -0.03 % | -0.03 % | -0.29 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 299.46816 | +18.47 % | +18.40 % | +24.06 % | 596.870353 | -8.62 % | -11.45 % | -2.88 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 118.602998 | +5.31 % | +7.18 % | +23.63 % | 137.14251 | +2.05 % | +2.50 % | +21.70 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | fall | u5 INVx1_ASAP7_75t_L | load above | 302.605627 | -0.00 % | +0.00 % | +3.13 % | 593.759713 | -0.09 % | -0.07 % | -0.51 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 318.304633 | +21.32 % | +21.77 % | +26.25 % | 588.797997 | -6.75 % | -9.65 % | -0.70 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 144.933289 | +6.25 % | +8.92 % | +27.31 % | 176.940493 | +5.09 % | +5.45 % | +26.49 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | rise | u5 INVx1_ASAP7_75t_L | load above | 258.335535 | +0.00 % | +0.01 % | +5.73 % | 430.274372 | -0.07 % | +0.07 % | -0.40 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 204.679782 | +12.70 % | +14.84 % | +17.68 % | 465.682251 | -5.13 % | -7.31 % | +2.59 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 66.349759 | +2.68 % | +4.08 % | +20.27 % | 109.267323 | +1.01 % | +1.37 % | +26.44 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | fall | u5 INVx1_ASAP7_75t_L | load above | 213.689056 | -0.01 % | +0.01 % | +3.59 % | 429.21252 | -0.08 % | +0.12 % | -0.47 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 220.870653 | +13.03 % | +14.96 % | +17.11 % | 457.389689 | -3.79 % | -5.62 % | +3.11 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 96.613321 | +2.10 % | +3.43 % | +25.42 % | 131.365145 | +1.87 % | +2.98 % | +25.93 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | rise | u5 INVx1_ASAP7_75t_L | load above | 184.923001 | -0.01 % | +0.01 % | +4.85 % | 328.689935 | -0.13 % | +0.09 % | -0.19 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 141.700975 | +7.58 % | +10.26 % | +11.63 % | 357.791459 | -2.88 % | -4.28 % | +6.73 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 40.261356 | +0.32 % | +0.55 % | +14.89 % | 86.544494 | +0.12 % | +0.16 % | +29.09 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | fall | u5 INVx1_ASAP7_75t_L | load above | 151.918669 | -0.01 % | -0.00 % | +3.89 % | 310.297136 | -0.08 % | -0.03 % | -0.38 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 161.913186 | +4.90 % | +7.04 % | +8.52 % | 345.751002 | -1.88 % | -2.84 % | +4.90 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 68.326185 | +0.10 % | +0.18 % | +25.20 % | 98.130567 | +0.08 % | +0.13 % | +26.12 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | rise | u5 INVx1_ASAP7_75t_L | load above | 136.106931 | -0.00 % | +0.03 % | +4.64 % | 254.699517 | -0.06 % | +0.11 % | +0.08 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 297.675128 | +18.95 % | +18.71 % | +24.32 % | 635.109692 | -9.34 % | -12.25 % | -3.07 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 116.320364 | +6.36 % | +8.54 % | +24.88 % | 145.907364 | +2.45 % | +3.00 % | +23.07 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | fall | u5 INVx1_ASAP7_75t_L | load above | 308.408718 | -0.01 % | -0.00 % | +3.36 % | 610.048844 | -0.11 % | -0.09 % | -0.54 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 321.845013 | +21.59 % | +21.92 % | +26.47 % | 623.886166 | -7.73 % | -10.71 % | -1.28 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 141.805273 | +7.16 % | +10.19 % | +28.08 % | 184.883966 | +5.92 % | +6.54 % | +27.72 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | rise | u5 INVx1_ASAP7_75t_L | load above | 262.266594 | -0.00 % | +0.02 % | +5.94 % | 439.212178 | -0.07 % | +0.13 % | -0.28 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 186.70077 | +7.18 % | +9.65 % | +13.65 % | 291.050442 | -1.40 % | -2.65 % | +3.09 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | fall | u5 INVx1_ASAP7_75t_L | load above | 168.781425 | +0.00 % | +0.00 % | +2.29 % | 328.518006 | -0.08 % | -0.08 % | -0.43 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 183.901321 | +7.99 % | +10.72 % | +11.96 % | 303.137692 | -0.02 % | -0.74 % | +4.08 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | rise | u5 INVx1_ASAP7_75t_L | load above | 156.634465 | +0.00 % | +0.00 % | +3.56 % | 273.215608 | -0.08 % | -0.02 % | -0.51 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 127.215419 | +2.72 % | +4.24 % | +8.84 % | 227.00397 | -0.31 % | -1.00 % | +6.08 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | fall | u5 INVx1_ASAP7_75t_L | load above | 121.349376 | +0.01 % | +0.01 % | +2.34 % | 245.078157 | +0.03 % | +0.03 % | -0.34 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 131.46887 | +1.76 % | +3.25 % | +5.55 % | 235.397988 | -0.05 % | -0.26 % | +5.03 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | rise | u5 INVx1_ASAP7_75t_L | load above | 114.904526 | +0.00 % | +0.00 % | +3.05 % | 212.113083 | +0.07 % | +0.07 % | -0.23 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | slew above | 289.496562 | +15.57 % | +16.26 % | +22.10 % | 400.515003 | -3.90 % | -6.03 % | -0.86 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 121.363642 | +0.93 % | +0.93 % | +18.10 % | 91.327265 | +0.16 % | +0.16 % | +12.95 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | fall | u5 INVx1_ASAP7_75t_L | load above | 244.94463 | +0.00 % | +0.00 % | +1.94 % | 461.389261 | -0.03 % | -0.02 % | -0.39 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | slew above | 278.825147 | +19.01 % | +20.02 % | +23.46 % | 413.489544 | -1.21 % | -3.17 % | +2.03 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 NAND2xp5_ASAP7_75t_R | slew above | 156.373142 | +1.92 % | +1.92 % | +22.61 % | 119.925121 | +0.57 % | +0.57 % | +14.97 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | rise | u5 INVx1_ASAP7_75t_L | load above | 220.881173 | +0.00 % | +0.00 % | +3.71 % | 365.417314 | -0.15 % | +0.06 % | -0.72 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.301214 | +0.09 % | +0.09 % | +10.72 % | 5.722031 | -0.90 % | -0.90 % | +1.39 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.660391 | +5.89 % | +7.55 % | +9.18 % | 10.60512 | +4.57 % | +6.07 % | +5.06 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.880341 | -0.85 % | -0.85 % | +6.09 % | 4.796071 | -0.71 % | -0.71 % | +10.71 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 15.456636 | -0.03 % | -0.04 % | +6.55 % | 26.522166 | +0.04 % | +0.05 % | +4.11 % |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.79326 | +4.58 % | +5.98 % | +9.65 % | 11.072663 | +0.83 % | +0.57 % | +0.56 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.532652 | -0.72 % | -0.72 % | +11.63 % | 4.818032 | -0.19 % | -0.19 % | +1.89 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.763191 | +0.07 % | +0.00 % | +7.05 % | 17.947275 | -0.07 % | -0.12 % | +7.77 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.644537 | +6.55 % | +6.55 % | +9.55 % | 7.641798 | +5.14 % | +5.14 % | +7.88 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.185816 | +0.26 % | +0.26 % | +7.73 % | 4.314536 | -0.37 % | -0.37 % | +9.52 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 11.017004 | -0.03 % | -0.07 % | +6.80 % | 18.771364 | -0.13 % | -0.16 % | +4.67 % |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.215029 | +6.12 % | +6.12 % | +12.07 % | 7.967963 | +3.09 % | +3.09 % | +5.49 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u1 INVx1_ASAP7_75t_SL | load below | 5.555752 | +0.32 % | +0.32 % | +12.66 % | 7.689617 | -0.90 % | -0.90 % | +1.04 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.938935 | +4.52 % | +6.06 % | +8.59 % | 16.803552 | +2.70 % | +2.97 % | +1.78 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.80784 | +0.65 % | +0.65 % | +8.17 % | 5.804751 | -0.87 % | -0.87 % | +12.34 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u4 INVx1_ASAP7_75t_R | load below | 15.997485 | +5.67 % | +7.48 % | +9.87 % | 17.698409 | -1.06 % | -2.03 % | -0.88 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.543377 | +0.50 % | +0.50 % | +11.71 % | 6.49043 | -0.13 % | -0.13 % | +1.21 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.631208 | +7.15 % | +7.15 % | +10.20 % | 12.750841 | +5.60 % | +5.60 % | +8.77 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.041137 | -0.61 % | -0.61 % | +6.27 % | 5.259172 | -0.42 % | -0.42 % | +11.11 % |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.355809 | +7.42 % | +7.42 % | +12.94 % | 13.356826 | +4.22 % | +4.22 % | +8.36 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.819258 | -1.38 % | -1.38 % | +10.36 % | 5.551877 | -0.10 % | -0.10 % | +1.24 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.912632 | +7.00 % | +7.00 % | +9.55 % | 9.7314 | +4.41 % | +4.41 % | +10.17 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.442768 | -0.78 % | -0.78 % | +7.22 % | 4.825891 | -0.22 % | -0.22 % | +9.95 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 12.334246 | -0.13 % | -0.15 % | +6.93 % | 22.110885 | +0.03 % | +0.03 % | +3.76 % |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.191249 | +6.18 % | +6.18 % | +12.27 % | 9.956184 | +3.05 % | +3.05 % | +8.97 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 5.611731 | +0.70 % | +0.70 % | +13.19 % | 7.958397 | -1.07 % | -1.07 % | +1.01 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.703095 | +4.64 % | +6.26 % | +8.52 % | 17.574987 | +2.54 % | +3.02 % | +2.91 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.843264 | +0.54 % | +0.54 % | +8.22 % | 5.935675 | -0.66 % | -0.66 % | +12.20 % |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 15.607381 | +5.73 % | +7.60 % | +10.17 % | 18.597778 | -1.93 % | -2.09 % | +0.02 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.017874 | -0.43 % | -0.43 % | +9.87 % | 5.031866 | -1.09 % | -1.09 % | +1.29 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | slew below | 13.566655 | -0.01 % | -0.01 % | +6.99 % | 21.529103 | -0.07 % | -0.08 % | +7.98 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.306576 | +4.61 % | +6.00 % | +8.68 % | 8.863651 | +2.59 % | +3.44 % | +1.44 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.696494 | -0.79 % | -0.79 % | +6.16 % | 4.440795 | -0.94 % | -0.94 % | +10.00 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 13.762437 | -0.05 % | -0.06 % | +6.33 % | 22.837448 | -0.01 % | -0.00 % | +4.87 % |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.652513 | +3.71 % | +4.97 % | +7.86 % | 9.00136 | -0.78 % | -0.96 % | -4.98 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.34907 | -0.19 % | -0.19 % | +12.13 % | 4.482507 | -0.32 % | -0.32 % | +1.90 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.107077 | -0.01 % | -0.01 % | +7.01 % | 16.655165 | -0.15 % | -0.17 % | +7.98 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.42251 | +6.31 % | +6.31 % | +9.99 % | 6.8684 | +5.31 % | +5.31 % | +7.59 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.053137 | +0.77 % | +0.77 % | +7.93 % | 4.099215 | -0.35 % | -0.35 % | +9.07 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.194701 | -0.06 % | -0.08 % | +6.73 % | 17.030147 | -0.05 % | +0.06 % | +5.19 % |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.076262 | +6.08 % | +6.08 % | +12.23 % | 7.087695 | +3.91 % | +3.91 % | +4.93 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.908096 | +0.54 % | +0.54 % | +10.74 % | 5.904003 | -1.63 % | -1.63 % | +1.10 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.587226 | +4.85 % | +4.85 % | +9.04 % | 11.562887 | +2.57 % | +2.57 % | -5.20 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.467542 | +0.57 % | +0.57 % | +6.89 % | 4.949415 | -1.08 % | -1.08 % | +11.16 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 20.047222 | -0.03 % | -0.03 % | +5.28 % | 33.023757 | -0.09 % | -0.09 % | +4.58 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 16.782755 | +4.36 % | +4.36 % | +5.44 % | 11.561195 | -3.94 % | -3.94 % | -14.77 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 257.304441 | +0.00 % | +0.00 % | +0.37 % | 537.59979 | +0.00 % | +0.00 % | -0.05 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | slew above | 57.429917 | +5.93 % | +8.72 % | +16.29 % | 78.297252 | +4.05 % | +5.79 % | +14.79 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 194.451507 | +0.01 % | +0.01 % | +0.32 % | 391.655157 | -0.00 % | -0.00 % | -0.07 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | slew above | 56.944222 | +1.18 % | +2.03 % | +12.33 % | 72.295736 | +1.04 % | +1.69 % | +7.13 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 192.460952 | +0.01 % | +0.01 % | -0.03 % | 381.436607 | -0.00 % | -0.00 % | -0.13 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | slew above | 58.183603 | +0.76 % | +1.54 % | +7.48 % | 20.688718 | +0.34 % | +0.56 % | +5.59 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 251.300687 | +0.01 % | +0.01 % | -0.25 % | 521.500427 | +0.00 % | +0.00 % | -0.05 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | slew above | 84.06729 | +3.76 % | +5.75 % | +11.69 % | 33.537803 | +0.63 % | +1.03 % | +4.73 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 87.72303 | -0.02 % | -0.02 % | +0.34 % | 153.00227 | -0.02 % | -0.02 % | -0.24 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 173.827669 | -0.04 % | -0.04 % | +0.38 % | 366.510704 | +0.00 % | +0.00 % | -0.06 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | slew above | 35.045061 | -0.48 % | +0.40 % | +9.47 % | 73.032052 | -0.23 % | +0.13 % | +11.71 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 205.616088 | +0.01 % | +0.01 % | -0.01 % | 444.611487 | +0.00 % | +0.00 % | -0.21 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | fall | u3 OAI21xp5_ASAP7_75t_L | slew above | 38.417456 | +2.89 % | +3.85 % | +8.89 % | 86.392883 | +1.11 % | +1.35 % | +11.40 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 157.881478 | +0.01 % | +0.01 % | -0.62 % | 329.481517 | -0.01 % | -0.01 % | -0.31 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | rise | u3 OAI21xp5_ASAP7_75t_L | slew above | 49.733908 | -0.07 % | -0.55 % | +10.22 % | 75.854381 | -0.06 % | -0.43 % | +8.81 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 79.503854 | +0.01 % | +0.01 % | -0.17 % | 143.689517 | -0.04 % | -0.04 % | -0.40 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 152.534257 | -0.02 % | -0.02 % | +0.19 % | 330.112517 | +0.00 % | +0.00 % | -0.49 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | rise | u2 FAx1_ASAP7_75t_SL | slew above | 54.849261 | -0.19 % | -0.45 % | +5.33 % | 129.857744 | -0.02 % | -0.03 % | +11.34 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | load above | 147.527568 | +0.02 % | +0.02 % | +0.18 % | 329.137968 | +0.00 % | +0.00 % | -0.17 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | slew above | 31.519585 | -0.53 % | -0.40 % | +8.05 % | 91.605997 | +0.03 % | +0.05 % | +13.66 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | load above | 189.933036 | -0.00 % | -0.00 % | +0.01 % | 435.024382 | +0.00 % | +0.00 % | -0.11 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | slew above | 32.019255 | +1.69 % | +3.24 % | +10.24 % | 114.868792 | +0.33 % | +0.67 % | +17.82 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_R | load above | 120.78197 | -0.15 % | -0.15 % | +0.03 % | 184.066776 | -0.02 % | -0.02 % | +0.06 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_R | load above | 240.352555 | -0.08 % | -0.08 % | +0.06 % | 452.929327 | -0.00 % | -0.00 % | +0.15 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_SL | slew above | 5.568903 | +19.50 % | +19.50 % | -1.53 % | 116.169217 | -0.62 % | -0.62 % | +14.93 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 168.961365 | +0.01 % | +0.01 % | -0.55 % | 328.079086 | -0.00 % | -0.00 % | -0.51 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 81.772604 | -0.08 % | -0.08 % | +5.46 % | 38.504352 | +0.19 % | +0.19 % | +1.91 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 164.525747 | +0.01 % | +0.01 % | +0.04 % | 337.147769 | +0.00 % | +0.00 % | -0.45 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 67.919281 | +0.20 % | +0.20 % | +3.38 % | 42.191092 | +0.38 % | +0.38 % | +2.17 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 166.148727 | -0.05 % | -0.05 % | -0.03 % | 341.127219 | -0.00 % | -0.00 % | -0.04 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | fall | u4 OAI21xp5_ASAP7_75t_R | slew above | 35.153321 | +0.13 % | +0.47 % | +6.72 % | 53.393017 | +0.07 % | +0.27 % | +11.23 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 86.190681 | -0.01 % | -0.01 % | -0.09 % | 148.948285 | -0.07 % | -0.07 % | -0.19 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 148.011191 | +0.00 % | +0.00 % | +0.34 % | 311.710398 | +0.00 % | +0.00 % | -0.09 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 119.966706 | +0.01 % | +0.01 % | -0.45 % | 246.36303 | +0.00 % | +0.00 % | -0.19 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 121.816539 | +0.00 % | +0.01 % | +0.16 % | 266.898809 | +0.00 % | +0.00 % | -0.07 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 98.648403 | +0.01 % | +0.01 % | +0.29 % | 212.633666 | -0.00 % | -0.00 % | -0.28 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 161.356747 | -0.03 % | -0.03 % | +0.06 % | 343.987783 | -0.00 % | -0.00 % | +0.15 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | slew above | 8.672559 | +1.25 % | +1.25 % | -8.37 % | 59.293875 | +0.20 % | +0.20 % | +21.45 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 84.716179 | -0.03 % | -0.03 % | +0.23 % | 155.052745 | -0.14 % | -0.14 % | -0.09 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | fall | u5 XOR2xp5_ASAP7_75t_SL | load above | 60.810222 | -0.03 % | -0.03 % | +1.01 % | 108.266297 | -0.05 % | -0.05 % | -0.51 % |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | rise | u5 XOR2xp5_ASAP7_75t_SL | load above | 109.771163 | -0.10 % | -0.10 % | +0.54 % | 232.680553 | -0.00 % | -0.00 % | -0.12 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 104.997139 | -0.02 % | -0.02 % | -0.73 % | 241.085017 | -0.12 % | -0.12 % | -0.26 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 127.522439 | -0.02 % | -0.02 % | -0.12 % | 295.927282 | -0.07 % | -0.07 % | -0.36 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 125.248932 | -0.04 % | -0.04 % | +0.10 % | 284.325449 | -0.00 % | -0.00 % | -0.04 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 69.00602 | +0.01 % | +0.01 % | +0.33 % | 131.574282 | -0.09 % | -0.09 % | -0.21 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | load above | 82.834114 | +0.00 % | +0.00 % | -0.03 % | 189.984069 | -0.00 % | -0.00 % | -0.10 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | load above | 77.211758 | -0.00 % | -0.00 % | -0.02 % | 178.603613 | -0.00 % | -0.00 % | -0.10 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | load above | 370.47446 | +0.01 % | +0.01 % | -0.53 % | 755.299239 | -0.00 % | -0.00 % | -0.21 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | slew above | 103.366249 | +11.09 % | +15.26 % | +20.32 % | 122.150216 | +8.25 % | +11.19 % | +18.48 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | load above | 284.428342 | +0.01 % | +0.01 % | -3.35 % | 516.993048 | -0.04 % | -0.04 % | -1.13 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | slew above | 55.774152 | +5.01 % | +7.96 % | +9.77 % | 98.760864 | +3.82 % | +5.92 % | +13.53 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | slew above | 93.414521 | +4.57 % | +6.99 % | +12.39 % | 105.845563 | +2.84 % | +4.07 % | +11.28 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | slew above | 70.411113 | +0.10 % | +0.88 % | +5.39 % | 98.461753 | +0.21 % | +0.79 % | +7.57 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 252.200383 | -0.00 % | -0.00 % | +0.10 % | 544.357273 | +0.00 % | +0.00 % | +0.02 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | slew above | 78.472969 | +7.79 % | +7.79 % | +14.27 % | 151.028692 | +1.85 % | +1.85 % | +11.96 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 232.724362 | +0.01 % | +0.01 % | -0.38 % | 486.893933 | +0.00 % | +0.00 % | +0.18 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | slew above | 94.710372 | +3.27 % | +3.27 % | +11.03 % | 166.692445 | +2.12 % | +2.12 % | +8.47 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 222.770478 | +0.00 % | +0.00 % | -0.82 % | 454.809721 | +0.00 % | +0.00 % | -0.31 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | slew above | 51.079728 | +1.84 % | +3.51 % | +12.64 % | 91.185047 | +1.18 % | +2.22 % | +12.68 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 236.0317 | +0.00 % | +0.00 % | -0.25 % | 506.927602 | -0.00 % | -0.00 % | -0.13 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | slew above | 41.435578 | +4.29 % | +7.16 % | +13.24 % | 94.542881 | +1.98 % | +3.24 % | +16.66 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | load above | 153.601862 | +0.00 % | +0.00 % | -0.12 % | 329.595345 | -0.00 % | -0.00 % | -0.27 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | slew above | 36.493257 | -0.65 % | -0.53 % | +8.73 % | 81.600776 | -0.07 % | -0.03 % | +13.91 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | load above | 208.604112 | +0.00 % | +0.00 % | +0.32 % | 474.691094 | +0.00 % | +0.00 % | -0.12 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | slew above | 16.625068 | +4.67 % | +8.59 % | -0.50 % | 107.554412 | +0.63 % | +1.28 % | +22.45 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_SL | slew above | 23.575005 | +0.98 % | +2.34 % | -2.44 % | 121.481073 | +0.10 % | +0.22 % | +20.63 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | slew above | 71.781812 | +0.93 % | +1.89 % | +6.24 % | 77.502816 | +0.48 % | +0.76 % | +12.61 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | load above | 332.166863 | +0.01 % | +0.01 % | +0.48 % | 660.326039 | +0.01 % | +0.01 % | -0.20 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | slew above | 112.983192 | +6.12 % | +8.11 % | +11.33 % | 273.081292 | +1.50 % | +0.59 % | +10.14 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | load above | 458.162547 | -0.02 % | -0.02 % | +0.22 % | 965.405233 | +0.00 % | +0.00 % | -0.15 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | slew above | 125.065366 | +20.05 % | +26.40 % | +25.32 % | 339.165772 | +2.63 % | +3.01 % | +16.71 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 285.935432 | +0.01 % | +0.01 % | +0.42 % | 586.823734 | -0.00 % | -0.00 % | -0.06 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 41.538047 | +8.01 % | +11.93 % | +13.15 % | 96.35799 | +3.53 % | +5.22 % | +18.37 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 133.545514 | -0.03 % | -0.03 % | +0.30 % | 229.278318 | -0.08 % | -0.08 % | -0.18 % |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 96.211865 | +3.18 % | +3.18 % | +8.50 % | 42.882927 | +0.91 % | +0.91 % | +2.50 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 157.682597 | +0.00 % | +0.00 % | +0.62 % | 338.110128 | -0.06 % | -0.06 % | -0.33 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 71.432477 | +0.30 % | +0.30 % | +7.27 % | 32.314186 | +0.29 % | +0.29 % | +4.56 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 161.376846 | -0.00 % | -0.00 % | +0.67 % | 357.257433 | -0.02 % | -0.02 % | -0.37 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 58.871934 | +0.99 % | +0.99 % | +5.18 % | 32.871806 | +0.71 % | +0.71 % | +5.67 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 96.743562 | -0.06 % | -0.06 % | +0.29 % | 170.593172 | -0.04 % | -0.04 % | -0.35 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 196.830832 | -0.05 % | -0.05 % | +0.27 % | 428.194639 | -0.00 % | -0.00 % | -0.09 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 41.968815 | +2.25 % | +3.51 % | +9.77 % | 116.951507 | +0.74 % | +1.03 % | +14.26 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 168.785737 | +0.00 % | +0.00 % | +0.32 % | 399.811826 | -0.00 % | -0.00 % | -0.11 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 5.093256 | +4.24 % | +12.77 % | -42.77 % | 141.473541 | +0.09 % | +0.11 % | +20.57 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 127.762607 | -0.00 % | -0.00 % | +0.44 % | 294.231721 | -0.00 % | -0.00 % | -0.28 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 155.885393 | +0.00 % | +0.00 % | -0.85 % | 364.686905 | -0.01 % | -0.01 % | +0.16 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | fall | u4 FAx1_ASAP7_75t_SL | slew above | 72.521243 | +0.08 % | +0.62 % | +0.27 % | 62.002799 | +0.09 % | -0.12 % | +1.48 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 121.537187 | +0.00 % | +0.00 % | -1.73 % | 269.851742 | -0.04 % | -0.04 % | -0.04 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 204.809037 | +0.00 % | +0.00 % | +0.69 % | 416.971388 | +0.00 % | +0.00 % | -0.22 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 100.098369 | +2.65 % | +2.65 % | +8.32 % | 41.816795 | +1.63 % | +1.63 % | +4.70 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 272.625426 | +0.00 % | +0.00 % | +0.79 % | 585.09044 | +0.00 % | +0.00 % | -0.15 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | slew above | 109.155069 | +8.87 % | +8.87 % | +15.21 % | 49.022859 | +2.41 % | +2.41 % | +6.15 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 182.596197 | -0.00 % | -0.00 % | +0.15 % | 375.277992 | +0.00 % | +0.00 % | -0.27 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 89.535504 | +1.45 % | +1.45 % | +6.99 % | 33.251073 | +1.19 % | +1.19 % | +4.36 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 244.194603 | +0.00 % | +0.00 % | +0.08 % | 526.587254 | +0.00 % | +0.00 % | -0.23 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | slew above | 97.215341 | +7.09 % | +7.09 % | +13.23 % | 37.902073 | +3.22 % | +3.22 % | +7.42 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u4 AOI22xp5_ASAP7_75t_R | load above | 156.964986 | +0.00 % | +0.00 % | +0.49 % | 332.917706 | -0.06 % | -0.06 % | -0.15 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | fall | u5 XOR2xp5_ASAP7_75t_R | slew above | 33.910098 | -0.04 % | +0.16 % | +4.23 % | 17.783995 | +0.28 % | +0.34 % | +6.71 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u4 AOI22xp5_ASAP7_75t_R | load above | 196.763224 | +0.00 % | +0.00 % | +0.27 % | 432.949889 | -0.01 % | -0.01 % | -0.07 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | rise | u5 XOR2xp5_ASAP7_75t_R | slew above | 55.823415 | +1.40 % | +2.44 % | +8.86 % | 26.547014 | +0.58 % | +0.65 % | +3.85 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_R | load above | 194.61598 | -0.02 % | -0.02 % | +0.36 % | 401.555135 | -0.00 % | -0.00 % | -0.07 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | fall | u5 OAI21xp5_ASAP7_75t_R | slew above | 44.562749 | +1.46 % | +1.89 % | +4.58 % | 87.123103 | +0.71 % | +0.93 % | +9.94 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | rise | u4 XOR2xp5_ASAP7_75t_R | load above | 97.884646 | -0.08 % | -0.08 % | +0.36 % | 169.070506 | -0.11 % | -0.11 % | -0.32 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 124.972603 | +0.00 % | +0.00 % | +0.06 % | 285.748678 | +0.00 % | +0.00 % | -0.05 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 98.332363 | +0.00 % | +0.00 % | +0.04 % | 220.370123 | -0.00 % | -0.00 % | -0.07 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | load above | 159.567332 | -0.02 % | -0.02 % | -0.20 % | 365.335457 | -0.06 % | -0.06 % | -0.17 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | slew above | 4.065922 | +1.46 % | +6.18 % | -30.34 % | 89.418316 | +0.10 % | +0.21 % | +16.58 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | load above | 126.348761 | -0.01 % | -0.01 % | -0.26 % | 284.222747 | -0.07 % | -0.07 % | -0.18 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 130.933868 | -0.05 % | -0.05 % | -0.63 % | 312.463893 | -0.13 % | -0.13 % | -0.20 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 105.430287 | -0.07 % | -0.07 % | -0.99 % | 248.519578 | -0.19 % | -0.19 % | -0.35 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | load above | 96.746865 | -0.01 % | -0.01 % | +0.27 % | 229.223728 | -0.03 % | -0.03 % | -0.14 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | load above | 120.477697 | -0.01 % | -0.01 % | +0.51 % | 287.74801 | -0.02 % | -0.02 % | -0.25 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 210.615464 | -0.05 % | -0.05 % | +0.12 % | 443.945038 | -0.00 % | -0.00 % | -0.07 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | slew above | 44.360126 | +1.91 % | +1.91 % | +9.58 % | 46.974778 | -0.54 % | -0.54 % | +3.93 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 103.485513 | -0.04 % | -0.04 % | +0.16 % | 186.812568 | -0.12 % | -0.12 % | -0.23 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 102.16377 | -0.02 % | -0.02 % | -1.93 % | 231.890308 | -0.18 % | -0.18 % | -0.75 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 122.135018 | -0.00 % | -0.00 % | -0.48 % | 289.890892 | -0.06 % | -0.06 % | -0.21 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | slew above | 260.0302 | +2.96 % | +2.96 % | +6.12 % | 154.315081 | -0.46 % | -0.46 % | -1.71 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | slew above | 261.191168 | -0.02 % | -0.02 % | +0.55 % | 120.370209 | -0.20 % | -0.20 % | -3.40 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 92.017771 | +3.79 % | +5.98 % | +13.94 % | 110.714157 | +1.61 % | +2.19 % | +10.01 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | slew above | 76.629148 | +0.04 % | +0.43 % | +9.90 % | 111.239377 | +0.04 % | +0.29 % | +1.40 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | slew above | 54.720122 | +1.32 % | +2.13 % | +12.18 % | 110.039437 | +0.46 % | +0.63 % | +9.95 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | slew above | 55.418858 | +2.33 % | +2.96 % | +7.75 % | 105.819607 | +1.17 % | +1.34 % | +13.73 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | slew above | 38.166898 | +1.45 % | +2.60 % | -1.28 % | 148.092838 | +0.10 % | +0.13 % | +14.95 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 219.0656 | -0.00 % | -0.00 % | +0.24 % | 506.98428 | -0.00 % | -0.00 % | -0.10 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 47.959365 | +5.86 % | +8.11 % | +11.79 % | 170.967086 | +1.33 % | +1.51 % | +17.47 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 158.052432 | +0.00 % | +0.00 % | +0.36 % | 348.121169 | -0.02 % | -0.02 % | -0.26 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | slew above | 71.454973 | +0.18 % | -0.16 % | +10.95 % | 142.317195 | +0.03 % | -0.08 % | +6.78 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 244.450713 | -0.01 % | -0.01 % | -0.28 % | 564.68556 | -0.00 % | -0.00 % | +0.14 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | slew above | 129.269162 | +7.00 % | +7.00 % | +16.61 % | 151.519615 | +1.62 % | +1.62 % | +5.91 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 179.42912 | -0.01 % | -0.01 % | +0.10 % | 388.876131 | -0.02 % | -0.02 % | +0.04 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | slew above | 112.912758 | +1.29 % | +1.29 % | +9.11 % | 166.753937 | +0.28 % | +0.28 % | -0.45 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 350.415624 | -0.00 % | -0.00 % | -0.01 % | 748.377056 | +0.00 % | +0.00 % | -0.05 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | slew above | 61.246649 | +13.77 % | +18.35 % | +23.05 % | 155.171521 | +4.95 % | +6.21 % | +17.06 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 252.488752 | +0.01 % | +0.01 % | +0.19 % | 507.693832 | +0.00 % | +0.00 % | -0.07 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 60.885778 | +3.97 % | +6.07 % | +8.95 % | 127.303233 | +2.04 % | +3.08 % | +13.56 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | load above | 207.129725 | +0.01 % | +0.01 % | +0.57 % | 398.872052 | -0.01 % | -0.01 % | -0.17 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 75.080199 | +1.10 % | +2.32 % | +10.64 % | 73.152777 | +0.63 % | +1.45 % | +9.06 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | load above | 166.099239 | +0.00 % | +0.00 % | +0.71 % | 304.479127 | -0.03 % | -0.03 % | -0.30 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 186.118694 | +0.01 % | +0.01 % | +0.20 % | 354.802547 | -0.00 % | -0.00 % | -0.05 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | slew above | 108.291498 | +0.15 % | +0.15 % | +7.58 % | 107.976012 | -0.10 % | -0.10 % | +0.37 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 185.873371 | +0.02 % | +0.02 % | -0.12 % | 353.369044 | +0.00 % | +0.00 % | +0.18 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | slew above | 129.829071 | +0.11 % | +0.11 % | +6.39 % | 129.698043 | -0.31 % | -0.31 % | -2.37 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 155.443278 | +0.01 % | +0.01 % | +0.31 % | 305.725935 | -0.03 % | -0.03 % | -0.11 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 124.53884 | +0.00 % | +0.00 % | +0.17 % | 236.83083 | +0.03 % | +0.03 % | -0.11 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 148.797296 | +0.01 % | +0.01 % | +0.68 % | 303.554775 | -0.00 % | -0.00 % | -0.30 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 119.540691 | +0.01 % | +0.01 % | +0.78 % | 235.151438 | +0.05 % | +0.05 % | -0.62 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 91.54544 | -0.04 % | -0.04 % | +0.33 % | 166.117779 | -0.12 % | -0.12 % | -0.22 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 169.422784 | -0.01 % | -0.01 % | +0.17 % | 360.744927 | -0.01 % | -0.01 % | -0.04 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 16.847859 | +0.62 % | +1.68 % | -1.46 % | 69.098001 | +0.19 % | +0.46 % | +16.32 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 90.510922 | -0.11 % | -0.11 % | +0.33 % | 161.196943 | -0.11 % | -0.11 % | -0.23 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 163.005303 | -0.03 % | -0.03 % | +0.16 % | 351.326917 | +0.02 % | +0.02 % | -0.00 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 23.068663 | -0.01 % | +0.50 % | +12.97 % | 73.744453 | +0.02 % | +0.19 % | +19.07 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | load above | 139.601022 | +0.01 % | +0.01 % | +0.38 % | 286.915628 | -0.03 % | -0.03 % | -0.39 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | load above | 134.424269 | +0.01 % | +0.01 % | -0.19 % | 280.714768 | -0.02 % | -0.02 % | -0.49 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | fall | u3 AOI22xp5_ASAP7_75t_SL | load above | 99.857924 | -0.00 % | -0.00 % | -0.12 % | 212.486639 | -0.01 % | -0.01 % | -0.29 % |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | rise | u3 AOI22xp5_ASAP7_75t_SL | load above | 97.35462 | -0.00 % | -0.00 % | -0.24 % | 204.383381 | -0.02 % | -0.02 % | -0.28 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | fall | u3 AOI22xp5_ASAP7_75t_R | load above | 142.149354 | +0.05 % | +0.05 % | +0.72 % | 276.925647 | -0.22 % | -0.22 % | -0.65 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | rise | u3 AOI22xp5_ASAP7_75t_R | load above | 132.72692 | +0.02 % | +0.02 % | -0.79 % | 260.671171 | -0.25 % | -0.25 % | -0.95 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 127.978315 | +0.01 % | +0.01 % | +0.16 % | 227.643316 | -0.20 % | -0.20 % | +0.01 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 127.983797 | +0.02 % | +0.02 % | +0.33 % | 237.900452 | -0.15 % | -0.15 % | -0.02 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 143.899532 | +0.02 % | +0.03 % | +0.30 % | 307.049069 | -0.09 % | -0.20 % | -0.17 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 122.668229 | +0.00 % | +0.01 % | +0.42 % | 250.690887 | -0.23 % | -0.46 % | -0.39 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | load above | 76.932642 | -0.02 % | +0.00 % | +0.32 % | 139.155888 | -0.07 % | -0.12 % | -0.18 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_L | load above | 142.219648 | -0.01 % | -0.00 % | +0.29 % | 299.810643 | +0.00 % | -0.00 % | -0.05 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 116.172281 | +0.00 % | +0.00 % | -0.02 % | 269.546629 | -0.01 % | -0.01 % | -0.08 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 97.526101 | +0.00 % | +0.00 % | +0.10 % | 223.805098 | -0.03 % | -0.03 % | -0.13 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 80.249933 | -0.02 % | -0.02 % | +0.26 % | 171.785918 | -0.09 % | -0.09 % | -0.18 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 83.447761 | -0.01 % | -0.01 % | +0.34 % | 186.015963 | -0.07 % | -0.07 % | -0.24 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 76.397814 | -0.01 % | -0.00 % | +0.10 % | 130.131526 | -0.05 % | -0.11 % | -0.16 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 133.884891 | -0.01 % | -0.01 % | +0.07 % | 281.296802 | +0.01 % | +0.04 % | -0.04 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 132.283545 | +0.00 % | +0.00 % | -0.00 % | 276.211054 | +0.00 % | +0.00 % | -0.06 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 106.922035 | +0.01 % | +0.01 % | +0.10 % | 220.726634 | -0.00 % | -0.00 % | -0.06 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | fall | u5 NAND2xp5_ASAP7_75t_R | slew above | 102.063575 | +1.06 % | +1.06 % | +9.20 % | 73.788757 | +0.26 % | +0.26 % | +3.90 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 402.03695 | -0.00 % | -0.00 % | +0.14 % | 763.45145 | +0.00 % | +0.00 % | -0.05 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | slew above | 140.653127 | +16.09 % | +16.09 % | +30.44 % | 118.830647 | +9.92 % | +9.92 % | +19.12 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 301.651534 | +0.02 % | +0.02 % | +0.19 % | 552.590729 | -0.00 % | -0.00 % | -0.08 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | slew above | 124.53362 | +7.57 % | +7.57 % | +20.48 % | 91.858751 | +2.82 % | +2.82 % | +12.71 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_L | slew above | 62.508144 | +0.04 % | +0.84 % | +4.64 % | 74.666617 | -0.00 % | +0.29 % | +8.28 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 115.058561 | -0.03 % | -0.03 % | +0.56 % | 182.389742 | -0.01 % | -0.01 % | -0.28 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 229.654568 | -0.05 % | -0.05 % | -0.04 % | 437.336411 | -0.00 % | -0.00 % | -0.26 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | rise | u3 FAx1_ASAP7_75t_L | slew above | 69.789047 | +1.70 % | +3.46 % | +6.63 % | 85.434193 | +0.71 % | +1.32 % | +9.56 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | load above | 177.77532 | +0.01 % | +0.01 % | -0.46 % | 371.165067 | -0.01 % | -0.01 % | -0.21 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | slew above | 49.522063 | +0.26 % | +0.67 % | +12.05 % | 57.543432 | +0.25 % | +0.58 % | +10.61 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | load above | 226.081219 | +0.01 % | +0.01 % | -0.22 % | 491.277376 | +0.00 % | +0.00 % | -0.15 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | slew above | 1.091786 | +93.87 % | +154.27 % | -51.98 % | 65.973664 | +1.76 % | +3.04 % | +20.22 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | rise | u5 FAx1_ASAP7_75t_SL | slew above | 37.669178 | -0.38 % | -0.25 % | +4.25 % | 80.499502 | -0.03 % | +0.02 % | +8.32 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u5 AOI22xp5_ASAP7_75t_SL | load above | 203.002788 | +0.01 % | +0.01 % | +0.21 % | 438.714719 | +0.00 % | +0.00 % | -0.19 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | fall | u6 NAND2xp5_ASAP7_75t_R | slew above | 129.968697 | +2.24 % | +2.24 % | +11.97 % | 96.796043 | +0.53 % | +0.53 % | +0.04 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u5 AOI22xp5_ASAP7_75t_SL | load above | 159.283977 | +0.01 % | +0.01 % | -0.14 % | 333.452611 | +0.00 % | +0.00 % | -0.28 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | rise | u6 NAND2xp5_ASAP7_75t_R | slew above | 136.225553 | -0.31 % | -0.31 % | +5.95 % | 104.441877 | -0.41 % | -0.41 % | -9.31 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 106.433868 | -0.01 % | -0.01 % | +0.32 % | 190.325041 | -0.06 % | -0.06 % | -0.26 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 206.027746 | -0.05 % | -0.05 % | +0.36 % | 437.048779 | +0.00 % | +0.00 % | -0.07 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | slew above | 57.552173 | +2.43 % | +3.52 % | +12.82 % | 75.243003 | +1.60 % | +2.26 % | +9.16 % |
+| over_aoi | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 255.775655 | +0.01 % | +0.01 % | +0.34 % | 517.403722 | +0.01 % | +0.01 % | -0.09 % |
+| over_aoi | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 87.655131 | +5.39 % | +5.39 % | +13.24 % | 30.332137 | +3.71 % | +3.71 % | +8.60 % |
+| over_aoi | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 262.634319 | +0.00 % | +0.00 % | +0.28 % | 539.216766 | +0.00 % | +0.00 % | -0.07 % |
+| over_aoi | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 65.360657 | +8.79 % | +8.79 % | +13.43 % | 30.574897 | +3.91 % | +3.91 % | +9.70 % |
+| over_xor | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 266.521388 | -0.06 % | -0.06 % | -0.09 % | 537.840569 | +0.00 % | +0.00 % | -0.12 % |
+| over_xor | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_R | slew above | 90.596858 | +5.07 % | +7.73 % | +14.66 % | 106.652115 | +2.08 % | +2.81 % | +8.30 % |
+| over_xor | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 129.782942 | -0.08 % | -0.08 % | -0.36 % | 218.1545 | -0.08 % | -0.08 % | -0.07 % |
+| trip | tt_0p70v_25c | fall | u3 INVx1_ASAP7_75t_R | slew above | 71.772591 | -0.13 % | -0.44 % | +23.11 % | 84.519027 | -0.10 % | -0.40 % | +17.71 % |
+| trip | tt_0p70v_25c | rise | u3 INVx1_ASAP7_75t_R | slew above | 71.555186 | +1.90 % | +2.98 % | +25.58 % | 84.661695 | +1.34 % | +2.01 % | +24.87 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 213.708036 | -0.00 % | -0.00 % | +0.35 % | 449.287307 | -0.00 % | -0.00 % | -0.15 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 48.353619 | +2.04 % | +3.73 % | +9.02 % | 135.257458 | +0.43 % | +0.71 % | +15.90 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 105.140564 | -0.01 % | -0.01 % | +0.65 % | 188.249216 | -0.10 % | -0.10 % | -0.48 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 147.576114 | -0.03 % | -0.03 % | +0.36 % | 315.854852 | -0.00 % | -0.00 % | -0.16 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 77.54195 | -0.02 % | -0.02 % | +0.77 % | 142.425284 | -0.11 % | -0.11 % | -0.52 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 336.326398 | -0.01 % | -0.01 % | +0.21 % | 714.696041 | -0.00 % | -0.00 % | -0.12 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 74.517113 | +11.13 % | +15.18 % | +18.85 % | 228.832489 | +2.21 % | +2.49 % | +18.50 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 151.646628 | +0.01 % | +0.01 % | +0.50 % | 269.206965 | -0.08 % | -0.08 % | -0.42 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 236.227644 | +0.01 % | +0.01 % | +0.31 % | 514.392416 | -0.00 % | -0.00 % | -0.13 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 50.825781 | +3.90 % | +6.37 % | +10.21 % | 196.00271 | +0.25 % | +0.37 % | +18.31 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 112.062206 | +0.01 % | +0.01 % | +0.68 % | 205.638872 | -0.11 % | -0.11 % | -0.50 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 168.013719 | -0.00 % | -0.00 % | +0.35 % | 370.909072 | -0.00 % | -0.00 % | -0.15 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 39.263853 | +0.31 % | +0.96 % | +6.83 % | 155.731387 | +0.02 % | -0.01 % | +19.00 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 84.712973 | -0.00 % | -0.00 % | +0.81 % | 159.763948 | -0.12 % | -0.12 % | -0.57 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 342.266884 | -0.01 % | -0.01 % | +0.19 % | 735.67861 | -0.00 % | -0.00 % | -0.11 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 74.542099 | +11.93 % | +16.23 % | +19.48 % | 252.297074 | +1.88 % | +2.06 % | +18.88 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 153.342783 | +0.02 % | +0.02 % | +0.50 % | 274.247952 | -0.08 % | -0.08 % | -0.42 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 189.15445 | -0.01 % | -0.01 % | +0.36 % | 388.317003 | -0.00 % | -0.00 % | -0.13 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 43.836797 | +0.58 % | +1.52 % | +7.52 % | 99.663211 | +0.13 % | +0.33 % | +13.75 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 97.664395 | -0.02 % | -0.02 % | +0.79 % | 172.42487 | -0.08 % | -0.08 % | -0.49 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 136.142723 | -0.04 % | -0.03 % | +0.35 % | 288.72938 | +0.00 % | -0.00 % | -0.13 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 73.628566 | -0.03 % | -0.03 % | +0.86 % | 134.230098 | -0.04 % | -0.09 % | -0.48 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 277.584957 | +0.01 % | +0.01 % | +0.29 % | 551.949176 | -0.00 % | -0.00 % | -0.13 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | fall | u3 MAJIxp5_ASAP7_75t_SL | slew above | 65.377146 | +5.71 % | +8.14 % | +12.81 % | 123.362106 | +2.36 % | +3.09 % | +13.89 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 134.554564 | +0.01 % | +0.01 % | +0.71 % | 230.3385 | -0.06 % | -0.06 % | -0.44 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.323339 | +0.18 % | +0.18 % | +11.34 % | 5.742559 | -0.15 % | -0.15 % | +1.56 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.670969 | +6.03 % | +7.67 % | +9.45 % | 10.577229 | +4.58 % | +6.13 % | +4.82 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.880862 | -0.80 % | -0.80 % | +6.13 % | 4.79578 | -0.73 % | -0.73 % | +10.94 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 15.449157 | +0.01 % | -0.01 % | +6.47 % | 26.552952 | -0.17 % | -0.17 % | +4.00 % |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.80401 | +4.63 % | +6.05 % | +9.67 % | 11.135731 | -0.01 % | +0.07 % | +0.71 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.546819 | -0.75 % | -0.75 % | +12.00 % | 4.850345 | -0.23 % | -0.23 % | +1.89 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.855081 | +0.04 % | -0.01 % | +7.26 % | 17.927577 | +0.07 % | +0.05 % | +7.83 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.644376 | +6.55 % | +6.55 % | +9.66 % | 7.631416 | +5.37 % | +5.37 % | +8.44 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.185515 | +0.25 % | +0.25 % | +7.67 % | 4.314058 | -0.35 % | -0.35 % | +9.72 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 11.019613 | -0.08 % | -0.12 % | +6.83 % | 18.739456 | -0.06 % | -0.01 % | +4.58 % |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.227992 | +6.07 % | +6.07 % | +12.21 % | 7.968568 | +3.28 % | +3.28 % | +5.65 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u1 INVx1_ASAP7_75t_SL | load below | 5.576035 | +0.76 % | +0.76 % | +13.56 % | 7.748533 | -0.75 % | -0.75 % | +0.93 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.92419 | +4.49 % | +6.08 % | +8.46 % | 16.781709 | +2.98 % | +3.06 % | +2.26 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.808386 | +0.59 % | +0.59 % | +8.13 % | 5.813046 | -0.99 % | -0.99 % | +12.14 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | rise | u4 INVx1_ASAP7_75t_R | load below | 16.009676 | +5.66 % | +7.46 % | +9.92 % | 17.739455 | -1.79 % | -2.49 % | -1.31 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.564696 | +0.33 % | +0.33 % | +11.96 % | 6.541232 | -0.54 % | -0.54 % | +1.17 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.631129 | +6.88 % | +6.88 % | +9.92 % | 12.750651 | +5.54 % | +5.54 % | +8.52 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.043305 | -0.64 % | -0.64 % | +6.28 % | 5.254497 | -0.56 % | -0.56 % | +10.74 % |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.356147 | +7.41 % | +7.41 % | +12.99 % | 13.360578 | +4.16 % | +4.16 % | +8.30 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.828822 | -1.23 % | -1.23 % | +10.80 % | 5.575958 | +0.28 % | +0.28 % | +1.70 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.909197 | +7.04 % | +7.04 % | +9.51 % | 9.708888 | +4.22 % | +4.22 % | +9.85 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.441888 | -0.82 % | -0.82 % | +7.19 % | 4.830483 | -0.18 % | -0.18 % | +10.01 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 12.32784 | -0.02 % | -0.03 % | +6.97 % | 22.115431 | -0.14 % | -0.17 % | +3.60 % |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.191474 | +6.17 % | +6.17 % | +12.27 % | 9.951699 | +3.02 % | +3.02 % | +8.76 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u1 INVx1_ASAP7_75t_SL | load below | 5.637189 | +0.78 % | +0.78 % | +13.87 % | 8.005665 | -0.89 % | -0.89 % | +0.99 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.705674 | +4.61 % | +6.23 % | +8.50 % | 17.511733 | +2.89 % | +3.37 % | +2.90 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.843932 | +0.57 % | +0.57 % | +8.29 % | 5.95413 | -0.87 % | -0.87 % | +12.55 % |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | rise | u4 INVx1_ASAP7_75t_R | load below | 15.611979 | +5.81 % | +7.65 % | +10.28 % | 18.628687 | -1.45 % | -1.74 % | +0.63 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.031236 | -0.18 % | -0.18 % | +10.54 % | 5.073463 | -0.59 % | -0.59 % | +1.87 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 10.319151 | +4.21 % | +5.67 % | +8.38 % | 8.850658 | +1.89 % | +2.98 % | +0.64 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.695696 | -0.80 % | -0.80 % | +6.15 % | 4.42925 | -0.53 % | -0.53 % | +10.20 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 13.765085 | -0.03 % | -0.05 % | +6.37 % | 22.810027 | -0.08 % | -0.05 % | +4.67 % |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 10.673897 | +3.72 % | +4.96 % | +7.85 % | 9.020521 | -0.26 % | -0.81 % | -4.37 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 3.362615 | -0.28 % | -0.28 % | +12.43 % | 4.504818 | -0.36 % | -0.36 % | +1.89 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.175346 | +0.04 % | -0.01 % | +7.25 % | 16.650509 | -0.16 % | -0.19 % | +7.93 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 6.420307 | +6.35 % | +6.35 % | +10.00 % | 6.877882 | +5.17 % | +5.17 % | +7.79 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 3.053836 | +0.77 % | +0.77 % | +7.95 % | 4.094365 | -0.23 % | -0.23 % | +9.03 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 10.194736 | -0.05 % | -0.07 % | +6.76 % | 17.071411 | -0.30 % | -0.18 % | +5.24 % |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 7.08365 | +6.08 % | +6.08 % | +12.31 % | 7.099771 | +4.12 % | +4.12 % | +5.41 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u1 INVx1_ASAP7_75t_SL | load below | 4.928873 | +0.67 % | +0.67 % | +11.36 % | 5.952762 | -0.86 % | -0.86 % | +1.61 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | fall | u4 INVx1_ASAP7_75t_R | load below | 17.581117 | +4.90 % | +4.90 % | +9.05 % | 11.544769 | +2.72 % | +2.72 % | -5.21 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u1 INVx1_ASAP7_75t_SL | load below | 4.463469 | +0.64 % | +0.64 % | +6.88 % | 4.941202 | -0.90 % | -0.90 % | +11.60 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u2 NAND2xp5_ASAP7_75t_R | slew below | 20.049283 | -0.01 % | -0.01 % | +5.32 % | 33.032573 | -0.06 % | -0.06 % | +4.66 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | rise | u4 INVx1_ASAP7_75t_R | load below | 16.822499 | +4.39 % | +4.39 % | +5.14 % | 11.58928 | -4.72 % | -4.72 % | -15.42 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 257.37644 | +0.01 % | +0.01 % | +0.40 % | 537.595692 | +0.00 % | +0.00 % | -0.05 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | fall | u2 INVx1_ASAP7_75t_R | slew above | 57.433583 | +5.94 % | +8.70 % | +16.31 % | 78.289457 | +4.00 % | +5.76 % | +14.70 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 194.686521 | +0.00 % | +0.00 % | +0.42 % | 391.630782 | +0.00 % | +0.00 % | -0.07 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_R | slew above | 57.082878 | +1.19 % | +2.05 % | +12.57 % | 72.425514 | +1.06 % | +1.73 % | +7.24 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 192.749675 | +0.00 % | +0.00 % | +0.06 % | 381.555834 | +0.00 % | +0.00 % | -0.12 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | fall | u3 XOR2xp5_ASAP7_75t_R | slew above | 58.24363 | +0.71 % | +1.45 % | +7.48 % | 20.726327 | +0.34 % | +0.61 % | +6.00 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 251.559005 | +0.01 % | +0.01 % | -0.35 % | 521.490712 | +0.00 % | +0.00 % | -0.05 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | rise | u3 XOR2xp5_ASAP7_75t_R | slew above | 84.062807 | +3.75 % | +5.75 % | +11.68 % | 33.532561 | +0.67 % | +1.06 % | +4.77 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 87.786377 | -0.02 % | -0.02 % | +0.41 % | 152.958031 | -0.03 % | -0.03 % | -0.27 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 173.826112 | -0.04 % | -0.04 % | +0.33 % | 366.504989 | +0.00 % | +0.00 % | -0.07 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | rise | u2 INVx1_ASAP7_75t_L | slew above | 35.036421 | -0.47 % | +0.41 % | +9.43 % | 73.047819 | -0.29 % | +0.09 % | +11.72 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u4 AOI22xp5_ASAP7_75t_SL | load above | 147.740852 | +0.01 % | +0.01 % | +0.32 % | 329.210834 | -0.00 % | -0.00 % | -0.14 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | fall | u5 MAJIxp5_ASAP7_75t_SL | slew above | 31.543556 | -0.52 % | -0.40 % | +8.16 % | 91.617788 | +0.03 % | +0.05 % | +13.66 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u4 AOI22xp5_ASAP7_75t_SL | load above | 189.95337 | +0.00 % | +0.00 % | +0.03 % | 435.015541 | +0.00 % | +0.00 % | -0.11 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | rise | u5 MAJIxp5_ASAP7_75t_SL | slew above | 32.015645 | +1.72 % | +3.26 % | +10.27 % | 114.839044 | +0.37 % | +0.69 % | +17.82 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 169.062538 | +0.01 % | +0.01 % | -0.51 % | 328.063141 | -0.00 % | -0.00 % | -0.51 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 81.771043 | -0.08 % | -0.08 % | +5.44 % | 38.503439 | +0.19 % | +0.19 % | +1.92 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 164.558914 | +0.01 % | +0.01 % | +0.06 % | 337.133945 | -0.00 % | -0.00 % | -0.45 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 67.918891 | +0.20 % | +0.20 % | +3.37 % | 42.189489 | +0.41 % | +0.41 % | +2.12 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | fall | u2 AOI22xp5_ASAP7_75t_R | load above | 148.222778 | +0.00 % | +0.00 % | +0.39 % | 311.705482 | -0.00 % | -0.00 % | -0.09 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | rise | u2 AOI22xp5_ASAP7_75t_R | load above | 120.126246 | +0.01 % | +0.01 % | -0.34 % | 246.403198 | -0.00 % | -0.00 % | -0.18 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u2 XOR2xp5_ASAP7_75t_L | load above | 161.350819 | -0.03 % | -0.03 % | +0.05 % | 343.969488 | -0.01 % | -0.01 % | +0.15 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | fall | u3 XOR2xp5_ASAP7_75t_L | slew above | 8.672642 | +1.27 % | +1.27 % | -8.35 % | 59.298865 | +0.19 % | +0.19 % | +21.43 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | rise | u2 XOR2xp5_ASAP7_75t_L | load above | 84.830594 | -0.05 % | -0.05 % | +0.08 % | 155.054867 | -0.16 % | -0.16 % | -0.20 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 105.120434 | -0.03 % | -0.03 % | -0.61 % | 241.078885 | -0.12 % | -0.12 % | -0.21 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 127.53091 | -0.02 % | -0.02 % | -0.12 % | 295.916564 | -0.07 % | -0.07 % | -0.36 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | fall | u6 XOR2xp5_ASAP7_75t_SL | load above | 125.254498 | -0.04 % | -0.04 % | +0.11 % | 284.34465 | -0.00 % | -0.00 % | -0.04 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | rise | u6 XOR2xp5_ASAP7_75t_SL | load above | 69.069777 | -0.01 % | -0.01 % | +0.41 % | 131.553004 | -0.11 % | -0.11 % | -0.25 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | fall | u3 AOI22xp5_ASAP7_75t_SL | load above | 82.937562 | +0.01 % | +0.01 % | +0.08 % | 190.015433 | -0.00 % | -0.00 % | -0.09 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | rise | u3 AOI22xp5_ASAP7_75t_SL | load above | 77.228477 | +0.00 % | +0.00 % | -0.01 % | 178.629577 | -0.00 % | -0.00 % | -0.09 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u7 XOR2xp5_ASAP7_75t_R | load above | 370.836201 | +0.01 % | +0.01 % | -0.43 % | 755.266239 | -0.00 % | -0.00 % | -0.22 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | fall | u8 AOI22xp5_ASAP7_75t_R | slew above | 103.404676 | +11.08 % | +15.24 % | +20.29 % | 122.118188 | +8.29 % | +11.22 % | +18.50 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u7 XOR2xp5_ASAP7_75t_R | load above | 284.645819 | +0.00 % | +0.00 % | -3.28 % | 517.06167 | -0.04 % | -0.04 % | -1.12 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | rise | u8 AOI22xp5_ASAP7_75t_R | slew above | 55.783264 | +4.77 % | +7.55 % | +9.52 % | 98.758635 | +4.15 % | +6.36 % | +13.89 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | fall | u4 AOI22xp5_ASAP7_75t_R | slew above | 93.466151 | +4.50 % | +6.93 % | +12.35 % | 105.773392 | +2.93 % | +4.11 % | +11.32 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | rise | u4 AOI22xp5_ASAP7_75t_R | slew above | 70.465369 | +0.07 % | +0.83 % | +5.42 % | 98.355821 | +0.26 % | +0.84 % | +7.54 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 252.367639 | -0.00 % | -0.00 % | +0.17 % | 544.44321 | +0.00 % | +0.00 % | +0.03 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | fall | u2 FAx1_ASAP7_75t_L | slew above | 78.513754 | +7.75 % | +7.75 % | +14.28 % | 151.027697 | +1.86 % | +1.86 % | +11.98 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 232.946493 | +0.00 % | +0.00 % | -0.29 % | 486.834899 | +0.00 % | +0.00 % | +0.17 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | rise | u2 FAx1_ASAP7_75t_L | slew above | 94.717632 | +3.19 % | +3.19 % | +10.95 % | 166.641533 | +2.16 % | +2.16 % | +8.49 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 222.972498 | +0.00 % | +0.00 % | -0.73 % | 454.7988 | +0.00 % | +0.00 % | -0.31 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_L | slew above | 51.087729 | +1.84 % | +3.51 % | +12.66 % | 91.179194 | +1.18 % | +2.22 % | +12.68 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 236.154876 | +0.00 % | +0.00 % | -0.20 % | 506.916306 | -0.00 % | -0.00 % | -0.14 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_L | slew above | 41.471874 | +4.27 % | +7.15 % | +13.33 % | 94.56654 | +2.02 % | +3.24 % | +16.76 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u2 XOR2xp5_ASAP7_75t_SL | load above | 153.728213 | +0.00 % | +0.00 % | -0.03 % | 329.580382 | -0.00 % | -0.00 % | -0.27 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | fall | u3 INVx1_ASAP7_75t_SL | slew above | 36.493911 | -0.65 % | -0.53 % | +8.73 % | 81.586489 | -0.12 % | -0.08 % | +13.90 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u2 XOR2xp5_ASAP7_75t_SL | load above | 208.658876 | +0.00 % | +0.00 % | +0.35 % | 474.661006 | +0.00 % | +0.00 % | -0.12 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | rise | u3 INVx1_ASAP7_75t_SL | slew above | 16.659209 | +4.48 % | +8.35 % | -0.52 % | 107.557983 | +0.50 % | +1.21 % | +22.41 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | rise | u7 MAJIxp5_ASAP7_75t_R | slew above | 72.648306 | +0.99 % | +2.01 % | +7.29 % | 75.187768 | +0.17 % | +0.32 % | +9.44 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u3 AOI22xp5_ASAP7_75t_R | load above | 332.40282 | +0.00 % | +0.00 % | +0.53 % | 659.96401 | +0.00 % | +0.00 % | -0.26 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | fall | u4 FAx1_ASAP7_75t_SL | slew above | 112.969554 | +6.11 % | +8.10 % | +11.30 % | 272.965239 | +1.49 % | +0.57 % | +10.08 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u3 AOI22xp5_ASAP7_75t_R | load above | 459.037724 | +0.00 % | +0.00 % | +0.43 % | 965.434945 | +0.01 % | +0.01 % | -0.15 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | rise | u4 FAx1_ASAP7_75t_SL | slew above | 125.093419 | +20.07 % | +26.40 % | +25.33 % | 339.180667 | +2.58 % | +2.98 % | +16.65 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 285.936718 | +0.01 % | +0.01 % | +0.42 % | 586.813886 | -0.00 % | -0.00 % | -0.06 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | fall | u4 NAND2xp5_ASAP7_75t_R | slew above | 41.556616 | +7.97 % | +11.89 % | +13.13 % | 96.314679 | +3.58 % | +5.26 % | +18.41 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 133.643916 | -0.04 % | -0.04 % | +0.35 % | 229.255598 | -0.08 % | -0.08 % | -0.18 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 96.213763 | +3.18 % | +3.18 % | +8.48 % | 42.881409 | +0.94 % | +0.94 % | +2.59 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | load above | 157.834092 | -0.00 % | -0.00 % | +0.71 % | 338.087648 | -0.06 % | -0.06 % | -0.34 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_L | slew above | 71.434289 | +0.30 % | +0.30 % | +7.27 % | 32.313096 | +0.29 % | +0.29 % | +4.55 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u2 AOI22xp5_ASAP7_75t_L | load above | 161.4126 | -0.00 % | -0.00 % | +0.70 % | 357.246833 | -0.02 % | -0.02 % | -0.37 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_L | slew above | 58.872724 | +0.99 % | +0.99 % | +5.17 % | 32.870318 | +0.71 % | +0.71 % | +5.70 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 96.812396 | -0.07 % | -0.07 % | +0.34 % | 170.555339 | -0.04 % | -0.04 % | -0.38 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 196.829697 | -0.05 % | -0.05 % | +0.26 % | 428.185251 | +0.00 % | +0.00 % | -0.09 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 41.974357 | +2.27 % | +3.53 % | +9.79 % | 116.913755 | +0.69 % | +0.99 % | +14.20 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 168.800653 | +0.00 % | +0.00 % | +0.33 % | 399.785846 | -0.00 % | -0.00 % | -0.12 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 5.089247 | +4.23 % | +12.74 % | -42.82 % | 141.419492 | +0.12 % | +0.14 % | +20.57 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 127.896821 | -0.00 % | -0.00 % | +0.55 % | 294.239303 | -0.00 % | -0.00 % | -0.28 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u2 XOR2xp5_ASAP7_75t_R | load above | 182.78085 | -0.01 % | -0.01 % | +0.25 % | 375.255126 | +0.00 % | +0.00 % | -0.27 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | fall | u3 BUFx8_ASAP7_75t_R | slew above | 89.537126 | +1.45 % | +1.45 % | +6.97 % | 33.249657 | +1.09 % | +1.09 % | +4.22 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u2 XOR2xp5_ASAP7_75t_R | load above | 244.318656 | +0.00 % | +0.00 % | +0.12 % | 526.570767 | +0.00 % | +0.00 % | -0.23 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | rise | u3 BUFx8_ASAP7_75t_R | slew above | 97.217829 | +7.09 % | +7.09 % | +13.20 % | 37.900469 | +3.28 % | +3.28 % | +7.39 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u3 AOI22xp5_ASAP7_75t_L | load above | 159.59631 | -0.02 % | -0.02 % | -0.18 % | 365.3469 | -0.06 % | -0.06 % | -0.16 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | fall | u4 NAND2xp5_ASAP7_75t_L | slew above | 4.066713 | +1.47 % | +6.20 % | -30.24 % | 89.42215 | +0.11 % | +0.21 % | +16.59 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | rise | u3 AOI22xp5_ASAP7_75t_L | load above | 126.485622 | -0.02 % | -0.02 % | -0.16 % | 284.221264 | -0.07 % | -0.07 % | -0.18 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 130.931979 | -0.05 % | -0.05 % | -0.63 % | 312.443551 | -0.13 % | -0.13 % | -0.20 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 105.526279 | -0.07 % | -0.07 % | -0.91 % | 248.517741 | -0.19 % | -0.19 % | -0.35 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | fall | u2 AOI22xp5_ASAP7_75t_SL | load above | 96.83586 | -0.01 % | -0.01 % | +0.33 % | 229.219719 | -0.03 % | -0.03 % | -0.14 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | rise | u2 AOI22xp5_ASAP7_75t_SL | load above | 120.4914 | -0.01 % | -0.01 % | +0.52 % | 287.751265 | -0.02 % | -0.02 % | -0.25 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_R | load above | 210.607512 | -0.05 % | -0.05 % | +0.11 % | 443.91384 | -0.00 % | -0.00 % | -0.08 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | fall | u4 XOR2xp5_ASAP7_75t_SL | slew above | 44.363064 | +1.89 % | +1.89 % | +9.57 % | 46.982503 | -0.55 % | -0.55 % | +3.94 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_R | load above | 103.571533 | -0.05 % | -0.05 % | +0.24 % | 186.784409 | -0.13 % | -0.13 % | -0.25 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 102.24723 | -0.03 % | -0.03 % | -1.86 % | 231.886323 | -0.18 % | -0.18 % | -0.76 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 122.152948 | -0.00 % | -0.00 % | -0.47 % | 289.912138 | -0.07 % | -0.07 % | -0.20 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 92.428887 | +3.80 % | +6.06 % | +14.35 % | 109.356484 | +1.14 % | +1.45 % | +8.39 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_R | slew above | 76.669316 | +0.04 % | +0.41 % | +9.95 % | 111.206768 | +0.04 % | +0.30 % | +1.39 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | fall | u2 AOI22xp5_ASAP7_75t_L | slew above | 54.732521 | +1.32 % | +2.12 % | +12.20 % | 110.00348 | +0.46 % | +0.65 % | +9.93 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | rise | u7 INVx1_ASAP7_75t_L | slew above | 55.425389 | +2.33 % | +2.97 % | +7.75 % | 105.800465 | +1.17 % | +1.35 % | +13.71 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 219.169481 | -0.00 % | -0.00 % | +0.29 % | 506.981166 | -0.00 % | -0.00 % | -0.10 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | fall | u2 MAJIxp5_ASAP7_75t_SL | slew above | 47.970282 | +5.84 % | +8.11 % | +11.80 % | 170.945883 | +1.33 % | +1.48 % | +17.48 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 158.191483 | +0.00 % | +0.00 % | +0.45 % | 348.109579 | -0.02 % | -0.02 % | -0.26 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | rise | u2 MAJIxp5_ASAP7_75t_SL | slew above | 71.44048 | +0.18 % | -0.16 % | +10.93 % | 142.243191 | +0.04 % | -0.07 % | +6.75 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 244.594119 | -0.01 % | -0.01 % | -0.23 % | 564.864094 | -0.00 % | -0.00 % | +0.17 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | fall | u2 FAx1_ASAP7_75t_R | slew above | 129.710595 | +7.05 % | +7.05 % | +17.00 % | 150.501182 | +1.19 % | +1.19 % | +4.86 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 179.559718 | -0.02 % | -0.02 % | +0.17 % | 388.796947 | -0.02 % | -0.02 % | +0.02 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | rise | u2 FAx1_ASAP7_75t_R | slew above | 112.934765 | +1.28 % | +1.28 % | +9.12 % | 166.682448 | +0.27 % | +0.27 % | -0.48 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 351.110911 | +0.00 % | +0.00 % | +0.19 % | 748.409563 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | fall | u2 OAI21xp5_ASAP7_75t_L | slew above | 61.263734 | +13.72 % | +18.28 % | +23.02 % | 155.141457 | +4.99 % | +6.27 % | +17.12 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 252.759997 | +0.01 % | +0.01 % | +0.30 % | 507.70941 | -0.00 % | -0.00 % | -0.07 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | rise | u2 OAI21xp5_ASAP7_75t_L | slew above | 60.899162 | +3.97 % | +6.06 % | +8.97 % | 127.272246 | +2.05 % | +3.10 % | +13.56 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u1 XOR2xp5_ASAP7_75t_R | load above | 207.391509 | +0.01 % | +0.01 % | +0.60 % | 398.805737 | -0.01 % | -0.01 % | -0.18 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | fall | u2 MAJIxp5_ASAP7_75t_R | slew above | 75.071006 | +1.10 % | +2.32 % | +10.63 % | 73.138898 | +0.63 % | +1.45 % | +9.04 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | rise | u1 XOR2xp5_ASAP7_75t_R | load above | 166.657581 | +0.00 % | +0.00 % | +1.01 % | 305.365864 | -0.03 % | -0.03 % | -0.42 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 186.491799 | +0.02 % | +0.02 % | +0.27 % | 354.842765 | -0.00 % | -0.00 % | -0.01 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | fall | u2 FAx1_ASAP7_75t_R | slew above | 108.406517 | +0.15 % | +0.15 % | +7.70 % | 107.788071 | -0.10 % | -0.10 % | +0.28 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 186.325762 | +0.02 % | +0.02 % | -0.11 % | 353.986417 | +0.00 % | +0.00 % | -0.05 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | rise | u2 FAx1_ASAP7_75t_R | slew above | 131.363317 | +0.15 % | +0.15 % | +5.87 % | 127.684549 | -0.43 % | -0.43 % | -2.98 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 155.4585 | +0.01 % | +0.01 % | +0.32 % | 305.712395 | -0.03 % | -0.03 % | -0.12 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 124.702293 | +0.01 % | +0.01 % | +0.25 % | 236.941453 | +0.03 % | +0.03 % | -0.09 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 91.656048 | -0.05 % | -0.05 % | +0.39 % | 166.079627 | -0.13 % | -0.13 % | -0.26 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 169.423477 | -0.01 % | -0.01 % | +0.17 % | 360.760352 | -0.01 % | -0.01 % | -0.04 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 16.847495 | +0.62 % | +1.68 % | -1.66 % | 69.100043 | +0.19 % | +0.46 % | +15.94 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 90.5909 | -0.12 % | -0.12 % | +0.40 % | 161.185051 | -0.12 % | -0.12 % | -0.26 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 163.001228 | -0.04 % | -0.04 % | +0.15 % | 351.319744 | +0.02 % | +0.02 % | -0.01 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | rise | u4 OAI21xp5_ASAP7_75t_SL | slew above | 23.061262 | -0.01 % | +0.50 % | +12.96 % | 73.73806 | +0.02 % | +0.18 % | +19.01 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | fall | u6 AOI22xp5_ASAP7_75t_L | load above | 139.759896 | +0.01 % | +0.01 % | +0.48 % | 286.904204 | -0.03 % | -0.03 % | -0.39 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | rise | u6 AOI22xp5_ASAP7_75t_L | load above | 134.424586 | +0.01 % | +0.01 % | -0.18 % | 280.704554 | -0.02 % | -0.02 % | -0.49 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_L | load above | 144.052864 | +0.02 % | +0.04 % | +0.33 % | 307.045983 | -0.08 % | -0.19 % | -0.17 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_L | load above | 123.023509 | +0.00 % | -0.00 % | +0.62 % | 251.220375 | -0.23 % | -0.47 % | -0.42 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_L | load above | 77.0962 | -0.02 % | -0.01 % | +0.34 % | 139.16396 | -0.05 % | -0.12 % | -0.17 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_L | load above | 142.220577 | -0.01 % | -0.00 % | +0.29 % | 299.804853 | +0.00 % | -0.00 % | -0.05 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | fall | u3 XOR2xp5_ASAP7_75t_SL | load above | 116.224265 | +0.00 % | +0.00 % | -0.04 % | 269.574293 | -0.01 % | -0.01 % | -0.07 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | rise | u3 XOR2xp5_ASAP7_75t_SL | load above | 97.810242 | -0.00 % | -0.00 % | +0.07 % | 224.153318 | -0.02 % | -0.02 % | -0.10 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_SL | load above | 80.297087 | -0.02 % | -0.02 % | +0.29 % | 171.780896 | -0.09 % | -0.09 % | -0.18 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_SL | load above | 83.53459 | -0.02 % | -0.02 % | +0.42 % | 186.014655 | -0.08 % | -0.08 % | -0.24 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | fall | u1 XOR2xp5_ASAP7_75t_L | load above | 76.586048 | -0.01 % | -0.01 % | -0.05 % | 130.400463 | -0.05 % | -0.11 % | -0.18 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | rise | u1 XOR2xp5_ASAP7_75t_L | load above | 133.907757 | -0.01 % | -0.01 % | +0.07 % | 281.343488 | +0.01 % | +0.04 % | -0.03 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 132.319523 | +0.00 % | +0.00 % | +0.02 % | 276.256306 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 107.095429 | +0.00 % | +0.00 % | +0.21 % | 220.756701 | -0.00 % | -0.00 % | -0.05 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u1 AOI22xp5_ASAP7_75t_R | load above | 403.040785 | +0.00 % | +0.00 % | +0.25 % | 763.450157 | +0.00 % | +0.00 % | -0.05 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | fall | u2 AOI22xp5_ASAP7_75t_R | slew above | 140.73075 | +16.08 % | +16.08 % | +30.45 % | 119.064386 | +9.93 % | +9.93 % | +19.33 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u1 AOI22xp5_ASAP7_75t_R | load above | 302.072466 | +0.01 % | +0.01 % | +0.30 % | 552.841277 | -0.01 % | -0.01 % | -0.08 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | rise | u2 AOI22xp5_ASAP7_75t_R | slew above | 127.295053 | +7.57 % | +7.57 % | +20.76 % | 86.599353 | +2.38 % | +2.38 % | +10.57 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u6 AOI22xp5_ASAP7_75t_SL | load above | 177.971457 | +0.01 % | +0.01 % | -0.36 % | 371.154237 | -0.01 % | -0.01 % | -0.21 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | fall | u7 NAND2xp5_ASAP7_75t_SL | slew above | 49.523976 | +0.25 % | +0.67 % | +12.06 % | 57.544625 | +0.24 % | +0.58 % | +10.53 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u6 AOI22xp5_ASAP7_75t_SL | load above | 226.155745 | +0.01 % | +0.01 % | -0.19 % | 491.343088 | -0.00 % | -0.00 % | -0.14 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | rise | u7 NAND2xp5_ASAP7_75t_SL | slew above | 1.089902 | +93.77 % | +153.32 % | -52.08 % | 65.979495 | +1.79 % | +3.15 % | +20.29 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | fall | u1 XOR2xp5_ASAP7_75t_SL | load above | 106.526297 | -0.01 % | -0.01 % | +0.39 % | 190.289833 | -0.07 % | -0.07 % | -0.29 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u1 XOR2xp5_ASAP7_75t_SL | load above | 206.020317 | -0.05 % | -0.05 % | +0.36 % | 437.028282 | +0.00 % | +0.00 % | -0.07 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | rise | u2 INVx1_ASAP7_75t_L | slew above | 57.758416 | +2.44 % | +3.50 % | +13.13 % | 75.424726 | +1.61 % | +2.25 % | +9.08 % |
 
 The table below gives per corner the worst and the median size of the error against the direct run, and the number of stages where each lookup lies closer to the direct run than the other by more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last load interval the kit grid and the written grid share).
 
 | Corner | Models | Stages | Quantity | Written worst | Written median | Kit index worst | Kit index median | Written closer | Kit index closer |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | inside | 52 | delay | +19.50 % (gen_tt_0p70v_25c_mixed_06 u2) | 0.09 % | +19.50 % (gen_tt_0p70v_25c_mixed_06 u2) | 0.12 % | 19 | 2 |
-| tt_0p70v_25c | inside | 52 | slew | +4.57 % (full_below_tt_0p70v_25c u4) | 0.08 % | +6.07 % (full_below_tt_0p70v_25c u4) | 0.10 % | 18 | 3 |
-| ff_0p77v_0c | inside | 30 | delay | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | 4 | 1 |
-| ff_0p77v_0c | inside | 30 | slew | +5.14 % (full_below_ff_0p77v_0c u4) | 0.07 % | +5.14 % (full_below_ff_0p77v_0c u4) | 0.07 % | 5 | 0 |
-| ss_0p63v_100c | inside | 37 | delay | +21.32 % (full_slew_ss_0p63v_100c u3) | 0.93 % | +26.40 % (gen_ss_0p63v_100c_mixed_07 u4) | 1.89 % | 18 | 2 |
-| ss_0p63v_100c | inside | 37 | slew | -8.62 % (full_slew_ss_0p63v_100c u3) | 0.63 % | -11.45 % (full_slew_ss_0p63v_100c u3) | 0.79 % | 17 | 3 |
-| tt_0p70v_125c | extrapolated | 38 | delay | +13.03 % (full_slew_tt_0p70v_125c u3) | 0.19 % | +14.96 % (full_slew_tt_0p70v_125c u3) | 0.40 % | 9 | 0 |
-| tt_0p70v_125c | extrapolated | 38 | slew | +5.60 % (full_below_tt_0p70v_125c u4) | 0.12 % | -7.31 % (full_slew_tt_0p70v_125c u3) | 0.12 % | 10 | 1 |
-| ff_0p77v_125c | extrapolated | 35 | delay | +7.58 % (full_slew_ff_0p77v_125c u3) | 0.05 % | +10.26 % (full_slew_ff_0p77v_125c u3) | 0.05 % | 11 | 0 |
-| ff_0p77v_125c | extrapolated | 35 | slew | +4.41 % (full_below_ff_0p77v_125c u4) | 0.10 % | +4.41 % (full_below_ff_0p77v_125c u4) | 0.11 % | 9 | 2 |
-| ss_0p63v_125c | extrapolated | 32 | delay | +21.59 % (full_slew_ss_0p63v_125c u3) | 1.31 % | +21.92 % (full_slew_ss_0p63v_125c u3) | 1.71 % | 15 | 2 |
-| ss_0p63v_125c | extrapolated | 32 | slew | -9.34 % (full_slew_ss_0p63v_125c u3) | 0.46 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.55 % | 17 | 1 |
-| tt_0p70v_m55c | extrapolated | 34 | delay | +7.99 % (full_slew_tt_0p70v_m55c u3) | 0.01 % | +10.72 % (full_slew_tt_0p70v_m55c u3) | 0.02 % | 8 | 0 |
-| tt_0p70v_m55c | extrapolated | 34 | slew | +2.59 % (full_below_tt_0p70v_m55c u4) | 0.04 % | +3.44 % (full_below_tt_0p70v_m55c u4) | 0.06 % | 8 | 1 |
-| ff_0p77v_m55c | extrapolated | 28 | delay | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.02 % | +6.31 % (full_below_ff_0p77v_m55c u4) | 0.02 % | 4 | 4 |
-| ff_0p77v_m55c | extrapolated | 28 | slew | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.07 % | +5.31 % (full_below_ff_0p77v_m55c u4) | 0.11 % | 10 | 0 |
-| ss_0p63v_m55c | extrapolated | 35 | delay | +93.87 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.31 % | +154.27 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.54 % | 8 | 1 |
-| ss_0p63v_m55c | extrapolated | 35 | slew | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.16 % | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.26 % | 8 | 3 |
-| all | - | 321 | delay | +93.87 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.05 % | +154.27 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.07 % | 96 | 12 |
-| all | - | 321 | slew | +9.92 % (gen_ss_0p63v_m55c_r_07 u2) | 0.09 % | -12.25 % (full_slew_ss_0p63v_125c u3) | 0.12 % | 102 | 14 |
+| tt_0p70v_25c | inside | 36 | delay | +8.79 % (over_aoi u3) | 0.11 % | +8.79 % (over_aoi u3) | 0.13 % | 11 | 2 |
+| tt_0p70v_25c | inside | 36 | slew | +4.58 % (full_below_tt_0p70v_25c u4) | 0.10 % | +6.13 % (full_below_tt_0p70v_25c u4) | 0.09 % | 12 | 1 |
+| ff_0p77v_0c | inside | 19 | delay | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | +6.55 % (full_below_ff_0p77v_0c u4) | 0.03 % | 1 | 1 |
+| ff_0p77v_0c | inside | 19 | slew | +5.37 % (full_below_ff_0p77v_0c u4) | 0.07 % | +5.37 % (full_below_ff_0p77v_0c u4) | 0.07 % | 0 | 2 |
+| ss_0p63v_100c | inside | 30 | delay | +20.07 % (gen_ss_0p63v_100c_mixed_07 u4) | 0.71 % | +26.40 % (gen_ss_0p63v_100c_mixed_07 u4) | 0.80 % | 13 | 1 |
+| ss_0p63v_100c | inside | 30 | slew | +8.29 % (gen_ss_0p63v_100c_r_06 u8) | 0.38 % | +11.22 % (gen_ss_0p63v_100c_r_06 u8) | 0.66 % | 12 | 2 |
+| tt_0p70v_125c | extrapolated | 25 | delay | +7.97 % (gen_tt_0p70v_125c_r_06 u4) | 0.30 % | +12.74 % (gen_tt_0p70v_125c_sl_06 u2) | 0.30 % | 4 | 0 |
+| tt_0p70v_125c | extrapolated | 25 | slew | +5.54 % (full_below_tt_0p70v_125c u4) | 0.12 % | +5.54 % (full_below_tt_0p70v_125c u4) | 0.14 % | 4 | 0 |
+| ff_0p77v_125c | extrapolated | 20 | delay | +7.04 % (full_below_ff_0p77v_125c u4) | 0.05 % | +7.04 % (full_below_ff_0p77v_125c u4) | 0.05 % | 2 | 0 |
+| ff_0p77v_125c | extrapolated | 20 | slew | +4.22 % (full_below_ff_0p77v_125c u4) | 0.12 % | +4.22 % (full_below_ff_0p77v_125c u4) | 0.13 % | 2 | 1 |
+| ss_0p63v_125c | extrapolated | 23 | delay | +13.72 % (gen_ss_0p63v_125c_mixed_07 u2) | 0.78 % | +18.28 % (gen_ss_0p63v_125c_mixed_07 u2) | 0.78 % | 10 | 1 |
+| ss_0p63v_125c | extrapolated | 23 | slew | +4.99 % (gen_ss_0p63v_125c_mixed_07 u2) | 0.46 % | +6.27 % (gen_ss_0p63v_125c_mixed_07 u2) | 0.65 % | 11 | 0 |
+| tt_0p70v_m55c | extrapolated | 25 | delay | +4.21 % (full_below_tt_0p70v_m55c u4) | 0.03 % | +5.67 % (full_below_tt_0p70v_m55c u4) | 0.05 % | 7 | 0 |
+| tt_0p70v_m55c | extrapolated | 25 | slew | +1.89 % (full_below_tt_0p70v_m55c u4) | 0.08 % | +2.98 % (full_below_tt_0p70v_m55c u4) | 0.08 % | 6 | 1 |
+| ff_0p77v_m55c | extrapolated | 20 | delay | +6.35 % (full_below_ff_0p77v_m55c u4) | 0.02 % | +6.35 % (full_below_ff_0p77v_m55c u4) | 0.01 % | 2 | 3 |
+| ff_0p77v_m55c | extrapolated | 20 | slew | +5.17 % (full_below_ff_0p77v_m55c u4) | 0.06 % | +5.17 % (full_below_ff_0p77v_m55c u4) | 0.10 % | 7 | 1 |
+| ss_0p63v_m55c | extrapolated | 19 | delay | +93.77 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.25 % | +153.32 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.64 % | 4 | 0 |
+| ss_0p63v_m55c | extrapolated | 19 | slew | +9.93 % (gen_ss_0p63v_m55c_r_07 u2) | 0.24 % | +9.93 % (gen_ss_0p63v_m55c_r_07 u2) | 0.58 % | 4 | 0 |
+| all | - | 217 | delay | +93.77 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.05 % | +153.32 % (gen_ss_0p63v_m55c_sl_06 u7) | 0.05 % | 54 | 8 |
+| all | - | 217 | slew | +9.93 % (gen_ss_0p63v_m55c_r_07 u2) | 0.11 % | +11.22 % (gen_ss_0p63v_100c_r_06 u8) | 0.12 % | 58 | 8 |
 
 ### 2.6 Where stage errors come from
 
@@ -1140,728 +909,561 @@ The table below gives, per class of stage, the median and the worst (largest in 
 
 | Class | Quantity | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | delay | 2555 | +1.91 / +19.94 | -0.00 / +0.00 | -0.26 / -2.93 | -0.03 / -7.59 | +0.02 / +15.51 | +2.39 / +12.39 |
-| in range, none out before | slew | 2555 | -1.05 / +17.13 | -0.00 / -0.00 | +0.30 / -2.85 | +0.00 / -6.23 | -0.58 / -14.57 | -0.18 / +15.13 |
-| in range after one out | delay | 382 | +5.83 / -193.65 | +0.00 / +0.00 | -0.56 / -15.81 | +0.79 / +13.50 | +4.39 / -268.25 | +1.16 / +89.48 |
-| in range after one out | slew | 382 | +3.19 / +52.66 | +0.00 / -0.00 | +0.07 / +1.74 | +0.22 / +17.17 | +1.95 / +37.12 | -0.34 / -10.73 |
-| earliest | delay | 195 | +0.32 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / +15.37 | +0.01 / +7.66 | +0.35 / +12.55 |
-| earliest | slew | 195 | -0.12 / +24.91 | -0.00 / +0.00 | -0.01 / -9.98 | +0.00 / +19.18 | -0.00 / +20.63 | -0.03 / +13.32 |
-| inherited | delay | 86 | +9.67 / -51.98 | -0.00 / +0.00 | +1.52 / +23.25 | -0.03 / +2.88 | +5.34 / -74.84 | +2.00 / +23.20 |
-| inherited | slew | 86 | +11.28 / +29.09 | -0.00 / +0.00 | +0.49 / +10.76 | -0.07 / +5.03 | +9.79 / +24.11 | -0.06 / +8.79 |
-| independent | delay | 40 | +8.19 / +28.08 | +0.00 / -0.00 | +4.55 / +8.56 | -1.14 / -6.37 | +4.68 / +17.30 | +0.33 / +3.02 |
-| independent | slew | 40 | -0.21 / +27.72 | -0.00 / +0.00 | +0.03 / +7.14 | -1.46 / -5.80 | +0.34 / +19.74 | +0.51 / +2.92 |
+| in range, none out before | delay | 1709 | +2.21 / +19.84 | +0.00 / +0.00 | -0.27 / -2.98 | -0.04 / -7.60 | +0.02 / +15.54 | +2.76 / +12.45 |
+| in range, none out before | slew | 1709 | -1.29 / +16.92 | -0.00 / -0.00 | +0.32 / -2.70 | +0.00 / -6.00 | -0.87 / -14.55 | -0.20 / +15.98 |
+| in range after one out | delay | 280 | +6.03 / -193.99 | +0.00 / +0.00 | -0.59 / -15.80 | +0.94 / +13.60 | +4.25 / -270.80 | +1.89 / +91.88 |
+| in range after one out | slew | 280 | +3.53 / +52.87 | +0.00 / -0.00 | +0.08 / +1.60 | +0.36 / +17.36 | +1.70 / +37.07 | -0.34 / -9.19 |
+| earliest | delay | 136 | +0.34 / +25.58 | -0.00 / +0.00 | +0.00 / +4.84 | +0.00 / +15.36 | +0.00 / +7.65 | +0.45 / +12.93 |
+| earliest | slew | 136 | -0.12 / +24.87 | -0.00 / +0.00 | -0.01 / +3.17 | +0.00 / +19.17 | -0.00 / +12.54 | -0.02 / +13.45 |
+| inherited | delay | 63 | +9.57 / -52.08 | +0.00 / -0.00 | +2.03 / +23.19 | -0.03 / +1.06 | +4.99 / -74.92 | +1.98 / +23.67 |
+| inherited | slew | 63 | +10.57 / +22.41 | +0.00 / -0.00 | +0.61 / +10.77 | -0.07 / -0.73 | +9.53 / +24.08 | -0.18 / +8.73 |
+| independent | delay | 18 | +9.66 / +12.99 | +0.00 / +0.00 | +6.14 / +7.79 | -2.99 / -6.20 | +7.47 / +8.98 | +0.06 / +0.34 |
+| independent | slew | 18 | +3.86 / -15.42 | +0.00 / -0.00 | +3.08 / +5.69 | -3.88 / -5.60 | +5.84 / +9.38 | -0.85 / -1.31 |
 
 The table below gives the delay terms by class and flavour, median / worst in percent.
 
 | Class | Flavour | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | R | 844 | +1.55 / +19.94 | +0.00 / +0.00 | -0.15 / -2.25 | -0.01 / -7.59 | +0.00 / +15.37 | +2.32 / +10.97 |
-| in range, none out before | L | 883 | +1.78 / +15.92 | +0.00 / -0.00 | -0.31 / -2.93 | -0.08 / -4.27 | +0.04 / +9.18 | +2.16 / +11.09 |
-| in range, none out before | SL | 828 | +2.47 / +18.10 | -0.00 / +0.00 | -0.37 / -2.90 | -0.02 / +5.23 | +0.08 / +15.51 | +2.51 / +12.39 |
-| in range after one out | R | 121 | +8.67 / +37.14 | -0.00 / +0.00 | -0.49 / -2.68 | +1.05 / +13.50 | +6.68 / +28.01 | +1.59 / +8.87 |
-| in range after one out | L | 152 | +3.70 / +30.70 | +0.00 / -0.00 | -0.46 / -2.44 | +0.34 / +9.44 | +2.22 / +22.12 | +1.21 / +8.76 |
-| in range after one out | SL | 109 | +6.91 / -193.65 | +0.00 / +0.00 | -0.77 / -15.81 | +1.21 / +12.30 | +4.58 / -268.25 | +0.95 / +89.48 |
-| earliest | R | 57 | +0.23 / +25.60 | -0.00 / -0.00 | +0.01 / +4.91 | +0.00 / +15.37 | +0.01 / +7.66 | +0.41 / +4.95 |
-| earliest | L | 55 | +0.32 / +12.18 | -0.00 / +0.00 | +0.00 / +2.45 | +0.00 / +0.40 | +0.01 / +5.47 | +0.32 / +5.28 |
-| earliest | SL | 83 | +0.36 / +26.47 | -0.00 / -0.00 | +0.00 / +22.46 | +0.00 / -0.47 | +0.01 / +5.87 | +0.34 / +12.55 |
-| inherited | R | 42 | +10.21 / +30.44 | +0.00 / -0.00 | +1.26 / +18.07 | -0.02 / +2.88 | +5.88 / +19.25 | +2.82 / +7.90 |
-| inherited | L | 20 | +9.62 / -30.34 | +0.00 / +0.00 | +2.22 / +14.89 | -0.04 / +0.37 | +5.36 / -54.90 | +1.29 / +23.20 |
-| inherited | SL | 24 | +9.30 / -51.98 | -0.00 / -0.00 | +2.12 / +23.25 | -0.04 / +0.53 | +4.73 / -74.84 | +1.69 / +14.25 |
-| independent | R | 22 | +9.93 / +28.08 | -0.00 / +0.00 | +6.33 / +8.56 | -2.84 / -6.37 | +7.89 / +17.30 | +0.22 / +3.02 |
-| independent | L | 18 | +3.46 / +5.94 | +0.00 / -0.00 | +0.00 / -0.01 | +2.36 / +4.65 | +0.57 / +1.05 | +0.41 / +0.94 |
+| in range, none out before | R | 563 | +1.68 / +19.84 | +0.00 / +0.00 | -0.15 / -2.28 | -0.00 / -7.60 | -0.03 / +15.33 | +3.02 / +12.34 |
+| in range, none out before | L | 596 | +2.10 / +13.78 | +0.00 / -0.00 | -0.31 / -2.98 | -0.13 / -4.19 | +0.02 / +9.18 | +2.44 / +12.04 |
+| in range, none out before | SL | 550 | +2.69 / +18.19 | -0.00 / +0.00 | -0.40 / -2.46 | -0.00 / +5.13 | +0.06 / +15.54 | +2.79 / +12.45 |
+| in range after one out | R | 94 | +7.30 / +37.22 | +0.00 / +0.00 | -0.44 / -2.68 | +1.04 / +13.60 | +4.83 / +28.05 | +2.05 / +8.86 |
+| in range after one out | L | 107 | +3.93 / +30.71 | +0.00 / +0.00 | -0.44 / -2.44 | +0.79 / +9.45 | +2.16 / +22.07 | +2.21 / +8.72 |
+| in range after one out | SL | 79 | +7.67 / -193.99 | -0.00 / +0.00 | -0.78 / -15.80 | +1.40 / +12.29 | +4.63 / -270.80 | +1.49 / +91.88 |
+| earliest | R | 40 | +0.29 / +25.58 | -0.00 / +0.00 | +0.00 / +4.84 | +0.00 / +15.36 | +0.00 / +7.65 | +0.56 / +5.03 |
+| earliest | L | 44 | +0.34 / +12.20 | -0.00 / -0.00 | -0.00 / +2.45 | +0.00 / +0.36 | +0.01 / +5.48 | +0.33 / +5.29 |
+| earliest | SL | 52 | +0.38 / +13.87 | -0.00 / +0.00 | -0.01 / -1.38 | +0.00 / -0.47 | +0.00 / -2.32 | +0.49 / +12.93 |
+| inherited | R | 25 | +9.12 / +30.45 | +0.00 / -0.00 | +1.32 / +18.07 | -0.02 / +1.06 | +5.49 / +8.41 | +3.07 / +7.89 |
+| inherited | L | 17 | +9.79 / -30.24 | +0.00 / -0.00 | +2.43 / +14.85 | -0.03 / +0.36 | +5.34 / -55.28 | +1.10 / +23.67 |
+| inherited | SL | 21 | +10.21 / -52.08 | +0.00 / -0.00 | +2.18 / +23.19 | -0.04 / +0.49 | +4.87 / -74.92 | +1.79 / +11.04 |
+| independent | R | 18 | +9.66 / +12.99 | +0.00 / +0.00 | +6.14 / +7.79 | -2.99 / -6.20 | +7.47 / +8.98 | +0.06 / +0.34 |
 
 The table below gives the delay terms by class and corner, median / worst in percent.
 
 | Class | Corner | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | tt_0p70v_25c | 324 | +1.62 / +18.10 | +0.00 / +0.00 | -0.24 / -2.66 | -0.05 / -4.06 | +0.01 / +15.51 | +2.21 / +11.86 |
-| in range, none out before | ff_0p77v_0c | 266 | +2.20 / +19.94 | -0.00 / -0.00 | -0.36 / -2.93 | +0.00 / +5.23 | +0.02 / +15.37 | +2.42 / +10.82 |
-| in range, none out before | ss_0p63v_100c | 314 | +1.72 / +14.59 | +0.00 / -0.00 | -0.20 / -2.43 | -0.07 / -4.11 | +0.01 / +11.06 | +2.23 / +11.13 |
-| in range, none out before | tt_0p70v_125c | 282 | +2.08 / +15.96 | +0.00 / -0.00 | -0.31 / -2.30 | -0.02 / -6.15 | +0.06 / +9.43 | +2.26 / +11.12 |
-| in range, none out before | ff_0p77v_125c | 250 | +2.04 / +11.73 | -0.00 / +0.00 | -0.43 / -2.51 | +0.00 / -4.27 | +0.08 / +8.33 | +1.74 / +9.13 |
-| in range, none out before | ss_0p63v_125c | 261 | +1.69 / +15.92 | -0.00 / -0.00 | -0.24 / -2.49 | -0.05 / -6.30 | +0.03 / +8.93 | +2.00 / +12.39 |
-| in range, none out before | tt_0p70v_m55c | 280 | +1.96 / +13.46 | +0.00 / -0.00 | -0.22 / -2.90 | -0.06 / -7.59 | +0.02 / +9.94 | +2.68 / +10.66 |
-| in range, none out before | ff_0p77v_m55c | 268 | +2.62 / +14.37 | -0.00 / -0.00 | -0.35 / -2.24 | -0.10 / -5.86 | +0.25 / +13.47 | +2.78 / +10.13 |
-| in range, none out before | ss_0p63v_m55c | 310 | +1.64 / +14.54 | -0.00 / +0.00 | -0.12 / -2.08 | -0.08 / -6.33 | -0.01 / +12.41 | +2.74 / +10.81 |
-| in range after one out | tt_0p70v_25c | 62 | +5.28 / +43.20 | +0.00 / +0.00 | -0.45 / -2.03 | +1.28 / +12.94 | +2.93 / +31.57 | +1.54 / +8.49 |
-| in range after one out | ff_0p77v_0c | 42 | +4.80 / +37.69 | +0.00 / +0.00 | -0.70 / -2.01 | -0.01 / +10.99 | +4.20 / +28.42 | +0.20 / +6.83 |
-| in range after one out | ss_0p63v_100c | 19 | +5.04 / +36.26 | +0.00 / +0.00 | -0.33 / -1.66 | +1.15 / +10.04 | +1.52 / +26.76 | +2.58 / +8.76 |
-| in range after one out | tt_0p70v_125c | 36 | +7.43 / +37.07 | +0.00 / +0.00 | -0.68 / -2.44 | +0.92 / +12.30 | +4.49 / +24.97 | +0.99 / +7.99 |
-| in range after one out | ff_0p77v_125c | 57 | +6.23 / -57.23 | -0.00 / -0.00 | -0.69 / -2.62 | +0.79 / +9.44 | +4.30 / -56.44 | +1.56 / +7.80 |
-| in range after one out | ss_0p63v_125c | 39 | +5.11 / +34.43 | +0.00 / +0.00 | -0.38 / -2.76 | +0.86 / +9.36 | +3.03 / +25.75 | +0.77 / +8.87 |
-| in range after one out | tt_0p70v_m55c | 52 | +6.89 / +36.49 | -0.00 / -0.00 | -0.74 / -1.76 | +0.87 / +9.61 | +5.72 / +27.65 | +1.55 / +7.65 |
-| in range after one out | ff_0p77v_m55c | 54 | +6.24 / -193.65 | +0.00 / +0.00 | -0.65 / -15.81 | +0.01 / +10.07 | +5.71 / -268.25 | +1.22 / +89.48 |
-| in range after one out | ss_0p63v_m55c | 21 | +5.97 / +32.97 | -0.00 / -0.00 | -0.42 / -2.68 | +0.99 / +13.50 | +5.23 / +25.16 | +0.07 / +7.05 |
-| earliest | tt_0p70v_25c | 28 | +0.21 / +25.60 | -0.00 / -0.00 | +0.00 / +10.78 | +0.00 / +15.37 | -0.01 / +5.39 | +0.42 / +10.64 |
-| earliest | ff_0p77v_0c | 22 | +0.26 / +11.63 | -0.00 / -0.00 | -0.01 / +4.15 | -0.03 / -0.44 | +0.07 / +5.22 | +0.26 / +12.39 |
-| earliest | ss_0p63v_100c | 20 | +0.27 / +26.25 | -0.00 / -0.00 | +0.01 / +22.19 | +0.00 / +0.36 | -0.01 / +7.66 | +0.42 / +12.28 |
-| earliest | tt_0p70v_125c | 21 | +0.44 / +17.68 | -0.00 / -0.00 | +0.00 / +13.50 | +0.00 / +0.29 | -0.00 / +5.14 | +0.43 / +11.17 |
-| earliest | ff_0p77v_125c | 22 | +0.27 / +11.63 | +0.00 / -0.00 | -0.01 / +7.87 | -0.00 / +0.16 | +0.04 / +3.69 | +0.23 / +11.91 |
-| earliest | ss_0p63v_125c | 19 | +0.55 / +26.47 | +0.00 / -0.00 | +0.05 / +22.46 | -0.00 / -0.21 | +0.03 / +6.91 | +0.32 / +12.55 |
-| earliest | tt_0p70v_m55c | 22 | +0.35 / +13.65 | -0.00 / +0.00 | +0.00 / +8.28 | +0.00 / -0.47 | +0.01 / +5.87 | +0.35 / +10.34 |
-| earliest | ff_0p77v_m55c | 22 | +0.31 / +12.13 | +0.00 / +0.00 | +0.00 / +2.88 | +0.00 / +0.29 | +0.01 / +5.73 | +0.27 / +12.36 |
-| earliest | ss_0p63v_m55c | 19 | +0.36 / +23.46 | -0.00 / -0.00 | +0.01 / +19.72 | +0.00 / +0.25 | +0.01 / +6.51 | +0.41 / +10.14 |
-| inherited | tt_0p70v_25c | 20 | +9.84 / +23.13 | +0.00 / +0.00 | +1.06 / +16.07 | -0.04 / +2.50 | +5.66 / -31.48 | +1.99 / +14.25 |
-| inherited | ff_0p77v_0c | 4 | +6.76 / -8.37 | +0.00 / -0.00 | +0.11 / +1.13 | +0.07 / +1.00 | -1.26 / -9.36 | +3.82 / +7.59 |
-| inherited | ss_0p63v_100c | 11 | +12.64 / +25.32 | +0.00 / +0.00 | +5.24 / +20.93 | -0.05 / -0.34 | +5.12 / +9.65 | +0.07 / +3.35 |
-| inherited | tt_0p70v_125c | 13 | +9.77 / -42.77 | +0.00 / +0.00 | +2.59 / +9.38 | -0.04 / +1.72 | +5.39 / -56.49 | +0.22 / +11.10 |
-| inherited | ff_0p77v_125c | 9 | +6.93 / -30.34 | +0.00 / -0.00 | +0.37 / +2.05 | -0.02 / +2.88 | +5.98 / -54.90 | +1.58 / +23.20 |
-| inherited | ss_0p63v_125c | 7 | +11.79 / +23.05 | -0.00 / -0.00 | +6.18 / +14.89 | -0.01 / -0.13 | +5.43 / +7.82 | +2.74 / +4.98 |
-| inherited | tt_0p70v_m55c | 8 | +7.25 / +12.97 | +0.00 / -0.00 | +0.13 / +1.20 | -0.00 / +1.05 | +4.66 / +6.51 | +2.67 / +7.51 |
-| inherited | ff_0p77v_m55c | 2 | +6.87 / +7.01 | +0.00 / +0.00 | -0.04 / -0.07 | +0.60 / +1.07 | -1.17 / -1.65 | +7.48 / +7.59 |
-| inherited | ss_0p63v_m55c | 12 | +12.43 / -51.98 | -0.00 / -0.00 | +2.38 / +23.25 | -0.05 / +1.51 | +6.77 / -74.84 | +2.57 / +7.52 |
-| independent | tt_0p70v_25c | 4 | +6.63 / +9.65 | -0.00 / -0.00 | +2.40 / +6.07 | -0.44 / -3.50 | +3.28 / +8.48 | +0.34 / +0.67 |
-| independent | ff_0p77v_0c | 4 | +6.41 / +12.07 | +0.00 / -0.00 | +3.24 / +6.73 | +0.07 / -2.73 | +2.59 / +8.47 | +0.27 / +0.39 |
-| independent | ss_0p63v_100c | 6 | +9.23 / +27.31 | -0.00 / +0.00 | +5.30 / +7.49 | -0.99 / +4.41 | +7.23 / +17.30 | +0.59 / +2.91 |
-| independent | tt_0p70v_125c | 4 | +7.53 / +12.94 | -0.00 / -0.00 | +3.67 / +7.81 | +0.25 / +3.75 | +2.75 / +7.92 | +0.32 / +0.53 |
-| independent | ff_0p77v_125c | 4 | +7.10 / +12.27 | +0.00 / -0.00 | +3.27 / +7.17 | +0.69 / +3.38 | +2.35 / +7.93 | +0.27 / +0.34 |
-| independent | ss_0p63v_125c | 6 | +9.34 / +28.08 | +0.00 / -0.00 | +5.39 / +8.56 | -1.16 / +4.65 | +7.11 / +17.18 | +0.54 / +3.02 |
-| independent | tt_0p70v_m55c | 4 | +5.71 / +8.68 | -0.00 / -0.00 | +1.93 / +4.79 | -1.00 / -4.68 | +4.18 / +8.78 | +0.31 / +0.71 |
-| independent | ff_0p77v_m55c | 4 | +6.52 / +12.23 | +0.00 / -0.00 | +3.22 / +6.53 | -0.13 / -2.98 | +3.04 / +8.88 | +0.29 / +0.41 |
-| independent | ss_0p63v_m55c | 4 | +4.58 / +9.04 | -0.00 / +0.00 | +2.20 / +5.05 | -1.81 / -6.37 | +4.10 / +8.84 | +0.46 / +0.94 |
+| in range, none out before | tt_0p70v_25c | 228 | +2.05 / +18.19 | -0.00 / +0.00 | -0.26 / -2.64 | +0.00 / +3.87 | +0.02 / +15.54 | +2.47 / +11.87 |
+| in range, none out before | ff_0p77v_0c | 198 | +2.61 / +19.84 | -0.00 / +0.00 | -0.38 / -2.98 | +0.00 / +5.13 | +0.03 / +15.33 | +2.85 / +11.61 |
+| in range, none out before | ss_0p63v_100c | 217 | +1.77 / +14.61 | -0.00 / -0.00 | -0.22 / -2.44 | -0.03 / -4.32 | +0.01 / +8.31 | +2.60 / +10.93 |
+| in range, none out before | tt_0p70v_125c | 126 | +1.84 / +15.87 | +0.00 / +0.00 | -0.30 / -2.15 | -0.04 / -6.17 | +0.02 / +8.61 | +2.26 / +11.08 |
+| in range, none out before | ff_0p77v_125c | 160 | +2.00 / +11.54 | -0.00 / -0.00 | -0.44 / -2.06 | +0.00 / -4.38 | +0.06 / +7.88 | +1.80 / +9.11 |
+| in range, none out before | ss_0p63v_125c | 184 | +2.39 / +14.11 | -0.00 / -0.00 | -0.30 / -2.48 | -0.04 / -4.74 | +0.08 / +8.87 | +2.69 / +12.45 |
+| in range, none out before | tt_0p70v_m55c | 190 | +2.28 / +10.52 | -0.00 / -0.00 | -0.19 / -2.10 | -0.13 / -7.60 | +0.00 / +7.11 | +3.11 / +12.34 |
+| in range, none out before | ff_0p77v_m55c | 196 | +3.00 / +14.25 | +0.00 / -0.00 | -0.35 / -2.17 | -0.10 / -5.74 | +0.07 / +13.43 | +3.10 / +12.29 |
+| in range, none out before | ss_0p63v_m55c | 210 | +1.81 / +14.29 | +0.00 / -0.00 | -0.14 / -1.94 | -0.20 / -6.32 | -0.09 / +8.22 | +3.26 / +12.04 |
+| in range after one out | tt_0p70v_25c | 44 | +5.41 / +43.22 | +0.00 / +0.00 | -0.38 / -1.60 | +1.09 / +12.92 | +2.80 / +31.58 | +2.17 / +7.63 |
+| in range after one out | ff_0p77v_0c | 21 | +6.86 / +37.71 | -0.00 / -0.00 | -0.94 / -2.02 | +0.01 / +11.03 | +6.42 / +28.38 | +0.01 / +6.46 |
+| in range after one out | ss_0p63v_100c | 19 | +5.37 / +36.59 | +0.00 / +0.00 | -0.34 / -1.66 | +1.18 / +10.05 | +1.58 / +26.99 | +2.69 / +8.72 |
+| in range after one out | tt_0p70v_125c | 25 | +7.80 / +37.04 | -0.00 / +0.00 | -0.71 / -2.44 | +1.24 / +12.29 | +4.63 / +25.08 | +1.53 / +8.03 |
+| in range after one out | ff_0p77v_125c | 40 | +7.30 / -57.19 | +0.00 / -0.00 | -0.65 / -2.61 | +1.23 / +9.45 | +4.33 / -56.42 | +1.53 / +8.03 |
+| in range after one out | ss_0p63v_125c | 35 | +5.04 / +34.67 | -0.00 / -0.00 | -0.39 / -2.76 | +0.84 / +9.37 | +2.55 / +25.86 | +1.34 / +8.86 |
+| in range after one out | tt_0p70v_m55c | 41 | +7.26 / +36.50 | -0.00 / -0.00 | -0.72 / -2.00 | +0.79 / +9.62 | +5.67 / +27.66 | +2.23 / +7.69 |
+| in range after one out | ff_0p77v_m55c | 40 | +6.56 / -193.99 | -0.00 / +0.00 | -0.66 / -15.80 | +0.11 / +10.10 | +5.25 / -270.80 | +1.72 / +91.88 |
+| in range after one out | ss_0p63v_m55c | 15 | +5.89 / +33.02 | +0.00 / -0.00 | -0.39 / -2.68 | +1.60 / +13.60 | +4.38 / +25.16 | +2.16 / +7.28 |
+| earliest | tt_0p70v_25c | 20 | +0.34 / +25.58 | -0.00 / +0.00 | +0.00 / +2.34 | +0.00 / +15.36 | -0.00 / +5.39 | +0.71 / +11.14 |
+| earliest | ff_0p77v_0c | 14 | +0.10 / +12.00 | -0.00 / -0.00 | -0.02 / -0.85 | -0.01 / -0.11 | +0.00 / -1.72 | +0.30 / +12.86 |
+| earliest | ss_0p63v_100c | 17 | +0.35 / +13.56 | -0.00 / -0.00 | +0.00 / +4.84 | +0.00 / +0.36 | -0.03 / +7.65 | +0.76 / +12.73 |
+| earliest | tt_0p70v_125c | 15 | +0.42 / +11.96 | +0.00 / -0.00 | -0.00 / +3.35 | +0.00 / +0.22 | +0.03 / +5.14 | +0.50 / +11.57 |
+| earliest | ff_0p77v_125c | 14 | +0.18 / +10.80 | -0.00 / -0.00 | -0.02 / -1.38 | -0.00 / +0.10 | +0.02 / -2.32 | +0.32 / +12.18 |
+| earliest | ss_0p63v_125c | 14 | +0.48 / +14.35 | +0.00 / +0.00 | +0.01 / +4.18 | +0.00 / -0.10 | +0.02 / +6.68 | +0.36 / +12.93 |
+| earliest | tt_0p70v_m55c | 16 | +0.38 / +10.54 | -0.00 / +0.00 | -0.00 / -0.85 | +0.00 / -0.47 | +0.01 / -1.85 | +0.30 / +10.73 |
+| earliest | ff_0p77v_m55c | 16 | +0.31 / +12.43 | +0.00 / +0.00 | -0.01 / +0.82 | +0.00 / -0.13 | +0.01 / -0.39 | +0.25 / +12.75 |
+| earliest | ss_0p63v_m55c | 10 | +0.33 / +11.36 | +0.00 / -0.00 | +0.01 / +0.74 | +0.00 / +0.26 | -0.02 / -1.59 | +0.60 / +10.65 |
+| inherited | tt_0p70v_25c | 14 | +9.85 / +16.31 | -0.00 / -0.00 | +1.59 / +9.17 | -0.04 / +0.94 | +5.61 / +7.71 | +1.72 / +7.66 |
+| inherited | ff_0p77v_0c | 3 | +6.83 / -8.35 | +0.00 / +0.00 | +0.05 / +1.15 | +0.18 / +1.06 | -1.77 / -9.35 | +7.61 / +7.89 |
+| inherited | ss_0p63v_100c | 11 | +12.66 / +25.33 | +0.00 / -0.00 | +4.98 / +20.95 | -0.06 / -0.34 | +5.12 / +9.64 | +0.07 / +3.41 |
+| inherited | tt_0p70v_125c | 8 | +8.53 / -42.82 | -0.00 / -0.00 | +2.38 / +8.35 | -0.07 / +0.30 | +4.57 / -56.49 | +0.16 / +11.04 |
+| inherited | ff_0p77v_125c | 4 | +6.90 / -30.24 | -0.00 / -0.00 | +0.67 / +2.04 | +0.16 / +0.89 | +1.65 / -55.28 | +4.67 / +23.67 |
+| inherited | ss_0p63v_125c | 7 | +11.80 / +23.02 | +0.00 / +0.00 | +6.17 / +14.85 | -0.01 / -0.13 | +5.45 / +7.76 | +3.07 / +5.03 |
+| inherited | tt_0p70v_m55c | 7 | +7.52 / +12.96 | -0.00 / +0.00 | +0.16 / +1.20 | -0.00 / +1.06 | +4.57 / +6.50 | +2.38 / +7.49 |
+| inherited | ff_0p77v_m55c | 2 | +7.00 / +7.25 | +0.00 / -0.00 | -0.01 / -0.06 | +0.63 / +1.05 | -1.20 / -1.68 | +7.59 / +7.73 |
+| inherited | ss_0p63v_m55c | 7 | +12.81 / -52.08 | -0.00 / -0.00 | +6.09 / +23.19 | -0.03 / +1.02 | +6.69 / -74.92 | +3.77 / +7.68 |
+| independent | tt_0p70v_25c | 2 | +9.56 / +9.67 | +0.00 / +0.00 | +5.54 / +6.22 | -3.27 / -3.52 | +7.21 / +8.46 | +0.08 / +0.29 |
+| independent | ff_0p77v_0c | 2 | +10.93 / +12.21 | +0.00 / -0.00 | +6.58 / +6.74 | -2.39 / -2.68 | +6.71 / +8.63 | +0.03 / +0.23 |
+| independent | ss_0p63v_100c | 2 | +9.19 / +9.92 | +0.00 / +0.00 | +5.27 / +5.89 | -3.38 / -3.67 | +7.24 / +7.81 | +0.05 / +0.22 |
+| independent | tt_0p70v_125c | 2 | +11.46 / +12.99 | +0.00 / +0.00 | +7.43 / +7.79 | -2.37 / -2.55 | +6.28 / +7.84 | +0.12 / +0.33 |
+| independent | ff_0p77v_125c | 2 | +10.89 / +12.27 | +0.00 / -0.00 | +6.86 / +7.20 | -1.95 / -2.07 | +5.88 / +7.96 | +0.10 / +0.34 |
+| independent | ss_0p63v_125c | 2 | +9.39 / +10.28 | +0.00 / +0.00 | +5.42 / +6.06 | -3.09 / -3.32 | +7.00 / +7.63 | +0.06 / +0.20 |
+| independent | tt_0p70v_m55c | 2 | +8.11 / +8.38 | +0.00 / +0.00 | +4.12 / +4.38 | -4.05 / -4.59 | +8.02 / +8.72 | +0.02 / +0.19 |
+| independent | ff_0p77v_m55c | 2 | +11.16 / +12.31 | +0.00 / -0.00 | +6.50 / +6.56 | -2.58 / -2.94 | +7.20 / +8.98 | +0.04 / +0.26 |
+| independent | ss_0p63v_m55c | 2 | +7.09 / +9.05 | -0.00 / -0.00 | +4.76 / +5.09 | -5.67 / -6.20 | +7.92 / +8.86 | +0.09 / +0.25 |
 
-436 of 3258 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
+298 of 2206 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
 
 | Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |
 |---|---|---|---|---|---|---:|---|---|---|
-| mix_a | tt_0p70v_25c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.792 | -1.98 ps (-6.47 %) | -3.01 ps (-6.83 %) | -3.36 % |
-| mix_b | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.822 | -2.64 ps (-6.92 %) | -3.93 ps (-7.74 %) | -3.82 % |
-| mix_b | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.814 | -0.92 ps (-2.22 %) | -3.62 ps (-6.76 %) | -2.99 % |
-| over_aoi | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.852 | +6.09 ps (+7.47 %) | +1.45 ps (+4.99 %) | +13.27 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 0.851 | +5.48 ps (+6.60 %) | +7.89 ps (+7.83 %) | +14.36 % |
-| over_xor | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.805 | +4.58 ps (+14.69 %) | +4.20 ps (+11.82 %) | +21.63 % |
-| over_xor | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.785 | +3.25 ps (+12.29 %) | +2.31 ps (+8.25 %) | +13.18 % |
-| trip | tt_0p70v_25c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.872 | +2.93 ps (+5.03 %) | +2.18 ps (+3.05 %) | +7.40 % |
-| trip | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.818 | +2.65 ps (+12.16 %) | +2.47 ps (+10.92 %) | +11.19 % |
-| trip | tt_0p70v_25c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.864 | +3.13 ps (+5.39 %) | +3.39 ps (+4.93 %) | +7.86 % |
-| trip | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.838 | +3.11 ps (+13.20 %) | +3.15 ps (+12.19 %) | +14.08 % |
-| trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | earliest | 0.872 | +2.93 ps (+5.03 %) | +2.18 ps (+3.05 %) | +23.12 % |
-| trip | tt_0p70v_25c | sensitised_copy | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.818 | +2.65 ps (+12.16 %) | +2.47 ps (+10.92 %) | +20.82 % |
-| trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | earliest | 0.864 | +3.13 ps (+5.39 %) | +3.39 ps (+4.93 %) | +25.60 % |
-| trip | tt_0p70v_25c | sensitised_copy | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.838 | +3.11 ps (+13.20 %) | +3.15 ps (+12.19 %) | +25.54 % |
-| ext_ss | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.842 | -2.32 ps (-4.70 %) | -5.33 ps (-10.62 %) | -3.61 % |
-| full_b_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.809 | +0.02 ps (+0.03 %) | -2.83 ps (-5.10 %) | +1.71 % |
-| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.53 ps (-1.23 %) | -2.59 ps (-5.86 %) | +0.06 % |
-| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.836 | -0.64 ps (-1.75 %) | -2.56 ps (-5.27 %) | -2.37 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +2.15 ps (+4.75 %) | +19.39 ps (+16.54 %) | +9.01 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.709 | +9.04 ps (+27.85 %) | +9.05 ps (+24.34 %) | +36.73 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.862 | +1.58 ps (+4.41 %) | +4.90 ps (+6.76 %) | +5.15 % |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.739 | +2.84 ps (+9.37 %) | +0.82 ps (+2.20 %) | +10.83 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.73 ps (+5.28 %) | +15.92 ps (+18.14 %) | +6.86 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +5.91 ps (+27.36 %) | +6.54 ps (+25.06 %) | +35.76 % |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.10 ps (+4.38 %) | +4.45 ps (+8.00 %) | +4.75 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +3.47 ps (+4.98 %) | +34.15 ps (+17.30 %) | +18.84 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.710 | +13.95 ps (+26.76 %) | +16.74 ps (+26.28 %) | +36.26 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.864 | +2.02 ps (+3.90 %) | +7.92 ps (+6.92 %) | +5.30 % |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.740 | +4.73 ps (+9.55 %) | +0.88 ps (+1.52 %) | +11.55 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.834 | +2.07 ps (+4.31 %) | +32.82 ps (+19.76 %) | +10.21 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +8.81 ps (+24.97 %) | +13.80 ps (+27.99 %) | +31.76 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.45 ps (+3.84 %) | +8.25 ps (+8.59 %) | +4.27 % |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.729 | +3.44 ps (+10.58 %) | +2.97 ps (+6.79 %) | +11.73 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +1.83 ps (+4.97 %) | +27.03 ps (+20.65 %) | +6.84 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.691 | +6.01 ps (+24.63 %) | +10.85 ps (+29.34 %) | +33.42 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.843 | +0.91 ps (+3.36 %) | +7.84 ps (+10.15 %) | +4.21 % |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.21 ps (+9.75 %) | +3.00 ps (+8.88 %) | +11.83 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.839 | +3.40 ps (+4.87 %) | +39.55 ps (+18.29 %) | +19.45 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.706 | +13.55 ps (+25.75 %) | +18.65 ps (+27.29 %) | +34.43 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.861 | +1.94 ps (+3.73 %) | +9.17 ps (+7.48 %) | +4.96 % |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.735 | +5.14 ps (+10.32 %) | +1.76 ps (+2.92 %) | +12.35 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.845 | +1.91 ps (+4.65 %) | +12.30 ps (+14.02 %) | +7.52 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.730 | +7.98 ps (+27.65 %) | +5.43 ps (+18.64 %) | +36.27 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.868 | +1.59 ps (+4.77 %) | +3.14 ps (+5.46 %) | +5.89 % |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.743 | +2.43 ps (+8.84 %) | -0.04 ps (-0.14 %) | +9.54 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.66 ps (+5.43 %) | +12.50 ps (+17.05 %) | +6.91 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.704 | +5.55 ps (+28.01 %) | +5.17 ps (+23.10 %) | +37.14 % |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.856 | +1.10 ps (+4.64 %) | +3.48 ps (+7.27 %) | +5.14 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.857 | +2.70 ps (+4.40 %) | +12.21 ps (+11.01 %) | +12.81 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.767 | +11.20 ps (+25.16 %) | +4.06 ps (+10.09 %) | +32.97 % |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.764 | +2.72 ps (+6.29 %) | -1.65 ps (-3.62 %) | +7.36 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +9.88 ps (+5.22 %) | +21.11 ps (+6.20 %) | +15.39 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.767 | +8.30 ps (+14.16 %) | +11.14 ps (+16.17 %) | +18.73 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.844 | +7.00 ps (+3.58 %) | +20.12 ps (+5.83 %) | +14.55 % |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.770 | +13.76 ps (+17.30 %) | +14.06 ps (+15.94 %) | +23.13 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.820 | +6.66 ps (+5.22 %) | +18.34 ps (+7.53 %) | +9.54 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.765 | +4.03 ps (+11.49 %) | +7.84 ps (+16.08 %) | +16.78 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.833 | +4.80 ps (+3.51 %) | +15.19 ps (+6.07 %) | +6.46 % |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.760 | +9.10 ps (+17.48 %) | +9.23 ps (+15.33 %) | +23.06 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.846 | +13.07 ps (+4.57 %) | +36.81 ps (+6.55 %) | +24.06 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 0.758 | +16.42 ps (+16.25 %) | +21.16 ps (+18.40 %) | +23.63 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.845 | +11.73 ps (+3.84 %) | +37.27 ps (+6.74 %) | +26.25 % |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 0.766 | +20.92 ps (+17.30 %) | +27.07 ps (+18.41 %) | +27.31 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | +8.47 ps (+4.32 %) | +36.21 ps (+8.41 %) | +17.68 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.752 | +7.20 ps (+12.70 %) | +18.07 ps (+20.70 %) | +20.27 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +7.29 ps (+3.42 %) | +31.71 ps (+7.43 %) | +17.11 % |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.754 | +14.21 ps (+18.06 %) | +20.35 ps (+19.15 %) | +25.42 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.815 | +5.04 ps (+3.69 %) | +33.10 ps (+10.17 %) | +11.63 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.752 | +3.15 ps (+8.97 %) | +14.41 ps (+21.46 %) | +14.89 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | +5.19 ps (+3.32 %) | +23.18 ps (+7.17 %) | +8.52 % |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.746 | +10.52 ps (+19.25 %) | +15.83 ps (+20.32 %) | +25.20 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.843 | +12.44 ps (+4.37 %) | +42.69 ps (+7.19 %) | +24.32 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | independent | 0.753 | +15.98 ps (+16.13 %) | +23.97 ps (+19.74 %) | +24.88 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.842 | +11.70 ps (+3.78 %) | +42.20 ps (+7.24 %) | +26.47 % |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | independent | 0.762 | +20.38 ps (+17.18 %) | +29.24 ps (+19.07 %) | +28.08 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.840 | +10.33 ps (+5.87 %) | +13.54 ps (+4.87 %) | +13.65 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.779 | +8.42 ps (+14.64 %) | +7.36 ps (+12.85 %) | +18.53 % |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.789 | +13.12 ps (+16.66 %) | +9.45 ps (+12.75 %) | +21.39 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.821 | +6.88 ps (+5.73 %) | +14.30 ps (+6.71 %) | +8.84 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.768 | +4.24 ps (+12.43 %) | +6.21 ps (+14.46 %) | +17.52 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.835 | +4.54 ps (+3.58 %) | +11.94 ps (+5.33 %) | +5.55 % |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.768 | +8.55 ps (+16.91 %) | +7.39 ps (+13.71 %) | +22.32 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | earliest | 0.864 | +14.95 ps (+5.46 %) | +13.53 ps (+3.49 %) | +22.10 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.795 | +16.22 ps (+15.64 %) | +7.86 ps (+9.70 %) | +18.10 % |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.810 | +21.73 ps (+16.72 %) | +10.69 ps (+10.19 %) | +22.61 % |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.840 | -1.32 ps (-4.35 %) | -2.46 ps (-5.05 %) | +0.22 % |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.856 | -1.23 ps (-4.68 %) | -2.25 ps (-5.66 %) | +1.13 % |
-| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.733 | +0.19 ps (+0.56 %) | -2.89 ps (-6.46 %) | +1.35 % |
-| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.758 | -0.53 ps (-1.66 %) | -3.61 ps (-8.26 %) | +2.20 % |
-| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.811 | -1.21 ps (-5.40 %) | -2.06 ps (-7.11 %) | -1.44 % |
-| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.807 | -1.25 ps (-5.04 %) | -2.47 ps (-7.19 %) | -0.52 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_R | inherited | 0.853 | +3.60 ps (+6.87 %) | +7.02 ps (+9.89 %) | +16.29 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.830 | +4.47 ps (+16.30 %) | +3.52 ps (+11.96 %) | +27.77 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_R | inherited | 0.851 | +3.95 ps (+7.70 %) | +5.51 ps (+8.08 %) | +12.33 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.856 | +2.09 ps (+9.46 %) | +2.10 ps (+8.41 %) | +15.05 % |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.817 | -0.94 ps (-3.88 %) | -2.17 ps (-6.41 %) | +3.13 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.851 | +3.03 ps (+5.55 %) | +0.88 ps (+4.48 %) | +7.48 % |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.852 | +5.03 ps (+6.44 %) | +0.69 ps (+2.15 %) | +11.69 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.841 | +1.30 ps (+4.09 %) | +8.21 ps (+12.59 %) | +9.47 % |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.796 | +3.77 ps (+9.01 %) | +0.42 ps (+1.47 %) | +12.19 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.837 | +1.45 ps (+4.00 %) | +9.84 ps (+12.54 %) | +8.89 % |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +3.92 ps (+8.70 %) | +7.38 ps (+10.59 %) | +10.22 % |
-| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.756 | +0.70 ps (+7.04 %) | +2.13 ps (+12.66 %) | +11.45 % |
-| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.730 | +1.79 ps (+15.51 %) | +2.29 ps (+12.41 %) | +18.10 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.781 | +0.99 ps (+4.91 %) | +3.28 ps (+8.04 %) | +7.08 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u2 FAx1_ASAP7_75t_SL | inherited | 0.826 | +2.45 ps (+4.72 %) | +14.39 ps (+12.34 %) | +5.33 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.735 | +4.48 ps (+14.99 %) | +7.25 ps (+12.98 %) | +20.65 % |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.767 | +0.40 ps (+3.39 %) | +2.70 ps (+10.74 %) | +11.72 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +2.17 ps (+7.48 %) | +12.49 ps (+15.49 %) | +8.05 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.685 | +1.05 ps (+8.25 %) | +5.82 ps (+21.66 %) | +13.98 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.830 | +1.50 ps (+5.06 %) | +19.96 ps (+20.41 %) | +10.24 % |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.669 | +6.09 ps (+31.57 %) | +10.05 ps (+31.31 %) | +43.20 % |
-| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.810 | -1.23 ps (-4.84 %) | -2.49 ps (-7.25 %) | -0.17 % |
-| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.817 | -1.97 ps (-6.74 %) | -2.37 ps (-5.25 %) | -3.36 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.876 | +1.69 ps (+7.02 %) | +4.98 ps (+9.26 %) | +11.87 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.666 | +2.67 ps (+12.96 %) | +3.15 ps (+8.44 %) | +21.89 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_SL | inherited | 0.850 | -2.13 ps (-31.48 %) | +20.20 ps (+20.11 %) | -1.53 % |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.625 | +8.04 ps (+29.65 %) | +8.78 ps (+19.95 %) | +40.87 % |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.851 | +4.47 ps (+5.77 %) | +0.69 ps (+1.82 %) | +5.46 % |
-| gen_ff_0p77v_0c_r_05 | ff_0p77v_0c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.793 | -2.32 ps (-6.65 %) | -2.82 ps (-5.58 %) | -6.50 % |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | inherited | 0.841 | +2.16 ps (+6.54 %) | +5.36 ps (+11.16 %) | +6.72 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.844 | +2.12 ps (+5.91 %) | +5.17 ps (+9.48 %) | +11.56 % |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.834 | +3.26 ps (+7.74 %) | +3.91 ps (+6.96 %) | +3.62 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.830 | -0.01 ps (-0.04 %) | +8.01 ps (+12.77 %) | -3.50 % |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.816 | +3.88 ps (+7.78 %) | +3.91 ps (+5.42 %) | +8.19 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 0.826 | -0.90 ps (-9.36 %) | +10.28 ps (+21.02 %) | -8.37 % |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.856 | +1.54 ps (+8.01 %) | +3.08 ps (+9.91 %) | +7.59 % |
-| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.763 | +0.62 ps (+5.34 %) | +2.42 ps (+11.56 %) | +8.62 % |
-| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.799 | -0.07 ps (-0.85 %) | +2.80 ps (+13.86 %) | +4.01 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.817 | +1.42 ps (+6.96 %) | +10.78 ps (+17.19 %) | +9.54 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.688 | +0.78 ps (+8.99 %) | +4.85 ps (+26.39 %) | +9.68 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.820 | +1.43 ps (+6.31 %) | +16.20 ps (+21.81 %) | +7.19 % |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.689 | +3.26 ps (+28.42 %) | +6.87 ps (+37.12 %) | +37.69 % |
-| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | sensitised | fall | u8 FAx1_ASAP7_75t_R | in range, none out before | 0.767 | -1.34 ps (-6.30 %) | -2.30 ps (-6.63 %) | -8.21 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.35 ps (-2.22 %) | +12.87 ps (+20.52 %) | -4.02 % |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.850 | +1.41 ps (+6.51 %) | +4.18 ps (+10.42 %) | +4.85 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.812 | +2.78 ps (+7.71 %) | +4.32 ps (+7.89 %) | +6.97 % |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.824 | +0.68 ps (+2.88 %) | +5.65 ps (+11.79 %) | +1.45 % |
-| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.833 | -1.75 ps (-4.25 %) | -3.41 ps (-7.51 %) | -1.82 % |
-| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.803 | -0.26 ps (-0.66 %) | -3.45 ps (-7.51 %) | -3.08 % |
-| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.814 | -1.77 ps (-6.35 %) | -3.08 ps (-7.80 %) | -2.92 % |
-| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.812 | -1.55 ps (-6.04 %) | -2.59 ps (-7.28 %) | -0.97 % |
-| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.58 ps (-2.05 %) | -2.37 ps (-5.36 %) | +9.38 % |
-| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.837 | -1.38 ps (-3.32 %) | -3.89 ps (-7.67 %) | +1.58 % |
-| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.759 | +0.33 ps (+1.20 %) | -2.69 ps (-8.38 %) | +6.83 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.727 | -0.69 ps (-2.49 %) | -4.08 ps (-13.00 %) | -3.64 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.790 | -1.41 ps (-4.48 %) | -3.47 ps (-9.05 %) | -3.34 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.771 | -0.37 ps (-1.37 %) | -2.52 ps (-6.22 %) | +6.97 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.816 | -1.45 ps (-4.78 %) | -2.92 ps (-9.19 %) | +0.06 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.808 | -0.69 ps (-2.66 %) | -2.97 ps (-8.25 %) | -1.49 % |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.828 | -1.21 ps (-3.53 %) | -2.58 ps (-5.03 %) | -2.55 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.825 | +2.22 ps (+5.92 %) | +2.31 ps (+5.88 %) | +6.54 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.832 | -5.16 ps (-6.18 %) | -6.55 ps (-5.64 %) | -5.00 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.833 | +2.17 ps (+5.53 %) | +1.15 ps (+2.36 %) | +6.39 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.834 | -5.87 ps (-7.10 %) | -7.09 ps (-6.22 %) | -5.23 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.823 | +2.60 ps (+6.59 %) | +1.01 ps (+2.19 %) | +5.20 % |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.824 | +2.75 ps (+6.06 %) | +1.38 ps (+2.86 %) | +9.73 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.821 | -2.62 ps (-5.93 %) | -4.92 ps (-8.57 %) | -1.76 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.808 | +0.48 ps (+1.38 %) | -3.08 ps (-6.59 %) | +0.78 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.783 | -1.87 ps (-5.24 %) | -5.33 ps (-10.17 %) | -0.08 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.834 | -3.00 ps (-5.51 %) | -4.44 ps (-6.54 %) | -6.09 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.850 | +8.02 ps (+8.40 %) | +10.62 ps (+9.51 %) | +20.32 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.774 | +0.86 ps (+2.32 %) | -3.49 ps (-8.44 %) | +0.01 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.677 | +0.21 ps (+0.58 %) | -5.87 ps (-13.51 %) | +1.81 % |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.854 | +2.73 ps (+5.12 %) | +9.15 ps (+10.13 %) | +9.77 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.793 | -1.96 ps (-6.09 %) | -3.70 ps (-9.64 %) | +0.50 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.850 | +6.66 ps (+7.66 %) | +8.07 ps (+8.25 %) | +12.39 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.799 | +0.02 ps (+0.06 %) | -2.21 ps (-5.44 %) | +6.41 % |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.855 | +3.70 ps (+5.54 %) | +6.69 ps (+7.30 %) | +5.39 % |
-| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.795 | +2.62 ps (+8.90 %) | +3.38 ps (+7.94 %) | +12.67 % |
-| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.811 | +1.70 ps (+6.29 %) | +3.89 ps (+9.55 %) | +7.54 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u2 FAx1_ASAP7_75t_L | inherited | 0.838 | +3.65 ps (+4.93 %) | +15.62 ps (+11.37 %) | +14.27 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.772 | +3.11 ps (+8.25 %) | +1.13 ps (+4.88 %) | +12.38 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u2 FAx1_ASAP7_75t_L | inherited | 0.844 | +5.23 ps (+5.94 %) | +10.81 ps (+6.89 %) | +11.03 % |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.776 | +3.94 ps (+7.46 %) | +0.39 ps (+0.83 %) | +11.32 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_L | inherited | 0.843 | +3.66 ps (+7.92 %) | +9.16 ps (+11.18 %) | +12.64 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.784 | +2.79 ps (+13.12 %) | +4.19 ps (+12.65 %) | +24.57 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_L | inherited | 0.838 | +2.02 ps (+5.28 %) | +12.25 ps (+14.82 %) | +13.24 % |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.777 | +3.82 ps (+14.62 %) | +4.65 ps (+9.94 %) | +28.16 % |
-| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range, none out before | 0.766 | +1.41 ps (+4.95 %) | +4.90 ps (+9.71 %) | +3.71 % |
-| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.777 | +1.44 ps (+8.24 %) | +2.19 ps (+6.74 %) | +12.48 % |
-| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.754 | +1.03 ps (+6.12 %) | +2.84 ps (+9.47 %) | +8.35 % |
-| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | in range, none out before | 0.805 | +0.34 ps (+2.68 %) | +2.99 ps (+12.60 %) | +10.97 % |
-| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.797 | +0.57 ps (+2.22 %) | +4.31 ps (+8.09 %) | +9.97 % |
-| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | rise | u7 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.780 | +2.89 ps (+7.70 %) | +1.05 ps (+1.71 %) | +12.09 % |
-| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | sensitised | rise | u8 FAx1_ASAP7_75t_SL | in range, none out before | 0.820 | +0.68 ps (+3.22 %) | +2.04 ps (+5.61 %) | +2.34 % |
-| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.723 | +0.93 ps (+3.79 %) | +3.55 ps (+9.74 %) | -0.76 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | inherited | 0.832 | +3.22 ps (+9.65 %) | +10.26 ps (+14.33 %) | +8.73 % |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_SL | inherited | 0.830 | -0.86 ps (-4.89 %) | +19.25 ps (+21.77 %) | -0.50 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.807 | +0.41 ps (+2.21 %) | +2.88 ps (+8.94 %) | +2.33 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | earliest | 0.827 | -0.85 ps (-3.49 %) | +20.80 ps (+20.63 %) | -2.44 % |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.826 | +3.30 ps (+7.77 %) | +10.77 ps (+12.03 %) | +7.31 % |
-| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.834 | +2.91 ps (+6.36 %) | +1.21 ps (+2.46 %) | +7.94 % |
-| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.834 | +2.38 ps (+11.06 %) | +1.34 ps (+5.53 %) | +9.83 % |
-| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.812 | -2.10 ps (-6.06 %) | -3.01 ps (-5.51 %) | -6.75 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | fall | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.839 | +2.97 ps (+5.10 %) | +4.67 ps (+6.25 %) | +4.29 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.837 | +2.00 ps (+5.40 %) | +3.88 ps (+6.83 %) | +9.51 % |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 0.839 | +4.59 ps (+6.74 %) | +6.41 ps (+9.27 %) | +6.24 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | inherited | 0.858 | +5.39 ps (+5.01 %) | +21.73 ps (+8.63 %) | +11.33 % |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | inherited | 0.856 | +5.24 ps (+4.37 %) | +41.26 ps (+13.83 %) | +25.32 % |
-| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.793 | -0.80 ps (-4.20 %) | -2.25 ps (-7.94 %) | +0.72 % |
-| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.795 | -0.65 ps (-2.15 %) | -2.23 ps (-5.06 %) | -2.27 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.842 | +1.90 ps (+4.79 %) | +12.07 ps (+14.32 %) | +13.15 % |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.868 | +2.03 ps (+5.83 %) | +3.64 ps (+7.24 %) | +5.17 % |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | earliest | 0.846 | +4.70 ps (+5.14 %) | +1.01 ps (+2.40 %) | +8.50 % |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.800 | -0.48 ps (-2.12 %) | -2.01 ps (-5.74 %) | -1.30 % |
-| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.801 | +0.35 ps (+1.70 %) | +3.00 ps (+7.75 %) | +0.97 % |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.826 | +4.66 ps (+6.98 %) | +1.41 ps (+4.54 %) | +7.27 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.852 | +2.02 ps (+5.02 %) | +3.63 ps (+5.22 %) | +7.85 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u3 INVx1_ASAP7_75t_L | in range after one out | 0.783 | +1.12 ps (+8.73 %) | +3.34 ps (+16.15 %) | +7.35 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +1.25 ps (+3.21 %) | +16.53 ps (+16.03 %) | +9.77 % |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u3 INVx1_ASAP7_75t_L | in range after one out | 0.755 | +3.04 ps (+17.50 %) | +6.10 ps (+22.17 %) | +23.29 % |
-| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_SL | in range, none out before | 0.812 | -0.42 ps (-2.71 %) | +3.93 ps (+10.27 %) | -5.40 % |
-| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | sensitised | fall | u8 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.751 | +0.70 ps (+2.76 %) | +4.41 ps (+9.58 %) | +0.57 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.826 | -5.24 ps (-56.49 %) | +28.31 ps (+24.11 %) | -42.77 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.650 | +7.56 ps (+24.64 %) | +12.15 ps (+21.18 %) | +37.07 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.744 | +0.78 ps (+4.58 %) | +3.40 ps (+9.64 %) | +9.86 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.817 | +5.54 ps (+9.43 %) | +12.97 ps (+11.50 %) | +8.92 % |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.680 | +0.60 ps (+3.86 %) | +10.62 ps (+24.09 %) | +3.55 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.763 | +0.68 ps (+4.22 %) | +3.76 ps (+9.98 %) | +6.30 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.727 | +1.21 ps (+11.37 %) | +2.40 ps (+14.04 %) | +13.70 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.743 | +2.07 ps (+9.78 %) | +3.03 ps (+6.16 %) | +12.52 % |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | u6 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.733 | +0.31 ps (+3.43 %) | +3.83 ps (+20.19 %) | +2.11 % |
-| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.834 | +0.74 ps (+2.81 %) | +5.09 ps (+9.16 %) | +8.41 % |
-| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | fall | u4 INVx1_ASAP7_75t_SL | in range, none out before | 0.799 | +1.76 ps (+9.43 %) | +2.72 ps (+8.18 %) | +12.75 % |
-| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.831 | +1.06 ps (+3.86 %) | +4.40 ps (+7.05 %) | +9.68 % |
-| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | sensitised | rise | u4 INVx1_ASAP7_75t_SL | in range, none out before | 0.826 | +0.58 ps (+3.57 %) | +3.60 ps (+10.96 %) | +9.17 % |
-| gen_tt_0p70v_125c_mixed_02 | tt_0p70v_125c | sensitised | rise | u8 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.764 | +0.44 ps (+3.66 %) | +2.23 ps (+10.24 %) | +0.75 % |
-| gen_tt_0p70v_125c_mixed_03 | tt_0p70v_125c | sensitised | rise | u7 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.785 | +0.39 ps (+3.09 %) | +2.42 ps (+10.24 %) | +1.31 % |
-| gen_tt_0p70v_125c_mixed_05 | tt_0p70v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.794 | -0.60 ps (-2.87 %) | -2.14 ps (-7.04 %) | -3.12 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | inherited | 0.840 | +5.11 ps (+5.39 %) | +1.20 ps (+2.96 %) | +8.32 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.779 | +0.97 ps (+5.30 %) | +3.29 ps (+9.87 %) | +2.74 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | inherited | 0.845 | +5.82 ps (+5.64 %) | +1.67 ps (+3.54 %) | +15.21 % |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.787 | +1.07 ps (+7.07 %) | +2.60 ps (+9.03 %) | +4.83 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | inherited | 0.839 | +4.72 ps (+5.56 %) | +1.12 ps (+3.47 %) | +6.99 % |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | inherited | 0.845 | +5.30 ps (+5.77 %) | +1.43 ps (+3.93 %) | +13.23 % |
-| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.769 | +1.00 ps (+4.32 %) | +2.55 ps (+7.08 %) | +2.32 % |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | inherited | 0.834 | +3.80 ps (+7.31 %) | +0.85 ps (+3.31 %) | +8.86 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.803 | -1.59 ps (-6.04 %) | -2.24 ps (-5.43 %) | +1.31 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_R | inherited | 0.834 | +2.59 ps (+5.98 %) | +9.78 ps (+12.25 %) | +4.58 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range after one out | 0.810 | +2.60 ps (+10.15 %) | +3.78 ps (+9.31 %) | +12.08 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.807 | -1.35 ps (-5.75 %) | -2.06 ps (-5.10 %) | +3.70 % |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.852 | +1.82 ps (+5.37 %) | +3.35 ps (+6.31 %) | +6.94 % |
-| gen_ff_0p77v_125c_l_04 | ff_0p77v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.806 | +0.84 ps (+3.46 %) | +3.59 ps (+7.97 %) | +6.35 % |
-| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_L | in range, none out before | 0.818 | +0.18 ps (+0.85 %) | +2.72 ps (+6.32 %) | -0.19 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.823 | -0.10 ps (-0.59 %) | +13.64 ps (+20.31 %) | +6.19 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.674 | +4.63 ps (+16.36 %) | +3.31 ps (+5.95 %) | +28.80 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range after one out | 0.816 | +2.47 ps (+10.01 %) | +10.06 ps (+16.75 %) | +14.00 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.690 | +3.29 ps (+14.27 %) | +3.72 ps (+8.73 %) | +23.76 % |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | u8 NAND2xp5_ASAP7_75t_L | in range after one out | 0.817 | +0.01 ps (+0.11 %) | +2.13 ps (+8.54 %) | -2.13 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 0.823 | -3.25 ps (-54.90 %) | +17.05 ps (+22.20 %) | -30.34 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.650 | +4.61 ps (+22.12 %) | +7.00 ps (+18.94 %) | +30.70 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_L | in range after one out | 0.817 | +4.64 ps (+12.10 %) | +10.14 ps (+13.77 %) | +14.68 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.665 | +3.05 ps (+17.97 %) | +6.77 ps (+21.77 %) | +23.24 % |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_L | in range after one out | 0.733 | +0.94 ps (+12.57 %) | +2.19 ps (+18.01 %) | +21.27 % |
-| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.731 | -0.02 ps (-0.18 %) | +2.43 ps (+9.95 %) | +5.33 % |
-| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | sensitised | rise | u7 FAx1_ASAP7_75t_SL | in range, none out before | 0.753 | -0.25 ps (-1.71 %) | +2.13 ps (+6.19 %) | -3.16 % |
-| gen_ff_0p77v_125c_sl_05 | ff_0p77v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.722 | -0.14 ps (-1.49 %) | +2.88 ps (+13.24 %) | +0.40 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.815 | -3.00 ps (-56.44 %) | +29.22 ps (+27.82 %) | -57.23 % |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.808 | +3.22 ps (+11.68 %) | +17.87 ps (+19.08 %) | +10.33 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.810 | +0.85 ps (+3.31 %) | +15.66 ps (+18.83 %) | -2.57 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.729 | +1.55 ps (+6.47 %) | +5.82 ps (+10.15 %) | +6.23 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u6 INVx1_ASAP7_75t_SL | in range after one out | 0.703 | +1.01 ps (+5.93 %) | +2.46 ps (+7.93 %) | +6.96 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.816 | +2.41 ps (+6.80 %) | +18.80 ps (+18.36 %) | +5.21 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.700 | +5.55 ps (+17.45 %) | +9.40 ps (+12.94 %) | +22.21 % |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.764 | +0.85 ps (+4.30 %) | +4.68 ps (+10.90 %) | +11.92 % |
-| gen_ff_0p77v_125c_mixed_01 | ff_0p77v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_SL | in range, none out before | 0.829 | +0.31 ps (+1.46 %) | +4.59 ps (+10.13 %) | -0.84 % |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 0.833 | +2.85 ps (+6.90 %) | +2.99 ps (+6.64 %) | +9.58 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.808 | +2.20 ps (+8.85 %) | +7.26 ps (+15.47 %) | +14.01 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.748 | +2.78 ps (+15.85 %) | +2.45 ps (+9.28 %) | +26.28 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.816 | +1.69 ps (+7.08 %) | +7.63 ps (+14.83 %) | +13.28 % |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.82 ps (+13.56 %) | +1.81 ps (+5.04 %) | +24.16 % |
-| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.812 | +0.02 ps (+0.07 %) | -2.70 ps (-6.27 %) | -2.31 % |
-| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -2.67 ps (-6.72 %) | -3.99 ps (-8.12 %) | -2.11 % |
-| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.799 | -0.73 ps (-1.86 %) | -3.66 ps (-7.82 %) | -4.16 % |
-| gen_ss_0p63v_125c_r_03 | ss_0p63v_125c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.847 | +0.31 ps (+0.85 %) | -2.67 ps (-5.23 %) | -0.34 % |
-| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.770 | +0.22 ps (+0.56 %) | -3.25 ps (-6.33 %) | +4.14 % |
-| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.25 ps (-0.87 %) | -2.85 ps (-7.05 %) | +3.62 % |
-| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | sensitised | rise | u6 INVx1_ASAP7_75t_R | in range, none out before | 0.774 | +0.01 ps (+0.06 %) | -2.28 ps (-8.17 %) | +3.65 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range after one out | 0.819 | +2.99 ps (+9.86 %) | +3.86 ps (+11.51 %) | +8.09 % |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range after one out | 0.824 | +2.54 ps (+9.18 %) | +4.00 ps (+11.67 %) | +7.71 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.850 | +5.79 ps (+6.91 %) | +9.06 ps (+8.86 %) | +13.94 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.788 | +5.13 ps (+14.33 %) | +3.75 ps (+7.98 %) | +27.91 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.854 | +3.46 ps (+4.96 %) | +6.16 ps (+5.61 %) | +9.90 % |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.756 | +5.00 ps (+14.19 %) | +3.96 ps (+9.43 %) | +23.34 % |
-| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.800 | -0.93 ps (-4.27 %) | -2.14 ps (-6.33 %) | -3.61 % |
-| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.33 ps (-4.93 %) | -2.99 ps (-6.81 %) | +2.93 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 0.835 | +2.70 ps (+5.47 %) | +12.14 ps (+12.07 %) | +12.18 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.739 | +5.50 ps (+8.50 %) | +0.22 ps (+0.47 %) | +10.29 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.834 | +3.12 ps (+6.35 %) | +7.26 ps (+7.88 %) | +11.14 % |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range, none out before | 0.747 | +3.61 ps (+5.79 %) | +0.05 ps (+0.08 %) | +5.95 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.14 ps (-3.94 %) | -2.29 ps (-5.16 %) | -0.35 % |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | earliest | 0.841 | +2.78 ps (+5.29 %) | +11.79 ps (+12.53 %) | +7.75 % |
-| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.815 | +0.34 ps (+1.93 %) | +2.97 ps (+9.65 %) | +0.01 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | fall | u3 FAx1_ASAP7_75t_SL | in range, none out before | 0.770 | +1.13 ps (+3.61 %) | +3.90 ps (+6.34 %) | +5.09 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.775 | +1.27 ps (+8.45 %) | +3.48 ps (+13.19 %) | +8.31 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_SL | earliest | 0.824 | -0.52 ps (-1.33 %) | +22.61 ps (+17.53 %) | -1.28 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u3 FAx1_ASAP7_75t_SL | in range after one out | 0.745 | +6.27 ps (+10.30 %) | +5.68 ps (+4.63 %) | +15.85 % |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.816 | +0.84 ps (+4.86 %) | +6.64 ps (+17.46 %) | +5.11 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +0.29 ps (+0.64 %) | +27.59 ps (+18.71 %) | +11.79 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.723 | +7.93 ps (+13.24 %) | +2.24 ps (+4.70 %) | +18.47 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.822 | +5.04 ps (+7.82 %) | +12.94 ps (+9.70 %) | +10.95 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.725 | +4.12 ps (+7.33 %) | +1.31 ps (+2.29 %) | +8.25 % |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u4 INVx1_ASAP7_75t_SL | in range after one out | 0.802 | +0.48 ps (+3.79 %) | +2.69 ps (+12.30 %) | +2.16 % |
-| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.783 | +0.77 ps (+4.30 %) | +2.95 ps (+9.27 %) | +5.69 % |
-| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.849 | +0.56 ps (+1.46 %) | -2.53 ps (-5.47 %) | +0.76 % |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | fall | u2 INVx1_ASAP7_75t_L | in range, none out before | 0.817 | +2.00 ps (+8.93 %) | +2.69 ps (+7.59 %) | +15.92 % |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.833 | +2.31 ps (+7.17 %) | +2.94 ps (+8.13 %) | +5.33 % |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u2 INVx1_ASAP7_75t_L | in range, none out before | 0.839 | +1.25 ps (+5.66 %) | +2.62 ps (+7.87 %) | +12.44 % |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.830 | -0.13 ps (-0.43 %) | -2.32 ps (-5.84 %) | -0.66 % |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.835 | +1.48 ps (+5.34 %) | +2.10 ps (+6.16 %) | +3.36 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.829 | +7.44 ps (+6.28 %) | +8.32 ps (+5.73 %) | +16.61 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.785 | +6.08 ps (+12.88 %) | +8.62 ps (+10.64 %) | +16.60 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.762 | +0.60 ps (+4.39 %) | +5.18 ps (+17.28 %) | +4.10 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.792 | +0.67 ps (+2.53 %) | +9.55 ps (+14.19 %) | +5.52 % |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.734 | +2.32 ps (+12.20 %) | +4.59 ps (+14.01 %) | +16.38 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.848 | +3.08 ps (+5.43 %) | +18.74 ps (+13.47 %) | +23.05 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.751 | +3.95 ps (+10.70 %) | +1.24 ps (+6.76 %) | +18.38 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.813 | -1.73 ps (-6.25 %) | -2.48 ps (-6.77 %) | -1.38 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.856 | +3.74 ps (+6.44 %) | +13.48 ps (+11.79 %) | +8.95 % |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.804 | +3.02 ps (+7.71 %) | +0.18 ps (+0.48 %) | +14.32 % |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.797 | -0.37 ps (-1.38 %) | -2.37 ps (-7.02 %) | +7.28 % |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.778 | +0.18 ps (+0.60 %) | -2.82 ps (-8.06 %) | +4.20 % |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.801 | -0.93 ps (-3.72 %) | -2.72 ps (-8.15 %) | +6.86 % |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.799 | +0.41 ps (+1.77 %) | -2.67 ps (-9.71 %) | +3.96 % |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.812 | -1.30 ps (-4.12 %) | -3.40 ps (-8.18 %) | +3.54 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 0.860 | +4.46 ps (+6.51 %) | +4.42 ps (+6.54 %) | +10.64 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.851 | +4.85 ps (+17.60 %) | +2.96 ps (+10.37 %) | +25.82 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | in range after one out | 0.851 | +4.67 ps (+7.57 %) | +3.47 ps (+5.77 %) | +9.08 % |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.792 | +2.14 ps (+11.00 %) | +1.13 ps (+5.34 %) | +13.84 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.854 | +5.83 ps (+5.78 %) | +1.96 ps (+1.83 %) | +7.58 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.787 | +5.68 ps (+9.95 %) | -0.15 ps (-0.62 %) | +8.67 % |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.787 | +5.26 ps (+9.00 %) | +0.07 ps (+0.28 %) | +6.63 % |
-| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.779 | -0.47 ps (-2.18 %) | -2.20 ps (-6.71 %) | -1.09 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.840 | +2.42 ps (+5.67 %) | +5.70 ps (+8.68 %) | +10.55 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.818 | +3.41 ps (+9.88 %) | +0.42 ps (+2.69 %) | +12.32 % |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.836 | +3.35 ps (+7.80 %) | +3.19 ps (+5.39 %) | +12.27 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.846 | +2.23 ps (+5.03 %) | +5.33 ps (+8.29 %) | +9.57 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | u4 BUFx8_ASAP7_75t_L | in range after one out | 0.827 | +3.41 ps (+10.65 %) | +0.48 ps (+3.83 %) | +13.06 % |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.833 | +3.32 ps (+7.75 %) | +3.46 ps (+5.87 %) | +11.85 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.863 | +1.78 ps (+7.01 %) | +3.20 ps (+8.19 %) | +9.01 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.773 | +1.68 ps (+11.81 %) | +2.25 ps (+9.66 %) | +18.97 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.827 | -0.37 ps (-2.14 %) | +10.31 ps (+17.33 %) | -1.46 % |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.762 | +2.24 ps (+13.62 %) | +3.16 ps (+10.86 %) | +23.93 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.864 | +1.21 ps (+6.56 %) | +3.23 ps (+9.10 %) | +13.57 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.829 | +1.12 ps (+5.47 %) | +11.80 ps (+19.04 %) | +12.97 % |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.683 | +5.09 ps (+25.34 %) | +4.86 ps (+15.16 %) | +36.49 % |
-| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.771 | +0.04 ps (+0.21 %) | -2.32 ps (-11.90 %) | +0.85 % |
-| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u2 BUFx8_ASAP7_75t_R | in range, none out before | 0.780 | -2.02 ps (-5.21 %) | -0.32 ps (-1.48 %) | -4.86 % |
-| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -0.32 ps (-1.16 %) | -2.74 ps (-8.93 %) | -3.30 % |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u7 BUFx8_ASAP7_75t_R | in range after one out | 0.831 | +5.36 ps (+5.59 %) | -0.23 ps (-0.76 %) | +4.50 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | u4 BUFx8_ASAP7_75t_R | in range after one out | 0.833 | +4.70 ps (+7.00 %) | +0.52 ps (+2.40 %) | +5.53 % |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | u4 BUFx8_ASAP7_75t_R | in range after one out | 0.843 | +2.90 ps (+5.10 %) | +0.53 ps (+2.48 %) | +3.28 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range after one out | 0.839 | +1.90 ps (+6.81 %) | +3.54 ps (+9.69 %) | +9.41 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u2 XOR2xp5_ASAP7_75t_R | in range after one out | 0.835 | +3.41 ps (+8.96 %) | +3.05 ps (+7.30 %) | +11.50 % |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.804 | +2.03 ps (+9.44 %) | +0.66 ps (+2.25 %) | +11.92 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.832 | +1.44 ps (+5.23 %) | +7.27 ps (+13.88 %) | +11.60 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.778 | +3.21 ps (+14.23 %) | +0.64 ps (+6.90 %) | +18.66 % |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.829 | +2.63 ps (+9.51 %) | +4.69 ps (+10.09 %) | +15.35 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.859 | +1.35 ps (+6.42 %) | +2.26 ps (+7.44 %) | +5.57 % |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.828 | +1.65 ps (+5.96 %) | +6.62 ps (+13.60 %) | +5.35 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.86 ps (-5.63 %) | +13.70 ps (+20.92 %) | -2.40 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.714 | +3.61 ps (+21.89 %) | +4.91 ps (+15.86 %) | +36.83 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.818 | +2.99 ps (+9.54 %) | +8.19 ps (+12.79 %) | +11.01 % |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.705 | +1.63 ps (+12.16 %) | +4.29 ps (+16.16 %) | +20.96 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.822 | -0.02 ps (-0.12 %) | +7.43 ps (+18.41 %) | +2.20 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.739 | +1.78 ps (+22.46 %) | +2.76 ps (+24.50 %) | +31.71 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | +2.79 ps (+10.22 %) | +5.45 ps (+11.80 %) | +9.94 % |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.754 | -0.24 ps (-6.56 %) | +2.48 ps (+22.32 %) | -11.88 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.830 | +0.39 ps (+1.72 %) | +7.19 ps (+14.08 %) | +3.96 % |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.756 | +3.74 ps (+18.10 %) | +1.69 ps (+6.60 %) | +26.39 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.843 | -2.68 ps (-268.25 %) | +10.06 ps (+20.24 %) | -193.65 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.659 | +3.86 ps (+15.95 %) | +1.27 ps (+3.43 %) | +23.00 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.838 | +3.51 ps (+12.35 %) | +6.42 ps (+13.36 %) | +13.10 % |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.674 | +2.08 ps (+13.04 %) | +2.59 ps (+9.24 %) | +14.65 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.801 | +0.40 ps (+1.62 %) | -2.37 ps (-11.71 %) | +2.47 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.850 | +0.36 ps (+0.66 %) | -3.32 ps (-5.56 %) | +3.15 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.811 | +0.20 ps (+0.51 %) | -3.65 ps (-9.19 %) | +1.42 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.837 | -1.43 ps (-3.24 %) | -3.28 ps (-5.74 %) | -2.85 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.813 | +0.07 ps (+0.28 %) | -3.44 ps (-14.57 %) | +2.74 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.813 | +0.24 ps (+0.67 %) | -3.31 ps (-8.37 %) | +3.33 % |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u8 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.846 | -0.30 ps (-0.78 %) | -2.09 ps (-5.01 %) | -2.04 % |
-| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.833 | -1.09 ps (-2.76 %) | -4.03 ps (-9.59 %) | -0.66 % |
-| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.846 | -2.64 ps (-6.38 %) | -3.29 ps (-6.13 %) | -1.36 % |
-| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.841 | -2.60 ps (-4.96 %) | -4.63 ps (-6.73 %) | -0.96 % |
-| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.800 | -0.64 ps (-3.11 %) | -2.15 ps (-10.79 %) | -0.91 % |
-| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.838 | -2.17 ps (-4.46 %) | -5.58 ps (-10.63 %) | +0.49 % |
-| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.787 | -0.13 ps (-0.61 %) | -2.15 ps (-10.63 %) | +9.75 % |
-| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.828 | -2.13 ps (-5.68 %) | -2.46 ps (-4.88 %) | -1.44 % |
-| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.840 | -1.00 ps (-3.01 %) | -4.18 ps (-13.14 %) | -2.14 % |
-| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.827 | -0.57 ps (-1.80 %) | -2.15 ps (-5.16 %) | -1.21 % |
-| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.804 | -1.77 ps (-7.36 %) | -2.37 ps (-7.28 %) | -3.00 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u5 NAND2xp5_ASAP7_75t_R | earliest | 0.869 | +6.15 ps (+6.51 %) | +1.83 ps (+2.58 %) | +9.20 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u6 MAJIxp5_ASAP7_75t_R | in range after one out | 0.831 | +3.60 ps (+9.04 %) | -0.06 ps (-0.14 %) | +15.03 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | u7 OAI21xp5_ASAP7_75t_R | in range after one out | 0.735 | +2.02 ps (+10.08 %) | -0.84 ps (-4.78 %) | +8.05 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.864 | +5.02 ps (+5.11 %) | -1.60 ps (-1.97 %) | +5.22 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u6 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.827 | +4.38 ps (+12.41 %) | +0.84 ps (+2.96 %) | +12.81 % |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | rise | u7 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.788 | +0.13 ps (+0.65 %) | -2.04 ps (-9.89 %) | +3.70 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.873 | +9.79 ps (+7.82 %) | +7.38 ps (+6.73 %) | +30.44 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.835 | +8.57 ps (+17.69 %) | +3.00 ps (+6.86 %) | +30.65 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u4 FAx1_ASAP7_75t_R | in range after one out | 0.782 | -1.00 ps (-2.52 %) | -3.64 ps (-8.11 %) | +4.88 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.812 | -0.71 ps (-2.20 %) | -4.39 ps (-12.53 %) | -5.12 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.875 | +8.47 ps (+7.61 %) | +5.11 ps (+6.10 %) | +20.48 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.790 | +6.01 ps (+15.30 %) | +0.27 ps (+0.67 %) | +24.06 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u4 FAx1_ASAP7_75t_R | in range after one out | 0.803 | -1.63 ps (-3.66 %) | -3.65 ps (-5.81 %) | +0.07 % |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.799 | +0.04 ps (+0.10 %) | -2.73 ps (-6.31 %) | -3.41 % |
-| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.807 | -1.83 ps (-6.27 %) | -2.83 ps (-7.06 %) | -2.55 % |
-| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.801 | -1.97 ps (-7.05 %) | -2.52 ps (-5.20 %) | +1.70 % |
-| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.803 | -1.76 ps (-6.38 %) | -2.38 ps (-6.83 %) | +1.22 % |
-| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.822 | -0.64 ps (-2.48 %) | -2.06 ps (-6.16 %) | +3.39 % |
-| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.806 | -0.80 ps (-2.86 %) | -2.42 ps (-6.74 %) | +3.97 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.846 | +4.38 ps (+5.16 %) | +1.62 ps (+1.68 %) | +3.89 % |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_L | earliest | 0.855 | +3.24 ps (+5.42 %) | +5.29 ps (+7.67 %) | +4.64 % |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | u3 FAx1_ASAP7_75t_L | inherited | 0.854 | +3.64 ps (+5.47 %) | +6.36 ps (+8.10 %) | +6.63 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.837 | +5.29 ps (+11.93 %) | +5.46 ps (+10.46 %) | +12.05 % |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.836 | -3.30 ps (-74.84 %) | +10.14 ps (+18.15 %) | -51.98 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | fall | u5 FAx1_ASAP7_75t_SL | in range, none out before | 0.847 | +3.43 ps (+6.76 %) | +3.48 ps (+4.79 %) | +8.77 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.774 | +1.53 ps (+10.25 %) | +3.11 ps (+14.41 %) | +10.15 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | earliest | 0.836 | +1.11 ps (+3.09 %) | +8.07 ps (+10.86 %) | +4.25 % |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.816 | +1.95 ps (+12.60 %) | +2.97 ps (+13.75 %) | +15.80 % |
-| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.824 | -4.00 ps (-7.06 %) | -6.04 ps (-8.98 %) | -5.86 % |
-| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.811 | +1.09 ps (+2.85 %) | -4.30 ps (-11.64 %) | -3.92 % |
-| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.781 | +1.46 ps (+3.56 %) | -3.35 ps (-9.48 %) | -0.82 % |
-| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.785 | -0.46 ps (-1.94 %) | -2.16 ps (-7.46 %) | +5.94 % |
-| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | fall | u8 BUFx8_ASAP7_75t_L | in range, none out before | 0.796 | -2.13 ps (-5.44 %) | -0.35 ps (-1.58 %) | -5.24 % |
-| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.781 | -1.51 ps (-8.09 %) | -2.29 ps (-9.81 %) | +0.03 % |
-| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.796 | +0.72 ps (+2.08 %) | -2.13 ps (-6.25 %) | +3.73 % |
-| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.796 | +0.58 ps (+1.95 %) | -3.46 ps (-11.49 %) | +3.84 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u6 NAND2xp5_ASAP7_75t_R | inherited | 0.832 | +8.14 ps (+6.86 %) | +0.42 ps (+0.43 %) | +11.97 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | u7 BUFx8_ASAP7_75t_L | in range after one out | 0.813 | +4.85 ps (+9.47 %) | +0.12 ps (+0.66 %) | +8.11 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u6 NAND2xp5_ASAP7_75t_R | inherited | 0.832 | +4.55 ps (+3.55 %) | -7.57 ps (-6.60 %) | +5.95 % |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | u7 BUFx8_ASAP7_75t_L | in range after one out | 0.829 | +4.25 ps (+8.49 %) | +0.42 ps (+2.11 %) | +2.97 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_L | in range after one out | 0.868 | +2.49 ps (+5.23 %) | +1.19 ps (+2.24 %) | +6.62 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.840 | +3.49 ps (+6.67 %) | +6.55 ps (+9.35 %) | +12.82 % |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.870 | +2.18 ps (+6.16 %) | +0.40 ps (+2.14 %) | +7.97 % |
+| mix_a | tt_0p70v_25c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.792 | -1.98 ps (-6.47 %) | -3.03 ps (-6.86 %) | -3.32 % |
+| mix_b | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.856 | -3.12 ps (-7.99 %) | -3.89 ps (-7.65 %) | -5.02 % |
+| mix_b | tt_0p70v_25c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.814 | -0.96 ps (-2.30 %) | -3.64 ps (-6.78 %) | -3.03 % |
+| over_aoi | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.852 | +6.09 ps (+7.47 %) | +1.45 ps (+5.02 %) | +13.24 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | inherited | 0.851 | +5.40 ps (+6.50 %) | +8.01 ps (+7.97 %) | +14.66 % |
+| over_xor | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.806 | +4.55 ps (+14.61 %) | +4.21 ps (+11.85 %) | +21.19 % |
+| over_xor | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.786 | +3.25 ps (+12.30 %) | +2.26 ps (+8.03 %) | +13.06 % |
+| trip | tt_0p70v_25c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.872 | +2.93 ps (+5.02 %) | +2.20 ps (+3.06 %) | +7.40 % |
+| trip | tt_0p70v_25c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.818 | +2.64 ps (+12.08 %) | +2.43 ps (+10.77 %) | +11.16 % |
+| trip | tt_0p70v_25c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.864 | +3.13 ps (+5.39 %) | +3.41 ps (+4.96 %) | +7.84 % |
+| trip | tt_0p70v_25c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.838 | +3.12 ps (+13.21 %) | +3.14 ps (+12.18 %) | +14.10 % |
+| trip | tt_0p70v_25c | sensitised_copy | fall | u3 INVx1_ASAP7_75t_R | earliest | 0.872 | +2.93 ps (+5.02 %) | +2.20 ps (+3.06 %) | +23.11 % |
+| trip | tt_0p70v_25c | sensitised_copy | fall | u4 INVx1_ASAP7_75t_R | in range after one out | 0.818 | +2.64 ps (+12.08 %) | +2.43 ps (+10.77 %) | +20.78 % |
+| trip | tt_0p70v_25c | sensitised_copy | rise | u3 INVx1_ASAP7_75t_R | earliest | 0.864 | +3.13 ps (+5.39 %) | +3.41 ps (+4.96 %) | +25.58 % |
+| trip | tt_0p70v_25c | sensitised_copy | rise | u4 INVx1_ASAP7_75t_R | in range after one out | 0.838 | +3.12 ps (+13.21 %) | +3.14 ps (+12.18 %) | +25.56 % |
+| ext_ss | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.842 | -2.32 ps (-4.70 %) | -5.33 ps (-10.63 %) | -3.58 % |
+| full_b_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.812 | -0.09 ps (-0.19 %) | -2.94 ps (-5.30 %) | +2.19 % |
+| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.810 | -0.60 ps (-1.39 %) | -2.61 ps (-5.92 %) | +0.56 % |
+| full_b_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.837 | -0.65 ps (-1.78 %) | -2.57 ps (-5.31 %) | -2.69 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +2.15 ps (+4.75 %) | +19.37 ps (+16.53 %) | +9.02 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.709 | +9.09 ps (+28.01 %) | +9.02 ps (+24.23 %) | +36.99 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.862 | +1.58 ps (+4.41 %) | +4.97 ps (+6.84 %) | +5.35 % |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.740 | +2.83 ps (+9.31 %) | +0.77 ps (+2.06 %) | +11.04 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.73 ps (+5.27 %) | +15.93 ps (+18.15 %) | +6.86 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +5.95 ps (+27.54 %) | +6.58 ps (+25.14 %) | +36.12 % |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.07 ps (+4.25 %) | +4.48 ps (+8.05 %) | +4.93 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.841 | +3.48 ps (+4.99 %) | +34.14 ps (+17.30 %) | +18.85 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.710 | +14.08 ps (+26.99 %) | +16.75 ps (+26.29 %) | +36.59 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.864 | +2.02 ps (+3.90 %) | +7.94 ps (+6.94 %) | +5.42 % |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.740 | +4.71 ps (+9.48 %) | +0.78 ps (+1.35 %) | +11.85 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.834 | +2.07 ps (+4.32 %) | +32.84 ps (+19.77 %) | +10.21 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.698 | +8.85 ps (+25.08 %) | +13.78 ps (+27.96 %) | +31.94 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.853 | +1.45 ps (+3.84 %) | +8.25 ps (+8.59 %) | +4.32 % |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.729 | +3.41 ps (+10.51 %) | +2.95 ps (+6.74 %) | +11.96 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +1.83 ps (+4.97 %) | +27.01 ps (+20.63 %) | +6.83 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.691 | +6.03 ps (+24.73 %) | +10.85 ps (+29.36 %) | +33.58 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.843 | +0.91 ps (+3.37 %) | +7.85 ps (+10.17 %) | +4.27 % |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.20 ps (+9.69 %) | +2.97 ps (+8.79 %) | +11.98 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.839 | +3.40 ps (+4.87 %) | +39.56 ps (+18.30 %) | +19.48 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.706 | +13.61 ps (+25.86 %) | +18.65 ps (+27.28 %) | +34.67 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.861 | +1.94 ps (+3.73 %) | +9.19 ps (+7.49 %) | +5.04 % |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.735 | +5.14 ps (+10.29 %) | +1.67 ps (+2.78 %) | +12.64 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.845 | +1.87 ps (+4.57 %) | +12.29 ps (+14.01 %) | +7.52 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.730 | +7.99 ps (+27.66 %) | +5.33 ps (+18.19 %) | +35.23 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.867 | +1.58 ps (+4.71 %) | +3.26 ps (+5.55 %) | +6.02 % |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.749 | +2.09 ps (+7.41 %) | -0.44 ps (-1.33 %) | +8.41 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.833 | +1.64 ps (+5.38 %) | +12.49 ps (+17.05 %) | +6.89 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.704 | +5.57 ps (+28.05 %) | +5.06 ps (+22.52 %) | +37.22 % |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.855 | +1.09 ps (+4.60 %) | +3.55 ps (+7.27 %) | +5.33 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | inherited | 0.857 | +2.70 ps (+4.42 %) | +12.18 ps (+10.98 %) | +12.81 % |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.767 | +11.20 ps (+25.16 %) | +4.03 ps (+9.95 %) | +33.02 % |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.841 | -1.35 ps (-4.41 %) | -2.45 ps (-5.03 %) | +0.34 % |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range after one out | 0.857 | -1.23 ps (-4.68 %) | -2.25 ps (-5.65 %) | +1.21 % |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.811 | -1.20 ps (-5.38 %) | -2.08 ps (-7.17 %) | -1.47 % |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.806 | -1.25 ps (-5.06 %) | -2.47 ps (-7.17 %) | -0.55 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_R | inherited | 0.853 | +3.60 ps (+6.89 %) | +7.01 ps (+9.88 %) | +16.31 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.830 | +4.47 ps (+16.31 %) | +3.51 ps (+11.92 %) | +27.73 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_R | inherited | 0.851 | +3.96 ps (+7.71 %) | +5.53 ps (+8.11 %) | +12.57 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.856 | +2.08 ps (+9.36 %) | +2.00 ps (+7.98 %) | +15.84 % |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.818 | -0.96 ps (-3.96 %) | -2.22 ps (-6.52 %) | +3.01 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.851 | +3.00 ps (+5.49 %) | +0.87 ps (+4.43 %) | +7.48 % |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_R | inherited | 0.852 | +5.03 ps (+6.45 %) | +0.67 ps (+2.08 %) | +11.68 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.841 | +1.29 ps (+4.06 %) | +8.25 ps (+12.65 %) | +9.43 % |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.796 | +3.75 ps (+8.96 %) | +0.40 ps (+1.40 %) | +12.28 % |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.756 | +0.70 ps (+7.05 %) | +2.11 ps (+12.57 %) | +11.43 % |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | sensitised | rise | u2 INVx1_ASAP7_75t_SL | in range, none out before | 0.729 | +1.79 ps (+15.54 %) | +2.28 ps (+12.39 %) | +18.19 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +2.17 ps (+7.47 %) | +12.50 ps (+15.50 %) | +8.16 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.685 | +1.05 ps (+8.29 %) | +5.80 ps (+21.57 %) | +13.95 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | inherited | 0.830 | +1.50 ps (+5.08 %) | +19.94 ps (+20.38 %) | +10.27 % |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.669 | +6.09 ps (+31.58 %) | +10.07 ps (+31.39 %) | +43.22 % |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.810 | -1.24 ps (-4.87 %) | -2.45 ps (-7.13 %) | -0.20 % |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.823 | -2.01 ps (-6.89 %) | -2.33 ps (-5.16 %) | -3.40 % |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.851 | +4.43 ps (+5.72 %) | +0.68 ps (+1.80 %) | +5.44 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.844 | +2.13 ps (+5.95 %) | +5.18 ps (+9.50 %) | +11.58 % |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range after one out | 0.834 | +3.30 ps (+7.82 %) | +3.91 ps (+6.95 %) | +4.76 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | inherited | 0.826 | -0.90 ps (-9.35 %) | +10.28 ps (+21.01 %) | -8.35 % |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.857 | +1.54 ps (+8.04 %) | +3.05 ps (+9.79 %) | +7.62 % |
+| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.763 | +0.61 ps (+5.28 %) | +2.42 ps (+11.59 %) | +8.60 % |
+| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.799 | -0.08 ps (-0.92 %) | +2.81 ps (+13.97 %) | +4.02 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.817 | +1.42 ps (+6.95 %) | +10.77 ps (+17.19 %) | +9.54 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.688 | +0.77 ps (+8.87 %) | +4.90 ps (+26.65 %) | +9.77 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u7 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.820 | +1.46 ps (+6.42 %) | +16.20 ps (+21.81 %) | +7.19 % |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | u8 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.689 | +3.26 ps (+28.38 %) | +6.85 ps (+37.07 %) | +37.71 % |
+| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | sensitised | fall | u8 FAx1_ASAP7_75t_R | in range, none out before | 0.765 | -1.42 ps (-6.56 %) | -2.33 ps (-6.66 %) | -8.73 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.35 ps (-2.25 %) | +12.89 ps (+20.55 %) | -4.00 % |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | u7 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.850 | +1.42 ps (+6.52 %) | +4.15 ps (+10.33 %) | +4.83 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.812 | +2.80 ps (+7.77 %) | +4.33 ps (+7.93 %) | +6.99 % |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.824 | +0.69 ps (+2.92 %) | +5.67 ps (+11.83 %) | +1.70 % |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.833 | -1.79 ps (-4.35 %) | -3.49 ps (-7.65 %) | -1.50 % |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.804 | -0.29 ps (-0.75 %) | -3.47 ps (-7.55 %) | -3.32 % |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.814 | -1.78 ps (-6.36 %) | -3.14 ps (-7.93 %) | -2.91 % |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.814 | -1.59 ps (-6.20 %) | -2.62 ps (-7.35 %) | -0.86 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.811 | -0.60 ps (-2.12 %) | -2.36 ps (-5.33 %) | +9.26 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.837 | -1.37 ps (-3.31 %) | -3.87 ps (-7.63 %) | +1.56 % |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.759 | +0.33 ps (+1.20 %) | -2.69 ps (-8.37 %) | +6.63 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.805 | +0.41 ps (+1.22 %) | -2.37 ps (-5.17 %) | +7.34 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.728 | -0.74 ps (-2.68 %) | -4.13 ps (-13.11 %) | -3.89 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | fall | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.791 | -1.44 ps (-4.59 %) | -3.47 ps (-9.05 %) | -3.52 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.770 | -0.36 ps (-1.34 %) | -2.52 ps (-6.22 %) | +7.15 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.817 | -1.47 ps (-4.83 %) | -2.96 ps (-9.30 %) | +0.10 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.809 | -0.71 ps (-2.75 %) | -3.01 ps (-8.34 %) | -1.30 % |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.827 | -1.22 ps (-3.54 %) | -2.57 ps (-5.02 %) | -2.59 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.825 | +2.20 ps (+5.85 %) | +2.21 ps (+5.62 %) | +7.42 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.822 | -4.99 ps (-6.00 %) | -6.55 ps (-5.64 %) | -4.48 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.833 | +2.17 ps (+5.51 %) | +1.01 ps (+2.07 %) | +7.17 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.825 | -5.64 ps (-6.85 %) | -7.09 ps (-6.22 %) | -4.71 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.823 | +2.59 ps (+6.55 %) | +0.95 ps (+2.07 %) | +5.38 % |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | sensitised | rise | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.824 | +2.72 ps (+5.99 %) | +1.39 ps (+2.90 %) | +9.98 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.822 | -2.62 ps (-5.94 %) | -4.89 ps (-8.52 %) | -1.79 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.808 | +0.46 ps (+1.35 %) | -3.05 ps (-6.53 %) | +0.97 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.783 | -1.87 ps (-5.25 %) | -5.31 ps (-10.13 %) | -0.05 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u6 FAx1_ASAP7_75t_R | in range, none out before | 0.835 | -3.02 ps (-5.54 %) | -4.43 ps (-6.53 %) | -6.06 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.850 | +8.03 ps (+8.41 %) | +10.64 ps (+9.53 %) | +20.29 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_R | in range, none out before | 0.774 | +0.87 ps (+2.34 %) | -3.47 ps (-8.38 %) | -0.23 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u5 INVx1_ASAP7_75t_R | in range, none out before | 0.677 | +0.25 ps (+0.70 %) | -5.76 ps (-13.25 %) | +1.22 % |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | u8 AOI22xp5_ASAP7_75t_R | inherited | 0.854 | +2.73 ps (+5.12 %) | +9.16 ps (+10.15 %) | +9.52 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.793 | -1.97 ps (-6.12 %) | -3.73 ps (-9.74 %) | -0.32 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.850 | +6.65 ps (+7.65 %) | +8.11 ps (+8.29 %) | +12.35 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.799 | +0.01 ps (+0.05 %) | -2.19 ps (-5.38 %) | +6.53 % |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_R | earliest | 0.855 | +3.70 ps (+5.53 %) | +6.81 ps (+7.42 %) | +5.42 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u2 FAx1_ASAP7_75t_L | inherited | 0.838 | +3.66 ps (+4.95 %) | +15.64 ps (+11.39 %) | +14.28 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.772 | +3.10 ps (+8.21 %) | +1.14 ps (+4.95 %) | +12.40 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u2 FAx1_ASAP7_75t_L | inherited | 0.844 | +5.21 ps (+5.92 %) | +10.82 ps (+6.89 %) | +10.95 % |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.776 | +3.93 ps (+7.45 %) | +0.43 ps (+0.90 %) | +11.33 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_L | inherited | 0.843 | +3.66 ps (+7.93 %) | +9.15 ps (+11.17 %) | +12.66 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.784 | +2.80 ps (+13.16 %) | +4.17 ps (+12.59 %) | +24.69 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_L | inherited | 0.838 | +2.04 ps (+5.34 %) | +12.27 ps (+14.85 %) | +13.33 % |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_L | in range after one out | 0.778 | +3.84 ps (+14.73 %) | +4.59 ps (+9.81 %) | +28.23 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range, none out before | 0.766 | +1.41 ps (+4.96 %) | +4.89 ps (+9.69 %) | +3.67 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.776 | +1.45 ps (+8.31 %) | +2.16 ps (+6.63 %) | +12.53 % |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range, none out before | 0.754 | +1.03 ps (+6.14 %) | +2.83 ps (+9.46 %) | +8.36 % |
+| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range, none out before | 0.722 | +0.93 ps (+3.80 %) | +3.52 ps (+9.68 %) | -0.71 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | u3 INVx1_ASAP7_75t_SL | inherited | 0.832 | +3.22 ps (+9.64 %) | +10.23 ps (+14.29 %) | +8.73 % |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | u3 INVx1_ASAP7_75t_SL | inherited | 0.830 | -0.82 ps (-4.68 %) | +19.26 ps (+21.81 %) | -0.52 % |
+| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | sensitised | fall | u5 FAx1_ASAP7_75t_L | in range, none out before | 0.810 | -2.10 ps (-6.08 %) | -3.03 ps (-5.55 %) | -6.40 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | fall | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.839 | +2.88 ps (+4.94 %) | +4.79 ps (+6.42 %) | +4.50 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.837 | +1.99 ps (+5.38 %) | +3.91 ps (+6.89 %) | +9.58 % |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | earliest | 0.839 | +4.34 ps (+6.35 %) | +6.45 ps (+9.38 %) | +7.29 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | inherited | 0.858 | +5.39 ps (+5.01 %) | +21.74 ps (+8.64 %) | +11.30 % |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | inherited | 0.856 | +5.23 ps (+4.37 %) | +41.26 ps (+13.83 %) | +25.33 % |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.795 | -0.80 ps (-4.21 %) | -2.30 ps (-8.10 %) | +0.84 % |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | sensitised | fall | u8 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.795 | -0.67 ps (-2.21 %) | -2.27 ps (-5.15 %) | -2.15 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_R | inherited | 0.842 | +1.91 ps (+4.82 %) | +12.05 ps (+14.30 %) | +13.13 % |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range after one out | 0.868 | +2.02 ps (+5.82 %) | +3.64 ps (+7.24 %) | +5.16 % |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | earliest | 0.846 | +4.70 ps (+5.14 %) | +1.01 ps (+2.40 %) | +8.48 % |
+| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.801 | +0.34 ps (+1.64 %) | +3.08 ps (+8.03 %) | +0.26 % |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | inherited | 0.826 | +4.67 ps (+6.99 %) | +1.40 ps (+4.53 %) | +7.27 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.852 | +2.03 ps (+5.05 %) | +3.62 ps (+5.21 %) | +7.82 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | u3 INVx1_ASAP7_75t_L | in range after one out | 0.783 | +1.11 ps (+8.70 %) | +3.36 ps (+16.29 %) | +7.38 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.834 | +1.25 ps (+3.21 %) | +16.53 ps (+16.03 %) | +9.79 % |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | u3 INVx1_ASAP7_75t_L | in range after one out | 0.755 | +3.04 ps (+17.48 %) | +6.09 ps (+22.15 %) | +23.25 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.826 | -5.24 ps (-56.49 %) | +28.28 ps (+24.08 %) | -42.82 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.650 | +7.55 ps (+24.60 %) | +12.16 ps (+21.18 %) | +37.04 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.744 | +0.79 ps (+4.63 %) | +3.37 ps (+9.56 %) | +9.94 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.817 | +5.54 ps (+9.43 %) | +12.96 ps (+11.49 %) | +8.91 % |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.680 | +0.61 ps (+3.87 %) | +10.60 ps (+24.05 %) | +3.55 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | inherited | 0.839 | +4.72 ps (+5.56 %) | +1.13 ps (+3.51 %) | +6.97 % |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | inherited | 0.845 | +5.28 ps (+5.74 %) | +1.45 ps (+3.98 %) | +13.20 % |
+| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | sensitised | rise | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.769 | +0.98 ps (+4.23 %) | +2.40 ps (+6.66 %) | +3.00 % |
+| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_L | in range, none out before | 0.818 | +0.18 ps (+0.83 %) | +2.75 ps (+6.38 %) | -0.10 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u4 NAND2xp5_ASAP7_75t_L | inherited | 0.823 | -3.27 ps (-55.28 %) | +17.05 ps (+22.20 %) | -30.24 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.650 | +4.61 ps (+22.07 %) | +6.97 ps (+18.85 %) | +30.71 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_L | in range after one out | 0.817 | +4.64 ps (+12.10 %) | +10.14 ps (+13.77 %) | +14.69 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_L | in range after one out | 0.665 | +3.05 ps (+17.94 %) | +6.80 ps (+21.86 %) | +23.20 % |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | u6 OAI21xp5_ASAP7_75t_L | in range after one out | 0.734 | +0.94 ps (+12.60 %) | +2.14 ps (+17.64 %) | +21.29 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.815 | -3.00 ps (-56.42 %) | +29.22 ps (+27.82 %) | -57.19 % |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | u4 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.808 | +3.23 ps (+11.71 %) | +17.87 ps (+19.07 %) | +10.32 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.810 | +0.86 ps (+3.32 %) | +15.67 ps (+18.84 %) | -2.57 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.729 | +1.55 ps (+6.48 %) | +5.84 ps (+10.18 %) | +5.87 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | u6 INVx1_ASAP7_75t_SL | in range after one out | 0.703 | +1.01 ps (+5.94 %) | +2.48 ps (+8.00 %) | +6.95 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.816 | +2.41 ps (+6.79 %) | +18.80 ps (+18.35 %) | +5.22 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u4 FAx1_ASAP7_75t_SL | in range after one out | 0.700 | +5.54 ps (+17.43 %) | +9.42 ps (+12.97 %) | +22.21 % |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | u5 FAx1_ASAP7_75t_SL | in range after one out | 0.764 | +0.84 ps (+4.26 %) | +4.64 ps (+10.79 %) | +12.08 % |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_SL | inherited | 0.833 | +2.85 ps (+6.91 %) | +2.99 ps (+6.65 %) | +9.57 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.808 | +2.21 ps (+8.85 %) | +7.26 ps (+15.48 %) | +14.00 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.748 | +2.78 ps (+15.84 %) | +2.47 ps (+9.37 %) | +26.27 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range after one out | 0.816 | +1.66 ps (+6.93 %) | +7.62 ps (+14.81 %) | +13.29 % |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.728 | +2.82 ps (+13.56 %) | +1.83 ps (+5.08 %) | +24.14 % |
+| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | sensitised | fall | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.813 | +0.02 ps (+0.07 %) | -2.72 ps (-6.31 %) | -2.36 % |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -2.67 ps (-6.73 %) | -3.97 ps (-8.09 %) | -2.03 % |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.799 | -0.75 ps (-1.90 %) | -3.68 ps (-7.87 %) | -4.30 % |
+| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | sensitised | fall | u2 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.770 | +0.21 ps (+0.55 %) | -3.24 ps (-6.33 %) | +4.06 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.850 | +5.61 ps (+6.68 %) | +9.33 ps (+9.14 %) | +14.35 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.788 | +5.10 ps (+14.24 %) | +3.70 ps (+7.87 %) | +26.89 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | earliest | 0.854 | +3.43 ps (+4.91 %) | +6.23 ps (+5.67 %) | +9.95 % |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.757 | +5.00 ps (+14.19 %) | +3.97 ps (+9.45 %) | +23.31 % |
+| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.800 | -0.93 ps (-4.26 %) | -2.18 ps (-6.44 %) | -3.59 % |
+| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.34 ps (-4.97 %) | -3.00 ps (-6.84 %) | +2.84 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_L | earliest | 0.835 | +2.71 ps (+5.48 %) | +12.12 ps (+12.06 %) | +12.20 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.739 | +5.50 ps (+8.49 %) | +0.23 ps (+0.49 %) | +10.28 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.834 | +3.11 ps (+6.35 %) | +7.27 ps (+7.88 %) | +11.13 % |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_L | in range, none out before | 0.747 | +3.60 ps (+5.79 %) | +0.05 ps (+0.08 %) | +5.94 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.14 ps (-3.93 %) | -2.31 ps (-5.20 %) | -0.37 % |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | u7 INVx1_ASAP7_75t_L | earliest | 0.841 | +2.77 ps (+5.26 %) | +11.81 ps (+12.54 %) | +7.75 % |
+| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.815 | +0.33 ps (+1.89 %) | +2.97 ps (+9.66 %) | -0.02 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.828 | +0.28 ps (+0.61 %) | +27.60 ps (+18.72 %) | +11.80 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.723 | +7.92 ps (+13.22 %) | +2.25 ps (+4.72 %) | +18.47 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_SL | inherited | 0.822 | +5.01 ps (+7.76 %) | +12.89 ps (+9.67 %) | +10.93 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u3 BUFx8_ASAP7_75t_SL | in range after one out | 0.725 | +4.11 ps (+7.30 %) | +1.31 ps (+2.28 %) | +8.24 % |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | u4 INVx1_ASAP7_75t_SL | in range after one out | 0.803 | +0.48 ps (+3.78 %) | +2.68 ps (+12.30 %) | +2.12 % |
+| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_SL | in range, none out before | 0.782 | +0.79 ps (+4.44 %) | +2.97 ps (+9.32 %) | +5.68 % |
+| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.849 | +0.56 ps (+1.47 %) | -2.50 ps (-5.40 %) | +0.73 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.829 | +7.29 ps (+6.14 %) | +8.45 ps (+5.82 %) | +17.00 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.785 | +6.07 ps (+12.85 %) | +8.61 ps (+10.63 %) | +16.03 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.762 | +0.60 ps (+4.39 %) | +5.18 ps (+17.27 %) | +4.08 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.792 | +0.68 ps (+2.55 %) | +9.53 ps (+14.16 %) | +5.54 % |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.734 | +2.32 ps (+12.20 %) | +4.59 ps (+14.01 %) | +16.33 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.848 | +3.08 ps (+5.45 %) | +18.74 ps (+13.48 %) | +23.02 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.751 | +3.94 ps (+10.69 %) | +1.24 ps (+6.75 %) | +18.38 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | u5 AOI22xp5_ASAP7_75t_R | in range after one out | 0.813 | -1.73 ps (-6.26 %) | -2.48 ps (-6.76 %) | -1.41 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | inherited | 0.856 | +3.75 ps (+6.46 %) | +13.47 ps (+11.78 %) | +8.97 % |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.804 | +3.04 ps (+7.75 %) | +0.16 ps (+0.41 %) | +14.31 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_R | inherited | 0.860 | +4.46 ps (+6.50 %) | +4.39 ps (+6.51 %) | +10.63 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.851 | +4.86 ps (+17.64 %) | +2.99 ps (+10.48 %) | +25.97 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_R | in range after one out | 0.849 | +4.67 ps (+7.29 %) | +3.03 ps (+4.91 %) | +9.45 % |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_R | in range after one out | 0.743 | +2.60 ps (+13.46 %) | +1.20 ps (+5.65 %) | +15.39 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u2 FAx1_ASAP7_75t_R | inherited | 0.854 | +5.84 ps (+5.79 %) | +1.95 ps (+1.82 %) | +7.70 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.787 | +5.66 ps (+9.93 %) | -0.11 ps (-0.48 %) | +8.60 % |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | u3 BUFx8_ASAP7_75t_R | in range after one out | 0.790 | +5.03 ps (+8.61 %) | +0.03 ps (+0.12 %) | +5.99 % |
+| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | sensitised | fall | u5 INVx1_ASAP7_75t_L | in range, none out before | 0.780 | -0.49 ps (-2.26 %) | -2.22 ps (-6.77 %) | -1.20 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.840 | +2.42 ps (+5.67 %) | +5.69 ps (+8.68 %) | +10.55 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.818 | +3.41 ps (+9.88 %) | +0.42 ps (+2.67 %) | +12.32 % |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_L | in range after one out | 0.836 | +3.34 ps (+7.76 %) | +3.23 ps (+5.46 %) | +12.28 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.864 | +1.77 ps (+6.99 %) | +3.23 ps (+8.27 %) | +8.97 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.772 | +1.69 ps (+11.91 %) | +2.24 ps (+9.62 %) | +18.99 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.827 | -0.37 ps (-2.14 %) | +10.32 ps (+17.28 %) | -1.66 % |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_SL | in range after one out | 0.761 | +2.23 ps (+13.58 %) | +3.16 ps (+10.88 %) | +23.93 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.864 | +1.21 ps (+6.58 %) | +3.33 ps (+9.39 %) | +13.59 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_SL | inherited | 0.829 | +1.12 ps (+5.48 %) | +11.80 ps (+19.04 %) | +12.96 % |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | u5 AOI22xp5_ASAP7_75t_SL | in range after one out | 0.683 | +5.09 ps (+25.34 %) | +4.91 ps (+15.31 %) | +36.50 % |
+| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.772 | +0.02 ps (+0.11 %) | -2.35 ps (-12.06 %) | +0.88 % |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u2 BUFx8_ASAP7_75t_R | in range, none out before | 0.781 | -2.03 ps (-5.24 %) | -0.28 ps (-1.28 %) | -4.85 % |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | sensitised | rise | u7 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.779 | -0.31 ps (-1.11 %) | -2.72 ps (-8.83 %) | -3.26 % |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | u7 BUFx8_ASAP7_75t_R | in range after one out | 0.831 | +5.36 ps (+5.59 %) | -0.18 ps (-0.62 %) | +4.50 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.832 | +1.44 ps (+5.23 %) | +7.27 ps (+13.90 %) | +11.60 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | u3 BUFx8_ASAP7_75t_L | in range after one out | 0.777 | +3.21 ps (+14.23 %) | +0.63 ps (+6.80 %) | +18.66 % |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.832 | +2.62 ps (+9.43 %) | +5.00 ps (+10.24 %) | +15.18 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.859 | +1.33 ps (+6.30 %) | +2.24 ps (+7.41 %) | +5.54 % |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | u4 AOI22xp5_ASAP7_75t_L | in range after one out | 0.828 | +1.65 ps (+5.98 %) | +6.62 ps (+13.60 %) | +5.34 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.820 | -0.86 ps (-5.65 %) | +13.71 ps (+20.94 %) | -2.43 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.715 | +3.63 ps (+21.91 %) | +4.86 ps (+15.68 %) | +37.25 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.819 | +3.05 ps (+9.72 %) | +8.32 ps (+12.99 %) | +11.10 % |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | u5 MAJIxp5_ASAP7_75t_SL | in range after one out | 0.705 | +1.66 ps (+12.40 %) | +4.29 ps (+16.13 %) | +22.88 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.822 | -0.02 ps (-0.17 %) | +7.44 ps (+18.43 %) | +2.26 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.739 | +1.78 ps (+22.44 %) | +2.79 ps (+24.74 %) | +31.74 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_SL | in range after one out | 0.820 | +2.80 ps (+10.22 %) | +5.49 ps (+11.90 %) | +9.99 % |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.755 | -0.24 ps (-6.65 %) | +2.46 ps (+22.14 %) | -11.83 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range after one out | 0.830 | +0.41 ps (+1.84 %) | +7.21 ps (+14.13 %) | +4.00 % |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.756 | +3.73 ps (+18.08 %) | +1.62 ps (+6.34 %) | +26.43 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.843 | -2.71 ps (-270.80 %) | +10.05 ps (+20.24 %) | -193.99 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.660 | +3.85 ps (+15.90 %) | +1.28 ps (+3.44 %) | +23.00 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_SL | in range after one out | 0.838 | +3.51 ps (+12.34 %) | +6.47 ps (+13.47 %) | +13.09 % |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | u3 AOI22xp5_ASAP7_75t_L | in range after one out | 0.675 | +2.08 ps (+13.06 %) | +2.55 ps (+9.10 %) | +14.99 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.802 | +0.39 ps (+1.56 %) | -2.40 ps (-11.88 %) | +2.43 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.867 | -0.27 ps (-0.47 %) | -3.40 ps (-5.71 %) | +1.67 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.812 | +0.15 ps (+0.38 %) | -3.72 ps (-9.37 %) | +1.02 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.839 | -1.44 ps (-3.26 %) | -3.26 ps (-5.69 %) | -2.90 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_R | in range, none out before | 0.813 | +0.06 ps (+0.24 %) | -3.44 ps (-14.55 %) | +2.71 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u6 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.813 | +0.24 ps (+0.66 %) | -3.33 ps (-8.40 %) | +3.29 % |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | sensitised | rise | u8 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.861 | -0.86 ps (-2.13 %) | -2.21 ps (-5.30 %) | -3.68 % |
+| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | sensitised | fall | u4 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.834 | -1.10 ps (-2.79 %) | -4.03 ps (-9.59 %) | -0.65 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u3 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.844 | -2.61 ps (-6.31 %) | -3.32 ps (-6.18 %) | -1.33 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.843 | -2.64 ps (-5.04 %) | -4.64 ps (-6.73 %) | -0.99 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | fall | u7 AOI22xp5_ASAP7_75t_R | in range, none out before | 0.801 | -0.64 ps (-3.13 %) | -2.16 ps (-10.84 %) | -0.91 % |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | sensitised | rise | u4 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.839 | -2.19 ps (-4.49 %) | -5.56 ps (-10.59 %) | +0.48 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | fall | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.789 | -0.21 ps (-0.99 %) | -2.17 ps (-10.74 %) | +9.08 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_R | in range, none out before | 0.829 | -2.16 ps (-5.78 %) | -2.45 ps (-4.86 %) | -1.60 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u4 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.840 | -1.00 ps (-3.01 %) | -4.18 ps (-13.14 %) | -2.16 % |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | sensitised | rise | u5 XOR2xp5_ASAP7_75t_R | in range, none out before | 0.825 | -0.55 ps (-1.71 %) | -2.14 ps (-5.15 %) | -1.22 % |
+| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | sensitised | rise | u2 OAI21xp5_ASAP7_75t_R | in range, none out before | 0.805 | -1.77 ps (-7.36 %) | -2.40 ps (-7.31 %) | -2.86 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.873 | +9.78 ps (+7.81 %) | +7.40 ps (+6.75 %) | +30.45 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.837 | +8.53 ps (+17.57 %) | +3.03 ps (+7.04 %) | +30.42 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u4 FAx1_ASAP7_75t_R | in range after one out | 0.789 | -0.86 ps (-2.19 %) | -3.51 ps (-7.83 %) | +5.85 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.811 | -0.71 ps (-2.20 %) | -4.40 ps (-12.50 %) | -4.92 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u2 AOI22xp5_ASAP7_75t_R | inherited | 0.875 | +8.34 ps (+7.35 %) | +4.56 ps (+5.68 %) | +20.76 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u3 NAND2xp5_ASAP7_75t_R | in range after one out | 0.800 | +5.30 ps (+13.63 %) | -0.24 ps (-0.59 %) | +22.00 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u4 FAx1_ASAP7_75t_R | in range after one out | 0.788 | -1.89 ps (-4.20 %) | -3.75 ps (-5.89 %) | -1.52 % |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | u5 OAI21xp5_ASAP7_75t_R | in range after one out | 0.814 | -0.30 ps (-0.72 %) | -2.77 ps (-6.38 %) | -3.81 % |
+| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | sensitised | rise | u3 OAI21xp5_ASAP7_75t_L | in range, none out before | 0.822 | -2.05 ps (-6.94 %) | -2.81 ps (-6.83 %) | -2.06 % |
+| gen_ss_0p63v_m55c_l_03 | ss_0p63v_m55c | sensitised | fall | u3 INVx1_ASAP7_75t_L | in range, none out before | 0.804 | -0.64 ps (-3.63 %) | -2.01 ps (-8.69 %) | -0.90 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.802 | -1.96 ps (-7.04 %) | -2.54 ps (-5.18 %) | +1.67 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u2 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.804 | -1.76 ps (-6.39 %) | -2.39 ps (-6.85 %) | +2.14 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.823 | -0.70 ps (-2.70 %) | -2.16 ps (-6.47 %) | +5.37 % |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | sensitised | rise | u4 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.806 | -0.79 ps (-2.86 %) | -2.42 ps (-6.74 %) | +4.85 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.837 | +5.29 ps (+11.94 %) | +5.45 ps (+10.44 %) | +12.06 % |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | u7 NAND2xp5_ASAP7_75t_SL | inherited | 0.836 | -3.30 ps (-74.92 %) | +10.13 ps (+18.14 %) | -52.08 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u3 FAx1_ASAP7_75t_R | in range, none out before | 0.829 | -3.79 ps (-6.74 %) | -5.94 ps (-8.85 %) | -5.10 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | fall | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.811 | +1.07 ps (+2.80 %) | -4.31 ps (-11.67 %) | -3.81 % |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | sensitised | rise | u4 INVx1_ASAP7_75t_R | in range, none out before | 0.793 | +1.01 ps (+2.43 %) | -3.40 ps (-9.57 %) | -1.93 % |
+| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | sensitised | fall | u3 MAJIxp5_ASAP7_75t_L | in range, none out before | 0.785 | -0.56 ps (-2.35 %) | -2.25 ps (-7.75 %) | +7.76 % |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | fall | u8 BUFx8_ASAP7_75t_L | in range, none out before | 0.798 | -2.15 ps (-5.49 %) | -0.36 ps (-1.64 %) | -5.25 % |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | rise | u2 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.771 | +0.80 ps (+3.45 %) | -2.02 ps (-7.07 %) | +9.95 % |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_R | in range, none out before | 0.782 | -1.52 ps (-8.15 %) | -2.30 ps (-9.84 %) | -0.03 % |
+| gen_ss_0p63v_m55c_mixed_05 | ss_0p63v_m55c | sensitised | rise | u5 NAND2xp5_ASAP7_75t_L | in range, none out before | 0.798 | -0.82 ps (-4.49 %) | -2.00 ps (-8.62 %) | +0.23 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u2 INVx1_ASAP7_75t_L | in range after one out | 0.868 | +2.49 ps (+5.22 %) | +1.18 ps (+2.22 %) | +6.37 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.832 | +2.04 ps (+5.04 %) | +0.05 ps (+0.13 %) | +3.93 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u2 INVx1_ASAP7_75t_L | inherited | 0.840 | +3.50 ps (+6.69 %) | +6.55 ps (+9.32 %) | +13.13 % |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | u3 XOR2xp5_ASAP7_75t_L | in range after one out | 0.874 | +2.12 ps (+5.91 %) | +0.38 ps (+2.03 %) | +8.02 % |
 
 The table below splits the whole path of every run and edge with a stage out of range: each delay term summed over the path's stages, in percent of the path's SPICE delay, beside the path's error. The rest is the path's error less the terms, which the wires and the path's own measurement from chain_in to chain_out hold.
 
 | Chain | Corner | Run | Edge | Path error (ps) | Lookup | Table | Handed-on | Waveform | Receiver | Rest (ps) | Largest | Shape |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| over_aoi | tt_0p70v_25c | sensitised | fall | +12.59 | +0.00 % | +1.26 % | +0.08 % | +1.53 % | +0.53 % | +0.000 | Waveform | u3 |
-| over_aoi | tt_0p70v_25c | sensitised | rise | +10.18 | +0.00 % | +1.56 % | +0.10 % | +0.21 % | +0.94 % | +0.000 | Table | - |
-| over_xor | tt_0p70v_25c | sensitised | fall | +20.62 | +0.00 % | +0.97 % | +0.57 % | +2.72 % | +0.67 % | +0.000 | Waveform | u3 u4 |
-| over_xor | tt_0p70v_25c | sensitised | rise | +8.27 | +0.00 % | -0.27 % | -0.03 % | +2.28 % | +1.16 % | -0.000 | Waveform | u4 |
-| trip | tt_0p70v_25c | sensitised_copy | fall | +16.70 | +0.00 % | -0.10 % | +4.45 % | +1.45 % | +1.70 % | -0.000 | Handed-on | u3 u4 |
-| trip | tt_0p70v_25c | sensitised_copy | rise | +20.48 | +0.00 % | +0.49 % | +4.46 % | +1.53 % | +1.90 % | -0.000 | Handed-on | u3 u4 |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +17.02 | +0.00 % | +0.22 % | +1.01 % | +3.78 % | +0.62 % | +0.000 | Waveform | u3 u4 |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +6.00 | +0.00 % | -0.30 % | +0.35 % | +2.55 % | +0.73 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +10.72 | +0.00 % | -0.22 % | +0.94 % | +3.74 % | +0.62 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +4.05 | +0.00 % | -0.44 % | +0.33 % | +2.48 % | +0.74 % | -0.000 | Waveform | u3 |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +33.27 | +0.00 % | +1.69 % | +1.07 % | +3.68 % | +0.60 % | +0.000 | Waveform | u3 u4 |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +9.51 | +0.00 % | -0.11 % | +0.45 % | +2.54 % | +0.71 % | -0.000 | Waveform | u3 u4 |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +17.15 | +0.00 % | +0.37 % | +0.90 % | +3.39 % | +0.53 % | -0.000 | Waveform | u3 u4 |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +6.33 | +0.00 % | -0.43 % | +0.42 % | +2.64 % | +0.67 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +11.50 | +0.00 % | -0.02 % | +0.89 % | +3.43 % | +0.52 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +4.66 | +0.00 % | -0.18 % | +0.40 % | +2.37 % | +0.67 % | -0.000 | Waveform | u3 u4 |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +32.92 | +0.00 % | +1.77 % | +0.99 % | +3.54 % | +0.57 % | -0.000 | Waveform | u3 u4 |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +9.78 | +0.00 % | -0.14 % | +0.48 % | +2.64 % | +0.68 % | +0.000 | Waveform | u3 u4 |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +14.47 | +0.00 % | -0.06 % | +1.01 % | +3.74 % | +0.68 % | +0.000 | Waveform | u3 u4 |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +5.52 | +0.00 % | -0.37 % | +0.31 % | +2.55 % | +0.81 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +10.14 | +0.00 % | -0.23 % | +0.98 % | +3.81 % | +0.64 % | +0.000 | Waveform | u3 u4 |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +3.96 | +0.00 % | -0.48 % | +0.31 % | +2.55 % | +0.84 % | +0.000 | Waveform | u3 |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +23.74 | +0.00 % | +0.65 % | +1.18 % | +3.46 % | +0.71 % | +0.000 | Waveform | u3 u4 |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +7.25 | +0.00 % | -0.19 % | +0.33 % | +2.13 % | +0.78 % | -0.000 | Waveform | u4 |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +45.29 | +0.00 % | +2.27 % | +0.58 % | +1.83 % | +0.72 % | +0.000 | Table | u3 u4 |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +53.48 | +0.00 % | +2.65 % | +0.83 % | +2.34 % | +0.77 % | +0.000 | Table | u3 u4 |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +21.79 | +0.00 % | +0.90 % | +0.64 % | +1.72 % | +0.57 % | -0.000 | Waveform | u3 u4 |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +25.14 | +0.00 % | +0.64 % | +0.79 % | +2.44 % | +0.67 % | -0.000 | Waveform | u3 u4 |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +101.40 | +0.00 % | +4.66 % | +0.39 % | +1.83 % | +0.79 % | -0.000 | Table | u3 u4 |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +125.69 | -0.00 % | +6.00 % | +0.79 % | +2.37 % | +0.66 % | +0.000 | Table | u3 u4 |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +53.06 | +0.00 % | +3.11 % | +0.68 % | +1.56 % | +0.59 % | -0.000 | Table | u3 u4 |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +64.80 | +0.00 % | +3.52 % | +0.90 % | +2.26 % | +0.73 % | -0.000 | Table | u3 u4 |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +26.65 | +0.00 % | +1.72 % | +0.77 % | +1.21 % | +0.53 % | -0.000 | Table | u3 u4 |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +33.49 | -0.00 % | +1.29 % | +0.94 % | +2.56 % | +0.62 % | +0.000 | Waveform | u3 u4 |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +102.75 | -0.00 % | +4.80 % | +0.42 % | +1.82 % | +0.69 % | -0.000 | Table | u3 u4 |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +128.32 | +0.00 % | +6.17 % | +0.81 % | +2.22 % | +0.74 % | +0.000 | Table | u3 u4 |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +38.82 | +0.00 % | +1.71 % | +0.53 % | +2.15 % | +0.67 % | +0.000 | Waveform | u3 u4 |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +43.65 | +0.00 % | +1.93 % | +0.74 % | +2.54 % | +0.68 % | -0.000 | Waveform | u4 |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +19.84 | +0.00 % | +0.61 % | +0.61 % | +1.93 % | +0.57 % | +0.000 | Waveform | u3 u4 |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +22.27 | +0.00 % | +0.42 % | +0.73 % | +2.49 % | +0.67 % | +0.000 | Waveform | u3 u4 |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +84.04 | -0.00 % | +3.90 % | +0.24 % | +2.17 % | +0.78 % | +0.000 | Table | u3 u4 |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +99.60 | +0.00 % | +4.92 % | +0.58 % | +2.47 % | +0.79 % | -0.000 | Table | u4 |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +2.50 | +0.00 % | +1.22 % | +0.20 % | -1.44 % | +4.75 % | +0.000 | Receiver | - |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +2.35 | +0.00 % | +0.88 % | +0.06 % | -0.60 % | +4.50 % | +0.000 | Receiver | - |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +1.85 | +0.00 % | +1.14 % | +0.44 % | -1.74 % | +5.08 % | +0.000 | Receiver | - |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +1.94 | +0.00 % | +1.24 % | +0.26 % | -0.50 % | +4.58 % | -0.000 | Receiver | - |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +3.50 | +0.00 % | +1.02 % | +0.05 % | -1.35 % | +4.63 % | +0.000 | Receiver | - |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +3.22 | +0.00 % | +1.16 % | -0.13 % | -1.09 % | +4.49 % | +0.000 | Receiver | u3 |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +2.66 | +0.00 % | +1.46 % | +0.28 % | -1.77 % | +4.79 % | +0.000 | Receiver | - |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +2.68 | +0.00 % | +1.40 % | +0.19 % | -0.85 % | +4.50 % | +0.000 | Receiver | - |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +1.84 | +0.00 % | +1.00 % | +0.42 % | -1.90 % | +4.95 % | -0.000 | Receiver | - |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +1.90 | +0.00 % | +0.85 % | +0.36 % | -0.91 % | +4.71 % | +0.000 | Receiver | - |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +3.49 | +0.00 % | +1.05 % | +0.02 % | -1.44 % | +4.67 % | -0.000 | Receiver | - |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +3.19 | +0.00 % | +1.08 % | -0.08 % | -1.17 % | +4.54 % | +0.000 | Receiver | - |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +2.32 | +0.00 % | +0.95 % | +0.11 % | -0.99 % | +4.71 % | +0.000 | Receiver | - |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +2.07 | +0.00 % | +0.77 % | -0.19 % | -0.33 % | +4.36 % | -0.000 | Receiver | - |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +1.80 | +0.00 % | +1.15 % | +0.43 % | -1.56 % | +5.08 % | +0.000 | Receiver | - |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +1.88 | +0.00 % | +1.28 % | +0.26 % | -0.29 % | +4.51 % | +0.000 | Receiver | - |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +3.36 | +0.00 % | +1.23 % | -0.28 % | -0.72 % | +4.39 % | -0.000 | Receiver | - |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +2.50 | +0.00 % | +1.15 % | -0.70 % | -0.89 % | +4.21 % | +0.000 | Receiver | u3 |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | +20.48 | +0.00 % | +0.77 % | +0.94 % | +1.83 % | +1.30 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | +10.94 | +0.00 % | +0.14 % | +0.37 % | +1.17 % | +1.40 % | +0.000 | Receiver | u2 u3 u5 |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | +5.46 | +0.00 % | +0.13 % | +0.21 % | +0.60 % | +0.82 % | -0.000 | Receiver | u3 |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | +9.93 | +0.00 % | +0.75 % | +0.15 % | +0.65 % | +0.98 % | +0.000 | Receiver | u3 |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | +4.47 | +0.00 % | -0.40 % | -0.48 % | +1.51 % | +0.89 % | -0.000 | Waveform | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | +9.96 | +0.00 % | -0.25 % | +0.27 % | +1.46 % | +1.26 % | +0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | fall | +6.45 | +0.00 % | +0.34 % | +0.43 % | +0.31 % | +1.09 % | +0.000 | Receiver | u3 |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | sensitised | rise | +7.27 | +0.00 % | -0.05 % | +0.46 % | +1.20 % | +1.19 % | +0.000 | Waveform | u3 |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | fall | +5.21 | +0.00 % | -0.29 % | +0.45 % | +1.54 % | +0.81 % | +0.000 | Waveform | u3 |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | sensitised | rise | +11.65 | +0.00 % | -0.20 % | +0.89 % | +2.51 % | +0.70 % | -0.000 | Waveform | u2 u3 u4 |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | +7.38 | +0.00 % | -0.24 % | +0.80 % | +1.10 % | +1.12 % | +0.000 | Receiver | u5 u6 |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | +14.19 | +0.00 % | -0.04 % | +0.88 % | +2.07 % | +1.58 % | -0.000 | Waveform | u5 u6 |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | fall | +9.64 | +0.00 % | -0.48 % | +0.52 % | +2.50 % | +2.15 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | sensitised | rise | +14.06 | +0.00 % | -0.01 % | +1.36 % | +2.22 % | +1.02 % | +0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | +3.78 | +0.00 % | -0.09 % | +0.26 % | +0.13 % | +1.11 % | -0.000 | Receiver | u3 |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | +2.95 | +0.00 % | -0.01 % | +0.21 % | -0.34 % | +1.32 % | +0.000 | Receiver | - |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | fall | +2.48 | +0.00 % | -0.12 % | -0.29 % | +1.17 % | +0.22 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | sensitised | rise | +2.42 | +0.00 % | -0.30 % | -0.24 % | +1.35 % | +0.69 % | -0.000 | Waveform | - |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | +6.83 | +0.00 % | -0.25 % | +0.21 % | +1.18 % | +1.63 % | -0.000 | Receiver | u3 |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | +2.17 | +0.00 % | -0.31 % | +0.13 % | +0.89 % | +0.23 % | +0.000 | Waveform | u3 |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | fall | +3.96 | +0.00 % | -0.21 % | +0.30 % | +0.89 % | +0.47 % | +0.000 | Waveform | u2 |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | sensitised | rise | +7.51 | +0.00 % | -0.25 % | +0.01 % | +1.95 % | +1.08 % | -0.000 | Waveform | u2 |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | -0.36 | +0.00 % | +0.03 % | -0.05 % | -0.44 % | +0.27 % | -0.000 | Waveform | u3 |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | +2.04 | +0.00 % | -0.07 % | -0.08 % | +1.48 % | +0.42 % | +0.000 | Waveform | u3 |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | fall | +2.92 | +0.00 % | -0.39 % | +0.01 % | +1.16 % | +0.91 % | +0.000 | Waveform | - |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | sensitised | rise | +3.96 | +0.00 % | -0.47 % | +0.15 % | +0.86 % | +1.13 % | +0.000 | Receiver | - |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | +4.98 | +0.00 % | -0.49 % | +0.23 % | +1.13 % | +1.61 % | +0.000 | Receiver | u7 u8 |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | +9.03 | +0.00 % | -0.44 % | +0.66 % | +2.24 % | +1.68 % | +0.000 | Waveform | u7 u8 |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | +2.81 | +0.00 % | -0.32 % | -0.08 % | +0.32 % | +1.37 % | -0.000 | Receiver | u7 |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | +4.29 | +0.00 % | -0.52 % | -0.09 % | +1.49 % | +1.75 % | -0.000 | Receiver | u7 |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | +3.43 | +0.00 % | -0.17 % | -0.13 % | +1.91 % | +0.57 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | +1.11 | +0.00 % | -0.30 % | -0.08 % | +0.26 % | +0.93 % | +0.000 | Receiver | u4 |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | +14.45 | +0.00 % | +1.57 % | -0.54 % | -0.40 % | +1.43 % | +0.000 | Table | u2 u3 u5 u6 u8 |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | -3.06 | +0.00 % | +0.37 % | -0.72 % | -1.68 % | +1.51 % | -0.000 | Waveform | u3 u5 u8 |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | +9.46 | +0.00 % | +0.89 % | +0.16 % | -0.08 % | +1.28 % | +0.000 | Receiver | u2 u4 |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | +5.54 | +0.00 % | -0.11 % | +0.16 % | +0.50 % | +1.16 % | -0.000 | Receiver | u2 u4 |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | +17.08 | +0.00 % | +1.34 % | +0.26 % | +1.63 % | +0.71 % | +0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | +16.64 | +0.00 % | +0.59 % | +0.35 % | +2.17 % | +0.62 % | +0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | +11.80 | +0.00 % | +0.15 % | +1.02 % | +0.31 % | +1.82 % | +0.000 | Receiver | u3 u4 |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | +13.79 | +0.00 % | +0.31 % | +0.89 % | +0.85 % | +1.78 % | +0.000 | Receiver | u3 u4 |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | +3.48 | +0.00 % | -0.24 % | +0.05 % | +0.80 % | +1.09 % | +0.000 | Receiver | u3 |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | +0.69 | +0.00 % | +0.18 % | +0.03 % | -0.47 % | +0.53 % | -0.000 | Receiver | u3 |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | sensitised | fall | +1.55 | +0.00 % | +0.01 % | +0.04 % | -0.30 % | +0.89 % | -0.000 | Receiver | u2 u4 |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | +12.65 | +0.00 % | -0.08 % | -0.01 % | +1.37 % | +1.21 % | +0.000 | Waveform | u4 u7 |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | +14.91 | +0.00 % | +1.20 % | -0.03 % | +0.86 % | +0.80 % | +0.000 | Table | u4 |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | +32.68 | +0.00 % | +3.71 % | -0.01 % | +0.53 % | +0.69 % | -0.000 | Table | u4 |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | +7.74 | +0.00 % | +0.70 % | -0.13 % | +0.74 % | +0.58 % | -0.000 | Waveform | u4 |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | +2.61 | +0.00 % | -0.26 % | -0.05 % | +0.72 % | +0.63 % | -0.000 | Waveform | u4 |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | +12.29 | +0.00 % | +0.60 % | -0.17 % | +1.59 % | +0.87 % | -0.000 | Waveform | u3 |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | +7.91 | +0.00 % | -0.14 % | +0.09 % | +2.33 % | +0.73 % | -0.000 | Waveform | u3 |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | +5.90 | +0.00 % | -0.03 % | +0.24 % | +0.86 % | +1.29 % | +0.000 | Receiver | - |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | +4.37 | +0.00 % | -0.36 % | +0.02 % | +2.10 % | +1.17 % | +0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | +8.40 | +0.00 % | +0.26 % | +0.47 % | +1.70 % | +0.89 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | +12.80 | +0.00 % | -0.16 % | +2.24 % | +1.26 % | +1.41 % | +0.000 | Handed-on | u2 u3 u4 |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | +11.95 | +0.00 % | -0.39 % | +0.98 % | +3.04 % | +0.90 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | fall | +2.28 | +0.00 % | -0.15 % | +0.17 % | +0.83 % | -0.07 % | +0.000 | Waveform | u5 u6 |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | sensitised | rise | +5.82 | +0.00 % | -0.33 % | +0.08 % | +1.72 % | +0.71 % | +0.000 | Waveform | u5 u6 |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | fall | +14.37 | +0.00 % | +0.46 % | +0.02 % | +1.50 % | +1.27 % | +0.000 | Waveform | u3 u6 |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | sensitised | rise | +21.10 | +0.00 % | +1.74 % | +0.20 % | +1.11 % | +1.08 % | +0.000 | Table | u3 u6 |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | +6.78 | +0.00 % | +0.47 % | +0.05 % | +1.17 % | +0.73 % | +0.000 | Waveform | u3 |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | +13.00 | +0.00 % | +1.98 % | +0.02 % | +0.81 % | +0.91 % | +0.000 | Table | u3 |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | fall | +3.85 | +0.00 % | -0.07 % | -0.03 % | +0.80 % | +0.68 % | +0.000 | Waveform | - |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | sensitised | rise | +4.97 | +0.00 % | +0.16 % | +0.07 % | +0.78 % | +0.55 % | +0.000 | Waveform | u5 |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | fall | +7.57 | +0.00 % | +0.11 % | +0.34 % | +1.26 % | +0.57 % | -0.000 | Waveform | u2 u5 u6 |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | sensitised | rise | +6.23 | +0.00 % | -0.21 % | +0.15 % | +1.17 % | +1.78 % | -0.000 | Receiver | u2 u5 |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | fall | +11.24 | +0.00 % | -0.37 % | +0.62 % | +2.08 % | +1.49 % | -0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | sensitised | rise | +11.57 | +0.00 % | -0.50 % | +0.94 % | +2.61 % | +1.36 % | +0.000 | Waveform | u2 u3 u8 |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | +6.00 | +0.00 % | -0.21 % | +0.81 % | +0.49 % | +1.48 % | +0.000 | Receiver | u4 u5 |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | +11.64 | +0.00 % | -0.34 % | +0.53 % | +3.70 % | +1.32 % | -0.000 | Waveform | u4 u5 u6 |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | -3.30 | +0.00 % | -0.16 % | +0.06 % | -2.55 % | +0.68 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | +2.40 | +0.00 % | -0.21 % | -0.02 % | +1.13 % | +0.54 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | +7.78 | +0.00 % | -0.57 % | +1.22 % | +2.38 % | +0.26 % | -0.000 | Waveform | u3 u4 u6 |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | +16.62 | +0.00 % | -0.45 % | +1.90 % | +4.06 % | +0.62 % | +0.000 | Waveform | u3 u4 u5 |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | +7.01 | +0.00 % | +0.11 % | -0.07 % | +1.28 % | +0.63 % | -0.000 | Waveform | u4 |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | +3.64 | +0.00 % | -0.29 % | -0.06 % | +0.73 % | +1.31 % | -0.000 | Receiver | - |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | +7.28 | +0.00 % | -0.39 % | +0.86 % | +0.97 % | +1.81 % | +0.000 | Receiver | u4 u5 |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | +8.14 | +0.00 % | -0.41 % | +0.67 % | +1.21 % | +1.88 % | +0.000 | Receiver | u4 u5 |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | fall | +19.75 | +0.00 % | +1.41 % | -0.15 % | +1.93 % | +0.45 % | -0.000 | Waveform | u3 |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | sensitised | rise | +5.37 | +0.00 % | -0.02 % | -0.16 % | +0.71 % | +0.60 % | +0.000 | Waveform | u3 |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | +23.17 | +0.00 % | +0.70 % | +0.91 % | +2.38 % | +1.29 % | +0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | +16.13 | +0.00 % | -0.11 % | +0.56 % | +2.15 % | +1.90 % | -0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | +11.98 | +0.00 % | -0.23 % | -0.12 % | +1.57 % | +1.22 % | +0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | +12.34 | +0.00 % | +0.15 % | -0.19 % | +1.34 % | +1.59 % | -0.000 | Receiver | u7 |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | sensitised | rise | +10.20 | +0.00 % | +0.04 % | +1.20 % | +2.23 % | -0.02 % | +0.000 | Waveform | u2 u3 u4 |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | +18.22 | +0.00 % | +0.62 % | +1.18 % | +2.46 % | +1.12 % | -0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | +12.55 | +0.00 % | -0.20 % | +0.31 % | +3.12 % | +1.09 % | +0.000 | Waveform | u2 u3 u4 |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | +27.42 | +0.00 % | +2.05 % | +0.38 % | +3.34 % | +0.68 % | +0.000 | Waveform | u2 u3 u4 |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | +14.31 | +0.00 % | +0.37 % | +0.29 % | +2.26 % | +1.41 % | +0.000 | Waveform | u3 u4 |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | +21.34 | +0.00 % | +1.53 % | +0.48 % | +1.13 % | +0.90 % | -0.000 | Table | u2 u3 u5 |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | +12.82 | +0.00 % | +0.42 % | +0.20 % | +1.62 % | +0.75 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | +19.53 | +0.00 % | -0.01 % | +0.41 % | +2.63 % | +1.50 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | +13.15 | +0.00 % | -0.26 % | +0.14 % | +1.60 % | +1.95 % | -0.000 | Receiver | u2 u3 |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | +12.97 | +0.00 % | -0.19 % | +0.02 % | +3.35 % | +0.59 % | -0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | +11.45 | +0.00 % | -0.15 % | -0.15 % | +2.99 % | +0.42 % | -0.000 | Waveform | u3 |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | +9.24 | +0.00 % | -0.14 % | +0.47 % | +2.52 % | +1.14 % | +0.000 | Waveform | u2 u3 |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | +7.26 | +0.00 % | -0.21 % | +0.11 % | +2.40 % | +1.34 % | +0.000 | Waveform | u2 |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | fall | +10.15 | +0.00 % | -0.16 % | +0.44 % | +1.72 % | +1.37 % | +0.000 | Waveform | u3 u4 |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | sensitised | rise | +7.90 | +0.00 % | -0.20 % | +0.16 % | +1.75 % | +1.27 % | +0.000 | Waveform | u3 |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | +6.83 | +0.00 % | -0.26 % | +0.48 % | +2.45 % | +1.22 % | -0.000 | Waveform | u4 u5 |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | +4.84 | +0.00 % | -0.11 % | +0.52 % | +0.93 % | +0.63 % | +0.000 | Waveform | u4 u5 |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | +7.40 | +0.00 % | -0.29 % | +0.27 % | +1.82 % | +2.07 % | +0.000 | Receiver | u4 |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | +12.58 | +0.00 % | -0.12 % | +1.21 % | +2.19 % | +1.24 % | -0.000 | Waveform | u4 u5 |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | +7.11 | +0.00 % | -0.48 % | -0.12 % | +1.71 % | +1.10 % | +0.000 | Waveform | u7 |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | +5.53 | +0.00 % | -0.41 % | -0.02 % | +0.67 % | +1.58 % | -0.000 | Receiver | - |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | fall | +3.78 | +0.00 % | -0.35 % | +0.19 % | +0.98 % | +0.89 % | +0.000 | Waveform | - |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | sensitised | rise | +2.42 | +0.00 % | -0.27 % | +0.10 % | +0.32 % | +0.99 % | -0.000 | Receiver | - |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | fall | +5.07 | +0.00 % | -0.25 % | -0.07 % | +1.56 % | +0.32 % | +0.000 | Waveform | u4 |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | sensitised | rise | +1.98 | +0.00 % | -0.30 % | +0.07 % | -0.04 % | +0.92 % | +0.000 | Receiver | u4 |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | fall | +5.87 | +0.00 % | -0.24 % | -0.15 % | +2.05 % | +1.20 % | -0.000 | Waveform | u2 |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | sensitised | rise | +9.10 | +0.00 % | -0.26 % | +0.32 % | +3.29 % | +1.03 % | +0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | +9.05 | +0.00 % | -0.17 % | +0.54 % | +2.02 % | +1.32 % | -0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | +7.25 | +0.00 % | -0.18 % | +0.10 % | +1.81 % | +1.55 % | +0.000 | Waveform | u2 |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | +2.41 | +0.00 % | -0.43 % | -0.06 % | +1.66 % | +0.71 % | +0.000 | Waveform | u4 |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | +2.56 | +0.00 % | -0.26 % | -0.06 % | +1.14 % | +0.47 % | +0.000 | Waveform | u4 |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | +6.54 | +0.00 % | -0.29 % | +1.01 % | +1.59 % | +1.39 % | -0.000 | Waveform | u4 u5 |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | +9.53 | +0.00 % | -0.40 % | +0.60 % | +3.96 % | +1.43 % | +0.000 | Waveform | u4 u5 |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | +3.03 | +0.00 % | -0.18 % | +0.78 % | +1.73 % | +0.64 % | +0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | +2.57 | +0.00 % | -0.21 % | -0.14 % | +2.25 % | +0.36 % | +0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | +5.14 | +0.00 % | -0.43 % | +0.39 % | +2.60 % | +1.20 % | +0.000 | Waveform | - |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | +6.74 | +0.00 % | -0.43 % | +0.97 % | +2.38 % | +0.70 % | +0.000 | Waveform | u2 u3 |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | +3.64 | +0.00 % | -0.33 % | +1.37 % | +0.77 % | +0.53 % | +0.000 | Handed-on | u2 u3 |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | +6.16 | +0.00 % | -0.20 % | +0.31 % | +3.71 % | +0.26 % | -0.000 | Waveform | u2 u3 |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | sensitised | fall | +17.13 | +0.00 % | +0.11 % | -0.03 % | +1.34 % | +1.80 % | +0.000 | Receiver | u5 u6 u7 |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | +53.80 | +0.00 % | +3.35 % | +1.19 % | +2.21 % | +1.57 % | +0.000 | Table | u2 u3 u4 u5 |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | +31.42 | +0.00 % | +1.62 % | +0.45 % | +2.40 % | +1.37 % | -0.000 | Waveform | u2 u3 u4 u5 |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | sensitised | rise | +2.19 | +0.00 % | -0.00 % | +0.15 % | -0.66 % | +1.26 % | +0.000 | Receiver | u5 |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | fall | +1.25 | +0.00 % | -0.42 % | -0.02 % | +0.87 % | +0.07 % | -0.000 | Waveform | - |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | sensitised | rise | +4.01 | +0.00 % | +0.19 % | -0.01 % | +1.14 % | -0.18 % | +0.000 | Waveform | u3 |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | +8.43 | +0.00 % | -0.08 % | +0.00 % | +1.04 % | +1.46 % | +0.000 | Receiver | u7 |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | -0.58 | +0.00 % | +0.14 % | +0.09 % | -1.72 % | +1.32 % | -0.000 | Waveform | u7 |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | sensitised | rise | +4.75 | +0.00 % | -0.18 % | +0.18 % | +1.03 % | +0.60 % | -0.000 | Waveform | u5 u6 |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | fall | +19.36 | +0.00 % | +0.46 % | -0.12 % | +2.46 % | +1.49 % | -0.000 | Waveform | u6 u7 |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | sensitised | rise | +11.07 | +0.00 % | -0.31 % | -0.86 % | +1.89 % | +1.87 % | +0.000 | Waveform | u6 u7 |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | +5.10 | +0.00 % | -0.41 % | -0.08 % | +2.32 % | +0.80 % | +0.000 | Waveform | u2 |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | +10.26 | +0.00 % | +0.40 % | +0.33 % | +1.94 % | +0.84 % | -0.000 | Waveform | u2 u3 |
+| over_aoi | tt_0p70v_25c | sensitised | fall | +12.88 | +0.00 % | +1.26 % | +0.08 % | +1.56 % | +0.59 % | -0.000 | Waveform | u3 |
+| over_aoi | tt_0p70v_25c | sensitised | rise | +10.33 | +0.00 % | +1.56 % | +0.10 % | +0.21 % | +0.98 % | +0.000 | Table | - |
+| over_xor | tt_0p70v_25c | sensitised | fall | +20.79 | +0.00 % | +0.98 % | +0.53 % | +2.69 % | +0.78 % | -0.000 | Waveform | u3 u4 |
+| over_xor | tt_0p70v_25c | sensitised | rise | +8.60 | +0.00 % | -0.28 % | -0.03 % | +2.27 % | +1.30 % | -0.000 | Waveform | u4 |
+| trip | tt_0p70v_25c | sensitised_copy | fall | +16.80 | +0.00 % | -0.09 % | +4.47 % | +1.29 % | +1.89 % | -0.000 | Handed-on | u3 u4 |
+| trip | tt_0p70v_25c | sensitised_copy | rise | +20.46 | +0.00 % | +0.50 % | +4.46 % | +1.57 % | +1.85 % | -0.000 | Handed-on | u3 u4 |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +17.09 | +0.00 % | +0.21 % | +1.01 % | +3.80 % | +0.63 % | -0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +6.27 | +0.00 % | -0.30 % | +0.34 % | +2.54 % | +0.89 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +10.80 | +0.00 % | -0.22 % | +0.95 % | +3.76 % | +0.63 % | -0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +4.22 | +0.00 % | -0.45 % | +0.32 % | +2.45 % | +0.91 % | +0.000 | Waveform | u3 |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +33.46 | +0.00 % | +1.69 % | +1.07 % | +3.71 % | +0.61 % | +0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +9.83 | +0.00 % | -0.12 % | +0.46 % | +2.54 % | +0.83 % | -0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +17.20 | +0.00 % | +0.37 % | +0.90 % | +3.40 % | +0.53 % | -0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +6.51 | +0.00 % | -0.43 % | +0.41 % | +2.64 % | +0.77 % | +0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +11.54 | +0.00 % | -0.02 % | +0.89 % | +3.44 % | +0.52 % | -0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +4.77 | +0.00 % | -0.19 % | +0.40 % | +2.37 % | +0.77 % | -0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +33.07 | +0.00 % | +1.78 % | +0.99 % | +3.55 % | +0.58 % | +0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +10.07 | +0.00 % | -0.14 % | +0.48 % | +2.64 % | +0.79 % | +0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +14.17 | +0.00 % | -0.17 % | +1.01 % | +3.73 % | +0.69 % | +0.000 | Waveform | u3 u4 |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +5.50 | +0.00 % | -0.36 % | +0.29 % | +2.31 % | +1.04 % | -0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +10.16 | +0.00 % | -0.23 % | +0.98 % | +3.81 % | +0.65 % | -0.000 | Waveform | u3 u4 |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +3.98 | +0.00 % | -0.47 % | +0.30 % | +2.34 % | +1.05 % | -0.000 | Waveform | u3 |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +23.76 | +0.00 % | +0.65 % | +1.18 % | +3.47 % | +0.71 % | +0.000 | Waveform | u3 u4 |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +7.06 | +0.00 % | -0.19 % | +0.30 % | +1.85 % | +0.99 % | +0.000 | Waveform | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | fall | +2.61 | +0.00 % | +1.25 % | +0.21 % | -1.41 % | +4.88 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | sensitised | rise | +2.38 | +0.00 % | +0.92 % | +0.03 % | -0.64 % | +4.59 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | fall | +1.88 | +0.00 % | +1.08 % | +0.51 % | -1.77 % | +5.19 % | -0.000 | Receiver | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | sensitised | rise | +1.97 | +0.00 % | +1.21 % | +0.29 % | -0.53 % | +4.69 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | fall | +3.61 | +0.00 % | +1.04 % | +0.03 % | -1.37 % | +4.77 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | sensitised | rise | +3.27 | +0.00 % | +1.16 % | -0.13 % | -1.08 % | +4.54 % | +0.000 | Receiver | u3 |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | fall | +2.70 | +0.00 % | +1.40 % | +0.26 % | -1.77 % | +4.93 % | -0.000 | Receiver | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | sensitised | rise | +2.71 | +0.00 % | +1.41 % | +0.13 % | -0.84 % | +4.59 % | -0.000 | Receiver | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | fall | +1.91 | +0.00 % | +1.00 % | +0.45 % | -1.89 % | +5.09 % | -0.000 | Receiver | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | sensitised | rise | +1.92 | +0.00 % | +0.89 % | +0.30 % | -0.85 % | +4.73 % | +0.000 | Receiver | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | fall | +3.60 | +0.00 % | +1.06 % | +0.05 % | -1.46 % | +4.80 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | sensitised | rise | +3.26 | +0.00 % | +1.09 % | -0.06 % | -1.15 % | +4.59 % | -0.000 | Receiver | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | fall | +2.36 | +0.00 % | +0.89 % | +0.21 % | -1.03 % | +4.77 % | +0.000 | Receiver | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | sensitised | rise | +2.07 | +0.00 % | +0.77 % | -0.19 % | -0.36 % | +4.40 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | fall | +1.84 | +0.00 % | +1.16 % | +0.50 % | -1.63 % | +5.16 % | +0.000 | Receiver | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | sensitised | rise | +1.91 | +0.00 % | +1.27 % | +0.27 % | -0.31 % | +4.59 % | +0.000 | Receiver | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | fall | +3.43 | +0.00 % | +1.24 % | -0.26 % | -0.74 % | +4.49 % | -0.000 | Receiver | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | sensitised | rise | +2.48 | +0.00 % | +1.17 % | -0.64 % | -1.06 % | +4.27 % | -0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | +20.81 | +0.00 % | +0.77 % | +0.94 % | +1.82 % | +1.40 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | rise | +11.59 | +0.00 % | +0.14 % | +0.36 % | +1.14 % | +1.62 % | -0.000 | Receiver | u2 u3 u5 |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | fall | +5.84 | +0.00 % | +0.12 % | +0.22 % | +0.56 % | +0.98 % | -0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | sensitised | rise | +10.27 | +0.00 % | +0.75 % | +0.11 % | +0.57 % | +1.18 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | fall | +4.94 | +0.00 % | -0.40 % | -0.50 % | +1.50 % | +1.08 % | -0.000 | Waveform | - |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | sensitised | rise | +10.43 | +0.00 % | -0.25 % | +0.30 % | +1.45 % | +1.38 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | fall | +7.60 | +0.00 % | -0.25 % | +0.80 % | +1.11 % | +1.21 % | +0.000 | Receiver | u5 u6 |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | sensitised | rise | +14.25 | +0.00 % | -0.03 % | +0.88 % | +2.06 % | +1.61 % | -0.000 | Waveform | u5 u6 |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | fall | +4.23 | +0.00 % | -0.08 % | +0.24 % | +0.18 % | +1.24 % | +0.000 | Receiver | u3 |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | sensitised | rise | +2.99 | +0.00 % | -0.01 % | +0.20 % | -0.29 % | +1.29 % | -0.000 | Receiver | - |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | fall | +6.85 | +0.00 % | -0.25 % | +0.18 % | +1.10 % | +1.73 % | +0.000 | Receiver | u3 |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | sensitised | rise | +2.76 | +0.00 % | -0.31 % | +0.15 % | +0.88 % | +0.48 % | -0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | fall | -0.37 | +0.00 % | +0.02 % | -0.05 % | -0.43 % | +0.26 % | +0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | sensitised | rise | +1.96 | +0.00 % | -0.10 % | -0.09 % | +1.48 % | +0.39 % | +0.000 | Waveform | u3 |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | fall | +5.27 | +0.00 % | -0.49 % | +0.24 % | +1.11 % | +1.77 % | +0.000 | Receiver | u7 u8 |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | sensitised | rise | +9.27 | +0.00 % | -0.44 % | +0.65 % | +2.25 % | +1.78 % | +0.000 | Waveform | u7 u8 |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | fall | +2.81 | +0.00 % | -0.32 % | -0.09 % | +0.31 % | +1.38 % | +0.000 | Receiver | u7 |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | sensitised | rise | +4.33 | +0.00 % | -0.52 % | -0.12 % | +1.50 % | +1.78 % | +0.000 | Receiver | u7 |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | fall | +3.54 | +0.00 % | -0.16 % | -0.14 % | +1.91 % | +0.62 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | sensitised | rise | +1.22 | +0.00 % | -0.29 % | -0.08 % | +0.28 % | +0.99 % | +0.000 | Receiver | u4 |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | fall | +15.99 | +0.00 % | +1.57 % | -0.54 % | -0.40 % | +1.64 % | -0.000 | Receiver | u2 u3 u5 u6 u8 |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | sensitised | rise | -1.44 | +0.00 % | +0.35 % | -0.77 % | -1.68 % | +1.85 % | -0.000 | Receiver | u3 u5 u8 |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | fall | +10.73 | +0.00 % | +0.85 % | +0.09 % | -0.08 % | +1.69 % | -0.000 | Receiver | u2 u4 |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | sensitised | rise | +5.81 | +0.00 % | -0.11 % | +0.16 % | +0.49 % | +1.25 % | -0.000 | Receiver | u2 u4 |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | fall | +17.40 | +0.00 % | +1.33 % | +0.27 % | +1.63 % | +0.78 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | sensitised | rise | +16.98 | +0.00 % | +0.57 % | +0.36 % | +2.17 % | +0.72 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | fall | +12.01 | +0.00 % | +0.15 % | +1.01 % | +0.32 % | +1.89 % | +0.000 | Receiver | u3 u4 |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | sensitised | rise | +14.00 | +0.00 % | +0.31 % | +0.88 % | +0.83 % | +1.87 % | +0.000 | Receiver | u3 u4 |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | fall | +3.62 | +0.00 % | -0.24 % | +0.05 % | +0.75 % | +1.21 % | -0.000 | Receiver | u3 |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | sensitised | rise | +0.76 | +0.00 % | +0.17 % | +0.04 % | -0.46 % | +0.56 % | +0.000 | Receiver | u3 |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | sensitised | rise | +13.55 | +0.00 % | -0.07 % | -0.00 % | +1.33 % | +1.42 % | +0.000 | Receiver | u4 u7 |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | fall | +15.09 | +0.00 % | +1.19 % | -0.03 % | +0.86 % | +0.85 % | +0.000 | Table | u4 |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | sensitised | rise | +33.70 | +0.00 % | +3.72 % | -0.01 % | +0.55 % | +0.81 % | +0.000 | Table | u4 |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | fall | +7.73 | +0.00 % | +0.70 % | -0.13 % | +0.74 % | +0.58 % | +0.000 | Waveform | u4 |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | sensitised | rise | +2.71 | +0.00 % | -0.26 % | -0.05 % | +0.73 % | +0.67 % | -0.000 | Waveform | u4 |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | sensitised | fall | +12.34 | +0.00 % | +0.60 % | -0.16 % | +1.52 % | +0.95 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | fall | +8.12 | +0.00 % | -0.14 % | +0.10 % | +2.34 % | +0.79 % | +0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | sensitised | rise | +5.92 | +0.00 % | -0.04 % | +0.24 % | +0.86 % | +1.30 % | +0.000 | Receiver | - |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | fall | +4.41 | +0.00 % | -0.37 % | +0.02 % | +2.10 % | +1.21 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | sensitised | rise | +8.39 | +0.00 % | +0.27 % | +0.47 % | +1.70 % | +0.88 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | fall | +12.80 | +0.00 % | -0.16 % | +2.24 % | +1.43 % | +1.25 % | -0.000 | Handed-on | u2 u3 u4 |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | sensitised | rise | +12.07 | +0.00 % | -0.39 % | +0.98 % | +3.05 % | +0.94 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | fall | +6.94 | +0.00 % | +0.46 % | +0.05 % | +1.17 % | +0.79 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | sensitised | rise | +13.11 | +0.00 % | +1.98 % | +0.02 % | +0.86 % | +0.90 % | +0.000 | Table | u3 |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | fall | +6.08 | +0.00 % | -0.21 % | +0.82 % | +0.52 % | +1.49 % | +0.000 | Receiver | u4 u5 |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | sensitised | rise | +11.77 | +0.00 % | -0.35 % | +0.53 % | +3.71 % | +1.38 % | -0.000 | Waveform | u4 u5 u6 |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | fall | -3.30 | +0.00 % | -0.15 % | +0.06 % | -2.55 % | +0.68 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | sensitised | rise | +2.51 | +0.00 % | -0.20 % | -0.02 % | +1.14 % | +0.58 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | fall | +7.72 | +0.00 % | -0.58 % | +1.20 % | +2.41 % | +0.23 % | -0.000 | Waveform | u3 u4 u6 |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | sensitised | rise | +16.64 | +0.00 % | -0.45 % | +1.90 % | +4.07 % | +0.62 % | +0.000 | Waveform | u3 u4 u5 |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | fall | +6.97 | +0.00 % | +0.11 % | -0.07 % | +1.28 % | +0.63 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | sensitised | rise | +3.81 | +0.00 % | -0.30 % | -0.06 % | +0.72 % | +1.39 % | +0.000 | Receiver | - |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | fall | +7.35 | +0.00 % | -0.40 % | +0.86 % | +0.96 % | +1.85 % | +0.000 | Receiver | u4 u5 |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | sensitised | rise | +8.19 | +0.00 % | -0.41 % | +0.67 % | +1.19 % | +1.91 % | -0.000 | Receiver | u4 u5 |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | fall | +23.41 | +0.00 % | +0.70 % | +0.80 % | +2.33 % | +1.50 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | sensitised | rise | +16.46 | +0.00 % | -0.11 % | +0.57 % | +2.14 % | +2.01 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | sensitised | fall | +12.39 | +0.00 % | -0.23 % | -0.11 % | +1.57 % | +1.29 % | -0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | sensitised | rise | +12.28 | +0.00 % | +0.15 % | -0.21 % | +1.35 % | +1.58 % | -0.000 | Receiver | u7 |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | fall | +18.32 | +0.00 % | +0.62 % | +1.18 % | +2.77 % | +0.85 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | sensitised | rise | +12.66 | +0.00 % | -0.20 % | +0.30 % | +3.31 % | +0.94 % | -0.000 | Waveform | u2 u3 u4 |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | fall | +27.75 | +0.00 % | +2.07 % | +0.33 % | +3.29 % | +0.84 % | +0.000 | Waveform | u2 u3 u4 |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | sensitised | rise | +14.45 | +0.00 % | +0.36 % | +0.29 % | +2.25 % | +1.48 % | +0.000 | Waveform | u3 u4 |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | fall | +22.12 | +0.00 % | +1.53 % | +0.48 % | +1.13 % | +1.04 % | +0.000 | Table | u2 u3 u5 |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | sensitised | rise | +13.20 | +0.00 % | +0.42 % | +0.20 % | +1.62 % | +0.83 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | fall | +19.80 | +0.00 % | -0.00 % | +0.38 % | +2.59 % | +1.62 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | sensitised | rise | +14.18 | +0.00 % | -0.24 % | +0.02 % | +1.60 % | +2.29 % | -0.000 | Receiver | u2 u3 |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | fall | +13.16 | +0.00 % | -0.19 % | +0.02 % | +3.35 % | +0.64 % | +0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | sensitised | rise | +10.58 | +0.00 % | -0.14 % | -0.23 % | +2.72 % | +0.51 % | -0.000 | Waveform | u3 |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | fall | +9.26 | +0.00 % | -0.14 % | +0.46 % | +2.52 % | +1.15 % | -0.000 | Waveform | u2 u3 |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | sensitised | rise | +7.35 | +0.00 % | -0.21 % | +0.12 % | +2.64 % | +1.14 % | +0.000 | Waveform | u2 |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | fall | +6.94 | +0.00 % | -0.27 % | +0.49 % | +2.46 % | +1.27 % | -0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | sensitised | rise | +5.14 | +0.00 % | -0.10 % | +0.50 % | +0.87 % | +0.80 % | -0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | fall | +7.57 | +0.00 % | -0.30 % | +0.26 % | +1.81 % | +2.18 % | +0.000 | Receiver | u4 |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | sensitised | rise | +12.46 | +0.00 % | -0.11 % | +1.19 % | +2.16 % | +1.24 % | +0.000 | Waveform | u4 u5 |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | fall | +7.48 | +0.00 % | -0.49 % | -0.12 % | +1.71 % | +1.22 % | +0.000 | Waveform | u7 |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | sensitised | rise | +5.63 | +0.00 % | -0.42 % | -0.02 % | +0.72 % | +1.56 % | -0.000 | Receiver | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | fall | +9.22 | +0.00 % | -0.17 % | +0.54 % | +1.91 % | +1.50 % | -0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | sensitised | rise | +7.70 | +0.00 % | -0.19 % | +0.08 % | +1.79 % | +1.80 % | +0.000 | Receiver | u2 |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | fall | +2.48 | +0.00 % | -0.43 % | -0.06 % | +1.62 % | +0.81 % | -0.000 | Waveform | u4 |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | sensitised | rise | +2.61 | +0.00 % | -0.27 % | -0.06 % | +1.14 % | +0.50 % | +0.000 | Waveform | u4 |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | fall | +6.57 | +0.00 % | -0.28 % | +0.98 % | +1.58 % | +1.41 % | +0.000 | Waveform | u4 u5 |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | sensitised | rise | +9.84 | +0.00 % | -0.41 % | +0.64 % | +4.00 % | +1.52 % | -0.000 | Waveform | u4 u5 |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | fall | +3.06 | +0.00 % | -0.17 % | +0.78 % | +1.73 % | +0.66 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | sensitised | rise | +2.66 | +0.00 % | -0.21 % | -0.14 % | +2.22 % | +0.46 % | -0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | fall | +4.99 | +0.00 % | -0.41 % | +0.39 % | +2.50 % | +1.15 % | +0.000 | Waveform | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | sensitised | rise | +6.84 | +0.00 % | -0.43 % | +0.97 % | +2.40 % | +0.74 % | +0.000 | Waveform | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | fall | +3.66 | +0.00 % | -0.32 % | +1.37 % | +0.74 % | +0.56 % | +0.000 | Handed-on | u2 u3 |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | sensitised | rise | +6.34 | +0.00 % | -0.21 % | +0.31 % | +3.71 % | +0.38 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | fall | +54.63 | +0.00 % | +3.36 % | +1.24 % | +2.59 % | +1.25 % | +0.000 | Table | u2 u3 u4 u5 |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | sensitised | rise | +30.71 | +0.00 % | +1.66 % | +0.25 % | +1.93 % | +1.84 % | +0.000 | Waveform | u2 u3 u4 u5 |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | fall | +8.61 | +0.00 % | -0.08 % | +0.00 % | +0.97 % | +1.59 % | +0.000 | Receiver | u7 |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | sensitised | rise | -0.33 | +0.00 % | +0.14 % | +0.09 % | -1.76 % | +1.43 % | +0.000 | Waveform | u7 |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | fall | +5.05 | +0.00 % | -0.41 % | -0.10 % | +2.33 % | +0.78 % | +0.000 | Waveform | u2 u3 |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | sensitised | rise | +10.47 | +0.00 % | +0.40 % | +0.33 % | +1.91 % | +0.92 % | +0.000 | Waveform | u2 u3 |
 
-### 2.7 Misses
+### 2.7 Stages against the written limits
+
+Each stage row's indexed slew is compared with the max_transition of its input pin and its load with the max_capacitance of its output pin, as its library writes them. A stage past either limit is beyond, one whose pins carry a limit and that passes none is within (a value on its limit is within), and one whose pins carry none has no limit. OpenSTA's report_check_types of each chain's sensitised run is kept beside it in build/paths/CHAIN/check_types.txt. Limits are reported and never gated. The table below counts stage rows per corner and run.
+
+| Corner | Models | Runs | Within | Beyond | No limit | Stage rows |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | inside | sensitised | 37 | 1 | 270 | 308 |
+| tt_0p70v_25c | inside | tied | 37 | 1 | 270 | 308 |
+| ff_0p77v_0c | inside | sensitised | 0 | 0 | 238 | 238 |
+| ff_0p77v_0c | inside | tied | 0 | 0 | 238 | 238 |
+| ss_0p63v_100c | inside | sensitised | 0 | 0 | 266 | 266 |
+| ss_0p63v_100c | inside | tied | 0 | 0 | 266 | 266 |
+| tt_0p70v_125c | extrapolated | sensitised | 0 | 0 | 176 | 176 |
+| tt_0p70v_125c | extrapolated | tied | 0 | 0 | 176 | 176 |
+| ff_0p77v_125c | extrapolated | sensitised | 0 | 0 | 220 | 220 |
+| ff_0p77v_125c | extrapolated | tied | 0 | 0 | 220 | 220 |
+| ss_0p63v_125c | extrapolated | sensitised | 0 | 0 | 242 | 242 |
+| ss_0p63v_125c | extrapolated | tied | 0 | 0 | 242 | 242 |
+| tt_0p70v_m55c | extrapolated | sensitised | 0 | 0 | 256 | 256 |
+| tt_0p70v_m55c | extrapolated | tied | 0 | 0 | 256 | 256 |
+| ff_0p77v_m55c | extrapolated | sensitised | 0 | 0 | 256 | 256 |
+| ff_0p77v_m55c | extrapolated | tied | 0 | 0 | 256 | 256 |
+| ss_0p63v_m55c | extrapolated | sensitised | 0 | 0 | 244 | 244 |
+| ss_0p63v_m55c | extrapolated | tied | 0 | 0 | 244 | 244 |
+
+The table below names every beyond stage of the sensitised runs with its table term (the project's lookup of the written table less the direct run A, section 2.6) and its error against the chain's SPICE run, both in percent of the chain's SPICE figure. A stage without its split has no table term.
+
+| Chain | Corner | Run | Edge | Stage | Limit | Slew (ps) | Load (fF) | Table delay | Table slew | Delay error | Slew error |
+|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | sensitised | fall | u2 INVx1_ASAP7_75t_R | u2/A max_transition 480 ps | 537.60 | 1.328 | +6.52 % | +4.42 % | +16.31 % | +14.70 % |
+
+### 2.8 Misses
 
 No assigned slew missed and every simulated stage of the sensitised runs was split. Extrapolated and labelled stages are listed above with their error and are not gated.
 
@@ -1875,20 +1477,20 @@ The table below counts stage rows (one per chain, run, edge and stage) outside t
 
 | Corner | Models | Runs | Slew above | Slew below | Load above | Load below | Stage rows |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | inside | sensitised | 6 | 0 | 8 | 0 | 202 |
-| tt_025C_1v80 | inside | tied | 6 | 0 | 8 | 0 | 202 |
+| tt_025C_1v80 | inside | sensitised | 5 | 0 | 6 | 0 | 158 |
+| tt_025C_1v80 | inside | tied | 5 | 0 | 6 | 0 | 158 |
 | tt_125C_1v80 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 146 |
 | tt_125C_1v80 | extrapolated | tied | 3 | 0 | 6 | 0 | 146 |
-| ss_125C_1v60 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 142 |
-| ss_125C_1v60 | extrapolated | tied | 3 | 0 | 6 | 0 | 142 |
+| ss_125C_1v60 | extrapolated | sensitised | 2 | 0 | 4 | 0 | 82 |
+| ss_125C_1v60 | extrapolated | tied | 2 | 0 | 4 | 0 | 82 |
 | ff_125C_1v95 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 136 |
 | ff_125C_1v95 | extrapolated | tied | 3 | 0 | 6 | 0 | 136 |
-| tt_n55C_1v80 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 134 |
-| tt_n55C_1v80 | extrapolated | tied | 3 | 0 | 6 | 0 | 134 |
+| tt_n55C_1v80 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 94 |
+| tt_n55C_1v80 | extrapolated | tied | 3 | 0 | 6 | 0 | 94 |
 | ss_n55C_1v60 | extrapolated | sensitised | 3 | 0 | 2 | 0 | 130 |
 | ss_n55C_1v60 | extrapolated | tied | 3 | 0 | 2 | 0 | 130 |
-| ff_n55C_1v95 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 146 |
-| ff_n55C_1v95 | extrapolated | tied | 3 | 0 | 6 | 0 | 146 |
+| ff_n55C_1v95 | extrapolated | sensitised | 3 | 0 | 6 | 0 | 132 |
+| ff_n55C_1v95 | extrapolated | tied | 3 | 0 | 6 | 0 | 132 |
 
 ### 3.2 Earliest stages and their re-runs
 
@@ -1896,96 +1498,100 @@ The table below names the earliest out-of-range stage of every run and edge, wha
 
 | Chain | Corner | Run | Edge | Earliest | Out | Assigned (ps) | Limit | Inherited | Independent | New | False-arc slew | Re-run error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky_slew | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.59, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | +0.26 % |
-| sky_slew | tt_025C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.59, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u4 | +2.64 % |
-| sky_load | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.28 | - | - | - | - | - | +0.54 % |
+| sky_slew | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.56, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | +0.27 % |
+| sky_slew | tt_025C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above (1739.56, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u4 | +2.48 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.30 | - | - | - | - | - | +0.55 % |
 | sky_load | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 1500.00 | yes | u3 | - | - | - | +3.83 % |
-| sky_load | tt_025C_1v80 | tied | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.28 | - | - | - | - | - | +0.54 % |
+| sky_load | tt_025C_1v80 | tied | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 596.30 | - | - | - | - | - | +0.55 % |
 | sky_load | tt_025C_1v80 | tied | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above (122.483, index 0.5 to 80.5764) | u3/A 1500.00 | yes | u3 | - | - | - | +3.83 % |
-| trip_hd | tt_025C_1v80 | sensitised_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | -0.47 % |
-| trip_hd | tt_025C_1v80 | tied_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u5 | -0.34 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.695, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | - | +0.32 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.665, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | - | +0.92 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.695, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | u3 u4 u5 u6 u7 u8 | +0.95 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.665, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | u4 u6 | +0.92 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | load above (83.73, index 0.5 to 76.9143) | u7/A 576.37 | - | - | - | - | - | -0.60 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | load above (83.75, index 0.5 to 76.9143) | u7/A 1500.00 | yes | u7 | - | - | - | -0.37 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | tied | fall | u6 sky130_fd_sc_hd__xor2_1 | load above (83.73, index 0.5 to 76.9143) | u7/A 576.37 | - | - | - | - | u3 u4 u5 | -0.60 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | tied | rise | u6 sky130_fd_sc_hd__xor2_1 | load above (83.75, index 0.5 to 76.9143) | u7/A 1500.00 | yes | u7 | - | - | u3 u4 | -0.37 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.621, index 0.5 to 88.8161) | u7/C 674.84 | - | - | - | - | - | -0.28 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.642, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | - | -0.01 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.621, index 0.5 to 88.8161) | u7/C 674.84 | - | - | - | - | u4 | -0.28 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.642, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | u4 u5 | -0.01 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.491, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.38 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.481, index 0.5 to 76.9143) | u4/A 703.45 | - | - | - | - | - | -0.24 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.491, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.38 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.481, index 0.5 to 76.9143) | u4/A 703.45 | - | - | - | - | - | -0.24 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.98 | - | - | - | - | - | +2.33 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | - | +3.43 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.98 | - | - | - | - | u2 u3 u5 u6 | +2.33 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | u2 u6 u7 | +3.43 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.46 | - | - | - | - | - | -0.17 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (79.995, index 0.5 to 76.9143) | u4/B 1498.52 | - | u4 | - | - | - | -0.06 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.46 | - | - | - | - | u3 u4 u5 u6 | +0.75 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (79.995, index 0.5 to 76.9143) | u4/B 1498.52 | - | u4 | - | - | u3 u4 u5 u6 | +0.16 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.095, index 0.5 to 196.085) | u5/C 5000.00 | yes | u5 | - | - | - | -1.25 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.048, index 0.5 to 196.085) | u5/C 2493.39 | - | - | - | - | - | -0.42 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.095, index 0.5 to 196.085) | u5/C 5000.00 | yes | u5 | - | - | u4 u7 u8 | -1.03 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (254.048, index 0.5 to 196.085) | u5/C 2493.39 | - | - | - | - | u4 u6 | -0.23 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.015, index 0.5 to 196.085) | u5/B 2476.28 | - | - | - | - | - | -0.38 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.955, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | - | +0.72 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.015, index 0.5 to 196.085) | u5/B 2476.28 | - | - | - | - | u2 u3 u4 u6 | +24.05 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.955, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | u2 u4 u6 | +10.54 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.93 | - | u3 | - | - | - | +2.42 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.154, index 0.5 to 161.753) | u3/A 1111.35 | - | - | - | - | - | -0.46 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.93 | - | u3 | - | - | u5 | +2.73 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.154, index 0.5 to 161.753) | u3/A 1111.35 | - | - | - | - | u3 u4 u5 | +10.86 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.22, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | - | +0.48 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.214, index 0.5 to 106.211) | u3/B 735.09 | - | - | - | - | - | +0.30 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.22, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | u4 u5 | +0.75 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.214, index 0.5 to 106.211) | u3/B 735.09 | - | - | - | - | - | +0.30 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | - | +3.35 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | - | +4.87 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | u3 | +3.35 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | u4 u5 | +4.87 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.817, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | - | +2.68 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.892, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | - | +1.30 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.817, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | u3 u4 | +2.70 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.892, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | u3 u4 u5 u6 | +4.52 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.556, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | - | +2.51 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.613, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | - | -0.94 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.556, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | u2 u3 u5 | +2.84 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.613, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | u3 u4 u5 u6 | +4.73 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.25 | - | - | - | - | - | +1.35 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | - | +8.54 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.27 | - | - | - | - | u2 u4 u5 u6 u7 u8 | +2.56 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 u7 | +8.54 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.783, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | - | +1.39 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.782, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.81 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.783, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | u2 u3 u7 u8 | +1.68 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.782, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.81 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.19, index 0.5 to 196.085) | u8/A 1738.42 | - | - | - | - | - | -0.47 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.209, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | - | -0.49 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.19, index 0.5 to 196.085) | u8/A 1738.42 | - | - | - | - | u3 u6 | -0.47 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.209, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | u3 u4 | -0.49 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5505.84, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | - | +0.49 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | tied | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5536.58, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | u5 u6 | +0.63 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6386.8, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | - | -0.13 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | tied | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6417.05, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | u5 | -0.10 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.461, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | - | -3.08 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.441, index 0.5 to 119.944) | u6/A 560.25 | - | - | - | - | - | -0.64 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.461, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 | -3.08 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.441, index 0.5 to 119.944) | u6/A 560.26 | - | - | - | - | u2 u3 u4 u5 u6 | -0.64 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.291, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | - | +0.06 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.282, index 0.5 to 119.944) | u3/A 564.68 | - | - | - | - | - | +0.52 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.291, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | - | +0.06 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.282, index 0.5 to 119.944) | u3/A 564.68 | - | - | - | - | u4 | +0.60 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.752, index 0.5 to 119.944) | u5/A 564.68 | - | - | - | - | - | -0.24 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.761, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | - | -0.15 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.752, index 0.5 to 119.944) | u5/A 564.68 | - | - | - | - | u3 | -0.24 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.761, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | - | -0.15 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | - | -0.16 % |
+| trip_hd | tt_025C_1v80 | tied_copy | rise | u3 sky130_fd_sc_hd__inv_1 | slew above (1731.99, index 10 to 1500) | u3/A 1500.00 | - | - | - | - | u5 | +0.08 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.694, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | - | +0.47 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.692, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | - | +1.19 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.694, index 0.5 to 88.8161) | u6/B 1500.00 | yes | u6 | - | - | u3 u4 u5 u6 u7 u8 | +1.10 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (125.692, index 0.5 to 88.8161) | u6/B 667.55 | - | - | - | - | u4 u6 | +1.19 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.651, index 0.5 to 88.8161) | u7/C 675.16 | - | - | - | - | - | -0.10 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.649, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | - | -0.03 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.651, index 0.5 to 88.8161) | u7/C 675.16 | - | - | - | - | u4 | -0.10 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | tied | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above (119.649, index 0.5 to 88.8161) | u7/C 1500.00 | yes | u7 | - | - | u4 u5 | -0.03 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.5, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.08 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.524, index 0.5 to 76.9143) | u4/A 703.46 | - | - | - | - | - | -0.19 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (85.5, index 0.5 to 76.9143) | u4/A 1500.00 | yes | u4 | - | - | - | -0.08 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (85.524, index 0.5 to 76.9143) | u4/A 703.46 | - | - | - | - | - | -0.19 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.98 | - | - | - | - | - | +2.36 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | - | +4.68 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.029, index 0.5 to 88.8161) | u6/A 813.97 | - | - | - | - | u2 u3 u5 u6 | +2.36 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (126.03, index 0.5 to 88.8161) | u6/A 1500.00 | yes | u6 | - | - | u2 u6 u7 | +4.68 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.45 | - | - | - | - | - | -0.13 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (80.01, index 0.5 to 76.9143) | u4/B 1498.47 | - | u4 | - | - | - | +0.43 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (79.994, index 0.5 to 76.9143) | u4/B 396.45 | - | - | - | - | u3 u4 u5 u6 | +0.75 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (80.01, index 0.5 to 76.9143) | u4/B 1498.47 | - | u4 | - | - | u3 u4 u5 u6 | +0.76 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.006, index 0.5 to 196.085) | u5/B 2476.79 | - | - | - | - | - | -0.37 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.953, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | - | +0.98 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (280.006, index 0.5 to 196.085) | u5/B 2476.79 | - | - | - | - | u2 u3 u4 u6 | +24.06 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (279.953, index 0.5 to 196.085) | u5/B 5000.00 | yes | u5 | - | - | u2 u4 u6 | +10.75 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.90 | - | u3 | - | - | - | +2.47 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.181, index 0.5 to 161.753) | u3/A 1111.26 | - | - | - | - | - | -0.08 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (232.174, index 0.5 to 161.753) | u3/A 4660.90 | - | u3 | - | - | u5 | +3.09 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (232.181, index 0.5 to 161.753) | u3/A 1111.26 | - | - | - | - | u3 u4 u5 | +11.33 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.223, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | - | +0.50 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.239, index 0.5 to 106.211) | u3/B 735.08 | - | - | - | - | - | +1.02 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__xor2_1 | load above (129.223, index 0.5 to 106.211) | u3/B 1500.00 | yes | u3 | - | - | u4 u5 | +0.76 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__xor2_1 | load above (129.239, index 0.5 to 106.211) | u3/B 735.08 | - | - | - | - | - | +1.02 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | - | +3.45 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.625, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | - | +5.42 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | fall | u3 sky130_fd_sc_hd__xor2_1 | load above (148.61, index 0.5 to 106.211) | u4/B 735.09 | - | - | - | - | u3 | +3.45 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | tied | rise | u3 sky130_fd_sc_hd__xor2_1 | load above (148.625, index 0.5 to 106.211) | u4/B 1500.00 | yes | u4 | - | - | u4 u5 | +5.42 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.815, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | - | +2.63 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.884, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | - | +1.28 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.815, index 0.5 to 119.944) | u3/B 1500.00 | yes | u3 | - | - | u3 u4 | +2.65 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (129.884, index 0.5 to 119.944) | u3/B 820.31 | - | - | - | - | u3 u4 u5 u6 | +4.50 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.555, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | - | +2.58 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.609, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | - | -0.83 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (97.555, index 0.5 to 76.9143) | u2/B 1500.00 | yes | u2 | - | - | u2 u3 u5 | +2.94 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (97.609, index 0.5 to 76.9143) | u2/B 474.86 | - | - | - | - | u3 u4 u5 u6 | +4.42 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.24 | - | - | - | - | - | +1.37 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | - | +8.52 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | fall | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 298.23 | - | - | - | - | u2 u4 u5 u6 u7 u8 | +3.29 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | tied | rise | u5 sky130_fd_sc_hd__xor2_1 | load above (105.735, index 0.5 to 76.9143) | u6/B1 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 u7 | +8.52 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.795, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | - | +1.48 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.821, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.84 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | fall | u1 sky130_fd_sc_hd__xor2_1 | load above (86.795, index 0.5 to 76.9143) | u2/A1 1500.00 | yes | u2 | - | - | u2 u3 u7 u8 | +1.77 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | tied | rise | u1 sky130_fd_sc_hd__xor2_1 | load above (86.821, index 0.5 to 76.9143) | u2/A1 474.85 | - | - | - | - | - | +0.84 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.234, index 0.5 to 196.085) | u8/A 1738.63 | - | - | - | - | - | -0.04 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.208, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | - | +0.00 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.234, index 0.5 to 196.085) | u8/A 1738.63 | - | - | - | - | u3 u6 | -0.04 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | tied | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above (232.208, index 0.5 to 196.085) | u8/A 5000.00 | yes | u8 | - | - | u3 u4 | +0.00 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5505.89, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | - | +0.50 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | tied | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above (5536.85, index 10 to 5000) | u5/B 5000.00 | - | - | - | - | u5 u6 | +0.63 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6386.81, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | - | -0.03 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | tied | fall | u2 sky130_fd_sc_hd__buf_8 | slew above (6417.08, index 10 to 5000) | u2/A 5000.00 | - | - | - | - | u5 | +0.00 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.459, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | - | -2.31 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.474, index 0.5 to 119.944) | u6/A 560.24 | - | - | - | - | - | -0.42 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.459, index 0.5 to 119.944) | u6/A 1500.00 | yes | u6 | - | - | u2 u3 u4 u5 u6 | -2.31 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | tied | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above (166.474, index 0.5 to 119.944) | u6/A 560.23 | - | - | - | - | u2 u3 u4 u5 u6 | -0.42 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.294, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | - | +0.41 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.331, index 0.5 to 119.944) | u3/A 564.78 | - | - | - | - | - | +0.55 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.294, index 0.5 to 119.944) | u3/A 1500.00 | yes | u3 | - | - | u2 | +0.41 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | tied | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above (166.331, index 0.5 to 119.944) | u3/A 564.78 | - | - | - | - | u4 | +0.72 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.801, index 0.5 to 119.944) | u5/A 564.80 | - | - | - | - | - | -0.16 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.764, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | - | +0.01 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.801, index 0.5 to 119.944) | u5/A 564.80 | - | - | - | - | u3 | -0.16 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | tied | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above (175.764, index 0.5 to 119.944) | u5/A 1500.00 | yes | u5 | - | - | u4 | +0.01 % |
 
-Labels over all runs and edges of this kit: 40 inherited, 0 independent, 0 newly out of range in a re-run.
+Labels over all runs and edges of this kit: 36 inherited, 0 independent, 0 newly out of range in a re-run.
+Chain gen_tt_025C_1v80_hd_01 at tt_025C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_tt_025C_1v80_hd_02 at tt_025C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_tt_025C_1v80_hd_05 at tt_025C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM.
+Chain gen_tt_025C_1v80_hd_11 at tt_025C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_ss_125C_1v60_hd_03 at ss_125C_1v60: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM.
+Chain gen_ss_125C_1v60_hd_05 at ss_125C_1v60: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_ss_125C_1v60_hd_06 at ss_125C_1v60: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_ss_125C_1v60_hd_10 at ss_125C_1v60: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_tt_n55C_1v80_hd_02 at tt_n55C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM.
+Chain gen_tt_n55C_1v80_hd_03 at tt_n55C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM.
+Chain gen_tt_n55C_1v80_hd_08 at tt_n55C_1v80: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM.
+Chain gen_ff_n55C_1v95_hd_06 at ff_n55C_1v95: not audited, not timed: not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM.
 
 ### 3.3 Assigned slews
 
@@ -1993,15 +1599,15 @@ Each assigned slew was checked twice: report_dcalc must index it at its pin, and
 
 | Corner | Re-runs | Worst report_dcalc - assigned (ps) | Worst SPICE - assigned (ps) | Simulated |
 |---|---|---|---|---|
-| tt_025C_1v80 | 20 | -0.000491 | -0.000018 | 20 of 20 |
-| tt_125C_1v80 | 12 | +0.000406 | +0.000024 | 12 of 12 |
-| ss_125C_1v60 | 12 | +0.000320 | -0.000039 | 12 of 12 |
-| ff_125C_1v95 | 12 | +0.000267 | +0.000030 | 12 of 12 |
-| tt_n55C_1v80 | 12 | +0.000313 | +0.000030 | 12 of 12 |
-| ss_n55C_1v60 | 8 | -0.000260 | +0.000040 | 8 of 8 |
-| ff_n55C_1v95 | 12 | -0.000413 | -0.000024 | 12 of 12 |
+| tt_025C_1v80 | 16 | +0.000433 | +0.000001 | 16 of 16 |
+| tt_125C_1v80 | 12 | -0.000364 | +0.000002 | 12 of 12 |
+| ss_125C_1v60 | 8 | -0.000010 | -0.000002 | 8 of 8 |
+| ff_125C_1v95 | 12 | +0.000476 | -0.000002 | 12 of 12 |
+| tt_n55C_1v80 | 12 | +0.000451 | +0.000000 | 12 of 12 |
+| ss_n55C_1v60 | 8 | +0.000000 | +0.000002 | 8 of 8 |
+| ff_n55C_1v95 | 12 | -0.000369 | +0.000000 | 12 of 12 |
 
-88 re-runs, 0 assigned slews missed.
+80 re-runs, 0 assigned slews missed.
 
 ### 3.4 Stage errors before and after the re-run
 
@@ -2009,70 +1615,64 @@ The table below gives every labelled stage of the sensitised runs with its delay
 
 | Chain | Corner | Edge | Stage | Label | Slew (ps) | Load (fF) | Delay before | Delay after | Slew before | Slew after |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 1739.59 | 12.422 | +0.55 % | +0.51 % | -1.90 % | -1.90 % |
-| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 93.19 | 122.483 | +0.93 % | - | -0.02 % | - |
-| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 47.96 | 122.483 | -0.09 % | - | -0.19 % | - |
-| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | inherited | 2610.14 | 10.422 | +15.22 % | +2.13 % | +6.83 % | -0.65 % |
-| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | earliest | 1731.99 | 5.933 | -2.48 % | +4.78 % | +25.18 % | +0.27 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 57.93 | 125.695 | -0.32 % | - | -0.30 % | - |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | inherited | 2680.72 | 4.783 | +12.25 % | +1.40 % | +2.30 % | +2.30 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 146.26 | 125.665 | -0.46 % | - | -0.16 % | - |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__xor2_1 | earliest | 74.26 | 83.730 | -0.23 % | - | +0.00 % | - |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__xor2_1 | earliest | 52.60 | 83.750 | -0.51 % | - | -0.06 % | - |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__xor2_1 | inherited | 1809.87 | 1.190 | +0.57 % | -0.37 % | +4.81 % | +0.22 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 77.26 | 119.621 | -0.01 % | - | +0.21 % | - |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 89.13 | 119.642 | -0.07 % | - | -0.19 % | - |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | inherited | 2589.69 | 2.290 | +10.35 % | -0.01 % | +4.10 % | +0.02 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 93.15 | 85.491 | -0.83 % | - | -0.34 % | - |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | inherited | 1676.89 | 1.510 | -0.18 % | -0.38 % | +1.65 % | -0.31 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 206.72 | 85.481 | -1.14 % | - | -0.30 % | - |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 138.67 | 126.029 | -0.84 % | - | -0.32 % | - |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 79.09 | 126.030 | -0.69 % | - | -0.20 % | - |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | inherited | 2454.74 | 8.059 | +13.43 % | +3.55 % | +7.89 % | -0.02 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 90.08 | 79.994 | -0.61 % | - | -0.07 % | - |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 140.86 | 79.995 | -0.38 % | - | -0.30 % | - |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 1556.47 | 5.699 | +4.42 % | +4.13 % | +4.77 % | +0.72 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 108.70 | 254.095 | -0.72 % | - | -0.14 % | - |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | inherited | 7349.92 | 8.978 | +6.74 % | +0.15 % | +1.24 % | -0.29 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 106.67 | 254.048 | +0.36 % | - | -0.05 % | - |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 226.42 | 280.015 | -0.26 % | - | -0.21 % | - |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 126.16 | 279.955 | -1.28 % | - | -0.08 % | - |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | inherited | 8057.81 | 4.093 | +10.00 % | +0.62 % | -1.62 % | -1.34 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 274.47 | 232.174 | -0.19 % | - | -0.03 % | - |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 6655.89 | 5.478 | +8.14 % | +2.20 % | +7.07 % | +1.19 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 124.38 | 232.154 | -0.51 % | - | -0.04 % | - |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 22.49 | 129.220 | -0.37 % | - | -0.29 % | - |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 2100.97 | 10.112 | +2.84 % | +2.22 % | -4.49 % | -5.84 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 24.85 | 129.214 | +0.98 % | - | +0.04 % | - |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 87.72 | 148.610 | -0.39 % | - | -0.28 % | - |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 78.49 | 148.610 | -0.33 % | - | -0.16 % | - |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 2392.42 | 4.904 | +39.40 % | +15.41 % | +10.60 % | +2.72 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 20.84 | 129.817 | +0.01 % | - | -0.06 % | - |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 2123.44 | 7.288 | +6.04 % | +2.62 % | +4.70 % | -1.59 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 21.77 | 129.892 | +0.34 % | - | -0.03 % | - |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.556 | +0.11 % | - | -0.08 % | - |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | inherited | 2329.51 | 3.347 | +16.12 % | +4.52 % | +5.61 % | +1.01 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.613 | +0.85 % | - | +0.31 % | - |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | earliest | 81.45 | 105.735 | -1.10 % | - | -0.19 % | - |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | earliest | 258.11 | 105.735 | +0.02 % | - | -0.21 % | - |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | inherited | 2520.07 | 4.056 | +34.20 % | +9.20 % | +6.20 % | +0.89 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.783 | -0.26 % | - | -0.12 % | - |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | inherited | 2078.45 | 3.385 | +10.71 % | +4.16 % | +5.91 % | +2.12 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.782 | +0.62 % | - | +0.14 % | - |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 120.77 | 232.190 | -0.47 % | - | +0.01 % | - |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 71.87 | 232.209 | -0.70 % | - | +0.06 % | - |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | inherited | 9985.19 | 1.850 | +13.72 % | -0.49 % | +3.66 % | +0.56 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | earliest | 5505.84 | 7.942 | +1.02 % | +1.02 % | -0.75 % | +0.37 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | earliest | 6386.80 | 5.520 | +1.23 % | +0.21 % | -1.28 % | +1.47 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 41.45 | 166.461 | -0.35 % | - | -0.06 % | - |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 2304.77 | 2.410 | -1.37 % | -3.08 % | +7.53 % | -0.10 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 109.45 | 166.441 | -0.35 % | - | -0.09 % | - |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 53.75 | 166.291 | -0.07 % | - | -0.17 % | - |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 3048.89 | 4.397 | +34.44 % | -0.16 % | +1.73 % | -1.78 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 60.13 | 166.282 | -0.45 % | - | -0.22 % | - |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 55.50 | 175.752 | -0.18 % | - | -0.04 % | - |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 50.66 | 175.761 | -0.07 % | - | -0.11 % | - |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 3233.66 | 1.070 | +77.64 % | -0.15 % | +10.80 % | +0.00 % |
+| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 1739.56 | 12.423 | +0.55 % | +0.51 % | -1.89 % | -1.90 % |
+| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 93.32 | 122.483 | -0.48 % | - | -0.01 % | - |
+| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | earliest | 48.07 | 122.483 | +0.06 % | - | -0.19 % | - |
+| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | inherited | 2610.17 | 10.422 | +15.21 % | +2.13 % | +6.84 % | -0.66 % |
+| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | earliest | 1731.99 | 5.981 | -1.51 % | +5.71 % | +24.50 % | -0.32 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 57.64 | 125.694 | -0.06 % | - | -0.30 % | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | inherited | 2680.65 | 4.789 | +12.27 % | +1.42 % | +2.46 % | +2.37 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 146.28 | 125.692 | -1.00 % | - | -0.11 % | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 77.40 | 119.651 | -0.00 % | - | +0.25 % | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | earliest | 89.33 | 119.649 | +0.24 % | - | -0.18 % | - |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | inherited | 2589.87 | 2.290 | +10.36 % | -0.03 % | +3.63 % | +0.12 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 93.55 | 85.500 | -0.49 % | - | -0.33 % | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | inherited | 1677.04 | 1.510 | +0.30 % | -0.08 % | +1.77 % | -0.12 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 206.66 | 85.524 | -1.29 % | - | -0.32 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 138.62 | 126.029 | -0.88 % | - | -0.32 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 79.37 | 126.030 | -0.30 % | - | -0.20 % | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | inherited | 2454.73 | 8.051 | +14.63 % | +4.51 % | +8.16 % | +0.31 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 90.15 | 79.994 | -1.10 % | - | -0.06 % | - |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 140.84 | 80.010 | -0.41 % | - | -0.30 % | - |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 1556.70 | 5.691 | +5.73 % | +5.46 % | +5.02 % | +0.89 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 226.39 | 280.006 | -0.87 % | - | -0.22 % | - |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 126.12 | 279.953 | -0.50 % | - | -0.08 % | - |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | inherited | 8057.75 | 4.111 | +10.07 % | +0.68 % | -1.55 % | -1.25 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 274.50 | 232.174 | -0.09 % | - | -0.04 % | - |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 6655.89 | 5.507 | +8.45 % | +2.59 % | +6.66 % | +0.65 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 124.76 | 232.181 | -0.48 % | - | -0.10 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | earliest | 22.49 | 129.223 | -0.03 % | - | -0.29 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 2101.00 | 10.112 | +2.84 % | +2.22 % | -4.52 % | -5.84 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | earliest | 24.84 | 129.239 | +0.38 % | - | +0.07 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | earliest | 87.67 | 148.610 | -0.54 % | - | -0.28 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | earliest | 79.20 | 148.625 | +0.01 % | - | -0.16 % | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 2392.59 | 4.929 | +45.54 % | +18.04 % | +10.83 % | +2.98 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 20.84 | 129.815 | +0.26 % | - | -0.06 % | - |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | inherited | 2123.41 | 7.293 | +5.12 % | +1.96 % | +4.43 % | -1.88 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 21.79 | 129.884 | +0.19 % | - | -0.03 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.555 | +0.28 % | - | -0.08 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | inherited | 2329.31 | 3.347 | +16.09 % | +4.50 % | +5.60 % | +0.98 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 177.50 | 97.609 | +0.31 % | - | +0.23 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | earliest | 81.66 | 105.735 | -1.12 % | - | -0.21 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | earliest | 258.06 | 105.735 | -0.01 % | - | -0.21 % | - |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | inherited | 2520.02 | 4.055 | +34.13 % | +9.17 % | +6.25 % | +0.89 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.795 | -0.08 % | - | -0.12 % | - |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | inherited | 2078.59 | 3.385 | +11.75 % | +4.87 % | +4.95 % | +1.43 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | earliest | 86.50 | 86.821 | +0.38 % | - | +0.13 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 120.83 | 232.234 | -0.42 % | - | -0.06 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | earliest | 72.16 | 232.208 | -0.02 % | - | +0.06 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | inherited | 9985.16 | 1.850 | +14.39 % | +0.00 % | +2.97 % | -0.01 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | earliest | 5505.89 | 7.943 | +1.02 % | +1.03 % | -0.78 % | +0.36 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | earliest | 6386.81 | 5.527 | +1.22 % | +0.21 % | -1.32 % | +1.45 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 41.44 | 166.459 | -0.31 % | - | -0.06 % | - |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 2304.76 | 2.410 | -0.75 % | -2.31 % | +7.41 % | -0.25 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | earliest | 109.48 | 166.474 | -0.77 % | - | -0.18 % | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 53.73 | 166.294 | -0.01 % | - | -0.17 % | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 3048.92 | 4.405 | +35.24 % | +0.17 % | +1.71 % | -1.78 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | earliest | 60.13 | 166.331 | -0.38 % | - | -0.23 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 55.58 | 175.801 | -0.10 % | - | -0.05 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | earliest | 52.03 | 175.764 | -0.00 % | - | -0.11 % | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 3233.71 | 1.070 | +78.11 % | +0.01 % | +10.73 % | +0.05 % |
 
 ### 3.5 Extrapolation apart from the chain
 
@@ -2080,91 +1680,85 @@ Every extrapolated stage of the sensitised runs was simulated alone at its index
 
 | Chain | Corner | Edge | Stage | Out | Direct delay (ps) | Written | Kit index | Chain | Direct slew (ps) | Written | Kit index | Chain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above | 376.542913 | +0.83 % | +1.67 % | +0.55 % | 312.194355 | +0.01 % | +0.06 % | -1.90 % |
-| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above | 716.320923 | +0.02 % | +0.04 % | +0.93 % | 896.110439 | -0.00 % | -0.00 % | -0.02 % |
-| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above | 1953.523751 | +0.07 % | +0.10 % | -0.09 % | 2609.968245 | +0.01 % | +0.01 % | -0.19 % |
-| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | slew above | 280.549362 | +12.09 % | +18.40 % | +15.22 % | 448.507676 | +4.49 % | +6.62 % | +6.83 % |
-| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | slew above | 117.791289 | +1.17 % | -0.60 % | -2.48 % | 250.390088 | +0.30 % | -0.29 % | +25.18 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 2005.978307 | +0.00 % | +0.04 % | -0.32 % | 2680.718763 | +0.00 % | +0.00 % | -0.30 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | slew above | 368.131936 | +11.58 % | +17.34 % | +12.25 % | 114.302004 | -0.24 % | -0.49 % | +2.30 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 760.757759 | +0.02 % | +0.04 % | -0.46 % | 931.21292 | +0.00 % | -0.04 % | -0.16 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__xor2_1 | load above | 506.437986 | +0.00 % | +0.01 % | -0.23 % | 625.146072 | -0.00 % | -0.00 % | +0.00 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__xor2_1 | load above | 1375.949327 | +0.01 % | +0.01 % | -0.51 % | 1809.855381 | +0.00 % | +0.00 % | -0.06 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__xor2_1 | slew above | 129.716773 | +3.29 % | +6.49 % | +0.57 % | 198.056081 | +0.92 % | +1.76 % | +4.81 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above | 706.109781 | +0.02 % | +0.04 % | -0.01 % | 895.282003 | +0.00 % | +0.00 % | +0.21 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above | 1967.399728 | -0.02 % | -0.01 % | -0.07 % | 2589.5735 | +0.00 % | +0.01 % | -0.19 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | slew above | 369.59826 | +11.16 % | +16.91 % | +10.35 % | 88.828525 | +2.76 % | +1.93 % | +4.10 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 1244.151202 | +0.01 % | +0.01 % | -0.83 % | 1676.866024 | +0.00 % | +0.00 % | -0.34 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | slew above | 269.639094 | +0.90 % | +1.89 % | -0.18 % | 74.972796 | +0.13 % | +0.25 % | +1.65 % |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 642.15518 | +0.01 % | +0.01 % | -1.14 % | 777.86915 | -0.00 % | -0.04 % | -0.30 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 888.184861 | +0.02 % | +0.05 % | -0.84 % | 1137.193661 | +0.01 % | -0.01 % | -0.32 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1786.691433 | -0.04 % | -0.04 % | -0.69 % | 2454.666551 | +0.00 % | +0.01 % | -0.20 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | slew above | 164.028729 | +10.63 % | +15.65 % | +13.43 % | 358.284756 | +3.10 % | +4.41 % | +7.89 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 468.324111 | +0.00 % | +0.01 % | -0.61 % | 411.536923 | -0.02 % | -0.05 % | -0.07 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1187.062387 | -0.02 % | -0.08 % | -0.38 % | 1556.462331 | +0.00 % | +0.00 % | -0.30 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 181.736242 | -0.25 % | -1.90 % | +4.42 % | 242.724236 | -0.07 % | -0.59 % | +4.77 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 5475.335803 | -0.05 % | -0.13 % | -0.72 % | 7349.748301 | +0.00 % | +0.01 % | -0.14 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | 1087.531092 | +5.91 % | +9.33 % | +6.74 % | 287.739818 | +0.17 % | -0.43 % | +1.24 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2440.730772 | +0.01 % | +0.01 % | +0.36 % | 3208.984999 | +0.00 % | +0.01 % | -0.05 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2700.448542 | +0.00 % | +0.01 % | -0.26 % | 3512.068987 | +0.00 % | +0.00 % | -0.21 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 5963.67661 | -0.09 % | -0.20 % | -1.28 % | 8057.659005 | +0.00 % | +0.00 % | -0.08 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | slew above | 466.08215 | +11.32 % | +18.89 % | +10.00 % | 262.751725 | -1.58 % | -3.13 % | -1.62 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 5053.296524 | +0.01 % | -0.02 % | -0.19 % | 6655.894166 | -0.00 % | +0.00 % | -0.03 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 663.638668 | +3.96 % | +6.71 % | +8.14 % | 722.80521 | +1.85 % | +2.67 % | +7.07 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 1444.244029 | +0.00 % | +0.01 % | -0.51 % | 1585.230299 | -0.04 % | -0.14 % | -0.04 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 1528.047345 | +0.03 % | +0.05 % | -0.37 % | 2100.933563 | +0.00 % | +0.00 % | -0.29 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 179.256399 | +6.27 % | +10.83 % | +2.84 % | 153.153674 | +0.23 % | -0.01 % | -4.49 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 657.817334 | +0.01 % | +0.02 % | +0.98 % | 888.30517 | +0.00 % | +0.00 % | +0.04 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 765.510674 | +0.02 % | +0.03 % | -0.39 % | 1017.489472 | +0.00 % | +0.01 % | -0.28 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1748.989923 | +0.05 % | +0.09 % | -0.33 % | 2392.413902 | +0.00 % | +0.00 % | -0.16 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 41.505612 | +22.84 % | +35.30 % | +39.40 % | 324.821746 | +2.33 % | +3.54 % | +10.60 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 1524.86048 | +0.01 % | +0.02 % | +0.01 % | 2123.441677 | +0.00 % | +0.00 % | -0.06 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 165.337551 | +5.69 % | +10.07 % | +6.04 % | 405.991857 | +1.54 % | +2.54 % | +4.70 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 654.042224 | -0.00 % | -0.00 % | +0.34 % | 886.541779 | +0.00 % | -0.00 % | -0.03 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1857.068167 | +0.02 % | +0.03 % | +0.11 % | 2329.491211 | +0.00 % | +0.00 % | -0.08 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | slew above | 193.169005 | +10.89 % | +16.96 % | +16.12 % | 287.597975 | +2.32 % | +3.61 % | +5.61 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 531.809149 | +0.01 % | +0.03 % | +0.85 % | 597.414683 | -0.01 % | -0.25 % | +0.31 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | load above | 501.807647 | +0.08 % | +0.23 % | -1.10 % | 402.844404 | -0.34 % | -0.66 % | -0.19 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | load above | 1992.078865 | +0.01 % | -0.01 % | +0.02 % | 2520.087069 | -0.00 % | +0.00 % | -0.21 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | slew above | 129.51513 | +19.80 % | +27.38 % | +34.20 % | 319.897195 | +3.11 % | +4.32 % | +6.20 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1627.353485 | +0.01 % | -0.00 % | -0.26 % | 2078.454117 | +0.00 % | +0.00 % | -0.12 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | slew above | 204.721171 | +5.67 % | +9.29 % | +10.71 % | 219.995943 | +1.25 % | +2.02 % | +5.91 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 448.845018 | +0.01 % | +0.02 % | +0.62 % | 533.279033 | -0.00 % | -0.01 % | +0.14 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above | 1645.40704 | +0.00 % | +0.01 % | -0.47 % | 2050.976773 | +0.00 % | +0.00 % | +0.01 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above | 7816.240851 | -0.00 % | +0.02 % | -0.70 % | 9985.141734 | +0.00 % | +0.00 % | +0.06 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | slew above | 1141.969046 | +13.71 % | +20.00 % | +13.72 % | 690.288253 | +1.93 % | +3.14 % | +3.66 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | 1608.48917 | +0.46 % | +0.80 % | +1.02 % | 228.421866 | -0.05 % | +0.66 % | -0.75 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | slew above | 1074.287538 | +2.44 % | +4.44 % | +1.23 % | 119.402471 | +0.38 % | +0.05 % | -1.28 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1659.774174 | +0.04 % | +0.05 % | -0.35 % | 2304.743853 | +0.00 % | +0.00 % | -0.06 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | slew above | -38.77545 | +30.44 % | +51.81 % | -1.37 % | 214.925879 | +2.64 % | +4.47 % | +7.53 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 619.230054 | +0.01 % | +0.02 % | -0.35 % | 771.81499 | -0.00 % | -0.00 % | -0.09 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 2231.571093 | +0.05 % | +0.08 % | -0.07 % | 3048.855888 | +0.00 % | +0.00 % | -0.17 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 84.968527 | +53.67 % | +78.26 % | +34.44 % | 104.089249 | +2.66 % | +3.06 % | +1.73 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 604.806894 | +0.01 % | +0.02 % | -0.45 % | 775.570847 | -0.01 % | -0.01 % | -0.22 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 637.031803 | +0.02 % | +0.03 % | -0.18 % | 818.663221 | -0.01 % | -0.01 % | -0.04 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2364.548868 | +0.06 % | +0.08 % | -0.07 % | 3233.544938 | +0.00 % | +0.01 % | -0.11 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | slew above | 38.439874 | +139.17 % | +201.65 % | +77.64 % | 67.282221 | +8.38 % | +10.72 % | +10.80 % |
+| sky_slew | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | slew above | 376.562835 | +0.83 % | +1.67 % | +0.55 % | 312.201492 | +0.02 % | +0.06 % | -1.89 % |
+| sky_load | tt_025C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | load above | 717.166747 | +0.02 % | +0.03 % | -0.48 % | 896.121299 | +0.00 % | -0.00 % | -0.01 % |
+| sky_load | tt_025C_1v80 | rise | u2 sky130_fd_sc_hd__o21ai_1 | load above | 1960.942024 | +0.01 % | +0.02 % | +0.06 % | 2609.946358 | +0.01 % | +0.01 % | -0.19 % |
+| sky_load | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__nand2_1 | slew above | 280.570664 | +12.07 % | +18.39 % | +15.21 % | 448.48535 | +4.50 % | +6.64 % | +6.84 % |
+| trip_hd | tt_025C_1v80 | rise | u3 sky130_fd_sc_hd__inv_1 | slew above | 118.809971 | +1.22 % | -0.59 % | -1.51 % | 250.947593 | +0.33 % | -0.26 % | +24.50 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 2018.077372 | +0.01 % | +0.02 % | -0.06 % | 2680.638129 | +0.00 % | +0.00 % | -0.30 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__maj3_1 | slew above | 367.967561 | +11.59 % | +17.33 % | +12.27 % | 114.434235 | -0.24 % | -0.50 % | +2.46 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 761.232396 | +0.02 % | +0.04 % | -1.00 % | 931.406262 | +0.00 % | -0.04 % | -0.11 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | fall | u6 sky130_fd_sc_hd__a22oi_1 | load above | 706.934617 | +0.02 % | +0.04 % | -0.00 % | 895.792066 | +0.00 % | -0.00 % | +0.25 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u6 sky130_fd_sc_hd__a22oi_1 | load above | 1979.952848 | +0.01 % | -0.01 % | +0.24 % | 2589.731966 | +0.01 % | +0.01 % | -0.18 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | rise | u7 sky130_fd_sc_hd__maj3_1 | slew above | 369.599371 | +11.17 % | +16.89 % | +10.36 % | 88.830935 | +2.30 % | +2.03 % | +3.63 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 1253.683753 | -0.00 % | -0.03 % | -0.49 % | 1677.018166 | +0.00 % | +0.00 % | -0.33 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | fall | u4 sky130_fd_sc_hd__maj3_1 | slew above | 271.796044 | +0.88 % | +1.88 % | +0.30 % | 75.107717 | +0.22 % | +0.34 % | +1.77 % |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 643.040507 | +0.01 % | +0.01 % | -1.29 % | 778.239975 | +0.00 % | -0.04 % | -0.32 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 888.927033 | +0.02 % | +0.04 % | -0.88 % | 1137.182654 | +0.01 % | -0.01 % | -0.32 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1796.937744 | -0.00 % | -0.01 % | -0.30 % | 2454.649281 | +0.00 % | +0.01 % | -0.20 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | rise | u6 sky130_fd_sc_hd__inv_1 | slew above | 163.898303 | +10.62 % | +15.63 % | +14.63 % | 358.163615 | +3.08 % | +4.40 % | +8.16 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 470.798014 | +0.00 % | -0.01 % | -1.10 % | 411.486217 | -0.01 % | -0.04 % | -0.06 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1187.287043 | -0.05 % | -0.08 % | -0.41 % | 1556.70383 | -0.00 % | -0.00 % | -0.30 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 181.781595 | -0.26 % | -1.91 % | +5.73 % | 242.406534 | -0.07 % | -0.60 % | +5.02 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2702.173176 | +0.00 % | +0.01 % | -0.87 % | 3512.371993 | -0.00 % | -0.00 % | -0.22 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 6005.706826 | +0.00 % | +0.01 % | -0.50 % | 8057.598937 | +0.00 % | +0.00 % | -0.08 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | rise | u5 sky130_fd_sc_hd__xor2_1 | slew above | 466.497024 | +11.30 % | +18.87 % | +10.07 % | 263.130619 | -1.60 % | -3.13 % | -1.55 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 5059.672287 | -0.01 % | -0.06 % | -0.09 % | 6655.867134 | +0.00 % | +0.00 % | -0.04 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 665.707563 | +3.93 % | +6.68 % | +8.45 % | 723.074364 | +1.88 % | +2.66 % | +6.66 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 1450.16817 | -0.01 % | -0.02 % | -0.48 % | 1585.353455 | -0.04 % | -0.14 % | -0.10 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__xor2_1 | load above | 1534.216266 | +0.00 % | +0.00 % | -0.03 % | 2100.957705 | +0.00 % | +0.00 % | -0.29 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 179.408545 | +6.26 % | +10.82 % | +2.84 % | 153.139329 | +0.18 % | -0.02 % | -4.52 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__xor2_1 | load above | 658.454431 | +0.01 % | +0.01 % | +0.38 % | 888.462056 | +0.00 % | +0.00 % | +0.07 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | load above | 765.858076 | +0.01 % | +0.03 % | -0.54 % | 1017.4983 | +0.00 % | +0.00 % | -0.28 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u3 sky130_fd_sc_hd__xor2_1 | load above | 1756.06616 | -0.00 % | +0.01 % | +0.01 % | 2392.580708 | +0.00 % | +0.00 % | -0.16 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | rise | u4 sky130_fd_sc_hd__nand2_1 | slew above | 42.00368 | +22.51 % | +34.58 % | +45.54 % | 325.119623 | +2.34 % | +3.58 % | +10.83 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 1528.71639 | +0.00 % | +0.00 % | +0.26 % | 2123.393267 | +0.00 % | +0.00 % | -0.06 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | fall | u3 sky130_fd_sc_hd__xor2_1 | slew above | 165.439775 | +5.72 % | +10.09 % | +5.12 % | 406.016896 | +1.53 % | +2.56 % | +4.43 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 654.530879 | -0.00 % | -0.00 % | +0.19 % | 886.48101 | +0.00 % | -0.00 % | -0.03 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1872.206878 | +0.00 % | +0.00 % | +0.28 % | 2329.315197 | +0.00 % | +0.00 % | -0.08 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__xor2_1 | slew above | 193.177691 | +10.86 % | +16.94 % | +16.09 % | 287.572488 | +2.31 % | +3.58 % | +5.60 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 531.932725 | +0.01 % | +0.03 % | +0.31 % | 597.401327 | -0.00 % | -0.25 % | +0.23 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | fall | u5 sky130_fd_sc_hd__xor2_1 | load above | 507.096237 | +0.07 % | +0.18 % | -1.12 % | 402.83369 | -0.36 % | -0.64 % | -0.21 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u5 sky130_fd_sc_hd__xor2_1 | load above | 1992.088185 | +0.00 % | -0.01 % | -0.01 % | 2520.029359 | -0.00 % | +0.00 % | -0.21 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | rise | u6 sky130_fd_sc_hd__o21ai_1 | slew above | 129.473901 | +19.76 % | +27.37 % | +34.13 % | 319.88962 | +3.16 % | +4.30 % | +6.25 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u1 sky130_fd_sc_hd__xor2_1 | load above | 1640.566452 | +0.00 % | -0.00 % | -0.08 % | 2078.576652 | +0.00 % | +0.00 % | -0.12 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | fall | u2 sky130_fd_sc_hd__o21ai_1 | slew above | 207.829246 | +5.65 % | +9.25 % | +11.75 % | 217.066777 | +1.19 % | +1.98 % | +4.95 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | rise | u1 sky130_fd_sc_hd__xor2_1 | load above | 449.155533 | +0.00 % | +0.02 % | +0.38 % | 533.500438 | +0.00 % | -0.00 % | +0.13 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | fall | u7 sky130_fd_sc_hd__a22oi_1 | load above | 1646.210136 | +0.00 % | +0.01 % | -0.42 % | 2051.538253 | +0.00 % | -0.00 % | -0.06 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u7 sky130_fd_sc_hd__a22oi_1 | load above | 7888.876408 | +0.00 % | +0.00 % | -0.02 % | 9985.101403 | +0.00 % | +0.00 % | +0.06 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | rise | u8 sky130_fd_sc_hd__xor2_1 | slew above | 1147.903703 | +13.85 % | +19.98 % | +14.39 % | 684.055934 | +2.06 % | +3.08 % | +2.97 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | fall | u5 sky130_fd_sc_hd__maj3_1 | slew above | 1608.198231 | +0.46 % | +0.80 % | +1.02 % | 228.435931 | -0.07 % | +0.64 % | -0.78 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | fall | u2 sky130_fd_sc_hd__buf_8 | slew above | 1074.3601 | +2.43 % | +4.44 % | +1.22 % | 119.410389 | +0.33 % | +0.06 % | -1.32 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u5 sky130_fd_sc_hd__a22oi_1 | load above | 1661.008648 | +0.01 % | +0.01 % | -0.31 % | 2304.707105 | +0.00 % | +0.00 % | -0.06 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | fall | u6 sky130_fd_sc_hd__xor2_1 | slew above | -38.560031 | +30.66 % | +52.27 % | -0.75 % | 214.674429 | +2.62 % | +4.42 % | +7.41 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__a22oi_1 | load above | 619.687466 | +0.01 % | +0.01 % | -0.77 % | 771.969423 | -0.00 % | -0.01 % | -0.18 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u2 sky130_fd_sc_hd__a22oi_1 | load above | 2233.9532 | +0.01 % | +0.02 % | -0.01 % | 3048.883712 | +0.00 % | +0.00 % | -0.17 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | fall | u3 sky130_fd_sc_hd__maj3_1 | slew above | 85.890952 | +53.24 % | +77.69 % | +35.24 % | 104.003911 | +2.73 % | +3.03 % | +1.71 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | rise | u2 sky130_fd_sc_hd__a22oi_1 | load above | 605.366998 | +0.01 % | +0.02 % | -0.38 % | 775.882733 | -0.01 % | -0.01 % | -0.23 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | fall | u4 sky130_fd_sc_hd__a22oi_1 | load above | 637.691975 | +0.02 % | +0.03 % | -0.10 % | 818.970674 | -0.00 % | -0.00 % | -0.05 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u4 sky130_fd_sc_hd__a22oi_1 | load above | 2367.964907 | +0.01 % | +0.01 % | -0.00 % | 3233.58675 | +0.00 % | +0.01 % | -0.11 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | rise | u5 sky130_fd_sc_hd__maj3_1 | slew above | 38.57581 | +139.06 % | +201.17 % | +78.11 % | 67.290855 | +8.29 % | +10.61 % | +10.73 % |
 
 The table below gives per corner the worst and the median size of the error against the direct run, and the number of stages where each lookup lies closer to the direct run than the other by more than 0.01 % (the rest are equal, mostly stages outside on the load axis only, whose last load interval the kit grid and the written grid share).
 
 | Corner | Models | Stages | Quantity | Written worst | Written median | Kit index worst | Kit index median | Written closer | Kit index closer |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | inside | 14 | delay | +12.09 % (sky_load u3) | 0.04 % | +18.40 % (sky_load u3) | 0.07 % | 10 | 2 |
-| tt_025C_1v80 | inside | 14 | slew | +4.49 % (sky_load u3) | 0.01 % | +6.62 % (sky_load u3) | 0.03 % | 5 | 2 |
-| tt_125C_1v80 | extrapolated | 9 | delay | +10.63 % (gen_tt_125C_1v80_hd_11 u6) | 0.02 % | +15.65 % (gen_tt_125C_1v80_hd_11 u6) | 0.05 % | 5 | 0 |
-| tt_125C_1v80 | extrapolated | 9 | slew | +3.10 % (gen_tt_125C_1v80_hd_11 u6) | 0.01 % | +4.41 % (gen_tt_125C_1v80_hd_11 u6) | 0.04 % | 5 | 0 |
-| ss_125C_1v60 | extrapolated | 9 | delay | +11.32 % (gen_ss_125C_1v60_hd_11 u5) | 0.05 % | +18.89 % (gen_ss_125C_1v60_hd_11 u5) | 0.13 % | 5 | 0 |
-| ss_125C_1v60 | extrapolated | 9 | slew | +1.85 % (gen_ss_125C_1v60_hd_12 u3) | 0.00 % | -3.13 % (gen_ss_125C_1v60_hd_11 u5) | 0.01 % | 4 | 0 |
-| ff_125C_1v95 | extrapolated | 9 | delay | +22.84 % (gen_ff_125C_1v95_hd_11 u4) | 0.03 % | +35.30 % (gen_ff_125C_1v95_hd_11 u4) | 0.05 % | 8 | 0 |
-| ff_125C_1v95 | extrapolated | 9 | slew | +2.33 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | +3.54 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | 2 | 1 |
-| tt_n55C_1v80 | extrapolated | 9 | delay | +19.80 % (gen_tt_n55C_1v80_hd_11 u6) | 0.02 % | +27.38 % (gen_tt_n55C_1v80_hd_11 u6) | 0.03 % | 7 | 0 |
-| tt_n55C_1v80 | extrapolated | 9 | slew | +3.11 % (gen_tt_n55C_1v80_hd_11 u6) | 0.01 % | +4.32 % (gen_tt_n55C_1v80_hd_11 u6) | 0.25 % | 5 | 0 |
-| ss_n55C_1v60 | extrapolated | 5 | delay | +13.71 % (gen_ss_n55C_1v60_hd_10 u8) | 0.46 % | +20.00 % (gen_ss_n55C_1v60_hd_10 u8) | 0.80 % | 4 | 0 |
-| ss_n55C_1v60 | extrapolated | 5 | slew | +1.93 % (gen_ss_n55C_1v60_hd_10 u8) | 0.05 % | +3.14 % (gen_ss_n55C_1v60_hd_10 u8) | 0.05 % | 2 | 1 |
-| ff_n55C_1v95 | extrapolated | 9 | delay | +139.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.05 % | +201.65 % (gen_ff_n55C_1v95_hd_12 u5) | 0.08 % | 8 | 0 |
-| ff_n55C_1v95 | extrapolated | 9 | slew | +8.38 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | +10.72 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 3 | 0 |
-| all | - | 64 | delay | +139.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.04 % | +201.65 % (gen_ff_n55C_1v95_hd_12 u5) | 0.07 % | 47 | 2 |
-| all | - | 64 | slew | +8.38 % (gen_ff_n55C_1v95_hd_12 u5) | 0.00 % | +10.72 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 26 | 4 |
+| tt_025C_1v80 | inside | 11 | delay | +12.07 % (sky_load u3) | 0.02 % | +18.39 % (sky_load u3) | 0.04 % | 6 | 1 |
+| tt_025C_1v80 | inside | 11 | slew | +4.50 % (sky_load u3) | 0.01 % | +6.64 % (sky_load u3) | 0.04 % | 4 | 2 |
+| tt_125C_1v80 | extrapolated | 9 | delay | +10.62 % (gen_tt_125C_1v80_hd_11 u6) | 0.02 % | +15.63 % (gen_tt_125C_1v80_hd_11 u6) | 0.04 % | 7 | 0 |
+| tt_125C_1v80 | extrapolated | 9 | slew | +3.08 % (gen_tt_125C_1v80_hd_11 u6) | 0.01 % | +4.40 % (gen_tt_125C_1v80_hd_11 u6) | 0.04 % | 5 | 0 |
+| ss_125C_1v60 | extrapolated | 6 | delay | +11.30 % (gen_ss_125C_1v60_hd_11 u5) | 0.01 % | +18.87 % (gen_ss_125C_1v60_hd_11 u5) | 0.04 % | 4 | 0 |
+| ss_125C_1v60 | extrapolated | 6 | slew | +1.88 % (gen_ss_125C_1v60_hd_12 u3) | 0.02 % | -3.13 % (gen_ss_125C_1v60_hd_11 u5) | 0.07 % | 3 | 0 |
+| ff_125C_1v95 | extrapolated | 9 | delay | +22.51 % (gen_ff_125C_1v95_hd_11 u4) | 0.01 % | +34.58 % (gen_ff_125C_1v95_hd_11 u4) | 0.01 % | 5 | 0 |
+| ff_125C_1v95 | extrapolated | 9 | slew | +2.34 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | +3.58 % (gen_ff_125C_1v95_hd_11 u4) | 0.00 % | 2 | 1 |
+| tt_n55C_1v80 | extrapolated | 9 | delay | +19.76 % (gen_tt_n55C_1v80_hd_11 u6) | 0.01 % | +27.37 % (gen_tt_n55C_1v80_hd_11 u6) | 0.03 % | 6 | 0 |
+| tt_n55C_1v80 | extrapolated | 9 | slew | +3.16 % (gen_tt_n55C_1v80_hd_11 u6) | 0.00 % | +4.30 % (gen_tt_n55C_1v80_hd_11 u6) | 0.25 % | 5 | 0 |
+| ss_n55C_1v60 | extrapolated | 5 | delay | +13.85 % (gen_ss_n55C_1v60_hd_10 u8) | 0.46 % | +19.98 % (gen_ss_n55C_1v60_hd_10 u8) | 0.80 % | 3 | 0 |
+| ss_n55C_1v60 | extrapolated | 5 | slew | +2.06 % (gen_ss_n55C_1v60_hd_10 u8) | 0.07 % | +3.08 % (gen_ss_n55C_1v60_hd_10 u8) | 0.06 % | 2 | 1 |
+| ff_n55C_1v95 | extrapolated | 9 | delay | +139.06 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | +201.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.02 % | 4 | 0 |
+| ff_n55C_1v95 | extrapolated | 9 | slew | +8.29 % (gen_ff_n55C_1v95_hd_12 u5) | 0.00 % | +10.61 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 3 | 0 |
+| all | - | 58 | delay | +139.06 % (gen_ff_n55C_1v95_hd_12 u5) | 0.02 % | +201.17 % (gen_ff_n55C_1v95_hd_12 u5) | 0.03 % | 35 | 1 |
+| all | - | 58 | slew | +8.29 % (gen_ff_n55C_1v95_hd_12 u5) | 0.00 % | +10.61 % (gen_ff_n55C_1v95_hd_12 u5) | 0.01 % | 24 | 4 |
 
 ### 3.6 Where stage errors come from
 
@@ -2174,343 +1768,329 @@ The table below gives, per class of stage, the median and the worst (largest in 
 
 | Class | Quantity | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | delay | 875 | +0.05 / +17.63 | -0.00 / -0.01 | -0.05 / -2.11 | +0.00 / +17.77 | -1.23 / -13.09 | +1.41 / +9.82 |
-| in range, none out before | slew | 875 | -0.26 / -19.25 | -0.00 / -0.01 | +0.01 / +2.97 | +0.00 / +17.17 | -1.08 / -20.62 | +1.48 / +16.09 |
-| in range after one out | delay | 97 | +0.27 / +17.86 | +0.00 / +0.01 | -0.22 / -1.36 | -0.04 / -5.86 | -0.54 / +13.23 | +0.36 / +11.31 |
-| in range after one out | slew | 97 | -1.11 / +12.64 | -0.00 / +0.01 | -0.04 / +2.46 | +0.00 / -8.56 | -1.38 / -14.51 | +0.24 / +11.76 |
-| earliest | delay | 44 | -0.29 / -2.48 | -0.00 / +0.00 | +0.01 / +2.41 | +0.00 / -6.38 | -0.97 / -2.69 | +0.86 / +4.46 |
-| earliest | slew | 44 | -0.12 / +25.18 | -0.00 / +0.00 | +0.00 / +0.38 | -0.00 / +21.16 | -0.64 / +3.11 | +0.48 / +2.08 |
-| inherited | delay | 20 | +10.53 / +77.64 | -0.00 / -0.01 | +11.13 / +103.37 | +0.02 / +0.51 | -1.61 / -47.18 | +1.93 / +33.54 |
-| inherited | slew | 20 | +4.79 / +10.80 | -0.00 / -0.00 | +1.95 / +8.56 | -0.06 / -0.19 | +2.41 / +5.85 | +0.04 / -6.18 |
+| in range, none out before | delay | 731 | +0.26 / +17.59 | -0.00 / +0.01 | -0.05 / -2.17 | +0.00 / +17.77 | -1.26 / -13.15 | +1.65 / +9.81 |
+| in range, none out before | slew | 731 | -0.31 / -19.15 | +0.00 / +0.01 | +0.01 / +2.96 | +0.00 / +17.12 | -1.10 / -20.62 | +1.43 / +14.41 |
+| in range after one out | delay | 89 | +0.72 / +17.90 | +0.00 / -0.00 | -0.22 / -1.31 | -0.05 / -6.13 | -0.54 / +13.26 | +0.47 / +11.32 |
+| in range after one out | slew | 89 | -0.99 / -14.59 | -0.00 / -0.01 | -0.01 / +2.50 | -0.01 / -8.94 | -1.63 / -14.62 | +0.08 / +11.75 |
+| earliest | delay | 40 | -0.09 / -1.51 | -0.00 / -0.00 | +0.01 / +2.40 | +0.00 / -6.27 | -0.93 / -2.67 | +0.72 / +5.24 |
+| earliest | slew | 40 | -0.14 / +24.50 | -0.00 / -0.00 | +0.00 / +0.40 | +0.00 / +21.04 | -0.58 / +3.07 | +0.38 / -1.90 |
+| inherited | delay | 18 | +12.01 / +78.11 | +0.00 / +0.01 | +11.27 / +103.61 | +0.02 / +0.52 | -1.62 / -47.44 | +1.96 / +39.51 |
+| inherited | slew | 18 | +4.98 / +10.83 | +0.00 / -0.00 | +2.20 / +8.48 | -0.07 / -0.17 | +2.43 / +5.85 | -0.04 / -6.15 |
 
 The table below gives the delay terms by class and flavour, median / worst in percent.
 
 | Class | Flavour | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | hd | 875 | +0.05 / +17.63 | -0.00 / -0.01 | -0.05 / -2.11 | +0.00 / +17.77 | -1.23 / -13.09 | +1.41 / +9.82 |
-| in range after one out | hd | 97 | +0.27 / +17.86 | +0.00 / +0.01 | -0.22 / -1.36 | -0.04 / -5.86 | -0.54 / +13.23 | +0.36 / +11.31 |
-| earliest | hd | 44 | -0.29 / -2.48 | -0.00 / +0.00 | +0.01 / +2.41 | +0.00 / -6.38 | -0.97 / -2.69 | +0.86 / +4.46 |
-| inherited | hd | 20 | +10.53 / +77.64 | -0.00 / -0.01 | +11.13 / +103.37 | +0.02 / +0.51 | -1.61 / -47.18 | +1.93 / +33.54 |
+| in range, none out before | hd | 731 | +0.26 / +17.59 | -0.00 / +0.01 | -0.05 / -2.17 | +0.00 / +17.77 | -1.26 / -13.15 | +1.65 / +9.81 |
+| in range after one out | hd | 89 | +0.72 / +17.90 | +0.00 / -0.00 | -0.22 / -1.31 | -0.05 / -6.13 | -0.54 / +13.26 | +0.47 / +11.32 |
+| earliest | hd | 40 | -0.09 / -1.51 | -0.00 / -0.00 | +0.01 / +2.40 | +0.00 / -6.27 | -0.93 / -2.67 | +0.72 / +5.24 |
+| inherited | hd | 18 | +12.01 / +78.11 | +0.00 / +0.01 | +11.27 / +103.61 | +0.02 / +0.52 | -1.62 / -47.44 | +1.96 / +39.51 |
 
 The table below gives the delay terms by class and corner, median / worst in percent.
 
 | Class | Corner | Stages | Error | Lookup | Table | Handed-on | Waveform | Receiver |
 |---|---|---:|---|---|---|---|---|---|
-| in range, none out before | tt_025C_1v80 | 175 | -0.05 / +17.63 | +0.00 / +0.01 | -0.04 / -1.49 | +0.00 / +17.77 | -1.16 / -9.01 | +1.28 / +9.70 |
-| in range, none out before | tt_125C_1v80 | 128 | +0.05 / -10.31 | +0.00 / -0.00 | -0.10 / -1.35 | +0.00 / -3.63 | -1.32 / -10.79 | +1.49 / +9.42 |
-| in range, none out before | ss_125C_1v60 | 118 | -0.56 / -9.01 | -0.00 / -0.01 | -0.05 / -1.61 | +0.00 / -3.35 | -2.05 / -9.17 | +1.14 / +6.08 |
-| in range, none out before | ff_125C_1v95 | 108 | +0.56 / +10.20 | +0.00 / +0.01 | -0.12 / -1.32 | +0.00 / -1.89 | -0.57 / -6.62 | +1.28 / +9.42 |
-| in range, none out before | tt_n55C_1v80 | 96 | +0.43 / -10.09 | -0.00 / -0.01 | -0.04 / -1.73 | +0.01 / -2.50 | -1.19 / -11.60 | +1.52 / +8.83 |
-| in range, none out before | ss_n55C_1v60 | 118 | -0.68 / +8.86 | -0.00 / -0.00 | -0.01 / -2.11 | +0.05 / +3.28 | -2.46 / -13.09 | +1.94 / +9.23 |
-| in range, none out before | ff_n55C_1v95 | 132 | +0.48 / +8.78 | -0.00 / -0.01 | -0.08 / -1.68 | +0.00 / -1.94 | -0.94 / -8.08 | +1.15 / +9.82 |
-| in range after one out | tt_025C_1v80 | 13 | +0.27 / +10.85 | -0.00 / +0.00 | -0.12 / -1.21 | -0.03 / +4.07 | +0.03 / +6.82 | +0.02 / +2.62 |
-| in range after one out | tt_125C_1v80 | 9 | +2.16 / -7.16 | +0.00 / +0.00 | -0.33 / -1.09 | -0.17 / +2.73 | +1.82 / +4.87 | +0.12 / +3.69 |
-| in range after one out | ss_125C_1v60 | 15 | +0.03 / +7.81 | +0.00 / -0.00 | -0.12 / -0.94 | -0.06 / +2.39 | -0.17 / -5.28 | +0.06 / -1.40 |
-| in range after one out | ff_125C_1v95 | 19 | +1.16 / +9.23 | +0.00 / +0.01 | -0.25 / -1.36 | -0.01 / +3.72 | +0.26 / +7.58 | +0.72 / +7.72 |
-| in range after one out | tt_n55C_1v80 | 29 | -0.43 / +17.86 | -0.00 / +0.01 | -0.08 / -1.27 | +0.00 / -5.86 | -1.39 / +13.23 | +1.49 / +11.31 |
-| in range after one out | ss_n55C_1v60 | 7 | -1.42 / -6.17 | +0.00 / +0.00 | -0.22 / -0.83 | -0.17 / +2.64 | -1.12 / -7.23 | +0.02 / +3.62 |
-| in range after one out | ff_n55C_1v95 | 5 | -0.93 / +1.90 | +0.00 / +0.00 | -0.45 / -0.65 | -0.05 / -1.76 | +0.03 / +2.99 | -0.24 / -0.65 |
-| earliest | tt_025C_1v80 | 10 | -0.16 / -2.48 | +0.00 / +0.00 | +0.02 / +1.13 | +0.01 / -6.38 | -0.86 / -2.59 | +0.78 / +4.46 |
-| earliest | tt_125C_1v80 | 6 | -0.76 / -1.14 | +0.00 / -0.00 | +0.00 / -0.04 | -0.07 / -0.23 | -1.06 / -1.76 | +0.40 / +0.74 |
-| earliest | ss_125C_1v60 | 6 | -0.38 / -1.28 | -0.00 / -0.00 | +0.00 / -0.09 | +0.02 / +0.15 | -0.93 / -2.69 | +0.75 / +2.28 |
-| earliest | ff_125C_1v95 | 6 | -0.16 / +0.98 | +0.00 / +0.00 | +0.01 / +0.05 | +0.01 / +0.17 | -0.56 / -1.94 | +1.10 / +1.51 |
-| earliest | tt_n55C_1v80 | 6 | +0.06 / -1.10 | +0.00 / +0.00 | +0.01 / +0.08 | +0.00 / -0.76 | -0.53 / -1.17 | +0.57 / +1.78 |
-| earliest | ss_n55C_1v60 | 4 | +0.27 / +1.23 | -0.00 / +0.00 | +0.23 / +2.41 | -0.07 / +0.20 | -1.55 / -2.59 | +0.96 / +1.91 |
-| earliest | ff_n55C_1v95 | 6 | -0.27 / -0.45 | -0.00 / -0.00 | +0.03 / +0.06 | +0.03 / +0.26 | -1.58 / -1.91 | +1.25 / +1.45 |
-| inherited | tt_025C_1v80 | 4 | +11.30 / +15.22 | -0.00 / -0.00 | +11.36 / +12.43 | +0.02 / +0.02 | -1.11 / -2.34 | +0.80 / +3.97 |
-| inherited | tt_125C_1v80 | 3 | +4.42 / +13.43 | -0.01 / -0.01 | +0.89 / +10.90 | -0.01 / -0.04 | -0.65 / -2.53 | +4.71 / +5.04 |
-| inherited | ss_125C_1v60 | 3 | +8.14 / +10.00 | +0.00 / -0.00 | +5.95 / +11.19 | -0.01 / -0.03 | +0.69 / -1.77 | +0.56 / +3.34 |
-| inherited | ff_125C_1v95 | 3 | +6.04 / +39.40 | -0.00 / -0.01 | +6.07 / +25.93 | +0.21 / +0.44 | -5.69 / -20.49 | +2.46 / +33.54 |
-| inherited | tt_n55C_1v80 | 3 | +16.12 / +34.20 | -0.01 / -0.01 | +11.41 / +22.18 | +0.01 / +0.16 | -1.45 / -3.85 | +6.15 / +15.71 |
-| inherited | ss_n55C_1v60 | 1 | +13.72 / +13.72 | -0.00 / -0.00 | +13.71 / +13.71 | +0.03 / +0.03 | +0.75 / +0.75 | -0.75 / -0.75 |
-| inherited | ff_n55C_1v95 | 3 | +34.44 / +77.64 | -0.00 / -0.01 | +46.96 / +103.37 | +0.47 / +0.51 | -26.09 / -47.18 | -0.14 / +0.98 |
+| in range, none out before | tt_025C_1v80 | 135 | -0.01 / +17.59 | -0.00 / +0.01 | -0.05 / -1.49 | +0.00 / +17.77 | -1.19 / -9.07 | +1.44 / +9.71 |
+| in range, none out before | tt_125C_1v80 | 128 | +0.35 / -10.37 | +0.00 / +0.01 | -0.10 / -2.17 | +0.00 / -3.59 | -1.34 / -10.93 | +1.70 / +9.39 |
+| in range, none out before | ss_125C_1v60 | 68 | -0.04 / -8.66 | -0.00 / +0.00 | -0.05 / -1.61 | +0.00 / -3.38 | -1.52 / -9.30 | +1.90 / +6.47 |
+| in range, none out before | ff_125C_1v95 | 108 | +0.70 / +10.25 | +0.00 / +0.00 | -0.11 / -1.31 | +0.00 / -1.89 | -0.58 / -6.78 | +1.52 / +9.56 |
+| in range, none out before | tt_n55C_1v80 | 56 | +0.50 / +8.24 | +0.00 / +0.00 | -0.05 / -1.80 | +0.00 / -2.49 | -1.28 / -7.46 | +1.34 / +8.81 |
+| in range, none out before | ss_n55C_1v60 | 118 | -0.45 / +9.07 | -0.00 / -0.00 | -0.00 / -2.11 | +0.06 / +3.29 | -2.61 / -13.15 | +2.19 / +9.05 |
+| in range, none out before | ff_n55C_1v95 | 118 | +0.54 / -8.74 | +0.00 / -0.01 | -0.08 / -1.84 | +0.00 / -1.96 | -0.96 / -8.21 | +1.35 / +9.81 |
+| in range after one out | tt_025C_1v80 | 12 | +0.07 / +10.86 | +0.00 / +0.00 | -0.20 / -1.21 | -0.04 / +4.08 | +0.11 / +6.72 | +0.11 / +1.49 |
+| in range after one out | tt_125C_1v80 | 9 | +2.32 / -7.06 | -0.00 / -0.00 | -0.45 / -1.02 | -0.17 / +2.74 | +1.78 / +5.32 | +0.18 / +3.85 |
+| in range after one out | ss_125C_1v60 | 8 | +1.53 / +7.62 | -0.00 / -0.00 | -0.15 / -0.95 | -0.24 / +2.26 | +1.87 / +5.06 | +0.33 / +2.23 |
+| in range after one out | ff_125C_1v95 | 19 | +1.17 / +9.60 | -0.00 / -0.00 | -0.22 / -1.31 | -0.02 / +3.64 | +0.25 / +7.80 | +0.75 / +7.71 |
+| in range after one out | tt_n55C_1v80 | 29 | -0.43 / +17.90 | -0.00 / -0.00 | -0.21 / -1.27 | -0.05 / -6.13 | -1.54 / +13.26 | +1.52 / +11.32 |
+| in range after one out | ss_n55C_1v60 | 7 | -1.39 / -5.78 | -0.00 / -0.00 | -0.21 / -0.82 | -0.16 / +2.64 | -1.10 / -7.24 | +0.02 / +3.63 |
+| in range after one out | ff_n55C_1v95 | 5 | -0.97 / +2.52 | -0.00 / +0.00 | -0.45 / -0.71 | -0.09 / -1.76 | -0.20 / +3.03 | -0.03 / +0.47 |
+| earliest | tt_025C_1v80 | 8 | -0.03 / -1.51 | -0.00 / -0.00 | +0.02 / +1.18 | +0.01 / -6.27 | -0.93 / -2.52 | +0.88 / +5.24 |
+| earliest | tt_125C_1v80 | 6 | -0.69 / -1.29 | +0.00 / +0.00 | +0.00 / -0.05 | -0.07 / -0.24 | -1.12 / -1.73 | +0.46 / +0.63 |
+| earliest | ss_125C_1v60 | 4 | -0.49 / -0.87 | -0.00 / +0.00 | -0.00 / -0.01 | +0.03 / +0.15 | -1.46 / -2.67 | +0.92 / +1.74 |
+| earliest | ff_125C_1v95 | 6 | +0.10 / -0.54 | -0.00 / +0.00 | +0.00 / +0.01 | +0.01 / +0.16 | -0.55 / -1.76 | +0.80 / +1.45 |
+| earliest | tt_n55C_1v80 | 6 | +0.13 / -1.12 | -0.00 / -0.00 | +0.00 / +0.07 | +0.00 / -0.78 | -0.26 / -0.69 | +0.33 / +0.97 |
+| earliest | ss_n55C_1v60 | 4 | +0.50 / +1.22 | -0.00 / -0.00 | +0.24 / +2.40 | -0.07 / +0.21 | -1.49 / -2.36 | +1.25 / +1.72 |
+| earliest | ff_n55C_1v95 | 6 | -0.21 / -0.77 | -0.00 / +0.00 | +0.01 / +0.02 | +0.03 / +0.26 | -1.49 / -1.91 | +1.33 / +1.49 |
+| inherited | tt_025C_1v80 | 3 | +12.27 / +15.21 | -0.00 / -0.00 | +11.66 / +12.41 | +0.01 / +0.01 | -1.02 / -1.15 | +1.62 / +3.94 |
+| inherited | tt_125C_1v80 | 3 | +5.73 / +14.63 | +0.00 / +0.00 | +0.88 / +11.01 | -0.00 / +0.05 | -0.68 / -2.48 | +6.06 / +6.06 |
+| inherited | ss_125C_1v60 | 2 | +9.26 / +10.07 | -0.00 / -0.00 | +7.64 / +11.17 | +0.01 / +0.02 | -0.54 / -1.77 | +2.16 / +3.68 |
+| inherited | ff_125C_1v95 | 3 | +5.12 / +45.54 | +0.00 / +0.01 | +6.06 / +26.74 | +0.22 / +0.44 | -5.70 / -21.16 | +2.26 / +39.51 |
+| inherited | tt_n55C_1v80 | 3 | +16.09 / +34.13 | +0.00 / +0.01 | +11.37 / +22.13 | +0.01 / +0.15 | -1.46 / -3.79 | +6.16 / +15.62 |
+| inherited | ss_n55C_1v60 | 1 | +14.39 / +14.39 | -0.00 / -0.00 | +13.92 / +13.92 | +0.02 / +0.02 | +0.73 / +0.73 | -0.28 / -0.28 |
+| inherited | ff_n55C_1v95 | 3 | +35.24 / +78.11 | +0.00 / +0.00 | +46.99 / +103.61 | +0.48 / +0.52 | -26.13 / -47.44 | +0.37 / +1.66 |
 
-232 of 1036 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
+195 of 878 split stages are marked shape. The table below names each, with its input's shape figure and its waveform term.
 
 | Chain | Corner | Run | Edge | Stage | Class | Shape | Waveform delay | Waveform slew | Stage error |
 |---|---|---|---|---|---|---:|---|---|---|
-| sky_in_a | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.961 | -14.58 ps (-8.03 %) | -13.71 ps (-8.18 %) | -5.30 % |
-| sky_in_b | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.968 | -3.79 ps (-2.09 %) | -8.07 ps (-5.38 %) | +0.15 % |
-| sky_in_b | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.950 | -11.22 ps (-6.65 %) | -12.93 ps (-8.97 %) | -5.87 % |
-| sky_in_b | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -7.16 ps (-4.85 %) | -12.63 ps (-11.83 %) | -8.44 % |
-| sky_in_b | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.955 | -2.01 ps (-1.55 %) | -6.75 ps (-6.40 %) | -0.35 % |
-| sky_slew | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.967 | -2.59 ps (-2.67 %) | -5.14 ps (-6.91 %) | -2.82 % |
-| sky_load | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | -1.85 ps (-0.42 %) | -18.49 ps (-6.29 %) | -1.19 % |
-| sky_load | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.952 | +3.18 ps (+3.75 %) | +4.04 ps (+5.52 %) | +0.27 % |
-| sky_load | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.965 | +14.32 ps (+6.82 %) | +10.81 ps (+8.67 %) | +10.85 % |
-| trip_hd | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.30 ps (-1.26 %) | -9.14 ps (-5.39 %) | -0.36 % |
-| trip_hd | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.958 | -1.12 ps (-1.77 %) | -2.17 ps (-5.73 %) | -2.68 % |
-| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.30 ps (-1.26 %) | -9.14 ps (-5.39 %) | +17.63 % |
-| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.958 | -1.12 ps (-1.77 %) | -2.17 ps (-5.73 %) | -2.78 % |
-| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -0.56 ps (-0.46 %) | -6.61 ps (-7.22 %) | -0.60 % |
-| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.954 | -7.80 ps (-5.02 %) | -0.34 ps (-0.78 %) | -4.46 % |
-| gen_tt_025C_1v80_hd_02 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.953 | -4.27 ps (-5.93 %) | -7.38 ps (-12.50 %) | +3.96 % |
-| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.956 | -0.42 ps (-0.30 %) | -6.25 ps (-5.76 %) | +4.99 % |
-| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -4.53 ps (-3.87 %) | -6.61 ps (-6.90 %) | -1.60 % |
-| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.947 | -6.66 ps (-5.05 %) | -1.47 ps (-6.92 %) | -2.77 % |
-| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.952 | -4.65 ps (-6.26 %) | -7.60 ps (-12.40 %) | +3.12 % |
-| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.974 | -5.83 ps (-5.08 %) | -0.57 ps (-3.03 %) | -6.07 % |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -1.70 ps (-1.55 %) | -8.52 ps (-9.40 %) | +2.90 % |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -0.98 ps (-1.33 %) | -5.54 ps (-9.53 %) | +2.36 % |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.947 | -2.12 ps (-2.51 %) | -4.07 ps (-6.72 %) | +0.71 % |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.943 | -7.52 ps (-6.93 %) | -4.56 ps (-4.62 %) | -7.16 % |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.949 | -10.93 ps (-7.77 %) | -2.19 ps (-10.75 %) | -6.75 % |
-| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -6.93 ps (-9.01 %) | -5.38 ps (-8.58 %) | -2.25 % |
-| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.938 | -2.59 ps (-5.84 %) | -1.24 ps (-3.11 %) | -0.00 % |
-| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.951 | -8.07 ps (-7.41 %) | -3.23 ps (-2.50 %) | +0.19 % |
-| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.884 | -12.49 ps (-6.21 %) | -2.18 ps (-2.86 %) | -3.81 % |
-| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.952 | -5.18 ps (-5.73 %) | -6.39 ps (-8.83 %) | -1.35 % |
-| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -8.77 ps (-6.23 %) | -13.94 ps (-13.01 %) | -2.39 % |
-| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.925 | -0.47 ps (-0.71 %) | -2.78 ps (-5.43 %) | +2.99 % |
-| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.957 | -3.64 ps (-5.39 %) | -5.35 ps (-9.88 %) | +0.57 % |
-| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -6.98 ps (-8.55 %) | -5.18 ps (-7.41 %) | -4.35 % |
-| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.952 | -8.48 ps (-5.21 %) | -0.36 ps (-0.72 %) | -5.63 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.952 | -2.18 ps (-2.32 %) | -3.73 ps (-6.30 %) | -0.25 % |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.961 | -12.45 ps (-1.86 %) | -6.24 ps (-6.65 %) | -1.95 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.946 | -6.83 ps (-7.75 %) | -6.60 ps (-8.56 %) | -4.50 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.963 | -1.80 ps (-2.25 %) | -3.15 ps (-5.58 %) | +1.41 % |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.935 | -5.68 ps (-6.35 %) | -4.91 ps (-6.33 %) | -5.87 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.949 | +1.10 ps (+1.04 %) | -4.80 ps (-5.40 %) | +5.76 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.941 | -9.21 ps (-8.15 %) | -6.20 ps (-6.33 %) | -6.60 % |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.960 | -4.61 ps (-3.14 %) | -7.36 ps (-6.37 %) | +0.40 % |
-| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.921 | -8.61 ps (-6.41 %) | -10.66 ps (-8.87 %) | -2.36 % |
-| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.927 | -7.48 ps (-7.25 %) | -11.53 ps (-12.85 %) | -1.65 % |
-| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -5.24 ps (-4.55 %) | -8.93 ps (-9.56 %) | -0.09 % |
-| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -1.25 ps (-1.29 %) | -6.66 ps (-7.65 %) | +0.79 % |
-| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.950 | -12.56 ps (-6.23 %) | -1.15 ps (-1.50 %) | -2.98 % |
-| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.932 | -11.91 ps (-8.95 %) | -15.41 ps (-12.89 %) | +1.26 % |
-| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.944 | -4.32 ps (-3.24 %) | -2.27 ps (-9.39 %) | -5.37 % |
-| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.953 | -10.22 ps (-7.14 %) | -6.67 ps (-3.63 %) | -0.34 % |
-| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.944 | -10.27 ps (-5.47 %) | -0.56 ps (-0.75 %) | -1.47 % |
-| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.954 | -4.95 ps (-3.45 %) | -6.17 ps (-5.01 %) | +0.21 % |
-| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.941 | -13.72 ps (-8.24 %) | -18.47 ps (-12.32 %) | +0.05 % |
-| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.942 | -1.70 ps (-1.22 %) | -2.47 ps (-10.84 %) | -4.68 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.935 | -7.55 ps (-6.17 %) | -4.67 ps (-3.42 %) | -1.36 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.937 | -0.41 ps (-0.74 %) | -4.46 ps (-10.63 %) | -2.87 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.945 | -4.30 ps (-5.48 %) | -5.83 ps (-7.61 %) | -0.67 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.947 | -9.83 ps (-10.79 %) | -9.61 ps (-13.23 %) | -10.31 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.948 | -4.17 ps (-5.34 %) | -6.42 ps (-9.16 %) | -0.38 % |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.962 | -6.45 ps (-5.44 %) | -0.95 ps (-3.81 %) | -5.35 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.948 | -12.51 ps (-7.61 %) | -16.66 ps (-11.20 %) | +0.78 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -2.66 ps (-1.84 %) | -2.63 ps (-9.79 %) | -3.58 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.946 | -3.63 ps (-8.19 %) | -5.29 ps (-15.56 %) | -4.27 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.923 | -2.70 ps (-8.32 %) | -2.45 ps (-9.36 %) | -2.18 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.962 | -3.15 ps (-5.84 %) | -1.51 ps (-2.79 %) | -1.92 % |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.937 | -0.65 ps (-1.34 %) | -2.69 ps (-6.91 %) | -1.79 % |
-| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.942 | -10.07 ps (-5.32 %) | -0.71 ps (-1.52 %) | -5.51 % |
-| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.935 | -0.71 ps (-1.53 %) | -2.36 ps (-6.42 %) | -1.89 % |
-| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.939 | -1.41 ps (-2.42 %) | -5.64 ps (-12.35 %) | -3.90 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.948 | -11.10 ps (-5.18 %) | -1.06 ps (-1.37 %) | -4.27 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.947 | -6.58 ps (-6.47 %) | -8.36 ps (-9.84 %) | -3.23 % |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.959 | +8.11 ps (+4.87 %) | +8.41 ps (+7.64 %) | +5.23 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.938 | -0.23 ps (-0.23 %) | -4.89 ps (-5.22 %) | +4.36 % |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__fa_1 | in range after one out | 0.925 | -9.05 ps (-4.55 %) | -2.70 ps (-5.55 %) | -7.16 % |
-| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.971 | -0.38 ps (-0.27 %) | -6.09 ps (-5.81 %) | +4.47 % |
-| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.939 | -15.40 ps (-5.70 %) | -0.51 ps (-0.79 %) | -6.16 % |
-| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.946 | -3.33 ps (-3.82 %) | -8.78 ps (-14.43 %) | +0.02 % |
-| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.851 | -2.69 ps (-2.27 %) | -15.71 ps (-17.12 %) | +2.76 % |
-| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.924 | -2.85 ps (-1.80 %) | -8.77 ps (-6.05 %) | -1.99 % |
-| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.925 | -5.82 ps (-3.64 %) | -2.43 ps (-7.95 %) | -5.71 % |
-| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.918 | -7.83 ps (-7.53 %) | -7.49 ps (-8.73 %) | -0.33 % |
-| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.919 | -10.43 ps (-8.82 %) | -7.86 ps (-8.29 %) | -4.47 % |
-| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.951 | -12.43 ps (-6.53 %) | -5.97 ps (-3.08 %) | -2.84 % |
-| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.960 | -8.65 ps (-5.64 %) | -5.81 ps (-4.90 %) | -2.55 % |
-| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.943 | -1.20 ps (-0.66 %) | -6.95 ps (-5.84 %) | -0.25 % |
-| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -6.19 ps (-2.77 %) | -11.59 ps (-6.99 %) | -1.08 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.941 | -3.63 ps (-2.26 %) | -14.29 ps (-11.55 %) | +2.24 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.968 | +2.42 ps (+2.65 %) | -3.03 ps (-5.62 %) | +1.65 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.944 | -3.23 ps (-2.71 %) | -4.80 ps (-5.95 %) | +1.42 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.944 | -14.94 ps (-8.37 %) | -5.53 ps (-3.41 %) | -5.83 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.944 | -18.91 ps (-8.66 %) | -16.24 ps (-9.58 %) | -7.38 % |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.936 | -0.03 ps (-0.04 %) | -2.31 ps (-6.66 %) | -1.39 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.941 | -3.25 ps (-2.40 %) | -6.67 ps (-7.45 %) | +0.37 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.938 | -12.64 ps (-8.83 %) | -9.01 ps (-5.95 %) | -6.10 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | fall | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.855 | -2.48 ps (-2.41 %) | -6.41 ps (-11.60 %) | -7.19 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.948 | -8.80 ps (-6.16 %) | -8.09 ps (-7.21 %) | -2.14 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.936 | -10.81 ps (-7.85 %) | -12.08 ps (-12.49 %) | -6.54 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.944 | -6.04 ps (-5.37 %) | -7.67 ps (-9.05 %) | -2.59 % |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.933 | -8.87 ps (-5.29 %) | -4.22 ps (-3.24 %) | -5.53 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.946 | -4.35 ps (-2.17 %) | -12.77 ps (-9.16 %) | +1.77 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.936 | +0.22 ps (+0.18 %) | -10.36 ps (-12.27 %) | +0.03 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.946 | -7.68 ps (-6.55 %) | -6.48 ps (-7.04 %) | -4.07 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.973 | +0.21 ps (+0.19 %) | -4.55 ps (-7.40 %) | +0.38 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.919 | -0.64 ps (-0.66 %) | -5.43 ps (-7.90 %) | +1.34 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.869 | -30.83 ps (-9.17 %) | -1.23 ps (-1.24 %) | -8.47 % |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.946 | -0.47 ps (-0.60 %) | -2.96 ps (-6.48 %) | -2.30 % |
-| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.972 | +1.53 ps (+1.72 %) | -3.62 ps (-6.88 %) | +0.86 % |
-| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.954 | -3.78 ps (-2.75 %) | -5.39 ps (-5.51 %) | +0.70 % |
-| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.923 | -31.35 ps (-7.58 %) | -1.92 ps (-1.31 %) | -9.01 % |
-| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.941 | -14.81 ps (-6.84 %) | -19.07 ps (-11.84 %) | -4.27 % |
-| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.963 | -3.10 ps (-4.18 %) | -5.90 ps (-12.26 %) | -3.42 % |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.959 | -28.16 ps (-1.44 %) | -13.33 ps (-6.44 %) | -1.78 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.938 | -6.76 ps (-5.03 %) | -6.97 ps (-7.59 %) | -2.20 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.963 | +4.10 ps (+3.68 %) | -3.40 ps (-5.41 %) | +3.21 % |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -7.20 ps (-3.78 %) | -17.08 ps (-12.60 %) | -0.00 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.923 | +46.48 ps (+5.17 %) | -1.30 ps (-0.87 %) | +7.81 % |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__fa_1 | in range after one out | 0.942 | -17.09 ps (-5.28 %) | -1.21 ps (-1.35 %) | -6.59 % |
-| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.945 | -6.37 ps (-5.93 %) | -2.16 ps (-9.36 %) | -4.46 % |
-| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.957 | -2.75 ps (-3.59 %) | -3.79 ps (-5.30 %) | +0.30 % |
-| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.939 | -2.30 ps (-3.28 %) | -5.49 ps (-8.09 %) | -0.02 % |
-| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.955 | -2.32 ps (-3.83 %) | -4.34 ps (-7.65 %) | -2.04 % |
-| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.949 | -5.22 ps (-5.04 %) | -1.76 ps (-7.97 %) | -3.60 % |
-| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -5.90 ps (-5.55 %) | -2.10 ps (-9.31 %) | -4.44 % |
-| gen_ff_125C_1v95_hd_07 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.957 | -0.14 ps (-0.32 %) | -2.03 ps (-5.01 %) | +3.13 % |
-| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.960 | -2.00 ps (-2.78 %) | -5.94 ps (-8.91 %) | -2.08 % |
-| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.928 | -4.45 ps (-6.62 %) | -4.60 ps (-6.98 %) | -3.41 % |
-| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -1.09 ps (-1.74 %) | -4.65 ps (-7.39 %) | +2.81 % |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.960 | -10.54 ps (-5.69 %) | +2.41 ps (+1.50 %) | +2.84 % |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 0.957 | -7.49 ps (-20.49 %) | +17.58 ps (+5.85 %) | +39.40 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.942 | +21.06 ps (+7.58 %) | +8.15 ps (+2.79 %) | +9.23 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.939 | -4.29 ps (-7.06 %) | -3.87 ps (-6.68 %) | -5.99 % |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.969 | -2.07 ps (-4.70 %) | -2.93 ps (-8.02 %) | -4.23 % |
-| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.952 | -7.30 ps (-7.47 %) | -3.58 ps (-3.48 %) | +2.19 % |
-| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.853 | -12.83 ps (-6.07 %) | -1.37 ps (-1.32 %) | -3.84 % |
-| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.956 | -1.19 ps (-1.88 %) | -2.66 ps (-6.72 %) | -1.75 % |
-| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -4.21 ps (-5.65 %) | -5.42 ps (-9.71 %) | +0.66 % |
-| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.960 | -5.12 ps (-6.11 %) | -7.25 ps (-12.07 %) | -0.86 % |
-| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.946 | +1.54 ps (+1.64 %) | -6.06 ps (-8.53 %) | +6.55 % |
-| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -1.04 ps (-1.77 %) | -2.44 ps (-6.97 %) | +2.53 % |
-| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -4.08 ps (-6.73 %) | -5.63 ps (-11.81 %) | -5.37 % |
-| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.950 | -1.36 ps (-2.40 %) | -4.45 ps (-10.74 %) | +4.42 % |
-| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.964 | -1.13 ps (-1.91 %) | -2.54 ps (-6.00 %) | -2.43 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.942 | -0.07 ps (-0.16 %) | -2.15 ps (-7.82 %) | +4.59 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.966 | -3.44 ps (-3.77 %) | -3.80 ps (-5.19 %) | +0.14 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | fall | u7 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.960 | -1.75 ps (-2.93 %) | -2.76 ps (-7.96 %) | -1.20 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.969 | -2.69 ps (-4.51 %) | -2.68 ps (-5.67 %) | -0.50 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.947 | -11.11 ps (-11.60 %) | -3.92 ps (-4.99 %) | -10.09 % |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.949 | -1.10 ps (-2.29 %) | -3.64 ps (-10.85 %) | +0.27 % |
-| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.932 | -8.22 ps (-5.85 %) | -1.18 ps (-6.24 %) | -4.52 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.923 | +23.68 ps (+13.23 %) | +4.89 ps (+5.57 %) | +17.86 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.950 | -7.36 ps (-7.37 %) | -2.92 ps (-3.53 %) | -6.07 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.939 | -8.69 ps (-5.22 %) | -0.41 ps (-1.25 %) | -5.30 % |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.970 | -9.02 ps (-2.24 %) | -15.57 ps (-8.42 %) | -2.14 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.947 | -6.04 ps (-5.07 %) | -12.17 ps (-13.56 %) | -0.69 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.985 | -9.56 ps (-3.43 %) | -16.79 ps (-11.26 %) | -2.74 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.959 | -2.89 ps (-4.10 %) | -4.08 ps (-8.44 %) | -5.07 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.10 ps (-1.78 %) | -4.89 ps (-6.18 %) | +1.44 % |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | +14.49 ps (+7.41 %) | +4.19 ps (+4.17 %) | +12.47 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.910 | +9.47 ps (+6.46 %) | -2.51 ps (-3.14 %) | +11.81 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range after one out | 0.957 | -13.46 ps (-9.79 %) | -1.05 ps (-4.96 %) | -7.61 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.970 | -12.55 ps (-3.15 %) | -17.76 ps (-9.16 %) | -2.65 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.906 | +5.77 ps (+9.77 %) | +4.01 ps (+9.05 %) | +8.58 % |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range after one out | 0.955 | -12.73 ps (-9.00 %) | -1.11 ps (-4.73 %) | -6.25 % |
-| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.964 | -3.64 ps (-7.46 %) | -3.47 ps (-10.61 %) | -4.09 % |
-| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.951 | -30.22 ps (-12.20 %) | -1.76 ps (-5.62 %) | -8.86 % |
-| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -5.17 ps (-4.42 %) | -5.76 ps (-5.06 %) | +4.17 % |
-| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.928 | -16.10 ps (-7.31 %) | -1.03 ps (-3.13 %) | -4.83 % |
-| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.971 | -12.37 ps (-7.74 %) | -7.76 ps (-6.92 %) | -4.96 % |
-| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.967 | -23.72 ps (-5.38 %) | -1.68 ps (-1.67 %) | -5.38 % |
-| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -6.20 ps (-5.97 %) | -7.21 ps (-12.49 %) | -2.81 % |
-| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.941 | -0.26 ps (-0.22 %) | -5.66 ps (-8.51 %) | +2.37 % |
-| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.970 | -6.78 ps (-5.27 %) | -4.74 ps (-5.84 %) | -1.32 % |
-| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -17.55 ps (-5.66 %) | -0.94 ps (-1.86 %) | -5.24 % |
-| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.917 | -11.19 ps (-6.80 %) | -5.60 ps (-4.47 %) | -3.52 % |
-| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.960 | -9.16 ps (-5.02 %) | -7.24 ps (-5.30 %) | -0.78 % |
-| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.963 | -6.39 ps (-5.48 %) | -8.48 ps (-13.88 %) | -2.57 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.940 | +9.53 ps (+6.32 %) | +0.63 ps (+0.76 %) | +8.86 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -8.16 ps (-7.08 %) | -10.58 ps (-14.18 %) | -3.55 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.966 | -5.37 ps (-4.41 %) | -4.35 ps (-5.25 %) | -0.81 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.909 | -22.21 ps (-13.09 %) | -7.76 ps (-6.26 %) | -7.59 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.964 | -15.94 ps (-5.12 %) | -0.95 ps (-0.81 %) | -3.05 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.958 | -5.15 ps (-4.94 %) | -9.25 ps (-13.86 %) | +1.04 % |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.956 | -13.03 ps (-7.85 %) | -6.62 ps (-4.69 %) | -5.78 % |
-| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.961 | -20.35 ps (-5.65 %) | -1.46 ps (-2.07 %) | -5.27 % |
-| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -8.61 ps (-6.03 %) | -7.44 ps (-6.54 %) | +0.26 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.49 ps (-3.73 %) | -9.67 ps (-13.92 %) | -1.22 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.968 | -4.47 ps (-2.08 %) | -9.54 ps (-8.27 %) | +1.27 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.939 | -5.46 ps (-3.26 %) | -7.26 ps (-6.38 %) | -2.37 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.54 ps (-5.07 %) | -9.40 ps (-17.48 %) | -4.05 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.942 | -9.38 ps (-5.45 %) | -6.93 ps (-4.55 %) | +0.02 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.971 | -12.85 ps (-8.24 %) | -12.88 ps (-13.04 %) | -5.82 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.952 | -0.93 ps (-0.60 %) | -6.92 ps (-7.62 %) | +2.38 % |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.971 | -4.27 ps (-3.74 %) | -4.29 ps (-7.81 %) | -3.38 % |
-| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.969 | -5.32 ps (-5.23 %) | -1.89 ps (-1.93 %) | -0.28 % |
-| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.923 | -27.08 ps (-7.29 %) | -0.73 ps (-0.87 %) | -4.39 % |
-| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.937 | -27.47 ps (-11.61 %) | -1.53 ps (-4.75 %) | -8.08 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.970 | -10.88 ps (-8.30 %) | -9.17 ps (-9.32 %) | -2.83 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.947 | +4.30 ps (+2.83 %) | -5.06 ps (-5.66 %) | +6.20 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.976 | -67.95 ps (-4.78 %) | -50.87 ps (-14.51 %) | -6.17 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.976 | -4.65 ps (-2.47 %) | -5.13 ps (-6.02 %) | -0.57 % |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.922 | -11.84 ps (-5.76 %) | -8.30 ps (-4.30 %) | -5.95 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.951 | -1.33 ps (-1.52 %) | -7.45 ps (-14.53 %) | +0.39 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -3.88 ps (-4.10 %) | -4.27 ps (-7.98 %) | -0.32 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.948 | -14.01 ps (-9.21 %) | -6.31 ps (-4.80 %) | -4.25 % |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.976 | -142.71 ps (-10.29 %) | -9.88 ps (-7.44 %) | -8.78 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.960 | -4.47 ps (-4.40 %) | -8.78 ps (-13.81 %) | +0.04 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.954 | -12.57 ps (-7.23 %) | -6.56 ps (-4.61 %) | -5.00 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.955 | -0.75 ps (-0.75 %) | -7.16 ps (-10.92 %) | +0.18 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.974 | -62.10 ps (-6.30 %) | -11.85 ps (-20.62 %) | -5.84 % |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.969 | -5.51 ps (-4.27 %) | -6.29 ps (-9.12 %) | -1.50 % |
-| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.901 | +0.11 ps (+0.15 %) | -3.69 ps (-5.85 %) | +8.78 % |
-| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u7 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -0.66 ps (-1.54 %) | -2.87 ps (-7.73 %) | +4.03 % |
-| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.965 | -2.18 ps (-4.64 %) | -3.21 ps (-8.51 %) | -5.37 % |
-| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.975 | -2.37 ps (-3.93 %) | -4.90 ps (-8.97 %) | +0.70 % |
-| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.964 | -3.87 ps (-5.68 %) | -4.34 ps (-7.81 %) | -4.90 % |
-| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -3.06 ps (-5.51 %) | -4.35 ps (-9.44 %) | -3.18 % |
-| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -0.42 ps (-0.93 %) | -2.88 ps (-8.78 %) | -1.63 % |
-| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.970 | -6.60 ps (-6.26 %) | -1.02 ps (-4.81 %) | -3.57 % |
-| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.954 | -2.07 ps (-2.51 %) | -4.61 ps (-6.42 %) | +5.37 % |
-| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.959 | -5.48 ps (-5.22 %) | -1.06 ps (-5.57 %) | -5.04 % |
-| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.970 | -2.39 ps (-3.75 %) | -2.60 ps (-5.02 %) | +5.90 % |
-| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.964 | -6.19 ps (-6.40 %) | -0.72 ps (-3.97 %) | -4.93 % |
-| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -3.19 ps (-6.92 %) | -1.82 ps (-5.12 %) | -7.28 % |
-| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.20 ps (-4.10 %) | -4.19 ps (-9.82 %) | +2.68 % |
-| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.960 | -3.61 ps (-8.08 %) | -4.43 ps (-13.17 %) | -8.63 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.962 | -1.38 ps (-1.32 %) | -4.38 ps (-5.25 %) | +1.80 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.962 | -1.64 ps (-3.07 %) | -3.44 ps (-8.05 %) | +1.28 % |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 0.968 | -12.55 ps (-47.18 %) | +9.53 ps (+4.65 %) | -1.37 % |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -12.10 ps (-12.46 %) | +2.13 ps (+2.03 %) | +34.44 % |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -13.51 ps (-26.09 %) | +1.52 ps (+2.31 %) | +77.64 % |
+| sky_in_a | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.961 | -14.57 ps (-8.02 %) | -13.76 ps (-8.20 %) | -5.22 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.966 | -2.17 ps (-1.19 %) | -7.73 ps (-5.14 %) | +1.17 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.950 | -11.22 ps (-6.65 %) | -13.08 ps (-9.07 %) | -5.79 % |
+| sky_in_b | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -7.12 ps (-4.82 %) | -12.62 ps (-11.82 %) | -8.44 % |
+| sky_in_b | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.955 | -2.12 ps (-1.63 %) | -6.75 ps (-6.43 %) | -0.26 % |
+| sky_slew | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.967 | -2.70 ps (-2.78 %) | -5.15 ps (-6.92 %) | -2.96 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | -1.76 ps (-0.40 %) | -18.57 ps (-6.32 %) | -1.19 % |
+| sky_load | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.952 | +3.19 ps (+3.77 %) | +4.23 ps (+5.77 %) | +0.29 % |
+| sky_load | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range after one out | 0.965 | +14.09 ps (+6.72 %) | +10.69 ps (+8.57 %) | +10.86 % |
+| trip_hd | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.38 ps (-1.29 %) | -9.12 ps (-5.36 %) | -0.39 % |
+| trip_hd | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -1.23 ps (-1.91 %) | -2.17 ps (-5.74 %) | -2.29 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.979 | -3.38 ps (-1.29 %) | -9.12 ps (-5.36 %) | +17.59 % |
+| trip_hd | tt_025C_1v80 | sensitised_copy | fall | u5 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.959 | -1.23 ps (-1.91 %) | -2.17 ps (-5.74 %) | -2.39 % |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.957 | -0.40 ps (-0.29 %) | -6.26 ps (-5.77 %) | +5.01 % |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.950 | -4.60 ps (-3.93 %) | -6.63 ps (-6.95 %) | -1.25 % |
+| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.947 | -6.67 ps (-5.06 %) | -1.46 ps (-6.91 %) | -2.75 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.949 | -1.65 ps (-1.51 %) | -8.60 ps (-9.46 %) | +3.09 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -1.06 ps (-1.46 %) | -5.60 ps (-9.60 %) | +2.81 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.948 | -2.19 ps (-2.58 %) | -4.01 ps (-6.63 %) | +0.80 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.943 | -7.53 ps (-6.93 %) | -4.60 ps (-4.66 %) | -7.24 % |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.949 | -10.98 ps (-7.81 %) | -2.18 ps (-10.71 %) | -6.76 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.960 | -6.97 ps (-9.07 %) | -5.36 ps (-8.60 %) | -1.92 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.938 | -2.59 ps (-5.84 %) | -1.24 ps (-3.12 %) | -0.01 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.951 | -8.09 ps (-7.41 %) | -3.39 ps (-2.46 %) | +0.23 % |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.859 | -12.92 ps (-6.31 %) | -2.25 ps (-2.93 %) | -4.03 % |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.951 | -5.18 ps (-5.72 %) | -6.31 ps (-8.69 %) | -1.13 % |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -8.82 ps (-6.26 %) | -14.08 ps (-13.10 %) | -2.30 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.925 | -0.47 ps (-0.72 %) | -2.80 ps (-5.50 %) | +3.43 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -3.62 ps (-5.35 %) | -5.30 ps (-9.77 %) | +0.61 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.950 | -7.00 ps (-8.58 %) | -5.22 ps (-7.47 %) | -4.30 % |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.952 | -8.48 ps (-5.20 %) | -0.32 ps (-0.64 %) | -5.57 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.953 | -2.34 ps (-2.47 %) | -3.82 ps (-6.44 %) | +0.75 % |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.961 | -12.75 ps (-1.88 %) | -5.63 ps (-5.87 %) | -1.62 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.950 | +1.11 ps (+1.05 %) | -4.84 ps (-5.43 %) | +5.91 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.942 | -9.26 ps (-8.18 %) | -6.31 ps (-6.44 %) | -6.54 % |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.961 | -4.65 ps (-3.17 %) | -7.34 ps (-6.36 %) | +0.75 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.920 | -8.69 ps (-6.46 %) | -10.54 ps (-8.76 %) | -2.32 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.928 | -7.65 ps (-7.42 %) | -11.62 ps (-12.87 %) | -1.51 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -5.31 ps (-4.61 %) | -8.84 ps (-9.47 %) | -0.49 % |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.945 | -1.31 ps (-1.35 %) | -6.73 ps (-7.72 %) | +0.88 % |
+| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.953 | -12.71 ps (-6.29 %) | -1.09 ps (-1.43 %) | -2.68 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.932 | -11.92 ps (-8.95 %) | -15.43 ps (-12.90 %) | +1.25 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.944 | -4.35 ps (-3.27 %) | -2.28 ps (-9.41 %) | -5.37 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.953 | -10.16 ps (-7.08 %) | -6.64 ps (-3.54 %) | -0.13 % |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.944 | -10.29 ps (-5.48 %) | -0.59 ps (-0.80 %) | -1.11 % |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.941 | -13.77 ps (-8.27 %) | -18.49 ps (-12.34 %) | +0.60 % |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.942 | -1.72 ps (-1.23 %) | -2.48 ps (-10.86 %) | -4.92 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.936 | -7.61 ps (-6.22 %) | -4.55 ps (-3.33 %) | -1.43 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.937 | -0.43 ps (-0.78 %) | -4.48 ps (-10.68 %) | -2.93 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.945 | -4.31 ps (-5.49 %) | -5.83 ps (-7.55 %) | -0.64 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.952 | -10.00 ps (-10.93 %) | -9.52 ps (-13.09 %) | -10.37 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.948 | -4.16 ps (-5.33 %) | -6.40 ps (-9.12 %) | -0.37 % |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.962 | -6.45 ps (-5.45 %) | -0.92 ps (-3.70 %) | -5.32 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.948 | -12.51 ps (-7.61 %) | -16.71 ps (-11.23 %) | +1.23 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -2.63 ps (-1.82 %) | -2.65 ps (-9.85 %) | -3.73 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.946 | -3.68 ps (-8.31 %) | -5.32 ps (-15.60 %) | -3.77 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.924 | -2.71 ps (-8.32 %) | -2.44 ps (-9.36 %) | -2.18 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.963 | -3.20 ps (-5.92 %) | -1.51 ps (-2.79 %) | -1.79 % |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | sensitised | rise | u8 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.936 | -0.64 ps (-1.30 %) | -2.65 ps (-6.82 %) | -2.81 % |
+| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.944 | -10.10 ps (-5.33 %) | -0.70 ps (-1.50 %) | -5.47 % |
+| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.935 | -0.69 ps (-1.48 %) | -2.37 ps (-6.46 %) | -2.93 % |
+| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.940 | -1.43 ps (-2.45 %) | -5.69 ps (-12.46 %) | -3.67 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.948 | -11.09 ps (-5.17 %) | -1.02 ps (-1.33 %) | -4.18 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.946 | -6.44 ps (-6.33 %) | -8.26 ps (-9.71 %) | -2.90 % |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.959 | +9.13 ps (+5.32 %) | +7.18 ps (+6.71 %) | +6.79 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.938 | -0.26 ps (-0.26 %) | -4.87 ps (-5.18 %) | +4.45 % |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__fa_1 | in range after one out | 0.928 | -9.28 ps (-4.67 %) | -2.77 ps (-5.66 %) | -7.06 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.969 | -1.26 ps (-0.88 %) | -6.72 ps (-6.34 %) | +3.98 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.939 | -14.64 ps (-5.42 %) | -0.45 ps (-0.71 %) | -5.51 % |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.945 | -3.32 ps (-3.82 %) | -8.78 ps (-14.53 %) | +0.51 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.814 | -2.39 ps (-1.96 %) | -17.19 ps (-17.96 %) | +3.07 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.924 | -2.85 ps (-1.80 %) | -8.72 ps (-6.02 %) | -2.01 % |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.925 | -5.87 ps (-3.67 %) | -2.44 ps (-7.96 %) | -5.73 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.962 | -8.81 ps (-5.70 %) | -5.68 ps (-4.79 %) | -2.24 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.944 | -1.26 ps (-0.69 %) | -7.01 ps (-5.90 %) | -0.25 % |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.950 | -6.46 ps (-2.88 %) | -11.70 ps (-7.11 %) | -0.87 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.946 | -4.40 ps (-2.19 %) | -12.80 ps (-9.17 %) | +1.76 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.935 | +0.21 ps (+0.17 %) | -10.24 ps (-12.13 %) | +0.03 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.945 | -7.68 ps (-6.57 %) | -6.48 ps (-7.09 %) | -3.61 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.971 | -0.81 ps (-0.71 %) | -5.35 ps (-8.46 %) | +0.01 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.919 | -0.79 ps (-0.81 %) | -5.63 ps (-8.19 %) | +1.29 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.833 | -31.80 ps (-9.30 %) | -1.30 ps (-1.31 %) | -8.08 % |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | sensitised | rise | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.946 | -0.59 ps (-0.75 %) | -3.04 ps (-6.68 %) | -1.92 % |
+| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.970 | +1.01 ps (+1.11 %) | -3.91 ps (-7.30 %) | +0.64 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.955 | -3.90 ps (-2.81 %) | -5.35 ps (-5.46 %) | +1.22 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.923 | -30.85 ps (-7.46 %) | -1.93 ps (-1.32 %) | -8.66 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.941 | -14.95 ps (-6.90 %) | -19.02 ps (-11.81 %) | -4.15 % |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.963 | -3.09 ps (-4.16 %) | -5.92 ps (-12.30 %) | -3.42 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.938 | -7.04 ps (-5.19 %) | -6.88 ps (-7.49 %) | -0.69 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.963 | +4.12 ps (+3.70 %) | -3.39 ps (-5.40 %) | +3.21 % |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.943 | -7.19 ps (-3.77 %) | -17.04 ps (-12.57 %) | -0.00 % |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__maj3_1 | in range after one out | 0.921 | +45.60 ps (+5.06 %) | -1.30 ps (-0.87 %) | +7.62 % |
+| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.946 | -6.41 ps (-5.96 %) | -2.16 ps (-9.36 %) | -4.44 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -2.75 ps (-3.59 %) | -3.85 ps (-5.37 %) | +0.27 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.939 | -2.27 ps (-3.24 %) | -5.46 ps (-8.05 %) | -0.02 % |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.956 | -2.33 ps (-3.87 %) | -4.42 ps (-7.86 %) | -1.66 % |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.950 | -5.23 ps (-5.06 %) | -1.77 ps (-8.00 %) | -3.61 % |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.940 | -5.89 ps (-5.55 %) | -2.10 ps (-9.32 %) | -4.45 % |
+| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.959 | -1.98 ps (-2.76 %) | -5.95 ps (-8.96 %) | -1.77 % |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.929 | -4.57 ps (-6.78 %) | -4.51 ps (-6.81 %) | -3.54 % |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -1.11 ps (-1.77 %) | -4.65 ps (-7.36 %) | +2.90 % |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.960 | -10.56 ps (-5.70 %) | +2.45 ps (+1.52 %) | +2.84 % |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | u4 sky130_fd_sc_hd__nand2_1 | inherited | 0.957 | -7.48 ps (-21.16 %) | +17.56 ps (+5.85 %) | +45.54 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.943 | +21.66 ps (+7.80 %) | +8.17 ps (+2.80 %) | +9.60 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.939 | -4.30 ps (-7.07 %) | -3.87 ps (-6.67 %) | -5.99 % |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.968 | -2.07 ps (-4.70 %) | -2.90 ps (-7.96 %) | -4.22 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u4 sky130_fd_sc_hd__o21ai_1 | in range, none out before | 0.953 | -7.30 ps (-7.46 %) | -3.87 ps (-3.42 %) | +2.19 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.789 | -12.83 ps (-5.97 %) | -1.66 ps (-1.59 %) | -4.10 % |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | sensitised | rise | u6 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.956 | -1.16 ps (-1.84 %) | -2.63 ps (-6.63 %) | -1.69 % |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.956 | -4.10 ps (-6.75 %) | -5.67 ps (-11.81 %) | -5.35 % |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.950 | -1.42 ps (-2.50 %) | -4.55 ps (-10.96 %) | +4.86 % |
+| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.966 | -1.22 ps (-2.04 %) | -2.57 ps (-6.04 %) | -2.54 % |
+| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | sensitised | rise | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.933 | -8.27 ps (-5.89 %) | -1.19 ps (-6.26 %) | -4.56 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.923 | +23.74 ps (+13.26 %) | +4.88 ps (+5.56 %) | +17.90 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.951 | -7.35 ps (-7.37 %) | -2.89 ps (-3.49 %) | -6.03 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | u7 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.940 | -8.73 ps (-5.24 %) | -0.37 ps (-1.14 %) | -5.31 % |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.970 | -11.72 ps (-2.77 %) | -15.77 ps (-8.95 %) | -2.21 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.947 | -6.08 ps (-5.10 %) | -12.20 ps (-13.55 %) | -0.55 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u6 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.985 | -9.63 ps (-3.45 %) | -16.79 ps (-11.26 %) | -2.76 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | u8 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.959 | -2.88 ps (-4.09 %) | -4.11 ps (-8.51 %) | -5.09 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.16 ps (-1.83 %) | -5.02 ps (-6.33 %) | +1.73 % |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.961 | +14.48 ps (+7.41 %) | +4.05 ps (+4.04 %) | +12.51 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.910 | +9.26 ps (+6.33 %) | -2.57 ps (-3.21 %) | +11.16 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range after one out | 0.957 | -13.53 ps (-9.83 %) | -1.05 ps (-5.00 %) | -7.65 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u2 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.970 | -13.74 ps (-3.38 %) | -17.72 ps (-9.28 %) | -2.67 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range after one out | 0.908 | +5.60 ps (+9.51 %) | +3.80 ps (+8.62 %) | +8.08 % |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | u7 sky130_fd_sc_hd__buf_8 | in range after one out | 0.955 | -12.69 ps (-8.98 %) | -1.09 ps (-4.64 %) | -6.19 % |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.964 | -3.64 ps (-7.46 %) | -3.48 ps (-10.65 %) | -3.84 % |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.951 | -30.26 ps (-12.22 %) | -1.76 ps (-5.60 %) | -8.86 % |
+| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.929 | -16.11 ps (-7.31 %) | -1.05 ps (-3.19 %) | -4.79 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.971 | -12.37 ps (-7.74 %) | -7.80 ps (-6.99 %) | -4.83 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.967 | -23.37 ps (-5.30 %) | -1.72 ps (-1.71 %) | -4.19 % |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -6.21 ps (-5.97 %) | -7.21 ps (-12.48 %) | -3.07 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.941 | -0.25 ps (-0.22 %) | -5.64 ps (-8.48 %) | +2.71 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.972 | -6.91 ps (-5.35 %) | -4.67 ps (-5.76 %) | -1.34 % |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.937 | -17.63 ps (-5.68 %) | -0.96 ps (-1.90 %) | -5.22 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.917 | -11.38 ps (-6.91 %) | -5.68 ps (-4.53 %) | -3.73 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.960 | -9.16 ps (-5.03 %) | -7.29 ps (-5.34 %) | -0.55 % |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.963 | -6.39 ps (-5.48 %) | -8.49 ps (-13.90 %) | -2.54 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.940 | +9.59 ps (+6.36 %) | +0.58 ps (+0.69 %) | +9.07 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -8.23 ps (-7.15 %) | -10.64 ps (-14.25 %) | -3.09 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.968 | -5.45 ps (-4.46 %) | -4.30 ps (-5.17 %) | -0.75 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.906 | -22.39 ps (-13.15 %) | -7.61 ps (-6.14 %) | -7.53 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.964 | -15.76 ps (-5.05 %) | -0.99 ps (-0.84 %) | -2.79 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.958 | -5.24 ps (-5.03 %) | -9.22 ps (-13.81 %) | +1.04 % |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.956 | -13.01 ps (-7.84 %) | -6.55 ps (-4.64 %) | -5.73 % |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__fa_1 | in range, none out before | 0.960 | -19.93 ps (-5.52 %) | -1.45 ps (-2.05 %) | -4.62 % |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -8.61 ps (-6.03 %) | -7.49 ps (-6.58 %) | +0.22 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.45 ps (-3.70 %) | -9.64 ps (-13.99 %) | -1.19 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.968 | -4.42 ps (-2.06 %) | -9.53 ps (-8.26 %) | +1.26 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.939 | -5.50 ps (-3.29 %) | -7.28 ps (-6.40 %) | -2.37 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.956 | -4.59 ps (-5.13 %) | -9.42 ps (-17.52 %) | -3.77 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.942 | -9.43 ps (-5.49 %) | -6.96 ps (-4.57 %) | +0.23 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.971 | -12.87 ps (-8.26 %) | -12.88 ps (-13.14 %) | -5.74 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.952 | -0.98 ps (-0.63 %) | -7.01 ps (-7.72 %) | +2.35 % |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | sensitised | rise | u7 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.972 | -4.41 ps (-3.85 %) | -4.32 ps (-7.88 %) | -3.25 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.969 | -5.30 ps (-5.22 %) | -1.92 ps (-1.95 %) | -0.22 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.921 | -27.21 ps (-7.31 %) | -0.68 ps (-0.82 %) | -4.42 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.963 | -10.99 ps (-5.01 %) | -1.09 ps (-3.48 %) | -2.85 % |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.939 | -27.50 ps (-11.62 %) | -1.53 ps (-4.74 %) | -8.05 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.970 | -10.84 ps (-8.28 %) | -9.14 ps (-9.29 %) | -2.56 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.955 | -23.09 ps (-5.65 %) | -4.70 ps (-1.55 %) | -3.73 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.947 | +4.38 ps (+2.87 %) | -4.95 ps (-5.54 %) | +6.17 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | u8 sky130_fd_sc_hd__xor2_1 | in range after one out | 0.976 | -78.98 ps (-5.35 %) | -47.68 ps (-14.62 %) | -5.78 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.976 | -4.68 ps (-2.48 %) | -5.15 ps (-6.04 %) | -0.26 % |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | u4 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.922 | -11.47 ps (-5.58 %) | -7.55 ps (-3.91 %) | -6.07 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.952 | -1.31 ps (-1.49 %) | -7.46 ps (-14.71 %) | +0.50 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -3.97 ps (-4.19 %) | -4.21 ps (-7.88 %) | +0.19 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u3 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.949 | -14.06 ps (-9.25 %) | -6.40 ps (-4.86 %) | -4.19 % |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | in range, none out before | 0.976 | -142.20 ps (-10.15 %) | -9.22 ps (-6.85 %) | -8.97 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u4 sky130_fd_sc_hd__o21ai_1 | in range after one out | 0.960 | -4.47 ps (-4.40 %) | -8.69 ps (-13.67 %) | +0.05 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range after one out | 0.954 | -12.59 ps (-7.24 %) | -6.44 ps (-4.53 %) | -5.00 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range after one out | 0.955 | -0.76 ps (-0.77 %) | -7.26 ps (-11.05 %) | +0.27 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u2 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.974 | -62.11 ps (-6.30 %) | -11.85 ps (-20.62 %) | -5.83 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.970 | -5.64 ps (-4.37 %) | -6.42 ps (-9.32 %) | -1.09 % |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | rise | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.948 | -13.14 ps (-5.09 %) | -6.75 ps (-3.15 %) | -4.03 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.897 | -0.49 ps (-0.63 %) | -4.04 ps (-6.28 %) | +8.14 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u7 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -0.65 ps (-1.52 %) | -2.87 ps (-7.74 %) | +4.04 % |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | sensitised | fall | u8 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.964 | -2.16 ps (-4.60 %) | -3.15 ps (-8.36 %) | -5.39 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.975 | -2.39 ps (-3.95 %) | -4.88 ps (-8.89 %) | +0.73 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.966 | -3.94 ps (-5.77 %) | -4.34 ps (-7.82 %) | -4.87 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.959 | -3.06 ps (-5.50 %) | -4.33 ps (-9.37 %) | -3.14 % |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | sensitised | rise | u8 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.954 | -0.44 ps (-0.98 %) | -2.89 ps (-8.80 %) | -1.75 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.970 | -6.61 ps (-6.27 %) | -1.02 ps (-4.83 %) | -3.55 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.955 | -2.05 ps (-2.47 %) | -4.63 ps (-6.44 %) | +5.49 % |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | sensitised | rise | u3 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.959 | -5.47 ps (-5.21 %) | -1.08 ps (-5.69 %) | -5.06 % |
+| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__buf_8 | in range, none out before | 0.965 | -6.23 ps (-6.45 %) | -0.71 ps (-3.92 %) | -4.95 % |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__nand2_1 | in range, none out before | 0.960 | -3.20 ps (-6.93 %) | -1.83 ps (-5.15 %) | -7.29 % |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | sensitised | rise | u2 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.965 | -2.24 ps (-4.17 %) | -4.22 ps (-9.97 %) | +3.06 % |
+| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | sensitised | fall | u5 sky130_fd_sc_hd__inv_1 | in range, none out before | 0.963 | -3.68 ps (-8.21 %) | -4.39 ps (-13.05 %) | -8.74 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u2 sky130_fd_sc_hd__a22oi_1 | in range, none out before | 0.962 | -1.39 ps (-1.32 %) | -4.41 ps (-5.26 %) | +2.12 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u4 sky130_fd_sc_hd__xor2_1 | in range, none out before | 0.962 | -1.60 ps (-2.99 %) | -3.44 ps (-8.05 %) | +1.29 % |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | u6 sky130_fd_sc_hd__xor2_1 | inherited | 0.968 | -12.59 ps (-47.44 %) | +9.58 ps (+4.67 %) | -0.75 % |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | u3 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -12.15 ps (-12.49 %) | +2.09 ps (+1.99 %) | +35.24 % |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | u5 sky130_fd_sc_hd__maj3_1 | inherited | 0.966 | -13.53 ps (-26.13 %) | +1.59 ps (+2.42 %) | +78.11 % |
 
 The table below splits the whole path of every run and edge with a stage out of range: each delay term summed over the path's stages, in percent of the path's SPICE delay, beside the path's error. The rest is the path's error less the terms, which the wires and the path's own measurement from chain_in to chain_out hold.
 
 | Chain | Corner | Run | Edge | Path error (ps) | Lookup | Table | Handed-on | Waveform | Receiver | Rest (ps) | Largest | Shape |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| sky_slew | tt_025C_1v80 | sensitised | rise | -6.69 | -0.00 % | +0.12 % | +0.04 % | -1.93 % | +1.40 % | +0.002 | Waveform | - |
-| sky_load | tt_025C_1v80 | sensitised | fall | +2.19 | +0.00 % | -0.40 % | -0.18 % | -0.55 % | +1.30 % | -0.001 | Receiver | u3 u4 |
-| sky_load | tt_025C_1v80 | sensitised | rise | +63.52 | +0.00 % | +1.38 % | +0.35 % | -0.15 % | +0.95 % | -0.000 | Table | u4 |
-| trip_hd | tt_025C_1v80 | sensitised_copy | rise | -0.40 | +0.00 % | +0.02 % | -0.67 % | -1.06 % | +1.68 % | +0.000 | Receiver | - |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | +37.28 | -0.00 % | +1.24 % | +0.00 % | -0.92 % | +0.81 % | +0.001 | Table | u4 |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | -3.20 | -0.00 % | -0.16 % | +0.13 % | -1.38 % | +1.29 % | +0.001 | Waveform | u6 |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | fall | -21.00 | -0.00 % | +0.02 % | -0.09 % | -1.94 % | +0.80 % | +0.001 | Waveform | u2 u4 u5 |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | sensitised | rise | -10.30 | -0.00 % | +0.06 % | -0.10 % | -1.08 % | +0.70 % | +0.000 | Waveform | - |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | -2.05 | +0.00 % | -0.19 % | -0.08 % | -0.80 % | +0.98 % | +0.001 | Receiver | u2 |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | +25.01 | +0.00 % | +1.16 % | -0.03 % | -1.15 % | +0.75 % | +0.001 | Table | u2 u4 |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | -9.40 | -0.00 % | +0.12 % | -0.00 % | -0.97 % | +0.31 % | +0.001 | Waveform | - |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | -11.99 | +0.00 % | -0.18 % | -0.01 % | -1.05 % | +0.41 % | +0.000 | Waveform | - |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | +0.37 | +0.00 % | -0.12 % | -0.01 % | -1.14 % | +1.29 % | +0.001 | Receiver | u2 |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | +16.78 | -0.00 % | +0.56 % | +0.14 % | -0.83 % | +0.74 % | -0.000 | Waveform | u4 u7 |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | -0.44 | +0.00 % | -0.15 % | -0.26 % | -1.01 % | +1.39 % | -0.001 | Receiver | u2 |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | -2.71 | +0.00 % | -0.18 % | +0.00 % | -0.57 % | +0.62 % | -0.001 | Receiver | u6 |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | fall | -0.88 | +0.00 % | +0.68 % | +0.01 % | -0.97 % | +0.26 % | -0.002 | Waveform | - |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | sensitised | rise | -43.16 | -0.00 % | -0.09 % | -0.05 % | -1.03 % | +0.61 % | +0.000 | Waveform | u5 |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | +5.01 | -0.00 % | -0.05 % | +0.05 % | -1.65 % | +1.76 % | +0.000 | Receiver | u2 u6 |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | -25.48 | +0.00 % | +0.63 % | -0.01 % | -2.18 % | +1.21 % | -0.001 | Waveform | u3 |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | +107.01 | -0.00 % | +0.36 % | +0.25 % | +0.54 % | +0.25 % | -0.001 | Waveform | u4 |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | -14.17 | -0.00 % | -0.14 % | -0.10 % | -0.65 % | +0.43 % | +0.001 | Waveform | u5 |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | -1.17 | +0.00 % | +0.58 % | -0.03 % | -1.00 % | +0.40 % | +0.001 | Waveform | u3 |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | +14.15 | -0.00 % | -0.14 % | -0.03 % | +0.02 % | +1.07 % | -0.000 | Receiver | - |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | +20.65 | +0.00 % | -0.15 % | +0.05 % | -0.21 % | +1.78 % | -0.001 | Receiver | - |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | +29.12 | +0.00 % | +0.34 % | +0.44 % | -0.29 % | +0.72 % | +0.001 | Receiver | u4 |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | +32.10 | -0.00 % | +0.18 % | +0.18 % | -0.42 % | +1.43 % | -0.000 | Receiver | u4 u8 |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | +14.91 | +0.00 % | -0.26 % | -0.03 % | -0.02 % | +1.34 % | +0.000 | Receiver | u8 |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | +57.00 | +0.00 % | +0.78 % | +0.39 % | -0.44 % | +1.44 % | +0.001 | Receiver | u3 u5 u7 |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | -17.91 | -0.00 % | -0.14 % | -0.28 % | -1.18 % | +0.51 % | -0.001 | Waveform | u2 |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | -13.65 | -0.00 % | -0.22 % | -0.33 % | -1.15 % | +0.90 % | -0.001 | Waveform | u4 u6 u8 |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | +63.50 | -0.00 % | +0.74 % | +0.31 % | +0.12 % | +0.87 % | -0.001 | Receiver | u2 u7 |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | +30.94 | -0.00 % | +0.36 % | +0.18 % | -0.46 % | +1.07 % | +0.000 | Receiver | u3 u5 |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | -1.02 | +0.00 % | -0.17 % | -0.13 % | -2.08 % | +2.33 % | +0.000 | Receiver | u2 u3 u7 |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | -104.56 | -0.00 % | -0.18 % | +0.17 % | -3.39 % | +0.99 % | -0.000 | Waveform | u2 u4 u8 |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | +94.01 | -0.00 % | +1.48 % | +0.00 % | -1.55 % | +0.99 % | -0.000 | Waveform | u3 u4 |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | +7.91 | -0.00 % | +0.08 % | -0.04 % | -1.16 % | +1.23 % | -0.000 | Receiver | u3 |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | +10.33 | +0.00 % | +0.36 % | -0.01 % | -0.45 % | +0.25 % | -0.002 | Waveform | u4 u5 u6 |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | -2.04 | +0.00 % | +0.54 % | +0.01 % | -1.91 % | +1.27 % | -0.000 | Waveform | u2 u4 u6 |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | -6.69 | +0.00 % | -0.30 % | -0.04 % | -0.98 % | +0.91 % | -0.000 | Waveform | - |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | +34.56 | -0.00 % | +1.77 % | +0.04 % | -1.75 % | +1.25 % | +0.000 | Table | u3 |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | -6.37 | -0.00 % | -0.20 % | +0.01 % | -1.13 % | +0.83 % | -0.000 | Waveform | - |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | +0.36 | -0.00 % | -0.29 % | +0.10 % | -0.75 % | +0.97 % | -0.000 | Receiver | - |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | +42.61 | -0.00 % | +1.89 % | +0.08 % | -1.94 % | +1.44 % | +0.001 | Waveform | u5 |
+| sky_slew | tt_025C_1v80 | sensitised | rise | -6.51 | -0.00 % | +0.13 % | +0.03 % | -2.12 % | +1.60 % | -0.000 | Waveform | - |
+| sky_load | tt_025C_1v80 | sensitised | fall | -7.71 | -0.00 % | -0.40 % | -0.18 % | -0.56 % | +0.57 % | +0.000 | Receiver | u3 u4 |
+| sky_load | tt_025C_1v80 | sensitised | rise | +66.62 | +0.00 % | +1.33 % | +0.35 % | -0.16 % | +1.13 % | -0.001 | Table | u4 |
+| trip_hd | tt_025C_1v80 | sensitised_copy | rise | +2.52 | -0.00 % | +0.01 % | -0.69 % | -1.03 % | +1.85 % | +0.001 | Receiver | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | fall | +45.19 | -0.00 % | +1.25 % | -0.00 % | -1.00 % | +1.13 % | +0.000 | Table | u4 |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | sensitised | rise | -5.08 | -0.00 % | -0.15 % | +0.19 % | -1.44 % | +1.22 % | -0.001 | Waveform | u6 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | fall | +4.11 | +0.00 % | -0.19 % | -0.08 % | -0.88 % | +1.31 % | -0.002 | Receiver | u2 |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | sensitised | rise | +33.72 | -0.00 % | +1.18 % | -0.02 % | -1.11 % | +0.95 % | -0.001 | Table | u2 u4 |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | fall | -2.82 | +0.00 % | +0.10 % | -0.02 % | -1.03 % | +0.78 % | +0.001 | Waveform | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | sensitised | rise | -12.70 | +0.00 % | -0.18 % | -0.02 % | -1.07 % | +0.40 % | -0.001 | Waveform | - |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | fall | +3.03 | +0.00 % | -0.13 % | +0.01 % | -1.20 % | +1.48 % | +0.000 | Receiver | u2 |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | sensitised | rise | +34.36 | -0.00 % | +0.55 % | +0.16 % | -0.71 % | +1.24 % | -0.001 | Receiver | u4 u7 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | fall | -2.48 | -0.00 % | -0.19 % | -0.24 % | -1.05 % | +1.30 % | -0.000 | Receiver | u2 |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | sensitised | rise | +0.71 | +0.00 % | -0.18 % | -0.01 % | -0.62 % | +0.85 % | +0.000 | Receiver | u6 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | fall | -7.20 | -0.00 % | -0.05 % | +0.05 % | -1.68 % | +1.51 % | -0.001 | Waveform | u2 u6 |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | sensitised | rise | +23.91 | -0.00 % | +0.71 % | -0.01 % | -2.11 % | +1.75 % | +0.001 | Waveform | u3 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | fall | +118.54 | -0.00 % | +0.35 % | +0.24 % | +0.54 % | +0.44 % | +0.002 | Waveform | u4 |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | sensitised | rise | -7.44 | -0.00 % | -0.16 % | -0.17 % | -0.77 % | +0.86 % | -0.001 | Receiver | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | fall | +4.10 | -0.00 % | +0.56 % | -0.03 % | -1.00 % | +0.67 % | -0.001 | Waveform | u3 |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | sensitised | rise | +12.55 | -0.00 % | -0.12 % | -0.01 % | +0.03 % | +0.91 % | -0.000 | Receiver | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | fall | +19.65 | -0.00 % | -0.14 % | +0.05 % | -0.10 % | +1.60 % | +0.000 | Receiver | - |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | sensitised | rise | +40.17 | -0.00 % | +0.34 % | +0.44 % | -0.25 % | +1.14 % | +0.001 | Receiver | u4 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | fall | +35.44 | +0.00 % | +0.19 % | +0.17 % | -0.33 % | +1.49 % | +0.000 | Receiver | u4 u8 |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | sensitised | rise | +13.67 | -0.00 % | -0.26 % | -0.04 % | -0.02 % | +1.26 % | +0.000 | Receiver | u8 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | fall | +60.80 | -0.00 % | +0.76 % | +0.38 % | -0.27 % | +1.43 % | -0.000 | Receiver | u3 u5 u7 |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | sensitised | rise | -21.67 | -0.00 % | -0.15 % | -0.31 % | -1.21 % | +0.38 % | -0.000 | Waveform | u2 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | fall | -10.98 | +0.00 % | -0.23 % | -0.33 % | -1.25 % | +1.17 % | -0.000 | Waveform | u4 u6 u8 |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | sensitised | rise | +65.42 | +0.00 % | +0.72 % | +0.31 % | +0.08 % | +0.98 % | -0.000 | Receiver | u2 u7 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | fall | +35.91 | -0.00 % | +0.36 % | +0.14 % | -0.79 % | +1.61 % | -0.001 | Receiver | u3 u5 |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | sensitised | rise | -2.78 | +0.00 % | -0.17 % | -0.15 % | -1.90 % | +2.07 % | -0.000 | Receiver | u2 u3 u7 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | fall | -98.13 | -0.00 % | -0.17 % | +0.16 % | -3.60 % | +1.39 % | -0.000 | Waveform | u2 u3 u4 u8 |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | sensitised | rise | +156.35 | +0.00 % | +1.51 % | +0.00 % | -1.47 % | +1.48 % | +0.000 | Table | u3 u4 |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | sensitised | fall | +28.34 | -0.00 % | +0.08 % | -0.03 % | -1.24 % | +1.57 % | -0.001 | Receiver | u3 |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | sensitised | fall | +33.32 | -0.00 % | +0.36 % | -0.01 % | -1.70 % | +1.83 % | +0.000 | Receiver | u4 u5 u6 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | fall | +0.39 | +0.00 % | +0.51 % | +0.01 % | -1.96 % | +1.46 % | -0.001 | Waveform | u2 u4 u6 |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | sensitised | rise | -6.75 | -0.00 % | -0.30 % | -0.04 % | -1.03 % | +0.95 % | -0.001 | Waveform | - |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | fall | +37.75 | +0.00 % | +1.73 % | +0.04 % | -1.73 % | +1.40 % | +0.001 | Waveform | u3 |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | sensitised | rise | -5.57 | -0.00 % | -0.20 % | +0.00 % | -1.16 % | +0.93 % | -0.000 | Waveform | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | fall | +3.12 | -0.00 % | -0.29 % | +0.10 % | -0.77 % | +1.17 % | -0.001 | Receiver | - |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | sensitised | rise | +49.65 | +0.00 % | +1.85 % | +0.10 % | -1.80 % | +1.55 % | -0.000 | Table | u5 |
 
-### 3.7 Misses
+### 3.7 Stages against the written limits
+
+Each stage row's indexed slew is compared with the max_transition of its input pin and its load with the max_capacitance of its output pin, as its library writes them. A stage past either limit is beyond, one whose pins carry a limit and that passes none is within (a value on its limit is within), and one whose pins carry none has no limit. OpenSTA's report_check_types of each chain's sensitised run is kept beside it in build/paths/CHAIN/check_types.txt. Limits are reported and never gated. The table below counts stage rows per corner and run.
+
+| Corner | Models | Runs | Within | Beyond | No limit | Stage rows |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inside | sensitised | 41 | 1 | 116 | 158 |
+| tt_025C_1v80 | inside | tied | 41 | 1 | 116 | 158 |
+| tt_125C_1v80 | extrapolated | sensitised | 0 | 0 | 146 | 146 |
+| tt_125C_1v80 | extrapolated | tied | 0 | 0 | 146 | 146 |
+| ss_125C_1v60 | extrapolated | sensitised | 0 | 0 | 82 | 82 |
+| ss_125C_1v60 | extrapolated | tied | 0 | 0 | 82 | 82 |
+| ff_125C_1v95 | extrapolated | sensitised | 0 | 0 | 136 | 136 |
+| ff_125C_1v95 | extrapolated | tied | 0 | 0 | 136 | 136 |
+| tt_n55C_1v80 | extrapolated | sensitised | 0 | 0 | 94 | 94 |
+| tt_n55C_1v80 | extrapolated | tied | 0 | 0 | 94 | 94 |
+| ss_n55C_1v60 | extrapolated | sensitised | 0 | 0 | 130 | 130 |
+| ss_n55C_1v60 | extrapolated | tied | 0 | 0 | 130 | 130 |
+| ff_n55C_1v95 | extrapolated | sensitised | 0 | 0 | 132 | 132 |
+| ff_n55C_1v95 | extrapolated | tied | 0 | 0 | 132 | 132 |
+
+The table below names every beyond stage of the sensitised runs with its table term (the project's lookup of the written table less the direct run A, section 3.6) and its error against the chain's SPICE run, both in percent of the chain's SPICE figure. A stage without its split has no table term.
+
+| Chain | Corner | Run | Edge | Stage | Limit | Slew (ps) | Load (fF) | Table delay | Table slew | Delay error | Slew error |
+|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|
+| sky_load | tt_025C_1v80 | sensitised | rise | u3 sky130_fd_sc_hd__nand2_1 | u3/A max_transition 1500 ps | 2610.17 | 10.422 | +12.41 % | +4.60 % | +15.21 % | +6.84 % |
+
+### 3.8 Misses
 
 No assigned slew missed and every simulated stage of the sensitised runs was split. Extrapolated and labelled stages are listed above with their error and are not gated.

@@ -3,7 +3,7 @@
 
 ## 1. Run
 
-Command: `make paths BUILD=(a build folder outside the checkout) JOBS=6 at b50c17e (783 s wall, 4079 CPU s on six workers), on one build holding the nine ASAP7 corners of make lib CORNERS=all at c9188df and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all at c8c1f95, with chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml`, commit b50c17e, date 2026-12-25. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and power-up start, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of its own below.
+Command: `make paths JOBS=6 at 0d63ffd (449 s wall, 2619 CPU s on six workers), on one build holding the nine ASAP7 corners of make lib CORNERS=all and the seven written sky130 corners of make lib KIT=sky130hd CORNERS=all, all at 0d63ffd, with the chains of chains/chains.toml, chains/generated.toml and chains/generated_sky130hd.toml`, commit 0d63ffd with uncommitted changes, date 2026-12-26. Each chain was timed in OpenSTA 3.1.0 tied and sensitised, its sensitised rising and falling paths were exported with write_path_spice and simulated once in ngspice with the characteriser's options line, maximum step and start from the DC operating point, and every stage was measured at the trip points that the resolver gives for its pins. The error is (STA - SPICE) / SPICE of the whole path from chain_in to chain_out. The gate (10 %) applies to the sensitised run of chains marked in range; overrunning chains and the tied runs are reported only. Each kit has a section of its own below.
 
 ## 2. ASAP7 (kit asap7)
 
@@ -15,312 +15,315 @@ The table below gives the whole-path error of every chain, both runs and both ed
 
 | Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | Out of range (sensitised) |
 |---|---|---|---|---|---|---|---|---|
-| fa_con | tt_0p70v_25c | inside | in | +0.16 % | +1.32 % | +0.18 % | +1.32 % | - |
-| fa_sn | tt_0p70v_25c | inside | in | +1.96 % | +0.64 % | +1.98 % | +4.75 % | - |
-| full_a_tt_0p70v_25c | tt_0p70v_25c | inside | in | +1.49 % | +1.06 % | +3.55 % | +4.72 % | - |
-| full_b_tt_0p70v_25c | tt_0p70v_25c | inside | in | +0.31 % | +1.39 % | +0.91 % | +1.39 % | - |
-| full_below_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +4.84 % | +4.73 % | +4.84 % | +4.98 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +3.33 % | +5.63 % | +11.54 % | +5.67 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +6.58 % | +5.40 % | +16.36 % | +6.01 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_tt_0p70v_25c_l_01 | tt_0p70v_25c | inside | in | +1.87 % | +1.21 % | +2.31 % | +2.61 % | - |
-| gen_tt_0p70v_25c_l_02 | tt_0p70v_25c | inside | in | +3.17 % | +1.20 % | +3.28 % | +1.21 % | - |
-| gen_tt_0p70v_25c_l_03 | tt_0p70v_25c | inside | in | +2.23 % | +1.43 % | +2.60 % | +2.31 % | - |
-| gen_tt_0p70v_25c_l_04 | tt_0p70v_25c | inside | in | +0.82 % | -0.29 % | +3.91 % | +0.02 % | - |
-| gen_tt_0p70v_25c_l_05 | tt_0p70v_25c | inside | in | +0.43 % | -0.02 % | +1.57 % | +2.03 % | - |
-| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | inside | overrun | +2.74 % | +1.52 % | +2.84 % | +6.47 % | fall: u1 load above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | inside | overrun | +2.80 % | +2.16 % | +3.83 % | +2.52 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_25c_mixed_01 | tt_0p70v_25c | inside | in | +1.88 % | +1.62 % | +2.50 % | +4.20 % | - |
-| gen_tt_0p70v_25c_mixed_02 | tt_0p70v_25c | inside | in | +0.13 % | -0.84 % | +0.34 % | +1.35 % | - |
-| gen_tt_0p70v_25c_mixed_03 | tt_0p70v_25c | inside | in | +3.80 % | +2.94 % | +4.15 % | +6.22 % | - |
-| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | inside | in | +0.26 % | +1.94 % | +0.60 % | +3.65 % | - |
-| gen_tt_0p70v_25c_mixed_05 | tt_0p70v_25c | inside | in | -0.04 % | -0.73 % | +2.81 % | -0.53 % | - |
-| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | inside | overrun | +4.60 % | +4.68 % | +5.07 % | +13.26 % | fall: u1 load above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | inside | overrun | +1.18 % | +1.41 % | +4.44 % | +1.57 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_25c_r_01 | tt_0p70v_25c | inside | in | +0.39 % | +1.14 % | +3.53 % | +1.36 % | - |
-| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | inside | in | +1.29 % | +0.98 % | +1.40 % | +3.34 % | - |
-| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | inside | in | +0.04 % | +0.17 % | +4.42 % | +0.78 % | - |
-| gen_tt_0p70v_25c_r_04 | tt_0p70v_25c | inside | in | +1.53 % | +2.15 % | +1.83 % | +2.58 % | - |
-| gen_tt_0p70v_25c_r_05 | tt_0p70v_25c | inside | in | +1.94 % | +0.85 % | +3.42 % | +3.16 % | - |
-| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | inside | overrun | +3.09 % | +4.85 % | +3.13 % | +4.89 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | inside | overrun | +2.52 % | +1.76 % | +6.45 % | +6.28 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | inside | in | +4.46 % | +3.89 % | +4.56 % | +3.89 % | - |
-| gen_tt_0p70v_25c_sl_02 | tt_0p70v_25c | inside | in | +2.51 % | +2.81 % | +2.99 % | +2.81 % | - |
-| gen_tt_0p70v_25c_sl_03 | tt_0p70v_25c | inside | in | +0.71 % | +1.35 % | +3.34 % | +2.32 % | - |
-| gen_tt_0p70v_25c_sl_04 | tt_0p70v_25c | inside | in | +1.13 % | +3.62 % | +1.63 % | +3.88 % | - |
-| gen_tt_0p70v_25c_sl_05 | tt_0p70v_25c | inside | in | +4.06 % | +4.03 % | +5.17 % | +4.41 % | - |
-| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | inside | overrun | +3.90 % | +2.50 % | +4.01 % | +9.09 % | fall: u1 load above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | inside | overrun | +4.50 % | +2.78 % | +4.75 % | +4.53 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
-| mix_a | tt_0p70v_25c | inside | in | +0.12 % | +1.23 % | +3.49 % | +5.97 % | - |
-| mix_b | tt_0p70v_25c | inside | in | -0.44 % | -1.44 % | -0.15 % | -1.41 % | - |
-| over_aoi | tt_0p70v_25c | inside | overrun | +2.81 % | +3.41 % | +6.11 % | +3.44 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| over_xor | tt_0p70v_25c | inside | overrun | +3.13 % | +4.93 % | +13.74 % | +5.01 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| trip | tt_0p70v_25c | inside | in | +3.55 % | +3.09 % | +3.55 % | +3.09 % | - |
-| full_a_ff_0p77v_0c | ff_0p77v_0c | inside | in | +1.60 % | +1.44 % | +3.42 % | +5.14 % | - |
-| full_b_ff_0p77v_0c | ff_0p77v_0c | inside | in | +0.82 % | +1.91 % | +1.19 % | +1.92 % | - |
-| full_below_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +5.58 % | +4.92 % | +5.58 % | +5.11 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +3.11 % | +5.08 % | +10.28 % | +5.13 % | fall: u2 load above; rise: u2 load above |
-| full_slew_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +4.54 % | +3.82 % | +11.95 % | +4.24 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
-| gen_ff_0p77v_0c_l_01 | ff_0p77v_0c | inside | in | +1.77 % | +1.85 % | +2.03 % | +2.42 % | - |
-| gen_ff_0p77v_0c_l_02 | ff_0p77v_0c | inside | in | +3.47 % | +2.57 % | +3.54 % | +2.72 % | - |
-| gen_ff_0p77v_0c_l_03 | ff_0p77v_0c | inside | in | +2.31 % | +1.90 % | +4.50 % | +8.37 % | - |
-| gen_ff_0p77v_0c_l_04 | ff_0p77v_0c | inside | in | +2.18 % | +0.31 % | +2.18 % | +0.84 % | - |
-| gen_ff_0p77v_0c_l_05 | ff_0p77v_0c | inside | in | +2.82 % | +3.85 % | +4.02 % | +4.19 % | - |
-| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | inside | overrun | +2.78 % | +1.45 % | +3.56 % | +2.57 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | inside | overrun | +1.75 % | -0.19 % | +8.06 % | -0.20 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | inside | in | -0.01 % | +0.14 % | +1.40 % | +0.65 % | - |
-| gen_ff_0p77v_0c_mixed_02 | ff_0p77v_0c | inside | in | +4.52 % | +3.10 % | +4.75 % | +3.29 % | - |
-| gen_ff_0p77v_0c_mixed_03 | ff_0p77v_0c | inside | in | +1.47 % | +1.97 % | +1.64 % | +2.21 % | - |
-| gen_ff_0p77v_0c_mixed_04 | ff_0p77v_0c | inside | in | +2.28 % | +2.58 % | +4.20 % | +5.58 % | - |
-| gen_ff_0p77v_0c_mixed_05 | ff_0p77v_0c | inside | in | +4.31 % | +3.72 % | +6.73 % | +4.40 % | - |
-| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | inside | overrun | +2.63 % | +1.28 % | +7.18 % | +1.28 % | fall: u6 load above; rise: u6 load above |
-| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | inside | overrun | +0.81 % | +2.17 % | +1.87 % | +2.27 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_0c_r_01 | ff_0p77v_0c | inside | in | +2.75 % | +2.22 % | +3.53 % | +2.52 % | - |
-| gen_ff_0p77v_0c_r_02 | ff_0p77v_0c | inside | in | +0.83 % | +2.22 % | +1.21 % | +2.22 % | - |
-| gen_ff_0p77v_0c_r_03 | ff_0p77v_0c | inside | in | +1.74 % | +1.23 % | +4.93 % | +4.15 % | - |
-| gen_ff_0p77v_0c_r_04 | ff_0p77v_0c | inside | in | +1.84 % | +1.79 % | +2.22 % | +3.34 % | - |
-| gen_ff_0p77v_0c_r_05 | ff_0p77v_0c | inside | in | -0.05 % | +1.87 % | +0.14 % | +4.93 % | - |
-| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | inside | overrun | +1.49 % | +0.99 % | +7.44 % | +2.17 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | inside | overrun | +0.94 % | +2.77 % | +1.26 % | +4.22 % | fall: u2 load above; rise: u2 load above |
-| gen_ff_0p77v_0c_sl_01 | ff_0p77v_0c | inside | in | -1.38 % | +1.49 % | -1.37 % | +4.40 % | - |
-| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | inside | in | +3.60 % | +1.95 % | +4.60 % | +3.45 % | - |
-| gen_ff_0p77v_0c_sl_03 | ff_0p77v_0c | inside | in | +2.52 % | +2.07 % | +7.88 % | +4.24 % | - |
-| gen_ff_0p77v_0c_sl_04 | ff_0p77v_0c | inside | in | +4.26 % | +3.20 % | +4.26 % | +3.20 % | - |
-| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | inside | in | +5.18 % | +3.00 % | +5.36 % | +3.08 % | - |
-| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | inside | overrun | +1.67 % | +1.69 % | +1.71 % | +8.08 % | fall: u5 load above; rise: u5 load above |
-| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | inside | overrun | +4.14 % | +2.49 % | +4.20 % | +2.62 % | fall: u6 load above; rise: u6 load above |
-| full_a_ss_0p63v_100c | ss_0p63v_100c | inside | in | +1.17 % | +0.62 % | +3.25 % | +4.33 % | - |
-| full_b_ss_0p63v_100c | ss_0p63v_100c | inside | in | -0.12 % | +1.62 % | +0.74 % | +1.62 % | - |
-| full_below_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +4.43 % | +4.34 % | +4.43 % | +4.64 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
-| full_over_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +3.59 % | +7.05 % | +12.88 % | +7.09 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +9.82 % | +7.68 % | +22.63 % | +8.47 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_ss_0p63v_100c_l_01 | ss_0p63v_100c | inside | in | +1.00 % | +0.58 % | +1.65 % | +3.64 % | - |
-| gen_ss_0p63v_100c_l_02 | ss_0p63v_100c | inside | in | +1.51 % | +0.96 % | +2.19 % | +4.38 % | - |
-| gen_ss_0p63v_100c_l_03 | ss_0p63v_100c | inside | in | -0.75 % | -0.02 % | -0.75 % | +0.75 % | - |
-| gen_ss_0p63v_100c_l_04 | ss_0p63v_100c | inside | in | +0.95 % | +0.66 % | +2.85 % | +0.71 % | - |
-| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | inside | in | +3.40 % | +2.30 % | +6.93 % | +4.00 % | - |
-| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | inside | overrun | +3.74 % | +3.94 % | +5.07 % | +9.78 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | inside | overrun | +3.84 % | +3.31 % | +6.84 % | +3.86 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_ss_0p63v_100c_mixed_01 | ss_0p63v_100c | inside | in | +1.74 % | +2.18 % | +3.74 % | +2.50 % | - |
-| gen_ss_0p63v_100c_mixed_02 | ss_0p63v_100c | inside | in | +1.87 % | +2.61 % | +2.03 % | +4.84 % | - |
-| gen_ss_0p63v_100c_mixed_03 | ss_0p63v_100c | inside | in | -0.30 % | +1.05 % | +0.77 % | +1.60 % | - |
-| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | inside | in | +3.79 % | +1.91 % | +3.91 % | +11.07 % | - |
-| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | inside | in | +1.75 % | +0.40 % | +3.68 % | +5.67 % | - |
-| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | inside | overrun | +2.49 % | +1.26 % | +2.96 % | +3.00 % | rise: u7 slew above |
-| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | inside | overrun | +4.92 % | +2.83 % | +4.92 % | +2.83 % | fall: u3 load above; u4 slew above; rise: u3 load above; u4 slew above |
-| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | inside | in | -0.72 % | -0.75 % | -0.31 % | -0.20 % | - |
-| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | inside | in | -0.32 % | +0.75 % | +0.11 % | +1.15 % | - |
-| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | inside | in | +0.11 % | +0.13 % | +0.56 % | +0.51 % | - |
-| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | inside | in | +1.10 % | +1.51 % | +1.33 % | +2.06 % | - |
-| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | inside | in | +2.49 % | +1.99 % | +4.58 % | +4.27 % | - |
-| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | inside | overrun | -0.52 % | +2.05 % | -0.07 % | +2.19 % | fall: u7 load above; u8 slew above; rise: u7 load above; u8 slew above |
-| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | inside | overrun | +1.71 % | +2.25 % | +2.88 % | +2.59 % | fall: u4 slew above; rise: u4 slew above |
-| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | inside | in | +2.22 % | +2.52 % | +3.09 % | +2.53 % | - |
-| gen_ss_0p63v_100c_sl_02 | ss_0p63v_100c | inside | in | +1.69 % | +1.45 % | +2.10 % | +1.82 % | - |
-| gen_ss_0p63v_100c_sl_03 | ss_0p63v_100c | inside | in | +2.40 % | +1.68 % | +5.93 % | +5.56 % | - |
-| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | inside | in | +1.85 % | +1.71 % | +2.64 % | +2.59 % | - |
-| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | inside | in | -0.01 % | +0.67 % | +0.13 % | +0.67 % | - |
-| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | inside | overrun | +0.28 % | +1.70 % | +0.35 % | +2.21 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | inside | overrun | +1.70 % | +0.64 % | +2.70 % | +0.73 % | fall: u4 slew above |
-| full_a_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | +1.58 % | +1.12 % | +3.58 % | +4.72 % | - |
-| full_b_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | +0.35 % | +1.61 % | +1.15 % | +1.61 % | - |
-| full_below_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +5.23 % | +4.76 % | +5.23 % | +4.94 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
-| full_over_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +3.30 % | +5.18 % | +11.14 % | +5.23 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +7.41 % | +5.94 % | +18.14 % | +6.51 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_tt_0p70v_125c_l_01 | tt_0p70v_125c | extrapolated | in | -0.56 % | +1.69 % | +0.16 % | +1.69 % | - |
-| gen_tt_0p70v_125c_l_02 | tt_0p70v_125c | extrapolated | in | +1.91 % | +2.32 % | +2.34 % | +2.63 % | - |
-| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | extrapolated | in | +1.50 % | +0.43 % | +3.94 % | +1.09 % | - |
-| gen_tt_0p70v_125c_l_04 | tt_0p70v_125c | extrapolated | in | +3.51 % | +3.38 % | +6.63 % | +4.10 % | - |
-| gen_tt_0p70v_125c_l_05 | tt_0p70v_125c | extrapolated | in | +2.10 % | +3.02 % | +4.73 % | +3.34 % | - |
-| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | extrapolated | overrun | +2.36 % | +3.01 % | +5.97 % | +3.08 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | extrapolated | overrun | +3.32 % | +2.93 % | +3.32 % | +12.54 % | fall: u1 load above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | extrapolated | in | +3.69 % | +3.58 % | +4.85 % | +7.04 % | - |
-| gen_tt_0p70v_125c_mixed_02 | tt_0p70v_125c | extrapolated | in | +3.13 % | +3.39 % | +5.98 % | +3.49 % | - |
-| gen_tt_0p70v_125c_mixed_03 | tt_0p70v_125c | extrapolated | in | +3.66 % | +3.94 % | +5.99 % | +6.27 % | - |
-| gen_tt_0p70v_125c_mixed_04 | tt_0p70v_125c | extrapolated | in | +3.90 % | +5.12 % | +6.13 % | +5.33 % | - |
-| gen_tt_0p70v_125c_mixed_05 | tt_0p70v_125c | extrapolated | in | +2.05 % | +2.81 % | +5.49 % | +2.81 % | - |
-| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | extrapolated | overrun | +4.12 % | +3.26 % | +4.41 % | +3.85 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | extrapolated | overrun | +3.73 % | +2.41 % | +3.73 % | +2.41 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
-| gen_tt_0p70v_125c_r_01 | tt_0p70v_125c | extrapolated | in | -0.72 % | +0.69 % | +1.76 % | +3.66 % | - |
-| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | extrapolated | in | +0.61 % | +0.12 % | +1.66 % | +0.50 % | - |
-| gen_tt_0p70v_125c_r_03 | tt_0p70v_125c | extrapolated | in | +1.78 % | +2.56 % | +5.10 % | +3.61 % | - |
-| gen_tt_0p70v_125c_r_04 | tt_0p70v_125c | extrapolated | in | +0.22 % | +0.61 % | +0.72 % | +0.81 % | - |
-| gen_tt_0p70v_125c_r_05 | tt_0p70v_125c | extrapolated | in | -0.49 % | -1.17 % | -0.49 % | -1.17 % | - |
-| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | extrapolated | overrun | +1.04 % | +1.89 % | +6.04 % | +2.91 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | extrapolated | overrun | +2.10 % | +2.89 % | +8.92 % | +2.98 % | fall: u3 slew above |
-| gen_tt_0p70v_125c_sl_01 | tt_0p70v_125c | extrapolated | in | +0.79 % | +3.06 % | +6.53 % | +3.06 % | - |
-| gen_tt_0p70v_125c_sl_02 | tt_0p70v_125c | extrapolated | in | +2.43 % | +2.13 % | +7.54 % | +2.50 % | - |
-| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | extrapolated | in | +1.79 % | +2.17 % | +4.19 % | +2.20 % | - |
-| gen_tt_0p70v_125c_sl_04 | tt_0p70v_125c | extrapolated | in | -0.38 % | -1.24 % | +2.93 % | -0.72 % | - |
-| gen_tt_0p70v_125c_sl_05 | tt_0p70v_125c | extrapolated | in | +2.04 % | +1.70 % | +2.45 % | +7.24 % | - |
-| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | extrapolated | overrun | +4.54 % | +4.75 % | +4.54 % | +5.64 % | fall: u1 load above; u2 slew above; rise: u1 load above |
-| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | extrapolated | overrun | +2.18 % | +0.79 % | +7.10 % | +2.66 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| ext_ff | ff_0p77v_125c | extrapolated | in | +0.72 % | +0.04 % | +1.04 % | +4.57 % | - |
-| full_a_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | +1.61 % | +1.48 % | +3.45 % | +5.36 % | - |
-| full_b_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | +0.79 % | +1.98 % | +1.39 % | +1.99 % | - |
-| full_below_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +5.02 % | +4.49 % | +5.02 % | +4.68 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +3.27 % | +4.82 % | +9.58 % | +4.87 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +5.41 % | +4.23 % | +14.34 % | +4.64 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_ff_0p77v_125c_l_01 | ff_0p77v_125c | extrapolated | in | +1.83 % | +1.91 % | +3.45 % | +2.13 % | - |
-| gen_ff_0p77v_125c_l_02 | ff_0p77v_125c | extrapolated | in | +2.46 % | +2.09 % | +5.67 % | +2.77 % | - |
-| gen_ff_0p77v_125c_l_03 | ff_0p77v_125c | extrapolated | in | +1.12 % | +0.99 % | +3.87 % | +1.18 % | - |
-| gen_ff_0p77v_125c_l_04 | ff_0p77v_125c | extrapolated | in | +1.91 % | +3.29 % | +4.60 % | +3.29 % | - |
-| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | extrapolated | in | +2.18 % | -1.05 % | +4.93 % | -0.65 % | - |
-| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | extrapolated | overrun | +4.41 % | +3.82 % | +6.27 % | +5.44 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | extrapolated | overrun | +5.21 % | +2.58 % | +5.67 % | +2.66 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| gen_ff_0p77v_125c_mixed_01 | ff_0p77v_125c | extrapolated | in | +1.78 % | +2.06 % | +4.18 % | +6.14 % | - |
-| gen_ff_0p77v_125c_mixed_02 | ff_0p77v_125c | extrapolated | in | -0.78 % | +2.43 % | -0.62 % | +2.63 % | - |
-| gen_ff_0p77v_125c_mixed_03 | ff_0p77v_125c | extrapolated | in | +1.32 % | +1.58 % | +3.05 % | +1.72 % | - |
-| gen_ff_0p77v_125c_mixed_04 | ff_0p77v_125c | extrapolated | in | -1.17 % | +2.17 % | +0.91 % | +5.65 % | - |
-| gen_ff_0p77v_125c_mixed_05 | ff_0p77v_125c | extrapolated | in | +1.79 % | +2.54 % | +3.41 % | +2.54 % | - |
-| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | extrapolated | overrun | +1.68 % | +1.96 % | +11.86 % | +7.39 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | extrapolated | overrun | +3.34 % | +3.25 % | +3.59 % | +3.70 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | extrapolated | in | +3.42 % | +4.03 % | +3.78 % | +4.38 % | - |
-| gen_ff_0p77v_125c_r_02 | ff_0p77v_125c | extrapolated | in | +2.70 % | +2.16 % | +2.70 % | +2.57 % | - |
-| gen_ff_0p77v_125c_r_03 | ff_0p77v_125c | extrapolated | in | +0.95 % | +1.65 % | +1.50 % | +1.95 % | - |
-| gen_ff_0p77v_125c_r_04 | ff_0p77v_125c | extrapolated | in | -2.60 % | -0.15 % | -2.60 % | +0.08 % | - |
-| gen_ff_0p77v_125c_r_05 | ff_0p77v_125c | extrapolated | in | +0.41 % | +1.65 % | +7.22 % | +2.39 % | - |
-| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | extrapolated | overrun | +1.55 % | +1.39 % | +2.60 % | +1.52 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
-| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | extrapolated | overrun | +2.89 % | +2.27 % | +9.75 % | +3.20 % | fall: u4 load above; u5 slew above; rise: u4 load above |
-| gen_ff_0p77v_125c_sl_01 | ff_0p77v_125c | extrapolated | in | +4.45 % | +4.47 % | +4.45 % | +4.55 % | - |
-| gen_ff_0p77v_125c_sl_02 | ff_0p77v_125c | extrapolated | in | +3.88 % | +3.68 % | +5.62 % | +3.94 % | - |
-| gen_ff_0p77v_125c_sl_03 | ff_0p77v_125c | extrapolated | in | +1.90 % | +1.64 % | +2.31 % | +1.96 % | - |
-| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | extrapolated | in | +0.88 % | +1.99 % | +4.10 % | +3.58 % | - |
-| gen_ff_0p77v_125c_sl_05 | ff_0p77v_125c | extrapolated | in | +2.32 % | +3.54 % | +3.12 % | +5.75 % | - |
-| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | extrapolated | overrun | +1.44 % | -1.96 % | +1.49 % | -1.96 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | extrapolated | overrun | +6.13 % | +3.28 % | +6.63 % | +3.77 % | fall: u2 load above; rise: u2 load above |
-| full_a_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | +1.24 % | +0.68 % | +3.36 % | +4.37 % | - |
-| full_b_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | -0.04 % | +1.69 % | +0.87 % | +1.69 % | - |
-| full_below_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +4.37 % | +4.31 % | +4.37 % | +4.60 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
-| full_over_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +3.66 % | +6.87 % | +12.86 % | +6.92 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +9.94 % | +7.74 % | +22.85 % | +8.51 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | extrapolated | in | +3.36 % | +3.48 % | +3.45 % | +3.48 % | - |
-| gen_ss_0p63v_125c_l_02 | ss_0p63v_125c | extrapolated | in | +2.01 % | +2.55 % | +2.74 % | +5.90 % | - |
-| gen_ss_0p63v_125c_l_03 | ss_0p63v_125c | extrapolated | in | -2.11 % | -1.59 % | +0.97 % | -1.17 % | - |
-| gen_ss_0p63v_125c_l_04 | ss_0p63v_125c | extrapolated | in | +0.84 % | -0.01 % | +3.48 % | +0.23 % | - |
-| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | extrapolated | in | +0.39 % | +2.29 % | +0.39 % | +2.29 % | - |
-| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | extrapolated | overrun | +2.70 % | +2.44 % | +3.00 % | +2.66 % | fall: u2 slew above |
-| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | extrapolated | overrun | +2.89 % | +1.51 % | +4.36 % | +7.38 % | rise: u7 slew above |
-| gen_ss_0p63v_125c_mixed_01 | ss_0p63v_125c | extrapolated | in | +2.25 % | +3.43 % | +2.25 % | +3.89 % | - |
-| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | extrapolated | in | +2.05 % | +1.53 % | +2.68 % | +3.32 % | - |
-| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | extrapolated | in | +1.13 % | +1.31 % | +1.27 % | +1.59 % | - |
-| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | extrapolated | in | +1.34 % | +1.39 % | +3.01 % | +2.07 % | - |
-| gen_ss_0p63v_125c_mixed_05 | ss_0p63v_125c | extrapolated | in | -2.66 % | -2.06 % | +1.26 % | -1.60 % | - |
-| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | extrapolated | overrun | +4.34 % | +6.46 % | +4.61 % | +6.72 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | extrapolated | overrun | +2.98 % | +4.03 % | +5.08 % | +6.35 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | extrapolated | in | +1.12 % | +1.50 % | +1.83 % | +1.77 % | - |
-| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | extrapolated | in | +1.48 % | +0.87 % | +1.69 % | +0.87 % | - |
-| gen_ss_0p63v_125c_r_03 | ss_0p63v_125c | extrapolated | in | -0.91 % | +0.66 % | -0.89 % | +1.91 % | - |
-| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | extrapolated | in | +3.27 % | +3.42 % | +3.83 % | +3.42 % | - |
-| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | extrapolated | in | +2.24 % | +0.06 % | +3.49 % | +2.75 % | - |
-| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | extrapolated | overrun | +1.13 % | +3.64 % | +2.38 % | +5.46 % | fall: u2 slew above; rise: u2 slew above |
-| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | extrapolated | overrun | +4.51 % | +5.27 % | +4.51 % | +5.52 % | fall: u2 slew above; rise: u2 slew above |
-| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | extrapolated | in | +1.25 % | +0.90 % | +2.09 % | +5.36 % | - |
-| gen_ss_0p63v_125c_sl_02 | ss_0p63v_125c | extrapolated | in | +3.04 % | +2.20 % | +3.58 % | +4.36 % | - |
-| gen_ss_0p63v_125c_sl_03 | ss_0p63v_125c | extrapolated | in | +1.94 % | +2.82 % | +2.39 % | +3.78 % | - |
-| gen_ss_0p63v_125c_sl_04 | ss_0p63v_125c | extrapolated | in | +2.21 % | +2.50 % | +3.30 % | +2.62 % | - |
-| gen_ss_0p63v_125c_sl_05 | ss_0p63v_125c | extrapolated | in | +4.69 % | +3.25 % | +6.05 % | +3.65 % | - |
-| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | extrapolated | overrun | +3.45 % | +2.07 % | +3.59 % | +11.24 % | rise: u2 slew above |
-| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | extrapolated | overrun | +4.31 % | +5.38 % | +4.40 % | +5.49 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| full_a_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | +1.55 % | +0.97 % | +3.52 % | +4.88 % | - |
-| full_b_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | +0.42 % | +1.39 % | +0.82 % | +1.39 % | - |
-| full_below_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +4.60 % | +4.77 % | +4.60 % | +5.05 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +3.31 % | +5.37 % | +11.92 % | +5.41 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +5.89 % | +5.06 % | +14.88 % | +5.74 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
-| gen_tt_0p70v_m55c_l_01 | tt_0p70v_m55c | extrapolated | in | +2.93 % | +2.21 % | +2.93 % | +2.21 % | - |
-| gen_tt_0p70v_m55c_l_02 | tt_0p70v_m55c | extrapolated | in | +1.96 % | +3.60 % | +4.32 % | +3.90 % | - |
-| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | extrapolated | in | +0.94 % | +1.14 % | +1.60 % | +1.14 % | - |
-| gen_tt_0p70v_m55c_l_04 | tt_0p70v_m55c | extrapolated | in | -0.13 % | +0.55 % | -0.13 % | +0.55 % | - |
-| gen_tt_0p70v_m55c_l_05 | tt_0p70v_m55c | extrapolated | in | +2.13 % | +2.94 % | +4.66 % | +5.95 % | - |
-| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | extrapolated | overrun | +3.65 % | +3.98 % | +3.65 % | +3.98 % | fall: u1 load above; rise: u1 load above |
-| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | extrapolated | overrun | +2.98 % | +3.37 % | +4.49 % | +3.92 % | fall: u2 load above; rise: u2 load above |
-| gen_tt_0p70v_m55c_mixed_01 | tt_0p70v_m55c | extrapolated | in | +1.33 % | +1.06 % | +3.21 % | +6.11 % | - |
-| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | extrapolated | in | +2.89 % | +2.36 % | +5.07 % | +3.00 % | - |
-| gen_tt_0p70v_m55c_mixed_03 | tt_0p70v_m55c | extrapolated | in | +1.94 % | +3.21 % | +2.39 % | +3.21 % | - |
-| gen_tt_0p70v_m55c_mixed_04 | tt_0p70v_m55c | extrapolated | in | +0.37 % | +0.06 % | +0.37 % | +0.06 % | - |
-| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | extrapolated | in | -1.53 % | -0.50 % | -0.16 % | -0.11 % | - |
-| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | extrapolated | overrun | +1.81 % | +2.21 % | +6.77 % | +2.72 % | fall: u6 load above; rise: u6 load above |
-| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | extrapolated | overrun | +1.13 % | +1.72 % | +4.74 % | +7.81 % | fall: u3 load above; rise: u3 load above |
-| gen_tt_0p70v_m55c_r_01 | tt_0p70v_m55c | extrapolated | in | +1.76 % | +2.51 % | +1.77 % | +2.58 % | - |
-| gen_tt_0p70v_m55c_r_02 | tt_0p70v_m55c | extrapolated | in | +2.30 % | +1.28 % | +2.72 % | +1.76 % | - |
-| gen_tt_0p70v_m55c_r_03 | tt_0p70v_m55c | extrapolated | in | +0.29 % | +0.39 % | +0.62 % | +0.39 % | - |
-| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | extrapolated | in | +1.51 % | +1.25 % | +3.60 % | +3.75 % | - |
-| gen_tt_0p70v_m55c_r_05 | tt_0p70v_m55c | extrapolated | in | +3.70 % | +2.57 % | +3.70 % | +2.81 % | - |
-| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | extrapolated | overrun | +3.43 % | +4.53 % | +4.03 % | +4.66 % | fall: u1 load above; u2 slew above; rise: u1 load above |
-| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | extrapolated | overrun | +3.12 % | +3.77 % | +3.25 % | +10.61 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_tt_0p70v_m55c_sl_01 | tt_0p70v_m55c | extrapolated | in | +2.15 % | +1.24 % | +2.15 % | +4.46 % | - |
-| gen_tt_0p70v_m55c_sl_02 | tt_0p70v_m55c | extrapolated | in | +2.21 % | +2.69 % | +3.85 % | +3.81 % | - |
-| gen_tt_0p70v_m55c_sl_03 | tt_0p70v_m55c | extrapolated | in | +4.63 % | +2.92 % | +5.48 % | +3.14 % | - |
-| gen_tt_0p70v_m55c_sl_04 | tt_0p70v_m55c | extrapolated | in | +1.93 % | +1.92 % | +2.15 % | +1.92 % | - |
-| gen_tt_0p70v_m55c_sl_05 | tt_0p70v_m55c | extrapolated | in | +2.22 % | +1.94 % | +2.82 % | +2.41 % | - |
-| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | extrapolated | overrun | +1.96 % | +3.89 % | +2.12 % | +11.18 % | fall: u3 load above; rise: u3 load above; u4 slew above |
-| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | extrapolated | overrun | +4.53 % | +3.87 % | +5.05 % | +9.50 % | fall: u3 load above; rise: u3 load above; u4 slew above |
-| full_a_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | +1.63 % | +1.45 % | +3.36 % | +5.15 % | - |
-| full_b_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | +0.90 % | +1.85 % | +1.21 % | +1.87 % | - |
-| full_below_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +5.75 % | +5.09 % | +5.75 % | +5.28 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +3.22 % | +5.20 % | +10.66 % | +5.25 % | fall: u2 load above; rise: u2 load above |
-| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +4.31 % | +3.72 % | +11.12 % | +4.21 % | fall: u3 slew above; u5 load above; rise: u3 slew above; u5 load above |
-| gen_ff_0p77v_m55c_l_01 | ff_0p77v_m55c | extrapolated | in | +1.14 % | +1.63 % | +1.17 % | +1.65 % | - |
-| gen_ff_0p77v_m55c_l_02 | ff_0p77v_m55c | extrapolated | in | -0.25 % | +1.19 % | -0.25 % | +1.19 % | - |
-| gen_ff_0p77v_m55c_l_03 | ff_0p77v_m55c | extrapolated | in | -1.05 % | -0.41 % | -0.45 % | +1.83 % | - |
-| gen_ff_0p77v_m55c_l_04 | ff_0p77v_m55c | extrapolated | in | +2.06 % | +1.64 % | +2.78 % | +2.36 % | - |
-| gen_ff_0p77v_m55c_l_05 | ff_0p77v_m55c | extrapolated | in | +4.22 % | +4.18 % | +4.26 % | +4.41 % | - |
-| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | extrapolated | overrun | +3.29 % | +3.72 % | +3.62 % | +3.74 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | extrapolated | overrun | +1.29 % | +1.88 % | +1.31 % | +7.00 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_m55c_mixed_01 | ff_0p77v_m55c | extrapolated | in | +2.93 % | +2.53 % | +4.04 % | +6.47 % | - |
-| gen_ff_0p77v_m55c_mixed_02 | ff_0p77v_m55c | extrapolated | in | +1.98 % | +2.52 % | +3.53 % | +2.88 % | - |
-| gen_ff_0p77v_m55c_mixed_03 | ff_0p77v_m55c | extrapolated | in | +1.99 % | +2.54 % | +2.14 % | +2.92 % | - |
-| gen_ff_0p77v_m55c_mixed_04 | ff_0p77v_m55c | extrapolated | in | +3.28 % | +2.45 % | +3.28 % | +2.45 % | - |
-| gen_ff_0p77v_m55c_mixed_05 | ff_0p77v_m55c | extrapolated | in | +2.10 % | +1.68 % | +2.65 % | +5.41 % | - |
-| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | extrapolated | overrun | +3.62 % | +3.75 % | +3.62 % | +12.48 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | extrapolated | overrun | +4.07 % | +2.34 % | +4.07 % | +2.34 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_m55c_r_01 | ff_0p77v_m55c | extrapolated | in | +2.51 % | +1.52 % | +7.89 % | +1.84 % | - |
-| gen_ff_0p77v_m55c_r_02 | ff_0p77v_m55c | extrapolated | in | +3.81 % | +3.49 % | +5.68 % | +5.43 % | - |
-| gen_ff_0p77v_m55c_r_03 | ff_0p77v_m55c | extrapolated | in | +2.92 % | +1.86 % | +4.70 % | +2.32 % | - |
-| gen_ff_0p77v_m55c_r_04 | ff_0p77v_m55c | extrapolated | in | +3.12 % | +3.27 % | +3.23 % | +3.28 % | - |
-| gen_ff_0p77v_m55c_r_05 | ff_0p77v_m55c | extrapolated | in | +1.54 % | +1.61 % | +1.79 % | +1.64 % | - |
-| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | extrapolated | overrun | +0.65 % | +1.57 % | +4.44 % | +2.67 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | extrapolated | overrun | +4.38 % | +2.86 % | +5.58 % | +5.13 % | fall: u1 load above; rise: u1 load above |
-| gen_ff_0p77v_m55c_sl_01 | ff_0p77v_m55c | extrapolated | in | +3.55 % | +3.68 % | +4.13 % | +4.35 % | - |
-| gen_ff_0p77v_m55c_sl_02 | ff_0p77v_m55c | extrapolated | in | +2.75 % | +2.93 % | +7.44 % | +4.02 % | - |
-| gen_ff_0p77v_m55c_sl_03 | ff_0p77v_m55c | extrapolated | in | +3.27 % | +3.33 % | +6.85 % | +6.32 % | - |
-| gen_ff_0p77v_m55c_sl_04 | ff_0p77v_m55c | extrapolated | in | +2.76 % | +2.88 % | +4.74 % | +3.38 % | - |
-| gen_ff_0p77v_m55c_sl_05 | ff_0p77v_m55c | extrapolated | in | +4.06 % | +3.14 % | +6.98 % | +3.22 % | - |
-| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | extrapolated | overrun | +5.58 % | +3.69 % | +5.90 % | +3.77 % | fall: u3 load above; rise: u3 load above |
-| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | extrapolated | overrun | +2.25 % | +2.97 % | +2.31 % | +4.08 % | fall: u1 load above; rise: u1 load above |
-| ext_ss | ss_0p63v_m55c | extrapolated | in | -0.44 % | -0.38 % | -0.13 % | +4.94 % | - |
-| full_a_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | +0.98 % | +0.36 % | +3.12 % | +4.31 % | - |
-| full_b_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | -0.58 % | +0.62 % | -0.06 % | +0.62 % | - |
-| full_below_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +3.78 % | +4.63 % | +3.78 % | +4.92 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
-| full_over_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +3.05 % | +5.99 % | +12.94 % | +6.03 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +8.75 % | +7.10 % | +21.11 % | +8.01 % | fall: u3 slew above; u4 slew above; u5 load above; rise: u3 slew above; u4 slew above; u5 load above |
-| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | extrapolated | in | +0.04 % | -0.56 % | +0.04 % | -0.33 % | - |
-| gen_ss_0p63v_m55c_l_02 | ss_0p63v_m55c | extrapolated | in | +4.12 % | +3.01 % | +6.26 % | +3.78 % | - |
-| gen_ss_0p63v_m55c_l_03 | ss_0p63v_m55c | extrapolated | in | +2.80 % | +2.29 % | +3.00 % | +3.03 % | - |
-| gen_ss_0p63v_m55c_l_04 | ss_0p63v_m55c | extrapolated | in | +1.79 % | +2.27 % | +1.79 % | +2.39 % | - |
-| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | extrapolated | in | +1.98 % | +2.15 % | +2.46 % | +4.49 % | - |
-| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | extrapolated | overrun | +0.75 % | +1.40 % | +0.79 % | +1.48 % | rise: u5 slew above |
-| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | extrapolated | overrun | +1.14 % | +0.51 % | +1.17 % | +9.45 % | fall: u2 load above; rise: u2 load above; u3 slew above |
-| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | extrapolated | in | +0.19 % | -3.24 % | +3.57 % | -3.22 % | - |
-| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | extrapolated | in | +3.08 % | +3.16 % | +8.64 % | +4.01 % | - |
-| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | extrapolated | in | +1.68 % | +2.25 % | +2.21 % | +2.39 % | - |
-| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | extrapolated | in | +1.03 % | +2.36 % | +2.70 % | +5.02 % | - |
-| gen_ss_0p63v_m55c_mixed_05 | ss_0p63v_m55c | extrapolated | in | +0.14 % | +1.18 % | +0.33 % | +1.56 % | - |
-| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | extrapolated | overrun | +2.59 % | +4.29 % | +2.65 % | +4.98 % | fall: u5 load above; u6 slew above; rise: u5 load above; u6 slew above |
-| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | extrapolated | overrun | +3.50 % | +2.63 % | +3.50 % | +13.07 % | fall: u1 load above; rise: u1 load above; u2 slew above |
-| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | extrapolated | in | +1.10 % | +0.59 % | +2.47 % | +3.07 % | - |
-| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | extrapolated | in | +1.23 % | +1.33 % | +2.48 % | +1.54 % | - |
-| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | extrapolated | in | -0.55 % | -0.98 % | +1.98 % | -0.42 % | - |
-| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | extrapolated | in | +0.28 % | +0.67 % | +0.42 % | +0.83 % | - |
-| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | extrapolated | in | -1.30 % | +0.94 % | -1.30 % | +0.94 % | - |
-| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | extrapolated | overrun | +1.41 % | +3.21 % | +4.07 % | +3.21 % | fall: u5 slew above |
-| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | extrapolated | overrun | +5.84 % | +8.31 % | +5.90 % | +8.34 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
-| gen_ss_0p63v_m55c_sl_01 | ss_0p63v_m55c | extrapolated | in | +2.07 % | +1.21 % | +4.78 % | +4.74 % | - |
-| gen_ss_0p63v_m55c_sl_02 | ss_0p63v_m55c | extrapolated | in | +2.89 % | +2.83 % | +2.89 % | +3.02 % | - |
-| gen_ss_0p63v_m55c_sl_03 | ss_0p63v_m55c | extrapolated | in | +3.03 % | +2.38 % | +3.03 % | +3.07 % | - |
-| gen_ss_0p63v_m55c_sl_04 | ss_0p63v_m55c | extrapolated | in | +1.82 % | +1.50 % | +2.29 % | +4.44 % | - |
-| gen_ss_0p63v_m55c_sl_05 | ss_0p63v_m55c | extrapolated | in | +3.88 % | +4.73 % | +3.88 % | +5.35 % | - |
-| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | extrapolated | overrun | -0.17 % | +2.43 % | -0.10 % | +2.47 % | fall: u6 load above; u7 slew above; rise: u6 load above; u7 slew above |
-| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | extrapolated | overrun | +1.63 % | +2.32 % | +2.45 % | +3.48 % | rise: u5 slew above |
+| fa_con | tt_0p70v_25c | inside | in | +0.29 % | +1.30 % | +0.31 % | +1.30 % | - |
+| fa_con_light | tt_0p70v_25c | inside | in | +2.04 % | +2.65 % | +2.93 % | +2.65 % | - |
+| fa_heavy_con | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| fa_ripple | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| fa_sn | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| full_a_tt_0p70v_25c | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_tt_0p70v_25c | tt_0p70v_25c | inside | in | +0.37 % | +1.74 % | +1.01 % | +1.74 % | - |
+| full_below_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +4.90 % | +4.93 % | +4.90 % | +5.22 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | +3.47 % | +5.65 % | +11.68 % | +5.70 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_25c | tt_0p70v_25c | inside | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_tt_0p70v_25c_l_01 | tt_0p70v_25c | inside | in | +1.91 % | +1.38 % | +2.40 % | +2.79 % | - |
+| gen_tt_0p70v_25c_l_02 | tt_0p70v_25c | inside | in | +3.09 % | +1.32 % | +3.22 % | +1.33 % | - |
+| gen_tt_0p70v_25c_l_03 | tt_0p70v_25c | inside | in | +2.38 % | +1.64 % | +2.80 % | +2.54 % | - |
+| gen_tt_0p70v_25c_l_04 | tt_0p70v_25c | inside | in | +0.78 % | -0.18 % | +3.89 % | +0.12 % | - |
+| gen_tt_0p70v_25c_l_05 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_tt_0p70v_25c_l_06 | tt_0p70v_25c | inside | overrun | +2.87 % | +1.68 % | +2.98 % | +6.64 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_25c_l_07 | tt_0p70v_25c | inside | overrun | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_tt_0p70v_25c_mixed_01 | tt_0p70v_25c | inside | in | +1.89 % | +1.78 % | +2.54 % | +4.37 % | - |
+| gen_tt_0p70v_25c_mixed_02 | tt_0p70v_25c | inside | in | +0.18 % | -0.64 % | +0.39 % | +1.55 % | - |
+| gen_tt_0p70v_25c_mixed_03 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_tt_0p70v_25c_mixed_04 | tt_0p70v_25c | inside | in | +0.40 % | +1.99 % | +0.76 % | +3.84 % | - |
+| gen_tt_0p70v_25c_mixed_05 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_tt_0p70v_25c_mixed_06 | tt_0p70v_25c | inside | overrun | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_25c_mixed_07 | tt_0p70v_25c | inside | overrun | +1.20 % | +1.58 % | +4.45 % | +1.74 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_25c_r_01 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_tt_0p70v_25c_r_02 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_tt_0p70v_25c_r_03 | tt_0p70v_25c | inside | in | +0.37 % | +0.27 % | +4.84 % | +0.83 % | - |
+| gen_tt_0p70v_25c_r_04 | tt_0p70v_25c | inside | in | +1.62 % | +2.27 % | +2.14 % | +2.73 % | - |
+| gen_tt_0p70v_25c_r_05 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_tt_0p70v_25c_r_06 | tt_0p70v_25c | inside | overrun | +3.27 % | +4.93 % | +3.31 % | +4.96 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_25c_r_07 | tt_0p70v_25c | inside | overrun | +2.60 % | +1.88 % | +6.53 % | +6.48 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_25c_sl_01 | tt_0p70v_25c | inside | in | +4.55 % | +3.92 % | +4.64 % | +3.92 % | - |
+| gen_tt_0p70v_25c_sl_02 | tt_0p70v_25c | inside | in | +2.60 % | +2.87 % | +3.14 % | +2.87 % | - |
+| gen_tt_0p70v_25c_sl_03 | tt_0p70v_25c | inside | in | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_tt_0p70v_25c_sl_04 | tt_0p70v_25c | inside | in | +1.20 % | +3.70 % | +1.73 % | +3.96 % | - |
+| gen_tt_0p70v_25c_sl_05 | tt_0p70v_25c | inside | in | +4.17 % | +4.10 % | +5.28 % | +4.48 % | - |
+| gen_tt_0p70v_25c_sl_06 | tt_0p70v_25c | inside | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_tt_0p70v_25c_sl_07 | tt_0p70v_25c | inside | overrun | +4.52 % | +2.86 % | +4.76 % | +4.62 % | fall: u4 load above; u5 slew above; rise: u4 load above; u5 slew above |
+| mix_a | tt_0p70v_25c | inside | in | +0.24 % | +1.28 % | +3.60 % | +6.06 % | - |
+| mix_b | tt_0p70v_25c | inside | in | -0.44 % | -1.50 % | -0.10 % | -1.50 % | - |
+| over_aoi | tt_0p70v_25c | inside | overrun | +2.85 % | +3.48 % | +6.15 % | +3.51 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| over_xor | tt_0p70v_25c | inside | overrun | +3.26 % | +4.97 % | +13.84 % | +5.10 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| trip | tt_0p70v_25c | inside | in | +3.54 % | +3.14 % | +3.54 % | +3.14 % | - |
+| full_a_ff_0p77v_0c | ff_0p77v_0c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ff_0p77v_0c | ff_0p77v_0c | inside | in | +0.92 % | +2.25 % | +1.31 % | +2.27 % | - |
+| full_below_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +5.66 % | +5.01 % | +5.66 % | +5.24 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | +3.24 % | +5.12 % | +10.40 % | +5.17 % | fall: u2 load above; rise: u2 load above |
+| full_slew_ff_0p77v_0c | ff_0p77v_0c | inside | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_0c_l_01 | ff_0p77v_0c | inside | in | +1.92 % | +2.03 % | +2.17 % | +2.63 % | - |
+| gen_ff_0p77v_0c_l_02 | ff_0p77v_0c | inside | in | +3.24 % | +2.64 % | +3.31 % | +2.79 % | - |
+| gen_ff_0p77v_0c_l_03 | ff_0p77v_0c | inside | in | +2.95 % | +1.92 % | +5.07 % | +8.39 % | - |
+| gen_ff_0p77v_0c_l_04 | ff_0p77v_0c | inside | in | +2.14 % | +0.56 % | +2.14 % | +1.15 % | - |
+| gen_ff_0p77v_0c_l_05 | ff_0p77v_0c | inside | in | +2.91 % | +4.09 % | +4.24 % | +4.45 % | - |
+| gen_ff_0p77v_0c_l_06 | ff_0p77v_0c | inside | overrun | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_ff_0p77v_0c_l_07 | ff_0p77v_0c | inside | overrun | +1.68 % | -0.20 % | +7.98 % | -0.20 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_0p77v_0c_mixed_01 | ff_0p77v_0c | inside | in | +0.07 % | +0.14 % | +1.48 % | +0.67 % | - |
+| gen_ff_0p77v_0c_mixed_02 | ff_0p77v_0c | inside | in | +4.36 % | +3.14 % | +4.56 % | +3.37 % | - |
+| gen_ff_0p77v_0c_mixed_03 | ff_0p77v_0c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ff_0p77v_0c_mixed_04 | ff_0p77v_0c | inside | in | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| gen_ff_0p77v_0c_mixed_05 | ff_0p77v_0c | inside | in | +4.45 % | +3.75 % | +6.85 % | +4.43 % | - |
+| gen_ff_0p77v_0c_mixed_06 | ff_0p77v_0c | inside | overrun | +2.65 % | +1.28 % | +7.20 % | +1.28 % | fall: u6 load above; rise: u6 load above |
+| gen_ff_0p77v_0c_mixed_07 | ff_0p77v_0c | inside | overrun | +0.89 % | +2.24 % | +1.95 % | +2.33 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_0c_r_01 | ff_0p77v_0c | inside | in | +2.48 % | +2.58 % | +3.33 % | +2.90 % | - |
+| gen_ff_0p77v_0c_r_02 | ff_0p77v_0c | inside | in | +1.03 % | +2.27 % | +1.43 % | +2.27 % | - |
+| gen_ff_0p77v_0c_r_03 | ff_0p77v_0c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_0c_r_04 | ff_0p77v_0c | inside | in | +1.83 % | +0.80 % | +2.24 % | +2.29 % | - |
+| gen_ff_0p77v_0c_r_05 | ff_0p77v_0c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_ff_0p77v_0c_r_06 | ff_0p77v_0c | inside | overrun | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_ff_0p77v_0c_r_07 | ff_0p77v_0c | inside | overrun | +1.20 % | +2.77 % | +1.51 % | +4.23 % | fall: u2 load above; rise: u2 load above |
+| gen_ff_0p77v_0c_sl_01 | ff_0p77v_0c | inside | in | -1.39 % | +1.51 % | -1.39 % | +4.41 % | - |
+| gen_ff_0p77v_0c_sl_02 | ff_0p77v_0c | inside | in | +3.64 % | +2.18 % | +4.65 % | +3.67 % | - |
+| gen_ff_0p77v_0c_sl_03 | ff_0p77v_0c | inside | in | +2.57 % | +2.14 % | +7.92 % | +4.29 % | - |
+| gen_ff_0p77v_0c_sl_04 | ff_0p77v_0c | inside | in | +4.28 % | +3.28 % | +4.28 % | +3.28 % | - |
+| gen_ff_0p77v_0c_sl_05 | ff_0p77v_0c | inside | in | +5.13 % | +3.37 % | +5.33 % | +3.46 % | - |
+| gen_ff_0p77v_0c_sl_06 | ff_0p77v_0c | inside | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_ff_0p77v_0c_sl_07 | ff_0p77v_0c | inside | overrun | +4.25 % | +2.63 % | +4.32 % | +2.76 % | fall: u6 load above; rise: u6 load above |
+| full_a_ss_0p63v_100c | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ss_0p63v_100c | ss_0p63v_100c | inside | in | -0.05 % | +1.80 % | +0.84 % | +1.80 % | - |
+| full_below_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +4.49 % | +4.47 % | +4.49 % | +4.79 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
+| full_over_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | +3.71 % | +7.09 % | +12.99 % | +7.13 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_100c | ss_0p63v_100c | inside | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ss_0p63v_100c_l_01 | ss_0p63v_100c | inside | in | +1.09 % | +0.64 % | +1.73 % | +3.70 % | - |
+| gen_ss_0p63v_100c_l_02 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_ss_0p63v_100c_l_03 | ss_0p63v_100c | inside | in | -0.42 % | +0.19 % | -0.42 % | +1.02 % | - |
+| gen_ss_0p63v_100c_l_04 | ss_0p63v_100c | inside | in | +1.12 % | +0.75 % | +3.03 % | +0.79 % | - |
+| gen_ss_0p63v_100c_l_05 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_ss_0p63v_100c_l_06 | ss_0p63v_100c | inside | overrun | +3.81 % | +4.02 % | +5.14 % | +9.84 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_100c_l_07 | ss_0p63v_100c | inside | overrun | +3.89 % | +3.37 % | +6.90 % | +3.92 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_ss_0p63v_100c_mixed_01 | ss_0p63v_100c | inside | in | +2.24 % | +2.30 % | +4.23 % | +2.61 % | - |
+| gen_ss_0p63v_100c_mixed_02 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ss_0p63v_100c_mixed_03 | ss_0p63v_100c | inside | in | -0.19 % | +1.19 % | +0.90 % | +1.73 % | - |
+| gen_ss_0p63v_100c_mixed_04 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ss_0p63v_100c_mixed_05 | ss_0p63v_100c | inside | in | +2.10 % | +0.50 % | +4.03 % | +5.76 % | - |
+| gen_ss_0p63v_100c_mixed_06 | ss_0p63v_100c | inside | overrun | +2.67 % | +1.37 % | +3.13 % | +3.10 % | rise: u7 slew above |
+| gen_ss_0p63v_100c_mixed_07 | ss_0p63v_100c | inside | overrun | +5.08 % | +2.87 % | +5.08 % | +2.87 % | fall: u3 load above; u4 slew above; rise: u3 load above; u4 slew above |
+| gen_ss_0p63v_100c_r_01 | ss_0p63v_100c | inside | in | -0.28 % | -0.40 % | +0.20 % | +0.18 % | - |
+| gen_ss_0p63v_100c_r_02 | ss_0p63v_100c | inside | in | -0.09 % | +1.07 % | +0.33 % | +1.50 % | - |
+| gen_ss_0p63v_100c_r_03 | ss_0p63v_100c | inside | in | +0.28 % | +0.17 % | +0.73 % | +0.61 % | - |
+| gen_ss_0p63v_100c_r_04 | ss_0p63v_100c | inside | in | +1.22 % | +2.54 % | +1.51 % | +3.22 % | - |
+| gen_ss_0p63v_100c_r_05 | ss_0p63v_100c | inside | in | +2.84 % | +2.37 % | +4.94 % | +4.67 % | - |
+| gen_ss_0p63v_100c_r_06 | ss_0p63v_100c | inside | overrun | -0.24 % | +2.27 % | +0.22 % | +2.41 % | fall: u7 load above; u8 slew above; rise: u7 load above; u8 slew above |
+| gen_ss_0p63v_100c_r_07 | ss_0p63v_100c | inside | overrun | +1.79 % | +2.54 % | +2.97 % | +2.97 % | fall: u4 slew above; rise: u4 slew above |
+| gen_ss_0p63v_100c_sl_01 | ss_0p63v_100c | inside | in | +2.35 % | +2.43 % | +3.21 % | +2.44 % | - |
+| gen_ss_0p63v_100c_sl_02 | ss_0p63v_100c | inside | in | +1.69 % | +1.46 % | +2.10 % | +1.83 % | - |
+| gen_ss_0p63v_100c_sl_03 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_ss_0p63v_100c_sl_04 | ss_0p63v_100c | inside | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_ss_0p63v_100c_sl_05 | ss_0p63v_100c | inside | in | -0.10 % | +0.81 % | +0.02 % | +0.81 % | - |
+| gen_ss_0p63v_100c_sl_06 | ss_0p63v_100c | inside | overrun | +0.31 % | +1.76 % | +0.38 % | +2.27 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_ss_0p63v_100c_sl_07 | ss_0p63v_100c | inside | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| full_a_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_tt_0p70v_125c | tt_0p70v_125c | extrapolated | in | +0.45 % | +1.72 % | +1.27 % | +1.72 % | - |
+| full_below_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +5.29 % | +4.82 % | +5.29 % | +5.01 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
+| full_over_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | +3.39 % | +5.20 % | +11.22 % | +5.24 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_125c | tt_0p70v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_tt_0p70v_125c_l_01 | tt_0p70v_125c | extrapolated | in | -0.31 % | +1.71 % | +0.42 % | +1.71 % | - |
+| gen_tt_0p70v_125c_l_02 | tt_0p70v_125c | extrapolated | in | +2.18 % | +2.46 % | +2.62 % | +2.76 % | - |
+| gen_tt_0p70v_125c_l_03 | tt_0p70v_125c | extrapolated | in | +1.56 % | +0.45 % | +4.01 % | +1.09 % | - |
+| gen_tt_0p70v_125c_l_04 | tt_0p70v_125c | extrapolated | in | +3.55 % | +3.43 % | +6.68 % | +4.17 % | - |
+| gen_tt_0p70v_125c_l_05 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_125c_l_06 | tt_0p70v_125c | extrapolated | overrun | +2.37 % | +3.09 % | +5.98 % | +3.16 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_125c_l_07 | tt_0p70v_125c | extrapolated | overrun | +3.32 % | +2.95 % | +3.32 % | +12.57 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_125c_mixed_01 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_tt_0p70v_125c_mixed_02 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_125c_mixed_03 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| gen_tt_0p70v_125c_mixed_04 | tt_0p70v_125c | extrapolated | in | +3.98 % | +5.12 % | +6.20 % | +5.34 % | - |
+| gen_tt_0p70v_125c_mixed_05 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_tt_0p70v_125c_mixed_06 | tt_0p70v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_125c_mixed_07 | tt_0p70v_125c | extrapolated | overrun | +3.76 % | +2.47 % | +3.76 % | +2.47 % | fall: u2 load above; u3 slew above; rise: u2 load above; u3 slew above |
+| gen_tt_0p70v_125c_r_01 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_tt_0p70v_125c_r_02 | tt_0p70v_125c | extrapolated | in | +0.67 % | +0.16 % | +1.76 % | +0.56 % | - |
+| gen_tt_0p70v_125c_r_03 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_tt_0p70v_125c_r_04 | tt_0p70v_125c | extrapolated | in | +0.26 % | +0.61 % | +0.77 % | +0.81 % | - |
+| gen_tt_0p70v_125c_r_05 | tt_0p70v_125c | extrapolated | in | -0.50 % | -1.16 % | -0.50 % | -1.16 % | - |
+| gen_tt_0p70v_125c_r_06 | tt_0p70v_125c | extrapolated | overrun | +1.08 % | +1.89 % | +6.09 % | +2.90 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_tt_0p70v_125c_r_07 | tt_0p70v_125c | extrapolated | overrun | +2.24 % | +2.90 % | +9.07 % | +2.99 % | fall: u3 slew above |
+| gen_tt_0p70v_125c_sl_01 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_tt_0p70v_125c_sl_02 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_tt_0p70v_125c_sl_03 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| gen_tt_0p70v_125c_sl_04 | tt_0p70v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_tt_0p70v_125c_sl_05 | tt_0p70v_125c | extrapolated | in | +2.05 % | +1.69 % | +2.46 % | +7.22 % | - |
+| gen_tt_0p70v_125c_sl_06 | tt_0p70v_125c | extrapolated | overrun | +4.58 % | +4.76 % | +4.59 % | +5.64 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_0p70v_125c_sl_07 | tt_0p70v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| ext_ff | ff_0p77v_125c | extrapolated | in | +0.71 % | +0.18 % | +1.04 % | +4.70 % | - |
+| full_a_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ff_0p77v_125c | ff_0p77v_125c | extrapolated | in | +0.86 % | +2.05 % | +1.49 % | +2.06 % | - |
+| full_below_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +5.08 % | +4.65 % | +5.08 % | +4.85 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | +3.34 % | +4.83 % | +9.64 % | +4.88 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ff_0p77v_125c | ff_0p77v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_125c_l_01 | ff_0p77v_125c | extrapolated | in | +1.83 % | +1.95 % | +3.45 % | +2.17 % | - |
+| gen_ff_0p77v_125c_l_02 | ff_0p77v_125c | extrapolated | in | +2.52 % | +2.10 % | +5.75 % | +2.79 % | - |
+| gen_ff_0p77v_125c_l_03 | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_ff_0p77v_125c_l_04 | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_ff_0p77v_125c_l_05 | ff_0p77v_125c | extrapolated | in | +2.16 % | -0.87 % | +4.92 % | -0.47 % | - |
+| gen_ff_0p77v_125c_l_06 | ff_0p77v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_ff_0p77v_125c_l_07 | ff_0p77v_125c | extrapolated | overrun | +5.27 % | +2.62 % | +5.72 % | +2.69 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_ff_0p77v_125c_mixed_01 | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ff_0p77v_125c_mixed_02 | ff_0p77v_125c | extrapolated | in | -0.64 % | +2.45 % | -0.47 % | +2.64 % | - |
+| gen_ff_0p77v_125c_mixed_03 | ff_0p77v_125c | extrapolated | in | +1.32 % | +1.59 % | +3.05 % | +1.73 % | - |
+| gen_ff_0p77v_125c_mixed_04 | ff_0p77v_125c | extrapolated | in | -1.12 % | +2.26 % | +0.95 % | +5.72 % | - |
+| gen_ff_0p77v_125c_mixed_05 | ff_0p77v_125c | extrapolated | in | +1.87 % | +2.54 % | +3.49 % | +2.54 % | - |
+| gen_ff_0p77v_125c_mixed_06 | ff_0p77v_125c | extrapolated | overrun | +1.76 % | +1.95 % | +11.94 % | +7.39 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_ff_0p77v_125c_mixed_07 | ff_0p77v_125c | extrapolated | overrun | +3.36 % | +3.28 % | +3.61 % | +3.74 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_125c_r_01 | ff_0p77v_125c | extrapolated | in | +3.37 % | +3.94 % | +3.77 % | +4.32 % | - |
+| gen_ff_0p77v_125c_r_02 | ff_0p77v_125c | extrapolated | in | +2.91 % | +2.25 % | +2.91 % | +2.72 % | - |
+| gen_ff_0p77v_125c_r_03 | ff_0p77v_125c | extrapolated | in | +1.01 % | +1.99 % | +1.56 % | +2.30 % | - |
+| gen_ff_0p77v_125c_r_04 | ff_0p77v_125c | extrapolated | in | -2.42 % | -0.05 % | -2.42 % | +0.20 % | - |
+| gen_ff_0p77v_125c_r_05 | ff_0p77v_125c | extrapolated | in | +0.49 % | +1.73 % | +7.27 % | +2.47 % | - |
+| gen_ff_0p77v_125c_r_06 | ff_0p77v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_125c_r_07 | ff_0p77v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ff_0p77v_125c_sl_01 | ff_0p77v_125c | extrapolated | in | +4.46 % | +4.49 % | +4.46 % | +4.57 % | - |
+| gen_ff_0p77v_125c_sl_02 | ff_0p77v_125c | extrapolated | in | +3.84 % | +3.67 % | +5.58 % | +3.93 % | - |
+| gen_ff_0p77v_125c_sl_03 | ff_0p77v_125c | extrapolated | in | +1.91 % | +1.63 % | +2.31 % | +1.96 % | - |
+| gen_ff_0p77v_125c_sl_04 | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_ff_0p77v_125c_sl_05 | ff_0p77v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_ff_0p77v_125c_sl_06 | ff_0p77v_125c | extrapolated | overrun | +1.50 % | -1.96 % | +1.55 % | -1.96 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_125c_sl_07 | ff_0p77v_125c | extrapolated | overrun | +6.14 % | +3.26 % | +6.64 % | +3.75 % | fall: u2 load above; rise: u2 load above |
+| full_a_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ss_0p63v_125c | ss_0p63v_125c | extrapolated | in | +0.05 % | +1.84 % | +0.99 % | +1.84 % | - |
+| full_below_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +4.46 % | +4.45 % | +4.46 % | +4.74 % | fall: u1 load below; u4 load below; rise: u1 load below; u4 load below |
+| full_over_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | +3.77 % | +6.91 % | +12.96 % | +6.95 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_125c | ss_0p63v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ss_0p63v_125c_l_01 | ss_0p63v_125c | extrapolated | in | +3.37 % | +3.67 % | +3.47 % | +3.67 % | - |
+| gen_ss_0p63v_125c_l_02 | ss_0p63v_125c | extrapolated | in | +2.13 % | +2.65 % | +2.86 % | +5.99 % | - |
+| gen_ss_0p63v_125c_l_03 | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_ss_0p63v_125c_l_04 | ss_0p63v_125c | extrapolated | in | +0.84 % | +0.02 % | +3.45 % | +0.26 % | - |
+| gen_ss_0p63v_125c_l_05 | ss_0p63v_125c | extrapolated | in | +0.37 % | +2.29 % | +0.37 % | +2.29 % | - |
+| gen_ss_0p63v_125c_l_06 | ss_0p63v_125c | extrapolated | overrun | +2.66 % | +2.53 % | +2.96 % | +2.74 % | fall: u2 slew above |
+| gen_ss_0p63v_125c_l_07 | ss_0p63v_125c | extrapolated | overrun | +2.88 % | +1.64 % | +4.35 % | +7.51 % | rise: u7 slew above |
+| gen_ss_0p63v_125c_mixed_01 | ss_0p63v_125c | extrapolated | in | +2.42 % | +3.44 % | +2.42 % | +3.93 % | - |
+| gen_ss_0p63v_125c_mixed_02 | ss_0p63v_125c | extrapolated | in | +2.05 % | +1.64 % | +2.70 % | +3.44 % | - |
+| gen_ss_0p63v_125c_mixed_03 | ss_0p63v_125c | extrapolated | in | +1.23 % | +1.31 % | +1.36 % | +1.59 % | - |
+| gen_ss_0p63v_125c_mixed_04 | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ss_0p63v_125c_mixed_05 | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_ss_0p63v_125c_mixed_06 | ss_0p63v_125c | extrapolated | overrun | +4.38 % | +6.53 % | +4.66 % | +6.86 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_125c_mixed_07 | ss_0p63v_125c | extrapolated | overrun | +3.07 % | +4.18 % | +5.16 % | +6.50 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_125c_r_01 | ss_0p63v_125c | extrapolated | in | +1.37 % | +1.79 % | +2.07 % | +2.02 % | - |
+| gen_ss_0p63v_125c_r_02 | ss_0p63v_125c | extrapolated | in | +2.30 % | +1.01 % | +2.56 % | +1.01 % | - |
+| gen_ss_0p63v_125c_r_03 | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_ss_0p63v_125c_r_04 | ss_0p63v_125c | extrapolated | in | +3.41 % | +3.50 % | +3.96 % | +3.50 % | - |
+| gen_ss_0p63v_125c_r_05 | ss_0p63v_125c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ss_0p63v_125c_r_06 | ss_0p63v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ss_0p63v_125c_r_07 | ss_0p63v_125c | extrapolated | overrun | +4.60 % | +5.33 % | +4.60 % | +5.68 % | fall: u2 slew above; rise: u2 slew above |
+| gen_ss_0p63v_125c_sl_01 | ss_0p63v_125c | extrapolated | in | +1.26 % | +0.88 % | +2.11 % | +5.35 % | - |
+| gen_ss_0p63v_125c_sl_02 | ss_0p63v_125c | extrapolated | in | +3.04 % | +2.28 % | +3.57 % | +4.42 % | - |
+| gen_ss_0p63v_125c_sl_03 | ss_0p63v_125c | extrapolated | in | +1.96 % | +2.80 % | +2.41 % | +3.77 % | - |
+| gen_ss_0p63v_125c_sl_04 | ss_0p63v_125c | extrapolated | in | +2.19 % | +2.47 % | +3.29 % | +2.59 % | - |
+| gen_ss_0p63v_125c_sl_05 | ss_0p63v_125c | extrapolated | in | +4.68 % | +3.28 % | +6.05 % | +3.68 % | - |
+| gen_ss_0p63v_125c_sl_06 | ss_0p63v_125c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_ss_0p63v_125c_sl_07 | ss_0p63v_125c | extrapolated | overrun | +4.35 % | +5.42 % | +4.44 % | +5.52 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| full_a_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | in | +0.46 % | +1.76 % | +0.89 % | +1.76 % | - |
+| full_below_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +4.61 % | +4.84 % | +4.61 % | +5.24 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | +3.27 % | +5.26 % | +11.65 % | +5.30 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_tt_0p70v_m55c | tt_0p70v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_tt_0p70v_m55c_l_01 | tt_0p70v_m55c | extrapolated | in | +3.05 % | +2.21 % | +3.05 % | +2.21 % | - |
+| gen_tt_0p70v_m55c_l_02 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_m55c_l_03 | tt_0p70v_m55c | extrapolated | in | +0.23 % | +1.21 % | +0.97 % | +1.21 % | - |
+| gen_tt_0p70v_m55c_l_04 | tt_0p70v_m55c | extrapolated | in | -0.17 % | +0.54 % | -0.17 % | +0.54 % | - |
+| gen_tt_0p70v_m55c_l_05 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_tt_0p70v_m55c_l_06 | tt_0p70v_m55c | extrapolated | overrun | +3.69 % | +3.99 % | +3.69 % | +3.99 % | fall: u1 load above; rise: u1 load above |
+| gen_tt_0p70v_m55c_l_07 | tt_0p70v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from CI to SN; left out: FAx1_ASAP7_75t_L/CI->SN | | | | |
+| gen_tt_0p70v_m55c_mixed_01 | tt_0p70v_m55c | extrapolated | in | +1.36 % | +1.07 % | +3.24 % | +6.15 % | - |
+| gen_tt_0p70v_m55c_mixed_02 | tt_0p70v_m55c | extrapolated | in | +2.62 % | +2.70 % | +4.70 % | +3.20 % | - |
+| gen_tt_0p70v_m55c_mixed_03 | tt_0p70v_m55c | extrapolated | in | +2.12 % | +3.21 % | +2.60 % | +3.21 % | - |
+| gen_tt_0p70v_m55c_mixed_04 | tt_0p70v_m55c | extrapolated | in | +0.34 % | +0.08 % | +0.34 % | +0.08 % | - |
+| gen_tt_0p70v_m55c_mixed_05 | tt_0p70v_m55c | extrapolated | in | -1.34 % | -0.43 % | +0.03 % | -0.00 % | - |
+| gen_tt_0p70v_m55c_mixed_06 | tt_0p70v_m55c | extrapolated | overrun | +1.84 % | +2.33 % | +6.81 % | +2.83 % | fall: u6 load above; rise: u6 load above |
+| gen_tt_0p70v_m55c_mixed_07 | tt_0p70v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from B to SN; left out: FAx1_ASAP7_75t_L/B->SN | | | | |
+| gen_tt_0p70v_m55c_r_01 | tt_0p70v_m55c | extrapolated | in | +2.46 % | +2.63 % | +2.96 % | +2.74 % | - |
+| gen_tt_0p70v_m55c_r_02 | tt_0p70v_m55c | extrapolated | in | +2.31 % | +0.90 % | +2.74 % | +1.23 % | - |
+| gen_tt_0p70v_m55c_r_03 | tt_0p70v_m55c | extrapolated | in | +0.38 % | +0.41 % | +0.84 % | +0.41 % | - |
+| gen_tt_0p70v_m55c_r_04 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_tt_0p70v_m55c_r_05 | tt_0p70v_m55c | extrapolated | in | +4.20 % | +2.65 % | +4.20 % | +2.90 % | - |
+| gen_tt_0p70v_m55c_r_06 | tt_0p70v_m55c | extrapolated | overrun | +3.67 % | +4.59 % | +4.26 % | +4.72 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_0p70v_m55c_r_07 | tt_0p70v_m55c | extrapolated | overrun | +2.87 % | +3.83 % | +3.09 % | +10.65 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_tt_0p70v_m55c_sl_01 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_tt_0p70v_m55c_sl_02 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_tt_0p70v_m55c_sl_03 | tt_0p70v_m55c | extrapolated | in | +4.61 % | +2.97 % | +5.46 % | +3.20 % | - |
+| gen_tt_0p70v_m55c_sl_04 | tt_0p70v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| gen_tt_0p70v_m55c_sl_05 | tt_0p70v_m55c | extrapolated | in | +2.30 % | +2.08 % | +2.92 % | +2.55 % | - |
+| gen_tt_0p70v_m55c_sl_06 | tt_0p70v_m55c | extrapolated | overrun | +2.08 % | +3.95 % | +2.24 % | +11.23 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_tt_0p70v_m55c_sl_07 | tt_0p70v_m55c | extrapolated | overrun | +4.48 % | +3.96 % | +5.01 % | +9.59 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| full_a_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | in | +0.95 % | +2.20 % | +1.29 % | +2.20 % | - |
+| full_below_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +5.82 % | +5.19 % | +5.82 % | +5.44 % | fall: u1 load below; u2 slew below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | +3.22 % | +5.21 % | +10.53 % | +5.25 % | fall: u2 load above; rise: u2 load above |
+| full_slew_ff_0p77v_m55c | ff_0p77v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_m55c_l_01 | ff_0p77v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_ff_0p77v_m55c_l_02 | ff_0p77v_m55c | extrapolated | in | -0.15 % | +1.02 % | -0.15 % | +1.02 % | - |
+| gen_ff_0p77v_m55c_l_03 | ff_0p77v_m55c | extrapolated | in | -1.01 % | -0.17 % | -0.42 % | +2.05 % | - |
+| gen_ff_0p77v_m55c_l_04 | ff_0p77v_m55c | extrapolated | in | +2.09 % | +1.63 % | +2.80 % | +2.41 % | - |
+| gen_ff_0p77v_m55c_l_05 | ff_0p77v_m55c | extrapolated | in | +4.42 % | +4.63 % | +4.42 % | +4.87 % | - |
+| gen_ff_0p77v_m55c_l_06 | ff_0p77v_m55c | extrapolated | overrun | +3.47 % | +3.78 % | +3.68 % | +3.81 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_l_07 | ff_0p77v_m55c | extrapolated | overrun | +1.31 % | +1.94 % | +1.33 % | +7.03 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_m55c_mixed_01 | ff_0p77v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ff_0p77v_m55c_mixed_02 | ff_0p77v_m55c | extrapolated | in | +2.02 % | +2.56 % | +3.58 % | +2.94 % | - |
+| gen_ff_0p77v_m55c_mixed_03 | ff_0p77v_m55c | extrapolated | in | +2.01 % | +2.80 % | +2.18 % | +3.29 % | - |
+| gen_ff_0p77v_m55c_mixed_04 | ff_0p77v_m55c | extrapolated | in | +3.52 % | +2.44 % | +3.52 % | +2.44 % | - |
+| gen_ff_0p77v_m55c_mixed_05 | ff_0p77v_m55c | extrapolated | in | +2.10 % | +1.89 % | +2.68 % | +5.55 % | - |
+| gen_ff_0p77v_m55c_mixed_06 | ff_0p77v_m55c | extrapolated | overrun | +3.67 % | +3.63 % | +3.67 % | +12.31 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_mixed_07 | ff_0p77v_m55c | extrapolated | overrun | +4.19 % | +2.35 % | +4.19 % | +2.35 % | fall: u1 load above; rise: u1 load above |
+| gen_ff_0p77v_m55c_r_01 | ff_0p77v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_ff_0p77v_m55c_r_02 | ff_0p77v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ff_0p77v_m55c_r_03 | ff_0p77v_m55c | extrapolated | in | +2.75 % | +1.93 % | +4.52 % | +2.41 % | - |
+| gen_ff_0p77v_m55c_r_04 | ff_0p77v_m55c | extrapolated | in | +3.27 % | +2.78 % | +3.44 % | +3.11 % | - |
+| gen_ff_0p77v_m55c_r_05 | ff_0p77v_m55c | extrapolated | in | +1.17 % | +1.73 % | +1.50 % | +1.74 % | - |
+| gen_ff_0p77v_m55c_r_06 | ff_0p77v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ff_0p77v_m55c_r_07 | ff_0p77v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from CI to SN; left out: FAx1_ASAP7_75t_R/CI->SN | | | | |
+| gen_ff_0p77v_m55c_sl_01 | ff_0p77v_m55c | extrapolated | in | +3.59 % | +3.67 % | +4.17 % | +4.38 % | - |
+| gen_ff_0p77v_m55c_sl_02 | ff_0p77v_m55c | extrapolated | in | +2.75 % | +2.91 % | +7.39 % | +3.99 % | - |
+| gen_ff_0p77v_m55c_sl_03 | ff_0p77v_m55c | extrapolated | in | +3.39 % | +3.38 % | +6.98 % | +6.40 % | - |
+| gen_ff_0p77v_m55c_sl_04 | ff_0p77v_m55c | extrapolated | in | +2.79 % | +2.86 % | +4.76 % | +3.36 % | - |
+| gen_ff_0p77v_m55c_sl_05 | ff_0p77v_m55c | extrapolated | in | +4.08 % | +2.90 % | +7.00 % | +2.98 % | - |
+| gen_ff_0p77v_m55c_sl_06 | ff_0p77v_m55c | extrapolated | overrun | +5.76 % | +3.70 % | +6.07 % | +3.78 % | fall: u3 load above; rise: u3 load above |
+| gen_ff_0p77v_m55c_sl_07 | ff_0p77v_m55c | extrapolated | overrun | +2.33 % | +3.00 % | +2.39 % | +4.11 % | fall: u1 load above; rise: u1 load above |
+| ext_ss | ss_0p63v_m55c | extrapolated | in | -0.44 % | -0.33 % | -0.12 % | +4.96 % | - |
+| full_a_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| full_b_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | in | -0.51 % | +0.99 % | +0.04 % | +0.99 % | - |
+| full_below_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +3.74 % | +4.72 % | +3.74 % | +5.18 % | fall: u1 load below; u4 load below; rise: u1 load below; u2 slew below; u4 load below |
+| full_over_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | +2.95 % | +6.00 % | +12.53 % | +6.04 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| full_slew_ss_0p63v_m55c | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from A to SN; left out: FAx1_ASAP7_75t_R/A->SN | | | | |
+| gen_ss_0p63v_m55c_l_01 | ss_0p63v_m55c | extrapolated | in | -0.18 % | -0.43 % | -0.18 % | -0.17 % | - |
+| gen_ss_0p63v_m55c_l_02 | ss_0p63v_m55c | extrapolated | in | +4.30 % | +3.05 % | +6.50 % | +3.95 % | - |
+| gen_ss_0p63v_m55c_l_03 | ss_0p63v_m55c | extrapolated | in | +3.14 % | +2.86 % | +3.35 % | +3.77 % | - |
+| gen_ss_0p63v_m55c_l_04 | ss_0p63v_m55c | extrapolated | in | +1.83 % | +2.39 % | +1.83 % | +2.55 % | - |
+| gen_ss_0p63v_m55c_l_05 | ss_0p63v_m55c | extrapolated | in | +3.12 % | +2.11 % | +4.00 % | +4.56 % | - |
+| gen_ss_0p63v_m55c_l_06 | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_ss_0p63v_m55c_l_07 | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_L has no arc from A to SN; left out: FAx1_ASAP7_75t_L/A->SN | | | | |
+| gen_ss_0p63v_m55c_mixed_01 | ss_0p63v_m55c | extrapolated | in | -0.20 % | -2.99 % | +3.18 % | -2.96 % | - |
+| gen_ss_0p63v_m55c_mixed_02 | ss_0p63v_m55c | extrapolated | in | +2.98 % | +3.80 % | +8.48 % | +4.68 % | - |
+| gen_ss_0p63v_m55c_mixed_03 | ss_0p63v_m55c | extrapolated | in | +1.72 % | +2.29 % | +2.24 % | +2.48 % | - |
+| gen_ss_0p63v_m55c_mixed_04 | ss_0p63v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
+| gen_ss_0p63v_m55c_mixed_05 | ss_0p63v_m55c | extrapolated | in | +0.19 % | +1.26 % | +0.38 % | +1.66 % | - |
+| gen_ss_0p63v_m55c_mixed_06 | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_ss_0p63v_m55c_mixed_07 | ss_0p63v_m55c | extrapolated | overrun | +3.57 % | +2.60 % | +3.57 % | +13.04 % | fall: u1 load above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_m55c_r_01 | ss_0p63v_m55c | extrapolated | in | +0.81 % | +0.37 % | +2.18 % | +2.82 % | - |
+| gen_ss_0p63v_m55c_r_02 | ss_0p63v_m55c | extrapolated | in | +1.39 % | +1.90 % | +2.65 % | +2.19 % | - |
+| gen_ss_0p63v_m55c_r_03 | ss_0p63v_m55c | extrapolated | in | -0.37 % | -0.99 % | +2.21 % | -0.50 % | - |
+| gen_ss_0p63v_m55c_r_04 | ss_0p63v_m55c | extrapolated | in | +0.31 % | +0.53 % | +0.48 % | +0.71 % | - |
+| gen_ss_0p63v_m55c_r_05 | ss_0p63v_m55c | extrapolated | in | -1.42 % | +0.99 % | -1.42 % | +0.99 % | - |
+| gen_ss_0p63v_m55c_r_06 | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_R has no arc from B to SN; left out: FAx1_ASAP7_75t_R/B->SN | | | | |
+| gen_ss_0p63v_m55c_r_07 | ss_0p63v_m55c | extrapolated | overrun | +5.68 % | +8.44 % | +5.72 % | +8.47 % | fall: u1 load above; u2 slew above; rise: u1 load above; u2 slew above |
+| gen_ss_0p63v_m55c_sl_01 | ss_0p63v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from CI to SN; left out: FAx1_ASAP7_75t_SL/CI->SN | | | | |
+| gen_ss_0p63v_m55c_sl_02 | ss_0p63v_m55c | extrapolated | in | +2.92 % | +2.93 % | +2.92 % | +3.13 % | - |
+| gen_ss_0p63v_m55c_sl_03 | ss_0p63v_m55c | extrapolated | in | +3.03 % | +2.68 % | +3.03 % | +3.06 % | - |
+| gen_ss_0p63v_m55c_sl_04 | ss_0p63v_m55c | extrapolated | in | not timed: FAx1_ASAP7_75t_SL has no arc from B to SN; left out: FAx1_ASAP7_75t_SL/B->SN | | | | |
+| gen_ss_0p63v_m55c_sl_05 | ss_0p63v_m55c | extrapolated | in | +3.75 % | +4.80 % | +3.75 % | +5.52 % | - |
+| gen_ss_0p63v_m55c_sl_06 | ss_0p63v_m55c | extrapolated | overrun | -0.09 % | +2.49 % | -0.01 % | +2.55 % | fall: u6 load above; u7 slew above; rise: u6 load above; u7 slew above |
+| gen_ss_0p63v_m55c_sl_07 | ss_0p63v_m55c | extrapolated | overrun | not timed: FAx1_ASAP7_75t_SL has no arc from A to SN; left out: FAx1_ASAP7_75t_SL/A->SN | | | | |
 
 ### 2.2 Worst figures
 
@@ -328,21 +331,19 @@ The worst in-range whole path of each corner is listed below.
 
 | Corner | Models | Worst in-range whole path (sensitised) | Chain |
 |---|---|---|---|
-| tt_0p70v_25c | inside | +4.46 % (+5.06 ps, rise) | gen_tt_0p70v_25c_sl_01 |
-| ff_0p77v_0c | inside | +5.18 % (+3.47 ps, rise) | gen_ff_0p77v_0c_sl_05 |
-| ss_0p63v_100c | inside | +3.79 % (+8.76 ps, rise) | gen_ss_0p63v_100c_mixed_04 |
+| tt_0p70v_25c | inside | +4.55 % (+5.16 ps, rise) | gen_tt_0p70v_25c_sl_01 |
+| ff_0p77v_0c | inside | +5.13 % (+3.43 ps, rise) | gen_ff_0p77v_0c_sl_05 |
+| ss_0p63v_100c | inside | +2.84 % (+11.71 ps, rise) | gen_ss_0p63v_100c_r_05 |
 | tt_0p70v_125c | extrapolated | +5.12 % (+4.09 ps, fall) | gen_tt_0p70v_125c_mixed_04 |
-| ff_0p77v_125c | extrapolated | +4.47 % (+2.26 ps, fall) | gen_ff_0p77v_125c_sl_01 |
-| ss_0p63v_125c | extrapolated | +4.69 % (+6.91 ps, rise) | gen_ss_0p63v_125c_sl_05 |
-| tt_0p70v_m55c | extrapolated | +4.63 % (+3.13 ps, rise) | gen_tt_0p70v_m55c_sl_03 |
-| ff_0p77v_m55c | extrapolated | +4.22 % (+4.61 ps, rise) | gen_ff_0p77v_m55c_l_05 |
-| ss_0p63v_m55c | extrapolated | +4.73 % (+2.87 ps, fall) | gen_ss_0p63v_m55c_sl_05 |
+| ff_0p77v_125c | extrapolated | +4.49 % (+2.27 ps, fall) | gen_ff_0p77v_125c_sl_01 |
+| ss_0p63v_125c | extrapolated | +4.68 % (+6.91 ps, rise) | gen_ss_0p63v_125c_sl_05 |
+| tt_0p70v_m55c | extrapolated | +4.61 % (+3.12 ps, rise) | gen_tt_0p70v_m55c_sl_03 |
+| ff_0p77v_m55c | extrapolated | +4.63 % (+5.09 ps, fall) | gen_ff_0p77v_m55c_l_05 |
+| ss_0p63v_m55c | extrapolated | +4.80 % (+2.92 ps, fall) | gen_ss_0p63v_m55c_sl_05 |
 
-The whole-path gate (10 %) judged 205 of the 205 chains marked in range on both edges, and none of their paths lies beyond it.
+The whole-path gate (10 %) judged 145 of the 208 chains marked in range on both edges, and none of their paths lies beyond it. fa_heavy_con, fa_ripple, fa_sn, full_a_ff_0p77v_0c, full_a_ff_0p77v_125c, full_a_ff_0p77v_m55c, full_a_ss_0p63v_100c, full_a_ss_0p63v_125c, full_a_ss_0p63v_m55c, full_a_tt_0p70v_125c, full_a_tt_0p70v_25c, full_a_tt_0p70v_m55c, gen_ff_0p77v_0c_mixed_03, gen_ff_0p77v_0c_mixed_04, gen_ff_0p77v_0c_r_03, gen_ff_0p77v_0c_r_05, gen_ff_0p77v_125c_l_03, gen_ff_0p77v_125c_l_04, gen_ff_0p77v_125c_mixed_01, gen_ff_0p77v_125c_sl_04, gen_ff_0p77v_125c_sl_05, gen_ff_0p77v_m55c_l_01, gen_ff_0p77v_m55c_mixed_01, gen_ff_0p77v_m55c_r_01, gen_ff_0p77v_m55c_r_02, gen_ss_0p63v_100c_l_02, gen_ss_0p63v_100c_l_05, gen_ss_0p63v_100c_mixed_02, gen_ss_0p63v_100c_mixed_04, gen_ss_0p63v_100c_sl_03, gen_ss_0p63v_100c_sl_04, gen_ss_0p63v_125c_l_03, gen_ss_0p63v_125c_mixed_04, gen_ss_0p63v_125c_mixed_05, gen_ss_0p63v_125c_r_03, gen_ss_0p63v_125c_r_05, gen_ss_0p63v_m55c_mixed_04, gen_ss_0p63v_m55c_sl_01, gen_ss_0p63v_m55c_sl_04, gen_tt_0p70v_125c_l_05, gen_tt_0p70v_125c_mixed_01, gen_tt_0p70v_125c_mixed_02, gen_tt_0p70v_125c_mixed_03, gen_tt_0p70v_125c_mixed_05, gen_tt_0p70v_125c_r_01, gen_tt_0p70v_125c_r_03, gen_tt_0p70v_125c_sl_01, gen_tt_0p70v_125c_sl_02, gen_tt_0p70v_125c_sl_03, gen_tt_0p70v_125c_sl_04, gen_tt_0p70v_25c_l_05, gen_tt_0p70v_25c_mixed_03, gen_tt_0p70v_25c_mixed_05, gen_tt_0p70v_25c_r_01, gen_tt_0p70v_25c_r_02, gen_tt_0p70v_25c_r_05, gen_tt_0p70v_25c_sl_03, gen_tt_0p70v_m55c_l_02, gen_tt_0p70v_m55c_l_05, gen_tt_0p70v_m55c_r_04, gen_tt_0p70v_m55c_sl_01, gen_tt_0p70v_m55c_sl_02 and gen_tt_0p70v_m55c_sl_04 are not judged, as the table above notes.
 
-Largest out-of-range stage delay error (sensitised): -51.98 % (-2.29 ps) at u7 (NAND2xp5_ASAP7_75t_SL, slew above, rise path) of chain gen_ss_0p63v_m55c_sl_06 at ss_0p63v_m55c.
-
-Paths run again, each with its reason: gen_ff_0p77v_m55c_l_05 fall (run again with ngspice's default chgtol after "Timestep too small" at 0.790 ns at node xstage3.xu2.n_m6_g); gen_ff_0p77v_m55c_mixed_01 fall (run again with ngspice's default chgtol after "Timestep too small" at 0.916 ns at node xstage3.xu2.n_m6_d); gen_tt_0p70v_25c_l_06 rise (run again with ngspice's default chgtol after "Timestep too small" at 3.268 ns at node xstage2.xu1.noxref_8).
+Largest out-of-range stage delay error (sensitised): -52.08 % (-2.29 ps) at u7 (NAND2xp5_ASAP7_75t_SL, slew above, rise path) of chain gen_ss_0p63v_m55c_sl_06 at ss_0p63v_m55c.
 
 ### 2.3 Lookup check
 
@@ -350,15 +351,15 @@ Paths run again, each with its reason: gen_ff_0p77v_m55c_l_05 fall (run again wi
 
 | Corner | Stage rows | Beyond | Largest difference | Where |
 |---|---:|---:|---|---|
-| tt_0p70v_25c | 438 | 0 | -0.000140 ps (-3.9e-05 %) | full_slew_tt_0p70v_25c sensitised u3 rise slew |
-| ff_0p77v_0c | 338 | 0 | +0.000072 ps (+1.3e-05 %) | full_slew_ff_0p77v_0c sensitised u2 fall slew |
-| ss_0p63v_100c | 370 | 0 | +0.000229 ps (+5.9e-05 %) | full_slew_ss_0p63v_100c sensitised u3 rise delay |
-| tt_0p70v_125c | 356 | 0 | -0.000253 ps (-5.8e-05 %) | full_slew_tt_0p70v_125c sensitised u3 rise slew |
-| ff_0p77v_125c | 342 | 0 | +0.000067 ps (+3.9e-05 %) | full_slew_ff_0p77v_125c sensitised u3 rise delay |
-| ss_0p63v_125c | 332 | 0 | -0.000374 ps (-6.5e-05 %) | full_slew_ss_0p63v_125c sensitised u3 fall slew |
-| tt_0p70v_m55c | 366 | 0 | +0.000083 ps (+2.7e-05 %) | full_slew_tt_0p70v_m55c sensitised u3 rise slew |
-| ff_0p77v_m55c | 350 | 0 | +0.000068 ps (+2.3e-05 %) | gen_ff_0p77v_m55c_l_07 sensitised u3 rise slew |
-| ss_0p63v_m55c | 366 | 0 | +0.000100 ps (+2.6e-05 %) | full_slew_ss_0p63v_m55c sensitised u3 fall slew |
+| tt_0p70v_25c | 308 | 0 | +0.000048 ps (+9.2e-06 %) | gen_tt_0p70v_25c_r_07 sensitised u2 rise slew |
+| ff_0p77v_0c | 238 | 0 | +0.000027 ps (+8e-06 %) | gen_ff_0p77v_0c_l_07 sensitised u2 fall slew |
+| ss_0p63v_100c | 266 | 0 | +0.000099 ps (+1.3e-05 %) | gen_ss_0p63v_100c_r_06 sensitised u7 fall slew |
+| tt_0p70v_125c | 176 | 0 | +0.000052 ps (+2.7e-05 %) | full_over_tt_0p70v_125c sensitised u3 fall slew |
+| ff_0p77v_125c | 220 | 0 | +0.000043 ps (+1.5e-05 %) | gen_ff_0p77v_125c_sl_07 sensitised u2 rise slew |
+| ss_0p63v_125c | 242 | 0 | -0.000065 ps (-1.3e-05 %) | gen_ss_0p63v_125c_r_07 sensitised u1 fall slew |
+| tt_0p70v_m55c | 256 | 0 | -0.000044 ps (-1.2e-05 %) | gen_tt_0p70v_m55c_sl_06 sensitised u3 rise slew |
+| ff_0p77v_m55c | 256 | 0 | +0.000042 ps (+1.5e-05 %) | gen_ff_0p77v_m55c_sl_06 sensitised u3 fall slew |
+| ss_0p63v_m55c | 244 | 0 | +0.000106 ps (+1.9e-05 %) | full_over_ss_0p63v_m55c sensitised u2 fall slew |
 
 ### 2.4 Trip-point chain
 
@@ -366,27 +367,27 @@ Chain trip: one SPICE run compared with four timings.
 
 | Run | Rise | Fall |
 |---|---|---|
-| sensitised | +3.55 % | +3.09 % |
-| tied | +3.55 % | +3.09 % |
-| sensitised_copy | +8.39 % | +7.51 % |
-| tied_copy | +8.39 % | +7.51 % |
+| sensitised | +3.54 % | +3.14 % |
+| tied | +3.54 % | +3.14 % |
+| sensitised_copy | +8.38 % | +7.55 % |
+| tied_copy | +8.38 % | +7.55 % |
 
 Cost of OpenSTA's trip points, per stage and over the path:
 
 - rise u1: STA 13.71 ps merged, 13.71 ps with the copy (+0.00 ps), SPICE 13.17 ps
-- rise u2: STA 149.52 ps merged, 148.32 ps with the copy (-1.20 ps), SPICE 149.27 ps
-- rise u3: STA 62.62 ps merged, 72.92 ps with the copy (+10.30 ps), SPICE 58.06 ps; copy run outside: slew above
-- rise u4: STA 26.90 ps merged, 29.60 ps with the copy (+2.70 ps), SPICE 23.58 ps
-- rise path: STA 252.75 ps merged, 264.55 ps with the copy (+11.81 ps)
-- fall u1: STA 15.17 ps merged, 15.17 ps with the copy (+0.00 ps), SPICE 14.53 ps
-- fall u2: STA 127.42 ps merged, 126.00 ps with the copy (-1.42 ps), SPICE 127.93 ps
-- fall u3: STA 62.53 ps merged, 71.69 ps with the copy (+9.15 ps), SPICE 58.22 ps; copy run outside: slew above
-- fall u4: STA 24.25 ps merged, 26.35 ps with the copy (+2.10 ps), SPICE 21.81 ps
-- fall path: STA 229.36 ps merged, 239.19 ps with the copy (+9.83 ps)
+- rise u2: STA 149.51 ps merged, 148.31 ps with the copy (-1.19 ps), SPICE 149.27 ps
+- rise u3: STA 62.61 ps merged, 72.91 ps with the copy (+10.30 ps), SPICE 58.06 ps; copy run outside: slew above
+- rise u4: STA 26.90 ps merged, 29.60 ps with the copy (+2.70 ps), SPICE 23.57 ps
+- rise path: STA 252.72 ps merged, 264.53 ps with the copy (+11.81 ps)
+- fall u1: STA 15.17 ps merged, 15.17 ps with the copy (+0.00 ps), SPICE 14.54 ps
+- fall u2: STA 127.52 ps merged, 126.09 ps with the copy (-1.43 ps), SPICE 127.92 ps
+- fall u3: STA 62.53 ps merged, 71.68 ps with the copy (+9.15 ps), SPICE 58.22 ps; copy run outside: slew above
+- fall u4: STA 24.25 ps merged, 26.34 ps with the copy (+2.10 ps), SPICE 21.81 ps
+- fall path: STA 229.47 ps merged, 239.29 ps with the copy (+9.82 ps)
 
 ## 3. sky130_fd_sc_hd (kit sky130hd)
 
-The chains of this section are timed on the libraries of kits/sky130hd.toml at tt_025C_1v80, tt_125C_1v80, ss_125C_1v60, ff_125C_1v95, tt_n55C_1v80, ss_n55C_1v60 and ff_n55C_1v95. The shipped tables and the kit's corners cover -40 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them. Each corner carries the kit median of the kit corner of its process, signoff's median of |own - kit| / kit against the extracted-netlist bound of 10 %: 6.86 % of tt_025C_1v80 at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, 11.37 % of ss_100C_1v60 at ss_125C_1v60 and ss_n55C_1v60 and 21.12 % of ff_n40C_1v95 at ff_125C_1v95 and ff_n55C_1v95. The figures at ss_125C_1v60, ss_n55C_1v60, ff_125C_1v95 and ff_n55C_1v95 therefore come from libraries whose kit corner lies beyond that bound.
+The chains of this section are timed on the libraries of kits/sky130hd.toml at tt_025C_1v80, tt_125C_1v80, ss_125C_1v60, ff_125C_1v95, tt_n55C_1v80, ss_n55C_1v60 and ff_n55C_1v95. The shipped tables and the kit's corners cover -40 C to 100 C. Every figure at -55 C and at 125 C below extrapolates the device models; the models column marks them. Each corner carries the kit median of the kit corner of its process, signoff's median of |own - kit| / kit against the extracted-netlist bound of 10 %: 7.21 % of tt_025C_1v80 at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, 10.84 % of ss_100C_1v60 at ss_125C_1v60 and ss_n55C_1v60 and 21.17 % of ff_n40C_1v95 at ff_125C_1v95 and ff_n55C_1v95. The figures at ss_125C_1v60, ss_n55C_1v60, ff_125C_1v95 and ff_n55C_1v95 therefore come from libraries whose kit corner lies beyond that bound.
 
 ### 3.1 Whole paths
 
@@ -394,95 +395,95 @@ The table below gives the whole-path error of every chain, both runs and both ed
 
 | Chain | Corner | Models | Mark | Sensitised rise | Sensitised fall | Tied rise | Tied fall | Out of range (sensitised) |
 |---|---|---|---|---|---|---|---|---|
-| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | inside | in | -0.88 % | +0.61 % | -0.61 % | +0.61 % | - |
-| gen_tt_025C_1v80_hd_02 | tt_025C_1v80 | inside | in | -0.38 % | -0.02 % | +0.62 % | +0.01 % | - |
-| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | inside | in | -1.75 % | +1.02 % | -1.19 % | +2.76 % | - |
-| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | inside | in | +1.18 % | +0.47 % | +1.39 % | +1.33 % | - |
-| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | inside | in | -0.05 % | +0.07 % | +0.72 % | +0.13 % | - |
-| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | inside | in | -1.68 % | +0.27 % | -0.56 % | +3.09 % | - |
-| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | inside | in | -1.86 % | +0.25 % | -1.86 % | +0.50 % | - |
-| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | inside | in | +0.35 % | -0.25 % | +3.02 % | +1.09 % | - |
-| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | inside | in | -2.24 % | +0.77 % | -1.68 % | +1.21 % | - |
-| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | inside | overrun | -0.12 % | +1.14 % | +0.19 % | +1.49 % | fall: u5 load above; u6 slew above; rise: u5 load above |
-| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | inside | overrun | -0.42 % | -1.20 % | +0.78 % | -0.99 % | fall: u6 load above; rise: u6 load above; u7 slew above |
-| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | inside | overrun | +0.74 % | -0.09 % | +0.89 % | +0.21 % | fall: u6 load above; rise: u6 load above; u7 slew above |
-| sky_in_a | tt_025C_1v80 | inside | in | -0.97 % | -2.39 % | -0.60 % | -0.29 % | - |
-| sky_in_b | tt_025C_1v80 | inside | in | -1.06 % | -2.30 % | -0.87 % | -1.95 % | - |
-| sky_load | tt_025C_1v80 | inside | overrun | +2.53 % | +0.16 % | +2.53 % | +0.16 % | fall: u2 load above; rise: u2 load above; u3 slew above |
-| sky_slew | tt_025C_1v80 | inside | overrun | -0.37 % | -1.00 % | +0.32 % | +6.61 % | rise: u3 slew above |
-| trip_hd | tt_025C_1v80 | inside | in | +0.73 % | -0.71 % | +0.78 % | -0.71 % | - |
-| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | extrapolated | in | +0.15 % | -1.20 % | +1.46 % | +2.67 % | - |
-| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | extrapolated | in | -1.22 % | -1.31 % | -1.17 % | +3.19 % | - |
-| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | extrapolated | in | -0.59 % | -0.79 % | +1.57 % | -0.29 % | - |
-| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | extrapolated | in | +0.07 % | +0.31 % | +0.45 % | +1.00 % | - |
-| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | extrapolated | in | -0.84 % | -0.15 % | -0.84 % | +0.12 % | - |
-| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | extrapolated | in | -1.02 % | +0.31 % | -0.75 % | +0.44 % | - |
-| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | extrapolated | in | -1.02 % | +0.35 % | -0.84 % | +0.82 % | - |
-| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | extrapolated | in | -0.22 % | +0.84 % | +0.16 % | +0.84 % | - |
-| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | extrapolated | in | -0.24 % | +0.99 % | -0.21 % | +1.97 % | - |
-| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | extrapolated | overrun | -0.84 % | -0.55 % | -0.84 % | -0.55 % | fall: u3 load above; u4 slew above; rise: u3 load above |
-| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | extrapolated | overrun | +0.61 % | +0.02 % | +0.71 % | +1.36 % | fall: u5 load above; rise: u5 load above; u6 slew above |
-| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | extrapolated | overrun | -0.13 % | -0.03 % | +0.56 % | +6.15 % | fall: u3 load above; rise: u3 load above; u4 slew above |
-| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | extrapolated | in | -0.66 % | -0.51 % | -0.48 % | -0.51 % | - |
-| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | extrapolated | in | -0.68 % | +0.41 % | -0.66 % | +1.83 % | - |
-| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | extrapolated | in | -1.57 % | -1.22 % | -1.54 % | -0.63 % | - |
-| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | extrapolated | in | -1.84 % | -0.25 % | +0.23 % | +1.97 % | - |
-| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | extrapolated | in | -2.25 % | -0.71 % | -0.47 % | +0.96 % | - |
-| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | extrapolated | in | -2.58 % | -0.22 % | -1.46 % | +0.69 % | - |
-| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | extrapolated | in | -2.61 % | +0.02 % | -1.89 % | +0.02 % | - |
-| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | extrapolated | in | +0.25 % | -0.17 % | +0.59 % | +3.39 % | - |
-| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | extrapolated | in | -1.01 % | -3.02 % | +0.12 % | +0.48 % | - |
-| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | extrapolated | overrun | -0.56 % | -0.01 % | -0.46 % | +0.24 % | fall: u4 load above; u5 slew above; rise: u4 load above |
-| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | extrapolated | overrun | -0.36 % | +0.11 % | +0.80 % | +5.61 % | fall: u4 load above; rise: u4 load above; u5 slew above |
-| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | extrapolated | overrun | -0.46 % | +1.41 % | +12.65 % | +1.53 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | extrapolated | in | +1.01 % | +1.04 % | +1.11 % | +1.15 % | - |
-| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | extrapolated | in | -0.48 % | +0.93 % | +1.16 % | +1.79 % | - |
-| gen_ff_125C_1v95_hd_03 | ff_125C_1v95 | extrapolated | in | +1.64 % | -0.11 % | +1.69 % | -0.04 % | - |
-| gen_ff_125C_1v95_hd_04 | ff_125C_1v95 | extrapolated | in | -1.75 % | +0.39 % | -0.72 % | +1.65 % | - |
-| gen_ff_125C_1v95_hd_05 | ff_125C_1v95 | extrapolated | in | -0.33 % | +0.30 % | +0.00 % | +0.82 % | - |
-| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | extrapolated | in | +0.24 % | +0.76 % | +0.34 % | +0.78 % | - |
-| gen_ff_125C_1v95_hd_07 | ff_125C_1v95 | extrapolated | in | +0.50 % | +0.69 % | +2.85 % | +0.93 % | - |
-| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | extrapolated | in | +0.08 % | -0.21 % | +0.61 % | +1.52 % | - |
-| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | extrapolated | in | -0.09 % | +1.48 % | +0.17 % | +2.32 % | - |
-| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | extrapolated | overrun | +0.92 % | -0.06 % | +0.92 % | -0.01 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | extrapolated | overrun | +1.21 % | +1.48 % | +1.22 % | +1.51 % | fall: u3 load above; rise: u3 load above; u4 slew above |
-| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | extrapolated | overrun | +1.03 % | +1.38 % | +2.58 % | +1.40 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | extrapolated | in | -0.57 % | +1.39 % | -0.55 % | +1.47 % | - |
-| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | extrapolated | in | +0.62 % | +1.02 % | +1.17 % | +1.45 % | - |
-| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | extrapolated | in | -0.23 % | +0.27 % | +0.32 % | +0.33 % | - |
-| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | extrapolated | in | -0.13 % | +0.48 % | -0.13 % | +0.59 % | - |
-| gen_tt_n55C_1v80_hd_05 | tt_n55C_1v80 | extrapolated | in | +0.96 % | -1.49 % | +1.63 % | -1.16 % | - |
-| gen_tt_n55C_1v80_hd_06 | tt_n55C_1v80 | extrapolated | in | +1.07 % | +0.55 % | +1.67 % | +1.12 % | - |
-| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | extrapolated | in | +0.88 % | +2.00 % | +0.88 % | +2.09 % | - |
-| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | extrapolated | in | -0.54 % | +0.49 % | +0.31 % | +0.58 % | - |
-| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | extrapolated | in | +0.01 % | +0.86 % | +0.07 % | +0.87 % | - |
-| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | extrapolated | overrun | -1.09 % | +2.16 % | +2.33 % | +2.31 % | fall: u1 load above; u2 slew above; rise: u1 load above |
-| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | extrapolated | overrun | +2.04 % | -0.80 % | +2.72 % | +6.78 % | fall: u5 load above; rise: u5 load above; u6 slew above |
-| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | extrapolated | overrun | -0.05 % | +1.14 % | -0.05 % | +1.31 % | fall: u1 load above; u2 slew above; rise: u1 load above |
-| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | extrapolated | in | -1.86 % | +0.47 % | -1.86 % | +0.47 % | - |
-| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | extrapolated | in | -1.22 % | +0.24 % | +1.00 % | +0.67 % | - |
-| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | extrapolated | in | -2.66 % | -0.86 % | +3.18 % | -0.51 % | - |
-| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | extrapolated | in | -2.19 % | -0.78 % | -1.70 % | +0.44 % | - |
-| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | extrapolated | in | -0.03 % | -0.64 % | +3.87 % | -0.43 % | - |
-| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | extrapolated | in | -2.90 % | +0.88 % | -2.84 % | +0.90 % | - |
-| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | extrapolated | in | +0.03 % | +0.29 % | +0.08 % | +0.36 % | - |
-| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | extrapolated | in | -1.56 % | -0.32 % | -0.73 % | +0.69 % | - |
-| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | extrapolated | in | -0.65 % | -1.51 % | -0.63 % | +1.97 % | - |
-| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | extrapolated | overrun | +0.91 % | -2.41 % | +1.45 % | -2.22 % | fall: u7 load above; rise: u7 load above; u8 slew above |
-| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | extrapolated | overrun | -4.25 % | +0.11 % | -4.23 % | +0.23 % | fall: u5 slew above |
-| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | extrapolated | overrun | -1.57 % | +0.15 % | -1.37 % | +0.21 % | fall: u2 slew above |
-| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | extrapolated | in | +0.57 % | +1.33 % | +0.60 % | +1.33 % | - |
-| gen_ff_n55C_1v95_hd_02 | ff_n55C_1v95 | extrapolated | in | +0.44 % | -1.11 % | +0.84 % | -0.83 % | - |
-| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | extrapolated | in | +0.34 % | -1.07 % | +1.00 % | -0.86 % | - |
-| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | extrapolated | in | -0.34 % | +0.54 % | +0.72 % | +2.11 % | - |
-| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | extrapolated | in | +1.73 % | +1.41 % | +1.77 % | +1.54 % | - |
-| gen_ff_n55C_1v95_hd_06 | ff_n55C_1v95 | extrapolated | in | -0.35 % | +1.05 % | +0.20 % | +1.43 % | - |
-| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | extrapolated | in | +1.41 % | +0.80 % | +1.45 % | +1.21 % | - |
-| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | extrapolated | in | -1.06 % | -0.35 % | -1.06 % | -0.35 % | - |
-| gen_ff_n55C_1v95_hd_09 | ff_n55C_1v95 | extrapolated | in | +0.39 % | +0.92 % | +0.65 % | +1.18 % | - |
-| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | extrapolated | overrun | -0.41 % | -0.09 % | +1.06 % | -1.88 % | fall: u5 load above; u6 slew above; rise: u5 load above |
-| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | extrapolated | overrun | -0.50 % | +1.32 % | -0.47 % | +1.32 % | fall: u2 load above; u3 slew above; rise: u2 load above |
-| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | extrapolated | overrun | +1.46 % | +0.02 % | +1.46 % | +0.05 % | fall: u4 load above; rise: u4 load above; u5 slew above |
+| gen_tt_025C_1v80_hd_01 | tt_025C_1v80 | inside | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_tt_025C_1v80_hd_02 | tt_025C_1v80 | inside | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_tt_025C_1v80_hd_03 | tt_025C_1v80 | inside | in | -1.59 % | +1.13 % | -1.03 % | +2.86 % | - |
+| gen_tt_025C_1v80_hd_04 | tt_025C_1v80 | inside | in | +1.45 % | +0.49 % | +1.67 % | +1.71 % | - |
+| gen_tt_025C_1v80_hd_05 | tt_025C_1v80 | inside | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM | | | | |
+| gen_tt_025C_1v80_hd_06 | tt_025C_1v80 | inside | in | -1.68 % | +0.41 % | -0.58 % | +3.23 % | - |
+| gen_tt_025C_1v80_hd_07 | tt_025C_1v80 | inside | in | -1.88 % | +0.42 % | -1.88 % | +0.96 % | - |
+| gen_tt_025C_1v80_hd_08 | tt_025C_1v80 | inside | in | +0.58 % | -0.08 % | +3.31 % | +1.27 % | - |
+| gen_tt_025C_1v80_hd_09 | tt_025C_1v80 | inside | in | -2.19 % | +1.09 % | -1.58 % | +1.59 % | - |
+| gen_tt_025C_1v80_hd_10 | tt_025C_1v80 | inside | overrun | -0.19 % | +1.38 % | +0.12 % | +1.73 % | fall: u5 load above; u6 slew above; rise: u5 load above |
+| gen_tt_025C_1v80_hd_11 | tt_025C_1v80 | inside | overrun | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_tt_025C_1v80_hd_12 | tt_025C_1v80 | inside | overrun | +0.99 % | +0.17 % | +1.14 % | +0.48 % | fall: u6 load above; rise: u6 load above; u7 slew above |
+| sky_in_a | tt_025C_1v80 | inside | in | -0.93 % | -2.34 % | -0.56 % | -0.24 % | - |
+| sky_in_b | tt_025C_1v80 | inside | in | -0.86 % | -1.75 % | -0.67 % | -1.20 % | - |
+| sky_load | tt_025C_1v80 | inside | overrun | +2.65 % | -0.57 % | +2.65 % | -0.57 % | fall: u2 load above; rise: u2 load above; u3 slew above |
+| sky_slew | tt_025C_1v80 | inside | overrun | -0.36 % | -1.28 % | +0.30 % | +6.26 % | rise: u3 slew above |
+| trip_hd | tt_025C_1v80 | inside | in | +0.89 % | -0.72 % | +0.99 % | -0.72 % | - |
+| gen_tt_125C_1v80_hd_01 | tt_125C_1v80 | extrapolated | in | +0.31 % | -1.10 % | +1.67 % | +2.85 % | - |
+| gen_tt_125C_1v80_hd_02 | tt_125C_1v80 | extrapolated | in | -1.18 % | -1.16 % | -1.14 % | +3.27 % | - |
+| gen_tt_125C_1v80_hd_03 | tt_125C_1v80 | extrapolated | in | -0.51 % | -0.60 % | +1.77 % | -0.10 % | - |
+| gen_tt_125C_1v80_hd_04 | tt_125C_1v80 | extrapolated | in | +0.33 % | +0.69 % | +0.73 % | +1.45 % | - |
+| gen_tt_125C_1v80_hd_05 | tt_125C_1v80 | extrapolated | in | -0.60 % | +0.07 % | -0.60 % | +0.34 % | - |
+| gen_tt_125C_1v80_hd_06 | tt_125C_1v80 | extrapolated | in | -0.86 % | +0.38 % | -0.59 % | +0.58 % | - |
+| gen_tt_125C_1v80_hd_07 | tt_125C_1v80 | extrapolated | in | -0.97 % | +0.91 % | -0.80 % | +1.40 % | - |
+| gen_tt_125C_1v80_hd_08 | tt_125C_1v80 | extrapolated | in | -0.40 % | +0.79 % | -0.06 % | +0.79 % | - |
+| gen_tt_125C_1v80_hd_09 | tt_125C_1v80 | extrapolated | in | -0.09 % | +1.09 % | -0.07 % | +2.12 % | - |
+| gen_tt_125C_1v80_hd_10 | tt_125C_1v80 | extrapolated | overrun | -0.88 % | -0.16 % | -0.88 % | -0.16 % | fall: u3 load above; u4 slew above; rise: u3 load above |
+| gen_tt_125C_1v80_hd_11 | tt_125C_1v80 | extrapolated | overrun | +1.24 % | +0.16 % | +1.34 % | +1.50 % | fall: u5 load above; rise: u5 load above; u6 slew above |
+| gen_tt_125C_1v80_hd_12 | tt_125C_1v80 | extrapolated | overrun | +0.03 % | -0.18 % | +0.77 % | +6.02 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_ss_125C_1v60_hd_01 | ss_125C_1v60 | extrapolated | in | -0.15 % | -0.21 % | +0.02 % | -0.21 % | - |
+| gen_ss_125C_1v60_hd_02 | ss_125C_1v60 | extrapolated | in | -0.54 % | +0.51 % | -0.52 % | +2.03 % | - |
+| gen_ss_125C_1v60_hd_03 | ss_125C_1v60 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM | | | | |
+| gen_ss_125C_1v60_hd_04 | ss_125C_1v60 | extrapolated | in | -1.66 % | -0.01 % | +0.51 % | +2.81 % | - |
+| gen_ss_125C_1v60_hd_05 | ss_125C_1v60 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_ss_125C_1v60_hd_06 | ss_125C_1v60 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_ss_125C_1v60_hd_07 | ss_125C_1v60 | extrapolated | in | -2.21 % | +0.49 % | -1.45 % | +0.49 % | - |
+| gen_ss_125C_1v60_hd_08 | ss_125C_1v60 | extrapolated | in | +0.34 % | +0.17 % | +0.74 % | +3.55 % | - |
+| gen_ss_125C_1v60_hd_09 | ss_125C_1v60 | extrapolated | in | -0.77 % | -2.71 % | +0.55 % | +0.76 % | - |
+| gen_ss_125C_1v60_hd_10 | ss_125C_1v60 | extrapolated | overrun | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_ss_125C_1v60_hd_11 | ss_125C_1v60 | extrapolated | overrun | +0.33 % | -0.16 % | +1.51 % | +5.38 % | fall: u4 load above; rise: u4 load above; u5 slew above |
+| gen_ss_125C_1v60_hd_12 | ss_125C_1v60 | extrapolated | overrun | -0.24 % | +1.56 % | +12.89 % | +1.76 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_125C_1v95_hd_01 | ff_125C_1v95 | extrapolated | in | +0.99 % | +1.32 % | +1.12 % | +1.45 % | - |
+| gen_ff_125C_1v95_hd_02 | ff_125C_1v95 | extrapolated | in | -0.16 % | +1.35 % | +1.53 % | +2.22 % | - |
+| gen_ff_125C_1v95_hd_03 | ff_125C_1v95 | extrapolated | in | +1.62 % | +0.58 % | +1.67 % | +0.66 % | - |
+| gen_ff_125C_1v95_hd_04 | ff_125C_1v95 | extrapolated | in | -1.56 % | +0.45 % | -0.54 % | +1.70 % | - |
+| gen_ff_125C_1v95_hd_05 | ff_125C_1v95 | extrapolated | in | -0.24 % | +0.28 % | +0.09 % | +0.82 % | - |
+| gen_ff_125C_1v95_hd_06 | ff_125C_1v95 | extrapolated | in | +0.31 % | +1.21 % | +0.41 % | +1.24 % | - |
+| gen_ff_125C_1v95_hd_07 | ff_125C_1v95 | extrapolated | in | +0.59 % | +0.70 % | +2.92 % | +0.98 % | - |
+| gen_ff_125C_1v95_hd_08 | ff_125C_1v95 | extrapolated | in | +0.28 % | +0.04 % | +0.85 % | +1.85 % | - |
+| gen_ff_125C_1v95_hd_09 | ff_125C_1v95 | extrapolated | in | -0.07 % | +1.58 % | +0.25 % | +2.43 % | - |
+| gen_ff_125C_1v95_hd_10 | ff_125C_1v95 | extrapolated | overrun | +0.81 % | +0.20 % | +0.81 % | +0.25 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_125C_1v95_hd_11 | ff_125C_1v95 | extrapolated | overrun | +1.67 % | +1.41 % | +1.67 % | +1.44 % | fall: u3 load above; rise: u3 load above; u4 slew above |
+| gen_ff_125C_1v95_hd_12 | ff_125C_1v95 | extrapolated | overrun | +0.94 % | +1.52 % | +2.49 % | +1.54 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_tt_n55C_1v80_hd_01 | tt_n55C_1v80 | extrapolated | in | -0.62 % | +1.52 % | -0.60 % | +1.68 % | - |
+| gen_tt_n55C_1v80_hd_02 | tt_n55C_1v80 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from CIN to SUM; left out: sky130_fd_sc_hd__fa_1/CIN->SUM | | | | |
+| gen_tt_n55C_1v80_hd_03 | tt_n55C_1v80 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM | | | | |
+| gen_tt_n55C_1v80_hd_04 | tt_n55C_1v80 | extrapolated | in | -0.12 % | +0.32 % | -0.12 % | +0.53 % | - |
+| gen_tt_n55C_1v80_hd_05 | tt_n55C_1v80 | extrapolated | in | +0.93 % | -1.51 % | +1.60 % | -1.20 % | - |
+| gen_tt_n55C_1v80_hd_06 | tt_n55C_1v80 | extrapolated | in | +1.01 % | +0.57 % | +1.61 % | +1.17 % | - |
+| gen_tt_n55C_1v80_hd_07 | tt_n55C_1v80 | extrapolated | in | +0.80 % | +2.26 % | +0.80 % | +2.36 % | - |
+| gen_tt_n55C_1v80_hd_08 | tt_n55C_1v80 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM | | | | |
+| gen_tt_n55C_1v80_hd_09 | tt_n55C_1v80 | extrapolated | in | -0.21 % | +0.73 % | -0.16 % | +0.73 % | - |
+| gen_tt_n55C_1v80_hd_10 | tt_n55C_1v80 | extrapolated | overrun | -1.29 % | +2.30 % | +1.91 % | +2.45 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_tt_n55C_1v80_hd_11 | tt_n55C_1v80 | extrapolated | overrun | +2.10 % | -0.63 % | +2.78 % | +7.05 % | fall: u5 load above; rise: u5 load above; u6 slew above |
+| gen_tt_n55C_1v80_hd_12 | tt_n55C_1v80 | extrapolated | overrun | -0.14 % | +1.31 % | -0.14 % | +1.48 % | fall: u1 load above; u2 slew above; rise: u1 load above |
+| gen_ss_n55C_1v60_hd_01 | ss_n55C_1v60 | extrapolated | in | -1.77 % | +0.63 % | -1.77 % | +0.63 % | - |
+| gen_ss_n55C_1v60_hd_02 | ss_n55C_1v60 | extrapolated | in | -1.00 % | +0.27 % | +1.11 % | +0.95 % | - |
+| gen_ss_n55C_1v60_hd_03 | ss_n55C_1v60 | extrapolated | in | -1.88 % | -0.88 % | +3.70 % | -0.56 % | - |
+| gen_ss_n55C_1v60_hd_04 | ss_n55C_1v60 | extrapolated | in | -2.15 % | -0.36 % | -1.61 % | +0.82 % | - |
+| gen_ss_n55C_1v60_hd_05 | ss_n55C_1v60 | extrapolated | in | +0.41 % | -0.68 % | +4.17 % | -0.46 % | - |
+| gen_ss_n55C_1v60_hd_06 | ss_n55C_1v60 | extrapolated | in | -2.64 % | +1.01 % | -2.58 % | +1.03 % | - |
+| gen_ss_n55C_1v60_hd_07 | ss_n55C_1v60 | extrapolated | in | +0.23 % | +0.53 % | +0.28 % | +0.59 % | - |
+| gen_ss_n55C_1v60_hd_08 | ss_n55C_1v60 | extrapolated | in | -1.52 % | +0.02 % | -0.70 % | +1.11 % | - |
+| gen_ss_n55C_1v60_hd_09 | ss_n55C_1v60 | extrapolated | in | -0.48 % | -1.51 % | -0.46 % | +1.96 % | - |
+| gen_ss_n55C_1v60_hd_10 | ss_n55C_1v60 | extrapolated | overrun | +1.52 % | -2.22 % | +2.06 % | -2.03 % | fall: u7 load above; rise: u7 load above; u8 slew above |
+| gen_ss_n55C_1v60_hd_11 | ss_n55C_1v60 | extrapolated | overrun | -4.26 % | +0.38 % | -4.24 % | +0.50 % | fall: u5 slew above |
+| gen_ss_n55C_1v60_hd_12 | ss_n55C_1v60 | extrapolated | overrun | -1.55 % | +0.48 % | -1.29 % | +0.54 % | fall: u2 slew above |
+| gen_ff_n55C_1v95_hd_01 | ff_n55C_1v95 | extrapolated | in | +0.60 % | +1.16 % | +0.72 % | +1.16 % | - |
+| gen_ff_n55C_1v95_hd_02 | ff_n55C_1v95 | extrapolated | in | +0.52 % | -1.14 % | +1.01 % | -0.86 % | - |
+| gen_ff_n55C_1v95_hd_03 | ff_n55C_1v95 | extrapolated | in | +0.45 % | -1.06 % | +1.13 % | -0.84 % | - |
+| gen_ff_n55C_1v95_hd_04 | ff_n55C_1v95 | extrapolated | in | -0.28 % | +0.47 % | +0.68 % | +1.97 % | - |
+| gen_ff_n55C_1v95_hd_05 | ff_n55C_1v95 | extrapolated | in | +1.91 % | +1.43 % | +1.91 % | +1.56 % | - |
+| gen_ff_n55C_1v95_hd_06 | ff_n55C_1v95 | extrapolated | in | not timed: sky130_fd_sc_hd__fa_1 has no arc from B to SUM; left out: sky130_fd_sc_hd__fa_1/B->SUM | | | | |
+| gen_ff_n55C_1v95_hd_07 | ff_n55C_1v95 | extrapolated | in | +1.74 % | +0.87 % | +1.79 % | +1.28 % | - |
+| gen_ff_n55C_1v95_hd_08 | ff_n55C_1v95 | extrapolated | in | -1.05 % | -0.37 % | -1.05 % | -0.37 % | - |
+| gen_ff_n55C_1v95_hd_09 | ff_n55C_1v95 | extrapolated | in | +0.46 % | +1.10 % | +0.73 % | +1.40 % | - |
+| gen_ff_n55C_1v95_hd_10 | ff_n55C_1v95 | extrapolated | overrun | -0.41 % | +0.02 % | +1.02 % | -1.77 % | fall: u5 load above; u6 slew above; rise: u5 load above |
+| gen_ff_n55C_1v95_hd_11 | ff_n55C_1v95 | extrapolated | overrun | -0.43 % | +1.44 % | -0.37 % | +1.45 % | fall: u2 load above; u3 slew above; rise: u2 load above |
+| gen_ff_n55C_1v95_hd_12 | ff_n55C_1v95 | extrapolated | overrun | +1.70 % | +0.20 % | +1.70 % | +0.23 % | fall: u4 load above; rise: u4 load above; u5 slew above |
 
 ### 3.2 Worst figures
 
@@ -490,19 +491,17 @@ The worst in-range whole path of each corner is listed below.
 
 | Corner | Models | Worst in-range whole path (sensitised) | Chain |
 |---|---|---|---|
-| tt_025C_1v80 | inside | -2.39 % (-19.77 ps, fall) | sky_in_a |
-| tt_125C_1v80 | extrapolated | -1.31 % (-7.57 ps, fall) | gen_tt_125C_1v80_hd_02 |
-| ss_125C_1v60 | extrapolated | -3.02 % (-52.88 ps, fall) | gen_ss_125C_1v60_hd_09 |
-| ff_125C_1v95 | extrapolated | -1.75 % (-12.82 ps, rise) | gen_ff_125C_1v95_hd_04 |
-| tt_n55C_1v80 | extrapolated | +2.00 % (+9.39 ps, fall) | gen_tt_n55C_1v80_hd_07 |
-| ss_n55C_1v60 | extrapolated | -2.90 % (-42.54 ps, rise) | gen_ss_n55C_1v60_hd_06 |
-| ff_n55C_1v95 | extrapolated | +1.73 % (+10.43 ps, rise) | gen_ff_n55C_1v95_hd_05 |
+| tt_025C_1v80 | inside | -2.34 % (-19.64 ps, fall) | sky_in_a |
+| tt_125C_1v80 | extrapolated | -1.18 % (-8.79 ps, rise) | gen_tt_125C_1v80_hd_02 |
+| ss_125C_1v60 | extrapolated | -2.71 % (-47.75 ps, fall) | gen_ss_125C_1v60_hd_09 |
+| ff_125C_1v95 | extrapolated | +1.62 % (+15.32 ps, rise) | gen_ff_125C_1v95_hd_03 |
+| tt_n55C_1v80 | extrapolated | +2.26 % (+10.79 ps, fall) | gen_tt_n55C_1v80_hd_07 |
+| ss_n55C_1v60 | extrapolated | -2.64 % (-38.74 ps, rise) | gen_ss_n55C_1v60_hd_06 |
+| ff_n55C_1v95 | extrapolated | +1.91 % (+11.72 ps, rise) | gen_ff_n55C_1v95_hd_05 |
 
-The whole-path gate (10 %) judged 66 of the 66 chains marked in range on both edges, and none of their paths lies beyond it.
+The whole-path gate (10 %) judged 56 of the 66 chains marked in range on both edges, and none of their paths lies beyond it. gen_ff_n55C_1v95_hd_06, gen_ss_125C_1v60_hd_03, gen_ss_125C_1v60_hd_05, gen_ss_125C_1v60_hd_06, gen_tt_025C_1v80_hd_01, gen_tt_025C_1v80_hd_02, gen_tt_025C_1v80_hd_05, gen_tt_n55C_1v80_hd_02, gen_tt_n55C_1v80_hd_03 and gen_tt_n55C_1v80_hd_08 are not judged, as the table above notes.
 
-Largest out-of-range stage delay error (sensitised): +77.64 % (+40.18 ps) at u5 (sky130_fd_sc_hd__maj3_1, slew above, rise path) of chain gen_ff_n55C_1v95_hd_12 at ff_n55C_1v95.
-
-Paths run again, each with its reason: gen_ff_n55C_1v95_hd_11 rise (run again with the settling time before the edge x4); gen_ff_n55C_1v95_hd_12 fall (run again with the settling time before the edge x4); gen_ss_125C_1v60_hd_12 rise (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_10 fall (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_11 rise (run again with the settling time before the edge x4); gen_ss_n55C_1v60_hd_12 rise (run again with the settling time before the edge x4); gen_tt_n55C_1v80_hd_11 fall (run again with the settling time before the edge x4).
+Largest out-of-range stage delay error (sensitised): +78.11 % (+40.44 ps) at u5 (sky130_fd_sc_hd__maj3_1, slew above, rise path) of chain gen_ff_n55C_1v95_hd_12 at ff_n55C_1v95.
 
 ### 3.3 Lookup check
 
@@ -510,13 +509,13 @@ Paths run again, each with its reason: gen_ff_n55C_1v95_hd_11 rise (run again wi
 
 | Corner | Stage rows | Beyond | Largest difference | Where |
 |---|---:|---:|---|---|
-| tt_025C_1v80 | 202 | 0 | +0.010495 ps (+0.0059 %) | gen_tt_025C_1v80_hd_03 sensitised u7 rise slew |
-| tt_125C_1v80 | 146 | 0 | +0.009371 ps (+0.0065 %) | gen_tt_125C_1v80_hd_05 sensitised u7 rise slew |
-| ss_125C_1v60 | 142 | 0 | +0.027273 ps (+0.004 %) | gen_ss_125C_1v60_hd_12 sensitised u3 fall delay |
-| ff_125C_1v95 | 136 | 0 | -0.007785 ps (-0.0064 %) | gen_ff_125C_1v95_hd_03 sensitised u4 rise slew |
-| tt_n55C_1v80 | 134 | 0 | +0.012524 ps (+0.0058 %) | gen_tt_n55C_1v80_hd_12 sensitised u2 fall delay |
-| ss_n55C_1v60 | 130 | 0 | +0.019477 ps (+0.005 %) | gen_ss_n55C_1v60_hd_08 sensitised u3 fall slew |
-| ff_n55C_1v95 | 146 | 0 | +0.009108 ps (+0.0042 %) | gen_ff_n55C_1v95_hd_01 sensitised u2 rise slew |
+| tt_025C_1v80 | 158 | 0 | +0.010649 ps (+0.0034 %) | sky_in_a sensitised u3 rise slew |
+| tt_125C_1v80 | 146 | 0 | -0.009680 ps (-0.0067 %) | gen_tt_125C_1v80_hd_05 sensitised u7 rise slew |
+| ss_125C_1v60 | 82 | 0 | +0.011021 ps (+0.0049 %) | gen_ss_125C_1v60_hd_11 sensitised u3 fall slew |
+| ff_125C_1v95 | 136 | 0 | -0.008239 ps (-0.00039 %) | gen_ff_125C_1v95_hd_12 sensitised u2 fall slew |
+| tt_n55C_1v80 | 94 | 0 | +0.011318 ps (+0.0055 %) | gen_tt_n55C_1v80_hd_06 sensitised u2 rise slew |
+| ss_n55C_1v60 | 130 | 0 | -0.019382 ps (-0.005 %) | gen_ss_n55C_1v60_hd_04 sensitised u3 fall slew |
+| ff_n55C_1v95 | 132 | 0 | -0.007928 ps (-0.0039 %) | gen_ff_n55C_1v95_hd_02 sensitised u3 rise slew |
 
 ### 3.4 Trip-point chain
 
@@ -524,22 +523,22 @@ Chain trip_hd: one SPICE run compared with four timings.
 
 | Run | Rise | Fall |
 |---|---|---|
-| sensitised | +0.73 % | -0.71 % |
-| tied | +0.78 % | -0.71 % |
-| sensitised_copy | -0.02 % | +3.37 % |
-| tied_copy | +0.03 % | +3.37 % |
+| sensitised | +0.89 % | -0.72 % |
+| tied | +0.99 % | -0.72 % |
+| sensitised_copy | +0.15 % | +3.35 % |
+| tied_copy | +0.24 % | +3.35 % |
 
 Cost of OpenSTA's trip points, per stage and over the path:
 
 - rise u1: STA 73.38 ps merged, 73.38 ps with the copy (+0.00 ps), SPICE 71.10 ps
-- rise u2: STA 945.20 ps merged, 945.20 ps with the copy (+0.00 ps), SPICE 949.68 ps
-- rise u3: STA 125.20 ps merged, 119.18 ps with the copy (-6.02 ps), SPICE 122.21 ps; copy run outside: slew above
-- rise u4: STA 434.18 ps merged, 427.36 ps with the copy (-6.82 ps), SPICE 423.09 ps
-- rise u5: STA 139.93 ps merged, 139.93 ps with the copy (-0.00 ps), SPICE 139.38 ps
-- rise path: STA 1717.89 ps merged, 1705.05 ps with the copy (-12.84 ps)
-- fall u1: STA 98.78 ps merged, 98.78 ps with the copy (+0.00 ps), SPICE 97.36 ps
-- fall u2: STA 428.00 ps merged, 428.00 ps with the copy (+0.00 ps), SPICE 433.23 ps
-- fall u3: STA 261.09 ps merged, 308.21 ps with the copy (+47.12 ps), SPICE 262.02 ps
-- fall u4: STA 191.04 ps merged, 186.68 ps with the copy (-4.36 ps), SPICE 191.99 ps
-- fall u5: STA 61.81 ps merged, 61.75 ps with the copy (-0.06 ps), SPICE 63.51 ps
-- fall path: STA 1040.72 ps merged, 1083.42 ps with the copy (+42.70 ps)
+- rise u2: STA 945.24 ps merged, 945.24 ps with the copy (+0.00 ps), SPICE 949.68 ps
+- rise u3: STA 126.08 ps merged, 120.25 ps with the copy (-5.83 ps), SPICE 122.09 ps; copy run outside: slew above
+- rise u4: STA 440.68 ps merged, 433.77 ps with the copy (-6.91 ps), SPICE 428.64 ps
+- rise u5: STA 144.39 ps merged, 144.39 ps with the copy (-0.00 ps), SPICE 142.99 ps
+- rise path: STA 1729.77 ps merged, 1717.03 ps with the copy (-12.74 ps)
+- fall u1: STA 98.78 ps merged, 98.78 ps with the copy (+0.00 ps), SPICE 97.37 ps
+- fall u2: STA 428.11 ps merged, 428.11 ps with the copy (+0.00 ps), SPICE 433.99 ps
+- fall u3: STA 261.18 ps merged, 308.32 ps with the copy (+47.14 ps), SPICE 262.21 ps
+- fall u4: STA 192.14 ps merged, 187.77 ps with the copy (-4.38 ps), SPICE 192.73 ps
+- fall u5: STA 62.84 ps merged, 62.78 ps with the copy (-0.06 ps), SPICE 64.31 ps
+- fall path: STA 1043.05 ps merged, 1085.75 ps with the copy (+42.70 ps)
