@@ -1178,9 +1178,9 @@ clean-clone two-core runs at c9188df took 2796 s and 2790 s with SIGNOFF PASS on
 configurations, so the budget figure is 2796 s. In the first of them ASAP7's characterisation took
 1248 s (2411 CPU s), sky130's 718 s (1417 CPU s), the unit tests 299 s, the chains 78 s (135 CPU s),
 the audit 103 s (155 CPU s) and the faults of signoff/wiretrip.toml 181 s. With every run
-starting from the DC operating point (section 4), one clean-clone two-core run at 30a3dde took
-2125 s with SIGNOFF PASS on all four configurations (reports/characterisation.md); a second run
-was not made.
+starting from the DC operating point (section 4), two clean-clone two-core runs took 2125 s at
+30a3dde (reports/characterisation.md) and 1950 s at 4f76cab, which differs from it in tests and
+figures only, both with SIGNOFF PASS on all four configurations, so the budget figure is 2125 s.
 
 17.5 Chains and audit
 ---------------------
